@@ -1,0 +1,3 @@
+* cgm_bias
+.subckt cgm_bias vdd vss en vbn vbp
+.ends

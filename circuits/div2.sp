@@ -1,0 +1,3 @@
+* div2
+.subckt div2 vdd vss clk out
+.ends

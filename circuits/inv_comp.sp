@@ -1,0 +1,3 @@
+* inv_comp
+.subckt inv_comp vdd vss vbn in out
+.ends

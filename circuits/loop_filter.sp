@@ -1,0 +1,3 @@
+* loop_filter
+.subckt loop_filter vss in vc vcap
+.ends

@@ -1,0 +1,3 @@
+* vi_conv
+.subckt vi_conv vdd vss en vc isrc
+.ends
