@@ -1,0 +1,139 @@
+# Dividers, phase detector and output buffer
+
+The feedback path divides the oscillator clock by N = 2·(3 + s0 + 2·s1) in two steps. A true single-phase clock (TSPC) counter, div345, divides by 3, 4 or 5, and a TSPC toggle flop, div2, divides its output by two, so the divided clock has 50 % duty whatever the first ratio. The phase detector xor_pd compares that clock with the reference and drives the loop filter. The output buffer clk_buf turns the two outputs of the oscillator's NAND latch into one clock for a 20 fF load. Every device is LVT with l=42n, twice the minimum, because flicker noise sets much of the jitter and speed allows it. The keepers are the exception, made weak with l=126n.
+
+## Ports
+
+| Block | Port | Direction | Function |
+|---|---|---|---|
+| div345 | clk | in | oscillator latch output q |
+| div345 | s0, s1 | in | static ratio select |
+| div345 | out | out | clock divided by 3, 4 or 5, to div2 |
+| div2 | clk | in | div345 out |
+| div2 | out | out | divided clock (clk_div), to xor_pd b and the controller |
+| xor_pd | a | in | reference clock from its buffer |
+| xor_pd | b | in | divided clock |
+| xor_pd | y | out | detector output into R1 (100 kΩ) of the loop filter |
+| clk_buf | q, qb | in | the two outputs of the oscillator's NAND latch |
+| clk_buf | out | out | clock output, 20 fF |
+
+Every block has the supply ports vdd and vss.
+
+## div345
+
+Three positive-edge TSPC flops form a shift register q1, q2, q3 with a feedback gate into the first flop. Each flop's first stage is an inverting gate that is transparent while the clock is low, and the flop output takes that gate's value at the rising edge, so every flop inverts. The first flop's gate is q1 = nor(q2, s1·q3, m3·q1), where m3 = nor(s0, s1). The second flop takes the static inverter output q1n, so that the ring q1, q2 has the one inversion a Johnson counter needs, and the third flop gives q3b, which a static inverter turns into q3.
+
+| s1 | s0 | Ratio | Feedback | q1 q2 q3 sequence | out high |
+|---|---|---|---|---|---|
+| 0 | 0 | 3 | q1 = nor(q2, q1) | 100, 010, 001 | 1 of 3 cycles |
+| 0 | 1 | 4 | q1 = not q2 | 100, 110, 011, 001 | 2 of 4 cycles |
+| 1 | 0 | 5 | q1 = nor(q2, q3) | 100, 110, 011, 001, 000 | 2 of 5 cycles |
+| 1 | 1 | 5 | as for 10 | | |
+
+Every state outside these cycles falls into them within three clocks, so the counter starts by itself. The output edges all follow rising clock edges, and div2 uses only the rising edges of out, so the duty of out does not matter. The flop outputs float while the clock is low, so each carries a weak keeper, and the output pull-down stacks are sized to override it.
+
+| Devices | Size (nfin) | Reason |
+|---|---|---|
+| clock input inverter | 1 N, 1 P | load on the latch output q is two fins |
+| clock driver | 3 N, 3 P | drives the twelve clocked gates of the three flops |
+| first-flop pull-up stack (q2, s1∥q3, m3∥q1, clock) | 3 each | four devices in series must charge the stage in half a 4 GHz period |
+| first-flop pull-down branches | 1 (q2), 2 (two-high branches) | series devices doubled |
+| second stage of each flop | 2 N in series, 1 P precharge | fast evaluation keeps the output glitch at the clock edge small |
+| output stage of each flop | 2 P, 2 N in series | overrides the keeper |
+| keepers | 1 N, 1 P, l=126n | weak, hold the floating flop outputs |
+| output inverter | 3 N, 3 P | drives the div2 clock input and the wire |
+
+## div2
+
+A single TSPC flop whose first stage takes its own output p toggles at every rising edge of clk. The output p rises one stage later than it falls, because a rising p waits for the second stage to discharge. The output buffer compensates with a 2-fin pull-down on pn and a 3-fin pull-up on out. A keeper holds p through the low phase of clk, which is 3.75 ns at the slowest input (0.8 GHz divided by 5).
+
+| Devices | Size (nfin) | Reason |
+|---|---|---|
+| first stage | 1 N, 1 P, 1 P clocked | light feedback load |
+| second stage | 2 N in series, 1 P precharge | fast evaluation |
+| output stage | 2 P, 2 N in series | overrides the keeper |
+| keeper | 1 N, 1 P, l=126n | holds p while clk is low |
+| pn inverter | 2 N, 1 P | duty trim |
+| out inverter | 2 N, 3 P | duty trim, drives xor_pd b, the controller and the wire |
+
+## xor_pd
+
+The detector is the four-NAND2 XOR: n1 = nand(a, b), n2 = nand(a, n1), n3 = nand(b, n1) and y = nand(n2, n3). An input edge reaches y through two gates when the other input is low and through three when it is high. Over one period each of the four edges of a and b takes one of each, so the lengthening of one output pulse cancels the shortening of the next and the mean stays VDD·φ/π. What remains is set by the balance of rise and fall delays in the gates, and the pull-down stack of the output gate was trimmed to bring the mean at 90° to within 0.5° over corners. The alternate pulse widths leave a small 250 MHz component at y, which the loop filter must remove with the 500 MHz ripple.
+
+| Devices | Size (nfin) | Reason |
+|---|---|---|
+| n1, n2, n3 | 1 P each, 2 N in series | symmetric inner gates, light input load |
+| output gate | 2 P each, 3 N in series | small on-resistance against 100 kΩ, stack trimmed for zero mean offset |
+
+## clk_buf
+
+The latch output q rises one gate delay after its comparator trips and falls two delays after the other comparator trips, so a plain inverter on q gives about 52 % duty. The buffer takes both outputs. An inverter on q and a second inverter on qbn (qb inverted) drive the node z together. While q and qb are both high, which happens for one gate delay at every flip of the latch, the two inverters fight and z moves part way on the early event and the rest on the late one. Both edges of z therefore see the same mix of a one-delay event (q or qb rising) and a two-delay event (the other output falling), and the duty of z no longer depends on the latch delay. Four tapered inverters follow, so that each output edge passes two pull-ups and two pull-downs and the p-to-n strength ratio cancels over corners. The first of them has an extra pull-up fin that trims the remaining skew at z. Note that out is inverted from q (it is high while qb is high).
+
+| Devices | Size (nfin) | Reason |
+|---|---|---|
+| inverters on q and qb | 2 N, 2 P each | equal load on both latch outputs, 4 fins each |
+| inverter from qbn onto z | 2 N, 2 P | equal to the inverter on q |
+| first output inverter | 3 N, 4 P | light load on z, skew trim |
+| second and third | 6 N, 6 P and 12 N, 12 P | taper of about 2.2 |
+| last | 28 N, 28 P | drives 20 fF |
+
+## Testbenches
+
+Each bench drives its clocks from a pulse source with 20 ps edges through two bench inverters of 2 fins, about the strength of the oscillator latch. Each block port that is driven or loaded carries 0.5 fF·wire_scale. The benches use `.options rshunt=1e10` (10 GΩ on every node, 70 pA at full supply), because without it the operating point fails at −40 °C with the nodes between off transistors nearly singular.
+
+| Bench | Drive | Load | Runs |
+|---|---|---|---|
+| benches/div.sp | pulse at 0.8, 1.5, 2.0, 2.5 and 4.0 GHz through two inverters into div345 clk | div345 into div2, div2 into xor_pd b, 1 fF for the controller, xor_pd into 100 kΩ and 1 pF | every ratio at 0.8 and 4.0 GHz, then N = 6, 8 and 10 at lock |
+| benches/xor_pd.sp | 250 MHz reference and divided clock, each through two inverters, b lagging a by 45°, 90° and 135° | 100 kΩ into 1 pF, started at VDD·φ/π | mean of y over four reference periods |
+| benches/clk_buf.sp | NAND2 latch (3 P, 6 N per gate) set and reset by quarter-period low pulses half a period apart, 1 fF on q and qb | 20 fF | 2.0 and 2.5 GHz |
+
+A ratio figure divN_ok is 1 when four consecutive output periods each lie within 1 % of an input period of N input periods, and 0 otherwise. A divider that does not run at all leaves a failed measurement, which voids the run.
+
+## Measured figures
+
+All figures are from the schematic. They were made by `signoff sim signoff/jinrel.toml BENCH --corner CORNER` for BENCH div, xor_pd and clk_buf and CORNER tt, ss_hot and ff_cold, with `--out` set to a separate folder where two runs went in parallel.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| div3_ok, div4_ok, div5_ok at 800 MHz | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+| div3_ok, div4_ok, div5_ok at 4000 MHz | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+| div2_duty_pct at N = 6, 8, 10 (%) | 50.09, 50.09, 50.09 | 50.07, 50.08, 50.07 | 50.13, 50.13, 50.13 |
+| div_power_uw at N = 8, div345 and div2 (µW) | 7.13 | 5.89 | 9.27 |
+| xor_mean_v at 45°, 90°, 135° (V) | 0.1757, 0.3510, 0.5265 | 0.1660, 0.3326, 0.4998 | 0.1851, 0.3693, 0.5531 |
+| xor_phase_err_deg_90deg (°) | 0.27 | 0.02 | 0.43 |
+| xor_gain_v_per_rad (ideal VDD/π) | 0.2233 (0.2228) | 0.2125 (0.2117) | 0.2343 (0.2340) |
+| xor_rise_ps, xor_fall_ps | 8.5, 9.1 | 13.3, 14.0 | 5.7, 6.3 |
+| xor_power_uw | 1.72 | 1.33 | 2.32 |
+| clk_buf_duty_pct at 2.0, 2.5 GHz (%) | 50.19, 50.24 | 49.86, 49.83 | 50.33, 50.42 |
+| latch_q_duty_pct at 2.0, 2.5 GHz (%) | 53.28, 54.10 | 54.59, 55.73 | 52.42, 53.02 |
+| clk_buf_rise_ps, clk_buf_fall_ps (20 to 80 %) | 17.1, 12.6 | 27.4, 18.5 | 10.8, 8.9 |
+| latch_q_rise_ps (bench latch) | 19.6 | 30.2 | 13.4 |
+| clk_buf_power_uw at 2.0, 2.5 GHz | 33.3, 41.7 | 28.9, 36.2 | 39.4, 49.3 |
+
+The latch_q figures describe the bench's own latch and show what the buffer removes. Its edges at ss_hot (30 ps) are slower than the 15 to 25 ps expected of the oscillator's latch, which makes the test harder, not easier.
+
+## Other conditions
+
+Each bench was also run once, outside CI, at two crossings of the specification's ranges and with doubled wire load. The commands were `signoff sim signoff/jinrel.toml BENCH --corner ss_hot --at temp=-40` (slow and cold), `--corner ff_cold --at temp=125 --at vdd=0.665` (fast and hot at low supply, R and C at 0.8) and `--corner tt --at wire_scale=2`.
+
+| Figure | ss, −40 °C | ff, 125 °C, 0.665 V | tt, wire_scale 2 |
+|---|---|---|---|
+| every divN_ok at 800 and 4000 MHz | 1 | 1 | 1 |
+| div2_duty_pct at N = 8 (%) | 50.08 | 50.14 | 50.06 |
+| div_power_uw at N = 8 (µW) | 5.52 | 7.69 | 8.97 |
+| xor_phase_err_deg_90deg (°) | 0.24 | 0.33 | 0.34 |
+| xor_gain_v_per_rad | 0.2123 | 0.2122 | 0.2235 |
+| clk_buf_duty_pct at 2.0, 2.5 GHz (%) | 50.36, 50.45 | 50.17, 50.21 | 50.25, 50.32 |
+| clk_buf_rise_ps, clk_buf_fall_ps | 20.1, 14.8 | 16.3, 12.2 | 17.5, 12.9 |
+
+No mismatch run was made on these blocks.
+
+## Design failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first div345 stuck with q1 high. | Each TSPC flop inverts, so a ring of two flops has no net inversion, and the first gate had been drawn as nand(q2b, xb), which latches the complement of q1. | The second flop takes q1n from a static inverter and the first flop's gate became the complex nor(q2, s1·q3, m3·q1) on true inputs. |
+| No operating point at ff_cold (and at tt at −40 °C), in every run of the div bench. | The TSPC outputs float while the clock is low, and nodes between off transistors have almost no conductance at −40 °C. | Weak keepers (l=126n) on the flop outputs, with the output pull-down stacks raised to 2 fins. That was not enough for the divide-by-5 setting, and the benches add a 10 GΩ shunt on every node (rshunt). A 1 TΩ shunt still failed. |
+| div2 duty 49.5 % at ss_hot (20 ps short at 250 MHz) once the keeper was added. | p rises one stage later than it falls, and the keeper slows both edges. | 2-fin pull-down on pn and 3-fin pull-up on out, giving 50.07 to 50.13 % over corners. |
+| First clk_buf gave 45.7 to 48.3 % duty over corners at 2.5 GHz. | Three output inverters of equal p and n fins. The weaker pull-ups delayed the rising output edge, more at ss_hot, and z had a 3.7 ps skew of its own. | Four inverters, so the p-to-n ratio cancels, 2-fin input inverters, and one extra pull-up fin in the first inverter. |
+| xor_pd mean 0.2° to 0.9° below VDD·φ/π at 90°. | The mean follows the rise-to-fall delay balance of the gates, and the 4-fin pull-down stack made y fall early. | Output pull-down stack reduced to 3 fins, giving +0.02° to +0.43°. |
