@@ -1,0 +1,264 @@
+#!/usr/bin/env python3
+
+import argparse
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ALL_BANDS = range(16)
+VC_SHARES = (0.3, 0.5, 0.7)
+SKIP_EDGES = 1
+COUNT_EDGES = 4
+MAX_TRIES = 4
+SETTLED = 0.002
+STEPS_PER_CYCLE = 200
+MIN_STEP_PS = 1.0
+MAX_STEP_PS = 4.0
+
+
+def fail(message):
+    print(f"osc: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        fail("missing environment: " + ", ".join(missing))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        fail(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(os.environ[name]):
+            fail(f"{name} names no file: {os.environ[name]}")
+    parent = os.path.abspath("circuits/relax_osc.sp")
+    if not os.path.isfile(parent):
+        fail(f"no {parent}; start from the project root")
+    return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], parent, vdd
+
+
+def run_deck(folder, name, text, data):
+    deck = os.path.join(folder, name + ".sp")
+    log = os.path.join(folder, name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    if os.path.exists(data):
+        os.remove(data)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
+    with open(log) as handle:
+        output = handle.read()
+    if result.returncode != 0:
+        fail(f"ngspice exited with {result.returncode} on {deck}, see {log}")
+    for word in ("aborted", "Error", "too small"):
+        if word in output:
+            fail(f"ngspice reported '{word}' on {deck}, see {log}")
+    if "osc_run_complete" not in output or not os.path.isfile(data):
+        fail(f"ngspice did not finish {deck}, see {log}")
+    table = np.loadtxt(data, skiprows=1, ndmin=2)
+    if table.shape[0] < 10 or not np.all(np.isfinite(table)):
+        fail(f"garbled or short data in {data}")
+    return table
+
+
+def head(header, netlist, parent, title):
+    return "\n".join([
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".include {parent}",
+        ".options method=trap",
+        "",
+    ])
+
+
+def trip_point(folder, header, netlist, parent, vdd):
+    text = head(header, netlist, parent, "osc bench: comparator trip point") + f"""
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vin in 0 0
+Xbias vdd 0 en vbn vbp cgm_bias
+Xcomp vdd 0 vbn in out inv_comp
+Cvbn vbn 0 {{0.5f*wire_scale}}
+Cout out 0 {{0.5f*wire_scale}}
+.control
+set wr_singlescale
+set wr_vecnames
+dc vin 0 {vdd} 0.5m
+wrdata trip.dat v(out)
+echo osc_run_complete
+.endc
+.end
+"""
+    table = run_deck(folder, "trip", text, os.path.join(folder, "trip.dat"))
+    vin, vout = table[:, 0], table[:, 1]
+    if not (vout[0] > 0.9 * vdd and vout[-1] < 0.1 * vdd):
+        fail("inv_comp does not swing from high to low over the input sweep")
+    below = np.where(vout < vdd / 2)[0][0]
+    share = (vout[below - 1] - vdd / 2) / (vout[below - 1] - vout[below])
+    return vin[below - 1] + share * (vin[below] - vin[below - 1])
+
+
+def oscillator_deck(header, netlist, parent, vdd, band, vc, stop_ns, step_ps):
+    codes = "\n".join(f"vt{k} t{k} 0 {vdd if k <= band else 0}" for k in range(1, 16))
+    lines = " ".join(f"t{k}" for k in range(1, 16))
+    return head(header, netlist, parent, f"osc bench: band {band}, vc {vc:.4f} V") + f"""
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vvc vc 0 {vc}
+vs0 s0 0 {{vdd}}
+vs1 s1 0 0
+{codes}
+
+Xbias vdd 0 en vbn vbp cgm_bias
+Xconv vdd 0 en vc isrc vi_conv
+Xosc vdd 0 isrc {lines} vbn q qb relax_osc
+Xbuf vdd 0 q qb out clk_buf
+Xdiv vdd 0 q s0 s1 div div345
+
+* port wiring and loads
+Cisrc isrc 0 {{0.5f*wire_scale}}
+Cvbn vbn 0 {{0.5f*wire_scale}}
+Cq q 0 {{0.5f*wire_scale}}
+Cqb qb 0 {{0.5f*wire_scale}}
+Cout out 0 {{20f+0.5f*wire_scale}}
+Cdiv div 0 {{0.5f*wire_scale}}
+Rout out 0 1g
+Rdiv div 0 1g
+
+* Start from zero with the latch set and both ramps empty. The operating point of the
+* dynamic divider nodes does not converge at every corner, and an operating point with a
+* charged ramp leaves the idle bank units floating at the wrong level for many cycles.
+.ic v(q)={vdd} v(qb)=0 v(xosc.ra)=0 v(xosc.rb)=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop_ns:.3f}n 0 {step_ps:.2f}p uic
+wrdata run.dat v(q) v(xosc.ra) v(xosc.rb)
+echo osc_run_complete
+.endc
+.end
+"""
+
+
+def crossings(time, wave, level, rising=True):
+    above = wave > level
+    index = np.where(above[1:] & ~above[:-1])[0] if rising else np.where(~above[1:] & above[:-1])[0]
+    share = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def measure(table, vdd, trip):
+    time, q, ra, rb = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
+    edges = crossings(time, q, vdd / 2)
+    if len(edges) < SKIP_EDGES + COUNT_EDGES + 1:
+        return None
+    periods = np.diff(edges)
+    unsettled = np.where(np.abs(periods / periods[-1] - 1) > SETTLED)[0]
+    first = max(SKIP_EDGES, unsettled[-1] + 1 if len(unsettled) else 0)
+    if len(edges) - first < COUNT_EDGES + 1:
+        return None
+    edges = edges[first:]
+    frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+
+    # ramp start from the straight part of each ramp, extrapolated back to its floor
+    shares = []
+    for ramp in (ra, rb):
+        for t_trip in crossings(time, ramp, trip):
+            if t_trip < edges[0] or t_trip > edges[-1]:
+                continue
+            window = (time > t_trip - 0.5 / frequency) & (time <= t_trip)
+            floor = ramp[window].min()
+            t_low = crossings(time[window], ramp[window], floor + 0.2 * (trip - floor))
+            t_high = crossings(time[window], ramp[window], floor + 0.7 * (trip - floor))
+            if len(t_low) == 0 or len(t_high) == 0:
+                continue
+            slope = 0.5 * (trip - floor) / (t_high[-1] - t_low[-1])
+            t_start = t_low[-1] - 0.2 * (trip - floor) / slope
+            shares.append((t_trip - t_start) * 2 * frequency)
+    if not shares:
+        return None
+    return frequency, float(np.mean(shares))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs, for design work only")
+    parser.add_argument("--bands", default="0-15", help="band range, for design work only; a partial range prints no figures")
+    args = parser.parse_args()
+    first, last = (int(x) for x in args.bands.split("-"))
+    bands = range(first, last + 1)
+
+    folder, header, netlist, parent, vdd = environment()
+    trip = trip_point(folder, header, netlist, parent, vdd)
+    print(f"comparator trip point {trip:.4f} V")
+
+    def run_share(share):
+        results = {}
+        guess = 5.0
+        for band in bands:
+            run = f"band{band:02d}_vc{int(share * 10)}"
+            sub = os.path.join(folder, run)
+            os.makedirs(sub, exist_ok=True)
+            stop_ns = (SKIP_EDGES + COUNT_EDGES + 1.5) / guess
+            for _ in range(MAX_TRIES):
+                step_ps = min(MAX_STEP_PS, max(MIN_STEP_PS, 1e3 / guess / STEPS_PER_CYCLE))
+                text = oscillator_deck(header, netlist, parent, vdd, band, share * vdd, stop_ns, step_ps)
+                table = run_deck(sub, "run", text, os.path.join(sub, "run.dat"))
+                found = measure(table, vdd, trip)
+                if found:
+                    break
+                stop_ns *= 2
+            else:
+                fail(f"no settled oscillation in band {band} at vc = {share} VDD, see {sub}")
+            results[band] = found
+            guess = found[0] / 1e9 / 1.12 * 0.9
+        return share, results
+
+    if args.jobs > 1:
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            by_share = dict(pool.map(run_share, VC_SHARES))
+    else:
+        by_share = dict(map(run_share, VC_SHARES))
+    table = {band: {share: by_share[share][band] for share in VC_SHARES} for band in bands}
+
+    frequency = {band: [table[band][share][0] / 1e9 for share in VC_SHARES] for band in bands}
+    with open(os.path.join(folder, "bands.csv"), "w") as handle:
+        handle.write("band," + ",".join(f"f_ghz_vc{share}" for share in VC_SHARES) + "\n")
+        for band in bands:
+            handle.write(f"{band}," + ",".join(f"{f:.4f}" for f in frequency[band]) + "\n")
+            print(f"band {band:2d}: " + " ".join(f"{f:6.3f}" for f in frequency[band]))
+
+    overlaps = []
+    for band in list(bands)[:-1]:
+        fast, slow = frequency[band], frequency[band + 1]
+        common = min(max(fast), max(slow)) - max(min(fast), min(slow))
+        span = min(max(fast) - min(fast), max(slow) - min(slow))
+        overlaps.append(100 * common / span)
+
+    if list(bands) != list(ALL_BANDS):
+        return
+
+    target = min(bands, key=lambda b: min(abs(f - 2.5) for f in frequency[b]))
+    vc_index = min(range(3), key=lambda i: abs(frequency[target][i] - 2.5))
+    ramp_share = 100 * table[target][VC_SHARES[vc_index]][1]
+
+    centre = min(bands, key=lambda b: abs(frequency[b][1] - 2.0))
+    low, mid, high = frequency[centre]
+    kvf = (high - low) / ((VC_SHARES[2] - VC_SHARES[0]) * vdd) / mid
+
+    print(f"f_low_ghz = {min(frequency[max(bands)]):.4f}")
+    print(f"f_high_ghz = {max(frequency[min(bands)]):.4f}")
+    print(f"overlap_min_pct = {min(overlaps):.2f}")
+    print(f"ramp_share_pct = {ramp_share:.2f}")
+    print(f"kvf_per_v = {kvf:.4f}")
+
+
+if __name__ == "__main__":
+    main()
