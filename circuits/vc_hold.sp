@@ -33,196 +33,84 @@ Rbottom tap0 ladder_bottom {678*res_scale}
 Nfoot ladder_bottom hold_p vss vss nmos_lvt l=21n nfin=128 $ small drop against the end resistor
 
 * code inverters
-Nl0_n_p l0_n l0 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nl0_n_n l0_n l0 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nl1_n_p l1_n l1 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nl1_n_n l1_n l1 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nl2_n_p l2_n l2 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nl2_n_n l2_n l2 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nl3_n_p l3_n l3 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nl3_n_n l3_n l3 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
+Nl0_n_p l0_n l0 vdd vdd pmos_lvt l=42n nfin=16 $ 1536 fins of tree gate
+Nl0_n_n l0_n l0 vss vss nmos_lvt l=42n nfin=16 $ 1536 fins of tree gate
+Nl1_n_p l1_n l1 vdd vdd pmos_lvt l=42n nfin=16 $ 1024 fins of tree gate
+Nl1_n_n l1_n l1 vss vss nmos_lvt l=42n nfin=16 $ 1024 fins of tree gate
+Nl2_n_p l2_n l2 vdd vdd pmos_lvt l=42n nfin=16 $ 768 fins of tree gate
+Nl2_n_n l2_n l2 vss vss nmos_lvt l=42n nfin=16 $ 768 fins of tree gate
+Nl3_n_p l3_n l3 vdd vdd pmos_lvt l=42n nfin=16 $ 512 fins of tree gate
+Nl3_n_n l3_n l3 vss vss nmos_lvt l=42n nfin=16 $ 512 fins of tree gate
 
-* predecode
-Nlow0_n_pa low0_n l0_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow0_n_pb low0_n l1_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow0_n_na low0_n l0_n low0_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow0_n_nb low0_s l1_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow0_p low0 low0_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow0_n low0 low0_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow1_n_pa low1_n l0 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow1_n_pb low1_n l1_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow1_n_na low1_n l0 low1_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow1_n_nb low1_s l1_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow1_p low1 low1_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow1_n low1 low1_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow2_n_pa low2_n l0_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow2_n_pb low2_n l1 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow2_n_na low2_n l0_n low2_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow2_n_nb low2_s l1 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow2_p low2 low2_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow2_n low2 low2_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow3_n_pa low3_n l0 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow3_n_pb low3_n l1 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow3_n_na low3_n l0 low3_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow3_n_nb low3_s l1 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow3_p low3 low3_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nlow3_n low3 low3_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh0_n_pa high0_n l2_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh0_n_pb high0_n l3_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh0_n_na high0_n l2_n high0_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh0_n_nb high0_s l3_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh0_p high0 high0_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh0_n high0 high0_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh1_n_pa high1_n l2 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh1_n_pb high1_n l3_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh1_n_na high1_n l2 high1_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh1_n_nb high1_s l3_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh1_p high1 high1_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh1_n high1 high1_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh2_n_pa high2_n l2_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh2_n_pb high2_n l3 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh2_n_na high2_n l2_n high2_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh2_n_nb high2_s l3 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh2_p high2 high2_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh2_n high2 high2_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh3_n_pa high3_n l2 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh3_n_pb high3_n l3 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh3_n_na high3_n l2 high3_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh3_n_nb high3_s l3 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh3_p high3 high3_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nhigh3_n high3 high3_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
+* select tree, l0 level
+* the levels widen toward the root, where fewer gates share the code
+* line load, and the four in series stay below one 32-fin gate
+Ntap0_n tap0 l0_n pair0 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap0_p tap0 l0 pair0 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap1_n tap1 l0 pair0 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap1_p tap1 l0_n pair0 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap2_n tap2 l0_n pair1 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap2_p tap2 l0 pair1 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap3_n tap3 l0 pair1 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap3_p tap3 l0_n pair1 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap4_n tap4 l0_n pair2 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap4_p tap4 l0 pair2 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap5_n tap5 l0 pair2 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap5_p tap5 l0_n pair2 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap6_n tap6 l0_n pair3 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap6_p tap6 l0 pair3 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap7_n tap7 l0 pair3 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap7_p tap7 l0_n pair3 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap8_n tap8 l0_n pair4 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap8_p tap8 l0 pair4 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap9_n tap9 l0 pair4 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap9_p tap9 l0_n pair4 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap10_n tap10 l0_n pair5 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap10_p tap10 l0 pair5 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap11_n tap11 l0 pair5 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap11_p tap11 l0_n pair5 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap12_n tap12 l0_n pair6 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap12_p tap12 l0 pair6 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap13_n tap13 l0 pair6 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap13_p tap13 l0_n pair6 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap14_n tap14 l0_n pair7 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap14_p tap14 l0 pair7 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap15_n tap15 l0 pair7 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap15_p tap15 l0_n pair7 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
 
-* tap select
-Nsel0_n_pa sel0_n low0 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel0_n_pb sel0_n high0 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel0_n_na sel0_n low0 sel0_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel0_n_nb sel0_s high0 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel0_p sel0 sel0_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel0_n sel0 sel0_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel1_n_pa sel1_n low1 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel1_n_pb sel1_n high0 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel1_n_na sel1_n low1 sel1_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel1_n_nb sel1_s high0 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel1_p sel1 sel1_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel1_n sel1 sel1_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel2_n_pa sel2_n low2 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel2_n_pb sel2_n high0 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel2_n_na sel2_n low2 sel2_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel2_n_nb sel2_s high0 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel2_p sel2 sel2_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel2_n sel2 sel2_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel3_n_pa sel3_n low3 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel3_n_pb sel3_n high0 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel3_n_na sel3_n low3 sel3_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel3_n_nb sel3_s high0 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel3_p sel3 sel3_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel3_n sel3 sel3_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel4_n_pa sel4_n low0 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel4_n_pb sel4_n high1 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel4_n_na sel4_n low0 sel4_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel4_n_nb sel4_s high1 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel4_p sel4 sel4_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel4_n sel4 sel4_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel5_n_pa sel5_n low1 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel5_n_pb sel5_n high1 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel5_n_na sel5_n low1 sel5_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel5_n_nb sel5_s high1 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel5_p sel5 sel5_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel5_n sel5 sel5_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel6_n_pa sel6_n low2 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel6_n_pb sel6_n high1 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel6_n_na sel6_n low2 sel6_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel6_n_nb sel6_s high1 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel6_p sel6 sel6_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel6_n sel6 sel6_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel7_n_pa sel7_n low3 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel7_n_pb sel7_n high1 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel7_n_na sel7_n low3 sel7_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel7_n_nb sel7_s high1 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel7_p sel7 sel7_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel7_n sel7 sel7_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel8_n_pa sel8_n low0 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel8_n_pb sel8_n high2 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel8_n_na sel8_n low0 sel8_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel8_n_nb sel8_s high2 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel8_p sel8 sel8_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel8_n sel8 sel8_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel9_n_pa sel9_n low1 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel9_n_pb sel9_n high2 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel9_n_na sel9_n low1 sel9_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel9_n_nb sel9_s high2 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel9_p sel9 sel9_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel9_n sel9 sel9_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel10_n_pa sel10_n low2 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel10_n_pb sel10_n high2 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel10_n_na sel10_n low2 sel10_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel10_n_nb sel10_s high2 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel10_p sel10 sel10_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel10_n sel10 sel10_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel11_n_pa sel11_n low3 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel11_n_pb sel11_n high2 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel11_n_na sel11_n low3 sel11_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel11_n_nb sel11_s high2 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel11_p sel11 sel11_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel11_n sel11 sel11_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel12_n_pa sel12_n low0 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel12_n_pb sel12_n high3 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel12_n_na sel12_n low0 sel12_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel12_n_nb sel12_s high3 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel12_p sel12 sel12_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel12_n sel12 sel12_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel13_n_pa sel13_n low1 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel13_n_pb sel13_n high3 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel13_n_na sel13_n low1 sel13_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel13_n_nb sel13_s high3 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel13_p sel13 sel13_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel13_n sel13 sel13_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel14_n_pa sel14_n low2 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel14_n_pb sel14_n high3 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel14_n_na sel14_n low2 sel14_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel14_n_nb sel14_s high3 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel14_p sel14 sel14_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel14_n sel14 sel14_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel15_n_pa sel15_n low3 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel15_n_pb sel15_n high3 vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel15_n_na sel15_n low3 sel15_s vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel15_n_nb sel15_s high3 vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel15_p sel15 sel15_n vdd vdd pmos_lvt l=42n nfin=2 $ logic, speed uncritical
-Nsel15_n sel15 sel15_n vss vss nmos_lvt l=42n nfin=2 $ logic, speed uncritical
+* l1 level
+Npair0_n pair0 l1_n quad0 vss nmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair0_p pair0 l1 quad0 vdd pmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair1_n pair1 l1 quad0 vss nmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair1_p pair1 l1_n quad0 vdd pmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair2_n pair2 l1_n quad1 vss nmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair2_p pair2 l1 quad1 vdd pmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair3_n pair3 l1 quad1 vss nmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair3_p pair3 l1_n quad1 vdd pmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair4_n pair4 l1_n quad2 vss nmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair4_p pair4 l1 quad2 vdd pmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair5_n pair5 l1 quad2 vss nmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair5_p pair5 l1_n quad2 vdd pmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair6_n pair6 l1_n quad3 vss nmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair6_p pair6 l1 quad3 vdd pmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair7_n pair7 l1 quad3 vss nmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair7_p pair7 l1_n quad3 vdd pmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
 
-* tap switches
-Ntap0_n tap0 sel0 level vss nmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap0_p tap0 sel0_n level vdd pmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap1_n tap1 sel1 level vss nmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap1_p tap1 sel1_n level vdd pmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap2_n tap2 sel2 level vss nmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap2_p tap2 sel2_n level vdd pmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap3_n tap3 sel3 level vss nmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap3_p tap3 sel3_n level vdd pmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap4_n tap4 sel4 level vss nmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap4_p tap4 sel4_n level vdd pmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap5_n tap5 sel5 level vss nmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap5_p tap5 sel5_n level vdd pmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap6_n tap6 sel6 level vss nmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap6_p tap6 sel6_n level vdd pmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap7_n tap7 sel7 level vss nmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap7_p tap7 sel7_n level vdd pmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap8_n tap8 sel8 level vss nmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap8_p tap8 sel8_n level vdd pmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap9_n tap9 sel9 level vss nmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap9_p tap9 sel9_n level vdd pmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap10_n tap10 sel10 level vss nmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap10_p tap10 sel10_n level vdd pmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap11_n tap11 sel11 level vss nmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap11_p tap11 sel11_n level vdd pmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap12_n tap12 sel12 level vss nmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap12_p tap12 sel12_n level vdd pmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap13_n tap13 sel13 level vss nmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap13_p tap13 sel13_n level vdd pmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap14_n tap14 sel14 level vss nmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap14_p tap14 sel14_n level vdd pmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap15_n tap15 sel15 level vss nmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
-Ntap15_p tap15 sel15_n level vdd pmos_lvt l=21n nfin=32 $ low on-resistance mid-rail
+* l2 level
+Nquad0_n quad0 l2_n half0 vss nmos_lvt l=21n nfin=192 $ about 40 ohm mid-rail
+Nquad0_p quad0 l2 half0 vdd pmos_lvt l=21n nfin=192 $ about 40 ohm mid-rail
+Nquad1_n quad1 l2 half0 vss nmos_lvt l=21n nfin=192 $ about 40 ohm mid-rail
+Nquad1_p quad1 l2_n half0 vdd pmos_lvt l=21n nfin=192 $ about 40 ohm mid-rail
+Nquad2_n quad2 l2_n half1 vss nmos_lvt l=21n nfin=192 $ about 40 ohm mid-rail
+Nquad2_p quad2 l2 half1 vdd pmos_lvt l=21n nfin=192 $ about 40 ohm mid-rail
+Nquad3_n quad3 l2 half1 vss nmos_lvt l=21n nfin=192 $ about 40 ohm mid-rail
+Nquad3_p quad3 l2_n half1 vdd pmos_lvt l=21n nfin=192 $ about 40 ohm mid-rail
+
+* l3 level
+Nhalf0_n half0 l3_n level vss nmos_lvt l=21n nfin=256 $ about 30 ohm mid-rail
+Nhalf0_p half0 l3 level vdd pmos_lvt l=21n nfin=256 $ about 30 ohm mid-rail
+Nhalf1_n half1 l3 level vss nmos_lvt l=21n nfin=256 $ about 30 ohm mid-rail
+Nhalf1_p half1 l3_n level vdd pmos_lvt l=21n nfin=256 $ about 30 ohm mid-rail
 
 * hold switches
 Nvc_n level hold_p vc vss nmos_lvt l=21n nfin=32 $ on-resistance against leakage
@@ -236,6 +124,10 @@ Cw_hold_n hold_n vss {0.15f*wire_scale}
 Cw_hold_p hold_p vss {0.15f*wire_scale}
 Cw_ladder_top ladder_top vss {0.15f*wire_scale}
 Cw_ladder_bottom ladder_bottom vss {0.15f*wire_scale}
+Cw_l0_n l0_n vss {0.15f*wire_scale}
+Cw_l1_n l1_n vss {0.15f*wire_scale}
+Cw_l2_n l2_n vss {0.15f*wire_scale}
+Cw_l3_n l3_n vss {0.15f*wire_scale}
 Cw_tap0 tap0 vss {0.15f*wire_scale}
 Cw_tap1 tap1 vss {0.15f*wire_scale}
 Cw_tap2 tap2 vss {0.15f*wire_scale}
@@ -252,81 +144,19 @@ Cw_tap12 tap12 vss {0.15f*wire_scale}
 Cw_tap13 tap13 vss {0.15f*wire_scale}
 Cw_tap14 tap14 vss {0.15f*wire_scale}
 Cw_tap15 tap15 vss {0.15f*wire_scale}
-Cw_l0_n l0_n vss {0.15f*wire_scale}
-Cw_l1_n l1_n vss {0.15f*wire_scale}
-Cw_l2_n l2_n vss {0.15f*wire_scale}
-Cw_l3_n l3_n vss {0.15f*wire_scale}
-Cw_low0 low0 vss {0.15f*wire_scale}
-Cw_low0_n low0_n vss {0.15f*wire_scale}
-Cw_low1 low1 vss {0.15f*wire_scale}
-Cw_low1_n low1_n vss {0.15f*wire_scale}
-Cw_low2 low2 vss {0.15f*wire_scale}
-Cw_low2_n low2_n vss {0.15f*wire_scale}
-Cw_low3 low3 vss {0.15f*wire_scale}
-Cw_low3_n low3_n vss {0.15f*wire_scale}
-Cw_high0 high0 vss {0.15f*wire_scale}
-Cw_high0_n high0_n vss {0.15f*wire_scale}
-Cw_high1 high1 vss {0.15f*wire_scale}
-Cw_high1_n high1_n vss {0.15f*wire_scale}
-Cw_high2 high2 vss {0.15f*wire_scale}
-Cw_high2_n high2_n vss {0.15f*wire_scale}
-Cw_high3 high3 vss {0.15f*wire_scale}
-Cw_high3_n high3_n vss {0.15f*wire_scale}
-Cw_low0_s low0_s vss {0.15f*wire_scale}
-Cw_low1_s low1_s vss {0.15f*wire_scale}
-Cw_low2_s low2_s vss {0.15f*wire_scale}
-Cw_low3_s low3_s vss {0.15f*wire_scale}
-Cw_high0_s high0_s vss {0.15f*wire_scale}
-Cw_high1_s high1_s vss {0.15f*wire_scale}
-Cw_high2_s high2_s vss {0.15f*wire_scale}
-Cw_high3_s high3_s vss {0.15f*wire_scale}
-Cw_sel0 sel0 vss {0.15f*wire_scale}
-Cw_sel1 sel1 vss {0.15f*wire_scale}
-Cw_sel2 sel2 vss {0.15f*wire_scale}
-Cw_sel3 sel3 vss {0.15f*wire_scale}
-Cw_sel4 sel4 vss {0.15f*wire_scale}
-Cw_sel5 sel5 vss {0.15f*wire_scale}
-Cw_sel6 sel6 vss {0.15f*wire_scale}
-Cw_sel7 sel7 vss {0.15f*wire_scale}
-Cw_sel8 sel8 vss {0.15f*wire_scale}
-Cw_sel9 sel9 vss {0.15f*wire_scale}
-Cw_sel10 sel10 vss {0.15f*wire_scale}
-Cw_sel11 sel11 vss {0.15f*wire_scale}
-Cw_sel12 sel12 vss {0.15f*wire_scale}
-Cw_sel13 sel13 vss {0.15f*wire_scale}
-Cw_sel14 sel14 vss {0.15f*wire_scale}
-Cw_sel15 sel15 vss {0.15f*wire_scale}
-Cw_sel0_n sel0_n vss {0.15f*wire_scale}
-Cw_sel1_n sel1_n vss {0.15f*wire_scale}
-Cw_sel2_n sel2_n vss {0.15f*wire_scale}
-Cw_sel3_n sel3_n vss {0.15f*wire_scale}
-Cw_sel4_n sel4_n vss {0.15f*wire_scale}
-Cw_sel5_n sel5_n vss {0.15f*wire_scale}
-Cw_sel6_n sel6_n vss {0.15f*wire_scale}
-Cw_sel7_n sel7_n vss {0.15f*wire_scale}
-Cw_sel8_n sel8_n vss {0.15f*wire_scale}
-Cw_sel9_n sel9_n vss {0.15f*wire_scale}
-Cw_sel10_n sel10_n vss {0.15f*wire_scale}
-Cw_sel11_n sel11_n vss {0.15f*wire_scale}
-Cw_sel12_n sel12_n vss {0.15f*wire_scale}
-Cw_sel13_n sel13_n vss {0.15f*wire_scale}
-Cw_sel14_n sel14_n vss {0.15f*wire_scale}
-Cw_sel15_n sel15_n vss {0.15f*wire_scale}
-Cw_sel0_s sel0_s vss {0.15f*wire_scale}
-Cw_sel1_s sel1_s vss {0.15f*wire_scale}
-Cw_sel2_s sel2_s vss {0.15f*wire_scale}
-Cw_sel3_s sel3_s vss {0.15f*wire_scale}
-Cw_sel4_s sel4_s vss {0.15f*wire_scale}
-Cw_sel5_s sel5_s vss {0.15f*wire_scale}
-Cw_sel6_s sel6_s vss {0.15f*wire_scale}
-Cw_sel7_s sel7_s vss {0.15f*wire_scale}
-Cw_sel8_s sel8_s vss {0.15f*wire_scale}
-Cw_sel9_s sel9_s vss {0.15f*wire_scale}
-Cw_sel10_s sel10_s vss {0.15f*wire_scale}
-Cw_sel11_s sel11_s vss {0.15f*wire_scale}
-Cw_sel12_s sel12_s vss {0.15f*wire_scale}
-Cw_sel13_s sel13_s vss {0.15f*wire_scale}
-Cw_sel14_s sel14_s vss {0.15f*wire_scale}
-Cw_sel15_s sel15_s vss {0.15f*wire_scale}
+Cw_pair0 pair0 vss {0.15f*wire_scale}
+Cw_pair1 pair1 vss {0.15f*wire_scale}
+Cw_pair2 pair2 vss {0.15f*wire_scale}
+Cw_pair3 pair3 vss {0.15f*wire_scale}
+Cw_pair4 pair4 vss {0.15f*wire_scale}
+Cw_pair5 pair5 vss {0.15f*wire_scale}
+Cw_pair6 pair6 vss {0.15f*wire_scale}
+Cw_pair7 pair7 vss {0.15f*wire_scale}
+Cw_quad0 quad0 vss {0.15f*wire_scale}
+Cw_quad1 quad1 vss {0.15f*wire_scale}
+Cw_quad2 quad2 vss {0.15f*wire_scale}
+Cw_quad3 quad3 vss {0.15f*wire_scale}
+Cw_half0 half0 vss {0.15f*wire_scale}
+Cw_half1 half1 vss {0.15f*wire_scale}
 Cw_level level vss {0.15f*wire_scale}
 .ends

@@ -15,19 +15,24 @@ The filter is passive. R1 carries the detector output to vc, R2 and C form the z
 
 ## Hold circuit
 
-A resistor ladder between two supply switches gives 16 taps from 0.3 to 0.7 VDD, with tap k at (0.3 + 0.4·k/15)·VDD and k = 8·l3 + 4·l2 + 2·l1 + l0. A two-level decoder (NAND2 predecode of l1 l0 and of l3 l2, then a NAND2 for each tap) closes one transmission gate onto an internal bus. Two hold transmission gates connect that bus to vc and to vcap. When hold is high the ladder is on and both outputs are forced to the selected tap. When hold is low both hold gates and both supply switches are open, so the ladder draws no current.
+A resistor ladder between two supply switches gives 16 taps from 0.3 to 0.7 VDD, with tap k at (0.3 + 0.4·k/15)·VDD and k = 8·l3 + 4·l2 + 2·l1 + l0. A binary tree of transmission gates picks the tap. At the first level l0 selects one tap of each pair, and l1, l2 and l3 select among the pairs, quads and halves, so four gates in series connect the selected tap to an internal bus (level). Each level is driven directly by its code bit and by an inverter. Two hold transmission gates connect the bus to vc and to vcap. When hold is high the ladder is on and both outputs are forced to the selected tap. When hold is low both hold gates and both supply switches are open, so the ladder draws no current.
 
-The ladder is low in resistance because the detector keeps pulling vc through R1 while it is held, and the tap error is that current times the resistance of the ladder, tap gate and hold gate. The same resistance, with C, sets the settling of vcap. The ladder therefore draws about 290 µA at tt, 230 µA at ss_hot and 380 µA at ff_cold (supply current of an operating point with hold high, outside the benches), which is paid only while hold is high.
+The ladder is low in resistance because the detector keeps pulling vc through R1 while it is held, and the tap error is that current times the resistance of the ladder, the select tree and the hold gate. The same resistance, with C, sets the settling of vcap. The ladder therefore draws about 290 µA at tt, 230 µA at ss_hot and 380 µA at ff_cold (supply current of an operating point with hold high, outside the benches), which is paid only while hold is high.
 
 | Device | Size | Reason |
 |---|---|---|
 | ladder unit (Rtap1 to Rtap15) | 64 Ohm | 2.4 kOhm ladder, about 600 Ohm at a middle tap |
 | end resistors Rtop, Rbottom | 663 Ohm, 678 Ohm | 11.25 units less the supply switch resistance at tt (57 and 42 Ohm) |
 | supply switches Nhead, Nfoot | LVT, 128 fins, l = 21 nm | drop small against the end resistors at every corner |
-| tap gates | LVT, 32 fins each side, l = 21 nm | about 250 Ohm at mid-rail at tt |
+| tree gates, l0 level | LVT, 96 fins each side, l = 21 nm | about 80 Ohm at mid-rail at tt |
+| tree gates, l1 level | LVT, 128 fins each side, l = 21 nm | about 60 Ohm |
+| tree gates, l2 level | LVT, 192 fins each side, l = 21 nm | about 40 Ohm |
+| tree gates, l3 level | LVT, 256 fins each side, l = 21 nm | about 30 Ohm, about 220 Ohm for the four in series |
 | hold gates on vc and vcap | LVT, 32 fins each side, l = 21 nm | on-resistance traded against leakage after release |
 | hold buffers | 2 fins, then two stages of 8 fins | light load on the hold port, about 200 fins of gate to drive |
-| decoder gates | LVT, 2 fins, l = 42 nm | speed is uncritical |
+| code inverters | LVT, 16 fins, l = 42 nm | 512 to 1536 fins of tree gate each |
+
+The block has 80 transistors. The levels widen toward the root because fewer gates share each code line there. Note that each code port carries the gate load of its tree level (1536 fins on l0, 1024 on l1, 768 on l2 and 512 on l3), which the controller side must drive.
 
 ## Window comparator
 
@@ -66,10 +71,10 @@ Each figure was made by `signoff sim signoff/jinrel.toml BENCH --corner CORNER` 
 | filter_atten_250_db | 43.9 | 47.1 | 40.1 |
 | filter_atten_500_db | 50.0 | 53.1 | 46.1 |
 | filter_ripple_500_mv | 1.42 | 0.94 | 2.32 |
-| hold_tap_err_mv | 5.48 | 8.63 | 4.74 |
-| hold_settle_ns | 99.7 | 154.7 | 60.1 |
-| hold_leak_mv | 0.12 | 1.71 | 0.15 |
-| hold_release_step_mv | 0.05 | 0.45 | 0.07 |
+| hold_tap_err_mv | 5.30 | 8.41 | 4.62 |
+| hold_settle_ns | 97.3 | 150.0 | 59.0 |
+| hold_leak_mv | 0.11 | 0.64 | 0.15 |
+| hold_release_step_mv | 0.04 | 0.03 | 0.06 |
 | win_hi_frac | 0.755 | 0.776 | 0.740 |
 | win_lo_frac | 0.253 | 0.257 | 0.248 |
 
@@ -85,4 +90,6 @@ Both comparator thresholds are inside 0.25 and 0.75 ± 0.05 VDD at the three cor
 
 **High threshold out of range with a plain skewed inverter.** A sweep of ratioed inverters (SLVT or LVT PMOS of 2 to 8 fins against stacks of one to four LVT or RVT NMOS) put the high trip point at best between 0.694 and 0.802 VDD over the corners, among the runs that completed. It rose when hot, most likely because the PMOS ran near its threshold and the NMOS well above it. Some DC sweeps of the longer RVT stacks did not finish at ff_cold, which is a further reason to keep stacks short. Diode-connected devices in series with the weak side fixed both sides, giving 0.740 to 0.776 VDD high and 0.248 to 0.257 VDD low.
 
-**Leakage after release at ss_hot (open).** With the ladder off, the bus floats up to about 0.61 V at ss_hot, so the open hold gates see up to 0.27 V and vc drifts 1.7 mV in 500 ns (about 55 nA into 16 pF). In lock this current through R1 is a static offset of about 7 mV on vc. A smaller drift would need the bus held near vc after release, or hold gates of lower leakage with more fins to keep the settling.
+**Leakage after release at ss_hot (open).** With the ladder off, the bus floats up to about 0.61 V at ss_hot, so the open hold gates see up to 0.27 V. With the NAND decoder the bus was there within 50 ns of release and vc drifted 1.7 mV in 500 ns (about 55 nA into 16 pF). The select tree adds the junctions of the whole conducting path to the bus, so it rises more slowly (0.37 V at 50 ns and 0.59 V at 550 ns after release at code 0, from a separate transient of the bench circuit), and the bench drift fell to 0.64 mV. The bus still approaches the same voltage, so in lock the leakage through R1 is still a static offset of about 7 mV on vc. A smaller offset would need the bus held near vc after release, or hold gates of lower leakage with more fins to keep the settling.
+
+**Decoder cost in the loop deck.** The first hold circuit decoded the code with static NAND2 gates (4 code inverters, 8 predecode gates with inverters, 16 select gates with inverters) and switched each tap with its own transmission gate. Its 196 transistors were half the devices of the transistor loop deck, and since the BSIM-CMG evaluation per device sets that deck's run time, the loop deck took about 35 CPU minutes a corner against a 30-minute aim. The decoder and tap gates were replaced by the select tree (30 gates and 4 inverters), which brought the block to 80 transistors. The tree gates were widened so that the four in series have less resistance than the one 32-fin tap gate that they replace, and every hold figure is equal to or better than before at the three corners. A single transient of the tran bench circuit (code 0 at ss_hot) took 26 s of CPU against 60 s for the first circuit.
