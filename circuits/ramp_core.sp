@@ -15,6 +15,17 @@ Npb rb gb isrc vdd pmos_slvt l=21n nfin=16 $ small drop at full current
 Nna ra ga vss vss nmos_lvt l=21n nfin=24 $ empties the largest bank within the idle half
 Nnb rb gb vss vss nmos_lvt l=21n nfin=24 $ empties the largest bank within the idle half
 
+* start-up breaker
+* With q and qb both high both ramps charge, both comparators trip and the latch holds
+* that state, which is where a slow supply ramp leaves the oscillator. The stack resets
+* rb in that state. An idle copy on ra keeps the two ramps' loads equal.
+Nbreak1 rb q break vss nmos_lvt l=21n nfin=24 $ outruns isrc with rb above trip
+Nbreak2 break qb vss vss nmos_lvt l=21n nfin=24 $ outruns isrc with rb above trip
+Nidle1 ra vss idle vss nmos_lvt l=21n nfin=24 $ load match for Nbreak1
+Nidle2 idle vss vss vss nmos_lvt l=21n nfin=24 $ load match for Nbreak2
+
 Cw1 ga vss {0.15f*wire_scale}
 Cw2 gb vss {0.15f*wire_scale}
+Cw3 break vss {0.15f*wire_scale}
+Cw4 idle vss {0.15f*wire_scale}
 .ends

@@ -1,0 +1,465 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import (  # noqa: E402
+    MeasureError,
+    crossings,
+    load_wrdata,
+    lock_drift_deg,
+    mean_power_mw,
+    period_jitter_pp,
+    spurs_dbc,
+)
+
+F_REF = 250e6
+RATIO = 8
+F_TARGET = RATIO * F_REF
+REF_PERIOD = 1.0 / F_REF
+BANDS = 16
+TAPS = 16
+SWEEP_TAPS = (0, 15)
+BAND_STEP_GUESS = 1.12
+PHASE_OFFSET_DEG = 45.0
+
+MAX_STEP = "2.5p"
+SWEEP_STOP_NS = 8.0
+SWEEP_MEASURE_NS = 6.0
+RELEASE_NS = 10.0
+SETTLE_CYCLES = 110
+DRIFT_CYCLES = 16
+WINDOW_CYCLES = 32
+
+STAND_INS = (
+    "cgm_bias", "vi_conv", "relax_osc", "clk_buf", "div345", "div2",
+    "xor_pd", "loop_filter", "vc_hold", "win_comp",
+)
+KIT_BUFFER = "BUFx2_ASAP7_75t_R"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set (run the bench through signoff)")
+    return value
+
+
+def stand_ins():
+    # LOOP_BEHAV=vi_conv,relax_osc swaps behavioural stand-ins in for those blocks
+    names = [name.strip() for name in os.environ.get("LOOP_BEHAV", "").split(",") if name.strip()]
+    if names == ["all"]:
+        names = list(STAND_INS)
+    unknown = [name for name in names if name not in STAND_INS]
+    if unknown:
+        raise BenchError(f"LOOP_BEHAV names no stand-in for {', '.join(unknown)}")
+    return names
+
+
+class Setup:
+    def __init__(self):
+        self.root = Path.cwd().resolve()
+        self.work = Path(environment("SIGNOFF_DIR")).resolve()
+        self.header = Path(environment("SIGNOFF_HEADER")).resolve()
+        self.netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.behav = stand_ins()
+        self.work.mkdir(parents=True, exist_ok=True)
+        self.buffer = self.kit_buffer()
+        self.includes = self.cell_includes()
+        self.taps = measure_taps(self)
+
+    def kit_buffer(self):
+        # the kit's CDL names devices M..., which the OSDI models will not take
+        source = Path(environment("PDK_ROOT")) / "asap7" / "netlist" / "asap7sc7p5t_28_R.cdl"
+        try:
+            text = source.read_text()
+        except OSError as error:
+            raise BenchError(f"cannot read the kit netlist {source}: {error.strerror}") from None
+        match = re.search(rf"^\.SUBCKT {KIT_BUFFER} .*?^\.ENDS", text, re.M | re.S | re.I)
+        if not match:
+            raise BenchError(f"{KIT_BUFFER} not found in {source}")
+        lines = []
+        for line in match.group(0).splitlines():
+            if re.match(r"^M", line, re.I):
+                line = "N" + line[1:]
+                line = re.sub(r"\s+w=\S+", "", line, flags=re.I)
+            lines.append(line)
+        path = self.work / "kit_buffer.sp"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def cell_includes(self):
+        lines = [f".include {self.header}"]
+        leaves = [name for name in self.behav if name != "relax_osc"]
+        if leaves:
+            kept = []
+            skipping = False
+            for line in self.netlist.read_text().splitlines():
+                start = re.match(r"^\s*\.subckt\s+(\S+)", line, re.I)
+                if start and start.group(1).lower() in leaves:
+                    skipping = True
+                if not skipping:
+                    kept.append(line)
+                if skipping and re.match(r"^\s*\.ends\b", line, re.I):
+                    skipping = False
+            mixed = self.work / "cells_mixed.spice"
+            mixed.write_text("\n".join(kept) + "\n")
+            lines.append(f".include {mixed}")
+        else:
+            lines.append(f".include {self.netlist}")
+        for name in self.behav:
+            lines.append(f".include {self.root / 'behav' / (name + '.sp')}")
+        if "relax_osc" not in self.behav:
+            lines.append(f".include {self.root / 'circuits' / 'relax_osc.sp'}")
+        lines.append(f".include {self.root / 'circuits' / 'jinrel_core.sp'}")
+        lines.append(f".include {self.buffer}")
+        return lines
+
+    def tap_volts(self, tap):
+        return self.taps[tap]
+
+
+# deck text
+
+PORT_ORDER = (["en", "ref", "clk_out", "clk_div"] + [f"t{k}" for k in range(1, BANDS)]
+              + ["s0", "s1", "hold", "l0", "l1", "l2", "l3", "vc_hi", "vc_lo"])
+
+
+def core_instance(setup, name, band, tap, ref, hold):
+    # logic inputs come through 1 kOhm from the rails, and every port gets its wire load
+    levels = {f"t{k}": k <= band for k in range(1, BANDS)}
+    levels.update({"s0": True, "s1": False, "en": True})
+    levels.update({f"l{bit}": bool(tap >> bit & 1) for bit in range(4)})
+    nets = {port: f"{port}_{name}" for port in PORT_ORDER}
+    nets["ref"] = ref
+    lines = [f"* {name}: band {band}, tap {tap}"]
+    for port, high in levels.items():
+        lines.append(f"r{port}_{name} {nets[port]} {'logic_high' if high else '0'} 1k")
+    lines.append(f"rhold_{name} {nets['hold']} {hold} 1k")
+    for port in PORT_ORDER:
+        if port != "ref":
+            lines.append(f"cw{port}_{name} {nets[port]} 0 {{0.5f*wire_scale}}")
+    lines.append(f"cload_clk_out_{name} {nets['clk_out']} 0 20f")
+    for port in ("clk_div", "vc_hi", "vc_lo"):
+        lines.append(f"cload_{port}_{name} {nets[port]} 0 1f")
+    lines.append(f"x{name} vdd_core 0 " + " ".join(nets[port] for port in PORT_ORDER) + " jinrel_core")
+
+    # the filter starts at the tap, so the hold has nothing to charge
+    volts = setup.tap_volts(tap)
+    preset = f"v(x{name}.vc)={volts:.6f} v(x{name}.vcap)={volts:.6f}"
+
+    # the oscillator's operating point has q and qb both high, so the latch is preset
+    if "relax_osc" not in setup.behav:
+        preset += f" v(x{name}.q)=0 v(x{name}.qb)={setup.vdd:.4f}"
+    return lines, preset, nets
+
+
+def deck(setup, title, body, presets, stop_ns, saves, data, accounting=False):
+    lines = [title] + setup.includes + [
+        ".options method=trap rshunt=1e12",
+        "vcore vdd_core 0 {vdd}",
+        "vbench vdd_bench 0 {vdd}",
+        "rhigh vdd_bench logic_high 10",
+    ] + body
+    lines.append(".ic " + " ".join(presets))
+
+    # the operating point of several cores in parallel does not converge (TSPC nodes,
+    # the buffer's fighting inverters), so every deck starts from the presets under uic
+    lines += [
+        f".tran {MAX_STEP} {stop_ns:.4f}n 0 {MAX_STEP} uic",
+        ".save " + " ".join(saves),
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data} " + " ".join(saves),
+    ]
+    if accounting:
+        lines.append("rusage all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(setup, name, text, stop_ns):
+    path = setup.work / f"{name}.sp"
+    log = setup.work / f"{name}.log"
+    data = setup.work / f"{name}.dat"
+    path.write_text(text)
+    if data.exists():
+        data.unlink()
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=setup.work,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    report = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {path.name} (see {log})")
+
+    # ngspice can exit 0 after an abort, so the log and the data's last time are checked too
+    for pattern in (r"timestep too small", r"aborted", r"^\s*error", r"no such vector", r"could not find"):
+        if re.search(pattern, report, re.I | re.M):
+            raise BenchError(f"ngspice reported '{pattern}' on {path.name} (see {log})")
+    columns = load_wrdata(data)
+    if columns["time"][-1] < stop_ns * 1e-9 * (1 - 1e-6):
+        raise BenchError(f"{path.name} stopped at {columns['time'][-1]:.4g} s, before its end (see {log})")
+    return columns
+
+
+def rising_edges(columns, vector, level, t_start, t_stop, what, least=8):
+    edges = crossings(columns["time"], columns[vector], level, "rise")
+    edges = edges[(edges >= t_start) & (edges <= t_stop)]
+    if len(edges) < least:
+        raise BenchError(f"{what}: {len(edges)} rising edges from {1e9 * t_start:.1f} to {1e9 * t_stop:.1f} ns,"
+                         " so it does not run")
+    return edges
+
+
+def steady_frequency(edges, what):
+    half = len(edges) // 2
+    first = (edges[half] - edges[0]) / half
+    second = (edges[-1] - edges[half]) / (len(edges) - 1 - half)
+    mean = (edges[-1] - edges[0]) / (len(edges) - 1)
+    if abs(first - second) > 1e-2 * mean:
+        raise BenchError(f"{what}: frequency still moving ({1e-9 / first:.4f} then {1e-9 / second:.4f} GHz)")
+    return 1.0 / mean
+
+
+# hold levels
+
+def measure_taps(setup):
+    # The filter is preset to the ladder's own level at each tap, with the detector's
+    # mean (half the supply, reference low) pulling through R1, so that vcap does not
+    # start the loop off by the ladder's error.
+    body = ["vmid mid 0 {vdd/2}"]
+    for tap in range(TAPS):
+        bits = " ".join(f"l{bit}_{tap}" for bit in range(4))
+        for bit in range(4):
+            body.append(f"rl{bit}_{tap} l{bit}_{tap} {'logic_high' if tap >> bit & 1 else '0'} 1k")
+        body.append(f"xhold{tap} vdd_core 0 logic_high {bits} vc_{tap} vcap_{tap} vc_hold")
+        body.append(f"xfilter{tap} 0 mid vc_{tap} vcap_{tap} loop_filter")
+    lines = ["loop hold levels"] + setup.includes + [
+        ".options rshunt=1e12",
+        "vcore vdd_core 0 {vdd}",
+        "vbench vdd_bench 0 {vdd}",
+        "rhigh vdd_bench logic_high 10",
+    ] + body + [
+        ".control",
+        "op",
+        "print " + " ".join(f"v(vc_{tap})" for tap in range(TAPS)),
+        ".endc",
+        ".end",
+    ]
+    path = setup.work / "taps.sp"
+    log = setup.work / "taps.log"
+    path.write_text("\n".join(lines) + "\n")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=setup.work,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    report = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*error|aborted|failed", report, re.I | re.M):
+        raise BenchError(f"the hold level run failed (see {log})")
+    levels = {}
+    for tap in range(TAPS):
+        found = re.search(rf"^v\(vc_{tap}\)\s*=\s*(\S+)", report, re.M)
+        if not found:
+            raise BenchError(f"no level for tap {tap} in {log}")
+        levels[tap] = float(found.group(1))
+    ideal = [setup.vdd * (0.3 + 0.4 * tap / (TAPS - 1)) for tap in range(TAPS)]
+    worst = max(abs(levels[tap] - ideal[tap]) for tap in range(TAPS))
+    if worst > 0.05 * setup.vdd:
+        raise BenchError(f"hold levels are up to {1e3 * worst:.1f} mV off the ladder's ideal (see {log})")
+    return levels
+
+
+# open-loop sweep
+
+def sweep(setup, bands, index):
+    body, presets, names = [], [], []
+    for band in bands:
+        for tap in SWEEP_TAPS:
+            name = f"b{band}k{tap}"
+            lines, preset, nets = core_instance(setup, name, band, tap, "0", "logic_high")
+            body += lines
+            presets.append(preset)
+            names.append((band, tap, nets["clk_out"]))
+    saves = [f"v({net})" for _, _, net in names]
+    text = deck(setup, f"loop open-loop sweep, bands {' '.join(map(str, bands))}", body, presets,
+                SWEEP_STOP_NS, saves, f"sweep{index}.dat")
+    columns = run(setup, f"sweep{index}", text, SWEEP_STOP_NS)
+    found = {}
+    for band, tap, net in names:
+        what = f"sweep band {band} tap {tap}"
+        edges = rising_edges(columns, f"v({net})", setup.vdd / 2,
+                             (SWEEP_STOP_NS - SWEEP_MEASURE_NS) * 1e-9, SWEEP_STOP_NS * 1e-9, what)
+        found[(band, tap)] = steady_frequency(edges, what)
+    return found
+
+
+def tap_curve(frequency, band):
+    points = [frequency[(band, tap)] for tap in SWEEP_TAPS]
+    if not all(low < high for low, high in zip(points, points[1:])):
+        raise BenchError(f"band {band}: frequency does not rise with the tap "
+                         f"({', '.join(f'{1e-9 * f:.4f}' for f in points)} GHz)")
+    return points
+
+
+def tap_for(frequency, band, target):
+    points = tap_curve(frequency, band)
+    if not points[0] <= target <= points[-1]:
+        return None
+    return float(np.interp(target, points, SWEEP_TAPS))
+
+
+def choose_band(setup):
+    frequency = sweep(setup, [8], 0)
+    middle = (TAPS - 1) / 2
+    centre = np.interp(middle, SWEEP_TAPS, tap_curve(frequency, 8))
+    guess = 8 + round(math.log(centre / F_TARGET) / math.log(BAND_STEP_GUESS))
+    wanted = {min(max(band, 0), BANDS - 1) for band in (guess - 1, guess, guess + 1)}
+
+    for index in range(1, 6):
+        new = sorted(band for band in wanted if (band, 0) not in frequency)
+        if new:
+            frequency.update(sweep(setup, new, index))
+        measured = sorted({band for band, _ in frequency})
+        spots = {band: tap_for(frequency, band, F_TARGET) for band in measured}
+        usable = {band: spot for band, spot in spots.items() if spot is not None}
+        if usable:
+            best = min(usable, key=lambda band: abs(usable[band] - middle))
+            wanted = {band for band in (best - 1, best + 1) if 0 <= band < BANDS}
+            if all((band, 0) in frequency for band in wanted):
+                return best, usable[best], frequency
+            continue
+
+        # no band reaches 2.0 GHz yet: step outwards, code 0 being the fastest band
+        low, high = measured[0], measured[-1]
+        if frequency[(high, SWEEP_TAPS[0])] > F_TARGET and high < BANDS - 1:
+            wanted = {high + 1}
+        elif frequency[(low, SWEEP_TAPS[-1])] < F_TARGET and low > 0:
+            wanted = {low - 1}
+        else:
+            raise BenchError("no band reaches 2.0 GHz within the tuning window")
+    raise BenchError("the band search did not settle in 5 rounds")
+
+
+# closed loop
+
+def loop_deck(setup, band, tap, ref_start_ns, release_ns, stop_ns, data, accounting):
+    lines, preset, nets = core_instance(setup, "core", band, tap, "ref_core", "hold_source")
+    half = REF_PERIOD / 2 * 1e9
+    body = [
+        "* reference through a kit buffer",
+        f"vref ref_source 0 pulse(0 {{vdd}} {ref_start_ns:.4f}n 20p 20p {half - 0.02:.4f}n {REF_PERIOD * 1e9:.4f}n)",
+        f"xref ref_source vdd_bench 0 ref_core {KIT_BUFFER}",
+        "cwref ref_core 0 {0.5f*wire_scale}",
+        f"vhold hold_source 0 pwl(0 {{vdd}} {release_ns:.4f}n {{vdd}} {release_ns + 0.02:.4f}n 0)",
+    ] + lines
+    saves = ["v(ref_core)", f"v({nets['clk_div']})", f"v({nets['clk_out']})", "i(vcore)", "v(xcore.vc)"]
+    text = deck(setup, f"loop closed, band {band}, tap {tap}", body, [preset], stop_ns, saves, data,
+                accounting)
+    return text, saves
+
+
+def held_start(setup, band, tap):
+    # same deck as the loop, with the reference and the release past its end
+    stop_ns = RELEASE_NS + 8.0
+    text, saves = loop_deck(setup, band, tap, 10 * stop_ns, 10 * stop_ns, stop_ns, "held.dat", False)
+    columns = run(setup, "held", text, stop_ns)
+    level = setup.vdd / 2
+    out = rising_edges(columns, saves[2], level, (RELEASE_NS - 4.0) * 1e-9, stop_ns * 1e-9,
+                       f"held start band {band} tap {tap}, clk_out")
+    divided = rising_edges(columns, saves[1], level, 0.0, stop_ns * 1e-9,
+                           f"held start band {band} tap {tap}, clk_div", least=3)
+    frequency = steady_frequency(out, f"held start band {band} tap {tap}")
+    ratio = frequency * (divided[-1] - divided[-2])
+    if abs(ratio - RATIO) > 0.05:
+        raise BenchError(f"held start band {band} tap {tap}: clk_div runs at 1/{ratio:.3f} of clk_out, not 1/{RATIO}")
+    return frequency, divided
+
+
+def place_reference(setup, tap, divided):
+    # the reference's first edge comes just after the release, the divided clock 45 deg late
+    lock = 180.0 * setup.tap_volts(tap) / setup.vdd
+    lead = (lock + PHASE_OFFSET_DEG) / 360.0 * REF_PERIOD
+    starts = divided - lead
+    starts = starts[starts >= RELEASE_NS * 1e-9]
+    if len(starts) == 0:
+        raise BenchError("no divided edge after the release in the held run")
+    return starts[0] * 1e9
+
+
+def closed_loop(setup, band, tap, ref_start_ns):
+    window = ref_start_ns + SETTLE_CYCLES * REF_PERIOD * 1e9
+    stop_ns = window + WINDOW_CYCLES * REF_PERIOD * 1e9 + 1.0
+    text, saves = loop_deck(setup, band, tap, ref_start_ns, RELEASE_NS, stop_ns, "loop.dat", True)
+    columns = run(setup, "loop", text, stop_ns)
+    t = columns["time"]
+    level = setup.vdd / 2
+    start = window * 1e-9
+    stop = start + WINDOW_CYCLES * REF_PERIOD
+
+    ref = crossings(t, columns[saves[0]], level, "rise")
+    divided = crossings(t, columns[saves[1]], level, "rise")
+    out = crossings(t, columns[saves[2]], level, "rise")
+
+    # the drift window's bounds sit half a cycle off the reference edges
+    drift = lock_drift_deg(ref, divided, F_REF, start - (DRIFT_CYCLES + 0.5) * REF_PERIOD, start - 0.5 * REF_PERIOD)
+    spurs = spurs_dbc(t, columns[saves[2]], F_TARGET, [F_REF, 2 * F_REF], start, stop)
+    jitter = period_jitter_pp(out, start, stop)
+    power = mean_power_mw(t, columns[saves[3]], setup.vdd, start, stop)
+    inside = out[(out >= start) & (out < stop)]
+    f_out = (len(inside) - 1) / (inside[-1] - inside[0])
+    return {
+        "lock_drift_deg": drift,
+        "spur_250_dbc": spurs[F_REF],
+        "spur_500_dbc": spurs[2 * F_REF],
+        "pj_pp_ps": 1e12 * jitter,
+        "power_mw": power,
+        "f_out_ghz": 1e-9 * f_out,
+    }
+
+
+def main():
+    setup = Setup()
+    band, spot, frequency = choose_band(setup)
+    tap = min(max(round(spot), 0), TAPS - 1)
+
+    # one or two held runs refine the tap between the sweep's points
+    points = tap_curve(frequency, band)
+    slope = (points[-1] - points[0]) / (SWEEP_TAPS[-1] - SWEEP_TAPS[0])
+    tried = {}
+    for _ in range(3):
+        held, divided = held_start(setup, band, tap)
+        tried[tap] = (held, divided)
+        better = min(max(round(tap + (F_TARGET - held) / slope), 0), TAPS - 1)
+        if better == tap or better in tried:
+            break
+        tap = better
+    tap = min(tried, key=lambda k: abs(tried[k][0] - F_TARGET))
+    held, divided = tried[tap]
+
+    ref_start = place_reference(setup, tap, divided)
+    figures = closed_loop(setup, band, tap, ref_start)
+    for name in ("lock_drift_deg", "spur_250_dbc", "spur_500_dbc", "pj_pp_ps", "power_mw"):
+        print(f"{name} = {figures[name]:.4f}")
+    print(f"band = {band}")
+    print(f"tap = {tap}")
+    print(f"f_out_ghz = {figures['f_out_ghz']:.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -51,6 +51,7 @@ A trip on ra pulls rn low, qb rises one NAND delay later and q falls after two. 
 | ramp_core drivers | pmos_lvt, nmos_lvt | 21n | 6, 4 | drive 40 fins of switch gate |
 | ramp_core steering | pmos_slvt | 21n | 16 | small drop at full current |
 | ramp_core reset | nmos_lvt | 21n | 24 | empties the largest bank in time |
+| ramp_core start-up breaker | nmos_lvt | 21n | 24 and 24 in series, idle copy on ra | pulls rb below the trip point against isrc |
 | cap_bank C0 | C | | 45.3 fF (×cap_scale) | top band frequency |
 | cap_bank unit k | C | | 7.42 fF·1.12^(k−1) | 12 % steps |
 | cap_bank switch k | nmos_lvt | 21n | 2 to 9 | on-resistance follows the unit |
@@ -97,6 +98,16 @@ Band 8 puts 2.0 GHz at 48 % of its tuning window at tt. Results at each corner:
 | kvf_per_v (information) | | 0.771 | 0.583 | 0.852 |
 | CPU time of the testbench | | 203 s | 197 s | 213 s |
 
+The band table and the figures above were measured before the start-up breaker was added to ramp_core (see the design failures below). With the breaker, `signoff sim signoff/jinrel.toml osc --corner CORNER` gives:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| f_low_ghz | 0.830 | 0.583 | 1.271 |
+| f_high_ghz | 4.29 | 2.98 | 6.21 |
+| overlap_min_pct | 52.7 | 33.9 | 59.2 |
+| ramp_share_pct | 78.4 | 68.8 | 81.9 |
+| kvf_per_v (information) | 0.752 | 0.549 | 0.833 |
+
 Adjacent bands differ by about 11.5 % at the slow end of the bank and 7.5 % at the fast end, where t_d is a larger part of the period. The band span shrinks at ss_hot (16.8 % for band 15 against 22.8 % at tt), because the follower has less room at 0.665 V and t_d is a larger part of the period, so the least overlap falls to 34 %. At ss_hot in band 2 (2.55 GHz at vc = 0.5·VDD) the comparator takes 31 ps from the trip point to rn, the latch 13 ps to qb, and the ramp driver 12 ps more until the other ramp starts, so t_d is 56 ps.
 
 At tt in band 8 with vc = 0.5·VDD the supply currents are 300 µA for vi_conv with its mirror output, 34 µA for cgm_bias, 12 µA for both comparators and 17 µA for the latch and ramp drivers, about 0.25 mW in all (clk_buf and div345 excluded).
@@ -116,3 +127,5 @@ At tt in band 8 with vc = 0.5·VDD the supply currents are 300 µA for vi_conv w
 **Bias current.** With Rb = 2.4 kΩ the bias drew 108 µA at tt, far more than the comparator tails need. Rb = 6 kΩ lowers it to 34 µA. The top band at tt moved from 4.50 to 4.40 GHz in the same rerun, which also enlarged the follower.
 
 **Top band sensitive to wire load.** With 2/2 and 3/3-fin comparator stages and 3-fin latch gates, doubling every wire load (wire_scale = 2) cut the top band at tt from 4.42 to 3.92 GHz and the ramp share from 77 to 70 %. Both comparator stages now have 4/4 fins and the NAND2 gates 4 fins, which cut t_d at ss_hot near 2.5 GHz from 66 to 56 ps, and the banks were scaled up by 3 % to put 2.0 GHz back in the middle of band 8. This raised the margins but did not lower the sensitivity. With wire_scale = 2 at tt the testbench now gives f_low 0.818 GHz, f_high 4.03 GHz, overlap 52.9 %, ramp share 73.8 % and Kv/f 0.718 /V, so the top band still loses about 11 %. The extra load on the ramp (an estimated 3 fF on 60 fF) and a longer t_d share that loss.
+
+**Stuck after a slow supply ramp.** The oscillator's DC solution has q and qb both high, both steering switches on, both ramps charged above the trip point and both comparators holding their latch inputs low, and nothing leaves that state. A transient that ramps vdd, en and vc from zero over 300 ns (band 0, tt, a scratch deck of cgm_bias, vi_conv and relax_osc) ended there with q and qb at 0.70 V and no oscillation. The benches had not shown it because they start from zero under `uic` with the latch preset. ramp_core now has a two-transistor stack on rb gated by q and qb, which resets rb whenever both are high, and an idle copy of the stack on ra so that both ramps carry the same load. In normal operation both outputs are high only for one NAND delay at each flip, when rb is already far above the trip point or about to be reset. The same 300 ns supply ramp now starts the oscillator at once in band 0 and in band 15.
