@@ -8,6 +8,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import crossings  # noqa: E402
+
 ALL_BANDS = range(16)
 VC_SHARES = (0.3, 0.5, 0.7)
 SKIP_EDGES = 1
@@ -147,16 +150,24 @@ echo osc_run_complete
 """
 
 
-def crossings(time, wave, level, rising=True):
-    above = wave > level
-    index = np.where(above[1:] & ~above[:-1])[0] if rising else np.where(~above[1:] & above[:-1])[0]
-    share = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + share * (time[index + 1] - time[index])
+def least_overlap_pct(frequency):
+    # frequency: band -> frequencies over the tuning window, bands in order from fast to slow
+    bands = sorted(frequency)
+    overlaps = []
+    for fast, slow in zip(bands, bands[1:]):
+        common = min(max(frequency[fast]), max(frequency[slow])) - max(min(frequency[fast]), min(frequency[slow]))
+        span = min(max(frequency[fast]) - min(frequency[fast]), max(frequency[slow]) - min(frequency[slow]))
+        if span <= 0:
+            raise ValueError(f"band {fast} or {slow} does not tune")
+        overlaps.append(100 * common / span)
+    if not overlaps:
+        raise ValueError("overlap needs at least two bands")
+    return min(overlaps)
 
 
 def measure(table, vdd, trip):
     time, q, ra, rb = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
-    edges = crossings(time, q, vdd / 2)
+    edges = crossings(time, q, vdd / 2, "rise")
     if len(edges) < SKIP_EDGES + COUNT_EDGES + 1:
         return None
     periods = np.diff(edges)
@@ -170,13 +181,13 @@ def measure(table, vdd, trip):
     # ramp start from the straight part of each ramp, extrapolated back to its floor
     shares = []
     for ramp in (ra, rb):
-        for t_trip in crossings(time, ramp, trip):
+        for t_trip in crossings(time, ramp, trip, "rise"):
             if t_trip < edges[0] or t_trip > edges[-1]:
                 continue
             window = (time > t_trip - 0.5 / frequency) & (time <= t_trip)
             floor = ramp[window].min()
-            t_low = crossings(time[window], ramp[window], floor + 0.2 * (trip - floor))
-            t_high = crossings(time[window], ramp[window], floor + 0.7 * (trip - floor))
+            t_low = crossings(time[window], ramp[window], floor + 0.2 * (trip - floor), "rise")
+            t_high = crossings(time[window], ramp[window], floor + 0.7 * (trip - floor), "rise")
             if len(t_low) == 0 or len(t_high) == 0:
                 continue
             slope = 0.5 * (trip - floor) / (t_high[-1] - t_low[-1])
@@ -235,13 +246,6 @@ def main():
             handle.write(f"{band}," + ",".join(f"{f:.4f}" for f in frequency[band]) + "\n")
             print(f"band {band:2d}: " + " ".join(f"{f:6.3f}" for f in frequency[band]))
 
-    overlaps = []
-    for band in list(bands)[:-1]:
-        fast, slow = frequency[band], frequency[band + 1]
-        common = min(max(fast), max(slow)) - max(min(fast), min(slow))
-        span = min(max(fast) - min(fast), max(slow) - min(slow))
-        overlaps.append(100 * common / span)
-
     if list(bands) != list(ALL_BANDS):
         return
 
@@ -255,7 +259,7 @@ def main():
 
     print(f"f_low_ghz = {min(frequency[max(bands)]):.4f}")
     print(f"f_high_ghz = {max(frequency[min(bands)]):.4f}")
-    print(f"overlap_min_pct = {min(overlaps):.2f}")
+    print(f"overlap_min_pct = {least_overlap_pct(frequency):.2f}")
     print(f"ramp_share_pct = {ramp_share:.2f}")
     print(f"kvf_per_v = {kvf:.4f}")
 

@@ -1,0 +1,69 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from osc import least_overlap_pct, measure  # noqa: E402
+
+VDD = 0.7
+TRIP = 0.34
+PS = 1e-12
+
+
+def oscillator_table(period, share, cycles=12, step=PS):
+    # q high while ra charges; each ramp starts 20 ps after its latch edge and reaches TRIP after share of a half period
+    half = period / 2
+    t = np.arange(0.0, cycles * period, step)
+    phase = np.mod(t, period)
+    q = np.interp(phase, [0, 10 * PS, half, half + 10 * PS, period], [0, VDD, VDD, 0, 0])
+    slope = TRIP / (share * half)
+
+    def ramp(offset):
+        local = np.mod(t - offset, period)
+        rising = np.clip(local - 20 * PS, 0, None) * slope
+        return np.where(local < half, rising, np.clip(half * slope * (1 - (local - half) / (5 * PS)), 0, None))
+
+    return np.column_stack([t, q, ramp(0.0), ramp(half)])
+
+
+def test_frequency_and_ramp_share_of_a_known_oscillator():
+    frequency, share = measure(oscillator_table(500 * PS, 0.70), VDD, TRIP)
+    assert frequency == pytest.approx(2.0e9, rel=1e-4)
+    assert share == pytest.approx(0.70, abs=0.01)
+
+
+def test_ramp_share_follows_the_ramp_not_the_period():
+    frequency, share = measure(oscillator_table(400 * PS, 0.55), VDD, TRIP)
+    assert frequency == pytest.approx(2.5e9, rel=1e-4)
+    assert share == pytest.approx(0.55, abs=0.01)
+
+
+def test_short_record_gives_no_figure():
+    assert measure(oscillator_table(500 * PS, 0.7, cycles=3), VDD, TRIP) is None
+
+
+def test_least_overlap_takes_the_smaller_span():
+    bands = {0: [3.0, 3.3, 3.6], 1: [2.7, 3.0, 3.3], 2: [2.6, 2.8, 3.0]}
+    # pair 0-1: 0.3 over 0.6; pair 1-2: 0.3 over the lower band's 0.4
+    assert least_overlap_pct(bands) == pytest.approx(50.0)
+
+
+def test_least_overlap_finds_the_worst_pair_in_either_place():
+    # worst_first: pairs at 0.1/0.3 and 0.2/0.3; worst_last: pairs at 0.3/0.6 and 0.1/0.6
+    worst_first = {0: [3.0, 3.3, 3.6], 1: [2.8, 2.95, 3.1], 2: [2.5, 2.75, 3.0]}
+    worst_last = {0: [3.0, 3.3, 3.6], 1: [2.7, 3.0, 3.3], 2: [2.2, 2.5, 2.8]}
+    assert least_overlap_pct(worst_first) == pytest.approx(100 * 0.1 / 0.3)
+    assert least_overlap_pct(worst_last) == pytest.approx(100 * 0.1 / 0.6)
+
+
+def test_gap_between_bands_is_negative():
+    assert least_overlap_pct({0: [3.0, 3.3, 3.6], 1: [2.4, 2.6, 2.8]}) == pytest.approx(-100 * 0.2 / 0.4)
+
+
+@pytest.mark.parametrize("bands", [{0: [3.0, 3.3, 3.6]}, {0: [3.0, 3.3, 3.6], 1: [2.7, 2.7, 2.7]}])
+def test_overlap_rejects_a_single_or_flat_band(bands):
+    with pytest.raises(ValueError):
+        least_overlap_pct(bands)

@@ -66,7 +66,7 @@ The comparator, latch and switches use the minimum length for speed. The convert
 
 ## Measured band plan
 
-The osc testbench (benches/osc.py, run by `signoff sim signoff/jinrel.toml osc --corner CORNER`) runs every band at vc = 0.3, 0.5 and 0.7·VDD with cgm_bias and vi_conv driving relax_osc, clk_buf on q and qb into 20 fF and div345 clocked from q (s0 = 1, s1 = 0). Each run starts from zero (uic) with the latch set and both ramps empty, and the frequency is taken from settled rising edges of q. The ramp share is the time from the ramp's start, extrapolated back from its crossings of 20 % and 70 % of the trip point, to the trip point from the DC sweep, as a share of the half period. Band frequencies at tt (GHz):
+The osc testbench (benches/osc.py, run by `signoff sim signoff/jinrel.toml osc --corner CORNER`) runs every band at vc = 0.3, 0.5 and 0.7·VDD with cgm_bias and vi_conv driving relax_osc, clk_buf on q and qb into 20 fF and div345 clocked from q (s0 = 1, s1 = 0). Each run starts from zero (uic) with the latch set and both ramps empty, and the frequency is taken from settled rising edges of q. The ramp share is the time from the ramp's start, extrapolated back from its crossings of 20 % and 70 % of the trip point, to the trip point from the DC sweep, as a share of the half period. Edges come from the crossing finder of benches/measure.py. tests/test_osc.py checks the frequency and ramp share on synthetic oscillators of 2.0 and 2.5 GHz with known ramp shares of 70 and 55 %, and the least overlap on band tables whose worst pair comes first or last, with a gap, a single band and a flat band. Band frequencies at tt (GHz):
 
 | Band | vc = 0.3·VDD | 0.5·VDD | 0.7·VDD |
 |---|---|---|---|
