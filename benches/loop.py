@@ -299,8 +299,9 @@ def sweep(setup, bands, index):
     found = {}
     for band, tap, net in names:
         what = f"sweep band {band} tap {tap}"
+        # band 8 at ss_hot runs near 1.1 GHz, so six edges are all that the window holds
         edges = rising_edges(columns, f"v({net})", setup.vdd / 2,
-                             (SWEEP_STOP_NS - SWEEP_MEASURE_NS) * 1e-9, SWEEP_STOP_NS * 1e-9, what)
+                             (SWEEP_STOP_NS - SWEEP_MEASURE_NS) * 1e-9, SWEEP_STOP_NS * 1e-9, what, least=5)
         found[(band, tap)] = steady_frequency(edges, what)
     return found
 
