@@ -51,12 +51,12 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - A 2 % frequency step from a lock phase of 126 deg swings the phase past the detector's fold at 180 deg.
      - cycle slip, voids agreement rows
      - Lock point kept between 72 and 108 deg, window comparator thresholds at 0.25 and 0.75 VDD, relock after a flagged window.
-     - win_comp bench (thresholds); step bench agreement rows and model assertion (not built, pending)
+     - rows window_high and window_low of the win_comp bench; step bench agreement rows and model assertion (not built, pending)
    * - 9
      - The NAND latch's q has a duty of 50 % plus one gate delay over the period, about 52 %, and 56 % with the 3 sigma spread at ss_hot.
      - fails duty_high
      - The output is taken from matched events of q and qb by the differential stage in clk_buf.
-     - clk_buf bench (systematic duty); duty bench rows duty_low and duty_high (not built, pending)
+     - rows clk_buf_duty_2000 and clk_buf_duty_2500 of the clk_buf bench (systematic duty); duty bench rows duty_low and duty_high (not built, pending)
    * - 10
      - An 800 ns loop run at 2.5 ps is at least 320 k steps, 11 to 22 minutes before step cuts.
      - erodes CI time

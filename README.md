@@ -13,7 +13,7 @@ ref ─► xor_pd ─► loop_filter ─vc─► vi_conv ─isrc─► relax_osc
 
 ## Results
 
-The figures below are schematic figures from `signoff sim signoff/jinrel.toml BENCH --corner CORNER` on the present circuits, except the loop rows, which come from the same bench on the circuits before the start-up breaker was added to the oscillator (doc/loop.md). No figure here comes from the model, which is not built yet.
+Every figure below is a schematic figure from `signoff run signoff/jinrel.toml`, run by `.ci/run` on a clean clone of commit 8730daa. None comes from the model, which is not built yet.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -21,13 +21,15 @@ The figures below are schematic figures from `signoff sim signoff/jinrel.toml BE
 | highest frequency of the fastest band (GHz) | at least 2.5 | 4.29 | 2.98 | 6.21 | osc |
 | least overlap of adjacent bands (% of a span) | at least 25 | 52.7 | 33.9 | 59.2 | osc |
 | ramp share of the half period at 2.5 GHz (%) | at least 50 | 78.4 | 68.8 | 81.9 | osc |
-| lock drift over 16 reference cycles (deg) | at most 1.0 | 0.010 | 0.94 | 0.034 | loop |
-| reference spur at ±250 MHz (dBc) | at most −35 | −75.4 | −62.3 | −70.8 | loop |
-| reference spur at ±500 MHz (dBc) | at most −35 | −53.6 | −59.4 | −48.1 | loop |
-| peak-to-peak period jitter, noiseless run (ps) | at most 16 | 0.78 | 0.36 | 1.75 | loop |
-| power at 2.0 GHz (mW) | at most 13 | 0.30 | | | loop |
+| lock drift over 16 reference cycles (deg) | at most 1.0 | 0.358 | 0.335 | 0.062 | loop |
+| reference spur at ±250 MHz (dBc) | at most −35 | −73.1 | −66.9 | −74.6 | loop |
+| reference spur at ±500 MHz (dBc) | at most −35 | −54.3 | −62.5 | −48.8 | loop |
+| peak-to-peak period jitter, noiseless run (ps) | at most 16 | 0.89 | 0.46 | 1.76 | loop |
+| power at 2.0 GHz (mW) | at most 13 | 0.31 | | | loop |
 
-The loop runs at N = 8 and 2.0 GHz from a 45° phase error. The ff_cold loop figures come from the same script run outside signoff with the corner's settings. Bandwidth, peaking, random jitter, lock time, duty cycle and the model's agreement with the transistors have no figure yet.
+The loop runs at N = 8 and 2.0 GHz from a 45° phase error, with the band and hold tap chosen by the bench's own sweep (band 8, 4 and 12 at tt, ss_hot and ff_cold). Both spur rows also meet their −42 dBc stretch goals. Bandwidth, peaking, random jitter, lock time, duty cycle and the model's agreement with the transistors have no figure yet.
+
+The blocks also have rows of the project's own, in the same run: div345 divides by 3, 4 and 5 at 0.8 and 4.0 GHz at every corner, clk_buf's systematic duty is 49.8 to 50.4 % at 2.0 and 2.5 GHz, the detector's offset at 90° is at most 0.43°, and the window comparator trips at 0.740 to 0.776 and 0.248 to 0.257 of the supply. The planted fault (two thermometer lines swapped in one bank) fails band_overlap.
 
 Rows of the specification that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
