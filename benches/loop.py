@@ -2,13 +2,13 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spice import SimulationError, simulate  # noqa: E402
 from measure import (  # noqa: E402
     MeasureError,
     crossings,
@@ -159,7 +159,7 @@ def core_instance(setup, name, band, tap, ref, hold):
     volts = setup.tap_volts(tap)
     preset = f"v(x{name}.vc)={volts:.6f} v(x{name}.vcap)={volts:.6f}"
 
-    # the oscillator's operating point has q and qb both high, so the latch is preset
+    # under uic the latch would start with q and qb both low, so it is preset
     if "relax_osc" not in setup.behav:
         preset += f" v(x{name}.q)=0 v(x{name}.qb)={setup.vdd:.4f}"
     return lines, preset, nets
@@ -192,26 +192,13 @@ def deck(setup, title, body, presets, stop_ns, saves, data, accounting=False):
 
 
 def run(setup, name, text, stop_ns):
-    path = setup.work / f"{name}.sp"
-    log = setup.work / f"{name}.log"
     data = setup.work / f"{name}.dat"
-    path.write_text(text)
     if data.exists():
         data.unlink()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=setup.work,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    report = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {path.name} (see {log})")
-
-    # ngspice can exit 0 after an abort, so the log and the data's last time are checked too
-    for pattern in (r"timestep too small", r"aborted", r"^\s*error", r"no such vector", r"could not find"):
-        if re.search(pattern, report, re.I | re.M):
-            raise BenchError(f"ngspice reported '{pattern}' on {path.name} (see {log})")
+    simulate(setup.work, name, text)
     columns = load_wrdata(data)
     if columns["time"][-1] < stop_ns * 1e-9 * (1 - 1e-6):
-        raise BenchError(f"{path.name} stopped at {columns['time'][-1]:.4g} s, before its end (see {log})")
+        raise BenchError(f"{name}.sp stopped at {columns['time'][-1]:.4g} s, before its end")
     return columns
 
 
@@ -259,20 +246,12 @@ def measure_taps(setup):
         ".endc",
         ".end",
     ]
-    path = setup.work / "taps.sp"
-    log = setup.work / "taps.log"
-    path.write_text("\n".join(lines) + "\n")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=setup.work,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    report = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*error|aborted|failed", report, re.I | re.M):
-        raise BenchError(f"the hold level run failed (see {log})")
+    report = simulate(setup.work, "taps", "\n".join(lines) + "\n")
     levels = {}
     for tap in range(TAPS):
         found = re.search(rf"^v\(vc_{tap}\)\s*=\s*(\S+)", report, re.M)
         if not found:
-            raise BenchError(f"no level for tap {tap} in {log}")
+            raise BenchError(f"no level for tap {tap} in taps.log")
         levels[tap] = float(found.group(1))
     ideal = [setup.vdd * (0.3 + 0.4 * tap / (TAPS - 1)) for tap in range(TAPS)]
     worst = max(abs(levels[tap] - ideal[tap]) for tap in range(TAPS))
@@ -447,9 +426,7 @@ def main():
             break
         tap = better
     tap = min(tried, key=lambda k: abs(tried[k][0] - F_TARGET))
-    held, divided = tried[tap]
-
-    ref_start = place_reference(setup, tap, divided)
+    ref_start = place_reference(setup, tap, tried[tap][1])
     figures = closed_loop(setup, band, tap, ref_start)
     for name in ("lock_drift_deg", "spur_250_dbc", "spur_500_dbc", "pj_pp_ps", "power_mw"):
         print(f"{name} = {figures[name]:.4f}")
@@ -461,6 +438,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError) as error:
+    except (BenchError, MeasureError, SimulationError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -10,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import crossings  # noqa: E402
+from spice import SimulationError, simulate  # noqa: E402
 
 ALL_BANDS = range(16)
 VC_SHARES = (0.3, 0.5, 0.7)
@@ -46,23 +46,14 @@ def environment():
 
 
 def run_deck(folder, name, text, data):
-    deck = os.path.join(folder, name + ".sp")
-    log = os.path.join(folder, name + ".log")
-    with open(deck, "w") as handle:
-        handle.write(text)
     if os.path.exists(data):
         os.remove(data)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
-    with open(log) as handle:
-        output = handle.read()
-    if result.returncode != 0:
-        fail(f"ngspice exited with {result.returncode} on {deck}, see {log}")
-    for word in ("aborted", "Error", "too small"):
-        if word in output:
-            fail(f"ngspice reported '{word}' on {deck}, see {log}")
+    try:
+        output = simulate(folder, name, text)
+    except SimulationError as error:
+        fail(str(error))
     if "osc_run_complete" not in output or not os.path.isfile(data):
-        fail(f"ngspice did not finish {deck}, see {log}")
+        fail(f"ngspice did not finish {name}.sp in {folder}")
     table = np.loadtxt(data, skiprows=1, ndmin=2)
     if table.shape[0] < 10 or not np.all(np.isfinite(table)):
         fail(f"garbled or short data in {data}")

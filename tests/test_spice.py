@@ -1,0 +1,35 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from spice import SimulationError, simulate  # noqa: E402
+
+DIVIDER = """divider
+v1 a 0 1
+r1 a b 1k
+r2 b 0 3k
+.control
+op
+print v(b)
+.endc
+.end
+"""
+
+
+def test_clean_run_returns_the_log(tmp_path):
+    report = simulate(tmp_path, "divider", DIVIDER)
+    assert "v(b) = 7.5" in report
+    assert (tmp_path / "divider.sp").read_text() == DIVIDER
+
+
+def test_unknown_vector_fails(tmp_path):
+    with pytest.raises(SimulationError, match="divider"):
+        simulate(tmp_path, "divider", DIVIDER.replace("print v(b)", "print v(nowhere)"))
+
+
+def test_missing_model_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        simulate(tmp_path, "divider", DIVIDER.replace("r2 b 0 3k", "q1 b 0 0 nomodel"))
