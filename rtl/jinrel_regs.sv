@@ -1,0 +1,106 @@
+module jinrel_regs (
+  input  logic       clk_ref,
+  input  logic       rst_n,
+  input  logic       reg_we,
+  input  logic [3:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  output logic [7:0] reg_rdata,
+
+  input  logic       locked,
+  input  logic       ref_absent,
+  input  logic       out_of_range,
+  input  logic       fail,
+  input  logic [3:0] state,
+  input  logic [3:0] band,
+  input  logic [3:0] level,
+  input  logic [7:0] last_count,
+  input  logic [2:0] attempts,
+
+  output logic [1:0] nsel,
+  output logic       s0,
+  output logic       s1,
+  output logic       band_override,
+  output logic [3:0] band_manual,
+  output logic       level_override,
+  output logic       level_manual_hold,
+  output logic [3:0] level_manual,
+  output logic       restart
+);
+
+  localparam logic [3:0] ADDR_CTRL      = 4'd0;
+  localparam logic [3:0] ADDR_BAND_OVR  = 4'd1;
+  localparam logic [3:0] ADDR_LEVEL_OVR = 4'd2;
+  localparam logic [3:0] ADDR_STATUS    = 4'd3;
+  localparam logic [3:0] ADDR_RESULT    = 4'd4;
+  localparam logic [3:0] ADDR_COUNT     = 4'd5;
+  localparam logic [3:0] ADDR_ATTEMPTS  = 4'd6;
+
+  logic       write_ctrl;
+  logic       write_band;
+  logic       write_level;
+  logic       nsel_valid;
+  logic       nsel_change;
+  logic       band_change;
+  logic       level_change;
+
+  assign write_ctrl  = reg_we && reg_addr == ADDR_CTRL;
+  assign write_band  = reg_we && reg_addr == ADDR_BAND_OVR;
+  assign write_level = reg_we && reg_addr == ADDR_LEVEL_OVR;
+
+  // nsel = 3 is reserved, so such a write leaves N alone
+  assign nsel_valid   = reg_wdata[2:1] != 2'd3;
+  assign nsel_change  = write_ctrl && nsel_valid && reg_wdata[2:1] != nsel;
+  assign band_change  = write_band && reg_wdata[4:0] != {band_override, band_manual};
+  assign level_change = write_level
+                        && reg_wdata[5:0] != {level_manual_hold, level_override, level_manual};
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      nsel              <= 2'd1;
+      s0                <= 1'b1;
+      s1                <= 1'b0;
+      band_override     <= 1'b0;
+      band_manual       <= 4'd8;
+      level_override    <= 1'b0;
+      level_manual_hold <= 1'b0;
+      level_manual      <= 4'd8;
+      restart           <= 1'b0;
+    end else begin
+      restart <= (write_ctrl && reg_wdata[0]) || nsel_change || band_change || level_change;
+
+      if (nsel_change) begin
+        nsel <= reg_wdata[2:1];
+        s0   <= reg_wdata[2:1] == 2'd1;
+        s1   <= reg_wdata[2:1] == 2'd2;
+      end
+
+      if (write_band) begin
+        band_override <= reg_wdata[4];
+        band_manual   <= reg_wdata[3:0];
+      end
+
+      if (write_level) begin
+        level_manual_hold <= reg_wdata[5];
+        level_override    <= reg_wdata[4];
+        level_manual      <= reg_wdata[3:0];
+      end
+    end
+  end
+
+  always_comb begin
+    case (reg_addr)
+      ADDR_CTRL:      reg_rdata = {5'd0, nsel, 1'b0};
+      ADDR_BAND_OVR:  reg_rdata = {3'd0, band_override, band_manual};
+      ADDR_LEVEL_OVR: reg_rdata = {2'd0, level_manual_hold, level_override, level_manual};
+      ADDR_STATUS:    reg_rdata = {state, fail, out_of_range, ref_absent, locked};
+      ADDR_RESULT:    reg_rdata = {level, band};
+      ADDR_COUNT:     reg_rdata = last_count;
+      ADDR_ATTEMPTS:  reg_rdata = {5'd0, attempts};
+      default:        reg_rdata = 8'd0;
+    endcase
+  end
+
+  logic unused_wdata;
+  assign unused_wdata = &{1'b0, reg_wdata[7:6]};
+
+endmodule

@@ -1,0 +1,189 @@
+module jinrel_seq (
+  input  logic       clk_ref,
+  input  logic       rst_n,
+  input  logic       restart,
+  input  logic       band_override,
+  input  logic       level_override,
+  input  logic       level_manual_hold,
+  input  logic [3:0] band,
+  input  logic       search_done,
+  input  logic       end_low,
+  input  logic       end_high,
+  input  logic       check_done,
+  input  logic       check_exact,
+  input  logic       check_near,
+  input  logic       lock_lost,
+  output logic       search_init,
+  output logic       start_band,
+  output logic       start_level,
+  output logic       check_start,
+  output logic       hold,
+  output logic       lock_state,
+  output logic       out_of_range,
+  output logic       fail,
+  output logic [3:0] state_code,
+  output logic [2:0] attempts
+);
+
+  localparam logic [7:0] START_WAIT   = 8'd40;
+  localparam logic [7:0] CLOSE_WAIT   = 8'd64;
+  localparam logic [2:0] MAX_ATTEMPTS = 3'd4;
+
+  typedef enum logic [3:0] {
+    START  = 4'd0,
+    BAND   = 4'd1,
+    LEVEL  = 4'd2,
+    CLOSE  = 4'd3,
+    CHECK  = 4'd4,
+    LOCKED = 4'd5,
+    FAIL   = 4'd6,
+    PARK   = 4'd7
+  } seq_state_t;
+
+  seq_state_t state, state_next;
+
+  logic [7:0] timer, timer_next;
+  logic [2:0] attempts_next;
+  logic       failed_check, failed_check_next;
+  logic       check_retried, check_retried_next;
+  logic       out_of_range_next;
+
+  assign state_code  = state;
+  assign search_init = state == START;
+  assign fail        = state == FAIL;
+
+  always_comb begin
+    state_next         = state;
+    timer_next         = timer;
+    attempts_next      = attempts;
+    failed_check_next  = failed_check;
+    check_retried_next = check_retried;
+    out_of_range_next  = out_of_range;
+    start_band         = 1'b0;
+    start_level        = 1'b0;
+    check_start        = 1'b0;
+
+    if (timer != 8'd0)
+      timer_next = timer - 8'd1;
+
+    case (state)
+      START:
+        if (timer == 8'd0) begin
+          failed_check_next = 1'b0;
+          if (!band_override) begin
+            attempts_next = attempts + 3'd1;
+            start_band    = 1'b1;
+            state_next    = BAND;
+          end else if (!level_override) begin
+            attempts_next = attempts + 3'd1;
+            start_level   = 1'b1;
+            state_next    = LEVEL;
+          end else if (level_manual_hold) begin
+            state_next = PARK;
+          end else begin
+            timer_next = CLOSE_WAIT - 8'd1;
+            state_next = CLOSE;
+          end
+        end
+
+      BAND:
+        if (search_done) begin
+          if (!level_override) begin
+            start_level = 1'b1;
+            state_next  = LEVEL;
+          end else if (level_manual_hold) begin
+            state_next = PARK;
+          end else begin
+            timer_next = CLOSE_WAIT - 8'd1;
+            state_next = CLOSE;
+          end
+        end
+
+      LEVEL:
+        if (search_done) begin
+          if (!end_low && !end_high) begin
+            timer_next = CLOSE_WAIT - 8'd1;
+            state_next = CLOSE;
+          end else if (!band_override && ((end_low && band == 4'd15) || (end_high && band == 4'd0))) begin
+            out_of_range_next = 1'b1;
+            state_next        = FAIL;
+          end else if (band_override || attempts >= MAX_ATTEMPTS) begin
+            state_next = FAIL;
+          end else begin
+            timer_next = START_WAIT - 8'd1;
+            state_next = START;
+          end
+        end
+
+      CLOSE:
+        if (timer == 8'd0) begin
+          check_retried_next = 1'b0;
+          check_start        = 1'b1;
+          state_next         = CHECK;
+        end
+
+      CHECK:
+        if (check_done) begin
+          if (check_exact) begin
+            attempts_next     = 3'd0;
+            failed_check_next = 1'b0;
+            state_next        = LOCKED;
+          end else if (check_near && !check_retried) begin
+            check_retried_next = 1'b1;
+            check_start        = 1'b1;
+          end else if (!failed_check && !level_override) begin
+            failed_check_next = 1'b1;
+            start_level       = 1'b1;
+            state_next        = LEVEL;
+          end else if (attempts >= MAX_ATTEMPTS) begin
+            state_next = FAIL;
+          end else begin
+            timer_next = START_WAIT - 8'd1;
+            state_next = START;
+          end
+        end
+
+      LOCKED:
+        if (lock_lost) begin
+          timer_next = START_WAIT - 8'd1;
+          state_next = START;
+        end
+
+      FAIL: ;
+
+      PARK: ;
+
+      default: state_next = START;
+    endcase
+
+    if (restart) begin
+      attempts_next     = 3'd0;
+      out_of_range_next = 1'b0;
+      timer_next        = START_WAIT - 8'd1;
+      state_next        = START;
+    end
+  end
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      state         <= START;
+      timer         <= START_WAIT - 8'd1;
+      attempts      <= 3'd0;
+      failed_check  <= 1'b0;
+      check_retried <= 1'b0;
+      out_of_range  <= 1'b0;
+      hold          <= 1'b1;
+      lock_state    <= 1'b0;
+    end else begin
+      state         <= state_next;
+      timer         <= timer_next;
+      attempts      <= attempts_next;
+      failed_check  <= failed_check_next;
+      check_retried <= check_retried_next;
+      out_of_range  <= out_of_range_next;
+      hold          <= state_next != CLOSE && state_next != CHECK && state_next != LOCKED;
+      lock_state    <= state_next == LOCKED;
+    end
+  end
+
+endmodule
