@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module jinrel_ctrl (
   input  logic        clk_ref,
   input  logic        clk_div,
@@ -39,6 +41,7 @@ module jinrel_ctrl (
   logic        restart;
 
   logic        search_init;
+  logic        apply_settings;
   logic        start_band;
   logic        start_level;
   logic        search_done;
@@ -82,6 +85,7 @@ module jinrel_ctrl (
     .level             (level_selected),
     .last_count        (state_code == 4'd5 || state_code == 4'd4 ? check_count : search_count),
     .attempts          (attempts),
+    .apply             (apply_settings),
     .nsel              (nsel),
     .s0                (s0),
     .s1                (s1),
@@ -109,6 +113,7 @@ module jinrel_ctrl (
     .check_near        (check_near),
     .lock_lost         (lock_lost),
     .search_init       (search_init),
+    .apply_settings    (apply_settings),
     .start_band        (start_band),
     .start_level       (start_level),
     .check_start       (check_start),

@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module jinrel_lockdet (
   input  logic        clk_ref,
   input  logic        clk_div,

@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module jinrel_regs (
   input  logic       clk_ref,
   input  logic       rst_n,
@@ -15,6 +17,7 @@ module jinrel_regs (
   input  logic [3:0] level,
   input  logic [7:0] last_count,
   input  logic [2:0] attempts,
+  input  logic       apply,
 
   output logic [1:0] nsel,
   output logic       s0,
@@ -35,6 +38,13 @@ module jinrel_regs (
   localparam logic [3:0] ADDR_COUNT     = 4'd5;
   localparam logic [3:0] ADDR_ATTEMPTS  = 4'd6;
 
+  logic       band_override_written;
+  logic [3:0] band_manual_written;
+  logic       level_override_written;
+  logic       level_hold_written;
+  logic [3:0] level_manual_written;
+  logic [1:0] nsel_written;
+
   logic       write_ctrl;
   logic       write_band;
   logic       write_level;
@@ -49,11 +59,41 @@ module jinrel_regs (
 
   // nsel = 3 is reserved, so such a write leaves N alone
   assign nsel_valid   = reg_wdata[2:1] != 2'd3;
-  assign nsel_change  = write_ctrl && nsel_valid && reg_wdata[2:1] != nsel;
-  assign band_change  = write_band && reg_wdata[4:0] != {band_override, band_manual};
+  assign nsel_change  = write_ctrl && nsel_valid && reg_wdata[2:1] != nsel_written;
+  assign band_change  = write_band && reg_wdata[4:0] != {band_override_written, band_manual_written};
   assign level_change = write_level
-                        && reg_wdata[5:0] != {level_manual_hold, level_override, level_manual};
+                        && reg_wdata[5:0] != {level_hold_written, level_override_written, level_manual_written};
 
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      nsel_written           <= 2'd1;
+      band_override_written  <= 1'b0;
+      band_manual_written    <= 4'd8;
+      level_override_written <= 1'b0;
+      level_hold_written     <= 1'b0;
+      level_manual_written   <= 4'd8;
+      restart                <= 1'b0;
+    end else begin
+      restart <= (write_ctrl && reg_wdata[0]) || nsel_change || band_change || level_change;
+
+      if (nsel_change)
+        nsel_written <= reg_wdata[2:1];
+
+      if (write_band) begin
+        band_override_written <= reg_wdata[4];
+        band_manual_written   <= reg_wdata[3:0];
+      end
+
+      if (write_level) begin
+        level_hold_written     <= reg_wdata[5];
+        level_override_written <= reg_wdata[4];
+        level_manual_written   <= reg_wdata[3:0];
+      end
+    end
+  end
+
+  // Settings reach the core only once the restart that they caused has
+  // dropped locked, so the divided clock never jumps under a raised flag.
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       nsel              <= 2'd1;
@@ -64,34 +104,23 @@ module jinrel_regs (
       level_override    <= 1'b0;
       level_manual_hold <= 1'b0;
       level_manual      <= 4'd8;
-      restart           <= 1'b0;
-    end else begin
-      restart <= (write_ctrl && reg_wdata[0]) || nsel_change || band_change || level_change;
-
-      if (nsel_change) begin
-        nsel <= reg_wdata[2:1];
-        s0   <= reg_wdata[2:1] == 2'd1;
-        s1   <= reg_wdata[2:1] == 2'd2;
-      end
-
-      if (write_band) begin
-        band_override <= reg_wdata[4];
-        band_manual   <= reg_wdata[3:0];
-      end
-
-      if (write_level) begin
-        level_manual_hold <= reg_wdata[5];
-        level_override    <= reg_wdata[4];
-        level_manual      <= reg_wdata[3:0];
-      end
+    end else if (apply) begin
+      nsel              <= nsel_written;
+      s0                <= nsel_written == 2'd1;
+      s1                <= nsel_written == 2'd2;
+      band_override     <= band_override_written;
+      band_manual       <= band_manual_written;
+      level_override    <= level_override_written;
+      level_manual_hold <= level_hold_written;
+      level_manual      <= level_manual_written;
     end
   end
 
   always_comb begin
     case (reg_addr)
-      ADDR_CTRL:      reg_rdata = {5'd0, nsel, 1'b0};
-      ADDR_BAND_OVR:  reg_rdata = {3'd0, band_override, band_manual};
-      ADDR_LEVEL_OVR: reg_rdata = {2'd0, level_manual_hold, level_override, level_manual};
+      ADDR_CTRL:      reg_rdata = {5'd0, nsel_written, 1'b0};
+      ADDR_BAND_OVR:  reg_rdata = {3'd0, band_override_written, band_manual_written};
+      ADDR_LEVEL_OVR: reg_rdata = {2'd0, level_hold_written, level_override_written, level_manual_written};
       ADDR_STATUS:    reg_rdata = {state, fail, out_of_range, ref_absent, locked};
       ADDR_RESULT:    reg_rdata = {level, band};
       ADDR_COUNT:     reg_rdata = last_count;

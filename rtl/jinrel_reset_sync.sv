@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module jinrel_reset_sync (
   input  logic clk,
   input  logic arst_n,

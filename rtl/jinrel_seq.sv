@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module jinrel_seq (
   input  logic       clk_ref,
   input  logic       rst_n,
@@ -14,6 +16,7 @@ module jinrel_seq (
   input  logic       check_near,
   input  logic       lock_lost,
   output logic       search_init,
+  output logic       apply_settings,
   output logic       start_band,
   output logic       start_level,
   output logic       check_start,
@@ -28,6 +31,7 @@ module jinrel_seq (
   localparam logic [7:0] START_WAIT   = 8'd40;
   localparam logic [7:0] CLOSE_WAIT   = 8'd64;
   localparam logic [2:0] MAX_ATTEMPTS = 3'd4;
+  localparam logic [7:0] APPLY_AFTER  = 8'd8;
 
   typedef enum logic [3:0] {
     START  = 4'd0,
@@ -50,6 +54,10 @@ module jinrel_seq (
 
   assign state_code  = state;
   assign search_init = state == START;
+
+  // locked reaches the pin through the clk_div synchroniser about five
+  // reference cycles after the state leaves LOCKED
+  assign apply_settings = state == START && timer < START_WAIT - APPLY_AFTER;
   assign fail        = state == FAIL;
 
   always_comb begin

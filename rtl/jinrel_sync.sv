@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module jinrel_sync #(
   parameter int WIDTH = 1
 ) (

@@ -1,0 +1,627 @@
+`timescale 1ns / 1fs
+
+module logic_tb;
+
+  localparam logic [3:0] ADDR_CTRL      = 4'd0;
+  localparam logic [3:0] ADDR_BAND_OVR  = 4'd1;
+  localparam logic [3:0] ADDR_LEVEL_OVR = 4'd2;
+  localparam logic [3:0] ADDR_STATUS    = 4'd3;
+  localparam logic [3:0] ADDR_RESULT    = 4'd4;
+
+  localparam logic [3:0] STATE_START = 4'd0;
+  localparam logic [3:0] STATE_BAND  = 4'd1;
+  localparam logic [3:0] STATE_LEVEL = 4'd2;
+  localparam logic [3:0] STATE_FAIL  = 4'd6;
+  localparam logic [3:0] STATE_PARK  = 4'd7;
+
+  localparam real LOCK_LIMIT_NS   = 4000.0;
+  localparam real WATCHDOG_NS     = 80000.0;
+  localparam int  ABSENT_EDGES    = 44;
+  localparam int  RETURN_CYCLES   = 24;
+  localparam int  FRESH_CYCLES    = 128;
+  localparam real FREQUENCY_LIMIT = 1e-3;
+
+  logic       clk_ref = 1'b0;
+  logic       en = 1'b0;
+  logic       reg_we = 1'b0;
+  logic [3:0] reg_addr = ADDR_STATUS;
+  logic [7:0] reg_wdata = 8'd0;
+  logic       clk_out;
+  logic       clk_div;
+  logic [7:0] reg_rdata;
+  logic       locked;
+  logic       ref_absent;
+  logic       out_of_range;
+  real        vc;
+  real        vcap;
+  real        f_osc;
+
+  jinrel_model dut (.*);
+
+  string label;
+  string case_name;
+  int    passed;
+  int    failed;
+  bit    count_model_assertions = 1'b1;
+
+  function automatic real now_ns();
+    real t;
+
+    // $realtime is copied first because verilator 5.046 truncates it to whole
+    // units inside a larger expression
+    t = $realtime;
+    return t;
+  endfunction
+
+  task automatic check(string name, bit ok, string detail);
+    if (ok)
+      passed++;
+    else
+      failed++;
+    $display("check %s %s %s %s", label, name, ok ? "pass" : "fail", detail);
+  endtask
+
+  task automatic finish_case();
+    int assertions;
+    assertions = dut.assert_failures + dut.core.assert_failures;
+    if (count_model_assertions)
+      check("model_assertions", assertions == 0, $sformatf("%0d failed", assertions));
+    else
+      $display("note %s model assertions %0d, not counted because the case drives the core past its divider range",
+               label, assertions);
+    $display("note %s lock point outside the middle half %0d times", label, dut.outside_middle);
+    $display("case %s passed %0d failed %0d", label, passed, failed);
+    $display("logic_case_complete");
+    $finish;
+  endtask
+
+  // plusargs
+  function automatic int int_arg(string name, int default_value);
+    int value;
+    if ($value$plusargs({name, "=%d"}, value))
+      return value;
+    return default_value;
+  endfunction
+
+  function automatic real real_arg(string name, real default_value);
+    real value;
+    if ($value$plusargs({name, "=%f"}, value))
+      return value;
+    return default_value;
+  endfunction
+
+  function automatic string string_arg(string name, string default_value);
+    string value;
+    if ($value$plusargs({name, "=%s"}, value))
+      return value;
+    return default_value;
+  endfunction
+
+  // reference
+  real ref_period = 4.0;
+  bit  ref_running = 1'b0;
+
+  always begin
+    wait (ref_running);
+    #(ref_period / 2.0) clk_ref = 1'b1;
+    #(ref_period / 2.0) clk_ref = 1'b0;
+  end
+
+  // monitors
+  real last_ref_rise = 0.0;
+  int  div_rises;
+  int  div_rises_in_period;
+  int  slips;
+  bit  slip_watch;
+  int  lock_rises;
+  int  lock_falls;
+  real lock_rise_time;
+  real lock_fall_time;
+  int  absent_rises;
+  int  absent_falls;
+  real absent_rise_time;
+  real absent_fall_time;
+  int  band_entries;
+  logic [3:0] state_seen = STATE_START;
+
+  always @(posedge clk_ref) begin
+    last_ref_rise = now_ns();
+    if (slip_watch && div_rises_in_period != 1)
+      slips++;
+    div_rises_in_period = 0;
+  end
+
+  always @(posedge clk_div) begin
+    div_rises++;
+    div_rises_in_period++;
+  end
+
+  always @(posedge locked) begin
+    lock_rises++;
+    lock_rise_time = now_ns();
+  end
+
+  always @(negedge locked) begin
+    lock_falls++;
+    lock_fall_time = now_ns();
+  end
+
+  always @(posedge ref_absent) begin
+    absent_rises++;
+    absent_rise_time = now_ns();
+  end
+
+  always @(negedge ref_absent) begin
+    absent_falls++;
+    absent_fall_time = now_ns();
+  end
+
+  // sequencer state from STATUS, which reg_addr selects between accesses
+  always @(negedge clk_ref) if (en && reg_addr == ADDR_STATUS && !reg_we) begin
+    if (reg_rdata[7:4] == STATE_BAND && state_seen != STATE_BAND)
+      band_entries++;
+    state_seen = reg_rdata[7:4];
+  end
+
+  // register port
+  task automatic write_reg(logic [3:0] address, logic [7:0] data);
+    @(negedge clk_ref);
+    reg_addr  = address;
+    reg_wdata = data;
+    reg_we    = 1'b1;
+    @(negedge clk_ref);
+    reg_we   = 1'b0;
+    reg_addr = ADDR_STATUS;
+  endtask
+
+  task automatic read_reg(logic [3:0] address, output logic [7:0] data);
+    @(negedge clk_ref);
+    reg_addr = address;
+    #0.1;
+    data = reg_rdata;
+    reg_addr = ADDR_STATUS;
+  endtask
+
+  function automatic logic [1:0] nsel_of(int n);
+    return n == 6 ? 2'd0 : n == 10 ? 2'd2 : 2'd1;
+  endfunction
+
+  function automatic logic [15:1] thermometer(logic [3:0] band);
+    logic [15:1] code;
+    for (int k = 1; k <= 15; k++)
+      code[k] = band >= 4'(k);
+    return code;
+  endfunction
+
+  // waits, each bounded
+  task automatic wait_for_lock(real limit_ns, output real t_lock);
+    real deadline;
+    deadline = now_ns() + limit_ns;
+    while (!locked && now_ns() < deadline)
+      #0.5;
+    t_lock = locked ? lock_rise_time : -1.0;
+  endtask
+
+  task automatic wait_for_absent(bit level, real limit_ns);
+    real deadline;
+    deadline = now_ns() + limit_ns;
+    while (ref_absent != level && now_ns() < deadline)
+      #0.1;
+  endtask
+
+  task automatic power_up(int n);
+    #(2.0 * ref_period);
+    en = 1'b1;
+    if (n != 8 && ref_running) begin
+      repeat (3) @(posedge clk_ref);
+      write_reg(ADDR_CTRL, {5'd0, nsel_of(n), 1'b0});
+    end
+  endtask
+
+  // clk_div frequency over 256 rising edges against the reference
+  task automatic check_frequency(string name);
+    real t_first;
+    real ratio;
+    repeat (16) @(posedge clk_div);
+    t_first = now_ns();
+    repeat (256) @(posedge clk_div);
+    ratio = (now_ns() - t_first) / 256.0 / ref_period;
+    check(name, ratio > 1.0 - FREQUENCY_LIMIT && ratio < 1.0 + FREQUENCY_LIMIT,
+          $sformatf("clk_div period %.6f of the reference period", ratio));
+  endtask
+
+  task automatic check_locked_run(string name, real span_ns);
+    int falls_before;
+    falls_before = lock_falls;
+    slips = 0;
+    slip_watch = 1'b1;
+    #(span_ns);
+    slip_watch = 1'b0;
+    check(name, slips == 0 && lock_falls == falls_before && locked,
+          $sformatf("%0d slips, %0d lock drops in %.0f ns", slips, lock_falls - falls_before, span_ns));
+  endtask
+
+  task automatic check_lock_within(string name, real t_from, real limit_ns, output bit ok);
+    real t_lock;
+    wait_for_lock(limit_ns * 2.0 - (now_ns() - t_from), t_lock);
+    ok = t_lock >= 0.0 && t_lock - t_from <= limit_ns;
+    if (t_lock < 0.0)
+      check(name, 1'b0, $sformatf("no lock within %.0f ns", limit_ns * 2.0));
+    else
+      check(name, ok, $sformatf("%.1f ns (%.0f reference cycles), limit %.0f ns",
+                                t_lock - t_from, (t_lock - t_from) / ref_period, limit_ns));
+  endtask
+
+  // close the loop with clk_div lagging the reference by lag_deg
+  bit close_placed;
+
+  task automatic close_at_phase(real lag_deg);
+    real t_next;
+    @(negedge dut.hold);
+    t_next = last_ref_rise + ref_period;
+    while (t_next <= now_ns())
+      t_next += ref_period;
+    dut.core.place_divided_rise((t_next + lag_deg / 360.0 * ref_period) * 1e-9);
+    close_placed = 1'b1;
+  endtask
+
+  // cases
+  task automatic coldstart();
+    int    n;
+    real   ref_mhz;
+    real   close_phase;
+    string outcome;
+    real   t_en;
+    real   limit_ns;
+    bit    ok;
+    logic [7:0] status;
+
+    n = int_arg("n", 8);
+    ref_mhz = real_arg("ref_mhz", 250.0);
+    close_phase = real_arg("close_phase_deg", -1.0);
+    outcome = string_arg("expect", "lock");
+    ref_period = 1000.0 / ref_mhz;
+    limit_ns = LOCK_LIMIT_NS * 250.0 / ref_mhz;
+    if (outcome != "lock")
+      count_model_assertions = 1'b0;
+    if (ref_mhz != 250.0)
+      count_model_assertions = 1'b0;
+
+    ref_running = 1'b1;
+    if (close_phase >= 0.0)
+      fork
+        close_at_phase(close_phase);
+      join_none
+    power_up(n);
+    t_en = now_ns();
+
+    if (outcome == "lock") begin
+      check_lock_within("lock_time", t_en, limit_ns, ok);
+      if (close_phase >= 0.0)
+        check("closed_at_phase", close_placed, $sformatf("clk_div placed %.0f deg behind the reference", close_phase));
+      if (ok) begin
+        check_frequency("frequency");
+        check_locked_run("no_slip", 2000.0);
+      end
+      check("no_out_of_range", !out_of_range && absent_rises == 0, "out_of_range and ref_absent stayed low");
+    end else begin
+      #(3000.0 * ref_period);
+      read_reg(ADDR_STATUS, status);
+      check("out_of_range", out_of_range, $sformatf("STATUS %02h", status));
+      check("fail_state", status[3] && status[7:4] == STATE_FAIL, $sformatf("STATUS %02h", status));
+      check("never_locked", lock_rises == 0, $sformatf("%0d lock rises", lock_rises));
+    end
+  endtask
+
+  task automatic ref_absent_start();
+    real t_en;
+    real t_return;
+    int  rises_before;
+    bit  ok;
+
+    ref_running = 1'b0;
+    power_up(8);
+    t_en = now_ns();
+    rises_before = div_rises;
+    wait_for_absent(1'b1, 2000.0);
+    check("absent_raised", ref_absent && div_rises - rises_before <= ABSENT_EDGES,
+          $sformatf("after %0d clk_div edges, limit %0d", div_rises - rises_before, ABSENT_EDGES));
+    #1000.0;
+    check("locked_low_while_absent", lock_rises == 0 && ref_absent, $sformatf("%0d lock rises", lock_rises));
+
+    ref_running = 1'b1;
+    t_return = now_ns();
+    wait_for_absent(1'b0, 1000.0);
+    check("absent_cleared", !ref_absent && absent_fall_time - t_return <= RETURN_CYCLES * ref_period,
+          $sformatf("%.1f ns after the reference started", absent_fall_time - t_return));
+    check_lock_within("lock_after_return", t_return, LOCK_LIMIT_NS, ok);
+    if (ok) begin
+      check_frequency("frequency");
+      check_locked_run("no_slip", 1000.0);
+    end
+    check("absent_rises", absent_rises == 1, $sformatf("%0d", absent_rises));
+  endtask
+
+  task automatic ref_lost();
+    real t_stop;
+    real t_return;
+    int  rises_before;
+    int  lock_rises_before;
+    bit  ok;
+
+    ref_running = 1'b1;
+    power_up(8);
+    check_lock_within("lock_time", now_ns(), LOCK_LIMIT_NS, ok);
+    #1000.0;
+
+    ref_running = 1'b0;
+    @(negedge clk_ref);
+    t_stop = last_ref_rise;
+    rises_before = div_rises;
+    wait_for_absent(1'b1, 2000.0);
+    check("absent_raised", ref_absent && div_rises - rises_before <= ABSENT_EDGES,
+          $sformatf("%0d clk_div edges after the last reference edge, limit %0d",
+                    div_rises - rises_before, ABSENT_EDGES));
+    check("locked_dropped", !locked && lock_fall_time <= absent_rise_time && lock_fall_time > t_stop,
+          $sformatf("locked fell %.2f ns after the last reference edge", lock_fall_time - t_stop));
+    #1.0;
+    check("start_setting", dut.hold && dut.therm == thermometer(4'd8) && dut.level == 4'd8,
+          "hold high at band 8 and level 8 while the reference is absent");
+
+    lock_rises_before = lock_rises;
+    #2000.0;
+    check("locked_low_while_absent", lock_rises == lock_rises_before && ref_absent,
+          $sformatf("%0d lock rises", lock_rises - lock_rises_before));
+
+    ref_running = 1'b1;
+    t_return = now_ns();
+    wait_for_absent(1'b0, 1000.0);
+    check("absent_cleared", !ref_absent && absent_fall_time - t_return <= RETURN_CYCLES * ref_period,
+          $sformatf("%.1f ns after the reference returned", absent_fall_time - t_return));
+    check_lock_within("relock", t_return, LOCK_LIMIT_NS, ok);
+    check("fresh_check", lock_rise_time - t_return >= FRESH_CYCLES * ref_period,
+          $sformatf("locked rose %.0f reference cycles after the return", (lock_rise_time - t_return) / ref_period));
+    if (ok) begin
+      check_frequency("frequency");
+      check_locked_run("no_slip", 1000.0);
+    end
+  endtask
+
+  task automatic en_fall();
+    real t_en;
+    bit  ok;
+
+    ref_running = 1'b1;
+    power_up(8);
+    check_lock_within("lock_time", now_ns(), LOCK_LIMIT_NS, ok);
+    #500.0;
+
+    en = 1'b0;
+    #0.001;
+    check("locked_cleared", !locked && !ref_absent, "locked cleared 1 ps after en fell");
+    check("start_setting", dut.hold && dut.therm == thermometer(4'd8) && dut.level == 4'd8
+          && dut.s0 && !dut.s1, "hold high at band 8, level 8 and N = 8 while en is low");
+    #200.0;
+    check("locked_low_while_disabled", !locked, "");
+
+    en = 1'b1;
+    t_en = now_ns();
+    check_lock_within("relock", t_en, LOCK_LIMIT_NS, ok);
+    if (ok) begin
+      check_frequency("frequency");
+      check_locked_run("no_slip", 1000.0);
+    end
+  endtask
+
+  // the reference runs at 200 MHz until the band search ends, then glides to 250 MHz
+  task automatic ref_settles_late();
+    real t_en;
+    real t_lock;
+    real deadline;
+
+    ref_period = 5.0;
+    ref_running = 1'b1;
+    power_up(8);
+    t_en = now_ns();
+
+    deadline = now_ns() + 10000.0;
+    while (state_seen != STATE_LEVEL && now_ns() < deadline)
+      @(negedge clk_ref);
+    check("band_search_at_200", state_seen == STATE_LEVEL, $sformatf("level search began at %.0f ns", now_ns() - t_en));
+    for (int step = 1; step <= 50; step++) begin
+      ref_period = 5.0 - step / 50.0;
+      @(posedge clk_ref);
+    end
+
+    wait_for_lock(16000.0, t_lock);
+    check("lock", t_lock >= 0.0, $sformatf("locked %.0f ns after en rose", t_lock - t_en));
+    check("band_search_repeated", band_entries >= 2, $sformatf("%0d band searches", band_entries));
+    if (locked) begin
+      check_frequency("frequency");
+      check_locked_run("no_slip", 1000.0);
+    end
+  endtask
+
+  // clk_div parked at exactly half the reference must not look like an absent reference
+  task automatic half_ref();
+    int  band;
+    real t_first;
+    real div_period;
+    int  absent_before;
+    logic [7:0] status;
+
+    band = int_arg("band", 8);
+    ref_running = 1'b1;
+    power_up(int_arg("n", 10));
+    repeat (4) @(posedge clk_ref);
+    write_reg(ADDR_BAND_OVR, {3'd0, 1'b1, 4'(band)});
+    write_reg(ADDR_LEVEL_OVR, {2'd0, 1'b1, 1'b1, 4'd8});
+    #1000.0;
+    read_reg(ADDR_STATUS, status);
+    check("parked", status[7:4] == STATE_PARK && !locked, $sformatf("STATUS %02h", status));
+
+    repeat (8) @(posedge clk_div);
+    t_first = now_ns();
+    repeat (64) @(posedge clk_div);
+    div_period = (now_ns() - t_first) / 64.0;
+    ref_period = div_period / 2.0;
+    absent_before = absent_rises;
+    #4000.0;
+    check("no_false_absent", absent_rises == absent_before && !ref_absent,
+          $sformatf("reference %.3f MHz, clk_div %.3f MHz, %0d ref_absent rises",
+                    1000.0 / ref_period, 1000.0 / div_period, absent_rises - absent_before));
+  endtask
+
+  task automatic override();
+    logic [7:0] result;
+    logic [7:0] status;
+    logic [3:0] band;
+    logic [3:0] manual_level;
+    real t_write;
+    int  rises_before;
+    bit  ok;
+
+    ref_running = 1'b1;
+    power_up(8);
+    check_lock_within("lock_time", now_ns(), LOCK_LIMIT_NS, ok);
+    read_reg(ADDR_RESULT, result);
+    band = result[3:0];
+    manual_level = result[7:4] ^ 4'd5;
+
+    // band and level forced, hold kept high
+    write_reg(ADDR_BAND_OVR, {3'd0, 1'b1, band});
+    t_write = now_ns();
+    write_reg(ADDR_LEVEL_OVR, {2'd0, 1'b1, 1'b1, manual_level});
+    rises_before = lock_rises;
+    #100.0;
+    check("locked_dropped", !locked && lock_fall_time > t_write - ref_period,
+          $sformatf("locked fell %.1f ns after the write", lock_fall_time - t_write));
+    #1000.0;
+    read_reg(ADDR_STATUS, status);
+    read_reg(ADDR_RESULT, result);
+    check("parked", status[7:4] == STATE_PARK && lock_rises == rises_before,
+          $sformatf("STATUS %02h", status));
+    check("forced_codes", dut.therm == thermometer(band) && dut.level == manual_level && dut.hold
+          && result == {manual_level, band},
+          $sformatf("RESULT %02h, band %0d, level %0d, hold %b", result, $countones(dut.therm), dut.level, dut.hold));
+
+    // level search again with the band still forced
+    write_reg(ADDR_LEVEL_OVR, 8'd0);
+    t_write = now_ns();
+    check_lock_within("lock_band_forced", t_write, LOCK_LIMIT_NS, ok);
+    read_reg(ADDR_RESULT, result);
+    check("band_kept", result[3:0] == band, $sformatf("RESULT %02h, band %0d forced", result, band));
+
+    write_reg(ADDR_BAND_OVR, 8'd0);
+    t_write = now_ns();
+    #100.0;
+    check("locked_dropped_on_release", !locked, "");
+    check_lock_within("relock", t_write, LOCK_LIMIT_NS, ok);
+    if (ok) begin
+      check_frequency("frequency");
+      check_locked_run("no_slip", 1000.0);
+    end
+  endtask
+
+  task automatic restart();
+    real t_write;
+    int  falls_before;
+    logic [7:0] status;
+    bit  ok;
+
+    ref_running = 1'b1;
+    power_up(8);
+    check_lock_within("lock_time", now_ns(), LOCK_LIMIT_NS, ok);
+
+    // a write that changes nothing must not restart
+    falls_before = lock_falls;
+    write_reg(ADDR_CTRL, {5'd0, 2'd1, 1'b0});
+    #1000.0;
+    check("unchanged_write", locked && lock_falls == falls_before, "");
+
+    write_reg(ADDR_CTRL, {5'd0, 2'd1, 1'b1});
+    t_write = now_ns();
+    read_reg(ADDR_STATUS, status);
+    #100.0;
+    check("restarted", !locked && status[7:4] == STATE_START, $sformatf("STATUS %02h after the write", status));
+    read_reg(ADDR_CTRL, status);
+    check("restart_self_clears", status == 8'h02, $sformatf("CTRL %02h", status));
+    check_lock_within("relock", t_write, LOCK_LIMIT_NS, ok);
+    if (ok) begin
+      check_frequency("frequency");
+      check_locked_run("no_slip", 1000.0);
+    end
+  endtask
+
+  task automatic nsel_change();
+    real t_write;
+    real t_first;
+    real ratio;
+    int  falls_before;
+    logic [7:0] data;
+    bit  ok;
+
+    ref_running = 1'b1;
+    power_up(8);
+    check_lock_within("lock_time", now_ns(), LOCK_LIMIT_NS, ok);
+
+    // nsel = 3 is reserved and ignored
+    falls_before = lock_falls;
+    write_reg(ADDR_CTRL, {5'd0, 2'd3, 1'b0});
+    #1000.0;
+    read_reg(ADDR_CTRL, data);
+    check("reserved_ignored", locked && lock_falls == falls_before && data == 8'h02, $sformatf("CTRL %02h", data));
+
+    write_reg(ADDR_CTRL, {5'd0, 2'd2, 1'b0});
+    t_write = now_ns();
+    #100.0;
+    check("locked_dropped", !locked, "");
+    check_lock_within("relock", t_write, LOCK_LIMIT_NS, ok);
+    if (ok) begin
+      check_frequency("frequency");
+      repeat (16) @(posedge clk_out);
+      t_first = now_ns();
+      repeat (1024) @(posedge clk_out);
+      ratio = (now_ns() - t_first) / 1024.0 * 10.0 / ref_period;
+      check("output_at_n10", ratio > 1.0 - FREQUENCY_LIMIT && ratio < 1.0 + FREQUENCY_LIMIT,
+            $sformatf("clk_out period %.6f of a tenth of the reference period", ratio));
+      check_locked_run("no_slip", 1000.0);
+    end
+  endtask
+
+  // en is pulsed at time zero so that the asynchronous resets see an edge,
+  // which a two-state simulator gives no other way without a running clock
+  initial begin
+    #0.001;
+    en = 1'b1;
+    #0.001;
+    en = 1'b0;
+  end
+
+  initial begin
+    if (!$value$plusargs("case=%s", case_name))
+      $fatal(1, "logic_tb: +case= is required");
+    label = string_arg("label", case_name);
+
+    case (case_name)
+      "coldstart":        coldstart();
+      "ref_absent_start": ref_absent_start();
+      "ref_lost":         ref_lost();
+      "en_fall":          en_fall();
+      "ref_settles_late": ref_settles_late();
+      "half_ref":         half_ref();
+      "override":         override();
+      "restart":          restart();
+      "nsel_change":      nsel_change();
+      default:            $fatal(1, "logic_tb: unknown case %s", case_name);
+    endcase
+    finish_case();
+  end
+
+  initial begin
+    #(WATCHDOG_NS);
+    check("watchdog", 1'b0, $sformatf("case still running after %.0f ns", WATCHDOG_NS));
+    finish_case();
+  end
+
+endmodule

@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""Write a logic bench parameter set from the oscillator bench's band table."""
+
+import argparse
+import csv
+import sys
+
+# per corner: supply, passive scales, hold switch resistance and the window
+# comparator trip points as fractions of the supply (control blocks reference,
+# measured figures)
+CORNERS = {
+    "tt": dict(vdd=0.700, res_scale=1.0, cap_scale=1.0, hold_r=1.5e3, win_hi=0.755, win_lo=0.253),
+    "ss_hot": dict(vdd=0.665, res_scale=1.2, cap_scale=1.2, hold_r=2.0e3, win_hi=0.776, win_lo=0.257),
+    "ff_cold": dict(vdd=0.735, res_scale=0.8, cap_scale=0.8, hold_r=1.2e3, win_hi=0.740, win_lo=0.248),
+}
+
+# loop_filter subcircuit at res_scale = cap_scale = 1
+R1, R2, C, C3 = 100e3, 13e3, 15e-12, 1e-12
+VC_SHARES = (0.3, 0.5, 0.7)
+
+
+class ParamsError(Exception):
+    pass
+
+
+def read_bands(path):
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise ParamsError(f"cannot read {path}: {error}") from error
+    expected = ["band"] + [f"f_ghz_vc{share}" for share in VC_SHARES]
+    if not rows or rows[0] != expected:
+        raise ParamsError(f"{path}: header is not {','.join(expected)}")
+    table = {}
+    for number, row in enumerate(rows[1:], start=2):
+        try:
+            band = int(row[0])
+            values = [float(value) * 1e9 for value in row[1:]]
+        except (ValueError, IndexError) as error:
+            raise ParamsError(f"{path}:{number}: cannot parse {row}") from error
+        if len(values) != len(VC_SHARES) or not 0 <= band <= 15 or band in table:
+            raise ParamsError(f"{path}:{number}: bad row {row}")
+        table[band] = values
+    if sorted(table) != list(range(16)):
+        raise ParamsError(f"{path}: bands {sorted(table)} instead of 0 to 15")
+    return table
+
+
+def render(corner, table, source, command):
+    values = CORNERS[corner]
+    vdd = values["vdd"]
+    lines = [
+        f"# logic bench parameters at {corner}, written by tests/cases/make_logic_params.py",
+        f"# oscillator table: {command} ({source})",
+        "# typed: the supply, the loop filter of the loop_filter subcircuit scaled by",
+        f"# res_scale = {values['res_scale']} and cap_scale = {values['cap_scale']}, detector levels at the rails,",
+        "# ideal hold taps at (0.3 + 0.4 k/15) VDD, hold_r, and the window comparator",
+        "# trip points measured by the win_comp bench (control blocks reference)",
+        f"vdd 0 0 {vdd:.6g}",
+        f"r1 0 0 {R1 * values['res_scale']:.6g}",
+        f"r2 0 0 {R2 * values['res_scale']:.6g}",
+        f"c 0 0 {C * values['cap_scale']:.6g}",
+        f"c3 0 0 {C3 * values['cap_scale']:.6g}",
+        f"pd_high 0 0 {vdd:.6g}",
+        "pd_low 0 0 0",
+        f"hold_r 0 0 {values['hold_r']:.6g}",
+        f"win_hi 0 0 {values['win_hi'] * vdd:.6g}",
+        f"win_lo 0 0 {values['win_lo'] * vdd:.6g}",
+    ]
+    for index, share in enumerate(VC_SHARES):
+        lines.append(f"vc_point 0 {index} {share * vdd:.6g}")
+    for band in range(16):
+        for index, frequency in enumerate(table[band]):
+            lines.append(f"f_osc {band} {index} {frequency:.6g}")
+    for tap in range(16):
+        lines.append(f"hold_level 0 {tap} {(0.3 + 0.4 * tap / 15) * vdd:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corner", choices=sorted(CORNERS))
+    parser.add_argument("bands", help="bands.csv of the osc bench at that corner")
+    parser.add_argument("output")
+    parser.add_argument("--source", default="", help="run named in the file, for example a commit")
+    args = parser.parse_args(argv)
+    command = f"signoff sim signoff/jinrel.toml osc --corner {args.corner}"
+    try:
+        text = render(args.corner, read_bands(args.bands), args.source or args.bands, command)
+    except ParamsError as error:
+        print(f"make_logic_params: {error}", file=sys.stderr)
+        return 1
+    with open(args.output, "w") as handle:
+        handle.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
