@@ -68,6 +68,12 @@ module jinrel_ctrl (
 
   logic [3:0]  band_selected;
   logic [3:0]  level_selected;
+  logic        lock_window;
+
+  localparam logic [3:0] STATE_CHECK  = 4'd4;
+  localparam logic [3:0] STATE_LOCKED = 4'd5;
+
+  assign lock_window = state_code == STATE_CHECK || state_code == STATE_LOCKED;
 
   jinrel_regs regs (
     .clk_ref           (clk_ref),
@@ -83,7 +89,7 @@ module jinrel_ctrl (
     .state             (state_code),
     .band              (band_selected),
     .level             (level_selected),
-    .last_count        (state_code == 4'd5 || state_code == 4'd4 ? check_count : search_count),
+    .last_count        (lock_window ? check_count : search_count),
     .attempts          (attempts),
     .apply             (apply_settings),
     .nsel              (nsel),

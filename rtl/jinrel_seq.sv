@@ -54,11 +54,11 @@ module jinrel_seq (
 
   assign state_code  = state;
   assign search_init = state == START;
+  assign fail        = state == FAIL;
 
   // locked reaches the pin through the clk_div synchroniser about five
   // reference cycles after the state leaves LOCKED
   assign apply_settings = state == START && timer < START_WAIT - APPLY_AFTER;
-  assign fail        = state == FAIL;
 
   always_comb begin
     state_next         = state;

@@ -84,8 +84,9 @@ def main(argv=None):
     parser.add_argument("bands", help="bands.csv of the osc bench at that corner")
     parser.add_argument("output")
     parser.add_argument("--source", default="", help="run named in the file, for example a commit")
+    parser.add_argument("--command", default="", help="command of the run, when not the plain one")
     args = parser.parse_args(argv)
-    command = f"signoff sim signoff/jinrel.toml osc --corner {args.corner}"
+    command = args.command or f"signoff sim signoff/jinrel.toml osc --corner {args.corner}"
     try:
         text = render(args.corner, read_bands(args.bands), args.source or args.bands, command)
     except ParamsError as error:
