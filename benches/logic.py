@@ -39,8 +39,11 @@ def require_tool(name):
 
 
 def run_tool(command, log, cwd):
-    with open(log, "w") as handle:
-        result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT)
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT)
+    except OSError as error:
+        raise LogicError(f"cannot run {command[0]}: {error}") from error
     text = Path(log).read_text(errors="replace")
     if result.returncode != 0:
         tail = "\n".join(text.splitlines()[-15:])
@@ -192,6 +195,7 @@ def main(argv=None):
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     start = time.process_time()
     try:
+        work.mkdir(parents=True, exist_ok=True)
         executable = build(work)
         failures = 0
         rows = []
