@@ -11,6 +11,7 @@ module logic_tb;
   localparam logic [3:0] STATE_START = 4'd0;
   localparam logic [3:0] STATE_BAND  = 4'd1;
   localparam logic [3:0] STATE_LEVEL = 4'd2;
+  localparam logic [3:0] STATE_CHECK = 4'd4;
   localparam logic [3:0] STATE_FAIL  = 4'd6;
   localparam logic [3:0] STATE_PARK  = 4'd7;
 
@@ -97,13 +98,18 @@ module logic_tb;
     return default_value;
   endfunction
 
-  // reference
+  // reference, with ref_skip rising edges left out in place
   real ref_period = 4.0;
   bit  ref_running = 1'b0;
+  int  ref_skip;
 
   always begin
     wait (ref_running);
-    #(ref_period / 2.0) clk_ref = 1'b1;
+    #(ref_period / 2.0);
+    if (ref_skip > 0)
+      ref_skip--;
+    else
+      clk_ref = 1'b1;
     #(ref_period / 2.0) clk_ref = 1'b0;
   end
 
@@ -122,6 +128,9 @@ module logic_tb;
   real absent_rise_time;
   real absent_fall_time;
   int  band_entries;
+  int  level_entries;
+  int  check_entries;
+  int  check_windows;
   logic [3:0] state_seen = STATE_START;
 
   always @(posedge clk_ref) begin
@@ -158,10 +167,16 @@ module logic_tb;
 
   // sequencer state from STATUS, which reg_addr selects between accesses
   always @(negedge clk_ref) if (en && reg_addr == ADDR_STATUS && !reg_we) begin
-    if (reg_rdata[7:4] == STATE_BAND && state_seen != STATE_BAND)
-      band_entries++;
+    if (reg_rdata[7:4] != state_seen) begin
+      band_entries  += int'(reg_rdata[7:4] == STATE_BAND);
+      level_entries += int'(reg_rdata[7:4] == STATE_LEVEL);
+      check_entries += int'(reg_rdata[7:4] == STATE_CHECK);
+    end
     state_seen = reg_rdata[7:4];
   end
+
+  always @(posedge dut.ctrl.check_done)
+    check_windows++;
 
   // register port
   task automatic write_reg(logic [3:0] address, logic [7:0] data);
@@ -472,6 +487,49 @@ module logic_tb;
                     1000.0 / ref_period, 1000.0 / div_period, absent_rises - absent_before));
   endtask
 
+  // reference edges left out during the first check windows
+  task automatic check_disturbed();
+    int  gap;
+    int  windows;
+    int  expect_level;
+    int  expect_band;
+    real t_en;
+    real deadline;
+    bit  ok;
+
+    gap = int_arg("gap", 1);
+    windows = int_arg("windows", 1);
+    ref_running = 1'b1;
+    power_up(8);
+    t_en = now_ns();
+
+    for (int window = 1; window <= windows; window++) begin
+      deadline = now_ns() + 10000.0;
+      while (check_entries < window && now_ns() < deadline)
+        @(negedge clk_ref);
+      repeat (16) @(posedge clk_ref);
+      ref_skip = gap;
+    end
+
+    if (gap == 1) begin
+      check_lock_within("lock_time", t_en, LOCK_LIMIT_NS, ok);
+      check("check_repeated", check_windows == 2 && level_entries == 1 && band_entries == 1,
+            $sformatf("%0d check windows, %0d level searches, %0d band searches",
+                      check_windows, level_entries, band_entries));
+    end else begin
+      expect_level = windows + 1;
+      expect_band = windows;
+      check_lock_within("lock_time", t_en, LOCK_LIMIT_NS * (windows + 1), ok);
+      check("retry_path", level_entries == expect_level && band_entries == expect_band,
+            $sformatf("%0d level searches (%0d expected), %0d band searches (%0d expected)",
+                      level_entries, expect_level, band_entries, expect_band));
+    end
+    if (ok) begin
+      check_frequency("frequency");
+      check_locked_run("no_slip", 1000.0);
+    end
+  endtask
+
   task automatic override();
     logic [7:0] result;
     logic [7:0] status;
@@ -610,6 +668,7 @@ module logic_tb;
       "en_fall":          en_fall();
       "ref_settles_late": ref_settles_late();
       "half_ref":         half_ref();
+      "check_disturbed":  check_disturbed();
       "override":         override();
       "restart":          restart();
       "nsel_change":      nsel_change();
