@@ -1,0 +1,572 @@
+`timescale 1ns / 1fs
+
+module jinrel_core_model #(
+  parameter string PARAM_FILE = ""
+) (
+  input  logic        en,
+  input  logic        clk_ref,
+  input  logic [15:1] therm,
+  input  logic        s0,
+  input  logic        s1,
+  input  logic        hold,
+  input  logic [3:0]  level,
+  output logic        clk_out,
+  output logic        clk_div,
+  output logic        vc_hi,
+  output logic        vc_lo,
+  output real         vc,
+  output real         vcap,
+  output real         f_osc
+);
+  localparam int MAX_POINTS = 64;
+  localparam real EDGE_TOLERANCE = 1e-6;
+
+  typedef struct {
+    real vc_final;
+    real vcap_final;
+    real vc_fast;
+    real vc_slow;
+    real vcap_fast;
+    real vcap_slow;
+    real rate_fast;
+    real rate_slow;
+  } modes_t;
+
+  // parameters
+  real vdd, r1, r2, c, c3, pd_high, pd_low, hold_r, win_hi, win_lo, div_delay;
+  real vc_point[MAX_POINTS];
+  int  points;
+  real f_table[16][MAX_POINTS];
+  bit  band_present[16];
+  real hold_level[16];
+
+  // state in force since t_now
+  bit  ready;
+  real t_now;
+  real phase;
+  real next_edge;
+  real vc_area;
+  real u;
+  bit  held;
+  real tap;
+  int  band;
+  int  ratio;
+  bit  running;
+  int  remaining;
+  bit  div_level;
+  int unsigned generation;
+  int  assert_failures;
+
+  // parameter file
+
+  function automatic bit known_name(string name);
+    return name inside {"vdd", "r1", "r2", "c", "c3", "pd_high", "pd_low", "hold_r", "win_hi", "win_lo",
+                        "div_delay", "vc_point", "f_osc", "hold_level"};
+  endfunction
+
+  task automatic load_params(string path);
+    int  file, line_number, fields, index_a, index_b;
+    string line, name, rest;
+    real value;
+    bit  seen_scalar[string];
+    bit  seen_point[MAX_POINTS];
+    bit  seen_f[16][MAX_POINTS];
+    bit  seen_tap[16];
+    real scalar[string];
+    int  highest_point;
+
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "params: cannot open '%s'", path);
+    highest_point = -1;
+    line_number = 0;
+    while (!$feof(file)) begin
+      line = "";
+      if ($fgets(line, file) == 0) break;
+      line_number++;
+      fields = $sscanf(line, "%s", name);
+      if (fields != 1 || name.len() == 0 || name.substr(0, 0) == "#") continue;
+      fields = $sscanf(line, "%s %d %d %f", name, index_a, index_b, value);
+      if (fields != 4 || $sscanf(line, "%s %d %d %f %s", name, index_a, index_b, value, rest) == 5)
+        $fatal(1, "params: %s line %0d does not parse as NAME A B VALUE: %s", path, line_number, line);
+      if (!known_name(name)) $fatal(1, "params: %s line %0d: unknown name '%s'", path, line_number, name);
+      if (value != value) $fatal(1, "params: %s line %0d: value is not a number", path, line_number);
+
+      if (name == "vc_point") begin
+        if (index_a != 0 || index_b < 0 || index_b >= MAX_POINTS)
+          $fatal(1, "params: %s line %0d: vc_point index %0d %0d out of range", path, line_number, index_a, index_b);
+        if (seen_point[index_b]) $fatal(1, "params: %s line %0d: vc_point %0d given twice", path, line_number, index_b);
+        seen_point[index_b] = 1;
+        vc_point[index_b] = value;
+        if (index_b > highest_point) highest_point = index_b;
+      end else if (name == "f_osc") begin
+        if (index_a < 0 || index_a > 15 || index_b < 0 || index_b >= MAX_POINTS)
+          $fatal(1, "params: %s line %0d: f_osc index %0d %0d out of range", path, line_number, index_a, index_b);
+        if (seen_f[index_a][index_b])
+          $fatal(1, "params: %s line %0d: f_osc %0d %0d given twice", path, line_number, index_a, index_b);
+        if (!(value > 0.0)) $fatal(1, "params: %s line %0d: f_osc must be positive", path, line_number);
+        seen_f[index_a][index_b] = 1;
+        f_table[index_a][index_b] = value;
+      end else if (name == "hold_level") begin
+        if (index_a != 0 || index_b < 0 || index_b > 15)
+          $fatal(1, "params: %s line %0d: hold_level index %0d %0d out of range", path, line_number, index_a, index_b);
+        if (seen_tap[index_b]) $fatal(1, "params: %s line %0d: hold_level %0d given twice", path, line_number, index_b);
+        seen_tap[index_b] = 1;
+        hold_level[index_b] = value;
+      end else begin
+        if (index_a != 0 || index_b != 0)
+          $fatal(1, "params: %s line %0d: %s takes indices 0 0", path, line_number, name);
+        if (seen_scalar.exists(name)) $fatal(1, "params: %s line %0d: %s given twice", path, line_number, name);
+        seen_scalar[name] = 1;
+        scalar[name] = value;
+      end
+    end
+    $fclose(file);
+
+    // scalars
+    if (!scalar.exists("div_delay")) scalar["div_delay"] = 0.0;
+    begin
+      string required[10] = '{"vdd", "r1", "r2", "c", "c3", "pd_high", "pd_low", "hold_r", "win_hi", "win_lo"};
+      foreach (required[i]) if (!scalar.exists(required[i])) $fatal(1, "params: %s: %s missing", path, required[i]);
+    end
+    vdd = scalar["vdd"];
+    r1 = scalar["r1"];
+    r2 = scalar["r2"];
+    c = scalar["c"];
+    c3 = scalar["c3"];
+    pd_high = scalar["pd_high"];
+    pd_low = scalar["pd_low"];
+    hold_r = scalar["hold_r"];
+    win_hi = scalar["win_hi"];
+    win_lo = scalar["win_lo"];
+    div_delay = scalar["div_delay"];
+    if (!(vdd > 0.0 && r1 > 0.0 && r2 > 0.0 && c > 0.0 && c3 > 0.0 && hold_r > 0.0))
+      $fatal(1, "params: %s: vdd, r1, r2, c, c3 and hold_r must be positive", path);
+    if (div_delay < 0.0) $fatal(1, "params: %s: div_delay must not be negative", path);
+    if (!(win_lo < win_hi)) $fatal(1, "params: %s: win_lo must lie below win_hi", path);
+
+    // oscillator table
+    points = highest_point + 1;
+    if (points < 2) $fatal(1, "params: %s: at least two vc_point entries needed", path);
+    for (int i = 0; i < points; i++) begin
+      if (!seen_point[i]) $fatal(1, "params: %s: vc_point %0d missing", path, i);
+      if (i > 0 && !(vc_point[i] > vc_point[i - 1]))
+        $fatal(1, "params: %s: vc_point is not ascending at index %0d", path, i);
+    end
+    for (int b = 0; b < 16; b++) begin
+      int given;
+      given = 0;
+      for (int i = 0; i < MAX_POINTS; i++) if (seen_f[b][i]) given++;
+      band_present[b] = given > 0;
+      if (!band_present[b]) continue;
+      for (int i = 0; i < points; i++)
+        if (!seen_f[b][i]) $fatal(1, "params: %s: f_osc of band %0d lacks vc_point %0d", path, b, i);
+      if (given != points) $fatal(1, "params: %s: f_osc of band %0d has entries beyond the last vc_point", path, b);
+      if (!(frequency(b, 0.0) > 0.0 && frequency(b, vdd) > 0.0))
+        $fatal(1, "params: %s: f_osc of band %0d extrapolates to a non-positive frequency between 0 and vdd", path, b);
+    end
+    for (int k = 0; k < 16; k++)
+      if (!seen_tap[k]) $fatal(1, "params: %s: hold_level %0d missing", path, k);
+  endtask
+
+  // oscillator table
+
+  function automatic int segment(real v);
+    int s;
+    s = 0;
+    while (s < points - 2 && v > vc_point[s + 1]) s++;
+    return s;
+  endfunction
+
+  function automatic real frequency(int b, real v);
+    int s;
+    s = segment(v);
+    return f_table[b][s] + (f_table[b][s + 1] - f_table[b][s]) * (v - vc_point[s]) / (vc_point[s + 1] - vc_point[s]);
+  endfunction
+
+  // filter, solved exactly for a constant detector level
+
+  function automatic modes_t modes(real vc0, real vcap0, real pd_level, bit on_hold, real hold_tap);
+    modes_t m;
+    real g_hold, a11, a12, a21, a22, b1, b2, det, half_trace, root, d1, d2, scale;
+    g_hold = on_hold ? 1.0 / hold_r : 0.0;
+    a11 = -(1.0 / r1 + 1.0 / r2 + g_hold) / c3;
+    a12 = 1.0 / (r2 * c3);
+    a21 = 1.0 / (r2 * c);
+    a22 = -(1.0 / r2 + g_hold) / c;
+    b1 = (pd_level / r1 + g_hold * hold_tap) / c3;
+    b2 = g_hold * hold_tap / c;
+    det = a11 * a22 - a12 * a21;
+    m.vc_final = -(a22 * b1 - a12 * b2) / det;
+    m.vcap_final = -(a11 * b2 - a21 * b1) / det;
+
+    // a12 * a21 > 0, so the two rates are real and distinct
+    half_trace = 0.5 * (a11 + a22);
+    root = $sqrt(0.25 * (a11 - a22) * (a11 - a22) + a12 * a21);
+    m.rate_fast = half_trace - root;
+    m.rate_slow = half_trace + root;
+
+    d1 = vc0 - m.vc_final;
+    d2 = vcap0 - m.vcap_final;
+    scale = 1.0 / (m.rate_fast - m.rate_slow);
+    m.vc_fast = ((a11 - m.rate_slow) * d1 + a12 * d2) * scale;
+    m.vcap_fast = (a21 * d1 + (a22 - m.rate_slow) * d2) * scale;
+    m.vc_slow = d1 - m.vc_fast;
+    m.vcap_slow = d2 - m.vcap_fast;
+    return m;
+  endfunction
+
+  function automatic real growth(real rate, real t);
+    real x;
+    x = rate * t;
+    if (x > -1e-5 && x < 1e-5) return t * (1.0 + 0.5 * x + x * x / 6.0);
+    return ($exp(x) - 1.0) / rate;
+  endfunction
+
+  function automatic real vc_at(modes_t m, real t);
+    return m.vc_final + m.vc_fast * $exp(m.rate_fast * t) + m.vc_slow * $exp(m.rate_slow * t);
+  endfunction
+
+  function automatic real vcap_at(modes_t m, real t);
+    return m.vcap_final + m.vcap_fast * $exp(m.rate_fast * t) + m.vcap_slow * $exp(m.rate_slow * t);
+  endfunction
+
+  function automatic real vc_integral(modes_t m, real t);
+    return m.vc_final * t + m.vc_fast * growth(m.rate_fast, t) + m.vc_slow * growth(m.rate_slow, t);
+  endfunction
+
+  // oscillator phase over an interval: f is taken as linear in vc on the table segment
+  // that holds vc at the middle of the interval, and that line is integrated exactly
+  function automatic real phase_gain(modes_t m, int b, real t);
+    int s;
+    real slope, offset;
+    s = segment(vc_at(m, 0.5 * t));
+    slope = (f_table[b][s + 1] - f_table[b][s]) / (vc_point[s + 1] - vc_point[s]);
+    offset = f_table[b][s] - slope * vc_point[s];
+    return offset * t + slope * vc_integral(m, t);
+  endfunction
+
+  function automatic real edge_delay(modes_t m, int b, real cycles);
+    real low, high, t, error, rate;
+    if (cycles <= 0.0) return 0.0;
+    low = 0.0;
+    high = 2.0 * cycles / frequency(b, vc_at(m, 0.0));
+    for (int i = 0; i < 60 && phase_gain(m, b, high) < cycles; i++) high = 2.0 * high;
+    t = cycles / frequency(b, vc_at(m, 0.0));
+    if (t >= high) t = 0.5 * high;
+
+    // newton inside a bracket
+    for (int i = 0; i < 100; i++) begin
+      error = phase_gain(m, b, t) - cycles;
+      if (error > -1e-12 && error < 1e-12) break;
+      if (error < 0.0) low = t;
+      else high = t;
+      if (high - low < 1e-20) break;
+      rate = frequency(b, vc_at(m, t));
+      t = t - error / rate;
+      if (!(t > low && t < high)) t = 0.5 * (low + high);
+    end
+    return t;
+  endfunction
+
+  // state updates
+
+  function automatic real now_seconds();
+    real nanoseconds;
+
+    // multiplying $realtime inside the return expression truncates it to whole units in verilator 5.046
+    nanoseconds = $realtime;
+    return nanoseconds * 1e-9;
+  endfunction
+
+  function automatic modes_t present_modes();
+    return modes(vc, vcap, u, held, tap);
+  endfunction
+
+  task automatic observe();
+    f_osc = running ? frequency(band, vc) : 0.0;
+    vc_hi = vc > win_hi;
+    vc_lo = vc < win_lo;
+  endtask
+
+  task automatic advance();
+    real t, dt;
+    modes_t m;
+    t = now_seconds();
+    dt = t - t_now;
+    if (dt <= 0.0) return;
+    m = present_modes();
+    if (running) phase += phase_gain(m, band, dt);
+    vc_area += vc_integral(m, dt);
+    vc = vc_at(m, dt);
+    vcap = vcap_at(m, dt);
+    t_now = t;
+    observe();
+  endtask
+
+  task automatic reschedule();
+    real delay;
+    generation++;
+    if (!running) return;
+    delay = edge_delay(present_modes(), band, next_edge - phase) * 1e9;
+    if (delay < 1e-6) delay = 1e-6;
+    fork
+      wait_for_edge(generation, delay);
+    join_none
+  endtask
+
+  task automatic wait_for_edge(int unsigned id, real delay);
+    #(delay);
+    if (id == generation) oscillator_edge();
+  endtask
+
+  task automatic set_divided(bit value);
+    if (div_delay > 0.0) begin
+      fork
+        delay_divided(value, generation);
+      join_none
+    end else begin
+      clk_div = value;
+    end
+  endtask
+
+  task automatic delay_divided(bit value, int unsigned id);
+    #(div_delay * 1e9);
+    if (running) clk_div = value;
+  endtask
+
+  task automatic count_edge();
+    remaining--;
+    if (remaining <= 0) begin
+      remaining = 2 * ratio;
+      div_level = 1'b1;
+      set_divided(1'b1);
+    end else if (remaining == ratio && div_level) begin
+      div_level = 1'b0;
+      set_divided(1'b0);
+    end
+  endtask
+
+  task automatic oscillator_edge();
+    advance();
+    if (phase < next_edge - EDGE_TOLERANCE) begin
+      reschedule();
+      return;
+    end
+    if (!clk_out) begin
+      clk_out = 1'b1;
+      count_edge();
+    end else begin
+      clk_out = 1'b0;
+    end
+    next_edge += 0.5;
+    reschedule();
+  endtask
+
+  // inputs
+
+  task automatic select_band();
+    int ones;
+    logic [15:1] expected;
+    ones = $countones(therm);
+    expected = 15'((1 << ones) - 1);
+    assert (therm == expected) else begin
+      assert_failures++;
+      $display("assertion therm_not_thermometer failed at %0.3f ns: therm = %b", $realtime, therm);
+    end
+    band = ones;
+    check_band();
+  endtask
+
+  // an absent band only matters once the oscillator runs in it
+  task automatic check_band();
+    if (running && !band_present[band])
+      $fatal(1, "model: band %0d is selected but absent from the parameter file", band);
+  endtask
+
+  task automatic select_ratio();
+    case ({s1, s0})
+      2'b00: ratio = 3;
+      2'b01: ratio = 4;
+      2'b10: ratio = 5;
+      default: begin
+        assert_failures++;
+        $display("assertion div_ratio_illegal failed at %0.3f ns: s0 and s1 both high", $realtime);
+      end
+    endcase
+  endtask
+
+  task automatic start_oscillator();
+    select_ratio();
+    select_band();
+    phase = 0.5;
+    next_edge = 1.0;
+    clk_out = 1'b0;
+    remaining = ratio;
+    div_level = 1'b0;
+    clk_div = 1'b0;
+    running = 1'b1;
+    check_band();
+  endtask
+
+  task automatic stop_oscillator();
+    running = 1'b0;
+    clk_out = 1'b0;
+    div_level = 1'b0;
+    clk_div = 1'b0;
+  endtask
+
+  initial begin
+    string path;
+    path = PARAM_FILE;
+    if (path == "" && !$value$plusargs("params=%s", path)) $fatal(1, "model: no parameter file (+params=FILE)");
+    load_params(path);
+
+    t_now = now_seconds();
+    vc = 0.0;
+    vcap = 0.0;
+    vc_area = 0.0;
+    clk_out = 1'b0;
+    clk_div = 1'b0;
+    ratio = 4;
+    held = hold;
+    tap = hold_level[level];
+    running = 1'b0;
+    if (en) begin
+      start_oscillator();
+    end else begin
+      select_ratio();
+      select_band();
+    end
+    u = (clk_ref ^ clk_div) ? pd_high : pd_low;
+    observe();
+    ready = 1'b1;
+    reschedule();
+  end
+
+  always @(clk_ref or clk_div) if (ready) begin
+    advance();
+    u = (clk_ref ^ clk_div) ? pd_high : pd_low;
+    reschedule();
+  end
+
+  always @(hold or level) if (ready) begin
+    advance();
+    held = hold;
+    tap = hold_level[level];
+    reschedule();
+  end
+
+  always @(therm) if (ready) begin
+    advance();
+    select_band();
+    observe();
+    reschedule();
+  end
+
+  always @(s0 or s1) if (ready) select_ratio();
+
+  always @(en) if (ready) begin
+    advance();
+    if (en && !running) start_oscillator();
+    else if (!en && running) stop_oscillator();
+    observe();
+    reschedule();
+  end
+
+  // harness access
+
+  task automatic vc_area_now(output real area);
+    advance();
+    area = vc_area;
+  endtask
+
+  task automatic preset_filter(real vc_start, real vcap_start);
+    advance();
+    vc = vc_start;
+    vcap = vcap_start;
+    observe();
+    reschedule();
+  endtask
+
+  // time (s) of the k-th next clk_div rising edge if no input moves from now on
+  function automatic real predict_divided_rise(int k);
+    real t, x_vc, x_vcap, x_phase, x_next, x_u, t_pending, dt;
+    int  x_remaining, found;
+    bit  x_high, x_div, pending, pending_level;
+    modes_t m;
+    t = t_now;
+    x_vc = vc;
+    x_vcap = vcap;
+    x_phase = phase;
+    x_next = next_edge;
+    x_u = u;
+    x_remaining = remaining;
+    x_high = clk_out;
+    x_div = div_level;
+    pending = 1'b0;
+    found = 0;
+    if (!running) return -1.0;
+    for (int step = 0; step < 100000; step++) begin
+      m = modes(x_vc, x_vcap, x_u, held, tap);
+      dt = edge_delay(m, band, x_next - x_phase);
+      if (pending && t_pending - t < dt) begin
+        dt = t_pending - t;
+        x_phase += phase_gain(m, band, dt);
+      end else begin
+        x_phase = x_next;
+      end
+      x_vc = vc_at(m, dt);
+      x_vcap = vcap_at(m, dt);
+      t += dt;
+
+      if (pending && t >= t_pending) begin
+        pending = 1'b0;
+        x_u = (clk_ref ^ pending_level) ? pd_high : pd_low;
+        if (pending_level) begin
+          found++;
+          if (found == k) return t;
+        end
+        continue;
+      end
+
+      x_next += 0.5;
+      x_high = !x_high;
+      if (!x_high) continue;
+      x_remaining--;
+      if (x_remaining <= 0 || (x_remaining == ratio && x_div)) begin
+        x_div = x_remaining <= 0;
+        if (x_remaining <= 0) x_remaining = 2 * ratio;
+        pending = 1'b1;
+        pending_level = x_div;
+        t_pending = t + div_delay;
+      end
+    end
+    $fatal(1, "model: no clk_div edge found in the prediction");
+    return -1.0;
+  endfunction
+
+  // set the divided clock so that its next rising edge comes at t_rise (s)
+  task automatic place_divided_rise(real t_rise);
+    real cycles, first;
+    int  edges;
+    advance();
+    cycles = (t_rise - div_delay - t_now) * frequency(band, vc);
+    if (cycles <= 0.0) $fatal(1, "model: divided edge placed in the past");
+    edges = int'($ceil(cycles));
+    first = cycles - (edges - 1);
+    phase = $floor(phase) + 1.0 - first;
+    if (phase - $floor(phase) < 0.5) begin
+      clk_out = 1'b1;
+      next_edge = $floor(phase) + 0.5;
+    end else begin
+      clk_out = 1'b0;
+      next_edge = $floor(phase) + 1.0;
+    end
+    remaining = edges;
+    div_level = remaining > ratio;
+    clk_div = div_level;
+    u = (clk_ref ^ clk_div) ? pd_high : pd_low;
+    reschedule();
+  endtask
+
+endmodule

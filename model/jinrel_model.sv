@@ -1,0 +1,164 @@
+`timescale 1ns / 1fs
+
+module jinrel_model #(
+  parameter string PARAM_FILE = ""
+) (
+  input  logic       clk_ref,
+  input  logic       en,
+  input  logic       reg_we,
+  input  logic [3:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  output logic       clk_out,
+  output logic       clk_div,
+  output logic [7:0] reg_rdata,
+  output logic       locked,
+  output logic       ref_absent,
+  output logic       out_of_range,
+  output real        vc,
+  output real        vcap,
+  output real        f_osc
+);
+
+  localparam real DIVIDER_LOW = 0.8e9;
+  localparam real DIVIDER_HIGH = 4.0e9;
+
+  logic [15:1] therm;
+  logic        s0, s1, hold;
+  logic [3:0]  level;
+  logic        vc_hi, vc_lo;
+
+  jinrel_ctrl ctrl (
+    .clk_ref(clk_ref), .clk_div(clk_div), .en(en), .vc_hi(vc_hi), .vc_lo(vc_lo),
+    .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
+    .therm(therm), .s0(s0), .s1(s1), .hold(hold), .level(level),
+    .locked(locked), .ref_absent(ref_absent), .out_of_range(out_of_range)
+  );
+
+  jinrel_core_model #(.PARAM_FILE(PARAM_FILE)) core (
+    .en(en), .clk_ref(clk_ref), .therm(therm), .s0(s0), .s1(s1), .hold(hold), .level(level),
+    .clk_out(clk_out), .clk_div(clk_div), .vc_hi(vc_hi), .vc_lo(vc_lo),
+    .vc(vc), .vcap(vcap), .f_osc(f_osc)
+  );
+
+  int assert_failures;
+  int outside_middle;
+
+  function automatic real seconds();
+    real nanoseconds;
+    nanoseconds = $realtime;
+    return nanoseconds * 1e-9;
+  endfunction
+
+  // one clk_div rising edge per reference period while locked
+
+  int  divided_rises;
+  bit  locked_before;
+  real period_start, area_start;
+  bit  window_flagged, middle_flagged;
+
+  always @(posedge clk_div) divided_rises++;
+
+  always @(posedge clk_ref) begin
+    real now, area, mean_vc;
+    now = seconds();
+    core.vc_area_now(area);
+    if (locked_before && locked && core.ready) begin
+      assert (divided_rises == 1) else begin
+        assert_failures++;
+        $display("assertion cycle_slip failed at %0.3f ns: %0d clk_div rising edges in one reference period while locked",
+                 $realtime, divided_rises);
+      end
+
+      // lock point from the mean of vc over the period
+      mean_vc = (area - area_start) / (now - period_start);
+      assert (window_flagged || (mean_vc > core.win_lo && mean_vc < core.win_hi)) else begin
+        assert_failures++;
+        window_flagged = 1'b1;
+        $display("assertion lock_point_outside_window failed at %0.3f ns: vc %.4f V outside %.4f to %.4f V",
+                 $realtime, mean_vc, core.win_lo, core.win_hi);
+      end
+      assert (middle_flagged || (mean_vc >= 0.4 * core.vdd && mean_vc <= 0.6 * core.vdd)) else begin
+        outside_middle++;
+        middle_flagged = 1'b1;
+        $display("assertion lock_point_outside_middle failed at %0.3f ns: vc %.4f V is %.1f deg, outside 72 to 108 deg",
+                 $realtime, mean_vc, 180.0 * mean_vc / core.vdd);
+      end
+    end
+    if (!locked) begin
+      window_flagged = 1'b0;
+      middle_flagged = 1'b0;
+    end
+    locked_before = locked;
+    divided_rises = 0;
+    period_start = now;
+    area_start = area;
+  end
+
+  always @(locked or ref_absent) begin
+    assert (!(locked && ref_absent)) else begin
+      assert_failures++;
+      $display("assertion locked_with_ref_absent failed at %0.3f ns", $realtime);
+    end
+  end
+
+  // band order: steps of 4, 2 and 1, then at most two steps of one for the nearest-of-two choice
+
+  bit band_override;
+  int search_step;
+  int band_now;
+
+  always @(posedge clk_ref or negedge en) begin
+    if (!en) band_override = 1'b0;
+    else if (reg_we && reg_addr == 4'd1) band_override = reg_wdata[4];
+  end
+
+  initial begin
+    band_now = 8;
+    search_step = 0;
+  end
+
+  always @(therm) begin
+    int band_next, size;
+    band_next = $countones(therm);
+    size = band_next > band_now ? band_next - band_now : band_now - band_next;
+    if (band_override || !en) begin
+      search_step = -1;
+    end else if (band_now == 8 && size == 4) begin
+      search_step = 1;
+    end else if (search_step >= 1 && search_step <= 2 && size == (4 >> search_step)) begin
+      search_step++;
+    end else if (search_step >= 3 && search_step <= 4 && size == 1) begin
+      search_step++;
+    end else if (band_next == 8) begin
+      search_step = 0;
+    end else if (search_step >= 0) begin
+      assert_failures++;
+      search_step = -1;
+      $display("assertion band_order failed at %0.3f ns: band step %0d to %0d breaks the halving search",
+               $realtime, band_now, band_next);
+    end
+    band_now = band_next;
+  end
+
+  // divider input range at every band and level held by the search
+
+  int checked_band = -1;
+  int checked_level = -1;
+
+  always @(posedge clk_ref) if (hold && en && core.ready) begin
+    int band_held;
+    real frequency;
+    band_held = $countones(therm);
+    if (band_held != checked_band || int'(level) != checked_level) begin
+      checked_band = band_held;
+      checked_level = int'(level);
+      frequency = core.band_present[band_held] ? core.frequency(band_held, core.hold_level[level]) : 0.0;
+      assert (frequency >= DIVIDER_LOW && frequency <= DIVIDER_HIGH) else begin
+        assert_failures++;
+        $display("assertion divider_input_range failed at %0.3f ns: band %0d level %0d gives %.3f GHz, outside 0.8 to 4.0 GHz",
+                 $realtime, band_held, level, frequency * 1e-9);
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,298 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import model_sim  # noqa: E402
+from measure import phase_deg  # noqa: E402
+from model_sim import ModelError  # noqa: E402
+
+VDD = 0.7
+F_REF = 250e6
+R1, R2, C, C3 = 100e3, 13e3, 15e-12, 1e-12
+
+
+def base_params(**changes):
+    params = {
+        "vdd": VDD, "r1": R1, "r2": R2, "c": C, "c3": C3,
+        "pd_high": VDD, "pd_low": 0.0, "hold_r": 1500.0,
+        "win_hi": 0.755 * VDD, "win_lo": 0.253 * VDD,
+        "vc_point": [0.3 * VDD, 0.5 * VDD, 0.7 * VDD],
+        "f_osc": {band: [2.0e9 * 1.12 ** (8 - band) * share for share in (0.9, 1.0, 1.1)] for band in range(16)},
+        "hold_level": [(0.3 + 0.4 * tap / 15) * VDD for tap in range(16)],
+    }
+    params.update(changes)
+    return params
+
+
+@pytest.fixture(scope="module")
+def executable(tmp_path_factory):
+    return model_sim.build(tmp_path_factory.mktemp("model"))
+
+
+def written(tmp_path, params, name="model.params"):
+    path = tmp_path / name
+    model_sim.write_params(path, params)
+    return path
+
+
+# parameter files
+
+def test_params_round_trip(tmp_path):
+    params = base_params(div_delay=35e-12, f_osc={3: [1.1e9, 1.3e9, 1.5e9], 12: [0.9e9, 1.0e9, 1.1e9]})
+    path = written(tmp_path, params)
+    assert model_sim.read_params(path) == params
+    del params["div_delay"]
+    assert model_sim.read_params(written(tmp_path, params)) == params
+
+
+def test_write_params_rejects_bad_tables(tmp_path):
+    with pytest.raises(ModelError, match="ascending"):
+        model_sim.write_params(tmp_path / "p", base_params(vc_point=[0.35, 0.21, 0.49]))
+    with pytest.raises(ModelError, match="entries"):
+        model_sim.write_params(tmp_path / "p", base_params(f_osc={8: [2e9, 2.1e9]}))
+    with pytest.raises(ModelError, match="16 entries"):
+        model_sim.write_params(tmp_path / "p", base_params(hold_level=[0.35] * 15))
+    with pytest.raises(ModelError, match="missing"):
+        params = base_params()
+        del params["r2"]
+        model_sim.write_params(tmp_path / "p", params)
+
+
+def test_read_params_rejects_garbled_lines(tmp_path):
+    good = written(tmp_path, base_params()).read_text()
+    for bad, message in (
+        ("r1 0 0 1e5 ohm\n", "NAME A B VALUE"),
+        ("r1 0 0 many\n", "not a number"),
+        ("r1 x 0 1e5\n", "integers"),
+        ("tail 0 0 1\n", "unknown"),
+        ("r1 0 0 2e5\n", "twice"),
+    ):
+        path = tmp_path / "bad.params"
+        path.write_text(good + bad)
+        with pytest.raises(ModelError, match=message):
+            model_sim.read_params(path)
+    path.write_text(good.replace("r2 0 0", "# r2 0 0"))
+    with pytest.raises(ModelError, match="missing r2"):
+        model_sim.read_params(path)
+    with pytest.raises(ModelError, match="no such file"):
+        model_sim.read_params(tmp_path / "absent.params")
+
+
+def test_garbled_params_fail_in_model(executable, tmp_path):
+    good = written(tmp_path, base_params(f_osc={8: [1.8e9, 2.0e9, 2.2e9]})).read_text()
+    step = dict(vc=0.35, phase_deg=45.0, stop_ns=40, edges_out=tmp_path / "edges.txt")
+
+    missing = tmp_path / "missing.params"
+    missing.write_text(good.replace("r2 0 0", "# r2 0 0"))
+    with pytest.raises(ModelError, match="r2 missing"):
+        model_sim.run(executable, missing, "phase_step", band=8, **step)
+
+    with pytest.raises(ModelError, match="band 3 is selected but absent"):
+        model_sim.run(executable, tmp_path / "model.params", "phase_step", band=3, **step)
+
+    descending = tmp_path / "descending.params"
+    descending.write_text(good.replace(f"vc_point 0 1 {0.5 * VDD!r}", "vc_point 0 1 0.1"))
+    with pytest.raises(ModelError, match="not ascending"):
+        model_sim.run(executable, descending, "phase_step", band=8, **step)
+
+    garbled = tmp_path / "garbled.params"
+    garbled.write_text(good.replace("c3 0 0 1e-12", "c3 0 0 1e-12 pF"))
+    with pytest.raises(ModelError, match="does not parse"):
+        model_sim.run(executable, garbled, "phase_step", band=8, **step)
+
+
+# known answers from the model
+
+def exact_filter(vc0, vcap0, level, t):
+    # state-space step response by eigen decomposition, independent of the model's closed form
+    a = np.array([[-(1 / R1 + 1 / R2) / C3, 1 / (R2 * C3)], [1 / (R2 * C), -1 / (R2 * C)]])
+    b = np.array([level / (R1 * C3), 0.0])
+    final = -np.linalg.solve(a, b)
+    rates, vectors = np.linalg.eig(a)
+    weights = np.linalg.solve(vectors, np.array([vc0, vcap0]) - final)
+    return final + vectors @ (weights * np.exp(rates * t))
+
+
+def test_filter_step_response(executable, tmp_path):
+    path = written(tmp_path, base_params())
+    for stop_ns in (6.0, 240.0):
+        figures = model_sim.run(executable, path, "filter_step", vc=0.2, stop_ns=stop_ns)
+        vc, vcap = exact_filter(0.2, 0.2, VDD, stop_ns * 1e-9)
+        assert figures["vc_end"] == pytest.approx(vc, rel=1e-3)
+        assert figures["vcap_end"] == pytest.approx(vcap, rel=1e-3)
+        assert figures["vc_end"] - 0.2 > 0.01
+
+
+def divided_frequency(path):
+    _, divided = model_sim.read_edges(path)
+    divided = np.array(divided)
+    return (len(divided) - 21) / (divided[-1] - divided[20])
+
+
+def test_open_loop_frequency_follows_the_table(executable, tmp_path):
+    # equal detector levels pin vc at its start, so the loop is open
+    table = {5: [2.4e9, 2.7e9, 3.1e9], 9: [1.6e9, 1.8e9, 2.0e9]}
+    for band, vc, expected in ((5, 0.42, 2.7e9 + 0.4e9 * 0.07 / 0.14), (9, 0.245, 1.6e9 + 0.2e9 * 0.035 / 0.14)):
+        path = written(tmp_path, base_params(f_osc=table, pd_high=vc, pd_low=vc))
+        edges = tmp_path / "open.txt"
+        model_sim.run(executable, path, "phase_step", band=band, vc=vc, phase_deg=90.0, stop_ns=400, edges_out=edges)
+        assert 8 * divided_frequency(edges) == pytest.approx(expected, rel=1e-3)
+
+
+def sampled_phase(path):
+    reference, divided = model_sim.read_edges(path)
+    times, phase = phase_deg(reference, divided, F_REF)
+    return np.array(times), np.array(phase)
+
+
+@pytest.mark.parametrize("start_deg", [135.0, 45.0])
+def test_phase_step_settles_at_the_lock_phase(executable, tmp_path, start_deg):
+    # linear oscillator through 2.0 GHz at vc = 0.35 V, so the loop locks at 90 deg
+    line = [2.0e9 * (1 + 0.77 * (vc - 0.35)) for vc in (0.0, VDD)]
+    path = written(tmp_path, base_params(vc_point=[0.0, VDD], f_osc={8: line}))
+    edges = tmp_path / "step.txt"
+    model_sim.run(executable, path, "phase_step", band=8, vc=0.35, phase_deg=start_deg, stop_ns=1200,
+                  edges_out=edges)
+    times, phase = sampled_phase(edges)
+    assert phase[0] == pytest.approx(start_deg, abs=2.0)
+    assert abs(phase[3] - 90.0) < abs(phase[0] - 90.0) - 5.0
+    assert np.mean(phase[-16:]) == pytest.approx(180 * 0.35 / VDD, abs=1.0)
+
+
+def test_coldstart_locks_at_every_n(executable, tmp_path):
+    path = written(tmp_path, base_params())
+    for n in (6, 8, 10):
+        figures = model_sim.run(executable, path, "coldstart", n=n)
+        assert figures["locked"] == 1
+        assert 0 < figures["lock_time_us"] < 4.0
+        assert figures["lock_phase_deg"] == pytest.approx(180 * figures["vc_lock"] / VDD, abs=1.0)
+        assert figures["slips"] == 0
+
+
+def test_coldstart_places_the_closing_phase(executable, tmp_path):
+    path = written(tmp_path, base_params())
+    edges = tmp_path / "cold.txt"
+    figures = model_sim.run(executable, path, "coldstart", n=8, close_phase_deg=150.0, edges_out=edges)
+    reference, divided = (np.array(times) for times in model_sim.read_edges(edges))
+    close = figures["close_ns"] * 1e-9
+    # the reference edge that clocked hold low is the one the placement refers to
+    times, phase = phase_deg(reference[reference > close - 1 / F_REF], divided[divided > close], F_REF)
+    assert phase[0] == pytest.approx(150.0, abs=3.0)
+    assert figures["locked"] == 1
+
+
+# driver errors
+
+def test_output_parsing():
+    good = "first_ref_ns = 12.5\nref_edges = 10\ndiv_edges = 11\nsim_seconds = 6e-07\nassert_failures = 0\n"
+    done = "model_run_complete\n- benches/model_tb.sv:1: Verilog $finish\n"
+    figures = model_sim.parse_output(good + done, "phase_step")
+    assert figures["ref_edges"] == 10 and figures["first_ref_ns"] == 12.5
+    with pytest.raises(ModelError, match="model_run_complete"):
+        model_sim.parse_output(good, "phase_step")
+    with pytest.raises(ModelError, match="lacks div_edges"):
+        model_sim.parse_output(good.replace("div_edges = 11\n", "") + done, "phase_step")
+    with pytest.raises(ModelError, match="does not parse"):
+        model_sim.parse_output("ref edges: 10\n" + good + done, "phase_step")
+    with pytest.raises(ModelError, match="not a number"):
+        model_sim.parse_output(good.replace("12.5", "12,5") + done, "phase_step")
+    failed = "assertion cycle_slip failed at 3000.000 ns: 2 clk_div rising edges\n"
+    with pytest.raises(ModelError, match="cycle_slip"):
+        model_sim.parse_output(failed + good.replace("assert_failures = 0", "assert_failures = 1") + done,
+                               "phase_step")
+
+
+def test_coldstart_output_needs_lock_figures():
+    text = ("locked = 1\nlock_time_us = 3.3\nband = 8\nlevel = 7\nlock_phase_deg = 88\nslips = 0\n"
+            "out_of_range = 0\nsim_seconds = 6e-06\nlock_point_outside_middle = 0\nassert_failures = 0\n"
+            "model_run_complete\n")
+    with pytest.raises(ModelError, match="vc_lock"):
+        model_sim.parse_output(text, "coldstart")
+    with pytest.raises(ModelError, match="slips"):
+        model_sim.parse_output(text.replace("slips = 0", "slips = 2\nvc_lock = 0.35"), "coldstart")
+
+
+def test_read_edges_rejects_garbled(tmp_path):
+    path = tmp_path / "edges.txt"
+    path.write_text("r 1.0e-9\nd 1.5e-9\nr 5.0e-9\n")
+    assert model_sim.read_edges(path) == ([1.0e-9, 5.0e-9], [1.5e-9])
+    for text in ("r 1.0e-9\nx 2e-9\nd 3e-9\n", "r 1.0e-9\nd\n", "r 2e-9\nr 1e-9\nd 3e-9\n", "r 1e-9\n"):
+        path.write_text(text)
+        with pytest.raises(ModelError):
+            model_sim.read_edges(path)
+
+
+def test_run_and_build_failures(executable, tmp_path, monkeypatch):
+    path = written(tmp_path, base_params())
+    with pytest.raises(ModelError, match="no model executable"):
+        model_sim.run(tmp_path / "Vnothing", path, "coldstart", n=8)
+    with pytest.raises(ModelError, match="required"):
+        model_sim.run(executable, path, "phase_step", band=8, vc=0.35, stop_ns=40)
+    with pytest.raises(ModelError, match="no lock"):
+        model_sim.run(executable, path, "coldstart", n=8, stop_us=1)
+    assert model_sim.run(executable, path, "coldstart", n=8, stop_us=1, expect_nolock=1)["locked"] == 0
+
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ModelError, match="verilator is not on the PATH"):
+        model_sim.build(tmp_path / "nobuild")
+
+
+def test_build_reports_a_compile_error(tmp_path, monkeypatch):
+    root = tmp_path / "root"
+    for folder in ("rtl", "model", "benches"):
+        (root / folder).mkdir(parents=True)
+    (root / "model" / "broken.sv").write_text("module broken; initial x = ; endmodule\n")
+    (root / "benches" / "model_tb.sv").write_text("module model_tb; broken b (); endmodule\n")
+    monkeypatch.setattr(model_sim, "ROOT", root)
+    with pytest.raises(ModelError, match="failed to build"):
+        model_sim.build(tmp_path / "build")
+
+
+# loop filter from the netlist
+
+NETLIST = """* cells
+.subckt other a b
+R1 a b 1k
+.ends other
+
+.subckt loop_filter vss in vc vcap
+R1 in vc {100k*res_scale}
+R2 vc vcap
++ {13k*res_scale} $ zero
+C1 vcap vss {15p*cap_scale}
+C3 vc vss {1p*cap_scale}
+.ends loop_filter
+"""
+
+
+def test_filter_from_netlist(tmp_path, monkeypatch):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    monkeypatch.setenv("SIGNOFF_RES_SCALE", "1.2")
+    monkeypatch.setenv("SIGNOFF_CAP_SCALE", "0.8")
+    values = model_sim.filter_from_netlist(path)
+    assert values == pytest.approx({"r1": 120e3, "r2": 15.6e3, "c": 12e-12, "c3": 0.8e-12})
+    assert model_sim.filter_from_netlist(path, res_scale=0.8, cap_scale=1.2)["c"] == pytest.approx(18e-12)
+
+
+def test_filter_from_netlist_failures(tmp_path, monkeypatch):
+    path = tmp_path / "cells.spice"
+    monkeypatch.delenv("SIGNOFF_RES_SCALE", raising=False)
+    path.write_text(NETLIST)
+    with pytest.raises(ModelError, match="SIGNOFF_RES_SCALE"):
+        model_sim.filter_from_netlist(path, cap_scale=1.0)
+    for text, message in (
+        (NETLIST.replace("loop_filter", "lp_filter"), "no loop_filter"),
+        (NETLIST.replace("C3 vc vss {1p*cap_scale}\n", ""), "lacks c3"),
+        (NETLIST.replace("{1p*cap_scale}", "{1p*cap_scal}"), "unknown parameter"),
+        (NETLIST.replace("C1 vcap vss", "C1 vc vss"), "second element"),
+    ):
+        path.write_text(text)
+        with pytest.raises(ModelError, match=message):
+            model_sim.filter_from_netlist(path, res_scale=1.0, cap_scale=1.0)
+    with pytest.raises(ModelError, match="no such file"):
+        model_sim.filter_from_netlist(tmp_path / "absent.spice", res_scale=1.0, cap_scale=1.0)
