@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model_sim import read_params  # noqa: E402
+from model_sim import ModelError, read_params  # noqa: E402
 
 SETS = ("tt", "ss_hot", "ff_cold")
 RANGE_MARGIN = 0.03
@@ -141,7 +141,10 @@ def reset_run(work, root=ROOT):
 
 def reference_edges(params_path):
     """Reference frequencies (MHz) just inside and beyond the reach of the bands."""
-    params = read_params(params_path)
+    try:
+        params = read_params(params_path)
+    except ModelError as error:
+        raise LogicError(str(error)) from error
     values = [f for curve in params["f_osc"].values() for f in curve]
     fastest, slowest = max(values), min(values)
     middle = {band: curve[len(curve) // 2] for band, curve in params["f_osc"].items()}
