@@ -1,0 +1,228 @@
+# Controller
+
+The controller is synthesisable SystemVerilog under rtl/. It starts the loop, picks the oscillator band and the hold tap, closes the loop, checks lock and watches the reference. Most of it runs on the reference (clk_ref, 4 ns). Counting of the divided clock and the reference watch run on clk_div. The enable pin en resets every flop asynchronously while it is low.
+
+| Module | File | Function |
+|---|---|---|
+| jinrel_ctrl | rtl/jinrel_ctrl.sv | top, resets, override multiplexers and the registered code outputs |
+| jinrel_seq | rtl/jinrel_seq.sv | start-up sequencer and retry rules |
+| jinrel_search | rtl/jinrel_search.sv | band search and level search |
+| jinrel_lockdet | rtl/jinrel_lockdet.sv | clk_div counter, check and lock windows, reference watch, the locked and ref_absent pins |
+| jinrel_regs | rtl/jinrel_regs.sv | register port |
+| jinrel_sync, jinrel_reset_sync | rtl/jinrel_sync.sv, rtl/jinrel_reset_sync.sv | two-flop synchroniser and reset synchroniser |
+
+## Ports
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk_ref | in | 1 | reference, 250 MHz |
+| clk_div | in | 1 | divided clock from the core (f_out/N) |
+| en | in | 1 | IP enable, active high, low resets every flop asynchronously |
+| vc_hi, vc_lo | in | 1 each | window comparator outputs, asynchronous |
+| reg_we | in | 1 | register write strobe, sampled on clk_ref |
+| reg_addr | in | 4 | register address |
+| reg_wdata | in | 8 | write data |
+| reg_rdata | out | 8 | read data, combinational from reg_addr |
+| therm | out | 15 (15:1) | thermometer lines t1 to t15, therm[k] = (band >= k), band 0 is the fastest |
+| s0, s1 | out | 1 each | div345 ratio: /3 (0, 0), /4 (1, 0), /5 (0, 1), so N = 6, 8, 10 |
+| hold | out | 1 | forces vc and vcap to the selected tap |
+| level | out | 4 | hold tap l0 to l3, tap k at (0.3 + 0.4 k/15) VDD |
+| locked | out | 1 | lock flag, from a clk_div flop |
+| ref_absent | out | 1 | absent reference, from a clk_div flop |
+| out_of_range | out | 1 | the reference lies outside what the bands reach |
+
+After reset the outputs select band 8 (therm = 0x00ff), level 8, hold high and N = 8. The bias and the oscillator start from en in this setting, so clk_div runs before any reference edge arrives.
+
+The level outputs l0 to l3 drive the gates of the hold circuit's select tree (512 to 1536 fins). The hold circuit drives those gates from its own code inverters, so the controller outputs are plain flops with no extra drive. therm, level and hold are flops, so the codes change together on one clk_ref edge.
+
+## Registers
+
+Registers are written on clk_ref when reg_we is high and read combinationally.
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0 | CTRL | read, write | bit 0 restart (write 1, reads 0), bits 2:1 nsel (0: N = 6, 1: N = 8, 2: N = 10, 3: reserved, a write of 3 leaves nsel unchanged) | 0x02 |
+| 1 | BAND_OVR | read, write | bit 4 band override enable, bits 3:0 band | 0x08 |
+| 2 | LEVEL_OVR | read, write | bit 5 hold while overridden, bit 4 level override enable, bits 3:0 level | 0x08 |
+| 3 | STATUS | read only | bit 0 locked, bit 1 ref_absent, bit 2 out_of_range, bit 3 fail, bits 7:4 sequencer state | |
+| 4 | RESULT | read only | bits 3:0 band in use, bits 7:4 level in use | |
+| 5 | COUNT | read only | last window count: the check or lock window in states CHECK and LOCKED, the search window otherwise (low 8 bits) | |
+| 6 | ATTEMPTS | read only | bits 2:0 calibration attempts since the last lock or restart | |
+| 7 to 15 | | read only | read as 0 | |
+
+STATUS bits 0 and 1 are the locked and ref_absent pins brought into clk_ref through two-flop synchronisers. While the reference is stopped the register port has no clock, so STATUS cannot be read then, and the pins are the only status.
+
+A written setting reaches the core only once the sequencer has spent 8 cycles in START after the restart that the write caused. By then locked has fallen at the pin, so a new ratio or band never moves the divided clock under a raised lock flag. Reads of CTRL, BAND_OVR and LEVEL_OVR return the written values at once.
+
+## Sequencer
+
+| Code | State | hold | What happens | Next |
+|---|---|---|---|---|
+| 0 | START | high | band 8 and level 8 (or the overrides) applied, 40-cycle wait for the bias and for vcap to settle | BAND, or LEVEL with the band overridden, or CLOSE or PARK with both overridden |
+| 1 | BAND | high | band search | LEVEL, or CLOSE or PARK with the level overridden |
+| 2 | LEVEL | high | level search | CLOSE, or START or FAIL when the search ends at an end tap with the count off |
+| 3 | CLOSE | low | 64-cycle wait for the loop to pull in | CHECK |
+| 4 | CHECK | low | 64-cycle check window | LOCKED, CHECK again, LEVEL, START or FAIL |
+| 5 | LOCKED | low | back-to-back 64-cycle lock windows | START on loss of lock |
+| 6 | FAIL | high | stays at the last band and level, fail set | START on a restart |
+| 7 | PARK | high | band and level held at the override, no lock | START on a restart |
+
+### Band search
+
+The band search holds level 8 and makes four binary steps over the code, starting at band 8. Each step waits 4 cycles and then counts clk_div rising edges over 64 reference cycles. The target is 64 for every N, because clk_div = f_out/N. A trial band whose count is at or above 64 is fast enough and is kept, so the search moves to a higher (slower) code after a count above target. The binary steps end with a band c whose count is at least 64 and with c + 1 below it. The nearest-of-two step then picks whichever of c and c + 1 has its count closer to 64. Both counts are already known unless c = 0, and in that case band 0 is counted in a fifth step. If the search ends at band 15 with its count still at or above 64, band 15 is used.
+
+### Level search
+
+The level search counts over 128 reference cycles at taps 0 and 15 (vc = 0.3 and 0.7 VDD), after a 42-cycle wait at each tap. The tap whose linear interpolation between the two counts lies nearest the target of 128 is found in five cycles: four binary steps for the largest tap at or below the target, then a choice between that tap and the next. The chosen tap is applied and held for another 42 cycles before the sequencer releases hold.
+
+The search ends at an end tap with the count off when the tap is 0 and the count at tap 0 exceeds 129 (the band is too fast even at the bottom of the window), or when the tap is 15 and the count at tap 15 is below 127 (the band is too slow at the top).
+
+### Check and lock
+
+After hold falls, the loop has 64 cycles to pull in. The check then counts clk_div over 64 reference cycles. It passes with a count of exactly 64 while neither window comparator flag was seen in the window. In LOCKED the same count runs back to back. Lock is lost when a window counts more than one away from 64, or when vc_hi or vc_lo is asserted for a whole window.
+
+### Retry rules
+
+| Event | Action |
+|---|---|
+| check count off by one (63 or 65), comparators quiet, first time for this close | the 64-cycle check is repeated |
+| first failed check after a band search | level search again |
+| second failed check | band search again (through START) |
+| level search ends at an end tap with the count off, band not at the matching end | band search again (through START) |
+| level search ends at tap 0 with the count high at band 15, or at tap 15 with the count low at band 0 | FAIL with out_of_range |
+| loss of lock | band search again (through START) |
+| a fifth calibration attempt would start | FAIL without out_of_range |
+
+Calibration attempts are counted at each band search, or at each level search started from START while the band is overridden. The count clears at lock and on a restart. With the band overridden, a level search that ends at an end tap goes to FAIL, because no other band may be tried. out_of_range is set only without a band override.
+
+## Mode changes
+
+| Event | In states | Effect |
+|---|---|---|
+| en low | any | every flop reset asynchronously, locked and ref_absent low at once, outputs at band 8, level 8, hold high, N = 8 |
+| ref_absent rises | any | sequencer, search, lock state and code outputs reset asynchronously to the start-up setting, registers kept |
+| ref_absent falls | any | START two reference cycles later, so a fresh calibration and check are needed |
+| CTRL write with restart = 1 | any | START, locked drops |
+| CTRL write with a new nsel (0 to 2) | any | START, new N applied in START, locked drops |
+| CTRL write with nsel = 3 or the same nsel, restart = 0 | any | none |
+| BAND_OVR or LEVEL_OVR write with a new value | any | START, new override applied in START, locked drops |
+| BAND_OVR or LEVEL_OVR write with the same value | any | none |
+
+A band override fixes the band for the whole calibration, so only the level search runs. A level override without its hold bit sets the tap at which the loop closes and skips the level search. With the hold bit set the sequencer parks in PARK with hold high, so the oscillator runs open loop at the chosen band and tap. Releasing an override is a change of value, so it starts a fresh calibration.
+
+## Cold-start timing
+
+The waits are set by the hold circuit. vcap settles to within 1 mV in 150 ns at ss_hot (hold_settle_ns of the vc_hold_tran bench), and the counts reach the search about three cycles after the code outputs change (output flop, two-flop synchroniser and count register). Every wait after a level change is therefore 42 cycles, which leaves at least 39 cycles (156 ns) of settling before a count window opens. The first band count follows reset release by 44 cycles (176 ns), with vc and vcap rising from 0 V to tap 8 in that time. A band step needs only 4 cycles, because the band switches capacitance while vc stays held.
+
+| Phase | Reference cycles |
+|---|---|
+| reset release (two-flop synchroniser on en) | 2 |
+| START wait | 40 |
+| band search, four steps of 4 + 64 | 272 |
+| level search, two taps of 42 + 128, interpolation 5, final wait 42 | 387 |
+| CLOSE | 64 |
+| CHECK | 64 |
+| handshakes between modules and the locked synchroniser on clk_div | about 5 |
+| cold start to the locked pin | 834 (3.34 µs) |
+| with a fifth band step | 902 (3.61 µs) |
+| with a fifth band step and one check retry | 966 (3.86 µs) |
+
+The totals of 834 and 902 cycles are the locked times of the logic bench (model) for N = 8 at 250 MHz and for a reference that needs band 0. The last row adds one 64-cycle check window to the second, so the worst calibration without a failed check stays under the specification's 4 µs.
+
+## Clock-domain crossings
+
+| Signal | From | To | Crossing |
+|---|---|---|---|
+| clk_div count, 12 bits | clk_div | clk_ref | Gray-coded counter, two-flop synchroniser, decoded to binary and registered |
+| vc_hi, vc_lo | analog | clk_ref | two-flop synchroniser |
+| reference divided by 8 | clk_ref | clk_div | toggle chain (3-bit counter) in clk_ref, two-flop synchroniser and edge detector in clk_div |
+| lock state | clk_ref | clk_div | two-flop synchroniser into the locked flop |
+| locked, ref_absent | clk_div | clk_ref | two-flop synchronisers for STATUS |
+| en | pin | clk_ref, clk_div | asynchronous assertion, release through a two-flop reset synchroniser in each domain |
+| en and not ref_absent | clk_div flop | clk_ref | asynchronous assertion of the sequencer reset, release through a two-flop reset synchroniser |
+
+Only one bit of the Gray counter changes on each clk_div edge, and clk_div edges are at least about 1 ns apart, so a sample taken during a change reads either neighbour. A window count is the difference of two samples and is exact to one count.
+
+The reference watch counts clk_div cycles since the last edge of the synchronised reference/8 signal and raises ref_absent after 32 cycles without one. The signal toggles every 16 ns at 250 MHz, so clk_div samples both of its levels at any frequency the bands give (above about 58 MHz). A plain reference toggle (8 ns period) would be sampled at the same level every time with clk_div at 125 MHz, and would raise a false alarm. The signal changes every 4 reference cycles, so a running reference is seen as present while it is faster than about an eighth of clk_div (125 MHz for the fastest clk_div the bands give, about 1 GHz at ff_cold with N = 6). The reference divider is reset by en alone. A reset by ref_absent would stop the toggle that clears ref_absent, and the flag could never fall.
+
+locked is a clk_div flop that follows the synchronised lock state and falls on the same clk_div edge as ref_absent rises, so it never reads high while the reference is missing. Because the sequencer reset includes ref_absent, a reference that returns starts a full calibration.
+
+## Logic bench
+
+benches/logic_tb.sv closes the controller's loops around the real-number model (jinrel_model, which wraps the unchanged jinrel_ctrl). benches/logic.py builds it with Verilator in one job, runs every case once for each parameter set in tests/cases, and then runs the reset bench benches/reset_tb.sv with Icarus (`iverilog -g2012`). It prints `failures = N`, the sum of failed checks over all runs, and `reset_unknowns = N`, the number of unknown output bits of jinrel_ctrl (reg_rdata read at all 16 addresses) while en is low and again after en has been high for 8 cycles of each clock. A run that exits non-zero, prints an unparsed protocol line or misses its summary stops the script with an error and no figure. It runs as the command bench `logic` of signoff/logic.toml, with no corners.
+
+### Parameter sets
+
+tests/cases/logic_tt.params, logic_ss_hot.params and logic_ff_cold.params are written by tests/cases/make_logic_params.py from the bands.csv of `signoff sim signoff/jinrel.toml osc --corner CORNER`. The other values are typed: the supply, the loop filter of the loop_filter subcircuit scaled by the corner, detector levels at the rails, ideal hold taps, hold_r (1.5, 2.0 and 1.2 kOhm) and the window comparator thresholds measured by the win_comp bench. Each file names its run in its first comment lines.
+
+### Cases
+
+Every case runs on each of the three parameter sets. Lock times are from the rising edge of en (or of the event) to the locked pin. A lock time limit of 4 µs holds at 250 MHz and scales with the reference period.
+
+| Case | Stimulus | Checks |
+|---|---|---|
+| coldstart_n6, _n8, _n10 | en rises with the reference at 250 MHz, nsel written 3 cycles later | locked within 4 µs, clk_div within 0.1 % of the reference over 256 cycles, no slip and no lock drop over 2 µs, out_of_range and ref_absent low |
+| range_fast_beyond | N = 10, reference 3 % above the top of band 0 divided by 10 | out_of_range, FAIL in STATUS, locked never rises |
+| range_fast_inside | N = 10, reference 3 % below the top of band 0 divided by 10 | as coldstart |
+| range_slow_beyond | N = 6, reference 3 % below the bottom of band 15 divided by 6 | out_of_range, FAIL in STATUS, locked never rises |
+| range_slow_inside | N = 6, reference 3 % above the bottom of band 15 divided by 6 | as coldstart |
+| ref_absent_start | en rises with no reference, which starts 1 µs after ref_absent | ref_absent within 44 clk_div edges of en, locked low, ref_absent clear within 24 reference cycles of the return, lock within 4 µs of the return |
+| ref_lost | reference stopped 1 µs after lock, back 2 µs later | ref_absent within 44 clk_div edges, locked falls no later than ref_absent rises, start-up setting on the outputs, no lock while absent, ref_absent clear within 24 cycles, no lock before 128 cycles (a fresh check), relock within 4 µs |
+| en_fall | en falls 500 ns after lock, rises 200 ns later | locked low 1 ps after en falls, start-up setting on the outputs, relock within 4 µs |
+| ref_settles_late | reference at 200 MHz until the level search starts, then glides to 250 MHz over 50 cycles | lock, a second band search, clk_div within 0.1 %, no slip |
+| close_270 | N = 8, clk_div placed 270° behind the reference as hold falls (the detector's unstable point) | as coldstart |
+| half_ref | N = 10, band and level overridden with hold at the band nearest 1.25 GHz, reference set to exactly twice the measured clk_div | PARK, no ref_absent over 4 µs |
+| check_off_by_one | one reference edge left out 16 cycles into the first check | the check is repeated once with no new search, lock within 4 µs |
+| check_failed | eight reference edges left out in the first check | one more level search and no more band searches, lock |
+| check_failed_twice | eight reference edges left out in the first two checks | two level searches after the first, a second band search, lock |
+| override | lock, then band (the one found) and level forced with hold, then the level override released, then the band override | locked drops, PARK with the forced codes at the pins, lock with the band kept, relock after release |
+| restart | lock, a CTRL write with no change, then a restart | no drop on the unchanged write, START and locked low after the restart, restart reads back 0, relock within 4 µs |
+| nsel_change | lock at N = 8, nsel = 3 written, then nsel = 2 | no drop on the reserved value, locked drops, relock within 4 µs, clk_out at 10 times the reference |
+
+Each case also counts the model's own assertions (cycle slip while locked, lock point outside the control window, band order, divider input range, locked with ref_absent) as one check. The four range cases drive the oscillator past the divider's tested range of 0.8 to 4.0 GHz on purpose, so there the count is printed as a note and not checked. The model's count of lock points outside the middle half of the window is printed as a note in every case.
+
+### Results
+
+The figures below are from the model, made by `signoff sim signoff/jinrel.toml logic` at commit 8f80874: failures = 0 over 57 runs and 339 checks, and reset_unknowns = 0. The run took 23 CPU seconds, of which about 16 went to the Verilator build. Times are from en (or from the event that the case names) to the locked pin.
+
+| Case | Checks a set | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| coldstart_n6 | 5 | 3.33 µs | 3.33 µs | 3.33 µs |
+| coldstart_n8 | 5 | 3.34 µs | 3.33 µs | 3.34 µs |
+| coldstart_n10 | 5 | 3.33 µs | 3.33 µs | 3.33 µs |
+| range_fast_beyond | 3 | out_of_range | out_of_range | out_of_range |
+| range_fast_inside | 4 | 2.16 µs (416 MHz) | 3.11 µs (289 MHz) | 1.50 µs (602 MHz) |
+| range_slow_beyond | 3 | out_of_range | out_of_range | out_of_range |
+| range_slow_inside | 4 | 5.84 µs (142 MHz) | 8.33 µs (100 MHz) | 3.82 µs (218 MHz) |
+| ref_absent_start | 8 | 3.37 µs | 3.37 µs | 3.37 µs |
+| ref_lost | 11 | 3.35 µs | 3.35 µs | 3.35 µs |
+| en_fall | 8 | 3.34 µs | 3.34 µs | 3.34 µs |
+| ref_settles_late | 6 | 6.48 µs | 6.48 µs | 6.48 µs |
+| close_270 | 6 | 3.34 µs | 3.33 µs | 3.34 µs |
+| half_ref | 3 | passed (259.9 MHz) | passed (247.0 MHz) | passed (292.9 MHz) |
+| check_off_by_one | 5 | 3.60 µs | 3.60 µs | 3.60 µs |
+| check_failed | 5 | 5.44 µs | 5.43 µs | 5.44 µs |
+| check_failed_twice | 5 | 8.79 µs | 8.79 µs | 8.79 µs |
+| override | 11 | 3.33 µs | 3.33 µs | 3.33 µs |
+| restart | 8 | 3.33 µs | 3.33 µs | 3.33 µs |
+| nsel_change | 8 | 3.33 µs | 3.33 µs | 3.33 µs |
+
+Every check passed. The range cases run at the reference shown, so their cycle counts (901 and 833) are what compares with the limit. The ref_settles_late time runs from en at 200 MHz and includes the second band search. In the two inside range cases the model noted the lock point outside the middle half of the window (72 to 108 deg) at tt and ff_cold, and in range_slow_inside at ss_hot. That is expected at the edge of the bands' reach and is not counted.
+
+The cold-start times hardly move over the sets because the sequence has fixed lengths and the model locks at the first check. No check had to be repeated except where the case forced it, so the 270 deg close pulled in within the 64-cycle CLOSE wait.
+
+### Fault
+
+tests/faults/search_wrong_way.patch makes the band search keep a trial band whose count is below the target, so each binary step moves the wrong way. signoff/logic.toml runs it as fault_search against the row logic_bench. `python3 benches/logic.py` on a copy with the patch applied gave failures = 133 (27 CPU seconds), against 0 on the clean tree.
+
+### Tools
+
+Verilator 5.046 and Icarus Verilog 13.0 come with the machine image (/opt/sim, linked from /usr/local/bin), not from Debian packages, and the older copies in /usr/bin are not the ones on PATH. CI runs on the same machine image, so it uses the same two. benches/logic.py fails with an error when either is missing from PATH.
+
+## Design notes
+
+**Search start lost to the start-up wait.** In the first version the search's init input, which is high for the whole START state, had priority over the band start pulse given in the last START cycle, so the search never began and the sequencer waited in BAND. A start now has priority over init.
+
+**Combinational loop between search and sequencer.** The search's done output was combinational, and the sequencer's start of the level search depended on it in the same cycle, which Verilator reported as a circular combinational path (UNOPTFLAT). done is now a registered pulse, which adds one cycle to each search.
+
+**Cycle slip under a raised lock flag.** A change of nsel while locked switched the divider on the next clk_ref edge, while the locked pin stayed high for about five more cycles, and the model's slip assertion fired in nsel_change. Written settings now reach the core 8 cycles into START, after locked has fallen.
