@@ -33,7 +33,7 @@ The controller is synthesisable SystemVerilog under rtl/. It starts the loop, pi
 
 After reset the outputs select band 8 (therm = 0x00ff), level 8, hold high and N = 8. The bias and the oscillator start from en in this setting, so clk_div runs before any reference edge arrives.
 
-The level outputs l0 to l3 drive the gates of the hold circuit's select tree (512 to 1536 fins). The hold circuit drives those gates from its own code inverters, so the controller outputs are plain flops with no extra drive. therm, level and hold are flops, so the codes change together on one clk_ref edge.
+The level outputs l0 to l3 end at the select tree of the hold circuit, whose code ports carry 512 to 1536 fins of gate. Buffers for that load belong to the analog side, which adds its own code buffers (listed as hold_code_load in signoff/pending until they exist), so the controller's outputs are plain flops with no special drive. therm, level and hold are flops, so the codes change together on one clk_ref edge.
 
 ## Registers
 
@@ -185,7 +185,7 @@ Each case also counts the model's own assertions (cycle slip while locked, lock 
 
 The figures below are from the model, made by `signoff sim signoff/jinrel.toml logic` at commit 8f80874: failures = 0 over 57 runs and 339 checks, and reset_unknowns = 0. The run took 23 CPU seconds, of which about 16 went to the Verilator build. Times are from en (or from the event that the case names) to the locked pin.
 
-| Case | Checks a set | tt | ss_hot | ff_cold |
+| Case | Checks per set | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | coldstart_n6 | 5 | 3.33 µs | 3.33 µs | 3.33 µs |
 | coldstart_n8 | 5 | 3.34 µs | 3.33 µs | 3.34 µs |
