@@ -156,6 +156,7 @@ module jinrel_ctrl (
     .vc_lo         (vc_lo),
     .check_start   (check_start),
     .lock_state    (lock_state),
+    .loop_closed   (!hold),
     .div_count     (div_count),
     .check_done    (check_done),
     .check_exact   (check_exact),

@@ -10,6 +10,7 @@ module jinrel_lockdet (
   input  logic        vc_lo,
   input  logic        check_start,
   input  logic        lock_state,
+  input  logic        loop_closed,
   output logic [11:0] div_count,
   output logic        check_done,
   output logic        check_exact,
@@ -129,6 +130,10 @@ module jinrel_lockdet (
         lo_whole     <= lo_whole && vc_lo_sync;
       end
 
+      // a window left behind by a restart or a loss of lock is dropped
+      if (!loop_closed)
+        running <= 1'b0;
+
       if (window_begin) begin
         running      <= 1'b1;
         window_timer <= WINDOW_LAST;
@@ -141,8 +146,8 @@ module jinrel_lockdet (
   end
 
   // reference divided by 8
-  // The divider is reset by en alone. Clearing it with ref_absent would stop
-  // the toggle that ref_absent waits for, so the flag could never fall.
+  // reset by en alone, because a reset by ref_absent would stop the toggle
+  // that clears ref_absent
   logic [2:0] ref_divider;
 
   always_ff @(posedge clk_ref or negedge rst_ref_n) begin

@@ -92,8 +92,8 @@ module jinrel_regs (
     end
   end
 
-  // Settings reach the core only once the restart that they caused has
-  // dropped locked, so the divided clock never jumps under a raised flag.
+  // settings reach the core only after the restart that they caused has
+  // dropped locked, to keep the divided clock from moving under a raised flag
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       nsel              <= 2'd1;
