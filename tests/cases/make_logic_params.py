@@ -6,8 +6,8 @@ import csv
 import sys
 
 # per corner: supply, passive scales, hold switch resistance and the window
-# comparator trip points as fractions of the supply (control blocks reference,
-# measured figures)
+# comparator trip points as fractions of the supply (Control voltage blocks,
+# Measured figures)
 CORNERS = {
     "tt": dict(vdd=0.700, res_scale=1.0, cap_scale=1.0, hold_r=1.5e3, win_hi=0.755, win_lo=0.253),
     "ss_hot": dict(vdd=0.665, res_scale=1.2, cap_scale=1.2, hold_r=2.0e3, win_hi=0.776, win_lo=0.257),
@@ -56,7 +56,7 @@ def render(corner, table, source, command):
         "# typed: the supply, the loop filter of the loop_filter subcircuit scaled by",
         f"# res_scale = {values['res_scale']} and cap_scale = {values['cap_scale']}, detector levels at the rails,",
         "# ideal hold taps at (0.3 + 0.4 k/15) VDD, hold_r, and the window comparator",
-        "# trip points measured by the win_comp bench (control blocks reference)",
+        "# trip points measured by the win_comp bench (Control voltage blocks, Measured figures)",
         f"vdd 0 0 {vdd:.6g}",
         f"r1 0 0 {R1 * values['res_scale']:.6g}",
         f"r2 0 0 {R2 * values['res_scale']:.6g}",
