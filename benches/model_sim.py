@@ -1,9 +1,12 @@
+import argparse
 import ast
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -411,3 +414,45 @@ def run(executable, params_path, case, **plusargs):
         detail = "; ".join(messages[:5]) if messages else f"exit code {result.returncode}"
         raise ModelError(f"model run of {case} failed: {detail}")
     return parse_output(result.stdout, case)
+
+
+# command line: one case, with the CPU time of the runs
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Build the real-number model and run one harness case.")
+    parser.add_argument("params", help="parameter file")
+    parser.add_argument("case", help="harness case, for example coldstart")
+    parser.add_argument("plusargs", nargs="*", help="NAME=VALUE, passed as +NAME=VALUE")
+    parser.add_argument("--work", default=str(ROOT / "build" / "model"), help="build folder")
+    parser.add_argument("--repeat", type=int, default=1, help="runs to average the CPU time over")
+    arguments = parser.parse_args(argv)
+
+    try:
+        plusargs = {}
+        for item in arguments.plusargs:
+            name, equals, value = item.partition("=")
+            if not equals:
+                raise ModelError(f"expected NAME=VALUE, got {item!r}")
+            plusargs[name] = value
+        if arguments.repeat < 1:
+            raise ModelError("--repeat must be at least 1")
+        executable = build(arguments.work)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        for _ in range(arguments.repeat):
+            figures = run(executable, arguments.params, arguments.case, **plusargs)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    except ModelError as error:
+        print(f"model_sim: {error}", file=sys.stderr)
+        return 1
+
+    cpu = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / arguments.repeat
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    print(f"cpu_seconds = {cpu:.4g}")
+    if cpu > 0:
+        print(f"sim_us_per_cpu_second = {figures['sim_seconds'] * 1e6 / cpu:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

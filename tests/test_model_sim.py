@@ -185,6 +185,24 @@ def test_coldstart_places_the_closing_phase(executable, tmp_path):
     assert figures["locked"] == 1
 
 
+def test_lock_point_outside_the_middle_is_counted_apart(executable, tmp_path):
+    # every band alike and 2.0 GHz at 0.27 V, so the search ends in band 15 and locks near 69 deg
+    line = [2.0e9 * (1 + 0.857 * (vc - 0.27)) for vc in (0.21, 0.35, 0.49)]
+    path = written(tmp_path, base_params(f_osc={band: line for band in range(16)}))
+    figures = model_sim.run(executable, path, "coldstart", n=8)
+    assert figures["band"] == 15
+    assert figures["lock_point_outside_middle"] == 1
+    assert figures["lock_phase_deg"] == pytest.approx(180 * 0.27 / VDD, abs=3.0)
+
+
+def test_divider_range_assertion(executable, tmp_path):
+    # band 8 at level 8 runs at 4.4 GHz, above the divider's tested range
+    line = [4.0e9, 4.4e9, 4.8e9]
+    path = written(tmp_path, base_params(f_osc={band: line for band in range(16)}))
+    with pytest.raises(ModelError, match="divider_input_range"):
+        model_sim.run(executable, path, "coldstart", n=8, stop_us=2, expect_nolock=1)
+
+
 # driver errors
 
 def test_output_parsing():
