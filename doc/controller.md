@@ -183,7 +183,7 @@ Each case also counts the model's own assertions (cycle slip while locked, lock 
 
 ### Results
 
-The figures below are from the model, made by `signoff sim signoff/jinrel.toml logic` at commit 8f80874: failures = 0 over 57 runs and 339 checks, and reset_unknowns = 0. The run took 23 CPU seconds, of which about 16 went to the Verilator build. Times are from en (or from the event that the case names) to the locked pin.
+The figures below are from the model, made by `signoff sim signoff/jinrel.toml logic` at commit fe40cd4: failures = 0 over 57 runs and 339 checks, and reset_unknowns = 0. The run took 23 CPU seconds, of which about 16 went to the Verilator build. Times are from en (or from the event that the case names) to the locked pin.
 
 | Case | Checks per set | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -213,7 +213,7 @@ The cold-start times hardly move over the sets because the sequence has fixed le
 
 ### Fault
 
-tests/faults/search_wrong_way.patch makes the band search keep a trial band whose count is below the target, so each binary step moves the wrong way. signoff/logic.toml runs it as fault_search against the row logic_bench. `python3 benches/logic.py` on a copy with the patch applied gave failures = 133 (27 CPU seconds), against 0 on the clean tree.
+tests/faults/search_wrong_way.patch makes the band search keep a trial band whose count is below the target, so each binary step moves the wrong way. signoff/logic.toml runs it as fault_search against the row logic_bench. `python3 benches/logic.py` on a copy with the patch applied gave failures = 133 (27 CPU seconds) at commit fe40cd4, against 0 on the clean tree.
 
 ### Tools
 
