@@ -1,6 +1,7 @@
 CONFIG := signoff/jinrel.toml
+CROSSINGS := signoff/crossings.toml
 
-.PHONY: loop test signoff osc
+.PHONY: loop test signoff crossings osc model logic
 
 # locked loop at the typical corner
 loop:
@@ -9,8 +10,21 @@ loop:
 osc:
 	signoff sim $(CONFIG) osc --corner tt
 
+model:
+	signoff sim $(CONFIG) model --corner tt
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+
 test:
 	python3 -m pytest -q tests
 
+# both configurations run whole, so one that fails still lets the other print its table
 signoff:
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run $(CROSSINGS) || status=1; \
+	exit $$status
+
+crossings:
+	signoff run $(CROSSINGS)
