@@ -64,7 +64,7 @@ module model_tb;
   function automatic real seconds();
     real nanoseconds;
 
-    // multiplying $realtime inside the return expression truncates it to whole units in verilator 5.046
+    // multiplying $realtime inside the return expression truncates it to whole units in Verilator 5.046
     nanoseconds = $realtime;
     return nanoseconds * 1e-9;
   endfunction

@@ -55,6 +55,7 @@ module jinrel_core_model #(
   int  remaining;
   bit  div_level;
   int unsigned generation;
+  int unsigned divider_generation;
   int  assert_failures;
 
   // parameter file
@@ -68,7 +69,6 @@ module jinrel_core_model #(
     int  file, line_number, fields, index_a, index_b;
     string line, name, rest;
     real value;
-    bit  seen_scalar[string];
     bit  seen_point[MAX_POINTS];
     bit  seen_f[16][MAX_POINTS];
     bit  seen_tap[16];
@@ -115,8 +115,7 @@ module jinrel_core_model #(
       end else begin
         if (index_a != 0 || index_b != 0)
           $fatal(1, "params: %s line %0d: %s takes indices 0 0", path, line_number, name);
-        if (seen_scalar.exists(name)) $fatal(1, "params: %s line %0d: %s given twice", path, line_number, name);
-        seen_scalar[name] = 1;
+        if (scalar.exists(name)) $fatal(1, "params: %s line %0d: %s given twice", path, line_number, name);
         scalar[name] = value;
       end
     end
@@ -273,7 +272,7 @@ module jinrel_core_model #(
   function automatic real now_seconds();
     real nanoseconds;
 
-    // multiplying $realtime inside the return expression truncates it to whole units in verilator 5.046
+    // multiplying $realtime inside the return expression truncates it to whole units in Verilator 5.046
     nanoseconds = $realtime;
     return nanoseconds * 1e-9;
   endfunction
@@ -322,7 +321,7 @@ module jinrel_core_model #(
   task automatic set_divided(bit value);
     if (div_delay > 0.0) begin
       fork
-        delay_divided(value, generation);
+        delay_divided(value, divider_generation);
       join_none
     end else begin
       clk_div = value;
@@ -331,7 +330,7 @@ module jinrel_core_model #(
 
   task automatic delay_divided(bit value, int unsigned id);
     #(div_delay * 1e9);
-    if (running) clk_div = value;
+    if (running && id == divider_generation) clk_div = value;
   endtask
 
   task automatic count_edge();
@@ -340,7 +339,7 @@ module jinrel_core_model #(
       remaining = 2 * ratio;
       div_level = 1'b1;
       set_divided(1'b1);
-    end else if (remaining == ratio && div_level) begin
+    end else if (remaining <= ratio && div_level) begin
       div_level = 1'b0;
       set_divided(1'b0);
     end
@@ -409,6 +408,7 @@ module jinrel_core_model #(
   endtask
 
   task automatic stop_oscillator();
+    divider_generation++;
     running = 1'b0;
     clk_out = 1'b0;
     div_level = 1'b0;
@@ -533,7 +533,7 @@ module jinrel_core_model #(
       x_high = !x_high;
       if (!x_high) continue;
       x_remaining--;
-      if (x_remaining <= 0 || (x_remaining == ratio && x_div)) begin
+      if (x_remaining <= 0 || (x_remaining <= ratio && x_div)) begin
         x_div = x_remaining <= 0;
         if (x_remaining <= 0) x_remaining = 2 * ratio;
         pending = 1'b1;
@@ -562,6 +562,7 @@ module jinrel_core_model #(
       clk_out = 1'b0;
       next_edge = $floor(phase) + 1.0;
     end
+    divider_generation++;
     remaining = edges;
     div_level = remaining > ratio;
     clk_div = div_level;
