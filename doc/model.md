@@ -154,7 +154,7 @@ benches/model_sim.py raises `ModelError` with a message that names the file, lin
 
 ## Speed
 
-`python3 benches/model_sim.py tests/cases/logic_tt.params coldstart n=8 --repeat 20` runs the cold start at N = 8 over 6 µs in 0.037 CPU seconds a run (model, typed tt parameter set of the logic bench, process start and file reading included), which is 162 simulated µs per CPU second. The transistor loop deck simulates about 0.58 µs in 19.1 to 21.7 CPU minutes (schematic, loop reference), which is 4.5e-4 to 5.1e-4 µs per CPU second. The model is therefore about 3.2e5 to 3.6e5 times faster. The figure was taken on a machine loaded with other runs (load average near 8 on 8 cores), and is CPU time, not wall time.
+`python3 benches/model_sim.py tests/cases/logic_tt.params coldstart n=8 --repeat 20`, at commit 6f68f3a, runs the cold start at N = 8 over 6 µs in 0.039 CPU seconds a run (model, the typed tt parameter set of the logic bench). That is 155 simulated µs per CPU second, with process start and file reading (about 1.4 ms) included. The same run over 30 µs gives 169 µs per CPU second. The transistor loop deck simulates about 0.58 µs in 19.1 to 21.7 CPU minutes (schematic, loop reference), which is 4.5e-4 to 5.1e-4 µs per CPU second, so the model is about 3e5 times faster. The figures are CPU time, taken while the machine carried other runs (load average near 8 on 8 cores).
 
 ## Failures met
 
