@@ -17,6 +17,7 @@ BANDS = 16
 
 FIGURES = {
     "phase_step": ("first_ref_ns", "ref_edges", "div_edges", "sim_seconds", "assert_failures"),
+    "freq_step": ("first_ref_ns", "step_edge_ns", "ref_edges", "div_edges", "sim_seconds", "assert_failures"),
     "filter_step": ("vc_end", "vcap_end", "sim_seconds", "assert_failures"),
     "coldstart": ("locked", "out_of_range", "sim_seconds", "lock_point_outside_middle", "assert_failures"),
 }

@@ -3,6 +3,8 @@
 module model_tb;
   string case_name;
   real   ref_period;
+  real   step_time = 1.0;
+  real   step_period;
 
   // standalone core for phase_step
   logic        step_en = 1'b0;
@@ -73,16 +75,18 @@ module model_tb;
     if (t > seconds()) #((t - seconds()) * 1e9);
   endtask
 
-  // reference from t_first on, each edge placed on its own absolute time
+  // reference from t_first on, each edge placed on its own absolute time; cycles that
+  // start at or after step_time take step_period
   task automatic drive_reference(ref logic clock, input real t_first);
-    real t_edge;
+    real t_edge, period;
     t_edge = t_first;
     forever begin
+      period = t_edge >= step_time ? step_period : ref_period;
       wait_until(t_edge);
       clock = 1'b1;
-      wait_until(t_edge + 0.5 * ref_period);
+      wait_until(t_edge + 0.5 * period);
       clock = 1'b0;
-      t_edge += ref_period;
+      t_edge += period;
     end
   endtask
 
@@ -119,23 +123,19 @@ module model_tb;
     edge_file = 0;
   endtask
 
-  task automatic phase_step();
+  task automatic open_loop_start(output real t_first, input real lag_deg, input real stop_ns);
     int  band;
-    real vc_start, lag_deg, release_ns, stop_ns, t_release, t_first;
-    string edges_path;
+    real vc_start, release_ns, t_release;
 
     band = int_arg("band", 1, 0);
     vc_start = real_arg("vc", 1, 0.0);
-    lag_deg = real_arg("phase_deg", 1, 0.0);
     release_ns = real_arg("release_ns", 0, 10.0);
-    stop_ns = real_arg("stop_ns", 1, 0.0);
-    edges_path = string_arg("edges_out");
     if (band < 0 || band > 15) $fatal(1, "model_tb: +band=%0d is not a band", band);
-    if (lag_deg < 0.0 || lag_deg > 360.0) $fatal(1, "model_tb: +phase_deg=%g lies outside 0 to 360", lag_deg);
+    if (lag_deg < 0.0 || lag_deg > 360.0) $fatal(1, "model_tb: reference phase %g deg lies outside 0 to 360", lag_deg);
     if (!(release_ns >= 0.0 && stop_ns > release_ns))
       $fatal(1, "model_tb: +stop_ns=%g must come after +release_ns=%g", stop_ns, release_ns);
 
-    open_edges(edges_path);
+    open_edges(string_arg("edges_out"));
 
     // start: n = 8, band fixed, hold low, filter preset
     wait (core.ready);
@@ -156,10 +156,42 @@ module model_tb;
     fork
       drive_reference(step_ref, t_first);
     join_none
+  endtask
 
+  task automatic phase_step();
+    real stop_ns, t_first;
+    stop_ns = real_arg("stop_ns", 1, 0.0);
+    open_loop_start(t_first, real_arg("phase_deg", 1, 0.0), stop_ns);
     wait_until(stop_ns * 1e-9);
     close_edges();
     figure_real("first_ref_ns", t_first * 1e9);
+    figure_int("ref_edges", ref_edges);
+    figure_int("div_edges", div_edges);
+    figure_real("sim_seconds", seconds());
+    figure_int("assert_failures", core.assert_failures);
+  endtask
+
+  // freq_step: the phase_step start at the lock phase of vc, then a reference frequency step
+
+  task automatic freq_step();
+    real stop_ns, step_pct, lock_deg, t_first, t_step;
+    stop_ns = real_arg("stop_ns", 1, 0.0);
+    step_pct = real_arg("step_pct", 1, 0.0);
+    t_step = real_arg("step_ns", 1, 0.0) * 1e-9;
+    if (!(step_pct > -50.0 && step_pct < 50.0)) $fatal(1, "model_tb: +step_pct=%g is out of reach", step_pct);
+    wait (core.ready);
+    lock_deg = 180.0 * (real_arg("vc", 1, 0.0) - core.pd_low) / (core.pd_high - core.pd_low);
+    open_loop_start(t_first, lock_deg, stop_ns);
+    if (!(t_step > t_first && t_step < stop_ns * 1e-9))
+      $fatal(1, "model_tb: +step_ns must lie between the first reference edge and +stop_ns");
+
+    // the step takes effect at the first reference rising edge at or after step_ns
+    step_time = t_first + $ceil((t_step - t_first) / ref_period - 1e-9) * ref_period;
+    step_period = ref_period / (1.0 + 0.01 * step_pct);
+    wait_until(stop_ns * 1e-9);
+    close_edges();
+    figure_real("first_ref_ns", t_first * 1e9);
+    figure_real("step_edge_ns", step_time * 1e9);
     figure_int("ref_edges", ref_edges);
     figure_int("div_edges", div_edges);
     figure_real("sim_seconds", seconds());
@@ -333,6 +365,7 @@ module model_tb;
       "phase_step": phase_step();
       "coldstart": coldstart();
       "filter_step": filter_step();
+      "freq_step": freq_step();
       default: $fatal(1, "model_tb: unknown case '%s'", case_name);
     endcase
     $display("model_run_complete");

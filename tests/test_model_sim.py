@@ -163,6 +163,23 @@ def test_phase_step_settles_at_the_lock_phase(executable, tmp_path, start_deg):
     assert np.mean(phase[-16:]) == pytest.approx(180 * 0.35 / VDD, abs=1.0)
 
 
+def test_frequency_step_moves_the_lock_phase(executable, tmp_path):
+    # a 2 % faster reference needs 2.04 GHz, so vc rises by 0.02/0.77 V and the phase follows
+    line = [2.0e9 * (1 + 0.77 * (vc - 0.35)) for vc in (0.0, VDD)]
+    path = written(tmp_path, base_params(vc_point=[0.0, VDD], f_osc={8: line}))
+    edges = tmp_path / "freq.txt"
+    figures = model_sim.run(executable, path, "freq_step", band=8, vc=0.35, step_pct=2.0, step_ns=200,
+                            stop_ns=1500, edges_out=edges)
+    reference, divided = (np.array(times) for times in model_sim.read_edges(edges))
+    step = figures["step_edge_ns"] * 1e-9
+    assert np.diff(reference[reference >= step])[:-1] == pytest.approx(4e-9 / 1.02, rel=1e-6)
+    before = phase_deg(reference[reference < step], divided[divided < step], F_REF)[1]
+    assert before == pytest.approx(90.0, abs=0.5)
+    late = reference[-17:-1]
+    delay = divided[np.searchsorted(divided, late)] - late
+    assert np.mean(delay) * 1.02 * F_REF * 360 == pytest.approx(180 * (0.35 + 0.02 / 0.77) / VDD, abs=1.0)
+
+
 def test_coldstart_locks_at_every_n(executable, tmp_path):
     path = written(tmp_path, base_params())
     for n in (6, 8, 10):
