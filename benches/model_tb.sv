@@ -6,7 +6,7 @@ module model_tb;
   real   step_time = 1.0;
   real   step_period;
 
-  // standalone core for phase_step
+  // standalone core for the open-loop cases
   logic        step_en = 1'b0;
   logic        step_ref = 1'b0;
   logic [15:1] step_therm = '0;
@@ -171,7 +171,7 @@ module model_tb;
     figure_int("assert_failures", core.assert_failures);
   endtask
 
-  // freq_step: the phase_step start at the lock phase of vc, then a reference frequency step
+  // frequency step from a start at the lock phase of vc
 
   task automatic freq_step();
     real stop_ns, step_pct, lock_deg, t_first, t_step;
@@ -198,7 +198,7 @@ module model_tb;
     figure_int("assert_failures", core.assert_failures);
   endtask
 
-  // filter_step: oscillator stopped and the reference high, so the detector sits at pd_high
+  // filter step with the oscillator stopped and the reference high, so the detector sits at pd_high
 
   task automatic filter_step();
     real vc_start, stop_ns, area;
