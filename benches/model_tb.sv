@@ -43,17 +43,27 @@ module model_tb;
   // plusargs
 
   function automatic real real_arg(string name, bit required, real default_value);
+    string text, rest;
     real value;
-    if ($value$plusargs({name, "=%f"}, value)) return value;
-    if (required) $fatal(1, "model_tb: +%s= is required for case %s", name, case_name);
-    return default_value;
+    if (!$value$plusargs({name, "=%s"}, text)) begin
+      if (required) $fatal(1, "model_tb: +%s= is required for case %s", name, case_name);
+      return default_value;
+    end
+    if ($sscanf(text, "%f", value) != 1 || $sscanf(text, "%f%s", value, rest) == 2 || value != value)
+      $fatal(1, "model_tb: +%s=%s is not a number", name, text);
+    return value;
   endfunction
 
   function automatic int int_arg(string name, bit required, int default_value);
+    string text, rest;
     int value;
-    if ($value$plusargs({name, "=%d"}, value)) return value;
-    if (required) $fatal(1, "model_tb: +%s= is required for case %s", name, case_name);
-    return default_value;
+    if (!$value$plusargs({name, "=%s"}, text)) begin
+      if (required) $fatal(1, "model_tb: +%s= is required for case %s", name, case_name);
+      return default_value;
+    end
+    if ($sscanf(text, "%d", value) != 1 || $sscanf(text, "%d%s", value, rest) == 2)
+      $fatal(1, "model_tb: +%s=%s is not an integer", name, text);
+    return value;
   endfunction
 
   function automatic string string_arg(string name);
@@ -282,7 +292,8 @@ module model_tb;
     if ($value$plusargs("edges_out=%s", edges_path)) open_edges(edges_path);
 
     wait (dut.core.ready);
-    if ($value$plusargs("close_phase_deg=%f", lag_deg)) begin
+    if ($test$plusargs("close_phase_deg=")) begin
+      lag_deg = real_arg("close_phase_deg", 1, 0.0);
       if (lag_deg < 0.0 || lag_deg > 360.0) $fatal(1, "model_tb: +close_phase_deg=%g lies outside 0 to 360", lag_deg);
       fork
         place_closing_phase(lag_deg);

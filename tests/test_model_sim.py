@@ -267,6 +267,9 @@ def test_run_and_build_failures(executable, tmp_path, monkeypatch):
         model_sim.run(tmp_path / "Vnothing", path, "coldstart", n=8)
     with pytest.raises(ModelError, match="required"):
         model_sim.run(executable, path, "phase_step", band=8, vc=0.35, stop_ns=40)
+    with pytest.raises(ModelError, match="not a number"):
+        model_sim.run(executable, path, "phase_step", band=8, vc="0.35V", phase_deg=45, stop_ns=40,
+                      edges_out=tmp_path / "edges.txt")
     with pytest.raises(ModelError, match="no lock"):
         model_sim.run(executable, path, "coldstart", n=8, stop_us=1)
     assert model_sim.run(executable, path, "coldstart", n=8, stop_us=1, expect_nolock=1)["locked"] == 0

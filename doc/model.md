@@ -52,7 +52,7 @@ Over an interval Δt the model replaces f(vc) by the straight line of the table 
 
 where k_s is the segment's slope and (v_s, f_s) its lower point. This is exact while vc stays inside one segment, which covers nearly every interval. The edge time is found by a bracketed Newton iteration on the same expression, to 1e-12 cycles.
 
-The only error comes from an interval in which vc crosses a table point where the slope changes by Δk. If vc moves by Δv in the interval and nearly linearly (Δt is far below the fast filter mode), the error is at most |Δk|·|Δv|·Δt/8 cycles. An interval is at most half an oscillator period (0.25 ns at 2.0 GHz, 0.63 ns at the 0.8 GHz floor of the divider), because every oscillator edge is an event. In lock, vc moves at most (VDD/2)/(R1·C3) = 3.5 mV/ns, so Δv ≤ 0.9 mV at 2.0 GHz. With |Δk| taken as large as a whole band's gain (1.5 GHz/V), one crossing costs at most 4e-5 oscillator cycles, which is 0.002° at the divided clock for N = 8, against a fast mode of 7 to 16 ns and a loop tail of about 160 ns. During hold, vc moves faster (the hold fast mode is 1.0 to 1.6 ns), so a crossing can cost up to about 1e-3 oscillator cycles, which disturbs a 64-cycle count window by far less than one count.
+The only error comes from an interval in which vc crosses a table point where the slope changes by Δk. If vc moves by Δv in the interval and nearly linearly (Δt is far below the fast filter mode), the error is at most |Δk|·|Δv|·Δt/8 cycles. An interval is at most half an oscillator period (0.25 ns at 2.0 GHz, 0.63 ns at the 0.8 GHz floor of the divider), because every oscillator edge is an event. In lock inside the middle half of the window, vc moves at most 0.6·VDD/(R1·C3) = 4.2 mV/ns, so Δv ≤ 1.1 mV at 2.0 GHz. With |Δk| taken as large as a whole band's gain (1.5 GHz/V), one crossing costs at most 5e-5 oscillator cycles, which is 0.002° at the divided clock for N = 8, against a fast mode of 7 to 16 ns and a loop tail of about 160 ns. A level change during hold moves vc by up to about 0.1 V within one interval (the hold fast mode is 1.0 to 1.6 ns), so a crossing there can cost up to about 0.1 oscillator cycle. That only happens in the settling wait that follows the change, before the next count window opens.
 
 Edge times are rounded to the 1 fs time precision of the simulation. The phase itself is integrated from the simulated time, so this rounding does not accumulate.
 
@@ -95,7 +95,7 @@ Every assertion prints a line that starts with `assertion NAME failed` and gives
 | cycle_slip | jinrel_model | a reference period, with locked high at both of its rising edges, holds other than exactly one clk_div rising edge |
 | lock_point_outside_window | jinrel_model | while locked, the mean vc over a reference period lies outside win_lo to win_hi (once for each lock) |
 | lock_point_outside_middle | jinrel_model | while locked, the mean vc over a reference period lies outside 0.4 to 0.6 VDD, which is 72° to 108° (once for each lock, counted apart) |
-| band_order | jinrel_model | a band step of the search is not 4, then 2, then 1, followed by at most two steps of 1 for the nearest-of-two choice; a new search starts at band 8, and the check rests while BAND_OVR bit 4 is set |
+| band_order | jinrel_model | a band step of the search is not 4, then 2, then 1, followed by at most two steps of 1 for the nearest-of-two choice. A new search starts at band 8, and the check rests while BAND_OVR bit 4 is set |
 | locked_with_ref_absent | jinrel_model | locked and ref_absent are high together |
 | divider_input_range | jinrel_model | a band and level held by the search give a table frequency at that tap outside 0.8 to 4.0 GHz (the message names the band, the level and the frequency) |
 | therm_not_thermometer | jinrel_core_model | therm is not a thermometer code |
@@ -131,7 +131,7 @@ benches/model_sim.py raises `ModelError` with a message that names the file, lin
 | `run(executable, params_path, case, **plusargs)` | runs one case and returns its figures as a dict |
 | `read_edges(path)` | the reference and clk_div edge times of an edge file |
 
-`run` raises on a non-zero exit (the fatal message is quoted), a missing `model_run_complete`, a line that is neither a figure, an assertion message nor Verilator's `$finish` note, a figure given twice or not a number, a figure that the case must print, a non-zero assert_failures and, in coldstart, non-zero slips. `python3 benches/model_sim.py PARAMS CASE NAME=VALUE ... [--repeat K]` builds the model under build/model, runs one case K times and prints its figures with the CPU time of one run.
+`build` passes `--no-sched-zero-delay`, which is safe because every delay that the model schedules is at least 1 fs, and `--timescale 1ns/1fs` for the controller's files, which carry no timescale of their own. `run` raises on a non-zero exit (the fatal message is quoted), a missing `model_run_complete`, a line that is neither a figure, an assertion message nor Verilator's `$finish` note, a figure given twice or not a number, a figure that the case must print, a non-zero assert_failures and, in coldstart, non-zero slips. `python3 benches/model_sim.py PARAMS CASE NAME=VALUE ... [--repeat K]` builds the model under build/model, runs one case K times and prints its figures with the CPU time of one run.
 
 ## Tests
 
@@ -151,7 +151,7 @@ benches/model_sim.py raises `ModelError` with a message that names the file, lin
 | test_lock_point_outside_the_middle_is_counted_apart | identical bands with 2.0 GHz at 0.27 V lock in band 15 near 69° and count one lock_point_outside_middle without failing the run |
 | test_divider_range_assertion | bands at 4.4 GHz at the middle tap fail divider_input_range |
 | test_output_parsing, test_coldstart_output_needs_lock_figures, test_read_edges_rejects_garbled | garbled, missing and repeated figures, a missing end line, a failed assertion, slips and bad edge files raise |
-| test_run_and_build_failures, test_build_reports_a_compile_error | a missing executable, a missing required plusarg, a run without lock, Verilator missing from the PATH and a source that does not compile raise |
+| test_run_and_build_failures, test_build_reports_a_compile_error | a missing executable, a missing required plusarg, a plusarg with a unit, a run without lock, Verilator missing from the PATH and a source that does not compile raise |
 | test_filter_from_netlist, test_filter_from_netlist_failures | the loop_filter of a typed netlist with a continuation line gives R1 = 120 kΩ, R2 = 15.6 kΩ, C = 12 pF and C3 = 0.8 pF at res_scale 1.2 and cap_scale 0.8; a missing subcircuit, a missing element, an unknown parameter, a misplaced element, a missing file and an unset corner raise |
 
 ## Speed
