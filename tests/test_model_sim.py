@@ -149,6 +149,20 @@ def sampled_phase(path):
     return np.array(times), np.array(phase)
 
 
+def averaged_loop(times, start_deg, kv_per_v=0.77):
+    # phase error, vc and vcap of the cycle-averaged linear loop about the 90 deg lock point
+    gain = 2 * np.pi * F_REF * kv_per_v
+    matrix = np.array([
+        [0.0, -gain, 0.0],
+        [VDD / (np.pi * R1 * C3), -(1 / R1 + 1 / R2) / C3, 1 / (R2 * C3)],
+        [0.0, 1 / (R2 * C), -1 / (R2 * C)],
+    ])
+    rates, vectors = np.linalg.eig(matrix)
+    weights = np.linalg.solve(vectors, np.array([np.radians(start_deg - 90.0), 0.0, 0.0]))
+    states = (vectors @ (weights[:, None] * np.exp(np.outer(rates, times)))).real
+    return 90.0 + np.degrees(states[0])
+
+
 @pytest.mark.parametrize("start_deg", [135.0, 45.0])
 def test_phase_step_settles_at_the_lock_phase(executable, tmp_path, start_deg):
     # linear oscillator through 2.0 GHz at vc = 0.35 V, so the loop locks at 90 deg
@@ -160,6 +174,7 @@ def test_phase_step_settles_at_the_lock_phase(executable, tmp_path, start_deg):
     times, phase = sampled_phase(edges)
     assert phase[0] == pytest.approx(start_deg, abs=2.0)
     assert abs(phase[3] - 90.0) < abs(phase[0] - 90.0) - 5.0
+    assert np.max(np.abs(phase - averaged_loop(times - times[0], start_deg))) < 3.0
     assert np.mean(phase[-16:]) == pytest.approx(180 * 0.35 / VDD, abs=1.0)
 
 

@@ -144,7 +144,7 @@ benches/model_sim.py raises `ModelError` with a message that names the file, lin
 | test_garbled_params_fail_in_model | the model itself stops on a missing r2, an absent band that is selected, a descending vc_point and a trailing unit |
 | test_filter_step_response | with the detector held at pd_high and the oscillator stopped, vc and vcap at 6 ns and 240 ns agree within 0.1 % with the step response computed in the test by eigen decomposition |
 | test_open_loop_frequency_follows_the_table | with pd_high = pd_low = vc the loop is open, and 8/T of clk_div equals the table frequency interpolated between points in bands 5 and 9 within 0.1 % |
-| test_phase_step_settles_at_the_lock_phase | a linear oscillator through 2.0 GHz at 0.35 V, stepped to 135° and to 45°, starts within 2° of the step, moves toward 90° and settles within 1° of 180·vc/VDD = 90° |
+| test_phase_step_settles_at_the_lock_phase | a linear oscillator through 2.0 GHz at 0.35 V, stepped to 135° and to 45°, starts within 2° of the step, moves toward 90°, stays within 3° of the cycle-averaged linear loop (solved in the test by eigen decomposition, 1.5° to 2.5° apart, against 15° with Kv halved or doubled) and settles within 1° of 180·vc/VDD = 90° |
 | test_frequency_step_moves_the_lock_phase | the same oscillator locked at 90° holds within 0.5° until a 2 % reference step, after which the reference period is 4 ns/1.02 and the phase settles within 1° of 180·(0.35 + 0.02/0.77)/VDD = 96.7° |
 | test_coldstart_locks_at_every_n | N = 6, 8 and 10 lock within 4 µs, with no slip and a lock phase within 1° of 180·vc_lock/VDD |
 | test_coldstart_places_the_closing_phase | with close_phase_deg = 150 the first sampled phase after hold falls is 150° within 3° |
