@@ -237,19 +237,27 @@ module model_tb;
   int  cold_slips;
   real cold_pending[$];
   real cold_phases[$];
-  int  cold_phase_cycles;
+  real cold_edge_times[$];
+  real cold_edge_areas[$];
   real close_time;
 
   always @(posedge cold_ref) begin
+    real area;
     cold_last_rise = seconds();
     if (cold_watch && cold_rises_in_period != 1) cold_slips++;
     if (cold_armed) begin
       cold_watch = 1'b1;
       cold_armed = 1'b0;
     end
-    if (cold_watch && cold_phase_cycles < 16) begin
+    if (cold_watch) begin
       cold_pending.push_back(cold_last_rise);
-      cold_phase_cycles++;
+      dut.core.vc_area_now(area);
+      cold_edge_times.push_back(cold_last_rise);
+      cold_edge_areas.push_back(area);
+      if (cold_edge_times.size() > 17) begin
+        void'(cold_edge_times.pop_front());
+        void'(cold_edge_areas.pop_front());
+      end
     end
     cold_rises_in_period = 0;
   end
@@ -261,6 +269,22 @@ module model_tb;
     while (cold_pending.size() > 0 && cold_pending[0] <= t)
       cold_phases.push_back((t - cold_pending.pop_front()) / ref_period * 360.0);
   end
+
+  // circular mean of 16 phases from first on, in 0 to 360 deg
+  function automatic real mean_phase(int first);
+    real sum, sample;
+    sum = 0.0;
+    for (int i = first; i < first + 16; i++) begin
+      sample = cold_phases[i];
+      while (sample - cold_phases[first] > 180.0) sample -= 360.0;
+      while (sample - cold_phases[first] < -180.0) sample += 360.0;
+      sum += sample;
+    end
+    sum = sum / 16.0;
+    while (sum >= 360.0) sum -= 360.0;
+    while (sum < 0.0) sum += 360.0;
+    return sum;
+  endfunction
 
   task automatic place_closing_phase(real lag_deg);
     real t_rise;
@@ -276,7 +300,7 @@ module model_tb;
     int  n, nsel, band;
     string edges_path;
     bit  expect_nolock, got_lock;
-    real lag_deg, stop_us, t_enable, t_lock, area_start, area_end, t_start, t_end, phase_sum, mean_phase;
+    real lag_deg, stop_us, t_enable, t_lock, area_start, area_end, t_start, t_end;
 
     n = int_arg("n", 1, 0);
     case (n)
@@ -339,21 +363,16 @@ module model_tb;
       t_end = seconds();
       dut.core.vc_area_now(area_end);
       while (cold_phases.size() < 16 && seconds() < stop_us * 1e-6) @(posedge cold_clk_div or posedge cold_ref);
-      if (cold_phases.size() != 16) $fatal(1, "model_tb: the run stopped before 16 reference cycles after lock");
-      phase_sum = 0.0;
-      foreach (cold_phases[i]) begin
-        real sample;
-        sample = cold_phases[i];
-        while (sample - cold_phases[0] > 180.0) sample -= 360.0;
-        while (sample - cold_phases[0] < -180.0) sample += 360.0;
-        phase_sum += sample;
-      end
-      mean_phase = phase_sum / 16.0;
-      while (mean_phase >= 360.0) mean_phase -= 360.0;
-      while (mean_phase < 0.0) mean_phase += 360.0;
-      figure_real("lock_phase_deg", mean_phase);
+      if (cold_phases.size() < 16) $fatal(1, "model_tb: the run stopped before 16 reference cycles after lock");
+      figure_real("lock_phase_deg", mean_phase(0));
       figure_real("vc_lock", (area_end - area_start) / (t_end - t_start));
+
+      // the same two figures over the last 16 whole reference cycles of the run
       wait_until(stop_us * 1e-6);
+      if (cold_edge_times.size() == 17 && cold_phases.size() >= 32) begin
+        figure_real("end_phase_deg", mean_phase(cold_phases.size() - 16));
+        figure_real("vc_end", (cold_edge_areas[16] - cold_edge_areas[0]) / (cold_edge_times[16] - cold_edge_times[0]));
+      end
       figure_int("slips", cold_slips);
     end else if (expect_nolock) begin
       figure_int("locked", 0);

@@ -202,6 +202,7 @@ def test_coldstart_locks_at_every_n(executable, tmp_path):
         assert figures["locked"] == 1
         assert 0 < figures["lock_time_us"] < 4.0
         assert figures["lock_phase_deg"] == pytest.approx(180 * figures["vc_lock"] / VDD, abs=1.0)
+        assert figures["end_phase_deg"] == pytest.approx(180 * figures["vc_end"] / VDD, abs=0.2)
         assert figures["slips"] == 0
 
 

@@ -110,11 +110,11 @@ benches/model_tb.sv (top `model_tb`) holds one standalone `jinrel_core_model` an
 | Case | Plusargs | Run | Figures |
 |---|---|---|---|
 | phase_step | `+params +band +vc +phase_deg +stop_ns +edges_out [+release_ns=10] [+ref_mhz=250]` | the standalone core with N = 8, hold low, the band fixed, vc and vcap preset to vc and the oscillator running from 0. At the release the time of the next clk_div rising edge is predicted with the reference still low, and the reference's first rising edge is placed phase_deg of a reference period ahead of it, so clk_div lags by phase_deg. If that edge would fall before the release, the following clk_div edge is used. | first_ref_ns, ref_edges, div_edges, sim_seconds, assert_failures; every reference rising edge as `r TIME` and every clk_div rising edge as `d TIME` in the edge file |
-| coldstart | `+params +n=6\|8\|10 [+close_phase_deg] [+ref_mhz=250] [+stop_us=6] [+expect_nolock=1] [+edges_out]` | the whole model. The reference runs from 0 with its first rising edge at 0, and en rises a quarter period later. CTRL is written with nsel at the reference rising edge at 16 ns and read back. With close_phase_deg, at the first fall of hold the divided clock is placed so that its next rising edge comes close_phase_deg after the reference edge that clocked hold low. The run lasts stop_us. | locked, lock_time_us (from the rise of en), band, level, lock_phase_deg, vc_lock, slips, close_ns (with close_phase_deg), out_of_range, sim_seconds, lock_point_outside_middle, assert_failures |
+| coldstart | `+params +n=6\|8\|10 [+close_phase_deg] [+ref_mhz=250] [+stop_us=6] [+expect_nolock=1] [+edges_out]` | the whole model. The reference runs from 0 with its first rising edge at 0, and en rises a quarter period later. CTRL is written with nsel at the reference rising edge at 16 ns and read back. With close_phase_deg, at the first fall of hold the divided clock is placed so that its next rising edge comes close_phase_deg after the reference edge that clocked hold low. The run lasts stop_us. | locked, lock_time_us (from the rise of en), band, level, lock_phase_deg, vc_lock, end_phase_deg, vc_end, slips, close_ns (with close_phase_deg), out_of_range, sim_seconds, lock_point_outside_middle, assert_failures |
 | freq_step | `+params +band +vc +step_pct +step_ns +stop_ns +edges_out [+release_ns=10] [+ref_mhz=250]` | the phase_step start with the reference placed at the lock phase of the preset vc, 180·(vc − pd_low)/(pd_high − pd_low) degrees, so the loop starts in lock when vc is the level of N·f_ref. From the first reference rising edge at or after step_ns the reference frequency is (1 + step_pct/100) times its start value. | first_ref_ns, step_edge_ns, ref_edges, div_edges, sim_seconds, assert_failures, and the edge file as in phase_step |
 | filter_step | `+params +vc +stop_ns` | the standalone core with en low (oscillator stopped), hold low and the reference high, so the detector sits at pd_high, from vc = vcap = vc | vc_end, vcap_end, sim_seconds, assert_failures |
 
-In coldstart, lock_phase_deg is the mean over 16 reference cycles, starting at the first reference rising edge after the lock flag, of the delay from each reference rising edge to the next clk_div rising edge, in degrees from 0 to 360. vc_lock is the mean of vc over the same 16 cycles, from the running integral. slips counts the reference periods after the first of those edges that hold other than exactly one clk_div rising edge. A run that does not lock by stop_us is an error unless `+expect_nolock=1`, in which case it prints `locked = 0` and none of the lock figures.
+In coldstart, lock_phase_deg is the mean over 16 reference cycles, starting at the first reference rising edge after the lock flag, of the delay from each reference rising edge to the next clk_div rising edge, in degrees from 0 to 360. vc_lock is the mean of vc over the same 16 cycles, from the running integral. end_phase_deg and vc_end are the same figures over the last 16 whole reference cycles of the run (information, printed when at least 32 cycles follow the lock flag). The lock flag comes before the filter's slow tail has settled, so the two pairs can differ. For example, the parameter file that `signoff sim signoff/jinrel.toml model --corner ss_hot` wrote at commit 38c682b, run here with `+case=coldstart +n=8 +close_phase_deg=315`, gave lock_phase_deg = 62.3 and end_phase_deg = 77.3 (model), while vc moved by only 1.2 mV. In steady state the lock phase is 180·(vc − pd_low)/(pd_high − pd_low). slips counts the reference periods after the first of those edges that hold other than exactly one clk_div rising edge. A run that does not lock by stop_us is an error unless `+expect_nolock=1`, in which case it prints `locked = 0` and none of the lock figures.
 
 The enable waits for the first reference edge because every flop starts at 0 in Verilator and the controller's asynchronous reset only acts at a clock edge there. Without the wait the core would start in band 0 for the first reference cycle.
 
@@ -146,7 +146,7 @@ benches/model_sim.py raises `ModelError` with a message that names the file, lin
 | test_open_loop_frequency_follows_the_table | with pd_high = pd_low = vc the loop is open, and 8/T of clk_div equals the table frequency interpolated between points in bands 5 and 9 within 0.1 % |
 | test_phase_step_settles_at_the_lock_phase | a linear oscillator through 2.0 GHz at 0.35 V, stepped to 135° and to 45°, starts within 2° of the step, moves toward 90°, stays within 3° of the cycle-averaged linear loop (solved in the test by eigen decomposition, 1.5° to 2.5° apart, against 15° with Kv halved or doubled) and settles within 1° of 180·vc/VDD = 90° |
 | test_frequency_step_moves_the_lock_phase | the same oscillator locked at 90° holds within 0.5° until a 2 % reference step, after which the reference period is 4 ns/1.02 and the phase settles within 1° of 180·(0.35 + 0.02/0.77)/VDD = 96.7° |
-| test_coldstart_locks_at_every_n | N = 6, 8 and 10 lock within 4 µs, with no slip and a lock phase within 1° of 180·vc_lock/VDD |
+| test_coldstart_locks_at_every_n | N = 6, 8 and 10 lock within 4 µs, with no slip, a lock phase within 1° of 180·vc_lock/VDD and an end phase within 0.2° of 180·vc_end/VDD |
 | test_coldstart_places_the_closing_phase | with close_phase_deg = 150 the first sampled phase after hold falls is 150° within 3° |
 | test_lock_point_outside_the_middle_is_counted_apart | identical bands with 2.0 GHz at 0.27 V lock in band 15 near 69° and count one lock_point_outside_middle without failing the run |
 | test_divider_range_assertion | bands at 4.4 GHz at the middle tap fail divider_input_range |
