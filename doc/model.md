@@ -114,7 +114,9 @@ benches/model_tb.sv (top `model_tb`) holds one standalone `jinrel_core_model` an
 | freq_step | `+params +band +vc +step_pct +step_ns +stop_ns +edges_out [+release_ns=10] [+ref_mhz=250]` | the phase_step start with the reference placed at the lock phase of the preset vc, 180·(vc − pd_low)/(pd_high − pd_low) degrees, so the loop starts in lock when vc is the level of N·f_ref. From the first reference rising edge at or after step_ns the reference frequency is (1 + step_pct/100) times its start value. | first_ref_ns, step_edge_ns, ref_edges, div_edges, sim_seconds, assert_failures, and the edge file as in phase_step |
 | filter_step | `+params +vc +stop_ns` | the standalone core with en low (oscillator stopped), hold low and the reference high, so the detector sits at pd_high, from vc = vcap = vc | vc_end, vcap_end, sim_seconds, assert_failures |
 
-In coldstart, lock_phase_deg is the mean over 16 reference cycles, starting at the first reference rising edge after the lock flag, of the delay from each reference rising edge to the next clk_div rising edge, in degrees from 0 to 360. vc_lock is the mean of vc over the same 16 cycles, from the running integral. end_phase_deg and vc_end are the same figures over the last 16 whole reference cycles of the run (information, printed when at least 32 cycles follow the lock flag). The lock flag comes before the filter's slow tail has settled, so the two pairs can differ. For example, the parameter file that a run of the model bench (`signoff sim signoff/jinrel.toml model --corner ss_hot`) wrote, run here with `+case=coldstart +n=8 +close_phase_deg=315`, gave lock_phase_deg = 62.3 and end_phase_deg = 77.3 (model), while vc moved by only 1.2 mV. In steady state the lock phase is 180·(vc − pd_low)/(pd_high − pd_low). slips counts the reference periods after the first of those edges that hold other than exactly one clk_div rising edge. A run that does not lock by stop_us is an error unless `+expect_nolock=1`, in which case it prints `locked = 0` and none of the lock figures.
+In coldstart, lock_phase_deg is the mean over 16 reference cycles, starting at the first reference rising edge after the lock flag, of the delay from each reference rising edge to the next clk_div rising edge, in degrees from 0 to 360. vc_lock is the mean of vc over the same 16 cycles, from the running integral. slips counts the reference periods, from that first reference edge to the end of the run, that hold other than exactly one clk_div rising edge. A run that does not lock by stop_us is an error unless `+expect_nolock=1`, in which case it prints `locked = 0` and none of the lock figures.
+
+end_phase_deg and vc_end are the lock phase and vc over the last 16 whole reference cycles of the run (information, printed when at least 32 cycles follow the lock flag). The lock flag comes before the filter's slow tail has settled, so the two pairs can differ. For example, the parameter file that a run of the model bench (`signoff sim signoff/jinrel.toml model --corner ss_hot`) wrote, run here with `+case=coldstart +n=8 +close_phase_deg=315`, gave lock_phase_deg = 62.3 and end_phase_deg = 77.3 (model), while vc moved by only 1.2 mV. In steady state the lock phase is 180·(vc − pd_low)/(pd_high − pd_low).
 
 The enable waits for the first reference edge because every flop starts at 0 in Verilator and the controller's asynchronous reset only acts at a clock edge there. Without the wait the core would start in band 0 for the first reference cycle.
 
