@@ -80,8 +80,8 @@ module jinrel_model #(
       assert (middle_flagged || (mean_vc >= 0.4 * core.vdd && mean_vc <= 0.6 * core.vdd)) else begin
         outside_middle++;
         middle_flagged = 1'b1;
-        $display("assertion lock_point_outside_middle failed at %0.3f ns: vc %.4f V is %.1f deg, outside 72 to 108 deg",
-                 $realtime, mean_vc, 180.0 * mean_vc / core.vdd);
+        $display("assertion lock_point_outside_middle failed at %0.3f ns: vc %.4f V outside %.4f to %.4f V",
+                 $realtime, mean_vc, 0.4 * core.vdd, 0.6 * core.vdd);
       end
     end
     if (!locked) begin
