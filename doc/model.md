@@ -158,7 +158,7 @@ benches/model_sim.py raises `ModelError` with a message that names the file, lin
 
 ## Speed
 
-`python3 benches/model_sim.py tests/cases/logic_tt.params coldstart n=8 --repeat 20`, at commit 6f68f3a, runs the cold start at N = 8 over 6 µs in 0.039 CPU seconds a run (model, the typed tt parameter set of the logic bench). That is 155 simulated µs per CPU second, with process start and file reading (about 1.4 ms) included. The same run over 30 µs gives 169 µs per CPU second. The transistor loop deck simulates about 0.58 µs in 19.1 to 21.7 CPU minutes (schematic, loop reference), which is 4.5e-4 to 5.1e-4 µs per CPU second, so the model is about 3e5 times faster. The figures are CPU time, taken while the machine carried other runs (load average near 8 on 8 cores).
+`python3 benches/model_sim.py tests/cases/logic_tt.params coldstart n=8 --repeat 20`, at commit be82929, runs the cold start at N = 8 over 6 µs in 0.044 CPU seconds a run (model, the typed tt parameter set of the logic bench). That is 138 simulated µs per CPU second, with process start and file reading (about 2 ms) included. The same run over 30 µs (`stop_us=30 --repeat 5`) gives 155 µs per CPU second. The transistor loop deck simulates about 0.58 µs in 19.1 to 21.7 CPU minutes (schematic, loop reference), which is 4.5e-4 to 5.1e-4 µs per CPU second, so the model is about 3e5 times faster. The figures are CPU time, taken while the machine carried other runs (load average 5 to 8 on 8 cores).
 
 ## Failures met
 
