@@ -52,7 +52,7 @@ Over an interval Δt the model replaces f(vc) by the straight line of the table 
 
 where k_s is the segment's slope and (v_s, f_s) its lower point. This is exact while vc stays inside one segment, which covers nearly every interval. The edge time is found by a bracketed Newton iteration on the same expression, to 1e-12 cycles.
 
-The only error comes from an interval in which vc crosses a table point where the slope changes by Δk. If vc moves by Δv in the interval and nearly linearly (Δt is far below the fast filter mode), the error is at most |Δk|·|Δv|·Δt/8 cycles. An interval is at most half an oscillator period (0.25 ns at 2.0 GHz, 0.63 ns at the 0.8 GHz floor of the divider), because every oscillator edge is an event. In lock, vc moves at most (VDD/2)/(R1·C3) = 3.5 mV/ns, so Δv ≤ 0.9 mV at 2.0 GHz. With |Δk| taken as large as a whole band's gain (1.5 GHz/V), one crossing costs at most 4e-5 oscillator cycles, which is 0.002° at the divided clock for N = 8, against a fast mode of 7 to 16 ns and a loop tail of about 160 ns. During hold, vc moves faster (the hold fast mode is 1.0 to 1.6 ns), so a crossing can cost up to about 1e-3 oscillator cycles, which disturbs a 64-cycle count window by far less than one count.
+The only error comes from an interval in which vc crosses a table point where the slope changes by Δk. If vc moves by Δv in the interval and nearly linearly (Δt is far below the fast filter mode), the error is at most |Δk|·|Δv|·Δt/8 cycles. An interval is at most half an oscillator period (0.25 ns at 2.0 GHz, 0.63 ns at the 0.8 GHz floor of the divider), because every oscillator edge is an event. In lock inside the middle half of the window, vc moves at most 0.6·VDD/(R1·C3) = 4.2 mV/ns, so Δv ≤ 1.1 mV at 2.0 GHz. With |Δk| taken as large as a whole band's gain (1.5 GHz/V), one crossing costs at most 5e-5 oscillator cycles, which is 0.002° at the divided clock for N = 8, against a fast mode of 7 to 16 ns and a loop tail of about 160 ns. A level change during hold moves vc by up to about 0.1 V within one interval (the hold fast mode is 1.0 to 1.6 ns), so a crossing there can cost up to about 0.1 oscillator cycle. That only happens in the settling wait that follows the change, before the next count window opens.
 
 Edge times are rounded to the 1 fs time precision of the simulation. The phase itself is integrated from the simulated time, so this rounding does not accumulate.
 
@@ -95,7 +95,7 @@ Every assertion prints a line that starts with `assertion NAME failed` and gives
 | cycle_slip | jinrel_model | a reference period, with locked high at both of its rising edges, holds other than exactly one clk_div rising edge |
 | lock_point_outside_window | jinrel_model | while locked, the mean vc over a reference period lies outside win_lo to win_hi (once for each lock) |
 | lock_point_outside_middle | jinrel_model | while locked, the mean vc over a reference period lies outside 0.4 to 0.6 VDD, which is 72° to 108° (once for each lock, counted apart) |
-| band_order | jinrel_model | a band step of the search is not 4, then 2, then 1, followed by at most two steps of 1 for the nearest-of-two choice; a new search starts at band 8, and the check rests while BAND_OVR bit 4 is set |
+| band_order | jinrel_model | a band step of the search is not 4, then 2, then 1, followed by at most two steps of 1 for the nearest-of-two choice. A new search starts at band 8, and the check rests while BAND_OVR bit 4 is set |
 | locked_with_ref_absent | jinrel_model | locked and ref_absent are high together |
 | divider_input_range | jinrel_model | a band and level held by the search give a table frequency at that tap outside 0.8 to 4.0 GHz (the message names the band, the level and the frequency) |
 | therm_not_thermometer | jinrel_core_model | therm is not a thermometer code |
@@ -110,10 +110,13 @@ benches/model_tb.sv (top `model_tb`) holds one standalone `jinrel_core_model` an
 | Case | Plusargs | Run | Figures |
 |---|---|---|---|
 | phase_step | `+params +band +vc +phase_deg +stop_ns +edges_out [+release_ns=10] [+ref_mhz=250]` | the standalone core with N = 8, hold low, the band fixed, vc and vcap preset to vc and the oscillator running from 0. At the release the time of the next clk_div rising edge is predicted with the reference still low, and the reference's first rising edge is placed phase_deg of a reference period ahead of it, so clk_div lags by phase_deg. If that edge would fall before the release, the following clk_div edge is used. | first_ref_ns, ref_edges, div_edges, sim_seconds, assert_failures; every reference rising edge as `r TIME` and every clk_div rising edge as `d TIME` in the edge file |
-| coldstart | `+params +n=6\|8\|10 [+close_phase_deg] [+ref_mhz=250] [+stop_us=6] [+expect_nolock=1] [+edges_out]` | the whole model. The reference runs from 0 with its first rising edge at 0, and en rises a quarter period later. CTRL is written with nsel at the reference rising edge at 16 ns and read back. With close_phase_deg, at the first fall of hold the divided clock is placed so that its next rising edge comes close_phase_deg after the reference edge that clocked hold low. The run lasts stop_us. | locked, lock_time_us (from the rise of en), band, level, lock_phase_deg, vc_lock, slips, close_ns (with close_phase_deg), out_of_range, sim_seconds, lock_point_outside_middle, assert_failures |
+| coldstart | `+params +n=6\|8\|10 [+close_phase_deg] [+ref_mhz=250] [+stop_us=6] [+expect_nolock=1] [+edges_out]` | the whole model. The reference runs from 0 with its first rising edge at 0, and en rises a quarter period later. CTRL is written with nsel at the reference rising edge at 16 ns and read back. With close_phase_deg, at the first fall of hold the divided clock is placed so that its next rising edge comes close_phase_deg after the reference edge that clocked hold low. The run lasts stop_us. | locked, lock_time_us (from the rise of en), band, level, lock_phase_deg, vc_lock, end_phase_deg, vc_end, slips, close_ns (with close_phase_deg), out_of_range, sim_seconds, lock_point_outside_middle, assert_failures |
+| freq_step | `+params +band +vc +step_pct +step_ns +stop_ns +edges_out [+release_ns=10] [+ref_mhz=250]` | the phase_step start with the reference placed at the lock phase of the preset vc, 180·(vc − pd_low)/(pd_high − pd_low) degrees, so the loop starts in lock when vc is the level of N·f_ref. From the first reference rising edge at or after step_ns the reference frequency is (1 + step_pct/100) times its start value. | first_ref_ns, step_edge_ns, ref_edges, div_edges, sim_seconds, assert_failures, and the edge file as in phase_step |
 | filter_step | `+params +vc +stop_ns` | the standalone core with en low (oscillator stopped), hold low and the reference high, so the detector sits at pd_high, from vc = vcap = vc | vc_end, vcap_end, sim_seconds, assert_failures |
 
-In coldstart, lock_phase_deg is the mean over 16 reference cycles, starting at the first reference rising edge after the lock flag, of the delay from each reference rising edge to the next clk_div rising edge, in degrees from 0 to 360. vc_lock is the mean of vc over the same 16 cycles, from the running integral. slips counts the reference periods after the first of those edges that hold other than exactly one clk_div rising edge. A run that does not lock by stop_us is an error unless `+expect_nolock=1`, in which case it prints `locked = 0` and none of the lock figures.
+In coldstart, lock_phase_deg is the mean over 16 reference cycles, starting at the first reference rising edge after the lock flag, of the delay from each reference rising edge to the next clk_div rising edge, in degrees from 0 to 360. vc_lock is the mean of vc over the same 16 cycles, from the running integral. slips counts the reference periods, from that first reference edge to the end of the run, that hold other than exactly one clk_div rising edge. A run that does not lock by stop_us is an error unless `+expect_nolock=1`, in which case it prints `locked = 0` and none of the lock figures.
+
+end_phase_deg and vc_end are the lock phase and vc over the last 16 whole reference cycles of the run (information, printed when at least 32 cycles follow the lock flag). The lock flag comes before the filter's slow tail has settled, so the two pairs can differ. For example, the parameter file that a run of the model bench (`signoff sim signoff/jinrel.toml model --corner ss_hot`) wrote, run here with `+case=coldstart +n=8 +close_phase_deg=315`, gave lock_phase_deg = 62.3 and end_phase_deg = 77.3 (model), while vc moved by only 1.2 mV. In steady state the lock phase is 180·(vc − pd_low)/(pd_high − pd_low).
 
 The enable waits for the first reference edge because every flop starts at 0 in Verilator and the controller's asynchronous reset only acts at a clock edge there. Without the wait the core would start in band 0 for the first reference cycle.
 
@@ -130,7 +133,7 @@ benches/model_sim.py raises `ModelError` with a message that names the file, lin
 | `run(executable, params_path, case, **plusargs)` | runs one case and returns its figures as a dict |
 | `read_edges(path)` | the reference and clk_div edge times of an edge file |
 
-`run` raises on a non-zero exit (the fatal message is quoted), a missing `model_run_complete`, a line that is neither a figure, an assertion message nor Verilator's `$finish` note, a figure given twice or not a number, a figure that the case must print, a non-zero assert_failures and, in coldstart, non-zero slips. `python3 benches/model_sim.py PARAMS CASE NAME=VALUE ... [--repeat K]` builds the model under build/model, runs one case K times and prints its figures with the CPU time of one run.
+`build` passes `--no-sched-zero-delay`, which is safe because every delay that the model schedules is at least 1 fs, and `--timescale 1ns/1fs` for the controller's files, which carry no timescale of their own. `run` raises on a non-zero exit (the fatal message is quoted), a missing `model_run_complete`, a line that is neither a figure, an assertion message nor Verilator's `$finish` note, a figure given twice or not a number, a figure that the case must print, a non-zero assert_failures and, in coldstart, non-zero slips. `python3 benches/model_sim.py PARAMS CASE NAME=VALUE ... [--repeat K]` builds the model under build/model, runs one case K times and prints its figures with the CPU time of one run.
 
 ## Tests
 
@@ -143,18 +146,19 @@ benches/model_sim.py raises `ModelError` with a message that names the file, lin
 | test_garbled_params_fail_in_model | the model itself stops on a missing r2, an absent band that is selected, a descending vc_point and a trailing unit |
 | test_filter_step_response | with the detector held at pd_high and the oscillator stopped, vc and vcap at 6 ns and 240 ns agree within 0.1 % with the step response computed in the test by eigen decomposition |
 | test_open_loop_frequency_follows_the_table | with pd_high = pd_low = vc the loop is open, and 8/T of clk_div equals the table frequency interpolated between points in bands 5 and 9 within 0.1 % |
-| test_phase_step_settles_at_the_lock_phase | a linear oscillator through 2.0 GHz at 0.35 V, stepped to 135° and to 45°, starts within 2° of the step, moves toward 90° and settles within 1° of 180·vc/VDD = 90° |
-| test_coldstart_locks_at_every_n | N = 6, 8 and 10 lock within 4 µs, with no slip and a lock phase within 1° of 180·vc_lock/VDD |
+| test_phase_step_settles_at_the_lock_phase | a linear oscillator through 2.0 GHz at 0.35 V, stepped to 135° and to 45°, starts within 2° of the step, moves toward 90°, stays within 3° of the cycle-averaged linear loop (solved in the test by eigen decomposition, 1.5° to 2.5° apart, against 15° with Kv halved or doubled) and settles within 1° of 180·vc/VDD = 90° |
+| test_frequency_step_moves_the_lock_phase | the same oscillator locked at 90° holds within 0.5° until a 2 % reference step, after which the reference period is 4 ns/1.02 and the phase settles within 1° of 180·(0.35 + 0.02/0.77)/VDD = 96.7° |
+| test_coldstart_locks_at_every_n | N = 6, 8 and 10 lock within 4 µs, with no slip, a lock phase within 1° of 180·vc_lock/VDD and an end phase within 0.2° of 180·vc_end/VDD |
 | test_coldstart_places_the_closing_phase | with close_phase_deg = 150 the first sampled phase after hold falls is 150° within 3° |
 | test_lock_point_outside_the_middle_is_counted_apart | identical bands with 2.0 GHz at 0.27 V lock in band 15 near 69° and count one lock_point_outside_middle without failing the run |
 | test_divider_range_assertion | bands at 4.4 GHz at the middle tap fail divider_input_range |
 | test_output_parsing, test_coldstart_output_needs_lock_figures, test_read_edges_rejects_garbled | garbled, missing and repeated figures, a missing end line, a failed assertion, slips and bad edge files raise |
-| test_run_and_build_failures, test_build_reports_a_compile_error | a missing executable, a missing required plusarg, a run without lock, Verilator missing from the PATH and a source that does not compile raise |
+| test_run_and_build_failures, test_build_reports_a_compile_error | a missing executable, a missing required plusarg, a plusarg with a unit, a run without lock, Verilator missing from the PATH and a source that does not compile raise |
 | test_filter_from_netlist, test_filter_from_netlist_failures | the loop_filter of a typed netlist with a continuation line gives R1 = 120 kΩ, R2 = 15.6 kΩ, C = 12 pF and C3 = 0.8 pF at res_scale 1.2 and cap_scale 0.8; a missing subcircuit, a missing element, an unknown parameter, a misplaced element, a missing file and an unset corner raise |
 
 ## Speed
 
-`python3 benches/model_sim.py tests/cases/logic_tt.params coldstart n=8 --repeat 20` runs the cold start at N = 8 over 6 µs in 0.037 CPU seconds a run (model, typed tt parameter set of the logic bench, process start and file reading included), which is 162 simulated µs per CPU second. The transistor loop deck simulates about 0.58 µs in 19.1 to 21.7 CPU minutes (schematic, loop reference), which is 4.5e-4 to 5.1e-4 µs per CPU second. The model is therefore about 3.2e5 to 3.6e5 times faster. The figure was taken on a machine loaded with other runs (load average near 8 on 8 cores), and is CPU time, not wall time.
+`python3 benches/model_sim.py tests/cases/logic_tt.params coldstart n=8 --repeat 20`, at commit be82929, runs the cold start at N = 8 over 6 µs in 0.044 CPU seconds a run (model, the typed tt parameter set of the logic bench). That is 138 simulated µs per CPU second, with process start and file reading (about 2 ms) included. The same run over 30 µs (`stop_us=30 --repeat 5`) gives 155 µs per CPU second. The transistor loop deck simulates about 0.58 µs in 19.1 to 21.7 CPU minutes (schematic, loop reference), which is 4.5e-4 to 5.1e-4 µs per CPU second, so the model is about 3e5 times faster. The figures are CPU time, taken while the machine carried other runs (load average 5 to 8 on 8 cores).
 
 ## Failures met
 
