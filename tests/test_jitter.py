@@ -1,0 +1,287 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import jitter  # noqa: E402
+from jitter import (  # noqa: E402
+    JitterError,
+    control_phase_noise,
+    cycle_mean,
+    edge_shifts,
+    jitter_ps,
+    loop_shaping,
+    oscillator_phase_noise,
+    read_columns,
+    read_spectrum,
+    reference_phase_noise,
+    sensitivity,
+)
+
+F0 = 2e9
+H0 = 4000.0
+WHITE = 1e-22
+OFFSETS = np.logspace(5, 9, 801)
+TINY_R = 1e-6
+TINY_C = 1e-21
+
+
+def flat(count=20):
+    return (np.arange(count) + 0.5) / count
+
+
+def first_order_loop(fc, n=8):
+    return dict(n=n, kd=1.0, kv=fc * n, r1=1e3, r2=TINY_R, c=TINY_C, c3=TINY_C)
+
+
+# phase noise from the sensitivity
+
+def test_flat_white_source_matches_the_hand_formula():
+    phases = flat()
+    ssb = oscillator_phase_noise([1e6, 1e7], F0, phases, np.full(20, H0), np.full((20, 2), WHITE), np.full(20, WHITE))
+    # Hajimiri and Lee: L = (Gamma_rms / q_max)^2 * S / (2 dw^2), Gamma = 2 pi f0 h q_max
+    q_max = 1e-15
+    gamma = 2 * math.pi * F0 * H0 * q_max
+    expected = gamma**2 / q_max**2 * WHITE / (2 * (2 * math.pi * np.array([1e6, 1e7])) ** 2)
+    assert ssb == pytest.approx(expected, rel=1e-9)
+    assert 10 * math.log10(ssb[0]) == pytest.approx(-84.948, abs=1e-3)
+
+
+def test_flat_white_source_matches_a_random_walk():
+    # edge time diffuses as h^2 S / 2 per second for a one-sided density S
+    rng = np.random.default_rng(7)
+    step = 1e-11
+    steps = 4000
+    walks = 2000
+    current = rng.normal(0.0, math.sqrt(WHITE / (2 * step)), size=(walks, steps))
+    drift = np.sum(H0 * current * step, axis=1)
+    diffusion = np.var(drift) / (steps * step)
+    ssb = oscillator_phase_noise([1e6], F0, flat(), np.full(20, H0), np.full((20, 1), WHITE), np.full(20, WHITE))
+    assert ssb[0] == pytest.approx(F0**2 * diffusion / 1e6**2, rel=0.08)
+
+
+def test_flat_white_source_jitter():
+    ssb = oscillator_phase_noise(OFFSETS, F0, flat(), np.full(20, H0), np.full((20, len(OFFSETS)), WHITE), np.full(20, WHITE))
+    expected = math.sqrt(H0**2 * WHITE * (1 / 1e6 - 1 / 1e8)) / (2 * math.pi) * 1e12
+    assert expected == pytest.approx(6.334, abs=1e-3)
+    assert jitter_ps(OFFSETS, ssb, F0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_noise_present_half_the_cycle_halves_the_white_part():
+    phases = flat()
+    density = np.where(phases < 0.5, WHITE, 0.0)
+    full = oscillator_phase_noise([1e6], F0, phases, np.full(20, H0), np.full((20, 1), WHITE), np.full(20, WHITE))
+    half = oscillator_phase_noise([1e6], F0, phases, np.full(20, H0), density[:, None], density)
+    assert half[0] == pytest.approx(full[0] / 2, rel=1e-9)
+
+
+def test_flicker_follows_the_mean_sensitivity():
+    phases = flat()
+    flicker = 1e-16 / np.array([1e6, 1e7])
+    density = np.tile(flicker, (20, 1))
+    step = np.where(phases < 0.5, H0, 0.0)
+    ssb = oscillator_phase_noise([1e6, 1e7], F0, phases, step, density, np.zeros(20))
+    assert ssb == pytest.approx(F0**2 / (2 * np.array([1e6, 1e7]) ** 2) * (H0 / 2) ** 2 * flicker, rel=1e-9)
+
+    # a sensitivity with no mean does not turn flicker into phase noise
+    balanced = np.where(phases < 0.5, H0, -H0)
+    assert oscillator_phase_noise([1e6], F0, phases, balanced, density[:, :1], np.zeros(20))[0] == pytest.approx(0.0, abs=1e-30)
+
+
+def test_cycle_mean_on_uneven_phases():
+    phases = np.array([0.0, 0.1, 0.5, 0.6])
+    assert cycle_mean(phases, np.ones(4)) == pytest.approx(1.0)
+    assert cycle_mean(phases, np.array([0.0, 2.0, 2.0, 0.0])) == pytest.approx(0.5 * 0.1 * 2 + 0.4 * 2 + 0.5 * 0.1 * 2)
+    with pytest.raises(JitterError):
+        cycle_mean(phases[::-1], np.ones(4))
+    with pytest.raises(JitterError):
+        cycle_mean(phases, np.ones(3))
+
+
+def test_phase_noise_rejects_bad_shapes_and_values():
+    with pytest.raises(JitterError):
+        oscillator_phase_noise([1e6], F0, flat(), np.full(19, H0), np.full((20, 1), WHITE), np.full(20, WHITE))
+    with pytest.raises(JitterError):
+        oscillator_phase_noise([1e6], F0, flat(), np.full(20, H0), np.full((20, 1), -WHITE), np.full(20, WHITE))
+    with pytest.raises(JitterError):
+        oscillator_phase_noise([1e6], F0, flat(), np.full(20, H0), np.full((20, 1), np.nan), np.full(20, WHITE))
+
+
+# sensitivity from edge times
+
+def synthetic_run(kick_phases, charges, response, period=500e-12, duty=0.54, lead_cycles=10):
+    # edges of an oscillator whose every edge after a kick moves by response(phase) * charge
+    kicks = []
+    time = lead_cycles * period
+    for k, phase in enumerate(kick_phases):
+        if k:
+            time += (2 + (phase - kick_phases[k - 1] + 0.3) % 1.0 - 0.3) * period
+        else:
+            time += phase * period
+        kicks.append(time)
+    count = int(kicks[-1] / period) + 6
+    rises = np.arange(count) * period
+    falls = rises + duty * period
+    for kick, phase, charge in zip(kicks, kick_phases, charges):
+        rises = np.where(rises > kick, rises + response(phase) * charge, rises)
+        falls = np.where(falls > kick, falls + response(phase) * charge, falls)
+    return rises, falls, np.array(kicks)
+
+
+def known_response(phase):
+    return 3000.0 + 1000.0 * math.sin(2 * math.pi * phase)
+
+
+def test_sensitivity_from_synthetic_edges():
+    phases = list(np.linspace(0.01, 0.99, 25))
+    charges = [0.6e-15 if k % 2 == 0 else -0.6e-15 for k in range(25)]
+    rises, falls, kicks = synthetic_run(phases, charges, known_response)
+    measured, shifts = edge_shifts(rises, falls, kicks, 500e-12)
+    assert measured == pytest.approx(phases, abs=0.01)
+    order, isf = sensitivity(measured, shifts, charges)
+    assert isf == pytest.approx([known_response(p) for p in order], rel=0.02)
+
+
+def test_a_delaying_kick_gives_a_positive_sensitivity():
+    rises, falls, kicks = synthetic_run([0.3, 0.7], [1e-15, 1e-15], lambda phase: -2000.0 if phase < 0.5 else 5000.0)
+    _, shifts = edge_shifts(rises, falls, kicks, 500e-12)
+    assert shifts == pytest.approx([-2e-12, 5e-12], rel=0.02)
+
+
+def test_kicks_sharing_a_window_fail():
+    rises = np.arange(20) * 500e-12
+    falls = rises + 270e-12
+    with pytest.raises(JitterError, match="shares"):
+        edge_shifts(rises, falls, [2.1e-9, 2.6e-9], 500e-12)
+
+
+def test_too_few_edges_fail():
+    with pytest.raises(JitterError):
+        edge_shifts([0.0], [0.2e-9], [0.1e-9], 500e-12)
+    with pytest.raises(JitterError):
+        edge_shifts(np.arange(5) * 500e-12, np.arange(5) * 500e-12 + 2.7e-10, [2.2e-9], 500e-12)
+
+
+def test_zero_charge_has_no_sensitivity():
+    with pytest.raises(JitterError):
+        sensitivity([0.1, 0.2], [1e-12, 1e-12], [1e-15, 0.0])
+
+
+# integration and loop shaping
+
+def test_integration_limits():
+    ssb = np.full(len(OFFSETS), 1e-12)
+    expected = math.sqrt(2 * 1e-12 * (1e8 - 1e6)) / (2 * math.pi * F0) * 1e12
+    assert jitter_ps(OFFSETS, ssb, F0) == pytest.approx(expected, rel=1e-3)
+
+    # noise outside 1 to 100 MHz does not count
+    outside = np.where((OFFSETS < 0.9e6) | (OFFSETS > 1.1e8), 1e-6, 1e-12)
+    assert jitter_ps(OFFSETS, outside, F0) == pytest.approx(expected, rel=1e-3)
+
+    with pytest.raises(JitterError):
+        jitter_ps(np.logspace(6.1, 9, 100), np.full(100, 1e-12), F0)
+    with pytest.raises(JitterError):
+        jitter_ps(np.logspace(5, 7.9, 100), np.full(100, 1e-12), F0)
+
+
+def test_oscillator_noise_shaped_by_a_known_high_pass():
+    fc = 5e6
+    high_pass, low_pass = loop_shaping(OFFSETS, first_order_loop(fc))
+    assert high_pass == pytest.approx(OFFSETS**2 / (OFFSETS**2 + fc**2), rel=1e-4)
+    assert low_pass == pytest.approx(64 * fc**2 / (OFFSETS**2 + fc**2), rel=1e-4)
+
+    level = 1e-3
+    shaped = level / OFFSETS**2 * high_pass
+    area = level / fc * (math.atan(1e8 / fc) - math.atan(1e6 / fc))
+    expected = math.sqrt(2 * area) / (2 * math.pi * F0) * 1e12
+    assert jitter_ps(OFFSETS, shaped, F0) == pytest.approx(expected, rel=2e-3)
+
+
+def test_reference_and_control_noise():
+    assert reference_phase_noise([2e-16], 0.5)[0] == pytest.approx(2e-16 / 0.25 / 2)
+    assert control_phase_noise([1e6], [1e-16], 1e9)[0] == pytest.approx(1e18 * 1e-16 / 1e12 / 2)
+
+
+# ngspice output
+
+def test_read_spectrum(tmp_path):
+    path = tmp_path / "n.dat"
+    path.write_text(" frequency       onoise_spectrum\n 1e3 2e-12\n 1e4 3e-12\n 1e5 4e-12\n")
+    frequency, density = read_spectrum(path)
+    assert frequency == pytest.approx([1e3, 1e4, 1e5])
+    assert density == pytest.approx([4e-24, 9e-24, 16e-24])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " frequency onoise_spectrum\n",
+    " time v(q)\n 1 2\n 2 3\n 3 4\n",
+    " frequency onoise_spectrum\n 1e3 2e-12\n 1e4 nan\n 1e5 4e-12\n",
+    " frequency onoise_spectrum\n 1e3 2e-12\n 1e4 x\n 1e5 4e-12\n",
+    " frequency onoise_spectrum\n 1e3 2e-12\n 1e4\n 1e5 4e-12\n",
+    " frequency onoise_spectrum\n 1e4 2e-12\n 1e3 3e-12\n 1e5 4e-12\n",
+])
+def test_garbled_spectrum_fails(tmp_path, text):
+    path = tmp_path / "n.dat"
+    path.write_text(text)
+    with pytest.raises(JitterError):
+        read_spectrum(path)
+
+
+def test_missing_spectrum_fails(tmp_path):
+    with pytest.raises(JitterError, match="no such file"):
+        read_spectrum(tmp_path / "absent.dat")
+
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text(" time v(q)\n 0 0\n 1e-12 0.1\n 2e-12 0.2\n")
+    assert read_columns(path, ["v(q)"])["v(q)"] == pytest.approx([0, 0.1, 0.2])
+    with pytest.raises(JitterError):
+        read_columns(path, ["v(qb)"])
+    path.write_text(" time v(q)\n 0 0\n 1e-12\n 2e-12 0.2\n")
+    with pytest.raises(JitterError):
+        read_columns(path, ["v(q)"])
+
+
+@pytest.fixture
+def plain_setup(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n.param vdd=0.7\n")
+    netlist.write_text("* no cells\n")
+    return {"work": str(tmp_path / "work"), "header": str(header), "netlist": str(netlist), "vdd": 0.7, "corner": "tt"}
+
+
+DIVIDER = "vdd vdd 0 dc 0.7 ac 1\nr1 vdd m 2k\nr2 m 0 2k\n"
+
+
+def test_noise_deck_gives_a_resistor_divider_noise(plain_setup):
+    setup = jitter._check_setup(plain_setup)
+    [(frequency, density)] = jitter._noise_deck(setup, "divider", DIVIDER, [("d.dat", "m", {})], "dec 2 1e3 1e5")
+    boltzmann = 1.380649e-23
+    assert density == pytest.approx(np.full(len(frequency), 4 * boltzmann * 300.15 * 1e3), rel=1e-3)
+
+
+def test_noise_deck_on_a_missing_node_fails(plain_setup):
+    setup = jitter._check_setup(plain_setup)
+    with pytest.raises(JitterError):
+        jitter._noise_deck(setup, "divider", DIVIDER, [("d.dat", "nowhere", {})], "dec 2 1e3 1e5")
+
+
+def test_estimate_rejects_bad_setup_and_loops(plain_setup, tmp_path):
+    loop = dict(n=8, kd=0.22, kv=1.5e9, r1=1e5, r2=1.3e4, c=1.5e-11, c3=1e-12)
+    with pytest.raises(JitterError, match="lacks"):
+        jitter.estimate({k: v for k, v in plain_setup.items() if k != "netlist"}, 8, 0.35, [loop])
+    with pytest.raises(JitterError, match="no file"):
+        jitter.estimate({**plain_setup, "header": str(tmp_path / "absent.spice")}, 8, 0.35, [loop])
+    with pytest.raises(JitterError):
+        jitter.estimate(plain_setup, 8, 0.35, [])
+    with pytest.raises(JitterError):
+        jitter.estimate(plain_setup, 8, 0.35, [{**loop, "kv": -1.0}])
+    with pytest.raises(JitterError):
+        jitter.estimate(plain_setup, 8, 0.35, [{k: v for k, v in loop.items() if k != "c3"}])
