@@ -17,11 +17,13 @@ BAND_STOP = 100e6
 TABLE_OFFSETS = (1e6, 2e6, 5e6, 10e6, 20e6, 50e6, 100e6)
 
 STEP_PS = 2.5
-SETTLE_CYCLES = 6
+SETTLE_CYCLES = 10
 REFERENCE_CYCLES = 8
 DIVIDER_CYCLES = 2
 KICK_WIDTH = 1e-12
-BLANK_LIMIT_PS = 0.1
+BLANK_EVERY = 8
+BLANK_LIMIT_PS = 0.12
+BASELINE_ORDER = 3
 
 NOISE_START = 1e5
 NOISE_STOP = 1e11
@@ -108,20 +110,17 @@ def edge_shifts(rises, falls, kicks, period, lead=0.1, settle=1.0):
             raise JitterError(f"kick at {kick:g} s comes before the first rising edge")
         phases[k] = ((kick - rises[before]) / period) % 1.0
 
-        # from the last edge of either kind that leads the kick to the first edge of the same
-        # kind a whole settling time after it
+        # the edge kind whose first edge a settling time after the kick comes soonest, from its
+        # last edge that leads the kick
         candidates = []
         for edges in (rises, falls):
-            index = np.searchsorted(edges, kick - lead * period, side="right") - 1
-            if index >= 0:
-                candidates.append((edges[index], edges))
+            after = np.searchsorted(edges, kick + settle * period, side="left")
+            first = np.searchsorted(edges, kick - lead * period, side="right") - 1
+            if after < len(edges) and first >= 0:
+                candidates.append((edges[after], edges[first]))
         if not candidates:
-            raise JitterError(f"kick at {kick:g} s has no edge before it")
-        start, edges = max(candidates, key=lambda candidate: candidate[0])
-        after = np.searchsorted(edges, kick + settle * period, side="left")
-        if after >= len(edges):
-            raise JitterError(f"kick at {kick:g} s has no edge after it")
-        stop = edges[after]
+            raise JitterError(f"kick at {kick:g} s has no edges on both sides")
+        stop, start = min(candidates)
         if (k > 0 and kicks[k - 1] > start) or (k + 1 < len(kicks) and kicks[k + 1] < stop):
             raise JitterError(f"kick at {kick:g} s shares its window with another kick")
         cycles = round((stop - start) / period)
@@ -135,6 +134,23 @@ def sensitivity(phases, shifts, charges):
         raise JitterError("a kick of zero charge has no sensitivity")
     order = np.argsort(phases)
     return np.asarray(phases)[order], (np.asarray(shifts) / charges)[order]
+
+
+def remove_baseline(times, shifts, blank, order=BASELINE_ORDER, limit=BLANK_LIMIT_PS * 1e-12):
+    # The period still creeps by a few femtoseconds a cycle at some corners. A cubic in time
+    # through the blank slots gives the baseline, which also averages their numerical noise.
+    times = np.asarray(times, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    blank = np.asarray(blank, dtype=bool)
+    if np.count_nonzero(blank) < 2 * (order + 1):
+        raise JitterError(f"{np.count_nonzero(blank)} blank slots, at least {2 * (order + 1)} needed for the baseline")
+    scale = (times - times[0]) / (times[-1] - times[0])
+    fit = np.polyfit(scale[blank], shifts[blank], order)
+    residual = float(np.sqrt(np.mean((shifts[blank] - np.polyval(fit, scale[blank])) ** 2)))
+    if residual > limit:
+        raise JitterError(f"blank slots scatter by {residual * 1e12:.3f} ps rms about their baseline,"
+                          " so the edge times are too noisy")
+    return shifts - np.polyval(fit, scale), residual
 
 
 def on_grid(phases, values, grid):
@@ -411,13 +427,16 @@ def kick_phases(kind, windows):
 
 def kick_plan(first_edge, period, windows):
     # (node, phase, charge, time) for every kick. Signs alternate to hold the drift down.
-    # Blank slots, first and after each node's kicks, give the baseline. Kicks are 1.7 to
-    # 2.7 periods apart, so each one's window of edges is clear of the next.
+    # Blank slots, first and after every few kicks, give the baseline. Kicks are 1.7 to 2.7
+    # periods apart, so each one's window of edges is clear of the next.
     slots = [("blank", 0.5, 0.0)]
     for name, (_, charge, kind) in NODES.items():
         for k, phase in enumerate(kick_phases(kind, windows)):
             slots.append((name, phase, charge if k % 2 == 0 else -charge))
-        slots.append((name, 0.5, 0.0))
+            if len(slots) % BLANK_EVERY == 0:
+                slots.append(("blank", 0.5, 0.0))
+    if slots[-1][0] != "blank":
+        slots.append(("blank", 0.5, 0.0))
     plan = []
     time = first_edge + slots[0][1] * period
     previous = slots[0][1]
@@ -766,14 +785,8 @@ def sensitivities(setup, band, vc):
     times = np.array([slot[3] for slot in plan])
     phases, shifts = edge_shifts(kick_rises, kick_falls, times, kick_period)
 
-    # The period still creeps by a few femtoseconds a cycle at some corners, so the baseline
-    # is taken from the blank slots and interpolated in time between them.
     blank = np.array([slot[2] == 0 for slot in plan])
-    steps = np.abs(np.diff(shifts[blank]))
-    if np.max(steps) > BLANK_LIMIT_PS * 1e-12:
-        raise JitterError(f"adjacent blank slots differ by {np.max(steps) * 1e12:.3f} ps, so the edge times are too noisy")
-    shifts = shifts - np.interp(times, times[blank], shifts[blank])
-    blanks = [np.max(steps)]
+    shifts, residual = remove_baseline(times, shifts, blank)
 
     isf = {}
     planned = {}
@@ -789,7 +802,7 @@ def sensitivities(setup, band, vc):
         "rises": rises,
         "isf": isf,
         "phases": planned,
-        "blank_ps": blanks[0] * 1e12,
+        "blank_ps": residual * 1e12,
     }
 
 
@@ -852,7 +865,7 @@ def estimate(setup, band, vc, loops, offsets=None):
         for n, source, offset, level, integrated in rows:
             writer.writerow([n, source, f"{offset:.4g}", f"{level:.2f}", f"{integrated:.4f}"])
     print(f"jitter estimate at {setup['corner']}, band {band}, vc {vc:.4f} V, oscillator {f0 / 1e9:.4f} GHz,"
-          f" largest step between blank slots {found['blank_ps']:.4f} ps (an estimate, not a noise simulation)")
+          f" blank slots within {found['blank_ps']:.4f} ps rms of their baseline (an estimate, not a noise simulation)")
     for n, source, offset, level, integrated in rows:
         if offset == TABLE_OFFSETS[0]:
             print(f"  N = {n:2d} {source:22s} {level:8.2f} dBc/Hz at 1 MHz, {integrated:.4f} ps rms")

@@ -285,3 +285,23 @@ def test_estimate_rejects_bad_setup_and_loops(plain_setup, tmp_path):
         jitter.estimate(plain_setup, 8, 0.35, [{**loop, "kv": -1.0}])
     with pytest.raises(JitterError):
         jitter.estimate(plain_setup, 8, 0.35, [{k: v for k, v in loop.items() if k != "c3"}])
+
+
+def test_baseline_from_blank_slots():
+    times = np.linspace(0.0, 200e-9, 120)
+    blank = np.arange(120) % 6 == 0
+    kicks = np.where(blank, 0.0, np.where(np.arange(120) % 2 == 0, 2e-12, -1.5e-12))
+    drift = 0.2e-12 * (times / 200e-9) ** 2 - 0.1e-12 * times / 200e-9
+    corrected, residual = jitter.remove_baseline(times, kicks + drift, blank)
+    assert corrected == pytest.approx(kicks, abs=1e-16)
+    assert residual < 1e-16
+
+
+def test_noisy_blank_slots_fail():
+    times = np.linspace(0.0, 200e-9, 120)
+    blank = np.arange(120) % 6 == 0
+    noise = np.where(np.arange(120) % 12 == 0, 0.3e-12, -0.3e-12)
+    with pytest.raises(JitterError, match="scatter"):
+        jitter.remove_baseline(times, noise, blank)
+    with pytest.raises(JitterError, match="blank slots"):
+        jitter.remove_baseline(times[:10], noise[:10], blank[:10])
