@@ -402,9 +402,11 @@ def _windows(table, rises, vdd):
     for probe, edge in (("comp_a1", "fall"), ("comp_b1", "rise")):
         active = phase[table[PROBES[probe]][inside] < 0.9 * vdd]
         settles = crossings(time[inside], table["v(q)"][inside], vdd / 2, edge)
+        if probe == "comp_b1":
+            active = active[active > 0.5]
         if len(active) == 0:
-            raise JitterError(f"{PROBES[probe]} never switches in the reference cycle")
-        first = active[0] if probe == "comp_a1" else active[np.flatnonzero(active > 0.5)[0]]
+            raise JitterError(f"{PROBES[probe]} does not switch where expected in the reference cycle")
+        first = active[0]
         last = (settles[0] - start) / period if len(settles) else 1.0
         windows.append((first - 0.03, last + 0.03))
     return windows
@@ -726,11 +728,18 @@ def _check_setup(setup):
     if missing:
         raise JitterError(f"setup lacks {', '.join(missing)}")
     checked = dict(setup)
-    checked["vdd"] = float(setup["vdd"])
+    try:
+        checked["vdd"] = float(setup["vdd"])
+    except (TypeError, ValueError):
+        raise JitterError(f"setup vdd is not a number: {setup['vdd']!r}") from None
+    if not (math.isfinite(checked["vdd"]) and checked["vdd"] > 0):
+        raise JitterError(f"setup vdd must be positive, got {setup['vdd']!r}")
     for key in ("header", "netlist"):
         if not Path(setup[key]).is_file():
             raise JitterError(f"setup {key} names no file: {setup[key]}")
-    Path(setup["work"]).mkdir(parents=True, exist_ok=True)
+        checked[key] = str(Path(setup[key]).resolve())
+    checked["work"] = str(Path(setup["work"]).resolve())
+    Path(checked["work"]).mkdir(parents=True, exist_ok=True)
     return checked
 
 
