@@ -346,6 +346,7 @@ def _transient(setup, name, body, stop, saves):
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 tran 1p {stop * 1e9:.4f}n 0 {STEP_PS}p uic
 wrdata {data.name} {' '.join(saves)}
 echo jitter_run_complete
@@ -510,13 +511,12 @@ def _sample(table, rises, probe, phases):
 
 
 def _sweep():
-    decades = math.log10(NOISE_STOP / NOISE_START)
-    return f"dec {NOISE_POINTS_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}", decades
+    return f"dec {NOISE_POINTS_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}"
 
 
 def block_noise(setup, band, vc, table, rises, phases_by_node):
     vdd = setup["vdd"]
-    sweep, _ = _sweep()
+    sweep = _sweep()
     supply = f"vdd vdd 0 dc {vdd} ac 1\nven en 0 dc {vdd}\n"
     codes = "\n".join(f"vt{k} t{k} 0 {vdd if k <= band else 0}" for k in range(1, 16))
     lines = " ".join(f"t{k}" for k in range(1, 16))
@@ -603,7 +603,7 @@ def filter_noise(setup):
 vin in 0 dc 0
 Xfilter 0 in vc vcap loop_filter
 """
-    sweep, _ = _sweep()
+    sweep = _sweep()
     return _noise_deck(setup, "noise_filter", body, [("filter.dat", "vc", {})], sweep)[0]
 
 
@@ -616,7 +616,7 @@ vb b 0 dc 0
 Xpd vdd 0 a b y xor_pd
 Cy y 0 {{0.5f*wire_scale}}
 """
-    sweep, _ = _sweep()
+    sweep = _sweep()
     jobs = [("pd_low.dat", "y", {"va": 0.0, "vb": 0.0}), ("pd_high.dat", "y", {"va": vdd, "vb": 0.0})]
     (f, low), (_, high) = _noise_deck(setup, "noise_detector", body, jobs, sweep)
     return f, 0.5 * (low + high)
@@ -676,7 +676,7 @@ def edge_variance(white, current, slew, vdd):
 def edge_noise(setup, table, f_white=1e9):
     # timing variance of one edge of each block's output, summed over the nodes of its path
     vdd = setup["vdd"]
-    sweep, _ = _sweep()
+    sweep = _sweep()
     time = table["time"]
     variance = {}
     for instance, (ports, nodes, paths) in EDGE_BLOCKS.items():
