@@ -877,5 +877,5 @@ def estimate(setup, band, vc, loops, offsets=None):
           f" blank slots within {found['blank_ps']:.4f} ps rms of their baseline (an estimate, not a noise simulation)")
     for n, source, offset, level, integrated in rows:
         if offset == TABLE_OFFSETS[0]:
-            print(f"  N = {n:2d} {source:22s} {level:8.2f} dBc/Hz at 1 MHz, {integrated:.4f} ps rms")
+            print(f"  N{n:<3d} {source:22s} {level:8.2f} dBc/Hz at 1 MHz, {integrated:.4f} ps rms")
     return worst
