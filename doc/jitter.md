@@ -136,7 +136,7 @@ The CPU time includes about 15 s for the three runs that find vc. Phase noise at
 | output buffer | −136.6 | −136.6 | 0.17 | −134.8 | −134.8 | 0.20 | −137.2 | −137.2 | 0.15 |
 | total | −95.9 | −100.0 | 6.15 | −93.2 | −98.4 | 7.65 | −99.3 | −101.5 | 5.11 |
 
-The worst N gives 6.15 ps at tt, 7.66 ps at ss_hot and 5.11 ps at ff_cold, so every corner misses the stretch goal of 4 ps and tt and ss_hot miss the limit of 5 ps. The comparators and the converter with its mirror dominate at every corner, and the bias is the third source at tt and ff_cold. The comparators grow most at ss_hot, where the largest sensitivity of a1 is about 35 % above that at tt.
+The worst N gives 6.15 ps at tt, 7.66 ps at ss_hot and 5.11 ps at ff_cold, so every corner misses both the specification's limit of 5 ps and its stretch goal of 4 ps. The comparators and the converter with its mirror dominate at every corner, and the bias is the third source at tt and ff_cold. The comparators grow most at ss_hot, where the largest sensitivity of a1 is about 35 % above that at tt.
 
 The sensitivities at tt, as the rms and mean over the cycle, show where the noise enters:
 
@@ -154,6 +154,7 @@ The sensitivities at tt, as the rms and mean over the cycle, show where the nois
 
 The mean sensitivity of isrc is close to the ramp share over the mirror current (0.78/230 µA ≈ 3400 s/C), as the period formula predicts.
 
+The design point overstates the gain at ss_hot. The three runs that find vc there give Kv/f = 0.60/V around 2.0 GHz in band 4, against 0.77/V, which lowers the N = 8 bandwidth from 6.66 to 5.21 MHz with the corner's passives. Run with that slope (`JITTER_KVF=0.60 signoff sim build/jitter.toml jitter --corner ss_hot`, 222 s of CPU), the estimate rises from 7.66 to 8.27 ps. The model bench passes the measured loop of each N, so its figure should be taken over these.
 
 ## What is left out
 
@@ -168,7 +169,7 @@ The mean sensitivity of isrc is close to the ramp share over the mirror current 
 
 ## Failures met
 
-**Random jitter above the specification's limit.** The first estimate, at the design-point loop, gave 6.2 ps at tt, 7.6 ps at ss_hot and 5.2 ps at ff_cold, against the limit of 5 ps and the stretch goal of 4 ps. The comparators and the mirror each give about 4 ps at tt. Both are set by the oscillator's low power (0.31 mW for the core): the inverter comparators run a few microamps through minimum-length devices, so their input-referred noise is about 1 mV in a decision window of about 30 ps, and the mirror's white noise at 230 µA sets the ramp current noise. The fix is the architecture's scaling of the oscillator by one factor, which lowers every oscillator source and keeps the frequencies.
+**Random jitter above the specification's limit.** The first estimate, at the design-point loop, gave 6.2 ps at tt, 7.6 ps at ss_hot and 5.2 ps at ff_cold, against the limit of 5 ps and the stretch goal of 4 ps. The comparators and the mirror each give about 4 ps at tt. Both follow from the oscillator's low power (0.31 mW for the core). The inverter comparators draw a few microamps through minimum-length devices, and their first stage is sensitive for about 30 ps around each trip, and the mirror's noise at 230 µA moves the ramp current directly. The planned fix is the architecture's scaling of the oscillator by one factor, which lowers every oscillator source and keeps the frequencies.
 
 **Kicks that shared a window.** With slots of exactly two periods, a kick just before an edge and the next kick just after the following one fell into each other's windows. The kicks are now 1.7 to 2.7 periods apart and each window ends at the first edge one period after its kick.
 
