@@ -90,6 +90,17 @@ The divider and buffer terms come from .noise at the bias point of each node on 
 
 tests/test_jitter.py checks a flat white source against the hand formula (−84.95 dBc/Hz at 1 MHz for h = 4000 s/C, S = 10⁻²² A²/Hz and f0 = 2 GHz, and 6.334 ps from 1 to 100 MHz), the same source against a seeded random walk of the edge time, which shows the factor of 2 between the one-sided density and the diffusion, noise present for half the cycle, flicker through a one-sided h and through an h of zero mean, the shifts and phases recovered from synthetic edge times with a known sensitivity and with a known sign, the baseline recovered under a drift, the integration limits, the shaping by the |1 − H|² of a first-order loop against its closed-form integral, a resistor divider's .noise through the deck writer, and missing or garbled ngspice output, bad setups and bad loops, which must fail.
 
+## Checks against transients
+
+Two one-off checks at tt (band 8, vc = 0.3789 V) compare the kicked sensitivity of isrc with transients of the same oscillator deck. Their scripts were run once outside any bench and are not part of the project.
+
+| Check | Transient | Prediction from the kicks |
+|---|---|---|
+| DC current of +2 and −2 µA into isrc | period moves by −3.43 ps per µA·period, a mean sensitivity of −3430 s/C | mean of h over the cycle, −3260 s/C |
+| seeded white current into isrc (PWL of 10 µA rms samples every 5 ps, S = 1.0·10⁻²¹ A²/Hz one-sided, 395 periods) | rms period jitter 1.760 ps, and 3.569 and 7.342 ps over 4 and 16 periods | √(T·⟨h²⟩·S/2) = 1.784 ps, and 3.567 and 7.134 ps |
+
+The second check covers the whole chain from the kicks to the phase noise formula for one node, including the factor of 2 between the one-sided density and the edge's diffusion. It took about 10 CPU minutes, because the 40 000 PWL corners hold the time step down.
+
 ## Interface
 
 `estimate(setup, band, vc, loops)` runs every simulation in the work folder, writes jitter_sources.csv there, prints a summary labelled as an estimate, and returns the worst N's integrated jitter in ps rms. It raises JitterError on a bad argument, a failed or unfinished simulation and any output that cannot be read.
@@ -113,7 +124,7 @@ An estimate takes about 3.5 CPU minutes a corner, most of it in the kicked run (
 
 ## Results
 
-These figures are estimates from schematic simulations. They were made with a development configuration under build/ that includes signoff/jinrel.toml and adds a command bench calling `estimate`, run as `signoff sim build/jitter.toml jitter --corner CORNER`. That bench finds vc by interpolating three short oscillator runs at 0.3, 0.5 and 0.7·VDD in the band, and passes the architecture's design-point loop at each N (Kd = VDD/π, Kv = 0.77/V × f_N, R1 = 100 kΩ, R2 = 13 kΩ, C = 15 pF and C3 = 1 pF scaled by the corner's res_scale and cap_scale), because the model bench does not yet supply measured loops. With the design point, K and hence \|1 − H\| are the same at every N, so the integrated jitter differs between N only through the output buffer term.
+These figures are estimates from schematic simulations. They were made with a development configuration under build/ that includes signoff/jinrel.toml and adds a command bench calling `estimate`, run as `signoff sim build/jitter.toml jitter --corner CORNER`. That bench finds vc by interpolating three short oscillator runs at 0.3, 0.5 and 0.7·VDD in the band, and passes the architecture's design-point loop at each N (Kd = VDD/π, Kv = 0.77/V × f_N, R1 = 100 kΩ, R2 = 13 kΩ, C = 15 pF and C3 = 1 pF scaled by the corner's res_scale and cap_scale), because the model bench did not yet supply measured loops. An environment variable of that bench, JITTER_KVF, replaces the 0.77/V. With the design point, K and hence \|1 − H\| are the same at every N, so the integrated jitter differs between N only through the output buffer term.
 
 | Corner | Band | vc (V) | Oscillator (GHz) | Empty-slot scatter (ps rms) | CPU of the bench (s) |
 |---|---|---|---|---|---|
