@@ -96,7 +96,7 @@ Two one-off checks at tt (band 8, vc = 0.3789 V) compare the kicked sensitivity 
 
 | Check | Transient | Prediction from the kicks |
 |---|---|---|
-| DC current of +2 and −2 µA into isrc | period moves by −3.43 ps per µA·period, a mean sensitivity of −3430 s/C | mean of h over the cycle, −3260 s/C |
+| DC current of +2 and −2 µA into isrc | the period moves by −1.71 ps per µA, a mean sensitivity of −3430 s/C over the 499.6 ps period | mean of h over the cycle, −3260 s/C |
 | seeded white current into isrc (PWL of 10 µA rms samples every 5 ps, S = 1.0·10⁻²¹ A²/Hz one-sided, 395 periods) | rms period jitter 1.760 ps, and 3.569 and 7.342 ps over 4 and 16 periods | √(T·⟨h²⟩·S/2) = 1.784 ps, and 3.567 and 7.134 ps |
 
 The second check covers the whole chain from the kicks to the phase noise formula for one node, including the factor of 2 between the one-sided density and the edge's diffusion. It took about 10 CPU minutes, because the 40 000 PWL corners hold the time step down.
