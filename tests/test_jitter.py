@@ -305,3 +305,48 @@ def test_noisy_blank_slots_fail():
         jitter.remove_baseline(times, noise, blank)
     with pytest.raises(JitterError, match="blank slots"):
         jitter.remove_baseline(times[:10], noise[:10], blank[:10])
+
+
+# kick plan and edge noise
+
+def test_kick_plan_spacing_signs_and_blanks():
+    period = 500e-12
+    plan = jitter.kick_plan(0.0, period, [(0.36, 0.57), (0.86, 1.03)])
+    times = np.array([slot[3] for slot in plan])
+    gaps = np.diff(times) / period
+    assert gaps.min() >= 1.7 - 1e-9 and gaps.max() < 2.7
+    for name in jitter.NODES:
+        charges = [slot[2] for slot in plan if slot[0] == name]
+        assert len(charges) >= 18
+        assert all(a == -b for a, b in zip(charges, charges[1:]))
+    blanks = [k for k, slot in enumerate(plan) if slot[0] == "blank"]
+    assert blanks[0] == 0 and blanks[-1] == len(plan) - 1
+    assert max(np.diff(blanks)) <= jitter.BLANK_EVERY
+
+
+def test_comparator_kicks_favour_their_window():
+    phases = np.array(jitter.kick_phases("comp", [(0.36, 0.57), (0.86, 1.03)]))
+    assert np.count_nonzero((phases > 0.36) & (phases < 0.57)) == 16
+    assert np.all((phases >= 0) & (phases < 1))
+
+
+def test_white_edge_noise_integrates_to_its_share_of_the_band():
+    sigma = 1e-12
+    ssb = jitter.edge_phase_noise(OFFSETS, sigma**2, 2e9)
+    expected = math.sqrt(sigma**2 * (1e8 - 1e6) / 2e9) * 1e12
+    assert jitter_ps(OFFSETS, ssb, 2e9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_edge_variance_of_a_node_swinging_at_constant_current():
+    # 1e-23 A^2/Hz over a 20 ps swing at 20 uA: (1e-23 / 2) * 20e-12 / 4e-10
+    assert jitter.edge_variance(1e-23, 20e-6, 0.7 / 20e-12, 0.7) == pytest.approx(2.5e-25)
+
+
+def test_held_deck_gives_the_current_and_noise_of_a_held_node(plain_setup):
+    setup = jitter._check_setup(plain_setup)
+    body = "vdd vdd 0 dc 0.7 ac 1\nr1 vdd n 2k\nr2 n 0 2k\n" + jitter._hold("n", 0.0)
+    [(current, (frequency, density))] = jitter._held_deck(setup, "held", body, [("h.dat", "n", {"vh_n": 0.2})],
+                                                          "dec 2 1e3 1e5")
+    boltzmann = 1.380649e-23
+    assert current == pytest.approx((0.7 - 0.2) / 2e3 - 0.2 / 2e3, rel=1e-6)
+    assert density == pytest.approx(np.full(len(frequency), 4 * boltzmann * 300.15 / 1e3), rel=1e-3)

@@ -48,7 +48,7 @@ For each kick the shift is measured on the rising or falling edges of q, whichev
 | latch outputs | q, qb | 0.1 | 8 in each comparator window, 4 outside them |
 | comparator bias | vbn | 0.05 | as q |
 
-The charges are sized so that the largest shifts are 0.5 to 3 ps, well above the numerical floor of about 0.03 ps (tt) to 0.1 ps (ff_cold) and small enough to stay linear. Neighbouring kicks of opposite sign give shifts of matching size. Comparator b was not kicked. Its sensitivity and noise are taken to be those of comparator a half a period later, so its power is that of comparator a.
+The charges are sized so that the largest shifts are 0.5 to 3 ps, well above the numerical floor of about 0.03 ps (tt) to 0.1 ps (ff_cold) and small enough to stay linear. Neighbouring kicks of opposite sign give shifts of matching size. Comparator b was not kicked. Its sensitivity and noise are taken to be those of comparator a half a period later, so its power is that of comparator a. The two ramps, which were both kicked, support this: their rms sensitivities differ by under 1 % at tt and ss_hot.
 
 ## Noise sources
 
@@ -88,7 +88,7 @@ The sensitivities are taken only at 2.0 GHz. At the other N the oscillator's pha
 
 The divider and buffer terms come from .noise at the bias point of each node on the edge's path, with every node of the block held at its value at the moment that node crosses VDD/2 in the reference run. The node is treated as swinging with the held current I for VDD/slew seconds, so a white current density S at 1 GHz gives an edge variance of (S/2)·(VDD/slew)/I². The path is clkn, ck, b1, q1, q1n and out of div345 (rising edges), b, p, pn and out of div2 (both edges), and qbn, z, s1, s2, s3 and out of clk_buf (both edges). The model is crude where a node is fought over, as z is in clk_buf, where it overstates the noise.
 
-tests/test_jitter.py checks a flat white source against the hand formula (−84.95 dBc/Hz at 1 MHz for h = 4000 s/C, S = 10⁻²² A²/Hz and f0 = 2 GHz, and 6.334 ps from 1 to 100 MHz), the same source against a seeded random walk of the edge time, which shows the factor of 2 between the one-sided density and the diffusion, noise present for half the cycle, flicker through a one-sided h and through an h of zero mean, the shifts and phases recovered from synthetic edge times with a known sensitivity and with a known sign, the baseline recovered under a drift, the integration limits, the shaping by the |1 − H|² of a first-order loop against its closed-form integral, a resistor divider's .noise through the deck writer, and missing or garbled ngspice output, bad setups and bad loops, which must fail.
+tests/test_jitter.py checks a flat white source against the hand formula (−84.95 dBc/Hz at 1 MHz for h = 4000 s/C, S = 10⁻²² A²/Hz and f0 = 2 GHz, and 6.334 ps from 1 to 100 MHz), the same source against a seeded random walk of the edge time, which shows the factor of 2 between the one-sided density and the diffusion, noise present for half the cycle, flicker through a one-sided h and through an h of zero mean, the shifts and phases recovered from synthetic edge times with a known sensitivity and with a known sign, the baseline recovered under a drift, the integration limits, the shaping by the |1 − H|² of a first-order loop against its closed-form integral, a resistor divider's .noise and held current through the deck writers, the kick plan's spacing, signs and empty slots, the edge variance and its integral, and missing or garbled ngspice output, bad setups and bad loops, which must fail.
 
 ## Checks against transients
 
