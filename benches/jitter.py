@@ -363,8 +363,8 @@ echo jitter_run_complete
 
 
 def fine_crossings(t, v, level, edge):
-    # linear crossings refined by a quadratic through the four nearest points, which
-    # halves the edge-time error at 200 steps a cycle
+    # linear crossings refined by a quadratic through the four nearest points, which cuts
+    # the edge-time error by about 40 % at 200 steps a cycle
     coarse = crossings(t, v, level, edge)
     fine = coarse.copy()
     for k, time in enumerate(coarse):
@@ -824,7 +824,7 @@ def estimate(setup, band, vc, loops, offsets=None):
     f0 = 1.0 / found["period"]
     spectra = block_noise(setup, band, vc, found["reference"], found["rises"], found["phases"])
 
-    # free-running phase noise of each oscillator node at its own lock point
+    # free-running phase noise of each oscillator node at 2.0 GHz
     free = {}
     white_at = f0
     for name, listing in spectra.items():

@@ -120,11 +120,11 @@ The second check covers the whole chain from the kicks to the phase noise formul
 | dbc_hz | phase noise at the output, after the loop |
 | integrated_ps | the source's jitter from 1 to 100 MHz, the same on every row of the source |
 
-An estimate takes about 3.5 CPU minutes a corner, most of it in the kicked run (about 215 ns of simulated time).
+An estimate takes 3.4 to 3.8 CPU minutes a corner, most of it in the kicked run (about 215 ns of simulated time). The printed summary holds no `name = value` pair, so sign-off reads no figure from it.
 
 ## Results
 
-These figures are estimates from schematic simulations. They were made with a development configuration under build/ that includes signoff/jinrel.toml and adds a command bench calling `estimate`, run as `signoff sim build/jitter.toml jitter --corner CORNER`. That bench finds vc by interpolating three short oscillator runs at 0.3, 0.5 and 0.7·VDD in the band, and passes the architecture's design-point loop at each N (Kd = VDD/π, Kv = 0.77/V × f_N, R1 = 100 kΩ, R2 = 13 kΩ, C = 15 pF and C3 = 1 pF scaled by the corner's res_scale and cap_scale), because the model bench did not yet supply measured loops. An environment variable of that bench, JITTER_KVF, replaces the 0.77/V. With the design point, K and hence \|1 − H\| are the same at every N, so the integrated jitter differs between N only through the output buffer term.
+These figures are estimates from schematic simulations. A later run of the same bench at tt on the final code gave 6.147 ps against 6.146 ps below. They were made with a development configuration under build/ that includes signoff/jinrel.toml and adds a command bench calling `estimate`, run as `signoff sim build/jitter.toml jitter --corner CORNER`. That bench finds vc by interpolating three short oscillator runs at 0.3, 0.5 and 0.7·VDD in the band, and passes the architecture's design-point loop at each N (Kd = VDD/π, Kv = 0.77/V × f_N, R1 = 100 kΩ, R2 = 13 kΩ, C = 15 pF and C3 = 1 pF scaled by the corner's res_scale and cap_scale), because the model bench did not yet supply measured loops. An environment variable of that bench, JITTER_KVF, replaces the 0.77/V. With the design point, K and hence \|1 − H\| are the same at every N, so the integrated jitter differs between N only through the output buffer term.
 
 | Corner | Band | vc (V) | Oscillator (GHz) | Empty-slot scatter (ps rms) | CPU of the bench (s) |
 |---|---|---|---|---|---|
@@ -177,6 +177,7 @@ The design point overstates the gain at ss_hot. The three runs that find vc ther
 - The lock points of N = 6 and 10, which the model bench supplies as loops, while the sensitivities stay those of 2.0 GHz.
 - Mismatch, which moves the comparators' bias points.
 - The correlation between nodes of one block, which are treated as independent sources.
+- The shape of each density above f0. The folded white noise is taken at S(f0) for every harmonic, which understates sources that rise with frequency, such as the bank switches seen from a ramp, and overstates those that fall.
 
 ## Failures met
 
