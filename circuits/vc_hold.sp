@@ -32,84 +32,102 @@ Rtap1 tap1 tap0 {64*res_scale}
 Rbottom tap0 ladder_bottom {678*res_scale}
 Nfoot ladder_bottom hold_p vss vss nmos_lvt l=21n nfin=128 $ small drop against the end resistor
 
-* code inverters
-Nl0_n_p l0_n l0 vdd vdd pmos_lvt l=42n nfin=16 $ 1536 fins of tree gate
-Nl0_n_n l0_n l0 vss vss nmos_lvt l=42n nfin=16 $ 1536 fins of tree gate
-Nl1_n_p l1_n l1 vdd vdd pmos_lvt l=42n nfin=16 $ 1024 fins of tree gate
-Nl1_n_n l1_n l1 vss vss nmos_lvt l=42n nfin=16 $ 1024 fins of tree gate
-Nl2_n_p l2_n l2 vdd vdd pmos_lvt l=42n nfin=16 $ 768 fins of tree gate
-Nl2_n_n l2_n l2 vss vss nmos_lvt l=42n nfin=16 $ 768 fins of tree gate
-Nl3_n_p l3_n l3 vdd vdd pmos_lvt l=42n nfin=16 $ 512 fins of tree gate
-Nl3_n_n l3_n l3 vss vss nmos_lvt l=42n nfin=16 $ 512 fins of tree gate
+* code buffers
+* each bit goes through a small inverter and then drives both tree levels, the
+* true line from a second inverter and the complement line from a third
+Nl0_in_p l0_in l0 vdd vdd pmos_lvt l=42n nfin=2 $ light load on the port
+Nl0_in_n l0_in l0 vss vss nmos_lvt l=42n nfin=2 $ light load on the port
+Nl0_p_p l0_p l0_in vdd vdd pmos_lvt l=21n nfin=24 $ 1536 fins of tree gate and the complement stage
+Nl0_p_n l0_p l0_in vss vss nmos_lvt l=21n nfin=24 $ 1536 fins of tree gate and the complement stage
+Nl0_n_p l0_n l0_p vdd vdd pmos_lvt l=21n nfin=24 $ 1536 fins of tree gate
+Nl0_n_n l0_n l0_p vss vss nmos_lvt l=21n nfin=24 $ 1536 fins of tree gate
+Nl1_in_p l1_in l1 vdd vdd pmos_lvt l=42n nfin=2 $ light load on the port
+Nl1_in_n l1_in l1 vss vss nmos_lvt l=42n nfin=2 $ light load on the port
+Nl1_p_p l1_p l1_in vdd vdd pmos_lvt l=21n nfin=16 $ 1024 fins of tree gate and the complement stage
+Nl1_p_n l1_p l1_in vss vss nmos_lvt l=21n nfin=16 $ 1024 fins of tree gate and the complement stage
+Nl1_n_p l1_n l1_p vdd vdd pmos_lvt l=21n nfin=16 $ 1024 fins of tree gate
+Nl1_n_n l1_n l1_p vss vss nmos_lvt l=21n nfin=16 $ 1024 fins of tree gate
+Nl2_in_p l2_in l2 vdd vdd pmos_lvt l=42n nfin=2 $ light load on the port
+Nl2_in_n l2_in l2 vss vss nmos_lvt l=42n nfin=2 $ light load on the port
+Nl2_p_p l2_p l2_in vdd vdd pmos_lvt l=21n nfin=12 $ 768 fins of tree gate and the complement stage
+Nl2_p_n l2_p l2_in vss vss nmos_lvt l=21n nfin=12 $ 768 fins of tree gate and the complement stage
+Nl2_n_p l2_n l2_p vdd vdd pmos_lvt l=21n nfin=12 $ 768 fins of tree gate
+Nl2_n_n l2_n l2_p vss vss nmos_lvt l=21n nfin=12 $ 768 fins of tree gate
+Nl3_in_p l3_in l3 vdd vdd pmos_lvt l=42n nfin=2 $ light load on the port
+Nl3_in_n l3_in l3 vss vss nmos_lvt l=42n nfin=2 $ light load on the port
+Nl3_p_p l3_p l3_in vdd vdd pmos_lvt l=21n nfin=8 $ 512 fins of tree gate and the complement stage
+Nl3_p_n l3_p l3_in vss vss nmos_lvt l=21n nfin=8 $ 512 fins of tree gate and the complement stage
+Nl3_n_p l3_n l3_p vdd vdd pmos_lvt l=21n nfin=8 $ 512 fins of tree gate
+Nl3_n_n l3_n l3_p vss vss nmos_lvt l=21n nfin=8 $ 512 fins of tree gate
 
 * select tree, l0 level
 * the levels widen toward the root, where fewer gates share the code
 * line load, and the four in series stay below one 32-fin gate
 Ntap0_n tap0 l0_n pair0 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
-Ntap0_p tap0 l0 pair0 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
-Ntap1_n tap1 l0 pair0 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap0_p tap0 l0_p pair0 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap1_n tap1 l0_p pair0 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
 Ntap1_p tap1 l0_n pair0 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
 Ntap2_n tap2 l0_n pair1 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
-Ntap2_p tap2 l0 pair1 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
-Ntap3_n tap3 l0 pair1 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap2_p tap2 l0_p pair1 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap3_n tap3 l0_p pair1 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
 Ntap3_p tap3 l0_n pair1 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
 Ntap4_n tap4 l0_n pair2 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
-Ntap4_p tap4 l0 pair2 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
-Ntap5_n tap5 l0 pair2 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap4_p tap4 l0_p pair2 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap5_n tap5 l0_p pair2 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
 Ntap5_p tap5 l0_n pair2 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
 Ntap6_n tap6 l0_n pair3 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
-Ntap6_p tap6 l0 pair3 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
-Ntap7_n tap7 l0 pair3 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap6_p tap6 l0_p pair3 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap7_n tap7 l0_p pair3 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
 Ntap7_p tap7 l0_n pair3 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
 Ntap8_n tap8 l0_n pair4 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
-Ntap8_p tap8 l0 pair4 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
-Ntap9_n tap9 l0 pair4 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap8_p tap8 l0_p pair4 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap9_n tap9 l0_p pair4 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
 Ntap9_p tap9 l0_n pair4 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
 Ntap10_n tap10 l0_n pair5 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
-Ntap10_p tap10 l0 pair5 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
-Ntap11_n tap11 l0 pair5 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap10_p tap10 l0_p pair5 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap11_n tap11 l0_p pair5 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
 Ntap11_p tap11 l0_n pair5 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
 Ntap12_n tap12 l0_n pair6 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
-Ntap12_p tap12 l0 pair6 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
-Ntap13_n tap13 l0 pair6 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap12_p tap12 l0_p pair6 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap13_n tap13 l0_p pair6 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
 Ntap13_p tap13 l0_n pair6 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
 Ntap14_n tap14 l0_n pair7 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
-Ntap14_p tap14 l0 pair7 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
-Ntap15_n tap15 l0 pair7 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap14_p tap14 l0_p pair7 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
+Ntap15_n tap15 l0_p pair7 vss nmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
 Ntap15_p tap15 l0_n pair7 vdd pmos_lvt l=21n nfin=96 $ about 80 ohm mid-rail
 
 * l1 level
 Npair0_n pair0 l1_n quad0 vss nmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
-Npair0_p pair0 l1 quad0 vdd pmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
-Npair1_n pair1 l1 quad0 vss nmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair0_p pair0 l1_p quad0 vdd pmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair1_n pair1 l1_p quad0 vss nmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
 Npair1_p pair1 l1_n quad0 vdd pmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
 Npair2_n pair2 l1_n quad1 vss nmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
-Npair2_p pair2 l1 quad1 vdd pmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
-Npair3_n pair3 l1 quad1 vss nmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair2_p pair2 l1_p quad1 vdd pmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair3_n pair3 l1_p quad1 vss nmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
 Npair3_p pair3 l1_n quad1 vdd pmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
 Npair4_n pair4 l1_n quad2 vss nmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
-Npair4_p pair4 l1 quad2 vdd pmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
-Npair5_n pair5 l1 quad2 vss nmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair4_p pair4 l1_p quad2 vdd pmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair5_n pair5 l1_p quad2 vss nmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
 Npair5_p pair5 l1_n quad2 vdd pmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
 Npair6_n pair6 l1_n quad3 vss nmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
-Npair6_p pair6 l1 quad3 vdd pmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
-Npair7_n pair7 l1 quad3 vss nmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair6_p pair6 l1_p quad3 vdd pmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
+Npair7_n pair7 l1_p quad3 vss nmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
 Npair7_p pair7 l1_n quad3 vdd pmos_lvt l=21n nfin=128 $ about 60 ohm mid-rail
 
 * l2 level
 Nquad0_n quad0 l2_n half0 vss nmos_lvt l=21n nfin=192 $ about 40 ohm mid-rail
-Nquad0_p quad0 l2 half0 vdd pmos_lvt l=21n nfin=192 $ about 40 ohm mid-rail
-Nquad1_n quad1 l2 half0 vss nmos_lvt l=21n nfin=192 $ about 40 ohm mid-rail
+Nquad0_p quad0 l2_p half0 vdd pmos_lvt l=21n nfin=192 $ about 40 ohm mid-rail
+Nquad1_n quad1 l2_p half0 vss nmos_lvt l=21n nfin=192 $ about 40 ohm mid-rail
 Nquad1_p quad1 l2_n half0 vdd pmos_lvt l=21n nfin=192 $ about 40 ohm mid-rail
 Nquad2_n quad2 l2_n half1 vss nmos_lvt l=21n nfin=192 $ about 40 ohm mid-rail
-Nquad2_p quad2 l2 half1 vdd pmos_lvt l=21n nfin=192 $ about 40 ohm mid-rail
-Nquad3_n quad3 l2 half1 vss nmos_lvt l=21n nfin=192 $ about 40 ohm mid-rail
+Nquad2_p quad2 l2_p half1 vdd pmos_lvt l=21n nfin=192 $ about 40 ohm mid-rail
+Nquad3_n quad3 l2_p half1 vss nmos_lvt l=21n nfin=192 $ about 40 ohm mid-rail
 Nquad3_p quad3 l2_n half1 vdd pmos_lvt l=21n nfin=192 $ about 40 ohm mid-rail
 
 * l3 level
 Nhalf0_n half0 l3_n level vss nmos_lvt l=21n nfin=256 $ about 30 ohm mid-rail
-Nhalf0_p half0 l3 level vdd pmos_lvt l=21n nfin=256 $ about 30 ohm mid-rail
-Nhalf1_n half1 l3 level vss nmos_lvt l=21n nfin=256 $ about 30 ohm mid-rail
+Nhalf0_p half0 l3_p level vdd pmos_lvt l=21n nfin=256 $ about 30 ohm mid-rail
+Nhalf1_n half1 l3_p level vss nmos_lvt l=21n nfin=256 $ about 30 ohm mid-rail
 Nhalf1_p half1 l3_n level vdd pmos_lvt l=21n nfin=256 $ about 30 ohm mid-rail
 
 * hold switches
@@ -124,9 +142,17 @@ Cw_hold_n hold_n vss {0.15f*wire_scale}
 Cw_hold_p hold_p vss {0.15f*wire_scale}
 Cw_ladder_top ladder_top vss {0.15f*wire_scale}
 Cw_ladder_bottom ladder_bottom vss {0.15f*wire_scale}
+Cw_l0_in l0_in vss {0.15f*wire_scale}
+Cw_l0_p l0_p vss {0.15f*wire_scale}
 Cw_l0_n l0_n vss {0.15f*wire_scale}
+Cw_l1_in l1_in vss {0.15f*wire_scale}
+Cw_l1_p l1_p vss {0.15f*wire_scale}
 Cw_l1_n l1_n vss {0.15f*wire_scale}
+Cw_l2_in l2_in vss {0.15f*wire_scale}
+Cw_l2_p l2_p vss {0.15f*wire_scale}
 Cw_l2_n l2_n vss {0.15f*wire_scale}
+Cw_l3_in l3_in vss {0.15f*wire_scale}
+Cw_l3_p l3_p vss {0.15f*wire_scale}
 Cw_l3_n l3_n vss {0.15f*wire_scale}
 Cw_tap0 tap0 vss {0.15f*wire_scale}
 Cw_tap1 tap1 vss {0.15f*wire_scale}

@@ -15,7 +15,7 @@ The filter is passive. R1 carries the detector output to vc, R2 and C form the z
 
 ## Hold circuit
 
-A resistor ladder between two supply switches gives 16 taps from 0.3 to 0.7 VDD, with tap k at (0.3 + 0.4·k/15)·VDD and k = 8·l3 + 4·l2 + 2·l1 + l0. A binary tree of transmission gates picks the tap. At the first level l0 selects one tap of each pair, and l1, l2 and l3 select among the pairs, quads and halves, so four gates in series connect the selected tap to an internal bus (level). Each level is driven directly by its code bit and by an inverter. Two hold transmission gates connect the bus to vc and to vcap. When hold is high the ladder is on and both outputs are forced to the selected tap. When hold is low both hold gates and both supply switches are open, so the ladder draws no current.
+A resistor ladder between two supply switches gives 16 taps from 0.3 to 0.7 VDD, with tap k at (0.3 + 0.4·k/15)·VDD and k = 8·l3 + 4·l2 + 2·l1 + l0. A binary tree of transmission gates picks the tap. At the first level l0 selects one tap of each pair, and l1, l2 and l3 select among the pairs, quads and halves, so four gates in series connect the selected tap to an internal bus (level). Each code bit passes through a buffer of three inverters inside the block. A 2-fin inverter loads the port, the second inverter drives the true line of the bit's tree level and the third, driven by the second, drives the complement line. Two hold transmission gates connect the bus to vc and to vcap. When hold is high the ladder is on and both outputs are forced to the selected tap. When hold is low both hold gates and both supply switches are open, so the ladder draws no current.
 
 The ladder is low in resistance because the detector keeps pulling vc through R1 while it is held, and the tap error is that current times the resistance of the ladder, the select tree and the hold gate. The same resistance, with C, sets the settling of vcap. The ladder therefore draws about 290 µA at tt, 230 µA at ss_hot and 380 µA at ff_cold (supply current of an operating point with hold high, outside the benches), which is paid only while hold is high.
 
@@ -30,9 +30,13 @@ The ladder is low in resistance because the detector keeps pulling vc through R1
 | tree gates, l3 level | LVT, 256 fins each side, l = 21 nm | about 30 Ohm, about 220 Ohm for the four in series |
 | hold gates on vc and vcap | LVT, 32 fins each side, l = 21 nm | on-resistance traded against leakage after release |
 | hold buffers | 2 fins, then two stages of 8 fins | light load on the hold port, about 200 fins of gate to drive |
-| code inverters | LVT, 16 fins, l = 42 nm | 512 to 1536 fins of tree gate each |
+| code input inverters | LVT, 2 fins, l = 42 nm | light load on the code ports, like the hold port |
+| code line drivers, l0 | LVT, 24 fins, l = 21 nm | 1536 fins of tree gate on each line |
+| code line drivers, l1 | LVT, 16 fins, l = 21 nm | 1024 fins |
+| code line drivers, l2 | LVT, 12 fins, l = 21 nm | 768 fins |
+| code line drivers, l3 | LVT, 8 fins, l = 21 nm | 512 fins |
 
-The block has 80 transistors. The levels widen toward the root because fewer gates share each code line there. Note that each code port carries the gate load of its tree level (1536 fins on l0, 1024 on l1, 768 on l2 and 512 on l3), which the controller side must drive.
+The block has 96 transistors. The levels widen toward the root because fewer gates share each code line there. Each code port and the hold port present 4 fins of gate, so the controller's outputs need no buffers of their own. The line drivers are sized for a fanout of about 64, and each drives one line only, so a line at the root carries the same load as one at the taps.
 
 ## Window comparator
 
@@ -63,7 +67,7 @@ The hold benches put a 1 GOhm shunt on every node (`.options rshunt=1e9`), and v
 
 ## Measured figures
 
-Each figure was made by `signoff sim signoff/jinrel.toml BENCH --corner CORNER` for the bench and corner shown.
+Each figure was made by `signoff sim signoff/jinrel.toml BENCH --corner CORNER` for the bench and corner shown, and is a schematic figure. The hold figures are those of the block with its code buffers, and they equal the figures of the unbuffered block to the digits shown except hold_release_step_mv at tt (0.04 before).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -74,7 +78,7 @@ Each figure was made by `signoff sim signoff/jinrel.toml BENCH --corner CORNER` 
 | hold_tap_err_mv | 5.30 | 8.41 | 4.62 |
 | hold_settle_ns | 97.3 | 150.0 | 59.0 |
 | hold_leak_mv | 0.11 | 0.64 | 0.15 |
-| hold_release_step_mv | 0.04 | 0.03 | 0.06 |
+| hold_release_step_mv | 0.05 | 0.03 | 0.06 |
 | win_hi_frac | 0.755 | 0.776 | 0.740 |
 | win_lo_frac | 0.253 | 0.257 | 0.248 |
 
@@ -93,3 +97,5 @@ Both comparator thresholds are inside 0.25 and 0.75 ± 0.05 VDD at the three cor
 **Leakage after release at ss_hot (open).** With the ladder off, the bus floats up to about 0.61 V at ss_hot, so the open hold gates see up to 0.27 V. With the NAND decoder the bus was there within 50 ns of release and vc drifted 1.7 mV in 500 ns (about 55 nA into 16 pF). The select tree adds the junctions of the whole conducting path to the bus, so it rises more slowly (0.37 V at 50 ns and 0.59 V at 550 ns after release at code 0, from a separate transient of the bench circuit), and the bench drift fell to 0.64 mV. The bus still approaches the same voltage, so in lock the leakage through R1 is still a static offset of about 7 mV on vc. A smaller offset would need the bus held near vc after release, or hold gates of lower leakage with more fins to keep the settling.
 
 **Decoder cost in the loop deck.** The first hold circuit decoded the code with static NAND2 gates (4 code inverters, 8 predecode gates with inverters, 16 select gates with inverters) and switched each tap with its own transmission gate. Its 196 transistors were half the devices of the transistor loop deck, and since the BSIM-CMG evaluation per device sets that deck's run time, the loop deck took about 35 CPU minutes a corner against a 30-minute aim. The decoder and tap gates were replaced by the select tree (30 gates and 4 inverters), which brought the block to 80 transistors. The tree gates were widened so that the four in series have less resistance than the one 32-fin tap gate that they replace, and every hold figure is equal to or better than before at the three corners. A single transient of the tran bench circuit (code 0 at ss_hot) took 26 s of CPU against 60 s for the first circuit.
+
+**Code ports loaded by the tree.** l0 to l3 drove the gates of their tree level directly, 512 to 1536 fins a port, while the hold port saw 4 fins. Each bit now has a buffer of three inverters (16 devices in all, 80 to 96 for the block), sized for its line. In a separate transient at ss_hot with a 1 kOhm source and a 20 ps edge on l0, the true line crossed mid-supply 60 ps after the port and the complement line 96 ps after it, rising and falling alike within 10 ps. The benches drive the codes with DC sources, so their figures do not depend on these buffers.
