@@ -98,4 +98,4 @@ Both comparator thresholds are inside 0.25 and 0.75 ± 0.05 VDD at the three cor
 
 **Decoder cost in the loop deck.** The first hold circuit decoded the code with static NAND2 gates (4 code inverters, 8 predecode gates with inverters, 16 select gates with inverters) and switched each tap with its own transmission gate. Its 196 transistors were half the devices of the transistor loop deck, and since the BSIM-CMG evaluation per device sets that deck's run time, the loop deck took about 35 CPU minutes a corner against a 30-minute aim. The decoder and tap gates were replaced by the select tree (30 gates and 4 inverters), which brought the block to 80 transistors. The tree gates were widened so that the four in series have less resistance than the one 32-fin tap gate that they replace, and every hold figure is equal to or better than before at the three corners. A single transient of the tran bench circuit (code 0 at ss_hot) took 26 s of CPU against 60 s for the first circuit.
 
-**Code ports loaded by the tree.** l0 to l3 drove the gates of their tree level directly, 512 to 1536 fins a port, while the hold port saw 4 fins. Each bit now has a buffer of three inverters (16 devices in all, 80 to 96 for the block), sized for its line. In a separate transient at ss_hot with a 1 kOhm source and a 20 ps edge on l0, the true line crossed mid-supply 60 ps after the port and the complement line 96 ps after it, rising and falling alike within 10 ps. The benches drive the codes with DC sources, so their figures do not depend on these buffers.
+**Code ports loaded by the tree.** l0 to l3 drove the gates of their tree level directly, 512 to 1536 fins a port, while the hold port saw 4 fins. Each bit now has a buffer of three inverters (16 devices in all, 80 to 96 for the block), sized for its line. In a separate transient at ss_hot with a 1 kOhm source and a 20 ps edge on l0, the true line crossed mid-supply 60 ps after a rising port and 68 ps after a falling one, and the complement line 96 and 108 ps after. The benches drive the codes with DC sources, so their figures do not depend on these buffers.
