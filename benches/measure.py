@@ -296,3 +296,85 @@ def duty_pct(t, v, level, t_start, t_stop):
     # crossings alternate, so the first fall after each rise belongs to its period
     high = falls[np.searchsorted(falls, rises[:-1])] - rises[:-1]
     return float(100.0 * np.mean(high / np.diff(rises)))
+
+
+# step response
+
+def step_response(times, values, t_step, t_start, t_stop, band=0.05):
+    times = _edges("times", times)
+    values = _vector("values", values)
+    if len(times) != len(values):
+        raise MeasureError(f"times has {len(times)} samples but values has {len(values)}")
+    t_step = _number("t_step", t_step)
+    t_start, t_stop = _window(t_start, t_stop)
+    band = _positive("band", band)
+    if t_start <= t_step:
+        raise MeasureError(f"the final window starts at {t_start:g} s, not after the step at {t_step:g} s")
+
+    after = times >= t_step
+    final = (times >= t_start) & (times < t_stop)
+    if np.count_nonzero(final) < 4:
+        raise MeasureError(f"{np.count_nonzero(final)} samples in the final window, at least 4 needed")
+    if times[-1] < t_start or not np.any(after & (times < t_start)):
+        raise MeasureError("no sample between the step and the final window")
+    final_value = float(np.mean(values[final]))
+
+    # the step runs from the first sample at or after its start to the final value
+    used = after & (times < t_stop)
+    t, error = times[used], values[used] - final_value
+    step = error[0]
+    if step == 0 or abs(step) < 1e-9 * max(1.0, abs(final_value)):
+        raise MeasureError("the first sample after the step already sits at the final value, so there is no step")
+
+    limit = band * abs(step)
+    outside = np.flatnonzero(np.abs(error) > limit)
+    last = outside[-1]
+    if t[last] >= t_start or last + 1 >= len(t):
+        raise MeasureError(
+            f"still {abs(error[last]) / abs(step):.1%} of the step off its final value at {t[last]:g} s,"
+            " inside the final window, so it never settles"
+        )
+
+    # interpolate where the last excursion re-enters the band
+    edge = math.copysign(limit, error[last])
+    fraction = (error[last] - edge) / (error[last] - error[last + 1])
+    settle = t[last] + fraction * (t[last + 1] - t[last]) - t_step
+
+    overshoot = max(0.0, float(np.max(-np.sign(step) * error)) / abs(step))
+    return settle, overshoot
+
+
+# model edge files
+
+def load_edges(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not a text file") from None
+
+    found = {"r": [], "d": []}
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 or words[0] not in found:
+            raise MeasureError(f"{path}, line {number}: expected 'r TIME' or 'd TIME', got {line.strip()!r}")
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise MeasureError(f"{path}, line {number}: {words[1]!r} is not a time") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}, line {number}: {words[1]!r} is not finite")
+        found[words[0]].append(value)
+
+    for kind, name in (("r", "reference"), ("d", "divided clock")):
+        if len(found[kind]) < 2:
+            raise MeasureError(f"{path}: {len(found[kind])} {name} edges, at least 2 needed")
+        if np.any(np.diff(found[kind]) <= 0):
+            raise MeasureError(f"{path}: the {name} edges do not increase")
+    return np.array(found["r"]), np.array(found["d"])

@@ -12,12 +12,14 @@ from measure import (  # noqa: E402
     crossings,
     duty_pct,
     load_wrdata,
+    load_edges,
     lock_drift_deg,
     mean_power_mw,
     period_jitter_pp,
     periods,
     phase_deg,
     spurs_dbc,
+    step_response,
 )
 
 VDD = 0.7
@@ -222,3 +224,138 @@ def test_load_wrdata_rejects(tmp_path, text, message):
 def test_load_wrdata_missing_file(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         load_wrdata(tmp_path / "absent.txt")
+
+
+# step response
+
+REF = 4e-9
+
+
+def sampled(shape, count=140, start=12e-9):
+    # one sample a reference period from the step on, with a flat stretch before it
+    times = start + REF * np.arange(-5, count)
+    after = np.maximum(times - start, 0.0)
+    return times, np.where(times < start, 90.0, shape(after))
+
+
+def test_step_first_order_decay():
+    tau = 40e-9
+    times, phase = sampled(lambda t: 90.0 + 45.0 * np.exp(-t / tau))
+    settle, overshoot = step_response(times, phase, 12e-9, 12e-9 + 94 * REF, 12e-9 + 110 * REF)
+    assert settle == pytest.approx(tau * math.log(20.0), rel=0.02)
+    assert overshoot == pytest.approx(0.0, abs=1e-3)
+
+    # fully settled before the final window, so no excursion past it at all
+    times, phase = sampled(lambda t: 90.0 + 45.0 * np.exp(-t / 8e-9))
+    settle, overshoot = step_response(times, phase, 12e-9, 12e-9 + 94 * REF, 12e-9 + 110 * REF)
+    assert settle == pytest.approx(8e-9 * math.log(20.0), rel=0.15)
+    assert overshoot == 0.0
+
+
+def test_step_damped_sinusoid():
+    # underdamped second order from 45 deg off, zeta 0.4 and a 10 MHz natural frequency
+    zeta, wn = 0.4, 2 * np.pi * 10e6
+    wd = wn * math.sqrt(1 - zeta ** 2)
+
+    def shape(t):
+        decay = np.exp(-zeta * wn * t) * (np.cos(wd * t) + zeta * wn / wd * np.sin(wd * t))
+        return 72.0 + 45.0 * decay
+
+    times, phase = sampled(shape, count=160)
+    settle, overshoot = step_response(times, phase, 12e-9, 12e-9 + 140 * REF, 12e-9 + 156 * REF)
+    assert overshoot == pytest.approx(math.exp(-zeta * math.pi / math.sqrt(1 - zeta ** 2)), rel=0.03)
+
+    # the envelope's last exit from the band, found on a fine grid of the same curve
+    fine = np.arange(0.0, 600e-9, 0.01e-9)
+    error = np.abs(shape(fine) - 72.0)
+    exact = fine[np.flatnonzero(error > 0.05 * 45.0)[-1]]
+    assert settle == pytest.approx(exact, abs=1.5e-9)
+
+
+def test_step_other_sign():
+    tau = 25e-9
+    times, phase = sampled(lambda t: 100.0 - 45.0 * np.exp(-t / tau) - 5.0 * np.exp(-t / (2 * tau)) * np.sin(t / tau))
+    falling = step_response(times, 200.0 - phase, 12e-9, 12e-9 + 94 * REF, 12e-9 + 110 * REF)
+    rising = step_response(times, phase, 12e-9, 12e-9 + 94 * REF, 12e-9 + 110 * REF)
+    assert rising == pytest.approx(falling)
+    assert rising[0] == pytest.approx(tau * math.log(20.0), rel=0.1)
+
+    # a rise past the final value is an overshoot, a dip before it is not
+    times, phase = sampled(lambda t: 80.0 - 45.0 * np.exp(-t / tau) + 9.0 * (t > 60e-9) * np.exp(-(t - 60e-9) / tau))
+    _, overshoot = step_response(times, phase, 12e-9, 12e-9 + 94 * REF, 12e-9 + 110 * REF)
+    assert overshoot == pytest.approx((9.0 - 45.0 * math.exp(-60e-9 / tau)) / 45.0, rel=0.05)
+    _, overshoot = step_response(times, 160.0 - phase, 12e-9, 12e-9 + 94 * REF, 12e-9 + 110 * REF)
+    assert overshoot == pytest.approx((9.0 - 45.0 * math.exp(-60e-9 / tau)) / 45.0, rel=0.05)
+
+
+def test_step_never_settles():
+    # a sustained ringing, and a late disturbance
+    times, phase = sampled(lambda t: 90.0 + 45.0 * np.cos(2 * np.pi * 7e6 * t))
+    with pytest.raises(MeasureError, match="never settles"):
+        step_response(times, phase, 12e-9, 12e-9 + 94 * REF, 12e-9 + 110 * REF)
+    times, phase = sampled(lambda t: 90.0 + 45.0 * np.exp(-t / 20e-9) + 5.0 * (np.abs(t - 100 * REF) < REF / 2))
+    with pytest.raises(MeasureError, match="never settles"):
+        step_response(times, phase, 12e-9, 12e-9 + 94 * REF, 12e-9 + 110 * REF)
+
+
+def test_step_garbled_input():
+    times, phase = sampled(lambda t: 90.0 + 45.0 * np.exp(-t / 40e-9))
+    window = (12e-9, 12e-9 + 94 * REF, 12e-9 + 110 * REF)
+    with pytest.raises(MeasureError):
+        step_response(times[:-1], phase, *window)
+    with pytest.raises(MeasureError):
+        step_response(times[::-1], phase, *window)
+    broken = phase.copy()
+    broken[20] = np.nan
+    with pytest.raises(MeasureError):
+        step_response(times, broken, *window)
+    with pytest.raises(MeasureError):
+        step_response(times, phase, 12e-9, 12e-9 + 110 * REF, 12e-9 + 94 * REF)
+    with pytest.raises(MeasureError):
+        step_response(times, phase, 12e-9 + 100 * REF, 12e-9 + 94 * REF, 12e-9 + 110 * REF)
+    with pytest.raises(MeasureError):
+        step_response(times, np.full(len(times), 90.0), *window)
+    with pytest.raises(MeasureError):
+        step_response(times, phase, 12e-9, 12e-9 + 300 * REF, 12e-9 + 310 * REF)
+    with pytest.raises(MeasureError):
+        step_response(times, phase, "soon", 12e-9 + 94 * REF, 12e-9 + 110 * REF)
+
+
+def test_step_from_edges():
+    # a divided clock whose lag decays from 117 to 72 deg, measured through phase_deg
+    tau = 40e-9
+    ref = 12e-9 + REF * np.arange(150)
+    lag = 72.0 + 45.0 * np.exp(-(ref - ref[0]) / tau)
+    div = ref + lag / 360.0 * REF
+    times, phase = phase_deg(ref, div, 1 / REF)
+    settle, overshoot = step_response(times, phase, ref[0], ref[0] + 94 * REF, ref[0] + 110 * REF)
+    assert settle == pytest.approx(tau * math.log(20.0), rel=0.02)
+    assert overshoot == pytest.approx(0.0, abs=1e-3)
+
+
+# model edge files
+
+def test_load_edges(tmp_path):
+    path = tmp_path / "edges.txt"
+    path.write_text("d 1.000000000000000e-09\nr 1.200000000000000e-08\nd 5.0e-09\nr 1.6e-08\n\nd 9.0e-09\n")
+    ref, div = load_edges(path)
+    assert ref == pytest.approx([12e-9, 16e-9])
+    assert div == pytest.approx([1e-9, 5e-9, 9e-9])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "r 1e-9\nr 2e-9\nd 1e-9\n",
+    "r 1e-9\nr 2e-9\nd 1e-9\nd x\n",
+    "r 1e-9\nr 2e-9\nd 1e-9\nq 2e-9\n",
+    "r 1e-9\nr 2e-9\nd 1e-9 2e-9\nd 3e-9\n",
+    "r 2e-9\nr 1e-9\nd 1e-9\nd 2e-9\n",
+    "r 1e-9\nr nan\nd 1e-9\nd 2e-9\n",
+])
+def test_load_edges_rejects(tmp_path, text):
+    path = tmp_path / "edges.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        load_edges(path)
+    with pytest.raises(MeasureError):
+        load_edges(tmp_path / "absent.txt")
