@@ -12,11 +12,15 @@ from spice import SimulationError, simulate  # noqa: E402
 from measure import (  # noqa: E402
     MeasureError,
     crossings,
+    cycle_slips,
+    load_edges,
     load_wrdata,
     lock_drift_deg,
     mean_power_mw,
     period_jitter_pp,
+    phase_deg,
     spurs_dbc,
+    step_response,
 )
 
 F_REF = 250e6
@@ -33,6 +37,13 @@ MAX_STEP = "2.5p"
 SWEEP_STOP_NS = 8.0
 SWEEP_MEASURE_NS = 6.0
 RELEASE_NS = 10.0
+HELD_STOP_NS = 18.0
+HELD_MEASURE_NS = 6.0
+HELD_RUNS = 4
+LEVEL_TOLERANCE = 0.25e-3
+PROFILE_FRACTIONS = (0.3, 0.4, 0.6, 0.7)
+PROFILE_NEAR = 8e-3
+PROFILE_STOP_NS = 16.0
 SETTLE_CYCLES = 110
 DRIFT_CYCLES = 16
 WINDOW_CYCLES = 32
@@ -66,6 +77,15 @@ def stand_ins():
     return names
 
 
+def rounding():
+    # LOOP_ROUNDING=worst starts the filter half a tap step below the 2.0 GHz level, as a
+    # held tap could, on the side where the slow tail adds to the 45 deg lag
+    value = os.environ.get("LOOP_ROUNDING", "").strip()
+    if value not in ("", "worst"):
+        raise BenchError(f"LOOP_ROUNDING must be empty or 'worst', not {value!r}")
+    return value == "worst"
+
+
 class Setup:
     def __init__(self):
         self.root = Path.cwd().resolve()
@@ -74,6 +94,7 @@ class Setup:
         self.netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
         self.vdd = float(environment("SIGNOFF_VDD"))
         self.behav = stand_ins()
+        self.worst_rounding = rounding()
         self.work.mkdir(parents=True, exist_ok=True)
         self.buffer = self.kit_buffer()
         self.includes = self.cell_includes()
@@ -136,14 +157,14 @@ PORT_ORDER = (["en", "ref", "clk_out", "clk_div"] + [f"t{k}" for k in range(1, B
               + ["s0", "s1", "hold", "l0", "l1", "l2", "l3", "vc_hi", "vc_lo"])
 
 
-def core_instance(setup, name, band, tap, ref, hold):
+def core_instance(setup, name, band, tap, level, ref, hold):
     # logic inputs come through 1 kOhm from the rails, and every port gets its wire load
     levels = {f"t{k}": k <= band for k in range(1, BANDS)}
     levels.update({"s0": True, "s1": False, "en": True})
     levels.update({f"l{bit}": bool(tap >> bit & 1) for bit in range(4)})
     nets = {port: f"{port}_{name}" for port in PORT_ORDER}
     nets["ref"] = ref
-    lines = [f"* {name}: band {band}, tap {tap}"]
+    lines = [f"* {name}: band {band}, tap {tap}, filter at {level:.6f} V"]
     for port, high in levels.items():
         lines.append(f"r{port}_{name} {nets[port]} {'logic_high' if high else '0'} 1k")
     lines.append(f"rhold_{name} {nets['hold']} {hold} 1k")
@@ -154,10 +175,7 @@ def core_instance(setup, name, band, tap, ref, hold):
     for port in ("clk_div", "vc_hi", "vc_lo"):
         lines.append(f"cload_{port}_{name} {nets[port]} 0 1f")
     lines.append(f"x{name} vdd_core 0 " + " ".join(nets[port] for port in PORT_ORDER) + " jinrel_core")
-
-    # the filter starts at the tap, so the hold has nothing to charge
-    volts = setup.tap_volts(tap)
-    preset = f"v(x{name}.vc)={volts:.6f} v(x{name}.vcap)={volts:.6f}"
+    preset = f"v(x{name}.vc)={level:.6f} v(x{name}.vcap)={level:.6f}"
 
     # under uic the latch would start with q and qb both low, so it is preset
     if "relax_osc" not in setup.behav:
@@ -165,7 +183,7 @@ def core_instance(setup, name, band, tap, ref, hold):
     return lines, preset, nets
 
 
-def deck(setup, title, body, presets, stop_ns, saves, data, accounting=False):
+def deck(setup, title, body, presets, stop_ns, saves, data):
     lines = [title] + setup.includes + [
         ".options method=trap rshunt=1e12",
         "vcore vdd_core 0 {vdd}",
@@ -184,10 +202,10 @@ def deck(setup, title, body, presets, stop_ns, saves, data, accounting=False):
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data} " + " ".join(saves),
+        "rusage all",
+        ".endc",
+        ".end",
     ]
-    if accounting:
-        lines.append("rusage all")
-    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -256,7 +274,7 @@ def measure_taps(setup):
     ideal = [setup.vdd * (0.3 + 0.4 * tap / (TAPS - 1)) for tap in range(TAPS)]
     worst = max(abs(levels[tap] - ideal[tap]) for tap in range(TAPS))
     if worst > 0.05 * setup.vdd:
-        raise BenchError(f"hold levels are up to {1e3 * worst:.1f} mV off the ladder's ideal (see {log})")
+        raise BenchError(f"hold levels are up to {1e3 * worst:.1f} mV off the ladder's ideal (see taps.log)")
     return levels
 
 
@@ -267,7 +285,7 @@ def sweep(setup, bands, index):
     for band in bands:
         for tap in SWEEP_TAPS:
             name = f"b{band}k{tap}"
-            lines, preset, nets = core_instance(setup, name, band, tap, "0", "logic_high")
+            lines, preset, nets = core_instance(setup, name, band, tap, setup.tap_volts(tap), "0", "logic_high")
             body += lines
             presets.append(preset)
             names.append((band, tap, nets["clk_out"]))
@@ -332,45 +350,96 @@ def choose_band(setup):
     raise BenchError("the band search did not settle in 5 rounds")
 
 
-# closed loop
+# held runs
 
-def loop_deck(setup, band, tap, ref_start_ns, release_ns, stop_ns, data, accounting):
-    lines, preset, nets = core_instance(setup, "core", band, tap, "ref_core", "hold_source")
+def time_mean(t, v, start, stop):
+    inner = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inner], [stop]))
+    values = np.interp(times, t, v)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / (2.0 * (stop - start)))
+
+
+def free_running(setup, columns, out, divided, vc, t_start, t_stop, what):
+    # mean frequency over whole divided periods, with the mean control voltage over the same span
+    level = setup.vdd / 2
+    marks = rising_edges(columns, divided, level, t_start, t_stop, f"{what}, clk_div", least=2)
+    edges = crossings(columns["time"], columns[out], level, "rise")
+    counted = np.count_nonzero((edges >= marks[0]) & (edges < marks[-1]))
+    periods = len(marks) - 1
+    if counted != RATIO * periods:
+        raise BenchError(f"{what}: {counted} clk_out edges in {periods} clk_div periods, not {RATIO * periods}")
+    span = marks[-1] - marks[0]
+    return RATIO * periods / span, time_mean(columns["time"], columns[vc], marks[0], marks[-1])
+
+
+def loop_deck(setup, band, tap, level, ref_start_ns, stop_ns, data):
+    # hold stays low, so the filter moves freely from its preset
+    lines, preset, nets = core_instance(setup, "core", band, tap, level, "ref_core", "0")
     half = REF_PERIOD / 2 * 1e9
     body = [
         "* reference through a kit buffer",
         f"vref ref_source 0 pulse(0 {{vdd}} {ref_start_ns:.4f}n 20p 20p {half - 0.02:.4f}n {REF_PERIOD * 1e9:.4f}n)",
         f"xref ref_source vdd_bench 0 ref_core {KIT_BUFFER}",
         "cwref ref_core 0 {0.5f*wire_scale}",
-        f"vhold hold_source 0 pwl(0 {{vdd}} {release_ns:.4f}n {{vdd}} {release_ns + 0.02:.4f}n 0)",
     ] + lines
     saves = ["v(ref_core)", f"v({nets['clk_div']})", f"v({nets['clk_out']})", "i(vcore)", "v(xcore.vc)"]
-    text = deck(setup, f"loop closed, band {band}, tap {tap}", body, [preset], stop_ns, saves, data,
-                accounting)
+    text = deck(setup, f"loop closed, band {band}, filter at {level:.6f} V", body, [preset], stop_ns, saves,
+                data)
     return text, saves
 
 
-def held_start(setup, band, tap):
-    # same deck as the loop, with the reference and the release past its end
-    stop_ns = RELEASE_NS + 8.0
-    text, saves = loop_deck(setup, band, tap, 10 * stop_ns, 10 * stop_ns, stop_ns, "held.dat", False)
-    columns = run(setup, "held", text, stop_ns)
-    level = setup.vdd / 2
-    out = rising_edges(columns, saves[2], level, (RELEASE_NS - 4.0) * 1e-9, stop_ns * 1e-9,
-                       f"held start band {band} tap {tap}, clk_out")
-    divided = rising_edges(columns, saves[1], level, 0.0, stop_ns * 1e-9,
-                           f"held start band {band} tap {tap}, clk_div", least=3)
-    frequency = steady_frequency(out, f"held start band {band} tap {tap}")
-    ratio = frequency * (divided[-1] - divided[-2])
-    if abs(ratio - RATIO) > 0.05:
-        raise BenchError(f"held start band {band} tap {tap}: clk_div runs at 1/{ratio:.3f} of clk_out, not 1/{RATIO}")
-    return frequency, divided
+def held_start(setup, band, tap, level, index):
+    # the loop deck with the reference past its end, so it repeats the loop run up to the release
+    stop_ns = HELD_STOP_NS
+    text, saves = loop_deck(setup, band, tap, level, 10 * stop_ns, stop_ns, f"held{index}.dat")
+    columns = run(setup, f"held{index}", text, stop_ns)
+    what = f"held run at {level:.5f} V"
+    frequency, mean_vc = free_running(setup, columns, saves[2], saves[1], saves[4], HELD_MEASURE_NS * 1e-9,
+                                      stop_ns * 1e-9, what)
+    divided = rising_edges(columns, saves[1], setup.vdd / 2, 0.0, stop_ns * 1e-9, f"{what}, clk_div",
+                           least=3)
+    return frequency, mean_vc, divided
 
 
-def place_reference(setup, tap, divided):
+def find_level(setup, band, frequency):
+    # the sweep's tap levels give the first guess, and held runs refine it by the secant rule
+    levels = [setup.tap_volts(tap) for tap in SWEEP_TAPS]
+    points = tap_curve(frequency, band)
+    slope = (points[-1] - points[0]) / (levels[-1] - levels[0])
+    level = float(np.interp(F_TARGET, points, levels))
+    found = []
+    for index in range(HELD_RUNS):
+        tap = nearest_tap(setup, level)
+        measured, mean_vc, divided = held_start(setup, band, tap, level, index)
+        if found:
+            _, f_old, v_old, _, _ = found[-1]
+            if abs(mean_vc - v_old) > 1e-5 and (measured - f_old) / (mean_vc - v_old) > 0:
+                slope = (measured - f_old) / (mean_vc - v_old)
+        target = mean_vc + (F_TARGET - measured) / slope
+        found.append((level, measured, mean_vc, divided, target))
+        print(f"held run {index}: preset {level:.5f} V, mean vc {mean_vc:.5f} V, {1e-9 * measured:.5f} GHz, "
+              f"next {target:.5f} V", file=sys.stderr)
+        if abs(target - level) < LEVEL_TOLERANCE:
+            break
+        if not setup.taps[0] - 0.02 <= target <= setup.taps[TAPS - 1] + 0.02:
+            raise BenchError(f"band {band}: the 2.0 GHz level moved to {target:.4f} V, outside the tuning window")
+        level = target
+
+    # the step jitters by a time step in the stand-in dividers, so the closest run is kept
+    best = min(found, key=lambda run: abs(run[4] - run[0]))
+    if abs(best[4] - best[0]) > 4 * LEVEL_TOLERANCE:
+        raise BenchError(f"band {band}: the 2.0 GHz level did not settle within {4e3 * LEVEL_TOLERANCE:g} mV in "
+                         f"{HELD_RUNS} held runs")
+    return best[0], best[3]
+
+
+def nearest_tap(setup, level):
+    return min(range(TAPS), key=lambda tap: abs(setup.tap_volts(tap) - level))
+
+
+def place_reference(lock_deg, divided):
     # the reference's first edge comes just after the release, the divided clock 45 deg late
-    lock = 180.0 * setup.tap_volts(tap) / setup.vdd
-    lead = (lock + PHASE_OFFSET_DEG) / 360.0 * REF_PERIOD
+    lead = (lock_deg + PHASE_OFFSET_DEG) / 360.0 * REF_PERIOD
     starts = divided - lead
     starts = starts[starts >= RELEASE_NS * 1e-9]
     if len(starts) == 0:
@@ -378,61 +447,196 @@ def place_reference(setup, tap, divided):
     return starts[0] * 1e9
 
 
-def closed_loop(setup, band, tap, ref_start_ns):
+# closed loop
+
+def final_window(first_ref):
+    stop = first_ref + (SETTLE_CYCLES - 0.5) * REF_PERIOD
+    return stop - DRIFT_CYCLES * REF_PERIOD, stop
+
+
+def closed_loop(setup, band, tap, level, ref_start_ns):
     window = ref_start_ns + SETTLE_CYCLES * REF_PERIOD * 1e9
     stop_ns = window + WINDOW_CYCLES * REF_PERIOD * 1e9 + 1.0
-    text, saves = loop_deck(setup, band, tap, ref_start_ns, RELEASE_NS, stop_ns, "loop.dat", True)
+    text, saves = loop_deck(setup, band, tap, level, ref_start_ns, stop_ns, "loop.dat")
     columns = run(setup, "loop", text, stop_ns)
     t = columns["time"]
-    level = setup.vdd / 2
+    half = setup.vdd / 2
     start = window * 1e-9
     stop = start + WINDOW_CYCLES * REF_PERIOD
 
-    ref = crossings(t, columns[saves[0]], level, "rise")
-    divided = crossings(t, columns[saves[1]], level, "rise")
-    out = crossings(t, columns[saves[2]], level, "rise")
+    ref = crossings(t, columns[saves[0]], half, "rise")
+    divided = crossings(t, columns[saves[1]], half, "rise")
+    out = crossings(t, columns[saves[2]], half, "rise")
+    figures, failures = {}, []
+
+    def measured(name, action):
+        try:
+            figures[name] = action()
+        except MeasureError as error:
+            failures.append(f"{name}: {error}")
 
     # the drift window's bounds sit half a cycle off the reference edges
-    drift = lock_drift_deg(ref, divided, F_REF, start - (DRIFT_CYCLES + 0.5) * REF_PERIOD, start - 0.5 * REF_PERIOD)
-    spurs = spurs_dbc(t, columns[saves[2]], F_TARGET, [F_REF, 2 * F_REF], start, stop)
-    jitter = period_jitter_pp(out, start, stop)
-    power = mean_power_mw(t, columns[saves[3]], setup.vdd, start, stop)
+    measured("lock_drift_deg", lambda: lock_drift_deg(ref, divided, F_REF, start - (DRIFT_CYCLES + 0.5) * REF_PERIOD,
+                                                      start - 0.5 * REF_PERIOD))
+    spurs = {}
+    measured("spurs", lambda: spurs.update(spurs_dbc(t, columns[saves[2]], F_TARGET, [F_REF, 2 * F_REF], start, stop)))
+    figures.pop("spurs", None)
+    if spurs:
+        figures["spur_250_dbc"] = spurs[F_REF]
+        figures["spur_500_dbc"] = spurs[2 * F_REF]
+    measured("pj_pp_ps", lambda: 1e12 * period_jitter_pp(out, start, stop))
+    measured("power_mw", lambda: mean_power_mw(t, columns[saves[3]], setup.vdd, start, stop))
     inside = out[(out >= start) & (out < stop)]
-    f_out = (len(inside) - 1) / (inside[-1] - inside[0])
-    return {
-        "lock_drift_deg": drift,
-        "spur_250_dbc": spurs[F_REF],
-        "spur_500_dbc": spurs[2 * F_REF],
-        "pj_pp_ps": 1e12 * jitter,
-        "power_mw": power,
-        "f_out_ghz": 1e-9 * f_out,
+    if len(inside) >= 2:
+        figures["f_out_ghz"] = 1e-9 * (len(inside) - 1) / (inside[-1] - inside[0])
+    return figures, failures, ref, divided
+
+
+# comparison with the model
+
+def profile(setup, band, level):
+    # the band's frequency at levels across the window and close to the preset, each core
+    # free-running from its preset like the held runs
+    wanted = [level - PROFILE_NEAR, level, level + PROFILE_NEAR]
+    for fraction in PROFILE_FRACTIONS:
+        volts = fraction * setup.vdd
+        if all(abs(volts - other) > PROFILE_NEAR for other in wanted):
+            wanted.append(volts)
+    wanted.sort()
+    body, presets, cores, saves = [], [], [], []
+    for index, volts in enumerate(wanted):
+        name = f"p{index}"
+        lines, preset, nets = core_instance(setup, name, band, nearest_tap(setup, volts), volts, "0", "0")
+        body += lines
+        presets.append(preset)
+        vectors = (f"v({nets['clk_out']})", f"v({nets['clk_div']})", f"v(x{name}.vc)")
+        cores.append((volts, vectors))
+        saves += vectors
+    text = deck(setup, f"loop band {band} profile", body, presets, PROFILE_STOP_NS, saves, "profile.dat")
+    columns = run(setup, "profile", text, PROFILE_STOP_NS)
+    table = []
+    for volts, vectors in cores:
+        frequency, mean_vc = free_running(setup, columns, *vectors, HELD_MEASURE_NS * 1e-9, PROFILE_STOP_NS * 1e-9,
+                                          f"profile at {volts:.4f} V")
+        table.append((mean_vc, frequency))
+        print(f"profile: preset {volts:.5f} V, mean vc {mean_vc:.5f} V, {1e-9 * frequency:.5f} GHz", file=sys.stderr)
+    table.sort()
+    if any(high[0] <= low[0] or high[1] <= low[1] for low, high in zip(table, table[1:])):
+        raise BenchError("band profile: frequency does not rise with the control voltage "
+                         + ", ".join(f"{vc:.4f} V {1e-9 * f:.4f} GHz" for vc, f in table))
+    return table
+
+
+def step_figures(ref, divided):
+    # a slip or a phase that never settles leaves the agreement rows without a figure
+    if cycle_slips(ref, divided, F_REF):
+        return "slipped a cycle"
+    times, phase = phase_deg(ref, divided, F_REF)
+    start, stop = final_window(ref[0])
+    try:
+        return step_response(times, phase, ref[0], start, stop)
+    except MeasureError as error:
+        if "never settles" not in str(error):
+            raise
+        return str(error)
+
+
+def model_run(setup, band, level, lead_deg, table):
+    try:
+        import model_sim
+    except ImportError as error:
+        raise BenchError(f"the model driver cannot be loaded ({error})") from None
+    try:
+        return model_phase_step(model_sim, setup, band, level, lead_deg, table)
+    except model_sim.ModelError as error:
+        raise BenchError(f"model: {error}") from None
+
+
+def model_phase_step(model_sim, setup, band, level, lead_deg, table):
+    r1, r2, c, c3 = model_sim.filter_from_netlist(setup.netlist)
+    params = {
+        "vdd": setup.vdd, "r1": r1, "r2": r2, "c": c, "c3": c3,
+        "pd_high": setup.vdd, "pd_low": 0.0,
+        "vc_point": [vc for vc, _ in table],
+        "f_osc": {band: [f for _, f in table]},
+        # hold and window values are not used by the phase step
+        "hold_level": [setup.tap_volts(tap) for tap in range(TAPS)],
+        "hold_r": 1e3,
+        "win_hi": 0.75 * setup.vdd, "win_lo": 0.25 * setup.vdd,
     }
+    path = setup.work / "model_params.txt"
+    model_sim.write_params(path, params)
+    executable = model_sim.build(setup.work / "model_build")
+    edges = setup.work / "model_edges.txt"
+    if edges.exists():
+        edges.unlink()
+    stop_ns = RELEASE_NS + (SETTLE_CYCLES + 2) * REF_PERIOD * 1e9
+    model_sim.run(executable, path, "phase_step", band=band, vc=f"{level:.6f}", phase_deg=f"{lead_deg:.4f}",
+                  release_ns=f"{RELEASE_NS:g}", stop_ns=f"{stop_ns:.1f}", edges_out=str(edges))
+    return load_edges(edges)
+
+
+def compare(setup, band, level, lead_deg, ref, divided):
+    table = profile(setup, band, level)
+    model_ref, model_divided = model_run(setup, band, level, lead_deg, table)
+    figures, misses = {}, []
+    for tag, edges in (("schematic", (ref, divided)), ("model", (model_ref, model_divided))):
+        found = step_figures(*edges)
+        if isinstance(found, str):
+            misses.append(f"the {tag} run {found}")
+            continue
+        figures[f"phase_settle_ns_{tag}"] = 1e9 * found[0]
+        figures[f"phase_overshoot_pct_{tag}"] = 100.0 * found[1]
+    if misses:
+        return figures, misses
+
+    settle = figures["phase_settle_ns_schematic"], figures["phase_settle_ns_model"]
+    figures["phase_settle_err_pct"] = 100.0 * abs(settle[1] - settle[0]) / settle[0]
+    overshoot = figures["phase_overshoot_pct_schematic"], figures["phase_overshoot_pct_model"]
+    if overshoot[0] > 0:
+        figures["phase_overshoot_err_pct"] = 100.0 * abs(overshoot[1] - overshoot[0]) / overshoot[0]
+    elif overshoot[1] == 0:
+        figures["phase_overshoot_err_pct"] = 0.0
+    else:
+        raise MeasureError("the schematic run has no overshoot and the model has, so their ratio is undefined")
+    return figures, misses
 
 
 def main():
     setup = Setup()
-    band, spot, frequency = choose_band(setup)
-    tap = min(max(round(spot), 0), TAPS - 1)
+    band, _, frequency = choose_band(setup)
+    level, divided = find_level(setup, band, frequency)
+    lock_deg = 180.0 * level / setup.vdd
 
-    # one or two held runs refine the tap between the sweep's points
-    points = tap_curve(frequency, band)
-    slope = (points[-1] - points[0]) / (SWEEP_TAPS[-1] - SWEEP_TAPS[0])
-    tried = {}
-    for _ in range(3):
-        held, divided = held_start(setup, band, tap)
-        tried[tap] = (held, divided)
-        better = min(max(round(tap + (F_TARGET - held) / slope), 0), TAPS - 1)
-        if better == tap or better in tried:
-            break
-        tap = better
-    tap = min(tried, key=lambda k: abs(tried[k][0] - F_TARGET))
-    ref_start = place_reference(setup, tap, tried[tap][1])
-    figures = closed_loop(setup, band, tap, ref_start)
+    # the worst rounding starts half a tap step low, with the reference placed as for the level itself
+    start_level = level
+    if setup.worst_rounding:
+        start_level = level - 0.5 * (setup.tap_volts(TAPS - 1) - setup.tap_volts(0)) / (TAPS - 1)
+        _, _, divided = held_start(setup, band, nearest_tap(setup, start_level), start_level, HELD_RUNS)
+    tap = nearest_tap(setup, start_level)
+    ref_start = place_reference(lock_deg, divided)
+    figures, failures, ref, divided = closed_loop(setup, band, tap, start_level, ref_start)
     for name in ("lock_drift_deg", "spur_250_dbc", "spur_500_dbc", "pj_pp_ps", "power_mw"):
-        print(f"{name} = {figures[name]:.4f}")
+        if name in figures:
+            print(f"{name} = {figures[name]:.4f}")
     print(f"band = {band}")
-    print(f"tap = {tap}")
-    print(f"f_out_ghz = {figures['f_out_ghz']:.5f}")
+    print(f"level_v = {level:.5f}")
+    print(f"start_v = {start_level:.5f}")
+    if "f_out_ghz" in figures:
+        print(f"f_out_ghz = {figures['f_out_ghz']:.5f}")
+    sys.stdout.flush()
+
+    misses = []
+    try:
+        agreement, misses = compare(setup, band, start_level, lock_deg + PHASE_OFFSET_DEG, ref, divided)
+        for name, value in agreement.items():
+            print(f"{name} = {value:.4f}")
+    except (BenchError, MeasureError, SimulationError) as error:
+        failures.append(f"phase step comparison: {error}")
+    for miss in misses:
+        print(f"loop: after the phase step {miss}, so there is no agreement figure", file=sys.stderr)
+    if failures:
+        raise BenchError("; ".join(failures))
 
 
 if __name__ == "__main__":

@@ -378,3 +378,17 @@ def load_edges(path):
         if np.any(np.diff(found[kind]) <= 0):
             raise MeasureError(f"{path}: the {name} edges do not increase")
     return np.array(found["r"]), np.array(found["d"])
+
+
+def cycle_slips(ref_edges, div_edges, f_ref):
+    ref = _edges("ref_edges", ref_edges)
+    div = _edges("div_edges", div_edges)
+    f_ref = _positive("f_ref", f_ref)
+    if len(div) == 0:
+        raise MeasureError("no divided clock edges")
+    period = 1.0 / f_ref
+    ref = ref[(ref > div[0] - period) & (ref <= div[-1])]
+    if len(ref) == 0:
+        raise MeasureError("no reference edge lies within the divided clock's edges")
+    delay = div[np.searchsorted(div, ref, side="left")] - ref
+    return int(np.count_nonzero(delay >= period))

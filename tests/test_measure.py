@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from measure import (  # noqa: E402
     MeasureError,
     crossings,
+    cycle_slips,
     duty_pct,
     load_wrdata,
     load_edges,
@@ -331,6 +332,18 @@ def test_step_from_edges():
     settle, overshoot = step_response(times, phase, ref[0], ref[0] + 94 * REF, ref[0] + 110 * REF)
     assert settle == pytest.approx(tau * math.log(20.0), rel=0.02)
     assert overshoot == pytest.approx(0.0, abs=1e-3)
+
+
+def test_cycle_slips_counted():
+    ref = 12e-9 + REF * np.arange(40)
+    div = ref + 0.3 * REF
+    assert cycle_slips(ref, div, 1 / REF) == 0
+    assert cycle_slips(ref, np.delete(div, [10, 25]), 1 / REF) == 2
+    assert cycle_slips(ref, np.delete(div, [10, 11, 12]), 1 / REF) == 3
+    with pytest.raises(MeasureError):
+        cycle_slips(ref, [], 1 / REF)
+    with pytest.raises(MeasureError):
+        cycle_slips(ref, div[::-1], 1 / REF)
 
 
 # model edge files

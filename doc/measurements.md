@@ -22,6 +22,8 @@ Edge times are linear interpolations between the samples on either side of the l
 | `spurs_dbc(t, v, f_carrier, offsets, t_start, t_stop)` | dict of offset to dBc | For each offset, the larger of the lower and upper sideband amplitude relative to the carrier's fundamental, 20·log10 of the ratio, from a rectangular window. | 20 samples a carrier period |
 | `mean_power_mw(t, i_supply, vdd, t_start, t_stop)` | mW | Trapezoid time average of −i_supply·vdd over the window, with the ends interpolated. | window inside the data |
 | `duty_pct(t, v, level, t_start, t_stop)` | % | Mean over whole periods (consecutive rising crossings in the window) of the share of the period during which v is above `level`. | 2 whole periods |
+| `cycle_slips(ref_edges, div_edges, f_ref)` | count | Reference periods inside the divided record that hold no divided edge, with the edges chosen as in `phase_deg`. | 1 reference edge inside the divided record |
+| `step_response(times, values, t_step, t_start, t_stop, band=0.05)` | settling time (s), overshoot (share of the step) | Response of a sampled signal (the phase from `phase_deg`) to a step that starts at `t_step`. See below. | 4 samples in the final window |
 
 ### Phase
 
@@ -33,9 +35,19 @@ The window must hold a whole number of periods of the carrier and of every offse
 
 The carrier must be a rail-to-rail clock at `f_carrier`, so its fundamental is about 0.64 of the swing. A fundamental below 0.25 of the swing means a wrong frequency or a stopped clock, and the function raises. Every offset must lie below the carrier.
 
+### Step response
+
+The final value is the mean of the samples in the final window (t_start ≤ t < t_stop), which must start after `t_step`. The step is the first sample at or after `t_step` less the final value. The settling time is measured from `t_step` to the moment the signal enters the band of ±5 % of the step around the final value for the last time, found by linear interpolation between the last sample outside the band and the next one. The overshoot is the largest excursion past the final value, on the side away from the first sample, as a share of the step, and is 0 when the signal never crosses the final value. Only the samples from `t_step` to `t_stop` are used.
+
+The function raises when a sample inside the final window, or the last sample used, lies outside the band (the signal never settles), when the first sample already equals the final value, when no sample lies between the step and the final window, and on input that `_edges` or `_vector` rejects. Note that a signal still decaying slowly through the final window pulls the final value along with it, so the band is only as good as that window is long against the decay.
+
 ### Power
 
 ngspice reports a voltage source's current as negative while the source delivers power, so the supply current is passed as ngspice gives it. A mean power that is zero or negative means a wrong current and raises.
+
+## Edge files
+
+The model's phase step writes one line for each rising edge, `r TIME` for the reference and `d TIME` for the divided clock, in seconds. `load_edges(path)` returns the reference and divided edge times as two arrays, so that the model's run and the transistor run reach `phase_deg` and `step_response` in the same form. It skips blank lines and rejects a missing file, a line of another form, a time that is not a finite number, fewer than two edges of either kind and edges of one kind that do not increase.
 
 ## Tests
 
@@ -58,3 +70,12 @@ ngspice reports a voltage source's current as negative while the source delivers
 | `test_load_wrdata` | A file in ngspice's own layout (leading space, padded columns) loads with its names and values. |
 | `test_load_wrdata_rejects` | Empty file, header of numbers, repeated names, a non-numeric field, a short row, a NaN, a repeated time and a single row each raise. |
 | `test_load_wrdata_missing_file` | A missing file raises. |
+| `test_step_first_order_decay` | A 45° phase decay with τ = 40 ns, sampled every 4 ns, settles in τ·ln 20 within 2 % with no overshoot. A decay with τ = 8 ns, flat long before the final window, gives an overshoot of exactly 0. |
+| `test_step_damped_sinusoid` | A second-order response with ζ = 0.4 and fn = 10 MHz gives an overshoot of exp(−ζπ/√(1 − ζ²)) = 25.4 % within 3 %, and a settling time within 1.5 ns of the last band exit found on a 10 ps grid. |
+| `test_step_other_sign` | A rising phase and its mirror image give the same figures. A rise past the final value counts as overshoot in both signs, with the value expected from the curve. |
+| `test_step_never_settles` | A sustained 7 MHz ringing and a single 5° disturbance inside the final window raise. |
+| `test_step_garbled_input` | Unequal lengths, reversed times, a NaN, a reversed window, a step after the final window starts, a flat signal, a window past the data and a step time that is not a number each raise. |
+| `test_step_from_edges` | Reference and divided edges whose lag decays from 117° to 72° give the same settling time through `phase_deg`. |
+| `test_cycle_slips_counted` | No slip on a clean pair, 2 and 3 slips with divided edges removed, and a missing or reversed divided record raises. |
+| `test_load_edges` | A file with mixed `r` and `d` lines and a blank line loads in order. |
+| `test_load_edges_rejects` | An empty file, too few edges of one kind, a non-numeric time, an unknown tag, an extra field, decreasing edges, a NaN and a missing file each raise. |
