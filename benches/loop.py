@@ -553,9 +553,11 @@ def model_run(setup, band, level, lead_deg, table):
 
 
 def model_phase_step(model_sim, setup, band, level, lead_deg, table):
-    r1, r2, c, c3 = model_sim.filter_from_netlist(setup.netlist)
+    found = model_sim.filter_from_netlist(setup.netlist)
+    if not isinstance(found, dict):
+        found = dict(zip(("r1", "r2", "c", "c3"), found))
     params = {
-        "vdd": setup.vdd, "r1": r1, "r2": r2, "c": c, "c3": c3,
+        "vdd": setup.vdd, "r1": found["r1"], "r2": found["r2"], "c": found["c"], "c3": found["c3"],
         "pd_high": setup.vdd, "pd_low": 0.0,
         "vc_point": [vc for vc, _ in table],
         "f_osc": {band: [f for _, f in table]},

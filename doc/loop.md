@@ -19,16 +19,18 @@ The analog side of Jinrel is the parent subcircuit jinrel_core (circuits/jinrel_
 
 benches/loop.py is the command bench `loop` of signoff/loop.toml. It lists every leaf block as a cell and includes circuits/relax_osc.sp and circuits/jinrel_core.sp by absolute path. Its decks are written to $SIGNOFF_DIR and run one at a time, with trap integration and a maximum step of 2.5 ps.
 
-Every deck drives the core in the same way. Logic inputs (t1 to t15, s0, s1, l0 to l3, hold, en) come through 1 kΩ from a bench rail or a PWL source. Each port carries 0.5 fF·wire_scale, clk_out drives 20 fF, and clk_div, vc_hi and vc_lo drive 1 fF each. The core has a supply source of its own, so the power figure covers the core alone. The reference is a pulse source with 20 ps edges that passes through the kit's BUFx2_ASAP7_75t_R on the bench supply. That cell is copied from the kit's CDL netlist into $SIGNOFF_DIR at run time, with its devices renamed from M to N for the OSDI models.
+Every deck drives the core in the same way. Logic inputs (t1 to t15, s0, s1, l0 to l3, hold, en) come through 1 kΩ from a bench rail. Each port carries 0.5 fF·wire_scale, clk_out drives 20 fF, and clk_div, vc_hi and vc_lo drive 1 fF each. The core has a supply source of its own, so the power figure covers the core alone. The reference is a pulse source with 20 ps edges that passes through the kit's BUFx2_ASAP7_75t_R on the bench supply. That cell is copied from the kit's CDL netlist into $SIGNOFF_DIR at run time, with its devices renamed from M to N for the OSDI models.
 
-Every transient starts under `uic` from preset nodes. The filter nodes vc and vcap are preset to the level of the chosen hold tap, and the oscillator's latch to q low and qb high. The latch preset is needed because the oscillator's DC solution has q and qb both high with both ramps charged, and it does not start from there. Starting under `uic` is needed because the operating point of several cores in parallel does not converge.
+Every deck starts under `uic` from preset nodes. The filter nodes vc and vcap are preset to one level, and the oscillator's latch to q low and qb high. The latch preset is needed because the oscillator's DC solution has q and qb both high with both ramps charged, and it does not start from there. Starting under `uic` is needed because the operating point of several cores in parallel does not converge.
 
 ### Start of the run
 
-1. Hold levels. An operating-point run of vc_hold and loop_filter, with the detector side of R1 at VDD/2 (the detector's mean while the reference is low), gives the ladder's level at each of the 16 taps. These levels are the presets of every later deck. At ss_hot they lie up to 4.4 mV from the ideal (0.3 + 0.4·k/15)·VDD.
+The loop deck starts at the level of vc where the chosen band runs at 2.0 GHz, with hold low from the start, so that the run is the 45° phase step alone. A start at a hold tap would add the tap's rounding, up to half a tap step, which the filter's slow tail then carries into the drift window. The tap start belongs to the cold start, which the model covers.
+
+1. Hold levels. An operating-point run of vc_hold and loop_filter, with the detector side of R1 at VDD/2 (the detector's mean while the reference is low), gives the ladder's level at each of the 16 taps. The sweep's cores are preset to these levels. At ss_hot they lie up to 4.4 mV from the ideal (0.3 + 0.4·k/15)·VDD.
 2. Band. Cores in hold (hold high, reference low) run side by side for 8 ns at taps 0 and 15, and the clk_out frequency is taken from its rising edges over the last 6 ns. Band 8 runs first. From its frequency at mid-window the bench guesses the band that puts 2.0 GHz in the middle of the window, assuming a 12 % band step, and runs that band and its neighbours. For each band the tap of 2.0 GHz is interpolated, and the band whose tap lies nearest 7.5 is kept once both of its neighbours have been run (five rounds at most).
-3. Tap. A held run of the loop deck itself (hold high, reference low, 18 ns) measures the frequency at the interpolated tap. If the band's mean slope points to a tap nearer 2.0 GHz, that tap is run as well (three held runs at most), and the tap nearest 2.0 GHz is kept.
-4. Reference. The loop deck is the held run's deck with two sources moved, so it repeats the held run up to the release. Hold falls at 10 ns. The reference's first rising edge is placed one lock phase plus 45° ahead of the first clk_div rising edge after the release, where the lock phase is 180·v_tap/VDD, so the loop always starts with the divided clock 45° late. The filter's zero and pole near 1/(R2·C) leave a tail of about 160 ns, in which the tap's error and the pull-in can add.
+3. Level. The first guess is the level of 2.0 GHz interpolated between the band's two sweep points. A held run of the loop deck itself (hold low, reference held off, 18 ns) starts with vc and vcap at that level. Its frequency is taken over the whole clk_div periods from 6 ns to the end, as eight clk_out periods each (the count is checked), and the mean of vc over the same span is recorded, because the detector pulls vc towards VDD/2 through R1 while the reference is low. The next level is the mean vc plus the frequency error divided by the slope (the sweep's slope for the first step, then the slope between the last two held runs). The search stops when the next level lies within 0.25 mV of the present one. After four held runs it keeps the run closest to that, which must be within 1 mV. The hold code is set to the tap nearest the level, and it matters only through the hold gates' leakage.
+4. Reference. The loop deck is the last held run's deck with the reference moved in, so it repeats the held run up to the first reference edge. That edge is placed one lock phase plus 45° ahead of the first clk_div rising edge after 10 ns, where the lock phase is 180·v/VDD at the level v of step 3, so the loop always starts with the divided clock 45° late.
 
 The run lasts 142 reference cycles from the first reference edge, about 580 ns. The measurement window is the 32 reference cycles (128 ns) that start 110 cycles after the first reference edge, which leaves the loop about 450 ns to settle.
 
@@ -38,10 +40,31 @@ The run lasts 142 reference cycles from the first reference edge, about 580 ns. 
 | spur_250_dbc, spur_500_dbc | larger sideband of clk_out at ±250 and ±500 MHz against the 2.0 GHz carrier, over the window |
 | pj_pp_ps | peak-to-peak period of clk_out over the window |
 | power_mw | mean power of the core's supply over the window |
-| band, tap | chosen band code and hold tap (information) |
+| phase_settle_err_pct | 100·(model − schematic)/schematic for the settling time of the phase step, as a magnitude |
+| phase_overshoot_err_pct | the same for the overshoot |
+| phase_settle_ns_schematic, phase_settle_ns_model | settling time of each run (information) |
+| phase_overshoot_pct_schematic, phase_overshoot_pct_model | overshoot of each run (information) |
+| band | chosen band code (information) |
+| level_v | the 2.0 GHz level of step 3 (information) |
+| start_v | the preset of vc and vcap in the loop deck, equal to level_v unless LOOP_ROUNDING is set (information) |
 | f_out_ghz | mean clk_out frequency over the window (information) |
 
-The figures come from benches/measure.py. The bench exits non-zero when ngspice exits non-zero, when a log reports an abort, a failed operating point or a time step that is too small, when the data stop before the end of a run, or when a figure cannot be measured (a cycle slip included).
+The figures come from benches/measure.py. The bench exits non-zero when ngspice or the model fails, when a log reports an abort, a failed operating point or a time step that is too small, when the data stop before the end of a run, or when a figure of the transistor run cannot be measured (a cycle slip included). It prints every figure it has before it exits. The held runs and the band profile are listed on stderr, which signoff keeps in command.log.
+
+### Comparison with the model
+
+After the loop deck, the same script measures the band in use and runs the model's phase step from the same start.
+
+1. Band profile. One deck runs cores of the chosen band side by side for 16 ns, each free-running from its own preset with hold low and the reference low, like the held runs. The presets are the level of step 3, that level ±8 mV, and 0.3, 0.4, 0.6 and 0.7·VDD where they lie more than 8 mV from those three. Each core gives its mean vc and its frequency over whole clk_div periods from 6 ns, and the table must rise in both.
+2. Parameters. `model_sim.write_params` writes the profile as vc_point and f_osc of the one band, the filter from `model_sim.filter_from_netlist` on the corner's cell netlist, VDD, and the detector levels at the rails (pd_high = VDD, pd_low = 0). The hold levels are the ladder's levels of step 1, hold_r is 1 kOhm and the window thresholds are 0.25 and 0.75·VDD. The phase step uses none of these, but the file must hold them. div_delay is left out.
+3. Model run. The model is built in $SIGNOFF_DIR with `model_sim.build` and run with `+case=phase_step`: the same band, vc and vcap preset to start_v, the release at 10 ns, and the reference's first edge one lock phase plus 45° ahead of the next clk_div edge, as in the transistor deck. It runs for 10 ns plus 112 reference periods and writes its edges.
+4. Figures. Both runs' reference and divided edges go through `phase_deg` and `step_response` of benches/measure.py. The step starts at each run's first reference edge. The final value is the mean phase over that run's drift window (the 16 reference cycles that end 109.5 cycles after its first reference edge), and the settling band is ±5 % of the step.
+
+A cycle slip in either run, or a phase that never settles inside its band, gives no agreement figure, so both agreement rows fail as missing. The bench then prints the other figures, says on stderr which run slipped or did not settle, and exits 0. If the schematic run has no overshoot, phase_overshoot_err_pct is 0 when the model has none either and is missing otherwise.
+
+### Rounding option
+
+The environment variable LOOP_ROUNDING, empty by default and never set by sign-off, is for design work only. `LOOP_ROUNDING=worst` presets vc and vcap half a tap step (0.4·VDD/30, 8.9 mV at ss_hot) below the 2.0 GHz level, as a start from the nearest tap could at its worst. The low side is used because the oscillator then runs slow, so its error adds to the 45° lag and the filter's tail is longest. One more held run at that preset places the reference, while the lock phase is still taken from the 2.0 GHz level, and the model runs from the same preset.
 
 ### Behavioural stand-ins
 
