@@ -30,7 +30,7 @@ The loop deck starts at the level of vc where the chosen band runs at 2.0 GHz, w
 1. Hold levels. An operating-point run of vc_hold and loop_filter, with the detector side of R1 at VDD/2 (the detector's mean while the reference is low), gives the ladder's level at each of the 16 taps. The sweep's cores are preset to these levels. At ss_hot they lie up to 4.4 mV from the ideal (0.3 + 0.4·k/15)·VDD.
 2. Band. Cores in hold (hold high, reference low) run side by side for 8 ns at taps 0 and 15, and the clk_out frequency is taken from its rising edges over the last 6 ns. Band 8 runs first. From its frequency at mid-window the bench guesses the band that puts 2.0 GHz in the middle of the window, assuming a 12 % band step, and runs that band and its neighbours. For each band the tap of 2.0 GHz is interpolated, and the band whose tap lies nearest 7.5 is kept once both of its neighbours have been run (five rounds at most).
 3. Level. The first guess is the level of 2.0 GHz interpolated between the band's two sweep points. A held run of the loop deck itself (hold low, reference held off, 18 ns) starts with vc and vcap at that level. Its frequency is taken over the whole clk_div periods from 6 ns to the end, as eight clk_out periods each (the count is checked), and the mean of vc over the same span is recorded, because the detector pulls vc towards VDD/2 through R1 while the reference is low. The next level is the mean vc plus the frequency error divided by the slope (the sweep's slope for the first step, then the slope between the last two held runs). The search stops when the next level lies within 0.25 mV of the present one. After four held runs it keeps the run closest to that, which must be within 1 mV. The hold code is set to the tap nearest the level, and it matters only through the hold gates' leakage.
-4. Reference. The loop deck is the last held run's deck with the reference moved in, so it repeats the held run up to the first reference edge. That edge is placed one lock phase plus 45° ahead of the first clk_div rising edge after 10 ns, where the lock phase is 180·v/VDD at the level v of step 3, so the loop always starts with the divided clock 45° late.
+4. Reference. The loop deck is the kept held run's deck with the reference moved in, so it repeats the held run up to the first reference edge. That edge is placed one lock phase plus 45° ahead of the first clk_div rising edge after 10 ns, where the lock phase is 180·v/VDD at the level v of step 3, so the loop always starts with the divided clock 45° late.
 
 The run lasts 142 reference cycles from the first reference edge, about 580 ns. The measurement window is the 32 reference cycles (128 ns) that start 110 cycles after the first reference edge, which leaves the loop about 450 ns to settle.
 
@@ -74,7 +74,30 @@ The environment variable LOOP_BEHAV, empty by default and never set by sign-off,
 
 ## Results
 
-All blocks on transistors, N = 8. The ff_cold row comes from the same script run outside signoff with a header of the same corner settings. These runs predate the start-up breaker in ramp_core (see the oscillator reference), which loads each ramp with one more drain and lowers the top band by about 5 %. The figures of the present circuits are those of the sign-off run in the README.
+All blocks on transistors, N = 8, started from the interpolated 2.0 GHz level. The tt row comes from `signoff sim signoff/jinrel.toml loop --corner tt` and the first ss_hot row from the same command at ss_hot. The ff_cold row and the second ss_hot row come from the same script run outside signoff, with the header, cell netlist, start-up file and environment of a signoff run at that corner, because two runs of one bench under `signoff sim` share a folder. Every figure is a schematic figure.
+
+| Corner | Start | Band | level_v (V) | lock_drift_deg | spur_250_dbc | spur_500_dbc | pj_pp_ps | power_mw |
+|---|---|---|---|---|---|---|---|---|
+| tt | level | 8 | 0.37779 | 0.408 | −72.7 | −54.4 | 0.89 | 0.306 |
+| ss_hot | level | 4 | 0.28674 | 0.133 | −70.6 | −61.5 | 0.46 | 0.229 |
+| ss_hot | worst rounding (0.27805 V) | 4 | 0.28674 | 1.185 | −59.4 | −56.8 | 0.49 | 0.229 |
+| ff_cold | level | 12 | 0.38063 | 0.208 | −74.2 | −48.8 | 1.74 | 0.411 |
+
+From the 2.0 GHz level every figure meets its limit. The second ss_hot row is the design-only start of `LOOP_ROUNDING=worst` and shows what a tap start can do at that corner: its drift exceeds the limit of 1.0°, and the slow tail also lifts the ±250 MHz spur by 11 dB. The drift that remains at the level is the phase step's own tail, because the 45° pull-in moves vcap by a few millivolts. At ss_hot it also holds the rise of the hold circuit's leakage (see the design failures below).
+
+### Phase step against the model
+
+| Corner | Run | phase_settle_ns_schematic | phase_settle_ns_model | phase_settle_err_pct | phase_overshoot_pct_schematic | phase_overshoot_pct_model | phase_overshoot_err_pct |
+|---|---|---|---|---|---|---|---|
+| tt | signoff sim | 224.3 | 213.9 | 4.7 | 10.31 | 9.83 | 4.6 |
+| ff_cold | outside signoff | 216.9 | 208.2 | 4.0 | 13.85 | 12.86 | 7.2 |
+SS_HOT_ROW
+
+The model figures are model figures and the others schematic figures, from the same bench run. At tt and ff_cold both agreement figures meet the specification's 20 %. SS_HOT_TEXT
+
+### Start from a hold tap
+
+Before the preset start, the loop deck began with hold high at the tap nearest 2.0 GHz and released it at 10 ns. Those runs predate the start-up breaker in ramp_core (see the oscillator reference) and the hold circuit's code buffers.
 
 | Corner | vc_hold | Band | Tap | lock_drift_deg | spur_250_dbc | spur_500_dbc | pj_pp_ps | power_mw |
 |---|---|---|---|---|---|---|---|---|
@@ -83,7 +106,7 @@ All blocks on transistors, N = 8. The ff_cold row comes from the same script run
 | ss_hot | 80 devices | 5 | 11 | 0.94 | −62.3 | −59.4 | 0.36 | 0.24 |
 | ff_cold | 80 devices | 12 | 7 | 0.034 | −70.8 | −48.1 | 1.75 | 0.40 |
 
-Every figure meets its limit. The drift at ss_hot is close to its limit of 1.0°, because the loop is slowest there (lower Kv/f, and R and C 20 % up) and the filter's tail has not died out before the drift window. The same ss_hot deck with the earlier vc_hold gave 0.59°, which shows how far the tail depends on the start.
+The tap's rounding decided the drift there. The sign-off run of commit 8730daa (README) gave 0.358° at tt and 0.335° at ss_hot (band 4), against 0.010° and 0.94° in the rows above.
 
 ## Swap sequence
 
@@ -107,14 +130,31 @@ In the stand-in steps the drift is set mostly by the slow tail of the filter and
 
 ## CPU time
 
-| Run | vc_hold | Transistors | Whole bench | Loop deck | Time points of the loop deck |
+| Run | Start | Transistors | Whole bench | Loop deck | Time points of the loop deck |
 |---|---|---|---|---|---|
-| tt, `signoff sim signoff/jinrel.toml loop --corner tt` | 196 devices | 368 | 35.0 min | 30.6 min | 234 110 |
-| tt, `signoff sim signoff/jinrel.toml loop --corner tt` | 80 devices | 252 | 22.4 min | 19.1 min | 234 111 |
-| ss_hot, `signoff sim signoff/jinrel.toml loop --corner ss_hot` | 80 devices | 252 | 25.7 min | 21.5 min | 234 058 |
-| ff_cold, same script outside signoff | 80 devices | 252 | 26.3 min | 21.7 min | 234 468 |
+| tt, `signoff sim signoff/jinrel.toml loop --corner tt` | level, with the model | 268 | 24.2 min | 15.8 min | 234 048 |
+| ss_hot, `signoff sim signoff/jinrel.toml loop --corner ss_hot` | level, model not yet merged | 268 | 23.4 min | 14.9 min | 234 149 |
+| ss_hot, outside signoff, `LOOP_ROUNDING=worst` | worst rounding, model not yet merged | 268 | 23.1 min | 14.9 min | 234 176 |
+| ff_cold, outside signoff | level, with the model | 268 | 26.1 min | 16.1 min | 234 050 |
+SS_HOT_CPU
+| tt, `signoff sim signoff/jinrel.toml loop --corner tt` | tap, 196-device vc_hold | 368 | 35.0 min | 30.6 min | 234 110 |
+| tt, `signoff sim signoff/jinrel.toml loop --corner tt` | tap | 252 | 22.4 min | 19.1 min | 234 111 |
+| ss_hot, `signoff sim signoff/jinrel.toml loop --corner ss_hot` | tap | 252 | 25.7 min | 21.5 min | 234 058 |
+| ff_cold, outside signoff | tap | 252 | 26.3 min | 21.7 min | 234 468 |
 
-The bench's CPU time is that of /usr/bin/time around signoff sim, and the loop deck's is ngspice's analysis time from its log (`rusage all`). Every run shared the machine with another run of this bench for part or all of its time. The time points are set by the 2.5 ps step limit, so the CPU time follows the transistor count. The rest of the bench (hold levels, two or three sweep runs and one held run) takes about 4 minutes. With the first vc_hold the tt run exceeded 30 minutes. With the present vc_hold every corner stays under 30 minutes. `minutes = 60` in signoff/loop.toml leaves room for a loaded machine.
+The bench's CPU time is that of /usr/bin/time around signoff sim or the script, and each deck's is ngspice's analysis time from its log (`rusage all`). Every run shared the machine with another run of this bench and with other work. The time points are set by the 2.5 ps step limit, so the CPU time follows the transistor count. The loop deck of the present runs took less CPU time than the tap runs with 16 more transistors and the same number of time points, so the two sets were timed under different machine loads and compare only roughly. The two ss_hot runs of the first set stopped at the model, before it was merged, so they lack its build and run (about 0.4 minutes at tt).
+
+The decks of the tt run:
+
+| Deck | Cores | Length | CPU |
+|---|---|---|---|
+| sweep0 (band 8) | 2 | 8 ns | 0.5 min |
+| sweep1 (bands 7 and 9) | 4 | 8 ns | 1.2 min |
+| held0, held1 | 1 each | 18 ns | 0.5 and 0.6 min |
+| loop | 1 | 581 ns | 15.8 min |
+| profile | 7 | 16 ns | 5.2 min |
+
+The hold levels, the model's build with Verilator and its run take the remaining 0.4 minutes. The band profile is the largest cost after the loop deck, because its seven cores run side by side at one shared time step. Every corner stays under 30 minutes. `minutes = 60` in signoff/loop.toml leaves room for a loaded machine.
 
 ## Design failures met
 
@@ -126,8 +166,10 @@ The bench's CPU time is that of /usr/bin/time around signoff sim, and the loop d
 
 **XSPICE bridge delay.** adc_bridge rejects delays below 1 ps, so the stand-in bridges use 1 ps.
 
-**Filter tail.** The lag-lead filter leaves a closed-loop tail with a time constant of about 160 ns, set by the zero at 1/(R2·C). An offset Δ between the preset vcap and the lock level of vc shows as a phase error of about 180·(R1/R2)·Δ/VDD that decays along this tail (10° for 5 mV at tt). The 45° pull-in also moves vcap by a few millivolts. With the offset on the lagging side, the two added in one early run and gave a drift of 0.84° at tt. For a time the bench chose the side that moves vcap towards its lock level. That choice favours the measurement, so the bench went back to a fixed lagging offset. At tt and ss_hot the two rules pick the same side (the tt and ss_hot rows below came out identical under both), and the tail is shortest at ff_cold.
+**Filter tail.** The lag-lead filter leaves a closed-loop tail with a time constant of about 160 ns, set by the zero at 1/(R2·C). An offset Δ between the preset vcap and the lock level of vc shows as a phase error of about 180·(R1/R2)·Δ/VDD that decays along this tail (10° for 5 mV at tt). The 45° pull-in also moves vcap by a few millivolts. With the offset on the lagging side, the two added in one early run and gave a drift of 0.84° at tt. For a time the bench chose the side that moves vcap towards its lock level. That choice favours the measurement, so the bench went back to a fixed lagging offset. At tt and ss_hot the two rules picked the same side (the tt and ss_hot tap-start rows came out identical under both), and the tail is shortest at ff_cold. The loop deck no longer starts at a tap, and `LOOP_ROUNDING=worst` keeps the lagging side.
 
-**Hold levels off the ideal.** The transistor ladder's levels lie up to 4.4 mV from the ideal taps at ss_hot, and vcap, preset to the ideal, would then carry that error into the tail. The presets are now the ladder's own levels from an operating-point run.
+**Hold levels off the ideal.** The transistor ladder's levels lie up to 4.4 mV from the ideal taps at ss_hot, and vcap, preset to the ideal, would then carry that error into the tail. The sweep's presets are now the ladder's own levels from an operating-point run.
 
 **Sweep settling check.** In hold, the detector still drives vc through R1, and the clk_out frequency moves by about ±0.3 % at the divided rate. The check that the sweep's frequency has settled compares the two halves of the window within 1 %.
+
+**Drift set by the tap's rounding.** From a hold tap, lock_drift_deg at ss_hot was 0.94° in one run and 0.335° in another against a limit of 1.0°. The tap lies up to half a tap step (8.9 mV at ss_hot) from the level of 2.0 GHz, and that offset excites the filter's tail of 160 to 230 ns, which is still moving in the drift window. The loop deck now presets vc and vcap at the interpolated 2.0 GHz level with hold low, and the tap start is left to the model's cold start. The same ss_hot deck gives 0.133° from the level and 1.185° from the worst rounding.
