@@ -425,7 +425,8 @@ def find_level(setup, band, frequency):
             raise BenchError(f"band {band}: the 2.0 GHz level moved to {target:.4f} V, outside the tuning window")
         level = target
 
-    # the step jitters by a time step in the stand-in dividers, so the closest run is kept
+    # the stand-in dividers jitter by a time step, which can keep the search from settling,
+    # so the closest run is kept
     best = min(found, key=lambda run: abs(run[4] - run[0]))
     if abs(best[4] - best[0]) > 4 * LEVEL_TOLERANCE:
         raise BenchError(f"band {band}: the 2.0 GHz level did not settle within {4e3 * LEVEL_TOLERANCE:g} mV in "
@@ -600,7 +601,7 @@ def compare(setup, band, level, lead_deg, ref, divided):
     elif overshoot[1] == 0:
         figures["phase_overshoot_err_pct"] = 0.0
     else:
-        raise MeasureError("the schematic run has no overshoot and the model has, so their ratio is undefined")
+        misses.append("the schematic run has no overshoot and the model has, so the overshoot has no ratio")
     return figures, misses
 
 

@@ -60,7 +60,7 @@ After the loop deck, the same script measures the band in use and runs the model
 3. Model run. The model is built in $SIGNOFF_DIR with `model_sim.build` and run with `+case=phase_step`: the same band, vc and vcap preset to start_v, the release at 10 ns, and the reference's first edge one lock phase plus 45° ahead of the next clk_div edge, as in the transistor deck. It runs for 10 ns plus 112 reference periods and writes its edges.
 4. Figures. Both runs' reference and divided edges go through `phase_deg` and `step_response` of benches/measure.py. The step starts at each run's first reference edge. The final value is the mean phase over that run's drift window (the 16 reference cycles that end 109.5 cycles after its first reference edge), and the settling band is ±5 % of the step.
 
-A cycle slip in either run, or a phase that never settles inside its band, gives no agreement figure, so both agreement rows fail as missing. The bench then prints the other figures, says on stderr which run slipped or did not settle, and exits 0. If the schematic run has no overshoot, phase_overshoot_err_pct is 0 when the model has none either and is missing otherwise.
+A cycle slip in either run, or a phase that never settles inside its band, gives no agreement figure, so both agreement rows fail as missing. The bench then prints the other figures, says on stderr which run slipped or did not settle, and exits 0 unless a transistor figure is also missing (a slip in the transistor run leaves lock_drift_deg without a figure as well, and the bench then exits non-zero). If the schematic run has no overshoot, phase_overshoot_err_pct is 0 when the model has none either and is missing otherwise.
 
 ### Rounding option
 
@@ -74,7 +74,7 @@ The environment variable LOOP_BEHAV, empty by default and never set by sign-off,
 
 ## Results
 
-All blocks on transistors, N = 8, started from the interpolated 2.0 GHz level. The tt row comes from `signoff sim signoff/jinrel.toml loop --corner tt` and the first ss_hot row from the same command at ss_hot. The ff_cold row and the second ss_hot row come from the same script run outside signoff, with the header, cell netlist, start-up file and environment of a signoff run at that corner, because two runs of one bench under `signoff sim` share a folder. Every figure is a schematic figure.
+All blocks on transistors, N = 8, started from the interpolated 2.0 GHz level. The tt row comes from `signoff sim signoff/jinrel.toml loop --corner tt` and the first ss_hot row from the same command at ss_hot, which gave the same figures in two runs, before and after the model was merged. The ff_cold row and the second ss_hot row come from the same script run outside signoff, with the header, cell netlist, start-up file and environment of a signoff run at that corner, because two runs of one bench under `signoff sim` share a folder. Every figure is a schematic figure.
 
 | Corner | Start | Band | level_v (V) | lock_drift_deg | spur_250_dbc | spur_500_dbc | pj_pp_ps | power_mw |
 |---|---|---|---|---|---|---|---|---|
@@ -91,9 +91,10 @@ From the 2.0 GHz level every figure meets its limit. The second ss_hot row is th
 |---|---|---|---|---|---|---|---|
 | tt | signoff sim | 224.3 | 213.9 | 4.7 | 10.31 | 9.83 | 4.6 |
 | ff_cold | outside signoff | 216.9 | 208.2 | 4.0 | 13.85 | 12.86 | 7.2 |
-SS_HOT_ROW
+| ss_hot | signoff sim | 93.5 | 226.3 | 142.2 | 4.03 | 8.12 | 101.5 |
+| ss_hot | outside signoff, `LOOP_BEHAV=vc_hold` | 233.9 | 226.5 | 3.2 | 7.59 | 8.13 | 7.2 |
 
-The model figures are model figures and the others schematic figures, from the same bench run. At tt and ff_cold both agreement figures meet the specification's 20 %. SS_HOT_TEXT
+The model figures are model figures and the others schematic figures, from the same bench run. At tt and ff_cold both agreement figures meet the specification's 20 %.At ss_hot both miss it, because the transistor hold circuit leaks into vc and vcap with hold low and the model has no such current (see the design failures below). The last row is the same bench with the behavioural vc_hold, which does not leak, and every other block on transistors. It agrees with the model within 8 %. Its lock_drift_deg was 0.584 and its spur_250_dbc −64.9, because there the filter's tail is not offset by the leakage.
 
 ### Start from a hold tap
 
@@ -136,7 +137,8 @@ In the stand-in steps the drift is set mostly by the slow tail of the filter and
 | ss_hot, `signoff sim signoff/jinrel.toml loop --corner ss_hot` | level, model not yet merged | 268 | 23.4 min | 14.9 min | 234 149 |
 | ss_hot, outside signoff, `LOOP_ROUNDING=worst` | worst rounding, model not yet merged | 268 | 23.1 min | 14.9 min | 234 176 |
 | ff_cold, outside signoff | level, with the model | 268 | 26.1 min | 16.1 min | 234 050 |
-SS_HOT_CPU
+| ss_hot, `signoff sim signoff/jinrel.toml loop --corner ss_hot` | level, with the model | 268 | 29.2 min | 18.1 min | 234 149 |
+| ss_hot, outside signoff, `LOOP_BEHAV=vc_hold` | level, with the model | 172 | 18.8 min | 11.5 min | 234 149 |
 | tt, `signoff sim signoff/jinrel.toml loop --corner tt` | tap, 196-device vc_hold | 368 | 35.0 min | 30.6 min | 234 110 |
 | tt, `signoff sim signoff/jinrel.toml loop --corner tt` | tap | 252 | 22.4 min | 19.1 min | 234 111 |
 | ss_hot, `signoff sim signoff/jinrel.toml loop --corner ss_hot` | tap | 252 | 25.7 min | 21.5 min | 234 058 |
@@ -154,7 +156,7 @@ The decks of the tt run:
 | loop | 1 | 581 ns | 15.8 min |
 | profile | 7 | 16 ns | 5.2 min |
 
-The hold levels, the model's build with Verilator and its run take the remaining 0.4 minutes. The band profile is the largest cost after the loop deck, because its seven cores run side by side at one shared time step. Every corner stays under 30 minutes. `minutes = 60` in signoff/loop.toml leaves room for a loaded machine.
+The hold levels, the model's build with Verilator and its run take the remaining 0.4 minutes. The band profile is the largest cost after the loop deck, because its seven cores run side by side at one shared time step. Every run stayed under 30 minutes, the ss_hot run with the model only just (29.2 minutes, while another run shared the machine). `minutes = 60` in signoff/loop.toml leaves room for a loaded machine.
 
 ## Design failures met
 
@@ -173,3 +175,5 @@ The hold levels, the model's build with Verilator and its run take the remaining
 **Sweep settling check.** In hold, the detector still drives vc through R1, and the clk_out frequency moves by about ±0.3 % at the divided rate. The check that the sweep's frequency has settled compares the two halves of the window within 1 %.
 
 **Drift set by the tap's rounding.** From a hold tap, lock_drift_deg at ss_hot was 0.94° in one run and 0.335° in another against a limit of 1.0°. The tap lies up to half a tap step (8.9 mV at ss_hot) from the level of 2.0 GHz, and that offset excites the filter's tail of 160 to 230 ns, which is still moving in the drift window. The loop deck now presets vc and vcap at the interpolated 2.0 GHz level with hold low, and the tap start is left to the model's cold start. The same ss_hot deck gives 0.133° from the level and 1.185° from the worst rounding.
+
+**Hold leakage missing from the model at ss_hot.** The phase step agrees with the model within 5 % at tt and ff_cold, but at ss_hot the transistor run settles in about 94 ns against the model's 226 ns, with 4.0 % overshoot against 8.1 %. With hold low, the hold circuit's bus floats up to about 0.62 V at ss_hot and its hold gates leak into vc and vcap. In a separate transient of vc_hold alone at ss_hot, with vc and vcap held at 0.28674 V and hold low from the start under `uic` as in the loop deck, the current into the two nodes together was 0.3 nA at 100 ns, 6 nA at 200 ns, 42 nA at 300 ns, 71 nA at 400 ns and 76 nA at 600 ns, split evenly between them. The same transient gave under 0.1 nA at tt and ff_cold. The rising current pushes vcap the way its own tail is relaxing, so the transistor phase flattens about 3° short of the model's. A cycle-averaged linear loop with the corner's filter and band profile reproduces both runs: 227 ns and 7.9 % without the leakage current and 92 ns and 4.6 % with it. The same ss_hot bench with the behavioural vc_hold (`LOOP_BEHAV=vc_hold`, no leakage) and every other block on transistors gave 233.9 ns and 7.59 % against the model's 226.5 ns and 8.13 %, so phase_settle_err_pct 3.2 and phase_overshoot_err_pct 7.2, with lock_drift_deg 0.584. The model's filter, detector and oscillator therefore agree with the transistors at ss_hot, and the missing part is the hold circuit's leakage with hold low. Either the model gains that current (a rise after release to about 38 nA into each of vc and vcap at ss_hot, measured at the corner), or the circuit's leakage is removed, which is the open item hold_leakage. The bus starts at 0 V in the loop deck because of `uic`, but it passes 0.37 V within 50 ns, as it does after a real release from a tap (see the control voltage blocks' reference), so the deck's leakage follows that of a real release within a few tens of nanoseconds.
