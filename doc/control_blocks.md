@@ -94,7 +94,7 @@ Both comparator thresholds are inside 0.25 and 0.75 ± 0.05 VDD at the three cor
 
 **High threshold out of range with a plain skewed inverter.** A sweep of ratioed inverters (SLVT or LVT PMOS of 2 to 8 fins against stacks of one to four LVT or RVT NMOS) put the high trip point at best between 0.694 and 0.802 VDD over the corners, among the runs that completed. It rose when hot, most likely because the PMOS ran near its threshold and the NMOS well above it. Some DC sweeps of the longer RVT stacks did not finish at ff_cold, which is a further reason to keep stacks short. Diode-connected devices in series with the weak side fixed both sides, giving 0.740 to 0.776 VDD high and 0.248 to 0.257 VDD low.
 
-**Leakage after release at ss_hot (open).** With the ladder off, the bus floats up to about 0.61 V at ss_hot, so the open hold gates see up to 0.27 V. With the NAND decoder the bus was there within 50 ns of release and vc drifted 1.7 mV in 500 ns (about 55 nA into 16 pF). The select tree adds the junctions of the whole conducting path to the bus, so it rises more slowly (0.37 V at 50 ns and 0.59 V at 550 ns after release at code 0, from a separate transient of the bench circuit), and the bench drift fell to 0.64 mV. The bus still approaches the same voltage, so in lock the leakage through R1 is still a static offset of about 7 mV on vc. A smaller offset would need the bus held near vc after release, or hold gates of lower leakage with more fins to keep the settling.
+**Leakage after release at ss_hot (open).** With the ladder off, the bus floats up to about 0.61 V at ss_hot, so the open hold gates see up to 0.27 V. With the NAND decoder the bus was there within 50 ns of release and vc drifted 1.7 mV in 500 ns (about 55 nA into 16 pF). The select tree adds the junctions of the whole conducting path to the bus, so it rises more slowly (0.37 V at 50 ns and 0.59 V at 550 ns after release at code 0, from a separate transient of the bench circuit), and the bench drift fell to 0.64 mV. The bus still approaches the same voltage, so in lock the leakage through R1 is still a static offset of about 7 mV on vc. A smaller offset would need the bus held near vc after release, or hold gates of lower leakage with more fins to keep the settling. In the transistor loop at ss_hot the current into vc and vcap grows to about 76 nA within 400 ns of the start, and it changes the phase-step response enough that the model, which has no such current, misses the agreement rows at that corner (see the closed-loop reference). At tt and ff_cold the same current stays under 0.1 nA.
 
 **Decoder cost in the loop deck.** The first hold circuit decoded the code with static NAND2 gates (4 code inverters, 8 predecode gates with inverters, 16 select gates with inverters) and switched each tap with its own transmission gate. Its 196 transistors were half the devices of the transistor loop deck, and since the BSIM-CMG evaluation per device sets that deck's run time, the loop deck took about 35 CPU minutes a corner against a 30-minute aim. The decoder and tap gates were replaced by the select tree (30 gates and 4 inverters), which brought the block to 80 transistors. The tree gates were widened so that the four in series have less resistance than the one 32-fin tap gate that they replace, and every hold figure is equal to or better than before at the three corners. A single transient of the tran bench circuit (code 0 at ss_hot) took 26 s of CPU against 60 s for the first circuit.
 

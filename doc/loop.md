@@ -83,7 +83,7 @@ All blocks on transistors, N = 8, started from the interpolated 2.0 GHz level. T
 | ss_hot | worst rounding (0.27805 V) | 4 | 0.28674 | 1.185 | −59.4 | −56.8 | 0.49 | 0.229 |
 | ff_cold | level | 12 | 0.38063 | 0.208 | −74.2 | −48.8 | 1.74 | 0.411 |
 
-From the 2.0 GHz level every figure meets its limit. The second ss_hot row is the design-only start of `LOOP_ROUNDING=worst` and shows what a tap start can do at that corner: its drift exceeds the limit of 1.0°, and the slow tail also lifts the ±250 MHz spur by 11 dB. The drift that remains at the level is the phase step's own tail, because the 45° pull-in moves vcap by a few millivolts. At ss_hot it also holds the rise of the hold circuit's leakage (see the design failures below).
+From the 2.0 GHz level every figure meets its limit. The second ss_hot row is the design-only start of `LOOP_ROUNDING=worst` and shows what a tap start can do at that corner: its drift exceeds the limit of 1.0°, and the slow tail also lifts the ±250 MHz spur by 11 dB. The drift that remains at the level is the phase step's own tail, because the 45° pull-in moves vcap by a few millivolts. At ss_hot the hold circuit's leakage, which grows through the run, offsets part of that tail (see the design failures below).
 
 ### Phase step against the model
 
@@ -94,7 +94,7 @@ From the 2.0 GHz level every figure meets its limit. The second ss_hot row is th
 | ss_hot | signoff sim | 93.5 | 226.3 | 142.2 | 4.03 | 8.12 | 101.5 |
 | ss_hot | outside signoff, `LOOP_BEHAV=vc_hold` | 233.9 | 226.5 | 3.2 | 7.59 | 8.13 | 7.2 |
 
-The model figures are model figures and the others schematic figures, from the same bench run. At tt and ff_cold both agreement figures meet the specification's 20 %.At ss_hot both miss it, because the transistor hold circuit leaks into vc and vcap with hold low and the model has no such current (see the design failures below). The last row is the same bench with the behavioural vc_hold, which does not leak, and every other block on transistors. It agrees with the model within 8 %. Its lock_drift_deg was 0.584 and its spur_250_dbc −64.9, because there the filter's tail is not offset by the leakage.
+Columns ending in _model hold model figures and the rest schematic figures, each row from one bench run. At tt and ff_cold both agreement figures meet the specification's 20 %. At ss_hot both miss it, because the transistor hold circuit leaks into vc and vcap with hold low and the model has no such current (see the design failures below). The last row is the same bench with the behavioural vc_hold, which does not leak, and every other block on transistors. It agrees with the model within 8 %. Its lock_drift_deg was 0.584 and its spur_250_dbc −64.9, because there the filter's tail is not offset by the leakage.
 
 ### Start from a hold tap
 
