@@ -37,9 +37,9 @@ The carrier must be a rail-to-rail clock at `f_carrier`, so its fundamental is a
 
 ### Step response
 
-The final value is the mean of the samples in the final window (t_start ≤ t < t_stop), which must start after `t_step`. The step is the first sample at or after `t_step` less the final value. The settling time is measured from `t_step` to the moment the signal enters the band of ±5 % of the step around the final value for the last time, found by linear interpolation between the last sample outside the band and the next one. The overshoot is the largest excursion past the final value, on the side away from the first sample, as a share of the step, and is 0 when the signal never crosses the final value. Only the samples from `t_step` to `t_stop` are used.
+The final value is the mean of the samples in the final window (t_start ≤ t < t_stop), which must start after `t_step`. The step is the first sample at or after `t_step` less the final value. The settling time is measured from `t_step` to the moment the signal enters the band of ±5 % of the step (the argument `band`) around the final value for the last time, found by linear interpolation between the last sample outside the band and the next one. The overshoot is the largest excursion past the final value, on the side away from the first sample, as a share of the step, and is 0 when the signal never crosses the final value. Only the samples from `t_step` to `t_stop` are used.
 
-The function raises when a sample inside the final window, or the last sample used, lies outside the band (the signal never settles), when the first sample already equals the final value, when no sample lies between the step and the final window, and on input that `_edges` or `_vector` rejects. Note that a signal still decaying slowly through the final window pulls the final value along with it, so the band is only as good as that window is long against the decay.
+The function raises when a sample inside the final window, or the last sample used, lies outside the band (the signal never settles), when the first sample already equals the final value, when no sample lies between the step and the final window, and on times that do not strictly increase or values that are not finite numbers. Note that a signal still decaying slowly through the final window pulls the final value along with it, so the band is only as good as that window is long against the decay.
 
 ### Power
 
