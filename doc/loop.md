@@ -19,16 +19,18 @@ The analog side of Jinrel is the parent subcircuit jinrel_core (circuits/jinrel_
 
 benches/loop.py is the command bench `loop` of signoff/loop.toml. It lists every leaf block as a cell and includes circuits/relax_osc.sp and circuits/jinrel_core.sp by absolute path. Its decks are written to $SIGNOFF_DIR and run one at a time, with trap integration and a maximum step of 2.5 ps.
 
-Every deck drives the core in the same way. Logic inputs (t1 to t15, s0, s1, l0 to l3, hold, en) come through 1 kΩ from a bench rail or a PWL source. Each port carries 0.5 fF·wire_scale, clk_out drives 20 fF, and clk_div, vc_hi and vc_lo drive 1 fF each. The core has a supply source of its own, so the power figure covers the core alone. The reference is a pulse source with 20 ps edges that passes through the kit's BUFx2_ASAP7_75t_R on the bench supply. That cell is copied from the kit's CDL netlist into $SIGNOFF_DIR at run time, with its devices renamed from M to N for the OSDI models.
+Every deck drives the core in the same way. Logic inputs (t1 to t15, s0, s1, l0 to l3, hold, en) come through 1 kΩ from a bench rail. Each port carries 0.5 fF·wire_scale, clk_out drives 20 fF, and clk_div, vc_hi and vc_lo drive 1 fF each. The core has a supply source of its own, so the power figure covers the core alone. The reference is a pulse source with 20 ps edges that passes through the kit's BUFx2_ASAP7_75t_R on the bench supply. That cell is copied from the kit's CDL netlist into $SIGNOFF_DIR at run time, with its devices renamed from M to N for the OSDI models.
 
-Every transient starts under `uic` from preset nodes. The filter nodes vc and vcap are preset to the level of the chosen hold tap, and the oscillator's latch to q low and qb high. The latch preset is needed because the oscillator's DC solution has q and qb both high with both ramps charged, and it does not start from there. Starting under `uic` is needed because the operating point of several cores in parallel does not converge.
+Every deck starts under `uic` from preset nodes. The filter nodes vc and vcap are preset to one level, and the oscillator's latch to q low and qb high. The latch preset is needed because the oscillator's DC solution has q and qb both high with both ramps charged, and it does not start from there. Starting under `uic` is needed because the operating point of several cores in parallel does not converge.
 
 ### Start of the run
 
-1. Hold levels. An operating-point run of vc_hold and loop_filter, with the detector side of R1 at VDD/2 (the detector's mean while the reference is low), gives the ladder's level at each of the 16 taps. These levels are the presets of every later deck. At ss_hot they lie up to 4.4 mV from the ideal (0.3 + 0.4·k/15)·VDD.
+The loop deck starts at the level of vc where the chosen band runs at 2.0 GHz, with hold low from the start, so that the run is the 45° phase step alone. A start at a hold tap would add the tap's rounding, up to half a tap step, which the filter's slow tail then carries into the drift window. The tap start belongs to the cold start, which the model covers.
+
+1. Hold levels. An operating-point run of vc_hold and loop_filter, with the detector side of R1 at VDD/2 (the detector's mean while the reference is low), gives the ladder's level at each of the 16 taps. The sweep's cores are preset to these levels. At ss_hot they lie up to 4.4 mV from the ideal (0.3 + 0.4·k/15)·VDD.
 2. Band. Cores in hold (hold high, reference low) run side by side for 8 ns at taps 0 and 15, and the clk_out frequency is taken from its rising edges over the last 6 ns. Band 8 runs first. From its frequency at mid-window the bench guesses the band that puts 2.0 GHz in the middle of the window, assuming a 12 % band step, and runs that band and its neighbours. For each band the tap of 2.0 GHz is interpolated, and the band whose tap lies nearest 7.5 is kept once both of its neighbours have been run (five rounds at most).
-3. Tap. A held run of the loop deck itself (hold high, reference low, 18 ns) measures the frequency at the interpolated tap. If the band's mean slope points to a tap nearer 2.0 GHz, that tap is run as well (three held runs at most), and the tap nearest 2.0 GHz is kept.
-4. Reference. The loop deck is the held run's deck with two sources moved, so it repeats the held run up to the release. Hold falls at 10 ns. The reference's first rising edge is placed one lock phase plus 45° ahead of the first clk_div rising edge after the release, where the lock phase is 180·v_tap/VDD, so the loop always starts with the divided clock 45° late. The filter's zero and pole near 1/(R2·C) leave a tail of about 160 ns, in which the tap's error and the pull-in can add.
+3. Level. The first guess is the level of 2.0 GHz interpolated between the band's two sweep points. A held run of the loop deck itself (hold low, reference held off, 18 ns) starts with vc and vcap at that level. Its frequency is taken over the whole clk_div periods from 6 ns to the end, as eight clk_out periods each (the count is checked), and the mean of vc over the same span is recorded, because the detector pulls vc towards VDD/2 through R1 while the reference is low. The next level is the mean vc plus the frequency error divided by the slope (the sweep's slope for the first step, then the slope between the last two held runs). The search stops when the next level lies within 0.25 mV of the present one. After four held runs it keeps the run closest to that, which must be within 1 mV. The hold code is set to the tap nearest the level, and it matters only through the hold gates' leakage.
+4. Reference. The loop deck is the kept held run's deck with the reference moved in, so it repeats the held run up to the first reference edge. That edge is placed one lock phase plus 45° ahead of the first clk_div rising edge after 10 ns, where the lock phase is 180·v/VDD at the level v of step 3, so the loop always starts with the divided clock 45° late.
 
 The run lasts 142 reference cycles from the first reference edge, about 580 ns. The measurement window is the 32 reference cycles (128 ns) that start 110 cycles after the first reference edge, which leaves the loop about 450 ns to settle.
 
@@ -38,10 +40,31 @@ The run lasts 142 reference cycles from the first reference edge, about 580 ns. 
 | spur_250_dbc, spur_500_dbc | larger sideband of clk_out at ±250 and ±500 MHz against the 2.0 GHz carrier, over the window |
 | pj_pp_ps | peak-to-peak period of clk_out over the window |
 | power_mw | mean power of the core's supply over the window |
-| band, tap | chosen band code and hold tap (information) |
+| phase_settle_err_pct | 100·(model − schematic)/schematic for the settling time of the phase step, as a magnitude |
+| phase_overshoot_err_pct | the same for the overshoot |
+| phase_settle_ns_schematic, phase_settle_ns_model | settling time of each run (information) |
+| phase_overshoot_pct_schematic, phase_overshoot_pct_model | overshoot of each run (information) |
+| band | chosen band code (information) |
+| level_v | the 2.0 GHz level of step 3 (information) |
+| start_v | the preset of vc and vcap in the loop deck, equal to level_v unless LOOP_ROUNDING is set (information) |
 | f_out_ghz | mean clk_out frequency over the window (information) |
 
-The figures come from benches/measure.py. The bench exits non-zero when ngspice exits non-zero, when a log reports an abort, a failed operating point or a time step that is too small, when the data stop before the end of a run, or when a figure cannot be measured (a cycle slip included).
+The figures come from benches/measure.py. The bench exits non-zero when ngspice or the model fails, when a log reports an abort, a failed operating point or a time step that is too small, when the data stop before the end of a run, or when a figure of the transistor run cannot be measured (a cycle slip included). It prints every figure it has before it exits. The held runs and the band profile are listed on stderr, which signoff keeps in command.log.
+
+### Comparison with the model
+
+After the loop deck, the same script measures the band in use and runs the model's phase step from the same start.
+
+1. Band profile. One deck runs cores of the chosen band side by side for 16 ns, each free-running from its own preset with hold low and the reference low, like the held runs. The presets are the level of step 3, that level ±8 mV, and 0.3, 0.4, 0.6 and 0.7·VDD where they lie more than 8 mV from those three. Each core gives its mean vc and its frequency over whole clk_div periods from 6 ns, and the table must rise in both.
+2. Parameters. `model_sim.write_params` writes the profile as vc_point and f_osc of the one band, the filter from `model_sim.filter_from_netlist` on the corner's cell netlist, VDD, and the detector levels at the rails (pd_high = VDD, pd_low = 0). The hold levels are the ladder's levels of step 1, hold_r is 1 kOhm and the window thresholds are 0.25 and 0.75·VDD. The phase step uses none of these, but the file must hold them. div_delay is left out.
+3. Model run. The model is built in $SIGNOFF_DIR with `model_sim.build` and run with `+case=phase_step`: the same band, vc and vcap preset to start_v, the release at 10 ns, and the reference's first edge one lock phase plus 45° ahead of the next clk_div edge, as in the transistor deck. It runs for 10 ns plus 112 reference periods and writes its edges.
+4. Figures. Both runs' reference and divided edges go through `phase_deg` and `step_response` of benches/measure.py. The step starts at each run's first reference edge. The final value is the mean phase over that run's drift window (the 16 reference cycles that end 109.5 cycles after its first reference edge), and the settling band is ±5 % of the step.
+
+A cycle slip in either run, or a phase that never settles inside its band, gives no agreement figure, so both agreement rows fail as missing. The bench then prints the other figures, says on stderr which run slipped or did not settle, and exits 0 unless a transistor figure is also missing (a slip in the transistor run leaves lock_drift_deg without a figure as well, and the bench then exits non-zero). If the schematic run has no overshoot, phase_overshoot_err_pct is 0 when the model has none either and is missing otherwise.
+
+### Rounding option
+
+The environment variable LOOP_ROUNDING, empty by default and never set by sign-off, is for design work only. `LOOP_ROUNDING=worst` presets vc and vcap half a tap step (0.4·VDD/30, 8.9 mV at ss_hot) below the 2.0 GHz level, as a start from the nearest tap could at its worst. The low side is used because the oscillator then runs slow, so its error adds to the 45° lag and the filter's tail is longest. One more held run at that preset places the reference, while the lock phase is still taken from the 2.0 GHz level, and the model runs from the same preset.
 
 ### Behavioural stand-ins
 
@@ -51,7 +74,31 @@ The environment variable LOOP_BEHAV, empty by default and never set by sign-off,
 
 ## Results
 
-All blocks on transistors, N = 8. The ff_cold row comes from the same script run outside signoff with a header of the same corner settings. These runs predate the start-up breaker in ramp_core (see the oscillator reference), which loads each ramp with one more drain and lowers the top band by about 5 %. The figures of the present circuits are those of the sign-off run in the README.
+All blocks on transistors, N = 8, started from the interpolated 2.0 GHz level. The tt row comes from `signoff sim signoff/jinrel.toml loop --corner tt` and the first ss_hot row from the same command at ss_hot, which gave the same figures in two runs, before and after the model was merged. The ff_cold row and the second ss_hot row come from the same script run outside signoff, with the header, cell netlist, start-up file and environment of a signoff run at that corner, because two runs of one bench under `signoff sim` share a folder. Every figure is a schematic figure.
+
+| Corner | Start | Band | level_v (V) | lock_drift_deg | spur_250_dbc | spur_500_dbc | pj_pp_ps | power_mw |
+|---|---|---|---|---|---|---|---|---|
+| tt | level | 8 | 0.37779 | 0.408 | −72.7 | −54.4 | 0.89 | 0.306 |
+| ss_hot | level | 4 | 0.28674 | 0.133 | −70.6 | −61.5 | 0.46 | 0.229 |
+| ss_hot | worst rounding (0.27805 V) | 4 | 0.28674 | 1.185 | −59.4 | −56.8 | 0.49 | 0.229 |
+| ff_cold | level | 12 | 0.38063 | 0.208 | −74.2 | −48.8 | 1.74 | 0.411 |
+
+From the 2.0 GHz level every figure meets its limit. The second ss_hot row is the design-only start of `LOOP_ROUNDING=worst` and shows what a tap start can do at that corner: its drift exceeds the limit of 1.0°, and the slow tail also lifts the ±250 MHz spur by 11 dB. The drift that remains at the level is the phase step's own tail, because the 45° pull-in moves vcap by a few millivolts. At ss_hot the hold circuit's leakage, which grows through the run, offsets part of that tail (see the design failures below).
+
+### Phase step against the model
+
+| Corner | Run | phase_settle_ns_schematic | phase_settle_ns_model | phase_settle_err_pct | phase_overshoot_pct_schematic | phase_overshoot_pct_model | phase_overshoot_err_pct |
+|---|---|---|---|---|---|---|---|
+| tt | signoff sim | 224.3 | 213.9 | 4.7 | 10.31 | 9.83 | 4.6 |
+| ff_cold | outside signoff | 216.9 | 208.2 | 4.0 | 13.85 | 12.86 | 7.2 |
+| ss_hot | signoff sim | 93.5 | 226.3 | 142.2 | 4.03 | 8.12 | 101.5 |
+| ss_hot | outside signoff, `LOOP_BEHAV=vc_hold` | 233.9 | 226.5 | 3.2 | 7.59 | 8.13 | 7.2 |
+
+Columns ending in _model hold model figures and the rest schematic figures, each row from one bench run. At tt and ff_cold both agreement figures meet the specification's 20 %. At ss_hot both miss it, because the transistor hold circuit leaks into vc and vcap with hold low and the model has no such current (see the design failures below). The last row is the same bench with the behavioural vc_hold, which does not leak, and every other block on transistors. It agrees with the model within 8 %. Its lock_drift_deg was 0.584 and its spur_250_dbc −64.9, because there the filter's tail is not offset by the leakage.
+
+### Start from a hold tap
+
+Before the preset start, the loop deck began with hold high at the tap nearest 2.0 GHz and released it at 10 ns. Those runs predate the start-up breaker in ramp_core (see the oscillator reference) and the hold circuit's code buffers.
 
 | Corner | vc_hold | Band | Tap | lock_drift_deg | spur_250_dbc | spur_500_dbc | pj_pp_ps | power_mw |
 |---|---|---|---|---|---|---|---|---|
@@ -60,7 +107,7 @@ All blocks on transistors, N = 8. The ff_cold row comes from the same script run
 | ss_hot | 80 devices | 5 | 11 | 0.94 | −62.3 | −59.4 | 0.36 | 0.24 |
 | ff_cold | 80 devices | 12 | 7 | 0.034 | −70.8 | −48.1 | 1.75 | 0.40 |
 
-Every figure meets its limit. The drift at ss_hot is close to its limit of 1.0°, because the loop is slowest there (lower Kv/f, and R and C 20 % up) and the filter's tail has not died out before the drift window. The same ss_hot deck with the earlier vc_hold gave 0.59°, which shows how far the tail depends on the start.
+The tap's rounding decided the drift there. The sign-off run of commit 8730daa (README) gave 0.358° at tt and 0.335° at ss_hot (band 4), against 0.010° and 0.94° in the rows above.
 
 ## Swap sequence
 
@@ -84,14 +131,32 @@ In the stand-in steps the drift is set mostly by the slow tail of the filter and
 
 ## CPU time
 
-| Run | vc_hold | Transistors | Whole bench | Loop deck | Time points of the loop deck |
+| Run | Start | Transistors | Whole bench | Loop deck | Time points of the loop deck |
 |---|---|---|---|---|---|
-| tt, `signoff sim signoff/jinrel.toml loop --corner tt` | 196 devices | 368 | 35.0 min | 30.6 min | 234 110 |
-| tt, `signoff sim signoff/jinrel.toml loop --corner tt` | 80 devices | 252 | 22.4 min | 19.1 min | 234 111 |
-| ss_hot, `signoff sim signoff/jinrel.toml loop --corner ss_hot` | 80 devices | 252 | 25.7 min | 21.5 min | 234 058 |
-| ff_cold, same script outside signoff | 80 devices | 252 | 26.3 min | 21.7 min | 234 468 |
+| tt, `signoff sim signoff/jinrel.toml loop --corner tt` | level, with the model | 268 | 24.2 min | 15.8 min | 234 048 |
+| ss_hot, `signoff sim signoff/jinrel.toml loop --corner ss_hot` | level, model not yet merged | 268 | 23.4 min | 14.9 min | 234 149 |
+| ss_hot, outside signoff, `LOOP_ROUNDING=worst` | worst rounding, model not yet merged | 268 | 23.1 min | 14.9 min | 234 176 |
+| ff_cold, outside signoff | level, with the model | 268 | 26.1 min | 16.1 min | 234 050 |
+| ss_hot, `signoff sim signoff/jinrel.toml loop --corner ss_hot` | level, with the model | 268 | 29.2 min | 18.1 min | 234 149 |
+| ss_hot, outside signoff, `LOOP_BEHAV=vc_hold` | level, with the model | 172 | 18.8 min | 11.5 min | 234 149 |
+| tt, `signoff sim signoff/jinrel.toml loop --corner tt` | tap, 196-device vc_hold | 368 | 35.0 min | 30.6 min | 234 110 |
+| tt, `signoff sim signoff/jinrel.toml loop --corner tt` | tap | 252 | 22.4 min | 19.1 min | 234 111 |
+| ss_hot, `signoff sim signoff/jinrel.toml loop --corner ss_hot` | tap | 252 | 25.7 min | 21.5 min | 234 058 |
+| ff_cold, outside signoff | tap | 252 | 26.3 min | 21.7 min | 234 468 |
 
-The bench's CPU time is that of /usr/bin/time around signoff sim, and the loop deck's is ngspice's analysis time from its log (`rusage all`). Every run shared the machine with another run of this bench for part or all of its time. The time points are set by the 2.5 ps step limit, so the CPU time follows the transistor count. The rest of the bench (hold levels, two or three sweep runs and one held run) takes about 4 minutes. With the first vc_hold the tt run exceeded 30 minutes. With the present vc_hold every corner stays under 30 minutes. `minutes = 60` in signoff/loop.toml leaves room for a loaded machine.
+The bench's CPU time is that of /usr/bin/time around signoff sim or the script, and each deck's is ngspice's analysis time from its log (`rusage all`). Every run shared the machine with another run of this bench and with other work. The time points are set by the 2.5 ps step limit, so the CPU time follows the transistor count. The loop deck of the present runs took less CPU time than the tap runs with 16 more transistors and the same number of time points, so the two sets were timed under different machine loads and compare only roughly. The two ss_hot runs of the first set stopped at the model, before it was merged, so they lack its build and run (about 0.4 minutes at tt).
+
+The decks of the tt run:
+
+| Deck | Cores | Length | CPU |
+|---|---|---|---|
+| sweep0 (band 8) | 2 | 8 ns | 0.5 min |
+| sweep1 (bands 7 and 9) | 4 | 8 ns | 1.2 min |
+| held0, held1 | 1 each | 18 ns | 0.5 and 0.6 min |
+| loop | 1 | 581 ns | 15.8 min |
+| profile | 7 | 16 ns | 5.2 min |
+
+The hold levels, the model's build with Verilator and its run take the remaining 0.4 minutes. The band profile is the largest cost after the loop deck, because its seven cores run side by side at one shared time step. Every run stayed under 30 minutes, the ss_hot run with the model only just (29.2 minutes, while another run shared the machine). `minutes = 60` in signoff/loop.toml leaves room for a loaded machine.
 
 ## Design failures met
 
@@ -103,8 +168,12 @@ The bench's CPU time is that of /usr/bin/time around signoff sim, and the loop d
 
 **XSPICE bridge delay.** adc_bridge rejects delays below 1 ps, so the stand-in bridges use 1 ps.
 
-**Filter tail.** The lag-lead filter leaves a closed-loop tail with a time constant of about 160 ns, set by the zero at 1/(R2·C). An offset Δ between the preset vcap and the lock level of vc shows as a phase error of about 180·(R1/R2)·Δ/VDD that decays along this tail (10° for 5 mV at tt). The 45° pull-in also moves vcap by a few millivolts. With the offset on the lagging side, the two added in one early run and gave a drift of 0.84° at tt. For a time the bench chose the side that moves vcap towards its lock level. That choice favours the measurement, so the bench went back to a fixed lagging offset. At tt and ss_hot the two rules pick the same side (the tt and ss_hot rows below came out identical under both), and the tail is shortest at ff_cold.
+**Filter tail.** The lag-lead filter leaves a closed-loop tail with a time constant of about 160 ns, set by the zero at 1/(R2·C). An offset Δ between the preset vcap and the lock level of vc shows as a phase error of about 180·(R1/R2)·Δ/VDD that decays along this tail (10° for 5 mV at tt). The 45° pull-in also moves vcap by a few millivolts. With the offset on the lagging side, the two added in one early run and gave a drift of 0.84° at tt. For a time the bench chose the side that moves vcap towards its lock level. That choice favours the measurement, so the bench went back to a fixed lagging offset. At tt and ss_hot the two rules picked the same side (the tt and ss_hot tap-start rows came out identical under both), and the tail is shortest at ff_cold. The loop deck no longer starts at a tap, and `LOOP_ROUNDING=worst` keeps the lagging side.
 
-**Hold levels off the ideal.** The transistor ladder's levels lie up to 4.4 mV from the ideal taps at ss_hot, and vcap, preset to the ideal, would then carry that error into the tail. The presets are now the ladder's own levels from an operating-point run.
+**Hold levels off the ideal.** The transistor ladder's levels lie up to 4.4 mV from the ideal taps at ss_hot, and vcap, preset to the ideal, would then carry that error into the tail. The sweep's presets are now the ladder's own levels from an operating-point run.
 
 **Sweep settling check.** In hold, the detector still drives vc through R1, and the clk_out frequency moves by about ±0.3 % at the divided rate. The check that the sweep's frequency has settled compares the two halves of the window within 1 %.
+
+**Drift set by the tap's rounding.** From a hold tap, lock_drift_deg at ss_hot was 0.94° in one run and 0.335° in another against a limit of 1.0°. The tap lies up to half a tap step (8.9 mV at ss_hot) from the level of 2.0 GHz, and that offset excites the filter's tail of 160 to 230 ns, which is still moving in the drift window. The loop deck now presets vc and vcap at the interpolated 2.0 GHz level with hold low, and the tap start is left to the model's cold start. The same ss_hot deck gives 0.133° from the level and 1.185° from the worst rounding.
+
+**Hold leakage missing from the model at ss_hot.** The phase step agrees with the model within 5 % at tt and ff_cold, but at ss_hot the transistor run settles in about 94 ns against the model's 226 ns, with 4.0 % overshoot against 8.1 %. With hold low, the hold circuit's bus floats up to about 0.62 V at ss_hot and its hold gates leak into vc and vcap. In a separate transient of vc_hold alone at ss_hot, with vc and vcap held at 0.28674 V and hold low from the start under `uic` as in the loop deck, the current into the two nodes together was 0.3 nA at 100 ns, 6 nA at 200 ns, 42 nA at 300 ns, 71 nA at 400 ns and 76 nA at 600 ns, split evenly between them. The same transient gave under 0.1 nA at tt and ff_cold. The rising current pushes vcap the way its own tail is relaxing, so the transistor phase flattens about 3° short of the model's. A cycle-averaged linear loop with the corner's filter and band profile reproduces both runs: 227 ns and 7.9 % without the leakage current and 92 ns and 4.6 % with it. The same ss_hot bench with the behavioural vc_hold (`LOOP_BEHAV=vc_hold`, no leakage) and every other block on transistors gave 233.9 ns and 7.59 % against the model's 226.5 ns and 8.13 %, so phase_settle_err_pct 3.2 and phase_overshoot_err_pct 7.2, with lock_drift_deg 0.584. The model's filter, detector and oscillator therefore agree with the transistors at ss_hot, and the missing part is the hold circuit's leakage with hold low. Either the model gains that current (a rise after release to about 38 nA into each of vc and vcap at ss_hot, measured at the corner), or the circuit's leakage is removed, which is the open item hold_leakage. The bus starts at 0 V in the loop deck because of `uic`, but it passes 0.37 V within 50 ns, as it does after a real release from a tap (see the control voltage blocks' reference), so the deck's leakage follows that of a real release within a few tens of nanoseconds.
