@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import crossings  # noqa: E402
+from measure import MeasureError, crossings, mean_power_mw  # noqa: E402
 from spice import SimulationError, simulate  # noqa: E402
 
 ALL_BANDS = range(16)
@@ -102,7 +102,9 @@ def oscillator_deck(header, netlist, parent, vdd, band, vc, stop_ns, step_ps):
     codes = "\n".join(f"vt{k} t{k} 0 {vdd if k <= band else 0}" for k in range(1, 16))
     lines = " ".join(f"t{k}" for k in range(1, 16))
     return head(header, netlist, parent, f"osc bench: band {band}, vc {vc:.4f} V") + f"""
+* clk_buf and div345 run from vaux, so that i(vdd) is the oscillator side alone
 vdd vdd 0 {{vdd}}
+vaux aux 0 {{vdd}}
 ven en 0 {{vdd}}
 vvc vc 0 {vc}
 vs0 s0 0 {{vdd}}
@@ -112,8 +114,8 @@ vs1 s1 0 0
 Xbias vdd 0 en vbn vbp cgm_bias
 Xconv vdd 0 en vc isrc vi_conv
 Xosc vdd 0 isrc {lines} vbn q qb relax_osc
-Xbuf vdd 0 q qb out clk_buf
-Xdiv vdd 0 q s0 s1 div div345
+Xbuf aux 0 q qb out clk_buf
+Xdiv aux 0 q s0 s1 div div345
 
 * port wiring and loads
 Cisrc isrc 0 {{0.5f*wire_scale}}
@@ -134,7 +136,7 @@ Rdiv div 0 1g
 set wr_singlescale
 set wr_vecnames
 tran 1p {stop_ns:.3f}n 0 {step_ps:.2f}p uic
-wrdata run.dat v(q) v(xosc.ra) v(xosc.rb)
+wrdata run.dat v(q) v(xosc.ra) v(xosc.rb) i(vdd)
 echo osc_run_complete
 .endc
 .end
@@ -157,7 +159,9 @@ def least_overlap_pct(frequency):
 
 
 def measure(table, vdd, trip):
-    time, q, ra, rb = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
+    if table.ndim != 2 or table.shape[1] != 5:
+        raise MeasureError(f"an oscillator table needs time, q, ra, rb and i(vdd), not shape {table.shape}")
+    time, q, ra, rb, supply = table.T
     edges = crossings(time, q, vdd / 2, "rise")
     if len(edges) < SKIP_EDGES + COUNT_EDGES + 1:
         return None
@@ -186,7 +190,8 @@ def measure(table, vdd, trip):
             shares.append((t_trip - t_start) * 2 * frequency)
     if not shares:
         return None
-    return frequency, float(np.mean(shares))
+    current = 1e-3 * mean_power_mw(time, supply, vdd, edges[0], edges[-1]) / vdd
+    return frequency, float(np.mean(shares)), current
 
 
 def main():
@@ -213,7 +218,10 @@ def main():
                 step_ps = min(MAX_STEP_PS, max(MIN_STEP_PS, 1e3 / guess / STEPS_PER_CYCLE))
                 text = oscillator_deck(header, netlist, parent, vdd, band, share * vdd, stop_ns, step_ps)
                 table = run_deck(sub, "run", text, os.path.join(sub, "run.dat"))
-                found = measure(table, vdd, trip)
+                try:
+                    found = measure(table, vdd, trip)
+                except MeasureError as error:
+                    fail(f"band {band} at vc = {share} VDD: {error}")
                 if found:
                     break
                 stop_ns *= 2
@@ -253,6 +261,7 @@ def main():
     print(f"overlap_min_pct = {least_overlap_pct(frequency):.2f}")
     print(f"ramp_share_pct = {ramp_share:.2f}")
     print(f"kvf_per_v = {kvf:.4f}")
+    print(f"osc_supply_ua = {1e6 * table[centre][VC_SHARES[1]][2]:.1f}")
 
 
 if __name__ == "__main__":

@@ -3,9 +3,9 @@
 
 * follower and resistors
 Nf pd vc fs vss nmos_slvt l=42n nfin=64 $ keeps vc - vgs above 50 mv at ff_cold
-Rs fs fe {8.2k*res_scale}
+Rs fs fe {8.8k*res_scale}
 Nsw1 fe en vss vss nmos_lvt l=21n nfin=16 $ about 0.3k, small next to rs
-Roff pd oe {6.0k*res_scale}
+Roff pd oe {6.45k*res_scale}
 Nsw2 oe en vss vss nmos_lvt l=21n nfin=16 $ about 0.3k, small next to roff
 
 * mirror

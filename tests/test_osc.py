@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
+from measure import MeasureError  # noqa: E402
 from osc import least_overlap_pct, measure  # noqa: E402
 
 VDD = 0.7
@@ -13,8 +14,9 @@ TRIP = 0.34
 PS = 1e-12
 
 
-def oscillator_table(period, share, cycles=12, step=PS):
-    # q high while ra charges; each ramp starts 20 ps after its latch edge and reaches TRIP after share of a half period
+def oscillator_table(period, share, cycles=12, step=PS, current=300e-6):
+    # q high while ra charges; each ramp starts 20 ps after its latch edge and reaches TRIP after share of a half period.
+    # The supply delivers the given mean current, drawn as a triangle pulse at each edge of q on top of a floor.
     half = period / 2
     t = np.arange(0.0, cycles * period, step)
     phase = np.mod(t, period)
@@ -26,19 +28,35 @@ def oscillator_table(period, share, cycles=12, step=PS):
         rising = np.clip(local - 20 * PS, 0, None) * slope
         return np.where(local < half, rising, np.clip(half * slope * (1 - (local - half) / (5 * PS)), 0, None))
 
-    return np.column_stack([t, q, ramp(0.0), ramp(half)])
+    pulse = np.interp(np.mod(t, half), [0, 10 * PS, 20 * PS, half], [0, 1, 0, 0])
+    supply = -current * (0.5 + 0.5 * pulse / (10 * PS / half))
+    return np.column_stack([t, q, ramp(0.0), ramp(half), supply])
 
 
 def test_frequency_and_ramp_share_of_a_known_oscillator():
-    frequency, share = measure(oscillator_table(500 * PS, 0.70), VDD, TRIP)
+    frequency, share, current = measure(oscillator_table(500 * PS, 0.70), VDD, TRIP)
     assert frequency == pytest.approx(2.0e9, rel=1e-4)
     assert share == pytest.approx(0.70, abs=0.01)
+    assert current == pytest.approx(300e-6, rel=0.01)
 
 
 def test_ramp_share_follows_the_ramp_not_the_period():
-    frequency, share = measure(oscillator_table(400 * PS, 0.55), VDD, TRIP)
+    frequency, share, current = measure(oscillator_table(400 * PS, 0.55, current=120e-6), VDD, TRIP)
     assert frequency == pytest.approx(2.5e9, rel=1e-4)
     assert share == pytest.approx(0.55, abs=0.01)
+    assert current == pytest.approx(120e-6, rel=0.01)
+
+
+def test_supply_current_of_the_wrong_sign_fails():
+    table = oscillator_table(500 * PS, 0.70)
+    table[:, 4] = -table[:, 4]
+    with pytest.raises(MeasureError):
+        measure(table, VDD, TRIP)
+
+
+def test_table_without_the_supply_column_fails():
+    with pytest.raises(MeasureError):
+        measure(oscillator_table(500 * PS, 0.70)[:, :4], VDD, TRIP)
 
 
 def test_short_record_gives_no_figure():
