@@ -61,12 +61,15 @@ def run_deck(folder, name, text, data):
 
 
 def head(header, netlist, parent, title):
+    # With trap the time step collapses at a latch edge in some ff_cold runs (ngspice
+    # blames xbias.enb), and with gear it does not. In band 15 at ff_cold the two
+    # agree on the period within 0.2 % when trap is held to 2 ps steps.
     return "\n".join([
         title,
         f".include {header}",
         f".include {netlist}",
         f".include {parent}",
-        ".options method=trap",
+        ".options method=gear reltol=1e-4",
         "",
     ])
 
