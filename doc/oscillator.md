@@ -6,13 +6,15 @@ T = 2·(C·ΔV/I + t_d)
 
 where C is the bank capacitance, ΔV the ramp swing up to the trip point, I the mirror current and t_d the delay of comparator, latch and steering switch. While the ramp term dominates, f is proportional to I, so the fractional gain Kv/f is close to the same in every band.
 
+Every block except cgm_bias is sized six times larger than the first design, for lower noise (see Noise scale below).
+
 ## Blocks
 
 | Block | Ports | Contents |
 |---|---|---|
 | cgm_bias | vdd vss en vbn vbp | constant-gm core with a 1:4 NMOS pair and Rb, start-up, power-down clamps |
 | vi_conv | vdd vss en vc isrc | SLVT follower with Rs, offset resistor Roff, PMOS mirror 1:3 to isrc |
-| ramp_core | vdd vss isrc q qb ra rb | gate drivers, PMOS steering pair, NMOS reset switches |
+| ramp_core | vdd vss isrc q qb ra rb | gate drivers, PMOS steering pair, NMOS reset switches, start-up breaker |
 | cap_bank | vss ramp t1 … t15 | fixed C0 and 15 switched units in geometric progression |
 | inv_comp | vdd vss vbn in out | two inverter gain stages and a level shifter with a vbn tail |
 | sr_latch | vdd vss sn rn q qb | cross-coupled NAND2 |
@@ -22,19 +24,23 @@ where C is the bank capacitance, ΔV the ramp swing up to the trip point, I the 
 
 ### Converter
 
-The follower Nf sits between the mirror diode Npd and Rs, so its current is (vc − Vgs)/Rs. Roff runs from the diode node to vss and carries the larger, fixed part of the reference current, which sets the centre frequency. The mirror copies the sum three times into isrc. At tt the output is about 209 µA at vc = 0.3·VDD and 276 µA at vc = 0.7·VDD (operating point with isrc held at 0.3 V). Nf has 64 fins so that vc − Vgs stays at 52 mV at vc = 0.3·VDD at ff_cold. The enable switches Nsw1 and Nsw2 sit at the foot of Rs and Roff, and Npoff pulls the mirror gate to vdd when en is low. With en low the output current falls to 29 nA at tt and 0.73 µA at ss_hot.
+The follower Nf sits between the mirror diode Npd and Rs, so its current is (vc − Vgs)/Rs. Roff runs from the diode node to vss and carries the larger, fixed part of the reference current, which sets the centre frequency. The mirror copies the sum three times into isrc. At tt the output is 1.19 mA at vc = 0.3·VDD, 1.37 mA at 0.5·VDD and 1.57 mA at 0.7·VDD, with isrc held at 0.3 V (DC sweep of vi_conv alone). At ff_cold, vc − Vgs is 53 mV at vc = 0.3·VDD in the same sweep. The enable switches Nsw1 and Nsw2 sit at the foot of Rs and Roff, and Npoff pulls the mirror gate to vdd when en is low.
 
 ### Ramps and steering
 
-ra charges while q is high and rb while q is low. A local inverter on each latch output drives both the steering PMOS and the reset NMOS of one side, so each latch output sees one small gate and the steering and reset switches of a side move together. The reset NMOS (24 fins) must empty the largest bank (about 320 fF) well inside the idle half period. The steering PMOS (16 fins) keeps the drop from isrc to the ramp near 0.1 V, which leaves the mirror about 0.17 V of drain headroom at the top of the ramp at tt.
+ra charges while q is high and rb while q is low. A local inverter on each latch output drives both the steering PMOS and the reset NMOS of one side, so the steering and reset switches of a side move together. The reset NMOS must empty the largest bank well inside the idle half period.
 
-Each cap_bank has C0 = 45.3 fF and units of 7.42 fF·1.12^(k−1) (7.42 to 36.2 fF) under a bottom-plate NMOS switch whose fin count follows the unit size. Band code k sets t1 … tk high, so code 0 is the fastest band. The units grow by 12 % from one to the next.
+The steering PMOS is what limits the mirror's headroom. Its gate is driven to vss, so isrc must stay at least one Vsg above vss while the ramp is low, and one drain drop above the ramp near the trip point. With 288 fins that Vsg is about 0.3 V at full current, which leaves the mirror output saturated up to the trip point at 0.665 V. The start-up breaker (a two-transistor stack on rb gated by q and qb, with an idle copy on ra) resets rb whenever both latch outputs are high, which is the oscillator's otherwise stable DC state.
+
+Each cap_bank has C0 = 291.9 fF and units of 47.8 fF·1.12^(k−1) (47.8 to 233.5 fF) under a bottom-plate NMOS switch whose fin count follows the unit size. Band code k sets t1 … tk high, so code 0 is the fastest band. The units grow by 12 % from one to the next.
 
 ### Comparator
 
-The ramp drives the first inverter directly, so the comparator trips where that inverter passes through its own trip point, and the second inverter adds gain at its trip point as the first one's output falls. The third stage is the level shifter. It is an inverter whose pull-down passes through a tail device biased from vbn, and it gives the active-low level that the latch inputs need. A DC sweep with cgm_bias driving vbn puts the trip point at 0.326 V (ss_hot), 0.337 V (tt) and 0.350 V (ff_cold).
+The ramp drives the first inverter directly, so the comparator trips where that inverter passes through its own trip point, and the second inverter adds gain at its trip point as the first one's output falls. The third stage is the level shifter. It is an inverter whose pull-down passes through a tail device biased from vbn, and it gives the active-low level that the latch inputs need. The osc testbench's DC sweep, with cgm_bias driving vbn, puts the trip point at 0.326 V (ss_hot), 0.337 V (tt) and 0.350 V (ff_cold).
 
-The architecture biases both gain stages at their trip point. A self-biased inverter with a coupled input was not tried, because the ramp returns to vss every cycle and such a stage would hold its bias at the ramp's average, so the threshold would move with band and frequency. Taking the ramp directly keeps the threshold a fixed fraction of the supply. The comparators draw about 6 µA each at tt, because the inverters conduct only while the ramp crosses the trip point.
+A self-biased inverter with a coupled input was not used, because the ramp returns to vss every cycle and such a stage would hold its bias at the ramp's average, so the threshold would move with band and frequency. Taking the ramp directly keeps the threshold a fixed fraction of the supply. The inverters conduct only while the ramp crosses the trip point.
+
+The tails of both comparators hang on vbn with no decoupling. Their drain swing couples about 30 mV of ripple onto vbn at ff_cold, once a cycle and the same in every cycle. In a scratch run of band 15 at ff_cold, 200 fF on vbn (100 fF for each comparator) cut it to 6 mV, but it delayed the bias start-up by several nanoseconds, so the testbench's runs had to be lengthened to settle, and it was left out.
 
 ### Latch and output
 
@@ -44,88 +50,149 @@ A trip on ra pulls rn low, qb rises one NAND delay later and q falls after two. 
 
 | Device | Model | l | Fins or value | Reason |
 |---|---|---|---|---|
-| vi_conv Nf | nmos_slvt | 42n | 64 | headroom at ff_cold |
-| vi_conv Rs, Roff | R | | 8.2 kΩ, 6.0 kΩ (×res_scale) | Kv/f and centre current |
-| vi_conv Nsw1, Nsw2 | nmos_lvt | 21n | 16 | about 0.3 kΩ, small next to Rs and Roff |
-| vi_conv Npd, Npo | pmos_slvt | 42n | 20, 60 | low Vsg, ratio 3 |
-| ramp_core drivers | pmos_lvt, nmos_lvt | 21n | 6, 4 | drive 40 fins of switch gate |
-| ramp_core steering | pmos_slvt | 21n | 16 | small drop at full current |
-| ramp_core reset | nmos_lvt | 21n | 24 | empties the largest bank in time |
-| ramp_core start-up breaker | nmos_lvt | 21n | 24 and 24 in series, idle copy on ra | pulls rb below the trip point against isrc |
-| cap_bank C0 | C | | 45.3 fF (×cap_scale) | top band frequency |
-| cap_bank unit k | C | | 7.42 fF·1.12^(k−1) | 12 % steps |
-| cap_bank switch k | nmos_lvt | 21n | 2 to 9 | on-resistance follows the unit |
-| inv_comp stage 1, 2 | pmos_lvt, nmos_lvt | 21n | 4/4, 4/4 | trip near mid-supply, speed |
-| inv_comp level shifter | pmos_lvt, nmos_lvt, nmos_slvt tail | 21n, 42n tail | 2, 4, 16 | fast falling edge |
-| sr_latch NAND2 | pmos_lvt, nmos_lvt | 21n | 4, 4 | drives the ramp_core inverters and the loads |
+| vi_conv Nf | nmos_slvt | 42n | 384 | vc − Vgs above 50 mV at 0.3·VDD at ff_cold |
+| vi_conv Rs, Roff | R | | 1.467 kΩ, 1.075 kΩ (×res_scale) | Kv/f and centre current |
+| vi_conv Nsw1, Nsw2 | nmos_lvt | 21n | 96 | about 50 Ω, small next to Rs and Roff |
+| vi_conv Npd, Npo | pmos_slvt | 42n | 120, 360 | low Vsg, ratio 3 |
+| vi_conv Npoff | pmos_lvt | 21n | 6 | pulls the mirror gate to vdd when disabled |
+| ramp_core drivers | pmos_lvt, nmos_lvt | 21n | 60, 42 | drive 432 fins of switch gate |
+| ramp_core steering | pmos_slvt | 21n | 288 | Vsg about 0.3 V, mirror saturated at 0.665 V |
+| ramp_core reset | nmos_lvt | 21n | 144 | empties the largest bank in time |
+| ramp_core start-up breaker | nmos_lvt | 21n | 144 and 144 in series, idle copy on ra | pulls rb below the trip point against isrc |
+| cap_bank C0 | C | | 291.9 fF (×cap_scale) | top band frequency |
+| cap_bank unit k | C | | 47.8 fF·1.12^(k−1) (×cap_scale) | 12 % steps |
+| cap_bank switch k | nmos_lvt | 21n | 12 to 54 | on-resistance follows the unit |
+| inv_comp stage 1, 2 | pmos_lvt, nmos_lvt | 21n | 24/24, 24/24 | trip near mid-supply, speed |
+| inv_comp level shifter | pmos_lvt, nmos_lvt, nmos_slvt tail | 21n, 42n tail | 12, 24, 96 | fast falling edge |
+| sr_latch NAND2 | pmos_lvt, nmos_lvt | 21n | 24, 24 | drives the ramp_core inverters and the loads |
 | cgm_bias Nn1, Nn2 | nmos_slvt | 42n | 4, 16 | gm ratio 4, low Vgs |
 | cgm_bias Np1, Np2 | pmos_slvt | 42n | 8 | low Vsg |
 | cgm_bias Rb | R | | 6 kΩ (×res_scale) | bias current |
 
 The comparator, latch and switches use the minimum length for speed. The converter, mirror and bias use 42 nm to lower flicker noise.
 
+## Noise scale
+
+The first random-jitter estimate of the loop (the jitter script's first result, an estimate) was 6.23 ps at tt, 7.64 ps at ss_hot and 5.22 ps at ff_cold, against the specification's 5 ps and the 4 ps stretch goal. It was made on the oscillator before the steering repair and before this scale. A relaxation oscillator's jitter at a given frequency falls about as 1/√k when its capacitance, currents and device widths all rise by k, because the charge per cycle rises by k while the noise charge rises by √k. The oscillator budget is 3.0 ps, and (7.64/3.0)² = 6.5, so k was set to 6, the largest factor considered, with power as the cost.
+
+Every transistor and bank capacitor in vi_conv, ramp_core, cap_bank, inv_comp and sr_latch was scaled by 6: Rs and Roff were divided by 6, and every fin count and bank capacitance multiplied by 6. cgm_bias was left as it is, because the comparator tails draw six times the current from the same vbn through their own width. The wire loads and the loads of clk_buf and div345 did not scale, so t_d fell and every band rose, by 2 % at the slow end and 9 % at the fast end at tt. The bank capacitance was then raised by a further 7.4 % to put 2.0 GHz back at the middle of band 8, so the banks are 6.44 times their first size.
+
+The jitter estimate has not been rerun on the scaled oscillator, so the gain in noise is expected, not measured. The figures below come from `signoff sim signoff/jinrel.toml osc --corner tt` on the circuits before and after the scale (schematic).
+
+| Figure at tt | Before the scale | After the scale |
+|---|---|---|
+| oscillator-side supply current, band 8, vc = 0.5·VDD (µA) | 370 | 2014 |
+| the same as power (mW) | 0.26 | 1.41 |
+| band 8 at vc = 0.3, 0.5, 0.7·VDD (GHz) | 1.779, 2.017, 2.271 | 1.749, 1.996, 2.263 |
+| kvf_per_v (/V) | 0.872 | 0.920 |
+
 ## Measured band plan
 
-The osc testbench (benches/osc.py, run by `signoff sim signoff/jinrel.toml osc --corner CORNER`) runs every band at vc = 0.3, 0.5 and 0.7·VDD with cgm_bias and vi_conv driving relax_osc, clk_buf on q and qb into 20 fF and div345 clocked from q (s0 = 1, s1 = 0). Each run starts from zero (uic) with the latch set and both ramps empty, and the frequency is taken from settled rising edges of q. The ramp share is the time from the ramp's start, extrapolated back from its crossings of 20 % and 70 % of the trip point, to the trip point from the DC sweep, as a share of the half period. Edges come from the crossing finder of benches/measure.py. tests/test_osc.py checks the frequency and ramp share on synthetic oscillators of 2.0 and 2.5 GHz with known ramp shares of 70 and 55 %, and the least overlap on band tables whose worst pair comes first or last, with a gap, a single band and a flat band. Band frequencies at tt (GHz):
+The osc testbench (benches/osc.py, run by `signoff sim signoff/jinrel.toml osc --corner CORNER` and `signoff sim signoff/crossings.toml osc --corner CROSSING`) runs every band at vc = 0.3, 0.5 and 0.7·VDD with cgm_bias and vi_conv driving relax_osc, clk_buf on q and qb into 20 fF and div345 clocked from q (s0 = 1, s1 = 0). clk_buf and div345 run from their own supply source, so the current of vdd is that of the oscillator side (cgm_bias, vi_conv and relax_osc). Each run starts from zero (uic) with the latch set and both ramps empty, and the frequency is taken from settled rising edges of q. The ramp share is the time from the ramp's start, extrapolated back from its crossings of 20 % and 70 % of the trip point, to the trip point from the DC sweep, as a share of the half period. kvf_per_v is (f(0.7·VDD) − f(0.3·VDD))/(0.4·VDD·f(0.5·VDD)) for the band closest to 2.0 GHz at 0.5·VDD, and osc_supply_ua is the mean current of vdd over the settled cycles of the same run. The decks use gear integration (see the design failures).
+
+tests/test_osc.py checks the frequency, ramp share and supply current on synthetic oscillators of 2.0 and 2.5 GHz with known ramp shares of 70 and 55 % and mean currents of 300 and 120 µA, a supply current of the wrong sign and a table without its current column, and the least overlap on band tables whose worst pair comes first or last, with a gap, a single band and a flat band.
+
+Band frequencies at tt (GHz), from `signoff sim signoff/jinrel.toml osc --corner tt`, schematic:
 
 | Band | vc = 0.3·VDD | 0.5·VDD | 0.7·VDD |
 |---|---|---|---|
-| 0 | 3.844 | 4.189 | 4.506 |
-| 1 | 3.543 | 3.886 | 4.209 |
-| 2 | 3.255 | 3.591 | 3.914 |
-| 3 | 2.981 | 3.306 | 3.623 |
-| 4 | 2.699 | 3.002 | 3.298 |
-| 5 | 2.443 | 2.724 | 3.000 |
-| 6 | 2.209 | 2.469 | 2.727 |
-| 7 | 1.989 | 2.227 | 2.463 |
-| 8 | 1.791 | 2.008 | 2.225 |
-| 9 | 1.609 | 1.806 | 2.003 |
-| 10 | 1.446 | 1.625 | 1.804 |
-| 11 | 1.298 | 1.460 | 1.622 |
-| 12 | 1.165 | 1.312 | 1.459 |
-| 13 | 1.044 | 1.177 | 1.310 |
-| 14 | 0.936 | 1.056 | 1.176 |
-| 15 | 0.839 | 0.947 | 1.055 |
+| 0 | 4.117 | 4.583 | 5.050 |
+| 1 | 3.730 | 4.183 | 4.648 |
+| 2 | 3.375 | 3.807 | 4.261 |
+| 3 | 3.050 | 3.458 | 3.893 |
+| 4 | 2.727 | 3.097 | 3.493 |
+| 5 | 2.442 | 2.778 | 3.139 |
+| 6 | 2.189 | 2.494 | 2.824 |
+| 7 | 1.955 | 2.229 | 2.525 |
+| 8 | 1.749 | 1.996 | 2.263 |
+| 9 | 1.562 | 1.783 | 2.022 |
+| 10 | 1.396 | 1.595 | 1.811 |
+| 11 | 1.247 | 1.426 | 1.619 |
+| 12 | 1.114 | 1.276 | 1.449 |
+| 13 | 0.996 | 1.140 | 1.296 |
+| 14 | 0.889 | 1.019 | 1.158 |
+| 15 | 0.794 | 0.910 | 1.035 |
 
-Band 8 puts 2.0 GHz at 48 % of its tuning window at tt. Results at each corner:
+Band 8 puts 2.0 GHz at 49 % of its tuning window at tt. Adjacent bands differ by about 11.9 % at the slow end of the bank and 9.6 % at the fast end, where t_d is a larger part of the period.
+
+Results at each corner, schematic, from `signoff sim signoff/jinrel.toml osc --corner CORNER`:
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| f_low_ghz | at most 1.5 | 0.839 | 0.588 | 1.288 |
-| f_high_ghz | at least 2.5 | 4.51 | 3.12 | 6.59 |
-| overlap_min_pct | at least 25 | 52.9 | 34.2 | 59.2 |
-| ramp_share_pct | at least 50 | 80.7 | 72.5 | 83.9 |
-| kvf_per_v (information) | | 0.771 | 0.583 | 0.852 |
-| CPU time of the testbench | | 203 s | 197 s | 213 s |
+| f_low_ghz (GHz) | at most 1.5 | 0.794 | 0.584 | 1.205 |
+| f_high_ghz (GHz) | at least 2.5 | 5.05 | 3.61 | 7.45 |
+| overlap_min_pct (%) | at least 25 | 57.9 | 51.3 | 60.3 |
+| ramp_share_pct (%) | at least 50 | 87.5 | 79.8 | 93.1 |
+| kvf_per_v (/V) |  | 0.920 | 0.845 | 0.942 |
+| osc_supply_ua (µA) |  | 2014 | 1668 | 2607 |
+| CPU time (s) | | 267 | 278 | 244 |
 
-The band table and the figures above were measured before the start-up breaker was added to ramp_core (see the design failures below). With the breaker, `signoff sim signoff/jinrel.toml osc --corner CORNER` gives:
+The CPU time is that of the whole testbench (48 transients and one DC sweep, one ngspice run at a time), as reported by the shell's `time` for `signoff sim`.
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| f_low_ghz | 0.830 | 0.583 | 1.271 |
-| f_high_ghz | 4.29 | 2.98 | 6.21 |
-| overlap_min_pct | 52.7 | 33.9 | 59.2 |
-| ramp_share_pct | 78.4 | 68.8 | 81.9 |
-| kvf_per_v (information) | 0.752 | 0.549 | 0.833 |
+## Crossings
 
-Adjacent bands differ by about 11.5 % at the slow end of the bank and 7.5 % at the fast end, where t_d is a larger part of the period. The band span shrinks at ss_hot (16.8 % for band 15 against 22.8 % at tt), because the follower has less room at 0.665 V and t_d is a larger part of the period, so the least overlap falls to 34 %. At ss_hot in band 2 (2.55 GHz at vc = 0.5·VDD) the comparator takes 31 ps from the trip point to rn, the latch 13 ps to qb, and the ramp driver 12 ps more until the other ramp starts, so t_d is 56 ps.
+The specification's ranges allow four combinations outside the three sign-off corners. signoff/crossings.toml holds them as its own corners and runs the short testbenches there (osc, div, clk_buf, xor_pd and win_comp) with the band rows at the specification's limits and the blocks' own rows of signoff/logic_cells.toml. The loop, model, logic and step benches and the planted fault are not in it.
 
-At tt in band 8 with vc = 0.5·VDD the supply currents are 300 µA for vi_conv with its mirror output, 34 µA for cgm_bias, 12 µA for both comparators and 17 µA for the latch and ramp drivers, about 0.25 mW in all (clk_buf and div345 excluded).
+| Crossing | Process | VDD (V) | Temperature (°C) | res_scale, cap_scale |
+|---|---|---|---|---|
+| ss_cold | ss | 0.665 | −40 | 1.2 |
+| ff_hot | ff | 0.665 | 125 | 0.8 |
+| ss_hot_rc_low | ss | 0.665 | 125 | 0.8 |
+| ff_cold_rc_high | ff | 0.735 | −40 | 1.2 |
+
+Oscillator figures, schematic, from `signoff sim signoff/crossings.toml osc --corner CROSSING`:
+
+| Figure | Limit | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|
+| f_low_ghz (GHz) | at most 1.5 | 0.487 | 1.315 | 1.095 | 0.604 |
+| f_high_ghz (GHz) | at least 2.5 | 3.38 | 7.16 | 5.68 | 4.28 |
+| overlap_min_pct (%) | at least 25 | 60.8 | 50.9 | 52.2 | 58.2 |
+| ramp_share_pct (%) | at least 50 | 80.0 | 89.9 | 84.7 | 89.7 |
+| kvf_per_v (/V) |  | 1.042 | 0.830 | 0.833 | 0.926 |
+| osc_supply_ua (µA) |  | 1426 | 2563 | 2108 | 1945 |
+| CPU time (s) | | 305 | 228 | 240 | 362 |
+
+The other short testbenches were run once at each crossing with `signoff sim signoff/crossings.toml BENCH --corner CROSSING` (schematic). Their testbenches do not include any block of the oscillator, so the runs hold for the scaled design too. Every row held:
+
+| Figure | Rows | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|
+| div345 divides by 3, 4 and 5 at 0.8 and 4.0 GHz | all six | yes | yes | yes | yes |
+| clk_buf duty at 2.0 GHz (%) | 49 to 51 | 50.35 | 50.17 | 49.86 | 50.33 |
+| clk_buf duty at 2.5 GHz (%) | 49 to 51 | 50.45 | 50.21 | 49.83 | 50.42 |
+| xor_pd offset at 90° (deg) | −1 to 1 | 0.24 | 0.33 | −0.17 | 0.38 |
+| win_comp upper threshold (share of VDD) | 0.70 to 0.80 | 0.755 | 0.759 | 0.776 | 0.740 |
+| win_comp lower threshold (share of VDD) | 0.20 to 0.30 | 0.255 | 0.244 | 0.257 | 0.248 |
+| CPU time of div, clk_buf, xor_pd, win_comp (s) |  | 149, 4, 9, 1 | 152, 4, 9, 1 | 152, 4, 9, 1 | 149, 4, 9, 1 |
 
 ## Design failures met
 
-**Ramps never emptied.** The first ramp_core had 2-fin reset switches driven straight from the latch. Their on-resistance of about 5 kΩ against 150 fF gave a time constant near 0.75 ns, so the ramps only swung between 0.31 and 0.39 V and the oscillator ran at 4.6 GHz in band 8. The reset switches now have 24 fins, and local inverters drive them together with the steering switches.
+**Mirror in triode at low supply.** At ss, 0.665 V and 125 °C with R and C at 0.8, the osc testbench gave a least overlap of 17.3 % (limit 25 %) and Kv/f of 0.44 /V (`signoff sim signoff/jinrel.toml osc --corner ss_hot --at vdd=0.665 --at temp=125 --at res_scale=0.8 --at cap_scale=0.8`, 142 s CPU), while the converter alone gave a relative gain of 0.85 /V there. The ramps slowed by 26 % from their start to the trip point. The 16-fin steering PMOS needed 0.41 V or more on isrc to pass the current with its gate at vss, so isrc sat at 0.41 to 0.53 V during the ramp and the mirror output had 0.13 to 0.25 V across it. The mirror was in triode for most of the ramp, more so at high vc, which flattened the tuning curve. The steering pair went to 48 fins (before the scale) with larger drivers, and Rs and Roff rose by 7 % to put 2.0 GHz back in band 8. The figures before the repair come from the previous circuits (`signoff sim signoff/jinrel.toml osc --corner CORNER` and the run above), and those after it from the same commands on the repaired circuits before the noise scale, all schematic:
+
+| Figure | tt | ss_hot | ff_cold | ss_hot_rc_low |
+|---|---|---|---|---|
+| overlap_min_pct before the repair (%) | 52.7 | 33.9 | 59.2 | 17.3 |
+| overlap_min_pct after the repair (%) | 56.6 | 50.2 | 60.5 | 50.2 |
+| kvf_per_v before the repair (/V) | 0.752 | 0.549 | 0.833 | 0.438 |
+| kvf_per_v after the repair (/V) | 0.872 | 0.783 | 0.904 | 0.774 |
+| ramp_share_pct before the repair (%) | 78.4 | 68.8 | 81.9 | 71.7 |
+| ramp_share_pct after the repair (%) | 87.9 | 72.8 | 90.8 | 74.5 |
+
+The start-up with a 300 ns supply ramp (the scratch deck of the last failure below) was repeated in bands 0 and 15 at tt, band 15 at ff_cold and band 0 at ss_cold, after the repair and again after the noise scale, and the oscillator started each time.
+
+**Time step collapse after the scale.** With trap integration at steps up to 4 ps, several ff_cold runs of the scaled oscillator stopped with "timestep too small" at a latch edge, with ngspice naming xbias.enb. Tighter tolerances or shunts moved the failure to another time, while trap at a 2 or 3 ps step and gear at 4 ps both finished. The testbench now uses gear with reltol = 1e-4, which agrees with trap at a 2 ps step within 0.2 % on the period in band 15 at ff_cold.
+
+**Ramps never emptied.** The first ramp_core had 2-fin reset switches driven straight from the latch. Their on-resistance of about 5 kΩ against 150 fF gave a time constant near 0.75 ns, so the ramps only swung between 0.31 and 0.39 V and the oscillator ran at 4.6 GHz in band 8. The reset switches were widened, and local inverters drive them together with the steering switches.
 
 **Slow drift after the operating point.** Started from an operating point with only the latch forced, the period drifted for more than ten cycles (286 to 379 ps in band 0 at ss_hot), while band 15, with every unit switched in, settled at once. The likely cause is the floating bottom plates of the idle units. The operating point leaves them at a level that the first reset of a charged ramp pushes below vss, and their switches then conduct until leakage restores them. Forcing both ramps empty at the start removed the drift.
 
-**Operating point failed at the extreme corners.** The operating point of the whole testbench did not converge at ff_cold, and at ss_hot once the ramps were forced. Without clk_buf and div345 it converged, so the dynamic nodes of the divider are the likely cause. The testbench now starts the transient from zero (uic) with the latch and ramp states set. This also starts cgm_bias through its start-up path in every run. In the runs inspected the period settled within the first cycle, and the testbench drops any edges before the period settles to 0.2 %.
+**Operating point failed at the extreme corners.** The operating point of the whole testbench did not converge at ff_cold, and at ss_hot once the ramps were forced. Without clk_buf and div345 it converged, so the dynamic nodes of the divider are the likely cause. The testbench starts the transient from zero (uic) with the latch and ramp states set. This also starts cgm_bias through its start-up path in every run, and the testbench drops any edges before the period settles to 0.2 %.
 
-**Follower headroom.** With 48 fins, vc − Vgs was 47.6 mV at vc = 0.3·VDD at ff_cold. It is 52 mV with 64 fins.
+**Follower headroom.** With 48 fins (before the scale), vc − Vgs was 47.6 mV at vc = 0.3·VDD at ff_cold. It was 52 mV with 64 fins.
 
-**Enable switches in series with the resistors.** At 4 fins each enable switch added about 1.3 kΩ to Rs and Roff, which made the converter gain follow the process corner rather than res_scale. They have 16 fins (about 0.3 kΩ), and Rs and Roff were lowered to keep the same currents.
+**Enable switches in series with the resistors.** At 4 fins each (before the scale) the enable switches added about 1.3 kΩ to Rs and Roff, which made the converter gain follow the process corner rather than res_scale. They were widened to about 0.3 kΩ, and Rs and Roff lowered to keep the same currents.
 
-**Bias current.** With Rb = 2.4 kΩ the bias drew 108 µA at tt, far more than the comparator tails need. Rb = 6 kΩ lowers it to 34 µA. The top band at tt moved from 4.50 to 4.40 GHz in the same rerun, which also enlarged the follower.
+**Bias current.** With Rb = 2.4 kΩ the bias drew 108 µA at tt, far more than the comparator tails needed. Rb = 6 kΩ lowers it to 34 µA.
 
-**Top band sensitive to wire load.** With 2/2 and 3/3-fin comparator stages and 3-fin latch gates, doubling every wire load (wire_scale = 2) cut the top band at tt from 4.42 to 3.92 GHz and the ramp share from 77 to 70 %. Both comparator stages now have 4/4 fins and the NAND2 gates 4 fins, which cut t_d at ss_hot near 2.5 GHz from 66 to 56 ps, and the banks were scaled up by 3 % to put 2.0 GHz back in the middle of band 8. This raised the margins but did not lower the sensitivity. With wire_scale = 2 at tt the testbench now gives f_low 0.818 GHz, f_high 4.03 GHz, overlap 52.9 %, ramp share 73.8 % and Kv/f 0.718 /V, so the top band still loses about 11 %. The extra load on the ramp (an estimated 3 fF on 60 fF) and a longer t_d share that loss.
+**Top band sensitive to wire load.** With 2/2 and 3/3-fin comparator stages and 3-fin latch gates (before the scale), doubling every wire load (wire_scale = 2) cut the top band at tt from 4.42 to 3.92 GHz and the ramp share from 77 to 70 %. Wider comparator stages and latch gates cut t_d at ss_hot near 2.5 GHz from 66 to 56 ps but did not lower the sensitivity, and with wire_scale = 2 the top band still lost about 11 %. That run predates the steering repair and the scale and has not been repeated. Wire loads did not scale with the devices, so their share of each node is now smaller.
 
-**Stuck after a slow supply ramp.** The oscillator's DC solution has q and qb both high, both steering switches on, both ramps charged above the trip point and both comparators holding their latch inputs low, and nothing leaves that state. A transient that ramps vdd, en and vc from zero over 300 ns (band 0, tt, a scratch deck of cgm_bias, vi_conv and relax_osc) ended there with q and qb at 0.70 V and no oscillation. The benches had not shown it because they start from zero under `uic` with the latch preset. ramp_core now has a two-transistor stack on rb gated by q and qb, which resets rb whenever both are high, and an idle copy of the stack on ra so that both ramps carry the same load. In normal operation both outputs are high only for one NAND delay at each flip, when rb is already far above the trip point or about to be reset. The same 300 ns supply ramp now starts the oscillator at once in band 0 and in band 15.
+**Stuck after a slow supply ramp.** The oscillator's DC solution has q and qb both high, both steering switches on, both ramps charged above the trip point and both comparators holding their latch inputs low, and nothing leaves that state. A transient that ramps vdd, en and vc from zero over 300 ns (band 0, tt, a scratch deck of cgm_bias, vi_conv and relax_osc) ended there with q and qb at 0.70 V and no oscillation. The testbenches had not shown it because they start from zero under `uic` with the latch preset. The start-up breaker in ramp_core resets rb whenever q and qb are both high, and its idle copy on ra keeps both ramps' loads equal. In normal operation both outputs are high only for one NAND delay at each flip, when rb is already far above the trip point or about to be reset.
