@@ -1,0 +1,198 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from model import (  # noqa: E402
+    BenchError,
+    bandwidth_span,
+    check_table,
+    figure,
+    hold_resistance,
+    load_sweep,
+    outside_middle,
+    settling_time_constant,
+    table_slope,
+    threshold,
+    worst_lock_time,
+)
+
+VDD = 0.7
+POINTS = [0.21, 0.35, 0.49]
+
+
+def test_slope_of_a_straight_band():
+    frequencies = [1.8e9 + 1.5e9 * v for v in POINTS]
+    for vc in (0.21, 0.30, 0.35, 0.47):
+        assert table_slope(POINTS, frequencies, vc) == pytest.approx(1.5e9, rel=1e-9)
+
+
+def test_slope_of_a_curved_band_follows_vc():
+    # f = 1 GHz + 3 GHz/V v - 2 GHz/V^2 v^2, so Kv = 3 - 4 v GHz/V
+    points = [0.21, 0.28, 0.35, 0.42, 0.49]
+    frequencies = [1e9 + 3e9 * v - 2e9 * v * v for v in points]
+    for vc in (0.22, 0.33, 0.35, 0.40, 0.49):
+        assert table_slope(points, frequencies, vc) == pytest.approx(3e9 - 4e9 * vc, rel=1e-9)
+    assert table_slope(points, frequencies, 0.24) > table_slope(points, frequencies, 0.46)
+
+
+def test_slope_rejects_a_garbled_row_or_a_far_vc():
+    with pytest.raises(BenchError):
+        table_slope([0.21, 0.49, 0.35], [1e9, 2e9, 3e9], 0.35)
+    with pytest.raises(BenchError):
+        table_slope(POINTS, [1e9, float("nan"), 3e9], 0.35)
+    with pytest.raises(BenchError):
+        table_slope(POINTS, [1e9, 2e9], 0.35)
+    with pytest.raises(BenchError):
+        table_slope(POINTS, [1e9, 2e9, 3e9], 0.9)
+
+
+def good_table():
+    return {band: [4e9 / 1.12 ** band * (1 + 0.5 * (v - 0.35)) for v in POINTS] for band in range(16)}
+
+
+def test_table_check_passes_a_good_table():
+    assert check_table(POINTS, good_table()) == POINTS
+
+
+@pytest.mark.parametrize("damage", ["band", "nan", "short", "falling", "zero"])
+def test_table_check_rejects_a_garbled_table(damage):
+    table = good_table()
+    if damage == "band":
+        del table[15]
+    elif damage == "nan":
+        table[3][1] = float("nan")
+    elif damage == "short":
+        table[7] = table[7][:2]
+    elif damage == "falling":
+        table[9] = table[9][::-1]
+    else:
+        table[0][0] = 0.0
+    with pytest.raises(BenchError):
+        check_table(POINTS, table)
+
+
+def test_table_check_rejects_control_voltages_out_of_order():
+    with pytest.raises(BenchError):
+        check_table([0.21, 0.49, 0.35], good_table())
+    with pytest.raises(BenchError):
+        check_table([0.21, 0.35], {band: row[:2] for band, row in good_table().items()})
+
+
+def test_worst_lock_time_in_both_orders():
+    runs = {(6, None): {"lock_time_us": 2.95}, (8, 270): {"lock_time_us": 3.41}, (10, 0): {"lock_time_us": 3.02}}
+    assert worst_lock_time(runs) == (3.41, (8, 270))
+    reordered = dict(reversed(list(runs.items())))
+    assert worst_lock_time(reordered) == (3.41, (8, 270))
+
+
+def test_missing_or_garbled_figure_of_a_model_run_fails():
+    with pytest.raises(BenchError, match="lock_time_us"):
+        worst_lock_time({(6, None): {"lock_time_us": 2.9}, (8, None): {"band": 8}})
+    with pytest.raises(BenchError, match="not a number"):
+        figure({"vc_lock": "0.3x"}, "vc_lock", "run")
+    with pytest.raises(BenchError, match="not finite"):
+        figure({"vc_lock": float("nan")}, "vc_lock", "run")
+    with pytest.raises(BenchError):
+        worst_lock_time({})
+
+
+def test_bandwidth_span_in_both_orders():
+    assert bandwidth_span({6: 5.1e6, 8: 7.3e6, 10: 9.8e6}) == (5.1e6, 6, 9.8e6, 10)
+    assert bandwidth_span({6: 9.8e6, 8: 7.3e6, 10: 5.1e6}) == (5.1e6, 10, 9.8e6, 6)
+    with pytest.raises(BenchError):
+        bandwidth_span({6: 5e6, 8: float("nan")})
+    with pytest.raises(BenchError):
+        bandwidth_span({})
+
+
+def test_settling_time_constant_of_two_modes():
+    # a 1 ns mode and a 20 ns mode; the fit must take the slow one
+    t = np.arange(0, 400e-9, 0.1e-9)
+    v = 0.35 * (1 - 0.3 * np.exp(-t / 1e-9) - 0.7 * np.exp(-t / 20e-9))
+    assert settling_time_constant(t, v) == pytest.approx(20e-9, rel=0.01)
+    assert settling_time_constant(t, 0.5 - v) == pytest.approx(20e-9, rel=0.01)
+
+
+def test_settling_time_constant_rejects_a_flat_or_ringing_wave():
+    t = np.arange(0, 400e-9, 0.1e-9)
+    with pytest.raises(BenchError):
+        settling_time_constant(t, np.full_like(t, 0.3))
+    ringing = 0.35 * (1 - np.exp(-t / 20e-9) * np.cos(2 * np.pi * t / 60e-9))
+    with pytest.raises(BenchError):
+        settling_time_constant(t, ringing)
+
+
+def test_hold_resistance_without_the_filter_zero():
+    # with R2 open and no C3 the time constant is hold_r times C
+    assert hold_resistance(15e-9, 1e12, 15e-12, 1e-18) == pytest.approx(1000.0, rel=1e-3)
+
+
+def test_hold_resistance_with_r2():
+    # C3 small: vc follows, and vcap charges through hold_r and through R2 in series with hold_r
+    g, g2, c = 1e-3, 1 / 13e3, 15e-12
+    tau = c / (g + g * g2 / (g + g2))
+    assert hold_resistance(tau, 13e3, c, 1e-16) == pytest.approx(1000.0, rel=2e-3)
+    assert hold_resistance(tau, 13e3, c, 1e-16) > tau / c * 1.05
+
+
+def test_hold_resistance_rejects_bad_input():
+    with pytest.raises(BenchError):
+        hold_resistance(-1e-9, 13e3, 15e-12, 1e-12)
+    with pytest.raises(BenchError):
+        hold_resistance(float("nan"), 13e3, 15e-12, 1e-12)
+
+
+def test_threshold_of_a_single_step():
+    v = np.linspace(0, VDD, 1401)
+    rising = np.where(v > 0.52, VDD, 0.0)
+    falling = np.where(v > 0.18, 0.0, VDD)
+    assert threshold(v, rising, VDD / 2, "rise") == pytest.approx(0.52, abs=1e-3)
+    assert threshold(v, falling, VDD / 2, "fall") == pytest.approx(0.18, abs=1e-3)
+    with pytest.raises(BenchError):
+        threshold(v, falling, VDD / 2, "rise")
+    bouncing = np.where((v > 0.3) & (v < 0.4) | (v > 0.5), VDD, 0.0)
+    with pytest.raises(BenchError):
+        threshold(v, bouncing, VDD / 2, "rise")
+
+
+def test_outside_middle_counts_both_sides():
+    assert outside_middle([90.0, 71.9, 108.0, 72.0, 108.1, 200.0]) == 3
+    assert outside_middle([]) == 0
+
+
+def test_load_sweep(tmp_path):
+    path = tmp_path / "sweep.dat"
+    rows = "\n".join(f" {v:.8e}  {0.0 if v < 0.5 else 0.7:.8e}  {0.7:.8e} " for v in np.linspace(0, 0.7, 20))
+    path.write_text(" v-sweep         v(hi)           v(lo)          \n" + rows + "\n")
+    columns = load_sweep(path, ["v(hi)", "v(lo)"])
+    assert len(columns["v-sweep"]) == 20
+    assert columns["v(hi)"][-1] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time v(hi) v(lo)\n 0 0 0\n",
+    " v-sweep v(hi) v(lo)\n" + "0 0 x\n" * 12,
+    " v-sweep v(hi) v(lo)\n" + "".join(f"{k} 0\n" for k in range(12)),
+    " v-sweep v(hi) v(lo)\n" + "".join(f"{k} 0 nan\n" for k in range(12)),
+    " v-sweep v(hi) v(lo)\n" + "".join(f"{12 - k} 0 0\n" for k in range(12)),
+])
+def test_load_sweep_rejects_garbled_files(tmp_path, text):
+    path = tmp_path / "sweep.dat"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        load_sweep(path, ["v(hi)", "v(lo)"])
+
+
+def test_load_sweep_missing_file(tmp_path):
+    with pytest.raises(BenchError):
+        load_sweep(tmp_path / "none.dat", ["v(hi)", "v(lo)"])
+
+
+def test_middle_half_matches_the_window():
+    assert math.isclose(180 * 0.4, 72.0) and math.isclose(180 * 0.6, 108.0)
