@@ -10,6 +10,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import jitter  # noqa: E402
+import loop_response  # noqa: E402
+import model_sim  # noqa: E402
 import osc  # noqa: E402
 from measure import MeasureError, crossings, load_wrdata  # noqa: E402
 from spice import SimulationError, simulate  # noqa: E402
@@ -437,6 +440,67 @@ def measure_blocks(setup, shares):
     return blocks
 
 
+# model runs
+
+def model_params(setup, blocks, loop_filter, hold_r):
+    params = {"vdd": setup.vdd, "hold_r": hold_r}
+    params.update(loop_filter)
+    for name in ("pd_high", "pd_low", "win_hi", "win_lo", "vc_point", "f_osc", "hold_level"):
+        params[name] = blocks[name]
+    return params
+
+
+def filter_values(netlist):
+    found = model_sim.filter_from_netlist(str(netlist))
+    values = dict(found) if isinstance(found, dict) else dict(zip(("r1", "r2", "c", "c3"), found))
+    for name in ("r1", "r2", "c", "c3"):
+        if not (name in values and math.isfinite(values[name]) and values[name] > 0):
+            raise BenchError(f"the filter read from the netlist has no usable {name}: {found!r}")
+    return {name: float(values[name]) for name in ("r1", "r2", "c", "c3")}
+
+
+def cold_starts(executable, params_path):
+    runs = {}
+    for ratio in RATIOS:
+        for phase in (None,) + CLOSE_PHASES_DEG:
+            plusargs = {"n": ratio, "stop_us": STOP_US}
+            if phase is not None:
+                plusargs["close_phase_deg"] = phase
+            what = f"cold start at N = {ratio}" + (f", closing {phase} deg" if phase is not None else "")
+            try:
+                run = model_sim.run(executable, str(params_path), "coldstart", **plusargs)
+            except model_sim.ModelError as error:
+                raise BenchError(f"{what}: {error}") from None
+            if figure(run, "slips", what) != 0:
+                raise BenchError(f"{what}: {run['slips']} cycle slips after lock")
+            for name in ("lock_time_us", "band", "level", "lock_phase_deg", "vc_lock"):
+                figure(run, name, what)
+            runs[(ratio, phase)] = run
+    return runs
+
+
+def loop_figures(blocks, loop_filter, runs):
+    kd = (blocks["pd_high"] - blocks["pd_low"]) / math.pi
+    loops = {}
+    for ratio in RATIOS:
+        free = runs[(ratio, None)]
+        band = int(figure(free, "band", f"N = {ratio}"))
+        vc = figure(free, "vc_lock", f"N = {ratio}")
+        if band not in blocks["f_osc"]:
+            raise BenchError(f"N = {ratio} locks in band {band}, which the table does not hold")
+        kv = table_slope(blocks["vc_point"], blocks["f_osc"][band], vc)
+        loop = {"n": ratio, "kd": kd, "kv": kv, **loop_filter}
+        try:
+            loop["bandwidth"] = loop_response.bandwidth_hz(kd, kv, ratio, **loop_filter)
+            loop["peaking"] = loop_response.peaking_db(kd, kv, ratio, **loop_filter)
+        except ValueError as error:
+            raise BenchError(f"loop at N = {ratio}: {error}") from None
+        loop.update(band=band, vc=vc, level=int(figure(free, "level", f"N = {ratio}")),
+                    phase=figure(free, "lock_phase_deg", f"N = {ratio}"))
+        loops[ratio] = loop
+    return loops
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -445,19 +509,71 @@ def cpu_seconds():
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--blocks", action="store_true", help="block measurements only, for design work; prints no row figures")
+    parser.add_argument("--blocks", action="store_true",
+                        help="block measurements only, for design work; prints no row figures")
     args = parser.parse_args()
 
     setup = Setup()
     blocks = measure_blocks(setup, VC_SHARES)
     for band in range(BANDS):
         print(f"band {band:2d}: " + " ".join(f"{f / 1e9:6.3f}" for f in blocks["f_osc"][band]) + " GHz")
-    print(f"pd_high_v = {blocks['pd_high']:.5f}")
-    print(f"pd_low_v = {blocks['pd_low']:.5f}")
-    print(f"win_hi_v = {blocks['win_hi']:.5f}")
-    print(f"win_lo_v = {blocks['win_lo']:.5f}")
     print("hold levels: " + " ".join(f"{v:.4f}" for v in blocks["hold_level"]) + " V")
+    for name in ("pd_high", "pd_low", "win_hi", "win_lo"):
+        print(f"{name}_v = {blocks[name]:.5f}")
     print(f"hold_tau_ns = {1e9 * blocks['hold_tau']:.3f}")
+    print(f"block measurements done at {cpu_seconds():.1f} s of CPU")
+    if args.blocks:
+        return
+
+    loop_filter = filter_values(setup.netlist)
+    hold_r = hold_resistance(blocks["hold_tau"], loop_filter["r2"], loop_filter["c"], loop_filter["c3"])
+    print(f"hold_r_ohm = {hold_r:.1f}")
+    params_path = setup.work / "model_params.txt"
+    try:
+        model_sim.write_params(str(params_path), model_params(setup, blocks, loop_filter, hold_r))
+        executable = model_sim.build(str(setup.folder("model_build")))
+    except model_sim.ModelError as error:
+        raise BenchError(str(error)) from None
+
+    runs = cold_starts(executable, params_path)
+    for (ratio, phase), run in runs.items():
+        closing = "free" if phase is None else f"{phase} deg"
+        print(f"cold start N = {ratio}, {closing}: lock {float(run['lock_time_us']):.3f} us,"
+              f" band {int(float(run['band']))}, level {int(float(run['level']))},"
+              f" phase {float(run['lock_phase_deg']):.1f} deg, vc {float(run['vc_lock']):.4f} V")
+    print(f"cold starts done at {cpu_seconds():.1f} s of CPU")
+    lock_time, worst = worst_lock_time(runs)
+    print(f"slowest cold start: N = {worst[0]}, " + ("free" if worst[1] is None else f"closing {worst[1]} deg"))
+    outside = outside_middle(float(run["lock_phase_deg"]) for run in runs.values())
+
+    loops = loop_figures(blocks, loop_filter, runs)
+    for ratio, loop in loops.items():
+        print(f"band_n{ratio} = {loop['band']}")
+        print(f"level_n{ratio} = {loop['level']}")
+        print(f"lock_phase_n{ratio}_deg = {loop['phase']:.2f}")
+        print(f"vc_lock_n{ratio}_v = {loop['vc']:.4f}")
+        print(f"kv_n{ratio}_mhz_per_v = {loop['kv'] / 1e6:.1f}")
+        print(f"bw_n{ratio}_mhz = {loop['bandwidth'] / 1e6:.3f}")
+        print(f"peaking_n{ratio}_db = {loop['peaking']:.3f}")
+    bw_min, _, bw_max, _ = bandwidth_span({ratio: loop["bandwidth"] for ratio, loop in loops.items()})
+
+    jitter_setup = {"work": str(setup.folder("jitter")), "header": str(setup.header),
+                    "netlist": str(setup.netlist), "vdd": setup.vdd, "corner": setup.corner}
+    keys = ("n", "kd", "kv", "r1", "r2", "c", "c3")
+    try:
+        rj = jitter.estimate(jitter_setup, loops[8]["band"], loops[8]["vc"],
+                             [{key: loop[key] for key in keys} for loop in loops.values()])
+    except jitter.JitterError as error:
+        raise BenchError(f"jitter estimate: {error}") from None
+    print(f"jitter estimate done at {cpu_seconds():.1f} s of CPU")
+
+    print(f"kd_v_per_rad = {loops[8]['kd']:.5f}")
+    print(f"lock_outside_middle = {outside}")
+    print(f"bw_min_mhz = {bw_min / 1e6:.4f}")
+    print(f"bw_max_mhz = {bw_max / 1e6:.4f}")
+    print(f"peaking_db = {max(loop['peaking'] for loop in loops.values()):.4f}")
+    print(f"rj_ps = {rj:.4f}")
+    print(f"lock_time_us = {lock_time:.4f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 
