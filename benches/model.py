@@ -202,6 +202,13 @@ def hold_resistance(tau, r2, c, c3):
     return math.sqrt(low * high)
 
 
+def settled_phase(vc, pd_high, pd_low):
+    # in steady state the filter passes the detector's mean, pd_low + (pd_high - pd_low) phase/180
+    if not pd_high > pd_low:
+        raise BenchError(f"detector levels out of order: {pd_high} and {pd_low} V")
+    return 180.0 * (vc - pd_low) / (pd_high - pd_low)
+
+
 def outside_middle(phases, span=MIDDLE_HALF_DEG):
     return sum(1 for phase in phases if not span[0] <= phase <= span[1])
 
@@ -496,7 +503,8 @@ def loop_figures(blocks, loop_filter, runs):
         except ValueError as error:
             raise BenchError(f"loop at N = {ratio}: {error}") from None
         loop.update(band=band, vc=vc, level=int(figure(free, "level", f"N = {ratio}")),
-                    phase=figure(free, "lock_phase_deg", f"N = {ratio}"))
+                    phase=figure(free, "lock_phase_deg", f"N = {ratio}"),
+                    settled=settled_phase(vc, blocks["pd_high"], blocks["pd_low"]))
         loops[ratio] = loop
     return loops
 
@@ -544,13 +552,16 @@ def main():
     print(f"cold starts done at {cpu_seconds():.1f} s of CPU")
     lock_time, worst = worst_lock_time(runs)
     print(f"slowest cold start: N = {worst[0]}, " + ("free" if worst[1] is None else f"closing {worst[1]} deg"))
-    outside = outside_middle(float(run["lock_phase_deg"]) for run in runs.values())
+    flagged = outside_middle(float(run["lock_phase_deg"]) for run in runs.values())
+    settled = outside_middle(settled_phase(float(run["vc_lock"]), blocks["pd_high"], blocks["pd_low"])
+                             for run in runs.values())
 
     loops = loop_figures(blocks, loop_filter, runs)
     for ratio, loop in loops.items():
         print(f"band_n{ratio} = {loop['band']}")
         print(f"level_n{ratio} = {loop['level']}")
         print(f"lock_phase_n{ratio}_deg = {loop['phase']:.2f}")
+        print(f"settled_phase_n{ratio}_deg = {loop['settled']:.2f}")
         print(f"vc_lock_n{ratio}_v = {loop['vc']:.4f}")
         print(f"kv_n{ratio}_mhz_per_v = {loop['kv'] / 1e6:.1f}")
         print(f"bw_n{ratio}_mhz = {loop['bandwidth'] / 1e6:.3f}")
@@ -568,7 +579,8 @@ def main():
     print(f"jitter estimate done at {cpu_seconds():.1f} s of CPU")
 
     print(f"kd_v_per_rad = {loops[8]['kd']:.5f}")
-    print(f"lock_outside_middle = {outside}")
+    print(f"lock_outside_middle = {settled}")
+    print(f"flag_phase_outside_middle = {flagged}")
     print(f"bw_min_mhz = {bw_min / 1e6:.4f}")
     print(f"bw_max_mhz = {bw_max / 1e6:.4f}")
     print(f"peaking_db = {max(loop['peaking'] for loop in loops.values()):.4f}")

@@ -7,14 +7,18 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
+import model  # noqa: E402
 from model import (  # noqa: E402
     BenchError,
     bandwidth_span,
     check_table,
+    cold_starts,
     figure,
     hold_resistance,
     load_sweep,
+    loop_figures,
     outside_middle,
+    settled_phase,
     settling_time_constant,
     table_slope,
     threshold,
@@ -101,6 +105,61 @@ def test_missing_or_garbled_figure_of_a_model_run_fails():
         worst_lock_time({})
 
 
+def fake_runs(bands):
+    runs = {}
+    for ratio, band in bands.items():
+        for phase in (None,) + model.CLOSE_PHASES_DEG:
+            runs[(ratio, phase)] = {"lock_time_us": 3.3, "band": band, "level": 8, "lock_phase_deg": 90.0,
+                                    "vc_lock": 0.35, "slips": 0}
+    return runs
+
+
+def test_cold_starts_fail_on_a_missing_figure(monkeypatch):
+    def run(executable, params, case, **plusargs):
+        assert case == "coldstart"
+        found = {"lock_time_us": 3.3, "band": 8, "level": 8, "lock_phase_deg": 90.0, "vc_lock": 0.35, "slips": 0}
+        if plusargs["n"] == 10 and plusargs.get("close_phase_deg") == 270:
+            del found["vc_lock"]
+        return found
+
+    monkeypatch.setattr(model.model_sim, "run", run)
+    with pytest.raises(BenchError, match="N = 10, closing 270 deg: the model printed no vc_lock"):
+        cold_starts("model_tb", "params.txt")
+
+
+def test_cold_starts_sample_the_whole_turn(monkeypatch):
+    seen = []
+
+    def run(executable, params, case, **plusargs):
+        seen.append((plusargs["n"], plusargs.get("close_phase_deg")))
+        return {"lock_time_us": 3.3, "band": 8, "level": 8, "lock_phase_deg": 90.0, "vc_lock": 0.35, "slips": 0}
+
+    monkeypatch.setattr(model.model_sim, "run", run)
+    runs = cold_starts("model_tb", "params.txt")
+    assert len(runs) == len(seen) == 3 * (len(model.CLOSE_PHASES_DEG) + 1)
+    for ratio in (6, 8, 10):
+        phases = [phase for n, phase in seen if n == ratio]
+        assert None in phases and 270 in phases
+        assert max(p for p in phases if p is not None) - min(p for p in phases if p is not None) >= 300
+
+
+def test_kv_is_taken_in_the_band_where_each_ratio_locks():
+    # band 11 is twice as steep as band 8, so N = 6 must see twice the Kv of N = 8
+    table = good_table()
+    table[8] = [1.8e9 + 1.0e9 * v for v in POINTS]
+    table[11] = [1.3e9 + 2.0e9 * v for v in POINTS]
+    table[6] = [2.2e9 + 1.5e9 * v for v in POINTS]
+    blocks = {"pd_high": 0.69, "pd_low": 0.01, "vc_point": POINTS, "f_osc": table}
+    loop_filter = {"r1": 100e3, "r2": 13e3, "c": 15e-12, "c3": 1e-12}
+    loops = loop_figures(blocks, loop_filter, fake_runs({6: 11, 8: 8, 10: 6}))
+    assert loops[6]["kv"] == pytest.approx(2.0e9, rel=1e-9)
+    assert loops[8]["kv"] == pytest.approx(1.0e9, rel=1e-9)
+    assert loops[10]["kv"] == pytest.approx(1.5e9, rel=1e-9)
+    assert loops[8]["kd"] == pytest.approx(0.68 / math.pi, rel=1e-9)
+    assert loops[6]["bandwidth"] > loops[8]["bandwidth"]
+    assert loops[10]["band"] == 6
+
+
 def test_bandwidth_span_in_both_orders():
     assert bandwidth_span({6: 5.1e6, 8: 7.3e6, 10: 9.8e6}) == (5.1e6, 6, 9.8e6, 10)
     assert bandwidth_span({6: 9.8e6, 8: 7.3e6, 10: 5.1e6}) == (5.1e6, 10, 9.8e6, 6)
@@ -158,6 +217,13 @@ def test_threshold_of_a_single_step():
     bouncing = np.where((v > 0.3) & (v < 0.4) | (v > 0.5), VDD, 0.0)
     with pytest.raises(BenchError):
         threshold(v, bouncing, VDD / 2, "rise")
+
+
+def test_settled_phase_from_the_detector_levels():
+    assert settled_phase(0.36, 0.70, 0.02) == pytest.approx(90.0)
+    assert settled_phase(0.19, 0.70, 0.02) == pytest.approx(45.0)
+    with pytest.raises(BenchError):
+        settled_phase(0.36, 0.02, 0.70)
 
 
 def test_outside_middle_counts_both_sides():
