@@ -3,8 +3,10 @@
 module model_tb;
   string case_name;
   real   ref_period;
+  real   step_time = 1.0;
+  real   step_period;
 
-  // standalone core for phase_step
+  // standalone core for the open-loop cases
   logic        step_en = 1'b0;
   logic        step_ref = 1'b0;
   logic [15:1] step_therm = '0;
@@ -41,17 +43,27 @@ module model_tb;
   // plusargs
 
   function automatic real real_arg(string name, bit required, real default_value);
+    string text, rest;
     real value;
-    if ($value$plusargs({name, "=%f"}, value)) return value;
-    if (required) $fatal(1, "model_tb: +%s= is required for case %s", name, case_name);
-    return default_value;
+    if (!$value$plusargs({name, "=%s"}, text)) begin
+      if (required) $fatal(1, "model_tb: +%s= is required for case %s", name, case_name);
+      return default_value;
+    end
+    if ($sscanf(text, "%f", value) != 1 || $sscanf(text, "%f%s", value, rest) == 2 || value != value)
+      $fatal(1, "model_tb: +%s=%s is not a number", name, text);
+    return value;
   endfunction
 
   function automatic int int_arg(string name, bit required, int default_value);
+    string text, rest;
     int value;
-    if ($value$plusargs({name, "=%d"}, value)) return value;
-    if (required) $fatal(1, "model_tb: +%s= is required for case %s", name, case_name);
-    return default_value;
+    if (!$value$plusargs({name, "=%s"}, text)) begin
+      if (required) $fatal(1, "model_tb: +%s= is required for case %s", name, case_name);
+      return default_value;
+    end
+    if ($sscanf(text, "%d", value) != 1 || $sscanf(text, "%d%s", value, rest) == 2)
+      $fatal(1, "model_tb: +%s=%s is not an integer", name, text);
+    return value;
   endfunction
 
   function automatic string string_arg(string name);
@@ -64,7 +76,7 @@ module model_tb;
   function automatic real seconds();
     real nanoseconds;
 
-    // multiplying $realtime inside the return expression truncates it to whole units in verilator 5.046
+    // multiplying $realtime inside the return expression truncates it to whole units in Verilator 5.046
     nanoseconds = $realtime;
     return nanoseconds * 1e-9;
   endfunction
@@ -73,16 +85,18 @@ module model_tb;
     if (t > seconds()) #((t - seconds()) * 1e9);
   endtask
 
-  // reference from t_first on, each edge placed on its own absolute time
+  // reference from t_first on, each edge placed on its own absolute time; cycles that
+  // start at or after step_time take step_period
   task automatic drive_reference(ref logic clock, input real t_first);
-    real t_edge;
+    real t_edge, period;
     t_edge = t_first;
     forever begin
+      period = t_edge >= step_time ? step_period : ref_period;
       wait_until(t_edge);
       clock = 1'b1;
-      wait_until(t_edge + 0.5 * ref_period);
+      wait_until(t_edge + 0.5 * period);
       clock = 1'b0;
-      t_edge += ref_period;
+      t_edge += period;
     end
   endtask
 
@@ -119,23 +133,19 @@ module model_tb;
     edge_file = 0;
   endtask
 
-  task automatic phase_step();
+  task automatic open_loop_start(output real t_first, input real lag_deg, input real stop_ns);
     int  band;
-    real vc_start, lag_deg, release_ns, stop_ns, t_release, t_first;
-    string edges_path;
+    real vc_start, release_ns, t_release;
 
     band = int_arg("band", 1, 0);
     vc_start = real_arg("vc", 1, 0.0);
-    lag_deg = real_arg("phase_deg", 1, 0.0);
     release_ns = real_arg("release_ns", 0, 10.0);
-    stop_ns = real_arg("stop_ns", 1, 0.0);
-    edges_path = string_arg("edges_out");
     if (band < 0 || band > 15) $fatal(1, "model_tb: +band=%0d is not a band", band);
-    if (lag_deg < 0.0 || lag_deg > 360.0) $fatal(1, "model_tb: +phase_deg=%g lies outside 0 to 360", lag_deg);
+    if (lag_deg < 0.0 || lag_deg > 360.0) $fatal(1, "model_tb: reference phase %g deg lies outside 0 to 360", lag_deg);
     if (!(release_ns >= 0.0 && stop_ns > release_ns))
       $fatal(1, "model_tb: +stop_ns=%g must come after +release_ns=%g", stop_ns, release_ns);
 
-    open_edges(edges_path);
+    open_edges(string_arg("edges_out"));
 
     // start: n = 8, band fixed, hold low, filter preset
     wait (core.ready);
@@ -156,7 +166,12 @@ module model_tb;
     fork
       drive_reference(step_ref, t_first);
     join_none
+  endtask
 
+  task automatic phase_step();
+    real stop_ns, t_first;
+    stop_ns = real_arg("stop_ns", 1, 0.0);
+    open_loop_start(t_first, real_arg("phase_deg", 1, 0.0), stop_ns);
     wait_until(stop_ns * 1e-9);
     close_edges();
     figure_real("first_ref_ns", t_first * 1e9);
@@ -166,7 +181,34 @@ module model_tb;
     figure_int("assert_failures", core.assert_failures);
   endtask
 
-  // filter_step: oscillator stopped and the reference high, so the detector sits at pd_high
+  // frequency step from a start at the lock phase of vc
+
+  task automatic freq_step();
+    real stop_ns, step_pct, lock_deg, t_first, t_step;
+    stop_ns = real_arg("stop_ns", 1, 0.0);
+    step_pct = real_arg("step_pct", 1, 0.0);
+    t_step = real_arg("step_ns", 1, 0.0) * 1e-9;
+    if (!(step_pct > -50.0 && step_pct < 50.0)) $fatal(1, "model_tb: +step_pct=%g is out of reach", step_pct);
+    wait (core.ready);
+    lock_deg = 180.0 * (real_arg("vc", 1, 0.0) - core.pd_low) / (core.pd_high - core.pd_low);
+    open_loop_start(t_first, lock_deg, stop_ns);
+    if (!(t_step > t_first && t_step < stop_ns * 1e-9))
+      $fatal(1, "model_tb: +step_ns must lie between the first reference edge and +stop_ns");
+
+    // the step takes effect at the first reference rising edge at or after step_ns
+    step_time = t_first + $ceil((t_step - t_first) / ref_period - 1e-9) * ref_period;
+    step_period = ref_period / (1.0 + 0.01 * step_pct);
+    wait_until(stop_ns * 1e-9);
+    close_edges();
+    figure_real("first_ref_ns", t_first * 1e9);
+    figure_real("step_edge_ns", step_time * 1e9);
+    figure_int("ref_edges", ref_edges);
+    figure_int("div_edges", div_edges);
+    figure_real("sim_seconds", seconds());
+    figure_int("assert_failures", core.assert_failures);
+  endtask
+
+  // filter step with the oscillator stopped and the reference high, so the detector sits at pd_high
 
   task automatic filter_step();
     real vc_start, stop_ns, area;
@@ -195,19 +237,27 @@ module model_tb;
   int  cold_slips;
   real cold_pending[$];
   real cold_phases[$];
-  int  cold_phase_cycles;
+  real cold_edge_times[$];
+  real cold_edge_areas[$];
   real close_time;
 
   always @(posedge cold_ref) begin
+    real area;
     cold_last_rise = seconds();
     if (cold_watch && cold_rises_in_period != 1) cold_slips++;
     if (cold_armed) begin
       cold_watch = 1'b1;
       cold_armed = 1'b0;
     end
-    if (cold_watch && cold_phase_cycles < 16) begin
+    if (cold_watch) begin
       cold_pending.push_back(cold_last_rise);
-      cold_phase_cycles++;
+      dut.core.vc_area_now(area);
+      cold_edge_times.push_back(cold_last_rise);
+      cold_edge_areas.push_back(area);
+      if (cold_edge_times.size() > 17) begin
+        void'(cold_edge_times.pop_front());
+        void'(cold_edge_areas.pop_front());
+      end
     end
     cold_rises_in_period = 0;
   end
@@ -219,6 +269,22 @@ module model_tb;
     while (cold_pending.size() > 0 && cold_pending[0] <= t)
       cold_phases.push_back((t - cold_pending.pop_front()) / ref_period * 360.0);
   end
+
+  // circular mean of 16 phases from first on, in 0 to 360 deg
+  function automatic real mean_phase(int first);
+    real sum, sample;
+    sum = 0.0;
+    for (int i = first; i < first + 16; i++) begin
+      sample = cold_phases[i];
+      while (sample - cold_phases[first] > 180.0) sample -= 360.0;
+      while (sample - cold_phases[first] < -180.0) sample += 360.0;
+      sum += sample;
+    end
+    sum = sum / 16.0;
+    while (sum >= 360.0) sum -= 360.0;
+    while (sum < 0.0) sum += 360.0;
+    return sum;
+  endfunction
 
   task automatic place_closing_phase(real lag_deg);
     real t_rise;
@@ -234,7 +300,7 @@ module model_tb;
     int  n, nsel, band;
     string edges_path;
     bit  expect_nolock, got_lock;
-    real lag_deg, stop_us, t_enable, t_lock, area_start, area_end, t_start, t_end, phase_sum, mean_phase;
+    real lag_deg, stop_us, t_enable, t_lock, area_start, area_end, t_start, t_end;
 
     n = int_arg("n", 1, 0);
     case (n)
@@ -250,7 +316,8 @@ module model_tb;
     if ($value$plusargs("edges_out=%s", edges_path)) open_edges(edges_path);
 
     wait (dut.core.ready);
-    if ($value$plusargs("close_phase_deg=%f", lag_deg)) begin
+    if ($test$plusargs("close_phase_deg=")) begin
+      lag_deg = real_arg("close_phase_deg", 1, 0.0);
       if (lag_deg < 0.0 || lag_deg > 360.0) $fatal(1, "model_tb: +close_phase_deg=%g lies outside 0 to 360", lag_deg);
       fork
         place_closing_phase(lag_deg);
@@ -296,21 +363,16 @@ module model_tb;
       t_end = seconds();
       dut.core.vc_area_now(area_end);
       while (cold_phases.size() < 16 && seconds() < stop_us * 1e-6) @(posedge cold_clk_div or posedge cold_ref);
-      if (cold_phases.size() != 16) $fatal(1, "model_tb: the run stopped before 16 reference cycles after lock");
-      phase_sum = 0.0;
-      foreach (cold_phases[i]) begin
-        real sample;
-        sample = cold_phases[i];
-        while (sample - cold_phases[0] > 180.0) sample -= 360.0;
-        while (sample - cold_phases[0] < -180.0) sample += 360.0;
-        phase_sum += sample;
-      end
-      mean_phase = phase_sum / 16.0;
-      while (mean_phase >= 360.0) mean_phase -= 360.0;
-      while (mean_phase < 0.0) mean_phase += 360.0;
-      figure_real("lock_phase_deg", mean_phase);
+      if (cold_phases.size() < 16) $fatal(1, "model_tb: the run stopped before 16 reference cycles after lock");
+      figure_real("lock_phase_deg", mean_phase(0));
       figure_real("vc_lock", (area_end - area_start) / (t_end - t_start));
+
+      // the same two figures over the last 16 whole reference cycles of the run
       wait_until(stop_us * 1e-6);
+      if (cold_edge_times.size() == 17 && cold_phases.size() >= 32) begin
+        figure_real("end_phase_deg", mean_phase(cold_phases.size() - 16));
+        figure_real("vc_end", (cold_edge_areas[16] - cold_edge_areas[0]) / (cold_edge_times[16] - cold_edge_times[0]));
+      end
       figure_int("slips", cold_slips);
     end else if (expect_nolock) begin
       figure_int("locked", 0);
@@ -333,6 +395,7 @@ module model_tb;
       "phase_step": phase_step();
       "coldstart": coldstart();
       "filter_step": filter_step();
+      "freq_step": freq_step();
       default: $fatal(1, "model_tb: unknown case '%s'", case_name);
     endcase
     $display("model_run_complete");

@@ -149,6 +149,20 @@ def sampled_phase(path):
     return np.array(times), np.array(phase)
 
 
+def averaged_loop(times, start_deg, kv_per_v=0.77):
+    # phase error, vc and vcap of the cycle-averaged linear loop about the 90 deg lock point
+    gain = 2 * np.pi * F_REF * kv_per_v
+    matrix = np.array([
+        [0.0, -gain, 0.0],
+        [VDD / (np.pi * R1 * C3), -(1 / R1 + 1 / R2) / C3, 1 / (R2 * C3)],
+        [0.0, 1 / (R2 * C), -1 / (R2 * C)],
+    ])
+    rates, vectors = np.linalg.eig(matrix)
+    weights = np.linalg.solve(vectors, np.array([np.radians(start_deg - 90.0), 0.0, 0.0]))
+    states = (vectors @ (weights[:, None] * np.exp(np.outer(rates, times)))).real
+    return 90.0 + np.degrees(states[0])
+
+
 @pytest.mark.parametrize("start_deg", [135.0, 45.0])
 def test_phase_step_settles_at_the_lock_phase(executable, tmp_path, start_deg):
     # linear oscillator through 2.0 GHz at vc = 0.35 V, so the loop locks at 90 deg
@@ -160,7 +174,25 @@ def test_phase_step_settles_at_the_lock_phase(executable, tmp_path, start_deg):
     times, phase = sampled_phase(edges)
     assert phase[0] == pytest.approx(start_deg, abs=2.0)
     assert abs(phase[3] - 90.0) < abs(phase[0] - 90.0) - 5.0
+    assert np.max(np.abs(phase - averaged_loop(times - times[0], start_deg))) < 3.0
     assert np.mean(phase[-16:]) == pytest.approx(180 * 0.35 / VDD, abs=1.0)
+
+
+def test_frequency_step_moves_the_lock_phase(executable, tmp_path):
+    # a 2 % faster reference needs 2.04 GHz, so vc rises by 0.02/0.77 V and the phase follows
+    line = [2.0e9 * (1 + 0.77 * (vc - 0.35)) for vc in (0.0, VDD)]
+    path = written(tmp_path, base_params(vc_point=[0.0, VDD], f_osc={8: line}))
+    edges = tmp_path / "freq.txt"
+    figures = model_sim.run(executable, path, "freq_step", band=8, vc=0.35, step_pct=2.0, step_ns=200,
+                            stop_ns=1500, edges_out=edges)
+    reference, divided = (np.array(times) for times in model_sim.read_edges(edges))
+    step = figures["step_edge_ns"] * 1e-9
+    assert np.diff(reference[reference >= step])[:-1] == pytest.approx(4e-9 / 1.02, rel=1e-6)
+    before = phase_deg(reference[reference < step], divided[divided < step], F_REF)[1]
+    assert before == pytest.approx(90.0, abs=0.5)
+    late = reference[-17:-1]
+    delay = divided[np.searchsorted(divided, late)] - late
+    assert np.mean(delay) * 1.02 * F_REF * 360 == pytest.approx(180 * (0.35 + 0.02 / 0.77) / VDD, abs=1.0)
 
 
 def test_coldstart_locks_at_every_n(executable, tmp_path):
@@ -170,6 +202,7 @@ def test_coldstart_locks_at_every_n(executable, tmp_path):
         assert figures["locked"] == 1
         assert 0 < figures["lock_time_us"] < 4.0
         assert figures["lock_phase_deg"] == pytest.approx(180 * figures["vc_lock"] / VDD, abs=1.0)
+        assert figures["end_phase_deg"] == pytest.approx(180 * figures["vc_end"] / VDD, abs=0.2)
         assert figures["slips"] == 0
 
 
@@ -183,6 +216,24 @@ def test_coldstart_places_the_closing_phase(executable, tmp_path):
     times, phase = phase_deg(reference[reference > close - 1 / F_REF], divided[divided > close], F_REF)
     assert phase[0] == pytest.approx(150.0, abs=3.0)
     assert figures["locked"] == 1
+
+
+def test_lock_point_outside_the_middle_is_counted_apart(executable, tmp_path):
+    # every band alike and 2.0 GHz at 0.27 V, so the search ends in band 15 and locks near 69 deg
+    line = [2.0e9 * (1 + 0.857 * (vc - 0.27)) for vc in (0.21, 0.35, 0.49)]
+    path = written(tmp_path, base_params(f_osc={band: line for band in range(16)}))
+    figures = model_sim.run(executable, path, "coldstart", n=8)
+    assert figures["band"] == 15
+    assert figures["lock_point_outside_middle"] == 1
+    assert figures["lock_phase_deg"] == pytest.approx(180 * 0.27 / VDD, abs=3.0)
+
+
+def test_divider_range_assertion(executable, tmp_path):
+    # band 8 at level 8 runs at 4.4 GHz, above the divider's tested range
+    line = [4.0e9, 4.4e9, 4.8e9]
+    path = written(tmp_path, base_params(f_osc={band: line for band in range(16)}))
+    with pytest.raises(ModelError, match="divider_input_range"):
+        model_sim.run(executable, path, "coldstart", n=8, stop_us=2, expect_nolock=1)
 
 
 # driver errors
@@ -232,6 +283,9 @@ def test_run_and_build_failures(executable, tmp_path, monkeypatch):
         model_sim.run(tmp_path / "Vnothing", path, "coldstart", n=8)
     with pytest.raises(ModelError, match="required"):
         model_sim.run(executable, path, "phase_step", band=8, vc=0.35, stop_ns=40)
+    with pytest.raises(ModelError, match="not a number"):
+        model_sim.run(executable, path, "phase_step", band=8, vc="0.35V", phase_deg=45, stop_ns=40,
+                      edges_out=tmp_path / "edges.txt")
     with pytest.raises(ModelError, match="no lock"):
         model_sim.run(executable, path, "coldstart", n=8, stop_us=1)
     assert model_sim.run(executable, path, "coldstart", n=8, stop_us=1, expect_nolock=1)["locked"] == 0
