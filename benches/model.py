@@ -202,13 +202,6 @@ def hold_resistance(tau, r2, c, c3):
     return math.sqrt(low * high)
 
 
-def settled_phase(vc, pd_high, pd_low):
-    # in steady state the filter passes the detector's mean, pd_low + (pd_high - pd_low) phase/180
-    if not pd_high > pd_low:
-        raise BenchError(f"detector levels out of order: {pd_high} and {pd_low} V")
-    return 180.0 * (vc - pd_low) / (pd_high - pd_low)
-
-
 def outside_middle(phases, span=MIDDLE_HALF_DEG):
     return sum(1 for phase in phases if not span[0] <= phase <= span[1])
 
@@ -480,7 +473,7 @@ def cold_starts(executable, params_path):
                 raise BenchError(f"{what}: {error}") from None
             if figure(run, "slips", what) != 0:
                 raise BenchError(f"{what}: {run['slips']} cycle slips after lock")
-            for name in ("lock_time_us", "band", "level", "lock_phase_deg", "vc_lock"):
+            for name in ("lock_time_us", "band", "level", "lock_phase_deg", "vc_lock", "end_phase_deg"):
                 figure(run, name, what)
             runs[(ratio, phase)] = run
     return runs
@@ -504,7 +497,7 @@ def loop_figures(blocks, loop_filter, runs):
             raise BenchError(f"loop at N = {ratio}: {error}") from None
         loop.update(band=band, vc=vc, level=int(figure(free, "level", f"N = {ratio}")),
                     phase=figure(free, "lock_phase_deg", f"N = {ratio}"),
-                    settled=settled_phase(vc, blocks["pd_high"], blocks["pd_low"]))
+                    settled=figure(free, "end_phase_deg", f"N = {ratio}"))
         loops[ratio] = loop
     return loops
 
@@ -548,13 +541,13 @@ def main():
         closing = "free" if phase is None else f"{phase} deg"
         print(f"cold start N = {ratio}, {closing}: lock {float(run['lock_time_us']):.3f} us,"
               f" band {int(float(run['band']))}, level {int(float(run['level']))},"
-              f" phase {float(run['lock_phase_deg']):.1f} deg, vc {float(run['vc_lock']):.4f} V")
+              f" phase {float(run['lock_phase_deg']):.1f} deg, vc {float(run['vc_lock']):.4f} V,"
+              f" settled phase {float(run['end_phase_deg']):.1f} deg")
     print(f"cold starts done at {cpu_seconds():.1f} s of CPU")
     lock_time, worst = worst_lock_time(runs)
     print(f"slowest cold start: N = {worst[0]}, " + ("free" if worst[1] is None else f"closing {worst[1]} deg"))
     flagged = outside_middle(float(run["lock_phase_deg"]) for run in runs.values())
-    settled = outside_middle(settled_phase(float(run["vc_lock"]), blocks["pd_high"], blocks["pd_low"])
-                             for run in runs.values())
+    settled = outside_middle(float(run["end_phase_deg"]) for run in runs.values())
 
     loops = loop_figures(blocks, loop_filter, runs)
     for ratio, loop in loops.items():

@@ -18,7 +18,6 @@ from model import (  # noqa: E402
     load_sweep,
     loop_figures,
     outside_middle,
-    settled_phase,
     settling_time_constant,
     table_slope,
     threshold,
@@ -105,19 +104,22 @@ def test_missing_or_garbled_figure_of_a_model_run_fails():
         worst_lock_time({})
 
 
+LOCKED = {"lock_time_us": 3.3, "band": 8, "level": 8, "lock_phase_deg": 90.0, "vc_lock": 0.35,
+          "end_phase_deg": 91.0, "slips": 0}
+
+
 def fake_runs(bands):
     runs = {}
     for ratio, band in bands.items():
         for phase in (None,) + model.CLOSE_PHASES_DEG:
-            runs[(ratio, phase)] = {"lock_time_us": 3.3, "band": band, "level": 8, "lock_phase_deg": 90.0,
-                                    "vc_lock": 0.35, "slips": 0}
+            runs[(ratio, phase)] = dict(LOCKED, band=band)
     return runs
 
 
 def test_cold_starts_fail_on_a_missing_figure(monkeypatch):
     def run(executable, params, case, **plusargs):
         assert case == "coldstart"
-        found = {"lock_time_us": 3.3, "band": 8, "level": 8, "lock_phase_deg": 90.0, "vc_lock": 0.35, "slips": 0}
+        found = dict(LOCKED)
         if plusargs["n"] == 10 and plusargs.get("close_phase_deg") == 270:
             del found["vc_lock"]
         return found
@@ -132,7 +134,7 @@ def test_cold_starts_sample_the_whole_turn(monkeypatch):
 
     def run(executable, params, case, **plusargs):
         seen.append((plusargs["n"], plusargs.get("close_phase_deg")))
-        return {"lock_time_us": 3.3, "band": 8, "level": 8, "lock_phase_deg": 90.0, "vc_lock": 0.35, "slips": 0}
+        return dict(LOCKED)
 
     monkeypatch.setattr(model.model_sim, "run", run)
     runs = cold_starts("model_tb", "params.txt")
@@ -217,13 +219,6 @@ def test_threshold_of_a_single_step():
     bouncing = np.where((v > 0.3) & (v < 0.4) | (v > 0.5), VDD, 0.0)
     with pytest.raises(BenchError):
         threshold(v, bouncing, VDD / 2, "rise")
-
-
-def test_settled_phase_from_the_detector_levels():
-    assert settled_phase(0.36, 0.70, 0.02) == pytest.approx(90.0)
-    assert settled_phase(0.19, 0.70, 0.02) == pytest.approx(45.0)
-    with pytest.raises(BenchError):
-        settled_phase(0.36, 0.02, 0.70)
 
 
 def test_outside_middle_counts_both_sides():
