@@ -48,7 +48,7 @@ For each kick the shift is measured on the rising or falling edges of q, whichev
 | latch outputs | q, qb | 0.1 | 8 in each comparator window, 4 outside them |
 | comparator bias | vbn | 0.05 | as q |
 
-The charges are sized so that the largest shifts are 0.5 to 3 ps, well above the numerical floor of about 0.03 ps (tt) to 0.1 ps (ff_cold) and small enough to stay linear. Neighbouring kicks of opposite sign give shifts of matching size. Comparator b was not kicked. Its sensitivity and noise are taken to be those of comparator a half a period later, so its power is that of comparator a.
+The charges are sized so that the largest shifts are 0.5 to 3 ps, well above the numerical floor of about 0.03 ps (tt) to 0.1 ps (ff_cold) and small enough to stay linear. Neighbouring kicks of opposite sign give shifts of matching size. Comparator b was not kicked. Its sensitivity and noise are taken to be those of comparator a half a period later, so its power is that of comparator a. The two ramps, which were both kicked, support this: their rms sensitivities differ by under 1 % at tt and ss_hot.
 
 ## Noise sources
 
@@ -88,7 +88,18 @@ The sensitivities are taken only at 2.0 GHz. At the other N the oscillator's pha
 
 The divider and buffer terms come from .noise at the bias point of each node on the edge's path, with every node of the block held at its value at the moment that node crosses VDD/2 in the reference run. The node is treated as swinging with the held current I for VDD/slew seconds, so a white current density S at 1 GHz gives an edge variance of (S/2)·(VDD/slew)/I². The path is clkn, ck, b1, q1, q1n and out of div345 (rising edges), b, p, pn and out of div2 (both edges), and qbn, z, s1, s2, s3 and out of clk_buf (both edges). The model is crude where a node is fought over, as z is in clk_buf, where it overstates the noise.
 
-tests/test_jitter.py checks a flat white source against the hand formula (−84.95 dBc/Hz at 1 MHz for h = 4000 s/C, S = 10⁻²² A²/Hz and f0 = 2 GHz, and 6.334 ps from 1 to 100 MHz), the same source against a seeded random walk of the edge time, which shows the factor of 2 between the one-sided density and the diffusion, noise present for half the cycle, flicker through a one-sided h and through an h of zero mean, the shifts and phases recovered from synthetic edge times with a known sensitivity and with a known sign, the baseline recovered under a drift, the integration limits, the shaping by the |1 − H|² of a first-order loop against its closed-form integral, a resistor divider's .noise through the deck writer, and missing or garbled ngspice output, bad setups and bad loops, which must fail.
+tests/test_jitter.py checks a flat white source against the hand formula (−84.95 dBc/Hz at 1 MHz for h = 4000 s/C, S = 10⁻²² A²/Hz and f0 = 2 GHz, and 6.334 ps from 1 to 100 MHz), the same source against a seeded random walk of the edge time, which shows the factor of 2 between the one-sided density and the diffusion, noise present for half the cycle, flicker through a one-sided h and through an h of zero mean, the shifts and phases recovered from synthetic edge times with a known sensitivity and with a known sign, the baseline recovered under a drift, the integration limits, the shaping by the |1 − H|² of a first-order loop against its closed-form integral, a resistor divider's .noise and held current through the deck writers, the kick plan's spacing, signs and empty slots, the edge variance and its integral, and missing or garbled ngspice output, bad setups and bad loops, which must fail.
+
+## Checks against transients
+
+Two one-off checks at tt (band 8, vc = 0.3789 V) compare the kicked sensitivity of isrc with transients of the same oscillator deck. Their scripts were run once outside any bench and are not part of the project.
+
+| Check | Transient | Prediction from the kicks |
+|---|---|---|
+| DC current of +2 and −2 µA into isrc | the period moves by −1.71 ps per µA, a mean sensitivity of −3430 s/C over the 499.6 ps period | mean of h over the cycle, −3260 s/C |
+| seeded white current into isrc (PWL of 10 µA rms samples every 5 ps, S = 1.0·10⁻²¹ A²/Hz one-sided, 395 periods) | rms period jitter 1.760 ps, and 3.569 and 7.342 ps over 4 and 16 periods | √(T·⟨h²⟩·S/2) = 1.784 ps, and 3.567 and 7.134 ps |
+
+The second check covers the whole chain from the kicks to the phase noise formula for one node, including the factor of 2 between the one-sided density and the edge's diffusion. It took about 10 CPU minutes, because the 40 000 PWL corners hold the time step down.
 
 ## Interface
 
@@ -109,11 +120,11 @@ tests/test_jitter.py checks a flat white source against the hand formula (−84.
 | dbc_hz | phase noise at the output, after the loop |
 | integrated_ps | the source's jitter from 1 to 100 MHz, the same on every row of the source |
 
-An estimate takes about 3.5 CPU minutes a corner, most of it in the kicked run (about 215 ns of simulated time).
+An estimate takes 3.4 to 3.8 CPU minutes a corner, most of it in the kicked run (about 215 ns of simulated time). The printed summary holds no `name = value` pair, so sign-off reads no figure from it.
 
 ## Results
 
-These figures are estimates from schematic simulations. They were made with a development configuration under build/ that includes signoff/jinrel.toml and adds a command bench calling `estimate`, run as `signoff sim build/jitter.toml jitter --corner CORNER`. That bench finds vc by interpolating three short oscillator runs at 0.3, 0.5 and 0.7·VDD in the band, and passes the architecture's design-point loop at each N (Kd = VDD/π, Kv = 0.77/V × f_N, R1 = 100 kΩ, R2 = 13 kΩ, C = 15 pF and C3 = 1 pF scaled by the corner's res_scale and cap_scale), because the model bench does not yet supply measured loops. With the design point, K and hence \|1 − H\| are the same at every N, so the integrated jitter differs between N only through the output buffer term.
+These figures are estimates from schematic simulations. A later run of the same bench at tt on the final code gave 6.147 ps against 6.146 ps below. They were made with a development configuration under build/ that includes signoff/jinrel.toml and adds a command bench calling `estimate`, run as `signoff sim build/jitter.toml jitter --corner CORNER`. That bench finds vc by interpolating three short oscillator runs at 0.3, 0.5 and 0.7·VDD in the band, and passes the architecture's design-point loop at each N (Kd = VDD/π, Kv = 0.77/V × f_N, R1 = 100 kΩ, R2 = 13 kΩ, C = 15 pF and C3 = 1 pF scaled by the corner's res_scale and cap_scale), because the model bench did not yet supply measured loops. An environment variable of that bench, JITTER_KVF, replaces the 0.77/V. With the design point, K and hence \|1 − H\| are the same at every N, so the integrated jitter differs between N only through the output buffer term.
 
 | Corner | Band | vc (V) | Oscillator (GHz) | Empty-slot scatter (ps rms) | CPU of the bench (s) |
 |---|---|---|---|---|---|
@@ -136,7 +147,7 @@ The CPU time includes about 15 s for the three runs that find vc. Phase noise at
 | output buffer | −136.6 | −136.6 | 0.17 | −134.8 | −134.8 | 0.20 | −137.2 | −137.2 | 0.15 |
 | total | −95.9 | −100.0 | 6.15 | −93.2 | −98.4 | 7.65 | −99.3 | −101.5 | 5.11 |
 
-The worst N gives 6.15 ps at tt, 7.66 ps at ss_hot and 5.11 ps at ff_cold, so every corner misses the stretch goal of 4 ps and tt and ss_hot miss the limit of 5 ps. The comparators and the converter with its mirror dominate at every corner, and the bias is the third source at tt and ff_cold. The comparators grow most at ss_hot, where the largest sensitivity of a1 is about 35 % above that at tt.
+The worst N gives 6.15 ps at tt, 7.66 ps at ss_hot and 5.11 ps at ff_cold, so every corner misses both the specification's limit of 5 ps and its stretch goal of 4 ps. The comparators and the converter with its mirror dominate at every corner, and the bias is the third source at tt and ff_cold. The comparators grow most at ss_hot, where the largest sensitivity of a1 is about 35 % above that at tt.
 
 The sensitivities at tt, as the rms and mean over the cycle, show where the noise enters:
 
@@ -154,6 +165,7 @@ The sensitivities at tt, as the rms and mean over the cycle, show where the nois
 
 The mean sensitivity of isrc is close to the ramp share over the mirror current (0.78/230 µA ≈ 3400 s/C), as the period formula predicts.
 
+The design point overstates the gain at ss_hot. The three runs that find vc there give Kv/f = 0.60/V around 2.0 GHz in band 4, against 0.77/V, which lowers the N = 8 bandwidth from 6.66 to 5.21 MHz with the corner's passives. Run with that slope (`JITTER_KVF=0.60 signoff sim build/jitter.toml jitter --corner ss_hot`, 222 s of CPU), the estimate rises from 7.66 to 8.27 ps. The model bench passes the measured loop of each N, so its figure should be taken over these.
 
 ## What is left out
 
@@ -165,10 +177,11 @@ The mean sensitivity of isrc is close to the ramp share over the mirror current 
 - The lock points of N = 6 and 10, which the model bench supplies as loops, while the sensitivities stay those of 2.0 GHz.
 - Mismatch, which moves the comparators' bias points.
 - The correlation between nodes of one block, which are treated as independent sources.
+- The shape of each density above f0. The folded white noise is taken at S(f0) for every harmonic, which understates sources that rise with frequency, such as the bank switches seen from a ramp, and overstates those that fall.
 
 ## Failures met
 
-**Random jitter above the specification's limit.** The first estimate, at the design-point loop, gave 6.2 ps at tt, 7.6 ps at ss_hot and 5.2 ps at ff_cold, against the limit of 5 ps and the stretch goal of 4 ps. The comparators and the mirror each give about 4 ps at tt. Both are set by the oscillator's low power (0.31 mW for the core): the inverter comparators run a few microamps through minimum-length devices, so their input-referred noise is about 1 mV in a decision window of about 30 ps, and the mirror's white noise at 230 µA sets the ramp current noise. The fix is the architecture's scaling of the oscillator by one factor, which lowers every oscillator source and keeps the frequencies.
+**Random jitter above the specification's limit.** The first estimate, at the design-point loop, gave 6.2 ps at tt, 7.6 ps at ss_hot and 5.2 ps at ff_cold, against the limit of 5 ps and the stretch goal of 4 ps. The comparators and the mirror each give about 4 ps at tt. Both follow from the oscillator's low power (0.31 mW for the core). The inverter comparators draw a few microamps through minimum-length devices, and their first stage is sensitive for about 30 ps around each trip, and the mirror's noise at 230 µA moves the ramp current directly. The planned fix is the architecture's scaling of the oscillator by one factor, which lowers every oscillator source and keeps the frequencies.
 
 **Kicks that shared a window.** With slots of exactly two periods, a kick just before an edge and the next kick just after the following one fell into each other's windows. The kicks are now 1.7 to 2.7 periods apart and each window ends at the first edge one period after its kick.
 
