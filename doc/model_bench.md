@@ -1,0 +1,117 @@
+# Model bench
+
+The model bench fits the real-number model of Jinrel to the transistor blocks at one corner and runs it. benches/model.py is the command bench `model` of signoff/model.toml, which lists every leaf block as a cell, so each run sees the corner's own cell netlist. The script measures the blocks on transistors, writes the model's parameter file, builds the model with Verilator, runs cold starts at N = 6, 8 and 10, and takes bandwidth and peaking from the exact closed loop at the lock point that each N reaches. It ends with the random-jitter estimate at the N = 8 lock point. Nothing is carried from one corner or run to the next, and every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST and is written to $SIGNOFF_DIR.
+
+## Block measurements
+
+| Parameter | Deck | Method |
+|---|---|---|
+| vc_point, f_osc | osc testbench (benches/osc.py), 48 transients | cgm_bias and vi_conv drive relax_osc, clk_buf on q and qb drives 20 fF, and div345 is clocked from q. Every band runs at vc = 0.3, 0.5 and 0.7·VDD, and the frequency is taken from settled rising edges of q. The deck, the run and the measurement are those of the osc bench, imported from it. |
+| pd_high, pd_low | operating point of four xor_pd copies | Each input pair is driven through two bench inverters, and y drives loop_filter with vc held at VDD/2. pd_high is the mean of the two pairs that differ, and pd_low the mean of the two that agree. |
+| win_hi, win_lo | DC sweep of win_comp | vc is swept from 0 to VDD in 0.5 mV steps as in benches/win_comp.sp. Each threshold is the level where hi rises or lo falls through VDD/2, and each output must cross exactly once. |
+| hold_level | operating point of 16 vc_hold copies | One copy per tap, hold high, the code applied through 1 kΩ, vc and vcap unloaded. The levels are open-circuit because the model adds the pull of R1 itself. They must rise with the tap and lie within 0.05·VDD of (0.3 + 0.4·k/15)·VDD. |
+| hold_r | 400 ns transient of vc_hold and loop_filter at tap 8 | The filter input is open, vc and vcap start at 0 and hold rises at 2 ns. The time constant τ of vcap is the slope of ln(error) while the error falls from 30 % to 3 % of the step, with the final value taken at the end of the run. The run fails unless τ is under a tenth of its length and the settling is monotonic. |
+| r1, r2, c, c3 | none | `model_sim.filter_from_netlist` on the cell netlist, evaluated at the corner's res_scale and cap_scale |
+
+hold_r is the resistance that gives the model's hold equations the measured τ. In those equations hold_r connects the tap to vc and to vcap, R2 joins the two, C3 sits on vc and C on vcap, and the filter input is open as in the deck. The bench solves the slow eigenvalue of that two-node system for hold_r by bisection. Taking τ/C instead would set hold_r about 8 % low at tt, because vcap also charges through R2 and the hold switch on vc. div_delay is not measured and is left out of the parameter file, so the model takes it as 0.
+
+The parameter file is written by `model_sim.write_params` to $SIGNOFF_DIR/model_params.txt.
+
+## Cold starts
+
+The model is built by `model_sim.build` in $SIGNOFF_DIR/model_build. Each N runs the coldstart case once with no forced phase and once for each closing phase of 0, 45, 90, 135, 180, 225, 270 and 315°, where 270° is the XOR's unstable point. The runs last 8 µs, so a lock later than the harness default of 6 µs still gives a figure. Every run must lock, without a cycle slip after the lock flag and without a failed assertion, or the bench exits with an error. lock_time_us is the worst lock time over all 27 runs.
+
+The lock point of an N is that of its run without a forced phase: band, level, lock phase over the 16 reference cycles after the flag, and vc over the same cycles (vc_lock). The flag comes before the filter's slow tail has settled, so the bench also takes the settled phase, which the model gives over the last 16 reference cycles of the run (end_phase_deg). Two counts of lock points outside the middle half of the window (72° to 108°, design-review finding 22) are printed over all 27 runs: lock_outside_middle for the settled phase and flag_phase_outside_middle for the phase after the flag.
+
+## Bandwidth and peaking
+
+The loop is taken at the lock point that the controller reaches for each N, never at band 8 alone (design-review finding 19). Kd = (pd_high − pd_low)/π. Kv is the derivative at vc_lock of the parabola through the three table points nearest vc_lock, in the band where that N locks. With three points a band the parabola is the whole table row. The bandwidth and the peaking come from `loop_response.bandwidth_hz` and `loop_response.peaking_db`, which use the exact filter with C3 (see the random-jitter reference, section Loop transfer functions). bw_min_mhz and bw_max_mhz are the least and greatest bandwidth over N = 6, 8 and 10, and peaking_db the greatest peaking.
+
+## Random jitter
+
+`jitter.estimate` runs at the N = 8 lock point (band and vc_lock) with the three loops (N, Kd, Kv and the filter of each). rj_ps is its figure for the worst N, an estimate from kicked transients and .noise rather than a noise simulation. The method is in the random-jitter reference.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| bw_min_mhz, bw_max_mhz | least and greatest closed-loop bandwidth over N (row figures) |
+| peaking_db | greatest peaking over N (row figure) |
+| rj_ps | random-jitter estimate, 1 to 100 MHz (row figure) |
+| lock_time_us | worst cold start to the lock flag (row figure) |
+| band_nN, level_nN, lock_phase_nN_deg, settled_phase_nN_deg, vc_lock_nN_v | lock point of N without a forced phase |
+| kv_nN_mhz_per_v, bw_nN_mhz, peaking_nN_db | loop of N at that lock point |
+| lock_outside_middle, flag_phase_outside_middle | lock points outside 72° to 108°, settled and after the flag |
+| pd_high_v, pd_low_v, win_hi_v, win_lo_v, hold_tau_ns, hold_r_ohm, kd_v_per_rad | block parameters |
+| cpu_s | CPU time of the script and every process it started |
+
+The bench exits with an error when ngspice fails or stops early, when a block measurement cannot be made, when the oscillator table is incomplete or does not rise with vc, when the build or a model run fails, or when a model run lacks a figure.
+
+## Results
+
+Each column comes from `signoff sim signoff/jinrel.toml model --corner C`, run on commit 55766bb (ss_hot and ff_cold) and on ad1534b, which changes only the jitter estimate (tt). Bandwidth, peaking and lock time come from the model with parameters measured on the schematic at the same corner. rj_ps is an estimate.
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| bw_min_mhz | at least 4 | 6.00 | 3.81 | 7.23 |
+| bw_max_mhz | at most 12 | 6.48 | 4.94 | 7.73 |
+| peaking_db | at most 3 | 1.14 | 1.20 | 1.33 |
+| rj_ps | at most 5 (stretch 4) | 405 | 85.9 | 5.21 |
+| lock_time_us | at most 4 | 3.348 | 3.348 | 3.348 |
+| lock_outside_middle | | 0 | 0 | 0 |
+| flag_phase_outside_middle | | 3 | 9 | 0 |
+| CPU time of the bench (s) | | 435 | 436 | 435 |
+
+The rj_ps figures at tt and ss_hot are not valid estimates (see the failures below). Lock points and loops without a forced phase:
+
+| Corner | N | Band | Level | Phase after the flag (deg) | Settled phase (deg) | vc_lock (V) | Kv (MHz/V) | Bandwidth (MHz) | Peaking (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 11 | 11 | 105.4 | 106.2 | 0.4100 | 1116 | 6.48 | 1.09 |
+| tt | 8 | 8 | 9 | 96.5 | 97.9 | 0.3791 | 1467 | 6.39 | 1.10 |
+| tt | 10 | 6 | 11 | 107.0 | 106.9 | 0.4124 | 1724 | 6.00 | 1.14 |
+| ss_hot | 6 | 7 | 7 | 68.7 | 84.5 | 0.3108 | 908 | 4.94 | 1.04 |
+| ss_hot | 8 | 4 | 6 | 67.0 | 77.3 | 0.2860 | 1179 | 4.82 | 1.05 |
+| ss_hot | 10 | 2 | 10 | 103.3 | 102.1 | 0.3732 | 1173 | 3.81 | 1.21 |
+| ff_cold | 6 | 15 | 9 | 99.4 | 99.4 | 0.4051 | 1263 | 7.73 | 1.28 |
+| ff_cold | 8 | 12 | 8 | 93.4 | 93.3 | 0.3810 | 1651 | 7.58 | 1.30 |
+| ff_cold | 10 | 10 | 9 | 100.8 | 100.7 | 0.4104 | 1969 | 7.23 | 1.33 |
+
+Kd is 0.213, 0.199 and 0.225 V/rad, and hold_r 1198, 1569 and 893 Ω at tt, ss_hot and ff_cold. Every cold start locked in 3.336 to 3.348 µs, because the sequencer's steps take a fixed number of reference cycles and no check failed. The closing phase moved the lock phase after the flag over up to 18° at ss_hot and under 1° at ff_cold, and left the lock time unchanged. The middle-half counts cover all 27 runs of a corner.
+
+## CPU time
+
+The bench's CPU time is the sum over the script and every process it starts, as the bench prints it (cpu_s). The block measurements take 150 to 185 s (the oscillator table is about 140 s of it), the model's build and its 27 runs about 30 s, and the jitter estimate 230 to 255 s. The times above were taken while other simulations shared the machine.
+
+## Planted fault
+
+tests/faults/converter_half_resistor.patch halves Rs in vi_conv, which raises the follower's share of the mirror current and its slope. signoff/model.toml holds it as the fault fault_converter against bandwidth_high. On a patched copy, `signoff sim signoff/jinrel.toml model --corner ff_cold` gave bw_max_mhz = 13.53 at N = 6 (Kv 2198 MHz/V in band 15), so bandwidth_high fails. That run took 501 s of CPU. Note that signoff reruns the bench at every corner for the fault, which adds the bench's CPU time three times to a full run.
+
+## Design failures met
+
+**Bandwidth under 4 MHz at ss_hot, N = 10.** The loop at N = 10 locks in band 2, where Kv/f is 0.47/V, so K/2π is 23.4 MHz against the 27 MHz that the loop design assumes, and the bandwidth is 3.81 MHz. The cause is the loss of Kv/f in the fast bands at ss_hot, where t_d is a larger share of the period (design-review finding 19). No fix is made in the bench, and bandwidth_low stays a failing row until the oscillator or the filter raises the loop gain there.
+
+**Lock phase after the flag at ss_hot.** At N = 6 and 8 the phase over the 16 reference cycles after the lock flag is 62 to 85° over the closing phases, and 9 of those 18 runs lie outside the middle half. The phase settles to 84.5° (N = 6) and 77.3° (N = 8) over the filter's slow tail. The lock flag comes before the tail has settled because the hold level differs from the settled vc by up to half a tap plus the interpolation error. The settled lock points lie in the middle half at every corner, but a frequency step soon after the flag at ss_hot starts from as little as 62°, which is nearer the detector's fold than the 72° that design-review finding 8 allows for.
+
+**Jitter estimate spoiled by one .noise run.** At tt the converter term of the jitter estimate came out at 394 ps, which made rj_ps 405 ps. One of the 20 .noise runs of vi_conv (the bias point with isrc at 0.455 V) returned a flat 3.6 nA/√Hz, about 160 times the others, and the phase-noise sum took it as it was. The ss_hot figure of 85.9 ps is of the same kind. The fault lies in the estimate's handling of a bad .noise run, outside this bench, and is listed as open.
+
+## Tests
+
+tests/test_model_bench.py checks the bench's own measurement code with known answers, in under a second.
+
+| Test | Check |
+|---|---|
+| test_slope_of_a_straight_band | a linear band gives its slope at every vc |
+| test_slope_of_a_curved_band_follows_vc | a parabola f = 1 GHz + 3 GHz/V·v − 2 GHz/V²·v² on five points gives 3 − 4v GHz/V at five vc |
+| test_slope_rejects_a_garbled_row_or_a_far_vc | points out of order, a NaN, a short row and a vc far outside the table raise |
+| test_table_check_rejects_a_garbled_table | a missing band, a NaN, a short row, a falling row and a zero frequency raise |
+| test_worst_lock_time_in_both_orders | the worst of three unequal lock times and its run, in both orders |
+| test_missing_or_garbled_figure_of_a_model_run_fails | a run without lock_time_us, a figure that is not a number and a NaN raise |
+| test_cold_starts_fail_on_a_missing_figure | a model run lacking vc_lock stops the bench with the run named |
+| test_cold_starts_sample_the_whole_turn | each N runs once without a forced phase and over closing phases around the turn, 270° included |
+| test_kv_is_taken_in_the_band_where_each_ratio_locks | each N takes Kv from its own band (slopes 2.0, 1.0 and 1.5 GHz/V) |
+| test_bandwidth_span_in_both_orders | least and greatest of unequal bandwidths in both orders, and a NaN raises |
+| test_settling_time_constant_of_two_modes | a 1 ns and a 20 ns mode give 20 ns within 1 %, rising and falling |
+| test_settling_time_constant_rejects_a_flat_or_ringing_wave | a flat and a ringing wave raise |
+| test_hold_resistance_without_the_filter_zero, test_hold_resistance_with_r2 | hold_r = τ/C with R2 open, and 1 kΩ from the closed form with R2 = 13 kΩ |
+| test_threshold_of_a_single_step | a step at 0.52 V and a fall at 0.18 V, and a second crossing raises |
+| test_load_sweep_rejects_garbled_files | a wrong header, a non-number, a short row, a NaN and a falling sweep raise |
