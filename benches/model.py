@@ -24,7 +24,6 @@ RATIOS = (6, 8, 10)
 CLOSE_PHASES_DEG = (0, 45, 90, 135, 180, 225, 270, 315)
 MIDDLE_HALF_DEG = (72.0, 108.0)
 STOP_US = 8
-F_REF = 250e6
 
 SETTLE_TAP = 8
 SETTLE_STOP_NS = 400.0
@@ -451,7 +450,10 @@ def model_params(setup, blocks, loop_filter, hold_r):
 
 
 def filter_values(netlist):
-    found = model_sim.filter_from_netlist(str(netlist))
+    try:
+        found = model_sim.filter_from_netlist(str(netlist))
+    except model_sim.ModelError as error:
+        raise BenchError(f"loop filter: {error}") from None
     values = dict(found) if isinstance(found, dict) else dict(zip(("r1", "r2", "c", "c3"), found))
     for name in ("r1", "r2", "c", "c3"):
         if not (name in values and math.isfinite(values[name]) and values[name] > 0):
