@@ -13,7 +13,7 @@ The model bench fits the real-number model of Jinrel to the transistor blocks at
 | hold_r | 400 ns transient of vc_hold and loop_filter at tap 8 | The filter input is open, vc and vcap start at 0 and hold rises at 2 ns. The time constant τ of vcap is the slope of ln(error) while the error falls from 30 % to 3 % of the step, with the final value taken at the end of the run. The run fails unless τ is under a tenth of its length and the settling is monotonic. |
 | r1, r2, c, c3 | none | `model_sim.filter_from_netlist` on the cell netlist, evaluated at the corner's res_scale and cap_scale |
 
-hold_r is the resistance that gives the model's hold equations the measured τ. In those equations hold_r connects the tap to vc and to vcap, R2 joins the two, C3 sits on vc and C on vcap, and the filter input is open as in the deck. The bench solves the slow eigenvalue of that two-node system for hold_r by bisection. Taking τ/C instead would set hold_r about 8 % low at tt, because vcap also charges through R2 and the hold switch on vc. div_delay is not measured and is left out of the parameter file, so the model takes it as 0.
+hold_r is the resistance that gives the model's hold equations the measured τ. In those equations hold_r connects the tap to vc and to vcap, R2 joins the two, C3 sits on vc and C on vcap, and the filter input is open as in the deck. The bench solves the slow eigenvalue of that two-node system for hold_r by bisection. Taking τ/C instead would set hold_r 8 % low at tt (1106 against 1198 Ω), because vcap also charges through R2 and the hold switch on vc. div_delay is not measured and is left out of the parameter file, so the model takes it as 0.
 
 The parameter file is written by `model_sim.write_params` to $SIGNOFF_DIR/model_params.txt.
 
@@ -90,9 +90,9 @@ tests/faults/converter_half_resistor.patch halves Rs in vi_conv, which raises th
 
 **Bandwidth under 4 MHz at ss_hot, N = 10.** The loop at N = 10 locks in band 2, where Kv/f is 0.47/V, so K/2π is 23.4 MHz against the 27 MHz that the loop design assumes, and the bandwidth is 3.81 MHz. The cause is the loss of Kv/f in the fast bands at ss_hot, where t_d is a larger share of the period (design-review finding 19). No fix is made in the bench, and bandwidth_low stays a failing row until the oscillator or the filter raises the loop gain there.
 
-**Lock phase after the flag at ss_hot.** At N = 6 and 8 the phase over the 16 reference cycles after the lock flag is 62 to 85° over the closing phases, and 9 of those 18 runs lie outside the middle half. The phase settles to 84.5° (N = 6) and 77.3° (N = 8) over the filter's slow tail. The lock flag comes before the tail has settled because the hold level differs from the settled vc by up to half a tap plus the interpolation error. The settled lock points lie in the middle half at every corner, but a frequency step soon after the flag at ss_hot starts from as little as 62°, which is nearer the detector's fold than the 72° that design-review finding 8 allows for.
+**Lock phase after the flag at ss_hot.** The phase over the 16 reference cycles after the lock flag lies outside the middle half in 9 of the 27 runs at ss_hot: N = 8 in seven runs (62.3 to 71.4°), N = 6 without a forced phase (68.7°) and N = 10 closing at 270° (114.1°). Over the filter's slow tail the phase then settles to 84.5°, 77.3° and 102.1°. The flag comes before the tail has settled because the hold level differs from the settled vc by up to half a tap plus the interpolation error. Every settled lock point lies in the middle half, but a frequency step soon after the flag at ss_hot can start from 62°, nearer the detector's fold at 0° than the 72° that design-review finding 8 allows for.
 
-**Jitter estimate spoiled by one .noise run.** At tt the converter term of the jitter estimate came out at 394 ps, which made rj_ps 405 ps. One of the 20 .noise runs of vi_conv (the bias point with isrc at 0.455 V) returned a flat 3.6 nA/√Hz, about 160 times the others, and the phase-noise sum took it as it was. The ss_hot figure of 85.9 ps is of the same kind. The fault lies in the estimate's handling of a bad .noise run, outside this bench, and is listed as open.
+**Jitter estimate spoiled by one .noise run.** At tt the converter term of the jitter estimate came out at 394 ps, which made rj_ps 405 ps. One of the 20 .noise runs of vi_conv (the bias point with isrc at 0.455 V) returned a flat 3.6 nA/√Hz, about 160 times the others, and the phase-noise sum took it as it was. At ss_hot the converter term was 79 to 86 ps, which points to the same fault, but that run's .noise output was not kept and was not examined. The fault lies in the estimate's handling of a bad .noise run, outside this bench, and is listed as open.
 
 ## Tests
 
