@@ -84,7 +84,7 @@ The bench's CPU time is the sum over the script and every process it starts, as 
 
 ## Planted fault
 
-tests/faults/converter_half_resistor.patch halves Rs in vi_conv, which raises the follower's share of the mirror current and its slope. signoff/model.toml holds it as the fault fault_converter against bandwidth_high. On a patched copy, `signoff sim signoff/jinrel.toml model --corner ff_cold` gave bw_max_mhz = 13.53 at N = 6 (Kv 2198 MHz/V in band 15), so bandwidth_high fails. That run took 501 s of CPU. Note that signoff reruns the bench at every corner for the fault, which adds the bench's CPU time three times to a full run.
+tests/faults/converter_half_resistor.patch halves Rs in vi_conv, which raises the follower's share of the mirror current and its slope. signoff/model.toml holds it as the fault fault_converter against bandwidth_high. On a patched copy, `signoff sim signoff/jinrel.toml model --corner ff_cold` gave bw_max_mhz = 13.53 at N = 6 (Kv 2198 MHz/V in band 15), so bandwidth_high fails. That run took 501 s of CPU. A copy with a later converter (Rs 8.8 kΩ, Roff 6.45 kΩ, and a wider steering pair in ramp_core) gave bw_max_mhz = 8.34 at ff_cold as it stands and 14.62 with Rs at 4.4 kΩ, so the fault still fails bandwidth_high there. The run of that copy without the fault stopped in the jitter estimate, after it had printed its bandwidths. Note that signoff reruns the bench at every corner for the fault, which adds the bench's CPU time three times to a full run.
 
 ## Design failures met
 
