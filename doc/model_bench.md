@@ -80,7 +80,7 @@ Kd is 0.213, 0.199 and 0.225 V/rad, and hold_r 1198, 1569 and 893 Ω at tt, ss_h
 
 ## CPU time
 
-The bench's CPU time is the sum over the script and every process it starts, as the bench prints it (cpu_s). The block measurements take 150 to 185 s (the oscillator table is about 140 s of it), the model's build and its 27 runs about 30 s, and the jitter estimate 230 to 255 s. The times above were taken while other simulations shared the machine.
+The bench's CPU time is the sum over the script and every process it starts, as the bench prints it (cpu_s). The block measurements take 150 to 185 s (the oscillator table is about 140 s of it), the model's build and its 27 runs about 30 s, and the jitter estimate 230 to 255 s. The times above were taken while other simulations shared the machine, and the load moves them. A rerun at tt on commit 9995fd4 gave the same figures with 532 s of CPU (223 s for the blocks, 40 s for the model and 270 s for the jitter estimate), which is over the aim of 8 CPU minutes a corner.
 
 ## Planted fault
 
