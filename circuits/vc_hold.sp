@@ -4,33 +4,31 @@
 * hold drive
 Nhold_in_p hold_in hold vdd vdd pmos_lvt l=42n nfin=2 $ light load on the port
 Nhold_in_n hold_in hold vss vss nmos_lvt l=42n nfin=2 $ light load on the port
-Nhold_p_p hold_p hold_in vdd vdd pmos_lvt l=21n nfin=8 $ drives about 200 fins of gate
-Nhold_p_n hold_p hold_in vss vss nmos_lvt l=21n nfin=8 $ drives about 200 fins of gate
-Nhold_n_p hold_n hold_p vdd vdd pmos_lvt l=21n nfin=8 $ drives about 200 fins of gate
-Nhold_n_n hold_n hold_p vss vss nmos_lvt l=21n nfin=8 $ drives about 200 fins of gate
+Nhold_p_p hold_p hold_in vdd vdd pmos_lvt l=21n nfin=8 $ sharp edge into about 80 fins of gate
+Nhold_p_n hold_p hold_in vss vss nmos_lvt l=21n nfin=8 $ sharp edge into about 80 fins of gate
+Nhold_n_p hold_n hold_p vdd vdd pmos_lvt l=21n nfin=8 $ sharp edge into about 80 fins of gate
+Nhold_n_n hold_n hold_p vss vss nmos_lvt l=21n nfin=8 $ sharp edge into about 80 fins of gate
 
-* ladder, on only while held
-* each end resistor is 11.25 units less the on-resistance of its supply
-* switch at tt, which keeps the span at 0.3 to 0.7 vdd
-Nhead ladder_top hold_n vdd vdd pmos_lvt l=21n nfin=128 $ small drop against the end resistor
-Rtop ladder_top tap15 {663*res_scale}
-Rtap15 tap15 tap14 {64*res_scale}
-Rtap14 tap14 tap13 {64*res_scale}
-Rtap13 tap13 tap12 {64*res_scale}
-Rtap12 tap12 tap11 {64*res_scale}
-Rtap11 tap11 tap10 {64*res_scale}
-Rtap10 tap10 tap9 {64*res_scale}
-Rtap9 tap9 tap8 {64*res_scale}
-Rtap8 tap8 tap7 {64*res_scale}
-Rtap7 tap7 tap6 {64*res_scale}
-Rtap6 tap6 tap5 {64*res_scale}
-Rtap5 tap5 tap4 {64*res_scale}
-Rtap4 tap4 tap3 {64*res_scale}
-Rtap3 tap3 tap2 {64*res_scale}
-Rtap2 tap2 tap1 {64*res_scale}
-Rtap1 tap1 tap0 {64*res_scale}
-Rbottom tap0 ladder_bottom {678*res_scale}
-Nfoot ladder_bottom hold_p vss vss nmos_lvt l=21n nfin=128 $ small drop against the end resistor
+* ladder
+* the ladder stays on with hold low, so the bus rests at the selected tap and
+* the open hold gates see only the small difference to vc
+Rtop vdd tap15 {708*res_scale} $ 12 ohm under 11.25 units, to centre the detector's pull at the end taps
+Rtap15 tap15 tap14 {64*res_scale} $ 2.4 kohm ladder, low against the detector's pull
+Rtap14 tap14 tap13 {64*res_scale} $ 2.4 kohm ladder, low against the detector's pull
+Rtap13 tap13 tap12 {64*res_scale} $ 2.4 kohm ladder, low against the detector's pull
+Rtap12 tap12 tap11 {64*res_scale} $ 2.4 kohm ladder, low against the detector's pull
+Rtap11 tap11 tap10 {64*res_scale} $ 2.4 kohm ladder, low against the detector's pull
+Rtap10 tap10 tap9 {64*res_scale} $ 2.4 kohm ladder, low against the detector's pull
+Rtap9 tap9 tap8 {64*res_scale} $ 2.4 kohm ladder, low against the detector's pull
+Rtap8 tap8 tap7 {64*res_scale} $ 2.4 kohm ladder, low against the detector's pull
+Rtap7 tap7 tap6 {64*res_scale} $ 2.4 kohm ladder, low against the detector's pull
+Rtap6 tap6 tap5 {64*res_scale} $ 2.4 kohm ladder, low against the detector's pull
+Rtap5 tap5 tap4 {64*res_scale} $ 2.4 kohm ladder, low against the detector's pull
+Rtap4 tap4 tap3 {64*res_scale} $ 2.4 kohm ladder, low against the detector's pull
+Rtap3 tap3 tap2 {64*res_scale} $ 2.4 kohm ladder, low against the detector's pull
+Rtap2 tap2 tap1 {64*res_scale} $ 2.4 kohm ladder, low against the detector's pull
+Rtap1 tap1 tap0 {64*res_scale} $ 2.4 kohm ladder, low against the detector's pull
+Rbottom tap0 vss {708*res_scale} $ 12 ohm under 11.25 units, to centre the detector's pull at the end taps
 
 * code buffers
 * each bit goes through a small inverter and then drives both tree levels, the
@@ -140,8 +138,6 @@ Nvcap_p level hold_n vcap vdd pmos_lvt l=21n nfin=32 $ on-resistance against lea
 Cw_hold_in hold_in vss {0.15f*wire_scale}
 Cw_hold_n hold_n vss {0.15f*wire_scale}
 Cw_hold_p hold_p vss {0.15f*wire_scale}
-Cw_ladder_top ladder_top vss {0.15f*wire_scale}
-Cw_ladder_bottom ladder_bottom vss {0.15f*wire_scale}
 Cw_l0_in l0_in vss {0.15f*wire_scale}
 Cw_l0_p l0_p vss {0.15f*wire_scale}
 Cw_l0_n l0_n vss {0.15f*wire_scale}
