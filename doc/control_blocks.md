@@ -15,28 +15,31 @@ The filter is passive. R1 carries the detector output to vc, R2 and C form the z
 
 ## Hold circuit
 
-A resistor ladder between two supply switches gives 16 taps from 0.3 to 0.7 VDD, with tap k at (0.3 + 0.4·k/15)·VDD and k = 8·l3 + 4·l2 + 2·l1 + l0. A binary tree of transmission gates picks the tap. At the first level l0 selects one tap of each pair, and l1, l2 and l3 select among the pairs, quads and halves, so four gates in series connect the selected tap to an internal bus (level). Each code bit passes through a buffer of three inverters inside the block. A 2-fin inverter loads the port, the second inverter drives the true line of the bit's tree level and the third, driven by the second, drives the complement line. Two hold transmission gates connect the bus to vc and to vcap. When hold is high the ladder is on and both outputs are forced to the selected tap. When hold is low both hold gates and both supply switches are open, so the ladder draws no current.
+A resistor ladder between the supplies gives 16 taps from 0.3 to 0.7 VDD, with tap k at (0.3 + 0.4·k/15)·VDD and k = 8·l3 + 4·l2 + 2·l1 + l0. A binary tree of transmission gates picks the tap. At the first level l0 selects one tap of each pair, and l1, l2 and l3 select among the pairs, quads and halves, so four gates in series connect the selected tap to an internal bus (level). Each code bit passes through a buffer of three inverters inside the block. A 2-fin inverter loads the port, the second inverter drives the true line of the bit's tree level and the third, driven by the second, drives the complement line. Two hold transmission gates connect the bus to vc and to vcap. When hold is high both outputs are forced to the selected tap. When hold is low only the two hold gates open. The ladder stays on, so the bus rests at the selected tap and each open hold gate sees only the difference between that tap and vc.
 
-The ladder is low in resistance because the detector keeps pulling vc through R1 while it is held, and the tap error is that current times the resistance of the ladder, the select tree and the hold gate. The same resistance, with C, sets the settling of vcap. The ladder therefore draws about 290 µA at tt, 230 µA at ss_hot and 380 µA at ff_cold (supply current of an operating point with hold high, outside the benches), which is paid only while hold is high.
+The ladder is low in resistance because the detector keeps pulling vc through R1 while it is held, and the tap error is that current times the resistance of the ladder, the select tree and the hold gate. The same resistance, with C, sets the settling of vcap. The ladder draws 295 µA at tt, 234 µA at ss_hot and 387 µA at ff_cold with hold high or low (supply current of an operating point of the block, outside the benches). The controller holds hold high whenever the IP is disabled, so the ladder was already on in that state, and the current is added only while the loop runs. At tt it is 0.21 mW against the specification's 13 mW.
+
+In lock the controller has left vc within about half a tap step (9 mV) of the selected tap. The hold gates are then reverse biased by about 0.2 V or more on both devices, because the bus and vc are near mid-supply, and the leakage into vc and vcap stays under 0.3 nA at every corner (hold_leak_na). At ss_hot it is 0.29 nA, which gives an offset of about 0.03 mV on vc through R1.
 
 | Device | Size | Reason |
 |---|---|---|
 | ladder unit (Rtap1 to Rtap15) | 64 Ohm | 2.4 kOhm ladder, about 600 Ohm at a middle tap |
-| end resistors Rtop, Rbottom | 663 Ohm, 678 Ohm | 11.25 units less the supply switch resistance at tt (57 and 42 Ohm) |
-| supply switches Nhead, Nfoot | LVT, 128 fins, l = 21 nm | drop small against the end resistors at every corner |
+| end resistors Rtop, Rbottom | 708 Ohm | 12 Ohm under 11.25 units, which widens the span by about 1.4 mV at each end to centre the detector's pull at the end taps |
 | tree gates, l0 level | LVT, 96 fins each side, l = 21 nm | about 80 Ohm at mid-rail at tt |
 | tree gates, l1 level | LVT, 128 fins each side, l = 21 nm | about 60 Ohm |
 | tree gates, l2 level | LVT, 192 fins each side, l = 21 nm | about 40 Ohm |
 | tree gates, l3 level | LVT, 256 fins each side, l = 21 nm | about 30 Ohm, about 220 Ohm for the four in series |
-| hold gates on vc and vcap | LVT, 32 fins each side, l = 21 nm | on-resistance traded against leakage after release |
-| hold buffers | 2 fins, then two stages of 8 fins | light load on the hold port, about 200 fins of gate to drive |
+| hold gates on vc and vcap | LVT, 32 fins each side, l = 21 nm | on-resistance for the settling of vcap, with the leakage held down by the powered bus |
+| hold buffers | 2 fins, then two stages of 8 fins | light load on the hold port, sharp edges into about 80 fins of gate |
 | code input inverters | LVT, 2 fins, l = 42 nm | light load on the code ports, like the hold port |
 | code line drivers, l0 | LVT, 24 fins, l = 21 nm | 1536 fins of tree gate on each line |
 | code line drivers, l1 | LVT, 16 fins, l = 21 nm | 1024 fins |
 | code line drivers, l2 | LVT, 12 fins, l = 21 nm | 768 fins |
 | code line drivers, l3 | LVT, 8 fins, l = 21 nm | 512 fins |
 
-The block has 96 transistors. The levels widen toward the root because fewer gates share each code line there. Each code port and the hold port present 4 fins of gate, so the controller's outputs need no buffers of their own. The line drivers are sized for a fanout of about 64, and each drives one line only, so a line at the root carries the same load as one at the taps.
+The block has 94 transistors. The levels widen toward the root because fewer gates share each code line there. Each code port and the hold port present 4 fins of gate, so the controller's outputs need no buffers of their own. The line drivers are sized for a fanout of about 64, and each drives one line only, so a line at the root carries the same load as one at the taps.
+
+With the detector at either rail, the tap error at the end taps leans toward mid-supply, because the pull is 0.7·VDD/R1 one way and 0.3·VDD/R1 the other. With ends of exactly 11.25 units the worst error was at tap 15 with the detector low (5.34 mV at tt, 5.67 mV at ss_hot, 5.12 mV at ff_cold, from the vc_hold bench at each corner) while the middle taps stayed within 4 mV. The shorter end resistors move taps 0 and 15 outward by about 1.4 mV, and the worst error is then at taps 12 to 14 with the detector low.
 
 ## Window comparator
 
@@ -60,14 +63,16 @@ The load on vc is four fins of gate.
 |---|---|---|
 | loop_filter | benches/loop_filter.sp | filter_dc_gain_db, filter_atten_250_db and filter_atten_500_db (in to vc), filter_ripple_500_mv for the fundamental of a full-swing 500 MHz square wave |
 | vc_hold | benches/vc_hold.sp | hold_tap_err_mv, the worst offset of vc from the ideal tap over the 16 codes with the detector (R1's far end) at 0 V and at VDD |
-| vc_hold_tran | benches/vc_hold_tran.sp | hold_settle_ns for vcap from 0 V to within 1 mV of its final value at code 8, hold_leak_mv for the worst vc drift from 50 to 550 ns after release at codes 0, 8 and 15 with in left open, hold_release_step_mv for the step on vc at release |
+| vc_hold_tran | benches/vc_hold_tran.sp | hold_settle_ns for vcap from 0 V to within 1 mV of its final value at code 8, hold_release_step_mv for the step on vc at release, and two leakage figures over nine runs with in left open: hold_leak_mv, the worst vc drift in 500 ns, and hold_leak_na, the worst mean current from the block into vc and vcap together over the last 100 ns of a run |
 | win_comp | benches/win_comp.sp | win_hi_frac and win_lo_frac, the trip points of hi and lo as fractions of VDD from a DC sweep in 0.5 mV steps |
 
-The hold benches put a 1 GOhm shunt on every node (`.options rshunt=1e9`), and vc_hold_tran also sets `chgtol=1e-16`. Both are needed for convergence at ff_cold (see the design notes). The shunt moves vc by less than 0.02 mV in 500 ns.
+The leakage runs of vc_hold_tran are of two kinds, each at codes 0, 8 and 15. Three runs hold the tap from 2 to 400 ns and are measured from 450 to 950 ns. Six runs never assert hold and start from an operating point with vc, vcap and in preset 9 mV above or below the ideal tap, which is the loop's state in lock, and are measured from 50 to 550 ns. Current sensing sources sit between the block's outputs and the filter. Their currents ring from step to step under trap, so only their mean is used.
+
+Both hold benches put a shunt on every node. vc_hold uses 1 GOhm (`.options rshunt=1e9`), which is needed for its operating point at ff_cold (see the design notes). vc_hold_tran uses 1 TOhm like the loop deck, because 1 GOhm draws a large share of the leakage of a floating node, and it sets `chgtol=1e-16` for the hold edge at ff_cold.
 
 ## Measured figures
 
-Each figure was made by `signoff sim signoff/jinrel.toml BENCH --corner CORNER` for the bench and corner shown, and is a schematic figure. The hold figures are those of the block with its code buffers, and they equal the figures of the unbuffered block to the digits shown except hold_release_step_mv at tt (0.04 before).
+Each figure was made by `signoff sim signoff/jinrel.toml BENCH --corner CORNER` for the bench and corner shown, and is a schematic figure. The hold figures are those of the circuit with the ladder always on (commit a5d2b25). The filter and comparator figures were not rerun with it.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -75,18 +80,31 @@ Each figure was made by `signoff sim signoff/jinrel.toml BENCH --corner CORNER` 
 | filter_atten_250_db | 43.9 | 47.1 | 40.1 |
 | filter_atten_500_db | 50.0 | 53.1 | 46.1 |
 | filter_ripple_500_mv | 1.42 | 0.94 | 2.32 |
-| hold_tap_err_mv | 5.30 | 8.41 | 4.62 |
-| hold_settle_ns | 97.3 | 150.0 | 59.0 |
-| hold_leak_mv | 0.11 | 0.64 | 0.15 |
-| hold_release_step_mv | 0.05 | 0.03 | 0.06 |
+| hold_tap_err_mv | 4.04 | 4.34 | 3.79 |
+| hold_settle_ns | 96.6 | 148.7 | 58.6 |
+| hold_leak_mv | 0.0049 | 0.0077 | 0.0076 |
+| hold_leak_na | 0.12 | 0.29 | 0.19 |
+| hold_release_step_mv | 0.030 | 0.024 | 0.048 |
 | win_hi_frac | 0.755 | 0.776 | 0.740 |
 | win_lo_frac | 0.253 | 0.257 | 0.248 |
 
-Both comparator thresholds are inside 0.25 and 0.75 ± 0.05 VDD at the three corners. About ±3.5 mV of the tap error comes from the detector current through R1, and the rest is a slope over the codes at ss_hot, where the supply switches are more resistive than the trim assumes. The settling at ss_hot is about 1.5 times the 100 ns aim.
+Both comparator thresholds are inside 0.25 and 0.75 ± 0.05 VDD at the three corners. About ±3.5 mV of the tap error comes from the detector current through R1. The settling at ss_hot is about 1.5 times the 100 ns aim. The leakage that remains does not depend on the bus. It is the same with the ladder off at tt and ff_cold, grows with vc from code 0 to code 15, and is present with vc and the bus at the same voltage (operating points of the block with vc and vcap driven, outside the benches).
+
+The table below compares the hold circuit with switched supplies (the parent of commit a5d2b25) with the present one. Both columns of each corner come from the same bench decks of commit a5d2b25, with only circuits/vc_hold.sp exchanged. Each vc_hold_tran run took 124 to 151 s of CPU and each vc_hold run 9 to 11 s.
+
+| Figure | tt, switched | tt, always on | ss_hot, switched | ss_hot, always on | ff_cold, switched | ff_cold, always on |
+|---|---|---|---|---|---|---|
+| hold_leak_na | 0.12 | 0.12 | 79.8 | 0.29 | 0.19 | 0.19 |
+| hold_leak_mv | 0.0066 | 0.0049 | 2.11 | 0.0077 | 0.0077 | 0.0076 |
+| hold_tap_err_mv | 5.30 | 4.04 | 8.41 | 4.34 | 4.62 | 3.79 |
+| hold_settle_ns | 97.2 | 96.6 | 150.0 | 148.7 | 58.9 | 58.6 |
+| hold_release_step_mv | 0.032 | 0.030 | 0.024 | 0.024 | 0.051 | 0.048 |
+
+With switched supplies at ss_hot the release runs drifted 1.5 to 1.6 mV and the preset runs 1.8 to 2.1 mV, because the bus of a preset run starts at its floating level of about 0.6 V. The switched figures of hold_tap_err_mv are those recorded before with the same vc_hold deck, and the ss_hot figure was repeated (8.41).
 
 ## Design notes
 
-**Ladder span compressed by the supply switches.** With 32-fin supply switches the drops were 59 mV at the top and 43 mV at the bottom at tt, and the taps missed by up to 34 mV with a slope over the codes. The switches were widened to 128 fins and each end resistor was shortened by its switch resistance at tt. The worst error fell to 5.5 mV at tt.
+**Ladder span compressed by the supply switches.** With 32-fin supply switches the drops were 59 mV at the top and 43 mV at the bottom at tt, and the taps missed by up to 34 mV with a slope over the codes. The switches were widened to 128 fins and each end resistor was shortened by its switch resistance at tt. The worst error fell to 5.5 mV at tt. The switches were removed later, when the ladder was made to stay on with hold low.
 
 **Operating point fails at ff_cold.** The first vc_hold netlist gave no operating point at ff_cold, with gmin stepping and source stepping both failing. The KLU solver converged at some codes and failed at others. A 1 GOhm shunt on every node (`.options rshunt=1e9`) gave an operating point at every code and corner. The circuit itself was not changed for this, so a parent deck that includes vc_hold may need the same option.
 
@@ -94,8 +112,10 @@ Both comparator thresholds are inside 0.25 and 0.75 ± 0.05 VDD at the three cor
 
 **High threshold out of range with a plain skewed inverter.** A sweep of ratioed inverters (SLVT or LVT PMOS of 2 to 8 fins against stacks of one to four LVT or RVT NMOS) put the high trip point at best between 0.694 and 0.802 VDD over the corners, among the runs that completed. It rose when hot, most likely because the PMOS ran near its threshold and the NMOS well above it. Some DC sweeps of the longer RVT stacks did not finish at ff_cold, which is a further reason to keep stacks short. Diode-connected devices in series with the weak side fixed both sides, giving 0.740 to 0.776 VDD high and 0.248 to 0.257 VDD low.
 
-**Leakage after release at ss_hot (open).** With the ladder off, the bus floats up to about 0.61 V at ss_hot, so the open hold gates see up to 0.27 V. With the NAND decoder the bus was there within 50 ns of release and vc drifted 1.7 mV in 500 ns (about 55 nA into 16 pF). The select tree adds the junctions of the whole conducting path to the bus, so it rises more slowly (0.37 V at 50 ns and 0.59 V at 550 ns after release at code 0, from a separate transient of the bench circuit), and the bench drift fell to 0.64 mV. The bus still approaches the same voltage, so in lock the leakage through R1 is still a static offset of about 7 mV on vc. A smaller offset would need the bus held near vc after release, or hold gates of lower leakage with more fins to keep the settling. In the transistor loop at ss_hot the current into vc and vcap grows to about 76 nA within 400 ns of the start, and it changes the phase-step response enough that the model, which has no such current, misses the agreement rows at that corner (see the closed-loop reference). At tt and ff_cold the same current stays under 0.1 nA.
+**Leakage into vc with hold low at ss_hot.** The ladder used to be switched off with hold low, through a 128-fin PMOS head and NMOS foot driven from the hold buffers. The ladder and the select tree then floated, and at ss_hot the head switch's leakage pulled them to about 0.62 V. The open hold gates saw up to 0.3 V and leaked about 38 nA each into vc and vcap, most likely through their PMOS devices, which had only about 0.05 V of reverse gate bias (operating points of the block with vc and vcap driven, outside the benches). In lock this was a static offset of about 7 mV on vc. In the loop bench's phase step, which starts with the bus at 0 V, it was a current that grew over the step, and the transistor loop at ss_hot settled in 93.5 ns against 226 ns for the model, missing both phase agreement rows (see the closed-loop reference). RVT hold gates cut the leakage only two to four times, and a switch that tied the bus to vc with hold low drew 370 nA from the floating ladder. The fix removes the supply switches, so the ladder is always on and the bus rests at the selected tap. The end resistors were set to 708 Ohm in the same change, and the slope over the codes that the switches gave at ss_hot went with them (hold_tap_err_mv 8.41 before, 5.67 with 720 Ohm ends, 4.34 with 708 Ohm ends). The leakage with vc 9 mV off the tap fell from 79.8 to 0.29 nA at ss_hot (hold_leak_na).
 
-**Decoder cost in the loop deck.** The first hold circuit decoded the code with static NAND2 gates (4 code inverters, 8 predecode gates with inverters, 16 select gates with inverters) and switched each tap with its own transmission gate. Its 196 transistors were half the devices of the transistor loop deck, and since the BSIM-CMG evaluation per device sets that deck's run time, the loop deck took about 35 CPU minutes a corner against a 30-minute aim. The decoder and tap gates were replaced by the select tree (30 gates and 4 inverters), which brought the block to 80 transistors. The tree gates were widened so that the four in series have less resistance than the one 32-fin tap gate that they replace, and every hold figure is equal to or better than before at the three corners. A single transient of the tran bench circuit (code 0 at ss_hot) took 26 s of CPU against 60 s for the first circuit.
+**Bench shunt hid half the leakage.** vc_hold_tran first used the 1 GOhm shunt of vc_hold. The floating ladder of the switched circuit has about 20 nodes near 0.6 V, and 1 GOhm on each drew enough current to hold the bus lower, which halved the leakage into each output (19 nA against 37 nA in an operating point at code 8 with vc driven). The release drift at ss_hot was therefore given as 0.64 mV, where the same circuit drifts 1.5 mV with a 1 TOhm shunt. The bench now uses 1 TOhm, as the loop deck does, and converges at every corner.
 
-**Code ports loaded by the tree.** l0 to l3 drove the gates of their tree level directly, 512 to 1536 fins a port, while the hold port saw 4 fins. Each bit now has a buffer of three inverters (16 devices in all, 80 to 96 for the block), sized for its line. In a separate transient at ss_hot with a 1 kOhm source and a 20 ps edge on l0, the true line crossed mid-supply 60 ps after a rising port and 68 ps after a falling one, and the complement line 96 and 108 ps after. The benches drive the codes with DC sources, so their figures do not depend on these buffers.
+**Decoder cost in the loop deck.** The first hold circuit decoded the code with static NAND2 gates (4 code inverters, 8 predecode gates with inverters, 16 select gates with inverters) and switched each tap with its own transmission gate. Its 196 transistors were half the devices of the transistor loop deck, and since the BSIM-CMG evaluation per device sets that deck's run time, the loop deck took about 35 CPU minutes a corner against a 30-minute aim. The decoder and tap gates were replaced by the select tree (30 gates and 4 inverters), which brought the block to 80 transistors (94 with the code buffers added later and the supply switches removed). The tree gates were widened so that the four in series have less resistance than the one 32-fin tap gate that they replace, and every hold figure is equal to or better than before at the three corners. A single transient of the tran bench circuit (code 0 at ss_hot) took 26 s of CPU against 60 s for the first circuit.
+
+**Code ports loaded by the tree.** l0 to l3 drove the gates of their tree level directly, 512 to 1536 fins a port, while the hold port saw 4 fins. Each bit now has a buffer of three inverters (16 devices in all), sized for its line. In a separate transient at ss_hot with a 1 kOhm source and a 20 ps edge on l0, the true line crossed mid-supply 60 ps after a rising port and 68 ps after a falling one, and the complement line 96 and 108 ps after. The benches drive the codes with DC sources, so their figures do not depend on these buffers.
