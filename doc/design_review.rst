@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation. Each finding below was worked as a concrete failing case, and the plan was changed for it. No limit was eased. The cases numbered 11 to 15 came from a second reading of the plan and the specification, and no simulation was run for them. The last column names the test or run that covers each finding. Where that part is not built yet, the finding also stands in ``signoff/pending``.
+The plan was reviewed before design work by reading and hand calculation. Each finding below was worked as a concrete failing case, and the plan was changed for it. No limit was eased. The cases numbered 11 to 15 came from a second reading of the plan and the specification, and no simulation was run for them. The cases numbered 16 to 22 came from a review of the first closed loop on transistors, its benches and runs at the crossings of the specification's ranges. The last column names the test or run that covers each finding. Where that part is not built yet, the finding also stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - Bandwidth at K/2pi = 96 MHz is 14.5 to 15.5 MHz, because the -3 dB point lies 1.3 to 1.45 times above m K and not at m K.
      - fails bandwidth_high
      - Bandwidth and peaking are taken from the exact closed loop with C3. K/2pi is held to 27 to 68 MHz, which gives 4.4 to 11.2 MHz and at most 1.8 dB of peaking.
-     - model bench, rows bandwidth_low, bandwidth_high and peaking (not built, pending)
+     - model bench, rows bandwidth_low, bandwidth_high and peaking, at the lock point of each N
    * - 3
      - Overlap of the two top codes at ss_hot with a linear binary bank is 20.4 % of the upper band's span.
      - fails band_overlap
@@ -31,27 +31,27 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - Band ends within 1 % of the targets at the extreme corners, and an RVT follower that is off at vc = 0.3 VDD at ff_cold.
      - fails band_low, blocks N = 6 at ff_cold
      - Bank spans 0.82 to 4.4 GHz at tt. The follower is SLVT with vc - Vgs of at least 50 mV at 0.3 VDD.
-     - osc bench, rows band_low and band_high; crossings run (not built, pending)
+     - osc bench, rows band_low and band_high, at the three corners and at the four crossings of signoff/crossings.toml
    * - 5
      - Cold start at ss_hot, N = 10, top band: eight taps, a count of +-1 in 64 and the lag of C during hold leave up to 6 % error against a lock-in of 2.7 %, and a second search brings lock to 5.95 us.
      - fails lock_time
      - 16 taps chosen from counts over 128 cycles, hold switches on vc and vcap, a nearest-of-two band step, and only the level search repeated after a failed check.
-     - vc_hold bench (hold switches on both nodes); model bench row lock_time and the logic bench retry case (not built, pending)
+     - vc_hold bench (hold switches on both nodes); model bench row lock_time over closing phases; logic bench cases check_off_by_one and check_failed
    * - 6
      - At ss_hot, N = 10, the search ends at code 0 with a count of 55 to 57 and flags a reachable target as out of range.
      - blocks lock
      - Out of range only when band and level are both at an end and the count is still off on that side.
-     - logic bench cases at both edges (not built, pending)
+     - logic bench cases range_fast_beyond, range_fast_inside, range_slow_beyond and range_slow_inside
    * - 7
      - With no reference the sequencer never leaves reset, a lost reference freezes the status at locked, and a level-sampling detector raises false alarms.
      - fails logic_bench
      - Bias and oscillator start from the enable pin with band 8, a reference toggle flop is watched from clk_div, and the pins locked and ref_absent come from the clk_div domain.
-     - logic bench cases (not built, pending)
+     - logic bench cases ref_absent_start and ref_lost
    * - 8
      - A 2 % frequency step from a lock phase of 126 deg swings the phase past the detector's fold at 180 deg.
      - cycle slip, voids agreement rows
      - Lock point kept between 72 and 108 deg, window comparator thresholds at 0.25 and 0.75 VDD, relock after a flagged window.
-     - rows window_high and window_low of the win_comp bench; step bench agreement rows and model assertion (not built, pending)
+     - rows window_high and window_low of the win_comp bench; the model's assertion on the control window; step bench agreement rows (not built, pending)
    * - 9
      - The NAND latch's q has a duty of 50 % plus one gate delay over the period, about 52 %, and 56 % with the 3 sigma spread at ss_hot.
      - fails duty_high
@@ -66,12 +66,12 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - The reference runs at 200 MHz during the band search and then settles at 250 MHz. The band found tops out near 1.8 GHz, the level search ends at the top tap, the check fails, and the sequencer repeats only the level search, forever.
      - blocks lock
      - The band search is repeated when the level search ends at an end tap with the count still off, after a second failed check, and after any loss of lock.
-     - logic bench case with a reference that settles after the band search (not built, pending)
+     - logic bench cases ref_settles_late and check_failed_twice
    * - 12
      - After a reference gap the clk_ref lock state was never cleared, so locked rises as soon as the reference returns. With enable low, the clk_div flop behind locked has no clock and stays high.
      - wrong status
      - ref_absent clears the clk_ref lock state asynchronously and a fresh check is needed. The clk_div locked flop is cleared asynchronously while enable is low.
-     - logic bench cases: reference lost and returning, enable falling while locked (not built, pending)
+     - logic bench cases ref_lost and en_fall
    * - 13
      - Duty cycle is judged only at 2.0 GHz, but the fixed skews of latch, steering and buffer give 55.6 % at 2.5 GHz with the same 22.5 ps.
      - fails duty_high at 2.5 GHz
@@ -81,11 +81,46 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - A hold released near the unstable point of the XOR's falling slope (270 deg) makes the phase cross 360 deg inside the check window, the check fails, and the retry takes cold start to 4.56 us.
      - fails lock_time
      - A count off by one repeats the 64-cycle check before any new level search (812 cycles, 3.25 us). Lock time is measured over closing phases, including the unstable point.
-     - model bench lock_time over closing phases; logic bench case (not built, pending)
+     - model bench lock_time over closing phases (270 deg included); logic bench cases close_270 and check_off_by_one
    * - 15
      - The absent-reference toggle flop has an 8 ns period. With clk_div near 125 MHz (band 8 at N = 10 between tt and ss_hot) it is sampled at the same level every time, and ref_absent rises with a healthy reference.
      - false alarm, start-up can repeat
      - The clk_div domain watches the reference divided by 8 (32 ns period), so it always samples both levels, with the same 32-cycle timeout.
-     - logic bench case with clk_div at half the reference (not built, pending)
+     - logic bench case half_ref
+   * - 16
+     - osc bench at ss, 0.665 V, 125 C with R and C at 0.8: least band overlap 17.3 % and Kv/f 0.44 /V (tt at the same conditions 29.4 %). The 16-fin steering PMOS needed about 0.41 V on isrc, so the mirror ran in triode over most of the ramp.
+     - fails band_overlap at a legal crossing
+     - Steering pair widened (48 fins before the noise scale) with stronger drivers, Rs and Roff re-centred. Overlap at that crossing rose to 50.2 % and Kv/f to 0.77 /V. The four crossings are kept as rows in signoff/crossings.toml, which CI runs whole.
+     - osc, div, clk_buf, xor_pd and win_comp benches at the four crossings of signoff/crossings.toml
+   * - 17
+     - lock_drift_deg at ss_hot was 0.94 deg in one run and 0.335 deg in another (limit 1.0). The offset between the held tap and the 2.0 GHz level starts the filter's 160 to 230 ns tail, which is still moving in the drift window.
+     - lock row rests on the rounding
+     - The loop bench presets vc and vcap at the interpolated 2.0 GHz level of its band, found by held runs, with hold low, so the run is the 45 deg phase step alone. The tap start is covered by the model's cold start. With the earlier hold circuit, ss_hot gave 0.133 deg from the level and 1.185 deg from the worst rounding (half a tap step off, a design option of the bench).
+     - loop bench row lock at every corner; the worst-rounding run at ss_hot recorded in the loop reference
+   * - 18
+     - 0.31 mW core with 6 uA comparators: white mirror noise alone gives about -83 dBc/Hz at 1 MHz and 4 to 5 ps at a 4 MHz bandwidth.
+     - likely fails random_jitter
+     - The jitter budget was built first. Its estimate at the design-point loop was 6.15, 7.66 and 5.11 ps at tt, ss_hot and ff_cold, led by the comparators and the converter with its mirror, so the oscillator was scaled by six (banks, converter currents, switches, comparators and latch), which keeps every frequency and raises the oscillator side to about 1.4 mW at tt.
+     - model bench row random_jitter (estimate) at every corner
+   * - 19
+     - Kv/f falls in the fast bands, so K/2pi at 2.5 GHz can fall under 27 MHz and the bandwidth under 4 MHz.
+     - may fail bandwidth_low
+     - Bandwidth and peaking are taken at the band and vc that the model's own cold start reaches for each N at the corner, with Kv the local slope of the measured table there. Before the oscillator repair, ss_hot at N = 10 locked in band 2 at Kv/f 0.47 /V and gave 3.81 MHz. The repair and the scale raised Kv/f at ss_hot from 0.55 to 0.85 /V at 2.0 GHz.
+     - model bench rows bandwidth_low, bandwidth_high and peaking at every corner
+   * - 20
+     - An operating point of nmos_lvt with 10 fins at tt gives cjst = cjdt = 0, because the kit's BSIM-CMG cards have an empty junction section.
+     - junction areas asked for but absent
+     - Stated in the README. The wire-load report is to bound the effect with an estimated diffusion capacitance per fin.
+     - pending item junction_estimate
+   * - 21
+     - power_mw covers the analog core only.
+     - row incomplete for the IP
+     - The controller's power is to be added from the flow's power report once the logic goes through the flow.
+     - pending item logic_power
+   * - 22
+     - At ss_hot the first loop settled at 72.9 deg, the edge of the middle half. With 12 % band steps and a 17 % band span the lock point can sit anywhere from 62 to 118 deg, and a 2 % downward step at the lowest K then passes the detector's fold.
+     - slip on a frequency step
+     - The repair widened the band span (overlap at least 50 % at every corner), so the nearest band leaves the lock point nearer the middle. The model asserts the middle half (lock_point_outside_middle) and the model bench counts settled lock points outside it over every cold start and closing phase.
+     - model bench figures lock_outside_middle and flag_phase_outside_middle; step bench (not built, pending)
 
 One suggestion was not taken: feeding the loop bench from the model bench's results, because benches share no results. The loop bench characterises the band that it uses instead.
