@@ -100,7 +100,7 @@ The table below compares the hold circuit with switched supplies (the parent of 
 | hold_settle_ns | 97.2 | 96.6 | 150.0 | 148.7 | 58.9 | 58.6 |
 | hold_release_step_mv | 0.032 | 0.030 | 0.024 | 0.024 | 0.051 | 0.048 |
 
-With switched supplies at ss_hot the release runs drifted 1.5 to 1.6 mV and the preset runs 1.8 to 2.1 mV, because the bus of a preset run starts at its floating level of about 0.6 V. The switched figures of hold_tap_err_mv are those recorded before with the same vc_hold deck, and the ss_hot figure was repeated (8.41).
+With switched supplies at ss_hot the release runs drifted 1.5 to 1.6 mV and the preset runs 1.8 to 2.1 mV, because the bus of a preset run starts at its floating level of about 0.6 V. The two leakage figures of that corner agree with each other, since 79.8 nA for 500 ns into the filter's 19.2 pF gives 2.08 mV against the 2.11 mV measured. The switched figures of hold_tap_err_mv are those recorded before with the same vc_hold deck, and the ss_hot figure was repeated (8.41).
 
 ## Design notes
 
@@ -113,6 +113,18 @@ With switched supplies at ss_hot the release runs drifted 1.5 to 1.6 mV and the 
 **High threshold out of range with a plain skewed inverter.** A sweep of ratioed inverters (SLVT or LVT PMOS of 2 to 8 fins against stacks of one to four LVT or RVT NMOS) put the high trip point at best between 0.694 and 0.802 VDD over the corners, among the runs that completed. It rose when hot, most likely because the PMOS ran near its threshold and the NMOS well above it. Some DC sweeps of the longer RVT stacks did not finish at ff_cold, which is a further reason to keep stacks short. Diode-connected devices in series with the weak side fixed both sides, giving 0.740 to 0.776 VDD high and 0.248 to 0.257 VDD low.
 
 **Leakage into vc with hold low at ss_hot.** The ladder used to be switched off with hold low, through a 128-fin PMOS head and NMOS foot driven from the hold buffers. The ladder and the select tree then floated, and at ss_hot the head switch's leakage pulled them to about 0.62 V. The open hold gates saw up to 0.3 V and leaked about 38 nA each into vc and vcap, most likely through their PMOS devices, which had only about 0.05 V of reverse gate bias (operating points of the block with vc and vcap driven, outside the benches). In lock this was a static offset of about 7 mV on vc. In the loop bench's phase step, which starts with the bus at 0 V, it was a current that grew over the step, and the transistor loop at ss_hot settled in 93.5 ns against 226 ns for the model, missing both phase agreement rows (see the closed-loop reference). RVT hold gates cut the leakage only two to four times, and a switch that tied the bus to vc with hold low drew 370 nA from the floating ladder. The fix removes the supply switches, so the ladder is always on and the bus rests at the selected tap. The end resistors were set to 708 Ohm in the same change, and the slope over the codes that the switches gave at ss_hot went with them (hold_tap_err_mv 8.41 before, 5.67 with 720 Ohm ends, 4.34 with 708 Ohm ends). The leakage with vc 9 mV off the tap fell from 79.8 to 0.29 nA at ss_hot (hold_leak_na).
+
+The loop bench at ss_hot (`signoff sim signoff/jinrel.toml loop --corner ss_hot`) gave the phase step below. The first row is the sign-off run recorded in the closed-loop reference. The second is the same command on an export of commit a5d2b25, which has the always-on ladder and the oscillator of the first run. The third is the always-on ladder with the oscillator scaled by six for noise (commit fc9c1e7), so its settling times differ from the others for that reason. Columns ending in _model are model figures and the rest schematic figures.
+
+| Run | phase_settle_ns_schematic | phase_settle_ns_model | phase_settle_err_pct | phase_overshoot_pct_schematic | phase_overshoot_pct_model | phase_overshoot_err_pct |
+|---|---|---|---|---|---|---|
+| switched ladder, first oscillator | 93.5 | 226.3 | 142.2 | 4.03 | 8.12 | 101.5 |
+| always on, first oscillator | 233.8 | 226.3 | 3.2 | 7.58 | 8.12 | 7.1 |
+| always on, scaled oscillator | 158.9 | 154.3 | 2.9 | 11.20 | 11.49 | 2.6 |
+
+The run with the scaled oscillator locked in band 5 at 0.28835 V, within 1 mV of tap 5, with lock_drift_deg 0.353, spur_250_dbc −72.3, spur_500_dbc −57.3, pj_pp_ps 0.674 and power_mw 1.260, and met every row that the bench prints. It took 27.0 CPU minutes, of which the loop deck took 17.5.
+
+With the first oscillator the transistor loop now matches the earlier run with the behavioural vc_hold, which has no leakage (233.9 ns and 7.59 %), and its lock_drift_deg of 0.584, spur_250_dbc of −65.0 and spur_500_dbc of −62.4 are those of that run to within 0.1. That run locked in band 4 at 0.28674 V, drew 0.383 mW and took 25.8 CPU minutes, of which the loop deck took 16.2.
 
 **Bench shunt hid half the leakage.** vc_hold_tran first used the 1 GOhm shunt of vc_hold. The floating ladder of the switched circuit has about 20 nodes near 0.6 V, and 1 GOhm on each drew enough current to hold the bus lower, which halved the leakage into each output (19 nA against 37 nA in an operating point at code 8 with vc driven). The release drift at ss_hot was therefore given as 0.64 mV, where the same circuit drifts 1.5 mV with a 1 TOhm shunt. The bench now uses 1 TOhm, as the loop deck does, and converges at every corner.
 
