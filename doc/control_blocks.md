@@ -124,7 +124,7 @@ The loop bench at ss_hot (`signoff sim signoff/jinrel.toml loop --corner ss_hot`
 
 The run with the scaled oscillator locked in band 5 at 0.28835 V, within 1 mV of tap 5, with lock_drift_deg 0.353, spur_250_dbc −72.3, spur_500_dbc −57.3, pj_pp_ps 0.674 and power_mw 1.260, and met every row that the bench prints. It took 27.0 CPU minutes, of which the loop deck took 17.5.
 
-With the first oscillator the transistor loop now matches the earlier run with the behavioural vc_hold, which has no leakage (233.9 ns and 7.59 %), and its lock_drift_deg of 0.584, spur_250_dbc of −65.0 and spur_500_dbc of −62.4 are those of that run to within 0.1. That run locked in band 4 at 0.28674 V, drew 0.383 mW and took 25.8 CPU minutes, of which the loop deck took 16.2.
+With the first oscillator the transistor loop now matches the earlier run with the behavioural vc_hold, which has no leakage (233.9 ns and 7.59 %), with lock_drift_deg 0.584 and spur_250_dbc −65.0 against 0.584 and −64.9 there. Its spur_500_dbc was −62.4 and pj_pp_ps 0.466. It locked in band 4 at 0.28674 V and drew 0.383 mW against 0.229 mW with the switched ladder, which is the ladder's 234 µA at 0.665 V. It took 25.8 CPU minutes, of which the loop deck took 16.2.
 
 **Bench shunt hid half the leakage.** vc_hold_tran first used the 1 GOhm shunt of vc_hold. The floating ladder of the switched circuit has about 20 nodes near 0.6 V, and 1 GOhm on each drew enough current to hold the bus lower, which halved the leakage into each output (19 nA against 37 nA in an operating point at code 8 with vc driven). The release drift at ss_hot was therefore given as 0.64 mV, where the same circuit drifts 1.5 mV with a 1 TOhm shunt. The bench now uses 1 TOhm, as the loop deck does, and converges at every corner.
 
