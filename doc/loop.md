@@ -68,7 +68,7 @@ The environment variable LOOP_ROUNDING, empty by default and never set by sign-o
 
 ### Behavioural stand-ins
 
-Every block of the loop has a stand-in under behav/ with the same subcircuit name and ports. The oscillator, converter and bias stand-ins are fitted to the transistor blocks at tt. The converter is a quadratic fit of the output current into 0.30 to 0.40 V. The oscillator follows T/2 = C·ΔV/I + t_d, with one charge C·ΔV for each band and t_d = 64 ps, within 1.8 % of the osc bench's band table, and keeps its phase on an amplitude-locked quadrature pair. The dividers are XSPICE frequency dividers behind bridges with 1 ps delays. The bridges sample at the simulator's time points, so the stand-in divided clock carries up to one time step (0.2° of the reference) of jitter. These stand-ins are the behavioural half of a split deck.
+Every block of the loop has a stand-in under behav/ with the same subcircuit name and ports. The oscillator, converter and bias stand-ins are fitted to the transistor blocks at tt. The converter is a quadratic fit of the output current into 0.30 to 0.40 V. The oscillator follows T/2 = C·ΔV/I + t_d, with one charge C·ΔV for each band and t_d = 64 ps, within 1.8 % of the osc bench's band table, and keeps its phase on an amplitude-locked quadrature pair. The dividers are XSPICE frequency dividers behind bridges with 1 ps delays. The bridges sample at the simulator's time points, so the stand-in divided clock carries up to one time step (0.2° of the reference) of jitter. These stand-ins are the behavioural half of a split deck. The converter and oscillator stand-ins were fitted to the oscillator before its repair and its noise scale, so they no longer match it (pending item behav_refit).
 
 The environment variable LOOP_BEHAV, empty by default and never set by sign-off, names the blocks to replace, for example `LOOP_BEHAV=vc_hold,win_comp signoff sim signoff/jinrel.toml loop --corner tt`, or `all`. The bench then drops those subcircuits from its copy of the cell netlist and includes the stand-ins. relax_osc replaces the whole oscillator parent.
 
@@ -95,6 +95,16 @@ From the 2.0 GHz level every figure meets its limit. The second ss_hot row is th
 | ss_hot | outside signoff, `LOOP_BEHAV=vc_hold` | 233.9 | 226.5 | 3.2 | 7.59 | 8.13 | 7.2 |
 
 Columns ending in _model hold model figures and the rest schematic figures, each row from one bench run. At tt and ff_cold both agreement figures meet the specification's 20 %. At ss_hot both miss it, because the transistor hold circuit leaks into vc and vcap with hold low and the model has no such current (see the design failures below). The last row is the same bench with the behavioural vc_hold, which does not leak, and every other block on transistors. It agrees with the model within 8 %. Its lock_drift_deg was 0.584 and its spur_250_dbc −64.9, because there the filter's tail is not offset by the leakage.
+
+The rows above were run before the hold ladder was kept on with hold low and before the oscillator was scaled by six for noise. With both changes in (`signoff sim signoff/jinrel.toml loop --corner C`, merges 5c39153 for tt and ff_cold and the hold branch with the scaled oscillator for ss_hot; the ss_hot run also had the ladder's final end resistors) every row that the bench prints is met:
+
+| Corner | lock_drift_deg | spur_250_dbc | spur_500_dbc | pj_pp_ps | power_mw | settle ns, schematic / model | phase_settle_err_pct | overshoot %, schematic / model | phase_overshoot_err_pct | CPU, bench |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.286 | −74.0 | −52.2 | 1.07 | 1.66 | 188.8 / 174.9 | 7.4 | 11.87 / 10.93 | 7.9 | 25.5 min |
+| ss_hot | 0.353 | −72.3 | −57.3 | 0.67 | 1.26 | 158.9 / 154.3 | 2.9 | 11.20 / 11.49 | 2.6 | 27.0 min |
+| ff_cold | 0.022 | −75.2 | −48.1 | 2.01 | 2.32 | 204.1 / 192.0 | 5.9 | 14.52 / 12.38 | 14.7 | 26.9 min |
+
+Power rose from about 0.3 mW to 1.3 to 2.3 mW with the oscillator's scale and the ladder's current. The hold leakage at ss_hot fell from 79.8 nA to 0.29 nA (control voltage blocks' reference), and with it the ss_hot disagreement.
 
 ### Start from a hold tap
 
@@ -176,4 +186,4 @@ The hold levels, the model's build with Verilator and its run take the remaining
 
 **Drift set by the tap's rounding.** From a hold tap, lock_drift_deg at ss_hot was 0.94° in one run and 0.335° in another against a limit of 1.0°. The tap lies up to half a tap step (8.9 mV at ss_hot) from the level of 2.0 GHz, and that offset excites the filter's tail of 160 to 230 ns, which is still moving in the drift window. The loop deck now presets vc and vcap at the interpolated 2.0 GHz level with hold low, and the tap start is left to the model's cold start. The same ss_hot deck gives 0.133° from the level and 1.185° from the worst rounding.
 
-**Hold leakage missing from the model at ss_hot.** The phase step agrees with the model within 5 % at tt and ff_cold, but at ss_hot the transistor run settles in about 94 ns against the model's 226 ns, with 4.0 % overshoot against 8.1 %. With hold low, the hold circuit's bus floats up to about 0.62 V at ss_hot and its hold gates leak into vc and vcap. In a separate transient of vc_hold alone at ss_hot, with vc and vcap held at 0.28674 V and hold low from the start under `uic` as in the loop deck, the current into the two nodes together was 0.3 nA at 100 ns, 6 nA at 200 ns, 42 nA at 300 ns, 71 nA at 400 ns and 76 nA at 600 ns, split evenly between them. The same transient gave under 0.1 nA at tt and ff_cold. The rising current pushes vcap the way its own tail is relaxing, so the transistor phase flattens about 3° short of the model's. A cycle-averaged linear loop with the corner's filter and band profile reproduces both runs: 227 ns and 7.9 % without the leakage current and 92 ns and 4.6 % with it. The same ss_hot bench with the behavioural vc_hold (`LOOP_BEHAV=vc_hold`, no leakage) and every other block on transistors gave 233.9 ns and 7.59 % against the model's 226.5 ns and 8.13 %, so phase_settle_err_pct 3.2 and phase_overshoot_err_pct 7.2, with lock_drift_deg 0.584. The model's filter, detector and oscillator therefore agree with the transistors at ss_hot, and the missing part is the hold circuit's leakage with hold low. Either the model gains that current (a rise after release to about 38 nA into each of vc and vcap at ss_hot, measured at the corner), or the circuit's leakage is removed, which is the open item hold_leakage. The bus starts at 0 V in the loop deck because of `uic`, but it passes 0.37 V within 50 ns, as it does after a real release from a tap (see the control voltage blocks' reference), so the deck's leakage follows that of a real release within a few tens of nanoseconds.
+**Hold leakage missing from the model at ss_hot (fixed in the circuit).** The phase step agrees with the model within 5 % at tt and ff_cold, but at ss_hot the transistor run settles in about 94 ns against the model's 226 ns, with 4.0 % overshoot against 8.1 %. With hold low, the hold circuit's bus floats up to about 0.62 V at ss_hot and its hold gates leak into vc and vcap. In a separate transient of vc_hold alone at ss_hot, with vc and vcap held at 0.28674 V and hold low from the start under `uic` as in the loop deck, the current into the two nodes together was 0.3 nA at 100 ns, 6 nA at 200 ns, 42 nA at 300 ns, 71 nA at 400 ns and 76 nA at 600 ns, split evenly between them. The same transient gave under 0.1 nA at tt and ff_cold. The rising current pushes vcap the way its own tail is relaxing, so the transistor phase flattens about 3° short of the model's. A cycle-averaged linear loop with the corner's filter and band profile reproduces both runs: 227 ns and 7.9 % without the leakage current and 92 ns and 4.6 % with it. The same ss_hot bench with the behavioural vc_hold (`LOOP_BEHAV=vc_hold`, no leakage) and every other block on transistors gave 233.9 ns and 7.59 % against the model's 226.5 ns and 8.13 %, so phase_settle_err_pct 3.2 and phase_overshoot_err_pct 7.2, with lock_drift_deg 0.584. The model's filter, detector and oscillator therefore agree with the transistors at ss_hot, and the missing part is the hold circuit's leakage with hold low. The circuit's leakage was removed by keeping the hold ladder on with hold low, so the bus sits at the selected tap (control voltage blocks' reference). The bus starts at 0 V in the loop deck because of `uic`, but it passes 0.37 V within 50 ns, as it does after a real release from a tap (see the control voltage blocks' reference), so the deck's leakage follows that of a real release within a few tens of nanoseconds.
