@@ -22,24 +22,29 @@ REFERENCE_CYCLES = 8
 DIVIDER_CYCLES = 2
 KICK_WIDTH = 1e-12
 BLANK_EVERY = 8
-BLANK_LIMIT_PS = 0.12
+GAP_MIN = 1.7
+BLANK_FRACTION = 0.3
 BASELINE_ORDER = 3
+
+BIAS_MARGIN = 0.02
+BIAS_CURRENT = 0.1
+FAMILY_RATIO = 4.0
 
 NOISE_START = 1e5
 NOISE_STOP = 1e11
 NOISE_POINTS_PER_DECADE = 10
 
-# kicked node, charge, and the phase windows its kicks favour
+# kicked node, charge, and the phase windows its kicks favour. The charges are six times
+# those of the unscaled oscillator, which keeps the shifts well above the numerical floor.
+# rb and qb are not kicked: each is taken as its partner half a period later.
 NODES = {
-    "isrc": ("isrc", 0.6e-15, "ramp"),
-    "ra": ("xosc.ra", 0.6e-15, "ramp"),
-    "rb": ("xosc.rb", 0.6e-15, "ramp"),
-    "comp_a1": ("xosc.xcompa.a1", 0.02e-15, "comp"),
-    "comp_a2": ("xosc.xcompa.a2", 0.05e-15, "comp"),
-    "comp_out": ("xosc.rn", 0.05e-15, "comp"),
-    "q": ("q", 0.1e-15, "edges"),
-    "qb": ("qb", 0.1e-15, "edges"),
-    "vbn": ("vbn", 0.05e-15, "edges"),
+    "isrc": ("isrc", 3.6e-15, "ramp"),
+    "ra": ("xosc.ra", 3.6e-15, "ramp"),
+    "comp_a1": ("xosc.xcompa.a1", 0.12e-15, "comp"),
+    "comp_a2": ("xosc.xcompa.a2", 0.3e-15, "comp"),
+    "comp_out": ("xosc.rn", 0.3e-15, "comp"),
+    "q": ("q", 0.6e-15, "edges"),
+    "vbn": ("vbn", 0.3e-15, "edges"),
 }
 
 # waveforms kept from the reference run for the bias points
@@ -136,7 +141,7 @@ def sensitivity(phases, shifts, charges):
     return np.asarray(phases)[order], (np.asarray(shifts) / charges)[order]
 
 
-def remove_baseline(times, shifts, blank, order=BASELINE_ORDER, limit=BLANK_LIMIT_PS * 1e-12):
+def remove_baseline(times, shifts, blank, order=BASELINE_ORDER):
     # The period still creeps by a few femtoseconds a cycle at some corners. A cubic in time
     # through the blank slots gives the baseline, which also averages their numerical noise.
     times = np.asarray(times, dtype=float)
@@ -147,10 +152,20 @@ def remove_baseline(times, shifts, blank, order=BASELINE_ORDER, limit=BLANK_LIMI
     scale = (times - times[0]) / (times[-1] - times[0])
     fit = np.polyfit(scale[blank], shifts[blank], order)
     residual = float(np.sqrt(np.mean((shifts[blank] - np.polyval(fit, scale[blank])) ** 2)))
-    if residual > limit:
-        raise JitterError(f"blank slots scatter by {residual * 1e12:.3f} ps rms about their baseline,"
-                          " so the edge times are too noisy")
     return shifts - np.polyval(fit, scale), residual
+
+
+def check_floor(residual, shifts_by_node, fraction=BLANK_FRACTION):
+    # The blank scatter adds its square to every kicked shift's, so it must stay well below
+    # the smallest node's rms shift. A fixed limit in ps does not follow the kick charges.
+    if not (math.isfinite(residual) and residual >= 0):
+        raise JitterError(f"blank slot scatter is {residual!r}")
+    for name, shifts in shifts_by_node.items():
+        rms = float(np.sqrt(np.mean(np.square(shifts))))
+        if not residual < fraction * rms:
+            raise JitterError(f"blank slots scatter by {residual * 1e12:.3f} ps rms about their baseline, not below"
+                              f" {fraction:g} of the {rms * 1e12:.3f} ps rms shift of the {name} kicks,"
+                              " so the edge times are too noisy")
 
 
 def on_grid(phases, values, grid):
@@ -313,22 +328,23 @@ Xbias vdd 0 en vbn vbp cgm_bias
 Xconv vdd 0 en vc isrc vi_conv
 Xosc vdd 0 isrc {lines} vbn q qb relax_osc
 Xbuf vdd 0 q qb out clk_buf
-Xdiv vdd 0 q s0 s1 div div345
 
 Cisrc isrc 0 {{0.5f*wire_scale}}
 Cvbn vbn 0 {{0.5f*wire_scale}}
 Cq q 0 {{0.5f*wire_scale}}
 Cqb qb 0 {{0.5f*wire_scale}}
 Cout out 0 {{20f+0.5f*wire_scale}}
-Cdiv div 0 {{0.5f*wire_scale}}
 Rout out 0 1g
-Rdiv div 0 1g
 .ic v(q)={vdd} v(qb)=0 v(xosc.ra)=0 v(xosc.rb)=0
-""" + (DIVIDER_LOAD if dividers else "")
+""" + (DIVIDER_CHAIN if dividers else "")
 
 
-# the rest of the divider chain, in the reference run only
-DIVIDER_LOAD = """vref ref 0 0
+# The divider chain is in the reference run only. Leaving div345 off q moves the period by
+# about 0.01 % and saves some 40 % of the kicked run's time.
+DIVIDER_CHAIN = """Xdiv vdd 0 q s0 s1 div div345
+Cdiv div 0 {0.5f*wire_scale}
+Rdiv div 0 1g
+vref ref 0 0
 Xdiv2 vdd 0 div clk_div div2
 Xpd vdd 0 ref clk_div pd xor_pd
 Cclk clk_div 0 {0.5f*wire_scale}
@@ -431,20 +447,30 @@ def kick_phases(kind, windows):
 def kick_plan(first_edge, period, windows):
     # (node, phase, charge, time) for every kick. Signs alternate to hold the drift down.
     # Blank slots, first and after every few kicks, give the baseline. Kicks are 1.7 to 2.7
-    # periods apart, so each one's window of edges is clear of the next.
+    # periods apart, so each one's window of edges is clear of the next, and each node's
+    # phases are taken in the order that keeps the gaps near the shortest.
     slots = [("blank", 0.5, 0.0)]
+    previous = 0.5
     for name, (_, charge, kind) in NODES.items():
-        for k, phase in enumerate(kick_phases(kind, windows)):
+        remaining = list(kick_phases(kind, windows))
+        k = 0
+        while remaining:
+            phase = min(remaining, key=lambda value: (value - previous - GAP_MIN) % 1.0)
+            remaining.remove(phase)
             slots.append((name, phase, charge if k % 2 == 0 else -charge))
+            previous = phase
+            k += 1
             if len(slots) % BLANK_EVERY == 0:
-                slots.append(("blank", 0.5, 0.0))
+                previous = (previous + GAP_MIN) % 1.0
+                slots.append(("blank", previous, 0.0))
     if slots[-1][0] != "blank":
-        slots.append(("blank", 0.5, 0.0))
+        slots.append(("blank", (previous + GAP_MIN) % 1.0, 0.0))
+
     plan = []
     time = first_edge + slots[0][1] * period
     previous = slots[0][1]
     for name, phase, charge in slots:
-        time += (2 + (phase - previous + 0.3) % 1.0 - 0.3) * period if plan else 0.0
+        time += (GAP_MIN + (phase - previous - GAP_MIN) % 1.0) * period if plan else 0.0
         previous = phase
         plan.append((name, phase, charge, time))
     return plan
@@ -465,13 +491,72 @@ def _kick_sources(plan):
 
 # noise at the cycle's bias points
 
-def _noise_deck(setup, name, body, jobs, sweep):
-    # jobs: (file, output, {source: volts}) with every hold source set before each analysis
-    folder = Path(setup["work"])
+def _bias_listing(report, count, where):
+    # every "name = value" pair that ngspice prints between the markers of each bias point
+    points = [None] * count
+    current = None
+    for line in report.splitlines():
+        words = line.split()
+        if words[:1] == ["bias_point"] and len(words) == 2:
+            current = {}
+            index = int(words[1])
+        elif words[:1] == ["bias_done"] and current is not None:
+            points[index] = current
+            current = None
+        elif current is not None and len(words) == 3 and words[1] == "=":
+            try:
+                current[words[0].lower()] = float(words[2])
+            except ValueError:
+                raise JitterError(f"{where}: unreadable bias value {line.strip()!r}") from None
+    missing = [k for k, point in enumerate(points) if not point]
+    if missing:
+        raise JitterError(f"{where}: no operating point printed for bias point {missing[0]}")
+    return points
+
+
+def check_bias(values, vdd, where, driven=(), margin=BIAS_MARGIN, largest=BIAS_CURRENT):
+    # A cold operating point can converge to a false solution far outside the rails, and
+    # .noise then reports a flat, absurd density without any warning, so each one is checked.
+    # Held nodes may sit a little outside the rails, as they did in the transient, so the
+    # free nodes may follow them.
+    held = [value for name, value in values.items() if name in driven and math.isfinite(value)]
+    low = min([0.0] + held) - margin
+    high = max([vdd] + held) + margin
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise JitterError(f"{where}: {name} is {value} at the operating point")
+        if name.endswith("#branch"):
+            if abs(value) > largest:
+                raise JitterError(f"{where}: {name} carries {value:.4g} A at the operating point,"
+                                  f" above {largest:g} A, so it did not converge to a real solution")
+        elif "#" in name or name in driven:
+            continue
+        elif not low <= value <= high:
+            raise JitterError(f"{where}: {name} is at {value:.4g} V at the operating point, outside"
+                              f" {low:.3f} to {high:.3f} V, so it did not converge to a real solution")
+
+
+def _driven(body):
+    nodes = set()
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0][0].lower() in "vhe":
+            nodes.add(words[1].lower())
+    return nodes
+
+
+def _control(jobs, analysis):
     control = []
-    for file, output, settings in jobs:
+    for k, (file, output, settings) in enumerate(jobs):
         control += [f"alter {source} dc = {volts:.6f}" for source, volts in settings.items()]
-        control += [f"noise v({output}) vdd {sweep}", "setplot previous", f"wrdata {file} onoise_spectrum"]
+        control += ["op", f"echo bias_point {k}", "print all", f"echo bias_done {k}", "destroy all"]
+        if analysis:
+            control += [f"noise v({output}) vdd {analysis}", "setplot previous", f"wrdata {file} onoise_spectrum"]
+    return control
+
+
+def _run_control(setup, name, body, control):
+    folder = Path(setup["work"])
     text = _head(setup, f"jitter estimate: {name}") + body + """
 .control
 set wr_singlescale
@@ -481,20 +566,66 @@ echo jitter_run_complete
 .endc
 .end
 """
-    for file, _, _ in jobs:
-        (folder / file).unlink(missing_ok=True)
     try:
         report = simulate(folder, name, text)
     except SimulationError as error:
         raise JitterError(str(error)) from None
     if "jitter_run_complete" not in report:
         raise JitterError(f"ngspice did not finish {name}.sp in {folder}")
+    return report
+
+
+def _nodesets(setup, name, body, jobs):
+    # Operating points alone first, so that every noise run starts from a checked solution
+    # of the same block rather than from ngspice's cold start.
+    folder = Path(setup["work"])
+    report = _run_control(setup, f"{name}_op", body, _control(jobs, None))
+    points = _bias_listing(report, len(jobs), folder / f"{name}_op.log")
+    driven = _driven(body)
+    failures = []
+    for k, point in enumerate(points):
+        try:
+            check_bias(point, setup["vdd"], f"{folder / name}_op.log, bias point {k}", driven)
+        except JitterError as error:
+            failures.append(str(error))
+            continue
+        values = [f"v({node})={value:.6f}" for node, value in sorted(point.items())
+                  if "#" not in node and node not in driven and not node.startswith("m_")]
+        return "".join(f".nodeset {value}\n" for value in values), point
+    raise JitterError(f"no operating point of {name} is sound: {failures[0]}")
+
+
+def _noise_deck(setup, name, body, jobs, sweep, bias=None):
+    # jobs: (file, output, {source: volts}) with every hold source set before each analysis
+    folder = Path(setup["work"])
+    for file, _, _ in jobs:
+        (folder / file).unlink(missing_ok=True)
+    nodesets, _ = _nodesets(setup, name, body, jobs)
+    report = _run_control(setup, name, body + nodesets, _control(jobs, sweep))
+    points = _bias_listing(report, len(jobs), folder / f"{name}.log")
+    driven = _driven(body)
+    for k, point in enumerate(points):
+        check_bias(point, setup["vdd"], f"{folder / name}.log, bias point {k}", driven)
+    if bias is not None:
+        bias.extend(points)
+
     spectra = [read_spectrum(folder / file) for file, _, _ in jobs]
     # ngspice answers a noise analysis on a node that does not exist with zeros
     for (file, output, _), (_, density) in zip(jobs, spectra):
         if not np.any(density > 0):
             raise JitterError(f"no noise at {output} in {folder / file}; the node may not exist")
     return spectra
+
+
+def in_family(densities, where, ratio=FAMILY_RATIO):
+    # densities[k] is one bias point's noise at the checked offsets
+    densities = np.asarray(densities, dtype=float)
+    median = np.median(densities, axis=0)
+    for k, row in enumerate(densities):
+        for level, middle in zip(row, median):
+            if not (middle > 0 and middle / ratio <= level <= middle * ratio):
+                raise JitterError(f"{where}: bias point {k} gives {level:.3g} A^2/Hz against a median of"
+                                  f" {middle:.3g} A^2/Hz, outside a factor of {ratio:g}")
 
 
 def _hold(node, volts, net=None):
@@ -530,6 +661,7 @@ def block_noise(setup, band, vc, table, rises, phases_by_node):
     body = supply + f"vvc vc 0 dc {vc}\nXconv vdd 0 en vc isrc vi_conv\n" + _hold("isrc", float(isrc.mean()))
     jobs = [(f"conv_{k}.dat", "m_isrc", {"vh_isrc": volts}) for k, volts in enumerate(isrc)]
     spectra["isrc"] = _noise_deck(setup, "noise_conv", body + "\n", jobs, sweep)
+    in_family([_on_offsets(f, s, [1e6, 1e9]) for f, s in spectra["isrc"]], Path(setup["work"]) / "noise_conv.log")
 
     # mean mirror current for the ramp deck
     current = _operating_current(setup, body)
@@ -543,7 +675,7 @@ Xbankb 0 rb {lines} cap_bank
 """
     holds = ("ra", "rb", "q", "qb")
     body += "".join(_hold(node, 0.0) for node in holds)
-    for ramp in ("ra", "rb"):
+    for ramp in ("ra",):
         values = {node: samples(node, ramp) for node in holds}
         jobs = [(f"{ramp}_{k}.dat", f"m_{ramp}", {f"vh_{node}": values[node][k] for node in holds})
                 for k in range(len(phases_by_node[ramp]))]
@@ -563,7 +695,7 @@ Xbankb 0 rb {lines} cap_bank
     body = supply + "Xlatch vdd 0 sn rn q qb sr_latch\n"
     holds = ("sn", "rn", "q", "qb")
     body += "".join(_hold(node, 0.0) for node in holds)
-    for output in ("q", "qb"):
+    for output in ("q",):
         values = {node: samples(node, output) for node in holds}
         jobs = [(f"{output}_{k}.dat", f"m_{output}", {f"vh_{node}": values[node][k] for node in holds})
                 for k in range(len(phases_by_node[output]))]
@@ -577,25 +709,11 @@ Xbankb 0 rb {lines} cap_bank
 
 
 def _operating_current(setup, body):
-    folder = Path(setup["work"])
-    text = _head(setup, "jitter estimate: mirror current") + body + """
-.control
-op
-print i(vh_isrc)
-echo jitter_run_complete
-.endc
-.end
-"""
-    try:
-        report = simulate(folder, "conv_op", text)
-    except SimulationError as error:
-        raise JitterError(str(error)) from None
-    for line in report.splitlines():
-        if line.strip().startswith("i(vh_isrc)") and "=" in line:
-            value = float(line.split("=")[1])
-            if value > 0:
-                return value
-    raise JitterError(f"no positive mirror current in {folder / 'conv_op.log'}")
+    _, point = _nodesets(setup, "conv_mean", body, [("", "", {})])
+    value = point.get("vh_isrc#branch", 0.0)
+    if value <= 0:
+        raise JitterError(f"no positive mirror current in {Path(setup['work']) / 'conv_mean_op.log'}")
+    return value
 
 
 def filter_noise(setup):
@@ -623,48 +741,17 @@ Cy y 0 {{0.5f*wire_scale}}
 
 
 def _held_deck(setup, name, body, jobs, sweep):
-    # like _noise_deck, and also prints the held node's current at each bias point
-    folder = Path(setup["work"])
-    control = []
-    for k, (file, node, settings) in enumerate(jobs):
-        control += [f"alter {source} dc = {volts:.6f}" for source, volts in settings.items()]
-        control += ["op", f"echo held_current {k}", f"print i(vh_{node})"]
-        control += [f"noise v(m_{node}) vdd {sweep}", "setplot previous", f"wrdata {file} onoise_spectrum"]
-    text = _head(setup, f"jitter estimate: {name}") + body + """
-.control
-set wr_singlescale
-set wr_vecnames
-""" + "\n".join(control) + """
-echo jitter_run_complete
-.endc
-.end
-"""
-    for file, _, _ in jobs:
-        (folder / file).unlink(missing_ok=True)
-    try:
-        report = simulate(folder, name, text)
-    except SimulationError as error:
-        raise JitterError(str(error)) from None
-    if "jitter_run_complete" not in report:
-        raise JitterError(f"ngspice did not finish {name}.sp in {folder}")
-
-    currents = {}
-    lines = report.splitlines()
-    for index, line in enumerate(lines):
-        if line.startswith("held_current"):
-            job = int(line.split()[1])
-            node = jobs[job][1]
-            following = lines[index + 1] if index + 1 < len(lines) else ""
-            if not following.strip().startswith(f"i(vh_{node})") or "=" not in following:
-                raise JitterError(f"{folder / name}.log: no current printed for {node}")
-            currents[job] = float(following.split("=")[1])
-    if len(currents) != len(jobs):
-        raise JitterError(f"{folder / name}.log: {len(currents)} held currents for {len(jobs)} bias points")
-    spectra = [read_spectrum(folder / file) for file, _, _ in jobs]
-    for (file, node, _), (_, density) in zip(jobs, spectra):
-        if not np.any(density > 0):
-            raise JitterError(f"no noise at {node} in {folder / file}")
-    return [(currents[k], spectrum) for k, spectrum in enumerate(spectra)]
+    # like _noise_deck, and also gives the held node's current at each bias point
+    bias = []
+    spectra = _noise_deck(setup, name, body, [(file, f"m_{node}", settings) for file, node, settings in jobs],
+                          sweep, bias)
+    results = []
+    for (file, node, _), point, spectrum in zip(jobs, bias, spectra):
+        key = f"vh_{node}#branch"
+        if key not in point:
+            raise JitterError(f"{Path(setup['work']) / name}.log: no current printed for {node}")
+        results.append((point[key], spectrum))
+    return results
 
 
 def edge_variance(white, current, slew, vdd):
@@ -785,7 +872,11 @@ def sensitivities(setup, band, vc):
     period = _settled_period(rises, math.inf, REFERENCE_CYCLES)
     windows = _windows(reference, rises, vdd)
 
-    plan = kick_plan(rises[-1] + period, period, windows)
+    # the kicked run needs no divider cycles, so its kicks start once it has settled
+    settled = rises[rises >= (SETTLE_CYCLES + REFERENCE_CYCLES + 0.5) * period]
+    if len(settled) == 0:
+        raise JitterError("the reference run ends before the oscillator has settled")
+    plan = kick_plan(settled[0], period, windows)
     stop = plan[-1][3] + 2.5 * period
     kicked = _transient(setup, "kicked", body + _kick_sources(plan), stop, ["v(q)"])
     kick_rises, kick_falls = _edges(kicked, vdd)
@@ -796,6 +887,7 @@ def sensitivities(setup, band, vc):
 
     blank = np.array([slot[2] == 0 for slot in plan])
     shifts, residual = remove_baseline(times, shifts, blank)
+    check_floor(residual, {name: shifts[[k for k, slot in enumerate(plan) if slot[0] == name]] for name in NODES})
 
     isf = {}
     planned = {}
@@ -833,10 +925,11 @@ def estimate(setup, band, vc, loops, offsets=None):
         free[name] = oscillator_phase_noise(offsets, f0, found["phases"][name], found["isf"][name], density, white)
     groups = {
         "converter and mirror": free["isrc"],
-        "ramps": free["ra"] + free["rb"],
+        # rb and qb mirror ra and q half a period later
+        "ramps": 2 * free["ra"],
         # comparator b mirrors comparator a half a period later
         "comparators": 2 * (free["comp_a1"] + free["comp_a2"] + free["comp_out"]),
-        "latch": free["q"] + free["qb"],
+        "latch": 2 * free["q"],
         "bias": free["vbn"],
     }
 

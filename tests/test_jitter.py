@@ -216,6 +216,17 @@ def test_read_spectrum(tmp_path):
     assert density == pytest.approx([4e-24, 9e-24, 16e-24])
 
 
+def test_held_nodes_may_leave_the_rails_as_in_the_transient():
+    point = {"xblock.a1y": -0.021, "xblock.a1": -0.015, "vdd": 0.665, "vh_a1y#branch": 1e-6}
+    driven = jitter._driven("vdd vdd 0 dc 0.665 ac 1\nvh_a1y xblock.a1y 0 dc -0.021 ac 0\n")
+    assert driven == {"vdd", "xblock.a1y"}
+    jitter.check_bias(point, 0.665, "held", driven)
+    with pytest.raises(JitterError, match="xblock.a1y"):
+        jitter.check_bias(point, 0.665, "free")
+    with pytest.raises(JitterError, match="xblock.a1 "):
+        jitter.check_bias({**point, "xblock.a1": -0.06}, 0.665, "held", driven)
+
+
 @pytest.mark.parametrize("text", [
     "",
     " frequency onoise_spectrum\n",
@@ -301,10 +312,104 @@ def test_noisy_blank_slots_fail():
     times = np.linspace(0.0, 200e-9, 120)
     blank = np.arange(120) % 6 == 0
     noise = np.where(np.arange(120) % 12 == 0, 0.3e-12, -0.3e-12)
+    _, residual = jitter.remove_baseline(times, noise, blank)
+    assert residual == pytest.approx(0.3e-12, rel=0.2)
     with pytest.raises(JitterError, match="scatter"):
-        jitter.remove_baseline(times, noise, blank)
+        jitter.check_floor(residual, {"isrc": np.full(20, 2e-12), "q": np.full(20, 0.5e-12)})
+    with pytest.raises(JitterError, match="scatter"):
+        jitter.check_floor(residual, {"q": np.full(20, 0.5e-12), "isrc": np.full(20, 2e-12)})
     with pytest.raises(JitterError, match="blank slots"):
         jitter.remove_baseline(times[:10], noise[:10], blank[:10])
+
+
+def test_blank_floor_follows_the_kicked_shifts():
+    shifts = {"isrc": np.array([1e-12, -1e-12]), "q": np.array([0.4e-12, -0.4e-12])}
+    jitter.check_floor(0.11e-12, shifts)
+    with pytest.raises(JitterError, match="q kicks"):
+        jitter.check_floor(0.13e-12, shifts)
+    with pytest.raises(JitterError):
+        jitter.check_floor(float("nan"), shifts)
+
+
+# operating points of the noise decks
+
+SOUND_BIAS = """bias_point 0
+en = 7.0000000000e-01
+isrc = 4.4391200000e-01
+n.xconv.nf#di = 1.9751223883e-01
+vdd#branch = -1.756099573e-03
+vh_isrc#branch = 1.3270122923e-03
+xconv.fs = 1.9751210909e-01
+xconv.pd = 3.7266840353e-01
+bias_done 0
+"""
+
+# the false solution that a cold operating point of the unscaled vi_conv reached at tt with
+# isrc held at 0.455251 V, printed by ngspice
+FALSE_BIAS = """bias_point 0
+en = 7.0000000000e-01
+isrc = 4.5525100000e-01
+n.xconv.nf#di = 3.1958505000e+06
+vdd#branch = -5.734560103e+06
+vh_isrc#branch = -2.866157445e+06
+xconv.fs = 3.1958501106e+06
+xconv.pd = -2.893836351e+03
+bias_done 0
+"""
+
+
+def test_sound_operating_point_passes():
+    [point] = jitter._bias_listing(SOUND_BIAS, 1, "sound")
+    assert point["xconv.pd"] == pytest.approx(0.3726684)
+    assert point["vh_isrc#branch"] == pytest.approx(1.3270123e-3)
+    jitter.check_bias(point, 0.7, "sound")
+
+
+def test_false_operating_point_fails():
+    [point] = jitter._bias_listing(FALSE_BIAS, 1, "false")
+    with pytest.raises(JitterError, match="did not converge"):
+        jitter.check_bias(point, 0.7, "false")
+
+
+@pytest.mark.parametrize("name, value", [("xconv.pd", 0.75), ("xconv.fs", -0.05), ("vh_isrc#branch", 0.5),
+                                         ("xconv.pd", float("nan"))])
+def test_each_kind_of_false_operating_point_fails(name, value):
+    [point] = jitter._bias_listing(SOUND_BIAS, 1, "sound")
+    point[name] = value
+    with pytest.raises(JitterError):
+        jitter.check_bias(point, 0.7, "edited")
+
+
+@pytest.mark.parametrize("text", [
+    SOUND_BIAS.replace("bias_done 0\n", ""),
+    SOUND_BIAS.replace("3.7266840353e-01", "3.72.66e-01"),
+    "",
+])
+def test_missing_or_garbled_operating_point_fails(text):
+    with pytest.raises(JitterError):
+        jitter._bias_listing(text, 1, "garbled")
+
+
+def test_noise_point_out_of_family_fails():
+    family = np.array([[1.1e-22, 2.0e-23], [1.0e-22, 2.1e-23], [1.2e-22, 1.9e-23], [1.05e-22, 2.0e-23]])
+    jitter.in_family(family, "sound")
+    # the flat 3.6 nA/sqrt(Hz) of the false solution, at each end of the list
+    for index in (0, -1):
+        spoiled = family.copy()
+        spoiled[index] = 1.3e-17
+        with pytest.raises(JitterError, match="outside a factor"):
+            jitter.in_family(spoiled, "spoiled")
+    low = family.copy()
+    low[1, 1] = 1e-25
+    with pytest.raises(JitterError, match="bias point 1"):
+        jitter.in_family(low, "low")
+
+
+def test_noise_deck_checks_its_operating_points(plain_setup):
+    setup = jitter._check_setup(plain_setup)
+    with pytest.raises(JitterError, match="did not converge"):
+        jitter._noise_deck(setup, "high", "vdd vdd 0 dc 0.7 ac 1\ni1 0 m dc 1m\nr1 m 0 2k\n",
+                           [("d.dat", "m", {})], "dec 2 1e3 1e5")
 
 
 # kick plan and edge noise
