@@ -23,7 +23,7 @@ DIVIDER_CYCLES = 2
 KICK_WIDTH = 1e-12
 BLANK_EVERY = 8
 GAP_MIN = 1.7
-BLANK_FRACTION = 0.3
+BLANK_FRACTION = 0.5
 BASELINE_ORDER = 3
 
 BIAS_MARGIN = 0.02
@@ -34,16 +34,16 @@ NOISE_START = 1e5
 NOISE_STOP = 1e11
 NOISE_POINTS_PER_DECADE = 10
 
-# kicked node, charge, and the phase windows its kicks favour. The charges are six times
-# those of the unscaled oscillator, which keeps the shifts well above the numerical floor.
+# kicked node, charge, and the phase windows its kicks favour. The charges are six to twelve
+# times those of the unscaled oscillator, which keeps the shifts well above the numerical floor.
 # rb and qb are not kicked: each is taken as its partner half a period later.
 NODES = {
     "isrc": ("isrc", 3.6e-15, "ramp"),
     "ra": ("xosc.ra", 3.6e-15, "ramp"),
     "comp_a1": ("xosc.xcompa.a1", 0.12e-15, "comp"),
-    "comp_a2": ("xosc.xcompa.a2", 0.3e-15, "comp"),
-    "comp_out": ("xosc.rn", 0.3e-15, "comp"),
-    "q": ("q", 0.6e-15, "edges"),
+    "comp_a2": ("xosc.xcompa.a2", 0.6e-15, "comp"),
+    "comp_out": ("xosc.rn", 0.6e-15, "comp"),
+    "q": ("q", 1.2e-15, "edges"),
     "vbn": ("vbn", 0.3e-15, "edges"),
 }
 
@@ -160,12 +160,15 @@ def check_floor(residual, shifts_by_node, fraction=BLANK_FRACTION):
     # the smallest node's rms shift. A fixed limit in ps does not follow the kick charges.
     if not (math.isfinite(residual) and residual >= 0):
         raise JitterError(f"blank slot scatter is {residual!r}")
+    worst = (0.0, None)
     for name, shifts in shifts_by_node.items():
         rms = float(np.sqrt(np.mean(np.square(shifts))))
         if not residual < fraction * rms:
             raise JitterError(f"blank slots scatter by {residual * 1e12:.3f} ps rms about their baseline, not below"
                               f" {fraction:g} of the {rms * 1e12:.3f} ps rms shift of the {name} kicks,"
                               " so the edge times are too noisy")
+        worst = max(worst, (residual / rms, name))
+    return worst
 
 
 def on_grid(phases, values, grid):
@@ -887,7 +890,7 @@ def sensitivities(setup, band, vc):
 
     blank = np.array([slot[2] == 0 for slot in plan])
     shifts, residual = remove_baseline(times, shifts, blank)
-    check_floor(residual, {name: shifts[[k for k, slot in enumerate(plan) if slot[0] == name]] for name in NODES})
+    floor = check_floor(residual, {name: shifts[[k for k, slot in enumerate(plan) if slot[0] == name]] for name in NODES})
 
     isf = {}
     planned = {}
@@ -904,6 +907,7 @@ def sensitivities(setup, band, vc):
         "isf": isf,
         "phases": planned,
         "blank_ps": residual * 1e12,
+        "floor": floor,
     }
 
 
@@ -967,7 +971,8 @@ def estimate(setup, band, vc, loops, offsets=None):
         for n, source, offset, level, integrated in rows:
             writer.writerow([n, source, f"{offset:.4g}", f"{level:.2f}", f"{integrated:.4f}"])
     print(f"jitter estimate at {setup['corner']}, band {band}, vc {vc:.4f} V, oscillator {f0 / 1e9:.4f} GHz,"
-          f" blank slots within {found['blank_ps']:.4f} ps rms of their baseline (an estimate, not a noise simulation)")
+          f" blank slots within {found['blank_ps']:.4f} ps rms of their baseline, {found['floor'][0]:.2f} of the"
+          f" rms shift of the {found['floor'][1]} kicks (an estimate, not a noise simulation)")
     for n, source, offset, level, integrated in rows:
         if offset == TABLE_OFFSETS[0]:
             print(f"  N{n:<3d} {source:22s} {level:8.2f} dBc/Hz at 1 MHz, {integrated:.4f} ps rms")

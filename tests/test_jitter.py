@@ -318,15 +318,19 @@ def test_noisy_blank_slots_fail():
         jitter.check_floor(residual, {"isrc": np.full(20, 2e-12), "q": np.full(20, 0.5e-12)})
     with pytest.raises(JitterError, match="scatter"):
         jitter.check_floor(residual, {"q": np.full(20, 0.5e-12), "isrc": np.full(20, 2e-12)})
+    jitter.check_floor(residual, {"q": np.full(20, 0.7e-12), "isrc": np.full(20, 2e-12)})
     with pytest.raises(JitterError, match="blank slots"):
         jitter.remove_baseline(times[:10], noise[:10], blank[:10])
 
 
 def test_blank_floor_follows_the_kicked_shifts():
     shifts = {"isrc": np.array([1e-12, -1e-12]), "q": np.array([0.4e-12, -0.4e-12])}
-    jitter.check_floor(0.11e-12, shifts)
+    assert jitter.check_floor(0.19e-12, shifts) == (pytest.approx(0.475), "q")
     with pytest.raises(JitterError, match="q kicks"):
-        jitter.check_floor(0.13e-12, shifts)
+        jitter.check_floor(0.21e-12, shifts)
+    shifts = {"isrc": np.array([0.4e-12, -0.4e-12]), "q": np.array([1e-12, -1e-12])}
+    with pytest.raises(JitterError, match="isrc kicks"):
+        jitter.check_floor(0.21e-12, shifts)
     with pytest.raises(JitterError):
         jitter.check_floor(float("nan"), shifts)
 

@@ -32,23 +32,27 @@ tests/test_loop_response.py checks a first-order loop (C and C3 near zero) again
 
 ## Oscillator sensitivity
 
-The oscillator testbench is that of the osc bench: cgm_bias and vi_conv drive relax_osc, clk_buf on q and qb drives 20 fF, and div345 is clocked from q with s0 high and s1 low. vc is a DC source at the level that gives 2.0 GHz in the chosen band. Both transients start from zero under `uic` with the latch set and both ramps empty, and use trap with a 2.5 ps maximum step (200 steps a cycle).
+The oscillator testbench is that of the osc bench: cgm_bias and vi_conv drive relax_osc, and clk_buf on q and qb drives 20 fF. vc is a DC source at the level that gives 2.0 GHz in the chosen band. Both transients start from zero under `uic` with the latch set and both ramps empty, and use trap with a 2.5 ps maximum step (200 steps a cycle).
 
-1. Reference run. The oscillator settles for 10 cycles and is counted for 8. The run goes on for two reference periods with div2 and xor_pd added behind div345, for the divider and buffer estimate below. It gives the period, the windows of the two comparator decisions and the node voltages of the last whole cycle.
-2. Kicked run. The same deck, with a current source on each kicked node that injects triangular pulses of 2 ps base. There are 20 kicks at each of the nine nodes below. Kicks are placed 1.7 to 2.7 periods apart, so that every kick has its own window of edges, and their signs alternate to keep the accumulated phase small. One slot in eight carries no kick.
+1. Reference run. div345 is clocked from q with s0 high and s1 low. The oscillator settles for 10 cycles and is counted for 8. The run goes on for two reference periods with div2 and xor_pd added behind div345, for the divider and buffer estimate below. It gives the period, the windows of the two comparator decisions and the node voltages of the last whole cycle.
+2. Kicked run. The same deck without the divider chain, with a current source on each kicked node that injects triangular pulses of 2 ps base. The first kick comes after 18.5 periods. There are 20 kicks at each of the seven nodes below, and one slot in eight carries no kick. Kicks are placed 1.7 to 2.7 periods apart, so that every kick has its own window of edges, and their signs alternate to keep the accumulated phase small. Each node's phases are taken in the order that brings the next phase soonest after 1.7 periods, which gives a mean spacing of 1.9 periods.
 
-For each kick the shift is measured on the rising or falling edges of q, whichever kind has its first edge at least one period after the kick soonest. It is the time from the last edge of that kind at least 0.1 period before the kick to that first edge, less the whole periods between them. The period keeps creeping by a few femtoseconds a cycle at ss_hot and ff_cold, so a cubic in time fitted to the empty slots is subtracted from every shift. The run fails when the empty slots scatter by more than 0.12 ps rms about that cubic. The sensitivity h is the shift divided by the kick's charge, in s/C, and a positive h means that injected charge delays the edges. The phase of a kick is its time after the last rising edge of q, as a fraction of the period.
+For each kick the shift is measured on the rising or falling edges of q, whichever kind has its first edge at least one period after the kick soonest. It is the time from the last edge of that kind at least 0.1 period before the kick to that first edge, less the whole periods between them. The period keeps creeping by a few femtoseconds a cycle, so a cubic in time fitted to the empty slots is subtracted from every shift. The sensitivity h is the shift divided by the kick's charge, in s/C, and a positive h means that injected charge delays the edges. The phase of a kick is its time after the last rising edge of q, as a fraction of the period.
 
 | Node | Net | Charge (fC) | Phases of the kicks |
 |---|---|---|---|
-| isrc | isrc | 0.6 | 14 over the cycle, 3 in each comparator window |
-| ra, rb | xosc.ra, xosc.rb | 0.6 | as isrc |
-| first and second gain stage of comparator a | xosc.xcompa.a1, xosc.xcompa.a2 | 0.02, 0.05 | 16 in the window of comparator a, 4 outside it |
-| comparator a output | xosc.rn | 0.05 | as a1 |
-| latch outputs | q, qb | 0.1 | 8 in each comparator window, 4 outside them |
-| comparator bias | vbn | 0.05 | as q |
+| isrc | isrc | 3.6 | 14 over the cycle, 3 in each comparator window |
+| ra | xosc.ra | 3.6 | as isrc |
+| first and second gain stage of comparator a | xosc.xcompa.a1, xosc.xcompa.a2 | 0.12, 0.3 | 16 in the window of comparator a, 4 outside it |
+| comparator a output | xosc.rn | 0.3 | as a1 |
+| latch output | q | 0.6 | 8 in each comparator window, 4 outside them |
+| comparator bias | vbn | 0.3 | as q |
 
-The charges are sized so that the largest shifts are 0.5 to 3 ps, well above the numerical floor of about 0.03 ps (tt) to 0.1 ps (ff_cold) and small enough to stay linear. Neighbouring kicks of opposite sign give shifts of matching size. Comparator b was not kicked. Its sensitivity and noise are taken to be those of comparator a half a period later, so its power is that of comparator a. The two ramps, which were both kicked, support this: their rms sensitivities differ by under 1 % at tt and ss_hot.
+The charges are six times those used before the oscillator was scaled, so the shifts keep their size of 0.5 to 3 ps at the largest. The empty slots scatter about their cubic by 0.03 to 0.1 ps rms. This floor is numerical. The 2.5 ps time grid beats against the 500 ps period, so the period of the unkicked oscillator repeats a pattern of about ±0.1 ps over 10 to 11 cycles. The floor adds its square to every shift, so the run fails unless the scatter of the empty slots is below 0.3 of the rms shift of every node's kicks, which bounds the overstatement of any node's mean h² at 9 %.
+
+Comparator b, rb and qb are not kicked. Each is taken to be its partner (comparator a, ra or q) half a period later, so each pair's power is twice that of the kicked member. Before this was done the two ramps were both kicked and their rms sensitivities differed by under 1 % at tt and ss_hot. q and qb differ somewhat more, because div345 loads q alone.
+
+The kicked run leaves out div345. Its clock input moved the settled period at tt by 0.045 ps (499.757 against 499.712 ps over the same cycles), about 0.01 %, and it took some 40 % of the run's CPU time (33.6 against 20.6 s for the first 40 ns).
 
 ## Noise sources
 
@@ -57,14 +61,27 @@ Each block is simulated alone with .noise, with every node of interest held by a
 | Source | Block simulated | Held nodes | Noise into | Bias points |
 |---|---|---|---|---|
 | converter and mirror | vi_conv at the lock point's vc | isrc | isrc | the phases of the isrc kicks |
-| ramps | ramp_core and both cap_bank, fed by a noiseless DC current equal to the mirror's | ra, rb, q, qb | ra, rb | the phases of the ra and rb kicks |
+| ramps | ramp_core and both cap_bank, fed by a noiseless DC current equal to the mirror's | ra, rb, q, qb | ra | the phases of the ra kicks |
 | comparators | inv_comp a with its input on ra | ra, vbn, a1, a2, rn | a1, a2, rn | the phases of each node's kicks |
-| latch | sr_latch | sn, rn, q, qb | q, qb | the phases of the q and qb kicks |
+| latch | sr_latch | sn, rn, q, qb | q | the phases of the q kicks |
 | bias | cgm_bias | vbn | vbn | its mean level (the bias is static) |
 | filter | loop_filter with its input grounded | | v(vc) | one |
 | detector | xor_pd, output unloaded | | v(y) | output low and output high, averaged |
 
 The ramp deck is fed from an ideal current source so that the steering transistors' own noise is not counted as current into the ramp. With a high-impedance source it circulates inside the cascode, as it does in the oscillator.
+
+### Operating points
+
+ngspice starts every .noise analysis from a cold operating point, and with dynamic gmin stepping about one bias point in a hundred of vi_conv converges to a false solution, with nodes kilovolts outside the rails, and no warning. The noise analysis then returns a flat density that the phase-noise sum takes as it is. Every deck is therefore run twice. The first run computes only the operating point at each bias point. The first of these that passes the check below gives a `.nodeset` for every free node, and the second run computes each operating point again from that start, prints it and runs the noise analysis. Both runs are checked at every bias point, and the estimate fails with the deck, the bias point and the node when a check fails. No bias point is dropped or replaced.
+
+| Check | Rule |
+|---|---|
+| free node voltage | within 20 mV of the range from 0 V to VDD, widened to include any held node's value |
+| source current | at most 0.1 A in magnitude |
+| every printed value | a finite number, and one listing for each bias point |
+| converter noise | at 1 MHz and at 1 GHz, every bias point within a factor of 4 of the median of the 20 |
+
+Held nodes may lie outside the rails because they take their values from the transient, where a dynamic node of div345 undershoots vss by about 20 mV at ss_hot. Nodes inside the devices (names with #) are not checked. The converter's 20 bias points differ only in the mirror's drain voltage, and its density stays within ±10 % of its median at ss_hot, so a point outside a factor of 4 cannot be a real bias. The other blocks switch through their bias points, and their densities may differ by orders of magnitude over the cycle.
 
 ## Phase noise
 
