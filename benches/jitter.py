@@ -34,16 +34,16 @@ NOISE_START = 1e5
 NOISE_STOP = 1e11
 NOISE_POINTS_PER_DECADE = 10
 
-# kicked node, charge, and the phase windows its kicks favour. The charges are six to twelve
+# kicked node, charge, and the phase windows its kicks favour. The charges are 6 to 24
 # times those of the unscaled oscillator, which keeps the shifts well above the numerical floor.
 # rb and qb are not kicked: each is taken as its partner half a period later.
 NODES = {
     "isrc": ("isrc", 3.6e-15, "ramp"),
     "ra": ("xosc.ra", 3.6e-15, "ramp"),
     "comp_a1": ("xosc.xcompa.a1", 0.12e-15, "comp"),
-    "comp_a2": ("xosc.xcompa.a2", 0.6e-15, "comp"),
-    "comp_out": ("xosc.rn", 0.6e-15, "comp"),
-    "q": ("q", 1.2e-15, "edges"),
+    "comp_a2": ("xosc.xcompa.a2", 1.2e-15, "comp"),
+    "comp_out": ("xosc.rn", 1.2e-15, "comp"),
+    "q": ("q", 2.4e-15, "edges"),
     "vbn": ("vbn", 0.3e-15, "edges"),
 }
 

@@ -105,11 +105,11 @@ The sensitivities are taken only at 2.0 GHz. At the other N the oscillator's pha
 
 The divider and buffer terms come from .noise at the bias point of each node on the edge's path, with every node of the block held at its value at the moment that node crosses VDD/2 in the reference run. The node is treated as swinging with the held current I for VDD/slew seconds, so a white current density S at 1 GHz gives an edge variance of (S/2)·(VDD/slew)/I². The path is clkn, ck, b1, q1, q1n and out of div345 (rising edges), b, p, pn and out of div2 (both edges), and qbn, z, s1, s2, s3 and out of clk_buf (both edges). The model is crude where a node is fought over, as z is in clk_buf, where it overstates the noise.
 
-tests/test_jitter.py checks a flat white source against the hand formula (−84.95 dBc/Hz at 1 MHz for h = 4000 s/C, S = 10⁻²² A²/Hz and f0 = 2 GHz, and 6.334 ps from 1 to 100 MHz), the same source against a seeded random walk of the edge time, which shows the factor of 2 between the one-sided density and the diffusion, noise present for half the cycle, flicker through a one-sided h and through an h of zero mean, the shifts and phases recovered from synthetic edge times with a known sensitivity and with a known sign, the baseline recovered under a drift, the integration limits, the shaping by the |1 − H|² of a first-order loop against its closed-form integral, a resistor divider's .noise and held current through the deck writers, the kick plan's spacing, signs and empty slots, the edge variance and its integral, and missing or garbled ngspice output, bad setups and bad loops, which must fail.
+tests/test_jitter.py checks a flat white source against the hand formula (−84.95 dBc/Hz at 1 MHz for h = 4000 s/C, S = 10⁻²² A²/Hz and f0 = 2 GHz, and 6.334 ps from 1 to 100 MHz), the same source against a seeded random walk of the edge time, which shows the factor of 2 between the one-sided density and the diffusion, noise present for half the cycle, flicker through a one-sided h and through an h of zero mean, the shifts and phases recovered from synthetic edge times with a known sensitivity and with a known sign, the baseline recovered under a drift, the integration limits, the shaping by the |1 − H|² of a first-order loop against its closed-form integral, a resistor divider's .noise and held current through the deck writers, the kick plan's spacing, signs and empty slots, the edge variance and its integral, and missing or garbled ngspice output, bad setups and bad loops, which must fail. The operating-point checks are tested on the false solution that ngspice printed for the unscaled vi_conv at tt (which must fail), a sound one, each kind of bad value, a held node below ground, a missing or garbled listing and a deck whose free node sits at 2 V. The converter's family rule is tested with the flat 3.6 nA/√Hz point at each end of the list and with one point far below the rest, and the blank-scatter rule with unequal nodes in both orders.
 
 ## Checks against transients
 
-Two one-off checks at tt (band 8, vc = 0.3789 V) compare the kicked sensitivity of isrc with transients of the same oscillator deck. Their scripts were run once outside any bench and are not part of the project.
+Two one-off checks at tt (band 8, vc = 0.3789 V) compare the kicked sensitivity of isrc with transients of the same oscillator deck. They were made on the oscillator before it was scaled by six and have not been repeated since. Their scripts were run once outside any bench and are not part of the project.
 
 | Check | Transient | Prediction from the kicks |
 |---|---|---|
@@ -187,7 +187,8 @@ The design point overstates the gain at ss_hot. The three runs that find vc ther
 ## What is left out
 
 - The reference clock's own noise, which is outside the IP.
-- Kicks on comparator b, which is taken as a copy of comparator a.
+- Kicks on comparator b, rb and qb, which are taken as copies of comparator a, ra and q half a period later.
+- The load of div345 on q during the kicked run.
 - Nodes that were not kicked (the ramp drivers' gates, the latch and level-shifter stack nodes, the bank units' bottom plates). Their devices count only through the held nodes that they drive.
 - Supply and substrate noise, and the noise of vc_hold, win_comp and the enable switches in the off state.
 - Flicker noise of the dividers and buffer, whose terms use the white level alone.
@@ -203,3 +204,9 @@ The design point overstates the gain at ss_hot. The three runs that find vc ther
 **Kicks that shared a window.** With slots of exactly two periods, a kick just before an edge and the next kick just after the following one fell into each other's windows. The kicks are now 1.7 to 2.7 periods apart and each window ends at the first edge one period after its kick.
 
 **Period creep.** At ss_hot and ff_cold the period of the unkicked oscillator still moves by up to 0.1 ps over the first 20 cycles, together with a slow drift of the mean of isrc of about 0.02 mV, so the circuit has not quite settled from its start. A fixed period taken before the kicks then biased every later shift by up to 0.15 ps. The empty slots now give a baseline in time that is subtracted.
+
+**False operating points in the converter's noise runs.** The model bench at tt on the unscaled oscillator gave rj_ps = 405 ps, because one of the 20 vi_conv bias points (isrc held at 0.455251 V) returned a flat 3.6 nA/√Hz, about 160 times the others, and made the converter term 394 ps. The cold operating point of that .noise run had converged through dynamic gmin stepping to a false solution, with xconv.pd at −2894 V, xconv.fs at 3.2 MV and −2.9 MA through the holding source, and ngspice printed no warning. Scratch sweeps of the held isrc in 0.5 mV steps, each point a cold operating point, found 3 false points in 321 on the unscaled vi_conv at tt, 5 in 500 at ss_hot and 1 to 2 in 500 on the scaled vi_conv at ss_hot. The converter term of 79 to 86 ps at ss_hot is taken to be the same fault, because that run's .noise output was not kept. With a `.nodeset` from a sound point none of the sweeps gave a false point. Every deck now starts each bias point from such a nodeset and checks each operating point, and the converter's densities must agree within a factor of 4 (see Operating points).
+
+**Blank slots too noisy after the scale.** The kicks kept their charges when the oscillator was scaled by six, so every shift fell by about six while the numerical floor of about 0.1 ps stayed. At ff_cold the blank slots then scattered by 0.120 ps and the run stopped at the fixed limit of 0.12 ps. At tt the run passed with 0.077 ps, but the a1 kicks of 0.02 fC shifted the edges by only about 0.07 ps rms, so the floor roughly doubled the measured mean h² of a1 and inflated the comparator term. The charges are now six times their first values, twelve times for a2, rn and q, and the limit is a fraction of each node's own rms shift.
+
+**Held divider node below ground.** The first version of the operating-point check also tested the held nodes, and at ss_hot it rejected the div345 deck because a1y was held at −21 mV, which is its value in the transient at that edge. Held nodes are inputs of the deck, so the check now skips them and widens the range of the free nodes to include their values.
