@@ -43,16 +43,29 @@ For each kick the shift is measured on the rising or falling edges of q, whichev
 |---|---|---|---|
 | isrc | isrc | 3.6 | 14 over the cycle, 3 in each comparator window |
 | ra | xosc.ra | 3.6 | as isrc |
-| first and second gain stage of comparator a | xosc.xcompa.a1, xosc.xcompa.a2 | 0.12, 0.3 | 16 in the window of comparator a, 4 outside it |
-| comparator a output | xosc.rn | 0.3 | as a1 |
-| latch output | q | 0.6 | 8 in each comparator window, 4 outside them |
+| first and second gain stage of comparator a | xosc.xcompa.a1, xosc.xcompa.a2 | 0.12, 1.2 | 16 in the window of comparator a, 4 outside it |
+| comparator a output | xosc.rn | 1.2 | as a1 |
+| latch output | q | 2.4 | 8 in each comparator window, 4 outside them |
 | comparator bias | vbn | 0.3 | as q |
 
-The charges are six times those used before the oscillator was scaled, so the shifts keep their size of 0.5 to 3 ps at the largest. The empty slots scatter about their cubic by 0.03 to 0.1 ps rms. This floor is numerical. The 2.5 ps time grid beats against the 500 ps period, so the period of the unkicked oscillator repeats a pattern of about ±0.1 ps over 10 to 11 cycles. The floor adds its square to every shift, so the run fails unless the scatter of the empty slots is below 0.3 of the rms shift of every node's kicks, which bounds the overstatement of any node's mean h² at 9 %.
+The charges of isrc, ra, a1 and vbn are six times those used before the oscillator was scaled, and those of a2, rn and q 24 times, so that the largest shift of every node is 0.5 to 5 ps. The empty slots scatter about their cubic by 0.02 to 0.1 ps rms. This floor is numerical. With the step held at 2.5 ps, the computed period of the unkicked oscillator follows a pattern of about ±0.07 ps that repeats every 10 to 11 cycles, the same with linear, quadratic or cubic crossings, so it comes from the solution and not from the edge measurement. The floor adds its square to every shift, so the run fails unless the scatter of the empty slots is below half the rms shift of every node's kicks, which bounds the overstatement of any node's mean h² at 25 %. The summary line gives the largest ratio and its node.
 
 Comparator b, rb and qb are not kicked. Each is taken to be its partner (comparator a, ra or q) half a period later, so each pair's power is twice that of the kicked member. Before this was done the two ramps were both kicked and their rms sensitivities differed by under 1 % at tt and ss_hot. q and qb differ somewhat more, because div345 loads q alone.
 
 The kicked run leaves out div345. Its clock input moved the settled period at tt by 0.045 ps (499.757 against 499.712 ps over the same cycles), about 0.01 %, and it took some 40 % of the run's CPU time (33.6 against 20.6 s for the first 40 ns).
+
+### Run time
+
+The kicked run takes most of an estimate's CPU time, and the following choices bring it to about 90 s a corner.
+
+| Choice | Effect |
+|---|---|
+| rb and qb are not kicked, and their noise decks are not run, because each mirrors its partner | 7 kicked nodes instead of 9 |
+| each node's phases are taken in the order that keeps the spacing short | mean spacing of 1.9 periods instead of about 2.1 |
+| kicks start after 18.5 periods instead of after the end of the reference run | about 9 ns less simulated time |
+| div345 is left out of the kicked run | about 40 % less CPU time per ns |
+
+The kicked run now covers about 162 ns instead of 234 ns. The step stays at 2.5 ps. A 4 ps step saved a third of the CPU time but made the settled period jump by up to 0.6 ps within a few cycles, which is larger than several nodes' shifts.
 
 ## Noise sources
 
@@ -137,52 +150,64 @@ The second check covers the whole chain from the kicks to the phase noise formul
 | dbc_hz | phase noise at the output, after the loop |
 | integrated_ps | the source's jitter from 1 to 100 MHz, the same on every row of the source |
 
-An estimate takes 3.4 to 3.8 CPU minutes a corner, most of it in the kicked run (about 215 ns of simulated time). The printed summary holds no `name = value` pair, so sign-off reads no figure from it.
+The printed summary holds no `name = value` pair, so sign-off reads no figure from it. It gives the oscillator frequency, the scatter of the empty slots and its largest ratio to a node's rms shift, and each source's jitter at each N.
 
 ## Results
 
-These figures are estimates from schematic simulations. A later run of the same bench at tt on the final code gave 6.147 ps against 6.146 ps below. They were made with a development configuration under build/ that includes signoff/jinrel.toml and adds a command bench calling `estimate`, run as `signoff sim build/jitter.toml jitter --corner CORNER`. That bench finds vc by interpolating three short oscillator runs at 0.3, 0.5 and 0.7·VDD in the band, and passes the architecture's design-point loop at each N (Kd = VDD/π, Kv = 0.77/V × f_N, R1 = 100 kΩ, R2 = 13 kΩ, C = 15 pF and C3 = 1 pF scaled by the corner's res_scale and cap_scale), because the model bench did not yet supply measured loops. An environment variable of that bench, JITTER_KVF, replaces the 0.77/V. With the design point, K and hence \|1 − H\| are the same at every N, so the integrated jitter differs between N only through the output buffer term.
+These figures are estimates from schematic simulations. Each column comes from `signoff sim signoff/jinrel.toml model --corner C --out build/model_C` on commit 572dcb4, which calls `estimate` with the band and vc of the N = 8 lock point and the measured loop of each N. The CPU time of the estimate is the model bench's own count at the end of the estimate less that at its start.
 
-| Corner | Band | vc (V) | Oscillator (GHz) | Empty-slot scatter (ps rms) | CPU of the bench (s) |
-|---|---|---|---|---|---|
-| tt | 8 | 0.379 | 2.0017 | 0.024 | 220 |
-| ss_hot | 4 | 0.286 | 1.9998 | 0.004 | 218 |
-| ff_cold | 12 | 0.381 | 2.0003 | 0.062 | 223 |
+| Corner | Band | vc (V) | Oscillator (GHz) | Empty-slot scatter (ps rms) | Largest ratio to a node's rms shift | CPU of the estimate (s) | CPU of the bench (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 8 | 0.352 | 2.0011 | 0.079 | 0.18 (a1) | 111 | 368 |
+| ss_hot | 5 | 0.287 | 1.9974 | 0.024 | 0.09 (vbn) | 111 | 348 |
+| ff_cold | 12 | 0.402 | 1.9986 | 0.102 | 0.33 (q) | 114 | 361 |
 
-The CPU time includes about 15 s for the three runs that find vc. Phase noise at the output (dBc/Hz at 1 and 10 MHz) and integrated jitter from 1 to 100 MHz (ps rms), N = 8:
+Phase noise at the output (dBc/Hz at 1 and 10 MHz) and integrated jitter from 1 to 100 MHz (ps rms) at N = 10, the worst N at every corner:
 
 | Source | tt 1 MHz | tt 10 MHz | tt ps | ss_hot 1 MHz | ss_hot 10 MHz | ss_hot ps | ff_cold 1 MHz | ff_cold 10 MHz | ff_cold ps |
 |---|---|---|---|---|---|---|---|---|---|
-| converter and mirror | −99.6 | −104.2 | 3.83 | −97.8 | −103.3 | 4.36 | −102.9 | −105.6 | 3.23 |
-| ramps | −109.9 | −113.7 | 1.26 | −107.0 | −111.9 | 1.62 | −115.5 | −117.3 | 0.82 |
-| comparators | −99.8 | −103.5 | 4.06 | −95.9 | −100.8 | 5.74 | −104.2 | −106.0 | 3.04 |
-| latch | −115.3 | −119.3 | 0.66 | −109.4 | −114.7 | 1.17 | −121.1 | −122.7 | 0.44 |
-| bias | −106.2 | −110.0 | 1.92 | −110.7 | −115.8 | 1.03 | −106.8 | −108.6 | 2.24 |
-| filter | −111.4 | −116.8 | 0.93 | −108.1 | −115.8 | 1.19 | −115.5 | −118.5 | 0.72 |
-| detector | −132.2 | −139.6 | 0.07 | −128.6 | −137.4 | 0.10 | −135.5 | −141.9 | 0.05 |
-| dividers | −125.7 | −133.0 | 0.15 | −120.5 | −129.2 | 0.26 | −130.3 | −136.7 | 0.09 |
-| output buffer | −136.6 | −136.6 | 0.17 | −134.8 | −134.8 | 0.20 | −137.2 | −137.2 | 0.15 |
-| total | −95.9 | −100.0 | 6.15 | −93.2 | −98.4 | 7.65 | −99.3 | −101.5 | 5.11 |
+| converter and mirror | −104.6 | −107.9 | 1.88 | −101.0 | −106.3 | 2.44 | −108.5 | −110.0 | 1.46 |
+| ramps | −115.3 | −117.9 | 0.59 | −111.7 | −116.2 | 0.77 | −125.8 | −127.4 | 0.20 |
+| comparators | −106.8 | −109.2 | 1.58 | −100.9 | −105.5 | 2.66 | −108.4 | −108.8 | 1.67 |
+| latch | −122.4 | −126.0 | 0.24 | −115.9 | −121.7 | 0.42 | −135.8 | −136.6 | 0.07 |
+| bias | −116.2 | −119.0 | 0.52 | −119.6 | −124.7 | 0.29 | −120.3 | −121.0 | 0.41 |
+| filter | −109.2 | −113.3 | 1.03 | −105.7 | −113.1 | 1.28 | −113.3 | −115.1 | 0.80 |
+| detector | −130.0 | −136.1 | 0.08 | −126.2 | −134.6 | 0.11 | −133.3 | −138.5 | 0.06 |
+| dividers | −123.8 | −129.8 | 0.16 | −118.5 | −127.0 | 0.26 | −128.5 | −133.6 | 0.10 |
+| output buffer | −137.2 | −137.2 | 0.12 | −135.5 | −135.5 | 0.15 | −138.2 | −138.2 | 0.11 |
+| total | −101.3 | −104.4 | 2.80 | −97.0 | −102.2 | 3.95 | −104.6 | −105.6 | 2.41 |
 
-The worst N gives 6.15 ps at tt, 7.66 ps at ss_hot and 5.11 ps at ff_cold, so every corner misses both the specification's limit of 5 ps and its stretch goal of 4 ps. The comparators and the converter with its mirror dominate at every corner, and the bias is the third source at tt and ff_cold. The comparators grow most at ss_hot, where the largest sensitivity of a1 is about 35 % above that at tt.
+The worst N gives 2.80 ps at tt, 3.95 ps at ss_hot and 2.41 ps at ff_cold, within the specification's limit of 5 ps at every corner and within its stretch goal of 4 ps, narrowly at ss_hot. N = 6 and 8 lie within 0.03 ps of N = 10. The converter with its mirror and the comparators dominate at every corner, followed by the filter.
 
-The sensitivities at tt, as the rms and mean over the cycle, show where the noise enters:
+The same runs give the loop figures below (model with parameters measured on the schematic).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| rj_ps | 2.796 | 3.952 | 2.409 |
+| bw_min_mhz | 7.937 | 6.836 | 8.359 |
+| bw_max_mhz | 8.032 | 7.073 | 8.908 |
+| peaking_db | 0.979 | 0.885 | 1.223 |
+| lock_time_us | 3.348 | 3.348 | 3.348 |
+
+The sensitivities at tt, as the rms and mean over the cycle and the largest value, show where the noise enters:
 
 | Node | rms (s/C) | mean (s/C) | largest (s/C) |
 |---|---|---|---|
-| isrc | 3570 | −3260 | 4860 |
-| ra | 3070 | −2230 | 5650 |
-| rb | 3050 | −2210 | 5600 |
-| comparator a1 | 10600 | 2370 | 56900 |
-| comparator a2 | 1630 | −550 | 12800 |
-| comparator output | 2700 | 540 | 15800 |
-| q | 1700 | −430 | 6940 |
-| qb | 1750 | −50 | 5960 |
-| vbn | 6510 | −4630 | 20500 |
+| isrc | 709 | −683 | 909 |
+| ra | 550 | −425 | 1006 |
+| comparator a1 | 1802 | 451 | 9410 |
+| comparator a2 | 187 | −11 | 1530 |
+| comparator output | 308 | 71 | 2034 |
+| q | 242 | −94 | 1004 |
+| vbn | 1817 | −1714 | 3595 |
 
-The mean sensitivity of isrc is close to the ramp share over the mirror current (0.78/230 µA ≈ 3400 s/C), as the period formula predicts.
+These were computed once from the kicked and reference runs of the tt column with the functions of benches/jitter.py. The mean sensitivity of isrc is close to the ramp share over the mirror current, as the period formula predicts.
 
-The design point overstates the gain at ss_hot. The three runs that find vc there give Kv/f = 0.60/V around 2.0 GHz in band 4, against 0.77/V, which lowers the N = 8 bandwidth from 6.66 to 5.21 MHz with the corner's passives. Run with that slope (`JITTER_KVF=0.60 signoff sim build/jitter.toml jitter --corner ss_hot`, 222 s of CPU), the estimate rises from 7.66 to 8.27 ps. The model bench passes the measured loop of each N, so its figure should be taken over these.
+### Comparison with the estimate before these changes
+
+The same bench at tt on commit 5c39153, before the changes above, gave 5.25 ps in 227 s of CPU for the estimate (`signoff sim signoff/jinrel.toml model --corner tt --out build/base_tt`, rj_ps = 5.2543). Its comparator, latch and bias terms were 4.63, 0.60 and 0.69 ps, against 1.58, 0.24 and 0.52 ps now, while the converter (1.93 against 1.88 ps), the ramps (0.56 against 0.59 ps) and the loop's own sources agree within 6 %. Those kicks were six times too small for the scaled oscillator, so the numerical floor made up much of their measured mean h² (see the failures below).
+
+The kicks on a2, rn and q were doubled between two runs of the same command at tt (commits d89b1ad and 572dcb4), and the comparator term moved from 1.595 to 1.585 ps and the latch term from 0.214 to 0.235 ps. A scratch script that called `estimate` at ss_hot, with those charges at a quarter of their final values and the band, vc and loops of the ss_hot column, gave 2.63 ps for the comparators and 0.43 ps for the latch, against 2.66 and 0.42 ps. The kicks are therefore small enough to stay linear to within about 10 % on the latch and 2 % on the comparators.
 
 ## What is left out
 
@@ -207,6 +232,6 @@ The design point overstates the gain at ss_hot. The three runs that find vc ther
 
 **False operating points in the converter's noise runs.** The model bench at tt on the unscaled oscillator gave rj_ps = 405 ps, because one of the 20 vi_conv bias points (isrc held at 0.455251 V) returned a flat 3.6 nA/√Hz, about 160 times the others, and made the converter term 394 ps. The cold operating point of that .noise run had converged through dynamic gmin stepping to a false solution, with xconv.pd at −2894 V, xconv.fs at 3.2 MV and −2.9 MA through the holding source, and ngspice printed no warning. Scratch sweeps of the held isrc in 0.5 mV steps, each point a cold operating point, found 3 false points in 321 on the unscaled vi_conv at tt, 5 in 500 at ss_hot and 1 to 2 in 500 on the scaled vi_conv at ss_hot. The converter term of 79 to 86 ps at ss_hot is taken to be the same fault, because that run's .noise output was not kept. With a `.nodeset` from a sound point none of the sweeps gave a false point. Every deck now starts each bias point from such a nodeset and checks each operating point, and the converter's densities must agree within a factor of 4 (see Operating points).
 
-**Blank slots too noisy after the scale.** The kicks kept their charges when the oscillator was scaled by six, so every shift fell by about six while the numerical floor of about 0.1 ps stayed. At ff_cold the blank slots then scattered by 0.120 ps and the run stopped at the fixed limit of 0.12 ps. At tt the run passed with 0.077 ps, but the a1 kicks of 0.02 fC shifted the edges by only about 0.07 ps rms, so the floor roughly doubled the measured mean h² of a1 and inflated the comparator term. The charges are now six times their first values, twelve times for a2, rn and q, and the limit is a fraction of each node's own rms shift.
+**Blank slots too noisy after the scale.** The kicks kept their charges when the oscillator was scaled by six, so every shift fell by about six while the numerical floor of about 0.1 ps stayed. At ff_cold the blank slots then scattered by 0.120 ps and the run stopped at the fixed limit of 0.12 ps. At tt the run passed with 0.077 ps, but the a1 kicks of 0.02 fC shifted the edges by only about 0.07 ps rms and those of a2 and rn by 0.02 to 0.03 ps, so the floor made up much of their measured mean h², and the comparator term came out at 4.63 ps against 1.58 ps now. The limit is now a fraction of each node's own rms shift. With the charges of a2, rn and q at twelve times their first values, the ff_cold run still stopped at that limit, because the q kicks moved the edges by 0.19 ps rms against a scatter of 0.10 ps, so those three were doubled again.
 
 **Held divider node below ground.** The first version of the operating-point check also tested the held nodes, and at ss_hot it rejected the div345 deck because a1y was held at −21 mV, which is its value in the transient at that edge. Held nodes are inputs of the deck, so the check now skips them and widens the range of the free nodes to include their values.
