@@ -36,7 +36,7 @@ NOISE_POINTS_PER_DECADE = 10
 
 # kicked node, charge, and the phase windows its kicks favour. The charges are 6 to 24
 # times those of the unscaled oscillator, which keeps the shifts well above the numerical floor.
-# rb and qb are not kicked: each is taken as its partner half a period later.
+# rb and qb are not kicked, and each is taken as its partner half a period later.
 NODES = {
     "isrc": ("isrc", 3.6e-15, "ramp"),
     "ra": ("xosc.ra", 3.6e-15, "ramp"),
@@ -500,7 +500,9 @@ def _bias_listing(report, count, where):
     current = None
     for line in report.splitlines():
         words = line.split()
-        if words[:1] == ["bias_point"] and len(words) == 2:
+        if words[:1] == ["bias_point"]:
+            if len(words) != 2 or not words[1].isdigit() or int(words[1]) >= count:
+                raise JitterError(f"{where}: unreadable bias marker {line.strip()!r}")
             current = {}
             index = int(words[1])
         elif words[:1] == ["bias_done"] and current is not None:
@@ -667,7 +669,8 @@ def block_noise(setup, band, vc, table, rises, phases_by_node):
     in_family([_on_offsets(f, s, [1e6, 1e9]) for f, s in spectra["isrc"]], Path(setup["work"]) / "noise_conv.log")
 
     # mean mirror current for the ramp deck
-    current = _operating_current(setup, body)
+    nodesets, _ = _nodesets(setup, "conv_mean", body, jobs)
+    current = _operating_current(setup, body, nodesets)
 
     # ramps, fed by a noiseless copy of the mirror current
     body = supply + codes + f"""
@@ -711,11 +714,14 @@ Xbankb 0 rb {lines} cap_bank
     return spectra
 
 
-def _operating_current(setup, body):
-    _, point = _nodesets(setup, "conv_mean", body, [("", "", {})])
+def _operating_current(setup, body, nodesets):
+    folder = Path(setup["work"])
+    report = _run_control(setup, "conv_mean", body + nodesets, _control([("", "", {})], None))
+    [point] = _bias_listing(report, 1, folder / "conv_mean.log")
+    check_bias(point, setup["vdd"], folder / "conv_mean.log", _driven(body))
     value = point.get("vh_isrc#branch", 0.0)
     if value <= 0:
-        raise JitterError(f"no positive mirror current in {Path(setup['work']) / 'conv_mean_op.log'}")
+        raise JitterError(f"no positive mirror current in {folder / 'conv_mean.log'}")
     return value
 
 

@@ -387,6 +387,8 @@ def test_each_kind_of_false_operating_point_fails(name, value):
 @pytest.mark.parametrize("text", [
     SOUND_BIAS.replace("bias_done 0\n", ""),
     SOUND_BIAS.replace("3.7266840353e-01", "3.72.66e-01"),
+    SOUND_BIAS.replace("bias_point 0", "bias_point x"),
+    SOUND_BIAS.replace("bias_point 0", "bias_point 3"),
     "",
 ])
 def test_missing_or_garbled_operating_point_fails(text):

@@ -50,7 +50,7 @@ For each kick the shift is measured on the rising or falling edges of q, whichev
 
 The charges of isrc, ra, a1 and vbn are six times those used before the oscillator was scaled, and those of a2, rn and q 24 times, so that the largest shift of every node is 0.5 to 5 ps. The empty slots scatter about their cubic by 0.02 to 0.1 ps rms. This floor is numerical. With the step held at 2.5 ps, the computed period of the unkicked oscillator follows a pattern of about ±0.07 ps that repeats every 10 to 11 cycles, the same with linear, quadratic or cubic crossings, so it comes from the solution and not from the edge measurement. The floor adds its square to every shift, so the run fails unless the scatter of the empty slots is below half the rms shift of every node's kicks, which bounds the overstatement of any node's mean h² at 25 %. The summary line gives the largest ratio and its node.
 
-Comparator b, rb and qb are not kicked. Each is taken to be its partner (comparator a, ra or q) half a period later, so each pair's power is twice that of the kicked member. Before this was done the two ramps were both kicked and their rms sensitivities differed by under 1 % at tt and ss_hot. q and qb differ somewhat more, because div345 loads q alone.
+Comparator b, rb and qb are not kicked. Each is taken to be its partner (comparator a, ra or q) half a period later, so each pair's power is twice that of the kicked member. When both were kicked, on the oscillator before the scale, the rms sensitivities of the two ramps differed by under 1 % at tt and ss_hot. Those of q and qb differed more (1700 and 1750 s/C rms, −430 and −50 s/C mean at tt), and the latch is one of the smallest terms.
 
 The kicked run leaves out div345. Its clock input moved the settled period at tt by 0.045 ps (499.757 against 499.712 ps over the same cycles), about 0.01 %, and it took some 40 % of the run's CPU time (33.6 against 20.6 s for the first 40 ns).
 
@@ -62,7 +62,7 @@ The kicked run takes most of an estimate's CPU time, and the following choices b
 |---|---|
 | rb and qb are not kicked, and their noise decks are not run, because each mirrors its partner | 7 kicked nodes instead of 9 |
 | each node's phases are taken in the order that keeps the spacing short | mean spacing of 1.9 periods instead of about 2.1 |
-| kicks start after 18.5 periods instead of after the end of the reference run | about 9 ns less simulated time |
+| kicks start after 18.5 periods instead of after the end of the reference run | about 10 ns less simulated time |
 | div345 is left out of the kicked run | about 40 % less CPU time per ns |
 
 The kicked run now covers about 162 ns instead of 234 ns. The step stays at 2.5 ps. A 4 ps step saved a third of the CPU time but made the settled period jump by up to 0.6 ps within a few cycles, which is larger than several nodes' shifts.
@@ -85,7 +85,7 @@ The ramp deck is fed from an ideal current source so that the steering transisto
 
 ### Operating points
 
-ngspice starts every .noise analysis from a cold operating point, and with dynamic gmin stepping about one bias point in a hundred of vi_conv converges to a false solution, with nodes kilovolts outside the rails, and no warning. The noise analysis then returns a flat density that the phase-noise sum takes as it is. Every deck is therefore run twice. The first run computes only the operating point at each bias point. The first of these that passes the check below gives a `.nodeset` for every free node, and the second run computes each operating point again from that start, prints it and runs the noise analysis. Both runs are checked at every bias point, and the estimate fails with the deck, the bias point and the node when a check fails. No bias point is dropped or replaced.
+ngspice starts every .noise analysis from a cold operating point, and with dynamic gmin stepping about one bias point in a hundred of vi_conv converges to a false solution, with nodes kilovolts outside the rails, and no warning. The noise analysis then returns a flat density that the phase-noise sum takes as it is. Every deck is therefore run twice. The first run computes only the operating point at each bias point. The first of these that passes the check below gives a `.nodeset` for every free node, and the second run computes each operating point again from that start, prints it and runs the noise analysis. Every operating point of the second run is checked, and the estimate fails with the deck, the bias point and the node when a check fails. In the first run a point that fails is only passed over as a start, and the estimate fails when none passes. No bias point is dropped or replaced.
 
 | Check | Rule |
 |---|---|
@@ -133,7 +133,7 @@ The second check covers the whole chain from the kicks to the phase noise formul
 
 ## Interface
 
-`estimate(setup, band, vc, loops)` runs every simulation in the work folder, writes jitter_sources.csv there, prints a summary labelled as an estimate, and returns the worst N's integrated jitter in ps rms. It raises JitterError on a bad argument, a failed or unfinished simulation and any output that cannot be read.
+`estimate(setup, band, vc, loops)` runs every simulation in the work folder, writes jitter_sources.csv there, prints a summary labelled as an estimate, and returns the worst N's integrated jitter in ps rms. It raises JitterError on a bad argument, a failed or unfinished simulation, any output that cannot be read, an operating point or converter density that fails its check, and empty slots that scatter too much.
 
 | Argument | Contents |
 |---|---|
