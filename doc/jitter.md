@@ -56,7 +56,7 @@ The kicked run leaves out div345. Its clock input moved the settled period at tt
 
 ### Run time
 
-The kicked run takes most of an estimate's CPU time, and the following choices bring it to about 90 s a corner.
+The kicked run takes most of an estimate's CPU time, and the following choices bring it to about 90 s a corner on a lightly loaded machine.
 
 | Choice | Effect |
 |---|---|
@@ -154,13 +154,13 @@ The printed summary holds no `name = value` pair, so sign-off reads no figure fr
 
 ## Results
 
-These figures are estimates from schematic simulations. Each column comes from `signoff sim signoff/jinrel.toml model --corner C --out build/model_C` on commit 572dcb4, which calls `estimate` with the band and vc of the N = 8 lock point and the measured loop of each N. The CPU time of the estimate is the model bench's own count at the end of the estimate less that at its start.
+These figures are estimates from schematic simulations. Each column comes from `signoff sim signoff/jinrel.toml model --corner C --out build/model_C` on commit 572dcb4, which calls `estimate` with the band and vc of the N = 8 lock point and the measured loop of each N. The same command on commit ba96225 (`--out build/final_C`), whose changes do not alter a result when every operating point is sound, gave the same rj_ps and loop figures at all three corners. The CPU time of the estimate is the model bench's own count at the end of the estimate less that at its start. It depends on the machine's load, and the table gives the first run and then the second, during which the block measurements of the same bench also took 22 to 48 % longer.
 
 | Corner | Band | vc (V) | Oscillator (GHz) | Empty-slot scatter (ps rms) | Largest ratio to a node's rms shift | CPU of the estimate (s) | CPU of the bench (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 8 | 0.352 | 2.0011 | 0.079 | 0.18 (a1) | 111 | 368 |
-| ss_hot | 5 | 0.287 | 1.9974 | 0.024 | 0.09 (vbn) | 111 | 348 |
-| ff_cold | 12 | 0.402 | 1.9986 | 0.102 | 0.33 (q) | 114 | 361 |
+| tt | 8 | 0.352 | 2.0011 | 0.079 | 0.18 (a1) | 111, 134 | 368, 485 |
+| ss_hot | 5 | 0.287 | 1.9974 | 0.024 | 0.09 (vbn) | 111, 131 | 348, 482 |
+| ff_cold | 12 | 0.402 | 1.9986 | 0.102 | 0.33 (q) | 114, 121 | 361, 417 |
 
 Phase noise at the output (dBc/Hz at 1 and 10 MHz) and integrated jitter from 1 to 100 MHz (ps rms) at N = 10, the worst N at every corner:
 
@@ -224,7 +224,7 @@ The kicks on a2, rn and q were doubled between two runs of the same command at t
 
 ## Failures met
 
-**Random jitter above the specification's limit.** The first estimate, at the design-point loop, gave 6.2 ps at tt, 7.6 ps at ss_hot and 5.2 ps at ff_cold, against the limit of 5 ps and the stretch goal of 4 ps. The comparators and the mirror each give about 4 ps at tt. Both follow from the oscillator's low power (0.31 mW for the core). The inverter comparators draw a few microamps through minimum-length devices, and their first stage is sensitive for about 30 ps around each trip, and the mirror's noise at 230 µA moves the ramp current directly. The planned fix is the architecture's scaling of the oscillator by one factor, which lowers every oscillator source and keeps the frequencies.
+**Random jitter above the specification's limit.** The first estimate, at the design-point loop, gave 6.2 ps at tt, 7.6 ps at ss_hot and 5.2 ps at ff_cold, against the limit of 5 ps and the stretch goal of 4 ps. The comparators and the mirror each give about 4 ps at tt. Both follow from the oscillator's low power (0.31 mW for the core). The inverter comparators draw a few microamps through minimum-length devices, and their first stage is sensitive for about 30 ps around each trip, and the mirror's noise at 230 µA moves the ramp current directly. The fix was the architecture's scaling of the oscillator by one factor (six), which lowers every oscillator source and keeps the frequencies. After the scale and the repairs below, the estimate is within the limit at every corner (see Results).
 
 **Kicks that shared a window.** With slots of exactly two periods, a kick just before an edge and the next kick just after the following one fell into each other's windows. The kicks are now 1.7 to 2.7 periods apart and each window ends at the first edge one period after its kick.
 
