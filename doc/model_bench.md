@@ -62,7 +62,18 @@ Each column comes from `signoff sim signoff/jinrel.toml model --corner C`, run o
 | flag_phase_outside_middle | | 3 | 9 | 0 |
 | CPU time of the bench (s) | | 435 | 436 | 435 |
 
-The rj_ps figures at tt and ss_hot are not valid estimates (see the failures below). Lock points and loops without a forced phase:
+The table above was run before the oscillator's repair and noise scale, and its rj_ps figures at tt and ss_hot are not valid estimates (see the failures below). With the scaled oscillator and the always-on hold ladder, the same command on the jfix branch (commit 572dcb4, `--out build/model_C`) gave:
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| bw_min_mhz | at least 4 | 7.94 | 6.84 | 8.36 |
+| bw_max_mhz | at most 12 | 8.03 | 7.07 | 8.91 |
+| peaking_db | at most 3 | 0.98 | 0.89 | 1.22 |
+| rj_ps | at most 5 (stretch 4) | 2.80 | 3.95 | 2.41 |
+| lock_time_us | at most 4 | 3.348 | 3.348 | 3.348 |
+| CPU time of the bench (s) | | 368 | 348 | 361 |
+
+The lock points and loops below are those of the first table's runs. Lock points and loops without a forced phase:
 
 | Corner | N | Band | Level | Phase after the flag (deg) | Settled phase (deg) | vc_lock (V) | Kv (MHz/V) | Bandwidth (MHz) | Peaking (dB) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -92,7 +103,7 @@ tests/faults/converter_half_resistor.patch halves Rs in vi_conv, which raises th
 
 **Lock phase after the flag at ss_hot.** The phase over the 16 reference cycles after the lock flag lies outside the middle half in 9 of the 27 runs at ss_hot: N = 8 in seven runs (62.3 to 71.4°), N = 6 without a forced phase (68.7°) and N = 10 closing at 270° (114.1°). Over the filter's slow tail the phase then settles to 84.5°, 77.3° and 102.1°. The flag comes before the tail has settled because the hold level differs from the settled vc by up to half a tap plus the interpolation error. Every settled lock point lies in the middle half, but a frequency step soon after the flag at ss_hot can start from 62°, nearer the detector's fold at 0° than the 72° that design-review finding 8 allows for.
 
-**Jitter estimate spoiled by one .noise run.** At tt the converter term of the jitter estimate came out at 394 ps, which made rj_ps 405 ps. One of the 20 .noise runs of vi_conv (the bias point with isrc at 0.455 V) returned a flat 3.6 nA/√Hz, about 160 times the others, and the phase-noise sum took it as it was. At ss_hot the converter term was 79 to 86 ps, which points to the same fault, but that run's .noise output was not kept and was not examined. The fault lies in the estimate's handling of a bad .noise run, outside this bench, and is listed as open.
+**Jitter estimate spoiled by one .noise run.** At tt the converter term of the jitter estimate came out at 394 ps, which made rj_ps 405 ps. One of the 20 .noise runs of vi_conv (the bias point with isrc at 0.455 V) returned a flat 3.6 nA/√Hz, about 160 times the others, and the phase-noise sum took it as it was. At ss_hot the converter term was 79 to 86 ps, which points to the same fault, but that run's .noise output was not kept and was not examined. The cause was a cold operating point of the .noise deck that converged to a false solution without a warning. The estimate now starts each noise deck from a nodeset of a checked operating point and refuses any bias point that fails its checks (random-jitter reference, section Failures met).
 
 ## Tests
 
