@@ -33,7 +33,7 @@ The controller is synthesisable SystemVerilog under rtl/. It starts the loop, pi
 
 After reset the outputs select band 8 (therm = 0x00ff), level 8, hold high and N = 8. The bias and the oscillator start from en in this setting, so clk_div runs before any reference edge arrives.
 
-The level outputs l0 to l3 end at the select tree of the hold circuit, whose code ports carry 512 to 1536 fins of gate. Buffers for that load belong to the analog side, which adds its own code buffers (listed as hold_code_load in signoff/pending until they exist), so the controller's outputs are plain flops with no special drive. therm, level and hold are flops, so the codes change together on one clk_ref edge.
+The level outputs l0 to l3 end at the select tree of the hold circuit, whose levels carry 512 to 1536 fins of gate. The hold circuit buffers each code bit itself, so each code port presents 4 fins of gate (control voltage blocks' reference), and the controller's outputs are plain flops with no special drive. therm, level and hold are flops, so the codes change together on one clk_ref edge.
 
 ## Registers
 
