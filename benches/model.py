@@ -563,6 +563,16 @@ def main():
         print(f"peaking_n{ratio}_db = {loop['peaking']:.3f}")
     bw_min, _, bw_max, _ = bandwidth_span({ratio: loop["bandwidth"] for ratio, loop in loops.items()})
 
+    print(f"kd_v_per_rad = {loops[8]['kd']:.5f}")
+    print(f"lock_outside_middle = {settled}")
+    print(f"flag_phase_outside_middle = {flagged}")
+    print(f"bw_min_mhz = {bw_min / 1e6:.4f}")
+    print(f"bw_max_mhz = {bw_max / 1e6:.4f}")
+    print(f"peaking_db = {max(loop['peaking'] for loop in loops.values()):.4f}")
+    print(f"lock_time_us = {lock_time:.4f}")
+
+    # A refused estimate leaves rj_ps out, so its rows fail as not measured while the
+    # loop figures above, which do not depend on it, still stand.
     jitter_setup = {"work": str(setup.folder("jitter")), "header": str(setup.header),
                     "netlist": str(setup.netlist), "vdd": setup.vdd, "corner": setup.corner}
     keys = ("n", "kd", "kv", "r1", "r2", "c", "c3")
@@ -570,19 +580,12 @@ def main():
         rj = jitter.estimate(jitter_setup, loops[8]["band"], loops[8]["vc"],
                              [{key: loop[key] for key in keys} for loop in loops.values()])
     except jitter.JitterError as error:
-        raise BenchError(f"jitter estimate: {error}") from None
+        print(f"model: jitter estimate refused, so rj_ps is not printed: {error}", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        return
     print(f"jitter estimate done at {cpu_seconds():.1f} s of CPU")
-
-    print(f"kd_v_per_rad = {loops[8]['kd']:.5f}")
-    print(f"lock_outside_middle = {settled}")
-    print(f"flag_phase_outside_middle = {flagged}")
-    print(f"bw_min_mhz = {bw_min / 1e6:.4f}")
-    print(f"bw_max_mhz = {bw_max / 1e6:.4f}")
-    print(f"peaking_db = {max(loop['peaking'] for loop in loops.values()):.4f}")
     print(f"rj_ps = {rj:.4f}")
-    print(f"lock_time_us = {lock_time:.4f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
-
 
 if __name__ == "__main__":
     try:

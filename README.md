@@ -13,21 +13,51 @@ ref ─► xor_pd ─► loop_filter ─vc─► vi_conv ─isrc─► relax_osc
 
 ## Results
 
-RESULTS_RUN
+Every figure below comes from `signoff run signoff/jinrel.toml`, run by `.ci/run` on a clean clone of commit f0ebbe3 with an empty HOME. That run took 180.9 CPU minutes (44 minutes on 8 cores) and ended SIGNOFF FAIL for signoff/jinrel.toml, only because the converter fault's patch was refused (see below). Each row names its source: schematic (transistor-level blocks in ngspice), model (the real-number model with parameters measured on the schematic at the same corner), or estimate. The power row is held at tt alone, and the ss_hot and ff_cold figures beside it are the same bench's printed values.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench |
 |---|---|---|---|---|---|---|
-RESULTS_TABLE
+| lock drift over 16 reference cycles (deg) | at most 1.0 | 0.285 | 0.353 | 0.021 | schematic | loop |
+| reference spur at ±250 MHz (dBc) | at most −35 (stretch −42) | −74.0 | −72.3 | −75.2 | schematic | loop |
+| reference spur at ±500 MHz (dBc) | at most −35 (stretch −42) | −52.2 | −57.3 | −48.1 | schematic | loop |
+| peak-to-peak period jitter, noiseless run (ps) | at most 16 | 1.07 | 0.67 | 2.01 | schematic | loop |
+| power at 2.0 GHz, analog core (mW) | at most 13 at tt | 1.66 | 1.26 | 2.32 | schematic | loop |
+| phase step settling, model against transistors (%) | at most 20 | 7.4 | 2.9 | 5.9 | model and schematic | loop |
+| phase step overshoot, model against transistors (%) | at most 20 | 7.9 | 2.6 | 14.7 | model and schematic | loop |
+| lowest frequency of the slowest band (GHz) | at most 1.5 | 0.794 | 0.584 | 1.205 | schematic | osc |
+| highest frequency of the fastest band (GHz) | at least 2.5 | 5.05 | 3.61 | 7.45 | schematic | osc |
+| least overlap of adjacent bands (% of a span) | at least 25 | 57.9 | 51.3 | 60.3 | schematic | osc |
+| ramp share of the half period at 2.5 GHz (%) | at least 50 | 87.5 | 79.8 | 93.1 | schematic | osc |
+| least bandwidth over N = 6, 8, 10 (MHz) | at least 4 | 7.94 | 6.84 | 8.36 | model | model |
+| greatest bandwidth over N (MHz) | at most 12 | 8.03 | 7.07 | 8.91 | model | model |
+| greatest peaking over N (dB) | at most 3 | 0.98 | 0.89 | 1.22 | model | model |
+| random jitter, 1 to 100 MHz (ps rms) | at most 5 (stretch 4) | 2.80 | 3.95 | 2.41 | estimate | model |
+| cold start to lock, worst N and closing phase (µs) | at most 4 | 3.348 | 3.348 | 3.348 | model | model |
+| duty cycle over a 3σ mismatch run (%) | 45 to 55 | | | | schematic | duty (not built) |
+| frequency step settling and overshoot, model against transistors (%) | at most 20 | | | | model and schematic | step (not built) |
 
 Bandwidth, peaking and lock time come from the real-number model, whose parameters the model bench measures on the transistor blocks at the same corner. Bandwidth and peaking are taken at the band and control voltage where the model's own cold start locks for each N. The random jitter is an estimate from the oscillator's impulse sensitivity (charge kicks in one transient at each noisy node) and .noise at the cycle's bias points, shaped by the loop, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/jitter.md). The period jitter of the loop row is that of a noiseless run and is never random jitter. The loop runs at N = 8 and 2.0 GHz from a 45° phase error, with vc and vcap preset at the interpolated 2.0 GHz level of the band that the bench's own sweep picks. The agreement rows compare the settling time and overshoot of that phase step on transistors with the model run from the same state.
 
 The four crossings that the specification's ranges allow beyond the three corners are a configuration of their own, signoff/crossings.toml, in the same CI run:
 
-CROSSINGS_TABLE
+| Row | Limit | ss, 0.665 V, −40 °C, RC 1.2 | ff, 0.665 V, 125 °C, RC 0.8 | ss, 0.665 V, 125 °C, RC 0.8 | ff, 0.735 V, −40 °C, RC 1.2 |
+|---|---|---|---|---|---|
+| lowest frequency of the slowest band (GHz) | at most 1.5 | 0.487 | 1.315 | 1.095 | 0.604 |
+| highest frequency of the fastest band (GHz) | at least 2.5 | 3.38 | 7.16 | 5.68 | 4.28 |
+| least overlap of adjacent bands (% of a span) | at least 25 | 60.8 | 50.9 | 52.2 | 58.2 |
+| ramp share at 2.5 GHz (%) | at least 50 | 80.0 | 89.9 | 84.7 | 89.7 |
+| clk_buf duty at 2.0 GHz (%) | 49 to 51 | 50.36 | 50.17 | 49.86 | 50.33 |
+| clk_buf duty at 2.5 GHz (%) | 49 to 51 | 50.45 | 50.21 | 49.83 | 50.42 |
+| detector offset at 90° (deg) | −1 to 1 | 0.24 | 0.33 | −0.17 | 0.38 |
+| window comparator, upper trip (share of VDD) | 0.70 to 0.80 | 0.755 | 0.759 | 0.776 | 0.740 |
+| window comparator, lower trip (share of VDD) | 0.20 to 0.30 | 0.255 | 0.244 | 0.257 | 0.248 |
+| div345 divides by 3, 4 and 5 at 0.8 and 4.0 GHz | every ratio | yes | yes | yes | yes |
 
-The logic bench (Verilator, around the model, with parameter sets for tt, ss_hot and ff_cold) LOGIC_LINE
+The band rows hold the specification's limits there, and the others are the project's own rows. Every row is met, and that run ended SIGNOFF PASS for signoff/crossings.toml.
 
-The blocks also have rows of the project's own in the same run: div345 divides by 3, 4 and 5 at 0.8 and 4.0 GHz, clk_buf's systematic duty, the detector's offset at 90° and the window comparator's trip points, at every corner and crossing. Three planted faults run in CI: two thermometer lines swapped in one bank (against band_overlap), the converter's follower resistor at half its value (against bandwidth_high) and the band search stepping the wrong way (against logic_bench).
+The logic bench (Verilator, around the model, with parameter sets for tt, ss_hot and ff_cold) gave failures = 0 over its cases, and the Icarus reset run reset_unknowns = 0, in the same run. The controller's cases and their results are in doc/controller.md.
+
+The blocks also have rows of the project's own in the same run: div345 divides by 3, 4 and 5 at 0.8 and 4.0 GHz, clk_buf's systematic duty, the detector's offset at 90° and the window comparator's trip points, at every corner and crossing. Three planted faults run in CI: two thermometer lines swapped in one bank (against band_overlap), the converter's follower resistor at half its value (against bandwidth_high) and the band search stepping the wrong way (against logic_bench). In the run above the first and the last were caught, and the converter's patch was refused because its explanatory lines had been lost when it was regenerated for the present converter. Those lines were restored in the next commit. A run of the model bench at ff_cold on a patched copy then showed that the jitter estimate refused the faulted circuit and the bench's exit voided the bandwidth figure, so the bench now leaves only rj_ps out when the estimate is refused. With that change the patched copy gave bw_max_mhz = 14.87 at ff_cold (`signoff sim signoff/jinrel.toml model --corner ff_cold` on a copy with the patch applied), which fails bandwidth_high. The whole CI was not rerun after these two commits.
 
 The kit's BSIM-CMG cards have an empty junction section, so an operating point gives cjst = cjdt = 0 for every device (nmos_lvt, 10 fins, tt, checked with ngspice and the kit's OSDI model). The schematics therefore carry no diffusion capacitance, only the wire loads (0.15 fF on a local net, 0.5 fF between blocks). The wire-load report is to bound the missing junctions with an estimate per fin, and stands in signoff/pending as junction_estimate. The power row covers the analog core only, and the controller's share from the flow stands in signoff/pending as logic_power.
 

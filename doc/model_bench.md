@@ -45,7 +45,7 @@ The loop is taken at the lock point that the controller reaches for each N, neve
 | pd_high_v, pd_low_v, win_hi_v, win_lo_v, hold_tau_ns, hold_r_ohm, kd_v_per_rad | block parameters |
 | cpu_s | CPU time of the script and every process it started |
 
-The bench exits with an error when ngspice fails or stops early, when a block measurement cannot be made, when the oscillator table is incomplete or does not rise with vc, when the build or a model run fails, or when a model run lacks a figure.
+When the jitter estimate refuses its result (its checks on the noise operating points and on the kicked transient's numerical floor are in the random-jitter reference), the bench prints every other figure and leaves rj_ps out, so the random_jitter rows fail as not measured while the loop rows still stand. This was added after the planted converter fault at ff_cold made the estimate refuse (blank slots scattering 0.158 ps rms against a 0.292 ps rms shift of the comp_a2 kicks) and, with the bench then exiting non-zero, voided the bandwidth figure that the fault must move. Otherwise the bench exits with an error when ngspice fails or stops early, when a block measurement cannot be made, when the oscillator table is incomplete or does not rise with vc, when the build or a model run fails, or when a model run lacks a figure.
 
 ## Results
 
