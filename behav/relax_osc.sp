@@ -1,10 +1,11 @@
 * relax_osc, behavioural
-* half period C*dV/I + t_delay, with the ramp charge C*dV of each band and
-* t_delay fitted to the osc bench's band table at tt (within 1.8 %), C*dV
-* scaled by cap_scale and the supply. The phase is kept on an amplitude-locked
-* quadrature pair, so node voltages stay bounded over long runs.
+* written by behav/fit.py from signoff sim signoff/jinrel.toml osc --corner tt, commit 9d39db8
+* half period C*dV/I + t_delay, with the ramp charge C*dV of each band and one
+* t_delay, for the current into isrc at 0.35 V. C*dV is scaled by cap_scale and
+* the supply. The phase is kept on an amplitude-locked quadrature pair, so node
+* voltages stay bounded over long runs.
 .subckt relax_osc vdd vss isrc t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vbn q qb
-.param t_delay=64p isrc_level=0.35
+.param t_delay=23.13p isrc_level=0.35
 
 * current sense
 vsense isrc sink 0
@@ -21,7 +22,7 @@ bcode code vss v = (v(t1,vss) > v(vdd,vss)/2 ? 1 : 0) + (v(t2,vss) > v(vdd,vss)/
 + + (v(t15,vss) > v(vdd,vss)/2 ? 1 : 0)
 
 * ramp charge in fC
-bcharge charge vss v = cap_scale*v(vdd,vss)/0.7*pwl(v(code,vss), 0,13.142, 1,15.424, 2,18.002, 3,20.913, 4,24.576, 5,28.622, 6,33.106, 7,38.306, 8,44.061, 9,50.445, 10,57.708, 11,65.883, 12,74.953, 13,85.135, 14,96.535, 15,109.294)
+bcharge charge vss v = cap_scale*v(vdd,vss)/0.7*pwl(v(code,vss), 0,116.013, 1,130.058, 2,145.894, 3,163.751, 4,186.444, 5,211.449, 6,239.062, 7,271.188, 8,306.625, 9,346.906, 10,391.493, 11,441.720, 12,497.600, 13,560.377, 14,630.892, 15,709.796)
 
 * frequency in GHz
 bfreq freq vss v = 1e-9*max(i(vsense), 0)
