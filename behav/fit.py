@@ -12,19 +12,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 from make_logic_params import VC_SHARES, ParamsError, read_bands  # noqa: E402
-from model import BenchError, load_sweep  # noqa: E402
+from model import BANDS, BenchError, load_sweep  # noqa: E402
 from spice import SimulationError, simulate  # noqa: E402
 
-BANDS = 16
 VDD = 0.7
 ISRC_LEVEL = 0.35
 ISRC_SPREAD = 0.05
 WINDOW = (0.3, 0.7)
 SWEEP_STEP = 0.005
-
-
-class FitError(RuntimeError):
-    pass
 
 
 # converter
@@ -58,13 +53,13 @@ def sweep_converter(folder, header, netlist):
         try:
             simulate(folder, f"conv_{name}", converter_deck(header, netlist, isrc, data.name))
             columns = load_sweep(data, ["i(vout)"])
-        except (SimulationError, BenchError) as error:
-            raise FitError(str(error)) from None
+        except SimulationError as error:
+            raise BenchError(str(error)) from None
         sweeps[name] = (columns["v-sweep"], columns["i(vout)"])
     vc = sweeps["centre"][0]
     for name, (swept, _) in sweeps.items():
         if len(swept) != len(vc) or np.any(np.abs(swept - vc) > 1e-9):
-            raise FitError(f"the {name} sweep does not share the centre sweep's vc points")
+            raise BenchError(f"the {name} sweep does not share the centre sweep's vc points")
     return vc, {name: current for name, (_, current) in sweeps.items()}
 
 
@@ -72,7 +67,7 @@ def in_window(vc, vdd):
     share = np.asarray(vc) / vdd
     inside = (share >= WINDOW[0] - 1e-6) & (share <= WINDOW[1] + 1e-6)
     if np.count_nonzero(inside) < 5:
-        raise FitError(f"fewer than 5 sweep points lie between {WINDOW[0]} and {WINDOW[1]} VDD")
+        raise BenchError(f"fewer than 5 sweep points lie between {WINDOW[0]} and {WINDOW[1]} VDD")
     return inside
 
 
@@ -82,7 +77,7 @@ def fit_converter(vc, current, vdd):
     current = np.asarray(current, dtype=float)
     inside = in_window(vc, vdd)
     if np.any(current[inside] <= 0):
-        raise FitError("the converter's current is not positive over the tuning window")
+        raise BenchError("the converter's current is not positive over the tuning window")
     x = vc[inside] / vdd - 0.5
     bend, slope, centre = np.polyfit(x, current[inside], 2)
     fitted = np.polyval([bend, slope, centre], x)
@@ -109,9 +104,9 @@ def fit_oscillator(table, currents):
     table = np.asarray(table, dtype=float)
     currents = np.asarray(currents, dtype=float)
     if table.shape != (BANDS, len(VC_SHARES)) or currents.shape != (len(VC_SHARES),):
-        raise FitError(f"need a {BANDS} by {len(VC_SHARES)} table and {len(VC_SHARES)} currents")
+        raise BenchError(f"need a {BANDS} by {len(VC_SHARES)} table and {len(VC_SHARES)} currents")
     if np.any(table <= 0) or np.any(currents <= 0):
-        raise FitError("frequencies and currents must be positive")
+        raise BenchError("frequencies and currents must be positive")
     half = 0.5 / table
     rows, targets = [], []
     for band in range(BANDS):
@@ -124,7 +119,7 @@ def fit_oscillator(table, currents):
     solution = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)[0]
     charges, delay = solution[:BANDS], float(solution[BANDS])
     if np.any(charges <= 0):
-        raise FitError("a band's fitted charge is not positive")
+        raise BenchError("a band's fitted charge is not positive")
     return charges, delay
 
 
@@ -136,7 +131,7 @@ def band_errors_pct(table, currents, charges, delay):
 def worst_error(errors):
     errors = np.asarray(errors, dtype=float)
     if errors.size == 0:
-        raise FitError("no fit errors to rank")
+        raise BenchError("no fit errors to rank")
     band, index = np.unravel_index(int(np.argmax(np.abs(errors))), errors.shape)
     return int(band), int(index), float(errors[band, index])
 
@@ -214,10 +209,10 @@ def osc_run(run):
     needed = [bench / "bands.csv", bench / "header.spice", bench / "cells.spice"]
     missing = [str(path) for path in needed if not path.is_file()]
     if missing:
-        raise FitError("not an osc run at tt, missing " + ", ".join(missing))
+        raise BenchError("not an osc run at tt, missing " + ", ".join(missing))
     first = (bench / "header.spice").read_text().splitlines()[:1]
     if first != ["* tt"]:
-        raise FitError(f"{bench / 'header.spice'} is not the tt corner's header")
+        raise BenchError(f"{bench / 'header.spice'} is not the tt corner's header")
     return bench
 
 
@@ -256,7 +251,7 @@ def main(argv=None):
         droop = output_droop(vc, sweeps, VDD)
         currents = converter_current(VC_SHARES, centre, slope, bend)
         charges, delay = fit_oscillator(table, currents)
-    except (FitError, ParamsError) as error:
+    except (BenchError, ParamsError) as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1
 

@@ -68,7 +68,64 @@ The environment variable LOOP_ROUNDING, empty by default and never set by sign-o
 
 ### Behavioural stand-ins
 
-Every block of the loop has a stand-in under behav/ with the same subcircuit name and ports. The oscillator, converter and bias stand-ins are fitted to the transistor blocks at tt. The converter is a quadratic fit of the output current into 0.30 to 0.40 V. The oscillator follows T/2 = C·ΔV/I + t_d, with one charge C·ΔV for each band and t_d = 64 ps, within 1.8 % of the osc bench's band table, and keeps its phase on an amplitude-locked quadrature pair. The dividers are XSPICE frequency dividers behind bridges with 1 ps delays. The bridges sample at the simulator's time points, so the stand-in divided clock carries up to one time step (0.2° of the reference) of jitter. These stand-ins are the behavioural half of a split deck. The converter and oscillator stand-ins were fitted to the oscillator before its repair and its noise scale, so they no longer match it (pending item behav_refit).
+Every block of the loop has a stand-in under behav/ with the same subcircuit name and ports. The bias stand-in holds the transistor bias's levels at tt. The dividers are XSPICE frequency dividers behind bridges with 1 ps delays. The bridges sample at the simulator's time points, so the stand-in divided clock carries up to one time step (0.2° of the reference) of jitter. These stand-ins are the behavioural half of a split deck.
+
+The converter and oscillator stand-ins are written by behav/fit.py from a run of the osc bench at tt (`python3 behav/fit.py RUN --source TEXT`, where RUN is the --out folder of `signoff sim signoff/jinrel.toml osc --corner tt`). The script reads the run's band table (bands.csv) and sweeps the transistor converter alone with the run's header and cell netlist, with its output held at 0.30, 0.35 and 0.40 V. The converter stand-in gives
+
+i = i_centre·(1 + slope·x + bend·x²)·(1 − droop·(v(isrc) − 0.35 V)), with x = vc/VDD − 0.5.
+
+The quadratic is fitted to the sweep at 0.35 V over 0.3 to 0.7·VDD, and droop is the mean fall of the current per volt of output between 0.30 and 0.40 V. The oscillator stand-in holds isrc at 0.35 V, so the droop term matters only when the stand-in converter drives the transistor oscillator. In hand-written transients of the transistor oscillator in bands 0, 8 and 15 at 0.3, 0.5 and 0.7·VDD, the mean isrc voltage over a period lay between 0.33 V (band 15 at 0.3·VDD) and 0.40 V (band 0 at 0.7·VDD).
+
+The oscillator keeps the form T/2 = C·ΔV/I + t_d, with one charge C·ΔV for each band and one t_d for all bands, scaled by cap_scale and the supply as before. I is the current into isrc. The charges and t_d are a least-squares fit of the relative half period to the 48 points of the band table, with I taken from the converter's fit at 0.3, 0.5 and 0.7·VDD. The phase is still kept on an amplitude-locked quadrature pair.
+
+| Value | Fit |
+|---|---|
+| i_centre | 1350.06 µA |
+| slope, bend | 0.6999, 0.1268 |
+| droop | 0.375 per V |
+| converter current at 0.3, 0.5 and 0.7·VDD | 1167.9, 1350.1 and 1545.9 µA |
+| worst converter error, 0.3 to 0.7·VDD | 0.21 % |
+| t_d | 23.13 ps |
+| C·ΔV, band 0 to band 15 | 116.0, 130.1, 145.9, 163.8, 186.4, 211.4, 239.1, 271.2, 306.6, 346.9, 391.5, 441.7, 497.6, 560.4, 630.9 and 709.8 fC |
+
+The stand-ins' frequency against the band table, as 100·(stand-in − schematic)/schematic in %, is given below. The stand-in figures come from the fit's formula, and the schematic figures from `signoff sim signoff/jinrel.toml osc --corner tt` on commit 9d39db8 (2.1 CPU minutes), whose band rows equal the README's at tt. The fit ran on that run's folder, and its output was committed as 2a55983.
+
+| Band | 0.3·VDD | 0.5·VDD | 0.7·VDD |
+|---|---|---|---|
+| 0 | −0.81 | +0.05 | +0.84 |
+| 1 | −0.34 | +0.06 | +0.30 |
+| 2 | +0.04 | +0.09 | −0.13 |
+| 3 | +0.35 | +0.11 | −0.48 |
+| 4 | +0.29 | +0.12 | −0.42 |
+| 5 | +0.27 | +0.12 | −0.40 |
+| 6 | +0.28 | +0.12 | −0.41 |
+| 7 | +0.17 | +0.13 | −0.30 |
+| 8 | +0.11 | +0.12 | −0.23 |
+| 9 | +0.02 | +0.12 | −0.14 |
+| 10 | −0.04 | +0.11 | −0.07 |
+| 11 | −0.09 | +0.09 | +0.01 |
+| 12 | −0.11 | +0.08 | +0.04 |
+| 13 | −0.14 | +0.08 | +0.06 |
+| 14 | −0.18 | +0.08 | +0.10 |
+| 15 | −0.22 | +0.07 | +0.15 |
+
+Every point lies within 0.84 %, against 1.8 % for the fit to the oscillator before its repair and noise scale. The worst points are those of band 0, whose isrc voltage moves most with vc, so the fixed 0.35 V costs it most. One t_d for each band would follow that, but the single t_d already meets the band table within 1 %, so the form was kept. Hand-written transients outside signoff, with the header and cell netlist of the osc run above, checked the committed files (commit 2a55983). The two stand-ins together ran within 0.05 % of the formula in bands 0, 8 and 15 at the three levels of vc. In bands 0 and 8 at 0.3 and 0.7·VDD, the transistor converter with the stand-in oscillator came within −0.74 to +0.56 % of the band table, and the stand-in converter with the transistor oscillator within −0.15 to +0.53 %.
+
+With both stand-ins in the loop (`LOOP_BEHAV=vi_conv,relax_osc signoff sim signoff/jinrel.toml loop --corner tt`, commit 2a55983) the bench picks the transistor run's band and a level within 0.6 mV of it. The decks of that run include behav/vi_conv.sp and behav/relax_osc.sp and a cell netlist without vi_conv, so the variable reached the bench through signoff. The transistor figures are the tt row of the table above for the four-core band profile.
+
+| Figure | Transistors | Stand-ins for vi_conv and relax_osc |
+|---|---|---|
+| band | 8 | 8 |
+| level_v (V) | 0.35177 | 0.35121 |
+| lock_drift_deg | 0.286 | 0.304 |
+| settling time, transistor or stand-in run / model (ns) | 188.8 / 174.5 | 191.6 / 181.0 |
+| overshoot, transistor or stand-in run / model (%) | 11.87 / 10.96 | 10.92 / 10.54 |
+| spur_250_dbc, spur_500_dbc | −74.0, −52.2 | −72.9, −52.7 |
+| pj_pp_ps | 1.07 | 1.06 |
+| power_mw | 1.66 | 1.22 |
+| CPU, bench | 26.3 min | 13.3 min |
+
+The stand-in run settles 1.5 % slower than the transistors and overshoots 0.95 points less. Its model figures move too, because the model's band profile is measured on the stand-ins in that run. Its agreement figures were 5.5 % (settling) and 3.5 % (overshoot). Its power is not comparable, because the stand-in oscillator draws no supply current beyond the converter's. The two CPU times were taken under different machine loads. The bench labels the run's figures schematic, but the oscillator side of that run is behavioural.
 
 The environment variable LOOP_BEHAV, empty by default and never set by sign-off, names the blocks to replace, for example `LOOP_BEHAV=vc_hold,win_comp signoff sim signoff/jinrel.toml loop --corner tt`, or `all`. The bench then drops those subcircuits from its copy of the cell netlist and includes the stand-ins. relax_osc replaces the whole oscillator parent.
 
