@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import csv
 import math
 import os
 import re
@@ -481,7 +482,43 @@ def final_window(first_ref):
     return stop - DRIFT_CYCLES * REF_PERIOD, stop
 
 
-def closed_loop(setup, band, tap, level, ref_start_ns):
+def write_trace(path, ref, divided, t, vc, lock_deg):
+    # phase error against the lock phase, and vc, at each reference edge
+    times, phase = phase_deg(ref, divided, F_REF)
+    values = np.interp(times, t, vc)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["time_ns", "phase_error_deg", "vc_v"])
+        for time, degrees, volts in zip(times, phase, values):
+            writer.writerow([f"{1e9 * time:.6f}", f"{degrees - lock_deg:.4f}", f"{volts:.6f}"])
+
+
+def traced(action):
+    # the traces feed the plots alone, so a run that cannot give one keeps its figures
+    try:
+        action()
+    except (BenchError, MeasureError, OSError) as error:
+        print(f"loop: no trace written ({error})", file=sys.stderr)
+
+
+def read_model_vc(path):
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read the model's vc record {path}: {error.strerror}") from None
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        try:
+            time, volts = (float(word) for word in line.split())
+        except ValueError:
+            raise BenchError(f"{path}, line {number}: expected 'TIME VC', got {line.strip()!r}") from None
+        rows.append((time, volts))
+    if len(rows) < 2:
+        raise BenchError(f"{path}: {len(rows)} samples of vc, too few for a trace")
+    return np.array(rows).T
+
+
+def closed_loop(setup, band, tap, level, ref_start_ns, lock_deg):
     window = ref_start_ns + SETTLE_CYCLES * REF_PERIOD * 1e9
     stop_ns = window + WINDOW_CYCLES * REF_PERIOD * 1e9 + 1.0
     text, saves = loop_deck(setup, band, tap, level, pulse_reference(ref_start_ns), stop_ns, "loop.dat")
@@ -512,6 +549,8 @@ def closed_loop(setup, band, tap, level, ref_start_ns):
         figures["spur_250_dbc"] = spurs[F_REF]
         figures["spur_500_dbc"] = spurs[2 * F_REF]
     measured("pj_pp_ps", lambda: 1e12 * period_jitter_pp(out, start, stop))
+    traced(lambda: write_trace(setup.work / "loop_trace_schematic.csv", ref, divided, t, columns[saves[4]],
+                               lock_deg))
     measured("power_mw", lambda: mean_power_mw(t, columns[saves[3]], setup.vdd, start, stop))
     inside = out[(out >= start) & (out < stop)]
     if len(inside) >= 2:
@@ -578,12 +617,18 @@ def model_run(setup, band, level, lead_deg, table):
 def model_phase_step(model_sim, setup, band, level, lead_deg, table):
     path, executable = model_setup(model_sim, setup, band, table)
     edges = setup.work / "model_edges.txt"
-    if edges.exists():
-        edges.unlink()
+    vc_record = setup.work / "model_vc.txt"
+    for old in (edges, vc_record):
+        if old.exists():
+            old.unlink()
     stop_ns = RELEASE_NS + (SETTLE_CYCLES + 2) * REF_PERIOD * 1e9
     model_sim.run(executable, path, "phase_step", band=band, vc=f"{level:.6f}", phase_deg=f"{lead_deg:.4f}",
-                  release_ns=f"{RELEASE_NS:g}", stop_ns=f"{stop_ns:.1f}", edges_out=str(edges))
-    return load_edges(edges)
+                  release_ns=f"{RELEASE_NS:g}", stop_ns=f"{stop_ns:.1f}", edges_out=str(edges),
+                  vc_out=str(vc_record))
+    ref, divided = load_edges(edges)
+    traced(lambda: write_trace(setup.work / "loop_trace_model.csv", ref, divided, *read_model_vc(vc_record),
+                               lead_deg - PHASE_OFFSET_DEG))
+    return ref, divided
 
 
 def model_setup(model_sim, setup, band, table):
@@ -761,7 +806,7 @@ def main(argv=None):
         _, _, divided = held_start(setup, band, nearest_tap(setup, start_level), start_level, HELD_RUNS)
     tap = nearest_tap(setup, start_level)
     ref_start = place_reference(lock_deg, divided)
-    figures, failures, ref, divided = closed_loop(setup, band, tap, start_level, ref_start)
+    figures, failures, ref, divided = closed_loop(setup, band, tap, start_level, ref_start, lock_deg)
     for name in ("lock_drift_deg", "spur_250_dbc", "spur_500_dbc", "pj_pp_ps", "power_mw"):
         if name in figures:
             print(f"{name} = {figures[name]:.4f}")

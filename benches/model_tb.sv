@@ -123,6 +123,11 @@ module model_tb;
     div_edges++;
   end
 
+  // vc at each reference edge, for the loop bench's trace
+  int vc_file;
+
+  always @(posedge step_ref) if (vc_file != 0) $fdisplay(vc_file, "%.15e %.9g", seconds(), step_vc);
+
   task automatic open_edges(string path);
     edge_file = $fopen(path, "w");
     if (edge_file == 0) $fatal(1, "model_tb: cannot write %s", path);
@@ -136,6 +141,7 @@ module model_tb;
   task automatic open_loop_start(output real t_first, input real lag_deg, input real stop_ns);
     int  band;
     real vc_start, release_ns, t_release;
+    string vc_path;
 
     band = int_arg("band", 1, 0);
     vc_start = real_arg("vc", 1, 0.0);
@@ -146,6 +152,10 @@ module model_tb;
       $fatal(1, "model_tb: +stop_ns=%g must come after +release_ns=%g", stop_ns, release_ns);
 
     open_edges(string_arg("edges_out"));
+    if ($value$plusargs("vc_out=%s", vc_path)) begin
+      vc_file = $fopen(vc_path, "w");
+      if (vc_file == 0) $fatal(1, "model_tb: cannot write %s", vc_path);
+    end
 
     // start: n = 8, band fixed, hold low, filter preset
     wait (core.ready);
@@ -174,6 +184,8 @@ module model_tb;
     open_loop_start(t_first, real_arg("phase_deg", 1, 0.0), stop_ns);
     wait_until(stop_ns * 1e-9);
     close_edges();
+    if (vc_file != 0) $fclose(vc_file);
+    vc_file = 0;
     figure_real("first_ref_ns", t_first * 1e9);
     figure_int("ref_edges", ref_edges);
     figure_int("div_edges", div_edges);
