@@ -952,6 +952,7 @@ def estimate(setup, band, vc, loops, offsets=None):
     detector = _on_offsets(f_detector, s_detector, offsets)
 
     rows = []
+    curves = []
     worst = 0.0
     for loop in loops:
         f_out = loop["n"] * F_REF
@@ -963,6 +964,7 @@ def estimate(setup, band, vc, loops, offsets=None):
         # the buffer follows the loop, so its noise reaches the output unshaped
         shaped["output buffer"] = edge_phase_noise(offsets, output_edge, f_out)
         shaped["total"] = sum(shaped.values())
+        curves.append((int(loop["n"]), shaped))
         for source, ssb in shaped.items():
             integrated = jitter_ps(offsets, ssb, f_out)
             for offset in TABLE_OFFSETS:
@@ -976,6 +978,13 @@ def estimate(setup, band, vc, loops, offsets=None):
         writer.writerow(["n", "source", "offset_hz", "dbc_hz", "integrated_ps"])
         for n, source, offset, level, integrated in rows:
             writer.writerow([n, source, f"{offset:.4g}", f"{level:.2f}", f"{integrated:.4f}"])
+    with open(Path(setup["work"]) / "jitter_spectrum.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["n", "source", "offset_hz", "dbc_hz"])
+        for n, shaped in curves:
+            for source, ssb in shaped.items():
+                for offset, level in zip(offsets, ssb):
+                    writer.writerow([n, source, f"{offset:.6g}", f"{10 * math.log10(max(level, 1e-300)):.3f}"])
     print(f"jitter estimate at {setup['corner']}, band {band}, vc {vc:.4f} V, oscillator {f0 / 1e9:.4f} GHz,"
           f" blank slots within {found['blank_ps']:.4f} ps rms of their baseline, {found['floor'][0]:.2f} of the"
           f" rms shift of the {found['floor'][1]} kicks (an estimate, not a noise simulation)")
