@@ -125,3 +125,40 @@ def test_both_runs_names_the_missing_run():
     assert figures["phase_settle_err_pct"] == pytest.approx(10.0)
     assert figures["phase_overshoot_err_pct"] == pytest.approx(20.0)
     assert not misses
+
+
+def test_trace_phase_error_and_vc(tmp_path):
+    # divided edges 1 ns after each reference edge are 90 deg at 250 MHz, 10 deg past a lock phase of 80
+    ref = 10e-9 + REF * np.arange(5)
+    divided = ref + np.array([1.0, 1.0, 1.2, 1.0, 0.8]) * 1e-9
+    t = np.array([0.0, 40e-9])
+    vc = np.array([0.3, 0.7])
+    path = tmp_path / "trace.csv"
+    loop.write_trace(path, ref, divided, t, vc, 80.0)
+    rows = [line.split(",") for line in path.read_text().splitlines()]
+    assert rows[0] == ["time_ns", "phase_error_deg", "vc_v"]
+    assert [float(row[0]) for row in rows[1:]] == pytest.approx([10, 14, 18, 22, 26])
+    assert [float(row[1]) for row in rows[1:]] == pytest.approx([10, 10, 28, 10, -8])
+    assert [float(row[2]) for row in rows[1:]] == pytest.approx([0.4, 0.44, 0.48, 0.52, 0.56])
+
+
+def test_model_vc_record(tmp_path):
+    path = tmp_path / "model_vc.txt"
+    path.write_text("1.0e-08 0.35\n1.4e-08 0.36\n")
+    times, values = loop.read_model_vc(path)
+    assert list(times) == [1.0e-08, 1.4e-08]
+    assert list(values) == [0.35, 0.36]
+    for text, message in (("1.0e-08\n", "expected 'TIME VC'"), ("1.0e-08 vc\n", "expected 'TIME VC'"),
+                          ("1.0e-08 0.35\n", "too few")):
+        path.write_text(text)
+        with pytest.raises(loop.BenchError, match=message):
+            loop.read_model_vc(path)
+    with pytest.raises(loop.BenchError, match="cannot read"):
+        loop.read_model_vc(tmp_path / "nothere.txt")
+
+
+def test_trace_failure_keeps_the_run(capsys):
+    def failing():
+        raise loop.MeasureError("no divided clock edges")
+    loop.traced(failing)
+    assert "no trace written (no divided clock edges)" in capsys.readouterr().err
