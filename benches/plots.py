@@ -228,10 +228,11 @@ def plot_spectrum(run, out):
         if source == "total":
             continue
         axes.semilogx(offsets, levels, linewidth=1, label=source)
+    others = iter((":", "--", "-."))
     for n in sorted(found):
         offsets, levels = found[n]["total"]
         axes.semilogx(offsets, levels, color="black", linewidth=2 if n == SPECTRUM_RATIO else 1,
-                      linestyle="-" if n == SPECTRUM_RATIO else ":", label=f"total, N = {n}")
+                      linestyle="-" if n == SPECTRUM_RATIO else next(others, ":"), label=f"total, N = {n}")
     totals = [level for n in found for level in found[n]["total"][1]]
     axes.set_ylim(min(totals) - 40, max(totals) + 10)
     axes.set_xlabel("offset (Hz)")
@@ -249,13 +250,28 @@ import sys
 import klayout.lay as lay
 layout, properties, image, pixels = sys.argv[1:5]
 view = lay.LayoutView()
-view.set_config("background-color", "#ffffff")
+view.set_config("background-color", "#000000")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.load_layout(layout, True)
 if properties:
     view.load_layer_props(properties)
 view.max_hier()
+
+# routing metal and the die outline only, so that the image stays readable and small. The
+# kit's metal colours are all near white, so each metal gets a colour of its own.
+colours = {19: 0x4f7fff, 20: 0xff5050, 30: 0x40c040, 40: 0xffc020, 50: 0xc060ff, 60: 0x40d0d0,
+           70: 0xff80c0, 235: 0xffffff}
+layers = view.begin_layers()
+while not layers.at_end():
+    node = layers.current().dup()
+    node.visible = node.source_layer in colours and node.source_datatype in (0, 5)
+    if node.visible:
+        node.fill_color = node.frame_color = colours[node.source_layer]
+    if node.source_layer == 235:
+        node.dither_pattern = 1
+    view.set_layer_properties(layers, node)
+    layers.next()
 view.zoom_fit()
 view.save_image(image, int(pixels), int(pixels))
 """
