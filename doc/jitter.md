@@ -133,7 +133,7 @@ The second check covers the whole chain from the kicks to the phase noise formul
 
 ## Interface
 
-`estimate(setup, band, vc, loops)` runs every simulation in the work folder, writes jitter_sources.csv there, prints a summary labelled as an estimate, and returns the worst N's integrated jitter in ps rms. It raises JitterError on a bad argument, a failed or unfinished simulation, any output that cannot be read, an operating point or converter density that fails its check, and empty slots that scatter too much.
+`estimate(setup, band, vc, loops)` runs every simulation in the work folder, writes jitter_sources.csv there (a few offsets and the integrated jitter of each source and N) and jitter_spectrum.csv (the phase noise of each source, N and the total at every offset of the grid, for the plots), prints a summary labelled as an estimate, and returns the worst N's integrated jitter in ps rms. It raises JitterError on a bad argument, a failed or unfinished simulation, any output that cannot be read, an operating point or converter density that fails its check, and empty slots that scatter too much.
 
 | Argument | Contents |
 |---|---|

@@ -57,10 +57,12 @@ After the loop deck, the same script measures the band in use and runs the model
 
 1. Band profile. One deck runs four cores of the chosen band side by side for 14 ns, each free-running from its own preset with hold low and the reference low, like the held runs. The presets lie 16 mV below the level of step 3 and 8, 24 and 48 mV above it, because vc rises first after the phase step. Each core gives its mean vc and its frequency over whole clk_div periods from 6 ns, the kept held run of step 3 gives the point at the level itself, and the table must rise in both. The model extends the end segments beyond the table, which only the far side of the window would need.
 2. Parameters. `model_sim.write_params` writes the profile as vc_point and f_osc of the one band, the filter from `model_sim.filter_from_netlist` on the corner's cell netlist, VDD, and the detector levels at the rails (pd_high = VDD, pd_low = 0). The hold levels are the ladder's levels of step 1, hold_r is 1 kOhm and the window thresholds are 0.25 and 0.75·VDD. Neither step uses these, but the file must hold them. div_delay is left out.
-3. Model run. The model is built in $SIGNOFF_DIR with `model_sim.build` and run with `+case=phase_step`: the same band, vc and vcap preset to start_v, the release at 10 ns, and the reference's first edge one lock phase plus 45° ahead of the next clk_div edge, as in the transistor deck. It runs for 10 ns plus 112 reference periods and writes its edges.
+3. Model run. The model is built in $SIGNOFF_DIR with `model_sim.build` and run with `+case=phase_step`: the same band, vc and vcap preset to start_v, the release at 10 ns, and the reference's first edge one lock phase plus 45° ahead of the next clk_div edge, as in the transistor deck. It runs for 10 ns plus 112 reference periods and writes its edges, and vc at each reference edge to model_vc.txt (`+vc_out`).
 4. Figures. Both runs' reference and divided edges go through `phase_deg` and `step_response` of benches/measure.py. The step starts at each run's first reference edge. The final value is the mean phase over that run's drift window (the 16 reference cycles that end 109.5 cycles after its first reference edge), and the settling band is ±5 % of the step.
 
 A cycle slip in either run, or a phase that never settles inside its band, gives no agreement figure, so both agreement rows fail as missing. The bench then prints the other figures, says on stderr which run slipped or did not settle, and exits 0 unless a transistor figure is also missing (a slip in the transistor run leaves lock_drift_deg without a figure as well, and the bench then exits non-zero). If the schematic run has no overshoot, phase_overshoot_err_pct is 0 when the model has none either and is missing otherwise.
+
+Each run also leaves a trace for the datasheet's plots in $SIGNOFF_DIR: loop_trace_schematic.csv and loop_trace_model.csv, with the phase error against the lock phase of the level (180°·level/VDD) and vc at each reference rising edge. A trace that cannot be written is reported on stderr and changes no figure and no exit status, because benches/plots.py fails on its own when the file is missing.
 
 ### Rounding option
 

@@ -109,7 +109,7 @@ benches/model_tb.sv (top `model_tb`) holds one standalone `jinrel_core_model` an
 
 | Case | Plusargs | Run | Figures |
 |---|---|---|---|
-| phase_step | `+params +band +vc +phase_deg +stop_ns +edges_out [+release_ns=10] [+ref_mhz=250]` | the standalone core with N = 8, hold low, the band fixed, vc and vcap preset to vc and the oscillator running from 0. At the release the time of the next clk_div rising edge is predicted with the reference still low, and the reference's first rising edge is placed phase_deg of a reference period ahead of it, so clk_div lags by phase_deg. If that edge would fall before the release, the following clk_div edge is used. | first_ref_ns, ref_edges, div_edges, sim_seconds, assert_failures; every reference rising edge as `r TIME` and every clk_div rising edge as `d TIME` in the edge file |
+| phase_step | `+params +band +vc +phase_deg +stop_ns +edges_out [+release_ns=10] [+ref_mhz=250] [+vc_out]` | the standalone core with N = 8, hold low, the band fixed, vc and vcap preset to vc and the oscillator running from 0. At the release the time of the next clk_div rising edge is predicted with the reference still low, and the reference's first rising edge is placed phase_deg of a reference period ahead of it, so clk_div lags by phase_deg. If that edge would fall before the release, the following clk_div edge is used. | first_ref_ns, ref_edges, div_edges, sim_seconds, assert_failures; every reference rising edge as `r TIME` and every clk_div rising edge as `d TIME` in the edge file, and with `+vc_out` the time and vc at every reference rising edge as `TIME VC` |
 | coldstart | `+params +n=6\|8\|10 [+close_phase_deg] [+ref_mhz=250] [+stop_us=6] [+expect_nolock=1] [+edges_out]` | the whole model. The reference runs from 0 with its first rising edge at 0, and en rises a quarter period later. CTRL is written with nsel at the reference rising edge at 16 ns and read back. With close_phase_deg, at the first fall of hold the divided clock is placed so that its next rising edge comes close_phase_deg after the reference edge that clocked hold low. The run lasts stop_us. | locked, lock_time_us (from the rise of en), band, level, lock_phase_deg, vc_lock, end_phase_deg, vc_end, slips, close_ns (with close_phase_deg), out_of_range, sim_seconds, lock_point_outside_middle, assert_failures |
 | freq_step | `+params +band +vc +step_pct +step_ns +stop_ns +edges_out [+release_ns=10] [+ref_mhz=250]` | the phase_step start with the reference placed at the lock phase of the preset vc, 180·(vc − pd_low)/(pd_high − pd_low) degrees, so the loop starts in lock when vc is the level of N·f_ref. From the first reference rising edge at or after step_ns the reference frequency is (1 + step_pct/100) times its start value. | first_ref_ns, step_edge_ns, ref_edges, div_edges, sim_seconds, assert_failures, and the edge file as in phase_step |
 | filter_step | `+params +vc +stop_ns` | the standalone core with en low (oscillator stopped), hold low and the reference high, so the detector sits at pd_high, from vc = vcap = vc | vc_end, vcap_end, sim_seconds, assert_failures |
