@@ -4,6 +4,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from duty import BenchError, read_subcircuits  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 TOP = "jinrel_core"
 
@@ -50,54 +53,23 @@ def element_value(text, where):
     return number(inner, where)
 
 
-def logical_lines(path):
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise AreaError(f"cannot read {path}: {error.strerror}") from None
-    lines = []
-    for number_, raw in enumerate(text.splitlines(), start=1):
-        line = raw.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise AreaError(f"{path}, line {number_}: continuation with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-            continue
-        lines.append((number_, line.strip()))
-    return lines
-
-
 def parse(paths):
     # every subcircuit, as a list of ("device", fins, gates), ("c", farads), ("r", ohms) and ("x", name)
     cells = {}
     for path in paths:
-        current = None
-        for line_number, line in logical_lines(Path(path)):
-            where = f"{path}, line {line_number}"
-            words = line.split()
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                if current is not None:
-                    raise AreaError(f"{where}: .subckt inside {current}")
-                if len(words) < 2:
-                    raise AreaError(f"{where}: .subckt without a name")
-                current = words[1].lower()
-                cells[current] = []
-                continue
-            if keyword == ".ends":
-                if current is None:
-                    raise AreaError(f"{where}: .ends outside a subcircuit")
-                current = None
-                continue
-            if keyword.startswith("."):
-                continue
-            if current is None:
-                raise AreaError(f"{where}: element outside a subcircuit: {line!r}")
-            cells[current].append(element(words, where))
-        if current is not None:
-            raise AreaError(f"{path}: subcircuit {current} has no .ends")
+        try:
+            text = Path(path).read_text()
+        except OSError as error:
+            raise AreaError(f"cannot read {path}: {error.strerror}") from None
+        try:
+            found = read_subcircuits(text, path)
+        except BenchError as error:
+            raise AreaError(str(error)) from None
+        for name, (_, lines) in found.items():
+            if name in cells:
+                raise AreaError(f"{path}: {name} defined twice")
+            cells[name] = [element(line.split(), f"{path}, {name}") for line in lines
+                           if not line.startswith(".")]
     return cells
 
 
