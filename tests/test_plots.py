@@ -162,3 +162,36 @@ def test_layout_needs_klayout_python(tmp_path, monkeypatch):
     monkeypatch.delenv("PYTHON_EXE", raising=False)
     with pytest.raises(PlotError, match="PYTHON_EXE"):
         plots.plot_layout(run, tmp_path)
+
+
+def bench_run(tmp_path, bench, corner, files):
+    folder = tmp_path / f"{bench}_{corner}"
+    work = folder / "spec" / bench / corner
+    for name, text in files.items():
+        (work / name).parent.mkdir(parents=True, exist_ok=True)
+        (work / name).write_text(text)
+    (folder / "commit").write_text("98089e0\n")
+    return plots.Run(folder)
+
+
+def test_lock_and_spectrum_plots(tmp_path):
+    loop_run = bench_run(tmp_path, "loop", "tt", {"loop_trace_schematic.csv": TRACE, "loop_trace_model.csv": TRACE})
+    model_run = bench_run(tmp_path, "model", "ss_hot", {"jitter/jitter_spectrum.csv": spectrum_text()})
+    for path in (plots.plot_lock(loop_run, tmp_path), plots.plot_spectrum(model_run, tmp_path)):
+        assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+        assert path.stat().st_size < 150_000
+    assert [path.name for path in (tmp_path / "lock_tt.png", tmp_path / "phase_noise_ss_hot.png")
+            if path.is_file()] == ["lock_tt.png", "phase_noise_ss_hot.png"]
+
+
+def test_lock_plot_needs_both_traces(tmp_path):
+    run = bench_run(tmp_path, "loop", "tt", {"loop_trace_schematic.csv": TRACE})
+    with pytest.raises(PlotError, match="loop_trace_model.csv: no such file"):
+        plots.plot_lock(run, tmp_path)
+
+
+def test_spectrum_plot_needs_n8(tmp_path):
+    text = "n,source,offset_hz,dbc_hz\n6,total,1e6,-100\n6,total,1e7,-120\n"
+    run = bench_run(tmp_path, "model", "ss_hot", {"jitter/jitter_spectrum.csv": text})
+    with pytest.raises(PlotError, match="no curves for N = 8"):
+        plots.plot_spectrum(run, tmp_path)

@@ -157,7 +157,7 @@ The loop filter's 15 pF and 1 pF take 2589 µm², 77 % of the analog estimate, a
 
 ## Plots
 
-The plots are made by `python3 benches/plots.py RUN...` from the benches' own run folders, and doc/plots/runs.md names the run, corner and commit of each.
+The plots are made by `python3 benches/plots.py RUN...` from the benches' own run folders, and doc/plots/runs.md names the run, corner and commit of each. signoff records no commit, so each run folder must hold a file named commit with the commit that the run was made on.
 
 Tuning curves of every band at tt, ss_hot and ff_cold (schematic, run F). Band 0 is the fastest.
 
