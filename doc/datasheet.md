@@ -1,6 +1,6 @@
 # Jinrel datasheet
 
-Jinrel is an integer-N clock generator for the ASAP7 predictive PDK. It multiplies a 250 MHz reference by N = 6, 8 or 10 and gives a 1.5, 2.0 or 2.5 GHz clock on clk_out. The loop is type 1. An XOR phase detector drives a passive lag-lead filter, a source-follower converter turns the control voltage vc into a current, and that current charges the capacitor banks of a differential relaxation oscillator with 16 bands. A synthesisable controller starts the loop, searches the band and the hold level, closes the loop, raises locked and watches the reference. The analog core (circuits/jinrel_core.sp) is made of ASAP7 FinFETs and ideal resistors and capacitors, and the controller (rtl/jinrel_ctrl.sv) is built from the kit's standard cells by the flow.
+Jinrel is an integer-N clock generator for the ASAP7 predictive PDK. It multiplies a 250 MHz reference by N = 6, 8 or 10 and gives a 1.5, 2.0 or 2.5 GHz clock on clk_out. The loop is type 1. An XOR phase detector drives a passive lag-lead filter, a source-follower converter turns the control voltage vc into a current, and that current charges the capacitor banks of a differential relaxation oscillator with 16 bands. A synthesisable controller starts the loop, searches the band and the hold level, closes the loop, raises locked and watches the reference. The analog core (circuits/jinrel_core.sp) is made of ASAP7 FinFETs and ideal resistors and capacitors, and the controller (rtl/jinrel_ctrl.sv) is to be placed and routed in the kit's standard cells by the OpenROAD flow, which is not finished yet.
 
 After en rises, the controller calibrates and closes the loop without any register access, at N = 8 unless CTRL selects another ratio. In the logic bench (model) locked rises 834 reference cycles (3.34 µs) after en at N = 8.
 
@@ -44,7 +44,7 @@ The controller drives the core through internal nets that are not pins of the IP
 | reference | 250 MHz, rail to rail, driven in the testbenches through the kit's BUFx2_ASAP7_75t_R |
 | output frequency | 1.5, 2.0 or 2.5 GHz (N = 6, 8 or 10, CTRL bits 2:1) |
 | clk_out load | 20 fF |
-| clk_div load | 1 fF in the testbenches, plus the controller's input |
+| clk_div load | 1 fF in the transistor testbenches, which leave out the controller's input |
 
 The specification's three corners are listed below. Every figure in this datasheet comes from one of them unless it says otherwise. The four remaining crossings of supply, temperature and RC are run as a configuration of their own, signoff/crossings.toml, whose results are in README.md.
 
@@ -109,7 +109,7 @@ The figures below are printed by the benches but are not rows of the specificati
 | C | `signoff sim signoff/jinrel.toml loop --corner C` with the four-core band profile | in doc/loop.md | phase agreement of 7.6, 2.5 and 6.3 % (settling) and 7.7, 2.6 and 15.5 % (overshoot) at tt, ss_hot and ff_cold |
 | D | `signoff sim signoff/jinrel.toml duty --corner C` | bb8c470 | duty rows at each corner |
 | E | `signoff sim signoff/jinrel.toml step --corner C` | in doc/loop.md | frequency agreement of 4.7, 7.4 and 4.1 % (settling) and 4.6, 1.4 and 6.9 % (overshoot) |
-| F | `signoff sim signoff/jinrel.toml osc --corner C --out osc_C` | c058189 | band rows at each corner, 121, 121 and 126 s of CPU |
+| F | `signoff sim signoff/jinrel.toml osc --corner C --out osc_C` | c058189 | band rows at tt, ss_hot and ff_cold, 122, 121 and 127 s of CPU |
 | G | `signoff sim signoff/jinrel.toml model --corner ss_hot --out model_ss_hot` | c058189 | bw_min_mhz 6.83, bw_max_mhz 7.08, peaking_db 0.886, rj_ps 3.87 and lock_time_us 3.348 at ss_hot, 263 s of CPU |
 | H | `signoff sim signoff/jinrel.toml loop --corner tt --out loop_tt` | 98089e0 | the lock transient plot, and the loop rows at tt, 1186 s of CPU |
 
@@ -117,7 +117,7 @@ Run F repeated run A's band rows within the last printed digit, except the ramp 
 
 ## Registers
 
-Registers are written on the rising edge of clk_ref while reg_we is high, and read combinationally from reg_addr. Every write that changes a setting restarts the calibration, so locked falls before the new setting reaches the core.
+Registers are written on the rising edge of clk_ref while reg_we is high, and read combinationally from reg_addr. A write of restart, or a write that changes a setting, restarts the calibration, so locked falls before the new setting reaches the core.
 
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
@@ -150,10 +150,10 @@ The estimate uses these densities:
 |---|---|---|
 | transistor | one fin pitch (27 nm) per fin, by one gate pitch (54 nm) for each gate and one more for the shared contact | ASAP7 PDK Design Rule Manual, release 1p7 ($PDK_ROOT/asap7/docs/asap7_drm.pdf), section 3.3, table 3.3.1, rule FIN.S.1, and section 3.4, table 3.4.1, rule GATE.S.1 |
 | gates in series | one gate for each 21 nm of drawn length (l = 42n is two gates), because GATE.W.1 fixes the gate width | the same manual, section 3.4, table 3.4.1, rule GATE.W.1 |
-| capacitor | 6.18 fF/µm², lateral fingers in M3, M4 and M5 at their minimum pitch (36, 48 and 48 nm) | coupling at minimum spacing from the OpenROAD flow's ASAP7 extraction rules, $FLOW_HOME/platforms/asap7/rcx_patterns.rules, sections "Metal 3 OVER 2 UNDER 4", "Metal 4 OVER 3 UNDER 5" and "Metal 5 OVER 4 UNDER 6", first row. The pitches are in the design rule manual, sections 3.12 and 3.14. |
+| capacitor | 6.18 fF/µm², lateral fingers in M3, M4 and M5 at their minimum pitch (36, 48 and 48 nm) | coupling at minimum spacing from the OpenROAD flow's ASAP7 extraction rules, $FLOW_HOME/platforms/asap7/rcx_patterns.rules, sections "Metal 3 OVER 2 UNDER 4", "Metal 4 OVER 3 UNDER 5" and "Metal 5 OVER 4 UNDER 6", first row. The widths and spacings behind these pitches are in the design rule manual, sections 3.12 (M1.W.1, M1.S.1) and 3.14 (M4.W.1). |
 | resistor | 1.956 kΩ/µm², M1 at minimum width on a 36 nm pitch, 70.4 Ω/µm | $FLOW_HOME/platforms/asap7/setRC.tcl, set_layer_rc for M1 |
 
-The loop filter's 15 pF and 1 pF take 2589 µm², 77 % of the analog estimate, and the two oscillator banks take 671 µm². The device area counts neither wells, taps, guard rings and spacing between devices nor routing, so the layout of the transistors will be several times larger. The capacitor density leaves out the bus bars, vias and any dummy fingers of a real finger capacitor, and it holds only if M3 to M5 are free above the capacitors. The M1 resistor density assumes a meander at minimum pitch.
+The loop filter's 15 pF and 1 pF take 2589 µm², 77 % of the analog estimate, and the two oscillator banks take 671 µm². The device area counts neither wells, taps, guard rings and spacing between devices nor routing, so the drawn area of the transistors will be larger. The capacitor density leaves out the bus bars, vias and any dummy fingers of a real finger capacitor, and it holds only if M3 to M5 are free above the capacitors. The M1 resistor density assumes a meander at minimum pitch.
 
 ## Plots
 
@@ -192,7 +192,7 @@ The items below are open in signoff/pending.
 The figures have these limits:
 
 - The kit's BSIM-CMG cards have an empty junction section, so no diffusion capacitance is simulated. An estimate of 40.6 aF per fin on each source and drain, added to ramp_core, cap_bank and sr_latch in a copy, raised the band overlap by 2.5 to 4.8 points, lowered the ramp share by 3.1 to 4.1 points and the fastest band by up to 13 %, and left every row met (doc/wire_loads.md).
-- Wire loads are fixed estimates (0.15 fF on a local net, 0.5 fF between blocks). Doubling them moved no figure by more than 0.9 dB, 0.13 ps or 0.23 points of duty.
+- Wire loads are fixed estimates (0.15 fF on a local net, 0.5 fF between blocks). Doubling them moved no figure by more than 0.9 dB, 0.13 ps, 0.23 points of duty or 0.13 points of overlap.
 - ASAP7 has no mismatch models. The duty rows use a threshold offset of 20 mV/√nfin on every device over 30 fixed seeds, and no other row includes mismatch.
 - The random jitter is an estimate from the oscillator's impulse sensitivity and .noise at the cycle's bias points, shaped by the loop, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/jitter.md). The period jitter row comes from a noiseless run and says nothing about random jitter.
 - Bandwidth, peaking and lock time come from the model. The model agrees with the transistors within 16.2 % on the phase step and 8.95 % on the frequency step. After the frequency step it settles 4 to 8 % faster than the transistors at every corner.
