@@ -1,7 +1,7 @@
 CONFIG := signoff/jinrel.toml
 CROSSINGS := signoff/crossings.toml
 
-.PHONY: loop test signoff crossings osc model logic wire-report
+.PHONY: loop test signoff crossings osc model logic wire-report plots results
 
 # locked loop at the typical corner
 loop:
@@ -32,3 +32,22 @@ crossings:
 # wire-load and junction runs, then the report
 wire-report:
 	python3 benches/wire_report.py all --jobs 2
+
+# runs behind the datasheet's plots, each folder with the commit it was made from
+PLOTS := build/plots
+FLOW_RUN ?=
+plots:
+	for corner in tt ss_hot ff_cold; do \
+	  signoff sim $(CONFIG) osc --corner $$corner --out $(PLOTS)/osc_$$corner && \
+	  git rev-parse --short HEAD > $(PLOTS)/osc_$$corner/commit || exit 1; \
+	done
+	signoff sim $(CONFIG) loop --corner tt --out $(PLOTS)/loop_tt
+	git rev-parse --short HEAD > $(PLOTS)/loop_tt/commit
+	signoff sim $(CONFIG) model --corner ss_hot --out $(PLOTS)/model_ss_hot
+	git rev-parse --short HEAD > $(PLOTS)/model_ss_hot/commit
+	python3 benches/plots.py $(PLOTS)/osc_tt $(PLOTS)/osc_ss_hot $(PLOTS)/osc_ff_cold $(PLOTS)/loop_tt $(PLOTS)/model_ss_hot $(FLOW_RUN)
+
+# results tables of README and the datasheet from a whole run's build folder; RUN names that run
+RUN ?=
+results:
+	python3 benches/results.py --run "$(RUN)" README.md doc/datasheet.md
