@@ -229,8 +229,8 @@ def test_lock_point_outside_the_middle_is_counted_apart(executable, tmp_path):
 
 
 def test_divider_range_assertion(executable, tmp_path):
-    # band 8 at level 8 runs at 4.4 GHz, above the divider's tested range
-    line = [4.0e9, 4.4e9, 4.8e9]
+    # band 8 at level 8 runs at 8.8 GHz, above the divider's tested range
+    line = [8.0e9, 8.8e9, 9.6e9]
     path = written(tmp_path, base_params(f_osc={band: line for band in range(16)}))
     with pytest.raises(ModelError, match="divider_input_range"):
         model_sim.run(executable, path, "coldstart", n=8, stop_us=2, expect_nolock=1)
