@@ -45,8 +45,8 @@ Cw6 y 0 {0.5f*wire_scale}
 * The dividers reach their cycle within three clocks of the operating point, so four input
 * periods are waited, and each run is long enough for a count one too long to read as 0.
 * The largest step is 1/250 of an input period, but never less than 2 ps.
-* 8 GHz lies above the fastest band at every corner and crossing, even with vc at the supply,
-* so one top frequency serves them all.
+* 8 GHz lies above the fastest band at every corner and crossing, so one top frequency
+* serves them all.
 foreach f 800 8000
   foreach r 3 4 5
     let fv = $f*1e6

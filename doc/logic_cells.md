@@ -83,7 +83,7 @@ Each bench drives its clocks from a pulse source with 20 ps edges through two be
 
 | Bench | Drive | Load | Runs |
 |---|---|---|---|
-| benches/div.sp | pulse at 0.8, 1.5, 2.0, 2.5 and 4.0 GHz through two inverters into div345 clk | div345 into div2, div2 into xor_pd b, 1 fF for the controller, xor_pd into 100 kΩ and 1 pF | every ratio at 0.8 and 4.0 GHz, then N = 6, 8 and 10 at lock |
+| benches/div.sp | pulse at 0.8, 1.5, 2.0, 2.5 and 8.0 GHz through two inverters into div345 clk | div345 into div2, div2 into xor_pd b, 1 fF for the controller, xor_pd into 100 kΩ and 1 pF | every ratio at 0.8 and 8.0 GHz, then N = 6, 8 and 10 at lock |
 | benches/xor_pd.sp | 250 MHz reference and divided clock, each through two inverters, b lagging a by 45°, 90° and 135° | 100 kΩ into 1 pF, started at VDD·φ/π | mean of y over four reference periods |
 | benches/clk_buf.sp | NAND2 latch (3 P, 6 N per gate) set and reset by quarter-period low pulses half a period apart, 1 fF on q and qb | 20 fF | 2.0 and 2.5 GHz |
 
@@ -121,7 +121,7 @@ All figures are from the schematic. They were made by `signoff sim signoff/jinre
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | div3_ok, div4_ok, div5_ok at 800 MHz | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
-| div3_ok, div4_ok, div5_ok at 4000 MHz | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+| div3_ok, div4_ok, div5_ok at 8000 MHz | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
 | div2_duty_pct at N = 6, 8, 10 (%) | 50.09, 50.09, 50.09 | 50.07, 50.08, 50.07 | 50.13, 50.13, 50.13 |
 | div_power_uw at N = 8, div345 and div2 (µW) | 7.13 | 5.89 | 9.27 |
 | xor_mean_v at 45°, 90°, 135° (V) | 0.1757, 0.3510, 0.5265 | 0.1660, 0.3326, 0.4998 | 0.1851, 0.3693, 0.5531 |
@@ -135,7 +135,7 @@ All figures are from the schematic. They were made by `signoff sim signoff/jinre
 | latch_q_rise_ps (bench latch) | 19.6 | 30.2 | 13.4 |
 | clk_buf_power_uw at 2.0, 2.5 GHz | 33.3, 41.7 | 28.9, 36.2 | 39.4, 49.3 |
 
-The latch_q figures describe the bench's own latch and show what the buffer removes. Its edges at ss_hot (30 ps) are slower than the 15 to 25 ps expected of the oscillator's latch, which makes the test harder, not easier.
+The 8000 MHz row comes from the runs on commit e5fcbcc in the next section. The 4000 MHz point that it replaced also gave 1, 1, 1 at every corner. The latch_q figures describe the bench's own latch and show what the buffer removes. Its edges at ss_hot (30 ps) are slower than the 15 to 25 ps expected of the oscillator's latch, which makes the test harder, not easier.
 
 ## Other conditions
 
@@ -152,6 +152,40 @@ Each bench was also run once, outside CI, at two crossings of the specification'
 | clk_buf_rise_ps, clk_buf_fall_ps | 20.1, 14.8 | 16.3, 12.2 | 17.5, 12.9 |
 
 No mismatch run was made on these blocks.
+
+## Top of the input range
+
+While the loop is closed, a reference beyond the bands' reach pulls vc toward a rail, and the oscillator can run in band 0 above the divider's earlier test point of 4.0 GHz before the lock check drops the loop. The search itself holds vc at the taps from 0.3 to 0.7 VDD. The div bench therefore tests the three ratios at 8.0 GHz, which lies above the fastest band at every corner and crossing, and above band 0 with vc at VDD wherever that was run. One frequency serves every corner, so the deck needs no corner table.
+
+| Corner | Fastest band at vc = 0.7 VDD (GHz) | Band 0 at vc = VDD (GHz) | div345 at 8.0 GHz |
+|---|---|---|---|
+| tt | 5.05 | 5.28 | divides |
+| ss_hot | 3.61 | 3.73 | divides |
+| ff_cold | 7.45 | 7.86 | divides |
+| ss_cold | 3.38 | not run | divides |
+| ff_hot | 7.16 | 7.35 | divides |
+| ss_hot_rc_low | 5.68 | 5.79 | divides |
+| ff_cold_rc_high | 4.28 | not run | divides |
+
+The first column is f_high_ghz of `signoff sim CONFIG osc --corner CORNER` on commit 9d39db8 (signoff/jinrel.toml for the three corners, signoff/crossings.toml for ff_hot and ss_hot_rc_low), and for ss_cold and ff_cold_rc_high that of the CI run of commit f0ebbe3, all schematic. The second comes from a scratch copy of the osc bench's deck for band 0 with vc at VDD and div2 added behind div345, on the circuits of commit 9d39db8 (schematic, not kept in the project). In those scratch runs the oscillator latch clocked div345 at each ratio, and after the first period of each, every div345 period held exactly 3, 4 or 5 oscillator periods and every div2 period twice that, over at least seven div345 periods at all five corners. The same deck with vc at 0.7 VDD at ff_cold (7.45 GHz) gave the same result.
+
+The osc bench does not cover this. It clocks div345 from the latch at every band and tap, but only at ratio 4 and only as a load. It records q, the ramps and the supply current, and each run is only as long as the frequency measurement needs (1.76 ns in band 0, about 4.6 oscillator periods in the other bands).
+
+The last column is divN_ok of `signoff sim CONFIG div --corner CORNER` on commit e5fcbcc, the bench with 8.0 GHz in place of 4.0 GHz (schematic). Every divN_ok at 800 and 8000 MHz was 1 at all seven corners. The lock-ratio runs did not change, and at the four corners that both tables hold their duty and power equal those of the earlier runs above to the printed digits.
+
+| Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|---|---|
+| div2_duty_pct_n8 (%) | 50.094 | 50.075 | 50.130 | 50.081 | 50.144 | 50.075 | 50.130 |
+| div_power_uw_n8 (µW) | 7.1319 | 5.894 | 9.2657 | 5.5179 | 7.6853 | 5.894 | 9.2657 |
+| CPU time (s) | 46.5 | 48.3 | 46.1 | 47.9 | 51.7 | 51.0 | 46.3 |
+
+The CPU time is the user and system time of `signoff sim`, one run at a time. On the same machine the bench of commit 9d39db8, at 0.8 and 4.0 GHz, took 52.7 s at tt, and a scratch copy at 0.8, 4.0 and 8.0 GHz took 61.9 s. The 4.0 GHz point was dropped because it is neither an end of the range nor a lock ratio, and the lock-ratio runs already clock the dividers at 1.5, 2.0 and 2.5 GHz.
+
+Scratch copies of the deck at other frequencies give the margin. div345 divided correctly up to 9 GHz at ss_hot and counted 6 in place of 5 at 10 GHz. It was correct at 10 GHz at tt, 11 GHz at ff_hot, 9 GHz at ss_cold and 14 GHz at ff_cold, the highest tried at each. No change to the divider was needed.
+
+In every ratio check the measured output periods alternate about N input periods by 0.5 to 0.75 ps. At any one corner this changes little with the input frequency (0.45 to 14 GHz were run), and a 1 ps step at ff_hot and 8.0 GHz moved it by less than 0.002 ps. A scratch copy at tt and 8.0 GHz without div2 and xor_pd gave no alternation (below 0.001 %), so it comes from div2, whose clock input loads d345 differently in its two states. At 8.0 GHz this uses 0.60 % of the 1 % allowed at ff_hot, the worst corner.
+
+The bottom of the range is tested at 0.8 GHz, while the slowest band reaches 0.584 GHz at ss_hot in the osc run above and 0.487 GHz at ss_cold in the CI run of commit f0ebbe3. Scratch copies of the deck divided correctly at 0.55 GHz at ss_hot, 0.45 GHz at ss_cold and 0.75 GHz at tt, but the bench's lower frequency was not changed.
 
 ## Design failures met
 

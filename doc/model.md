@@ -97,7 +97,7 @@ Every assertion prints a line that starts with `assertion NAME failed` and gives
 | lock_point_outside_middle | jinrel_model | while locked, the mean vc over a reference period lies outside 0.4 to 0.6 VDD, which is 72° to 108° (once for each lock, counted apart) |
 | band_order | jinrel_model | a band step of the search is not 4, then 2, then 1, followed by at most two steps of 1 for the nearest-of-two choice. A new search starts at band 8, and the check rests while BAND_OVR bit 4 is set |
 | locked_with_ref_absent | jinrel_model | locked and ref_absent are high together |
-| divider_input_range | jinrel_model | a band and level held by the search give a table frequency at that tap outside 0.8 to 4.0 GHz (the message names the band, the level and the frequency) |
+| divider_input_range | jinrel_model | a band and level held by the search give a table frequency at that tap outside 0.8 to 8.0 GHz, the range over which the div bench tests div345 (the message names the band, the level and the frequency) |
 | therm_not_thermometer | jinrel_core_model | therm is not a thermometer code |
 | div_ratio_illegal | jinrel_core_model | s0 and s1 are both high |
 
@@ -151,7 +151,7 @@ benches/model_sim.py raises `ModelError` with a message that names the file, lin
 | test_coldstart_locks_at_every_n | N = 6, 8 and 10 lock within 4 µs, with no slip, a lock phase within 1° of 180·vc_lock/VDD and an end phase within 0.2° of 180·vc_end/VDD |
 | test_coldstart_places_the_closing_phase | with close_phase_deg = 150 the first sampled phase after hold falls is 150° within 3° |
 | test_lock_point_outside_the_middle_is_counted_apart | identical bands with 2.0 GHz at 0.27 V lock in band 15 near 69° and count one lock_point_outside_middle without failing the run |
-| test_divider_range_assertion | bands at 4.4 GHz at the middle tap fail divider_input_range |
+| test_divider_range_assertion | bands at 8.8 GHz at the middle tap fail divider_input_range |
 | test_output_parsing, test_coldstart_output_needs_lock_figures, test_read_edges_rejects_garbled | garbled, missing and repeated figures, a missing end line, a failed assertion, slips and bad edge files raise |
 | test_run_and_build_failures, test_build_reports_a_compile_error | a missing executable, a missing required plusarg, a plusarg with a unit, a run without lock, Verilator missing from the PATH and a source that does not compile raise |
 | test_filter_from_netlist, test_filter_from_netlist_failures | the loop_filter of a typed netlist with a continuation line gives R1 = 120 kΩ, R2 = 15.6 kΩ, C = 12 pF and C3 = 0.8 pF at res_scale 1.2 and cap_scale 0.8; a missing subcircuit, a missing element, an unknown parameter, a misplaced element, a missing file and an unset corner raise |
