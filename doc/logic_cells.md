@@ -183,7 +183,7 @@ The CPU time is the user and system time of `signoff sim`, one run at a time. On
 
 Scratch copies of the deck at other frequencies give the margin. div345 divided correctly up to 9 GHz at ss_hot and counted 6 in place of 5 at 10 GHz. It was correct at 10 GHz at tt, 11 GHz at ff_hot, 9 GHz at ss_cold and 14 GHz at ff_cold, the highest tried at each. No change to the divider was needed.
 
-In every ratio check the measured output periods alternate about N input periods by 0.5 to 0.75 ps. At any one corner this changes little with the input frequency (0.45 to 14 GHz were run), and a 1 ps step at ff_hot and 8.0 GHz moved it by less than 0.002 ps. A scratch copy at tt and 8.0 GHz without div2 and xor_pd gave no alternation (below 0.001 %), so it comes from div2, whose clock input loads d345 differently in its two states. At 8.0 GHz this uses 0.60 % of the 1 % allowed at ff_hot, the worst corner.
+In every ratio check the measured output periods alternate about N input periods by 0.5 to 0.75 ps. At any one corner this changes little with the input frequency (0.45 to 14 GHz were run), and a 1 ps step at ff_hot and 8.0 GHz moved it by less than 0.01 ps. A scratch copy at tt and 8.0 GHz without div2 and xor_pd gave no alternation (below 0.001 %), so it comes from div2, whose clock input loads d345 differently in its two states. At 8.0 GHz this uses 0.60 % of the 1 % allowed at ff_hot, the worst corner.
 
 The bottom of the range is tested at 0.8 GHz, while the slowest band reaches 0.584 GHz at ss_hot in the osc run above and 0.487 GHz at ss_cold in the CI run of commit f0ebbe3. Scratch copies of the deck divided correctly at 0.55 GHz at ss_hot, 0.45 GHz at ss_cold and 0.75 GHz at tt, but the bench's lower frequency was not changed.
 
