@@ -44,10 +44,11 @@ Cw6 y 0 {0.5f*wire_scale}
 * ratio check over four output periods, 1 % of an input period allowed on each
 * The dividers reach their cycle within three clocks of the operating point, so four input
 * periods are waited, and each run is long enough for a count one too long to read as 0.
-* The largest step is 1/250 of an input period, but never less than 2 ps.
-* 8 GHz lies above the fastest band at every corner and crossing, so one top frequency
-* serves them all.
-foreach f 800 8000
+* The largest step is 1/250 of an input period, but never less than 2 ps or more than 5 ps,
+* because longer steps stop on the driver's edges with 'timestep too small'.
+* 8 GHz lies above the fastest band at every corner and crossing, and 0.45 GHz below the
+* slowest, so one pair of frequencies serves them all.
+foreach f 450 8000
   foreach r 3 4 5
     let fv = $f*1e6
     let s0 = $r eq 4
@@ -62,6 +63,9 @@ foreach f 800 8000
     let tmax = 2e-12
     if tin/250 gt tmax
       let tmax = tin/250
+    end
+    if tmax gt 5e-12
+      let tmax = 5e-12
     end
     tran 1p $&tstop 0 $&tmax
     let half = 0.5*v(vdd)[0]

@@ -68,7 +68,7 @@ module logic_tb;
     if (count_model_assertions)
       check("model_assertions", assertions == 0, $sformatf("%0d failed", assertions));
     else
-      $display("note %s model assertions %0d, not counted because the case drives the core past its divider range",
+      $display("note %s model assertions %0d, not counted because the case does not lock to a 250 MHz reference",
                label, assertions);
     $display("note %s lock point outside the middle half %0d times", label, dut.outside_middle);
     $display("case %s passed %0d failed %0d", label, passed, failed);

@@ -19,7 +19,7 @@ module jinrel_model #(
   output real        f_osc
 );
 
-  localparam real DIVIDER_LOW = 0.8e9;
+  localparam real DIVIDER_LOW = 0.45e9;
   localparam real DIVIDER_HIGH = 8.0e9;
 
   logic [15:1] therm;
@@ -155,7 +155,7 @@ module jinrel_model #(
       frequency = core.band_present[band_held] ? core.frequency(band_held, core.hold_level[level]) : 0.0;
       assert (frequency >= DIVIDER_LOW && frequency <= DIVIDER_HIGH) else begin
         assert_failures++;
-        $display("assertion divider_input_range failed at %0.3f ns: band %0d level %0d gives %.3f GHz, outside 0.8 to 8.0 GHz",
+        $display("assertion divider_input_range failed at %0.3f ns: band %0d level %0d gives %.3f GHz, outside 0.45 to 8.0 GHz",
                  $realtime, band_held, level, frequency * 1e-9);
       end
     end

@@ -179,7 +179,7 @@ Every case runs on each of the three parameter sets. Lock times are from the ris
 | restart | lock, a CTRL write with no change, then a restart | no drop on the unchanged write, START and locked low after the restart, restart reads back 0, relock within 4 µs |
 | nsel_change | lock at N = 8, nsel = 3 written, then nsel = 2 | no drop on the reserved value, locked drops, relock within 4 µs, clk_out at 10 times the reference |
 
-Each case also counts the model's own assertions (cycle slip while locked, lock point outside the control window, band order, divider input range, locked with ref_absent) as one check. The four range cases drive the oscillator to the ends of the bands' reach on purpose, where the slow ones can leave the divider's tested range of 0.8 to 8.0 GHz, so there the count is printed as a note and not checked. In `signoff sim signoff/jinrel.toml logic --corner tt` at commit e5fcbcc (model) the fast cases noted 0 assertions in every set, and the slow cases 5 at ss_hot and 0 elsewhere, all of them divider_input_range below 0.8 GHz. With the earlier upper end of 4.0 GHz the fast cases had noted 2 to 7. The model's count of lock points outside the middle half of the window is printed as a note in every case.
+Each case also counts the model's own assertions (cycle slip while locked, lock point outside the control window, band order, divider input range, locked with ref_absent) as one check. The range cases and the cases that can't lock are meant to leave the control window, so there the count is printed as a note and not checked. In `signoff sim signoff/jinrel.toml logic` at the commit that widened the divider range to 0.45 to 8.0 GHz (model) every range case noted 0 assertions in every set. With the earlier range of 0.8 to 4.0 GHz the fast cases had noted 2 to 7 divider assertions and the slow ones at ss_hot 5. The model's count of lock points outside the middle half of the window is printed as a note in every case.
 
 ### Results
 

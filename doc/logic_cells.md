@@ -45,7 +45,7 @@ Every state outside these cycles falls into them within three clocks, so the cou
 
 ## div2
 
-A single TSPC flop whose first stage takes its own output p toggles at every rising edge of clk. The output p rises one stage later than it falls, because a rising p waits for the second stage to discharge. The output buffer compensates with a 2-fin pull-down on pn and a 3-fin pull-up on out. A keeper holds p through the low phase of clk, which is 3.75 ns at the slowest input (0.8 GHz divided by 5).
+A single TSPC flop whose first stage takes its own output p toggles at every rising edge of clk. The output p rises one stage later than it falls, because a rising p waits for the second stage to discharge. The output buffer compensates with a 2-fin pull-down on pn and a 3-fin pull-up on out. A keeper holds p through the low phase of clk, which is 6.7 ns at the slowest tested input (0.45 GHz divided by 5).
 
 | Devices | Size (nfin) | Reason |
 |---|---|---|
@@ -83,7 +83,7 @@ Each bench drives its clocks from a pulse source with 20 ps edges through two be
 
 | Bench | Drive | Load | Runs |
 |---|---|---|---|
-| benches/div.sp | pulse at 0.8, 1.5, 2.0, 2.5 and 8.0 GHz through two inverters into div345 clk | div345 into div2, div2 into xor_pd b, 1 fF for the controller, xor_pd into 100 kΩ and 1 pF | every ratio at 0.8 and 8.0 GHz, then N = 6, 8 and 10 at lock |
+| benches/div.sp | pulse at 0.45, 1.5, 2.0, 2.5 and 8.0 GHz through two inverters into div345 clk | div345 into div2, div2 into xor_pd b, 1 fF for the controller, xor_pd into 100 kΩ and 1 pF | every ratio at 0.45 and 8.0 GHz, then N = 6, 8 and 10 at lock |
 | benches/xor_pd.sp | 250 MHz reference and divided clock, each through two inverters, b lagging a by 45°, 90° and 135° | 100 kΩ into 1 pF, started at VDD·φ/π | mean of y over four reference periods |
 | benches/clk_buf.sp | NAND2 latch (3 P, 6 N per gate) set and reset by quarter-period low pulses half a period apart, 1 fF on q and qb | 20 fF | 2.0 and 2.5 GHz |
 
@@ -96,7 +96,7 @@ The div bench's nine transients are kept short, since CI runs the bench at seven
 | wait before the first measured edge | 4 input periods | the dividers reach their cycle within three clocks of the operating point |
 | length of a ratio check | the wait and 5N + 6 input periods | five output edges of a count one too long (N + 1) still fit, so such a count reads as 0 |
 | length of a lock-ratio run | the wait and 4N + 2 input periods | two rising edges of the divided clock |
-| largest step | 1/250 of the input period, but at least 2 ps | 5 ps at 0.8 GHz and 2.67 ps at 1.5 GHz, where 2 ps gave more than 400 steps a period |
+| largest step | 1/250 of the input period, but at least 2 ps and at most 5 ps | 2.67 ps at 1.5 GHz, where 2 ps gave more than 400 steps a period. Scratch runs at 0.1 GHz, with 40 ps steps, stopped with 'timestep too small' on the driver's edges. |
 
 Up to commit 1d55709 every run waited 20 input periods, lasted 7N + 2 more and used a 2 ps step. Scratch copies of the deck at tt that print the error of each measured output period gave ±0.05 % of an input period at 0.8 GHz (5 ps step) and ±0.23 % at 4.0 GHz (2 ps step), alternating from one period to the next, with waits of 20 and 8 input periods alike, against the 1 % allowed. The old 2 ps step at 0.8 GHz was not run with those prints.
 
@@ -120,7 +120,8 @@ All figures are from the schematic. They were made by `signoff sim signoff/jinre
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| div3_ok, div4_ok, div5_ok at 800 MHz | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+| div3_ok, div4_ok, div5_ok at 800 MHz (before the low end moved) | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+| div3_ok, div4_ok, div5_ok at 450 MHz | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
 | div3_ok, div4_ok, div5_ok at 8000 MHz | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
 | div2_duty_pct at N = 6, 8, 10 (%) | 50.09, 50.09, 50.09 | 50.07, 50.08, 50.07 | 50.13, 50.13, 50.13 |
 | div_power_uw at N = 8, div345 and div2 (µW) | 7.13 | 5.89 | 9.27 |
@@ -185,7 +186,7 @@ Scratch copies of the deck at other frequencies give the margin. div345 divided 
 
 In every ratio check the measured output periods alternate about N input periods by 0.5 to 0.75 ps. At any one corner this changes little with the input frequency (0.45 to 14 GHz were run), and a 1 ps step at ff_hot and 8.0 GHz moved it by less than 0.01 ps. A scratch copy at tt and 8.0 GHz without div2 and xor_pd gave no alternation (below 0.001 %), so it comes from div2, whose clock input loads d345 differently in its two states. At 8.0 GHz this uses 0.60 % of the 1 % allowed at ff_hot, the worst corner.
 
-The bottom of the range is tested at 0.8 GHz, while the slowest band reaches 0.584 GHz at ss_hot in the osc run above and 0.487 GHz at ss_cold in the CI run of commit f0ebbe3. Scratch copies of the deck divided correctly at 0.55 GHz at ss_hot, 0.45 GHz at ss_cold and 0.75 GHz at tt, but the bench's lower frequency was not changed.
+The bottom of the range was tested at 0.8 GHz, while the slowest band reaches 0.584 GHz at ss_hot in the osc run above and 0.487 GHz at ss_cold in the CI run of commit f0ebbe3. Scratch copies of the deck divided correctly at 0.55 GHz at ss_hot, 0.45 GHz at ss_cold and 0.75 GHz at tt, and at 0.2 GHz at tt, ss_hot and ff_cold with the step held at 5 ps. The bench now tests 0.45 GHz, below the slowest band at every corner and crossing, and the model's divider range assertion reads 0.45 to 8.0 GHz. In `signoff sim CONFIG div --corner CORNER` with signoff/jinrel.toml at tt, ss_hot and ff_cold and signoff/crossings.toml at ss_cold (schematic, the commit that moved the low end) every divN_ok was 1, and each run took 60 to 62 CPU seconds against about 47 s with 0.8 GHz, because a 0.45 GHz run needs more steps.
 
 ## Design failures met
 

@@ -97,7 +97,7 @@ Every assertion prints a line that starts with `assertion NAME failed` and gives
 | lock_point_outside_middle | jinrel_model | while locked, the mean vc over a reference period lies outside 0.4 to 0.6 VDD, which is 72° to 108° (once for each lock, counted apart) |
 | band_order | jinrel_model | a band step of the search is not 4, then 2, then 1, followed by at most two steps of 1 for the nearest-of-two choice. A new search starts at band 8, and the check rests while BAND_OVR bit 4 is set |
 | locked_with_ref_absent | jinrel_model | locked and ref_absent are high together |
-| divider_input_range | jinrel_model | a band and level held by the search give a table frequency at that tap outside 0.8 to 8.0 GHz, the range over which the div bench tests div345 (the message names the band, the level and the frequency) |
+| divider_input_range | jinrel_model | a band and level held by the search give a table frequency at that tap outside 0.45 to 8.0 GHz, the range over which the div bench tests div345 (the message names the band, the level and the frequency) |
 | therm_not_thermometer | jinrel_core_model | therm is not a thermometer code |
 | div_ratio_illegal | jinrel_core_model | s0 and s1 are both high |
 
