@@ -479,6 +479,15 @@ def kick_plan(first_edge, period, windows):
     return plan
 
 
+def on_step_grid(plan, step=STEP_PS * 1e-12):
+    # every kick corner is a breakpoint, after which ngspice restarts its step sequence, so
+    # kicks at arbitrary times put each window's edges on a time grid of its own. Kicks at
+    # whole maximum steps from zero keep one grid for the whole run.
+    if not (math.isfinite(step) and step > 0):
+        raise JitterError(f"step must be positive, got {step!r}")
+    return [(name, phase, charge, round(time / step) * step) for name, phase, charge, time in plan]
+
+
 def _kick_sources(plan):
     lines = []
     for name, (node, _, _) in NODES.items():
@@ -487,7 +496,7 @@ def _kick_sources(plan):
             if kicked != name or charge == 0:
                 continue
             peak = charge / KICK_WIDTH
-            points += [f"{time - KICK_WIDTH:.6e} 0", f"{time:.6e} {peak:.6e}", f"{time + KICK_WIDTH:.6e} 0"]
+            points += [f"{time - KICK_WIDTH:.9e} 0", f"{time:.9e} {peak:.6e}", f"{time + KICK_WIDTH:.9e} 0"]
         lines.append(f"Ikick_{name} 0 {node} pwl({' '.join(points)})")
     return "\n".join(lines) + "\n"
 
@@ -885,7 +894,7 @@ def sensitivities(setup, band, vc):
     settled = rises[rises >= (SETTLE_CYCLES + REFERENCE_CYCLES + 0.5) * period]
     if len(settled) == 0:
         raise JitterError("the reference run ends before the oscillator has settled")
-    plan = kick_plan(settled[0], period, windows)
+    plan = on_step_grid(kick_plan(settled[0], period, windows))
     stop = plan[-1][3] + 2.5 * period
     kicked = _transient(setup, "kicked", body + _kick_sources(plan), stop, ["v(q)"])
     kick_rises, kick_falls = _edges(kicked, vdd)

@@ -461,3 +461,33 @@ def test_held_deck_gives_the_current_and_noise_of_a_held_node(plain_setup):
     boltzmann = 1.380649e-23
     assert current == pytest.approx((0.7 - 0.2) / 2e3 - 0.2 / 2e3, rel=1e-6)
     assert density == pytest.approx(np.full(len(frequency), 4 * boltzmann * 300.15 / 1e3), rel=1e-3)
+
+
+def test_kicks_on_the_step_grid():
+    period = 500.118e-12
+    plan = jitter.kick_plan(37.3e-12, period, [(0.36, 0.57), (0.86, 1.03)])
+    snapped = jitter.on_step_grid(plan, 2.5e-12)
+    steps = np.array([slot[3] for slot in snapped]) / 2.5e-12
+    assert steps == pytest.approx(np.round(steps), abs=1e-6)
+    moved = np.array([b[3] - a[3] for a, b in zip(plan, snapped)])
+    assert np.all(np.abs(moved) <= 1.25e-12 + 1e-18) and np.ptp(moved) > 1e-12
+    assert [slot[:3] for slot in snapped] == [slot[:3] for slot in plan]
+    assert np.diff(steps).min() >= 1.7 * period / 2.5e-12 - 1
+
+
+def test_kick_corners_fall_on_the_step_grid():
+    plan = jitter.on_step_grid([("blank", 0.5, 0.0, 11.23e-9), ("isrc", 0.2, 3.6e-15, 161.11873e-9),
+                                ("ra", 0.7, -3.6e-15, 162.0e-9)], 2.5e-12)
+    text = jitter._kick_sources(plan)
+    corners = [float(word) for line in text.splitlines() for word in line.split("(")[1].split()[2::2]]
+    assert len(corners) == 6
+    assert np.array(corners) / 0.5e-12 == pytest.approx(np.round(np.array(corners) / 0.5e-12), abs=1e-6)
+    # 161.11873 ns is 64447.49 steps, so the kick peaks at 161.1175 ns
+    assert "Ikick_isrc 0 isrc pwl(0 0 1.611165000e-07 0 1.611175000e-07 3.600000e-03 1.611185000e-07 0)" in text
+
+
+def test_step_grid_needs_a_positive_step():
+    with pytest.raises(JitterError):
+        jitter.on_step_grid([("isrc", 0.2, 3.6e-15, 1e-9)], 0.0)
+    with pytest.raises(JitterError):
+        jitter.on_step_grid([("isrc", 0.2, 3.6e-15, 1e-9)], float("nan"))
