@@ -17,6 +17,9 @@ BAND_STOP = 100e6
 TABLE_OFFSETS = (1e6, 2e6, 5e6, 10e6, 20e6, 50e6, 100e6)
 
 STEP_PS = 2.5
+# the kicked run's edge times carry a numerical floor that falls five to ten times from
+# 2.5 to 1.6 ps, which the small comparator kicks need
+KICK_STEP_PS = 1.6
 SETTLE_CYCLES = 10
 REFERENCE_CYCLES = 8
 DIVIDER_CYCLES = 2
@@ -356,7 +359,7 @@ Rpd pd 0 1g
 """
 
 
-def _transient(setup, name, body, stop, saves):
+def _transient(setup, name, body, stop, saves, step_ps=STEP_PS):
     folder = Path(setup["work"])
     data = folder / f"{name}.dat"
     if data.exists():
@@ -366,7 +369,7 @@ def _transient(setup, name, body, stop, saves):
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 1p {stop * 1e9:.4f}n 0 {STEP_PS}p uic
+tran 1p {stop * 1e9:.4f}n 0 {step_ps}p uic
 wrdata {data.name} {' '.join(saves)}
 echo jitter_run_complete
 .endc
@@ -479,7 +482,7 @@ def kick_plan(first_edge, period, windows):
     return plan
 
 
-def on_step_grid(plan, step=STEP_PS * 1e-12):
+def on_step_grid(plan, step):
     # every kick corner is a breakpoint, after which ngspice restarts its step sequence, so
     # kicks at arbitrary times put each window's edges on a time grid of its own. Kicks at
     # whole maximum steps from zero keep one grid for the whole run.
@@ -894,9 +897,9 @@ def sensitivities(setup, band, vc):
     settled = rises[rises >= (SETTLE_CYCLES + REFERENCE_CYCLES + 0.5) * period]
     if len(settled) == 0:
         raise JitterError("the reference run ends before the oscillator has settled")
-    plan = on_step_grid(kick_plan(settled[0], period, windows))
+    plan = on_step_grid(kick_plan(settled[0], period, windows), KICK_STEP_PS * 1e-12)
     stop = plan[-1][3] + 2.5 * period
-    kicked = _transient(setup, "kicked", body + _kick_sources(plan), stop, ["v(q)"])
+    kicked = _transient(setup, "kicked", body + _kick_sources(plan), stop, ["v(q)"], KICK_STEP_PS)
     kick_rises, kick_falls = _edges(kicked, vdd)
     kick_period = _settled_period(kick_rises, plan[0][3], REFERENCE_CYCLES)
 
