@@ -16,10 +16,10 @@ BAND_START = 1e6
 BAND_STOP = 100e6
 TABLE_OFFSETS = (1e6, 2e6, 5e6, 10e6, 20e6, 50e6, 100e6)
 
-STEP_PS = 2.5
 # the kicked run's edge times carry a numerical floor that falls five to ten times from
 # 2.5 to 1.6 ps, which the small comparator kicks need
-KICK_STEP_PS = 1.6
+STEP_PS = 1.6
+PHASE_DRIFT = 0.1
 SETTLE_CYCLES = 10
 REFERENCE_CYCLES = 8
 DIVIDER_CYCLES = 2
@@ -359,7 +359,7 @@ Rpd pd 0 1g
 """
 
 
-def _transient(setup, name, body, stop, saves, step_ps=STEP_PS):
+def _transient(setup, name, body, stop, saves):
     folder = Path(setup["work"])
     data = folder / f"{name}.dat"
     if data.exists():
@@ -369,7 +369,7 @@ def _transient(setup, name, body, stop, saves, step_ps=STEP_PS):
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 1p {stop * 1e9:.4f}n 0 {step_ps}p uic
+tran 1p {stop * 1e9:.4f}n 0 {STEP_PS}p uic
 wrdata {data.name} {' '.join(saves)}
 echo jitter_run_complete
 .endc
@@ -489,6 +489,18 @@ def on_step_grid(plan, step):
     if not (math.isfinite(step) and step > 0):
         raise JitterError(f"step must be positive, got {step!r}")
     return [(name, phase, charge, round(time / step) * step) for name, phase, charge, time in plan]
+
+
+def check_drift(period, kick_period, span, limit=PHASE_DRIFT):
+    # The kicks are placed with the reference run's period, so a kicked run whose period
+    # differs, for example through another time step, slides them out of the comparator windows.
+    if not all(math.isfinite(value) and value > 0 for value in (period, kick_period, span)):
+        raise JitterError(f"periods and span must be positive, got {period!r}, {kick_period!r}, {span!r}")
+    drift = span / period * abs(kick_period - period) / period
+    if drift > limit:
+        raise JitterError(f"the kicked run's period of {kick_period * 1e12:.3f} ps against the reference's"
+                          f" {period * 1e12:.3f} ps moves the last kicks by {drift:.3f} of a period, above {limit:g}")
+    return drift
 
 
 def _kick_sources(plan):
@@ -897,11 +909,12 @@ def sensitivities(setup, band, vc):
     settled = rises[rises >= (SETTLE_CYCLES + REFERENCE_CYCLES + 0.5) * period]
     if len(settled) == 0:
         raise JitterError("the reference run ends before the oscillator has settled")
-    plan = on_step_grid(kick_plan(settled[0], period, windows), KICK_STEP_PS * 1e-12)
+    plan = on_step_grid(kick_plan(settled[0], period, windows), STEP_PS * 1e-12)
     stop = plan[-1][3] + 2.5 * period
-    kicked = _transient(setup, "kicked", body + _kick_sources(plan), stop, ["v(q)"], KICK_STEP_PS)
+    kicked = _transient(setup, "kicked", body + _kick_sources(plan), stop, ["v(q)"])
     kick_rises, kick_falls = _edges(kicked, vdd)
     kick_period = _settled_period(kick_rises, plan[0][3], REFERENCE_CYCLES)
+    check_drift(period, kick_period, plan[-1][3] - plan[0][3])
 
     times = np.array([slot[3] for slot in plan])
     phases, shifts = edge_shifts(kick_rises, kick_falls, times, kick_period)

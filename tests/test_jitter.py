@@ -491,3 +491,16 @@ def test_step_grid_needs_a_positive_step():
         jitter.on_step_grid([("isrc", 0.2, 3.6e-15, 1e-9)], 0.0)
     with pytest.raises(JitterError):
         jitter.on_step_grid([("isrc", 0.2, 3.6e-15, 1e-9)], float("nan"))
+
+
+def test_kick_phase_drift_between_the_runs():
+    # 320 periods at 0.1 ps apart move the last kicks by 32 ps, 0.064 of a period
+    assert jitter.check_drift(500e-12, 500.1e-12, 160e-9) == pytest.approx(0.064, rel=1e-3)
+    assert jitter.check_drift(500.1e-12, 500e-12, 160e-9) == pytest.approx(0.064, rel=1e-3)
+    with pytest.raises(JitterError, match="0.160 of a period"):
+        jitter.check_drift(500e-12, 500.25e-12, 160e-9)
+    with pytest.raises(JitterError, match="0.160 of a period"):
+        jitter.check_drift(500.25e-12, 500e-12, 160e-9)
+    for bad in ((0.0, 500e-12, 160e-9), (500e-12, float("nan"), 160e-9), (500e-12, 500e-12, -1e-9)):
+        with pytest.raises(JitterError):
+            jitter.check_drift(*bad)
