@@ -16,8 +16,8 @@ BAND_START = 1e6
 BAND_STOP = 100e6
 TABLE_OFFSETS = (1e6, 2e6, 5e6, 10e6, 20e6, 50e6, 100e6)
 
-# the kicked run's edge times carry a numerical floor that falls five to ten times from
-# 2.5 to 1.6 ps, which the small comparator kicks need
+# the kicked run's numerical floor falls five to ten times from 2.5 to 1.6 ps, and the
+# reference run must share the step, since it sets the kicks' spacing
 STEP_PS = 1.6
 PHASE_DRIFT = 0.1
 SETTLE_CYCLES = 10
@@ -492,8 +492,8 @@ def on_step_grid(plan, step):
 
 
 def check_drift(period, kick_period, span, limit=PHASE_DRIFT):
-    # The kicks are placed with the reference run's period, so a kicked run whose period
-    # differs, for example through another time step, slides them out of the comparator windows.
+    # the kicks are placed with the reference run's period, so a kicked run whose period
+    # differs, for example through another time step, slides them out of the comparator windows
     if not all(math.isfinite(value) and value > 0 for value in (period, kick_period, span)):
         raise JitterError(f"periods and span must be positive, got {period!r}, {kick_period!r}, {span!r}")
     drift = span / period * abs(kick_period - period) / period

@@ -32,10 +32,10 @@ tests/test_loop_response.py checks a first-order loop (C and C3 near zero) again
 
 ## Oscillator sensitivity
 
-The oscillator testbench is that of the osc bench: cgm_bias and vi_conv drive relax_osc, and clk_buf on q and qb drives 20 fF. vc is a DC source at the level that gives 2.0 GHz in the chosen band. Both transients start from zero under `uic` with the latch set and both ramps empty, and use trap with a 2.5 ps maximum step (200 steps a cycle).
+The oscillator testbench is that of the osc bench: cgm_bias and vi_conv drive relax_osc, and clk_buf on q and qb drives 20 fF. vc is a DC source at the level that gives 2.0 GHz in the chosen band. Both transients start from zero under `uic` with the latch set and both ramps empty, and use trap with a 1.6 ps maximum step (about 312 steps a cycle).
 
 1. Reference run. div345 is clocked from q with s0 high and s1 low. The oscillator settles for 10 cycles and is counted for 8. The run goes on for two reference periods with div2 and xor_pd added behind div345, for the divider and buffer estimate below. It gives the period, the windows of the two comparator decisions and the node voltages of the last whole cycle.
-2. Kicked run. The same deck without the divider chain, with a current source on each kicked node that injects triangular pulses of 2 ps base. The first kick comes after 18.5 periods. There are 20 kicks at each of the seven nodes below, and one slot in eight carries no kick. Kicks are placed 1.7 to 2.7 periods apart, so that every kick has its own window of edges, and their signs alternate to keep the accumulated phase small. Each node's phases are taken in the order that brings the next phase soonest after 1.7 periods, which gives a mean spacing of 1.9 periods.
+2. Kicked run. The same deck without the divider chain, with a current source on each kicked node that injects triangular pulses of 2 ps base. The first kick comes after 18.5 periods, and every kick's peak is rounded to a whole number of 1.6 ps steps from the start of the run. There are 20 kicks at each of the seven nodes below, and one slot in eight carries no kick. Kicks are placed 1.7 to 2.7 periods apart, so that every kick has its own window of edges, and their signs alternate to keep the accumulated phase small. Each node's phases are taken in the order that brings the next phase soonest after 1.7 periods, which gives a mean spacing of 1.9 periods.
 
 For each kick the shift is measured on the rising or falling edges of q, whichever kind has its first edge at least one period after the kick soonest. It is the time from the last edge of that kind at least 0.1 period before the kick to that first edge, less the whole periods between them. The period keeps creeping by a few femtoseconds a cycle, so a cubic in time fitted to the empty slots is subtracted from every shift. The sensitivity h is the shift divided by the kick's charge, in s/C, and a positive h means that injected charge delays the edges. The phase of a kick is its time after the last rising edge of q, as a fraction of the period.
 
@@ -48,15 +48,37 @@ For each kick the shift is measured on the rising or falling edges of q, whichev
 | latch output | q | 2.4 | 8 in each comparator window, 4 outside them |
 | comparator bias | vbn | 0.3 | as q |
 
-The charges of isrc, ra, a1 and vbn are six times those used before the oscillator was scaled, and those of a2, rn and q 24 times, so that the largest shift of every node is 0.5 to 5 ps. The empty slots scatter about their cubic by 0.02 to 0.1 ps rms. This floor is numerical. With the step held at 2.5 ps, the computed period of the unkicked oscillator follows a pattern of about ±0.07 ps that repeats every 10 to 11 cycles, the same with linear, quadratic or cubic crossings, so it comes from the solution and not from the edge measurement. The floor adds its square to every shift, so the run fails unless the scatter of the empty slots is below half the rms shift of every node's kicks, which bounds the overstatement of any node's mean h² at 25 %. The summary line gives the largest ratio and its node. The ratio moves a good deal with small changes of the runs. In scratch calls of the estimate's sensitivity step at ff_cold in band 12, vc = 0.4024 V gave 0.35 (comp_a2), the same with a reference run of 12 ns instead of 17.75 ns gave 0.49 (comp_a2), and vc = 0.4030 V with the shorter run gave 0.28 (comp_a1), while the model bench at ff_cold on commit 3a03c7c (vc = 0.4030 V, reference run of 17.75 ns) gave 0.37 (comp_a2). The reference run was therefore left at its length. With reltol = 1e-4 in both transients the ratio was 0.28 and the scatter 0.089 ps against 0.105 ps, at about 19 % more CPU time, but the rms sensitivity of comp_a2 doubled and those of comp_a1 and vbn fell by 15 to 17 %, so the estimate itself would move, and that setting was not taken up.
+The charges of isrc, ra, a1 and vbn are six times those used before the oscillator was scaled, and those of a2, rn and q 24 times, so that the largest shift of every node is 0.5 to 5 ps. The empty slots scatter about their cubic by a numerical floor, which is explained under Numerical floor below. The floor adds its square to every shift, so the run fails unless the scatter of the empty slots is below half the rms shift of every node's kicks, which bounds the overstatement of any node's mean h² at 25 %. The summary line gives the largest ratio and its node.
 
 Comparator b, rb and qb are not kicked. Each is taken to be its partner (comparator a, ra or q) half a period later, so each pair's power is twice that of the kicked member. When both were kicked, on the oscillator before the scale, the rms sensitivities of the two ramps differed by under 1 % at tt and ss_hot. Those of q and qb differed more (1700 and 1750 s/C rms, −430 and −50 s/C mean at tt), and the latch is one of the smallest terms.
 
 The kicked run leaves out div345. Its clock input moved the settled period at tt by 0.045 ps (499.757 against 499.712 ps over the same cycles), about 0.01 %, and it took some 40 % of the run's CPU time (33.6 against 20.6 s for the first 40 ns).
 
+### Numerical floor
+
+The floor comes from the time steps and not from the edge measurement. Before the first kick the run's time points lie on one grid of 2.5 ps steps. The computed period then changes by about 1 fs from cycle to cycle at ff_cold, and at tt it follows a pattern of about ±0.09 ps that repeats every six cycles as the edges move against that grid (kicked run of `signoff sim signoff/jinrel.toml model --corner tt` on commit 9d39db8). Every corner of a kick's pulse is a breakpoint, after which ngspice cuts the step and builds it up again, so each kick moved the grid by an arbitrary fraction of a step. A kicked run with every charge scaled by 10⁻⁶ showed what that alone does. At ff_cold (band 12, vc = 0.4030 V, 2.5 ps step) its empty slots scattered by 0.080 ps rms, as in the normal run, while its kicked slots, which had nothing to measure, scattered by 0.12 to 0.13 ps rms about the same baseline. The empty slots hold no breakpoint, so the check could not see the larger part of this error. With every kick rounded to a whole number of steps the grid stayed the same through the run, and the same scaled-down run gave 0.014 ps for the empty slots and 0.02 to 0.10 ps for the kicked ones. With the real charges some floor was left (0.07 to 0.10 ps), and it fell steeply with the step, so it is numerical as well. Both transients therefore use a 1.6 ps step, and the kicks are rounded to it.
+
+Three changes were tried in scratch calls of the estimate's sensitivity step (reference and kicked runs) at ff_cold in band 12, on commit 9d39db8 with each change patched in, at vc = 0.4024, 0.4030 and 0.4036 V, which lie within 0.6 mV of the model bench's lock point. The CPU time is that of the two ngspice runs. The first row is the estimate as it stood.
+
+| Change | Step (ps) | vc (V) | Empty-slot scatter (ps rms) | Largest ratio | CPU (s) |
+|---|---|---|---|---|---|
+| none | 2.5 | 0.4024, 0.4030, 0.4036 | 0.086, 0.082, 0.099 | 0.35 (a2), 0.23 (a1), 0.33 (a1) | 99 to 100 |
+| 1. charges of a1, a2, rn, q and vbn doubled | 2.5 | 0.4030 | 0.072 | 0.11 (a1) | 99 |
+| 2. kicks on whole steps | 2.5 | 0.4024, 0.4030 | 0.096, 0.072 | 0.44 (a2), 0.22 (a1) | 100, 99 |
+| 2 with the charges of 1 | 2.5 | 0.4024, 0.4030 | 0.118, 0.072 | 0.42 (a2), 0.12 (a2) | 104, 106 |
+| 3. kicks on whole steps | 2.0 | 0.4024, 0.4030, 0.4036 | 0.044, 0.042, 0.033 | 0.13 (a1), 0.27 (a2), 0.13 (a2) | 121 to 138 |
+| 3. kicks on whole steps | 1.6 | 0.4024, 0.4030, 0.4036 | 0.009, 0.016, 0.032 | 0.05 (a2), 0.05 (a2), 0.10 (a1) | 157 to 171 |
+| 3. kicks on whole steps, for comparison | 1.25 | 0.4024 | 0.011 | 0.04 (a2) | 190 |
+
+The larger charges lowered the ratios but were not linear. Doubled, they moved the rms sensitivities of a1 and vbn by −1 and −4 %, and those of q, rn and a2 by +29, +36 and +37 %, so the larger kicks were not taken up. The rounding alone did not lower the ratio with the real charges, and even with both changes a2 stayed at 0.42. The ratio of a2 is the least steady because its sensitivity is a single narrow peak near its own crossing (phase 0.477), which the kicks, 5.4 ps apart in the window, catch in one or two samples. Its rms sensitivity came out anywhere from 79 to 333 s/C in the runs of this table that kept its charge. At a 2.0 ps step the ratio of a2 still reached 0.27 at vc = 0.4030 V, where its rms sensitivity was 119 s/C. At 1.6 ps the largest ratio was 0.10 or less at all three points. The 1.6 ps calls at 0.4024 and 0.4036 V were made on commit 8734cf4 itself, and the one at 0.4024 V gave the same figures as its patched run. Two earlier calls at 2.0 ps, whose kicks a scratch script had rounded to 2.5 ps by mistake, are left out of the table. The 2.0 ps calls at 0.4030 and 0.4036 V and the calls on commit 8734cf4 ran on a more heavily loaded machine, which added about 10 % to their CPU time (171 against 158 s for the same call at 0.4024 V).
+
+The finer step brings the sensitivities close to those of a 1.25 ps step. At vc = 0.4024 V, with kicks on whole steps, the rms sensitivities at 1.6 ps against 1.25 ps were 495 and 496 s/C (isrc), 373 and 368 (ra), 2553 and 2752 (a1), 522 and 553 (rn), 180 and 182 (q) and 2452 and 2550 (vbn). The 2.5 ps step without rounding had given 484, 366, 3097, 481, 192 and 2636. The sensitivity of a2 moves with the sampling of its peak as described above.
+
+Both runs must use the same step, because the kicks are placed with the reference run's period and the step moves the computed period. The estimate fails when the difference between the two periods would move the last kick by more than 0.1 of a period. With one step for both runs it moved them by 0.024 to 0.034 of a period in the model bench runs of Results.
+
 ### Run time
 
-The kicked run takes most of an estimate's CPU time, and the following choices bring it to about 90 s a corner on a lightly loaded machine.
+The kicked run takes most of an estimate's CPU time. The following choices brought the estimate to about 100 s a corner at a 2.5 ps step, and the 1.6 ps step raised that to 154 to 165 s (see Results).
 
 | Choice | Effect |
 |---|---|
@@ -65,7 +87,7 @@ The kicked run takes most of an estimate's CPU time, and the following choices b
 | kicks start after 18.5 periods instead of after the end of the reference run | about 10 ns less simulated time |
 | div345 is left out of the kicked run | about 40 % less CPU time per ns |
 
-The kicked run now covers about 162 ns instead of 234 ns. The step stays at 2.5 ps. A 4 ps step saved a third of the CPU time but made the settled period jump by up to 0.6 ps within a few cycles, which is larger than several nodes' shifts.
+The kicked run now covers about 162 ns instead of 234 ns. A 4 ps step saved a third of the CPU time but made the settled period jump by up to 0.6 ps within a few cycles, which is larger than several nodes' shifts.
 
 ## Noise sources
 
@@ -118,7 +140,7 @@ The sensitivities are taken only at 2.0 GHz. At the other N the oscillator's pha
 
 The divider and buffer terms come from .noise at the bias point of each node on the edge's path, with every node of the block held at its value at the moment that node crosses VDD/2 in the reference run. The node is treated as swinging with the held current I for VDD/slew seconds, so a white current density S at 1 GHz gives an edge variance of (S/2)·(VDD/slew)/I². The path is clkn, ck, b1, q1, q1n and out of div345 (rising edges), b, p, pn and out of div2 (both edges), and qbn, z, s1, s2, s3 and out of clk_buf (both edges). The model is crude where a node is fought over, as z is in clk_buf, where it overstates the noise.
 
-tests/test_jitter.py checks a flat white source against the hand formula (−84.95 dBc/Hz at 1 MHz for h = 4000 s/C, S = 10⁻²² A²/Hz and f0 = 2 GHz, and 6.334 ps from 1 to 100 MHz), the same source against a seeded random walk of the edge time, which shows the factor of 2 between the one-sided density and the diffusion, noise present for half the cycle, flicker through a one-sided h and through an h of zero mean, the shifts and phases recovered from synthetic edge times with a known sensitivity and with a known sign, the baseline recovered under a drift, the integration limits, the shaping by the |1 − H|² of a first-order loop against its closed-form integral, a resistor divider's .noise and held current through the deck writers, the kick plan's spacing, signs and empty slots, the edge variance and its integral, and missing or garbled ngspice output, bad setups and bad loops, which must fail. The operating-point checks are tested on the false solution that ngspice printed for the unscaled vi_conv at tt (which must fail), a sound one, each kind of bad value, a held node below ground, a missing or garbled listing and a deck whose free node sits at 2 V. The converter's family rule is tested with the flat 3.6 nA/√Hz point at each end of the list and with one point far below the rest, and the blank-scatter rule with unequal nodes in both orders.
+tests/test_jitter.py checks a flat white source against the hand formula (−84.95 dBc/Hz at 1 MHz for h = 4000 s/C, S = 10⁻²² A²/Hz and f0 = 2 GHz, and 6.334 ps from 1 to 100 MHz), the same source against a seeded random walk of the edge time, which shows the factor of 2 between the one-sided density and the diffusion, noise present for half the cycle, flicker through a one-sided h and through an h of zero mean, the shifts and phases recovered from synthetic edge times with a known sensitivity and with a known sign, the baseline recovered under a drift, the integration limits, the shaping by the |1 − H|² of a first-order loop against its closed-form integral, a resistor divider's .noise and held current through the deck writers, the kick plan's spacing, signs and empty slots, kick times rounded to whole steps and the pulse corners written on them, the drift that a difference between the two runs' periods gives the kicks (in both orders), the edge variance and its integral, and missing or garbled ngspice output, bad setups and bad loops, which must fail. The operating-point checks are tested on the false solution that ngspice printed for the unscaled vi_conv at tt (which must fail), a sound one, each kind of bad value, a held node below ground, a missing or garbled listing and a deck whose free node sits at 2 V. The converter's family rule is tested with the flat 3.6 nA/√Hz point at each end of the list and with one point far below the rest, and the blank-scatter rule with unequal nodes in both orders.
 
 ## Checks against transients
 
@@ -154,60 +176,72 @@ The printed summary holds no `name = value` pair, so sign-off reads no figure fr
 
 ## Results
 
-These figures are estimates from schematic simulations. Each column comes from `signoff sim signoff/jinrel.toml model --corner C --out build/model_C` on commit 572dcb4, which calls `estimate` with the band and vc of the N = 8 lock point and the measured loop of each N. The same command on commit ba96225 (`--out build/final_C`), whose changes do not alter a result when every operating point is sound, gave the same rj_ps and loop figures at all three corners. The CPU time of the estimate is the model bench's own count at the end of the estimate less that at its start. It depends on the machine's load, and the table gives the first run and then the second, during which the block measurements of the same bench also took 22 to 48 % longer.
+These figures are estimates from schematic simulations. Each column comes from `signoff sim signoff/jinrel.toml model --corner C` on commit 8734cf4, which calls `estimate` with the band and vc of the N = 8 lock point and the measured loop of each N. The CPU time of the estimate is the model bench's own count at the end of the estimate less that at the end of the cold starts. It depends on the machine's load, which was heavier during the ss_hot and ff_cold runs (their block measurements took 150 and 141 s against 133 s at tt).
 
 | Corner | Band | vc (V) | Oscillator (GHz) | Empty-slot scatter (ps rms) | Largest ratio to a node's rms shift | CPU of the estimate (s) | CPU of the bench (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 8 | 0.352 | 2.0011 | 0.079 | 0.18 (a1) | 111, 134 | 368, 485 |
-| ss_hot | 5 | 0.287 | 1.9974 | 0.024 | 0.09 (vbn) | 111, 131 | 348, 482 |
-| ff_cold | 12 | 0.402 | 1.9986 | 0.102 | 0.33 (q) | 114, 121 | 361, 417 |
+| tt | 8 | 0.3524 | 2.0024 | 0.015 | 0.04 (a1) | 154 | 312 |
+| ss_hot | 5 | 0.2867 | 1.9980 | 0.023 | 0.08 (vbn) | 158 | 334 |
+| ff_cold | 12 | 0.4030 | 2.0008 | 0.018 | 0.06 (a1) | 165 | 339 |
 
-Phase noise at the output (dBc/Hz at 1 and 10 MHz) and integrated jitter from 1 to 100 MHz (ps rms) at N = 10, the worst N at every corner:
+Phase noise at the output (dBc/Hz at 1 and 10 MHz) and integrated jitter from 1 to 100 MHz (ps rms) at each corner's worst N, which is 6 at tt and 10 at ss_hot and ff_cold:
 
 | Source | tt 1 MHz | tt 10 MHz | tt ps | ss_hot 1 MHz | ss_hot 10 MHz | ss_hot ps | ff_cold 1 MHz | ff_cold 10 MHz | ff_cold ps |
 |---|---|---|---|---|---|---|---|---|---|
-| converter and mirror | −104.6 | −107.9 | 1.88 | −101.0 | −106.3 | 2.44 | −108.5 | −110.0 | 1.46 |
-| ramps | −115.3 | −117.9 | 0.59 | −111.7 | −116.2 | 0.77 | −125.8 | −127.4 | 0.20 |
-| comparators | −106.8 | −109.2 | 1.58 | −100.9 | −105.5 | 2.66 | −108.4 | −108.8 | 1.67 |
-| latch | −122.4 | −126.0 | 0.24 | −115.9 | −121.7 | 0.42 | −135.8 | −136.6 | 0.07 |
-| bias | −116.2 | −119.0 | 0.52 | −119.6 | −124.7 | 0.29 | −120.3 | −121.0 | 0.41 |
-| filter | −109.2 | −113.3 | 1.03 | −105.7 | −113.1 | 1.28 | −113.3 | −115.1 | 0.80 |
-| detector | −130.0 | −136.1 | 0.08 | −126.2 | −134.6 | 0.11 | −133.3 | −138.5 | 0.06 |
-| dividers | −123.8 | −129.8 | 0.16 | −118.5 | −127.0 | 0.26 | −128.5 | −133.6 | 0.10 |
-| output buffer | −137.2 | −137.2 | 0.12 | −135.5 | −135.5 | 0.15 | −138.2 | −138.2 | 0.11 |
-| total | −101.3 | −104.4 | 2.80 | −97.0 | −102.2 | 3.95 | −104.6 | −105.6 | 2.41 |
+| converter and mirror | −109.1 | −112.4 | 1.85 | −101.0 | −106.3 | 2.44 | −108.7 | −110.2 | 1.43 |
+| ramps | −121.3 | −123.9 | 0.49 | −111.7 | −116.2 | 0.77 | −122.9 | −123.6 | 0.30 |
+| comparators | −111.8 | −114.3 | 1.47 | −101.0 | −105.6 | 2.62 | −111.5 | −112.2 | 1.12 |
+| latch | −127.5 | −131.2 | 0.21 | −115.7 | −121.4 | 0.43 | −131.5 | −133.1 | 0.10 |
+| bias | −120.5 | −123.2 | 0.53 | −119.4 | −124.5 | 0.30 | −118.0 | −118.7 | 0.53 |
+| filter | −113.6 | −117.8 | 1.03 | −105.7 | −113.1 | 1.28 | −113.3 | −115.0 | 0.80 |
+| detector | −134.4 | −140.5 | 0.08 | −126.2 | −134.6 | 0.11 | −133.3 | −138.5 | 0.06 |
+| dividers | −128.2 | −134.2 | 0.16 | −118.5 | −126.9 | 0.27 | −128.5 | −133.7 | 0.10 |
+| output buffer | −139.2 | −139.2 | 0.16 | −135.6 | −135.6 | 0.15 | −137.7 | −137.7 | 0.12 |
+| total | −106.0 | −109.2 | 2.70 | −97.0 | −102.3 | 3.93 | −105.6 | −106.9 | 2.09 |
 
-The worst N gives 2.80 ps at tt, 3.95 ps at ss_hot and 2.41 ps at ff_cold, within the specification's limit of 5 ps at every corner and within its stretch goal of 4 ps, narrowly at ss_hot. N = 6 and 8 lie within 0.03 ps of N = 10. The converter with its mirror and the comparators dominate at every corner, followed by the filter.
+The worst N gives 2.70 ps at tt, 3.93 ps at ss_hot and 2.09 ps at ff_cold, within the specification's limit of 5 ps at every corner and within its stretch goal of 4 ps, narrowly at ss_hot. The other N lie within 0.04 ps of the worst. The converter with its mirror and the comparators dominate at every corner, followed by the filter.
 
 The same runs give the loop figures below (model with parameters measured on the schematic).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| rj_ps | 2.796 | 3.952 | 2.409 |
-| bw_min_mhz | 7.937 | 6.836 | 8.359 |
-| bw_max_mhz | 8.032 | 7.073 | 8.908 |
-| peaking_db | 0.979 | 0.885 | 1.223 |
+| rj_ps | 2.701 | 3.929 | 2.090 |
+| bw_min_mhz | 7.944 | 6.832 | 8.379 |
+| bw_max_mhz | 8.035 | 7.079 | 8.889 |
+| peaking_db | 0.979 | 0.886 | 1.222 |
 | lock_time_us | 3.348 | 3.348 | 3.348 |
 
-The sensitivities at tt, as the rms and mean over the cycle and the largest value, show where the noise enters:
+The sensitivities at tt, as the rms and mean over the cycle and the largest magnitude, show where the noise enters:
 
 | Node | rms (s/C) | mean (s/C) | largest (s/C) |
 |---|---|---|---|
-| isrc | 709 | −683 | 909 |
-| ra | 550 | −425 | 1006 |
-| comparator a1 | 1802 | 451 | 9410 |
-| comparator a2 | 187 | −11 | 1530 |
-| comparator output | 308 | 71 | 2034 |
-| q | 242 | −94 | 1004 |
-| vbn | 1817 | −1714 | 3595 |
+| isrc | 700 | −675 | 893 |
+| ra | 544 | −417 | 978 |
+| comparator a1 | 1682 | 449 | 9096 |
+| comparator a2 | 281 | −60 | 1885 |
+| comparator output | 272 | 60 | 1643 |
+| q | 219 | −96 | 1056 |
+| vbn | 1861 | −1750 | 3830 |
 
 These were computed once from the kicked and reference runs of the tt column with the functions of benches/jitter.py. The mean sensitivity of isrc is close to the ramp share over the mirror current, as the period formula predicts.
 
+### Before the rounding and the finer step
+
+The same command on commit 9d39db8, with a 2.5 ps step and kicks at unrounded times, gave the figures below.
+
+| Corner | rj_ps, 9d39db8 | rj_ps, 8734cf4 | Scatter (ps rms), 9d39db8 | Largest ratio, 9d39db8 | CPU of the estimate (s), 9d39db8 | CPU of the bench (s), 9d39db8 |
+|---|---|---|---|---|---|---|
+| tt | 2.827 | 2.701 | 0.082 | 0.18 (a1) | 107 | 267 |
+| ss_hot | 3.868 | 3.929 | 0.030 | 0.11 (vbn) | 101 | 262 |
+| ff_cold | 2.319 | 2.090 | 0.088 | 0.27 (a1) | 102 | 263 |
+
+The finer step costs 47 to 63 s of CPU an estimate, and the loop figures did not change. Only the comparator and latch terms moved by more than 0.05 ps. At ff_cold the comparators fell from 1.44 to 1.12 ps and the latch from 0.28 to 0.10 ps, at tt the comparators fell from 1.68 to 1.47 ps, and at ss_hot the comparators rose from 2.53 to 2.62 ps and the latch from 0.38 to 0.43 ps. At ff_cold the rms sensitivity of a1 fell from 1502 to 1220 s/C, because away from its peak a1's kicks had given ±700 to ±1900 s/C, which at 0.12 fC is the size of the former floor, and now give ±30 to ±330 s/C. The largest values of q lie at its own rising edge, where the kicks sample a steep slope, so its rms sensitivity (274 against 109 s/C) follows the exact phases of those kicks as much as the step.
+
 ### Comparison with the estimate before these changes
 
-The same bench at tt on commit 5c39153, before the changes above, gave 5.25 ps in 227 s of CPU for the estimate (`signoff sim signoff/jinrel.toml model --corner tt --out build/base_tt`, rj_ps = 5.2543). Its comparator, latch and bias terms were 4.63, 0.60 and 0.69 ps, against 1.58, 0.24 and 0.52 ps now, while the converter (1.93 against 1.88 ps), the ramps (0.56 against 0.59 ps) and the loop's own sources agree within 6 %. Those kicks were six times too small for the scaled oscillator, so the numerical floor made up much of their measured mean h² (see the failures below).
+The same bench at tt on commit 5c39153, before the changes above, gave 5.25 ps in 227 s of CPU for the estimate (`signoff sim signoff/jinrel.toml model --corner tt --out build/base_tt`, rj_ps = 5.2543). Its comparator, latch and bias terms were 4.63, 0.60 and 0.69 ps, against 1.58, 0.24 and 0.52 ps on commit 572dcb4, while the converter (1.93 against 1.88 ps), the ramps (0.56 against 0.59 ps) and the loop's own sources agreed within 6 %. Those kicks were six times too small for the scaled oscillator, so the numerical floor made up much of their measured mean h² (see the failures below).
 
-The kicks on a2, rn and q were doubled between two runs of the same command at tt (commits d89b1ad and 572dcb4), and the comparator term moved from 1.595 to 1.585 ps and the latch term from 0.214 to 0.235 ps. A scratch script that called `estimate` at ss_hot, with those charges at a quarter of their final values and the band, vc and loops of the ss_hot column, gave 2.63 ps for the comparators and 0.43 ps for the latch, against 2.66 and 0.42 ps. The kicks are therefore small enough to stay linear to within about 10 % on the latch and 2 % on the comparators.
+The kicks on a2, rn and q were doubled between two runs of the same command at tt (commits d89b1ad and 572dcb4), and the comparator term moved from 1.595 to 1.585 ps and the latch term from 0.214 to 0.235 ps. A scratch script that called `estimate` at ss_hot, with those charges at a quarter of their final values and the band, vc and loops of the ss_hot column, gave 2.63 ps for the comparators and 0.43 ps for the latch, against 2.66 and 0.42 ps. The kicks were therefore taken to stay linear to within about 10 % on the latch and 2 % on the comparators. At ff_cold, doubling them raised the rms sensitivities of q, rn and a2 by 29 to 37 % (see Numerical floor), so there the present charges lie at the upper end of the linear range.
 
 ## What is left out
 
@@ -232,6 +266,10 @@ The kicks on a2, rn and q were doubled between two runs of the same command at t
 
 **False operating points in the converter's noise runs.** The model bench at tt on the unscaled oscillator gave rj_ps = 405 ps, because one of the 20 vi_conv bias points (isrc held at 0.455251 V) returned a flat 3.6 nA/√Hz, about 160 times the others, and made the converter term 394 ps. The cold operating point of that .noise run had converged through dynamic gmin stepping to a false solution, with xconv.pd at −2894 V, xconv.fs at 3.2 MV and −2.9 MA through the holding source, and ngspice printed no warning. Scratch sweeps of the held isrc in 0.5 mV steps, each point a cold operating point, found 3 false points in 321 on the unscaled vi_conv at tt, 5 in 500 at ss_hot and 1 to 2 in 500 on the scaled vi_conv at ss_hot. The converter term of 79 to 86 ps at ss_hot is taken to be the same fault, because that run's .noise output was not kept. With a `.nodeset` from a sound point none of the sweeps gave a false point. Every deck now starts each bias point from such a nodeset and checks each operating point, and the converter's densities must agree within a factor of 4 (see Operating points).
 
-**Blank slots too noisy after the scale.** The kicks kept their charges when the oscillator was scaled by six, so every shift fell by about six while the numerical floor of about 0.1 ps stayed. At ff_cold the blank slots then scattered by 0.120 ps and the run stopped at the fixed limit of 0.12 ps. At tt the run passed with 0.077 ps, but the a1 kicks of 0.02 fC shifted the edges by only about 0.07 ps rms and those of a2 and rn by 0.02 to 0.03 ps, so the floor made up much of their measured mean h², and the comparator term came out at 4.63 ps against 1.58 ps now. The limit is now a fraction of each node's own rms shift. With the charges of a2, rn and q at twelve times their first values, the ff_cold run still stopped at that limit, because the q kicks moved the edges by 0.19 ps rms against a scatter of 0.10 ps, so those three were doubled again.
+**Blank slots too noisy after the scale.** The kicks kept their charges when the oscillator was scaled by six, so every shift fell by about six while the numerical floor of about 0.1 ps stayed. At ff_cold the blank slots then scattered by 0.120 ps and the run stopped at the fixed limit of 0.12 ps. At tt the run passed with 0.077 ps, but the a1 kicks of 0.02 fC shifted the edges by only about 0.07 ps rms and those of a2 and rn by 0.02 to 0.03 ps, so the floor made up much of their measured mean h², and the comparator term came out at 4.63 ps against 1.58 ps once the charges were raised (commit 572dcb4). The limit is now a fraction of each node's own rms shift. With the charges of a2, rn and q at twelve times their first values, the ff_cold run still stopped at that limit, because the q kicks moved the edges by 0.19 ps rms against a scatter of 0.10 ps, so those three were doubled again.
 
 **Held divider node below ground.** The first version of the operating-point check also tested the held nodes, and at ss_hot it rejected the div345 deck because a1y was held at −21 mV, which is its value in the transient at that edge. Held nodes are inputs of the deck, so the check now skips them and widens the range of the free nodes to include their values.
+
+**Thin margin of the floor check at ff_cold.** The empty slots passed the clean circuit at ff_cold with ratios of 0.23 to 0.35 in scratch calls within 0.6 mV of the lock point, and earlier calls had reached 0.49. Most of the floor came from the breakpoints of the kick pulses, which moved the time grid at every kick and shifted the kicked edges by about 0.12 ps rms, more than the 0.08 ps that the empty slots showed. The kicks are now rounded to whole steps and both transients use a 1.6 ps step (see Numerical floor).
+
+**Kicks sliding out of the comparator windows.** The first version of the finer step kept 2.5 ps in the reference run and used 1.6 ps in the kicked run alone. The kicked run's period then came out 0.285 ps shorter at tt (499.395 against 499.680 ps) and 0.248 ps shorter at ss_hot, so the kicks, placed with the reference period, slid by 0.17 and 0.15 of a period over the run. At tt the window kicks of a1 fell at phases 0.45 to 0.65 instead of 0.40 to 0.59, and the comparator term moved from 1.68 to 1.95 ps, the ramps from 0.46 to 0.80 ps and the latch from 0.21 to 0.07 ps (`signoff sim signoff/jinrel.toml model --corner tt` on commit 8cfb6e0 against 9d39db8). Both runs now use the same step, and the estimate fails when the two periods differ enough to move the last kick by more than 0.1 of a period.
