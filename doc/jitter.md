@@ -70,7 +70,9 @@ Three changes were tried in scratch calls of the estimate's sensitivity step (re
 | 3. kicks on whole steps | 1.6 | 0.4024, 0.4030, 0.4036 | 0.009, 0.016, 0.032 | 0.05 (a2), 0.05 (a2), 0.10 (a1) | 157 to 171 |
 | 3. kicks on whole steps, for comparison | 1.25 | 0.4024 | 0.011 | 0.04 (a2) | 190 |
 
-The larger charges lowered the ratios but were not linear. Doubled, they moved the rms sensitivities of a1 and vbn by −1 and −4 %, and those of q, rn and a2 by +29, +36 and +37 %, so the larger kicks were not taken up. The rounding alone did not lower the ratio with the real charges, and even with both changes a2 stayed at 0.42. The ratio of a2 is the least steady because its sensitivity is a single narrow peak near its own crossing (phase 0.477), which the kicks, 5.4 ps apart in the window, catch in one or two samples. Its rms sensitivity came out anywhere from 79 to 333 s/C in the runs of this table that kept its charge. At a 2.0 ps step the ratio of a2 still reached 0.27 at vc = 0.4030 V, where its rms sensitivity was 119 s/C. At 1.6 ps the largest ratio was 0.10 or less at all three points. The 1.6 ps calls at 0.4024 and 0.4036 V were made on commit 8734cf4 itself, and the one at 0.4024 V gave the same figures as its patched run. Two earlier calls at 2.0 ps, whose kicks a scratch script had rounded to 2.5 ps by mistake, are left out of the table. The 2.0 ps calls at 0.4030 and 0.4036 V and the calls on commit 8734cf4 ran on a more heavily loaded machine, which added about 10 % to their CPU time (171 against 158 s for the same call at 0.4024 V).
+The kicks of the 1.25 ps call lay within 0.05 ps of whole steps, because the pulse times were then written with seven digits.
+
+The larger charges lowered the ratios but were not linear. Doubled, they moved the rms sensitivities of a1 and vbn by −1 and −4 %, and those of q, rn and a2 by +29, +36 and +37 %, so the larger kicks were not taken up. The rounding alone did not lower the ratio with the real charges, and even with both changes a2 stayed at 0.42. The ratio of a2 is the least steady because its sensitivity is a single narrow peak near its own crossing (phase 0.477), which the kicks, 5.4 ps apart in the window, catch in one or two samples. Its rms sensitivity came out anywhere from 119 to 333 s/C in the runs of this table that kept its charge. At a 2.0 ps step the ratio of a2 still reached 0.27 at vc = 0.4030 V, where its rms sensitivity was 119 s/C. At 1.6 ps the largest ratio was 0.10 or less at all three points. The 1.6 ps calls at 0.4024 and 0.4036 V were made on commit 8734cf4 itself, and the one at 0.4024 V gave the same figures as its patched run. Two earlier calls at 2.0 ps, whose kicks a scratch script had rounded to 2.5 ps by mistake, are left out of the table. The 2.0 ps calls at 0.4030 and 0.4036 V and the calls on commit 8734cf4 ran on a more heavily loaded machine, which added about 10 % to their CPU time (171 against 158 s for the same call at 0.4024 V).
 
 The finer step brings the sensitivities close to those of a 1.25 ps step. At vc = 0.4024 V, with kicks on whole steps, the rms sensitivities at 1.6 ps against 1.25 ps were 495 and 496 s/C (isrc), 373 and 368 (ra), 2553 and 2752 (a1), 522 and 553 (rn), 180 and 182 (q) and 2452 and 2550 (vbn). The 2.5 ps step without rounding had given 484, 366, 3097, 481, 192 and 2636. The sensitivity of a2 moves with the sampling of its peak as described above.
 

@@ -112,7 +112,7 @@ The bench's CPU time is the sum over the script and every process it starts, as 
 | empty-slot scatter of the estimate (ps rms) | 0.079 | 0.090 | 0.024 | 0.031 | 0.102 | 0.083 |
 | largest ratio of that scatter to a node's rms shift | 0.18 (a1) | 0.19 (a1) | 0.09 (vbn) | 0.11 (vbn) | 0.33 (q) | 0.37 (a2) |
 
-Every band, level and block parameter (pd_high_v, pd_low_v, win_hi_v, win_lo_v, hold_tau_ns, hold_r_ohm, kd_v_per_rad) is the same before and after. The oscillator table moves by up to 0.07 % in any entry (osc bench before and after, same corners), which moves vc_lock by up to 0.6 mV, the lock and settled phases by up to 0.5° and Kv, bandwidth and peaking by up to 0.3 %. The jitter estimate is unchanged, but it moves by up to 2 % with a lock point this close. Its floor ratio at ff_cold went from 0.33 to 0.37 with the 0.6 mV move of vc, and scratch calls of the estimate near that point gave 0.28 to 0.49 (random-jitter reference, section Oscillator sensitivity), so the check's margin is as thin as it was.
+Every band, level and block parameter (pd_high_v, pd_low_v, win_hi_v, win_lo_v, hold_tau_ns, hold_r_ohm, kd_v_per_rad) is the same before and after. The oscillator table moves by up to 0.07 % in any entry (osc bench before and after, same corners), which moves vc_lock by up to 0.6 mV, the lock and settled phases by up to 0.5° and Kv, bandwidth and peaking by up to 0.3 %. The jitter estimate is unchanged, but it moves by up to 2 % with a lock point this close. Its floor ratio at ff_cold went from 0.33 to 0.37 with the 0.6 mV move of vc, and scratch calls of the estimate near that point gave 0.28 to 0.49, so the check's margin was as thin as before. The estimate's kicks now fall on whole steps of a 1.6 ps step, which gave 0.06 at ff_cold and at most 0.10 within 0.6 mV of that lock point, for 47 to 63 s more CPU a corner (random-jitter reference, section Numerical floor).
 
 ## Planted fault
 
