@@ -1,0 +1,5 @@
+set ::clock_tree_built 1
+source $::env(JINREL_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
