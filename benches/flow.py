@@ -4,12 +4,15 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from logic import LogicError, require_tool, run_tool  # noqa: E402
+
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "jinrel_ctrl.sdc"
 REPORT_TCL = ROOT / "flow" / "report.tcl"
@@ -155,26 +158,6 @@ def flow_home():
     return Path(home)
 
 
-def require_tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise FlowError(f"{name} is not on PATH")
-    return path
-
-
-def run_tool(command, log, cwd, env=None):
-    try:
-        with open(log, "w") as handle:
-            result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT, env=env)
-    except OSError as error:
-        raise FlowError(f"cannot run {command[0]}: {error}") from error
-    text = Path(log).read_text(errors="replace")
-    if result.returncode != 0:
-        tail = "\n".join(text.splitlines()[-15:])
-        raise FlowError(f"{Path(command[0]).name} exited with {result.returncode} (see {log})\n{tail}")
-    return text
-
-
 def read_file(path, label):
     if not path.is_file():
         raise FlowError(f"{label}: {path} is missing")
@@ -228,7 +211,7 @@ def main():
             text = report(work, results, "timing", library_files(work, variable), corner)
             slack[corner] = parse_timing(text, f"{corner} corner")
         typical = parse_power(report(work, results, "power", library_files(work, TYPICAL), "typical"))
-    except FlowError as error:
+    except (FlowError, LogicError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 

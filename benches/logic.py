@@ -38,10 +38,10 @@ def require_tool(name):
     return path
 
 
-def run_tool(command, log, cwd):
+def run_tool(command, log, cwd, env=None):
     try:
         with open(log, "w") as handle:
-            result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT)
+            result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT, env=env)
     except OSError as error:
         raise LogicError(f"cannot run {command[0]}: {error}") from error
     text = Path(log).read_text(errors="replace")

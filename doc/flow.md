@@ -1,0 +1,114 @@
+# Controller layout
+
+The controller jinrel_ctrl is synthesised, placed and routed by the stock OpenROAD flow scripts of this machine ($FLOW_HOME, platform asap7) with the kit's RVT standard cells. The project keeps only its own settings, constraints and two Tcl files under flow/. The flow bench, benches/flow.py, runs the whole flow in its run folder and then times the routed layout with extracted parasitics, one cell corner at a time.
+
+| File | Contents |
+|---|---|
+| flow/config.mk | design configuration for the flow's Makefile |
+| flow/jinrel_ctrl.sdc | clocks, port budgets and crossing bounds, in ps and fF |
+| flow/post_cts.tcl | timing repair after the clock tree, with the SDC read again |
+| flow/report.tcl | timing or power report of the routed layout, one corner a session |
+| benches/flow.py | the command bench `flow` of signoff/flow.toml |
+| tests/test_flow.py, tests/cases/flow_* | tests of the bench's parsers and their report excerpts |
+| tests/faults/flow_period.patch | planted fault, the reference period off by ten |
+
+## Flow settings
+
+The RTL is read by Yosys through read_slang (SYNTH_HDL_FRONTEND = slang) and flattened. Synthesis maps to the slow library (CORNER = WC), because the flow's default for ASAP7 is the fast one. Placement, tree and routing repairs see both corners (CORNERS = slow fast, with the platform's WC and BC NLDM libraries).
+
+| Variable | Value | Reason |
+|---|---|---|
+| ABC_AREA | 1 | area mapping, 2860 cells against 2889, and a shorter route |
+| CORE_UTILIZATION | 30 % | a small square core with room for the cell padding |
+| CORE_MARGIN | 2 µm | keeps the cells clear of the pins at the die's edge |
+| PLACE_DENSITY | 0.45 | spreads the cells to ease M1 and M2 |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 1 | one site on each side cut the pin access from 42 to 12 CPU seconds |
+| HOLD_SLACK_MARGIN | 30 ps | the flow's hold repair mixes corners, so it is given margin |
+| SETUP_SLACK_MARGIN | 20 ps | |
+| SKIP_CTS_REPAIR_TIMING | 1 | repair is done by flow/post_cts.tcl instead |
+| POST_CTS_TCL | flow/post_cts.tcl | sets ::clock_tree_built, reads the SDC again, repair_timing_helper, detailed_placement |
+| JINREL_SDC | the SDC's path | the flow unsets SDC_FILE before the tree stage |
+| SKIP_LAST_GASP | 1 | |
+| NUM_CORES | 1 | two threads gave the same layout and no less CPU time |
+
+The flow's power grid (M1, M2, M5 and M6), tap cells, pin placer (M4 and M5) and routing layers (M2 to M7) are left at the platform's defaults.
+
+## Clocks
+
+The reference clock clk_ref has a period of 4000 ps. The divided clock clk_div is constrained at 800 ps, the fastest rate that the search can leave running. The architecture's figure for clk_div (at most 1.5 ns) is exceeded at ff_cold, so the band table sets the period.
+
+The band search holds tap 8 (0.51 VDD) and visits band 8 first, then bands down to 0 or up to 15 in binary steps, and counts band 0 in a fifth step when every count was slow. A reference above what the bands reach therefore drives the search to band 0. The level search then counts at taps 0 and 15 (0.3 and 0.7 VDD) of that band. When the count is still low at tap 15 of band 0, the sequencer stops in FAIL with hold high, so band 0 at 0.7 VDD runs for as long as the fault lasts. The overrides reach the same codes and no faster ones. The fastest entry of the osc bench's band table at ff_cold is band 0 at 0.7 VDD, 7.4515 GHz (`signoff sim signoff/jinrel.toml osc --corner ff_cold` at commit 9d39db8, schematic). Divided by the smallest N, 6, this is 1.242 GHz, a period of 805 ps, which the SDC rounds down to 800 ps.
+
+The table stops at 0.7 VDD. With hold low the loop can pull vc higher, but only while it follows a reference that has left the bands' reach. The window comparator flags it at about 0.75 VDD, and lock is lost at the end of the first 64-cycle window that the flag fills. That excursion is not covered by the constraint. Note also that div345 is tested only to 4.0 GHz (signoff/pending, div_top_band), so at ff_cold the divider rather than the controller may set the real limit.
+
+Both clocks carry 20 ps of setup and 10 ps of hold uncertainty. The SDC sets propagated clocks once the tree is built.
+
+## Port budgets
+
+Every input is driven by BUFx2_ASAP7_75t_R and every output carries 2 fF.
+
+| Ports | Clock | Maximum | Minimum |
+|---|---|---|---|
+| reg_we, reg_addr, reg_wdata (input) | clk_ref | 2000 ps (50 %) | 400 ps (10 %) |
+| reg_rdata (output) | clk_ref | 1000 ps (25 %) | 0 |
+| therm, level, hold, s0, s1, out_of_range (output) | clk_ref | 1000 ps (25 %) | 0 |
+| locked, ref_absent (output) | clk_div | 200 ps (25 %) | 0 |
+| vc_hi, vc_lo, en (input) | clk_ref, and clk_div for en | 0 | 0 |
+
+reg_rdata is combinational from reg_addr, so that path has the 1000 ps left between the two budgets. The zero delays on the asynchronous inputs only give OpenSTA a start point, and the bounds below replace them.
+
+## Crossings
+
+Every crossing and asynchronous input is bounded by a set_max_delay with -ignore_clock_latency, and its hold check is removed with set_false_path -hold. No clock groups are used, so a crossing that the SDC does not name is timed as a synchronous path and shows up. The netlist is flat, so the SDC names leaf pins of the first synchroniser stages (lockdet.gray_sync.meta*/D and so on) and ports.
+
+| From | To | Bound | Why |
+|---|---|---|---|
+| clk_div (Gray count) | lockdet.gray_sync.meta*/D | 800 ps | one clk_div period, so a sample sees at most one changing bit |
+| clk_div (locked, ref_absent) | lockdet.status_sync.meta*/D | 800 ps | level signals into two-flop synchronisers |
+| clk_div (ref_absent) | seq_reset.*/RESETN | 800 ps | asynchronous assertion of the sequencer reset |
+| clk_ref (reference/8 toggle, lock state) | lockdet.div_sync.meta*/D | 4000 ps | one clk_ref period |
+| vc_hi, vc_lo | lockdet.window_sync.meta*/D | 4000 ps | one period of the capturing clock |
+| en | ref_reset, seq_reset and div_reset RESETN pins | 800 ps | reaches reset synchronisers in both domains |
+
+Synthesis merges the top bit of the Gray count with the top bit of the binary count, so gray_sync.meta[11] is fed by lockdet.div_binary[11]. The bound is written from the clock to the first-stage pins, so it covers that flop too.
+
+## Bench
+
+benches/flow.py runs `make finish` of the flow with flow/config.mk, with WORK_HOME in $SIGNOFF_DIR, so nothing is written in the repository or in $FLOW_HOME. It then reads:
+
+- the detailed router's log (5_2_route.log), whose last violation count after `Complete detail routing` must equal the number of entries in its final report (5_route_drc.rpt);
+- one openroad session for each of the slow and fast corners, which loads that corner's libraries alone, the routed database 6_final.odb, the SDC with ::clock_tree_built set, and the OpenRCX parasitics 6_final.spef that the flow wrote. It applies a 5 % derate (early 0.95, late 1.05, on cells and nets), requires check_setup to print nothing and takes the worst setup and hold slack, recovery and the bounds above included;
+- one session at the typical corner for power and area.
+
+The flow's make, each library list (read from the flow's print target) and each session must exit with 0, and each report must contain every line that the parser expects, or the bench stops with a message and exit code 1. It copies 6_final.odb, 6_final.gds and 6_final.def into its run folder.
+
+| Figure | Meaning |
+|---|---|
+| route_violations | the detailed router's violation count on the routed design |
+| slack_slow_ns, slack_fast_ns | worst of setup and hold slack at the slow and fast corner, 5 % derate |
+| cell_count | placed cells without tap and filler cells, ties included |
+| cell_area_um2 | their area |
+| core_area_um2 | the core's area |
+| power_mw | total power at the typical corner in the locked state at 2.0 GHz |
+
+Power is taken with both clocks at 250 MHz, which is the locked state at N = 8 and 2.0 GHz, and with every data input toggling at an activity of 0.1 a cycle, OpenSTA's default, propagated through the logic. In lock the register port is idle and the comparator flags are quiet, so this is an upper estimate of the data power. The clock tree, which is a quarter of the total, does not depend on it.
+
+## Results
+
+The figures come from `signoff sim signoff/jinrel.toml flow` at commit 071169a, a layout figure of the routed design with extracted parasitics and the kit's Liberty.
+
+RESULTS_TABLE
+
+CPU_TEXT
+
+## Planted fault
+
+FAULT_TEXT
+
+## Design failures met
+
+**Asynchronous inputs left unconstrained.** The first SDC bounded vc_hi, vc_lo and en with set_max_delay from the ports alone. OpenSTA starts no path at a port without an input delay, so check_setup reported the two window_sync first stages as unconstrained endpoints. The inputs now have a zero input delay against the clocks they reach, and the bounds replace it.
+
+**Detailed routing over the CPU budget.** The first layout (utilisation 40 %, density 0.60, two threads) took 530 CPU seconds, 337 of them in the detailed router, whose first two iterations cost about two minutes each on ASAP7. A lower density alone moved it little (503 CPU seconds at 30 % and 0.45, and 630 at 50 % and 0.70, both on one thread), and routing only up to M5 made it slower. One site of cell padding cut the pin access, area mapping cut the cell count, and one thread saved the threading overhead. The flow still takes about 7 CPU minutes, above the 6 that the architecture gives it.
+
+The flow's sessions that load both corners print STA-1111 warnings, because the platform's fast libraries have arcs (for example HAxp5 A to SN) that the slow ones lack. The bench's timing sessions load one corner each and are not affected.
