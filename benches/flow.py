@@ -61,11 +61,11 @@ def parse_route_log(text):
 def parse_drc_report(text):
     """Violations listed in the detailed router's final report (empty when clean)."""
     count = 0
-    for number_, line in enumerate(text.splitlines(), start=1):
+    for index, line in enumerate(text.splitlines(), start=1):
         if line.strip().startswith("violation type:"):
             count += 1
         elif line.strip() and count == 0:
-            raise FlowError(f"route report: unexpected line {number_} before any violation: {line!r}")
+            raise FlowError(f"route report: unexpected line {index} before any violation: {line!r}")
     return count
 
 
@@ -191,6 +191,9 @@ def main():
     try:
         work.mkdir(parents=True, exist_ok=True)
         orfs = work / "orfs"
+
+        # make would reuse the steps of an earlier run in the same folder
+        shutil.rmtree(orfs, ignore_errors=True)
         run_tool(make_command(orfs, "finish"), work / "flow.log", work)
         results = orfs / "results" / PLATFORM / DESIGN / "base"
         logs = orfs / "logs" / PLATFORM / DESIGN / "base"

@@ -31,5 +31,4 @@ export POST_CTS_TCL           = $(DESIGN_DIR)/post_cts.tcl
 export JINREL_SDC             = $(SDC_FILE)
 export SKIP_LAST_GASP         = 1
 
-# one thread costs less CPU time than two for the same result
-export NUM_CORES = 1
+export NUM_CORES = 2

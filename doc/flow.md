@@ -29,7 +29,7 @@ The RTL is read by Yosys through read_slang (SYNTH_HDL_FRONTEND = slang) and fla
 | POST_CTS_TCL | flow/post_cts.tcl | sets ::clock_tree_built, reads the SDC again, repair_timing_helper, detailed_placement |
 | JINREL_SDC | the SDC's path | the flow unsets SDC_FILE before the tree stage |
 | SKIP_LAST_GASP | 1 | |
-| NUM_CORES | 1 | two threads gave the same layout and no less CPU time |
+| NUM_CORES | 2 | the same layout and about the same CPU time as one thread, in 40 % less wall time |
 
 The flow's power grid (M1, M2, M5 and M6), tap cells, pin placer (M4 and M5) and routing layers (M2 to M7) are left at the platform's defaults.
 
@@ -95,20 +95,30 @@ Power is taken with both clocks at 250 MHz, which is the locked state at N = 8 a
 
 ## Results
 
-The figures come from `signoff sim signoff/jinrel.toml flow` at commit 071169a, a layout figure of the routed design with extracted parasitics and the kit's Liberty.
+The figures come from `signoff sim signoff/jinrel.toml flow` at commit 646c728, and are layout figures: the routed design with OpenRCX parasitics, timed with the kit's Liberty. Runs at commits 41da2bb (two threads) and 071169a gave the same figures and the same 6_final.def.
 
-RESULTS_TABLE
+| Figure | Value | Row |
+|---|---|---|
+| route_violations | 0 | flow_routing, at most 0, met |
+| slack_slow_ns | 0.0372 ns (setup, hold 0.0636 ns) | flow_slack_slow, at least 0, met |
+| slack_fast_ns | 0.0236 ns (hold, setup 0.4182 ns) | flow_slack_fast, at least 0, met |
+| cell_count | 3234 | |
+| cell_area_um2 | 368.85 µm² | |
+| core_area_um2 | 1142.71 µm² (die 37.9 µm square) | |
+| power_mw | 0.2714 mW (typical corner, both clocks at 250 MHz, input activity 0.1) | |
+
+The worst setup path at the slow corner is the 12-bit clk_div counter into lockdet.div_binary[11], 796 ps of an 800 ps period. The worst hold at the fast corner is a flop-to-flop path of the Gray synchroniser, into lockdet.gray_sync.q[7]. The worst clk_ref setup path, the register read port, has over 600 ps of slack at the slow corner. The power splits into 31 % in the flops, 45 % in the logic and 25 % in the clock tree. Leakage is 0.3 µW.
 
 CPU_TEXT
 
 ## Planted fault
 
-FAULT_TEXT
+tests/faults/flow_period.patch changes the reference period in the SDC from 4000 to 400 ps, the slip of one zero. signoff/flow.toml runs it as fault_flow against the row flow_slack_slow. The bench on a copy of commit 071169a with the patch applied (`signoff sim signoff/jinrel.toml flow` in the copy) gave slack_slow_ns = −1.6368 (setup, the interpolation of the level search into search.tap) and slack_fast_ns = −0.5867, so both slack rows fail, with route_violations = 0. The flow's repair grew the design to 4097 cells. That run took 620 CPU seconds (583 user and 37 sys) beside another flow run.
 
 ## Design failures met
 
 **Asynchronous inputs left unconstrained.** The first SDC bounded vc_hi, vc_lo and en with set_max_delay from the ports alone. OpenSTA starts no path at a port without an input delay, so check_setup reported the two window_sync first stages as unconstrained endpoints. The inputs now have a zero input delay against the clocks they reach, and the bounds replace it.
 
-**Detailed routing over the CPU budget.** The first layout (utilisation 40 %, density 0.60, two threads) took 530 CPU seconds, 337 of them in the detailed router, whose first two iterations cost about two minutes each on ASAP7. A lower density alone moved it little (503 CPU seconds at 30 % and 0.45, and 630 at 50 % and 0.70, both on one thread), and routing only up to M5 made it slower. One site of cell padding cut the pin access, area mapping cut the cell count, and one thread saved the threading overhead. The flow still takes about 7 CPU minutes, above the 6 that the architecture gives it.
+**Detailed routing over the CPU budget.** The first layout (utilisation 40 %, density 0.60, two threads) took 530 CPU seconds, 337 of them in the detailed router, whose first two iterations cost about two minutes each on ASAP7. A lower density alone moved it little (503 CPU seconds at 30 % and 0.45, and 630 at 50 % and 0.70, both on one thread), and routing only up to M5 made it slower. One site of cell padding cut the pin access, and area mapping cut the cell count. The flow still takes about 7 CPU minutes, above the 6 that the architecture gives it.
 
 The flow's sessions that load both corners print STA-1111 warnings, because the platform's fast libraries have arcs (for example HAxp5 A to SN) that the slow ones lack. The bench's timing sessions load one corner each and are not affected.
