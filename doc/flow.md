@@ -23,7 +23,7 @@ The RTL is read by Yosys through read_slang (SYNTH_HDL_FRONTEND = slang) and fla
 | CORE_MARGIN | 2 µm | keeps the cells clear of the pins at the die's edge |
 | PLACE_DENSITY | 0.45 | spreads the cells to ease M1 and M2 |
 | CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 1 | one site on each side cut the pin access from 42 to 12 CPU seconds |
-| HOLD_SLACK_MARGIN | 30 ps | the flow's hold repair mixes corners, so it is given margin |
+| HOLD_SLACK_MARGIN | 30 ps | room for the 5 % derate, which the flow's own repair does not apply |
 | SETUP_SLACK_MARGIN | 20 ps | |
 | SKIP_CTS_REPAIR_TIMING | 1 | repair is done by flow/post_cts.tcl instead |
 | POST_CTS_TCL | flow/post_cts.tcl | sets ::clock_tree_built, reads the SDC again, repair_timing_helper, detailed_placement |
@@ -37,7 +37,7 @@ The flow's power grid (M1, M2, M5 and M6), tap cells, pin placer (M4 and M5) and
 
 The reference clock clk_ref has a period of 4000 ps. The divided clock clk_div is constrained at 800 ps, the fastest rate that the search can leave running. The architecture's figure for clk_div (at most 1.5 ns) is exceeded at ff_cold, so the band table sets the period.
 
-The band search holds tap 8 (0.51 VDD) and visits band 8 first, then bands down to 0 or up to 15 in binary steps, and counts band 0 in a fifth step when every count was slow. A reference above what the bands reach therefore drives the search to band 0. The level search then counts at taps 0 and 15 (0.3 and 0.7 VDD) of that band. When the count is still low at tap 15 of band 0, the sequencer stops in FAIL with hold high, so band 0 at 0.7 VDD runs for as long as the fault lasts. The overrides reach the same codes and no faster ones. The fastest entry of the osc bench's band table at ff_cold is band 0 at 0.7 VDD, 7.4515 GHz (`signoff sim signoff/jinrel.toml osc --corner ff_cold` at commit 9d39db8, schematic). Divided by the smallest N, 6, this is 1.242 GHz, a period of 805 ps, which the SDC rounds down to 800 ps.
+The band search holds tap 8 (0.51 VDD) and visits band 8 first, then bands down to 1 or up to 15 in binary steps, and counts band 0 in a fifth step when every count was slow. A reference above what the bands reach therefore drives the search to band 0. The level search then counts at taps 0 and 15 (0.3 and 0.7 VDD) of that band. When the count is still low at tap 15 of band 0, the sequencer stops in FAIL with hold high, so band 0 at 0.7 VDD runs for as long as the fault lasts. The overrides reach the same codes and no faster ones. The fastest entry of the osc bench's band table at ff_cold is band 0 at 0.7 VDD, 7.4515 GHz (`signoff sim signoff/jinrel.toml osc --corner ff_cold` at commit 9d39db8, schematic). Divided by the smallest N, 6, this is 1.242 GHz, a period of 805 ps, which the SDC rounds down to 800 ps.
 
 The table stops at 0.7 VDD. With hold low the loop can pull vc higher, but only while it follows a reference that has left the bands' reach. The window comparator flags it at about 0.75 VDD, and lock is lost at the end of the first 64-cycle window that the flag fills. That excursion is not covered by the constraint. Note also that div345 is tested only to 4.0 GHz (signoff/pending, div_top_band), so at ff_cold the divider rather than the controller may set the real limit.
 
@@ -95,7 +95,7 @@ Power is taken with both clocks at 250 MHz, which is the locked state at N = 8 a
 
 ## Results
 
-The figures come from `signoff sim signoff/jinrel.toml flow` at commit 646c728, and are layout figures: the routed design with OpenRCX parasitics, timed with the kit's Liberty. Runs at commits 41da2bb (two threads) and 071169a gave the same figures and the same 6_final.def.
+The figures come from `signoff sim signoff/jinrel.toml flow` at commit a5d3a4e, and are layout figures: the routed design with OpenRCX parasitics, timed with the kit's Liberty. Earlier runs at commits 41da2bb (two threads), 071169a and 646c728 (one thread) gave the same figures and the same 6_final.def.
 
 | Figure | Value | Row |
 |---|---|---|
@@ -109,7 +109,7 @@ The figures come from `signoff sim signoff/jinrel.toml flow` at commit 646c728, 
 
 The worst setup path at the slow corner is the 12-bit clk_div counter into lockdet.div_binary[11], 796 ps of an 800 ps period. The worst hold at the fast corner is a flop-to-flop path of the Gray synchroniser, into lockdet.gray_sync.q[7]. The worst clk_ref setup path, the register read port, has over 600 ps of slack at the slow corner. The power splits into 31 % in the flops, 45 % in the logic and 25 % in the clock tree. Leakage is 0.3 µW.
 
-CPU_TEXT
+That run took 501 CPU seconds (456 user and 45 sys, the whole process tree under /usr/bin/time) and 324 s of wall time on two threads. The detailed router took 315 of them, the 18 other steps of the flow 154 (each loads both corners' libraries again), and the bench's three report sessions and the flow's make the remaining 32. Three other runs of the bench on the same layout took 463 to 481 CPU seconds on one or two threads, so the load of the machine moves the figure by up to a tenth. The bench is over the architecture's budget of 6 CPU minutes.
 
 ## Planted fault
 
@@ -119,6 +119,6 @@ tests/faults/flow_period.patch changes the reference period in the SDC from 4000
 
 **Asynchronous inputs left unconstrained.** The first SDC bounded vc_hi, vc_lo and en with set_max_delay from the ports alone. OpenSTA starts no path at a port without an input delay, so check_setup reported the two window_sync first stages as unconstrained endpoints. The inputs now have a zero input delay against the clocks they reach, and the bounds replace it.
 
-**Detailed routing over the CPU budget.** The first layout (utilisation 40 %, density 0.60, two threads) took 530 CPU seconds, 337 of them in the detailed router, whose first two iterations cost about two minutes each on ASAP7. A lower density alone moved it little (503 CPU seconds at 30 % and 0.45, and 630 at 50 % and 0.70, both on one thread), and routing only up to M5 made it slower. One site of cell padding cut the pin access, and area mapping cut the cell count. The flow still takes about 7 CPU minutes, above the 6 that the architecture gives it.
+**Detailed routing over the CPU budget.** The first layout (utilisation 40 %, density 0.60, two threads) took 530 CPU seconds, 337 of them in the detailed router, whose first two iterations cost about two minutes each on ASAP7. A lower density alone moved it little (503 CPU seconds at 30 % and 0.45, and 630 at 50 % and 0.70, both on one thread), and routing only up to M5 made it slower. One site of cell padding cut the pin access, and area mapping cut the cell count. The flow still takes 7 to 8 CPU minutes, above the 6 that the architecture gives it.
 
 The flow's sessions that load both corners print STA-1111 warnings, because the platform's fast libraries have arcs (for example HAxp5 A to SN) that the slow ones lack. The bench's timing sessions load one corner each and are not affected.
