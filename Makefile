@@ -1,7 +1,7 @@
 CONFIG := signoff/jinrel.toml
 CROSSINGS := signoff/crossings.toml
 
-.PHONY: loop test signoff crossings osc model logic wire-report plots results
+.PHONY: loop test signoff crossings osc model logic flow wire-report plots results
 
 # locked loop at the typical corner
 loop:
@@ -15,6 +15,9 @@ model:
 
 logic:
 	signoff sim $(CONFIG) logic --corner tt
+
+flow:
+	signoff sim $(CONFIG) flow
 
 test:
 	python3 -m pytest -q tests

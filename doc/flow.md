@@ -39,7 +39,7 @@ The reference clock clk_ref has a period of 4000 ps. The divided clock clk_div i
 
 The band search holds tap 8 (0.51 VDD) and visits band 8 first, then bands down to 1 or up to 15 in binary steps, and counts band 0 in a fifth step when every count was slow. A reference above what the bands reach therefore drives the search to band 0. The level search then counts at taps 0 and 15 (0.3 and 0.7 VDD) of that band. When the count is still low at tap 15 of band 0, the sequencer stops in FAIL with hold high, so band 0 at 0.7 VDD runs for as long as the fault lasts. The overrides reach the same codes and no faster ones. The fastest entry of the osc bench's band table at ff_cold is band 0 at 0.7 VDD, 7.4515 GHz (`signoff sim signoff/jinrel.toml osc --corner ff_cold` at commit 9d39db8, schematic). Divided by the smallest N, 6, this is 1.242 GHz, a period of 805 ps, which the SDC rounds down to 800 ps.
 
-The table stops at 0.7 VDD. With hold low the loop can pull vc higher, but only while it follows a reference that has left the bands' reach. The window comparator flags it at about 0.75 VDD, and lock is lost at the end of the first 64-cycle window that the flag fills. That excursion is not covered by the constraint. Note also that div345 is tested only to 4.0 GHz (signoff/pending, div_top_band), so at ff_cold the divider rather than the controller may set the real limit.
+The table stops at 0.7 VDD. With hold low the loop can pull vc higher, but only while it follows a reference that has left the bands' reach. The window comparator flags it at about 0.75 VDD, and lock is lost at the end of the first 64-cycle window that the flag fills. That excursion is not covered by the constraint. Scratch runs of the oscillator with its dividers at ff_cold reached 7.86 GHz in band 0 with vc at VDD (doc/logic_cells.md), which would give 763 ps at N = 6. The controller's logic at ff_cold is at the fast corner, where the clk_div paths have over 400 ps of setup slack (run below), so the slow-corner period of 800 ps is the binding one.
 
 Both clocks carry 20 ps of setup and 10 ps of hold uncertainty. The SDC sets propagated clocks once the tree is built.
 
