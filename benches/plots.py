@@ -286,7 +286,9 @@ def layer_properties():
 
 
 def plot_layout(run, out):
-    layouts = sorted(run.work.rglob("6_final.gds")) or sorted(run.work.rglob("6_final.odb"))
+    # the flow bench copies its final layout beside its logs and keeps the flow's own folder too
+    layouts = [run.work / "6_final.gds"] if (run.work / "6_final.gds").is_file() else []
+    layouts = layouts or sorted(run.work.rglob("6_final.gds")) or sorted(run.work.rglob("6_final.odb"))
     if len(layouts) != 1:
         raise PlotError(f"{run.folder}: {len(layouts)} final layouts, one expected")
     if layouts[0].suffix == ".odb":

@@ -164,6 +164,23 @@ def test_layout_needs_klayout_python(tmp_path, monkeypatch):
         plots.plot_layout(run, tmp_path)
 
 
+def test_layout_prefers_the_bench_copy(tmp_path, monkeypatch):
+    folder = tmp_path / "flow_run"
+    work = folder / "spec" / "flow" / "tt"
+    (work / "orfs" / "results").mkdir(parents=True)
+    (work / "orfs" / "results" / "6_final.gds").write_bytes(b"")
+    (work / "6_final.gds").write_bytes(b"")
+    (folder / "commit").write_text("abcdef0\n")
+    run = plots.Run(folder)
+    monkeypatch.delenv("PYTHON_EXE", raising=False)
+    with pytest.raises(PlotError, match="PYTHON_EXE"):
+        plots.plot_layout(run, tmp_path)
+    (work / "6_final.gds").unlink()
+    (work / "orfs" / "6_final.gds").write_bytes(b"")
+    with pytest.raises(PlotError, match="2 final layouts"):
+        plots.plot_layout(run, tmp_path)
+
+
 def bench_run(tmp_path, bench, corner, files):
     folder = tmp_path / f"{bench}_{corner}"
     work = folder / "spec" / bench / corner

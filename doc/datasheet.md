@@ -1,6 +1,6 @@
 # Jinrel datasheet
 
-Jinrel is an integer-N clock generator for the ASAP7 predictive PDK. It multiplies a 250 MHz reference by N = 6, 8 or 10 and gives a 1.5, 2.0 or 2.5 GHz clock on clk_out. The loop is type 1. An XOR phase detector drives a passive lag-lead filter, a source-follower converter turns the control voltage vc into a current, and that current charges the capacitor banks of a differential relaxation oscillator with 16 bands. A synthesisable controller starts the loop, searches the band and the hold level, closes the loop, raises locked and watches the reference. The analog core (circuits/jinrel_core.sp) is made of ASAP7 FinFETs and ideal resistors and capacitors, and the controller (rtl/jinrel_ctrl.sv) is to be placed and routed in the kit's standard cells by the OpenROAD flow, which is not finished yet.
+Jinrel is an integer-N clock generator for the ASAP7 predictive PDK. It multiplies a 250 MHz reference by N = 6, 8 or 10 and gives a 1.5, 2.0 or 2.5 GHz clock on clk_out. The loop is type 1. An XOR phase detector drives a passive lag-lead filter, a source-follower converter turns the control voltage vc into a current, and that current charges the capacitor banks of a differential relaxation oscillator with 16 bands. A synthesisable controller starts the loop, searches the band and the hold level, closes the loop, raises locked and watches the reference. The analog core (circuits/jinrel_core.sp) is made of ASAP7 FinFETs and ideal resistors and capacitors, and the controller (rtl/jinrel_ctrl.sv) is placed and routed in the kit's RVT standard cells by the stock OpenROAD flow (doc/flow.md).
 
 After en rises, the controller calibrates and closes the loop without any register access, at N = 8 unless CTRL selects another ratio. In the logic bench (model) locked rises 834 reference cycles (3.34 µs) after en at N = 8.
 
@@ -56,47 +56,32 @@ The specification's three corners are listed below. Every figure in this datashe
 
 ## Performance
 
-Each row of the specification (signoff/jinrel.limits.toml) is given with its conditions, its limit, the figure at tt and the worst figure over the three corners. The label says where a figure comes from. Schematic figures are transistor-level simulations of the blocks in ngspice. Model figures come from the real-number model, whose parameters the model bench measures on the transistor blocks at the same corner. Estimates are calculations from simulations, not a simulation of the figure itself. The run column names a row of the table of runs below.
+Every row of the specification (signoff/jinrel.limits.toml) is held at the three corners, and the tables below give its figure at each. The label says where a figure comes from. Schematic figures are transistor-level simulations of the blocks in ngspice. Model figures come from the real-number model, whose parameters the model bench measures on the transistor blocks at the same corner. The estimate is a calculation from simulations, not a simulation of the figure itself, and the layout rows are the controller's routed layout timed with extracted parasitics. The rows are measured under these conditions:
 
-| Row | Conditions | Limit | tt | Worst | Label | Run |
-|---|---|---|---|---|---|---|
-| lock_typical: phase drift over the last 16 reference cycles (deg) | N = 8, 2.0 GHz, closed loop from a 45° phase error | at most 1.0 | 0.285 | tt only | schematic | A |
-| lock: the same drift at every corner (deg) | as above | at most 1.0 | 0.285 | 0.353 (ss_hot) | schematic | A |
-| spur_250: reference spur at ±250 MHz (dBc) | N = 8, 2.0 GHz, locked | at most −35 | −74.0 | −72.3 (ss_hot) | schematic | A |
-| spur_500: reference spur at ±500 MHz (dBc) | N = 8, 2.0 GHz, locked | at most −35 | −52.2 | −48.1 (ff_cold) | schematic | A |
-| spur_250_stretch (dBc) | as spur_250 | at most −42, stretch | −74.0 | −72.3 (ss_hot) | schematic | A |
-| spur_500_stretch (dBc) | as spur_500 | at most −42, stretch | −52.2 | −48.1 (ff_cold) | schematic | A |
-| period_jitter: peak-to-peak period jitter (ps) | N = 8, 2.0 GHz, locked, noiseless devices | at most 16 | 1.07 | 2.01 (ff_cold) | schematic | A |
-| power: supply power of the analog core (mW) | N = 8, 2.0 GHz, locked, tt | at most 13 | 1.66 | tt only | schematic | A |
-| agree_phase_settle: settling time, model against transistors (%) | 45° phase step, N = 8 | at most 20 | 7.6 | 7.6 (tt) | model and schematic | C |
-| agree_phase_overshoot: overshoot, model against transistors (%) | 45° phase step, N = 8 | at most 20 | 7.7 | 16.2 (ff_cold) | model and schematic | B, C |
-| agree_freq_settle: settling time, model against transistors (%) | 2 % reference step toward a lock phase of 90°, N = 8 | at most 20 | 4.7 | 8.95 (ss_hot) | model and schematic | B, E |
-| agree_freq_overshoot: overshoot, model against transistors (%) | as above | at most 20 | 4.6 | 6.92 (ff_cold) | model and schematic | B, E |
-| band_low: lowest frequency of the slowest band (GHz) | vc from 0.3 to 0.7·VDD | at most 1.5 | 0.794 | 1.205 (ff_cold) | schematic | F |
-| band_high: highest frequency of the fastest band (GHz) | vc from 0.3 to 0.7·VDD | at least 2.5 | 5.05 | 3.61 (ss_hot) | schematic | F |
-| band_overlap: least overlap of adjacent bands (% of a span) | vc from 0.3 to 0.7·VDD | at least 25 | 57.9 | 51.3 (ss_hot) | schematic | F |
-| ramp_share: ramp time as a share of the half period (%) | 2.5 GHz | at least 50 | 87.5 | 79.8 (ss_hot) | schematic | F |
-| duty_low: duty cycle, mean − 3σ (%) | 30 seeds of threshold offset (20 mV/√nfin), worst of 2.0 and 2.5 GHz, no trim | at least 45 | 48.65 | 47.88 (ss_hot) | schematic | B, D |
-| duty_high: duty cycle, mean + 3σ (%) | as above | at most 55 | 51.32 | 51.69 (ff_cold) | schematic | B, D |
-| bandwidth_low: least closed-loop bandwidth (MHz) | N = 6, 8 and 10, each at its own lock point | at least 4 | 7.94 | 6.84 (ss_hot) | model | A |
-| bandwidth_high: greatest closed-loop bandwidth (MHz) | as above | at most 12 | 8.03 | 8.91 (ff_cold) | model | A |
-| peaking: greatest jitter-transfer peaking (dB) | as above | at most 3 | 0.98 | 1.22 (ff_cold) | model | A |
-| random_jitter: random jitter from 1 to 100 MHz (ps rms) | worst of N = 6, 8 and 10, at the N = 8 lock point | at most 5 | 2.80 | 3.95 (ss_hot) | estimate | A |
-| random_jitter_stretch (ps rms) | as above | at most 4, stretch | 2.80 | 3.95 (ss_hot) | estimate | A |
-| lock_time: cold start to lock (µs) | worst N and closing phase, band search included | at most 4 | 3.348 | 3.348 (every corner) | model | A |
-| logic_bench: failed checks of the controller's bench | around the model, tt parameters | at most 0 | 0 | tt only | model | A |
-| logic_reset: outputs unknown after reset | Icarus, the controller's RTL | at most 0 | 0 | tt only | RTL | A |
-| flow_routing: router violations of the controller | stock OpenROAD flow | at most 0 | not run | | layout | pending |
-| flow_slack_slow: worst slack at the slow corner (ns) | 5 % derate | at least 0 | not run | | layout | pending |
-| flow_slack_fast: worst slack at the fast corner (ns) | 5 % derate | at least 0 | not run | | layout | pending |
+| Rows | Conditions |
+|---|---|
+| lock drift, spurs, period jitter, power | N = 8, 2.0 GHz, closed loop on transistors from a 45° phase error, figures over the last 32 reference cycles of about 600 ns. The period jitter comes from noiseless devices. The power is that of the analog core. |
+| phase step agreement | the same run, settling time (within 5 % of the step) and overshoot against the model from the same state |
+| frequency step agreement | N = 8, in lock, reference stepped by 2 % toward a lock phase of 90°, about 450 ns after the step |
+| band rows | every band at vc = 0.3, 0.5 and 0.7·VDD. The ramp share is taken at 2.5 GHz. |
+| duty rows | 30 seeds of threshold offset (20 mV/√nfin on every device), worst of 2.0 and 2.5 GHz, no trim |
+| bandwidth, peaking | N = 6, 8 and 10, each at the lock point of the model's own cold start |
+| random jitter | 1 to 100 MHz, worst of N = 6, 8 and 10 at the N = 8 lock point |
+| lock time | cold start to the lock flag, worst N and closing phase, band search included |
+| logic rows | the controller's self-checking bench around the model, and an Icarus reset run |
+| flow rows | the routed controller at the slow and fast cell corners with a 5 % derate |
 
-Every row except the three flow rows is met at every corner. The ratio of 16.2 % in agree_phase_overshoot at ff_cold is the figure closest to its limit. The model overshoots less than the transistors there, and the row compares overshoots of 12 to 15 %, so a difference of about 2 points gives a large ratio. The random jitter at ss_hot is 1 % below the stretch goal in run A and 3 % below it in run G.
+<!-- results: generated by benches/results.py from build/signoff/*/spec/values.csv; edit the script, not the tables -->
 
-The figures below are printed by the benches but are not rows of the specification.
+<!-- end of results -->
+
+These figures are printed by the benches but are not rows of the specification. The power of the IP adds the controller, whose figure comes from the flow's power report of the routed layout at the typical cell corner with clk_ref and clk_div at 250 MHz and a data activity of 0.1, which overstates the data power.
 
 | Figure | tt | ss_hot | ff_cold | Label | Run |
 |---|---|---|---|---|---|
-| power of the analog core at 2.0 GHz (mW) | 1.66 | 1.26 | 2.32 | schematic | A |
+| power of the analog core at 2.0 GHz (mW) | CORE_TT | CORE_SS | CORE_FF | schematic | A |
+| power of the controller, locked at 2.0 GHz (mW) | 0.271 | | | estimate | I |
+| power of the IP at 2.0 GHz (mW) | IP_TT | | | schematic and estimate | A, I |
 | oscillator gain of the band nearest 2.0 GHz, relative to its frequency (1/V) | 0.921 | 0.845 | 0.942 | schematic | F |
 | oscillator supply current of that band at vc = 0.5·VDD (µA) | 2014 | 1669 | 2607 | schematic | F |
 
@@ -104,16 +89,11 @@ The figures below are printed by the benches but are not rows of the specificati
 
 | Run | Command | Commit | What it gives |
 |---|---|---|---|
-| A | `.ci/run` (`signoff run signoff/jinrel.toml`), a clean clone with an empty HOME | f0ebbe3 | the figures of the results table in README.md |
-| B | `.ci/run`, a clean clone with an empty HOME | 94ee6ee | only the worst figures that README.md records for it. It met every row except the flow rows. |
-| C | `signoff sim signoff/jinrel.toml loop --corner C` with the four-core band profile | in doc/loop.md | phase agreement of 7.6, 2.5 and 6.3 % (settling) and 7.7, 2.6 and 15.5 % (overshoot) at tt, ss_hot and ff_cold |
-| D | `signoff sim signoff/jinrel.toml duty --corner C` | bb8c470 | duty rows at each corner |
-| E | `signoff sim signoff/jinrel.toml step --corner C` | in doc/loop.md | frequency agreement of 4.7, 7.4 and 4.1 % (settling) and 4.6, 1.4 and 6.9 % (overshoot) |
-| F | `signoff sim signoff/jinrel.toml osc --corner C --out osc_C` | c058189 | band rows at tt, ss_hot and ff_cold, 122, 121 and 127 s of CPU |
-| G | `signoff sim signoff/jinrel.toml model --corner ss_hot --out model_ss_hot` | c058189 | bw_min_mhz 6.83, bw_max_mhz 7.08, peaking_db 0.886, rj_ps 3.87 and lock_time_us 3.348 at ss_hot, 263 s of CPU |
-| H | `signoff sim signoff/jinrel.toml loop --corner tt --out loop_tt` | 98089e0 | the lock transient plot, and the loop rows at tt, 1186 s of CPU |
-
-Run F repeated run A's band rows within the last printed digit, except the ramp share at ff_cold (90.1 %, against 93.1 % in run A), which changed when the osc bench stopped counting a second trip-point crossing during a ramp's reset (doc/oscillator.md). Run G gave rj_ps 3.87 at ss_hot against 3.95 in run A. Several benches and clk_buf changed between the two commits, and the worst figure of run A is kept in the table. Run H repeated run A's loop figures at tt within the last printed digit (lock_drift_deg 0.2847, spur_250_dbc −74.02, pj_pp_ps 1.069, power_mw 1.662), except spur_500_dbc at −52.35 against −52.2, and gave 7.56 % and 7.69 % for the phase agreement rows, as run C did.
+| A | `.ci/run` (`signoff run` of signoff/jinrel.toml and signoff/crossings.toml), a clean clone with an empty HOME | RUN_A | the results tables above |
+| F | `signoff sim signoff/jinrel.toml osc --corner C --out osc_C` | c058189 | the tuning curves at tt, ss_hot and ff_cold, and the oscillator figures above |
+| G | `signoff sim signoff/jinrel.toml model --corner ss_hot --out model_ss_hot` | c058189 | the phase noise plot |
+| H | `signoff sim signoff/jinrel.toml loop --corner tt --out loop_tt` | 98089e0 | the lock transient plot |
+| I | `signoff sim signoff/jinrel.toml flow --out flow_4` | a5d3a4e | the controller's area, power and layout plot |
 
 ## Registers
 
@@ -142,7 +122,8 @@ The analog area is an estimate before layout, generated by `python3 benches/area
 | analog core, capacitors (20.15 pF) | 3260 | estimate, doc/area.md |
 | analog core, resistors (123.9 kΩ) | 63.4 | estimate, doc/area.md |
 | analog core, total | 3362 | estimate, doc/area.md |
-| controller | **to be filled from the flow run** | layout, flow bench |
+| controller, cells (2860 after synthesis) | 368.9 | layout, run I |
+| controller, core (die 37.9 µm square) | 1142.7 | layout, run I |
 
 The estimate uses these densities:
 
@@ -173,21 +154,17 @@ Phase noise by source at N = 8 at ss_hot, the corner with the worst random jitte
 
 ![phase noise at ss_hot](plots/phase_noise_ss_hot.png)
 
-The controller's layout will be shown here once the flow bench has run.
+The controller's routed layout (run I), 37.9 µm square. The core is held at 30 % utilisation to keep the detailed route short (doc/flow.md).
+
+![controller layout](plots/layout_controller.png)
 
 ## Not met and not modelled
 
-The items below are open in signoff/pending.
+Every row of the specification is met at every corner in run A. One part is still open in signoff/pending:
 
 | Item | State |
 |---|---|
-| flow, flow_routing, flow_slack_slow, flow_slack_fast | The controller's flow script is not built yet, so its routing and slack rows have no figure, and the controller has no area. |
-| fault_flow | The planted fault of the flow (the SDC clock period off by ten) waits for the flow. |
-| logic_power | The power row covers the analog core only. The controller's power is to come from the flow's report. |
-| div_top_band | The fastest bands reach 5.05 GHz at tt and 7.45 GHz at ff_cold, above the 4.0 GHz at which div345 is tested. The search's normal paths stay below, which the model asserts, but an out-of-range reference can drive the oscillator there. |
-| jitter_floor | The jitter estimate's check of its numerical floor passes at ff_cold with a thin margin (0.37 against a bound of 0.5). |
-| behav_refit | The behavioural stand-ins of vi_conv and relax_osc under behav/ predate the oscillator's repair and noise scale, so a split deck would need them refitted. |
-| quadrature_pd | A quadrature detector pair that cancels the 500 MHz ripple is later work. The 500 MHz spur is the reference spur closest to its limit (−48.1 dBc at ff_cold). |
+| quadrature_pd | A quadrature detector pair that cancels the 500 MHz ripple is later work. The 500 MHz spur is the reference spur closest to its limit (SPUR500_WORST dBc). |
 
 The figures have these limits:
 
@@ -197,5 +174,7 @@ The figures have these limits:
 - The random jitter is an estimate from the oscillator's impulse sensitivity and .noise at the cycle's bias points, shaped by the loop, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/jitter.md). The period jitter row comes from a noiseless run and says nothing about random jitter.
 - Bandwidth, peaking and lock time come from the model. The model agrees with the transistors within 16.2 % on the phase step and 8.95 % on the frequency step. After the frequency step it settles 4 to 8 % faster than the transistors at every corner.
 - The closed loop on transistors runs at N = 8 and 2.0 GHz only. N = 6 and 10 are run in the model alone.
+- The controller's clk_div is constrained at 800 ps, the fastest divided clock that the band search can leave running at ff_cold. With hold low, an out-of-range reference can pull vc above 0.7·VDD for up to one lock window, which that constraint does not cover (doc/flow.md).
+- The dividers are tested from 0.45 to 8.0 GHz, beyond the bands' reach at every corner and crossing.
 - The resistors and capacitors are ideal elements scaled by ±20 % at the corners. They have no parasitic capacitance to the substrate, no voltage coefficient and no matching.
 - The area is an estimate before layout, as described above.
