@@ -116,7 +116,7 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - power_mw covers the analog core only.
      - row incomplete for the IP
      - The controller's power is to be added from the flow's power report once the logic goes through the flow.
-     - pending item logic_power
+     - datasheet power of the IP (core and the flow's power report of the controller), doc/datasheet.md
    * - 22
      - At ss_hot the first loop settled at 72.9 deg, the edge of the middle half. With 12 % band steps and a 17 % band span the lock point can sit anywhere from 62 to 118 deg, and a 2 % downward step at the lowest K then passes the detector's fold.
      - slip on a frequency step
@@ -142,5 +142,20 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - little margin against a slip
      - Recorded, with no slip. The step bench steps toward 90 deg, as the architecture sets, and the model asserts the middle half of the detector's range for the lock point.
      - loop bench's --away run at ss_hot, recorded in doc/loop.md
+   * - 27
+     - The dividers were tested at 0.8 and 4.0 GHz, while the bands reach 0.487 GHz (ss_cold) and 7.45 GHz (ff_cold) over the window, and an out-of-range reference can hold the oscillator at either end.
+     - dividers untested where the search can leave them
+     - The div bench tests 0.45 and 8.0 GHz at every corner and crossing, and the model's divider range assertion reads 0.45 to 8.0 GHz. Every ratio divided there, with no change to the dividers.
+     - div bench rows at every corner and crossing; doc/logic_cells.md
+   * - 28
+     - The jitter estimate's numerical floor check passed at ff_cold with a ratio of 0.37 against its bound of 0.5, because the kicks' pulse corners re-anchored the simulator's time grid and the blank slots saw none of that error.
+     - a floor check too close to its bound
+     - The kicks sit on whole steps of a 1.6 ps maximum step in both transients, and a run whose period moves the kicks is refused. The ratio is 0.04 to 0.08 over the corners, for about one more CPU minute a corner.
+     - model bench at every corner; doc/jitter.md, tests/test_jitter.py
+   * - 29
+     - The controller took 7.8 CPU minutes through the stock flow, two thirds of them in the detailed router, and its planted fault 12.6, which took the whole CI run to 230.8 CPU minutes.
+     - CI over its CPU budget
+     - Recorded. More than ten flow settings gave no cut. The item stands in signoff/pending as ci_cpu.
+     - .ci/run's CPU figure, doc/flow.md
 
 One suggestion was not taken: feeding the loop bench from the model bench's results, because benches share no results. The loop bench characterises the band that it uses instead.

@@ -119,6 +119,6 @@ tests/faults/flow_period.patch changes the reference period in the SDC from 4000
 
 **Asynchronous inputs left unconstrained.** The first SDC bounded vc_hi, vc_lo and en with set_max_delay from the ports alone. OpenSTA starts no path at a port without an input delay, so check_setup reported the two window_sync first stages as unconstrained endpoints. The inputs now have a zero input delay against the clocks they reach, and the bounds replace it.
 
-**Detailed routing over the CPU budget.** The first layout (utilisation 40 %, density 0.60, two threads) took 530 CPU seconds, 337 of them in the detailed router, whose first two iterations cost about two minutes each on ASAP7. A lower density alone moved it little (503 CPU seconds at 30 % and 0.45, and 630 at 50 % and 0.70, both on one thread), and routing only up to M5 made it slower. One site of cell padding cut the pin access, and area mapping cut the cell count. The flow still takes 7 to 8 CPU minutes, above the 6 that the architecture gives it.
+**Detailed routing over the CPU budget.** The first layout (utilisation 40 %, density 0.60, two threads) took 530 CPU seconds, 337 of them in the detailed router, whose first two iterations cost about two minutes each on ASAP7. A lower density alone moved it little (503 CPU seconds at 30 % and 0.45, and 630 at 50 % and 0.70, both on one thread), and routing only up to M5 made it slower. One site of cell padding cut the pin access, and area mapping cut the cell count. The flow still takes 7 to 8 CPU minutes, above the 6 that the architecture gives it. Five more single-thread runs of the bench on commit 344f157, made side by side, changed one setting each against the committed one: none (478 CPU seconds), ROUTING_LAYER_ADJUSTMENT of 0.7 (484), utilisation 50 % with density 0.65 (519), MAX_ROUTING_LAYER of M5 (478) and two sites of padding (490), so none of them is adopted. In the whole CI run of commit 6b4f761 the bench took 466 CPU seconds and its planted fault 755.
 
 The flow's sessions that load both corners print STA-1111 warnings, because the platform's fast libraries have arcs (for example HAxp5 A to SN) that the slow ones lack. The bench's timing sessions load one corner each and are not affected.
