@@ -163,7 +163,7 @@ These figures are printed by the benches but are not rows of the specification. 
 |---|---|---|---|
 | A | `.ci/run` (`signoff run` of signoff/jinrel.toml and signoff/crossings.toml), a clean clone with an empty HOME | 6b4f761 | the results tables above |
 | B | `signoff sim signoff/jinrel.toml osc --corner C --out osc_C` | c058189 | the tuning curves at tt, ss_hot and ff_cold, and the oscillator figures above |
-| C | `signoff sim signoff/jinrel.toml model --corner ss_hot --out model_ss_hot` | c058189 | the phase noise plot |
+| C | `signoff sim signoff/jinrel.toml model --corner ss_hot --out model_ss_hot_final` | 2543057 | the phase noise plot, with rj_ps 3.9288 as in run A |
 | D | `signoff sim signoff/jinrel.toml loop --corner tt --out loop_tt` | 98089e0 | the lock transient plot |
 | E | `signoff sim signoff/jinrel.toml flow --out flow_4` | a5d3a4e | the controller's area, power and layout plot |
 
