@@ -317,6 +317,8 @@ A window of 100 cycles would save about 40 ns of 581 (7 %), but it moves the set
 
 Both benches were run once more at tt on the final code, and every printed figure came out the same, in 22.2 CPU minutes for the step bench and 27.8 for the loop bench.
 
+In the whole CI run of commit 6b4f761, with eight runs on the eight cores, the loop bench took 22.7 to 23.9 minutes a corner and the step bench 18.6 to 20.0, from the first to the last file of each run, and the whole run 230.8 CPU minutes (signoff/pending, ci_cpu). The shorter windows were then tried on transistors, in a copy of commit 2543057 with the loop deck's settling window at 80 cycles and the step deck's run at 80 cycles after the step (`signoff sim signoff/jinrel.toml loop --corner C` and `step --corner ss_hot`, three runs side by side, schematic and model). The loop bench took 18.2 CPU minutes at ss_hot and 19.2 at ff_cold. Its lock drift rose from 0.353 to 0.414 deg at ss_hot and from 0.022 to 0.666 deg at ff_cold, spur_250_dbc moved from −72.18 to −67.83 and from −75.29 to −71.41 dBc, and the phase overshoot agreement at ss_hot moved from 2.60 to 4.55 %. The step bench gave no agreement figure at ss_hot, because its settling at 255 ns leaves fewer than the 16 cycles inside the band that the figure needs before an 80-cycle run ends, so that run fails both frequency rows. Neither change is adopted: the step run can't be shortened that far, and the loop's cut of about 4 CPU minutes a corner would take two thirds of the lock row's limit at ff_cold.
+
 Neither bench reaches the CI budget's aim of 15 CPU minutes for the step bench and 20 for the loop bench. The step bench took 21.9 to 24.9 CPU minutes and the loop bench 26.3 to 28.0 under this load, and the loop bench's cut (31.9 to 26.3 minutes at tt) comes from the band profile alone. Its deck runs 234 000 time points and the step deck 172 000 to 178 000, all at the 2.5 ps maximum step.
 
 **Time step.** The loop deck stops with 'timestep too small' when the maximum step is 5 ps or more. The first sweep deck of the tt before run reproduces it: at 10 ps it stops at 0.27 ns and at 5 ps at 2.0 ns, naming logic_high (or t1 of a core, once logic_high is tied to an ideal source), while at 4 ps it runs to its end with 2017 time points against 3216 at 2.5 ps (27 against 37 seconds of analysis time). Every accepted step before the stop sits at the maximum, so the truncation error does not limit the step with the default tolerances, and the step carries a comparator's or the latch's regenerative edge (0.4 V) in one step, where Newton then fails at every smaller step as well. A smaller charge tolerance (chgtol 1e-17 and 1e-18), itl4 = 100 and gear with maxord 2 each still stopped within 0.2 ns at 10 ps. The decks keep the 2.5 ps step. A 4 ps step ran on that sweep deck, but the loop deck of the ff_cold run in the table above, with its maximum step set to 4 ps, stopped the same way at 0.73 ns, so no larger step is safe.
