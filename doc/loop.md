@@ -317,7 +317,7 @@ A window of 100 cycles would save about 40 ns of 581 (7 %), but it moves the set
 
 Both benches were run once more at tt on the final code, and every printed figure came out the same, in 22.2 CPU minutes for the step bench and 27.8 for the loop bench.
 
-In the whole CI run of commit 6b4f761, with eight runs on the eight cores, the loop bench took 22.7 to 23.9 minutes a corner and the step bench 18.6 to 20.0, from the first to the last file of each run, and the whole run 230.8 CPU minutes (signoff/pending, ci_cpu). The shorter windows were then tried on transistors, in a copy of commit 2543057 with the loop deck's settling window at 80 cycles and the step deck's run at 80 cycles after the step (`signoff sim signoff/jinrel.toml loop --corner C` and `step --corner ss_hot`, three runs side by side, schematic and model). The loop bench took 18.2 CPU minutes at ss_hot and 19.2 at ff_cold. Its lock drift rose from 0.353 to 0.414 deg at ss_hot and from 0.022 to 0.666 deg at ff_cold, spur_250_dbc moved from −72.18 to −67.83 and from −75.29 to −71.41 dBc, and the phase overshoot agreement at ss_hot moved from 2.60 to 4.55 %. The step bench gave no agreement figure at ss_hot, because its settling at 255 ns leaves fewer than the 16 cycles inside the band that the figure needs before an 80-cycle run ends, so that run fails both frequency rows. Neither change is adopted: the step run can't be shortened that far, and the loop's cut of about 4 CPU minutes a corner would take two thirds of the lock row's limit at ff_cold.
+In the whole CI run of commit 6b4f761, with eight runs on the eight cores, the loop bench took 22.7 to 23.9 minutes a corner and the step bench 18.6 to 20.0, from the first to the last file of each run, and the whole run 230.8 CPU minutes (signoff/pending, ci_cpu). The shorter windows were then tried on transistors, in a copy of commit 2543057 with the loop deck's settling window at 80 cycles and the step deck's run at 80 cycles after the step (`signoff sim signoff/jinrel.toml loop --corner C` and `step --corner ss_hot`, three runs side by side, schematic and model). The loop bench took 18.3 CPU minutes at ss_hot and 19.3 at ff_cold, against 22.9 and 23.9 minutes in the CI run, which was more loaded, so the cut of about 4 minutes a corner is approximate. Its lock drift rose from 0.353 to 0.414 deg at ss_hot and from 0.022 to 0.666 deg at ff_cold, spur_250_dbc moved from −72.18 to −67.83 and from −75.29 to −71.41 dBc, and the phase overshoot agreement at ss_hot moved from 2.60 to 4.55 %. The step bench gave no agreement figure at ss_hot, because its settling at 255 ns leaves fewer than the 16 cycles inside the band that the figure needs before an 80-cycle run ends, so that run fails both frequency rows. Neither change is adopted: the step run can't be shortened that far, and the loop's cut would take two thirds of the lock row's limit at ff_cold.
 
 Neither bench reaches the CI budget's aim of 15 CPU minutes for the step bench and 20 for the loop bench. The step bench took 21.9 to 24.9 CPU minutes and the loop bench 26.3 to 28.0 under this load, and the loop bench's cut (31.9 to 26.3 minutes at tt) comes from the band profile alone. Its deck runs 234 000 time points and the step deck 172 000 to 178 000, all at the 2.5 ps maximum step.
 
