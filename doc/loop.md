@@ -201,7 +201,7 @@ With the four-core band profile of the present bench (`signoff sim signoff/jinre
 
 Every row that the bench prints is met at every corner. The overshoot at ff_cold is the figure closest to its limit: the model overshoots 2.3 points less than the transistors there, against 0.3 to 0.9 points at the other corners.
 
-The traces of the whole CI run of commit 2543057 at ff_cold (loop_trace_schematic.csv and loop_trace_model.csv in the bench's run folder, schematic and model) show where that difference lies. The transistor run starts 1.6° nearer the lock phase (42.2° against 43.8°) and reaches its minimum at the same time, 100 ns, but 2.0° deeper (−7.63° against −5.68°). Over the tail the gap between the two traces falls from 1.9° at 108 ns to 1.4° at 204 ns and 1.1° at 300 to 444 ns, while vc differs by less than 0.2 mV. At the end of the settling window the transistor trace is flat (0.0005° a cycle over its last 16 cycles) and the model's still moves by 0.01° a cycle. A residual gap of about 1° stays in lock, more than the detector's own offset at 90° at ff_cold (0.43°, row xor_offset), so the rest of it lies elsewhere on the transistor path. That path was not traced further.
+The traces of the whole CI run of commit 2543057 at ff_cold (loop_trace_schematic.csv and loop_trace_model.csv in the bench's run folder, schematic and model) show where that difference lies. The transistor run starts 1.6° nearer the lock phase (42.2° against 43.8°) and reaches its minimum at the same time, 100 ns, but 2.0° deeper (−7.63° against −5.68°). Over the tail the gap between the two traces falls from 1.9° at 108 ns to 1.4° at 204 ns and 1.1° at 300 to 444 ns, while vc differs by less than 0.2 mV. At the end of the settling window the transistor trace is flat (0.0005° a cycle over its last 16 cycles) and the model's still moves by 0.01° a cycle. A residual gap of about 1° stays in lock, more than the detector's own offset at 90° at ff_cold (0.43°, row xor_offset), so that offset does not account for all of it. The cause was not traced further.
 
 ### Frequency step against the model
 
