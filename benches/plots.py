@@ -55,12 +55,7 @@ def bench_of(folder):
         return found[0].parent.name, found[0].name, found[0]
     if len(found) > 1:
         raise PlotError(f"{folder}: holds {len(found)} bench runs, one expected")
-
-    # a flow run has no corner of the specification
-    layouts = sorted(folder.rglob("6_final.gds")) + sorted(folder.rglob("6_final.odb"))
-    if layouts:
-        return "flow", "", folder
-    raise PlotError(f"{folder}: no bench run under spec/ and no 6_final.gds or 6_final.odb")
+    raise PlotError(f"{folder}: no bench run under spec/")
 
 
 def need(path):
@@ -286,25 +281,19 @@ def layer_properties():
 
 
 def plot_layout(run, out):
-    # the flow bench copies its final layout beside its logs and keeps the flow's own folder too
-    layouts = [run.work / "6_final.gds"] if (run.work / "6_final.gds").is_file() else []
-    layouts = layouts or sorted(run.work.rglob("6_final.gds")) or sorted(run.work.rglob("6_final.odb"))
-    if len(layouts) != 1:
-        raise PlotError(f"{run.folder}: {len(layouts)} final layouts, one expected")
-    if layouts[0].suffix == ".odb":
-        raise PlotError(f"{layouts[0]}: KLayout reads no .odb, and the run holds no 6_final.gds")
+    layout = need(run.work / "6_final.gds")
     python = os.environ.get("PYTHON_EXE")
     if not python:
         raise PlotError("PYTHON_EXE is not set, so no Python with the klayout module is known")
     path = out / "layout_controller.png"
-    command = [python, "-c", RENDER, str(layouts[0]), layer_properties(), str(path), str(LAYOUT_PIXELS)]
+    command = [python, "-c", RENDER, str(layout), layer_properties(), str(path), str(LAYOUT_PIXELS)]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=600)
     except (OSError, subprocess.TimeoutExpired) as error:
-        raise PlotError(f"KLayout render of {layouts[0]} failed: {error}") from None
+        raise PlotError(f"KLayout render of {layout} failed: {error}") from None
     if result.returncode != 0 or not path.is_file():
         detail = (result.stderr or result.stdout).strip().splitlines()
-        raise PlotError(f"KLayout render of {layouts[0]} failed: {detail[-1] if detail else result.returncode}")
+        raise PlotError(f"KLayout render of {layout} failed: {detail[-1] if detail else result.returncode}")
     return path
 
 

@@ -152,33 +152,29 @@ def test_garbled_run_input_fails(tmp_path):
         plots.main([str(folder) for folder in folders] + ["--out", str(tmp_path / "plots")])
 
 
-def test_layout_needs_klayout_python(tmp_path, monkeypatch):
-    folder = tmp_path / "flow_run"
-    (folder / "results").mkdir(parents=True)
-    (folder / "results" / "6_final.gds").write_bytes(b"")
-    (folder / "commit").write_text("abcdef0\n")
-    run = plots.Run(folder)
-    assert (run.bench, run.corner) == ("flow", "")
-    monkeypatch.delenv("PYTHON_EXE", raising=False)
-    with pytest.raises(PlotError, match="PYTHON_EXE"):
-        plots.plot_layout(run, tmp_path)
-
-
-def test_layout_prefers_the_bench_copy(tmp_path, monkeypatch):
+def test_layout_takes_the_bench_copy(tmp_path, monkeypatch):
     folder = tmp_path / "flow_run"
     work = folder / "spec" / "flow" / "tt"
     (work / "orfs" / "results").mkdir(parents=True)
     (work / "orfs" / "results" / "6_final.gds").write_bytes(b"")
-    (work / "6_final.gds").write_bytes(b"")
     (folder / "commit").write_text("abcdef0\n")
     run = plots.Run(folder)
+    assert (run.bench, run.corner) == ("flow", "tt")
     monkeypatch.delenv("PYTHON_EXE", raising=False)
+    with pytest.raises(PlotError, match="6_final.gds: no such file"):
+        plots.plot_layout(run, tmp_path)
+    (work / "6_final.gds").write_bytes(b"")
     with pytest.raises(PlotError, match="PYTHON_EXE"):
         plots.plot_layout(run, tmp_path)
-    (work / "6_final.gds").unlink()
-    (work / "orfs" / "6_final.gds").write_bytes(b"")
-    with pytest.raises(PlotError, match="2 final layouts"):
-        plots.plot_layout(run, tmp_path)
+
+
+def test_folder_without_bench_run_fails(tmp_path):
+    folder = tmp_path / "loose"
+    (folder / "results").mkdir(parents=True)
+    (folder / "results" / "6_final.gds").write_bytes(b"")
+    (folder / "commit").write_text("abcdef0\n")
+    with pytest.raises(PlotError, match="no bench run"):
+        plots.Run(folder)
 
 
 def bench_run(tmp_path, bench, corner, files):
