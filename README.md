@@ -93,7 +93,7 @@ The crossings, signoff/crossings.toml:
 
 The loop rows run at N = 8 and 2.0 GHz from a 45° phase error, with vc and vcap preset at the interpolated 2.0 GHz level of the band that the bench's own sweep picks. The agreement rows compare the settling time and overshoot of that phase step, and of a 2 % reference frequency step from lock, on transistors with the model run from the same state. Bandwidth, peaking and lock time come from the model at the band and control voltage where the model's own cold start locks for each N. The duty rows run 30 fixed seeds of threshold offset (20 mV/√nfin on every device) at 2.0 and 2.5 GHz and print mean − 3σ and mean + 3σ (doc/duty.md). The crossings are the four combinations of the specification's ranges beyond the three corners, and hold the short benches.
 
-The power row covers the analog core. The controller adds 0.271 mW at tt with both clocks at 250 MHz (the flow's power report of the routed layout, an estimate with a data activity of 0.1), so the IP draws about 1.93 mW at 2.0 GHz (1.66 mW of core at tt) (doc/datasheet.md).
+The power row covers the analog core. The controller adds 0.271 mW at tt with both clocks at 250 MHz (the flow bench's power report of the routed layout in the same run, an estimate with a data activity of 0.1), so the IP draws about 1.93 mW at 2.0 GHz (1.66 mW of core at tt) (doc/datasheet.md).
 
 Four planted faults run in CI, each a patch applied to a copy: two thermometer lines swapped in one bank (against band_overlap), the converter's follower resistor at half its value (against bandwidth_high), the band search stepping the wrong way (against logic_bench) and the reference period in the controller's SDC typed ten times too short (against flow_slack_slow). The run above caught all four: the search gave 102 failed checks, the swapped lines an overlap of −9.06 % at ss_hot, the converter 14.85 MHz of bandwidth at ff_cold and the SDC a slow-corner slack of −1.637 ns.
 
