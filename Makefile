@@ -1,10 +1,14 @@
 CONFIG := signoff/jinrel.toml
 CROSSINGS := signoff/crossings.toml
 
-.PHONY: loop test signoff crossings osc model logic flow wire-report plots results
+.PHONY: deps loop test signoff crossings osc model logic flow wire-report plots results cpu-table
+
+# python packages of the benches, tests and plots
+deps:
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # locked loop at the typical corner
-loop:
+loop: deps
 	signoff sim $(CONFIG) loop --corner tt
 
 osc:
@@ -19,7 +23,7 @@ logic:
 flow:
 	signoff sim $(CONFIG) flow
 
-test:
+test: deps
 	python3 -m pytest -q tests
 
 # both configurations run whole, so one that fails still lets the other print its table
@@ -54,3 +58,9 @@ plots:
 RUN ?=
 results:
 	python3 benches/results.py --run "$(RUN)" README.md doc/datasheet.md
+
+# CPU time of every bench at every corner and of every planted fault, one run at a time per job
+CPU_OUT ?= build/cpu
+CPU_JOBS ?= 4
+cpu-table:
+	python3 benches/cpu_table.py $(CPU_OUT) --jobs $(CPU_JOBS)
