@@ -139,13 +139,60 @@ def write_table(rows, path):
                                  wall_s=f"{row['wall_s']:.1f}"))
 
 
+def read_table(path):
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error.strerror}") from None
+    needed = {"config", "bench", "corner", "fault", "cpu_min", "exit"}
+    if not rows or not needed <= set(rows[0]):
+        raise TableError(f"{path} is not a table of this script")
+    for number, row in enumerate(rows, start=2):
+        try:
+            row["cpu_min"] = float(row["cpu_min"])
+        except (TypeError, ValueError):
+            raise TableError(f"{path}, line {number}: cpu_min {row['cpu_min']!r} is not a number") from None
+    return rows
+
+
+def render(rows):
+    # one line a bench or fault, one column a corner, CPU minutes
+    corners = []
+    for row in rows:
+        corner = row["corner"] or "once"
+        if corner not in corners:
+            corners.append(corner)
+    lines = {}
+    for row in rows:
+        config = row["config"].split("/")[-1].removesuffix(".toml")
+        key = (config, row["fault"] or row["bench"], row["bench"] if row["fault"] else "")
+        lines.setdefault(key, {})[row["corner"] or "once"] = row["cpu_min"]
+    out = ["| Configuration | Bench or fault | Bench rerun | " + " | ".join(corners) + " | Sum |",
+           "|---|---|---|" + "---|" * (len(corners) + 1)]
+    for (config, name, rerun), cells in lines.items():
+        values = [f"{cells[corner]:.2f}" if corner in cells else "" for corner in corners]
+        out.append(f"| {config} | {name} | {rerun} | " + " | ".join(values) + f" | {sum(cells.values()):.2f} |")
+    total = sum(row["cpu_min"] for row in rows)
+    out.append(f"| all | | | " + " | " * (len(corners) - 1) + f" | {total:.2f} |")
+    return "\n".join(out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("out", help="folder for the runs and cpu.csv")
+    parser.add_argument("out", help="folder for the runs and cpu.csv, or with --render the table to render")
+    parser.add_argument("--render", action="store_true", help="print a cpu.csv as a Markdown table")
     parser.add_argument("--config", action="append", help="configuration (default: every one that CI runs)")
     parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
     parser.add_argument("--only", default="", help="comma-separated bench names")
     args = parser.parse_args(argv)
+    if args.render:
+        try:
+            print(render(read_table(args.out)))
+        except TableError as error:
+            print(f"cpu_table: {error}", file=sys.stderr)
+            return 1
+        return 0
     configs = args.config or ["signoff/jinrel.toml", "signoff/crossings.toml"]
     out = Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)

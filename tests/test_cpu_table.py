@@ -84,3 +84,29 @@ def test_table_gives_minutes_of_user_and_system_time(tmp_path):
         row = next(csv.DictReader(handle))
     assert row["cpu_min"] == "2.00"
     assert row["corner"] == ""
+
+
+def test_render_sums_each_line_and_the_whole(tmp_path):
+    path = tmp_path / "cpu.csv"
+    path.write_text("config,bench,corner,fault,user_s,sys_s,cpu_min,wall_s,exit\n"
+                    "signoff/a.toml,loop,tt,,0,0,20.00,0,0\n"
+                    "signoff/a.toml,loop,ss_hot,,0,0,22.50,0,0\n"
+                    "signoff/a.toml,model,tt,fault_x,0,0,5.00,0,1\n"
+                    "signoff/a.toml,logic,,,0,0,0.50,0,0\n")
+    text = cpu_table.render(cpu_table.read_table(path))
+    assert "| a | loop |  | 20.00 | 22.50 |  | 42.50 |" in text
+    assert "| a | fault_x | model | 5.00 |  |  | 5.00 |" in text
+    assert "| a | logic |  |  |  | 0.50 | 0.50 |" in text
+    assert text.splitlines()[-1].endswith("| 48.00 |")
+
+
+def test_render_refuses_a_garbled_table(tmp_path):
+    path = tmp_path / "cpu.csv"
+    path.write_text("config,bench,corner,fault,cpu_min,exit\nsignoff/a.toml,loop,tt,,twenty,0\n")
+    with pytest.raises(cpu_table.TableError, match="not a number"):
+        cpu_table.read_table(path)
+    path.write_text("name,minutes\nloop,20\n")
+    with pytest.raises(cpu_table.TableError, match="not a table"):
+        cpu_table.read_table(path)
+    with pytest.raises(cpu_table.TableError, match="cannot read"):
+        cpu_table.read_table(tmp_path / "missing.csv")
