@@ -59,6 +59,23 @@ set div_first [get_pins lockdet.div_sync.meta*/D]
 set_max_delay -ignore_clock_latency -from [get_clocks clk_ref] -to $div_first $ref_period
 set_false_path -hold -from [get_clocks clk_ref] -to $div_first
 
+# lock state clears the locked flop
+# the clear is released while the flop's D is still low, so removal needs no check
+set locked_clear [get_pins {lockdet.locked$*/RESETN}]
+set_max_delay -ignore_clock_latency -from [get_clocks clk_ref] -to $locked_clear $div_period
+set_false_path -hold -from [get_clocks clk_ref] -to $locked_clear
+
+# phase samplers
+# a sample is in doubt only while an edge of div_toggle reaches D within setup
+# or hold of the sampling edge. Both bounds keep the clock latency, so they
+# hold the toggle's delay from the clk_div pin within sampler_window of the
+# reference tree's latency at the sampler, and the window of doubt inside
+# -sampler_window to +sampler_window of 0 and 180 deg at the pins
+set sampler_window 100
+set phase_samplers [get_pins {lockdet.rise_sample*/D lockdet.fall_sample*/D}]
+set_max_delay -from [get_clocks clk_div] -to $phase_samplers $sampler_window
+set_min_delay -from [get_clocks clk_div] -to $phase_samplers [expr {-$sampler_window}]
+
 # asynchronous inputs
 # OpenSTA starts no path at a port without an input delay, so these get a zero
 # delay against the clocks that they reach, and the bounds below replace it

@@ -77,11 +77,51 @@ module jinrel_lockdet (
     .q     ({vc_hi_sync, vc_lo_sync})
   );
 
+  // phase monitor
+  // the samplers take a toggle of clk_div and not the clock net, because the
+  // flow's repair leaves clock nets alone and cannot bound their delay
+  logic div_toggle;
+  logic rise_sample;
+  logic fall_sample;
+  logic rise_held;
+  logic fall_held;
+  logic phase_inside;
+
+  always_ff @(posedge clk_div or negedge rst_div_n) begin
+    if (!rst_div_n)
+      div_toggle <= 1'b0;
+    else
+      div_toggle <= !div_toggle;
+  end
+
+  // samplers, without reset
+  // the inverted toggle is the kit flop's QN, which keeps an inverter off the
+  // bounded path
+  always_ff @(posedge clk_ref)
+    rise_sample <= !div_toggle;
+
+  always_ff @(negedge clk_ref)
+    fall_sample <= !div_toggle;
+
+  // second synchroniser stage, both samples of one reference period
+  always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
+      rise_held <= 1'b0;
+      fall_held <= 1'b0;
+    end else begin
+      rise_held <= rise_sample;
+      fall_held <= fall_sample;
+    end
+  end
+
+  assign phase_inside = rise_held != fall_held;
+
   // check and lock windows of 64 reference cycles
   logic        running;
   logic [5:0]  window_timer;
   logic [11:0] window_start;
   logic        quiet;
+  logic        steady;
   logic        hi_whole;
   logic        lo_whole;
   logic [11:0] window_count;
@@ -89,6 +129,7 @@ module jinrel_lockdet (
   logic        window_begin;
   logic        count_exact;
   logic        count_near;
+  logic        count_lost;
 
   assign window_count = div_count - window_start;
   assign window_end   = running && window_timer == 6'd0;
@@ -96,36 +137,41 @@ module jinrel_lockdet (
   assign count_exact  = window_count == TARGET;
   assign count_near   = window_count == TARGET - 12'd1 || window_count == TARGET + 12'd1;
 
+  // a phase slip ends lock at once, without waiting for the window
+  assign lock_lost = count_lost || (lock_state && !phase_inside);
+
   always_ff @(posedge clk_ref or negedge rst_seq_n) begin
     if (!rst_seq_n) begin
       running      <= 1'b0;
       window_timer <= 6'd0;
       window_start <= 12'd0;
       quiet        <= 1'b1;
+      steady       <= 1'b1;
       hi_whole     <= 1'b1;
       lo_whole     <= 1'b1;
       check_done   <= 1'b0;
       check_exact  <= 1'b0;
       check_near   <= 1'b0;
-      lock_lost    <= 1'b0;
+      count_lost   <= 1'b0;
       check_count  <= 8'd0;
     end else begin
       check_done <= 1'b0;
-      lock_lost  <= 1'b0;
+      count_lost <= 1'b0;
 
       if (window_end) begin
         running     <= 1'b0;
         check_count <= window_count[7:0];
         if (lock_state) begin
-          lock_lost <= !(count_exact || count_near) || hi_whole || lo_whole;
+          count_lost <= !(count_exact || count_near) || hi_whole || lo_whole;
         end else begin
           check_done  <= 1'b1;
-          check_exact <= count_exact && quiet;
-          check_near  <= count_near && quiet;
+          check_exact <= count_exact && quiet && steady;
+          check_near  <= count_near && quiet && steady;
         end
       end else if (running) begin
         window_timer <= window_timer - 6'd1;
         quiet        <= quiet && !vc_hi_sync && !vc_lo_sync;
+        steady       <= steady && phase_inside;
         hi_whole     <= hi_whole && vc_hi_sync;
         lo_whole     <= lo_whole && vc_lo_sync;
       end
@@ -139,6 +185,7 @@ module jinrel_lockdet (
         window_timer <= WINDOW_LAST;
         window_start <= div_count;
         quiet        <= !vc_hi_sync && !vc_lo_sync;
+        steady       <= phase_inside;
         hi_whole     <= vc_hi_sync;
         lo_whole     <= vc_lo_sync;
       end
@@ -187,13 +234,25 @@ module jinrel_lockdet (
       ref_toggle_last <= 1'b0;
       watch_timer     <= 6'd0;
       ref_absent      <= 1'b0;
-      locked          <= 1'b0;
     end else begin
       ref_toggle_last <= ref_toggle_sync;
       watch_timer     <= watch_timer_next;
       ref_absent      <= absent_next;
-      locked          <= lock_sync && !absent_next;
     end
+  end
+
+  // locked pin
+  // lock_state clears it asynchronously, so it falls on the reference edge that
+  // ends lock. lock_sync is still low when the clear is released, so D equals Q
+  logic locked_clear_n;
+
+  assign locked_clear_n = rst_div_n && lock_state;
+
+  always_ff @(posedge clk_div or negedge locked_clear_n) begin
+    if (!locked_clear_n)
+      locked <= 1'b0;
+    else
+      locked <= lock_sync && !absent_next;
   end
 
   // pins seen from the register port
