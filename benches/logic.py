@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import sys
 import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,6 +19,9 @@ from model_sim import ModelError, read_params  # noqa: E402
 SETS = ("tt", "ss_hot", "ff_cold")
 RANGE_MARGIN = 0.03
 HALF_REF_MHZ = 125.0
+REF_MHZ = 250.0
+STEP_PERCENTS = (2, -2, 4, -4, 10, -10)
+STEP_DIVIDERS = (6, 10)
 
 
 class LogicError(RuntimeError):
@@ -26,6 +30,7 @@ class LogicError(RuntimeError):
 
 CHECK_LINE = re.compile(r"check (\S+) (\S+) (pass|fail)( .*)?")
 CASE_LINE = re.compile(r"case (\S+) passed (\d+) failed (\d+)")
+FIGURE_LINE = re.compile(r"figure (\S+) (\w+) (\S+)")
 RESET_LINE = re.compile(r"reset_unknowns = (\d+)")
 CASE_END = "logic_case_complete"
 RESET_END = "reset_run_complete"
@@ -73,9 +78,17 @@ def build(work, root=ROOT, bench="benches/logic_tb.sv"):
     return executable
 
 
+@dataclass
+class CaseResult:
+    passed: int
+    failed: int
+    misses: list = field(default_factory=list)
+    figures: dict = field(default_factory=dict)
+
+
 def parse_case(text, label):
-    """Passed and failed checks of one bench run, with every line of the protocol checked."""
-    passed = failed = 0
+    """Checks and figures of one bench run, with every line of the protocol checked."""
+    result = CaseResult(0, 0)
     summary = None
     complete = False
     for number, line in enumerate(text.splitlines(), start=1):
@@ -85,9 +98,21 @@ def parse_case(text, label):
             if match is None:
                 raise LogicError(f"{label}: garbled check line {number}: {line!r}")
             if match.group(3) == "pass":
-                passed += 1
+                result.passed += 1
             else:
-                failed += 1
+                result.failed += 1
+                result.misses.append(match.group(2))
+        elif line.startswith("figure "):
+            match = FIGURE_LINE.fullmatch(line)
+            if match is None or match.group(2) in result.figures:
+                raise LogicError(f"{label}: garbled or repeated figure line {number}: {line!r}")
+            try:
+                value = float(match.group(3))
+            except ValueError:
+                raise LogicError(f"{label}: figure line {number} has no number: {line!r}") from None
+            if value != value or value in (float("inf"), float("-inf")):
+                raise LogicError(f"{label}: figure line {number} is not finite: {line!r}")
+            result.figures[match.group(2)] = value
         elif line.startswith("case "):
             match = CASE_LINE.fullmatch(line)
             if match is None or summary is not None:
@@ -101,11 +126,11 @@ def parse_case(text, label):
         raise LogicError(f"{label}: the bench did not print {CASE_END}")
     if summary is None:
         raise LogicError(f"{label}: the bench printed no case summary")
-    if summary != (passed, failed):
-        raise LogicError(f"{label}: summary {summary} does not match the checks ({passed}, {failed})")
-    if passed + failed == 0:
+    if summary != (result.passed, result.failed):
+        raise LogicError(f"{label}: summary {summary} does not match the checks ({result.passed}, {result.failed})")
+    if result.passed + result.failed == 0:
         raise LogicError(f"{label}: the bench made no check")
-    return passed, failed
+    return result
 
 
 def parse_reset(text):
@@ -139,14 +164,19 @@ def reset_run(work, root=ROOT):
     return parse_reset(run_tool([vvp, "-n", str(image)], work / "reset.log", work))
 
 
-def reference_edges(params_path):
-    """Reference frequencies (MHz) just inside and beyond the reach of the bands."""
+def band_reach(params_path):
+    """Slowest and fastest oscillator frequency (Hz) of the parameter set's band table."""
     try:
         params = read_params(params_path)
     except ModelError as error:
         raise LogicError(str(error)) from error
     values = [f for curve in params["f_osc"].values() for f in curve]
-    fastest, slowest = max(values), min(values)
+    return min(values), max(values), params
+
+
+def reference_edges(params_path):
+    """Reference frequencies (MHz) just inside and beyond the reach of the bands."""
+    slowest, fastest, params = band_reach(params_path)
     middle = {band: curve[len(curve) // 2] for band, curve in params["f_osc"].items()}
     half_band = min(middle, key=lambda band: abs(middle[band] - 10 * HALF_REF_MHZ * 1e6))
     return {
@@ -156,6 +186,34 @@ def reference_edges(params_path):
         "slow_beyond": slowest * (1 - RANGE_MARGIN) / 6 / 1e6,
         "half_band": half_band,
     }
+
+
+def step_outcome(slowest, fastest, n, percent):
+    """Expected end of a reference step from REF_MHZ: lock, out_of_range, or either of them
+    when the new output lies within RANGE_MARGIN of the bands' reach, where the hold taps'
+    spacing and the window ends decide and the band table cannot."""
+    target = REF_MHZ * 1e6 * (1 + percent / 100) * n
+    if slowest * (1 + RANGE_MARGIN) <= target <= fastest * (1 - RANGE_MARGIN):
+        return "lock"
+    if target < slowest * (1 - RANGE_MARGIN) or target > fastest * (1 + RANGE_MARGIN):
+        return "out_of_range"
+    return "either"
+
+
+def step_cases(params_path):
+    slowest, fastest, _ = band_reach(params_path)
+    rows = []
+    for n in STEP_DIVIDERS:
+        for percent in STEP_PERCENTS:
+            name = f"step_{'up' if percent > 0 else 'down'}{abs(percent)}_n{n}"
+            rows.append((name, {"case": "ref_step", "n": n, "step_pct": percent,
+                                "expect": step_outcome(slowest, fastest, n, percent)}))
+    return rows + [
+        ("hold_phase_late45", {"case": "ref_step", "n": 8, "phase_deg": 45, "expect": "hold"}),
+        ("hold_phase_early45", {"case": "ref_step", "n": 8, "phase_deg": -45, "expect": "hold"}),
+        ("hold_step_up2", {"case": "ref_step", "n": 8, "step_pct": 2, "expect": "hold"}),
+        ("hold_step_down2", {"case": "ref_step", "n": 8, "step_pct": -2, "expect": "hold"}),
+    ]
 
 
 def cases(params_path):
@@ -182,6 +240,7 @@ def cases(params_path):
         ("override", {"case": "override", "n": 8}),
         ("restart", {"case": "restart", "n": 8}),
         ("nsel_change", {"case": "nsel_change", "n": 8}),
+        *step_cases(params_path),
     ]
 
 
@@ -212,22 +271,35 @@ def main(argv=None):
             for label, plusargs in cases(params_path):
                 if args.only not in label:
                     continue
-                passed, failed = run_case(executable, params_path, f"{name}/{label}", plusargs,
-                                          work / f"{name}_{label}.log")
-                rows.append((name, label, passed, failed))
-                failures += failed
+                result = run_case(executable, params_path, f"{name}/{label}", plusargs,
+                                  work / f"{name}_{label}.log")
+                rows.append((name, label, result))
+                failures += result.failed
         unknowns = reset_run(work)
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
 
-    for name, label, passed, failed in rows:
-        print(f"{name:8s} {label:20s} passed {passed:3d}  failed {failed:3d}")
+    latencies = []
+    for name, label, result in rows:
+        line = f"{name:8s} {label:20s} passed {result.passed:3d}  failed {result.failed:3d}"
+        if "slip_to_unlock_cycles" in result.figures:
+            latency = result.figures["slip_to_unlock_cycles"]
+            latencies.append(latency)
+            line += f"  locked fell {latency:+.2f} reference cycles from the first slip"
+        print(line)
+    misses = [(f"{name}/{label}", result.misses) for name, label, result in rows if result.misses]
+    if misses:
+        print("missed checks:")
+        for label, checks in misses:
+            print(f"  {label}: {', '.join(checks)}")
     children = os.times()
     cpu = time.process_time() - start + children.children_user + children.children_system
     print(f"cpu seconds {cpu:.1f}")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
+    if latencies:
+        print(f"unlock_latency_max_cycles = {max(latencies):.2f}")
     return 0
 
 

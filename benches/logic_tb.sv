@@ -21,6 +21,9 @@ module logic_tb;
   localparam int  RETURN_CYCLES   = 24;
   localparam int  FRESH_CYCLES    = 128;
   localparam real FREQUENCY_LIMIT = 1e-3;
+  localparam real SETTLE_NS       = 1000.0;
+  localparam real UNLOCK_CYCLES   = 8.0;
+  localparam real RELOCK_NS       = 12000.0;
 
   logic       clk_ref = 1'b0;
   logic       en = 1'b0;
@@ -98,14 +101,17 @@ module logic_tb;
     return default_value;
   endfunction
 
-  // reference, with ref_skip rising edges left out in place
+  // reference, with ref_skip rising edges left out in place and ref_shift (ns)
+  // added once to the next low half
   real ref_period = 4.0;
+  real ref_shift = 0.0;
   bit  ref_running = 1'b0;
   int  ref_skip;
 
   always begin
     wait (ref_running);
-    #(ref_period / 2.0);
+    #(ref_period / 2.0 + ref_shift);
+    ref_shift = 0.0;
     if (ref_skip > 0)
       ref_skip--;
     else
@@ -133,17 +139,61 @@ module logic_tb;
   int  check_windows;
   logic [3:0] state_seen = STATE_START;
 
+  // after a step: slips, slips under a raised lock flag, the first clk_div
+  // level other than low at a rising and high at a falling reference edge,
+  // the first lock drop, window comparator flags and the phase range while locked
+  bit  step_watch;
+  int  step_slips;
+  int  locked_slips;
+  bit  first_slip_locked;
+  bit  locked_at_rise;
+  real first_slip_time = -1.0;
+  real phase_exit_time = -1.0;
+  real step_fall_time = -1.0;
+  bit  window_flagged;
+  real phase_low = 360.0;
+  real phase_high = 0.0;
+
   always @(posedge clk_ref) begin
     last_ref_rise = now_ns();
     if (slip_watch && div_rises_in_period != 1)
       slips++;
+    if (step_watch && div_rises_in_period != 1) begin
+      if (step_slips == 0) begin
+        first_slip_time = last_ref_rise;
+        first_slip_locked = locked && locked_at_rise;
+      end
+      step_slips++;
+      if (locked && locked_at_rise)
+        locked_slips++;
+    end
+    if (step_watch && clk_div && phase_exit_time < 0.0)
+      phase_exit_time = last_ref_rise;
+    locked_at_rise = locked;
     div_rises_in_period = 0;
   end
+
+  always @(negedge clk_ref)
+    if (step_watch && !clk_div && phase_exit_time < 0.0)
+      phase_exit_time = now_ns();
 
   always @(posedge clk_div) begin
     div_rises++;
     div_rises_in_period++;
   end
+
+  always @(posedge clk_div) if (step_watch && locked) begin
+    real phase;
+    phase = (now_ns() - last_ref_rise) / ref_period * 360.0;
+    if (phase < phase_low)
+      phase_low = phase;
+    if (phase > phase_high)
+      phase_high = phase;
+  end
+
+  always @(posedge dut.vc_hi or posedge dut.vc_lo)
+    if (step_watch)
+      window_flagged = 1'b1;
 
   always @(posedge locked) begin
     lock_rises++;
@@ -153,6 +203,8 @@ module logic_tb;
   always @(negedge locked) begin
     lock_falls++;
     lock_fall_time = now_ns();
+    if (step_watch && step_fall_time < 0.0)
+      step_fall_time = lock_fall_time;
   end
 
   always @(posedge ref_absent) begin
@@ -647,6 +699,95 @@ module logic_tb;
     end
   endtask
 
+  // reference frequency or phase step from lock; expect is hold (no slip and no
+  // drop), lock (locked at the new frequency in the end), out_of_range, or
+  // either of the last two
+  task automatic ref_step();
+    int    n;
+    real   step_pct;
+    real   phase_deg;
+    string outcome;
+    real   t_step;
+    real   latency;
+    string first_note;
+    int    falls_before;
+    bit    ok;
+    logic [7:0] status;
+
+    n = int_arg("n", 8);
+    step_pct = real_arg("step_pct", 0.0);
+    phase_deg = real_arg("phase_deg", 0.0);
+    outcome = string_arg("expect", "lock");
+    if (!(outcome inside {"hold", "lock", "out_of_range", "either"}))
+      $fatal(1, "logic_tb: unknown expect=%s", outcome);
+
+    ref_running = 1'b1;
+    power_up(n);
+    check_lock_within("lock_time", now_ns(), LOCK_LIMIT_NS, ok);
+    if (!ok)
+      return;
+    #(SETTLE_NS);
+
+    // new period and shift from the next low half on
+    @(posedge clk_ref);
+    t_step = now_ns();
+    falls_before = lock_falls;
+    step_watch = 1'b1;
+    ref_shift = phase_deg / 360.0 * ref_period;
+    ref_period = ref_period / (1.0 + step_pct / 100.0);
+    #(RELOCK_NS);
+    step_watch = 1'b0;
+
+    $display("note %s %0d slips after the step, phase %.1f to %.1f deg while locked, left 0 to 180 deg %s",
+             label, step_slips, phase_low, phase_high,
+             phase_exit_time < 0.0 ? "never" : $sformatf("%.1f ns after the step", phase_exit_time - t_step));
+    first_note = "";
+    if (first_slip_locked)
+      first_note = ", the first among them";
+    check("no_slip_while_locked", locked_slips == 0,
+          $sformatf("%0d of %0d slips with locked high at both ends of the period%s", locked_slips, step_slips,
+                    first_note));
+
+    if (step_slips > 0) begin
+      latency = (step_fall_time - first_slip_time) / ref_period;
+      check("unlock_after_slip", step_fall_time >= 0.0 && latency <= UNLOCK_CYCLES,
+            step_fall_time < 0.0 ? "locked never fell" :
+            $sformatf("locked fell %.2f reference cycles after the first slip, limit %.0f", latency, UNLOCK_CYCLES));
+      if (step_fall_time >= 0.0)
+        $display("figure %s slip_to_unlock_cycles %.2f", label, latency);
+    end
+    if (phase_exit_time >= 0.0 && step_fall_time >= 0.0)
+      $display("figure %s exit_to_unlock_cycles %.2f", label, (step_fall_time - phase_exit_time) / ref_period);
+
+    // a loop that rides the step inside 0 to 180 deg with quiet comparators keeps lock
+    if (phase_exit_time < 0.0 && !window_flagged)
+      check("no_false_drop", lock_falls == falls_before && locked,
+            $sformatf("%0d lock drops with the phase inside 0 to 180 deg", lock_falls - falls_before));
+    else if (phase_exit_time < 0.0)
+      $display("note %s window comparator flag raised with the phase inside 0 to 180 deg", label);
+    if (lock_falls > falls_before && lock_rise_time > t_step)
+      $display("note %s relocked %.0f ns after locked fell", label, lock_rise_time - step_fall_time);
+
+    if (outcome == "hold")
+      check("held_through_step", phase_exit_time < 0.0 && step_slips == 0 && lock_falls == falls_before,
+            $sformatf("%0d slips, %0d lock drops, phase %.1f to %.1f deg",
+                      step_slips, lock_falls - falls_before, phase_low, phase_high));
+    if (outcome == "either")
+      outcome = out_of_range ? "out_of_range" : "lock";
+    if (outcome == "out_of_range") begin
+      read_reg(ADDR_STATUS, status);
+      check("out_of_range", out_of_range && !locked && status[7:4] == STATE_FAIL,
+            $sformatf("STATUS %02h", status));
+    end else begin
+      check("locked_at_new_frequency", locked && !out_of_range,
+            $sformatf("locked %b, out_of_range %b, %0d lock drops", locked, out_of_range, lock_falls - falls_before));
+      if (locked) begin
+        check_frequency("frequency");
+        check_locked_run("no_slip", 1000.0);
+      end
+    end
+  endtask
+
   // en is pulsed at time zero so that the asynchronous resets see an edge,
   // which a two-state simulator gives no other way without a running clock
   initial begin
@@ -672,6 +813,7 @@ module logic_tb;
       "override":         override();
       "restart":          restart();
       "nsel_change":      nsel_change();
+      "ref_step":         ref_step();
       default:            $fatal(1, "logic_tb: unknown case %s", case_name);
     endcase
     finish_case();

@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
-from logic import LogicError, parse_case, parse_reset  # noqa: E402
+from logic import LogicError, parse_case, parse_reset, step_outcome  # noqa: E402
+from model_sim import read_params, write_params  # noqa: E402
 
 GOOD_RUN = """\
 note tt/coldstart_n8 lock point outside the middle half 0 times
@@ -23,13 +24,44 @@ logic_case_complete
 """
 
 
+STEP_RUN = """\
+check tt/step_down10_n6 lock_time pass 3330.9 ns (833 reference cycles), limit 4000 ns
+check tt/step_down10_n6 no_slip_while_locked fail 1 of 117 slips with locked high at both ends of the period
+check tt/step_down10_n6 unlock_after_slip pass locked fell 2.00 reference cycles after the first slip, limit 8
+figure tt/step_down10_n6 slip_to_unlock_cycles 2.00
+figure tt/step_down10_n6 exit_to_unlock_cycles -0.50
+case tt/step_down10_n6 passed 2 failed 1
+logic_case_complete
+"""
+
+
 def test_counts_passed_and_failed_checks():
-    assert parse_case(GOOD_RUN, "run") == (3, 1)
+    result = parse_case(GOOD_RUN, "run")
+    assert (result.passed, result.failed, result.misses, result.figures) == (3, 1, ["frequency"], {})
 
 
 def test_counts_every_failure():
     text = GOOD_RUN.replace("no_slip pass", "no_slip fail").replace("passed 3 failed 1", "passed 2 failed 2")
-    assert parse_case(text, "run") == (2, 2)
+    result = parse_case(text, "run")
+    assert (result.passed, result.failed, result.misses) == (2, 2, ["frequency", "no_slip"])
+
+
+def test_reads_figures():
+    result = parse_case(STEP_RUN, "run")
+    assert (result.passed, result.failed, result.misses) == (2, 1, ["no_slip_while_locked"])
+    assert result.figures == {"slip_to_unlock_cycles": 2.0, "exit_to_unlock_cycles": -0.5}
+
+
+@pytest.mark.parametrize("bad", [
+    STEP_RUN.replace("slip_to_unlock_cycles 2.00", "slip_to_unlock_cycles"),
+    STEP_RUN.replace("slip_to_unlock_cycles 2.00", "slip_to_unlock_cycles two"),
+    STEP_RUN.replace("slip_to_unlock_cycles 2.00", "slip_to_unlock_cycles 2.00 cycles"),
+    STEP_RUN.replace("slip_to_unlock_cycles 2.00", "slip_to_unlock_cycles nan"),
+    STEP_RUN.replace("exit_to_unlock_cycles -0.50", "slip_to_unlock_cycles 3.00"),
+])
+def test_garbled_figures_fail(bad):
+    with pytest.raises(LogicError):
+        parse_case(bad, "run")
 
 
 @pytest.mark.parametrize("bad", [
@@ -47,6 +79,45 @@ def test_counts_every_failure():
 def test_garbled_or_short_runs_fail(bad):
     with pytest.raises(LogicError):
         parse_case(bad, "run")
+
+
+def test_step_outcome_follows_the_reach():
+    # bands from 0.8 to 4.0 GHz: 2.75 GHz locks, 0.75 and 4.4 GHz lie beyond
+    assert step_outcome(0.8e9, 4.0e9, 10, 10) == "lock"
+    assert step_outcome(0.8e9, 4.0e9, 6, -10) == "lock"
+    assert step_outcome(0.8e9, 2.0e9, 10, 2) == "out_of_range"
+    assert step_outcome(1.5e9, 4.0e9, 6, -10) == "out_of_range"
+    assert step_outcome(0.8e9, 2.55e9, 10, 2) == "either"
+
+
+def scaled_set(tmp_path, fastest):
+    params = read_params(ROOT / "tests" / "cases" / "logic_tt.params")
+    top = max(f for curve in params["f_osc"].values() for f in curve)
+    params["f_osc"] = {band: [f * fastest / top for f in curve] for band, curve in params["f_osc"].items()}
+    path = tmp_path / "scaled.params"
+    write_params(path, params)
+    return path
+
+
+def test_step_cases_read_the_band_table(tmp_path):
+    steps = dict(logic.step_cases(ROOT / "tests" / "cases" / "logic_tt.params"))
+    assert len(steps) == 16
+    assert steps["step_down10_n10"] == {"case": "ref_step", "n": 10, "step_pct": -10, "expect": "lock"}
+    assert all(case["expect"] == "lock" for name, case in steps.items() if name.startswith("step_"))
+    assert steps["hold_phase_late45"]["expect"] == "hold"
+
+    # with every band scaled down to a top of 2.0 GHz, N = 10 is out of reach and N = 6 is not
+    steps = dict(logic.step_cases(scaled_set(tmp_path, 2.0e9)))
+    assert {name: case["expect"] for name, case in steps.items() if name.endswith("_n10")} == {
+        f"step_{way}{size}_n10": "out_of_range" for way in ("up", "down") for size in (2, 4, 10)}
+    assert all(case["expect"] == "lock" for name, case in steps.items() if name.endswith("_n6"))
+
+
+def test_step_near_the_reach_takes_either_end(tmp_path):
+    steps = dict(logic.step_cases(scaled_set(tmp_path, 2.6e9)))
+    assert [steps[f"step_up{size}_n10"]["expect"] for size in (2, 4, 10)] == ["either", "either", "out_of_range"]
+    with pytest.raises(LogicError):
+        logic.step_cases(tmp_path / "missing.params")
 
 
 def test_reset_count_is_read():
@@ -128,6 +199,20 @@ def test_main_adds_failures_over_cases(tmp_path, monkeypatch, capsys):
     assert code == 0
     assert f"failures = {count}\n" in output.out
     assert "reset_unknowns = 5\n" in output.out
+    assert "  tt/coldstart_n6: b\n" in output.out
+    assert "unlock_latency_max_cycles" not in output.out
+
+
+def test_main_gives_the_worst_unlock_latency(tmp_path, monkeypatch, capsys):
+    # the fake bench answers every case, and the label plusarg sets its figure
+    body = ('case "$2" in *down10_n6) cycles=3.50 ;; *) cycles=-1.00 ;; esac\n'
+            'echo "check x a pass"\necho "figure x slip_to_unlock_cycles $cycles"\n'
+            'echo "case x passed 1 failed 0"\necho logic_case_complete\n')
+    code, output = run_main(tmp_path, monkeypatch, capsys, body)
+    assert code == 0
+    assert "failures = 0\n" in output.out
+    assert "unlock_latency_max_cycles = 3.50\n" in output.out
+    assert "step_down10_n6       passed   1  failed   0  locked fell +3.50" in output.out
 
 
 @pytest.mark.parametrize("body", [
