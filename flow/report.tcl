@@ -19,6 +19,13 @@ if { $::env(JINREL_REPORT) == "timing" } {
   report_worst_slack -min -digits 4
   report_checks -path_delay max -format end -group_path_count 5
   report_checks -path_delay min -format end -group_path_count 5
+
+  # phase samplers, whose setup and hold slacks bound the monitor's guard band
+  set phase_samplers [get_pins {lockdet.rise_sample*/D lockdet.fall_sample*/D}]
+  foreach delay {max min} {
+    report_checks -to $phase_samplers -path_delay $delay -format full_clock_expanded \
+      -group_path_count 2 -endpoint_path_count 1 -digits 1
+  }
 } elseif { $::env(JINREL_REPORT) == "power" } {
   # locked at 2.0 GHz, where N = 8 puts clk_div at the reference rate
   create_clock -name clk_div -period 4000 [get_ports clk_div]
