@@ -1,13 +1,13 @@
 # Controller
 
-The controller is synthesisable SystemVerilog under rtl/. It starts the loop, picks the oscillator band and the hold tap, closes the loop, checks lock and watches the reference. Most of it runs on the reference (clk_ref, 4 ns). Counting of the divided clock and the reference watch run on clk_div. The enable pin en resets every flop asynchronously while it is low.
+The controller is synthesisable SystemVerilog under rtl/. It starts the loop, picks the oscillator band and the hold tap, closes the loop, checks lock and watches the reference. Most of it runs on the reference (clk_ref, 4 ns). Counting of the divided clock and the reference watch run on clk_div. The enable pin en resets every flop asynchronously while it is low, except the two phase samplers, which take a flop that en resets.
 
 | Module | File | Function |
 |---|---|---|
 | jinrel_ctrl | rtl/jinrel_ctrl.sv | top, resets, override multiplexers and the registered code outputs |
 | jinrel_seq | rtl/jinrel_seq.sv | start-up sequencer and retry rules |
 | jinrel_search | rtl/jinrel_search.sv | band search and level search |
-| jinrel_lockdet | rtl/jinrel_lockdet.sv | clk_div counter, check and lock windows, reference watch, the locked and ref_absent pins |
+| jinrel_lockdet | rtl/jinrel_lockdet.sv | clk_div counter, check and lock windows, phase monitor, reference watch, the locked and ref_absent pins |
 | jinrel_regs | rtl/jinrel_regs.sv | register port |
 | jinrel_sync, jinrel_reset_sync | rtl/jinrel_sync.sv, rtl/jinrel_reset_sync.sv | two-flop synchroniser and reset synchroniser |
 
@@ -27,7 +27,7 @@ The controller is synthesisable SystemVerilog under rtl/. It starts the loop, pi
 | s0, s1 | out | 1 each | div345 ratio: /3 (0, 0), /4 (1, 0), /5 (0, 1), so N = 6, 8, 10 |
 | hold | out | 1 | forces vc and vcap to the selected tap |
 | level | out | 4 | hold tap l0 to l3, tap k at (0.3 + 0.4 k/15) VDD |
-| locked | out | 1 | lock flag, from a clk_div flop |
+| locked | out | 1 | lock flag, from a clk_div flop that the lock state clears asynchronously |
 | ref_absent | out | 1 | absent reference, from a clk_div flop |
 | out_of_range | out | 1 | the reference lies outside what the bands reach |
 
@@ -79,7 +79,42 @@ The search ends at an end tap with the count off when the tap is 0 and the count
 
 ### Check and lock
 
-After hold falls, the loop has 64 cycles to pull in. The check then counts clk_div over 64 reference cycles. It passes with a count of exactly 64 while neither window comparator flag was seen in the window. In LOCKED the same count runs back to back. Lock is lost when a window counts more than one away from 64, or when vc_hi or vc_lo is asserted for a whole window.
+After hold falls, the loop has 64 cycles to pull in. The check then counts clk_div over 64 reference cycles. It passes with a count of exactly 64 while neither window comparator flag was seen and the phase monitor saw the phase between 0° and 180° throughout the window. In LOCKED the same count runs back to back. Lock is lost when a window counts more than one away from 64, when vc_hi or vc_lo is asserted for a whole window, or at once when the phase monitor sees the phase leave 0° to 180°.
+
+### Lock monitor
+
+The count of the lock windows watches the frequency, and the phase monitor watches for a cycle slip. The phase is the delay from a rising edge of clk_ref to the next rising edge of clk_div, and in lock it lies inside the tuning window's 54° to 126°. div_toggle, a clk_div flop, changes at every rising edge of clk_div. One flop samples it at the rising edge of clk_ref and one at the falling edge, and a second stage on the rising edge of clk_ref takes both samples of the same reference period. For any phase from 0° to 180° the toggle changes between the two samples, and for any phase from 180° to 360° it does not. A slip must pass 0° or 180°, so it changes the comparison.
+
+| Signal | Clock | Function |
+|---|---|---|
+| div_toggle | clk_div, rising | inverts at every edge, reset by en |
+| rise_sample, fall_sample | clk_ref, rising and falling | sample div_toggle, no reset |
+| rise_held, fall_held | clk_ref, rising | second synchroniser stage |
+| phase_inside | | rise_held differs from fall_held |
+
+The samplers take a flop and not clk_div itself because the flow's repair does not act on a clock net, so the delay from the clk_div pin to the samplers could not be held to the bound in flow/jinrel_ctrl.sdc (see Design notes). Only rising edges of clk_div are compared, so its duty cycle does not matter. The duty cycle of the reference does, because the falling sample is taken at the falling edge of clk_ref: a duty error of d % moves the 180° boundary by 3.6·d degrees.
+
+In LOCKED, phase_inside low is a loss of lock in the same cycle. The sequencer goes to START and lock_state falls at the next reference edge, which clears the locked flop asynchronously. locked therefore falls two reference edges after the sample that saw the slip, without the clk_div synchroniser. It rises as before, three clk_div edges after lock_state, and the clear is released while that synchroniser still holds a low, so the flop's D equals its Q at the release. STATUS bit 0 follows the pin through its two-flop synchroniser two reference cycles later.
+
+| Slip | Sample that sees it | locked falls |
+|---|---|---|
+| phase falls through 0° (reference slower than clk_div) | rising sample at the reference edge that ends the slipping period | 2 reference cycles after that edge |
+| phase rises through 180° (reference faster than clk_div) | first falling sample taken before the toggle changes | 1.5 reference cycles after that sample, and before the slip completes at 360° |
+
+The first slip through 0° therefore always ends a reference period that the model's cycle_slip assertion counts with locked high at both of its edges. No monitor that keeps locked high for every phase from 0° to 180° can drop it before that edge, because the phase leaves the range at the moment of the slip.
+
+#### Guard band
+
+The samplers see the phase at the controller's pins. Each sample is in doubt while the edge of div_toggle reaches the sampler's D within its setup and hold time of the sampling edge. The SDC bounds the delay from the clk_div pin through the clk_div tree and div_toggle to each sampler against the clk_ref tree's latency at that sampler, with set_max_delay and set_min_delay of +100 and −100 ps that keep the clock latency. With the SDC's clock uncertainty of 20 ps (setup) and 10 ps (hold), met bounds hold the window of doubt within −80 to +90 ps of 0° and of 180° (−7.2° to +8.1° at 250 MHz). A positive offset is a phase after the boundary.
+
+The routed layout's own window follows from the samplers' slacks. With the set_max_delay bound M, the set_min_delay bound m and the uncertainties, the window runs from (setup slack − M + 20 ps) to (−m − 10 ps − hold slack). The flow run of commit 99fbfd1 (doc/flow.md) gives:
+
+| Corner (5 % derate) | Setup slack | Hold slack | Window of doubt | In degrees |
+|---|---|---|---|---|
+| slow | 5.1 ps (rise_sample) | 70.1 ps (fall_sample) | −74.9 to +19.9 ps | −6.7° to +1.8° |
+| fast | 48.3 ps (fall_sample) | 75.9 ps (fall_sample) | −31.7 to +14.1 ps | −2.9° to +1.3° |
+
+So the guard band is −6.7° to +1.8° about both 0° and 180°. A phase from 0° to 1.8° or from 173.3° to 180° may be read as outside and drop locked. A phase from −6.7° to 0° or from 180° to 181.8° may still be read as inside, which delays the drop. Any skew between the controller's pins and the detector's inputs in the core adds to these figures. The paths are in the timing logs of the flow bench (report_slow.log and report_fast.log, printed by flow/report.tcl).
 
 ### Retry rules
 
@@ -90,7 +125,7 @@ After hold falls, the loop has 64 cycles to pull in. The check then counts clk_d
 | second failed check | band search again (through START) |
 | level search ends at an end tap with the count off, band not at the matching end | band search again (through START) |
 | level search ends at tap 0 with the count high at band 15, or at tap 15 with the count low at band 0 | FAIL with out_of_range |
-| loss of lock | band search again (through START) |
+| loss of lock, by the count, the window comparators or the phase monitor | band search again (through START) |
 | a fifth calibration attempt would start | FAIL without out_of_range |
 
 Calibration attempts are counted at each band search, or at each level search started from START while the band is overridden. The count clears at lock and on a restart. With the band overridden, a level search that ends at an end tap goes to FAIL, because no other band may be tried. out_of_range is set only without a band override.
@@ -136,7 +171,8 @@ The totals of 834 and 902 cycles are the locked times of the logic bench (model)
 | clk_div count, 12 bits | clk_div | clk_ref | Gray-coded counter, two-flop synchroniser, decoded to binary and registered |
 | vc_hi, vc_lo | analog | clk_ref | two-flop synchroniser |
 | reference divided by 8 | clk_ref | clk_div | toggle chain (3-bit counter) in clk_ref, two-flop synchroniser and edge detector in clk_div |
-| lock state | clk_ref | clk_div | two-flop synchroniser into the locked flop |
+| lock state | clk_ref | clk_div | two-flop synchroniser into the locked flop for its rise, asynchronous clear of the locked flop for its fall |
+| div_toggle | clk_div | clk_ref | samplers at both reference edges and a second stage, path bounded against the clk_ref tree |
 | locked, ref_absent | clk_div | clk_ref | two-flop synchronisers for STATUS |
 | en | pin | clk_ref, clk_div | asynchronous assertion, release through a two-flop reset synchroniser in each domain |
 | en and not ref_absent | clk_div flop | clk_ref | asynchronous assertion of the sequencer reset, release through a two-flop reset synchroniser |
@@ -145,11 +181,11 @@ Only one bit of the Gray counter changes on each clk_div edge, and clk_div edges
 
 The reference watch counts clk_div cycles since the last edge of the synchronised reference/8 signal and raises ref_absent after 32 cycles without one. The signal toggles every 16 ns at 250 MHz, so clk_div samples both of its levels at any frequency the bands give (above about 58 MHz). A plain reference toggle (8 ns period) would be sampled at the same level every time with clk_div at 125 MHz, and would raise a false alarm. The signal changes every 4 reference cycles, so a running reference is seen as present while it is faster than about an eighth of clk_div (125 MHz for the fastest clk_div the bands give, about 1 GHz at ff_cold with N = 6). The reference divider is reset by en alone. A reset by ref_absent would stop the toggle that clears ref_absent, and the flag could never fall.
 
-locked is a clk_div flop that follows the synchronised lock state and falls on the same clk_div edge as ref_absent rises, so it never reads high while the reference is missing. Because the sequencer reset includes ref_absent, a reference that returns starts a full calibration.
+locked is a clk_div flop that follows the synchronised lock state, falls at once when lock_state falls, and falls on the same clk_div edge as ref_absent rises, so it never reads high while the reference is missing. Because the sequencer reset includes ref_absent, a reference that returns starts a full calibration.
 
 ## Logic bench
 
-benches/logic_tb.sv closes the controller's loops around the real-number model (jinrel_model, which wraps the unchanged jinrel_ctrl). benches/logic.py builds it with Verilator in one job, runs every case once for each parameter set in tests/cases, and then runs the reset bench benches/reset_tb.sv with Icarus (`iverilog -g2012`). It prints `failures = N`, the sum of failed checks over all runs, and `reset_unknowns = N`, the number of unknown output bits of jinrel_ctrl (reg_rdata read at all 16 addresses) while en is low and again after en has been high for 8 cycles of each clock. A run that exits non-zero, prints an unparsed protocol line or misses its summary stops the script with an error and no figure. It runs as the command bench `logic` of signoff/logic.toml, with no corners.
+benches/logic_tb.sv closes the controller's loops around the real-number model (jinrel_model, which wraps the unchanged jinrel_ctrl). benches/logic.py builds it with Verilator in one job, runs every case once for each parameter set in tests/cases, and then runs the reset bench benches/reset_tb.sv with Icarus (`iverilog -g2012`). It prints `failures = N`, the sum of failed checks over all runs, and `reset_unknowns = N`, the number of unknown output bits of jinrel_ctrl (reg_rdata read at all 16 addresses) while en is low and again after en has been high for 8 cycles of each clock. Each failed check is listed under its case as a missed check. Each run with a slip after a reference step also gives the fall of locked in reference cycles from the first slip, and `unlock_latency_max_cycles = X` is the largest of these. A run that exits non-zero, prints an unparsed protocol line or figure, or misses its summary stops the script with an error and no figure. It runs as the command bench `logic` of signoff/logic.toml, with no corners.
 
 ### Parameter sets
 
@@ -180,12 +216,17 @@ Every case runs on each of the three parameter sets. Lock times are from the ris
 | override | lock, then band (the one found) and level forced with hold, then the level override released, then the band override | locked drops, PARK with the forced codes at the pins, lock with the band kept, relock after release |
 | restart | lock, a CTRL write with no change, then a restart | no drop on the unchanged write, START and locked low after the restart, restart reads back 0, relock within 4 µs |
 | nsel_change | lock at N = 8, nsel = 3 written, then nsel = 2 | no drop on the reserved value, locked drops, relock within 4 µs, clk_out at 10 times the reference |
+| step_up2_n6 to step_down10_n10 | lock at N = 6 or 10 with the reference at 250 MHz, then 1 µs later a step of the reference frequency by +2, −2, +4, −4, +10 or −10 %, watched for 12 µs | no slip with locked high, locked down within 8 reference cycles of the first slip, no lock drop while the phase stays inside 0° to 180° with the comparators quiet, and in the end locked at the new frequency (clk_div within 0.1 %, no slip over 1 µs) or out_of_range in FAIL, as the band table decides |
+| hold_phase_late45, hold_phase_early45 | lock at N = 8, then every later reference edge 45° later (or earlier) | as the steps, and no slip, no lock drop and the phase inside 0° to 180° throughout |
+| hold_step_up2, hold_step_down2 | lock at N = 8, then a reference step of +2 or −2 % | as hold_phase_late45 |
+
+A slip is a reference period that holds other than one rising edge of clk_div, and a slip with locked high is one with locked high at both of the period's edges, as the model's cycle_slip assertion counts it. The latency runs from the reference edge that ends the first slipping period after the step to the fall of locked, and is negative when locked fell first. The bench's own phase check reads clk_div at both reference edges with no delay. The driver decides the end of each step from the parameter set's band table, whose slowest entry (band 15 at 0.3 VDD) and fastest (band 0 at 0.7 VDD) bound the reach. A new output N·f_ref more than 3 % inside the reach must end locked, one more than 3 % beyond it must end out of range, and within 3 % of either end both are accepted. In the present sets every step ends inside, because the reach is 0.79 to 5.05 GHz at tt, 0.58 to 3.61 GHz at ss_hot and 1.21 to 7.45 GHz at ff_cold.
 
 Each case also counts the model's own assertions (cycle slip while locked, lock point outside the control window, band order, divider input range, locked with ref_absent) as one check. The range cases and the cases that can't lock are meant to leave the control window, so there the count is printed as a note and not checked. In `signoff sim signoff/jinrel.toml logic` at the commit that widened the divider range to 0.45 to 8.0 GHz (model) every range case noted 0 assertions in every set. With the earlier range of 0.8 to 4.0 GHz the fast cases had noted 2 to 7 divider assertions and the slow ones at ss_hot 5. The model's count of lock points outside the middle half of the window is printed as a note in every case.
 
 ### Results
 
-The figures below are from the model, made by `signoff sim signoff/jinrel.toml logic` at commit fe40cd4: failures = 0 over 57 runs and 339 checks, and reset_unknowns = 0. The run took 23 CPU seconds, of which about 16 went to the Verilator build. Times are from en (or from the event that the case names) to the locked pin.
+The figures below are from the model, made by `signoff sim signoff/jinrel.toml logic --out build/logic_lockmon` at commit 99fbfd1: failures = 20 over 105 runs and 687 checks, reset_unknowns = 0 and unlock_latency_max_cycles = 2.00. The run took 34.2 CPU seconds. Times are from en (or from the event that the case names) to the locked pin.
 
 | Case | Checks per set | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -193,29 +234,56 @@ The figures below are from the model, made by `signoff sim signoff/jinrel.toml l
 | coldstart_n8 | 5 | 3.34 µs | 3.33 µs | 3.34 µs |
 | coldstart_n10 | 5 | 3.33 µs | 3.33 µs | 3.33 µs |
 | range_fast_beyond | 3 | out_of_range | out_of_range | out_of_range |
-| range_fast_inside | 4 | 2.16 µs (416 MHz) | 3.11 µs (289 MHz) | 1.50 µs (602 MHz) |
+| range_fast_inside | 4 | 1.84 µs (490 MHz) | 2.57 µs (351 MHz) | 1.25 µs (723 MHz) |
 | range_slow_beyond | 3 | out_of_range | out_of_range | out_of_range |
-| range_slow_inside | 4 | 5.84 µs (142 MHz) | 8.33 µs (100 MHz) | 3.82 µs (218 MHz) |
-| ref_absent_start | 8 | 3.37 µs | 3.37 µs | 3.37 µs |
+| range_slow_inside | 4 | 6.11 µs (136 MHz) | 8.30 µs (100 MHz) | 4.03 µs (207 MHz) |
+| ref_absent_start | 8 | 3.37 µs | 3.37 µs | 3.36 µs |
 | ref_lost | 11 | 3.35 µs | 3.35 µs | 3.35 µs |
 | en_fall | 8 | 3.34 µs | 3.34 µs | 3.34 µs |
 | ref_settles_late | 6 | 6.48 µs | 6.48 µs | 6.48 µs |
-| close_270 | 6 | 3.34 µs | 3.33 µs | 3.34 µs |
-| half_ref | 3 | passed (259.9 MHz) | passed (247.0 MHz) | passed (292.9 MHz) |
+| close_270 | 6 | 3.33 µs | 3.33 µs | 3.34 µs |
+| half_ref | 3 | passed (257.4 MHz) | passed (265.1 MHz) | passed (281.4 MHz) |
 | check_off_by_one | 5 | 3.60 µs | 3.60 µs | 3.60 µs |
-| check_failed | 5 | 5.44 µs | 5.43 µs | 5.44 µs |
+| check_failed | 5 | 5.43 µs | 5.43 µs | 5.44 µs |
 | check_failed_twice | 5 | 8.79 µs | 8.79 µs | 8.79 µs |
 | override | 11 | 3.33 µs | 3.33 µs | 3.33 µs |
 | restart | 8 | 3.33 µs | 3.33 µs | 3.33 µs |
 | nsel_change | 8 | 3.33 µs | 3.33 µs | 3.33 µs |
 
-Every check passed. The range cases run at the reference shown, so their cycle counts (901 and 833) are what compares with the limit. The ref_settles_late time runs from en at 200 MHz and includes the second band search. In the two inside range cases the model noted the lock point outside the middle half of the window (72 to 108 deg) at tt and ff_cold, and in range_slow_inside at ss_hot. That is expected at the edge of the bands' reach and is not counted.
+Every check of these cases passed. The range cases run at the reference shown, so their cycle counts (901 and 833) are what compares with the limit. The ref_settles_late time runs from en at 200 MHz and includes the second band search. In the two inside range cases the model noted the lock point outside the middle half of the window (72° to 108°) in every set. That is expected at the edge of the bands' reach and is not counted.
 
-The cold-start times hardly move over the sets because the sequence has fixed lengths and the model locks at the first check. No check had to be repeated except where the case forced it, so the 270 deg close pulled in within the 64-cycle CLOSE wait.
+The cold-start times hardly move over the sets because the sequence has fixed lengths and the model locks at the first check. No check had to be repeated except where the case forced it, so the 270° close pulled in within the 64-cycle CLOSE wait and held the phase inside 0° to 180° through the check.
+
+The reference steps gave the following. A held step gives the phase range while locked. Otherwise the cell gives the fall of locked from the first slip in reference cycles, the slips with locked high, and the time from the fall of locked to the next lock.
+
+| Case | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| step_up2_n6 | held, 106° to 152° | held, 96° to 152° | held, 82° to 121° |
+| step_down2_n6 | held, 56° to 102° | held, 36° to 92° | held, 40° to 79° |
+| step_up4_n6 | fell −5.0, relocked 3.20 µs | fell −12.0, relocked 3.20 µs | held, 84° to 161° |
+| step_down4_n6 | held, 8° to 100° | fell +2.0, 1 under locked, relocked 3.47 µs | fell +2.0, 2 under locked, relocked 3.47 µs |
+| step_up10_n6 | fell −6.0, relocked 3.03 µs | fell −4.0, relocked 3.03 µs | fell −4.0, relocked 3.03 µs |
+| step_down10_n6 | fell +2.0, 1 under locked, relocked 3.70 µs | fell +2.0, 1 under locked, relocked 3.70 µs | fell +2.0, 1 under locked, relocked 3.70 µs |
+| step_up2_n10 | held, 92° to 138° | held, 79° to 136° | held, 103° to 142° |
+| step_down2_n10 | held, 41° to 89° | held, 19° to 76° | held, 60° to 99° |
+| step_up4_n10 | fell −4.0, relocked 3.20 µs | fell −3.0, relocked 3.20 µs | fell −6.0, relocked 3.20 µs |
+| step_down4_n10 | fell +2.0, 1 under locked, relocked 3.47 µs | fell +2.0, 1 under locked, relocked 3.47 µs | held, 18° to 97° |
+| step_up10_n10 | fell −3.0, relocked 3.03 µs | fell −3.0, relocked 3.03 µs | fell −11.0, relocked 3.03 µs |
+| step_down10_n10 | fell +2.0, 1 under locked, relocked 3.70 µs | fell +2.0, 1 under locked, relocked 3.70 µs | fell +2.0, 1 under locked, relocked 3.70 µs |
+| hold_phase_late45 | held, 46° to 96° | held, 33° to 84° | held, 54° to 105° |
+| hold_phase_early45 | held, 85° to 135° | held, 71° to 122° | held, 93° to 143° |
+| hold_step_up2 | held, 92° to 137° | held, 79° to 135° | held, 101° to 139° |
+| hold_step_down2 | held, 42° to 89° | held, 20° to 76° | held, 58° to 97° |
+
+Every step that slipped ended locked at the new frequency. Every step that the loop rode without a slip kept locked high, so the monitor never dropped lock while the phase stayed between 0° and 180°. The lowest phase of a held step was 8° (tt, step_down4_n6), outside the guard band. Every step up that slipped crossed 180° first, and locked fell 3 to 12 reference cycles before its first slip. In seven step runs the model noted the lock point outside the middle half once (not counted): in three that held (tt step_up2_n6, ss_hot step_down2_n10 and ss_hot hold_step_down2), where the step moved the lock point, and in four that slipped and locked again.
+
+The 20 failures are listed misses, two checks (no_slip_while_locked and model_assertions, which counts the same slip) in each of the ten steps down that slipped. In nine of them the only slip with locked high is the first one, and in ff_cold step_down4_n6 the phase came back over 0° one period later, before locked fell, which the model counts as a second slip. locked fell 2 reference cycles after the first slip in all ten. As the lock monitor section explains, no monitor can drop locked before a slip through 0° without dropping it for phases just above 0°, so these misses remain until the requirement allows the first slip.
+
+The count monitor alone does much worse on the same cases. `python3 benches/logic.py --only step` on a copy of commit 402476e with rtl/ of commit e43dbad (the controller before the phase monitor) gave 19 of the 36 steps with 1 to 8 slips under a raised lock flag. locked fell 43 to 69 reference cycles after the first slip, and in tt step_down4_n10, ss_hot step_up4_n10 and ff_cold step_down4_n6 the loop pulled in through 1 or 2 slips and locked never fell.
 
 ### Fault
 
-tests/faults/search_wrong_way.patch makes the band search keep a trial band whose count is below the target, so each binary step moves the wrong way. signoff/logic.toml runs it as fault_search against the row logic_bench. `python3 benches/logic.py` on a copy with the patch applied gave failures = 133 (27 CPU seconds) at commit fe40cd4, against 0 on the clean tree.
+tests/faults/search_wrong_way.patch makes the band search keep a trial band whose count is below the target, so each binary step moves the wrong way. signoff/logic.toml runs it as fault_search against the row logic_bench. `python3 benches/logic.py` on a copy with the patch applied gave failures = 133 (27 CPU seconds) at commit fe40cd4, against 0 on the clean tree. On a copy of commit 99fbfd1 the patch still applies (`patch -p1 --dry-run`), and the bench gave failures = 150 (38 CPU seconds), against 20 on the clean tree.
 
 ### Tools
 
@@ -228,3 +296,7 @@ Verilator 5.046 and Icarus Verilog 13.0 come with the machine image (/opt/sim, l
 **Combinational loop between search and sequencer.** The search's done output was combinational, and the sequencer's start of the level search depended on it in the same cycle, which Verilator reported as a circular combinational path (UNOPTFLAT). done is now a registered pulse, which adds one cycle to each search.
 
 **Cycle slip under a raised lock flag.** A change of nsel while locked switched the divider on the next clk_ref edge, while the locked pin stayed high for about five more cycles, and the model's slip assertion fired in nsel_change. Written settings now reach the core 8 cycles into START, after locked has fallen.
+
+**Phase samplers on the clock net.** The first phase monitor sampled clk_div itself. Clock tree synthesis put the samplers' D pins on the clk_div tree, 78 to 98 ps from the pin, while the clk_ref tree reached their clock pins after 140 to 216 ps (slow corner, after the tree, placement parasitics), so a set_min_delay of −50 ps failed by about 90 ps. The flow's hold repair reported no hold violation (RSZ-0033), because it does not act on a path inside a clock network, and the violation would have stayed in the routed layout. A copy of clk_div rebuilt from a rising and a falling clk_div flop and an XOR gate was data, but its edges arrived over a spread of about 80 ps (two flop types and the gate's rising and falling delays), more than a window of ±50 ps holds. The samplers now take the QN output of div_toggle, a single flop with no gate after it, and the bound is ±100 ps.
+
+**Slow fall of locked through the clk_div synchroniser.** While the phase loss reached the pin only through the synchroniser of lock_state into clk_div, locked fell 3.9 to 5.6 reference cycles after the phase left 0° to 180°. In three steps up (tt step_up10_n10, ss_hot step_up4_n10 and ss_hot step_up10_n10) the slip at 360° came first, so one slip had locked high. lock_state now clears the locked flop asynchronously, and locked falls 1.5 to 2 cycles after the crossing.

@@ -59,7 +59,7 @@ reg_rdata is combinational from reg_addr, so that path has the 1000 ps left betw
 
 ## Crossings
 
-Every crossing and asynchronous input is bounded by a set_max_delay with -ignore_clock_latency, and its hold check is removed with set_false_path -hold. No clock groups are used, so a crossing that the SDC does not name is timed as a synchronous path and shows up. The netlist is flat, so the SDC names leaf pins of the first synchroniser stages (lockdet.gray_sync.meta*/D and so on) and ports.
+Every crossing and asynchronous input except the phase samplers is bounded by a set_max_delay with -ignore_clock_latency, and its hold check is removed with set_false_path -hold. No clock groups are used, so a crossing that the SDC does not name is timed as a synchronous path and shows up. The netlist is flat, so the SDC names leaf pins of the first synchroniser stages (lockdet.gray_sync.meta*/D and so on) and ports.
 
 | From | To | Bound | Why |
 |---|---|---|---|
@@ -69,6 +69,10 @@ Every crossing and asynchronous input is bounded by a set_max_delay with -ignore
 | clk_ref (reference/8 toggle, lock state) | lockdet.div_sync.meta*/D | 4000 ps | one clk_ref period |
 | vc_hi, vc_lo | lockdet.window_sync.meta*/D | 4000 ps | one period of the capturing clock |
 | en | ref_reset, seq_reset and div_reset RESETN pins | 800 ps | reaches reset synchronisers in both domains |
+| clk_ref (lock state) | lockdet.locked$*/RESETN | 800 ps | asynchronous clear of the locked flop, released while its D is low, so removal is not checked |
+| clk_div (div_toggle) | lockdet.rise_sample*/D, lockdet.fall_sample*/D | −100 to +100 ps | set_max_delay and set_min_delay with the clock latency kept, so the toggle's delay from the clk_div pin stays within 100 ps of the clk_ref tree's latency at each sampler |
+
+The last bound sets the guard band of the phase monitor, which the controller reference derives from the samplers' slacks.
 
 Synthesis merges the top bit of the Gray count with the top bit of the binary count, so gray_sync.meta[11] is fed by lockdet.div_binary[11]. The bound is written from the clock to the first-stage pins, so it covers that flop too.
 
@@ -79,6 +83,8 @@ benches/flow.py runs `make finish` of the flow with flow/config.mk, with WORK_HO
 - the detailed router's log (5_2_route.log), whose last violation count after `Complete detail routing` must equal the number of entries in its final report (5_route_drc.rpt);
 - one openroad session for each of the slow and fast corners, which loads that corner's libraries alone, the routed database 6_final.odb, the SDC with ::clock_tree_built set, and the OpenRCX parasitics 6_final.spef that the flow wrote. It applies a 5 % derate (early 0.95, late 1.05, on cells and nets), requires check_setup to print nothing and takes the worst setup and hold slack, recovery and the bounds above included;
 - one session at the typical corner for power and area.
+
+Each timing session also prints the worst setup and hold path into each phase sampler in full, for the guard band.
 
 The flow's make, each library list (read from the flow's print target) and each session must exit with 0, and each report must contain every line that the parser expects, or the bench stops with a message and exit code 1. It copies 6_final.odb, 6_final.gds and 6_final.def into its run folder.
 
@@ -95,21 +101,23 @@ Power is taken with both clocks at 250 MHz, which is the locked state at N = 8 a
 
 ## Results
 
-The figures come from `signoff sim signoff/jinrel.toml flow` at commit a5d3a4e, and are layout figures: the routed design with OpenRCX parasitics, timed with the kit's Liberty. Earlier runs at commits 41da2bb (two threads), 071169a and 646c728 (one thread) gave the same figures and the same 6_final.def.
+The figures come from `signoff sim signoff/jinrel.toml flow --out build/flow_lockmon` at commit 99fbfd1, and are layout figures: the routed design with OpenRCX parasitics, timed with the kit's Liberty.
 
 | Figure | Value | Row |
 |---|---|---|
 | route_violations | 0 | flow_routing, at most 0, met |
-| slack_slow_ns | 0.0372 ns (setup, hold 0.0636 ns) | flow_slack_slow, at least 0, met |
-| slack_fast_ns | 0.0236 ns (hold, setup 0.4182 ns) | flow_slack_fast, at least 0, met |
-| cell_count | 3234 | |
-| cell_area_um2 | 368.85 µm² | |
-| core_area_um2 | 1142.71 µm² (die 37.9 µm square) | |
-| power_mw | 0.2714 mW (typical corner, both clocks at 250 MHz, input activity 0.1) | |
+| slack_slow_ns | 0.0051 ns (setup, hold 0.0638 ns) | flow_slack_slow, at least 0, met |
+| slack_fast_ns | 0.0253 ns (hold, setup 0.0483 ns) | flow_slack_fast, at least 0, met |
+| cell_count | 3321 | |
+| cell_area_um2 | 377.74 µm² | |
+| core_area_um2 | 1162.87 µm² | |
+| power_mw | 0.3967 mW (typical corner, both clocks at 250 MHz, input activity 0.1) | |
 
-The worst setup path at the slow corner is the 12-bit clk_div counter into lockdet.div_binary[11], 796 ps of an 800 ps period. The worst hold at the fast corner is a flop-to-flop path of the Gray synchroniser, into lockdet.gray_sync.q[7]. The worst clk_ref setup path, the register read port, has over 600 ps of slack at the slow corner. The power splits into 31 % in the flops, 45 % in the logic and 25 % in the clock tree. Leakage is 0.3 µW.
+The worst setup path at both corners is the bound into rise_sample (slow) and fall_sample (fast), the phase samplers' set_max_delay. The 12-bit clk_div counter into lockdet.div_binary[11] follows at the slow corner with 41 ps of slack. The worst hold at the fast corner is a flop-to-flop path into lockdet.lo_whole. The power splits into 22 % in the flops, 60 % in the logic and 19 % in the clock tree. Leakage is 0.3 µW.
 
-That run took 501 CPU seconds (456 user and 45 sys, the whole process tree under /usr/bin/time) and 324 s of wall time on two threads. The detailed router took 315 of them, the 18 other steps of the flow 154 (each loads both corners' libraries again), and the bench's three report sessions and the flow's make the remaining 32. Three other runs of the bench on the same layout took 463 to 481 CPU seconds on one or two threads, so the load of the machine moves the figure by up to a tenth. The bench is over the architecture's budget of 6 CPU minutes.
+The earlier run at commit a5d3a4e, before the phase monitor, gave slack_slow_ns = 0.0372 (setup, the clk_div counter), slack_fast_ns = 0.0236 (hold), 3234 cells, 368.85 µm² of cells, a core of 1142.71 µm² and 0.2714 mW. Nearly all of the rise in power is in the logic (0.122 to 0.237 mW). In this run OpenSTA's vectorless propagation gives the sequencer's state flops 1.2e8 to 2.3e8 transitions a second, although they do not change in lock, because lock_lost now reaches their next state through combinational logic from the phase monitor. No run with annotated activity was made, so 0.3967 mW is an upper estimate.
+
+That run took 465.8 CPU seconds by the bench's own count (426.5 user and 40.7 sys under /usr/bin/time for the whole signoff command) and 309 s of wall time on two threads, while the machine carried other runs (load average about 8 on 8 cores). Earlier runs of the bench took 463 to 501 CPU seconds, and it is over the architecture's budget of 6 CPU minutes.
 
 ## Planted fault
 

@@ -66,7 +66,7 @@ The detector output u is pd_high while clk_ref and clk_div differ and pd_low whi
 
 ### Enable
 
-While en is low the oscillator is stopped, clk_out and clk_div are low and f_osc is 0. The filter still follows the detector, whose output is then pd_high while the reference is high. The controller holds every flop in reset while en is low.
+While en is low the oscillator is stopped, clk_out and clk_div are low and f_osc is 0. The filter still follows the detector, whose output is then pd_high while the reference is high. The controller holds every flop in reset while en is low, except its two phase samplers, which sample a flop held in reset.
 
 ## Parameters
 
