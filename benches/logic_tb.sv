@@ -699,9 +699,9 @@ module logic_tb;
     end
   endtask
 
-  // reference frequency or phase step from lock; expect is hold (no slip and no
-  // drop), lock (locked at the new frequency in the end), out_of_range, or
-  // either of the last two
+  // reference frequency or phase step from lock
+  // expect is hold (no slip and no drop), lock (locked at the new frequency in
+  // the end), out_of_range, or either of the last two
   task automatic ref_step();
     int    n;
     real   step_pct;
