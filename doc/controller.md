@@ -277,7 +277,7 @@ The reference steps gave the following. A held step gives the phase range while 
 
 Every step that slipped ended locked at the new frequency. Every step that the loop rode without a slip kept locked high, so the monitor never dropped lock while the phase stayed between 0° and 180°. The lowest phase of a held step was 8° (tt, step_down4_n6), outside the guard band. Every step up that slipped crossed 180° first, and locked fell 3 to 12 reference cycles before its first slip. In seven step runs the model noted the lock point outside the middle half once (not counted): in three that held (tt step_up2_n6, ss_hot step_down2_n10 and ss_hot hold_step_down2), where the step moved the lock point, and in four that slipped and locked again.
 
-The 20 failures are listed misses, two checks (no_slip_while_locked and model_assertions, which counts the same slip) in each of the ten steps down that slipped. In nine of them the only slip with locked high is the first one, and in ff_cold step_down4_n6 the phase came back over 0° one period later, before locked fell, which the model counts as a second slip. locked fell 2 reference cycles after the first slip in all ten. As the lock monitor section explains, no monitor can drop locked before a slip through 0° without dropping it for phases just above 0°, so these misses remain until the requirement allows the first slip.
+The 20 failures are listed misses, two checks (no_slip_while_locked and model_assertions, which counts the same slip) in each of the ten steps down that slipped. In nine of them the only slip with locked high is the first one. In ff_cold step_down4_n6 the phase came back over 0° two periods later, on the edge at which locked fell, and the model counts that period (with no clk_div edge) as a second slip. locked fell 2 reference cycles after the first slip in all ten. As the lock monitor section explains, no monitor can drop locked before a slip through 0° without dropping it for phases just above 0°, so these misses remain until the requirement allows the first slip.
 
 The count monitor alone does much worse on the same cases. `python3 benches/logic.py --only step` on a copy of commit 402476e with rtl/ of commit e43dbad (the controller before the phase monitor) gave 19 of the 36 steps with 1 to 8 slips under a raised lock flag. locked fell 43 to 69 reference cycles after the first slip, and in tt step_down4_n10, ss_hot step_up4_n10 and ff_cold step_down4_n6 the loop pulled in through 1 or 2 slips and locked never fell.
 
