@@ -280,13 +280,16 @@ def main(argv=None):
         print(f"logic: {error}", file=sys.stderr)
         return 1
 
-    latencies = []
+    latencies, exits = [], []
     for name, label, result in rows:
         line = f"{name:8s} {label:20s} passed {result.passed:3d}  failed {result.failed:3d}"
         if "slip_to_unlock_cycles" in result.figures:
             latency = result.figures["slip_to_unlock_cycles"]
             latencies.append(latency)
             line += f"  locked fell {latency:+.2f} reference cycles from the first slip"
+        if "exit_to_unlock_cycles" in result.figures:
+            exits.append(result.figures["exit_to_unlock_cycles"])
+            line += f", {exits[-1]:+.2f} from the phase leaving 0 to 180 deg"
         print(line)
     misses = [(f"{name}/{label}", result.misses) for name, label, result in rows if result.misses]
     if misses:
@@ -300,6 +303,8 @@ def main(argv=None):
     print(f"reset_unknowns = {unknowns}")
     if latencies:
         print(f"unlock_latency_max_cycles = {max(latencies):.2f}")
+    if exits:
+        print(f"exit_latency_max_cycles = {max(exits):.2f}")
     return 0
 
 

@@ -146,7 +146,7 @@ module logic_tb;
   int  step_slips;
   int  locked_slips;
   bit  first_slip_locked;
-  bit  locked_at_rise;
+  bit  locked_at_mark;
   real first_slip_time = -1.0;
   real phase_exit_time = -1.0;
   real step_fall_time = -1.0;
@@ -154,23 +154,33 @@ module logic_tb;
   real phase_low = 360.0;
   real phase_high = 0.0;
 
-  always @(posedge clk_ref) begin
-    last_ref_rise = now_ns();
+  // Slips are counted in periods that start 270 deg after each reference rise, as the
+  // model's cycle_slip assertion counts them, so that a slip of either sign counts 90 deg
+  // past its fold.
+  task automatic slip_mark(input real delay_ns);
+    #(delay_ns);
     if (slip_watch && div_rises_in_period != 1)
       slips++;
     if (step_watch && div_rises_in_period != 1) begin
       if (step_slips == 0) begin
-        first_slip_time = last_ref_rise;
-        first_slip_locked = locked && locked_at_rise;
+        first_slip_time = now_ns();
+        first_slip_locked = locked && locked_at_mark;
       end
       step_slips++;
-      if (locked && locked_at_rise)
+      if (locked && locked_at_mark)
         locked_slips++;
     end
+    locked_at_mark = locked;
+    div_rises_in_period = 0;
+  endtask
+
+  always @(posedge clk_ref) begin
+    last_ref_rise = now_ns();
+    fork
+      slip_mark(0.75 * ref_period);
+    join_none
     if (step_watch && clk_div && phase_exit_time < 0.0)
       phase_exit_time = last_ref_rise;
-    locked_at_rise = locked;
-    div_rises_in_period = 0;
   end
 
   always @(negedge clk_ref)

@@ -50,25 +50,54 @@ module jinrel_model #(
   endfunction
 
   // one clk_div rising edge per reference period while locked
+  // The periods are counted from 270 deg after each reference rise, opposite the middle of
+  // the detector's range, so that a slip of either sign counts 90 deg past its fold. From
+  // the rising edge itself a downward slip would count at the fold at 0 deg and an upward
+  // one only 180 deg past its fold.
 
   int  divided_rises;
-  bit  locked_before;
+  bit  locked_at_mark;
+  real last_rise_ns = -1.0;
   real period_start, area_start;
+  bit  locked_before;
   bit  window_flagged, middle_flagged;
 
   always @(posedge clk_div) divided_rises++;
+
+  task automatic slip_mark(input real delay_ns);
+    #(delay_ns);
+    if (locked_at_mark && locked && core.ready) begin
+      assert (divided_rises == 1) else begin
+        assert_failures++;
+        $display("assertion cycle_slip failed at %0.3f ns: %0d clk_div rising edges in one reference period while locked",
+                 $realtime, divided_rises);
+      end
+    end
+    locked_at_mark = locked;
+    divided_rises = 0;
+  endtask
+
+  // a reference edge left out or a stopped reference marks no period
+  real last_gap_ns = -1.0;
+
+  always @(posedge clk_ref) begin
+    real gap;
+    gap = $realtime - last_rise_ns;
+    if (last_rise_ns >= 0.0 && last_gap_ns > 0.0 && gap < 1.5 * last_gap_ns)
+      fork
+        slip_mark(0.75 * gap);
+      join_none
+    else
+      locked_at_mark = 1'b0;
+    last_gap_ns = last_rise_ns >= 0.0 ? gap : -1.0;
+    last_rise_ns = $realtime;
+  end
 
   always @(posedge clk_ref) begin
     real now, area, mean_vc;
     now = seconds();
     core.vc_area_now(area);
     if (locked_before && locked && core.ready) begin
-      assert (divided_rises == 1) else begin
-        assert_failures++;
-        $display("assertion cycle_slip failed at %0.3f ns: %0d clk_div rising edges in one reference period while locked",
-                 $realtime, divided_rises);
-      end
-
       // lock point from the mean of vc over the period
       mean_vc = (area - area_start) / (now - period_start);
       assert (window_flagged || (mean_vc > core.win_lo && mean_vc < core.win_hi)) else begin
@@ -89,7 +118,6 @@ module jinrel_model #(
       middle_flagged = 1'b0;
     end
     locked_before = locked;
-    divided_rises = 0;
     period_start = now;
     area_start = area;
   end

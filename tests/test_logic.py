@@ -201,17 +201,21 @@ def test_main_adds_failures_over_cases(tmp_path, monkeypatch, capsys):
     assert "reset_unknowns = 5\n" in output.out
     assert "  tt/coldstart_n6: b\n" in output.out
     assert "unlock_latency_max_cycles" not in output.out
+    assert "exit_latency_max_cycles" not in output.out
 
 
 def test_main_gives_the_worst_unlock_latency(tmp_path, monkeypatch, capsys):
     # the fake bench answers every case, and the label plusarg sets its figure
-    body = ('case "$2" in *down10_n6) cycles=3.50 ;; *) cycles=-1.00 ;; esac\n'
+    body = ('case "$2" in *down10_n6) cycles=3.50; exit=1.50 ;; *up4_n10) cycles=-1.00; exit=2.50 ;;'
+            ' *) cycles=-1.00; exit=2.00 ;; esac\n'
             'echo "check x a pass"\necho "figure x slip_to_unlock_cycles $cycles"\n'
+            'echo "figure x exit_to_unlock_cycles $exit"\n'
             'echo "case x passed 1 failed 0"\necho logic_case_complete\n')
     code, output = run_main(tmp_path, monkeypatch, capsys, body)
     assert code == 0
     assert "failures = 0\n" in output.out
     assert "unlock_latency_max_cycles = 3.50\n" in output.out
+    assert "exit_latency_max_cycles = 2.50\n" in output.out
     assert "step_down10_n6       passed   1  failed   0  locked fell +3.50" in output.out
 
 

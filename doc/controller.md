@@ -96,12 +96,12 @@ The samplers take a flop and not clk_div itself because the flow's repair does n
 
 In LOCKED, phase_inside low is a loss of lock in the same cycle. The sequencer goes to START and lock_state falls at the next reference edge, which clears the locked flop asynchronously. locked therefore falls two reference edges after the sample that saw the slip, without the clk_div synchroniser. It rises as before, three clk_div edges after lock_state, and the clear is released while that synchroniser still holds a low, so the flop's D equals its Q at the release. STATUS bit 0 follows the pin through its two-flop synchroniser two reference cycles later.
 
-| Slip | Sample that sees it | locked falls |
+| Phase leaves 0° to 180° | Sample that sees it | locked falls |
 |---|---|---|
-| phase falls through 0° (reference slower than clk_div) | rising sample at the reference edge that ends the slipping period | 2 reference cycles after that edge |
-| phase rises through 180° (reference faster than clk_div) | first falling sample taken before the toggle changes | 1.5 reference cycles after that sample, and before the slip completes at 360° |
+| falling through 0° (reference slower than clk_div) | rising sample at the reference edge where clk_div's edge has moved ahead | 2 reference cycles after that edge |
+| rising through 180° (reference faster than clk_div) | first falling sample taken before the toggle changes | 1.5 reference cycles after that sample |
 
-The first slip through 0° therefore always ends a reference period that the model's cycle_slip assertion counts with locked high at both of its edges. No monitor that keeps locked high for every phase from 0° to 180° can drop it before that edge, because the phase leaves the range at the moment of the slip.
+Both boundaries are folds of the detector, 90° from the middle of the tuning window, and past either of them the loop pushes the phase further away. A slip is therefore counted half a cycle from the middle of the window, at 270° (the same as −90°), which is 90° past either fold. The model's cycle_slip assertion and the logic bench count the clk_div edges in periods that start 270° after each reference rise. Counted from the reference rise itself, a slip downward would count at the fold at 0°, the very instant at which the phase leaves the monitor's range, and a slip upward only 180° past its fold, at 360°.
 
 #### Guard band
 
@@ -185,7 +185,7 @@ locked is a clk_div flop that follows the synchronised lock state, falls at once
 
 ## Logic bench
 
-benches/logic_tb.sv closes the controller's loops around the real-number model (jinrel_model, which wraps the unchanged jinrel_ctrl). benches/logic.py builds it with Verilator in one job, runs every case once for each parameter set in tests/cases, and then runs the reset bench benches/reset_tb.sv with Icarus (`iverilog -g2012`). It prints `failures = N`, the sum of failed checks over all runs, and `reset_unknowns = N`, the number of unknown output bits of jinrel_ctrl (reg_rdata read at all 16 addresses) while en is low and again after en has been high for 8 cycles of each clock. Each failed check is listed under its case as a missed check. Each run with a slip after a reference step also gives the fall of locked in reference cycles from the first slip, and `unlock_latency_max_cycles = X` is the largest of these. A run that exits non-zero, prints an unparsed protocol line or figure, or misses its summary stops the script with an error and no figure. It runs as the command bench `logic` of signoff/logic.toml, with no corners.
+benches/logic_tb.sv closes the controller's loops around the real-number model (jinrel_model, which wraps the unchanged jinrel_ctrl). benches/logic.py builds it with Verilator in one job, runs every case once for each parameter set in tests/cases, and then runs the reset bench benches/reset_tb.sv with Icarus (`iverilog -g2012`). It prints `failures = N`, the sum of failed checks over all runs, and `reset_unknowns = N`, the number of unknown output bits of jinrel_ctrl (reg_rdata read at all 16 addresses) while en is low and again after en has been high for 8 cycles of each clock. Each failed check is listed under its case as a missed check. Each run with a slip after a reference step also gives the fall of locked in reference cycles from the first slip and from the phase leaving 0° to 180°, and `unlock_latency_max_cycles = X` and `exit_latency_max_cycles = X` are the largest of these. A run that exits non-zero, prints an unparsed protocol line or figure, or misses its summary stops the script with an error and no figure. It runs as the command bench `logic` of signoff/logic.toml, with no corners.
 
 ### Parameter sets
 
@@ -220,7 +220,7 @@ Every case runs on each of the three parameter sets. Lock times are from the ris
 | hold_phase_late45, hold_phase_early45 | lock at N = 8, then every later reference edge 45° later (or earlier) | as the steps, and no slip, no lock drop and the phase inside 0° to 180° throughout |
 | hold_step_up2, hold_step_down2 | lock at N = 8, then a reference step of +2 or −2 % | as hold_phase_late45 |
 
-A slip is a reference period that holds other than one rising edge of clk_div, and a slip with locked high is one with locked high at both of the period's edges, as the model's cycle_slip assertion counts it. The latency runs from the reference edge that ends the first slipping period after the step to the fall of locked, and is negative when locked fell first. The bench's own phase check reads clk_div at both reference edges with no delay. The driver decides the end of each step from the parameter set's band table, whose slowest entry (band 15 at 0.3 VDD) and fastest (band 0 at 0.7 VDD) bound the reach. A new output N·f_ref more than 3 % inside the reach must end locked, one more than 3 % beyond it must end out of range, and within 3 % of either end both are accepted. In the present sets every step ends inside, because the reach is 0.79 to 5.05 GHz at tt, 0.58 to 3.61 GHz at ss_hot and 1.21 to 7.45 GHz at ff_cold.
+A slip is a period from 270° after one reference rise to 270° after the next that holds other than one rising edge of clk_div, and a slip with locked high is one with locked high at both of the period's ends, as the model's cycle_slip assertion counts it (see Lock monitor). One latency runs from the end of the first slipping period after the step to the fall of locked, and is negative when locked fell first. The other runs from the reference edge at which the bench first reads the phase outside 0° to 180° to the fall of locked. The bench's own phase check reads clk_div at both reference edges with no delay. The driver decides the end of each step from the parameter set's band table, whose slowest entry (band 15 at 0.3 VDD) and fastest (band 0 at 0.7 VDD) bound the reach. A new output N·f_ref more than 3 % inside the reach must end locked, one more than 3 % beyond it must end out of range, and within 3 % of either end both are accepted. In the present sets every step ends inside, because the reach is 0.79 to 5.05 GHz at tt, 0.58 to 3.61 GHz at ss_hot and 1.21 to 7.45 GHz at ff_cold.
 
 Each case also counts the model's own assertions (cycle slip while locked, lock point outside the control window, band order, divider input range, locked with ref_absent) as one check. The range cases and the cases that can't lock are meant to leave the control window, so there the count is printed as a note and not checked. In `signoff sim signoff/jinrel.toml logic` at the commit that widened the divider range to 0.45 to 8.0 GHz (model) every range case noted 0 assertions in every set. With the earlier range of 0.8 to 4.0 GHz the fast cases had noted 2 to 7 divider assertions and the slow ones at ss_hot 5. The model's count of lock points outside the middle half of the window is printed as a note in every case.
 
@@ -254,36 +254,36 @@ Every check of these cases passed. The range cases run at the reference shown, s
 
 The cold-start times hardly move over the sets because the sequence has fixed lengths and the model locks at the first check. No check had to be repeated except where the case forced it, so the 270° close pulled in within the 64-cycle CLOSE wait and held the phase inside 0° to 180° through the check.
 
-The reference steps gave the following. A held step gives the phase range while locked. Otherwise the cell gives the fall of locked from the first slip in reference cycles, the slips with locked high, and the time from the fall of locked to the next lock.
+The reference steps gave the following, from `signoff sim signoff/jinrel.toml logic` on the commit that counts slips from 270°, with the controller of commit 99fbfd1 (model, failures = 0, reset_unknowns = 0, `exit_latency_max_cycles = 2.50`, `unlock_latency_max_cycles = -0.75`). A held step gives the phase range while locked. Otherwise the cell gives the fall of locked in reference cycles from the phase leaving 0° to 180° and from the first slip, and the time from the fall of locked to the next lock.
 
 | Case | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | step_up2_n6 | held, 106° to 152° | held, 96° to 152° | held, 82° to 121° |
 | step_down2_n6 | held, 56° to 102° | held, 36° to 92° | held, 40° to 79° |
-| step_up4_n6 | fell −5.0, relocked 3.20 µs | fell −12.0, relocked 3.20 µs | held, 84° to 161° |
-| step_down4_n6 | held, 8° to 100° | fell +2.0, 1 under locked, relocked 3.47 µs | fell +2.0, 2 under locked, relocked 3.47 µs |
-| step_up10_n6 | fell −6.0, relocked 3.03 µs | fell −4.0, relocked 3.03 µs | fell −4.0, relocked 3.03 µs |
-| step_down10_n6 | fell +2.0, 1 under locked, relocked 3.70 µs | fell +2.0, 1 under locked, relocked 3.70 µs | fell +2.0, 1 under locked, relocked 3.70 µs |
+| step_up4_n6 | fell +2.0 / -5.75, relocked 3.20 µs | fell +1.5 / -6.75, relocked 3.20 µs | held, 84° to 161° |
+| step_down4_n6 | held, 8° to 100° | fell +2.0 / -6.75, relocked 3.47 µs | fell +2.5 / -2.75, relocked 3.47 µs |
+| step_up10_n6 | fell +2.0 / -1.75, relocked 3.03 µs | fell +1.5 / -1.75, relocked 3.03 µs | fell +2.0 / -1.75, relocked 3.03 µs |
+| step_down10_n6 | fell +2.5 / -0.75, relocked 3.70 µs | fell +2.0 / -0.75, relocked 3.70 µs | fell +2.0 / -0.75, relocked 3.70 µs |
 | step_up2_n10 | held, 92° to 138° | held, 79° to 136° | held, 103° to 142° |
 | step_down2_n10 | held, 41° to 89° | held, 19° to 76° | held, 60° to 99° |
-| step_up4_n10 | fell −4.0, relocked 3.20 µs | fell −3.0, relocked 3.20 µs | fell −6.0, relocked 3.20 µs |
-| step_down4_n10 | fell +2.0, 1 under locked, relocked 3.47 µs | fell +2.0, 1 under locked, relocked 3.47 µs | held, 18° to 97° |
-| step_up10_n10 | fell −3.0, relocked 3.03 µs | fell −3.0, relocked 3.03 µs | fell −11.0, relocked 3.03 µs |
-| step_down10_n10 | fell +2.0, 1 under locked, relocked 3.70 µs | fell +2.0, 1 under locked, relocked 3.70 µs | fell +2.0, 1 under locked, relocked 3.70 µs |
+| step_up4_n10 | fell +2.0 / -2.75, relocked 3.20 µs | fell +2.0 / -2.75, relocked 3.20 µs | fell +1.5 / -7.75, relocked 3.20 µs |
+| step_down4_n10 | fell +2.5 / -7.75, relocked 3.47 µs | fell +2.5 / -4.75, relocked 3.47 µs | held, 18° to 97° |
+| step_up10_n10 | fell +1.5 / -1.75, relocked 3.03 µs | fell +2.0 / -1.75, relocked 3.03 µs | fell +1.5 / -1.75, relocked 3.03 µs |
+| step_down10_n10 | fell +2.0 / -0.75, relocked 3.70 µs | fell +2.5 / -0.75, relocked 3.70 µs | fell +2.5 / -0.75, relocked 3.70 µs |
 | hold_phase_late45 | held, 46° to 96° | held, 33° to 84° | held, 54° to 105° |
 | hold_phase_early45 | held, 85° to 135° | held, 71° to 122° | held, 93° to 143° |
 | hold_step_up2 | held, 92° to 137° | held, 79° to 135° | held, 101° to 139° |
 | hold_step_down2 | held, 42° to 89° | held, 20° to 76° | held, 58° to 97° |
 
-Every step that slipped ended locked at the new frequency. Every step that the loop rode without a slip kept locked high, so the monitor never dropped lock while the phase stayed between 0° and 180°. The lowest phase of a held step was 8° (tt, step_down4_n6), outside the guard band. Every step up that slipped crossed 180° first, and locked fell 3 to 12 reference cycles before its first slip. In seven step runs the model noted the lock point outside the middle half once (not counted): in three that held (tt step_up2_n6, ss_hot step_down2_n10 and ss_hot hold_step_down2), where the step moved the lock point, and in four that slipped and locked again.
+Every step that slipped ended locked at the new frequency, and in every one locked fell 1.5 to 2.5 reference cycles after the phase left 0° to 180° and 0.75 to 7.75 cycles before the first slip was counted, so no slip had locked high. Every step that the loop rode without a slip kept locked high, so the monitor never dropped lock while the phase stayed between 0° and 180°. The lowest phase of a held step was 8° (tt, step_down4_n6), outside the guard band. In seven step runs the model noted the lock point outside the middle half once (not counted): in three that held (tt step_up2_n6, ss_hot step_down2_n10 and ss_hot hold_step_down2), where the step moved the lock point, and in four that slipped and locked again.
 
-The 20 failures are listed misses, two checks (no_slip_while_locked and model_assertions, which counts the same slip) in each of the ten steps down that slipped. In nine of them the only slip with locked high is the first one. In ff_cold step_down4_n6 the phase came back over 0° two periods later, on the edge at which locked fell, and the model counts that period (with no clk_div edge) as a second slip. locked fell 2 reference cycles after the first slip in all ten. As the lock monitor section explains, no monitor can drop locked before a slip through 0° without dropping it for phases just above 0°, so these misses remain until the requirement allows the first slip.
+With slips counted from the reference rise, as first written, the same controller gave 20 failures: two checks (no_slip_while_locked and model_assertions) in each of the ten steps down that slipped, because a slip downward was counted at the fold itself, two reference cycles before locked could fall. In ff_cold step_down4_n6 the phase also came back over 0° two periods later and was counted as a second slip, although no cycle was lost. Counting from 270° treats both signs alike and counts a lost cycle once.
 
 The count monitor alone does much worse on the same cases. `python3 benches/logic.py --only step` on a copy of commit 402476e with rtl/ of commit e43dbad (the controller before the phase monitor) gave 19 of the 36 steps with 1 to 8 slips under a raised lock flag. locked fell 43 to 69 reference cycles after the first slip, and in tt step_down4_n10, ss_hot step_up4_n10 and ff_cold step_down4_n6 the loop pulled in through 1 or 2 slips and locked never fell.
 
 ### Fault
 
-tests/faults/search_wrong_way.patch makes the band search keep a trial band whose count is below the target, so each binary step moves the wrong way. signoff/logic.toml runs it as fault_search against the row logic_bench. `python3 benches/logic.py` on a copy with the patch applied gave failures = 133 (27 CPU seconds) at commit fe40cd4, against 0 on the clean tree. On a copy of commit 99fbfd1 the patch still applies (`patch -p1 --dry-run`), and the bench gave failures = 150 (38 CPU seconds), against 20 on the clean tree.
+tests/faults/search_wrong_way.patch makes the band search keep a trial band whose count is below the target, so each binary step moves the wrong way. signoff/logic.toml runs it as fault_search against the row logic_bench. `python3 benches/logic.py` on a copy with the patch applied gave failures = 133 (27 CPU seconds) at commit fe40cd4, against 0 on the clean tree. On a copy of commit 99fbfd1 the patch still applies (`patch -p1 --dry-run`), and the bench gave failures = 150 (38 CPU seconds). With slips counted from 270° it gave failures = 150 again, against 0 on the clean tree.
 
 ### Tools
 
