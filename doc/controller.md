@@ -226,7 +226,7 @@ Each case also counts the model's own assertions (cycle slip while locked, lock 
 
 ### Results
 
-The figures below are from the model, made by `signoff sim signoff/jinrel.toml logic --out build/logic_lockmon` at commit 99fbfd1: failures = 20 over 105 runs and 687 checks, reset_unknowns = 0 and unlock_latency_max_cycles = 2.00. The run took 34.2 CPU seconds. Times are from en (or from the event that the case names) to the locked pin.
+The figures below are from the model, made by `signoff sim signoff/jinrel.toml logic` at commit a697bdf: failures = 0 over 105 runs and 687 checks, reset_unknowns = 0, exit_latency_max_cycles = 2.50 and unlock_latency_max_cycles = -0.75. The run took 36 CPU seconds. The cold-start and other case times equal those of the run of commit 99fbfd1 (failures = 20 there, all from the slip count described under the reference steps). Times are from en (or from the event that the case names) to the locked pin.
 
 | Case | Checks per set | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -254,7 +254,7 @@ Every check of these cases passed. The range cases run at the reference shown, s
 
 The cold-start times hardly move over the sets because the sequence has fixed lengths and the model locks at the first check. No check had to be repeated except where the case forced it, so the 270° close pulled in within the 64-cycle CLOSE wait and held the phase inside 0° to 180° through the check.
 
-The reference steps gave the following, from `signoff sim signoff/jinrel.toml logic` on the commit that counts slips from 270°, with the controller of commit 99fbfd1 (model, failures = 0, reset_unknowns = 0, `exit_latency_max_cycles = 2.50`, `unlock_latency_max_cycles = -0.75`). A held step gives the phase range while locked. Otherwise the cell gives the fall of locked in reference cycles from the phase leaving 0° to 180° and from the first slip, and the time from the fall of locked to the next lock.
+The reference steps gave the following, from `signoff sim signoff/jinrel.toml logic` at commit a697bdf, with the controller of commit 99fbfd1 (model, failures = 0, reset_unknowns = 0, `exit_latency_max_cycles = 2.50`, `unlock_latency_max_cycles = -0.75`). A held step gives the phase range while locked. Otherwise the cell gives the fall of locked in reference cycles from the phase leaving 0° to 180° and from the first slip, and the time from the fall of locked to the next lock.
 
 | Case | tt | ss_hot | ff_cold |
 |---|---|---|---|
