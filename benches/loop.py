@@ -36,9 +36,12 @@ BANDS = 16
 TAPS = 16
 SWEEP_TAPS = (0, 15)
 BAND_STEP_GUESS = 1.12
+CLEAR_TAPS = 2.0
 PHASE_OFFSET_DEG = 45.0
 
 MAX_STEP = "2.5p"
+# the frequency step is read once a divided period, so its decks take 150 steps a cycle at 2.0 GHz
+STEP_MAX_STEP = "3.3p"
 SWEEP_STOP_NS = 8.0
 SWEEP_MEASURE_NS = 6.0
 RELEASE_NS = 10.0
@@ -56,6 +59,8 @@ STEP_PCT = 2.0
 STEP_LEAD_CYCLES = 4
 STEP_AFTER_CYCLES = 100
 STEP_CONFIRM_CYCLES = 16
+STEP_SPARE_CYCLES = 2
+AGREEMENT_LIMIT = 0.20
 
 STAND_INS = (
     "cgm_bias", "vi_conv", "relax_osc", "clk_buf", "div345", "div2",
@@ -96,12 +101,13 @@ def rounding():
 
 
 class Setup:
-    def __init__(self):
+    def __init__(self, max_step=MAX_STEP):
         self.root = Path.cwd().resolve()
         self.work = Path(environment("SIGNOFF_DIR")).resolve()
         self.header = Path(environment("SIGNOFF_HEADER")).resolve()
         self.netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
         self.vdd = float(environment("SIGNOFF_VDD"))
+        self.max_step = max_step
         self.behav = stand_ins()
         self.worst_rounding = rounding()
         self.work.mkdir(parents=True, exist_ok=True)
@@ -204,7 +210,7 @@ def deck(setup, title, body, presets, stop_ns, saves, data):
     # the operating point of several cores in parallel does not converge (TSPC nodes,
     # the buffer's fighting inverters), so every deck starts from the presets under uic
     lines += [
-        f".tran {MAX_STEP} {stop_ns:.4f}n 0 {MAX_STEP} uic",
+        f".tran {setup.max_step} {stop_ns:.4f}n 0 {setup.max_step} uic",
         ".save " + " ".join(saves),
         ".control",
         "run",
@@ -332,9 +338,9 @@ def choose_band(setup):
     middle = (TAPS - 1) / 2
     centre = np.interp(middle, SWEEP_TAPS, tap_curve(frequency, 8))
     guess = 8 + round(math.log(centre / F_TARGET) / math.log(BAND_STEP_GUESS))
-    wanted = {min(max(band, 0), BANDS - 1) for band in (guess - 1, guess, guess + 1)}
+    wanted = {min(max(guess, 0), BANDS - 1)}
 
-    for index in range(1, 6):
+    for index in range(1, 7):
         new = sorted(band for band in wanted if (band, 0) not in frequency)
         if new:
             frequency.update(sweep(setup, new, index))
@@ -343,9 +349,17 @@ def choose_band(setup):
         usable = {band: spot for band, spot in spots.items() if spot is not None}
         if usable:
             best = min(usable, key=lambda band: abs(usable[band] - middle))
-            wanted = {band for band in (best - 1, best + 1) if 0 <= band < BANDS}
-            if all((band, 0) in frequency for band in wanted):
+
+            # A neighbour's 2.0 GHz point lies a band step away, over 5.8 taps at 61 % overlap,
+            # so it cannot be nearer the middle than a point within CLEAR_TAPS of it. Further
+            # out, only the slower band can be nearer when the point sits low, and only the
+            # faster one when it sits high.
+            if abs(usable[best] - middle) <= CLEAR_TAPS:
                 return best, usable[best], frequency
+            toward = best + 1 if usable[best] < middle else best - 1
+            if not 0 <= toward < BANDS or (toward, 0) in frequency:
+                return best, usable[best], frequency
+            wanted = {toward}
             continue
 
         # no band reaches 2.0 GHz yet: step outwards, code 0 being the fastest band
@@ -356,7 +370,7 @@ def choose_band(setup):
             wanted = {low - 1}
         else:
             raise BenchError("no band reaches 2.0 GHz within the tuning window")
-    raise BenchError("the band search did not settle in 5 rounds")
+    raise BenchError("the band search did not settle in 6 rounds")
 
 
 # held runs
@@ -552,6 +566,10 @@ def closed_loop(setup, band, tap, level, ref_start_ns, lock_deg):
     traced(lambda: write_trace(setup.work / "loop_trace_schematic.csv", ref, divided, t, columns[saves[4]],
                                lock_deg))
     measured("power_mw", lambda: mean_power_mw(t, columns[saves[3]], setup.vdd, start, stop))
+    try:
+        figures["phase_low_deg"], figures["phase_high_deg"] = phase_range(ref, divided)
+    except (BenchError, MeasureError) as error:
+        failures.append(f"phase range: {error}")
     inside = out[(out >= start) & (out < stop)]
     if len(inside) >= 2:
         figures["f_out_ghz"] = 1e-9 * (len(inside) - 1) / (inside[-1] - inside[0])
@@ -587,6 +605,14 @@ def profile(setup, band, level, direction, held_point):
         raise BenchError("band profile: frequency does not rise with the control voltage "
                          + ", ".join(f"{vc:.4f} V {1e-9 * f:.4f} GHz" for vc, f in table))
     return table
+
+
+def phase_range(ref, divided):
+    # the lock monitor reads the phase between 0 and 180 deg, so the run's extremes are printed
+    _, phase, slips = cycle_phase(ref, divided)
+    if slips or len(phase) == 0:
+        raise BenchError(f"the phase range has {slips} slipped cycles and {len(phase)} whole ones")
+    return float(phase.min()), float(phase.max())
 
 
 def step_figures(ref, divided):
@@ -685,11 +711,15 @@ def agreement(figures, kind, misses):
 
 # frequency step
 
-def step_run(setup, band, tap, level, ref_start_ns, step_pct):
+def step_stop_ns(ref_start_ns, step_pct, after_cycles):
     after = REF_PERIOD / (1 + 0.01 * step_pct)
-    cycles = STEP_LEAD_CYCLES + STEP_AFTER_CYCLES + 2
     t_step_ns = ref_start_ns + STEP_LEAD_CYCLES * REF_PERIOD * 1e9
-    stop_ns = t_step_ns + (STEP_AFTER_CYCLES + 1.5) * after * 1e9
+    return t_step_ns + (after_cycles + 1.5) * after * 1e9
+
+
+def step_run(setup, band, tap, level, ref_start_ns, step_pct, after_cycles):
+    cycles = STEP_LEAD_CYCLES + after_cycles + 2
+    stop_ns = step_stop_ns(ref_start_ns, step_pct, after_cycles)
     source = stepped_reference(ref_start_ns, STEP_LEAD_CYCLES, step_pct, cycles)
     saves = ["v(ref_core)", "v(clk_div_core)", "v(xcore.vc)"]
     text, saves = loop_deck(setup, band, tap, level, source, stop_ns, "step.dat", saves)
@@ -700,13 +730,13 @@ def step_run(setup, band, tap, level, ref_start_ns, step_pct):
     return ref, divided, stop_ns
 
 
-def step_figures_of(tag, ref, divided, step_pct):
+def step_figures_of(tag, ref, divided, step_pct, after_cycles=STEP_AFTER_CYCLES):
     # the step starts with the first short reference cycle, and the frequency is taken over
     # each divided period
-    if len(ref) < STEP_LEAD_CYCLES + STEP_AFTER_CYCLES + 1:
+    if len(ref) < STEP_LEAD_CYCLES + after_cycles + 1:
         raise BenchError(f"the {tag} run has {len(ref)} reference edges, too few for the step")
     t_step = ref[STEP_LEAD_CYCLES]
-    t_stop = t_step + STEP_AFTER_CYCLES * REF_PERIOD / (1 + 0.01 * step_pct)
+    t_stop = t_step + after_cycles * REF_PERIOD / (1 + 0.01 * step_pct)
     starts, phase, slips = cycle_phase(ref, divided)
     before = phase[starts < t_step]
     later = phase[(starts >= t_step) & (starts < t_stop)]
@@ -724,6 +754,18 @@ def step_figures_of(tag, ref, divided, step_pct):
         if "never settles" not in str(error):
             raise
         return str(error), trace
+
+
+def step_cycles(model_found, step_pct):
+    # The agreement row passes only while the transistors settle within 1/(1 - 0.2) of the model's
+    # time, so a run that holds that time and the confirming cycles after it gives every
+    # passing case the figures of the full run. A model run without a settling time keeps
+    # the full run.
+    if isinstance(model_found, str):
+        return STEP_AFTER_CYCLES
+    after = REF_PERIOD / (1 + 0.01 * step_pct)
+    wanted = math.ceil(model_found[0] / (1 - AGREEMENT_LIMIT) / after) + STEP_CONFIRM_CYCLES + STEP_SPARE_CYCLES
+    return min(STEP_AFTER_CYCLES, wanted)
 
 
 def model_freq_step(setup, band, level, step_pct, table, first_ref_ns, stop_ns):
@@ -764,17 +806,31 @@ def step_main(setup, away):
           f"{step_pct:+g} %, {'away from' if away else 'toward'} 90 deg", file=sys.stderr)
 
     ref_start = place_reference(lock_deg, divided, 0.0)
-    ref, divided, stop_ns = step_run(setup, band, nearest_tap(setup, level), level, ref_start, step_pct)
     print(f"band = {band}")
     print(f"level_v = {level:.5f}")
     print(f"lock_phase_deg = {lock_deg:.3f}")
     print(f"step_pct = {step_pct:g}")
     sys.stdout.flush()
 
+    # the model runs first and sizes the transistor run
     table = profile(setup, band, level, direction, held_point)
-    model_ref, model_divided = model_freq_step(setup, band, level, step_pct, table, ref_start, stop_ns)
-    figures, misses = both_runs("freq", {"schematic": step_figures_of("schematic", ref, divided, step_pct)[0],
-                                         "model": step_figures_of("model", model_ref, model_divided, step_pct)[0]})
+    model_ref, model_divided = model_freq_step(setup, band, level, step_pct, table, ref_start,
+                                               step_stop_ns(ref_start, step_pct, STEP_AFTER_CYCLES))
+    model_found = step_figures_of("model", model_ref, model_divided, step_pct)[0]
+    after_cycles = step_cycles(model_found, step_pct)
+    print(f"step_after_cycles = {after_cycles}")
+    sys.stdout.flush()
+
+    ref, divided, _ = step_run(setup, band, nearest_tap(setup, level), level, ref_start, step_pct, after_cycles)
+    try:
+        low, high = phase_range(ref, divided)
+        print(f"phase_low_deg = {low:.3f}")
+        print(f"phase_high_deg = {high:.3f}")
+    except (BenchError, MeasureError) as error:
+        print(f"step: no phase range ({error})", file=sys.stderr)
+    figures, misses = both_runs("freq", {
+        "schematic": step_figures_of("schematic", ref, divided, step_pct, after_cycles)[0],
+        "model": step_figures_of("model", model_ref, model_divided, step_pct, after_cycles)[0]})
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     for miss in misses:
@@ -790,7 +846,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if arguments.away and not arguments.step:
         raise BenchError("--away goes with --step")
-    setup = Setup()
+    setup = Setup(STEP_MAX_STEP if arguments.step else MAX_STEP)
     if arguments.step:
         step_main(setup, arguments.away)
         return
@@ -807,7 +863,8 @@ def main(argv=None):
     tap = nearest_tap(setup, start_level)
     ref_start = place_reference(lock_deg, divided)
     figures, failures, ref, divided = closed_loop(setup, band, tap, start_level, ref_start, lock_deg)
-    for name in ("lock_drift_deg", "spur_250_dbc", "spur_500_dbc", "pj_pp_ps", "power_mw"):
+    for name in ("lock_drift_deg", "spur_250_dbc", "spur_500_dbc", "pj_pp_ps", "power_mw", "phase_low_deg",
+                 "phase_high_deg"):
         if name in figures:
             print(f"{name} = {figures[name]:.4f}")
     print(f"band = {band}")

@@ -96,6 +96,15 @@ def test_step_figures_slip_and_short_record():
         loop.step_figures_of("model", ref, divided, 2.0)
 
 
+def test_step_cycles():
+    # 231 ns / 0.8 over 3.9216 ns periods is 73.6, so 74 cycles, 16 to confirm and 2 spare;
+    # a step down has 4.0816 ns periods and 71 cycles
+    assert loop.step_cycles((231e-9, 0.12), 2.0) == 92
+    assert loop.step_cycles((231e-9, 0.12), -2.0) == 89
+    assert loop.step_cycles((400e-9, 0.12), 2.0) == loop.STEP_AFTER_CYCLES
+    assert loop.step_cycles("slipped a cycle", 2.0) == loop.STEP_AFTER_CYCLES
+
+
 def test_agreement():
     figures = {"freq_settle_ns_schematic": 200.0, "freq_settle_ns_model": 220.0,
                "freq_overshoot_pct_schematic": 10.0, "freq_overshoot_pct_model": 8.0}
@@ -162,3 +171,67 @@ def test_trace_failure_keeps_the_run(capsys):
         raise loop.MeasureError("no divided clock edges")
     loop.traced(failing)
     assert "no trace written (no divided clock edges)" in capsys.readouterr().err
+
+
+def fake_bands(centre_band, centre_tap, step=1.12, span=1.24):
+    # band b at tap t: a 24 % span over the window, 12 % apart, 2.0 GHz at centre_tap of centre_band
+    def frequency(band, tap):
+        return loop.F_TARGET * step ** (centre_band - band) * span ** ((tap - centre_tap) / 15)
+    return frequency
+
+
+def choose_with(monkeypatch, frequency):
+    swept = []
+
+    def sweep(setup, bands, index):
+        swept.append(list(bands))
+        return {(band, tap): frequency(band, tap) for band in bands for tap in loop.SWEEP_TAPS}
+
+    monkeypatch.setattr(loop, "sweep", sweep)
+    band, spot, _ = loop.choose_band(None)
+    return band, spot, swept
+
+
+def best_band(frequency):
+    middle = (loop.TAPS - 1) / 2
+    spots = {}
+    for band in range(loop.BANDS):
+        low, high = frequency(band, 0), frequency(band, 15)
+        if low <= loop.F_TARGET <= high:
+            spots[band] = float(np.interp(loop.F_TARGET, [low, high], [0, 15]))
+    return min(spots, key=lambda band: abs(spots[band] - middle))
+
+
+@pytest.mark.parametrize("centre_band, centre_tap", [(8, 7.6), (5, 5.0), (5, 10.2), (12, 9.3), (0, 3.0),
+                                                      (15, 12.5)])
+def test_choose_band_finds_the_band_nearest_the_middle(monkeypatch, centre_band, centre_tap):
+    frequency = fake_bands(centre_band, centre_tap)
+    band, spot, swept = choose_with(monkeypatch, frequency)
+    assert band == best_band(frequency)
+    assert sum(len(bands) for bands in swept) <= 3
+
+
+def test_choose_band_takes_the_slower_neighbour_when_it_is_nearer(monkeypatch):
+    # 2.0 GHz at tap 1.5 of band 6 puts it at tap 9.6 of band 7, which is nearer the middle
+    frequency = fake_bands(6, 1.5)
+    band, spot, swept = choose_with(monkeypatch, frequency)
+    assert band == 7 == best_band(frequency)
+    expected = np.interp(loop.F_TARGET, [frequency(7, 0), frequency(7, 15)], [0, 15])
+    assert spot == pytest.approx(expected, abs=1e-9)
+    assert 9.0 < spot < 9.5
+
+
+def test_phase_range_known_answer_and_a_slip():
+    period = 1 / loop.F_REF
+    ref = 10e-9 + period * np.arange(40)
+    phases = np.full(39, 90.0)
+    phases[7], phases[20] = 31.5, 152.25
+    divided = ref[:-1] + phases / 360.0 * period
+    assert loop.phase_range(ref, divided) == pytest.approx((31.5, 152.25), abs=1e-9)
+
+    # the same run late by a quarter period reads 90 deg more at both ends
+    assert loop.phase_range(ref, divided + period / 4) == pytest.approx((121.5, 242.25), abs=1e-9)
+
+    # an edge left out is a slip, and there is no range
+    with pytest.raises(loop.BenchError, match="slipped"):
+        loop.phase_range(ref, np.delete(divided, 12))
