@@ -40,8 +40,6 @@ CLEAR_TAPS = 2.0
 PHASE_OFFSET_DEG = 45.0
 
 MAX_STEP = "2.5p"
-# the frequency step is read once a divided period, so its decks take 150 steps a cycle at 2.0 GHz
-STEP_MAX_STEP = "3.3p"
 SWEEP_STOP_NS = 8.0
 SWEEP_MEASURE_NS = 6.0
 RELEASE_NS = 10.0
@@ -101,13 +99,12 @@ def rounding():
 
 
 class Setup:
-    def __init__(self, max_step=MAX_STEP):
+    def __init__(self):
         self.root = Path.cwd().resolve()
         self.work = Path(environment("SIGNOFF_DIR")).resolve()
         self.header = Path(environment("SIGNOFF_HEADER")).resolve()
         self.netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
         self.vdd = float(environment("SIGNOFF_VDD"))
-        self.max_step = max_step
         self.behav = stand_ins()
         self.worst_rounding = rounding()
         self.work.mkdir(parents=True, exist_ok=True)
@@ -210,7 +207,7 @@ def deck(setup, title, body, presets, stop_ns, saves, data):
     # the operating point of several cores in parallel does not converge (TSPC nodes,
     # the buffer's fighting inverters), so every deck starts from the presets under uic
     lines += [
-        f".tran {setup.max_step} {stop_ns:.4f}n 0 {setup.max_step} uic",
+        f".tran {MAX_STEP} {stop_ns:.4f}n 0 {MAX_STEP} uic",
         ".save " + " ".join(saves),
         ".control",
         "run",
@@ -846,7 +843,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if arguments.away and not arguments.step:
         raise BenchError("--away goes with --step")
-    setup = Setup(STEP_MAX_STEP if arguments.step else MAX_STEP)
+    setup = Setup()
     if arguments.step:
         step_main(setup, arguments.away)
         return
