@@ -20,17 +20,17 @@ class TableError(RuntimeError):
 
 
 def read_config(path, seen=None):
-    # the configuration with its includes, benches and corners in order
+    # the configuration's tables with those of its includes, in order
     seen = seen if seen is not None else set()
     path = Path(path)
+    merged = {"bench": [], "corner": [], "fault": [], "spec": []}
     if path in seen:
-        return {"bench": [], "corner": [], "fault": []}
+        return merged
     seen.add(path)
     try:
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"cannot read {path}: {error}") from None
-    merged = {"bench": [], "corner": [], "fault": []}
     includes = data.get("include", [])
     if isinstance(includes, str):
         includes = [includes]
@@ -56,7 +56,7 @@ def jobs_of(config):
             jobs.append({"config": config, "bench": bench["name"], "corner": corner, "fault": "", "patch": ""})
     for fault in data["fault"]:
         row = fault.get("fails", "")
-        bench = figure_bench(ROOT / config, row)
+        bench = figure_bench(data["spec"], row)
         if bench not in benches:
             raise TableError(f"fault {fault.get('name')}: its row {row} has no bench in {config}")
         for corner in ([None] if "no_corners" in benches[bench] else corners):
@@ -65,29 +65,14 @@ def jobs_of(config):
     return jobs
 
 
-def figure_bench(config, row):
+def figure_bench(specs, row):
     if not row.startswith("spec:"):
         raise TableError(f"a fault fails {row!r}, not a spec row")
     name = row.split(":", 1)[1]
-    for spec in read_specs(config):
+    for spec in specs:
         if spec.get("name") == name:
             return spec["figure"].split(".", 1)[0]
     raise TableError(f"no spec row {name}")
-
-
-def read_specs(path, seen=None):
-    seen = seen if seen is not None else set()
-    if path in seen:
-        return []
-    seen.add(path)
-    data = tomllib.loads(Path(path).read_text())
-    includes = data.get("include", [])
-    if isinstance(includes, str):
-        includes = [includes]
-    specs = []
-    for name in includes:
-        specs += read_specs(ROOT / name, seen)
-    return specs + data.get("spec", [])
 
 
 def patched_copy(patch, folder):
