@@ -31,4 +31,9 @@ export POST_CTS_TCL           = $(DESIGN_DIR)/post_cts.tcl
 export JINREL_SDC             = $(SDC_FILE)
 export SKIP_LAST_GASP         = 1
 
+# setup repair follows the worst endpoint alone. the clean layout never has
+# more than one endpoint inside the margin, and a broken constraint no longer
+# costs minutes of repair on endpoints that cannot be met
+export TNS_END_PERCENT = 0
+
 export NUM_CORES = 2
