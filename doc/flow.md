@@ -29,6 +29,7 @@ The RTL is read by Yosys through read_slang (SYNTH_HDL_FRONTEND = slang) and fla
 | POST_CTS_TCL | flow/post_cts.tcl | sets ::clock_tree_built, reads the SDC again, repair_timing_helper, detailed_placement |
 | JINREL_SDC | the SDC's path | the flow unsets SDC_FILE before the tree stage |
 | SKIP_LAST_GASP | 1 | |
+| TNS_END_PERCENT | 0 | setup repair follows the worst endpoint alone, which keeps a broken constraint from costing minutes of repair (see Planted fault) |
 | NUM_CORES | 2 | the same layout and about the same CPU time as one thread, in 40 % less wall time |
 
 The flow's power grid (M1, M2, M5 and M6), tap cells, pin placer (M4 and M5) and routing layers (M2 to M7) are left at the platform's defaults.
@@ -95,7 +96,7 @@ Power is taken with both clocks at 250 MHz, which is the locked state at N = 8 a
 
 ## Results
 
-The figures come from `signoff sim signoff/jinrel.toml flow` at commit a5d3a4e, and are layout figures: the routed design with OpenRCX parasitics, timed with the kit's Liberty. Earlier runs at commits 41da2bb (two threads), 071169a and 646c728 (one thread) gave the same figures and the same 6_final.def.
+The figures come from `signoff sim signoff/jinrel.toml flow` at commit a5d3a4e, and are layout figures: the routed design with OpenRCX parasitics, timed with the kit's Liberty. Earlier runs at commits 41da2bb (two threads), 071169a and 646c728 (one thread) gave the same figures and the same 6_final.def. So did the run at commit 9ad1d5c, the first with TNS_END_PERCENT = 0.
 
 | Figure | Value | Row |
 |---|---|---|
@@ -113,7 +114,22 @@ That run took 501 CPU seconds (456 user and 45 sys, the whole process tree under
 
 ## Planted fault
 
-tests/faults/flow_period.patch changes the reference period in the SDC from 4000 to 400 ps, the slip of one zero. signoff/flow.toml runs it as fault_flow against the row flow_slack_slow. The bench on a copy of commit 071169a with the patch applied (`signoff sim signoff/jinrel.toml flow` in the copy) gave slack_slow_ns = −1.6368 (setup, the interpolation of the level search into search.tap) and slack_fast_ns = −0.5867, so both slack rows fail, with route_violations = 0. The flow's repair grew the design to 4097 cells. That run took 620 CPU seconds (583 user and 37 sys) beside another flow run.
+tests/faults/flow_period.patch changes the reference period in the SDC from 4000 to 400 ps, the slip of one zero. signoff/flow.toml runs it as fault_flow against the row flow_slack_slow. The bench on a copy of commit 9ad1d5c with the patch applied (`signoff sim signoff/jinrel.toml flow` in the copy) gave slack_slow_ns = −1.6293 (setup, into search.level[0] of the level search) and slack_fast_ns = −0.5858, so both slack rows fail, with route_violations = 0. The layout has 3972 cells. Before TNS_END_PERCENT was set, at commit 4e10708, the same run gave −1.6368 and −0.5867 with 4097 cells.
+
+With the broken period every repair of the flow meets hundreds of violating clk_ref endpoints (458 after the floorplan, 216 after the tree and 232 after global routing). At the flow's default, TNS_END_PERCENT = 100, repair_timing works on each of them in turn, and none can be met. TNS_END_PERCENT = 0 limits each setup repair to the worst endpoint, which it follows as the worst path moves. Hold repair is not affected. The clean run reaches no setup violation at the floorplan or after the tree, and exactly one endpoint inside the 20 ps margin after global routing (lockdet.div_binary[11]), which is repaired at any percentage. Its layout is therefore the same. If a change of the RTL or the SDC puts more than one endpoint inside the margin (RSZ-0094 in 4_1_cts.log or 5_1_grt.log of the clean run), the setting must be checked again against a run at 100.
+
+The runs below used `/usr/bin/time -f "%U %S %e" signoff sim signoff/jinrel.toml flow --out DIR`, with CPU time taken as user plus system time of the whole command. The clean runs were made in a copy of the tracked files of commit 4e10708 and in the worktree at commit 9ad1d5c. The fault runs were made in copies with `patch -p1 < tests/faults/flow_period.patch` applied. Two runs went side by side on a shared machine of 8 threads.
+
+| Run | Commit | CPU seconds (user + sys) | Wall time |
+|---|---|---|---|
+| clean | 4e10708 | 470.9 (431.7 + 39.2) | 325 s |
+| clean | 9ad1d5c | 494.5 (451.1 + 43.4) | 327 s |
+| fault | 4e10708 | 740.5 (641.9 + 98.6) and 757.4 (662.3 + 95.1) | 497 s and 456 s |
+| fault | 9ad1d5c | 548.8 (499.2 + 49.6) | 356 s |
+| fault | 4e10708 with TNS_END_PERCENT = 0 added | 539.4 (491.1 + 48.3) | 372 s |
+| fault | 4e10708 with TNS_END_PERCENT = 5 added | 638.3 (576.5 + 61.7) and 621.8 (560.6 + 61.3) | 421 s and 387 s |
+
+The two clean runs gave the same three figures (route_violations 0, slack_slow_ns 0.0372, slack_fast_ns 0.0236), the same 3234 cells and a 6_final.def with the same checksum, so their CPU times differ by the load of the machine alone. In the fault runs the three repair steps (2_1_floorplan, 4_1_cts and 5_1_grt, from the flow's own logs) fell from 281 and 293 CPU seconds to 62 and 65, against 51 in the clean run. At 5 % they took 82 and 79, and the layout of 4015 cells took the detailed router 417 CPU seconds instead of about 345, so 5 % is not used. The fault run still costs about 60 CPU seconds more than the clean one, about 35 of them in the detailed router. The timing-driven global placement adds about 700 buffers on the broken clk_ref paths, and no repair setting reaches them. Placement settings would change the clean layout too, so they are left alone.
 
 ## Design failures met
 
