@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation. Each finding below was worked as a concrete failing case, and the plan was changed for it. No limit was eased. The cases numbered 11 to 15 came from a second reading of the plan and the specification, and no simulation was run for them. The cases numbered 16 to 22 came from a review of the first closed loop on transistors, its benches and runs at the crossings of the specification's ranges, and 23 to 26 from the duty, step and wire-load benches. The last column names the test or run that covers each finding. Where that part is not built yet, the finding also stands in ``signoff/pending``.
+The plan was reviewed before design work by reading and hand calculation. Each finding below was worked as a concrete failing case, and the plan was changed for it. No limit was eased. The cases numbered 11 to 15 came from a second reading of the plan and the specification, and no simulation was run for them. The cases numbered 16 to 22 came from a review of the first closed loop on transistors, its benches and runs at the crossings of the specification's ranges, and 23 to 26 from the duty, step and wire-load benches. The cases numbered 30 to 34 came from a review of the release as a system-on-chip uses it, calibrated once and then left running, and of its CI time. The last column names the test or run that covers each finding. Where that part is not built yet, the finding also stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -157,5 +157,30 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - CI over its CPU budget
      - Recorded. More than ten flow settings gave no cut. The item stands in signoff/pending as ci_cpu.
      - .ci/run's CPU figure, doc/flow.md
+   * - 30
+     - The osc bench's band tables at -40 and 125 C on one die: the frequency at fixed vc rises by about 17 %, so the lock point moves by about 0.27 VDD. On the ss die (0.665 V, R and C at 1.2) a 2.0 GHz calibration at -40 C (band 4, 0.52 VDD) needs 0.246 VDD at 125 C, under the window comparator's lower threshold, and at 1.5 GHz a cold calibration leaves the window when hot on the tt, ss and ff dies.
+     - lock lost in normal use
+     - Not built yet: a temperature-compensated oscillator or a slow tracking path, with a drift bench and a tracking-margin row at every corner and crossing.
+     - signoff/pending, drift_tracking
+   * - 31
+     - A 35 mV supply step while locked at tt carried the phase from 87 to 168 deg, 12 deg from the detector's fold, because the oscillator's supply pushing (about 1.5 GHz/V) is as large as its gain from vc.
+     - a slightly larger droop slips cycles
+     - Not built yet: a converter and ramp swing whose supply terms cancel, or a replica regulator, with a pushing row and the model's supply step checked once on transistors.
+     - signoff/pending, supply_pushing
+   * - 32
+     - Reference frequency steps of 3 to 12 % while locked slipped 2 to 8 divided cycles with locked still high, and some steps of 3 to 4 % pulled in through 1 to 3 slips without locked falling, because the count monitor tolerates one count in 64.
+     - locked reports a clock that is slipping
+     - A phase monitor in jinrel_lockdet samples a clk_div toggle at both edges of clk_ref, and a slip through 0 or 180 deg drops locked 1.5 to 2.5 reference cycles later. The samplers' paths are bounded in the SDC, which leaves a guard band of -6.7 to +1.8 deg at the slow corner. Slips are counted 270 deg after each reference rise, so both signs count alike.
+     - logic bench cases step_up2_n6 to step_down10_n10 and the hold cases on every parameter set (failures = 0, exit_latency_max_cycles = 2.50); loop and step rows loop_phase_low, loop_phase_high, step_phase_low and step_phase_high at every corner; doc/controller.md
+   * - 33
+     - The logic bench's parameter sets carried the first loop's oscillator tables (band 0 at 3.68 to 4.29 GHz at tt against 4.12 to 5.05 GHz now).
+     - the controller tested around a stale plant
+     - The sets were written again by tests/cases/make_logic_params.py from the osc runs of commit 182aae0, each naming its run. doc/controller.md says when they must be written again.
+     - tests/cases/logic_*.params; logic bench
+   * - 34
+     - `.ci/run` took 213.5 CPU minutes on 8 cores, and 114.2 minutes of wall time (224.4 CPU minutes) under `taskset -c 0,1`, 5.8 minutes inside CI's 120.
+     - no room on a 2-core machine for the drift bench and the quadrature pair
+     - The time of every bench and fault was measured, the swapped-lines fault was aimed at a bank bench of a few seconds, and the loop and step benches sweep fewer bands and size the frequency-step run from the model. A coarser step, a shared characterisation and a separate jitter bench were tried or checked and not adopted.
+     - doc/cpu.md; signoff/pending, ci_cpu
 
 One suggestion was not taken: feeding the loop bench from the model bench's results, because benches share no results. The loop bench characterises the band that it uses instead.

@@ -20,7 +20,7 @@ The IP's pins are those of the whole model (model/jinrel_model.sv) with the supp
 | reg_addr[3:0] | in | clk_ref | register port | register address |
 | reg_wdata[7:0] | in | clk_ref | register port | write data |
 | reg_rdata[7:0] | out | combinational from reg_addr | register port | read data |
-| locked | out | clk_div | controller | lock flag, from a clk_div flop |
+| locked | out | clk_div | controller | lock flag, raised from a clk_div flop and cleared asynchronously on a loss of lock |
 | ref_absent | out | clk_div | controller | the reference has stopped, from a clk_div flop |
 | out_of_range | out | clk_ref | controller | the reference lies outside what the bands reach |
 
@@ -183,6 +183,18 @@ Registers are written on the rising edge of clk_ref while reg_we is high, and re
 | 7 to 15 | | read only | read as 0 | |
 
 STATUS bits 0 and 1 are the locked and ref_absent pins synchronised into clk_ref. While the reference is stopped the register port has no clock, so the pins are then the only status. The sequencer states, the search and the retry rules are described in doc/controller.md.
+
+## Lock flag
+
+locked rises when the count of the divided clock over a window of 64 reference cycles is exactly 64 with the window comparator quiet, and it stays high while a phase monitor and the count agree. The phase monitor samples a toggle of clk_div at the rising and the falling edge of clk_ref. For any phase of clk_div behind clk_ref from 0° to 180° the two samples differ, and a cycle slip must carry the phase through 0° or 180°. locked falls 1.5 to 2.5 reference cycles after the phase leaves that range, before the slip is complete, and it never falls while the phase stays inside it. The count drops locked on a window that is off by more than one count, or on a window comparator flag for a whole window. After a loss of lock the controller calibrates again.
+
+| Figure | Value | Source |
+|---|---|---|
+| fall of locked after the phase leaves 0° to 180° | at most 2.5 reference cycles | model, logic bench |
+| guard band of the phase monitor at the controller's pins | −6.7° to +1.8° around 0° and 180° (slow corner), −2.9° to +1.3° (fast corner) | routed layout, flow bench |
+| phase range of the transistor loop after a 45° phase step and after a 2 % reference step | 40° to 141° over tt, ss_hot and ff_cold | schematic, loop and step benches |
+
+A reference duty error of d % moves the 180° boundary by 3.6·d degrees, because that sample is taken at the falling edge of clk_ref. The logic bench holds the loop through reference steps of ±2 % at N = 6, 8 and 10 and 45° phase steps at N = 8 without a drop, and drops locked before the first slip of every step of ±4 % and ±10 % that slips (doc/controller.md).
 
 ## Area
 

@@ -28,7 +28,7 @@ Every deck starts under `uic` from preset nodes. The filter nodes vc and vcap ar
 The loop deck starts at the level of vc where the chosen band runs at 2.0 GHz, with hold low from the start, so that the run is the 45° phase step alone. A start at a hold tap would add the tap's rounding, up to half a tap step, which the filter's slow tail then carries into the drift window. The tap start belongs to the cold start, which the model covers.
 
 1. Hold levels. An operating-point run of vc_hold and loop_filter, with the detector side of R1 at VDD/2 (the detector's mean while the reference is low), gives the ladder's level at each of the 16 taps. The sweep's cores are preset to these levels. At ss_hot they lie up to 4.4 mV from the ideal (0.3 + 0.4·k/15)·VDD.
-2. Band. Cores in hold (hold high, reference low) run side by side for 8 ns at taps 0 and 15, and the clk_out frequency is taken from its rising edges over the last 6 ns. Band 8 runs first. From its frequency at mid-window the bench guesses the band that puts 2.0 GHz in the middle of the window, assuming a 12 % band step, and runs that band and its neighbours. For each band the tap of 2.0 GHz is interpolated, and the band whose tap lies nearest 7.5 is kept once both of its neighbours have been run (five rounds at most).
+2. Band. Cores in hold (hold high, reference low) run side by side for 8 ns at taps 0 and 15, and the clk_out frequency is taken from its rising edges over the last 6 ns. Band 8 runs first. From its frequency at mid-window the bench guesses the band that puts 2.0 GHz in the middle of the window, assuming a 12 % band step, and runs that band. For each band the tap of 2.0 GHz is interpolated. A band whose tap lies within 2 taps of 7.5 is kept at once, because a neighbour's tap lies a whole band step away, over 5.8 taps at the largest overlap of 61 %. Otherwise only the neighbour that could lie nearer is run (the slower band when the tap is low, the faster when it is high), and the nearest band is kept once that neighbour has been run (six rounds at most). This picks the band that running both neighbours picked before, in one to three sweep decks of two cores each.
 3. Level. The first guess is the level of 2.0 GHz interpolated between the band's two sweep points. A held run of the loop deck itself (hold low, reference held off, 18 ns) starts with vc and vcap at that level. Its frequency is taken over the whole clk_div periods from 6 ns to the end, as eight clk_out periods each (the count is checked), and the mean of vc over the same span is recorded, because the detector pulls vc towards VDD/2 through R1 while the reference is low. The next level is the mean vc plus the frequency error divided by the slope (the sweep's slope for the first step, then the slope between the last two held runs). The search stops when the next level lies within 0.25 mV of the present one. After four held runs it keeps the run closest to that, which must be within 1 mV. The hold code is set to the tap nearest the level, and it matters only through the hold gates' leakage.
 4. Reference. The loop deck is the kept held run's deck with the reference moved in, so it repeats the held run up to the first reference edge. That edge is placed one lock phase plus 45° ahead of the first clk_div rising edge after 10 ns, where the lock phase is 180·v/VDD at the level v of step 3, so the loop always starts with the divided clock 45° late.
 
@@ -48,6 +48,7 @@ The run lasts 142 reference cycles from the first reference edge, about 580 ns. 
 | level_v | the 2.0 GHz level of step 3 (information) |
 | start_v | the preset of vc and vcap in the loop deck, equal to level_v unless LOOP_ROUNDING is set (information) |
 | f_out_ghz | mean clk_out frequency over the window (information) |
+| phase_low_deg, phase_high_deg | least and greatest phase of clk_div behind the reference in the transistor run, over every whole reference cycle from the first reference edge (own rows loop_phase_low, at least 10°, and loop_phase_high, at most 170°, which keep the run clear of the lock monitor's boundaries at 0° and 180°) |
 
 The figures come from benches/measure.py. The bench exits non-zero when ngspice or the model fails, when a log reports an abort, a failed operating point or a time step that is too small, when the data stop before the end of a run, or when a figure of the transistor run cannot be measured (a cycle slip included). It prints every figure it has before it exits. The held runs and the band profile are listed on stderr, which signoff keeps in command.log.
 
@@ -135,7 +136,7 @@ The environment variable LOOP_BEHAV, empty by default and never set by sign-off,
 
 `python3 benches/loop.py --step` is the command bench `step` of signoff/step.toml, with the same cells as the loop bench. It finds the hold levels, the band and the 2.0 GHz level as in steps 1 to 3 of the loop bench, so the two benches pick the same band and level at a corner. The lock phase 180·v/VDD of that level, the band and the sign of the step are written to stderr.
 
-The step deck is the kept held run's deck with the reference moved in at the lock phase itself. vc and vcap start at the 2.0 GHz level with hold low, and the first reference edge comes one lock phase ahead of the first clk_div rising edge after 10 ns, so the loop starts in lock. The edge is placed at the kit buffer's input, one buffer delay (1.0 to 1.4°) ahead of the core's ref pin. Over the four cycles before the step the transistor phase averages 2.8 to 3.9° below the placed lock phase in the runs below, and the model's, which has no buffer, within 1.1° of it. The reference source is a piecewise-linear copy of the loop deck's pulse (20 ps edges) into the same kit buffer. Its period is 4 ns for four cycles and 4 ns/(1 ± 0.02) from the fifth reference edge on, which is the step edge. The deck stops 101.5 of the new periods after that edge, about 425 ns from the start for a step up and 440 ns for a step down.
+The step deck is the kept held run's deck with the reference moved in at the lock phase itself. vc and vcap start at the 2.0 GHz level with hold low, and the first reference edge comes one lock phase ahead of the first clk_div rising edge after 10 ns, so the loop starts in lock. The edge is placed at the kit buffer's input, one buffer delay (1.0 to 1.4°) ahead of the core's ref pin. Over the four cycles before the step the transistor phase averages 2.8 to 3.9° below the placed lock phase in the runs below, and the model's, which has no buffer, within 1.1° of it. The reference source is a piecewise-linear copy of the loop deck's pulse (20 ps edges) into the same kit buffer. Its period is 4 ns for four cycles and 4 ns/(1 ± 0.02) from the fifth reference edge on, which is the step edge. The deck stops 1.5 new periods after the last cycle that the figures use.
 
 The step raises the reference frequency when the lock phase is below 90° and lowers it otherwise. A higher reference frequency needs a higher vc, and the lock phase follows vc, so the lock point moves toward the middle of the detector's range. The phase swing during the step is far larger than that move (41 to 61° in the runs below), and stepping toward the middle keeps it away from the detector's folds at 0° and 180°.
 
@@ -148,12 +149,16 @@ The step raises the reference frequency when the lock phase is below 90° and lo
 | band, level_v | chosen band and the 2.0 GHz level (information) |
 | lock_phase_deg | 180·level_v/VDD, the lock phase that places the reference (information) |
 | step_pct | the step of the reference frequency, +2 or −2 (information) |
+| step_after_cycles | reference cycles after the step that the figures use (information) |
+| phase_low_deg, phase_high_deg | least and greatest phase of clk_div behind the reference in the transistor run (own rows step_phase_low, at least 10°, and step_phase_high, at most 170°) |
 
-The frequency over each reference cycle is N = 8 divided by each clk_div period, dated at the period's closing edge (`cycle_frequency` in benches/measure.py). The step starts at the step edge. The initial and final values are exactly 8 times the old and new reference frequencies, because a locked loop has no frequency error. The settling time runs from the step edge to the point where the frequency last enters the band of ±5 % of the step around the final value, interpolated between samples, and at least the last 16 samples of the 100 reference cycles after the step must lie inside that band. The overshoot is the largest excursion past the final value in the direction of the step, as a share of the step (`settling`).
+The frequency over each reference cycle is N = 8 divided by each clk_div period, dated at the period's closing edge (`cycle_frequency` in benches/measure.py). The step starts at the step edge. The initial and final values are exactly 8 times the old and new reference frequencies, because a locked loop has no frequency error. The settling time runs from the step edge to the point where the frequency last enters the band of ±5 % of the step around the final value, interpolated between samples, and at least the last 16 samples of the cycles after the step must lie inside that band. The overshoot is the largest excursion past the final value in the direction of the step, as a share of the step (`settling`).
+
+The model runs first, over 100 cycles after the step, and its settling time sets how many cycles the transistor deck runs after the step: the model's settling time divided by 0.8, in cycles of the new reference period, plus the 16 confirming cycles and 2 more, at most 100. Both runs are then judged over that many cycles. The agreement rows pass only while the transistors settle within 1/0.8 of the model's time, so every passing case gets the figures of the full 100-cycle run. A case that settles later fails the rows either way, and a model run without a settling time keeps the full run.
 
 The model runs `+case=freq_step` from the same state: the band, vc and vcap preset to the level, release at 10 ns, its first reference edge one lock phase ahead of its own next clk_div edge, and the same step. The bench passes a step time half a cycle before the deck's step edge, so that the model steps at its own fifth reference edge, and checks that it did. The parameter file is written as for the phase step, except that the band profile is mirrored (16 mV above the level and 8, 24 and 48 mV below) when the step is downward, because vc then falls.
 
-A cycle slip is a reference cycle that holds no rising clk_div edge or two (`cycle_phase`). A slip in either run, or a frequency that does not stay inside its band, gives no agreement figure, so both rows fail as missing. The bench prints its other figures and exits 0 in that case, and non-zero when a simulation fails, a log reports an abort or the data stop early. For each run stderr gives a phase trace: the mean phase over the four cycles before the step, the least and greatest phase over the 100 cycles after it, the mean over the last 16 of them and the number of slipped cycles.
+A cycle slip is a reference cycle that holds no rising clk_div edge or two (`cycle_phase`). A slip in either run, or a frequency that does not stay inside its band, gives no agreement figure, so both rows fail as missing. The bench prints its other figures and exits 0 in that case, and non-zero when a simulation fails, a log reports an abort or the data stop early. For each run stderr gives a phase trace: the mean phase over the four cycles before the step, the least and greatest phase over the cycles after it, the mean over the last 16 of them and the number of slipped cycles.
 
 The option `--away` steps the other way. It is for design work only, is never run by sign-off, and prints the same figures.
 
