@@ -97,7 +97,7 @@ The power row covers the analog core. The controller adds 0.271 mW at tt with bo
 
 locked is held by two monitors. A count of the divided clock over windows of 64 reference cycles watches the frequency, and a phase monitor samples a toggle of clk_div at both edges of clk_ref. For any phase of clk_div behind the reference from 0° to 180° the two samples differ, and a cycle slip must carry the phase through 0° or 180°, so locked falls 1.5 to 2.5 reference cycles after the phase leaves that range, before the slip is complete, and never while the phase stays inside it (logic bench, model, doc/controller.md). The samplers' paths are bounded in the controller's SDC, which leaves a guard band of −6.7° to +1.8° around each boundary at the slow corner of the routed layout. The loop and step benches hold the phase of their transistor runs between 10° and 170° (own rows loop_phase_low, loop_phase_high, step_phase_low and step_phase_high).
 
-Four planted faults run in CI, each a patch applied to a copy: two thermometer lines swapped in one bank (against band_overlap), the converter's follower resistor at half its value (against bandwidth_high), the band search stepping the wrong way (against logic_bench) and the reference period in the controller's SDC typed ten times too short (against flow_slack_slow). The run above caught all four: the search gave 102 failed checks, the swapped lines an overlap of −9.06 % at ss_hot, the converter 14.85 MHz of bandwidth at ff_cold and the SDC a slow-corner slack of −1.637 ns.
+Four planted faults run in CI, each a patch applied to a copy: two thermometer lines swapped in one bank (against bank_step_max, the bank bench), the converter's follower resistor at half its value (against bandwidth_high), the band search stepping the wrong way (against logic_bench) and the reference period in the controller's SDC typed ten times too short (against flow_slack_slow). The run above caught all four: the search gave 102 failed checks, the swapped lines an overlap of −9.06 % at ss_hot, the converter 14.85 MHz of bandwidth at ff_cold and the SDC a slow-corner slack of −1.637 ns.
 
 That run took 230.8 CPU minutes (13643 s user and 204 s sys, 39 minutes on 8 cores), over the budget of 200. A second whole run, on a clean clone of commit 2543057, which adds only documents, the plot script's choice of layout file with its test, and the pending list, gave the same figures in every row and ended SIGNOFF PASS for both configurations in 228.9 CPU minutes (13532 s user and 201 s sys). The loop and step benches took about 127 of them, the flow bench and its fault 20.4, and the rest of the faults 16.8. The item stands in signoff/pending as ci_cpu.
 

@@ -191,9 +191,23 @@ The other short testbenches were run once at each crossing with `signoff sim sig
 | win_comp lower threshold (share of VDD) | 0.20 to 0.30 | 0.255 | 0.244 | 0.257 | 0.248 |
 | CPU time of div, clk_buf, xor_pd, win_comp (s) |  | 149, 4, 9, 1 | 152, 4, 9, 1 | 152, 4, 9, 1 | 149, 4, 9, 1 |
 
+## Bank bench
+
+benches/bank.sp, the deck bench `bank` of signoff/osc.toml, holds relax_osc with q forced high in one instance and low in another, so that ra charges in the first and rb in the second, with isrc at VDD/2. For each code it runs an AC analysis with 1 A into the charging ramp at 100 MHz and takes the ramp's capacitance as Im(1/v)/ω. It prints the least and greatest step of capacitance from one code to the next on either ramp, the greatest difference between the two ramps over the codes, and the capacitance at codes 0 and 15. tests/test_bank.py runs the deck's own arithmetic on given capacitances. The whole bench takes a few CPU seconds.
+
+| Figure | Row | Limit | tt | ss_hot | ff_cold | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|---|---|---|---|
+| bank_step_min_pct | bank_step_min | at least 8 % | 12.53 | 12.54 | 12.48 | 12.57 | 12.44 | 12.47 | 12.55 |
+| bank_step_max_pct | bank_step_max | at most 18 % | 15.07 | 15.15 | 14.69 | 15.35 | 14.38 | 14.59 | 15.22 |
+| bank_match_pct | bank_match | at most 1 % | 0.0002 | 0.0024 | 0.0000 | 0.0000 | 0.0059 | 0.0034 | 0.0000 |
+| bank_c0_ff | | | 315.4 | 376.6 | 258.2 | 371.7 | 263.3 | 260.0 | 375.0 |
+| bank_c15_ff | | | 2090 | 2506 | 1676 | 2502 | 1679 | 1678 | 2505 |
+
+The figures are schematic, from `signoff sim signoff/jinrel.toml bank --corner C` and `signoff sim signoff/crossings.toml bank --corner C` on commit 798201e. The steps fall from 15 % at code 1 to 12.5 % at code 15, because the fixed capacitance at the ramp (comparator input, switches and wires) weighs more against the small units. A step under 8 % would leave two bands nearly on top of each other, a step over 18 % would take most of a band's span, and a mismatch of 1 % between the ramps moves the oscillator's duty by about half a point.
+
 ## Planted fault
 
-tests/faults/bank_lines_swapped.patch swaps the thermometer lines t1 and t15 of the bank on ra, so codes 1 to 14 switch the largest unit in place of the smallest. signoff/osc_fault.toml holds it as the fault bank_lines_swapped against band_overlap. On a patched copy of commit 0a88cfa, which has the run settings above, `signoff sim signoff/jinrel.toml osc --corner tt` gave overlap_min_pct = −5.44 % (schematic, 186 s of CPU), so band_overlap fails. f_low_ghz and f_high_ghz were those of the clean circuit, since bands 0 and 15 do not depend on the swap.
+tests/faults/bank_lines_swapped.patch swaps the thermometer lines t1 and t15 of the bank on ra, so codes 1 to 14 switch the largest unit in place of the smallest. signoff/osc_fault.toml holds it as the fault bank_lines_swapped against bank_step_max, whose bench takes seconds at each corner where the osc bench took over two minutes. On a patched copy of commit 798201e, `signoff sim signoff/jinrel.toml bank --corner tt` gave bank_step_max_pct = 73.8 %, bank_step_min_pct = 2.33 % and bank_match_pct = 33.8 %, so all three bank rows fail. The fault was aimed at band_overlap before, and on a patched copy of commit 0a88cfa, which has the run settings above, `signoff sim signoff/jinrel.toml osc --corner tt` gave overlap_min_pct = −5.44 % (schematic, 186 s of CPU), so band_overlap fails. f_low_ghz and f_high_ghz were those of the clean circuit, since bands 0 and 15 do not depend on the swap.
 
 ## Design failures met
 
