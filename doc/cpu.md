@@ -41,11 +41,11 @@ The loop and step benches take 54 % of the run. Each is a transistor deck of the
 | Change | CPU saved | Figures |
 |---|---|---|
 | The swapped-lines fault is aimed at the new bank bench's step row (bank_step_max) in place of band_overlap, so its rerun at each corner is a few seconds of AC analysis and not the osc bench | about 6.8 minutes | the fault gives bank_step_max_pct = 73.8 % against the 18 % limit at tt; the osc bench still gives −5.44 % overlap on the same patch (oscillator reference) |
-| The band search of the loop and step benches sweeps only the band guessed from band 8, takes it when its 2.0 GHz point lies within 2 taps of the middle, and otherwise sweeps only the neighbour on the side that could be nearer | 0 to 30 % of the characterisation, by corner | the same band at every corner; the same level at tt and ss_hot, and at ff_cold 0.40308 against 0.4033 V, both within the level search's 0.25 mV tolerance |
-| The frequency-step deck runs as long after the step as the agreement rows can use: the model's settling time divided by 0.8 (the longest transistor settling that meets the 20 % row), 16 confirming cycles and 2 more, at most 100 cycles | 8 to 18 % of the step deck | the same step figures at tt and ss_hot (89 and 92 cycles in place of 100) |
-| The flow's repair settings | see the flow reference | |
+| The band search of the loop and step benches sweeps only the band guessed from band 8, takes it when its 2.0 GHz point lies within 2 taps of the middle, and otherwise sweeps only the neighbour on the side that could be nearer | 13 to 24 % of the characterisation, 3 to 5 % of the loop bench | the same band at every corner; the same level at tt and ss_hot, and at ff_cold 0.40308 against 0.4033 V, both within the level search's 0.25 mV tolerance, which moved the ff_cold phase-step figures by up to 1.5 % (settling 201.1 against 204.1 ns) and the agreement figures by under 0.8 points |
+| The frequency-step deck runs as long after the step as the agreement rows can use: the model's settling time divided by 0.8 (the longest transistor settling that meets the 20 % row), 16 confirming cycles and 2 more, at most 100 cycles | 7 to 17 % of the step deck, 9 to 16 % of the step bench with the band search | 89, 92 and 82 cycles at tt, ss_hot and ff_cold; the same step figures at tt and ss_hot as the 100-cycle runs, to 0.004 points of overshoot |
+| TNS_END_PERCENT = 0 in flow/config.mk: each setup repair works on the worst endpoint alone | 3.3 minutes of the flow fault's rerun (741 and 757 against 549 CPU s) | the same clean layout (the same 6_final.def), flow reference |
 
-The evidence is the bench runs of build/cpu_ls1 and build/cpu_ls3 (`python3 benches/cpu_table.py OUT --only loop,step --config signoff/jinrel.toml`, schematic and model), compared with the release's runs above. The machine carried 8 to 11 runs on its 8 cores during them, so their CPU times are higher than those above for the same work, and the savings are counted in Newton iterations times devices from the ngspice logs instead.
+The loop and step figures come from `python3 benches/cpu_table.py build/cpu_ls3 --only loop,step --config signoff/jinrel.toml` on commit f24f0c6, schematic and model, compared with the release's runs above. The machine carried 6 to 11 runs on its 8 cores during them, so their CPU times (120.4 minutes for the six) are no measure of the change, and the savings are counted instead as Newton iterations times cores from the ngspice logs: 7.9 % over the six runs, about 9.7 CPU minutes of the release's 122.
 
 ## Levers not taken
 
@@ -53,7 +53,7 @@ The evidence is the bench runs of build/cpu_ls1 and build/cpu_ls3 (`python3 benc
 
 **The jitter estimate as a bench of its own.** The locked row random_jitter names model.rj_ps, so the estimate must run in the model bench, and with it in every rerun of the converter fault. A probe of `signoff run` on a scratch project showed that a fault's rerun gets the same SIGNOFF_* variables as a clean run and no word of the row it is for, so the bench cannot leave the estimate out for the fault alone.
 
-**A coarser step.** With a 5 ps or 10 ps step the decks stop with 'timestep too small' within the first 2 to 6 ns, always naming logic_high. The first sweep deck of the loop bench at tt stopped at 5 ps with the default options, with trap or gear (maxord 2), with xmu = 0.4, abstol = 1e-9, vntol = 1e-4, reltol = 1e-2, gmin = 1e-9, rshunt = 1e8 or none, KLU, pivrel = 0.1 or pivtol = 1e-10, with the logic inputs tied through 1 Ohm in place of 1 kOhm, with the kit's model cards copied without gate current (igcmod = 0, gidlmod = 0), with every bench-side block but relax_osc as its behavioural stand-in, with the start-up breaker removed, with the bank switches removed, and with 2.5 ps held for the first 3 or 6 ns. It ran with the behavioural relax_osc alone, so the failure lies in the oscillator's transistors. Before it stopped, Newton took about 15 iterations a time point, against 3.6 at 2.5 ps. At 3.3 ps the whole step bench ran at every corner in 25 % less CPU time, but the transistors' overshoot after the step moved from 14.16 to 15.74 % at ff_cold, 13.24 to 13.87 % at tt and 14.46 to 14.83 % at ss_hot, while the model, fitted to the same 3.3 ps profile, moved by less than 0.1 point, which took the overshoot agreement at ff_cold from 7.1 to 16.9 %. The same deck at 3.3 ps with the 2.5 ps level was 1° off in lock phase, a frequency error of about 0.3 %. The loop deck at 3.3 ps at ff_cold moved spur_250_dbc from −75.3 to −71.4 dBc and the period jitter from 1.94 to 2.36 ps. Both decks keep the 2.5 ps step, and a deck cannot change its step partway, because the step's frequency error would then act as a frequency step of its own.
+**A coarser step.** With a 5 ps or 10 ps step the decks stop with 'timestep too small' within the first 2 to 6 ns, always naming logic_high. The first sweep deck of the loop bench at tt stopped at 5 ps with the default options, with trap or gear (maxord 2), with xmu = 0.4, abstol = 1e-9, vntol = 1e-4, reltol = 1e-2, gmin = 1e-9, rshunt = 1e8 or none, KLU, pivrel = 0.1 or pivtol = 1e-10, with the logic inputs tied through 1 Ohm in place of 1 kOhm, with the kit's model cards copied without gate current (igcmod = 0, gidlmod = 0), with every bench-side block but relax_osc as its behavioural stand-in, with the start-up breaker removed, with the bank switches removed, and with 2.5 ps held for the first 3 or 6 ns. It ran with the behavioural relax_osc alone, so the failure lies in the oscillator's transistors. Before it stopped, Newton took about 15 iterations a time point, against 3.6 at 2.5 ps. At 3.3 ps the whole step bench ran at every corner (build/cpu_ls2, on the same code with its step set to 3.3 ps), with about 21 % fewer Newton iterations in the step deck at ff_cold, but the transistors' overshoot after the step moved from 14.16 to 15.74 % at ff_cold, 13.24 to 13.87 % at tt and 14.46 to 14.83 % at ss_hot, while the model, fitted to the same 3.3 ps profile, moved by less than 0.1 point, which took the overshoot agreement at ff_cold from 7.1 to 16.9 %. The same deck at 3.3 ps with the 2.5 ps level was 1° off in lock phase, a frequency error of about 0.3 %. The loop deck at 3.3 ps at ff_cold moved spur_250_dbc from −75.3 to −71.4 dBc and the period jitter from 1.94 to 2.36 ps. Both decks keep the 2.5 ps step, and a deck cannot change its step partway, because the step's frequency error would then act as a frequency step of its own.
 
 **Shorter windows.** The loop deck's 110 settling cycles and the step deck's confirming cycles are the figures' definitions (loop reference).
 
