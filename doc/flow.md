@@ -102,7 +102,7 @@ Power is taken with both clocks at 250 MHz, which is the locked state at N = 8 a
 
 ## Results
 
-The figures come from `signoff sim signoff/jinrel.toml flow --out build/flow_lockmon` at commit 99fbfd1, and are layout figures: the routed design with OpenRCX parasitics, timed with the kit's Liberty. Before the lock monitor, the run at commit 9ad1d5c, the first with TNS_END_PERCENT = 0, gave the same figures and the same 6_final.def as the run at commit a5d3a4e with the flow's default of 100 %. The run on the tree of merge commit 5ce3c08, which has both the lock monitor's SDC and TNS_END_PERCENT = 0 (`--out build/flow_merged`), gave the same figures as the run of commit 99fbfd1 in the table below.
+The figures come from `signoff sim signoff/jinrel.toml flow --out build/flow_lockmon` at commit 99fbfd1, and are layout figures: the routed design with OpenRCX parasitics, timed with the kit's Liberty. Before the lock monitor, the run at commit 9ad1d5c, the first with TNS_END_PERCENT = 0, gave the same figures and the same 6_final.def as the run at commit a5d3a4e with the flow's default of 100 %. The run on the tree of merge commit 5ce3c08, which has both the lock monitor's SDC and TNS_END_PERCENT = 0 (`--out build/flow_merged`), gave the same figures and the same 6_final.def as the run of commit 99fbfd1 in the table below.
 
 | Figure | Value | Row |
 |---|---|---|
