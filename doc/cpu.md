@@ -63,3 +63,7 @@ The loop and step figures come from `python3 benches/cpu_table.py build/cpu_ls3 
 |---|---|---|---|---|
 | `.ci/run`, clean clone, empty HOME, 8 cores | 182aae0 | 213.5 min (12614 + 196 s) | 36.6 min | SIGNOFF PASS, both configurations |
 | `taskset -c 0,1 bash .ci/run`, clean clone, empty HOME | 182aae0 | 224.4 min | 114.2 min | SIGNOFF PASS, both configurations |
+| `taskset -c 0,1 bash .ci/run`, clean clone, empty HOME | f505849 | 201.8 min (11972 + 138 s) | 106.9 min | SIGNOFF PASS, both configurations |
+
+In the run of commit f505849 signoff/jinrel.toml took 81.6 minutes of wall time for its rows and 17.0 for its four faults, and signoff/crossings.toml about 7. signoff did not run the vc_hold, vc_hold_tran and loop_filter benches, because no row uses them, so the table above overstates the run by their 5.9 minutes. The run is 22.6 CPU minutes and 7.3 wall minutes below the release's on two cores, but over the budget of 190 CPU minutes and 100 minutes on 2 cores, and 36.8 CPU minutes over the aim of 165. The item stays in signoff/pending as ci_cpu. What is left to cut is mostly the two transistor decks of the loop and step benches at a 2.5 ps step, which no setting tried here could shorten without moving their figures, and the model bench's jitter estimate, which every rerun of the converter fault repeats.
+
