@@ -31,9 +31,10 @@ export POST_CTS_TCL           = $(DESIGN_DIR)/post_cts.tcl
 export JINREL_SDC             = $(SDC_FILE)
 export SKIP_LAST_GASP         = 1
 
-# setup repair follows the worst endpoint alone. the clean layout never has
-# more than one endpoint inside the margin, and a broken constraint no longer
-# costs minutes of repair on endpoints that cannot be met
+# setup repair follows the worst endpoint alone, so a broken constraint no
+# longer costs minutes of repair on endpoints that cannot be met. The clean
+# layout had at most one endpoint inside the margin and came out the same at
+# 0 and 100 %, which must be checked again when the design or the SDC changes
 export TNS_END_PERCENT = 0
 
 export NUM_CORES = 2
