@@ -116,7 +116,7 @@ Every band, level and block parameter (pd_high_v, pd_low_v, win_hi_v, win_lo_v, 
 
 ## Planted fault
 
-tests/faults/converter_half_resistor.patch halves Rs in vi_conv, which raises the follower's share of the mirror current and its slope. signoff/model.toml holds it as the fault fault_converter against bandwidth_high. On a patched copy, `signoff sim signoff/jinrel.toml model --corner ff_cold` gave bw_max_mhz = 13.53 at N = 6 (Kv 2198 MHz/V in band 15), so bandwidth_high fails. That run took 501 s of CPU. A copy with a later converter (Rs 8.8 kΩ, Roff 6.45 kΩ, and a wider steering pair in ramp_core) gave bw_max_mhz = 8.34 at ff_cold as it stands and 14.62 with Rs at 4.4 kΩ, so the fault still fails bandwidth_high there. The run of that copy without the fault stopped in the jitter estimate, after it had printed its bandwidths. With the shorter runs of commit 3a03c7c, a patched copy gave bw_max_mhz = 14.84 at N = 6 (Kv 2419 MHz/V in band 15) at ff_cold (`signoff sim signoff/jinrel.toml model --corner ff_cold` in the copy, 321 s of CPU), so bandwidth_high still fails. Its jitter estimate finished, with the empty slots scattering 0.139 ps rms, 0.40 of the comp_a1 kicks' rms shift. Note that signoff reruns the bench at every corner for the fault, which adds the bench's CPU time three times to a full run.
+tests/faults/converter_half_resistor.patch halves Rs in vi_conv, which raises the follower's share of the mirror current and its slope. signoff/model.toml held it as the fault fault_converter against bandwidth_high. On a patched copy, `signoff sim signoff/jinrel.toml model --corner ff_cold` gave bw_max_mhz = 13.53 at N = 6 (Kv 2198 MHz/V in band 15), so bandwidth_high fails. That run took 501 s of CPU. A copy with a later converter (Rs 8.8 kΩ, Roff 6.45 kΩ, and a wider steering pair in ramp_core) gave bw_max_mhz = 8.34 at ff_cold as it stands and 14.62 with Rs at 4.4 kΩ, so the fault still fails bandwidth_high there. The run of that copy without the fault stopped in the jitter estimate, after it had printed its bandwidths. With the shorter runs of commit 3a03c7c, a patched copy gave bw_max_mhz = 14.84 at N = 6 (Kv 2419 MHz/V in band 15) at ff_cold (`signoff sim signoff/jinrel.toml model --corner ff_cold` in the copy, 321 s of CPU), so bandwidth_high still fails. Its jitter estimate finished, with the empty slots scattering 0.139 ps rms, 0.40 of the comp_a1 kicks' rms shift. Since signoff reruns the bench at every corner for the fault, which added the bench's CPU time three times to a full run, the fault is now held against the osc bench's row kvf_max in signoff/osc_fault.toml (oscillator reference, Planted faults).
 
 ## Design failures met
 

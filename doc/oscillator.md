@@ -147,7 +147,7 @@ The CPU time is the user and system time of `signoff sim` for the whole testbenc
 
 ## Crossings
 
-The specification's ranges allow four combinations outside the three sign-off corners. signoff/crossings.toml holds them as its own corners and runs the short testbenches there (osc, div, clk_buf, xor_pd and win_comp) with the band rows at the specification's limits and the blocks' own rows of signoff/logic_cells.toml. The loop, model, logic and step benches and the planted fault are not in it.
+The specification's ranges allow four combinations outside the three sign-off corners. signoff/crossings.toml holds them as its own corners and runs the short testbenches there (osc, div, clk_buf, xor_pd and win_comp) with the band rows at the specification's limits and the blocks' own rows of signoff/logic_cells.toml. The loop, model, logic and step benches and the planted faults are not in it. The tuning gain rows kvf_min and kvf_max of signoff/osc.toml run there too.
 
 | Crossing | Process | VDD (V) | Temperature (°C) | res_scale, cap_scale |
 |---|---|---|---|---|
@@ -191,6 +191,10 @@ The other short testbenches were run once at each crossing with `signoff sim sig
 | win_comp lower threshold (share of VDD) | 0.20 to 0.30 | 0.255 | 0.244 | 0.257 | 0.248 |
 | CPU time of div, clk_buf, xor_pd, win_comp (s) |  | 149, 4, 9, 1 | 152, 4, 9, 1 | 152, 4, 9, 1 | 149, 4, 9, 1 |
 
+### Tuning gain rows
+
+The loop gain is K = 2π·Kd·(Kv/f)·fref whatever N (architecture, Loop), so kvf_per_v sets the loop bandwidth once the detector and filter are fixed. The rows kvf_min (at least 0.55 /V) and kvf_max (at most 1.25 /V) of signoff/osc.toml hold it at every corner and crossing. The model bench gave 7.1 to 8.9 MHz of bandwidth at 0.85 to 0.94 /V over the three corners (CI run of commit f505849, model), so at the same Kd and filter the bandwidth limits of 4 and 12 MHz lie near 0.46 and 1.27 /V; the rows keep that range with a little margin. Over corners and crossings the osc bench gave 0.83 to 1.04 /V in the same run (schematic). The mirror in triode at low supply (design failures) gave 0.44 /V, which kvf_min would fail.
+
 ## Bank bench
 
 benches/bank.sp, the deck bench `bank` of signoff/osc.toml, holds relax_osc with q forced high in one instance and low in another, so that ra charges in the first and rb in the second, with isrc at VDD/2. For each code it runs an AC analysis with 1 A into the charging ramp at 100 MHz and takes the ramp's capacitance as Im(1/v)/ω. It prints the least and greatest step of capacitance from one code to the next on either ramp, the greatest difference between the two ramps over the codes, and the capacitance at codes 0 and 15. tests/test_bank.py runs the deck's own arithmetic on given capacitances. The whole bench takes a few CPU seconds.
@@ -205,7 +209,9 @@ benches/bank.sp, the deck bench `bank` of signoff/osc.toml, holds relax_osc with
 
 The figures are schematic, from `signoff sim signoff/jinrel.toml bank --corner C` and `signoff sim signoff/crossings.toml bank --corner C` on commit 798201e. The steps fall from 15 % at code 1 to 12.5 % at code 15, because the fixed capacitance at the ramp (comparator input, switches and wires) weighs more against the small units. A step under 8 % would leave two bands nearly on top of each other, a step over 18 % would take most of a band's span, and a mismatch of 1 % between the ramps moves the oscillator's duty by about half a point.
 
-## Planted fault
+## Planted faults
+
+tests/faults/converter_half_resistor.patch halves Rs in vi_conv, which raises the follower's share of the mirror current and with it Kv/f. signoff/osc_fault.toml holds it as the fault fault_converter against kvf_max. On a patched copy of commit f7f88b6 with the rows above, `signoff sim signoff/jinrel.toml osc --corner tt` gave kvf_per_v = 1.5052 /V, so kvf_max fails (schematic). The model bench gave 12.65 to 12.81 MHz of bandwidth on the same patch at tt in the CI run of commit f505849, where the fault still ran against bandwidth_high (model). The osc bench's rerun at three corners takes about 6 CPU minutes, against 17 for the model bench's.
 
 tests/faults/bank_lines_swapped.patch swaps the thermometer lines t1 and t15 of the bank on ra, so codes 1 to 14 switch the largest unit in place of the smallest. signoff/osc_fault.toml holds it as the fault bank_lines_swapped against bank_step_max, whose bench takes seconds at each corner where the osc bench took over two minutes. On a patched copy of commit 798201e, `signoff sim signoff/jinrel.toml bank --corner tt` gave bank_step_max_pct = 73.8 %, bank_step_min_pct = 2.33 % and bank_match_pct = 33.8 %, so all three bank rows fail. The fault was aimed at band_overlap before, and on a patched copy of commit 0a88cfa, which has the run settings above, `signoff sim signoff/jinrel.toml osc --corner tt` gave overlap_min_pct = −5.44 % (schematic, 186 s of CPU), so band_overlap fails. f_low_ghz and f_high_ghz were those of the clean circuit, since bands 0 and 15 do not depend on the swap.
 
