@@ -52,6 +52,7 @@ PROFILE_STOP_NS = 14.0
 SETTLE_CYCLES = 110
 DRIFT_CYCLES = 16
 WINDOW_CYCLES = 32
+WINDOW_START_CYCLES = SETTLE_CYCLES - DRIFT_CYCLES
 
 STEP_PCT = 2.0
 STEP_LEAD_CYCLES = 4
@@ -530,7 +531,9 @@ def read_model_vc(path):
 
 
 def closed_loop(setup, band, tap, level, ref_start_ns, lock_deg):
-    window = ref_start_ns + SETTLE_CYCLES * REF_PERIOD * 1e9
+    # the window starts with the drift window, whose 16 cycles show the loop in lock
+    settled = (ref_start_ns + SETTLE_CYCLES * REF_PERIOD * 1e9) * 1e-9
+    window = ref_start_ns + WINDOW_START_CYCLES * REF_PERIOD * 1e9
     stop_ns = window + WINDOW_CYCLES * REF_PERIOD * 1e9 + 1.0
     text, saves = loop_deck(setup, band, tap, level, pulse_reference(ref_start_ns), stop_ns, "loop.dat")
     columns = run(setup, "loop", text, stop_ns)
@@ -551,8 +554,8 @@ def closed_loop(setup, band, tap, level, ref_start_ns, lock_deg):
             failures.append(f"{name}: {error}")
 
     # the drift window's bounds sit half a cycle off the reference edges
-    measured("lock_drift_deg", lambda: lock_drift_deg(ref, divided, F_REF, start - (DRIFT_CYCLES + 0.5) * REF_PERIOD,
-                                                      start - 0.5 * REF_PERIOD))
+    measured("lock_drift_deg", lambda: lock_drift_deg(ref, divided, F_REF, settled - (DRIFT_CYCLES + 0.5) * REF_PERIOD,
+                                                      settled - 0.5 * REF_PERIOD))
     spurs = {}
     measured("spurs", lambda: spurs.update(spurs_dbc(t, columns[saves[2]], F_TARGET, [F_REF, 2 * F_REF], start, stop)))
     figures.pop("spurs", None)

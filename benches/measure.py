@@ -243,8 +243,13 @@ def spurs_dbc(t, v, f_carrier, offsets, t_start, t_stop):
     swing = samples.max() - samples.min()
     samples -= samples.mean()
 
+    # A loop still settling leaves the carrier a few degrees off whole periods, and through a
+    # rectangular window that leaks into the sidebands at -70 dBc. The Hann window's leakage
+    # falls 60 dB a decade, and its gain cancels in the ratio.
+    weights = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+
     def amplitude(frequency):
-        return 2.0 * abs(np.dot(samples, np.exp(-2j * np.pi * frequency * (grid - t_start)))) / count
+        return 4.0 * abs(np.dot(samples * weights, np.exp(-2j * np.pi * frequency * (grid - t_start)))) / count
 
     carrier = amplitude(f_carrier)
     if carrier < 0.25 * swing:

@@ -157,6 +157,23 @@ def test_spurs_pick_the_larger_sideband():
         assert spurs[250e6] == pytest.approx(-40.0, abs=0.5)
 
 
+def test_spurs_of_a_drifting_carrier():
+    # 4 degrees of drift over the window, with sidebands 70 dB down, read within 1 dB
+    rng = np.random.default_rng(3)
+    t = np.concatenate(([0.0], np.cumsum(rng.uniform(0.3 * PS, 2.5 * PS, int(131e-9 / (0.3 * PS))))))
+    t = np.append(t[t < 131e-9], 131e-9)
+    beta = 2 * 10 ** (-70 / 20)
+    theta = 2 * np.pi * (2e9 - 9e4) * t + beta * np.sin(2 * np.pi * 250e6 * t) + beta * np.sin(2 * np.pi * 500e6 * t)
+    v = VDD / 2 * (1 + np.tanh(30 * np.sin(theta)))
+    spurs = spurs_dbc(t, v, 2e9, [250e6, 500e6], 3e-9, 131e-9)
+    assert spurs[250e6] == pytest.approx(-70.0, abs=1.0)
+    assert spurs[500e6] == pytest.approx(-70.0, abs=1.0)
+
+    # the same drift with no sidebands stays far below them
+    clean = VDD / 2 * (1 + np.tanh(30 * np.sin(2 * np.pi * (2e9 - 9e4) * t)))
+    assert spurs_dbc(t, clean, 2e9, [250e6], 3e-9, 131e-9)[250e6] < -85.0
+
+
 def test_spurs_window_not_whole_periods():
     t, v = pm_clock(0.01, 0.02, stop=40e-9)
     with pytest.raises(MeasureError, match="whole number"):

@@ -44,6 +44,8 @@ The loop and step benches take 54 % of the run. Each is a transistor deck of the
 | The band search of the loop and step benches sweeps only the band guessed from band 8, takes it when its 2.0 GHz point lies within 2 taps of the middle, and otherwise sweeps only the neighbour on the side that could be nearer | 13 to 24 % of the characterisation, 3 to 5 % of the loop bench | the same band at every corner; the same level at tt and ss_hot, and at ff_cold 0.40308 against 0.4033 V, both within the level search's 0.25 mV tolerance, which moved the ff_cold phase-step figures by up to 1.5 % (settling 201.1 against 204.1 ns) and the agreement figures by under 0.8 points |
 | The frequency-step deck runs as long after the step as the agreement rows can use: the model's settling time divided by 0.8 (the longest transistor settling that meets the 20 % row), 16 confirming cycles and 2 more, at most 100 cycles | 7 to 17 % of the step deck, 9 to 16 % of the step bench with the band search | 89, 92 and 82 cycles at tt, ss_hot and ff_cold; the same step figures at tt and ss_hot as the 100-cycle runs, to 0.004 points of overshoot |
 | TNS_END_PERCENT = 0 in flow/config.mk: each setup repair works on the worst endpoint alone | 3.3 minutes of the flow fault's rerun (741 and 757 against 549 CPU s) | the same clean layout (the same 6_final.def), flow reference |
+| The converter fault is aimed at the osc bench's new row kvf_max (Kv/f at most 1.25 /V, which sets the loop gain) in place of bandwidth_high, so its rerun at each corner is the osc bench and not the model bench with its jitter estimate | about 10.6 minutes (the model bench's 16.9 against the osc bench's 6.3 over three corners, release table) | the fault gives kvf_per_v = 1.5052 /V at tt (oscillator reference, Planted faults) |
+| The loop deck's measurement window starts with the drift window, at cycle 94, and the run ends at cycle 126 instead of 142, with the spurs read through a Hann window | about 11 % of each loop deck, some 5.8 minutes over three corners | the same lock drift, phase range and phase-step figures to the last digit; spurs within 0.26 dB of the 110-cycle window (loop reference, Design failures met) |
 
 The loop and step figures come from `python3 benches/cpu_table.py build/cpu_ls3 --only loop,step --config signoff/jinrel.toml` on commit f24f0c6, schematic and model, compared with the release's runs above. The machine carried 6 to 11 runs on its 8 cores during them, so their CPU times (120.4 minutes for the six) are no measure of the change, and the savings are counted instead as Newton iterations times cores from the ngspice logs: 7.9 % over the six runs, about 9.7 CPU minutes of the release's 122.
 
@@ -55,7 +57,13 @@ The loop and step figures come from `python3 benches/cpu_table.py build/cpu_ls3 
 
 **A coarser step.** With a 5 ps or 10 ps step the decks stop with 'timestep too small' within the first 2 to 6 ns, always naming logic_high. The first sweep deck of the loop bench at tt stopped at 5 ps with the default options, with trap or gear (maxord 2), with xmu = 0.4, abstol = 1e-9, vntol = 1e-4, reltol = 1e-2, gmin = 1e-9, rshunt = 1e8 or none, KLU, pivrel = 0.1 or pivtol = 1e-10, with the logic inputs tied through 1 Ohm in place of 1 kOhm, with the kit's model cards copied without gate current (igcmod = 0, gidlmod = 0), with every bench-side block but relax_osc as its behavioural stand-in, with the start-up breaker removed, with the bank switches removed, and with 2.5 ps held for the first 3 or 6 ns. It ran with the behavioural relax_osc alone, so the failure lies in the oscillator's transistors. Before it stopped, Newton took about 15 iterations a time point, against 3.6 at 2.5 ps. At 3.3 ps the whole step bench ran at every corner (build/cpu_ls2, on the same code with its step set to 3.3 ps), with about 21 % fewer Newton iterations in the step deck at ff_cold, but the transistors' overshoot after the step moved from 14.16 to 15.74 % at ff_cold, 13.24 to 13.87 % at tt and 14.46 to 14.83 % at ss_hot, while the model, fitted to the same 3.3 ps profile, moved by less than 0.1 point, which took the overshoot agreement at ff_cold from 7.1 to 16.9 %. The same deck at 3.3 ps with the 2.5 ps level was 1° off in lock phase, a frequency error of about 0.3 %. The loop deck at 3.3 ps at ff_cold moved spur_250_dbc from −75.3 to −71.4 dBc and the period jitter from 1.94 to 2.36 ps. Both decks keep the 2.5 ps step, and a deck cannot change its step partway, because the step's frequency error would then act as a frequency step of its own.
 
-**Shorter windows.** The loop deck's 110 settling cycles and the step deck's confirming cycles are the figures' definitions (loop reference).
+**Shorter windows.** The loop deck's 110 settling cycles and the step deck's confirming cycles are the figures' definitions (loop reference). Only the spur window was moved, onto the drift window.
+
+**Results shared between benches.** The loop and step benches run the same band sweep, held runs and often the same band profile at a corner, and the model bench runs the osc bench's 49 decks. A run of both pairs on the working tree of f7f88b6 with each deck's result kept by its content showed that every one of them could be shared. Benches share no results and write no cache (tool notes of this machine), so this was not adopted.
+
+**Looser Newton tolerance.** The first 100 ns of the tt loop deck took 135313 Newton iterations at reltol = 1e-3, 133606 at 2e-3 and 129341 at 5e-3, a cut of 1.3 and 4.4 %, so the tolerance stays.
+
+**One routing thread.** The flow bench with NUM_CORES = 1 gave the same 6_final.def in 555.7 CPU seconds while eight other runs shared the machine, against 527 with two threads in the CI run of f505849, and its detailed router alone took 363 CPU seconds against 310, so the flow keeps two.
 
 ## Whole runs
 

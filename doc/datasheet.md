@@ -60,7 +60,7 @@ Every row of the specification (signoff/jinrel.limits.toml) is held at the three
 
 | Rows | Conditions |
 |---|---|
-| lock drift, spurs, period jitter, power | N = 8, 2.0 GHz, closed loop on transistors from a 45° phase error, figures over the last 32 reference cycles of about 600 ns. The period jitter comes from noiseless devices. The power is that of the analog core. |
+| lock drift, spurs, period jitter, power | N = 8, 2.0 GHz, closed loop on transistors from a 45° phase error, figures over the 32 reference cycles from the 94th, in a run of about 515 ns. The period jitter comes from noiseless devices. The power is that of the analog core. |
 | phase step agreement | the same run, settling time (within 5 % of the step) and overshoot against the model from the same state |
 | frequency step agreement | N = 8, in lock, reference stepped by 2 % toward a lock phase of 90°, about 450 ns after the step |
 | band rows | every band at vc = 0.3, 0.5 and 0.7·VDD. The ramp share is taken at 2.5 GHz. |

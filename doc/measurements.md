@@ -19,7 +19,7 @@ Edge times are linear interpolations between the samples on either side of the l
 | `lock_drift_deg(ref_edges, div_edges, f_ref, t_start, t_stop)` | deg | Peak-to-peak of the phase over the reference edges in the window. | 4 reference edges |
 | `periods(edges, t_start, t_stop)` | s | Differences of consecutive rising edges that both lie in the window. | 2 edges |
 | `period_jitter_pp(edges, t_start, t_stop)` | s | Largest minus smallest of `periods`. | 8 periods |
-| `spurs_dbc(t, v, f_carrier, offsets, t_start, t_stop)` | dict of offset to dBc | For each offset, the larger of the lower and upper sideband amplitude relative to the carrier's fundamental, 20·log10 of the ratio, from a rectangular window. | 20 samples a carrier period |
+| `spurs_dbc(t, v, f_carrier, offsets, t_start, t_stop)` | dict of offset to dBc | For each offset, the larger of the lower and upper sideband amplitude relative to the carrier's fundamental, 20·log10 of the ratio, through a Hann window. | 20 samples a carrier period |
 | `mean_power_mw(t, i_supply, vdd, t_start, t_stop)` | mW | Trapezoid time average of −i_supply·vdd over the window, with the ends interpolated. | window inside the data |
 | `duty_pct(t, v, level, t_start, t_stop)` | % | Mean over whole periods (consecutive rising crossings in the window) of the share of the period during which v is above `level`. | 2 whole periods |
 | `cycle_slips(ref_edges, div_edges, f_ref)` | count | Reference periods inside the divided record that hold no divided edge, with the edges chosen as in `phase_deg`. | 1 reference edge inside the divided record |
@@ -31,7 +31,7 @@ A reference edge more than one reference period before the first divided edge, o
 
 ### Spurs
 
-The window must hold a whole number of periods of the carrier and of every offset, to within 0.1 % of one period, because the rectangular window then puts the carrier and each sideband on an exact bin and leaves no leakage between them. The waveform is resampled by linear interpolation onto a uniform grid whose spacing matches the finest tenth of the simulator's time steps (at least 64 and at most 4096 points a carrier period). This grid is needed to resolve the edges. On a 64-point grid the harmonics of a clock with 4 ps edges fold back onto the sidebands and move them by about 2 dB. Each amplitude is a single DFT term at the exact carrier or sideband frequency after the mean is removed.
+The window must hold a whole number of periods of the carrier and of every offset, to within 0.1 % of one period, so that the carrier and each sideband sit on exact bins. A loop that is still settling leaves its carrier a little off the nominal frequency, a few degrees over the window, and through a rectangular window that part leaks into the sidebands at about −70 dBc. The samples are therefore weighted with a Hann window, whose leakage falls by 60 dB a decade and whose gain is the same for the carrier and the sidebands, so it cancels in the ratio. On the transistor loop decks of the CI run of commit f505849 the rectangular window read the 250 MHz spur 0.6 to 3.6 dB above the Hann window over the same 32 cycles, and the Hann window's figures from cycle 94 and from cycle 110 agreed within 0.26 dB (schematic, recomputed from the runs' waveforms). The waveform is resampled by linear interpolation onto a uniform grid whose spacing matches the finest tenth of the simulator's time steps (at least 64 and at most 4096 points a carrier period). This grid is needed to resolve the edges. On a 64-point grid the harmonics of a clock with 4 ps edges fold back onto the sidebands and move them by about 2 dB. Each amplitude is a single DFT term at the exact carrier or sideband frequency after the mean is removed.
 
 The carrier must be a rail-to-rail clock at `f_carrier`, so its fundamental is about 0.64 of the swing. A fundamental below 0.25 of the swing means a wrong frequency or a stopped clock, and the function raises. Every offset must lie below the carrier.
 
@@ -64,6 +64,7 @@ The model's phase step writes one line for each rising edge, `r TIME` for the re
 | `test_period_jitter_too_few_edges` | Seven periods, and a window with no edges, raise. |
 | `test_spurs_both_orders` | 2 GHz clock with 4 ps edges on uneven steps of 0.3 to 2.5 ps, phase-modulated at 250 and 500 MHz with indices 0.01 and 0.02 and then swapped. Each sideband is within 0.5 dB of 20·log10(β/2) (−46 and −40 dBc). |
 | `test_spurs_pick_the_larger_sideband` | Additive tones at −40 and −50.5 dBc on the two sides of the carrier, in both orders, give −40 dBc. |
+| `test_spurs_of_a_drifting_carrier` | A 2 GHz clock 90 kHz low (about 4° of drift over the 128 ns window), phase-modulated at 250 and 500 MHz with sidebands at −70 dBc, reads both within 1 dB (a rectangular window reads −67.1 dBc). The same clock without modulation reads under −85 dBc. |
 | `test_spurs_window_not_whole_periods` | A window of 62.5 carrier periods, and a 300 MHz offset in a 32 ns window, raise. A carrier frequency of 1.5 GHz for a 2 GHz clock raises. |
 | `test_mean_power` | A current ramp from 0 to −2 mA over 1 µs, window 0.13 to 0.61 µs off the sample points, gives 0.518 mW at 0.7 V. The current with the wrong sign raises. |
 | `test_duty` | A 2 GHz clock high for 200 ps gives 40 %. A window with one whole period raises. |
