@@ -180,7 +180,7 @@ The plan was reviewed before design work by reading and hand calculation. Each f
    * - 34
      - `.ci/run` took 213.5 CPU minutes on 8 cores, and 114.2 minutes of wall time (224.4 CPU minutes) under `taskset -c 0,1`, 5.8 minutes inside CI's 120.
      - no room on a 2-core machine for the drift bench and the quadrature pair
-     - The time of every bench and fault was measured, the swapped-lines fault was aimed at a bank bench of a few seconds, and the loop and step benches sweep fewer bands and size the frequency-step run from the model. A coarser step, a shared characterisation and a separate jitter bench were tried or checked and not adopted.
+     - The time of every bench and fault was measured, the swapped-lines fault was aimed at a bank bench of a few seconds, the converter fault at the osc bench's Kv/f row, the loop and step benches sweep fewer bands and size the frequency-step run from the model, and the loop deck's spur window starts with its drift window. A coarser step, a looser Newton tolerance, a shared characterisation and a separate jitter bench were tried or checked and not adopted. The run of e36f09b took 197.9 CPU minutes and 100.1 minutes on 2 cores, still over the budget.
      - doc/cpu.md; signoff/pending, ci_cpu
 
 One suggestion was not taken: feeding the loop bench from the model bench's results, because benches share no results. The loop bench characterises the band that it uses instead.
