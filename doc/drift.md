@@ -53,3 +53,20 @@ At tt, 25 °C and band 8 the same scratch decks gave df/dVDD = 1.544 GHz/V with 
 ## What a repair must do
 
 The converter carries four fifths of the temperature term and all of the net supply term, so a repair at the source starts there: an offset current that does not follow VDD (or follows it only as far as the trip point does) and a follower current whose temperature term is cancelled by a falling one. Whatever the converter leaves, a slow tracking path with a second window comparator near 0.4 and 0.6·VDD and fine steps of at most 1 % of frequency must absorb. With the present circuits the lock point's 0.175·VDD of room holds about 11 % of frequency (0.12 V at about 0.9 /V), so such a path would have to cover some 16 % more in either direction on the worst diagonal (arithmetic on the tables above). Kv/f falls by about a quarter from the cold, low end to the hot, high one, which the loop's bandwidth rows must allow at every end.
+
+## Candidate converter
+
+A converter whose offset current is split between Roff and a Vgs/R sink cancels both terms in scratch runs of band 8 on commit e36f09b (schematic, with the ratios and drifts arithmetic on the runs). Roff rises from 1.075 to 2.7 kΩ and carries about 40 % of the offset, so that the converter's current follows the supply about as fast as relax_osc's trip point. The rest flows through a sink whose current is Vgs(Nc)/Rc with Rc = 850 Ω, biased from the mirror by a 16-fin copy. That current falls by 29 % from −40 to 125 °C and hardly moves with the supply, which cancels the follower's rise. Rs rises from 1.467 to 1.7 kΩ to hold Kv/f. The netlist and the scratch runs are kept on the branch converter-candidate, which is not signed off.
+
+| Figure at tt, band 8, vc = 0.35 V | Present converter | Candidate |
+|---|---|---|
+| pushing ratio | 0.812 | 0.030 |
+| Δf from −40 °C, 0.665 V to 125 °C, 0.735 V | +22.63 % | +0.31 % |
+| Δf from −40 °C, 0.735 V to 125 °C, 0.665 V | +10.30 % | −0.12 % |
+| Δf from −40 to 125 °C at 0.7 V | +16.15 % | +0.01 % |
+| Kv/f | 0.953 /V | 0.970 /V |
+| band 8 at 0.5·VDD | 1.995 GHz | 2.006 GHz |
+| converter and cgm_bias supply current | 1.827 mA | 1.895 mA |
+| converter output noise at 100 MHz | 25.4 pA/√Hz | 31.3 pA/√Hz |
+
+On the ss and ff dies the pushing ratio was 0.038 and 0.048 and the diagonal drifts stayed within ±0.4 %. Where resistors and transistors move apart it is weaker: on the ss die with R and C at 0.8 the pushing ratio was 0.240 and one diagonal drifted by −3.46 %, about a fifth of the present converter's drift there. The osc bench's rows held at tt, ss_hot, ff_cold, ss_hot_rc_low and ff_cold_rc_high with kvf_per_v of 0.89 to 0.95 /V. The jitter estimate, the closed loop, the supply step, mismatch and the crossings ss_cold and ff_hot were not run, and the converter's 23 % more output noise has still to be weighed against the random jitter row.
