@@ -490,6 +490,7 @@ def place_reference(lock_deg, divided, offset_deg=PHASE_OFFSET_DEG):
 # closed loop
 
 def final_window(first_ref):
+    # the drift window's bounds sit half a cycle off the reference edges
     stop = first_ref + (SETTLE_CYCLES - 0.5) * REF_PERIOD
     return stop - DRIFT_CYCLES * REF_PERIOD, stop
 
@@ -532,7 +533,6 @@ def read_model_vc(path):
 
 def closed_loop(setup, band, tap, level, ref_start_ns, lock_deg):
     # the window starts with the drift window, whose 16 cycles show the loop in lock
-    settled = (ref_start_ns + SETTLE_CYCLES * REF_PERIOD * 1e9) * 1e-9
     window = ref_start_ns + WINDOW_START_CYCLES * REF_PERIOD * 1e9
     stop_ns = window + WINDOW_CYCLES * REF_PERIOD * 1e9 + 1.0
     text, saves = loop_deck(setup, band, tap, level, pulse_reference(ref_start_ns), stop_ns, "loop.dat")
@@ -553,9 +553,7 @@ def closed_loop(setup, band, tap, level, ref_start_ns, lock_deg):
         except MeasureError as error:
             failures.append(f"{name}: {error}")
 
-    # the drift window's bounds sit half a cycle off the reference edges
-    measured("lock_drift_deg", lambda: lock_drift_deg(ref, divided, F_REF, settled - (DRIFT_CYCLES + 0.5) * REF_PERIOD,
-                                                      settled - 0.5 * REF_PERIOD))
+    measured("lock_drift_deg", lambda: lock_drift_deg(ref, divided, F_REF, *final_window(ref_start_ns * 1e-9)))
     spurs = {}
     measured("spurs", lambda: spurs.update(spurs_dbc(t, columns[saves[2]], F_TARGET, [F_REF, 2 * F_REF], start, stop)))
     figures.pop("spurs", None)
