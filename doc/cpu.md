@@ -61,7 +61,7 @@ The loop and step figures come from `python3 benches/cpu_table.py build/cpu_ls3 
 
 **Results shared between benches.** The loop and step benches run the same band sweep, held runs and often the same band profile at a corner, and the model bench runs the osc bench's 49 decks. A run of both pairs on the working tree of f7f88b6 with each deck's result kept by its content showed that every one of them could be shared. Benches share no results and write no cache (tool notes of this machine), so this was not adopted.
 
-**Looser Newton tolerance.** The first 100 ns of the tt loop deck took 135313 Newton iterations at reltol = 1e-3, 133606 at 2e-3 and 129341 at 5e-3, a cut of 1.3 and 4.4 %, so the tolerance stays.
+**Looser Newton tolerance.** The first 100 ns of the tt loop deck of the CI run of f505849, run alone in ngspice with only its stop time and reltol changed (schematic), took 135313 Newton iterations at reltol = 1e-3, 133606 at 2e-3 and 129341 at 5e-3, a cut of 1.3 and 4.4 %, so the tolerance stays.
 
 **One routing thread.** The flow bench with NUM_CORES = 1 gave the same 6_final.def in 555.7 CPU seconds while eight other runs shared the machine, against 527 with two threads in the CI run of f505849, and its detailed router alone took 363 CPU seconds against 310, so the flow keeps two.
 
