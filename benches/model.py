@@ -454,10 +454,10 @@ def filter_values(netlist):
     return {name: float(values[name]) for name in ("r1", "r2", "c", "c3")}
 
 
-def cold_starts(executable, params_path):
+def cold_starts(executable, params_path, ratios=RATIOS, phases=(None,) + CLOSE_PHASES_DEG):
     runs = {}
-    for ratio in RATIOS:
-        for phase in (None,) + CLOSE_PHASES_DEG:
+    for ratio in ratios:
+        for phase in phases:
             plusargs = {"n": ratio, "stop_us": STOP_US}
             if phase is not None:
                 plusargs["close_phase_deg"] = phase

@@ -25,6 +25,7 @@ LOCK_FIGURES = ("lock_time_us", "band", "level", "lock_phase_deg", "vc_lock", "s
 
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 MESSAGE_LINE = re.compile(r"^(assertion \w+ failed|- \S+: Verilog \$finish$)")
+TRIAL_LINE = re.compile(r"^trial band (\d+)$")
 
 
 class ModelError(RuntimeError):
@@ -356,6 +357,7 @@ def parse_output(text, case):
     figures = {}
     complete = False
     failures = []
+    trial_bands = []
     for number, line in enumerate(text.splitlines(), start=1):
         line = line.strip()
         if not line:
@@ -368,6 +370,13 @@ def parse_output(text, case):
         if MESSAGE_LINE.match(line):
             if line.startswith("assertion"):
                 failures.append(line)
+            continue
+        trial = TRIAL_LINE.match(line)
+        if trial:
+            band = int(trial.group(1))
+            if band >= BANDS:
+                raise ModelError(f"model output line {number}: trial band {band} is not a band")
+            trial_bands.append(band)
             continue
         match = FIGURE_LINE.match(line)
         if match is None:
@@ -396,6 +405,8 @@ def parse_output(text, case):
         raise ModelError(f"{figures['assert_failures']} assertion failures in the model run: {detail}")
     if case == "coldstart" and figures.get("slips", 0) != 0:
         raise ModelError(f"{figures['slips']} cycle slips after the lock flag")
+    if trial_bands:
+        figures["trial_bands"] = trial_bands
     return figures
 
 

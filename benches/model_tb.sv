@@ -298,6 +298,8 @@ module model_tb;
     return sum;
   endfunction
 
+  always @(dut.therm) if (case_name == "coldstart") $display("trial band %0d", $countones(dut.therm));
+
   task automatic place_closing_phase(real lag_deg);
     real t_rise;
     @(posedge dut.hold);

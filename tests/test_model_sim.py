@@ -267,6 +267,19 @@ def test_coldstart_output_needs_lock_figures():
         model_sim.parse_output(text.replace("slips = 0", "slips = 2\nvc_lock = 0.35"), "coldstart")
 
 
+def test_coldstart_output_collects_the_trial_bands():
+    text = ("locked = 1\nlock_time_us = 3.3\nband = 6\nlevel = 7\nlock_phase_deg = 88\n"
+            "vc_lock = 0.35\nslips = 0\nout_of_range = 0\nsim_seconds = 6e-06\n"
+            "lock_point_outside_middle = 0\nassert_failures = 0\nmodel_run_complete\n")
+    trials = "trial band 8\ntrial band 4\ntrial band 6\ntrial band 7\n"
+    assert model_sim.parse_output(trials + text, "coldstart")["trial_bands"] == [8, 4, 6, 7]
+    assert "trial_bands" not in model_sim.parse_output(text, "coldstart")
+    with pytest.raises(ModelError, match="not a band"):
+        model_sim.parse_output("trial band 16\n" + text, "coldstart")
+    with pytest.raises(ModelError, match="does not parse"):
+        model_sim.parse_output("trial band -1\n" + text, "coldstart")
+
+
 def test_read_edges_rejects_garbled(tmp_path):
     path = tmp_path / "edges.txt"
     path.write_text("r 1.0e-9\nd 1.5e-9\nr 5.0e-9\n")
