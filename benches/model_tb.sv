@@ -298,7 +298,8 @@ module model_tb;
     return sum;
   endfunction
 
-  always @(dut.therm) if (case_name == "coldstart") $display("trial band %0d", $countones(dut.therm));
+  // every flop starts at 0 in Verilator, so therm reads band 0 until the first reference edge
+  always @(dut.therm or cold_en) if (case_name == "coldstart" && cold_en) $display("trial band %0d", $countones(dut.therm));
 
   task automatic place_closing_phase(real lag_deg);
     real t_rise;

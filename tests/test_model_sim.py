@@ -228,6 +228,15 @@ def test_lock_point_outside_the_middle_is_counted_apart(executable, tmp_path):
     assert figures["lock_phase_deg"] == pytest.approx(180 * 0.27 / VDD, abs=3.0)
 
 
+def test_coldstart_prints_the_bands_it_tries(executable, tmp_path):
+    # 2.5 GHz lies between bands 6 and 7 of this table, so the halving search tries 8, 4, 6 and 7
+    path = written(tmp_path, base_params())
+    figures = model_sim.run(executable, path, "coldstart", n=10)
+    assert figures["band"] == 6
+    assert figures["trial_bands"][:4] == [8, 4, 6, 7]
+    assert set(figures["trial_bands"]) == {4, 6, 7, 8}
+
+
 def test_divider_range_assertion(executable, tmp_path):
     # band 8 at level 8 runs at 8.8 GHz, above the divider's tested range
     line = [8.0e9, 8.8e9, 9.6e9]

@@ -1,0 +1,327 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model  # noqa: E402
+import model_sim  # noqa: E402
+import osc  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from model import BenchError, figure  # noqa: E402
+from spice import SimulationError  # noqa: E402
+
+REF_HZ = 250e6
+BAND_STEP = 1.12
+CENTRE_BAND = 8
+SEARCH_ROUNDS = 4
+ENDS = {
+    "cold_low": (-40.0, 0.665),
+    "hot_high": (125.0, 0.735),
+    "cold_high": (-40.0, 0.735),
+    "hot_low": (125.0, 0.665),
+}
+DIAGONALS = (("cold_low", "hot_high"), ("cold_high", "hot_low"))
+LOWER_SHARES = (0.2, 0.1)
+UPPER_SHARES = (0.8, 0.9)
+PUSH_RATIO = 8
+PUSH_VDD_STEP = 0.01
+PUSH_VC_STEP = 5e-3
+PUSH_CYCLES = 16
+
+
+def end_header(text, temp, vdd):
+    pattern = re.compile(r"^[ \t]*\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", re.I | re.M)
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"the corner's header sets vdd in {len(found)} .param lines, not one")
+    for value, name in ((temp, "temperature"), (vdd, "supply")):
+        if not math.isfinite(value):
+            raise BenchError(f"the {name} of an end is not a number: {value}")
+    if not vdd > 0:
+        raise BenchError(f"the supply of an end is not positive: {vdd}")
+    return pattern.sub(f".param vdd={vdd:.6g}", text).rstrip("\n") + f"\n.temp {temp:g}\n"
+
+
+class EndSetup(model.Setup):
+    def __init__(self, base, name, temp, vdd):
+        self.root, self.netlist, self.parent, self.corner = base.root, base.netlist, base.parent, base.corner
+        self.name, self.temp, self.vdd = name, temp, vdd
+        self.work = base.work / name
+        self.work.mkdir(parents=True, exist_ok=True)
+        self.header = self.work / "header.spice"
+        self.header.write_text(end_header(base.header.read_text(), temp, vdd))
+
+
+# arithmetic
+
+def landing(vc_points, frequencies, target):
+    # vc at which the band runs at target, from the quadratic in f through the three points
+    # around the crossing, so that a bent row is read without a root to choose
+    v = [float(x) for x in vc_points]
+    f = [float(x) for x in frequencies]
+    if len(v) < 2 or len(f) != len(v):
+        raise BenchError("a landing needs at least two points with one frequency each")
+    if not all(math.isfinite(x) for x in v + f + [float(target)]):
+        raise BenchError(f"garbled band row: vc {v}, f {f}, target {target}")
+    if any(b <= a for a, b in zip(v, v[1:])):
+        raise BenchError(f"the band's control voltages do not ascend: {v}")
+    if any(b <= a for a, b in zip(f, f[1:])):
+        raise BenchError(f"the band's frequency does not rise with vc: {f}")
+    if not f[0] <= target <= f[-1]:
+        raise BenchError(f"{target / 1e9:.4f} GHz lies outside the row's {f[0] / 1e9:.4f} to {f[-1] / 1e9:.4f} GHz")
+    if len(v) == 2:
+        return v[0] + (target - f[0]) * (v[1] - v[0]) / (f[1] - f[0])
+    upper = min(max(1, next(i for i, x in enumerate(f) if x >= target)), len(f) - 1)
+    first = upper - 1
+    if first + 2 >= len(f) or (first > 0 and target - f[first - 1] < f[first + 2] - target):
+        first -= 1
+    x, y = f[first:first + 3], v[first:first + 3]
+    return sum(y[i] * math.prod((target - x[j]) / (x[i] - x[j]) for j in range(3) if j != i) for i in range(3))
+
+
+def window_margin(vc, win_lo, win_hi, vdd):
+    for name, value in (("vc", vc), ("win_lo", win_lo), ("win_hi", win_hi), ("vdd", vdd)):
+        if not math.isfinite(value):
+            raise BenchError(f"window margin: {name} = {value} is not a number")
+    if not (vdd > 0 and win_lo < win_hi):
+        raise BenchError(f"window margin: window {win_lo} to {win_hi} V at vdd {vdd} V")
+    return min(vc - win_lo, win_hi - vc) / vdd
+
+
+def least(cases):
+    if not cases:
+        raise BenchError("no drift case was computed")
+    for key, value in cases.items():
+        if not math.isfinite(value):
+            raise BenchError(f"case {key}: margin {value} is not a number")
+    worst = min(cases, key=cases.get)
+    return cases[worst], worst
+
+
+def pushing(f_vdd_low, f_vdd_high, vdd_step, f_vc_low, f_vc_high, vc_step):
+    values = (f_vdd_low, f_vdd_high, vdd_step, f_vc_low, f_vc_high, vc_step)
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError(f"pushing: a value is not a number: {values}")
+    if not (vdd_step > 0 and vc_step > 0):
+        raise BenchError("pushing: the steps must be positive")
+    by_vdd = (f_vdd_high - f_vdd_low) / (2 * vdd_step)
+    by_vc = (f_vc_high - f_vc_low) / (2 * vc_step)
+    if not by_vc > 0:
+        raise BenchError(f"pushing: the frequency does not rise with vc ({by_vc / 1e9:.4f} GHz/V)")
+    return by_vdd, by_vc, by_vdd / by_vc
+
+
+def search_bands(run, what):
+    bands = run.get("trial_bands")
+    if not bands:
+        raise BenchError(f"{what}: the model printed no trial bands")
+    band = int(figure(run, "band", what))
+    if band not in bands:
+        raise BenchError(f"{what}: the lock band {band} is not among the trial bands {bands}")
+    return sorted(set(bands))
+
+
+# transistor table of one end
+
+class Table:
+    def __init__(self, setup):
+        self.setup = setup
+        self.folder = setup.folder("osc")
+        self.trip = osc.trip_point(str(self.folder), str(setup.header), str(setup.netlist), str(setup.parent),
+                                   setup.vdd)
+        self.f = {}
+
+    def guess(self, band, share):
+        same = [other for other in self.f if share in self.f[other]]
+        if same:
+            other = min(same, key=lambda b: abs(b - band))
+            return self.f[other][share] * BAND_STEP ** (other - band)
+        if self.f.get(band):
+            nearest = min(self.f[band], key=lambda s: abs(s - share))
+            return self.f[band][nearest]
+        return None
+
+    def measure(self, band, share):
+        row = self.f.setdefault(band, {})
+        if share in row:
+            return row[share]
+        expected = self.guess(band, share)
+        sub = self.setup.folder(f"osc/band{band:02d}_vc{round(share * 100):02d}")
+        found = osc.settled_run(str(sub), str(self.setup.header), str(self.setup.netlist), str(self.setup.parent),
+                                self.setup.vdd, band, share * self.setup.vdd,
+                                None if expected is None else expected / 1e9, self.trip)
+        if not found:
+            raise BenchError(f"no settled oscillation in band {band} at vc = {share} VDD (see {sub})")
+        row[share] = found[0]
+        return row[share]
+
+    def measure_band(self, band):
+        for share in model.VC_SHARES:
+            self.measure(band, share)
+
+    def complete(self, band):
+        return all(share in self.f.get(band, {}) for share in model.VC_SHARES)
+
+    def model_rows(self):
+        if not self.complete(CENTRE_BAND):
+            raise BenchError(f"band {CENTRE_BAND} is not measured at {self.setup.name}")
+        return {band: [self.f[band][share] if self.complete(band) else self.guess(band, share)
+                       for share in model.VC_SHARES] for band in range(model.BANDS)}
+
+    def row(self, band):
+        shares = sorted(self.f[band])
+        return [share * self.setup.vdd for share in shares], [self.f[band][share] for share in shares]
+
+    def land(self, band, target):
+        self.measure_band(band)
+        lower, upper = list(LOWER_SHARES), list(UPPER_SHARES)
+        while True:
+            points, frequencies = self.row(band)
+            if target < frequencies[0] and lower:
+                self.measure(band, lower.pop(0))
+            elif target > frequencies[-1] and upper:
+                self.measure(band, upper.pop(0))
+            else:
+                return landing(points, frequencies, target)
+
+
+# calibration at one end
+
+class End:
+    def __init__(self, setup, loop_filter, executable, ratios):
+        self.setup = setup
+        self.blocks = {}
+        self.blocks["pd_high"], self.blocks["pd_low"] = model.detector_levels(setup)
+        self.blocks["win_hi"], self.blocks["win_lo"] = model.window_thresholds(setup)
+        self.blocks["hold_level"] = model.hold_levels(setup)
+        tau = model.hold_settling(setup)
+        self.hold_r = model.hold_resistance(tau, loop_filter["r2"], loop_filter["c"], loop_filter["c3"])
+        self.blocks["vc_point"] = [share * setup.vdd for share in model.VC_SHARES]
+        self.loop_filter = loop_filter
+        self.table = Table(setup)
+        self.table.measure_band(CENTRE_BAND)
+        self.runs = self.search(executable, ratios)
+
+    def search(self, executable, ratios):
+        params_path = self.setup.work / "model_params.txt"
+        for attempt in range(SEARCH_ROUNDS):
+            self.blocks["f_osc"] = self.table.model_rows()
+            model.check_table(self.blocks["vc_point"], self.blocks["f_osc"])
+            try:
+                model_sim.write_params(str(params_path),
+                                       model.model_params(self.setup, self.blocks, self.loop_filter, self.hold_r))
+            except model_sim.ModelError as error:
+                raise BenchError(str(error)) from None
+            runs = model.cold_starts(executable, params_path, ratios=ratios, phases=(None,))
+            visited = sorted(set().union(*(search_bands(run, f"{self.setup.name}, N = {ratio}")
+                                           for (ratio, _), run in runs.items())))
+            missing = [band for band in visited if not self.table.complete(band)]
+            print(f"{self.setup.name}, round {attempt + 1}: trial bands {visited}, measuring {missing}",
+                  file=sys.stderr)
+            if not missing:
+                self.visited = visited
+                return {ratio: run for (ratio, _), run in runs.items()}
+            for band in sorted(missing, key=lambda b: abs(b - CENTRE_BAND)):
+                self.table.measure_band(band)
+        raise BenchError(f"{self.setup.name}: the search still tried unmeasured bands after {SEARCH_ROUNDS} rounds")
+
+    def lock(self, ratio):
+        what = f"{self.setup.name}, N = {ratio}"
+        return int(figure(self.runs[ratio], "band", what)), figure(self.runs[ratio], "vc_lock", what)
+
+
+def frequency_at(setup, trip, band, vc, expected_ghz, name):
+    folder = setup.folder(f"push/{name}")
+    stop_ns = PUSH_CYCLES / (osc.GUESS_MARGIN * expected_ghz)
+    step_ps = min(osc.MAX_STEP_PS, max(osc.MIN_STEP_PS, 1e3 / expected_ghz / osc.STEPS_PER_CYCLE))
+    text = osc.oscillator_deck(str(setup.header), str(setup.netlist), str(setup.parent), setup.vdd, band, vc,
+                               stop_ns, step_ps)
+    found = osc.measure(osc.run_deck(str(folder), "run", text, str(folder / "run.dat")), setup.vdd, trip)
+    if not found:
+        raise BenchError(f"no settled oscillation for the pushing run {name} (see {folder})")
+    return found[0]
+
+
+def supply_pushing(base, temp, table, band, vc):
+    expected = table.f[band][min(table.f[band], key=lambda s: abs(s * base.vdd - vc))] / 1e9
+    runs = {}
+    for name, scale in (("vdd_low", 1 - PUSH_VDD_STEP), ("vdd_high", 1 + PUSH_VDD_STEP)):
+        setup = EndSetup(base, f"push_{name}", temp, base.vdd * scale)
+        trip = osc.trip_point(str(setup.folder("osc")), str(setup.header), str(setup.netlist), str(setup.parent),
+                              setup.vdd)
+        runs[name] = frequency_at(setup, trip, band, vc, expected, name)
+    for name, step in (("vc_low", -PUSH_VC_STEP), ("vc_high", PUSH_VC_STEP)):
+        runs[name] = frequency_at(table.setup, table.trip, band, vc + step, expected, name)
+    return pushing(runs["vdd_low"], runs["vdd_high"], PUSH_VDD_STEP * base.vdd,
+                   runs["vc_low"], runs["vc_high"], PUSH_VC_STEP)
+
+
+def main():
+    base = model.Setup()
+    base.name = base.corner
+    try:
+        temp = float(model.environment("SIGNOFF_TEMP"))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP is not a number: {os.environ['SIGNOFF_TEMP']!r}") from None
+    loop_filter = model.filter_values(base.netlist)
+    try:
+        executable = model_sim.build(str(base.folder("model_build")))
+    except model_sim.ModelError as error:
+        raise BenchError(str(error)) from None
+
+    ends = {}
+    for name, (end_temp, end_vdd) in ENDS.items():
+        ends[name] = End(EndSetup(base, name, end_temp, end_vdd), loop_filter, executable, model.RATIOS)
+        for ratio in model.RATIOS:
+            band, vc = ends[name].lock(ratio)
+            print(f"{name}: N = {ratio} locks in band {band} at {vc:.4f} V ({vc / end_vdd:.4f} VDD)", file=sys.stderr)
+    print(f"ends measured at {model.cpu_seconds():.1f} s of CPU", file=sys.stderr)
+
+    # calibration at each end, read at the other end of its diagonal
+    margins = {}
+    for first, second in DIAGONALS:
+        for calibrated, moved in ((first, second), (second, first)):
+            for ratio in model.RATIOS:
+                band, vc = ends[calibrated].lock(ratio)
+                after = ends[moved]
+                vdd = after.setup.vdd
+                vc_moved = after.table.land(band, ratio * REF_HZ)
+                margin = window_margin(vc_moved, after.blocks["win_lo"], after.blocks["win_hi"], vdd)
+                margins[(calibrated, moved, ratio)] = margin
+                print(f"calibrated at {calibrated}, N = {ratio}: band {band}, vc {vc / ends[calibrated].setup.vdd:.4f}"
+                      f" VDD; at {moved} it runs at {ratio * REF_HZ / 1e9:.2f} GHz with vc {vc_moved / vdd:.4f} VDD,"
+                      f" window {after.blocks['win_lo'] / vdd:.4f} to {after.blocks['win_hi'] / vdd:.4f} VDD,"
+                      f" margin {margin:+.4f} VDD", file=sys.stderr)
+    margin, worst = least(margins)
+    print(f"least margin: calibrated at {worst[0]}, read at {worst[1]}, N = {worst[2]}", file=sys.stderr)
+    print(f"tracking_margin = {margin:.4f}")
+    for first, second in DIAGONALS:
+        low = ends[first].table.f[CENTRE_BAND][0.5]
+        high = ends[second].table.f[CENTRE_BAND][0.5]
+        print(f"band8_change_{first}_{second}_pct = {100 * (high / low - 1):.2f}")
+
+    # pushing at the corner's own temperature and supply
+    own = next((end for name, end in ends.items()
+                if abs(ENDS[name][0] - temp) < 1e-6 and abs(ENDS[name][1] - base.vdd) < 1e-6), None)
+    if own is None:
+        own = End(base, loop_filter, executable, (PUSH_RATIO,))
+    band, vc = own.lock(PUSH_RATIO)
+    print(f"{base.corner}: N = {PUSH_RATIO} locks in band {band} at {vc:.4f} V", file=sys.stderr)
+    by_vdd, by_vc, ratio = supply_pushing(base, temp, own.table, band, vc)
+    print(f"push_band = {band}")
+    print(f"push_vc_v = {vc:.4f}")
+    print(f"df_dvdd_ghz_per_v = {by_vdd / 1e9:.4f}")
+    print(f"df_dvc_ghz_per_v = {by_vc / 1e9:.4f}")
+    print(f"pushing_rel = {ratio:.4f}")
+    print(f"cpu_s = {model.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, SimulationError) as error:
+        print(f"drift: {error}", file=sys.stderr)
+        sys.exit(1)
