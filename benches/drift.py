@@ -24,8 +24,8 @@ ENDS = {
     "hot_low": (125.0, 0.665),
 }
 DIAGONALS = (("cold_low", "hot_high"), ("cold_high", "hot_low"))
-LOWER_SHARES = (0.2, 0.1)
-UPPER_SHARES = (0.8, 0.9)
+LOWER_SHARES = (0.2, 0.1, 0.0)
+UPPER_SHARES = (0.8, 0.9, 1.0)
 PUSH_RATIO = 8
 PUSH_VDD_STEP = 0.01
 PUSH_VC_STEP = 5e-3
@@ -176,6 +176,8 @@ class Table:
         return [share * self.setup.vdd for share in shares], [self.f[band][share] for share in shares]
 
     def land(self, band, target):
+        # A band that misses the target even at a rail cannot hold the lock at any vc. The
+        # landing is then put at that rail, which makes the margin a bound on the real loss.
         self.measure_band(band)
         lower, upper = list(LOWER_SHARES), list(UPPER_SHARES)
         while True:
@@ -184,8 +186,12 @@ class Table:
                 self.measure(band, lower.pop(0))
             elif target > frequencies[-1] and upper:
                 self.measure(band, upper.pop(0))
+            elif target < frequencies[0]:
+                return points[0], False
+            elif target > frequencies[-1]:
+                return points[-1], False
             else:
-                return landing(points, frequencies, target)
+                return landing(points, frequencies, target), True
 
 
 # calibration at one end
@@ -288,13 +294,14 @@ def main():
                 band, vc = ends[calibrated].lock(ratio)
                 after = ends[moved]
                 vdd = after.setup.vdd
-                vc_moved = after.table.land(band, ratio * REF_HZ)
+                vc_moved, reached = after.table.land(band, ratio * REF_HZ)
                 margin = window_margin(vc_moved, after.blocks["win_lo"], after.blocks["win_hi"], vdd)
                 margins[(calibrated, moved, ratio)] = margin
+                where = "with vc" if reached else "only beyond the rail at"
                 print(f"calibrated at {calibrated}, N = {ratio}: band {band}, vc {vc / ends[calibrated].setup.vdd:.4f}"
-                      f" VDD; at {moved} it runs at {ratio * REF_HZ / 1e9:.2f} GHz with vc {vc_moved / vdd:.4f} VDD,"
+                      f" VDD; at {moved} it runs at {ratio * REF_HZ / 1e9:.2f} GHz {where} {vc_moved / vdd:.4f} VDD,"
                       f" window {after.blocks['win_lo'] / vdd:.4f} to {after.blocks['win_hi'] / vdd:.4f} VDD,"
-                      f" margin {margin:+.4f} VDD", file=sys.stderr)
+                      f" margin {margin:+.4f} VDD" + ("" if reached else " or less"), file=sys.stderr)
     margin, worst = least(margins)
     print(f"least margin: calibrated at {worst[0]}, read at {worst[1]}, N = {worst[2]}", file=sys.stderr)
     print(f"tracking_margin = {margin:.4f}")
