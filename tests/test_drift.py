@@ -122,3 +122,39 @@ def test_ends_pair_on_the_diagonals():
         (temp_a, vdd_a), (temp_b, vdd_b) = drift.ENDS[first], drift.ENDS[second]
         assert temp_a != temp_b and vdd_a != vdd_b
     assert sorted(name for pair in drift.DIAGONALS for name in pair) == sorted(drift.ENDS)
+
+
+class FakeSetup:
+    name = "hot_high"
+    vdd = VDD
+
+
+def straight_table(base_hz, slope_hz_per_v):
+    # f = base + slope * vc on demand, counting the runs
+    table = drift.Table.__new__(drift.Table)
+    table.setup = FakeSetup()
+    table.f = {}
+    table.runs = []
+
+    def measure(band, share):
+        table.runs.append(share)
+        return table.f.setdefault(band, {}).setdefault(share, base_hz + slope_hz_per_v * share * VDD)
+
+    table.measure = measure
+    return table
+
+
+def test_landing_below_the_window_adds_points_down_to_it():
+    # 2.0 GHz at 0.14 V, that is 0.2 VDD, in a band that runs at 1.86 GHz + 1 GHz/V vc
+    table = straight_table(1.86e9, 1e9)
+    vc, reached = table.land(7, 2.0e9)
+    assert reached and vc == pytest.approx(0.14, abs=1e-9)
+    assert sorted(table.runs) == [0.2, 0.3, 0.5, 0.7]
+
+
+def test_landing_beyond_the_rail_is_put_at_the_rail():
+    for base, target, rail in ((2.1e9, 2.0e9, 0.0), (1.0e9, 2.0e9, VDD)):
+        table = straight_table(base, 1e9)
+        vc, reached = table.land(7, target)
+        assert not reached and vc == pytest.approx(rail, abs=1e-12)
+    assert window_margin(0.0, 0.175, 0.525, VDD) == pytest.approx(-0.25, abs=1e-9)
