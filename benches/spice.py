@@ -20,6 +20,15 @@ FAILURES = (
 )
 
 
+# gmin stepping that gives way to a completed source stepping still ends at an operating point
+RESCUED_GMIN = re.compile(r"^Warning: (Dynamic|True) gmin stepping failed\n(?=(?:Note: .*\n|Warning: True gmin stepping failed\n)*"
+                          r"Note: Source stepping completed$)", re.M)
+
+
+def judged(report):
+    return RESCUED_GMIN.sub("", report)
+
+
 def simulate(folder, name, text):
     folder = Path(folder)
     deck = folder / f"{name}.sp"
@@ -32,6 +41,6 @@ def simulate(folder, name, text):
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode} on {deck.name} (see {log})")
     for pattern, flags in FAILURES:
-        if re.search(pattern, report, flags):
+        if re.search(pattern, judged(report), flags):
             raise SimulationError(f"ngspice reported '{pattern}' on {deck.name} (see {log})")
     return report

@@ -1,6 +1,6 @@
 # Oscillator drift after calibration
 
-The band and level searches calibrate the loop at the temperature and supply of the moment, and afterwards only vc tracks. On one die the oscillator's frequency at fixed vc must therefore move little enough over temperature and supply for the lock point to stay inside the window comparator's 0.25 to 0.75·VDD with 0.075·VDD to spare, that is between 0.325 and 0.675·VDD. The circuits of commit e36f09b do not meet that bar, and this page gives the measured terms that a repair must cancel. The drift bench, the pushing row and the repair itself are not built yet (signoff/pending, drift_tracking and supply_pushing).
+The band and level searches calibrate the loop at the temperature and supply of the moment, and afterwards only vc tracks. On one die the oscillator's frequency at fixed vc must therefore move little enough over temperature and supply for the lock point to stay inside the window comparator's 0.25 to 0.75·VDD with 0.075·VDD to spare, that is between 0.325 and 0.675·VDD. The circuits of commit e36f09b do not meet that bar, and this page gives the measured terms that a repair must cancel. The drift bench and its two rows are described at the end of this page. The repair is not built yet (signoff/pending, drift_tracking and supply_pushing).
 
 A die is a corner with its process and R, C scale kept and its temperature and supply changed: tt (tt, ×1.0), ss (ss, ×1.2, the corner ss_hot) and ff (ff, ×0.8, the corner ff_cold). vc is given as a share of the supply at each end, as in the osc bench.
 
