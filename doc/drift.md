@@ -53,3 +53,59 @@ At tt, 25 °C and band 8 the same scratch decks gave df/dVDD = 1.544 GHz/V with 
 ## What a repair must do
 
 The converter carries four fifths of the temperature term and all of the net supply term, so a repair at the source starts there: an offset current that does not follow VDD (or follows it only as far as the trip point does) and a follower current whose temperature term is cancelled by a falling one. Whatever the converter leaves, a slow tracking path with a second window comparator near 0.4 and 0.6·VDD and fine steps of at most 1 % of frequency must absorb. With the present circuits the lock point's 0.175·VDD of room holds about 11 % of frequency (0.12 V at about 0.9 /V), so such a path would have to cover some 16 % more in either direction on the worst diagonal (arithmetic on the tables above). Kv/f falls by about a quarter from the cold, low end to the hot, high one, which the loop's bandwidth rows must allow at every end.
+
+## Drift bench
+
+benches/drift.py is the command bench `drift` of signoff/drift.toml. It lists the model bench's leaf cells, so each run sees the corner's own cell netlist. The die is kept: at each end a copy of $SIGNOFF_HEADER in $SIGNOFF_DIR/END has its vdd parameter replaced and a `.temp` line added, and nothing else is changed.
+
+| End | Temperature | Supply |
+|---|---|---|
+| cold_low | −40 °C | 0.665 V |
+| hot_high | 125 °C | 0.735 V |
+| cold_high | −40 °C | 0.735 V |
+| hot_low | 125 °C | 0.665 V |
+
+At each end the detector levels, window thresholds, hold levels and hold settling are measured with the model bench's own functions, through a setup object that names the end's header copy, supply and folder. The filter is read from the netlist at the corner's R and C scale. The model is built once and runs the free cold start (no forced closing phase) at N = 6, 8 and 10.
+
+### Oscillator table
+
+The model bench measures all 16 bands at 0.3, 0.5 and 0.7·VDD. The drift bench measures band 8 at those points first and fills every other band with a guess, the nearest measured band's row scaled by 1.12 for each band step. It then runs the three cold starts, reads the bands that the search selected (the model prints `trial band K` at each change of therm while en is high), measures each selected band that is still a guess at the same three points, and runs the cold starts again. It stops when a round selects no band that is still a guess, and fails after four rounds. Two or three rounds were needed in the runs below.
+
+This cannot change the cold start's outcome. The controller sees the oscillator only through the counts of the bands that it selects, and the model reads a band's row only while that band is selected. When the last round ends, every band that its search selected has its measured row, so each count and each step of the band search, the level search and the closing loop are those that the full table gives. A guessed row that is never selected enters nothing. The guess sets only each run's length and time step, as the band above does in the model bench, so an entry can differ from the model bench's by the small effect of the step.
+
+### Lock point after the move
+
+For calibration at one end and each N, the band and vc_lock of that end's cold start are taken. At the other end of the same diagonal that band is measured at 0.3, 0.5 and 0.7·VDD unless its search selected it there, and then at 0.2, 0.1 and 0 (or 0.8, 0.9 and 1.0)·VDD in turn until its row reaches N × 250 MHz. The landing vc is read from the quadratic in frequency through the three points around the crossing. The margin is the distance from the landing to the nearer of that end's measured thresholds, as a share of its VDD, and is negative outside the window. tracking_margin is the least of the 12 cases (two diagonals, two calibration ends, three N), and every case is printed on stderr. A band that misses the target even at a rail cannot hold the lock at any vc. Its landing is then put at that rail, so the case's margin is a bound and the real loss is larger.
+
+band8_change_cold_low_hot_high_pct and band8_change_cold_high_hot_low_pct are the change of band 8 at 0.5·VDD from the first end of each diagonal to the second (information).
+
+### Supply pushing
+
+At the corner's own temperature and supply the N = 8 cold start on the corner's own table gives the band and vc_lock. At ss_hot and ff_cold the corner is the end hot_low or cold_high of its die, whose cold start is used. The osc bench's deck then runs that band for 16 cycles at VDD × 0.99 and × 1.01 with vc held in volts, and at vc ± 5 mV with VDD held, all four with the same run length and step. The supply copy moves every block, the clock buffer and divider included. df/dVDD and df/dvc are the central differences and pushing_rel is their ratio. The row bounds it on both sides, because a repair that overcompensates gives a negative ratio, and signoff fails a lone maximum that is met only by a negative figure.
+
+| Row | Figure | Limit |
+|---|---|---|
+| tracking_margin | drift.tracking_margin | at least 0.03 (share of VDD) |
+| pushing_rel | drift.pushing_rel | −0.25 to 0.25 |
+
+Both rows are held at every corner and are listed in signoff/pending until a repair meets them.
+
+### Results
+
+`signoff sim signoff/jinrel.toml drift --corner C`, three corners side by side while another helper's simulations shared the machine. The tt and ff_cold runs are on commit 58a0b54. The ss_hot run is on commit 730eae3, which only lets the hold settling deck's operating point pass after source stepping completes, as it must at the ss die's cold, high end. Figures are schematic (block tables and slopes) and model (cold starts). The CPU time is the user and system time of `signoff sim` from /usr/bin/time.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| tracking_margin (VDD) | −0.2531 (bound) | SS_MARGIN | −0.2597 (bound) |
+| least case | hot_high to cold_low, N = 6 | SS_WORST | hot_high to cold_low, N = 8 |
+| band8_change_cold_low_hot_high_pct | 26.76 | SS_CHANGE1 | 25.73 |
+| band8_change_cold_high_hot_low_pct | 6.77 | SS_CHANGE2 | 6.28 |
+| push_band, push_vc_v | 8, 0.3523 V | SS_PUSH | 12, 0.4030 V |
+| df_dvdd_ghz_per_v | 1.5375 | SS_DVDD | 1.3244 |
+| df_dvc_ghz_per_v | 1.8970 | SS_DVC | 1.8907 |
+| pushing_rel | 0.8105 | SS_RATIO | 0.7005 |
+| CPU time (s) | 595.6 | SS_CPU | 490.6 |
+
+On the diagonal from −40 °C and 0.665 V to 125 °C and 0.735 V the band of a calibration reaches its frequency at the other end in only 1 of 6 cases at tt (0.169·VDD, for N = 6 calibrated at the cold, low end) and in 4 of 6 at ff_cold (0.136 to 0.222·VDD and 0.755·VDD). In the other cases it misses the target even with vc at a rail, so the loop cannot stay locked in its calibrated band at all. On the other diagonal every case stays inside the window, with 0.069·VDD the least at tt (calibrated at 125 °C and 0.665 V, read at −40 °C and 0.735 V) and 0.091·VDD at ff_cold. At tt the band 8 changes and the pushing ratio agree with the band tables and scratch decks above (26.8 %, 6.8 % and 0.81).
+
+The bench takes 8 to 10 CPU minutes a corner against the aim of about 5. The oscillator runs take most of it: 7 to 8 bands are selected at each end, so each end needs 21 to 24 runs, and a landing adds up to 6 more when its band was not selected at the other end or lands outside 0.3 to 0.7·VDD.
