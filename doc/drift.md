@@ -96,16 +96,16 @@ Both rows are held at every corner and are listed in signoff/pending until a rep
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| tracking_margin (VDD) | −0.2531 (bound) | SS_MARGIN | −0.2597 (bound) |
-| least case | hot_high to cold_low, N = 6 | SS_WORST | hot_high to cold_low, N = 8 |
-| band8_change_cold_low_hot_high_pct | 26.76 | SS_CHANGE1 | 25.73 |
-| band8_change_cold_high_hot_low_pct | 6.77 | SS_CHANGE2 | 6.28 |
-| push_band, push_vc_v | 8, 0.3523 V | SS_PUSH | 12, 0.4030 V |
-| df_dvdd_ghz_per_v | 1.5375 | SS_DVDD | 1.3244 |
-| df_dvc_ghz_per_v | 1.8970 | SS_DVC | 1.8907 |
-| pushing_rel | 0.8105 | SS_RATIO | 0.7005 |
-| CPU time (s) | 595.6 | SS_CPU | 490.6 |
+| tracking_margin (VDD) | −0.2531 (bound) | −0.2455 (bound) | −0.2597 (bound) |
+| least case | hot_high to cold_low, N = 6 | hot_high to cold_low, N = 6 | hot_high to cold_low, N = 8 |
+| band8_change_cold_low_hot_high_pct | 26.76 | 27.04 | 25.73 |
+| band8_change_cold_high_hot_low_pct | 6.77 | 6.28 | 6.28 |
+| push_band, push_vc_v | 8, 0.3523 V | 5, 0.2867 V | 12, 0.4030 V |
+| df_dvdd_ghz_per_v | 1.5375 | 1.5815 | 1.3244 |
+| df_dvc_ghz_per_v | 1.8970 | 1.7897 | 1.8907 |
+| pushing_rel | 0.8105 | 0.8837 | 0.7005 |
+| CPU time (s) | 595.6 | 538.1 | 490.6 |
 
-On the diagonal from −40 °C and 0.665 V to 125 °C and 0.735 V the band of a calibration reaches its frequency at the other end in only 1 of 6 cases at tt (0.169·VDD, for N = 6 calibrated at the cold, low end) and in 4 of 6 at ff_cold (0.136 to 0.222·VDD and 0.755·VDD). In the other cases it misses the target even with vc at a rail, so the loop cannot stay locked in its calibrated band at all. On the other diagonal every case stays inside the window, with 0.069·VDD the least at tt (calibrated at 125 °C and 0.665 V, read at −40 °C and 0.735 V) and 0.091·VDD at ff_cold. At tt the band 8 changes and the pushing ratio agree with the band tables and scratch decks above (26.8 %, 6.8 % and 0.81).
+On the diagonal from −40 °C and 0.665 V to 125 °C and 0.735 V the band of a calibration reaches its frequency at the other end in only 1 of 6 cases at tt (0.169·VDD, for N = 6 calibrated at the cold, low end) and in 3 of 6 at ss_hot (0.025 to 0.205·VDD) and in 4 of 6 at ff_cold (0.136 to 0.222·VDD and 0.755·VDD). In the other cases it misses the target even with vc at a rail, so the loop cannot stay locked in its calibrated band at all. On the other diagonal every case stays inside the window, with 0.069·VDD the least at tt (calibrated at 125 °C and 0.665 V, read at −40 °C and 0.735 V), 0.075·VDD at ss_hot and 0.091·VDD at ff_cold. At tt the band 8 changes and the pushing ratio agree with the band tables and scratch decks above (26.8 %, 6.8 % and 0.81).
 
 The bench takes 8 to 10 CPU minutes a corner against the aim of about 5. The oscillator runs take most of it: 7 to 8 bands are selected at each end, so each end needs 21 to 24 runs, and a landing adds up to 6 more when its band was not selected at the other end or lands outside 0.3 to 0.7·VDD.
