@@ -228,6 +228,15 @@ def test_lock_point_outside_the_middle_is_counted_apart(executable, tmp_path):
     assert figures["lock_phase_deg"] == pytest.approx(180 * 0.27 / VDD, abs=3.0)
 
 
+def test_coldstart_prints_the_bands_it_tries(executable, tmp_path):
+    # 2.5 GHz lies between bands 6 and 7 of this table, so the halving search tries 8, 4, 6 and 7
+    path = written(tmp_path, base_params())
+    figures = model_sim.run(executable, path, "coldstart", n=10)
+    assert figures["band"] == 6
+    assert figures["trial_bands"][:4] == [8, 4, 6, 7]
+    assert set(figures["trial_bands"]) == {4, 6, 7, 8}
+
+
 def test_divider_range_assertion(executable, tmp_path):
     # band 8 at level 8 runs at 8.8 GHz, above the divider's tested range
     line = [8.0e9, 8.8e9, 9.6e9]
@@ -265,6 +274,19 @@ def test_coldstart_output_needs_lock_figures():
         model_sim.parse_output(text, "coldstart")
     with pytest.raises(ModelError, match="slips"):
         model_sim.parse_output(text.replace("slips = 0", "slips = 2\nvc_lock = 0.35"), "coldstart")
+
+
+def test_coldstart_output_collects_the_trial_bands():
+    text = ("locked = 1\nlock_time_us = 3.3\nband = 6\nlevel = 7\nlock_phase_deg = 88\n"
+            "vc_lock = 0.35\nslips = 0\nout_of_range = 0\nsim_seconds = 6e-06\n"
+            "lock_point_outside_middle = 0\nassert_failures = 0\nmodel_run_complete\n")
+    trials = "trial band 8\ntrial band 4\ntrial band 6\ntrial band 7\n"
+    assert model_sim.parse_output(trials + text, "coldstart")["trial_bands"] == [8, 4, 6, 7]
+    assert "trial_bands" not in model_sim.parse_output(text, "coldstart")
+    with pytest.raises(ModelError, match="not a band"):
+        model_sim.parse_output("trial band 16\n" + text, "coldstart")
+    with pytest.raises(ModelError, match="does not parse"):
+        model_sim.parse_output("trial band -1\n" + text, "coldstart")
 
 
 def test_read_edges_rejects_garbled(tmp_path):
