@@ -1,7 +1,7 @@
 CONFIG := signoff/jinrel.toml
 CROSSINGS := signoff/crossings.toml
 
-.PHONY: deps loop test signoff crossings osc model logic flow wire-report plots results cpu-table
+.PHONY: deps loop test signoff crossings osc model logic flow drift drift-crossings fault-drift wire-report plots results cpu-table
 
 # python packages of the benches, tests and plots
 deps:
@@ -22,6 +22,31 @@ logic:
 
 flow:
 	signoff sim $(CONFIG) flow
+
+drift:
+	signoff sim $(CONFIG) drift --corner tt
+
+# the drift bench at the crossings, which CI's budget does not hold; each crossing is a
+# corner with its temperature, supply or passives moved
+DRIFT_CROSSINGS := ss_cold:ss_hot:temp=-40 ff_hot:ff_cold:temp=125,vdd=0.665 \
+  ss_hot_rc_low:ss_hot:res_scale=0.8,cap_scale=0.8 ff_cold_rc_high:ff_cold:res_scale=1.2,cap_scale=1.2
+drift-crossings:
+	for crossing in $(DRIFT_CROSSINGS); do \
+	  name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; moves=$${rest#*:}; \
+	  set -- $$(echo $$moves | tr ',' ' ' | sed 's/[^ ]*/--at &/g'); \
+	  signoff sim $(CONFIG) drift --corner $$corner "$$@" --out build/drift_$$name && \
+	  git rev-parse --short HEAD > build/drift_$$name/commit || exit 1; \
+	done
+
+# the drift fault on a patched copy at tt, which CI's budget does not hold
+FAULT_COPY := build/fault_drift/copy
+fault-drift:
+	rm -rf build/fault_drift
+	mkdir -p $(FAULT_COPY)
+	git ls-files -z | rsync -a --from0 --files-from=- ./ $(FAULT_COPY)/
+	patch -d $(FAULT_COPY) -p1 < tests/faults/converter_uncompensated.patch
+	cd $(FAULT_COPY) && signoff sim $(CONFIG) drift --corner tt --out ../tt
+	git rev-parse --short HEAD > build/fault_drift/commit
 
 test: deps
 	python3 -m pytest -q tests
