@@ -7,7 +7,7 @@ The figures are an estimate before layout. Each device counts its fins at the fi
 | Block | Devices | Fins | Device area (µm²) | Capacitance (pF) | Capacitor area (µm²) | Resistance (kΩ) | Resistor area (µm²) | Total (µm²) |
 |---|---|---|---|---|---|---|---|---|
 | cgm_bias | 13 | 50 | 0.20 | 0.000 | 0.0 | 6.00 | 3.07 | 3.3 |
-| vi_conv | 6 | 1062 | 4.36 | 0.000 | 0.0 | 2.54 | 1.30 | 5.7 |
+| vi_conv | 10 | 1550 | 6.35 | 0.000 | 0.0 | 5.25 | 2.68 | 9.0 |
 | relax_osc | 64 | 3120 | 9.38 | 4.147 | 671.0 | 0.00 | 0.00 | 680.3 |
 | clk_buf | 14 | 112 | 0.49 | 0.000 | 0.0 | 0.00 | 0.00 | 0.5 |
 | div345 | 57 | 96 | 0.45 | 0.000 | 0.0 | 0.00 | 0.00 | 0.5 |
@@ -16,4 +16,4 @@ The figures are an estimate before layout. Each device counts its fins at the fi
 | loop_filter | 0 | 0 | 0.00 | 16.000 | 2588.9 | 113.00 | 57.77 | 2646.7 |
 | vc_hold | 94 | 8100 | 23.65 | 0.000 | 0.0 | 2.38 | 1.21 | 24.9 |
 | win_comp | 13 | 19 | 0.08 | 0.000 | 0.0 | 0.00 | 0.00 | 0.1 |
-| **analog core** | 292 | 12611 | 38.85 | 20.147 | 3259.9 | 123.92 | 63.35 | 3362.1 |
+| **analog core** | 296 | 13099 | 40.84 | 20.147 | 3259.9 | 126.63 | 64.74 | 3365.4 |
