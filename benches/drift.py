@@ -82,6 +82,21 @@ def landing(vc_points, frequencies, target):
     return sum(y[i] * math.prod((target - x[j]) / (x[i] - x[j]) for j in range(3) if j != i) for i in range(3))
 
 
+def value_at(vc_points, frequencies, vc):
+    # the band's frequency at vc in volts, from the quadratic through its three points
+    v = [float(x) for x in vc_points]
+    f = [float(x) for x in frequencies]
+    if len(v) != 3 or len(f) != 3:
+        raise BenchError("a band row needs exactly three points with one frequency each")
+    if not all(math.isfinite(x) for x in v + f + [float(vc)]):
+        raise BenchError(f"garbled band row: vc {v}, f {f}, at {vc}")
+    if any(b <= a for a, b in zip(v, v[1:])):
+        raise BenchError(f"the band's control voltages do not ascend: {v}")
+    if not v[0] <= vc <= v[-1]:
+        raise BenchError(f"{vc:.4f} V lies outside the row's {v[0]:.4f} to {v[-1]:.4f} V")
+    return sum(f[i] * math.prod((vc - v[j]) / (v[i] - v[j]) for j in range(3) if j != i) for i in range(3))
+
+
 def window_margin(vc, win_lo, win_hi, vdd):
     for name, value in (("vc", vc), ("win_lo", win_lo), ("win_hi", win_hi), ("vdd", vdd)):
         if not math.isfinite(value):
@@ -307,8 +322,13 @@ def main():
     print(f"tracking_margin = {margin:.4f}")
     for first, second in DIAGONALS:
         low = ends[first].table.f[CENTRE_BAND][0.5]
-        high = ends[second].table.f[CENTRE_BAND][0.5]
+        vc = 0.5 * ends[first].setup.vdd
+        row = ends[second].table.f[CENTRE_BAND]
+        shares = model.VC_SHARES
+        high = value_at([share * ends[second].setup.vdd for share in shares], [row[share] for share in shares], vc)
         print(f"band8_change_{first}_{second}_pct = {100 * (high / low - 1):.2f}")
+        share_high = row[0.5]
+        print(f"band8_change_share_{first}_{second}_pct = {100 * (share_high / low - 1):.2f}")
 
     # pushing at the corner's own temperature and supply
     own = next((end for name, end in ends.items()

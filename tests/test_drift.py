@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import drift  # noqa: E402
-from drift import BenchError, end_header, landing, least, pushing, search_bands, window_margin  # noqa: E402
+from drift import BenchError, end_header, landing, least, pushing, search_bands, value_at, window_margin  # noqa: E402
 
 VDD = 0.7
 POINTS = [0.21, 0.35, 0.49]
@@ -158,3 +158,24 @@ def test_landing_beyond_the_rail_is_put_at_the_rail():
         vc, reached = table.land(7, target)
         assert not reached and vc == pytest.approx(rail, abs=1e-12)
     assert window_margin(0.0, 0.175, 0.525, VDD) == pytest.approx(-0.25, abs=1e-9)
+
+
+def test_value_at_on_a_known_quadratic():
+    points = [0.2, 0.35, 0.5]
+    row = [1e9 + 2e9 * v + 3e9 * v * v for v in points]
+    assert value_at(points, row, 0.3325) == pytest.approx(1e9 + 2e9 * 0.3325 + 3e9 * 0.3325 ** 2, rel=1e-12)
+    assert value_at(points, [2 * f for f in row], 0.3325) == pytest.approx(2 * value_at(points, row, 0.3325))
+    assert value_at(points, row, 0.2) == pytest.approx(row[0])
+
+
+def test_value_at_rejects_a_point_outside_or_a_garbled_row():
+    points = [0.2, 0.35, 0.5]
+    row = [1.8e9, 2.0e9, 2.2e9]
+    with pytest.raises(BenchError, match="outside"):
+        value_at(points, row, 0.19)
+    with pytest.raises(BenchError, match="garbled"):
+        value_at(points, [1.8e9, float("nan"), 2.2e9], 0.3)
+    with pytest.raises(BenchError, match="ascend"):
+        value_at([0.35, 0.2, 0.5], row, 0.3)
+    with pytest.raises(BenchError, match="three points"):
+        value_at(points[:2], row[:2], 0.3)
