@@ -191,7 +191,7 @@ benches/logic_tb.sv closes the controller's loops around the real-number model (
 
 tests/cases/logic_tt.params, logic_ss_hot.params and logic_ff_cold.params are written by tests/cases/make_logic_params.py from the bands.csv of `signoff sim signoff/jinrel.toml osc --corner CORNER`. The other values are typed: the supply, the loop filter of the loop_filter subcircuit scaled by the corner, detector levels at the rails, ideal hold taps, hold_r (1.5, 2.0 and 1.2 kOhm) and the window comparator thresholds measured by the win_comp bench. Each file names its run in its first comment lines.
 
-The sets must follow the oscillator, because the band search and the out-of-range rule are only tested against the band table that the circuits give. Whenever a change to cgm_bias, vi_conv, ramp_core, cap_bank, inv_comp or sr_latch moves a row of the osc bench, the three sets are written again from new osc runs at tt, ss_hot and ff_cold, with `--source` naming the commit of the circuits, and the logic bench is rerun. The present sets come from the osc runs of commit 182aae0, whose four band rows equal those of the whole CI run of 6b4f761 at each corner (band 0 at tt runs from 4.12 to 5.05 GHz over the tuning window). With them the logic bench of that commit gave failures = 0 and reset_unknowns = 0.
+The sets must follow the oscillator, because the band search and the out-of-range rule are only tested against the band table that the circuits give. Whenever a change to cgm_bias, vi_conv, ramp_core, cap_bank, inv_comp or sr_latch moves a row of the osc bench, the three sets are written again from new osc runs at tt, ss_hot and ff_cold, with `--source` naming the commit of the circuits, and the logic bench is rerun. The present sets come from the osc benches of `signoff run signoff/jinrel.toml --only =spec` on commit f12c7e5, the compensated converter, which moved band 0 at tt to 4.12 to 5.08 GHz over the tuning window and band 8 at 0.5·VDD from 1.996 to 2.006 GHz. With them the logic bench (`signoff sim signoff/jinrel.toml logic`, same commit) gave failures = 0 and reset_unknowns = 0.
 
 ### Cases
 

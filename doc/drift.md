@@ -1,58 +1,37 @@
 # Oscillator drift after calibration
 
-The band and level searches calibrate the loop at the temperature and supply of the moment, and afterwards only vc tracks. On one die the oscillator's frequency at fixed vc must therefore move little enough over temperature and supply for the lock point to stay inside the window comparator's 0.25 to 0.75·VDD with 0.075·VDD to spare, that is between 0.325 and 0.675·VDD. The circuits of commit e36f09b do not meet that bar, and this page gives the measured terms that a repair must cancel. The drift bench and its two rows are described at the end of this page. The repair is not built yet (signoff/pending, drift_tracking and supply_pushing).
+The band and level searches calibrate the loop at the temperature and supply of the moment, and afterwards only vc tracks. On one die the oscillator's frequency at fixed vc must therefore move little enough over temperature and supply for the lock point to stay inside the window comparator's 0.25 to 0.75·VDD with margin. The converter vi_conv is compensated at the source for this: its offset current is split between a supply-referenced resistor and a Vgs/R sink, so that the temperature and supply terms of its output current cancel. No tracking path is built. The drift bench holds the result at every corner with two rows, and the model bench holds a 35 mV supply step while locked.
 
 A die is a corner with its process and R, C scale kept and its temperature and supply changed: tt (tt, ×1.0), ss (ss, ×1.2, the corner ss_hot) and ff (ff, ×0.8, the corner ff_cold). vc is given as a share of the supply at each end, as in the osc bench.
 
-## Band tables at the ends
+## Converter compensation
 
-`signoff sim signoff/jinrel.toml osc --corner C --at temp=T --at vdd=V` ran at the four ends of each die, one run at a time on commit e36f09b (schematic). The ends ff at −40 °C and 0.735 V and ss at 125 °C and 0.665 V are the corners ff_cold and ss_hot, and they gave the f_high_ghz and kvf_per_v of the sign-off runs exactly.
+In the converter of the release the follower Nf drives Rs, and Roff from the mirror's gate node carries a fixed offset. From −40 to 125 °C the follower's Vgs falls by 56 mV and the Rs current rises by 36 %, and the Roff current follows VDD − Vsg, which makes the converter four fifths of the oscillator's temperature term and all of its net supply term (Drift of the release's converter, below).
 
-Band 8 at 0.5·VDD:
+The compensated converter keeps the follower and mirror and changes the offset path:
 
-| Die | −40 °C, 0.665 V (GHz) | 125 °C, 0.735 V (GHz) | Change | −40 °C, 0.735 V (GHz) | 125 °C, 0.665 V (GHz) | Change |
-|---|---|---|---|---|---|---|
-| tt | 1.795 | 2.276 | +26.8 % | 1.984 | 2.119 | +6.8 % |
-| ss | 1.254 | 1.593 | +27.1 % | 1.391 | 1.479 | +6.3 % |
-| ff | 2.695 | 3.389 | +25.7 % | 2.974 | 3.161 | +6.3 % |
+| Part | Release | Compensated | Reason |
+|---|---|---|---|
+| Rs | 1.467 kΩ | 1.7 kΩ | holds Kv/f near 0.95 /V with the smaller follower share of the current |
+| Roff | 1.075 kΩ | 2.7 kΩ | carries about 40 % of the offset, so that the converter's current follows the supply about as fast as relax_osc's trip point |
+| Vgs/R sink | none | Nh 16 fins, Nc 120 fins, Nd 256 fins, Rc 850 Ω | carries the other 60 %, as Vgs(Nc)/Rc, which falls by 29 % from −40 to 125 °C and hardly moves with the supply, so it cancels the follower's rise |
 
-Temperature and supply both raise the frequency, so they add from the cold, low end to the hot, high one and partly cancel on the other diagonal. Taken alone, −40 to 125 °C raises band 8 by 17 to 18 % at 0.665 V and 14 to 15 % at 0.735 V, and 0.665 to 0.735 V raises it by 10 to 11 % at −40 °C and 7 to 8 % at 125 °C, on every die. kvf_per_v falls from 1.04 /V at the cold, low end to 0.77 to 0.79 /V at the hot, high end.
+Nh copies the mirror current into Nc, because a copy of the cgm_bias current doubled the converter's output noise in the scratch runs. Nd is wide so that it stays saturated at −40 °C. The sink adds 4 devices and about 3.3 µm² (doc/area.md).
 
-## Lock point after the move
+Scratch decks of band 8 at tt, vc = 0.35 V, on commit e36f09b, with the osc bench's deck and run settings, compared the two converters (schematic, with the ratios and drifts arithmetic on the runs; the decks are not kept in the project):
 
-For calibration at one end, the band is the one whose 0.5·VDD point is nearest the target and the level is read from the quadratic through the band's three points. The same band is then read at the other end of the diagonal. The figures are arithmetic on the band tables above.
-
-| Diagonal | Move of the lock point | Where it lands |
+| Figure at tt, band 8, vc = 0.35 V | Release | Compensated |
 |---|---|---|
-| −40 °C, 0.665 V and 125 °C, 0.735 V | 0.32 to 0.39·VDD on every die, at 1.5, 2.0 and 2.5 GHz, from either end | 0.07 to 0.28·VDD outside 0.325 to 0.675·VDD, and in most cases outside the window itself |
-| −40 °C, 0.735 V and 125 °C, 0.665 V | 0.07 to 0.11·VDD | inside, except at tt for 2.0 and 2.5 GHz calibrated at 125 °C and 0.665 V, where calibration lands at 0.60·VDD and the move ends 0.001 to 0.003·VDD outside |
+| pushing ratio (df/dVDD)/(df/dvc) | 0.812 | 0.030 |
+| Δf from −40 °C, 0.665 V to 125 °C, 0.735 V | +22.63 % | +0.31 % |
+| Δf from −40 °C, 0.735 V to 125 °C, 0.665 V | +10.30 % | −0.12 % |
+| Δf from −40 to 125 °C at 0.7 V | +16.15 % | +0.01 % |
+| Kv/f | 0.953 /V | 0.970 /V |
+| band 8 at 0.5·VDD | 1.995 GHz | 2.006 GHz |
+| converter and cgm_bias supply current | 1.827 mA | 1.895 mA |
+| converter output noise at 100 MHz | 25.4 pA/√Hz | 31.3 pA/√Hz |
 
-With calibration at 2.0 GHz, temperature alone moves the lock point by 0.21 to 0.28·VDD and supply alone by 0.11 to 0.15·VDD, against about 0.175·VDD of room on each side of mid-window less the calibration's own offset from 0.5·VDD (up to 0.1·VDD). Landing points below 0.3·VDD are extrapolated from the quadratic (a straight line through the two nearest points agrees within 0.02·VDD), and the follower would likely stop conducting before them.
-
-## Sources of the temperature term
-
-Band 8 at tt, vc = 0.35 V and 0.7 V, was run at −40, 25 and 125 °C with the osc bench's deck and run settings, a 0 V source in isrc to record the mirror current, and a DC sweep of vi_conv with cgm_bias for its current at a fixed isrc voltage. These decks were scratch copies made on commit e36f09b and are not kept in the project (schematic). The 25 °C case gave 1.9954 GHz, against 1.996 GHz in the tt band table. The frequency rose by 16.15 % from −40 to 125 °C. The split is arithmetic: the change of the half period is that of t_d plus that of the ramp time, and the ramp time's change is shared among C·swing/I in proportion to the logarithmic change of each factor.
-
-| Term, −40 to 125 °C | Share of the rise at tt | Cause |
-|---|---|---|
-| converter current | 80.7 % | the current at 0.351 V on isrc rises by 14.2 % |
-| of which Rs | 48.3 % | the follower's Vgs falls by 56 mV (0.34 mV/K), and the Rs current rises by 36 % |
-| of which Roff | 22.4 % | the mirror's Vsg falls by 23 mV, and (VDD − Vsg)/Roff rises by 5.1 % |
-| of which the mirror ratio | 9.9 % | 3.016 to 3.065 |
-| comparator trip point | −6.2 % | rises by 3.4 mV, which lengthens the ramp |
-| ramp floor | 14.6 % | rises by 8 mV, apparently from a reset left incomplete at 125 °C |
-| t_d | 8.1 % | 24.0 to 21.0 ps |
-| rest of the ramp | 2.9 % | capacitance and the ramp current against the DC current |
-
-The same split at 0.7 V on the ss and ff dies gives the converter 80 % again. The ramp floor term was read from the waveforms only, and the reset switch was not varied.
-
-## Supply pushing
-
-At tt, 25 °C and band 8 the same scratch decks gave df/dVDD = 1.544 GHz/V with vc held at 0.35 V and df/dvc = 1.902 GHz/V, so the pushing ratio is 0.81 against the 0.25 that the pushing row will hold (schematic, with the ratio arithmetic). Moving one block's supply at a time gave +3.75 GHz/V for vi_conv and −2.22 GHz/V for relax_osc, and cgm_bias changed the frequency by at most 0.1 MHz. The converter's current at a fixed isrc voltage rises by 2.05 /V relative to itself, and 84 % of that is the Roff current, which follows VDD − Vsg. relax_osc works the other way, because the comparator's trip point rises by 0.464 V/V and the ramp swing with it (1.36 /V relative). If only the converter's relative supply gain changed and the frequency followed it linearly, a ratio of at most 0.25 would need that gain between about 0.95 and 1.47 /V, and the ratio would vanish near 1.21 /V (an estimate, not a run). Pushing was measured at tt and 25 °C only.
-
-## What a repair must do
-
-The converter carries four fifths of the temperature term and all of the net supply term, so a repair at the source starts there: an offset current that does not follow VDD (or follows it only as far as the trip point does) and a follower current whose temperature term is cancelled by a falling one. Whatever the converter leaves, a slow tracking path with a second window comparator near 0.4 and 0.6·VDD and fine steps of at most 1 % of frequency must absorb. With the present circuits the lock point's 0.175·VDD of room holds about 11 % of frequency (0.12 V at about 0.9 /V), so such a path would have to cover some 16 % more in either direction on the worst diagonal (arithmetic on the tables above). Kv/f falls by about a quarter from the cold, low end to the hot, high one, which the loop's bandwidth rows must allow at every end.
+The cancellation holds where resistors and transistors move together. Where they move apart it is weaker, because the sink's current is a Vgs over a resistor: on the ss die with R and C at 0.8 the same scratch decks gave a pushing ratio of 0.240 and a diagonal drift of −3.46 %, about a fifth of the release converter's drift there.
 
 ## Drift bench
 
@@ -77,7 +56,7 @@ This cannot change the cold start's outcome. The controller sees the oscillator 
 
 For calibration at one end and each N, the band and vc_lock of that end's cold start are taken. At the other end of the same diagonal that band is measured at 0.3, 0.5 and 0.7·VDD unless its search selected it there, and then at 0.2, 0.1 and 0 (or 0.8, 0.9 and 1.0)·VDD in turn until its row reaches N × 250 MHz. The landing vc is read from the quadratic in frequency through the three points around the crossing. The margin is the distance from the landing to the nearer of that end's measured thresholds, as a share of its VDD, and is negative outside the window. tracking_margin is the least of the 12 cases (two diagonals, two calibration ends, three N), and every case is printed on stderr. A band that misses the target even at a rail cannot hold the lock at any vc. Its landing is then put at that rail, so the case's margin is a bound and the real loss is larger.
 
-band8_change_cold_low_hot_high_pct and band8_change_cold_high_hot_low_pct are the change of band 8 at 0.5·VDD from the first end of each diagonal to the second (information).
+band8_change_cold_low_hot_high_pct and band8_change_cold_high_hot_low_pct are the change of band 8's frequency at fixed vc in volts (the first end's 0.5·VDD, read from the quadratic through the second end's three points) from the first end of each diagonal to the second. band8_change_share_cold_low_hot_high_pct and band8_change_share_cold_high_hot_low_pct are the same change at 0.5·VDD of each end, which includes the move of 0.5·VDD itself. Both are information.
 
 ### Supply pushing
 
@@ -88,41 +67,83 @@ At the corner's own temperature and supply the N = 8 cold start on the corner's 
 | tracking_margin | drift.tracking_margin | at least 0.03 (share of VDD) |
 | pushing_rel | drift.pushing_rel | −0.25 to 0.25 |
 
-Both rows are held at every corner and are listed in signoff/pending until a repair meets them.
+Both rows are held at every corner. The bench also runs at the four crossings with `make drift-crossings`, which CI does not run (signoff/pending, drift_crossings).
 
 ### Results
 
-`signoff sim signoff/jinrel.toml drift --corner C`, three corners side by side while another helper's simulations shared the machine. The tt and ff_cold runs are on commit 58a0b54. The ss_hot run is on commit 730eae3, which only lets the hold settling deck's operating point pass after source stepping completes, as it must at the ss die's cold, high end. Figures are schematic (block tables and slopes) and model (cold starts). The CPU time is the user and system time of `signoff sim` from /usr/bin/time.
+`signoff sim signoff/jinrel.toml drift --corner C` on commit f12c7e5, the compensated converter, three corners side by side while other simulations shared the machine. Figures are schematic (block tables and slopes) and model (cold starts). The CPU time is the user and system time of `signoff sim` from /usr/bin/time. The band 8 changes of this run are at a fixed share of the supply (the bench's share figures today).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| tracking_margin (VDD) | −0.2531 (bound) | −0.2455 (bound) | −0.2597 (bound) |
-| least case | hot_high to cold_low, N = 6 | hot_high to cold_low, N = 6 | hot_high to cold_low, N = 8 |
-| band8_change_cold_low_hot_high_pct | 26.76 | 27.04 | 25.73 |
-| band8_change_cold_high_hot_low_pct | 6.77 | 6.28 | 6.28 |
-| push_band, push_vc_v | 8, 0.3523 V | 5, 0.2867 V | 12, 0.4030 V |
-| df_dvdd_ghz_per_v | 1.5375 | 1.5815 | 1.3244 |
-| df_dvc_ghz_per_v | 1.8970 | 1.7897 | 1.8907 |
-| pushing_rel | 0.8105 | 0.8837 | 0.7005 |
-| CPU time (s) | 595.6 | 538.1 | 490.6 |
+| tracking_margin (VDD) | 0.1565 | 0.1597 | 0.1050 |
+| least case | hot_high to cold_low, N = 6 | hot_high to cold_low, N = 6 | cold_high to hot_low, N = 6 |
+| band 8 change at 0.5·VDD, cold_low to hot_high | +3.79 % | +3.69 % | +3.77 % |
+| band 8 change at 0.5·VDD, cold_high to hot_low | −3.54 % | −3.66 % | −3.62 % |
+| push_band, push_vc_v | 8, 0.3469 V | 5, 0.3388 V | 12, 0.3831 V |
+| df_dvdd_ghz_per_v | 0.0711 | 0.2041 | −0.1679 |
+| df_dvc_ghz_per_v | 1.9532 | 1.9887 | 1.8845 |
+| pushing_rel | 0.0364 | 0.1026 | −0.0891 |
+| CPU time (s) | 537.7 | 398.4 | 425.9 |
 
-On the diagonal from −40 °C and 0.665 V to 125 °C and 0.735 V the band of a calibration reaches its frequency at the other end in only 1 of 6 cases at tt (0.169·VDD, for N = 6 calibrated at the cold, low end) and in 3 of 6 at ss_hot (0.025 to 0.205·VDD) and in 4 of 6 at ff_cold (0.136 to 0.222·VDD and 0.755·VDD). In the other cases it misses the target even with vc at a rail, so the loop cannot stay locked in its calibrated band at all. On the other diagonal every case stays inside the window, with 0.069·VDD the least at tt (calibrated at 125 °C and 0.665 V, read at −40 °C and 0.735 V), 0.075·VDD at ss_hot and 0.091·VDD at ff_cold. At tt the band 8 changes and the pushing ratio agree with the band tables and scratch decks above (26.8 %, 6.8 % and 0.81).
+The lock point hardly moves in volts. At tt the 2.0 GHz calibration locks at 0.3461 V at −40 °C, 0.665 V and at 0.3418 V at 125 °C, 0.735 V. As a share of the supply it moves by the supply's own 10 % (0.520 to 0.465·VDD), well inside the window. The least margin at every corner is a 1.5 GHz case, whose calibration lands furthest from mid-window (0.59·VDD at tt). Before the compensation the same bench gave −0.2531, −0.2455 and −0.2597·VDD (bounds at a rail, because the calibrated band could not reach its frequency at any vc) and pushing ratios of 0.8105, 0.8837 and 0.7005 (commits 58a0b54 and 730eae3).
 
-The bench takes 8 to 10 CPU minutes a corner against the aim of about 5. The oscillator runs take most of it: 7 to 8 bands are selected at each end, so each end needs 21 to 24 runs, and a landing adds up to 6 more when its band was not selected at the other end or lands outside 0.3 to 0.7·VDD.
+The uncompensated converter is the planted fault tests/faults/converter_uncompensated.patch. `make fault-drift` applies it to a copy and runs the bench at tt. On commit f12c7e5 it gave tracking_margin = −0.2531 (a bound at a rail) and pushing_rel = 0.9351, against at least 0.03 and at most 0.25. CI does not run it (signoff/pending, fault_drift).
 
-## Candidate converter
+The bench takes 6.6 to 9.0 CPU minutes a corner. The oscillator runs take most of it: 8 or 9 bands are selected at each end, so each end needs 24 to 27 runs of about 3 CPU seconds. At tt the corner is no end, so its own table and cold start add one more set.
 
-A converter whose offset current is split between Roff and a Vgs/R sink cancels both terms in scratch runs of band 8 on commit e36f09b (schematic, with the ratios and drifts arithmetic on the runs). Roff rises from 1.075 to 2.7 kΩ and carries about 40 % of the offset, so that the converter's current follows the supply about as fast as relax_osc's trip point. The rest flows through a sink whose current is Vgs(Nc)/Rc with Rc = 850 Ω, biased from the mirror by a 16-fin copy. That current falls by 29 % from −40 to 125 °C and hardly moves with the supply, which cancels the follower's rise. Rs rises from 1.467 to 1.7 kΩ to hold Kv/f. The netlist and the scratch runs are kept on the branch converter-candidate, which is not signed off.
+## Drift of the release's converter
 
-| Figure at tt, band 8, vc = 0.35 V | Present converter | Candidate |
+The tables below were measured on the circuits of commit e36f09b, before the compensation, and are kept as the record of that design failure and of the terms that the compensation cancels.
+
+A die is a corner with its process and R, C scale kept and its temperature and supply changed: tt (tt, ×1.0), ss (ss, ×1.2, the corner ss_hot) and ff (ff, ×0.8, the corner ff_cold). vc is given as a share of the supply at each end, as in the osc bench.
+
+### Band tables at the ends
+
+`signoff sim signoff/jinrel.toml osc --corner C --at temp=T --at vdd=V` ran at the four ends of each die, one run at a time on commit e36f09b (schematic). The ends ff at −40 °C and 0.735 V and ss at 125 °C and 0.665 V are the corners ff_cold and ss_hot, and they gave the f_high_ghz and kvf_per_v of the sign-off runs exactly.
+
+Band 8 at 0.5·VDD:
+
+| Die | −40 °C, 0.665 V (GHz) | 125 °C, 0.735 V (GHz) | Change | −40 °C, 0.735 V (GHz) | 125 °C, 0.665 V (GHz) | Change |
+|---|---|---|---|---|---|---|
+| tt | 1.795 | 2.276 | +26.8 % | 1.984 | 2.119 | +6.8 % |
+| ss | 1.254 | 1.593 | +27.1 % | 1.391 | 1.479 | +6.3 % |
+| ff | 2.695 | 3.389 | +25.7 % | 2.974 | 3.161 | +6.3 % |
+
+Temperature and supply both raise the frequency, so they add from the cold, low end to the hot, high one and partly cancel on the other diagonal. Taken alone, −40 to 125 °C raises band 8 by 17 to 18 % at 0.665 V and 14 to 15 % at 0.735 V, and 0.665 to 0.735 V raises it by 10 to 11 % at −40 °C and 7 to 8 % at 125 °C, on every die. kvf_per_v falls from 1.04 /V at the cold, low end to 0.77 to 0.79 /V at the hot, high end.
+
+### Lock point after the move
+
+For calibration at one end, the band is the one whose 0.5·VDD point is nearest the target and the level is read from the quadratic through the band's three points. The same band is then read at the other end of the diagonal. The figures are arithmetic on the band tables above.
+
+| Diagonal | Move of the lock point | Where it lands |
 |---|---|---|
-| pushing ratio | 0.812 | 0.030 |
-| Δf from −40 °C, 0.665 V to 125 °C, 0.735 V | +22.63 % | +0.31 % |
-| Δf from −40 °C, 0.735 V to 125 °C, 0.665 V | +10.30 % | −0.12 % |
-| Δf from −40 to 125 °C at 0.7 V | +16.15 % | +0.01 % |
-| Kv/f | 0.953 /V | 0.970 /V |
-| band 8 at 0.5·VDD | 1.995 GHz | 2.006 GHz |
-| converter and cgm_bias supply current | 1.827 mA | 1.895 mA |
-| converter output noise at 100 MHz | 25.4 pA/√Hz | 31.3 pA/√Hz |
+| −40 °C, 0.665 V and 125 °C, 0.735 V | 0.32 to 0.39·VDD on every die, at 1.5, 2.0 and 2.5 GHz, from either end | 0.07 to 0.28·VDD outside 0.325 to 0.675·VDD, and in most cases outside the window itself |
+| −40 °C, 0.735 V and 125 °C, 0.665 V | 0.07 to 0.11·VDD | inside, except at tt for 2.0 and 2.5 GHz calibrated at 125 °C and 0.665 V, where calibration lands at 0.60·VDD and the move ends 0.001 to 0.003·VDD outside |
 
-On the ss and ff dies the pushing ratio was 0.038 and 0.048 and the diagonal drifts stayed within ±0.4 %. Where resistors and transistors move apart it is weaker: on the ss die with R and C at 0.8 the pushing ratio was 0.240 and one diagonal drifted by −3.46 %, about a fifth of the present converter's drift there. The osc bench's rows held at tt, ss_hot, ff_cold, ss_hot_rc_low and ff_cold_rc_high with kvf_per_v of 0.89 to 0.95 /V. The jitter estimate, the closed loop, the supply step, mismatch and the crossings ss_cold and ff_hot were not run, and the converter's 23 % more output noise has still to be weighed against the random jitter row.
+With calibration at 2.0 GHz, temperature alone moves the lock point by 0.21 to 0.28·VDD and supply alone by 0.11 to 0.15·VDD, against about 0.175·VDD of room on each side of mid-window less the calibration's own offset from 0.5·VDD (up to 0.1·VDD). Landing points below 0.3·VDD are extrapolated from the quadratic (a straight line through the two nearest points agrees within 0.02·VDD), and the follower would likely stop conducting before them.
+
+### Sources of the temperature term
+
+Band 8 at tt, vc = 0.35 V and 0.7 V, was run at −40, 25 and 125 °C with the osc bench's deck and run settings, a 0 V source in isrc to record the mirror current, and a DC sweep of vi_conv with cgm_bias for its current at a fixed isrc voltage. These decks were scratch copies made on commit e36f09b and are not kept in the project (schematic). The 25 °C case gave 1.9954 GHz, against 1.996 GHz in the tt band table. The frequency rose by 16.15 % from −40 to 125 °C. The split is arithmetic: the change of the half period is that of t_d plus that of the ramp time, and the ramp time's change is shared among C·swing/I in proportion to the logarithmic change of each factor.
+
+| Term, −40 to 125 °C | Share of the rise at tt | Cause |
+|---|---|---|
+| converter current | 80.7 % | the current at 0.351 V on isrc rises by 14.2 % |
+| of which Rs | 48.3 % | the follower's Vgs falls by 56 mV (0.34 mV/K), and the Rs current rises by 36 % |
+| of which Roff | 22.4 % | the mirror's Vsg falls by 23 mV, and (VDD − Vsg)/Roff rises by 5.1 % |
+| of which the mirror ratio | 9.9 % | 3.016 to 3.065 |
+| comparator trip point | −6.2 % | rises by 3.4 mV, which lengthens the ramp |
+| ramp floor | 14.6 % | rises by 8 mV, apparently from a reset left incomplete at 125 °C |
+| t_d | 8.1 % | 24.0 to 21.0 ps |
+| rest of the ramp | 2.9 % | capacitance and the ramp current against the DC current |
+
+The same split at 0.7 V on the ss and ff dies gives the converter 80 % again. The ramp floor term was read from the waveforms only, and the reset switch was not varied.
+
+### Supply pushing
+
+At tt, 25 °C and band 8 the same scratch decks gave df/dVDD = 1.544 GHz/V with vc held at 0.35 V and df/dvc = 1.902 GHz/V, so the pushing ratio is 0.81 against the 0.25 that the pushing row will hold (schematic, with the ratio arithmetic). Moving one block's supply at a time gave +3.75 GHz/V for vi_conv and −2.22 GHz/V for relax_osc, and cgm_bias changed the frequency by at most 0.1 MHz. The converter's current at a fixed isrc voltage rises by 2.05 /V relative to itself, and 84 % of that is the Roff current, which follows VDD − Vsg. relax_osc works the other way, because the comparator's trip point rises by 0.464 V/V and the ramp swing with it (1.36 /V relative). If only the converter's relative supply gain changed and the frequency followed it linearly, a ratio of at most 0.25 would need that gain between about 0.95 and 1.47 /V, and the ratio would vanish near 1.21 /V (an estimate, not a run). Pushing was measured at tt and 25 °C only.
+
+### What a repair must do
+
+The converter carries four fifths of the temperature term and all of the net supply term, so a repair at the source starts there: an offset current that does not follow VDD (or follows it only as far as the trip point does) and a follower current whose temperature term is cancelled by a falling one. Whatever the converter leaves, a slow tracking path with a second window comparator near 0.4 and 0.6·VDD and fine steps of at most 1 % of frequency must absorb. With the present circuits the lock point's 0.175·VDD of room holds about 11 % of frequency (0.12 V at about 0.9 /V), so such a path would have to cover some 16 % more in either direction on the worst diagonal (arithmetic on the tables above). Kv/f falls by about a quarter from the cold, low end to the hot, high one, which the loop's bandwidth rows must allow at every end.
+
