@@ -56,7 +56,7 @@ The figures come from benches/measure.py. The bench exits non-zero when ngspice 
 
 After the loop deck, the same script measures the band in use and runs the model's phase step from the same start.
 
-1. Band profile. One deck runs four cores of the chosen band side by side for 14 ns, each free-running from its own preset with hold low and the reference low, like the held runs. The presets lie 16 mV below the level of step 3 and 8, 24 and 48 mV above it, because vc rises first after the phase step. Each core gives its mean vc and its frequency over whole clk_div periods from 6 ns, the kept held run of step 3 gives the point at the level itself, and the table must rise in both. The model extends the end segments beyond the table, which only the far side of the window would need.
+1. Band profile. One deck runs four cores of the chosen band side by side for 16 ns, each free-running from its own preset with hold low and the reference low, like the held runs. The presets lie 16 mV below the level of step 3 and 8, 24 and 48 mV above it, because vc rises first after the phase step. Each core gives its mean vc and its frequency over whole clk_div periods from 6 ns, the kept held run of step 3 gives the point at the level itself, and the table must rise in both. The model extends the end segments beyond the table, which only the far side of the window would need.
 2. Parameters. `model_sim.write_params` writes the profile as vc_point and f_osc of the one band, the filter from `model_sim.filter_from_netlist` on the corner's cell netlist, VDD, and the detector levels at the rails (pd_high = VDD, pd_low = 0). The hold levels are the ladder's levels of step 1, hold_r is 1 kOhm and the window thresholds are 0.25 and 0.75·VDD. Neither step uses these, but the file must hold them. div_delay is left out.
 3. Model run. The model is built in $SIGNOFF_DIR with `model_sim.build` and run with `+case=phase_step`: the same band, vc and vcap preset to start_v, the release at 10 ns, and the reference's first edge one lock phase plus 45° ahead of the next clk_div edge, as in the transistor deck. It runs for 10 ns plus 112 reference periods and writes its edges, and vc at each reference edge to model_vc.txt (`+vc_out`).
 4. Figures. Both runs' reference and divided edges go through `phase_deg` and `step_response` of benches/measure.py. The step starts at each run's first reference edge. The final value is the mean phase over that run's drift window (the 16 reference cycles that end 109.5 cycles after its first reference edge), and the settling band is ±5 % of the step.
@@ -351,3 +351,5 @@ Neither bench reaches the CI budget's aim of 15 CPU minutes for the step bench a
 **Drift set by the tap's rounding.** From a hold tap, lock_drift_deg at ss_hot was 0.94° in one run and 0.335° in another against a limit of 1.0°. The tap lies up to half a tap step (8.9 mV at ss_hot) from the level of 2.0 GHz, and that offset excites the filter's tail of 160 to 230 ns, which is still moving in the drift window. The loop deck now presets vc and vcap at the interpolated 2.0 GHz level with hold low, and the tap start is left to the model's cold start. The same ss_hot deck gives 0.133° from the level and 1.185° from the worst rounding.
 
 **Hold leakage missing from the model at ss_hot (fixed in the circuit).** The phase step agrees with the model within 5 % at tt and ff_cold, but at ss_hot the transistor run settles in about 94 ns against the model's 226 ns, with 4.0 % overshoot against 8.1 %. With hold low, the hold circuit's bus floats up to about 0.62 V at ss_hot and its hold gates leak into vc and vcap. In a separate transient of vc_hold alone at ss_hot, with vc and vcap held at 0.28674 V and hold low from the start under `uic` as in the loop deck, the current into the two nodes together was 0.3 nA at 100 ns, 6 nA at 200 ns, 42 nA at 300 ns, 71 nA at 400 ns and 76 nA at 600 ns, split evenly between them. The same transient gave under 0.1 nA at tt and ff_cold. The rising current pushes vcap the way its own tail is relaxing, so the transistor phase flattens about 3° short of the model's. A cycle-averaged linear loop with the corner's filter and band profile reproduces both runs: 227 ns and 7.9 % without the leakage current and 92 ns and 4.6 % with it. The same ss_hot bench with the behavioural vc_hold (`LOOP_BEHAV=vc_hold`, no leakage) and every other block on transistors gave 233.9 ns and 7.59 % against the model's 226.5 ns and 8.13 %, so phase_settle_err_pct 3.2 and phase_overshoot_err_pct 7.2, with lock_drift_deg 0.584. The model's filter, detector and oscillator therefore agree with the transistors at ss_hot, and the missing part is the hold circuit's leakage with hold low. The circuit's leakage was removed by keeping the hold ladder on with hold low, so the bus sits at the selected tap (control voltage blocks' reference). The bus starts at 0 V in the loop deck because of `uic`, but it passes 0.37 V within 50 ns, as it does after a real release from a tap (see the control voltage blocks' reference), so the deck's leakage follows that of a real release within a few tens of nanoseconds.
+
+**Band profile window too short for the slowest core.** With the compensated converter the frequency-step bench at ss_hot stopped with 'profile at 0.2897 V, clk_div: 1 rising edges from 6.0 to 14.0 ns' (`signoff run signoff/jinrel.toml --only =spec` on commit f12c7e5). The downward profile's lowest core ran at 1.91 GHz, so a divided period was 4.18 ns and the 8 ns between the measurement start and the stop held only one rising edge of clk_div. The deck now stops at 16 ns, so two divided periods fit down to 1.68 GHz.
