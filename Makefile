@@ -1,7 +1,7 @@
 CONFIG := signoff/jinrel.toml
 CROSSINGS := signoff/crossings.toml
 
-.PHONY: deps loop test signoff crossings osc model logic flow wire-report plots results cpu-table
+.PHONY: deps loop test signoff crossings osc model logic flow wire-report plots results cpu-table supply-step
 
 # python packages of the benches, tests and plots
 deps:
@@ -53,6 +53,12 @@ plots:
 	signoff sim $(CONFIG) model --corner ss_hot --out $(PLOTS)/model_ss_hot
 	git rev-parse --short HEAD > $(PLOTS)/model_ss_hot/commit
 	python3 benches/plots.py $(PLOTS)/osc_tt $(PLOTS)/osc_ss_hot $(PLOTS)/osc_ff_cold $(PLOTS)/loop_tt $(PLOTS)/model_ss_hot $(FLOW_RUN)
+
+# supply step in lock at the corner of least loop gain, outside CI, with the commit it was made from
+SUPPLY_STEP := build/supply_step_ss_hot
+supply-step:
+	signoff sim signoff/supply_step.toml supply_step --corner ss_hot --out $(SUPPLY_STEP)
+	git rev-parse --short HEAD > $(SUPPLY_STEP)/commit
 
 # results tables of README and the datasheet from a whole run's build folder; RUN names that run
 RUN ?=

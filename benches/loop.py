@@ -61,6 +61,11 @@ STEP_CONFIRM_CYCLES = 16
 STEP_SPARE_CYCLES = 2
 AGREEMENT_LIMIT = 0.20
 
+SUPPLY_STEP_V = -0.035
+SUPPLY_RAMP_NS = 1.0
+SUPPLY_HOLD_CYCLES = 75
+SUPPLY_CHECK_V = 1e-3
+
 STAND_INS = (
     "cgm_bias", "vi_conv", "relax_osc", "clk_buf", "div345", "div2",
     "xor_pd", "loop_filter", "vc_hold", "win_comp",
@@ -196,13 +201,10 @@ def core_instance(setup, name, band, tap, level, ref, hold):
     return lines, preset, nets
 
 
-def deck(setup, title, body, presets, stop_ns, saves, data):
-    lines = [title] + setup.includes + [
-        ".options method=trap rshunt=1e12",
-        "vcore vdd_core 0 {vdd}",
-        "vbench vdd_bench 0 {vdd}",
-        "rhigh vdd_bench logic_high 10",
-    ] + body
+def deck(setup, title, body, presets, stop_ns, saves, data, supply=None):
+    lines = [title] + setup.includes + [".options method=trap rshunt=1e12"]
+    lines += supply or ["vcore vdd_core 0 {vdd}"]
+    lines += ["vbench vdd_bench 0 {vdd}", "rhigh vdd_bench logic_high 10"] + body
     lines.append(".ic " + " ".join(presets))
 
     # the operating point of several cores in parallel does not converge (TSPC nodes,
@@ -413,7 +415,7 @@ def stepped_reference(ref_start_ns, lead_cycles, step_pct, cycles):
     return lines
 
 
-def loop_deck(setup, band, tap, level, source, stop_ns, data, saves=None):
+def loop_deck(setup, band, tap, level, source, stop_ns, data, saves=None, supply=None):
     # hold stays low, so the filter moves freely from its preset
     lines, preset, nets = core_instance(setup, "core", band, tap, level, "ref_core", "0")
     body = ["* reference through a kit buffer"] + source + [
@@ -423,8 +425,18 @@ def loop_deck(setup, band, tap, level, source, stop_ns, data, saves=None):
     if saves is None:
         saves = ["v(ref_core)", f"v({nets['clk_div']})", f"v({nets['clk_out']})", "i(vcore)", "v(xcore.vc)"]
     text = deck(setup, f"loop closed, band {band}, filter at {level:.6f} V", body, [preset], stop_ns, saves,
-                data)
+                data, supply)
     return text, saves
+
+
+def locked_run(setup, name, title, band, tap, level, source, stop_ns, saves, supply=None):
+    # the loop deck under its own title, with the reference and divided clock's rising edges
+    text, saves = loop_deck(setup, band, tap, level, source, stop_ns, f"{name}.dat", saves, supply)
+    columns = run(setup, name, text.replace("loop closed,", f"loop {title},", 1), stop_ns)
+    half = setup.vdd / 2
+    ref = crossings(columns["time"], columns[saves[0]], half, "rise")
+    divided = crossings(columns["time"], columns[saves[1]], half, "rise")
+    return columns, ref, divided
 
 
 def held_start(setup, band, tap, level, index):
@@ -498,12 +510,15 @@ def final_window(first_ref):
 def write_trace(path, ref, divided, t, vc, lock_deg):
     # phase error against the lock phase, and vc, at each reference edge
     times, phase = phase_deg(ref, divided, F_REF)
-    values = np.interp(times, t, vc)
+    write_cycles(path, "phase_error_deg", times, phase - lock_deg, np.interp(times, t, vc))
+
+
+def write_cycles(path, phase_name, times, phase, vc):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["time_ns", "phase_error_deg", "vc_v"])
-        for time, degrees, volts in zip(times, phase, values):
-            writer.writerow([f"{1e9 * time:.6f}", f"{degrees - lock_deg:.4f}", f"{volts:.6f}"])
+        writer.writerow(["time_ns", phase_name, "vc_v"])
+        for time, degrees, volts in zip(times, phase, vc):
+            writer.writerow([f"{1e9 * time:.6f}", f"{degrees:.4f}", f"{volts:.6f}"])
 
 
 def traced(action):
@@ -719,12 +734,8 @@ def step_run(setup, band, tap, level, ref_start_ns, step_pct, after_cycles):
     cycles = STEP_LEAD_CYCLES + after_cycles + 2
     stop_ns = step_stop_ns(ref_start_ns, step_pct, after_cycles)
     source = stepped_reference(ref_start_ns, STEP_LEAD_CYCLES, step_pct, cycles)
-    saves = ["v(ref_core)", "v(clk_div_core)", "v(xcore.vc)"]
-    text, saves = loop_deck(setup, band, tap, level, source, stop_ns, "step.dat", saves)
-    columns = run(setup, "step", text.replace("loop closed,", "loop frequency step,", 1), stop_ns)
-    half = setup.vdd / 2
-    ref = crossings(columns["time"], columns[saves[0]], half, "rise")
-    divided = crossings(columns["time"], columns[saves[1]], half, "rise")
+    _, ref, divided = locked_run(setup, "step", "frequency step", band, tap, level, source, stop_ns,
+                                 ["v(ref_core)", "v(clk_div_core)", "v(xcore.vc)"])
     return ref, divided, stop_ns
 
 
@@ -791,10 +802,15 @@ def model_freq_step(setup, band, level, step_pct, table, first_ref_ns, stop_ns):
     return ref, divided
 
 
-def step_main(setup, away):
+def lock_point(setup):
+    # the band and the 2.0 GHz level, with the kept held run's divided edges and the placed lock phase
     band, _, frequency = choose_band(setup)
     level, divided, held_point = find_level(setup, band, frequency)
-    lock_deg = 180.0 * level / setup.vdd
+    return band, level, divided, held_point, 180.0 * level / setup.vdd
+
+
+def step_main(setup, away):
+    band, level, divided, held_point, lock_deg = lock_point(setup)
 
     # a step up in reference frequency raises vc and the lock phase
     toward = 1.0 if lock_deg < 90.0 else -1.0
@@ -835,23 +851,102 @@ def step_main(setup, away):
         print(f"step: after the frequency step {miss}, so there is no agreement figure", file=sys.stderr)
 
 
+# supply step
+
+def stepped_supply(down_ns, back_ns):
+    # only the core's source steps, so the reference buffer and the logic inputs stay on the bench rail
+    low = f"{{vdd{SUPPLY_STEP_V:+g}}}"
+    points = [(0.0, "{vdd}"), (down_ns, "{vdd}"), (down_ns + SUPPLY_RAMP_NS, low), (back_ns, low),
+              (back_ns + SUPPLY_RAMP_NS, "{vdd}")]
+    return ["vcore vdd_core 0 pwl(" + " ".join(f"{time:.6f}n {value}" for time, value in points) + ")"]
+
+
+def check_supply(columns, vdd, down, back):
+    # a source that lost its pwl would give a clean run without a step
+    for time, wanted in ((0.5 * down, vdd), (0.5 * (down + back), vdd + SUPPLY_STEP_V),
+                         (back + 0.5 * (back - down), vdd)):
+        found = float(np.interp(time, columns["time"], columns["v(vdd_core)"]))
+        if abs(found - wanted) > SUPPLY_CHECK_V:
+            raise BenchError(f"the core supply is {found:.4f} V at {1e9 * time:.1f} ns, not {wanted:.4f} V")
+
+
+def supply_cycles(ref, divided, lead_cycles=STEP_LEAD_CYCLES, hold_cycles=SUPPLY_HOLD_CYCLES):
+    # the phase of each reference cycle up to the end of the second hold, with the two step edges
+    wanted = lead_cycles + 2 * hold_cycles
+    ref = np.asarray(ref, dtype=float)
+    if len(ref) <= wanted:
+        raise BenchError(f"{len(ref)} reference edges, {wanted + 1} needed for the supply steps")
+    ref = ref[:wanted + 1]
+    starts, phase, slips = cycle_phase(ref, divided)
+    if len(starts) + slips != wanted:
+        raise BenchError(f"the divided clock covers {len(starts) + slips} of the {wanted} reference cycles "
+                         "of the supply steps")
+    return starts, phase, slips, ref[lead_cycles], ref[lead_cycles + hold_cycles]
+
+
+def supply_figures(starts, phase, slips, down, back):
+    if slips:
+        raise BenchError(f"{slips} slipped cycles during the supply steps, so there is no supply_step_deg")
+    lock = float(np.mean(phase[starts < down]))
+    low = phase[(starts >= down) & (starts < back)]
+    high = phase[starts >= back]
+    print(f"supply step: lock phase {lock:.2f} deg, {low.min():.2f} to {low.max():.2f} deg on the low supply, "
+          f"{high.min():.2f} to {high.max():.2f} deg after the step back", file=sys.stderr)
+    return {
+        "supply_step_deg": float(np.max(np.abs(phase[starts >= down] - lock))),
+        "supply_low_final_deg": float(low[-1]),
+        "supply_back_final_deg": float(high[-1]),
+        "supply_lock_phase_deg": lock,
+    }
+
+
+def supply_main(setup):
+    band, level, divided, _, lock_deg = lock_point(setup)
+    ref_start = place_reference(lock_deg, divided, 0.0)
+    down_ns = ref_start + STEP_LEAD_CYCLES * REF_PERIOD * 1e9
+    back_ns = down_ns + SUPPLY_HOLD_CYCLES * REF_PERIOD * 1e9
+    stop_ns = step_stop_ns(ref_start, 0.0, 2 * SUPPLY_HOLD_CYCLES)
+    print(f"supply step: band {band}, level {level:.5f} V, placed lock phase {lock_deg:.2f} deg, core supply "
+          f"{1e3 * SUPPLY_STEP_V:+g} mV from {down_ns:.3f} to {back_ns:.3f} ns", file=sys.stderr)
+    print(f"band = {band}")
+    print(f"level_v = {level:.5f}")
+    sys.stdout.flush()
+
+    saves = ["v(ref_core)", "v(clk_div_core)", "v(xcore.vc)", "v(vdd_core)"]
+    columns, ref, divided = locked_run(setup, "supply_step", "supply step", band, nearest_tap(setup, level), level,
+                                       pulse_reference(ref_start), stop_ns, saves, stepped_supply(down_ns, back_ns))
+    check_supply(columns, setup.vdd, 1e-9 * down_ns, 1e-9 * back_ns)
+    starts, phase, slips, down, back = supply_cycles(ref, divided)
+    vc = np.interp(starts, columns["time"], columns["v(xcore.vc)"])
+    write_cycles(setup.work / "supply_step_trace.csv", "phase_deg", starts, phase, vc)
+    print(f"slips = {slips}")
+    sys.stdout.flush()
+    for name, value in supply_figures(starts, phase, slips, down, back).items():
+        print(f"{name} = {value:.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Closed-loop transistor runs at N = 8 against the model.")
     parser.add_argument("--step", action="store_true", help="the 2 %% reference frequency step instead of the "
                         "45 deg phase step")
     parser.add_argument("--away", action="store_true", help="with --step, step away from 90 deg (design work "
                         "only)")
+    parser.add_argument("--supply-step", action="store_true", help="the core supply stepped by -35 mV and back "
+                        "in lock, instead of the phase step")
     arguments = parser.parse_args(argv)
     if arguments.away and not arguments.step:
         raise BenchError("--away goes with --step")
+    if arguments.step and arguments.supply_step:
+        raise BenchError("--step and --supply-step are separate benches")
     setup = Setup()
     if arguments.step:
         step_main(setup, arguments.away)
         return
+    if arguments.supply_step:
+        supply_main(setup)
+        return
 
-    band, _, frequency = choose_band(setup)
-    level, divided, held_point = find_level(setup, band, frequency)
-    lock_deg = 180.0 * level / setup.vdd
+    band, level, divided, held_point, lock_deg = lock_point(setup)
 
     # the worst rounding starts half a tap step low, with the reference placed as for the level itself
     start_level = level

@@ -235,3 +235,103 @@ def test_phase_range_known_answer_and_a_slip():
     # an edge left out is a slip, and there is no range
     with pytest.raises(loop.BenchError, match="slipped"):
         loop.phase_range(ref, np.delete(divided, 12))
+
+
+def supply_edges(lead, low, back, extra=2):
+    # reference edges and one divided edge a cycle, at the phases given for each cycle of the
+    # lead, the low supply and the supply back, with a spare cycle after them
+    phases = np.concatenate((lead, low, back, np.full(extra, back[-1])))
+    ref = 12e-9 + REF * np.arange(len(phases) + 1)
+    divided = ref[:-1] + phases / 360.0 * REF
+    return ref, divided
+
+
+def held_phases(start, peak, final, cycles=loop.SUPPLY_HOLD_CYCLES):
+    # from start to peak over three cycles, then an exponential tail onto final
+    k = np.arange(cycles)
+    return np.where(k < 3, start + (peak - start) * k / 3, final + (peak - final) * np.exp(-(k - 3) / 12.0))
+
+
+def supply_run(lead, low, back, **kwargs):
+    return loop.supply_figures(*loop.supply_cycles(*supply_edges(lead, low, back, **kwargs)))
+
+
+def test_supply_step_known_answer(capsys):
+    lead = np.array([79.5, 80.5, 79.0, 81.0])
+    low = held_phases(80.0, 117.5, 90.0)
+    back = held_phases(90.0, 68.0, 81.0)
+    figures = supply_run(lead, low, back)
+    assert figures["supply_lock_phase_deg"] == pytest.approx(80.0, abs=1e-9)
+    assert figures["supply_step_deg"] == pytest.approx(37.5, abs=1e-9)
+    assert figures["supply_low_final_deg"] == pytest.approx(low[-1], abs=1e-9)
+    assert figures["supply_back_final_deg"] == pytest.approx(back[-1], abs=1e-9)
+    assert "lock phase 80.00 deg" in capsys.readouterr().err
+
+    # a deeper dip than the rise gives the excursion its size, whatever the sign
+    low = held_phases(80.0, 35.0, 72.0)
+    back = held_phases(72.0, 100.0, 79.0)
+    assert supply_run(lead, low, back)["supply_step_deg"] == pytest.approx(45.0, abs=1e-9)
+    assert supply_run(lead, 160.0 - low, 160.0 - back)["supply_step_deg"] == pytest.approx(45.0, abs=1e-9)
+
+
+def test_supply_step_edges_split_at_the_steps():
+    lead = np.full(loop.STEP_LEAD_CYCLES, 80.0)
+    ref, divided = supply_edges(lead, held_phases(80.0, 110.0, 90.0), held_phases(90.0, 70.0, 80.0))
+    starts, phase, slips, down, back = loop.supply_cycles(ref, divided)
+    assert down == ref[loop.STEP_LEAD_CYCLES]
+    assert back == ref[loop.STEP_LEAD_CYCLES + loop.SUPPLY_HOLD_CYCLES]
+    assert len(starts) == loop.STEP_LEAD_CYCLES + 2 * loop.SUPPLY_HOLD_CYCLES
+    assert slips == 0
+
+
+def test_supply_step_slip_fails():
+    lead = np.full(4, 80.0)
+    ref, divided = supply_edges(lead, held_phases(80.0, 170.0, 90.0), held_phases(90.0, 70.0, 80.0))
+    cycles = loop.supply_cycles(ref, np.delete(divided, 40))
+    assert cycles[2] == 1
+    with pytest.raises(loop.BenchError, match="1 slipped cycles .* no supply_step_deg"):
+        loop.supply_figures(*cycles)
+
+    # two divided edges in one cycle are a slip as well
+    cycles = loop.supply_cycles(ref, np.sort(np.append(divided, divided[50] + 0.3 * REF)))
+    with pytest.raises(loop.BenchError, match="slipped"):
+        loop.supply_figures(*cycles)
+
+
+def test_supply_step_garbled_records_fail():
+    lead = np.full(4, 80.0)
+    ref, divided = supply_edges(lead, held_phases(80.0, 110.0, 90.0), held_phases(90.0, 70.0, 80.0))
+
+    # a divided clock that stops, a record cut short and edges out of order
+    with pytest.raises(loop.BenchError, match="covers 100 of the 154 reference cycles"):
+        loop.supply_cycles(ref, divided[:101])
+    with pytest.raises(loop.BenchError, match="reference edges, 155 needed"):
+        loop.supply_cycles(ref[:120], divided)
+    swapped = divided.copy()
+    swapped[30], swapped[31] = swapped[31], swapped[30]
+    with pytest.raises(loop.MeasureError, match="not strictly increasing"):
+        loop.supply_cycles(ref, swapped)
+    ref[10] = np.nan
+    with pytest.raises(loop.MeasureError, match="NaN"):
+        loop.supply_cycles(ref, divided)
+
+
+def test_stepped_supply_and_its_check():
+    line, = loop.stepped_supply(26.0, 326.0)
+    words = line[line.index("(") + 1:line.rindex(")")].split()
+    times = [float(word.rstrip("n")) for word in words[0::2]]
+    assert times == [0.0, 26.0, 27.0, 326.0, 327.0]
+    assert words[1::2] == ["{vdd}", "{vdd}", "{vdd-0.035}", "{vdd-0.035}", "{vdd}"]
+    assert line.startswith("vcore vdd_core 0 pwl(")
+
+    t = np.array([0.0, 26.0, 27.0, 326.0, 327.0, 700.0]) * 1e-9
+    columns = {"time": t, "v(vdd_core)": np.array([0.665, 0.665, 0.63, 0.63, 0.665, 0.665])}
+    loop.check_supply(columns, 0.665, 26e-9, 326e-9)
+    columns["v(vdd_core)"] = np.full(6, 0.665)
+    with pytest.raises(loop.BenchError, match="core supply is 0.6650 V at 176.0 ns, not 0.6300 V"):
+        loop.check_supply(columns, 0.665, 26e-9, 326e-9)
+
+
+def test_supply_step_is_its_own_bench():
+    with pytest.raises(loop.BenchError, match="separate benches"):
+        loop.main(["--step", "--supply-step"])
