@@ -142,6 +142,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make results RUN="..."` | writes the results tables of this file and the datasheet from build/signoff of a whole run, naming it RUN |
 | `make flow` | runs the controller through the stock OpenROAD flow and times the routed layout |
 | `make signoff` | runs `signoff run` on signoff/jinrel.toml and on signoff/crossings.toml, every bench at every corner |
+| `make supply-step` | steps the core supply by −35 mV and back in lock at ss_hot on transistors, into build/supply_step_ss_hot (a design run outside CI) |
 | `python3 benches/model_sim.py PARAMS coldstart n=8` | builds the model and runs one cold start from a parameter file (tests/cases holds three) |
 
 `.ci/run` installs what it needs, runs `make test` and `make signoff`, prints `signoff/pending` and the run's CPU time.

@@ -246,6 +246,56 @@ Before the preset start, the loop deck began with hold high at the tap nearest 2
 
 The tap's rounding decided the drift there. The sign-off run of commit 8730daa (README) gave 0.358° at tt and 0.335° at ss_hot (band 4), against 0.010° and 0.94° in the rows above.
 
+## Supply step on transistors
+
+`python3 benches/loop.py --supply-step` is the command bench `supply_step` of signoff/supply_step.toml, with the same cells as the loop bench. It is a design run and has no row. signoff/jinrel.toml does not include its file, so neither `signoff run` nor CI runs it. `make supply-step` runs it at ss_hot, the corner with the lowest loop gain, into build/supply_step_ss_hot and writes the commit beside the run.
+
+`signoff sim` needs a configuration with a kind, a kit and corners, and a file that lacks them does not validate. signoff/supply_step.toml therefore includes the locked limits for those, and signoff/osc.toml, signoff/logic_cells.toml and signoff/control.toml for the cells. `signoff sim` runs only the bench that it names, so the rows of the included files are not judged. `signoff run` is not meant for this file, because the locked rows whose benches it lacks would fail as missing.
+
+The bench finds the hold levels, the band and the 2.0 GHz level as in steps 1 to 3 of the loop bench, and starts its deck in lock as the frequency-step deck does. vc and vcap are preset to the level with hold low, and the first reference edge comes one lock phase ahead of the first clk_div rising edge after 10 ns. The reference is the loop deck's 250 MHz pulse and does not change. The core's own supply source (vcore, which feeds every block of jinrel_core) is piecewise linear:
+
+| Time from the first reference edge | Core supply |
+|---|---|
+| 0 to 16 ns (4 reference cycles) | VDD |
+| 16 to 17 ns | ramp to VDD − 35 mV |
+| 17 to 316 ns | VDD − 35 mV |
+| 316 to 317 ns | ramp to VDD |
+| 317 to 622 ns | VDD |
+
+The times are those of the reference source, one buffer delay ahead of the core's ref pin. Each hold lasts 75 reference cycles (300 ns) from the start of its ramp, and the deck stops 1.5 cycles after the end of the second hold, so that the last cycle has its clk_div edge. The bench rail stays at VDD. It feeds the reference's kit buffer and the logic inputs through 1 kΩ, so during the low hold the core's static inputs stand 35 mV above its supply. The bench reads v(vdd_core) in the middle of each segment and stops when it lies more than 1 mV from the intended level.
+
+The phase of a reference cycle is the delay from its rising edge at the core's ref pin to the one rising clk_div edge inside the cycle, in degrees of that cycle (`cycle_phase` in benches/measure.py). The 154 cycles from the first reference edge to the end of the second hold are used, and the divided clock must cover every one of them.
+
+| Figure | Definition |
+|---|---|
+| supply_step_deg | largest \|phase − supply_lock_phase_deg\| over the cycles from the step down to the end of the second hold |
+| supply_lock_phase_deg | mean phase over the 4 cycles before the step down |
+| supply_low_final_deg | phase of the last cycle before the step back |
+| supply_back_final_deg | phase of the last cycle of the second hold |
+| slips | cycles with no clk_div edge or two |
+| band, level_v | chosen band and the 2.0 GHz level (information) |
+
+A slip gives no supply_step_deg. The bench then prints slips and exits non-zero, as it does when a simulation fails, a log reports an abort, the data stop early, the divided clock does not cover the cycles or the supply check fails. supply_step_trace.csv in the run folder (build/supply_step_ss_hot/spec/supply_step/ss_hot) holds one row for each cycle without a slip: the reference edge (time_ns), the phase (phase_deg) and vc at that edge (vc_v). stderr (command.log) gives the range of the phase in each hold. tests/test_loop.py checks the figures on traces with a known excursion of either sign, and that a slip, a divided clock that stops and edges out of order fail.
+
+### Run at ss_hot
+
+The run below is `make supply-step` on commit da4d9e0, that is `signoff sim signoff/supply_step.toml supply_step --corner ss_hot --out build/supply_step_ss_hot`, with every block on transistors (schematic). The machine was loaded to about 9 runs on its 8 cores.
+
+| Figure | Value |
+|---|---|
+| band, level_v | 5, 0.33770 V |
+| supply_lock_phase_deg | 88.18° |
+| supply_step_deg | 31.56° |
+| phase on the low supply, least to greatest | 88.66 to 119.74° |
+| supply_low_final_deg | 105.76° |
+| phase after the step back, least to greatest | 75.10 to 104.17° |
+| supply_back_final_deg | 85.27° |
+| slips | 0 |
+| CPU, whole bench | 20.5 min (1230.9 s user, 2.0 s system) |
+| CPU, supply-step deck | 18.5 min of analysis time (255 682 time points) |
+
+The largest excursion came on the low supply, 119.74° at 68 ns after the step down, and the least phase after the step back came 68 ns after it as well. Neither hold is long enough for the filter's slow tail: in the last cycles of the low hold the phase still fell by 0.13° a cycle, and at the end of the run it still rose by 0.09° a cycle, 2.9° below the lock phase. The start is not fully settled either. Over the 4 cycles before the step the phase fell from 89.00 to 87.55°, so the lock phase carries about 0.7° of the start's own drift. The comparison with the model's supply_step_deg is made in the model bench documentation (doc/model_bench.md).
+
 ## Swap sequence
 
 The loop was closed first with every block behavioural, and the transistor blocks were then swapped in at tt, one at a time, in the order in which they were finished. Each row is a full bench run with that block and every block above it on transistors.
