@@ -160,13 +160,13 @@ The plan was reviewed before design work by reading and hand calculation. Each f
    * - 30
      - The osc bench's band tables at -40 and 125 C on one die: the frequency at fixed vc rises by about 17 %, so the lock point moves by about 0.27 VDD. On the ss die (0.665 V, R and C at 1.2) a 2.0 GHz calibration at -40 C (band 4, 0.52 VDD) needs 0.246 VDD at 125 C, under the window comparator's lower threshold, and at 1.5 GHz a cold calibration leaves the window when hot on the tt, ss and ff dies.
      - lock lost in normal use
-     - Not built yet: a temperature-compensated oscillator or a slow tracking path, with a drift bench and a tracking-margin row at every corner and crossing.
-     - signoff/pending, drift_tracking
+     - vi_conv's offset current is split between Roff (2.7 kOhm) and a Vgs/R sink whose current falls with temperature and cancels the follower's rise (doc/drift.md). The drift bench calibrates the model's cold start at both ends of either diagonal of temperature and supply and reads the lock point at the other end.
+     - drift bench, tracking_margin at every corner; ``make drift-crossings`` at the crossings and ``make fault-drift`` for the uncompensated converter (signoff/pending, drift_crossings and fault_drift)
    * - 31
      - A 35 mV supply step while locked at tt carried the phase from 87 to 168 deg, 12 deg from the detector's fold, because the oscillator's supply pushing (about 1.5 GHz/V) is as large as its gain from vc.
      - a slightly larger droop slips cycles
-     - Not built yet: a converter and ramp swing whose supply terms cancel, or a replica regulator, with a pushing row and the model's supply step checked once on transistors.
-     - signoff/pending, supply_pushing
+     - Roff's share of the offset is cut so that the converter's current follows the supply about as fast as relax_osc's trip point (doc/drift.md). The model follows VDD in its detector levels, window thresholds and oscillator, with the supply sensitivity measured on transistors at each lock point.
+     - drift bench, pushing_rel; model bench, supply_step; ``make supply-step`` on transistors at ss_hot (doc/loop.md, doc/model_bench.md)
    * - 32
      - Reference frequency steps of 3 to 12 % while locked slipped 2 to 8 divided cycles with locked still high, and some steps of 3 to 4 % pulled in through 1 to 3 slips without locked falling, because the count monitor tolerates one count in 64.
      - locked reports a clock that is slipping
