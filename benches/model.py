@@ -30,6 +30,14 @@ SETTLE_STOP_NS = 400.0
 SETTLE_FIT = (0.3, 0.03)
 SETTLE_RUNS_TAU = 10
 
+REF_HZ = 250e6
+KVDD_STEP = 0.01
+SUPPLY_STEP_V = -0.035
+# the cold starts settle for about 4.6 us after the flag before their end phase is taken
+SUPPLY_SETTLE_CYCLES = 1150
+SUPPLY_HOLD_CYCLES = 150
+SUPPLY_STOP_US = 6
+
 
 class BenchError(RuntimeError):
     pass
@@ -133,6 +141,35 @@ def worst_lock_time(runs):
     times = {key: figure(run, "lock_time_us", f"cold start {key}") for key, run in runs.items()}
     worst = max(times, key=times.get)
     return times[worst], worst
+
+
+def supply_slope(points):
+    # central difference over two runs given as (vdd, f) pairs in either order
+    if len(points) != 2:
+        raise BenchError(f"a supply slope needs two runs, got {len(points)}")
+    pairs = []
+    for vdd, frequency in points:
+        try:
+            pair = (float(vdd), float(frequency))
+        except (TypeError, ValueError):
+            raise BenchError(f"a supply run is not a number: vdd {vdd!r}, f {frequency!r}") from None
+        if not all(math.isfinite(value) for value in pair):
+            raise BenchError(f"a supply run is not finite: vdd {vdd!r}, f {frequency!r}")
+        pairs.append(pair)
+    (vdd_low, f_low), (vdd_high, f_high) = sorted(pairs)
+    if not vdd_high > vdd_low:
+        raise BenchError(f"the two supply runs share vdd = {vdd_low} V")
+    return (f_high - f_low) / (vdd_high - vdd_low)
+
+
+def worst_step(steps):
+    if not steps:
+        raise BenchError("no supply step ran")
+    for ratio, value in steps.items():
+        if not (math.isfinite(value) and value >= 0):
+            raise BenchError(f"supply step at N = {ratio}: excursion {value} is not a size")
+    worst = max(steps, key=steps.get)
+    return steps[worst], worst
 
 
 def bandwidth_span(bandwidths):
@@ -497,6 +534,46 @@ def loop_figures(blocks, loop_filter, runs):
     return loops
 
 
+def supply_sensitivity(setup, locks):
+    # drift imports this module, so it can only be imported once this module has loaded
+    import drift
+
+    try:
+        temp = float(environment("SIGNOFF_TEMP"))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP is not a number: {os.environ['SIGNOFF_TEMP']!r}") from None
+    runs = {ratio: [] for ratio in locks}
+    for name, scale in (("vdd_low", 1 - KVDD_STEP), ("vdd_high", 1 + KVDD_STEP)):
+        # drift raises its own import's BenchError when this file runs as the script
+        try:
+            supply = drift.EndSetup(setup, f"kvdd_{name}", temp, setup.vdd * scale)
+            trip = osc.trip_point(str(supply.folder("osc")), str(supply.header), str(supply.netlist),
+                                  str(supply.parent), supply.vdd)
+            for ratio, (band, vc) in locks.items():
+                found = drift.frequency_at(supply, trip, band, vc, ratio * REF_HZ / 1e9, f"n{ratio}")
+                runs[ratio].append((supply.vdd, found))
+        except drift.BenchError as error:
+            raise BenchError(str(error)) from None
+    return {ratio: supply_slope(points) for ratio, points in runs.items()}
+
+
+def supply_steps(executable, params_paths):
+    steps, slips = {}, {}
+    for ratio, path in params_paths.items():
+        what = f"supply step at N = {ratio}"
+        try:
+            run = model_sim.run(executable, str(path), "supplystep", n=ratio, vdd_step_v=SUPPLY_STEP_V,
+                                settle_cycles=SUPPLY_SETTLE_CYCLES, hold_cycles=SUPPLY_HOLD_CYCLES,
+                                stop_us=SUPPLY_STOP_US)
+        except model_sim.ModelError as error:
+            raise BenchError(f"{what}: {error}") from None
+        if "supply_step_deg" in run:
+            steps[ratio] = figure(run, "supply_step_deg", what)
+        else:
+            slips[ratio] = (int(figure(run, "slips", what)), int(figure(run, "lock_losses", what)))
+    return steps, slips
+
+
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -563,6 +640,32 @@ def main():
     print(f"bw_max_mhz = {bw_max / 1e6:.4f}")
     print(f"peaking_db = {max(loop['peaking'] for loop in loops.values()):.4f}")
     print(f"lock_time_us = {lock_time:.4f}")
+
+    # supply step at each lock point, with the oscillator's supply slope from transistors
+    locks = {ratio: (loop["band"], loop["vc"]) for ratio, loop in loops.items()}
+    kvdd = supply_sensitivity(setup, locks)
+    params_paths = {}
+    for ratio in RATIOS:
+        print(f"kvdd_n{ratio}_ghz_per_v = {kvdd[ratio] / 1e9:.4f}")
+        params = model_params(setup, blocks, loop_filter, hold_r)
+        params["kvdd"] = kvdd[ratio]
+        params_paths[ratio] = setup.work / f"model_params_n{ratio}.txt"
+        try:
+            model_sim.write_params(str(params_paths[ratio]), params)
+        except model_sim.ModelError as error:
+            raise BenchError(str(error)) from None
+    steps, slipped = supply_steps(executable, params_paths)
+    for ratio, value in steps.items():
+        print(f"supply_step_n{ratio}_deg = {value:.2f}")
+    for ratio, (slips, losses) in slipped.items():
+        print(f"supply_step_n{ratio}_slips = {slips}")
+        print(f"supply_step_n{ratio}_lock_losses = {losses}")
+    if slipped:
+        print("model: the supply step slipped or dropped the lock flag, so supply_step_deg is not printed",
+              file=sys.stderr)
+    else:
+        print(f"supply_step_deg = {worst_step(steps)[0]:.2f}")
+    print(f"supply steps done at {cpu_seconds():.1f} s of CPU")
 
     # A refused estimate leaves rj_ps out, so its rows fail as not measured while the
     # loop figures above, which do not depend on it, still stand.

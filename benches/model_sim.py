@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 TOP = "model_tb"
 SCALARS = ("vdd", "r1", "r2", "c", "c3", "pd_high", "pd_low", "hold_r", "win_hi", "win_lo")
+OPTIONAL = ("div_delay", "kvdd")
 TAPS = 16
 BANDS = 16
 
@@ -20,6 +21,8 @@ FIGURES = {
     "freq_step": ("first_ref_ns", "step_edge_ns", "ref_edges", "div_edges", "sim_seconds", "assert_failures"),
     "filter_step": ("vc_end", "vcap_end", "sim_seconds", "assert_failures"),
     "coldstart": ("locked", "out_of_range", "sim_seconds", "lock_point_outside_middle", "assert_failures"),
+    "supplystep": ("locked", "lock_time_us", "band", "lock_phase_deg", "step_phase_deg", "slips", "lock_losses",
+                   "sim_seconds", "assert_failures"),
 }
 LOCK_FIGURES = ("lock_time_us", "band", "level", "lock_phase_deg", "vc_lock", "slips")
 
@@ -47,7 +50,7 @@ def _float(name, value):
 def write_params(path, params):
     if not isinstance(params, dict):
         raise ModelError("params must be a dict")
-    known = set(SCALARS) | {"div_delay", "vc_point", "f_osc", "hold_level"}
+    known = set(SCALARS) | set(OPTIONAL) | {"vc_point", "f_osc", "hold_level"}
     unknown = sorted(set(params) - known)
     if unknown:
         raise ModelError(f"unknown parameter names: {', '.join(unknown)}")
@@ -58,8 +61,9 @@ def write_params(path, params):
     lines = []
     for name in SCALARS:
         lines.append(f"{name} 0 0 {_float(name, params[name])!r}")
-    if params.get("div_delay") is not None:
-        lines.append(f"div_delay 0 0 {_float('div_delay', params['div_delay'])!r}")
+    for name in OPTIONAL:
+        if params.get(name) is not None:
+            lines.append(f"{name} 0 0 {_float(name, params[name])!r}")
 
     points = [_float("vc_point", value) for value in params["vc_point"]]
     if len(points) < 2:
@@ -120,7 +124,7 @@ def read_params(path):
             raise ModelError(f"{where}: indices are not integers in {line.strip()!r}") from None
         value = _float(f"{where}: {name}", value)
 
-        if name in SCALARS or name == "div_delay":
+        if name in SCALARS or name in OPTIONAL:
             if (first, second) != (0, 0):
                 raise ModelError(f"{where}: {name} takes indices 0 0")
             target, key = params, name
@@ -405,6 +409,11 @@ def parse_output(text, case):
         raise ModelError(f"{figures['assert_failures']} assertion failures in the model run: {detail}")
     if case == "coldstart" and figures.get("slips", 0) != 0:
         raise ModelError(f"{figures['slips']} cycle slips after the lock flag")
+    if case == "supplystep":
+        intact = figures["slips"] == 0 and figures["lock_losses"] == 0
+        if intact != ("supply_step_deg" in figures):
+            raise ModelError(f"supply_step_deg {'is missing' if intact else 'is given'} with {figures['slips']}"
+                             f" slips and {figures['lock_losses']} lock losses")
     if trial_bands:
         figures["trial_bands"] = trial_bands
     return figures

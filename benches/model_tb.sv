@@ -311,36 +311,19 @@ module model_tb;
     close_time = seconds();
   endtask
 
-  task automatic coldstart();
-    int  n, nsel, band;
-    string edges_path;
-    bit  expect_nolock, got_lock;
-    real lag_deg, stop_us, t_enable, t_lock, area_start, area_end, t_start, t_end;
-
-    n = int_arg("n", 1, 0);
+  function automatic int ratio_select(int n);
     case (n)
-      6: nsel = 0;
-      8: nsel = 1;
-      10: nsel = 2;
+      6: return 0;
+      8: return 1;
+      10: return 2;
       default: $fatal(1, "model_tb: +n=%0d is not 6, 8 or 10", n);
     endcase
-    stop_us = real_arg("stop_us", 0, 6.0);
-    expect_nolock = int_arg("expect_nolock", 0, 0) != 0;
-    if (!(stop_us > 0.0)) $fatal(1, "model_tb: +stop_us must be positive");
+    return 0;
+  endfunction
 
-    if ($value$plusargs("edges_out=%s", edges_path)) open_edges(edges_path);
-
-    wait (dut.core.ready);
-    if ($test$plusargs("close_phase_deg=")) begin
-      lag_deg = real_arg("close_phase_deg", 1, 0.0);
-      if (lag_deg < 0.0 || lag_deg > 360.0) $fatal(1, "model_tb: +close_phase_deg=%g lies outside 0 to 360", lag_deg);
-      fork
-        place_closing_phase(lag_deg);
-      join_none
-    end
-
-    // every flop starts at 0 in Verilator, where the asynchronous reset finds no edge, so the
-    // enable rises a quarter period after the first reference edge has reset the clk_ref domain
+  // every flop starts at 0 in Verilator, where the asynchronous reset finds no edge, so the
+  // enable rises a quarter period after the first reference edge has reset the clk_ref domain
+  task automatic enable_at_ratio(int nsel, output real t_enable);
     fork
       drive_reference(cold_ref, 0.0);
     join_none
@@ -356,6 +339,32 @@ module model_tb;
     cold_we = 1'b0;
     if (cold_rdata[2:1] != 2'(nsel)) $fatal(1, "model_tb: CTRL reads nsel %0d after writing %0d", cold_rdata[2:1], nsel);
     cold_addr = 4'd3;
+  endtask
+
+  task automatic coldstart();
+    int  n, nsel, band;
+    string edges_path;
+    bit  expect_nolock, got_lock;
+    real lag_deg, stop_us, t_enable, t_lock, area_start, area_end, t_start, t_end;
+
+    n = int_arg("n", 1, 0);
+    nsel = ratio_select(n);
+    stop_us = real_arg("stop_us", 0, 6.0);
+    expect_nolock = int_arg("expect_nolock", 0, 0) != 0;
+    if (!(stop_us > 0.0)) $fatal(1, "model_tb: +stop_us must be positive");
+
+    if ($value$plusargs("edges_out=%s", edges_path)) open_edges(edges_path);
+
+    wait (dut.core.ready);
+    if ($test$plusargs("close_phase_deg=")) begin
+      lag_deg = real_arg("close_phase_deg", 1, 0.0);
+      if (lag_deg < 0.0 || lag_deg > 360.0) $fatal(1, "model_tb: +close_phase_deg=%g lies outside 0 to 360", lag_deg);
+      fork
+        place_closing_phase(lag_deg);
+      join_none
+    end
+
+    enable_at_ratio(nsel, t_enable);
 
     // lock flag
     while (!cold_locked && seconds() < stop_us * 1e-6) @(posedge cold_ref or posedge cold_locked);
@@ -402,6 +411,74 @@ module model_tb;
     figure_int("assert_failures", dut.assert_failures + dut.core.assert_failures + core.assert_failures);
   endtask
 
+  // supply step while locked
+
+  int lock_losses;
+
+  always @(negedge cold_locked) if (cold_watch) lock_losses++;
+
+  function automatic real phase_offset(real phase, real centre);
+    real offset;
+    offset = phase - centre;
+    while (offset > 180.0) offset -= 360.0;
+    while (offset < -180.0) offset += 360.0;
+    return offset;
+  endfunction
+
+  task automatic supplystep();
+    int  n, settle_cycles, hold_cycles, first, slips;
+    real stop_us, step_v, t_enable, lock_deg, worst, offset;
+
+    n = int_arg("n", 1, 0);
+    stop_us = real_arg("stop_us", 0, 6.0);
+    step_v = real_arg("vdd_step_v", 1, 0.0);
+    settle_cycles = int_arg("settle_cycles", 1, 0);
+    hold_cycles = int_arg("hold_cycles", 1, 0);
+    if (!(stop_us > 0.0)) $fatal(1, "model_tb: +stop_us must be positive");
+    if (settle_cycles < 16) $fatal(1, "model_tb: +settle_cycles=%0d leaves no 16 cycles for the lock phase", settle_cycles);
+    if (hold_cycles * ref_period < 300e-9)
+      $fatal(1, "model_tb: +hold_cycles=%0d holds each step for less than 300 ns", hold_cycles);
+
+    wait (dut.core.ready);
+    if (!(dut.core.vdd + step_v > 0.0)) $fatal(1, "model_tb: +vdd_step_v=%g leaves no supply", step_v);
+    enable_at_ratio(ratio_select(n), t_enable);
+    while (!cold_locked && seconds() < stop_us * 1e-6) @(posedge cold_ref or posedge cold_locked);
+    if (!cold_locked) $fatal(1, "model_tb: no lock by %g us", stop_us);
+    figure_int("locked", 1);
+    figure_real("lock_time_us", (seconds() - t_enable) * 1e6);
+    figure_int("band", $countones(dut.therm));
+
+    // settle, then step the supply and return it, each on a reference rising edge
+    cold_armed = 1'b1;
+    repeat (settle_cycles) @(posedge cold_ref);
+    first = cold_phases.size();
+    if (first < 16) $fatal(1, "model_tb: fewer than 16 phases before the supply step");
+    lock_deg = mean_phase(first - 16);
+    dut.core.set_supply(dut.core.vdd + step_v);
+    repeat (hold_cycles) @(posedge cold_ref);
+    dut.core.set_supply(dut.core.vdd);
+    repeat (hold_cycles) @(posedge cold_ref);
+    @(posedge cold_clk_div);
+
+    worst = 0.0;
+    for (int i = first; i < cold_phases.size(); i++) begin
+      offset = phase_offset(cold_phases[i], lock_deg);
+      if (offset < 0.0) offset = -offset;
+      if (offset > worst) worst = offset;
+    end
+    figure_real("lock_phase_deg", lock_deg);
+    figure_real("step_phase_deg", phase_offset(mean_phase(first + hold_cycles - 16), lock_deg));
+
+    // The harness counts periods from the reference rise and the model's assertion from 270 deg
+    // after it, and only while the flag is up, so a slip is the larger of the two counts.
+    slips = cold_slips > dut.cycle_slips ? cold_slips : dut.cycle_slips;
+    figure_int("slips", slips);
+    figure_int("lock_losses", lock_losses);
+    if (slips == 0 && lock_losses == 0) figure_real("supply_step_deg", worst);
+    figure_real("sim_seconds", seconds());
+    figure_int("assert_failures", dut.assert_failures - dut.cycle_slips + dut.core.assert_failures + core.assert_failures);
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "model_tb: +case= is required");
     ref_period = 1e-6 / real_arg("ref_mhz", 0, 250.0);
@@ -411,6 +488,7 @@ module model_tb;
       "coldstart": coldstart();
       "filter_step": filter_step();
       "freq_step": freq_step();
+      "supplystep": supplystep();
       default: $fatal(1, "model_tb: unknown case '%s'", case_name);
     endcase
     $display("model_run_complete");

@@ -33,7 +33,7 @@ module jinrel_core_model #(
   } modes_t;
 
   // parameters
-  real vdd, r1, r2, c, c3, pd_high, pd_low, hold_r, win_hi, win_lo, div_delay;
+  real vdd, r1, r2, c, c3, pd_high, pd_low, hold_r, win_hi, win_lo, div_delay, kvdd;
   real vc_point[MAX_POINTS];
   int  points;
   real f_table[16][MAX_POINTS];
@@ -58,11 +58,17 @@ module jinrel_core_model #(
   int unsigned divider_generation;
   int  assert_failures;
 
+  // supply in force, with the levels and the frequency shift that follow it
+  real supply;
+  real high_level, low_level;
+  real window_high, window_low;
+  real f_shift;
+
   // parameter file
 
   function automatic bit known_name(string name);
     return name inside {"vdd", "r1", "r2", "c", "c3", "pd_high", "pd_low", "hold_r", "win_hi", "win_lo",
-                        "div_delay", "vc_point", "f_osc", "hold_level"};
+                        "div_delay", "kvdd", "vc_point", "f_osc", "hold_level"};
   endfunction
 
   task automatic load_params(string path);
@@ -123,6 +129,7 @@ module jinrel_core_model #(
 
     // scalars
     if (!scalar.exists("div_delay")) scalar["div_delay"] = 0.0;
+    if (!scalar.exists("kvdd")) scalar["kvdd"] = 0.0;
     begin
       string required[10] = '{"vdd", "r1", "r2", "c", "c3", "pd_high", "pd_low", "hold_r", "win_hi", "win_lo"};
       foreach (required[i]) if (!scalar.exists(required[i])) $fatal(1, "params: %s: %s missing", path, required[i]);
@@ -138,6 +145,7 @@ module jinrel_core_model #(
     win_hi = scalar["win_hi"];
     win_lo = scalar["win_lo"];
     div_delay = scalar["div_delay"];
+    kvdd = scalar["kvdd"];
     if (!(vdd > 0.0 && r1 > 0.0 && r2 > 0.0 && c > 0.0 && c3 > 0.0 && hold_r > 0.0))
       $fatal(1, "params: %s: vdd, r1, r2, c, c3 and hold_r must be positive", path);
     if (div_delay < 0.0) $fatal(1, "params: %s: div_delay must not be negative", path);
@@ -179,7 +187,8 @@ module jinrel_core_model #(
   function automatic real frequency(int b, real v);
     int s;
     s = segment(v);
-    return f_table[b][s] + (f_table[b][s + 1] - f_table[b][s]) * (v - vc_point[s]) / (vc_point[s + 1] - vc_point[s]);
+    return f_table[b][s] + (f_table[b][s + 1] - f_table[b][s]) * (v - vc_point[s]) / (vc_point[s + 1] - vc_point[s])
+           + f_shift;
   endfunction
 
   // filter, solved exactly for a constant detector level
@@ -240,7 +249,7 @@ module jinrel_core_model #(
     real slope, offset;
     s = segment(vc_at(m, 0.5 * t));
     slope = (f_table[b][s + 1] - f_table[b][s]) / (vc_point[s + 1] - vc_point[s]);
-    offset = f_table[b][s] - slope * vc_point[s];
+    offset = f_table[b][s] - slope * vc_point[s] + f_shift;
     return offset * t + slope * vc_integral(m, t);
   endfunction
 
@@ -283,8 +292,8 @@ module jinrel_core_model #(
 
   task automatic observe();
     f_osc = running ? frequency(band, vc) : 0.0;
-    vc_hi = vc > win_hi;
-    vc_lo = vc < win_lo;
+    vc_hi = vc > window_high;
+    vc_lo = vc < window_low;
   endtask
 
   task automatic advance();
@@ -420,6 +429,12 @@ module jinrel_core_model #(
     path = PARAM_FILE;
     if (path == "" && !$value$plusargs("params=%s", path)) $fatal(1, "model: no parameter file (+params=FILE)");
     load_params(path);
+    supply = vdd;
+    high_level = pd_high;
+    low_level = pd_low;
+    window_high = win_hi;
+    window_low = win_lo;
+    f_shift = 0.0;
 
     t_now = now_seconds();
     vc = 0.0;
@@ -437,7 +452,7 @@ module jinrel_core_model #(
       select_ratio();
       select_band();
     end
-    u = (clk_ref ^ clk_div) ? pd_high : pd_low;
+    u = (clk_ref ^ clk_div) ? high_level : low_level;
     observe();
     ready = 1'b1;
     reschedule();
@@ -445,7 +460,7 @@ module jinrel_core_model #(
 
   always @(clk_ref or clk_div) if (ready) begin
     advance();
-    u = (clk_ref ^ clk_div) ? pd_high : pd_low;
+    u = (clk_ref ^ clk_div) ? high_level : low_level;
     reschedule();
   end
 
@@ -478,6 +493,22 @@ module jinrel_core_model #(
   task automatic vc_area_now(output real area);
     advance();
     area = vc_area;
+  endtask
+
+  // The detector and the window comparator are ratioed to the rail, so their levels scale
+  // with the supply. The oscillator moves by kvdd at a fixed vc in volts.
+  task automatic set_supply(real v);
+    if (!(v > 0.0)) $fatal(1, "model: supply %g V is not positive", v);
+    advance();
+    supply = v;
+    high_level = pd_high * (v / vdd);
+    low_level = pd_low * (v / vdd);
+    window_high = win_hi * (v / vdd);
+    window_low = win_lo * (v / vdd);
+    f_shift = kvdd * (v - vdd);
+    u = (clk_ref ^ clk_div) ? high_level : low_level;
+    observe();
+    reschedule();
   endtask
 
   task automatic preset_filter(real vc_start, real vcap_start);
@@ -521,7 +552,7 @@ module jinrel_core_model #(
 
       if (pending && t >= t_pending) begin
         pending = 1'b0;
-        x_u = (clk_ref ^ pending_level) ? pd_high : pd_low;
+        x_u = (clk_ref ^ pending_level) ? high_level : low_level;
         if (pending_level) begin
           found++;
           if (found == k) return t;
@@ -566,7 +597,7 @@ module jinrel_core_model #(
     remaining = edges;
     div_level = remaining > ratio;
     clk_div = div_level;
-    u = (clk_ref ^ clk_div) ? pd_high : pd_low;
+    u = (clk_ref ^ clk_div) ? high_level : low_level;
     reschedule();
   endtask
 

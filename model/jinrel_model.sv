@@ -41,6 +41,7 @@ module jinrel_model #(
   );
 
   int assert_failures;
+  int cycle_slips;
   int outside_middle;
 
   function automatic real seconds();
@@ -69,6 +70,7 @@ module jinrel_model #(
     if (locked_at_mark && locked && core.ready) begin
       assert (divided_rises == 1) else begin
         assert_failures++;
+        cycle_slips++;
         $display("assertion cycle_slip failed at %0.3f ns: %0d clk_div rising edges in one reference period while locked",
                  $realtime, divided_rises);
       end
@@ -100,11 +102,11 @@ module jinrel_model #(
     if (locked_before && locked && core.ready) begin
       // lock point from the mean of vc over the period
       mean_vc = (area - area_start) / (now - period_start);
-      assert (window_flagged || (mean_vc > core.win_lo && mean_vc < core.win_hi)) else begin
+      assert (window_flagged || (mean_vc > core.window_low && mean_vc < core.window_high)) else begin
         assert_failures++;
         window_flagged = 1'b1;
         $display("assertion lock_point_outside_window failed at %0.3f ns: vc %.4f V outside %.4f to %.4f V",
-                 $realtime, mean_vc, core.win_lo, core.win_hi);
+                 $realtime, mean_vc, core.window_low, core.window_high);
       end
       assert (middle_flagged || (mean_vc >= 0.4 * core.vdd && mean_vc <= 0.6 * core.vdd)) else begin
         outside_middle++;

@@ -19,9 +19,12 @@ from model import (  # noqa: E402
     loop_figures,
     outside_middle,
     settling_time_constant,
+    supply_slope,
+    supply_steps,
     table_slope,
     threshold,
     worst_lock_time,
+    worst_step,
 )
 
 VDD = 0.7
@@ -169,6 +172,84 @@ def test_bandwidth_span_in_both_orders():
         bandwidth_span({6: 5e6, 8: float("nan")})
     with pytest.raises(BenchError):
         bandwidth_span({})
+
+
+def test_supply_slope_in_both_orders():
+    # f = 2 GHz + 1.5 GHz/V (vdd - 0.7 V), sampled at 0.7 V -1 % and +1 %
+    low, high = (0.693, 2.0e9 - 1.5e9 * 0.007), (0.707, 2.0e9 + 1.5e9 * 0.007)
+    assert supply_slope([low, high]) == pytest.approx(1.5e9, rel=1e-9)
+    assert supply_slope([high, low]) == pytest.approx(1.5e9, rel=1e-9)
+    falling = [(0.693, 2.0e9 + 0.4e9 * 0.007), (0.707, 2.0e9 - 0.4e9 * 0.007)]
+    assert supply_slope(falling) == pytest.approx(-0.4e9, rel=1e-9)
+    assert supply_slope(falling[::-1]) == pytest.approx(-0.4e9, rel=1e-9)
+
+
+def test_supply_slope_rejects_a_missing_or_garbled_run():
+    with pytest.raises(BenchError, match="two runs, got 1"):
+        supply_slope([(0.693, 1.99e9)])
+    with pytest.raises(BenchError, match="not a number"):
+        supply_slope([(0.693, 1.99e9), (0.707, None)])
+    with pytest.raises(BenchError, match="not a number"):
+        supply_slope([(0.693, "1.99 GHz"), (0.707, 2.01e9)])
+    with pytest.raises(BenchError, match="not finite"):
+        supply_slope([(0.693, 1.99e9), (0.707, float("nan"))])
+    with pytest.raises(BenchError, match="share vdd"):
+        supply_slope([(0.7, 1.99e9), (0.7, 2.01e9)])
+
+
+def test_supply_sensitivity_holds_each_lock_point(monkeypatch, tmp_path):
+    # each N at its own band and vc, at 0.99 and 1.01 VDD, with a slope of its own
+    import drift
+
+    slopes = {6: 1.2e9, 8: 1.5e9, 10: -0.3e9}
+    calls = []
+
+    class Supply:
+        def __init__(self, base, name, temp, vdd):
+            self.vdd, self.header, self.netlist, self.parent = vdd, "h", "n", "p"
+
+        def folder(self, name):
+            return tmp_path
+
+    def frequency_at(setup, trip, band, vc, expected_ghz, name):
+        ratio = int(name[1:])
+        calls.append((ratio, band, vc, round(setup.vdd, 6)))
+        return ratio * 250e6 + slopes[ratio] * (setup.vdd - 0.7)
+
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(drift, "EndSetup", Supply)
+    monkeypatch.setattr(drift, "frequency_at", frequency_at)
+    monkeypatch.setattr(model.osc, "trip_point", lambda *args: 0.35)
+    base = type("Base", (), {"vdd": 0.7})()
+    locks = {6: (11, 0.41), 8: (8, 0.352), 10: (6, 0.412)}
+    found = model.supply_sensitivity(base, locks)
+    for ratio, slope in slopes.items():
+        assert found[ratio] == pytest.approx(slope, rel=1e-6)
+    for ratio, (band, vc) in locks.items():
+        assert sorted(vdd for n, b, v, vdd in calls if (n, b, v) == (ratio, band, vc)) == [0.693, 0.707]
+
+
+def test_worst_step_in_both_orders():
+    assert worst_step({6: 12.5, 8: 31.0, 10: 18.2}) == (31.0, 8)
+    assert worst_step({10: 18.2, 8: 31.0, 6: 12.5}) == (31.0, 8)
+    with pytest.raises(BenchError):
+        worst_step({6: 12.5, 8: float("nan")})
+    with pytest.raises(BenchError):
+        worst_step({})
+
+
+def test_supply_steps_keep_a_slip_apart(monkeypatch):
+    def run(executable, params, case, **plusargs):
+        assert case == "supplystep" and plusargs["vdd_step_v"] == pytest.approx(-0.035)
+        assert plusargs["hold_cycles"] * 4e-9 >= 300e-9
+        if plusargs["n"] == 10:
+            return {"slips": 2, "lock_losses": 0}
+        return {"slips": 0, "lock_losses": 0, "supply_step_deg": 10.0 + plusargs["n"]}
+
+    monkeypatch.setattr(model.model_sim, "run", run)
+    steps, slipped = supply_steps("model_tb", {6: "p6.txt", 8: "p8.txt", 10: "p10.txt"})
+    assert steps == {6: 16.0, 8: 18.0}
+    assert slipped == {10: (2, 0)}
 
 
 def test_settling_time_constant_of_two_modes():

@@ -82,6 +82,34 @@ def test_read_params_rejects_garbled_lines(tmp_path):
         model_sim.read_params(tmp_path / "absent.params")
 
 
+def test_params_take_the_supply_slope(tmp_path):
+    params = base_params(kvdd=1.5e9)
+    path = written(tmp_path, params)
+    assert "kvdd 0 0 1500000000.0" in path.read_text()
+    assert model_sim.read_params(path) == params
+    good = path.read_text()
+    for bad, message in (
+        ("kvdd 0 0 2e9\n", "twice"),
+        ("kvdd 0 0 1.5e9 Hz/V\n", "NAME A B VALUE"),
+        ("kvdd 0 0 fast\n", "not a number"),
+        ("kvdd 0 1 1e9\n", "indices 0 0"),
+        ("kvd 0 0 1e9\n", "unknown"),
+    ):
+        path.write_text(good + bad)
+        with pytest.raises(ModelError, match=message):
+            model_sim.read_params(path)
+
+
+def test_garbled_supply_slope_fails_in_model(executable, tmp_path):
+    good = written(tmp_path, base_params(kvdd=1.5e9)).read_text()
+    for bad, message in (("kvdd 0 0 2e9\n", "kvdd given twice"), ("kvdd 0 0 1.5e9 Hz/V\n", "does not parse"),
+                         ("kvdd 0 0 fast\n", "does not parse")):
+        path = tmp_path / "bad.params"
+        path.write_text(good + bad)
+        with pytest.raises(ModelError, match=message):
+            model_sim.run(executable, path, "coldstart", n=8)
+
+
 def test_garbled_params_fail_in_model(executable, tmp_path):
     good = written(tmp_path, base_params(f_osc={8: [1.8e9, 2.0e9, 2.2e9]})).read_text()
     step = dict(vc=0.35, phase_deg=45.0, stop_ns=40, edges_out=tmp_path / "edges.txt")
@@ -235,6 +263,86 @@ def test_coldstart_prints_the_bands_it_tries(executable, tmp_path):
     assert figures["band"] == 6
     assert figures["trial_bands"][:4] == [8, 4, 6, 7]
     assert set(figures["trial_bands"]) == {4, 6, 7, 8}
+
+
+# supply step
+
+SUPPLY_KV = 2.0e9 * 0.77
+SUPPLY_STEP = dict(vdd_step_v=-0.035, settle_cycles=1150, hold_cycles=400)
+
+
+def supply_params(**changes):
+    # every band alike and 2.0 GHz at 0.35 V, so N = 8 locks at 90 deg whatever band the search ends in
+    line = [2.0e9 + SUPPLY_KV * (vc - 0.35) for vc in (0.21, 0.35, 0.49)]
+    return base_params(f_osc={band: line for band in range(16)}, **changes)
+
+
+def stepped_phase(kvdd, step_v=-0.035):
+    # settled phase offset with the supply stepped: vc makes up the oscillator's shift and the
+    # detector's levels (0 to vdd) scale with the supply
+    vc = 0.35 - kvdd * step_v / SUPPLY_KV
+    return 180 * vc / (VDD + step_v) - 90.0
+
+
+def test_zero_supply_slope_changes_nothing(executable, tmp_path):
+    plain = model_sim.run(executable, written(tmp_path, supply_params()), "coldstart", n=8, stop_us=8)
+    zero = model_sim.run(executable, written(tmp_path, supply_params(kvdd=0.0), "zero.params"), "coldstart", n=8,
+                         stop_us=8)
+    assert zero == plain
+    still = model_sim.run(executable, tmp_path / "zero.params", "supplystep", n=8,
+                          **dict(SUPPLY_STEP, vdd_step_v=0.0))
+    assert still["lock_time_us"] == plain["lock_time_us"] and still["band"] == plain["band"]
+    assert still["supply_step_deg"] < 0.05
+    assert still["lock_phase_deg"] == pytest.approx(plain["end_phase_deg"], abs=0.05)
+
+
+def test_supply_step_follows_the_supply_slope(executable, tmp_path):
+    runs = {}
+    for kvdd in (0.0, 0.5e9, 1.0e9):
+        path = written(tmp_path, supply_params(kvdd=kvdd), f"k{kvdd:g}.params")
+        runs[kvdd] = model_sim.run(executable, path, "supplystep", n=8, **SUPPLY_STEP)
+        assert runs[kvdd]["slips"] == 0 and runs[kvdd]["lock_losses"] == 0
+        assert runs[kvdd]["lock_phase_deg"] == pytest.approx(90.0, abs=0.5)
+        assert runs[kvdd]["step_phase_deg"] == pytest.approx(stepped_phase(kvdd), abs=0.3)
+        assert runs[kvdd]["supply_step_deg"] >= abs(runs[kvdd]["step_phase_deg"])
+
+    # a lower supply slows the oscillator, so clk_div falls further behind
+    assert 0 < runs[0.0]["step_phase_deg"] < runs[0.5e9]["step_phase_deg"] < runs[1.0e9]["step_phase_deg"]
+    assert runs[1.0e9]["supply_step_deg"] / runs[0.5e9]["supply_step_deg"] == pytest.approx(2.0, rel=0.25)
+
+    # a negative slope pulls the phase the other way
+    path = written(tmp_path, supply_params(kvdd=-1.0e9), "negative.params")
+    negative = model_sim.run(executable, path, "supplystep", n=8, **SUPPLY_STEP)
+    assert negative["step_phase_deg"] == pytest.approx(stepped_phase(-1.0e9), abs=0.3)
+    assert negative["step_phase_deg"] < 0
+
+
+def test_supply_step_that_drops_the_lock_is_not_measured(executable, tmp_path):
+    path = written(tmp_path, supply_params(kvdd=3.0e9))
+    figures = model_sim.run(executable, path, "supplystep", n=8, **SUPPLY_STEP)
+    assert figures["slips"] > 0
+    assert "supply_step_deg" not in figures
+
+
+def test_supply_step_needs_whole_holds(executable, tmp_path):
+    path = written(tmp_path, supply_params())
+    with pytest.raises(ModelError, match="less than 300 ns"):
+        model_sim.run(executable, path, "supplystep", n=8, **dict(SUPPLY_STEP, hold_cycles=50))
+    with pytest.raises(ModelError, match="required"):
+        model_sim.run(executable, path, "supplystep", n=8, settle_cycles=1150, hold_cycles=400)
+
+
+def test_supplystep_output_withholds_the_figure_after_a_slip():
+    text = ("locked = 1\nlock_time_us = 3.3\nband = 8\nlock_phase_deg = 90\nstep_phase_deg = 11\n"
+            "slips = 0\nlock_losses = 0\nsupply_step_deg = 30\nsim_seconds = 6e-06\nassert_failures = 0\n"
+            "model_run_complete\n")
+    assert model_sim.parse_output(text, "supplystep")["supply_step_deg"] == 30
+    with pytest.raises(ModelError, match="is given with 1 slips"):
+        model_sim.parse_output(text.replace("slips = 0", "slips = 1"), "supplystep")
+    with pytest.raises(ModelError, match="is missing"):
+        model_sim.parse_output(text.replace("supply_step_deg = 30\n", ""), "supplystep")
+    slipped = text.replace("slips = 0", "slips = 1").replace("supply_step_deg = 30\n", "")
+    assert model_sim.parse_output(slipped, "supplystep")["slips"] == 1
 
 
 def test_divider_range_assertion(executable, tmp_path):
