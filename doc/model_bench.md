@@ -45,6 +45,28 @@ A run that slips a cycle or drops the lock flag prints no excursion. The harness
 |---|---|---|
 | supply_step | model.supply_step_deg | at most 45° |
 
+The figures below come from `signoff sim signoff/jinrel.toml model --corner C --out build/model_C` on commit b35ce3f. kvdd is from the schematic and the excursions from the model with it.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| kvdd_n6_ghz_per_v | −0.0450 | 0.0808 | −0.2380 |
+| kvdd_n8_ghz_per_v | 0.0352 | 0.2108 | −0.1754 |
+| kvdd_n10_ghz_per_v | 0.1444 | 0.3762 | −0.1463 |
+| supply_step_n6_deg | 5.51 | 12.45 | 10.66 |
+| supply_step_n8_deg | 6.96 | 16.48 | 6.33 |
+| supply_step_n10_deg | 10.46 | 21.52 | 5.28 |
+| supply_step_deg | 10.46 | 21.52 | 10.66 |
+
+No run slipped or dropped the flag. With kvdd this small, most of the excursion comes from the detector's levels, which fall by 5 % with the supply and move the lock phase by about 5° at an unchanged vc. Every other figure of the bench is the same as on commit f12c7e5, which has no supply step.
+
+| CPU time (s) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| cpu_s on f12c7e5 | 414.4 | 354.1 | 320.4 |
+| cpu_s on b35ce3f | 453.3 | 425.5 | 392.2 |
+| kvdd runs and supply steps on b35ce3f | 56.6 | 55.6 | 61.6 |
+
+The supply step adds two comparator sweeps, six 16-cycle oscillator runs and three model runs. The rest of the difference (−18 to +16 s) is the spread of the block measurements and the jitter estimate between runs, which were taken while other simulations shared the machine. The tt run on f12c7e5 built the model from the supply-aware sources, which give the same cold starts.
+
 ## Figures
 
 | Figure | Meaning |
