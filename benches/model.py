@@ -31,7 +31,6 @@ SETTLE_FIT = (0.3, 0.03)
 SETTLE_RUNS_TAU = 10
 
 REF_HZ = 250e6
-KVDD_STEP = 0.01
 SUPPLY_STEP_V = -0.035
 # the cold starts settle for about 4.6 us after the flag before their end phase is taken
 SUPPLY_SETTLE_CYCLES = 1150
@@ -144,7 +143,7 @@ def worst_lock_time(runs):
 
 
 def supply_slope(points):
-    # central difference over two runs given as (vdd, f) pairs in either order
+    # slope between two runs given as (vdd, f) pairs in either order
     if len(points) != 2:
         raise BenchError(f"a supply slope needs two runs, got {len(points)}")
     pairs = []
@@ -543,7 +542,8 @@ def supply_sensitivity(setup, locks):
     except ValueError:
         raise BenchError(f"SIGNOFF_TEMP is not a number: {os.environ['SIGNOFF_TEMP']!r}") from None
     runs = {ratio: [] for ratio in locks}
-    for name, scale in (("vdd_low", 1 - KVDD_STEP), ("vdd_high", 1 + KVDD_STEP)):
+    # the secant over the step itself, because the slope steepens toward the low supply
+    for name, scale in (("vdd_low", 1 + SUPPLY_STEP_V / setup.vdd), ("vdd_nominal", 1.0)):
         # drift raises its own import's BenchError when this file runs as the script
         try:
             supply = drift.EndSetup(setup, f"kvdd_{name}", temp, setup.vdd * scale)

@@ -198,7 +198,7 @@ def test_supply_slope_rejects_a_missing_or_garbled_run():
 
 
 def test_supply_sensitivity_holds_each_lock_point(monkeypatch, tmp_path):
-    # each N at its own band and vc, at 0.99 and 1.01 VDD, with a slope of its own
+    # each N at its own band and vc, at VDD - 35 mV and VDD, with a slope of its own
     import drift
 
     slopes = {6: 1.2e9, 8: 1.5e9, 10: -0.3e9}
@@ -226,7 +226,7 @@ def test_supply_sensitivity_holds_each_lock_point(monkeypatch, tmp_path):
     for ratio, slope in slopes.items():
         assert found[ratio] == pytest.approx(slope, rel=1e-6)
     for ratio, (band, vc) in locks.items():
-        assert sorted(vdd for n, b, v, vdd in calls if (n, b, v) == (ratio, band, vc)) == [0.693, 0.707]
+        assert sorted(vdd for n, b, v, vdd in calls if (n, b, v) == (ratio, band, vc)) == [0.665, 0.7]
 
 
 def test_worst_step_in_both_orders():

@@ -35,7 +35,7 @@ The loop is taken at the lock point that the controller reaches for each N, neve
 
 The model takes the supply as a piecewise-constant input (the task set_supply of jinrel_core_model), which starts at the measured vdd. When the supply moves to v, pd_high, pd_low, win_hi and win_lo are scaled by v/vdd, because the XOR swings rail to rail and the window comparator's thresholds are ratioed to the rail. The oscillator runs at f_osc(band, vc) + kvdd·(v − vdd) at the same vc in volts. kvdd is the parameter-file entry `kvdd 0 0 VALUE` in Hz/V, and a file without it gives kvdd = 0, so the model then behaves exactly as before the supply was added.
 
-kvdd is measured for each N at its lock point (band and vc_lock). The osc testbench's deck runs that band for 16 cycles with vc held in volts, once with the corner's header at VDD·0.99 and once at VDD·1.01, as the drift bench measures its pushing (`drift.EndSetup` and `drift.frequency_at`). kvdd is the central difference of the two frequencies, and each N gets its own parameter file, $SIGNOFF_DIR/model_params_nN.txt.
+kvdd is measured for each N at its lock point (band and vc_lock). The osc testbench's deck runs that band for 16 cycles with vc held in volts, once with the corner's header at VDD − 35 mV and once at VDD, with the drift bench's functions (`drift.EndSetup` and `drift.frequency_at`). kvdd is the secant between the two frequencies, the slope over the step itself, and each N gets its own parameter file, $SIGNOFF_DIR/model_params_nN.txt.
 
 The harness case supplystep starts cold at N and waits 1150 reference cycles after the lock flag, which is about the settling that the 8 µs cold starts allow before their end phase. The lock phase is the mean phase of clk_div over the last 16 of those cycles. The supply then steps by −35 mV on a reference rising edge, is held for 150 reference cycles (600 ns) and returns for another 150. supply_step_nN_deg is the largest |phase − lock phase| over both holds, and supply_step_deg the largest over N = 6, 8 and 10.
 
@@ -189,7 +189,7 @@ tests/test_model_bench.py checks the bench's own measurement code with known ans
 | test_load_sweep_rejects_garbled_files | a wrong header, a non-number, a short row, a NaN and a falling sweep raise |
 | test_supply_slope_in_both_orders | 1.5 and −0.4 GHz/V from runs at 0.693 and 0.707 V, given in either order |
 | test_supply_slope_rejects_a_missing_or_garbled_run | one run, a missing or non-numeric frequency, a NaN and two runs at one supply raise |
-| test_supply_sensitivity_holds_each_lock_point | each N runs its own band and vc at 0.99 and 1.01·VDD and gets its own slope |
+| test_supply_sensitivity_holds_each_lock_point | each N runs its own band and vc at VDD − 35 mV and VDD and gets its own slope |
 | test_worst_step_in_both_orders, test_supply_steps_keep_a_slip_apart | the largest excursion and its N, and a run that slipped is kept out of it |
 
 tests/test_model_sim.py checks the supply in the model. A parameter file with kvdd reads back, and a duplicated or garbled kvdd line fails in the reader and in the model. kvdd = 0 gives the same cold start as a file without it, and a step of 0 V moves the phase by under 0.05°. With every band at 2.0 GHz + 1.54 GHz/V·(vc − 0.35 V) and N = 8, the settled phase under the step must lie within 0.3° of 180°·(0.35 V − kvdd·dv/Kv)/(vdd + dv) − 90° for kvdd = 0, 0.5, 1 and −1 GHz/V, the excursion must grow by 2 ± 0.5 times from 0.5 to 1 GHz/V, and at 3 GHz/V the run slips and prints no excursion.
