@@ -30,13 +30,17 @@ drift:
 # corner with its temperature, supply or passives moved
 DRIFT_CROSSINGS := ss_cold:ss_hot:temp=-40 ff_hot:ff_cold:temp=125,vdd=0.665 \
   ss_hot_rc_low:ss_hot:res_scale=0.8,cap_scale=0.8 ff_cold_rc_high:ff_cold:res_scale=1.2,cap_scale=1.2
+# every crossing runs, and a missed row at any of them fails the target at the end
 drift-crossings:
+	status=0; \
 	for crossing in $(DRIFT_CROSSINGS); do \
 	  name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; moves=$${rest#*:}; \
 	  set -- $$(echo $$moves | tr ',' ' ' | sed 's/[^ ]*/--at &/g'); \
-	  signoff sim $(CONFIG) drift --corner $$corner "$$@" --out build/drift_$$name && \
-	  git rev-parse --short HEAD > build/drift_$$name/commit || exit 1; \
-	done
+	  git rev-parse --short HEAD > build/drift_$$name.commit; \
+	  signoff sim $(CONFIG) drift --corner $$corner "$$@" --out build/drift_$$name || status=1; \
+	  mv build/drift_$$name.commit build/drift_$$name/commit || status=1; \
+	done; \
+	exit $$status
 
 # the drift fault on a patched copy at tt, which CI's budget does not hold
 FAULT_COPY := build/fault_drift/copy
