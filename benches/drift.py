@@ -254,12 +254,12 @@ class End:
         return int(figure(self.runs[ratio], "band", what)), figure(self.runs[ratio], "vc_lock", what)
 
 
-def frequency_at(setup, trip, band, vc, expected_ghz, name):
+def frequency_at(setup, trip, band, vc, expected_ghz, name, logic=None):
     folder = setup.folder(f"push/{name}")
     stop_ns = PUSH_CYCLES / (osc.GUESS_MARGIN * expected_ghz)
     step_ps = min(osc.MAX_STEP_PS, max(osc.MIN_STEP_PS, 1e3 / expected_ghz / osc.STEPS_PER_CYCLE))
     text = osc.oscillator_deck(str(setup.header), str(setup.netlist), str(setup.parent), setup.vdd, band, vc,
-                               stop_ns, step_ps)
+                               stop_ns, step_ps, logic)
     found = osc.measure(osc.run_deck(str(folder), "run", text, str(folder / "run.dat")), setup.vdd, trip)
     if not found:
         raise BenchError(f"no settled oscillation for the pushing run {name} (see {folder})")

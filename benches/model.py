@@ -36,6 +36,7 @@ SUPPLY_STEP_V = -0.035
 SUPPLY_SETTLE_CYCLES = 1150
 SUPPLY_HOLD_CYCLES = 150
 SUPPLY_STOP_US = 6
+SUPPLY_CASES = ("tied", "held")
 
 
 class BenchError(RuntimeError):
@@ -164,9 +165,9 @@ def supply_slope(points):
 def worst_step(steps):
     if not steps:
         raise BenchError("no supply step ran")
-    for ratio, value in steps.items():
+    for key, value in steps.items():
         if not (math.isfinite(value) and value >= 0):
-            raise BenchError(f"supply step at N = {ratio}: excursion {value} is not a size")
+            raise BenchError(f"supply step {key}: excursion {value} is not a size")
     worst = max(steps, key=steps.get)
     return steps[worst], worst
 
@@ -541,20 +542,27 @@ def supply_sensitivity(setup, locks):
         temp = float(environment("SIGNOFF_TEMP"))
     except ValueError:
         raise BenchError(f"SIGNOFF_TEMP is not a number: {os.environ['SIGNOFF_TEMP']!r}") from None
-    runs = {ratio: [] for ratio in locks}
-    # the secant over the step itself, because the slope steepens toward the low supply
-    for name, scale in (("vdd_low", 1 + SUPPLY_STEP_V / setup.vdd), ("vdd_nominal", 1.0)):
+
+    # The slope is the secant over the step itself, because it steepens toward the low
+    # supply. The controller's lines either follow the core's supply (tied) or stay at the
+    # nominal level (held), which changes the band switches' drive.
+    runs = {case: {ratio: [] for ratio in locks} for case in SUPPLY_CASES}
+    for name, scale, logic, cases in (("vdd_nominal", 1.0, None, SUPPLY_CASES),
+                                      ("vdd_low", 1 + SUPPLY_STEP_V / setup.vdd, None, ("tied",)),
+                                      ("vdd_low_held", 1 + SUPPLY_STEP_V / setup.vdd, setup.vdd, ("held",))):
         # drift raises its own import's BenchError when this file runs as the script
         try:
             supply = drift.EndSetup(setup, f"kvdd_{name}", temp, setup.vdd * scale)
             trip = osc.trip_point(str(supply.folder("osc")), str(supply.header), str(supply.netlist),
                                   str(supply.parent), supply.vdd)
             for ratio, (band, vc) in locks.items():
-                found = drift.frequency_at(supply, trip, band, vc, ratio * REF_HZ / 1e9, f"n{ratio}")
-                runs[ratio].append((supply.vdd, found))
+                found = drift.frequency_at(supply, trip, band, vc, ratio * REF_HZ / 1e9, f"n{ratio}", logic)
+                for case in cases:
+                    runs[case][ratio].append((supply.vdd, found))
         except drift.BenchError as error:
             raise BenchError(str(error)) from None
-    return {ratio: supply_slope(points) for ratio, points in runs.items()}
+    return {case: {ratio: supply_slope(points) for ratio, points in by_ratio.items()}
+            for case, by_ratio in runs.items()}
 
 
 def supply_steps(executable, params_paths):
@@ -644,22 +652,26 @@ def main():
     # supply step at each lock point, with the oscillator's supply slope from transistors
     locks = {ratio: (loop["band"], loop["vc"]) for ratio, loop in loops.items()}
     kvdd = supply_sensitivity(setup, locks)
-    params_paths = {}
-    for ratio in RATIOS:
-        print(f"kvdd_n{ratio}_ghz_per_v = {kvdd[ratio] / 1e9:.4f}")
-        params = model_params(setup, blocks, loop_filter, hold_r)
-        params["kvdd"] = kvdd[ratio]
-        params_paths[ratio] = setup.work / f"model_params_n{ratio}.txt"
-        try:
-            model_sim.write_params(str(params_paths[ratio]), params)
-        except model_sim.ModelError as error:
-            raise BenchError(str(error)) from None
-    steps, slipped = supply_steps(executable, params_paths)
-    for ratio, value in steps.items():
-        print(f"supply_step_n{ratio}_deg = {value:.2f}")
-    for ratio, (slips, losses) in slipped.items():
-        print(f"supply_step_n{ratio}_slips = {slips}")
-        print(f"supply_step_n{ratio}_lock_losses = {losses}")
+    steps, slipped = {}, {}
+    for case in SUPPLY_CASES:
+        params_paths = {}
+        for ratio in RATIOS:
+            print(f"kvdd_{case}_n{ratio}_ghz_per_v = {kvdd[case][ratio] / 1e9:.4f}")
+            params = model_params(setup, blocks, loop_filter, hold_r)
+            params["kvdd"] = kvdd[case][ratio]
+            params_paths[ratio] = setup.work / f"model_params_{case}_n{ratio}.txt"
+            try:
+                model_sim.write_params(str(params_paths[ratio]), params)
+            except model_sim.ModelError as error:
+                raise BenchError(str(error)) from None
+        case_steps, case_slipped = supply_steps(executable, params_paths)
+        for ratio, value in case_steps.items():
+            print(f"supply_step_{case}_n{ratio}_deg = {value:.2f}")
+            steps[(case, ratio)] = value
+        for ratio, (slips, losses) in case_slipped.items():
+            print(f"supply_step_{case}_n{ratio}_slips = {slips}")
+            print(f"supply_step_{case}_n{ratio}_lock_losses = {losses}")
+            slipped[(case, ratio)] = (slips, losses)
     if slipped:
         print("model: the supply step slipped or dropped the lock flag, so supply_step_deg is not printed",
               file=sys.stderr)

@@ -105,16 +105,20 @@ echo osc_run_complete
     return vin[below - 1] + share * (vin[below] - vin[below - 1])
 
 
-def oscillator_deck(header, netlist, parent, vdd, band, vc, stop_ns, step_ps):
-    codes = "\n".join(f"vt{k} t{k} 0 {vdd if k <= band else 0}" for k in range(1, 16))
+def oscillator_deck(header, netlist, parent, vdd, band, vc, stop_ns, step_ps, logic=None):
+    # logic sets the high level of en, s0 and the band lines apart from the supply, as a
+    # controller on a rail of its own would drive them
+    high = vdd if logic is None else logic
+    codes = "\n".join(f"vt{k} t{k} 0 {high if k <= band else 0}" for k in range(1, 16))
     lines = " ".join(f"t{k}" for k in range(1, 16))
+    control = "{vdd}" if logic is None else f"{logic}"
     return head(header, netlist, parent, f"osc bench: band {band}, vc {vc:.4f} V") + f"""
 * clk_buf and div345 run from vaux, so that i(vdd) is the oscillator side alone
 vdd vdd 0 {{vdd}}
 vaux aux 0 {{vdd}}
-ven en 0 {{vdd}}
+ven en 0 {control}
 vvc vc 0 {vc}
-vs0 s0 0 {{vdd}}
+vs0 s0 0 {control}
 vs1 s1 0 0
 {codes}
 

@@ -198,10 +198,11 @@ def test_supply_slope_rejects_a_missing_or_garbled_run():
 
 
 def test_supply_sensitivity_holds_each_lock_point(monkeypatch, tmp_path):
-    # each N at its own band and vc, at VDD - 35 mV and VDD, with a slope of its own
+    # each N at its own band and vc, at VDD - 35 mV and VDD, with the lines tied or held
     import drift
 
     slopes = {6: 1.2e9, 8: 1.5e9, 10: -0.3e9}
+    held_extra = 0.4e9
     calls = []
 
     class Supply:
@@ -211,10 +212,11 @@ def test_supply_sensitivity_holds_each_lock_point(monkeypatch, tmp_path):
         def folder(self, name):
             return tmp_path
 
-    def frequency_at(setup, trip, band, vc, expected_ghz, name):
+    def frequency_at(setup, trip, band, vc, expected_ghz, name, logic=None):
         ratio = int(name[1:])
-        calls.append((ratio, band, vc, round(setup.vdd, 6)))
-        return ratio * 250e6 + slopes[ratio] * (setup.vdd - 0.7)
+        calls.append((ratio, band, vc, round(setup.vdd, 6), logic))
+        slope = slopes[ratio] + (held_extra if logic is not None else 0.0)
+        return ratio * 250e6 + slope * (setup.vdd - 0.7)
 
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setattr(drift, "EndSetup", Supply)
@@ -224,9 +226,12 @@ def test_supply_sensitivity_holds_each_lock_point(monkeypatch, tmp_path):
     locks = {6: (11, 0.41), 8: (8, 0.352), 10: (6, 0.412)}
     found = model.supply_sensitivity(base, locks)
     for ratio, slope in slopes.items():
-        assert found[ratio] == pytest.approx(slope, rel=1e-6)
+        assert found["tied"][ratio] == pytest.approx(slope, rel=1e-6)
+        assert found["held"][ratio] == pytest.approx(slope + held_extra, rel=1e-6)
     for ratio, (band, vc) in locks.items():
-        assert sorted(vdd for n, b, v, vdd in calls if (n, b, v) == (ratio, band, vc)) == [0.665, 0.7]
+        runs = sorted((vdd, logic is not None) for n, b, v, vdd, logic in calls if (n, b, v) == (ratio, band, vc))
+        assert runs == [(0.665, False), (0.665, True), (0.7, False)]
+    assert all(logic in (None, 0.7) for *_, logic in calls)
 
 
 def test_worst_step_in_both_orders():

@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from measure import MeasureError  # noqa: E402
+import osc  # noqa: E402
 from osc import least_overlap_pct, measure, predict  # noqa: E402
 
 VDD = 0.7
@@ -102,3 +103,12 @@ def test_prediction_follows_the_ratio_of_the_last_two_bands():
     assert predict([4.0, 3.6]) == pytest.approx(3.24)
     assert predict([4.48]) == pytest.approx(4.0)
     assert predict([]) is None
+
+
+def test_oscillator_deck_holds_the_control_lines_apart_from_the_supply():
+    tied = osc.oscillator_deck("h.spice", "n.spice", "p.sp", 0.665, 3, 0.33, 3.0, 2.0)
+    held = osc.oscillator_deck("h.spice", "n.spice", "p.sp", 0.665, 3, 0.33, 3.0, 2.0, logic=0.7)
+    assert "vt3 t3 0 0.665" in tied and "vt4 t4 0 0" in tied and "ven en 0 {vdd}" in tied
+    assert "vt3 t3 0 0.7" in held and "vt4 t4 0 0" in held
+    assert "ven en 0 0.7" in held and "vs0 s0 0 0.7" in held
+    assert "vdd vdd 0 {vdd}" in held and "vaux aux 0 {vdd}" in held
