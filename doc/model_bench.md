@@ -35,37 +35,38 @@ The loop is taken at the lock point that the controller reaches for each N, neve
 
 The model takes the supply as a piecewise-constant input (the task set_supply of jinrel_core_model), which starts at the measured vdd. When the supply moves to v, pd_high, pd_low, win_hi and win_lo are scaled by v/vdd, because the XOR swings rail to rail and the window comparator's thresholds are ratioed to the rail. The oscillator runs at f_osc(band, vc) + kvdd·(v − vdd) at the same vc in volts. kvdd is the parameter-file entry `kvdd 0 0 VALUE` in Hz/V, and a file without it gives kvdd = 0, so the model then behaves exactly as before the supply was added.
 
-kvdd is measured for each N at its lock point (band and vc_lock). The osc testbench's deck runs that band for 16 cycles with vc held in volts, once with the corner's header at VDD − 35 mV and once at VDD, with the drift bench's functions (`drift.EndSetup` and `drift.frequency_at`). kvdd is the secant between the two frequencies, the slope over the step itself, and each N gets its own parameter file, $SIGNOFF_DIR/model_params_nN.txt.
+kvdd is measured for each N at its lock point (band and vc_lock). The osc testbench's deck runs that band for 16 cycles with vc held in volts, with the drift bench's functions (`drift.EndSetup` and `drift.frequency_at`), at VDD and at VDD − 35 mV. kvdd is the secant between the two frequencies, the slope over the step itself. Two cases are taken, because the controller's lines (en, s0 and the band lines) may come from a rail of their own. In the tied case they follow the core's supply. In the held case they stay at the nominal VDD while the core steps, as in the transistor supply-step bench, and the band switches then gain gate drive on the low supply, which lowers the frequency further. Each case and N gets its own parameter file, $SIGNOFF_DIR/model_params_CASE_nN.txt.
 
-The harness case supplystep starts cold at N and waits 1150 reference cycles after the lock flag, which is about the settling that the 8 µs cold starts allow before their end phase. The lock phase is the mean phase of clk_div over the last 16 of those cycles. The supply then steps by −35 mV on a reference rising edge, is held for 150 reference cycles (600 ns) and returns for another 150. supply_step_nN_deg is the largest |phase − lock phase| over both holds, and supply_step_deg the largest over N = 6, 8 and 10.
+The harness case supplystep starts cold at N and waits 1150 reference cycles after the lock flag, which is about the settling that the 8 µs cold starts allow before their end phase. The lock phase is the mean phase of clk_div over the last 16 of those cycles. The supply then steps by −35 mV on a reference rising edge, is held for 150 reference cycles (600 ns) and returns for another 150. supply_step_CASE_nN_deg is the largest |phase − lock phase| over both holds, and supply_step_deg the largest over both cases and N = 6, 8 and 10.
 
-A run that slips a cycle or drops the lock flag prints no excursion. The harness counts clk_div rising edges per reference period from the reference rise, the model's cycle_slip assertion counts them from 270° after it while the flag is up, and the larger count is taken. The bench then prints supply_step_nN_slips and supply_step_nN_lock_losses for that N and leaves supply_step_deg out, so the row fails as not measured.
+A run that slips a cycle or drops the lock flag prints no excursion. The harness counts clk_div rising edges per reference period from the reference rise, the model's cycle_slip assertion counts them from 270° after it while the flag is up, and the larger count is taken. The bench then prints supply_step_CASE_nN_slips and supply_step_CASE_nN_lock_losses for that case and N and leaves supply_step_deg out, so the row fails as not measured.
 
 | Row | Figure | Limit |
 |---|---|---|
 | supply_step | model.supply_step_deg | at most 45° |
 
-The figures below come from `signoff sim signoff/jinrel.toml model --corner C --out build/model_C` on commit b35ce3f. kvdd is from the schematic and the excursions from the model with it.
+### Results at ss_hot and the transistor check
 
-| Figure | tt | ss_hot | ff_cold |
+ss_hot has the lowest loop gain of the three corners. `signoff sim signoff/jinrel.toml model --corner ss_hot --out build/model2_ss_hot` on commit b00ca34 gave the figures below (kvdd from the schematic, excursions from the model with it).
+
+| Figure | N = 6 | N = 8 | N = 10 |
 |---|---|---|---|
-| kvdd_n6_ghz_per_v | −0.0450 | 0.0808 | −0.2380 |
-| kvdd_n8_ghz_per_v | 0.0352 | 0.2108 | −0.1754 |
-| kvdd_n10_ghz_per_v | 0.1444 | 0.3762 | −0.1463 |
-| supply_step_n6_deg | 5.51 | 12.45 | 10.66 |
-| supply_step_n8_deg | 6.96 | 16.48 | 6.33 |
-| supply_step_n10_deg | 10.46 | 21.52 | 5.28 |
-| supply_step_deg | 10.46 | 21.52 | 10.66 |
+| kvdd, tied (GHz/V) | 0.1398 | 0.2647 | 0.4655 |
+| supply step, tied | 16.46° | 19.20° | 25.26° |
+| kvdd, held (GHz/V) | 0.2802 | 0.4810 | 0.7517 |
+| supply step, held | 26.13° | 30.21° | 37.32° |
 
-No run slipped or dropped the flag. With kvdd this small, most of the excursion comes from the detector's levels, which fall by 5 % with the supply and move the lock phase by about 5° at an unchanged vc. Every other figure of the bench is the same as on commit f12c7e5, which has no supply step.
+No run slipped or dropped the flag, and supply_step_deg was 37.32°. The transistor supply-step bench at the same corner and N = 8, with the controller's lines held on the bench rail (`make supply-step` on commit da4d9e0, loop reference), gave 31.56°. The model's held case at N = 8 is 4.3 % below it, inside the 20 % that the check allows. At an unchanged vc the detector's levels alone, which fall by 5 % with the supply, move the lock phase by about 5°.
+
+The first version of the bench took kvdd as the central difference at VDD·0.99 and VDD·1.01 with the lines tied (commit b35ce3f). It gave 16.48° at ss_hot and N = 8, 48 % below the transistors, for two reasons. The slope steepens toward the low supply, so the secant over the step is 26 % above the slope at VDD at this lock point. The transistor bench holds the controller's lines at VDD, and a deck of the osc bench at VDD − 35 mV ran 7.6 MHz slower with its band lines at VDD than with them on its own supply (1.9842 against 1.9918 GHz, band 5 at 0.3388 V, scratch copies of the model bench's own deck).
 
 | CPU time (s) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| cpu_s on f12c7e5 | 414.4 | 354.1 | 320.4 |
+| cpu_s on f12c7e5, before the supply step | 414.4 | 354.1 | 320.4 |
 | cpu_s on b35ce3f | 453.3 | 425.5 | 392.2 |
-| kvdd runs and supply steps on b35ce3f | 56.6 | 55.6 | 61.6 |
+| cpu_s on b00ca34 | | 386.2 | |
 
-The supply step adds two comparator sweeps, six 16-cycle oscillator runs and three model runs. The rest of the difference (−18 to +16 s) is the spread of the block measurements and the jitter estimate between runs, which were taken while other simulations shared the machine. The tt run on f12c7e5 built the model from the supply-aware sources, which give the same cold starts.
+The supply step adds three comparator sweeps, nine 16-cycle oscillator runs and six model runs, about 70 s at ss_hot on b00ca34 (from the cold starts' end at 159.9 s to the supply steps' end at 230.9 s of CPU). The runs were taken while other simulations shared the machine, which spreads the block measurements and the jitter estimate by some tens of seconds from run to run.
 
 ## Figures
 
@@ -76,9 +77,9 @@ The supply step adds two comparator sweeps, six 16-cycle oscillator runs and thr
 | rj_ps | random-jitter estimate, 1 to 100 MHz (row figure) |
 | lock_time_us | worst cold start to the lock flag (row figure) |
 | supply_step_deg | largest phase excursion of a supply step over N (row figure) |
-| supply_step_nN_deg | phase excursion of the supply step at N |
-| supply_step_nN_slips, supply_step_nN_lock_losses | slips and lock losses of a supply step that slipped, printed instead of its excursion |
-| kvdd_nN_ghz_per_v | oscillator's supply sensitivity at the lock point of N, vc held |
+| supply_step_CASE_nN_deg | phase excursion of the supply step at N, CASE tied or held |
+| supply_step_CASE_nN_slips, supply_step_CASE_nN_lock_losses | slips and lock losses of a supply step that slipped, printed instead of its excursion |
+| kvdd_CASE_nN_ghz_per_v | oscillator's supply sensitivity over the step at the lock point of N, vc held |
 | band_nN, level_nN, lock_phase_nN_deg, settled_phase_nN_deg, vc_lock_nN_v | lock point of N without a forced phase |
 | kv_nN_mhz_per_v, bw_nN_mhz, peaking_nN_db | loop of N at that lock point |
 | lock_outside_middle, flag_phase_outside_middle | lock points outside 72° to 108°, settled and after the flag |
