@@ -87,6 +87,22 @@ Both rows are held at every corner. The bench also runs at the four crossings wi
 
 The lock point hardly moves in volts. At tt the 2.0 GHz calibration locks at 0.3461 V at −40 °C, 0.665 V and at 0.3418 V at 125 °C, 0.735 V. As a share of the supply it moves by the supply's own 10 % (0.520 to 0.465·VDD), well inside the window. The least margin at every corner is a 1.5 GHz case, whose calibration lands furthest from mid-window (0.59·VDD at tt). Before the compensation the same bench gave −0.2531, −0.2455 and −0.2597·VDD (bounds at a rail, because the calibrated band could not reach its frequency at any vc) and pushing ratios of 0.8105, 0.8837 and 0.7005 (commits 58a0b54 and 730eae3).
 
+### Crossings
+
+`make drift-crossings` runs the bench at the four crossings as a corner with its temperature, supply or passives moved (ss_cold is ss_hot at −40 °C, ff_hot is ff_cold at 125 °C and 0.665 V, and the rc crossings move R and C). ss_cold and ff_hot share their dies with ss_hot and ff_cold, so their tracking figures are those of those corners, and only the pushing point differs. The runs below were made one after another while other simulations shared the machine, with the drift bench and circuits of commit 44ec162 (schematic and model). The band 8 changes are at fixed vc in volts.
+
+| Figure | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|
+| tracking_margin (VDD) | 0.1597 | 0.1050 | −0.0333 (missed) | 0.1139 |
+| least case | hot_high to cold_low, N = 6 | cold_high to hot_low, N = 6 | cold_high to hot_low, N = 8 | hot_high to cold_low, N = 10 |
+| band 8 change, cold_low to hot_high | +0.35 % | +0.53 % | +0.02 % | +0.16 % |
+| band 8 change, cold_high to hot_low | −0.39 % | −0.44 % | −3.76 % | +1.06 % |
+| push_band, push_vc_v | 5, 0.3430 V | 12, 0.3905 V | 11, 0.3563 V | 6, 0.4151 V |
+| pushing_rel | 0.2328 | 0.0180 | 0.2545 (missed) | −0.1005 |
+| CPU time (s, cpu_s) | 368.2 | 370.1 | 380.4 | 435.0 |
+
+At ss_hot_rc_low the transistors are slow and the resistors fast, and the Vgs/R sink, whose current is a Vgs over Rc, no longer cancels the follower's temperature and supply terms. From −40 °C, 0.735 V to 125 °C, 0.665 V band 8 slows by 3.76 % at fixed vc. The cold start at −40 °C, 0.735 V places the 2.0 GHz lock in band 12 at 0.5875·VDD, and at 125 °C, 0.665 V the same band needs 0.8093·VDD, above the window's 0.776·VDD. Both rows are missed there and stand in signoff/pending (drift_crossings).
+
 The uncompensated converter is the planted fault tests/faults/converter_uncompensated.patch. `make fault-drift` applies it to a copy and runs the bench at tt. On commit f12c7e5 it gave tracking_margin = −0.2531 (a bound at a rail) and pushing_rel = 0.9351, against at least 0.03 and at most 0.25. CI does not run it (signoff/pending, fault_drift).
 
 The bench takes 6.6 to 9.0 CPU minutes a corner. The oscillator runs take most of it: 8 or 9 bands are selected at each end, so each end needs 24 to 27 runs of about 3 CPU seconds. At tt the corner is no end, so its own table and cold start add one more set.
