@@ -143,6 +143,9 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make plots` | runs the osc, loop and model benches behind the datasheet's plots and writes doc/plots/ with runs.md; FLOW_RUN=FOLDER adds the controller's layout from a flow run |
 | `make results RUN="..."` | writes the results tables of this file and the datasheet from build/signoff of a whole run, naming it RUN |
 | `make flow` | runs the controller through the stock OpenROAD flow and times the routed layout |
+| `make drift` | runs the drift bench at tt: the model's cold start at the four ends of temperature and supply on the corner's die, and supply pushing |
+| `make drift-crossings` | runs the drift bench at the four crossings, into build/drift_CROSSING (outside CI) |
+| `make fault-drift` | runs the drift bench at tt on a copy with the uncompensated converter, into build/fault_drift (outside CI) |
 | `make signoff` | runs `signoff run` on signoff/jinrel.toml and on signoff/crossings.toml, every bench at every corner |
 | `make supply-step` | steps the core supply by −35 mV and back in lock at ss_hot on transistors, into build/supply_step_ss_hot (a design run outside CI) |
 | `python3 benches/model_sim.py PARAMS coldstart n=8` | builds the model and runs one cold start from a parameter file (tests/cases holds three) |
