@@ -110,15 +110,15 @@ The crossings, signoff/crossings.toml:
 
 The loop rows run at N = 8 and 2.0 GHz from a 45° phase error, with vc and vcap preset at the interpolated 2.0 GHz level of the band that the bench's own sweep picks. The agreement rows compare the settling time and overshoot of that phase step, and of a 2 % reference frequency step from lock, on transistors with the model run from the same state. Bandwidth, peaking and lock time come from the model at the band and control voltage where the model's own cold start locks for each N. The duty rows run 30 fixed seeds of threshold offset (20 mV/√nfin on every device) at 2.0 and 2.5 GHz and print mean − 3σ and mean + 3σ (doc/duty.md). The crossings are the four combinations of the specification's ranges beyond the three corners, and hold the short benches.
 
-The power row covers the analog core. The controller adds 0.397 mW at tt with both clocks at 250 MHz (the flow bench's power report of the routed layout in the same run, an estimate with a data activity of 0.1 that overstates the data power), so the IP draws at most about 2.06 mW at 2.0 GHz (1.66 mW of core at tt) (doc/datasheet.md).
+The power row covers the analog core. The controller adds 0.397 mW at tt with both clocks at 250 MHz (the flow bench's power report of the routed layout in the same run, an estimate with a data activity of 0.1 that overstates the data power), so the IP draws at most about 2.10 mW at 2.0 GHz (1.70 mW of core at tt) (doc/datasheet.md).
 
 locked is held by two monitors. A count of the divided clock over windows of 64 reference cycles watches the frequency, and a phase monitor samples a toggle of clk_div at both edges of clk_ref. For any phase of clk_div behind the reference from 0° to 180° the two samples differ, and a cycle slip must carry the phase through 0° or 180°, so locked falls 1.5 to 2.5 reference cycles after the phase leaves that range, before the slip is complete, and never while the phase stays inside it (logic bench, model, doc/controller.md). The samplers' paths are bounded in the controller's SDC, which leaves a guard band of −6.7° to +1.8° around each boundary at the slow corner of the routed layout. The loop and step benches hold the phase of their transistor runs between 10° and 170° (own rows loop_phase_low, loop_phase_high, step_phase_low and step_phase_high).
 
 The loop is calibrated once, at the temperature and supply of the moment, and then holds its lock point through drift. vi_conv's offset current is split between a supply-referenced resistor and a Vgs/R sink, so that the converter's temperature and supply terms cancel (doc/drift.md). The drift bench calibrates the model's cold start at each end of either diagonal of temperature and supply on the corner's die (−40 °C at 0.665 V against 125 °C at 0.735 V, and −40 °C at 0.735 V against 125 °C at 0.665 V) and reads the lock point of the same band at the other end. tracking_margin is the least distance of that lock point inside the window comparator's thresholds, and pushing_rel the oscillator's supply sensitivity over its vc sensitivity at the 2.0 GHz lock point. In the whole run above the margin was 0.105 to 0.160·VDD and the pushing ratio −0.089 to 0.103, and band 8's frequency at fixed vc moved by +0.35 to +0.53 % from −40 °C, 0.665 V to 125 °C, 0.735 V and by −0.28 to −0.44 % over the other diagonal, against +26 % and +6 % before the compensation. The model bench steps the core's supply by −35 mV and back while locked at N = 6, 8 and 10, with the controller's lines tied to it or held at the nominal level, and the largest excursion was 37.32° at ss_hot (supply_step_deg, at most 45°). `make drift-crossings` runs the drift bench at the four crossings and `make fault-drift` its planted fault, the converter without its sink, which CI's budget does not hold (signoff/pending). `make supply-step` runs the same supply step on transistors at ss_hot (doc/loop.md).
 
-Four planted faults run in CI, each a patch applied to a copy: two thermometer lines swapped in one bank (against bank_step_max, the bank bench), the converter's follower resistor at half its value (against kvf_max, the osc bench), the band search stepping the wrong way (against logic_bench) and the reference period in the controller's SDC typed ten times too short (against flow_slack_slow). The run above caught all four: the search gave 150 failed checks, the swapped lines a capacitance step of 74.2 % at ss_hot (limit 18 %), the converter a Kv/f of 1.542 /V at ff_cold (limit 1.25 /V) and the SDC a slow-corner slack of −1.585 ns.
+Four planted faults run in CI, each a patch applied to a copy: two thermometer lines swapped in one bank (against bank_step_max, the bank bench), the converter's follower resistor at half its value (against kvf_max, the osc bench), the band search stepping the wrong way (against logic_bench) and the reference period in the controller's SDC typed ten times too short (against flow_slack_slow). The run above caught all four: the search gave 150 failed checks, the swapped lines a capacitance step of 74.2 % at ss_hot (limit 18 %), the converter a Kv/f of 1.521 /V at tt (limit 1.25 /V) and the SDC a slow-corner slack of −1.585 ns. A fifth, the converter without its Vgs/R sink, is run by `make fault-drift` and not by CI (signoff/pending, fault_drift).
 
-That run took 197.9 CPU minutes (11740 s user and 132 s sys) and 100.1 minutes of wall time on two cores, over the budget of 190 CPU minutes and 100 minutes on 2 cores, and over the aim of 165. The same run of commit f505849 took 201.8 CPU minutes and 106.9 minutes, and the release's 224.4 and 114.2. The loop decks took 11 % fewer Newton iterations than in the run of f505849, but each iteration took 8 to 11 % longer, and the step decks, whose work had not changed, took 2 to 7 % longer. doc/cpu.md gives the time of every bench and fault and what was changed and tried. The item stands in signoff/pending as ci_cpu.
+That run took 202.1 CPU minutes (11986.7 s user and 138.4 s sys) and 103.8 minutes of wall time on two cores, over the budget of 190 CPU minutes and 100 minutes on 2 cores, and over the aim of 165. signoff/jinrel.toml took 87.2 minutes for its rows and 8.8 for its faults, and signoff/crossings.toml 7.2. The run of commit e36f09b, before the drift bench, the model's supply step and the converter's sink, took 197.9 CPU minutes and 100.1 minutes, and the release's 224.4 and 114.2. doc/cpu.md gives the time of every bench and fault and what was changed and tried. The item stands in signoff/pending as ci_cpu.
 
 The kit's BSIM-CMG cards have an empty junction section, so the schematics carry no diffusion capacitance, only estimated wire loads (0.15 fF on a local net, 0.5 fF between blocks). doc/wire_loads.md, generated by `make wire-report`, gives the loop, duty and osc figures with every wire load doubled, and with a junction estimate of 40.6 aF per fin on each source and drain. Doubled wires moved no figure by more than 0.9 dB, 0.13 ps, 0.23 points of duty or 0.13 points of overlap. The junction estimate raised the band overlap by 2.5 to 4.8 points, lowered the ramp share by 3.1 to 4.1 points and the fastest band by up to 13 %, and moved the duty by 0.3 points at most. Every row stayed met in those runs.
 

@@ -73,7 +73,11 @@ The loop and step figures come from `python3 benches/cpu_table.py build/cpu_ls3 
 | `taskset -c 0,1 bash .ci/run`, clean clone, empty HOME | 182aae0 | 224.4 min | 114.2 min | SIGNOFF PASS, both configurations |
 | `taskset -c 0,1 bash .ci/run`, clean clone, empty HOME | f505849 | 201.8 min (11972 + 138 s) | 106.9 min | SIGNOFF PASS, both configurations |
 | `taskset -c 0,1 bash .ci/run`, clean clone, empty HOME | e36f09b | 197.9 min (11740 + 132 s) | 100.1 min | SIGNOFF PASS, both configurations |
+| `taskset -c 0,1 bash .ci/run`, clean clone, empty HOME | 3596792 | 202.1 min (11986.7 + 138.4 s) | 103.8 min | SIGNOFF PASS, both configurations |
 
 In the run of commit f505849 signoff/jinrel.toml took 81.6 minutes of wall time for its rows and 17.0 for its four faults, and signoff/crossings.toml about 7. signoff did not run the vc_hold, vc_hold_tran and loop_filter benches, because no row uses them, so the table above overstates the run by their 5.9 minutes. The run is 22.6 CPU minutes and 7.3 wall minutes below the release's on two cores, but over the budget of 190 CPU minutes and 100 minutes on 2 cores, and 36.8 CPU minutes over the aim of 165. The item stays in signoff/pending as ci_cpu. What is left to cut is mostly the two transistor decks of the loop and step benches at a 2.5 ps step, which no setting tried here could shorten without moving their figures, and the model bench's jitter estimate, which every rerun of the converter fault repeats.
 
 In the run of commit e36f09b signoff/jinrel.toml took 83.5 minutes of wall time for its rows and 8.3 for its faults, and signoff/crossings.toml 7.7. The faults' time fell by half with the converter fault on the osc bench. The rows took longer than in the run of f505849, although the loop decks did 11 % fewer Newton iterations (699216 against 785774 at tt, 682413 against 766967 at ss_hot, 703770 against 790947 at ff_cold), because each iteration took 8 to 11 % longer: the loop deck at tt ran 1037 s of analysis against 1052 s. The step decks, whose work had not changed, took 2 to 7 % longer (732 against 685 s at tt, 681 against 668 s at ss_hot, 648 against 633 s at ff_cold). One more simulation at a time ran on other cores of the machine during the run, so part of that slowing may be the machine's and not the run's. The CPU and wall time stay over the budget of 190 minutes and 100 minutes on 2 cores, by 7.9 and 0.1 minutes, and 32.9 minutes over the aim of 165. Counted by the work done rather than the time taken, this work removed about 10.6 CPU minutes of fault reruns and 11 % of the loop decks' iterations, some 5.8 minutes. What is left is the two 2.5 ps transistor decks of the loop and step benches (84 minutes of ngspice analysis over three corners in this run), the model bench with its jitter estimate, the flow and its fault, the duty bench's 60 seeds a corner and the oscillator tables at seven corners and crossings. Sharing results between benches would remove the step bench's characterisation and the model bench's oscillator table (about 12 CPU minutes), but benches share no results.
+
+In the run of commit 3596792 signoff/jinrel.toml took 87.2 minutes of wall time for its 49 rows and 8.8 for its four faults, and signoff/crossings.toml 7.2. This commit adds the drift bench at the three corners, the model bench's supply step and the converter's Vgs/R sink (four devices in every transistor deck), and the band profile of the loop and step benches runs for 16 ns instead of 14. The drift bench took 443.1, 335.2 and 364.2 CPU seconds at tt, ss_hot and ff_cold (cpu_s), 19.0 minutes in all, and the model bench 398.8, 392.8 and 418.6 s against 414.4, 354.1 and 320.4 s on f12c7e5 before the supply step (those under other load). Against the run of e36f09b the whole run rose by only 4.2 CPU minutes and 3.7 minutes of wall time, although the drift bench alone adds 19 CPU minutes and no other cut was made. The run of e36f09b had another simulation beside it on the machine and this run had none, which may account for the difference; it was not measured. The budget of 190 CPU minutes and 100 minutes on 2 cores is still not met, by 12.1 and 3.8 minutes. The drift bench at the four crossings (about 26 CPU minutes) and its planted fault, which signoff would rerun at all three corners (about 19 CPU minutes), are make targets outside CI (signoff/pending, drift_crossings and fault_drift).
+

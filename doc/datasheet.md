@@ -168,18 +168,18 @@ These figures are printed by the benches but are not rows of the specification. 
 
 | Figure | tt | ss_hot | ff_cold | Label | Run |
 |---|---|---|---|---|---|
-| power of the analog core at 2.0 GHz (mW) | 1.66 | 1.26 | 2.32 | schematic | A |
+| power of the analog core at 2.0 GHz (mW) | 1.70 | 1.29 | 2.38 | schematic | A |
 | power of the controller, locked at 2.0 GHz (mW) | 0.397 | | | estimate | A |
-| power of the IP at 2.0 GHz (mW) | 2.06 | | | schematic and estimate | A |
-| oscillator gain of the band nearest 2.0 GHz, relative to its frequency (1/V) | 0.921 | 0.845 | 0.942 | schematic | B |
-| oscillator supply current of that band at vc = 0.5·VDD (µA) | 2014 | 1669 | 2607 | schematic | B |
+| power of the IP at 2.0 GHz (mW) | 2.10 | | | schematic and estimate | A |
+| oscillator gain of the band nearest 2.0 GHz, relative to its frequency (1/V) | 0.943 | 0.954 | 0.921 | schematic | B |
+| oscillator supply current of that band at vc = 0.5·VDD (µA) | 2082 | 1645 | 2738 | schematic | B |
 
 ### Runs
 
 | Run | Command | Commit | What it gives |
 |---|---|---|---|
-| A | `taskset -c 0,1 bash .ci/run` (`signoff run` of signoff/jinrel.toml and signoff/crossings.toml), a clean clone with an empty HOME | e36f09b | the results tables above, the controller's area and power |
-| B | `signoff sim signoff/jinrel.toml osc --corner C --out osc_C` | c058189 | the tuning curves at tt, ss_hot and ff_cold, and the oscillator figures above |
+| A | `taskset -c 0,1 bash .ci/run` (`signoff run` of signoff/jinrel.toml and signoff/crossings.toml), a clean clone with an empty HOME | 3596792 | the results tables above, the controller's area and power |
+| B | `signoff sim signoff/jinrel.toml osc --corner C --out osc_C` | 3ef30eb | the tuning curves at tt, ss_hot and ff_cold, and the oscillator figures above |
 | C | `signoff sim signoff/jinrel.toml model --corner ss_hot --out model_ss_hot_final` | 2543057 | the phase noise plot, with rj_ps 3.9288 as in run A |
 | D | `signoff sim signoff/jinrel.toml loop --corner tt --out loop_tt` | 98089e0 | the lock transient plot |
 | E | `signoff sim signoff/jinrel.toml flow --out flow_4` | a5d3a4e | the layout plot, of the controller before the lock monitor (2860 cells against 3321) |
@@ -209,7 +209,7 @@ locked rises when the count of the divided clock over a window of 64 reference c
 |---|---|---|
 | fall of locked after the phase leaves 0° to 180° | at most 2.5 reference cycles | model, logic bench |
 | guard band of the phase monitor at the controller's pins | −6.7° to +1.8° around 0° and 180° (slow corner), −2.9° to +1.3° (fast corner) | routed layout, flow bench |
-| phase range of the transistor loop after a 45° phase step and after a 2 % reference step | 40° to 141° over tt, ss_hot and ff_cold | schematic, loop and step benches |
+| phase range of the transistor loop after a 45° phase step and after a 2 % reference step | 35.7° to 136.2° over tt, ss_hot and ff_cold | schematic, loop and step benches |
 
 A reference duty error of d % moves the 180° boundary by 3.6·d degrees, because that sample is taken at the falling edge of clk_ref. The logic bench holds the loop through reference steps of ±2 % at N = 6, 8 and 10 and 45° phase steps at N = 8 without a drop, and drops locked before the first slip of every step of ±4 % and ±10 % that slips (doc/controller.md).
 
@@ -277,11 +277,11 @@ Every row of the specification is met at every corner in run A. These items are 
 
 | Item | State |
 |---|---|
-| quadrature_pd | A quadrature detector pair that cancels the 500 MHz ripple is later work. The 500 MHz spur is the reference spur closest to its limit (−47.76 dBc at ff_cold). |
+| quadrature_pd | A quadrature detector pair that cancels the 500 MHz ripple is later work. The 500 MHz spur is the reference spur closest to its limit (−47.58 dBc at ff_cold). |
 | drift_crossings | The drift bench runs at the three corners in CI and at the crossings only as `make drift-crossings`. At ss_hot_rc_low it gave tracking_margin −0.0333·VDD and pushing_rel 0.2545, against at least 0.03 and within ±0.25 (doc/drift.md). |
 | fault_drift | The planted fault of the drift repair runs as `make fault-drift` and not in CI. At tt it gave tracking_margin −0.2531·VDD. |
 | jitter_stretch | The 4 ps stretch goal of the random jitter is missed at ss_hot (4.35 ps), because the converter's sink adds noise. The 5 ps row is met. |
-| ci_cpu | Run A took 197.9 CPU minutes and 100.1 minutes on 2 cores, against 190 and 100 (doc/cpu.md). |
+| ci_cpu | Run A took 202.1 CPU minutes and 103.8 minutes on 2 cores, against 190 and 100 (doc/cpu.md). |
 
 The figures have these limits:
 
@@ -289,7 +289,7 @@ The figures have these limits:
 - Wire loads are fixed estimates (0.15 fF on a local net, 0.5 fF between blocks). Doubling them moved no figure by more than 0.9 dB, 0.13 ps, 0.23 points of duty or 0.13 points of overlap.
 - ASAP7 has no mismatch models. The duty rows use a threshold offset of 20 mV/√nfin on every device over 30 fixed seeds, and no other row includes mismatch.
 - The random jitter is an estimate from the oscillator's impulse sensitivity and .noise at the cycle's bias points, shaped by the loop, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/jitter.md). The period jitter row comes from a noiseless run and says nothing about random jitter.
-- Bandwidth, peaking and lock time come from the model. The model agrees with the transistors within 16.2 % on the phase step and 8.96 % on the frequency step in run A. After the frequency step it settles 2 to 9 % faster than the transistors at every corner.
+- Bandwidth, peaking and lock time come from the model. The model agrees with the transistors within 14.3 % on the phase step and 9.44 % on the frequency step in run A. After the frequency step it settles 1.4 to 9.4 % faster than the transistors at every corner.
 - The closed loop on transistors runs at N = 8 and 2.0 GHz only. N = 6 and 10 are run in the model alone.
 - The controller's clk_div is constrained at 800 ps, the fastest divided clock that the band search can leave running at ff_cold. With hold low, an out-of-range reference can pull vc above 0.7·VDD for up to one lock window, which that constraint does not cover (doc/flow.md).
 - The dividers are tested from 0.45 to 8.0 GHz, beyond the bands' reach at every corner and crossing.

@@ -71,19 +71,21 @@ Both rows are held at every corner. The bench also runs at the four crossings wi
 
 ### Results
 
-`signoff sim signoff/jinrel.toml drift --corner C` on commit f12c7e5, the compensated converter, three corners side by side while other simulations shared the machine. Figures are schematic (block tables and slopes) and model (cold starts). The CPU time is the user and system time of `signoff sim` from /usr/bin/time. The band 8 changes of this run are at a fixed share of the supply (the bench's share figures today).
+The figures below come from the drift bench in the whole `taskset -c 0,1 bash .ci/run` on a clean clone of commit 3596792 (schematic for the block tables and slopes, model for the cold starts). The runs of commit f12c7e5 gave the same tracking and pushing figures to the last digit.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | tracking_margin (VDD) | 0.1565 | 0.1597 | 0.1050 |
 | least case | hot_high to cold_low, N = 6 | hot_high to cold_low, N = 6 | cold_high to hot_low, N = 6 |
+| band 8 change at fixed vc, cold_low to hot_high | +0.47 % | +0.35 % | +0.53 % |
+| band 8 change at fixed vc, cold_high to hot_low | −0.28 % | −0.39 % | −0.44 % |
 | band 8 change at 0.5·VDD, cold_low to hot_high | +3.79 % | +3.69 % | +3.77 % |
 | band 8 change at 0.5·VDD, cold_high to hot_low | −3.54 % | −3.66 % | −3.62 % |
 | push_band, push_vc_v | 8, 0.3469 V | 5, 0.3388 V | 12, 0.3831 V |
 | df_dvdd_ghz_per_v | 0.0711 | 0.2041 | −0.1679 |
 | df_dvc_ghz_per_v | 1.9532 | 1.9887 | 1.8845 |
 | pushing_rel | 0.0364 | 0.1026 | −0.0891 |
-| CPU time (s) | 537.7 | 398.4 | 425.9 |
+| CPU time (s, cpu_s) | 443.1 | 335.2 | 364.2 |
 
 The lock point hardly moves in volts. At tt the 2.0 GHz calibration locks at 0.3461 V at −40 °C, 0.665 V and at 0.3418 V at 125 °C, 0.735 V. As a share of the supply it moves by the supply's own 10 % (0.520 to 0.465·VDD), well inside the window. The least margin at every corner is a 1.5 GHz case, whose calibration lands furthest from mid-window (0.59·VDD at tt). Before the compensation the same bench gave −0.2531, −0.2455 and −0.2597·VDD (bounds at a rail, because the calibrated band could not reach its frequency at any vc) and pushing ratios of 0.8105, 0.8837 and 0.7005 (commits 58a0b54 and 730eae3).
 
@@ -105,7 +107,7 @@ At ss_hot_rc_low the transistors are slow and the resistors fast, and the Vgs/R 
 
 The uncompensated converter is the planted fault tests/faults/converter_uncompensated.patch. `make fault-drift` applies it to a copy and runs the bench at tt. On commit f12c7e5 it gave tracking_margin = −0.2531 (a bound at a rail) and pushing_rel = 0.9351, against at least 0.03 and at most 0.25. CI does not run it (signoff/pending, fault_drift).
 
-The bench takes 6.6 to 9.0 CPU minutes a corner. The oscillator runs take most of it: 8 or 9 bands are selected at each end, so each end needs 24 to 27 runs of about 3 CPU seconds. At tt the corner is no end, so its own table and cold start add one more set.
+The bench took 5.6 to 7.4 CPU minutes a corner in the whole run. The oscillator runs take most of it: 8 or 9 bands are selected at each end, so each end needs 24 to 27 runs of about 3 CPU seconds. At tt the corner is no end, so its own table and cold start add one more set.
 
 ## Drift of the release's converter
 
