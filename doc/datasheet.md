@@ -180,9 +180,9 @@ These figures are printed by the benches but are not rows of the specification. 
 |---|---|---|---|
 | A | `taskset -c 0,1 bash .ci/run` (`signoff run` of signoff/jinrel.toml and signoff/crossings.toml), a clean clone with an empty HOME | 3596792 | the results tables above, the controller's area and power |
 | B | `signoff sim signoff/jinrel.toml osc --corner C --out osc_C` | 3ef30eb | the tuning curves at tt, ss_hot and ff_cold, and the oscillator figures above |
-| C | `signoff sim signoff/jinrel.toml model --corner ss_hot --out model_ss_hot_final` | 2543057 | the phase noise plot, with rj_ps 3.9288 as in run A |
-| D | `signoff sim signoff/jinrel.toml loop --corner tt --out loop_tt` | 98089e0 | the lock transient plot |
-| E | `signoff sim signoff/jinrel.toml flow --out flow_4` | a5d3a4e | the layout plot, of the controller before the lock monitor (2860 cells against 3321) |
+| C | `signoff sim signoff/jinrel.toml model --corner ss_hot --out model_ss_hot` | 3ef30eb | the phase noise plot, with rj_ps 4.3476 as in run A |
+| D | `signoff sim signoff/jinrel.toml loop --corner tt --out loop_tt` | 3ef30eb | the lock transient plot |
+| E | the flow bench of run A (its folder spec/flow/tt) | 3596792 | the layout plot |
 
 ## Registers
 
@@ -267,7 +267,7 @@ Phase noise by source at N = 8 at ss_hot, the corner with the worst random jitte
 
 ![phase noise at ss_hot](plots/phase_noise_ss_hot.png)
 
-The controller's routed layout of run E, 37.9 µm square, before the lock monitor was added. The core is held at 30 % utilisation to keep the detailed route short (doc/flow.md).
+The controller's routed layout of run E, with the lock monitor (3321 cells in a core of 1162.9 µm²). The core is held at 30 % utilisation to keep the detailed route short (doc/flow.md).
 
 ![controller layout](plots/layout_controller.png)
 
