@@ -105,6 +105,8 @@ The lock point hardly moves in volts. At tt the 2.0 GHz calibration locks at 0.3
 
 At ss_hot_rc_low the transistors are slow and the resistors fast, and the Vgs/R sink, whose current is a Vgs over Rc, no longer cancels the follower's temperature and supply terms. From −40 °C, 0.735 V to 125 °C, 0.665 V band 8 slows by 3.76 % at fixed vc. The cold start at −40 °C, 0.735 V places the 2.0 GHz lock in band 12 at 0.5875·VDD, and at 125 °C, 0.665 V the same band needs 0.8093·VDD, above the window's 0.776·VDD. Both rows are missed there and stand in signoff/pending (drift_crossings).
 
+A scratch copy of vi_conv with Rc at 950 Ω in place of 850 Ω (less sink current, Roff unchanged), run through the drift bench on commit ea1d3be, moved ss_hot_rc_low's tracking_margin to 0.0896·VDD but its pushing_rel to 0.3117, and lowered the tracking margin at tt, ss_hot and ff_cold to 0.0855, 0.0867 and 0.0938·VDD, with band 8 moving by +1.8 % at fixed vc from −40 °C, 0.665 V to 125 °C, 0.735 V. It trades the rc crossing's temperature term against its supply term and the nominal dies' cancellation, so it was not adopted. The copy is not kept in the project.
+
 The uncompensated converter is the planted fault tests/faults/converter_uncompensated.patch. `make fault-drift` applies it to a copy and runs the bench at tt. On commit f12c7e5 it gave tracking_margin = −0.2531 (a bound at a rail) and pushing_rel = 0.9351, against at least 0.03 and at most 0.25. CI does not run it (signoff/pending, fault_drift).
 
 The bench took 5.6 to 7.4 CPU minutes a corner in the whole run. The oscillator runs take most of it: 8 or 9 bands are selected at each end, so each end needs 24 to 27 runs of about 3 CPU seconds. At tt the corner is no end, so its own table and cold start add one more set.
