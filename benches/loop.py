@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
 import argparse
+import copy
 import csv
 import math
 import os
 import re
 import sys
+import threading
+import traceback
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -72,10 +76,23 @@ STAND_INS = (
     "xor_pd", "loop_filter", "vc_hold", "win_comp",
 )
 KIT_BUFFER = "BUFx2_ASAP7_75t_R"
+DECKS = (("phase step", "phase_step"), ("frequency step", "freq_step"))
 
 
 class BenchError(RuntimeError):
     pass
+
+
+# stderr of two decks side by side
+
+NOTES = threading.Lock()
+CURRENT = threading.local()
+
+
+def note(message):
+    tag = getattr(CURRENT, "deck", "")
+    with NOTES:
+        print(f"{tag}: {message}" if tag else message, file=sys.stderr, flush=True)
 
 
 def environment(name):
@@ -168,6 +185,13 @@ class Setup:
 
     def tap_volts(self, tap):
         return self.taps[tap]
+
+    def within(self, name):
+        # the decks share the characterisation's files but write their own
+        deck = copy.copy(self)
+        deck.work = self.work / name
+        deck.work.mkdir(exist_ok=True)
+        return deck
 
 
 # deck text
@@ -469,8 +493,8 @@ def find_level(setup, band, frequency):
                 slope = (measured - f_old) / (mean_vc - v_old)
         target = mean_vc + (F_TARGET - measured) / slope
         found.append((level, measured, mean_vc, divided, target))
-        print(f"held run {index}: preset {level:.5f} V, mean vc {mean_vc:.5f} V, {1e-9 * measured:.5f} GHz, "
-              f"next {target:.5f} V", file=sys.stderr)
+        note(f"held run {index}: preset {level:.5f} V, mean vc {mean_vc:.5f} V, {1e-9 * measured:.5f} GHz, "
+             f"next {target:.5f} V")
         if abs(target - level) < LEVEL_TOLERANCE:
             break
         if not setup.taps[0] - 0.02 <= target <= setup.taps[TAPS - 1] + 0.02:
@@ -527,7 +551,7 @@ def traced(action):
     try:
         action()
     except (BenchError, MeasureError, OSError) as error:
-        print(f"loop: no trace written ({error})", file=sys.stderr)
+        note(f"no trace written ({error})")
 
 
 def read_model_vc(path):
@@ -613,7 +637,7 @@ def profile(setup, band, level, direction, held_point):
         frequency, mean_vc = free_running(setup, columns, *vectors, HELD_MEASURE_NS * 1e-9, PROFILE_STOP_NS * 1e-9,
                                           f"profile at {volts:.4f} V")
         table.append((mean_vc, frequency))
-        print(f"profile: preset {volts:.5f} V, mean vc {mean_vc:.5f} V, {1e-9 * frequency:.5f} GHz", file=sys.stderr)
+        note(f"profile: preset {volts:.5f} V, mean vc {mean_vc:.5f} V, {1e-9 * frequency:.5f} GHz")
     table.sort()
     if any(high[0] <= low[0] or high[1] <= low[1] for low, high in zip(table, table[1:])):
         raise BenchError("band profile: frequency does not rise with the control voltage "
@@ -723,6 +747,35 @@ def agreement(figures, kind, misses):
         misses.append("the schematic run has no overshoot and the model has, so the overshoot has no ratio")
 
 
+# phase step deck
+
+def phase_step(deck, point):
+    setup = deck.setup
+    band, level, divided, held_point, lock_deg = point
+
+    # the worst rounding starts half a tap step low, with the reference placed as for the level itself
+    start_level = level
+    if setup.worst_rounding:
+        start_level = level - 0.5 * (setup.tap_volts(TAPS - 1) - setup.tap_volts(0)) / (TAPS - 1)
+        _, _, divided = held_start(setup, band, nearest_tap(setup, start_level), start_level, HELD_RUNS)
+    tap = nearest_tap(setup, start_level)
+    ref_start = place_reference(lock_deg, divided)
+    figures, failures, ref, divided = closed_loop(setup, band, tap, start_level, ref_start, lock_deg)
+    deck.failures += failures
+    for name in ("lock_drift_deg", "spur_250_dbc", "spur_500_dbc", "pj_pp_ps", "power_mw", "phase_low_deg",
+                 "phase_high_deg"):
+        if name in figures:
+            deck.put(name, f"{figures[name]:.4f}")
+    deck.put("start_v", f"{start_level:.5f}")
+    if "f_out_ghz" in figures:
+        deck.put("f_out_ghz", f"{figures['f_out_ghz']:.5f}")
+
+    found, misses = compare(setup, band, start_level, lock_deg + PHASE_OFFSET_DEG, ref, divided, held_point)
+    for name, value in found.items():
+        deck.put(name, f"{value:.4f}")
+    deck.failures += [f"after the step {miss}, so there is no agreement figure" for miss in misses]
+
+
 # frequency step
 
 def step_stop_ns(ref_start_ns, step_pct, after_cycles):
@@ -753,7 +806,7 @@ def step_figures_of(tag, ref, divided, step_pct, after_cycles=STEP_AFTER_CYCLES)
     trace = (f"{tag}: lock phase {np.mean(before):.2f} deg before the step, then {later.min():.2f} to "
              f"{later.max():.2f} deg, {np.mean(later[-DRIFT_CYCLES:]):.2f} deg at the end, {slips} slipped cycles"
              if len(before) and len(later) > DRIFT_CYCLES else f"{tag}: {slips} slipped cycles")
-    print(trace, file=sys.stderr)
+    note(trace)
     if slips:
         return "slipped a cycle", trace
     times, frequency = cycle_frequency(divided, RATIO)
@@ -810,22 +863,20 @@ def lock_point(setup):
     return band, level, divided, held_point, 180.0 * level / setup.vdd
 
 
-def step_main(setup, away):
-    band, level, divided, held_point, lock_deg = lock_point(setup)
+def freq_step(deck, point, away):
+    setup = deck.setup
+    band, level, divided, held_point, lock_deg = point
 
     # a step up in reference frequency raises vc and the lock phase
     toward = 1.0 if lock_deg < 90.0 else -1.0
     step_pct = STEP_PCT * (-toward if away else toward)
     direction = 1 if step_pct > 0 else -1
-    print(f"step: band {band}, level {level:.5f} V, lock phase {lock_deg:.2f} deg, reference step "
-          f"{step_pct:+g} %, {'away from' if away else 'toward'} 90 deg", file=sys.stderr)
+    note(f"lock phase {lock_deg:.2f} deg, reference step {step_pct:+g} %, "
+         f"{'away from' if away else 'toward'} 90 deg")
 
     ref_start = place_reference(lock_deg, divided, 0.0)
-    print(f"band = {band}")
-    print(f"level_v = {level:.5f}")
-    print(f"lock_phase_deg = {lock_deg:.3f}")
-    print(f"step_pct = {step_pct:g}")
-    sys.stdout.flush()
+    deck.put("lock_phase_deg", f"{lock_deg:.3f}")
+    deck.put("step_pct", f"{step_pct:g}")
 
     # the model runs first and sizes the transistor run
     table = profile(setup, band, level, direction, held_point)
@@ -833,23 +884,21 @@ def step_main(setup, away):
                                                step_stop_ns(ref_start, step_pct, STEP_AFTER_CYCLES))
     model_found = step_figures_of("model", model_ref, model_divided, step_pct)[0]
     after_cycles = step_cycles(model_found, step_pct)
-    print(f"step_after_cycles = {after_cycles}")
-    sys.stdout.flush()
+    deck.put("step_after_cycles", f"{after_cycles}")
 
     ref, divided, _ = step_run(setup, band, nearest_tap(setup, level), level, ref_start, step_pct, after_cycles)
     try:
         low, high = phase_range(ref, divided)
-        print(f"phase_low_deg = {low:.3f}")
-        print(f"phase_high_deg = {high:.3f}")
+        deck.put("step_phase_low_deg", f"{low:.3f}")
+        deck.put("step_phase_high_deg", f"{high:.3f}")
     except (BenchError, MeasureError) as error:
-        print(f"step: no phase range ({error})", file=sys.stderr)
+        deck.failures.append(f"no phase range ({error})")
     figures, misses = both_runs("freq", {
         "schematic": step_figures_of("schematic", ref, divided, step_pct, after_cycles)[0],
         "model": step_figures_of("model", model_ref, model_divided, step_pct, after_cycles)[0]})
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    for miss in misses:
-        print(f"step: after the frequency step {miss}, so there is no agreement figure", file=sys.stderr)
+        deck.put(name, f"{value:.4f}")
+    deck.failures += [f"after the step {miss}, so there is no agreement figure" for miss in misses]
 
 
 # supply step
@@ -891,8 +940,8 @@ def supply_figures(starts, phase, slips, down, back):
     lock = float(np.mean(phase[starts < down]))
     low = phase[(starts >= down) & (starts < back)]
     high = phase[starts >= back]
-    print(f"supply step: lock phase {lock:.2f} deg, {low.min():.2f} to {low.max():.2f} deg on the low supply, "
-          f"{high.min():.2f} to {high.max():.2f} deg after the step back", file=sys.stderr)
+    note(f"supply step: lock phase {lock:.2f} deg, {low.min():.2f} to {low.max():.2f} deg on the low supply, "
+         f"{high.min():.2f} to {high.max():.2f} deg after the step back")
     return {
         "supply_step_deg": float(np.max(np.abs(phase[starts >= down] - lock))),
         "supply_low_final_deg": float(low[-1]),
@@ -907,8 +956,8 @@ def supply_main(setup):
     down_ns = ref_start + STEP_LEAD_CYCLES * REF_PERIOD * 1e9
     back_ns = down_ns + SUPPLY_HOLD_CYCLES * REF_PERIOD * 1e9
     stop_ns = step_stop_ns(ref_start, 0.0, 2 * SUPPLY_HOLD_CYCLES)
-    print(f"supply step: band {band}, level {level:.5f} V, placed lock phase {lock_deg:.2f} deg, core supply "
-          f"{1e3 * SUPPLY_STEP_V:+g} mV from {down_ns:.3f} to {back_ns:.3f} ns", file=sys.stderr)
+    note(f"supply step: band {band}, level {level:.5f} V, placed lock phase {lock_deg:.2f} deg, core supply "
+         f"{1e3 * SUPPLY_STEP_V:+g} mV from {down_ns:.3f} to {back_ns:.3f} ns")
     print(f"band = {band}")
     print(f"level_v = {level:.5f}")
     sys.stdout.flush()
@@ -926,59 +975,81 @@ def supply_main(setup):
         print(f"{name} = {value:.4f}")
 
 
+# both decks
+
+class Deck:
+    def __init__(self, name, setup, action):
+        self.name = name
+        self.setup = setup
+        self.action = action
+        self.figures = []
+        self.failures = []
+
+    def put(self, name, text):
+        self.figures.append((name, text))
+
+    def run(self):
+        # a failure is kept with the figures found before it, so the other deck still reports
+        CURRENT.deck = self.name
+        try:
+            self.action(self)
+        except (BenchError, MeasureError, SimulationError) as error:
+            self.failures.append(str(error))
+        except Exception as error:
+            note(traceback.format_exc().rstrip())
+            self.failures.append(f"{type(error).__name__}: {error}")
+        finally:
+            CURRENT.deck = ""
+
+
+def worker_count():
+    # one ngspice run a core, so a single core runs the decks one after the other
+    return 2 if len(os.sched_getaffinity(0)) >= 2 else 1
+
+
+def both_decks(setup, point, away):
+    actions = {"phase_step": lambda deck: phase_step(deck, point),
+               "freq_step": lambda deck: freq_step(deck, point, away)}
+    decks = [Deck(name, setup.within(folder), actions[folder]) for name, folder in DECKS]
+    with ThreadPoolExecutor(max_workers=worker_count()) as pool:
+        for done in [pool.submit(deck.run) for deck in decks]:
+            done.result()
+    return decks
+
+
+def report(decks):
+    failures = []
+    for deck in decks:
+        for name, text in deck.figures:
+            print(f"{name} = {text}")
+        failures += [f"{deck.name} deck: {failure}" for failure in deck.failures]
+    sys.stdout.flush()
+    if failures:
+        raise BenchError("; ".join(failures))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Closed-loop transistor runs at N = 8 against the model.")
-    parser.add_argument("--step", action="store_true", help="the 2 %% reference frequency step instead of the "
-                        "45 deg phase step")
-    parser.add_argument("--away", action="store_true", help="with --step, step away from 90 deg (design work "
-                        "only)")
+    parser = argparse.ArgumentParser(description="Closed-loop transistor runs at N = 8 against the model: the "
+                                     "45 deg phase step and the 2 % reference frequency step.")
+    parser.add_argument("--away", action="store_true", help="step the reference frequency away from 90 deg "
+                        "(design work only)")
     parser.add_argument("--supply-step", action="store_true", help="the core supply stepped by -35 mV and back "
-                        "in lock, instead of the phase step")
+                        "in lock, in place of both steps")
     arguments = parser.parse_args(argv)
-    if arguments.away and not arguments.step:
-        raise BenchError("--away goes with --step")
-    if arguments.step and arguments.supply_step:
-        raise BenchError("--step and --supply-step are separate benches")
+    if arguments.away and arguments.supply_step:
+        raise BenchError("--away belongs to the frequency step, which --supply-step does not run")
     setup = Setup()
-    if arguments.step:
-        step_main(setup, arguments.away)
-        return
     if arguments.supply_step:
         supply_main(setup)
         return
 
-    band, level, divided, held_point, lock_deg = lock_point(setup)
-
-    # the worst rounding starts half a tap step low, with the reference placed as for the level itself
-    start_level = level
-    if setup.worst_rounding:
-        start_level = level - 0.5 * (setup.tap_volts(TAPS - 1) - setup.tap_volts(0)) / (TAPS - 1)
-        _, _, divided = held_start(setup, band, nearest_tap(setup, start_level), start_level, HELD_RUNS)
-    tap = nearest_tap(setup, start_level)
-    ref_start = place_reference(lock_deg, divided)
-    figures, failures, ref, divided = closed_loop(setup, band, tap, start_level, ref_start, lock_deg)
-    for name in ("lock_drift_deg", "spur_250_dbc", "spur_500_dbc", "pj_pp_ps", "power_mw", "phase_low_deg",
-                 "phase_high_deg"):
-        if name in figures:
-            print(f"{name} = {figures[name]:.4f}")
+    point = lock_point(setup)
+    band, level = point[:2]
+    note(f"band {band}, level {level:.5f} V")
     print(f"band = {band}")
     print(f"level_v = {level:.5f}")
-    print(f"start_v = {start_level:.5f}")
-    if "f_out_ghz" in figures:
-        print(f"f_out_ghz = {figures['f_out_ghz']:.5f}")
     sys.stdout.flush()
-
-    misses = []
-    try:
-        found, misses = compare(setup, band, start_level, lock_deg + PHASE_OFFSET_DEG, ref, divided, held_point)
-        for name, value in found.items():
-            print(f"{name} = {value:.4f}")
-    except (BenchError, MeasureError, SimulationError) as error:
-        failures.append(f"phase step comparison: {error}")
-    for miss in misses:
-        print(f"loop: after the phase step {miss}, so there is no agreement figure", file=sys.stderr)
-    if failures:
-        raise BenchError("; ".join(failures))
+    report(both_decks(setup, point, arguments.away))
 
 
 if __name__ == "__main__":

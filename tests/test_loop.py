@@ -1,6 +1,7 @@
 import math
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -119,11 +120,6 @@ def test_agreement():
     loop.agreement(figures, "freq", misses)
     assert "freq_overshoot_err_pct" not in figures
     assert misses
-
-
-def test_away_needs_step():
-    with pytest.raises(loop.BenchError):
-        loop.main(["--away"])
 
 
 def test_both_runs_names_the_missing_run():
@@ -333,5 +329,134 @@ def test_stepped_supply_and_its_check():
 
 
 def test_supply_step_is_its_own_bench():
-    with pytest.raises(loop.BenchError, match="separate benches"):
-        loop.main(["--step", "--supply-step"])
+    with pytest.raises(loop.BenchError, match="--supply-step does not run"):
+        loop.main(["--away", "--supply-step"])
+    with pytest.raises(SystemExit):
+        loop.main(["--step"])
+
+
+# both decks from one characterisation
+
+SETUP = loop.Setup
+
+
+def fake_setup(folder):
+    setup = object.__new__(SETUP)
+    setup.work = folder
+    setup.taps = {tap: 0.21 + 0.0187 * tap for tap in range(loop.TAPS)}
+    setup.worst_rounding = False
+    return setup
+
+
+POINT = (8, 0.35177, 10e-9 + 2.0 * REF * np.arange(1, 8), (0.35, 2.0e9), 90.45)
+
+
+@pytest.fixture
+def stubbed(monkeypatch, tmp_path):
+    # the simulations give steady-state edges with a first-order frequency step
+    made = {}
+
+    def step_edges(step_pct):
+        made.setdefault("step_pct", step_pct)
+        return locked_edges(step_pct, tau=30e-9)
+
+    monkeypatch.setattr(loop, "Setup", lambda: fake_setup(tmp_path))
+    monkeypatch.setattr(loop, "lock_point", lambda setup: POINT)
+    monkeypatch.setattr(loop, "profile", lambda setup, band, level, direction, held: [(0.3, 1.9e9), (0.4, 2.1e9)])
+    monkeypatch.setattr(loop, "model_freq_step", lambda setup, band, level, step_pct, *rest: step_edges(step_pct))
+    monkeypatch.setattr(loop, "step_run", lambda setup, band, tap, level, start, step_pct, after:
+                        (*step_edges(step_pct), 0.0))
+
+    def phase_step(deck, point):
+        made["phase_folder"] = deck.setup.work
+        deck.put("lock_drift_deg", "0.2860")
+        deck.put("phase_low_deg", "46.1000")
+        deck.put("phase_high_deg", "135.2000")
+
+    monkeypatch.setattr(loop, "phase_step", phase_step)
+    return made
+
+
+def printed(text):
+    pairs = [line.split(" = ") for line in text.splitlines()]
+    return [name for name, _ in pairs], dict(pairs)
+
+
+def test_both_decks_print_their_figures_once(stubbed, capsys, tmp_path):
+    loop.main([])
+    names, values = printed(capsys.readouterr().out)
+    assert len(names) == len(set(names))
+    assert names[:2] == ["band", "level_v"]
+    assert values["band"] == "8" and values["level_v"] == "0.35177"
+    assert {"lock_drift_deg", "phase_low_deg", "phase_high_deg"} <= set(names)
+    assert {"lock_phase_deg", "step_pct", "step_after_cycles", "step_phase_low_deg", "step_phase_high_deg",
+            "freq_settle_ns_schematic", "freq_settle_ns_model", "freq_overshoot_pct_schematic",
+            "freq_overshoot_pct_model", "freq_settle_err_pct", "freq_overshoot_err_pct"} <= set(names)
+    assert float(values["freq_settle_err_pct"]) == 0.0
+
+    # a lock phase above 90 deg steps the reference down, and the decks keep folders of their own
+    assert values["step_pct"] == "-2"
+    assert stubbed["phase_folder"] == tmp_path / "phase_step"
+    assert (tmp_path / "freq_step").is_dir()
+
+
+def test_away_steps_from_90_deg(stubbed, capsys):
+    loop.main(["--away"])
+    assert printed(capsys.readouterr().out)[1]["step_pct"] == "2"
+
+
+def test_a_failing_deck_fails_the_bench_after_the_other_reports(stubbed, monkeypatch, capsys):
+    def broken(deck, point):
+        deck.put("lock_drift_deg", "0.2860")
+        raise loop.SimulationError("ngspice reported 'too small' on loop.sp")
+
+    monkeypatch.setattr(loop, "phase_step", broken)
+    with pytest.raises(loop.BenchError, match=r"^phase step deck: ngspice reported 'too small' on loop\.sp$"):
+        loop.main([])
+    names, _ = printed(capsys.readouterr().out)
+    assert "lock_drift_deg" in names and "freq_settle_err_pct" in names
+
+
+def test_a_slip_in_the_frequency_step_fails_the_bench(stubbed, monkeypatch, capsys):
+    monkeypatch.setattr(loop, "step_run", lambda setup, band, tap, level, start, step_pct, after:
+                        (*locked_edges(step_pct, tau=30e-9, slip_at=60), 0.0))
+    with pytest.raises(loop.BenchError) as caught:
+        loop.main([])
+    assert "frequency step deck: no phase range" in str(caught.value)
+    assert "frequency step deck: after the step the schematic run slipped a cycle" in str(caught.value)
+    names, _ = printed(capsys.readouterr().out)
+    assert "freq_settle_ns_model" in names and "freq_settle_err_pct" not in names
+    assert "step_phase_low_deg" not in names and "lock_drift_deg" in names
+
+
+def test_an_unexpected_error_is_a_failure_of_its_deck(stubbed, monkeypatch, capsys):
+    monkeypatch.setattr(loop, "profile", lambda *args: 1 / 0)
+    with pytest.raises(loop.BenchError, match="frequency step deck: ZeroDivisionError"):
+        loop.main([])
+    assert "Traceback" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("cores, workers", [({0}, 1), ({0, 1}, 2), (set(range(8)), 2)])
+def test_worker_count_follows_the_affinity(monkeypatch, cores, workers):
+    monkeypatch.setattr(loop.os, "sched_getaffinity", lambda pid: cores)
+    assert loop.worker_count() == workers
+
+
+@pytest.mark.parametrize("cores", [{0}, {0, 1}])
+def test_decks_overlap_only_with_two_workers(monkeypatch, tmp_path, cores):
+    monkeypatch.setattr(loop.os, "sched_getaffinity", lambda pid: cores)
+    spans = {}
+
+    def deck(name):
+        def action(deck):
+            start = time.monotonic()
+            time.sleep(0.2)
+            spans[name] = (start, time.monotonic())
+        return action
+
+    monkeypatch.setattr(loop, "phase_step", lambda found, point: deck("phase")(found))
+    monkeypatch.setattr(loop, "freq_step", lambda found, point, away: deck("freq")(found))
+    decks = loop.both_decks(fake_setup(tmp_path), POINT, False)
+    assert not any(deck.failures for deck in decks)
+    starts, ends = zip(*spans.values())
+    assert (max(starts) < min(ends)) == (len(cores) == 2)
