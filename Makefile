@@ -7,7 +7,7 @@ CROSSINGS := signoff/crossings.toml
 deps:
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
-# locked loop at the typical corner
+# locked loop at the typical corner, phase step and frequency step
 loop: deps
 	signoff sim $(CONFIG) loop --corner tt
 

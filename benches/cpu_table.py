@@ -194,7 +194,7 @@ def main(argv=None):
             return 1
 
     # longest first, so that the pool ends together
-    order = {"loop": 0, "step": 1, "model": 2, "flow": 3, "duty": 4, "osc": 5}
+    order = {"loop": 0, "model": 1, "flow": 2, "duty": 3, "osc": 4}
     jobs.sort(key=lambda job: (order.get(job["bench"], 9), job["fault"] == ""))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         rows = list(pool.map(lambda job: run_job(job, out), jobs))

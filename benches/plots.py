@@ -194,7 +194,8 @@ def plot_tuning(run, out):
 
 
 def plot_lock(run, out):
-    traces = {tag: read_trace(need(run.work / f"loop_trace_{tag}.csv")) for tag in ("schematic", "model")}
+    folder = run.work / "phase_step"
+    traces = {tag: read_trace(need(folder / f"loop_trace_{tag}.csv")) for tag in ("schematic", "model")}
     pyplot, fig, axes = figure()
     lower = axes.twinx()
     styles = {"schematic": "-", "model": "--"}

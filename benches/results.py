@@ -79,7 +79,7 @@ def source(figure):
     bench, _, name = figure.partition(".")
     if bench == "model":
         return "estimate" if name == "rj_ps" else "model"
-    if bench == "step" or name.endswith("_err_pct"):
+    if name.endswith("_err_pct"):
         return "model against schematic"
     if bench == "logic":
         return "RTL around the model"

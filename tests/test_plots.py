@@ -188,7 +188,8 @@ def bench_run(tmp_path, bench, corner, files):
 
 
 def test_lock_and_spectrum_plots(tmp_path):
-    loop_run = bench_run(tmp_path, "loop", "tt", {"loop_trace_schematic.csv": TRACE, "loop_trace_model.csv": TRACE})
+    loop_run = bench_run(tmp_path, "loop", "tt", {"phase_step/loop_trace_schematic.csv": TRACE,
+                                                  "phase_step/loop_trace_model.csv": TRACE})
     model_run = bench_run(tmp_path, "model", "ss_hot", {"jitter/jitter_spectrum.csv": spectrum_text()})
     for path in (plots.plot_lock(loop_run, tmp_path), plots.plot_spectrum(model_run, tmp_path)):
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
@@ -198,8 +199,8 @@ def test_lock_and_spectrum_plots(tmp_path):
 
 
 def test_lock_plot_needs_both_traces(tmp_path):
-    run = bench_run(tmp_path, "loop", "tt", {"loop_trace_schematic.csv": TRACE})
-    with pytest.raises(PlotError, match="loop_trace_model.csv: no such file"):
+    run = bench_run(tmp_path, "loop", "tt", {"phase_step/loop_trace_schematic.csv": TRACE})
+    with pytest.raises(PlotError, match="phase_step/loop_trace_model.csv: no such file"):
         plots.plot_lock(run, tmp_path)
 
 

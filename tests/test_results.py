@@ -67,6 +67,8 @@ def test_source_labels():
     assert results.source("model.bw_min_mhz") == "model"
     assert results.source("loop.phase_settle_err_pct") == "model against schematic"
     assert results.source("loop.spur_250_dbc") == "schematic"
+    assert results.source("loop.freq_settle_err_pct") == "model against schematic"
+    assert results.source("loop.step_phase_low_deg") == "schematic"
     assert results.source("flow.slack_slow_ns") == "routed layout"
 
 
@@ -79,6 +81,10 @@ def test_render_every_row(tmp_path):
     assert len(spur) == 1 and "| -30 (unmet) |" in spur[0]
     for row in spec_rows:
         assert results.about(row) in text
+
+    # the frequency step's phase rows come from the transistor run alone
+    stepped = [line for line in text.splitlines() if "transistor frequency-step run" in line]
+    assert len(stepped) == 2 and all(line.endswith("| schematic |") for line in stepped)
 
 
 def test_render_missing_run_fails(tmp_path):
