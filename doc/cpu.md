@@ -46,12 +46,13 @@ The loop and step benches take 54 % of the run. Each is a transistor deck of the
 | TNS_END_PERCENT = 0 in flow/config.mk: each setup repair works on the worst endpoint alone | 3.3 minutes of the flow fault's rerun (741 and 757 against 549 CPU s) | the same clean layout (the same 6_final.def), flow reference |
 | The converter fault is aimed at the osc bench's new row kvf_max (Kv/f at most 1.25 /V, which sets the loop gain) in place of bandwidth_high, so its rerun at each corner is the osc bench and not the model bench with its jitter estimate | about 10.6 minutes (the model bench's 16.9 against the osc bench's 6.3 over three corners, release table) | the fault gives kvf_per_v = 1.5052 /V at tt (oscillator reference, Planted faults) |
 | The loop deck's measurement window starts with the drift window, at cycle 94, and the run ends at cycle 126 instead of 142, with the spurs read through a Hann window | about 11 % of each loop deck, some 5.8 minutes over three corners | the same lock drift, phase range and phase-step figures to the last digit; spurs within 0.26 dB of the 110-cycle window (loop reference, Design failures met) |
+| The loop and step benches are one loop bench, which finds the hold levels, the band and the 2.0 GHz level once a corner and runs the phase-step and frequency-step decks from them, side by side on two cores | 2.19, 3.23 and 3.01 minutes at tt, ss_hot and ff_cold, 8.4 minutes over three corners | every figure of both decks the same to the last printed digit at every corner (loop reference, One bench against the separate benches) |
+
+The merged loop bench took 33.21, 31.49 and 34.06 CPU minutes at tt, ss_hot and ff_cold (user plus system time of `signoff sim signoff/jinrel.toml loop --corner C` on commit 15a95bc), against 35.40, 34.72 and 37.07 minutes for the separate loop and step benches of commit a57146e on the same circuits, and 20.8, 20.4 and 21.6 minutes of wall time against 19.9, 20.3 and 20.9 for the separate loop bench. Each set ran as six simulations of its own on the 8-core machine beside other work of about two cores. On a 2-core CI machine the bench's two decks take both cores while signoff may run another bench beside it, so its wall time there was not measured.
 
 The loop and step figures come from `python3 benches/cpu_table.py build/cpu_ls3 --only loop,step --config signoff/jinrel.toml` on commit f24f0c6, schematic and model, compared with the release's runs above. The machine carried 6 to 11 runs on its 8 cores during them, so their CPU times (120.4 minutes for the six) are no measure of the change, and the savings are counted instead as Newton iterations times cores from the ngspice logs: 7.9 % over the six runs, about 9.7 CPU minutes of the release's 122.
 
 ## Levers not taken
-
-**One bench for both steps.** A bench that characterised the band once and then ran both transistor decks would save one characterisation a corner. The locked rows name the phase-step figures as loop.* and the frequency-step figures as step.*, so two benches must print them, and benches share no results.
 
 **The jitter estimate as a bench of its own.** The locked row random_jitter names model.rj_ps, so the estimate must run in the model bench, and with it in every rerun of the converter fault. A probe of `signoff run` on a scratch project showed that a fault's rerun gets the same SIGNOFF_* variables as a clean run and no word of the row it is for, so the bench cannot leave the estimate out for the fault alone.
 
@@ -59,7 +60,7 @@ The loop and step figures come from `python3 benches/cpu_table.py build/cpu_ls3 
 
 **Shorter windows.** The loop deck's 110 settling cycles and the step deck's confirming cycles are the figures' definitions (loop reference). Only the spur window was moved, onto the drift window.
 
-**Results shared between benches.** The loop and step benches run the same band sweep, held runs and often the same band profile at a corner, and the model bench runs the osc bench's 49 decks. A run of both pairs on the working tree of f7f88b6 with each deck's result kept by its content showed that every one of them could be shared. Benches share no results and write no cache (tool notes of this machine), so this was not adopted.
+**Results shared between benches.** The loop and step benches, before they became one bench, ran the same band sweep, held runs and often the same band profile at a corner, and the model bench runs the osc bench's 49 decks. A run of both pairs on the working tree of f7f88b6 with each deck's result kept by its content showed that every one of them could be shared. Benches share no results and write no cache (tool notes of this machine), so this was not adopted between benches. The loop bench now shares its own characterisation between its two decks, and each deck still runs its own band profile.
 
 **Looser Newton tolerance.** The first 100 ns of the tt loop deck of the CI run of f505849, run alone in ngspice with only its stop time and reltol changed (schematic), took 135313 Newton iterations at reltol = 1e-3, 133606 at 2e-3 and 129341 at 5e-3, a cut of 1.3 and 4.4 %, so the tolerance stays.
 

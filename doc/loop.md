@@ -17,7 +17,9 @@ The analog side of Jinrel is the parent subcircuit jinrel_core (circuits/jinrel_
 
 ## Loop testbench
 
-benches/loop.py is the command bench `loop` of signoff/loop.toml. It lists every leaf block as a cell and includes circuits/relax_osc.sp and circuits/jinrel_core.sp by absolute path. Its decks are written to $SIGNOFF_DIR and run one at a time, with trap integration and a maximum step of 2.5 ps.
+benches/loop.py is the command bench `loop` of signoff/loop.toml. It lists every leaf block as a cell and includes circuits/relax_osc.sp and circuits/jinrel_core.sp by absolute path. Every deck uses trap integration and a maximum step of 2.5 ps.
+
+The bench characterises the corner once (steps 1 to 3 below: hold levels, band and the 2.0 GHz level) with decks in $SIGNOFF_DIR, run one at a time. From that point it runs two transistor decks of the closed loop, the 45° phase step below and the 2 % reference frequency step (Frequency step deck). Each works in a folder of its own, $SIGNOFF_DIR/phase_step and $SIGNOFF_DIR/freq_step, with its own band profile, model build and model run. When the bench's CPU affinity holds at least 2 cores the two decks run side by side as two ngspice processes of one thread each, and otherwise one after the other. Apart from the shared characterisation, each deck does exactly what the separate loop and step benches did before, and the recorded comparison below shows the same figures.
 
 Every deck drives the core in the same way. Logic inputs (t1 to t15, s0, s1, l0 to l3, hold, en) come through 1 kΩ from a bench rail. Each port carries 0.5 fF·wire_scale, clk_out drives 20 fF, and clk_div, vc_hi and vc_lo drive 1 fF each. The core has a supply source of its own, so the power figure covers the core alone. The reference is a pulse source with 20 ps edges that passes through the kit's BUFx2_ASAP7_75t_R on the bench supply. That cell is copied from the kit's CDL netlist into $SIGNOFF_DIR at run time, with its devices renamed from M to N for the OSDI models.
 
@@ -50,7 +52,7 @@ The run lasts 126 reference cycles from the first reference edge, about 515 ns. 
 | f_out_ghz | mean clk_out frequency over the window (information) |
 | phase_low_deg, phase_high_deg | least and greatest phase of clk_div behind the reference in the transistor run, over every whole reference cycle from the first reference edge (own rows loop_phase_low, at least 10°, and loop_phase_high, at most 170°, which keep the run clear of the lock monitor's boundaries at 0° and 180°) |
 
-The figures come from benches/measure.py. The bench exits non-zero when ngspice or the model fails, when a log reports an abort, a failed operating point or a time step that is too small, when the data stop before the end of a run, or when a figure of the transistor run cannot be measured (a cycle slip included). It prints every figure it has before it exits. The held runs and the band profile are listed on stderr, which signoff keeps in command.log.
+The figures come from benches/measure.py. band and level_v are printed once, after the characterisation, and each deck's figures are printed when both decks have ended, phase step first. The bench exits non-zero when ngspice or the model fails in either deck, when a log reports an abort, a failed operating point or a time step that is too small, when the data stop before the end of a run, or when a figure of either deck cannot be measured (a cycle slip and a missing agreement figure included). It prints every figure that both decks found before it exits, and its message names the deck of each failure, for example `loop: frequency step deck: after the step the schematic run slipped a cycle, so there is no agreement figure`. The held runs and the band profile are listed on stderr, which signoff keeps in command.log, with the deck's name in front of each line written by a deck.
 
 ### Comparison with the model
 
@@ -58,16 +60,16 @@ After the loop deck, the same script measures the band in use and runs the model
 
 1. Band profile. One deck runs four cores of the chosen band side by side for 16 ns, each free-running from its own preset with hold low and the reference low, like the held runs. The presets lie 16 mV below the level of step 3 and 8, 24 and 48 mV above it, because vc rises first after the phase step. Each core gives its mean vc and its frequency over whole clk_div periods from 6 ns, the kept held run of step 3 gives the point at the level itself, and the table must rise in both. The model extends the end segments beyond the table, which only the far side of the window would need.
 2. Parameters. `model_sim.write_params` writes the profile as vc_point and f_osc of the one band, the filter from `model_sim.filter_from_netlist` on the corner's cell netlist, VDD, and the detector levels at the rails (pd_high = VDD, pd_low = 0). The hold levels are the ladder's levels of step 1, hold_r is 1 kOhm and the window thresholds are 0.25 and 0.75·VDD. Neither step uses these, but the file must hold them. div_delay is left out.
-3. Model run. The model is built in $SIGNOFF_DIR with `model_sim.build` and run with `+case=phase_step`: the same band, vc and vcap preset to start_v, the release at 10 ns, and the reference's first edge one lock phase plus 45° ahead of the next clk_div edge, as in the transistor deck. It runs for 10 ns plus 112 reference periods and writes its edges, and vc at each reference edge to model_vc.txt (`+vc_out`).
+3. Model run. The model is built in $SIGNOFF_DIR/phase_step with `model_sim.build` and run with `+case=phase_step`: the same band, vc and vcap preset to start_v, the release at 10 ns, and the reference's first edge one lock phase plus 45° ahead of the next clk_div edge, as in the transistor deck. It runs for 10 ns plus 112 reference periods and writes its edges, and vc at each reference edge to model_vc.txt (`+vc_out`).
 4. Figures. Both runs' reference and divided edges go through `phase_deg` and `step_response` of benches/measure.py. The step starts at each run's first reference edge. The final value is the mean phase over that run's drift window (the 16 reference cycles that end 109.5 cycles after its first reference edge), and the settling band is ±5 % of the step.
 
-A cycle slip in either run, or a phase that never settles inside its band, gives no agreement figure, so both agreement rows fail as missing. The bench then prints the other figures, says on stderr which run slipped or did not settle, and exits 0 unless a transistor figure is also missing (a slip in the transistor run leaves lock_drift_deg without a figure as well, and the bench then exits non-zero). If the schematic run has no overshoot, phase_overshoot_err_pct is 0 when the model has none either and is missing otherwise.
+A cycle slip in either run, or a phase that never settles inside its band, gives no agreement figure, so both agreement rows fail as missing. The bench then prints the other figures and exits non-zero with the run that slipped or did not settle. If the schematic run has no overshoot, phase_overshoot_err_pct is 0 when the model has none either and is missing otherwise.
 
-Each run also leaves a trace for the datasheet's plots in $SIGNOFF_DIR: loop_trace_schematic.csv and loop_trace_model.csv, with the phase error against the lock phase of the level (180°·level/VDD) and vc at each reference rising edge. A trace that cannot be written is reported on stderr and changes no figure and no exit status, because benches/plots.py fails on its own when the file is missing.
+Each run also leaves a trace for the datasheet's plots in $SIGNOFF_DIR/phase_step: loop_trace_schematic.csv and loop_trace_model.csv, with the phase error against the lock phase of the level (180°·level/VDD) and vc at each reference rising edge. A trace that cannot be written is reported on stderr and changes no figure and no exit status, because benches/plots.py fails on its own when the file is missing.
 
 ### Rounding option
 
-The environment variable LOOP_ROUNDING, empty by default and never set by sign-off, is for design work only. `LOOP_ROUNDING=worst` presets vc and vcap half a tap step (0.4·VDD/30, 8.9 mV at ss_hot) below the 2.0 GHz level, as a start from the nearest tap could at its worst. The low side is used because the oscillator then runs slow, so its error adds to the 45° lag and the filter's tail is longest. One more held run at that preset places the reference, while the lock phase is still taken from the 2.0 GHz level, and the model runs from the same preset.
+The environment variable LOOP_ROUNDING, empty by default and never set by sign-off, is for design work only. `LOOP_ROUNDING=worst` presets vc and vcap half a tap step (0.4·VDD/30, 8.9 mV at ss_hot) below the 2.0 GHz level, as a start from the nearest tap could at its worst. The low side is used because the oscillator then runs slow, so its error adds to the 45° lag and the filter's tail is longest. One more held run at that preset places the reference, while the lock phase is still taken from the 2.0 GHz level, and the model runs from the same preset. The frequency step keeps its start at the level.
 
 ### Behavioural stand-ins
 
@@ -132,9 +134,9 @@ The stand-in run settles 1.5 % slower than the transistors and overshoots 0.95 p
 
 The environment variable LOOP_BEHAV, empty by default and never set by sign-off, names the blocks to replace, for example `LOOP_BEHAV=vc_hold,win_comp signoff sim signoff/jinrel.toml loop --corner tt`, or `all`. The bench then drops those subcircuits from its copy of the cell netlist and includes the stand-ins. relax_osc replaces the whole oscillator parent.
 
-## Frequency step testbench
+## Frequency step deck
 
-`python3 benches/loop.py --step` is the command bench `step` of signoff/step.toml, with the same cells as the loop bench. It finds the hold levels, the band and the 2.0 GHz level as in steps 1 to 3 of the loop bench, so the two benches pick the same band and level at a corner. The lock phase 180·v/VDD of that level, the band and the sign of the step are written to stderr.
+The loop bench's second deck steps the reference frequency by 2 % in lock. It starts from the band and the 2.0 GHz level of steps 1 to 3, the same as the phase step. The lock phase 180·v/VDD of that level and the sign of the step are written to stderr.
 
 The step deck is the kept held run's deck with the reference moved in at the lock phase itself. vc and vcap start at the 2.0 GHz level with hold low, and the first reference edge comes one lock phase ahead of the first clk_div rising edge after 10 ns, so the loop starts in lock. The edge is placed at the kit buffer's input, one buffer delay (1.0 to 1.4°) ahead of the core's ref pin. Over the four cycles before the step the transistor phase averages 2.8 to 3.9° below the placed lock phase in the runs below, and the model's, which has no buffer, within 1.1° of it. The reference source is a piecewise-linear copy of the loop deck's pulse (20 ps edges) into the same kit buffer. Its period is 4 ns for four cycles and 4 ns/(1 ± 0.02) from the fifth reference edge on, which is the step edge. The deck stops 1.5 new periods after the last cycle that the figures use.
 
@@ -146,11 +148,10 @@ The step raises the reference frequency when the lock phase is below 90° and lo
 | freq_overshoot_err_pct | the same for the overshoot |
 | freq_settle_ns_schematic, freq_settle_ns_model | settling time of each run (information) |
 | freq_overshoot_pct_schematic, freq_overshoot_pct_model | overshoot of each run (information) |
-| band, level_v | chosen band and the 2.0 GHz level (information) |
 | lock_phase_deg | 180·level_v/VDD, the lock phase that places the reference (information) |
 | step_pct | the step of the reference frequency, +2 or −2 (information) |
 | step_after_cycles | reference cycles after the step that the figures use (information) |
-| phase_low_deg, phase_high_deg | least and greatest phase of clk_div behind the reference in the transistor run (own rows step_phase_low, at least 10°, and step_phase_high, at most 170°) |
+| step_phase_low_deg, step_phase_high_deg | least and greatest phase of clk_div behind the reference in the transistor run (own rows step_phase_low, at least 10°, and step_phase_high, at most 170°) |
 
 The frequency over each reference cycle is N = 8 divided by each clk_div period, dated at the period's closing edge (`cycle_frequency` in benches/measure.py). The step starts at the step edge. The initial and final values are exactly 8 times the old and new reference frequencies, because a locked loop has no frequency error. The settling time runs from the step edge to the point where the frequency last enters the band of ±5 % of the step around the final value, interpolated between samples, and at least the last 16 samples of the cycles after the step must lie inside that band. The overshoot is the largest excursion past the final value in the direction of the step, as a share of the step (`settling`).
 
@@ -158,9 +159,9 @@ The model runs first, over 100 cycles after the step, and its settling time sets
 
 The model runs `+case=freq_step` from the same state: the band, vc and vcap preset to the level, release at 10 ns, its first reference edge one lock phase ahead of its own next clk_div edge, and the same step. The bench passes a step time half a cycle before the deck's step edge, so that the model steps at its own fifth reference edge, and checks that it did. The parameter file is written as for the phase step, except that the band profile is mirrored (16 mV above the level and 8, 24 and 48 mV below) when the step is downward, because vc then falls.
 
-A cycle slip is a reference cycle that holds no rising clk_div edge or two (`cycle_phase`). A slip in either run, or a frequency that does not stay inside its band, gives no agreement figure, so both rows fail as missing. The bench prints its other figures and exits 0 in that case, and non-zero when a simulation fails, a log reports an abort or the data stop early. For each run stderr gives a phase trace: the mean phase over the four cycles before the step, the least and greatest phase over the cycles after it, the mean over the last 16 of them and the number of slipped cycles.
+A cycle slip is a reference cycle that holds no rising clk_div edge or two (`cycle_phase`). A slip in either run, or a frequency that does not stay inside its band, gives no agreement figure, so both rows fail as missing. A slip in the transistor run also leaves step_phase_low_deg and step_phase_high_deg without a figure. The bench prints its other figures and exits non-zero in either case, as it does when a simulation fails, a log reports an abort or the data stop early. For each run stderr gives a phase trace: the mean phase over the four cycles before the step, the least and greatest phase over the cycles after it, the mean over the last 16 of them and the number of slipped cycles.
 
-The option `--away` steps the other way. It is for design work only, is never run by sign-off, and prints the same figures.
+The option `--away` (`python3 benches/loop.py --away`) steps the other way. It is for design work only, is never run by sign-off, and prints the same figures. The phase step runs as usual beside it.
 
 ## Results
 
@@ -210,7 +211,7 @@ The traces of the whole CI run of commit 2543057 at ff_cold (loop_trace_schemati
 
 ### Frequency step against the model
 
-Each row is one run of `signoff sim signoff/jinrel.toml step --corner C --out build/step_C` on the present circuits, with all blocks on transistors. Columns ending in _model hold model figures and the rest schematic figures. The phase columns are the schematic run's phase trace from stderr.
+Each row is one run of `signoff sim signoff/jinrel.toml step --corner C --out build/step_C`, the separate frequency-step bench of that time, on the present circuits, with all blocks on transistors. Columns ending in _model hold model figures and the rest schematic figures. The phase columns are the schematic run's phase trace from stderr.
 
 | Corner | Band | level_v (V) | lock_phase_deg | step_pct | settle ns, schematic / model | freq_settle_err_pct | overshoot %, schematic / model | freq_overshoot_err_pct | phase before the step, then least to greatest (deg) | CPU, bench |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -246,13 +247,61 @@ Before the preset start, the loop deck began with hold high at the tap nearest 2
 
 The tap's rounding decided the drift there. The sign-off run of commit 8730daa (README) gave 0.358° at tt and 0.335° at ss_hot (band 4), against 0.010° and 0.94° in the rows above.
 
+### One bench against the separate benches
+
+The merged bench was checked against the two separate benches that it replaces, on the same circuits. The separate runs are the loop and step benches of commit a57146e, `signoff sim signoff/jinrel.toml loop --corner C --out /work/cmp_runs/sep_loop_C` and `signoff sim signoff/jinrel.toml step --corner C --out /work/cmp_runs/sep_step_C`, six runs side by side. The merged runs are `signoff sim signoff/jinrel.toml loop --corner C --out /work/cmp_runs/merged_loop_C` on commit 15a95bc, three runs side by side, each with two cores for its decks. Commit 15a95bc differs from a57146e in the benches and the locked limits only, so the circuits are the same. Each run was timed with `/usr/bin/time -v`. The figures are the lines `name = value` of each run's command.log, as the bench printed them. The separate step bench printed step_phase_low_deg and step_phase_high_deg as phase_low_deg and phase_high_deg, and both separate benches printed band and level_v, with equal values. All figures are schematic figures except those ending in _model (model) and _err_pct (model against schematic).
+
+| Figure | tt, separate | tt, merged | ss_hot, separate | ss_hot, merged | ff_cold, separate | ff_cold, merged |
+|---|---|---|---|---|---|---|
+| band | 8 | 8 | 5 | 5 | 12 | 12 |
+| level_v | 0.34667 | 0.34667 | 0.33770 | 0.33770 | 0.38324 | 0.38324 |
+| lock_drift_deg | 0.3723 | 0.3723 | 0.2467 | 0.2467 | 0.1618 | 0.1618 |
+| spur_250_dbc | −74.2680 | −74.2680 | −74.4392 | −74.4392 | −73.8135 | −73.8135 |
+| spur_500_dbc | −51.7010 | −51.7010 | −55.4609 | −55.4609 | −47.5837 | −47.5837 |
+| pj_pp_ps | 1.0688 | 1.0688 | 0.6682 | 0.6682 | 1.9490 | 1.9490 |
+| power_mw | 1.7024 | 1.7024 | 1.2912 | 1.2912 | 2.3808 | 2.3808 |
+| phase_low_deg | 82.0120 | 82.0120 | 83.8822 | 83.8822 | 86.1855 | 86.1855 |
+| phase_high_deg | 131.6259 | 131.6259 | 133.8241 | 133.8241 | 136.1724 | 136.1724 |
+| start_v | 0.34667 | 0.34667 | 0.33770 | 0.33770 | 0.38324 | 0.38324 |
+| f_out_ghz | 1.99990 | 1.99990 | 1.99992 | 1.99992 | 1.99997 | 1.99997 |
+| phase_settle_ns_schematic | 185.8500 | 185.8500 | 142.5988 | 142.5988 | 205.1435 | 205.1435 |
+| phase_overshoot_pct_schematic | 12.1362 | 12.1362 | 12.0026 | 12.0026 | 14.5960 | 14.5960 |
+| phase_settle_ns_model | 170.6379 | 170.6379 | 138.6371 | 138.6371 | 194.4590 | 194.4590 |
+| phase_overshoot_pct_model | 11.2344 | 11.2344 | 12.2153 | 12.2153 | 12.5141 | 12.5141 |
+| phase_settle_err_pct | 8.1852 | 8.1852 | 2.7782 | 2.7782 | 5.2083 | 5.2083 |
+| phase_overshoot_err_pct | 7.4304 | 7.4304 | 1.7719 | 1.7719 | 14.2636 | 14.2636 |
+| lock_phase_deg | 89.145 | 89.145 | 91.406 | 91.406 | 93.855 | 93.855 |
+| step_pct | 2 | 2 | −2 | −2 | −2 | −2 |
+| step_after_cycles | 89 | 89 | 76 | 76 | 85 | 85 |
+| step_phase_low_deg | 84.955 | 84.955 | 35.657 | 35.657 | 49.810 | 49.810 |
+| step_phase_high_deg | 135.116 | 135.116 | 89.004 | 89.004 | 91.637 | 91.637 |
+| freq_settle_ns_schematic | 230.2793 | 230.2793 | 205.7496 | 205.7496 | 219.2804 | 219.2804 |
+| freq_overshoot_pct_schematic | 13.0923 | 13.0923 | 15.2588 | 15.2588 | 14.2918 | 14.2918 |
+| freq_settle_ns_model | 221.6437 | 221.6437 | 186.3312 | 186.3312 | 216.2056 | 216.2056 |
+| freq_overshoot_pct_model | 12.8339 | 12.8339 | 14.9251 | 14.9251 | 13.3674 | 13.3674 |
+| freq_settle_err_pct | 3.7500 | 3.7500 | 9.4379 | 9.4379 | 1.4022 | 1.4022 |
+| freq_overshoot_err_pct | 1.9742 | 1.9742 | 2.1874 | 2.1874 | 6.4677 | 6.4677 |
+
+Every figure is the same to the last printed digit at every corner, and every run exited 0 with all of its rows met. The loop, step and band profile decks of the merged runs are the separate runs' decks line for line, apart from the folder names in their .include lines, and ran the same number of time points.
+
+CPU time is user plus system time from `/usr/bin/time -v` around signoff sim, and wall time is its elapsed time:
+
+| Run | tt | ss_hot | ff_cold | Sum of CPU |
+|---|---|---|---|---|
+| loop bench, separate | 19.53 min (19.9 min wall) | 19.89 min (20.3 min wall) | 20.54 min (20.9 min wall) | 59.96 min |
+| step bench, separate | 15.86 min (16.3 min wall) | 14.83 min (15.3 min wall) | 16.53 min (16.9 min wall) | 47.23 min |
+| both separate benches | 35.40 min | 34.72 min | 37.07 min | 107.19 min |
+| merged loop bench | 33.21 min (20.8 min wall) | 31.49 min (20.4 min wall) | 34.06 min (21.6 min wall) | 98.76 min |
+
+The merged bench saved 2.19, 3.23 and 3.01 CPU minutes at tt, ss_hot and ff_cold (8.4 minutes or 7.9 % over the three corners), about the analysis time of the characterisation that it no longer repeats (1.5, 2.0 and 2.1 minutes of sweeps and held runs in the separate loop bench). Its wall time is that of the longer deck after one characterisation, 0.5 to 0.7 minutes more than the separate loop bench's. Both sets ran with six simulations of their own on the 8-core machine beside other work of about two cores (single samples of the load average: 7.7 during the separate runs, 2.2 between the sets and 8.7 during the merged runs). In the merged runs the loop deck's analysis time was 2 to 5 % longer than in the separate runs (951.8 against 907.3 s at tt) and the step deck's 5 to 7 % longer (718.1 against 682.1 s), with the same time points, so the saving above is net of that. The cause of the slower decks was not traced. Each deck stayed well under 30 minutes: the phase step's loop deck and band profile took 17.9 to 18.9 minutes of ngspice analysis time a corner, and the frequency step's band profile and step deck 13.3 to 14.7 minutes, to which each model build adds about half a minute (28 s of wall time at tt).
+
 ## Supply step on transistors
 
 `python3 benches/loop.py --supply-step` is the command bench `supply_step` of signoff/supply_step.toml, with the same cells as the loop bench. It is a design run and has no row. signoff/jinrel.toml does not include its file, so neither `signoff run` nor CI runs it. `make supply-step` runs it at ss_hot, the corner with the lowest loop gain, into build/supply_step_ss_hot and writes the commit beside the run.
 
 `signoff sim` needs a configuration with a kind, a kit and corners, and a file that lacks them does not validate. signoff/supply_step.toml therefore includes the locked limits for those, and signoff/osc.toml, signoff/logic_cells.toml and signoff/control.toml for the cells. `signoff sim` runs only the bench that it names, so the rows of the included files are not judged. `signoff run` is not meant for this file, because the locked rows whose benches it lacks would fail as missing.
 
-The bench finds the hold levels, the band and the 2.0 GHz level as in steps 1 to 3 of the loop bench, and starts its deck in lock as the frequency-step deck does. vc and vcap are preset to the level with hold low, and the first reference edge comes one lock phase ahead of the first clk_div rising edge after 10 ns. The reference is the loop deck's 250 MHz pulse and does not change. The core's own supply source (vcore, which feeds every block of jinrel_core) is piecewise linear:
+The bench finds the hold levels, the band and the 2.0 GHz level as in steps 1 to 3 of the loop bench, and starts its deck in lock as the frequency-step deck does. It runs neither step deck, and its files stay in $SIGNOFF_DIR. vc and vcap are preset to the level with hold low, and the first reference edge comes one lock phase ahead of the first clk_div rising edge after 10 ns. The reference is the loop deck's 250 MHz pulse and does not change. The core's own supply source (vcore, which feeds every block of jinrel_core) is piecewise linear:
 
 | Time from the first reference edge | Core supply |
 |---|---|

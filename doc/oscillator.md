@@ -147,7 +147,7 @@ The CPU time is the user and system time of `signoff sim` for the whole testbenc
 
 ## Crossings
 
-The specification's ranges allow four combinations outside the three sign-off corners. signoff/crossings.toml holds them as its own corners and runs the short testbenches there (osc, div, clk_buf, xor_pd and win_comp) with the band rows at the specification's limits and the blocks' own rows of signoff/logic_cells.toml. The loop, model, logic and step benches and the planted faults are not in it. The tuning gain rows kvf_min and kvf_max of signoff/osc.toml run there too.
+The specification's ranges allow four combinations outside the three sign-off corners. signoff/crossings.toml holds them as its own corners and runs the short testbenches there (osc, div, clk_buf, xor_pd and win_comp) with the band rows at the specification's limits and the blocks' own rows of signoff/logic_cells.toml. The loop (with its phase-step and frequency-step decks), model and logic benches and the planted faults are not in it. The tuning gain rows kvf_min and kvf_max of signoff/osc.toml run there too.
 
 | Crossing | Process | VDD (V) | Temperature (°C) | res_scale, cap_scale |
 |---|---|---|---|---|
