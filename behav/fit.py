@@ -11,8 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
+from corner import BANDS, BenchError, load_sweep  # noqa: E402
 from make_logic_params import VC_SHARES, ParamsError, read_bands  # noqa: E402
-from model import BANDS, BenchError, load_sweep  # noqa: E402
 from spice import SimulationError, simulate  # noqa: E402
 
 VDD = 0.7

@@ -1,16 +1,15 @@
 #!/usr/bin/env python3
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import model  # noqa: E402
+import corner  # noqa: E402
 import model_sim  # noqa: E402
 import osc  # noqa: E402
+from corner import BenchError, EndSetup, figure, frequency_at  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from model import BenchError, figure  # noqa: E402
 from spice import SimulationError  # noqa: E402
 
 REF_HZ = 250e6
@@ -29,30 +28,6 @@ UPPER_SHARES = (0.8, 0.9, 1.0)
 PUSH_RATIO = 8
 PUSH_VDD_STEP = 0.01
 PUSH_VC_STEP = 5e-3
-PUSH_CYCLES = 16
-
-
-def end_header(text, temp, vdd):
-    pattern = re.compile(r"^[ \t]*\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", re.I | re.M)
-    found = pattern.findall(text)
-    if len(found) != 1:
-        raise BenchError(f"the corner's header sets vdd in {len(found)} .param lines, not one")
-    for value, name in ((temp, "temperature"), (vdd, "supply")):
-        if not math.isfinite(value):
-            raise BenchError(f"the {name} of an end is not a number: {value}")
-    if not vdd > 0:
-        raise BenchError(f"the supply of an end is not positive: {vdd}")
-    return pattern.sub(f".param vdd={vdd:.6g}", text).rstrip("\n") + f"\n.temp {temp:g}\n"
-
-
-class EndSetup(model.Setup):
-    def __init__(self, base, name, temp, vdd):
-        self.root, self.netlist, self.parent, self.corner = base.root, base.netlist, base.parent, base.corner
-        self.name, self.temp, self.vdd = name, temp, vdd
-        self.work = base.work / name
-        self.work.mkdir(parents=True, exist_ok=True)
-        self.header = self.work / "header.spice"
-        self.header.write_text(end_header(base.header.read_text(), temp, vdd))
 
 
 # arithmetic
@@ -174,17 +149,17 @@ class Table:
         return row[share]
 
     def measure_band(self, band):
-        for share in model.VC_SHARES:
+        for share in corner.VC_SHARES:
             self.measure(band, share)
 
     def complete(self, band):
-        return all(share in self.f.get(band, {}) for share in model.VC_SHARES)
+        return all(share in self.f.get(band, {}) for share in corner.VC_SHARES)
 
     def model_rows(self):
         if not self.complete(CENTRE_BAND):
             raise BenchError(f"band {CENTRE_BAND} is not measured at {self.setup.name}")
         return {band: [self.f[band][share] if self.complete(band) else self.guess(band, share)
-                       for share in model.VC_SHARES] for band in range(model.BANDS)}
+                       for share in corner.VC_SHARES] for band in range(corner.BANDS)}
 
     def row(self, band):
         shares = sorted(self.f[band])
@@ -215,12 +190,12 @@ class End:
     def __init__(self, setup, loop_filter, executable, ratios):
         self.setup = setup
         self.blocks = {}
-        self.blocks["pd_high"], self.blocks["pd_low"] = model.detector_levels(setup)
-        self.blocks["win_hi"], self.blocks["win_lo"] = model.window_thresholds(setup)
-        self.blocks["hold_level"] = model.hold_levels(setup)
-        tau = model.hold_settling(setup)
-        self.hold_r = model.hold_resistance(tau, loop_filter["r2"], loop_filter["c"], loop_filter["c3"])
-        self.blocks["vc_point"] = [share * setup.vdd for share in model.VC_SHARES]
+        self.blocks["pd_high"], self.blocks["pd_low"] = corner.detector_levels(setup)
+        self.blocks["win_hi"], self.blocks["win_lo"] = corner.window_thresholds(setup)
+        self.blocks["hold_level"] = corner.hold_levels(setup)
+        tau = corner.hold_settling(setup)
+        self.hold_r = corner.hold_resistance(tau, loop_filter["r2"], loop_filter["c"], loop_filter["c3"])
+        self.blocks["vc_point"] = [share * setup.vdd for share in corner.VC_SHARES]
         self.loop_filter = loop_filter
         self.table = Table(setup)
         self.table.measure_band(CENTRE_BAND)
@@ -230,13 +205,13 @@ class End:
         params_path = self.setup.work / "model_params.txt"
         for attempt in range(SEARCH_ROUNDS):
             self.blocks["f_osc"] = self.table.model_rows()
-            model.check_table(self.blocks["vc_point"], self.blocks["f_osc"])
+            corner.check_table(self.blocks["vc_point"], self.blocks["f_osc"])
             try:
                 model_sim.write_params(str(params_path),
-                                       model.model_params(self.setup, self.blocks, self.loop_filter, self.hold_r))
+                                       corner.model_params(self.setup, self.blocks, self.loop_filter, self.hold_r))
             except model_sim.ModelError as error:
                 raise BenchError(str(error)) from None
-            runs = model.cold_starts(executable, params_path, ratios=ratios, phases=(None,))
+            runs = corner.cold_starts(executable, params_path, ratios=ratios, phases=(None,))
             visited = sorted(set().union(*(search_bands(run, f"{self.setup.name}, N = {ratio}")
                                            for (ratio, _), run in runs.items())))
             missing = [band for band in visited if not self.table.complete(band)]
@@ -254,18 +229,6 @@ class End:
         return int(figure(self.runs[ratio], "band", what)), figure(self.runs[ratio], "vc_lock", what)
 
 
-def frequency_at(setup, trip, band, vc, expected_ghz, name, logic=None):
-    folder = setup.folder(f"push/{name}")
-    stop_ns = PUSH_CYCLES / (osc.GUESS_MARGIN * expected_ghz)
-    step_ps = min(osc.MAX_STEP_PS, max(osc.MIN_STEP_PS, 1e3 / expected_ghz / osc.STEPS_PER_CYCLE))
-    text = osc.oscillator_deck(str(setup.header), str(setup.netlist), str(setup.parent), setup.vdd, band, vc,
-                               stop_ns, step_ps, logic)
-    found = osc.measure(osc.run_deck(str(folder), "run", text, str(folder / "run.dat")), setup.vdd, trip)
-    if not found:
-        raise BenchError(f"no settled oscillation for the pushing run {name} (see {folder})")
-    return found[0]
-
-
 def supply_pushing(base, temp, table, band, vc):
     expected = table.f[band][min(table.f[band], key=lambda s: abs(s * base.vdd - vc))] / 1e9
     runs = {}
@@ -281,13 +244,13 @@ def supply_pushing(base, temp, table, band, vc):
 
 
 def main():
-    base = model.Setup()
+    base = corner.Setup()
     base.name = base.corner
     try:
-        temp = float(model.environment("SIGNOFF_TEMP"))
+        temp = float(corner.environment("SIGNOFF_TEMP"))
     except ValueError:
         raise BenchError(f"SIGNOFF_TEMP is not a number: {os.environ['SIGNOFF_TEMP']!r}") from None
-    loop_filter = model.filter_values(base.netlist)
+    loop_filter = corner.filter_values(base.netlist)
     try:
         executable = model_sim.build(str(base.folder("model_build")))
     except model_sim.ModelError as error:
@@ -295,17 +258,17 @@ def main():
 
     ends = {}
     for name, (end_temp, end_vdd) in ENDS.items():
-        ends[name] = End(EndSetup(base, name, end_temp, end_vdd), loop_filter, executable, model.RATIOS)
-        for ratio in model.RATIOS:
+        ends[name] = End(EndSetup(base, name, end_temp, end_vdd), loop_filter, executable, corner.RATIOS)
+        for ratio in corner.RATIOS:
             band, vc = ends[name].lock(ratio)
             print(f"{name}: N = {ratio} locks in band {band} at {vc:.4f} V ({vc / end_vdd:.4f} VDD)", file=sys.stderr)
-    print(f"ends measured at {model.cpu_seconds():.1f} s of CPU", file=sys.stderr)
+    print(f"ends measured at {corner.cpu_seconds():.1f} s of CPU", file=sys.stderr)
 
     # calibration at each end, read at the other end of its diagonal
     margins = {}
     for first, second in DIAGONALS:
         for calibrated, moved in ((first, second), (second, first)):
-            for ratio in model.RATIOS:
+            for ratio in corner.RATIOS:
                 band, vc = ends[calibrated].lock(ratio)
                 after = ends[moved]
                 vdd = after.setup.vdd
@@ -324,7 +287,7 @@ def main():
         low = ends[first].table.f[CENTRE_BAND][0.5]
         vc = 0.5 * ends[first].setup.vdd
         row = ends[second].table.f[CENTRE_BAND]
-        shares = model.VC_SHARES
+        shares = corner.VC_SHARES
         high = value_at([share * ends[second].setup.vdd for share in shares], [row[share] for share in shares], vc)
         print(f"band8_change_{first}_{second}_pct = {100 * (high / low - 1):.2f}")
         share_high = row[0.5]
@@ -343,7 +306,7 @@ def main():
     print(f"df_dvdd_ghz_per_v = {by_vdd / 1e9:.4f}")
     print(f"df_dvc_ghz_per_v = {by_vc / 1e9:.4f}")
     print(f"pushing_rel = {ratio:.4f}")
-    print(f"cpu_s = {model.cpu_seconds():.1f}")
+    print(f"cpu_s = {corner.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

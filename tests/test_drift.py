@@ -7,7 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import drift  # noqa: E402
-from drift import BenchError, end_header, landing, least, pushing, search_bands, value_at, window_margin  # noqa: E402
+from corner import end_header  # noqa: E402
+from drift import BenchError, landing, least, pushing, search_bands, value_at, window_margin  # noqa: E402
 
 VDD = 0.7
 POINTS = [0.21, 0.35, 0.49]

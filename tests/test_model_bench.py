@@ -7,22 +7,25 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
+import corner  # noqa: E402
 import model  # noqa: E402
-from model import (  # noqa: E402
+from corner import (  # noqa: E402
     BenchError,
-    bandwidth_span,
     check_table,
     cold_starts,
     figure,
     hold_resistance,
     load_sweep,
+    settling_time_constant,
+    threshold,
+)
+from model import (  # noqa: E402
+    bandwidth_span,
     loop_figures,
     outside_middle,
-    settling_time_constant,
     supply_slope,
     supply_steps,
     table_slope,
-    threshold,
     worst_lock_time,
     worst_step,
 )
@@ -114,7 +117,7 @@ LOCKED = {"lock_time_us": 3.3, "band": 8, "level": 8, "lock_phase_deg": 90.0, "v
 def fake_runs(bands):
     runs = {}
     for ratio, band in bands.items():
-        for phase in (None,) + model.CLOSE_PHASES_DEG:
+        for phase in (None,) + corner.CLOSE_PHASES_DEG:
             runs[(ratio, phase)] = dict(LOCKED, band=band)
     return runs
 
@@ -127,7 +130,7 @@ def test_cold_starts_fail_on_a_missing_figure(monkeypatch):
             del found["vc_lock"]
         return found
 
-    monkeypatch.setattr(model.model_sim, "run", run)
+    monkeypatch.setattr(corner.model_sim, "run", run)
     with pytest.raises(BenchError, match="N = 10, closing 270 deg: the model printed no vc_lock"):
         cold_starts("model_tb", "params.txt")
 
@@ -139,9 +142,9 @@ def test_cold_starts_sample_the_whole_turn(monkeypatch):
         seen.append((plusargs["n"], plusargs.get("close_phase_deg")))
         return dict(LOCKED)
 
-    monkeypatch.setattr(model.model_sim, "run", run)
+    monkeypatch.setattr(corner.model_sim, "run", run)
     runs = cold_starts("model_tb", "params.txt")
-    assert len(runs) == len(seen) == 3 * (len(model.CLOSE_PHASES_DEG) + 1)
+    assert len(runs) == len(seen) == 3 * (len(corner.CLOSE_PHASES_DEG) + 1)
     for ratio in (6, 8, 10):
         phases = [phase for n, phase in seen if n == ratio]
         assert None in phases and 270 in phases
@@ -199,8 +202,6 @@ def test_supply_slope_rejects_a_missing_or_garbled_run():
 
 def test_supply_sensitivity_holds_each_lock_point(monkeypatch, tmp_path):
     # each N at its own band and vc, at VDD - 35 mV and VDD, with the lines tied or held
-    import drift
-
     slopes = {6: 1.2e9, 8: 1.5e9, 10: -0.3e9}
     held_extra = 0.4e9
     calls = []
@@ -219,8 +220,8 @@ def test_supply_sensitivity_holds_each_lock_point(monkeypatch, tmp_path):
         return ratio * 250e6 + slope * (setup.vdd - 0.7)
 
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.setattr(drift, "EndSetup", Supply)
-    monkeypatch.setattr(drift, "frequency_at", frequency_at)
+    monkeypatch.setattr(corner, "EndSetup", Supply)
+    monkeypatch.setattr(corner, "frequency_at", frequency_at)
     monkeypatch.setattr(model.osc, "trip_point", lambda *args: 0.35)
     base = type("Base", (), {"vdd": 0.7})()
     locks = {6: (11, 0.41), 8: (8, 0.352), 10: (6, 0.412)}

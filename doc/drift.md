@@ -44,7 +44,7 @@ benches/drift.py is the command bench `drift` of signoff/drift.toml. It lists th
 | cold_high | −40 °C | 0.735 V |
 | hot_low | 125 °C | 0.665 V |
 
-At each end the detector levels, window thresholds, hold levels and hold settling are measured with the model bench's own functions, through a setup object that names the end's header copy, supply and folder. The filter is read from the netlist at the corner's R and C scale. The model is built once and runs the free cold start (no forced closing phase) at N = 6, 8 and 10.
+At each end the detector levels, window thresholds, hold levels and hold settling are measured with the model bench's functions in benches/corner.py, through a setup object that names the end's header copy, supply and folder. The filter is read from the netlist at the corner's R and C scale. The model is built once and runs the free cold start (no forced closing phase) at N = 6, 8 and 10.
 
 ### Oscillator table
 

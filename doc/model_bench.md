@@ -1,6 +1,6 @@
 # Model bench
 
-The model bench fits the real-number model of Jinrel to the transistor blocks at one corner and runs it. benches/model.py is the command bench `model` of signoff/model.toml, which lists every leaf block as a cell, so each run sees the corner's own cell netlist. The script measures the blocks on transistors, writes the model's parameter file, builds the model with Verilator, runs cold starts at N = 6, 8 and 10, and takes bandwidth and peaking from the exact closed loop at the lock point that each N reaches. It ends with the random-jitter estimate at the N = 8 lock point. Nothing is carried from one corner or run to the next, and every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST and is written to $SIGNOFF_DIR.
+The model bench fits the real-number model of Jinrel to the transistor blocks at one corner and runs it. benches/model.py is the command bench `model` of signoff/model.toml, which lists every leaf block as a cell, so each run sees the corner's own cell netlist. The script measures the blocks on transistors, writes the model's parameter file, builds the model with Verilator, runs cold starts at N = 6, 8 and 10, and takes bandwidth and peaking from the exact closed loop at the lock point that each N reaches. It ends with the random-jitter estimate at the N = 8 lock point. Nothing is carried from one corner or run to the next, and every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST and is written to $SIGNOFF_DIR. The setup, the block measurements other than the oscillator table and the model runs are in benches/corner.py, which the drift bench shares, so that neither bench script imports the other.
 
 ## Block measurements
 
@@ -35,7 +35,7 @@ The loop is taken at the lock point that the controller reaches for each N, neve
 
 The model takes the supply as a piecewise-constant input (the task set_supply of jinrel_core_model), which starts at the measured vdd. When the supply moves to v, pd_high, pd_low, win_hi and win_lo are scaled by v/vdd, because the XOR swings rail to rail and the window comparator's thresholds are ratioed to the rail. The oscillator runs at f_osc(band, vc) + kvdd·(v − vdd) at the same vc in volts. kvdd is the parameter-file entry `kvdd 0 0 VALUE` in Hz/V, and a file without it gives kvdd = 0, so the model then behaves exactly as before the supply was added.
 
-kvdd is measured for each N at its lock point (band and vc_lock). The osc testbench's deck runs that band for 16 cycles with vc held in volts, with the drift bench's functions (`drift.EndSetup` and `drift.frequency_at`), at VDD and at VDD − 35 mV. kvdd is the secant between the two frequencies, the slope over the step itself. Two cases are taken, because the controller's lines (en, s0 and the band lines) may come from a rail of their own. In the tied case they follow the core's supply. In the held case they stay at the nominal VDD while the core steps, as in the transistor supply-step bench, and the band switches then gain gate drive on the low supply, which lowers the frequency further. Each case and N gets its own parameter file, $SIGNOFF_DIR/model_params_CASE_nN.txt.
+kvdd is measured for each N at its lock point (band and vc_lock). The osc testbench's deck runs that band for 16 cycles with vc held in volts, with `corner.EndSetup` and `corner.frequency_at`, which the drift bench also uses, at VDD and at VDD − 35 mV. kvdd is the secant between the two frequencies, the slope over the step itself. Two cases are taken, because the controller's lines (en, s0 and the band lines) may come from a rail of their own. In the tied case they follow the core's supply. In the held case they stay at the nominal VDD while the core steps, as in the transistor supply-step bench, and the band switches then gain gate drive on the low supply, which lowers the frequency further. Each case and N gets its own parameter file, $SIGNOFF_DIR/model_params_CASE_nN.txt.
 
 The harness case supplystep starts cold at N and waits 1150 reference cycles after the lock flag, which is about the settling that the 8 µs cold starts allow before their end phase. The lock phase is the mean phase of clk_div over the last 16 of those cycles. The supply then steps by −35 mV on a reference rising edge, is held for 150 reference cycles (600 ns) and returns for another 150. supply_step_CASE_nN_deg is the largest |phase − lock phase| over both holds, and supply_step_deg the largest over both cases and N = 6, 8 and 10.
 
