@@ -190,9 +190,12 @@ def printed(report, name, what):
     if len(found) != 1:
         raise BenchError(f"{what}: {len(found)} values of {name} in the log, not one")
     try:
-        return float(found[0])
+        value = float(found[0])
     except ValueError:
         raise BenchError(f"{what}: {name} = {found[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{what}: {name} = {value} is not finite")
+    return value
 
 
 def load_sweep(path, names):
@@ -296,30 +299,34 @@ def code_sources(name, code):
     return [f"rl{bit}_{name} l{bit}_{name} {'vdd' if code >> bit & 1 else '0'} 1k" for bit in range(4)]
 
 
-def hold_levels(setup):
-    # open-circuit level of each tap, since the model adds the pull of R1 itself
-    body = ["vsupply vdd 0 {vdd}"]
-    for tap in range(TAPS):
-        name = f"k{tap}"
-        bits = " ".join(f"l{bit}_{name}" for bit in range(4))
-        body += code_sources(name, tap)
-        body.append(f"xhold_{name} vdd 0 vdd {bits} vc_{name} vcap_{name} vc_hold")
-        body.append(f"cwvc_{name} vc_{name} 0 {{0.5f*wire_scale}}")
-        body.append(f"cwvcap_{name} vcap_{name} 0 {{0.5f*wire_scale}}")
-    text = "\n".join(["model bench: hold levels"] + setup.includes() + [".options rshunt=1e12"] + body + [
+def hold_deck(setup, tap):
+    name = f"k{tap}"
+    bits = " ".join(f"l{bit}_{name}" for bit in range(4))
+    return "\n".join([f"model bench: hold level of tap {tap}"] + setup.includes() + [
+        ".options rshunt=1e12",
+        "vsupply vdd 0 {vdd}",
+    ] + code_sources(name, tap) + [
+        f"xhold_{name} vdd 0 vdd {bits} vc_{name} vcap_{name} vc_hold",
+        f"cwvc_{name} vc_{name} 0 {{0.5f*wire_scale}}",
+        f"cwvcap_{name} vcap_{name} 0 {{0.5f*wire_scale}}",
         ".control",
         "op",
-        "print " + " ".join(f"v(vc_k{tap})" for tap in range(TAPS)),
-        "print " + " ".join(f"v(vcap_k{tap})" for tap in range(TAPS)),
+        f"print v(vc_{name}) v(vcap_{name})",
         "echo model_bench_done",
         ".endc",
         ".end",
     ]) + "\n"
-    report = simulate(setup.folder("hold"), "levels", text)
+
+
+def hold_levels(setup):
+    # open-circuit level of each tap, since the model adds the pull of R1 itself
+    # One deck a tap, because 16 copies in one operating point fail gmin and source stepping
+    # on the tt die with R and C at 0.8 at -40 C and 0.665 V, where each copy alone converges.
     levels = []
     for tap in range(TAPS):
-        vc = printed(report, f"v(vc_k{tap})", "hold levels")
-        vcap = printed(report, f"v(vcap_k{tap})", "hold levels")
+        report = simulate(setup.folder(f"hold/tap{tap:02d}"), "level", hold_deck(setup, tap))
+        vc = printed(report, f"v(vc_k{tap})", f"hold level of tap {tap}")
+        vcap = printed(report, f"v(vcap_k{tap})", f"hold level of tap {tap}")
         if abs(vc - vcap) > 1e-3:
             raise BenchError(f"tap {tap}: vc {vc:.4f} V and vcap {vcap:.4f} V differ in hold")
         levels.append(vc)

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -29,6 +30,7 @@ from model import (  # noqa: E402
     worst_lock_time,
     worst_step,
 )
+from spice import SimulationError  # noqa: E402
 
 VDD = 0.7
 POINTS = [0.21, 0.35, 0.49]
@@ -344,3 +346,60 @@ def test_load_sweep_missing_file(tmp_path):
 
 def test_middle_half_matches_the_window():
     assert math.isclose(180 * 0.4, 72.0) and math.isclose(180 * 0.6, 108.0)
+
+
+class HoldSetup:
+    vdd = VDD
+
+    def __init__(self, folder):
+        self.root = folder
+
+    def includes(self):
+        return [".include header.spice", ".include cells.spice"]
+
+    def folder(self, name):
+        path = self.root / name
+        path.mkdir(parents=True, exist_ok=True)
+        return path
+
+
+def hold_simulator(decks, report=None):
+    # each deck holds one vc_hold copy, whose level is the ladder's ideal plus 2 mV
+    def simulate(folder, name, text):
+        taps = [int(tap) for tap in re.findall(r"^xhold_k(\d+) ", text, re.M)]
+        assert len(taps) == 1 and text.count("vc_hold\n") == 1
+        decks.append(taps[0])
+        level = VDD * (0.3 + 0.4 * taps[0] / 15) + 2e-3
+        text = f"v(vc_k{taps[0]}) = {level:.10e}\nv(vcap_k{taps[0]}) = {level:.10e}\nmodel_bench_done\n"
+        return text if report is None else report(taps[0], text)
+    return simulate
+
+
+def test_hold_levels_one_deck_a_tap(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(corner, "simulate", hold_simulator(decks))
+    levels = corner.hold_levels(HoldSetup(tmp_path))
+    assert decks == list(range(16))
+    for tap, level in enumerate(levels):
+        assert level == pytest.approx(VDD * (0.3 + 0.4 * tap / 15) + 2e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda tap, text: text if tap != 5 else "model_bench_done\n",
+    lambda tap, text: text if tap != 11 else text.replace(f"v(vcap_k{tap})", "v(vcap_other)"),
+    lambda tap, text: text if tap != 0 else text.replace("model_bench_done\n", ""),
+    lambda tap, text: text if tap != 15 else re.sub(r"= \S+", "= nan", text),
+])
+def test_hold_levels_fail_when_a_tap_has_no_operating_point(monkeypatch, tmp_path, damage):
+    monkeypatch.setattr(corner, "simulate", hold_simulator([], damage))
+    with pytest.raises(BenchError):
+        corner.hold_levels(HoldSetup(tmp_path))
+
+
+def test_hold_levels_stop_on_a_failed_deck(monkeypatch, tmp_path):
+    def simulate(folder, name, text):
+        raise SimulationError(f"ngspice exited with 1 on {name}.sp")
+
+    monkeypatch.setattr(corner, "simulate", simulate)
+    with pytest.raises(SimulationError):
+        corner.hold_levels(HoldSetup(tmp_path))
