@@ -91,6 +91,17 @@ def least(cases):
     return cases[worst], worst
 
 
+def worse(cases):
+    # larger magnitude, sign kept, because the row bounds pushing on both sides
+    if not cases:
+        raise BenchError("no pushing case was computed")
+    for key, value in cases.items():
+        if not math.isfinite(value):
+            raise BenchError(f"pushing case {key}: {value} is not a number")
+    worst = max(cases, key=lambda key: abs(cases[key]))
+    return cases[worst], worst
+
+
 def pushing(f_vdd_low, f_vdd_high, vdd_step, f_vc_low, f_vc_high, vc_step):
     values = (f_vdd_low, f_vdd_high, vdd_step, f_vc_low, f_vc_high, vc_step)
     if not all(math.isfinite(value) for value in values):
@@ -230,6 +241,8 @@ class End:
 
 
 def supply_pushing(base, temp, table, band, vc):
+    # The controller's lines follow the core's supply (tied) or stay at the corner's own
+    # level while the core moves (held), as in the model bench's kvdd.
     expected = table.f[band][min(table.f[band], key=lambda s: abs(s * base.vdd - vc))] / 1e9
     runs = {}
     for name, scale in (("vdd_low", 1 - PUSH_VDD_STEP), ("vdd_high", 1 + PUSH_VDD_STEP)):
@@ -237,10 +250,12 @@ def supply_pushing(base, temp, table, band, vc):
         trip = osc.trip_point(str(setup.folder("osc")), str(setup.header), str(setup.netlist), str(setup.parent),
                               setup.vdd)
         runs[name] = frequency_at(setup, trip, band, vc, expected, name)
+        runs[f"{name}_held"] = frequency_at(setup, trip, band, vc, expected, f"{name}_held", base.vdd)
     for name, step in (("vc_low", -PUSH_VC_STEP), ("vc_high", PUSH_VC_STEP)):
         runs[name] = frequency_at(table.setup, table.trip, band, vc + step, expected, name)
-    return pushing(runs["vdd_low"], runs["vdd_high"], PUSH_VDD_STEP * base.vdd,
-                   runs["vc_low"], runs["vc_high"], PUSH_VC_STEP)
+    return {case: pushing(runs[f"vdd_low{suffix}"], runs[f"vdd_high{suffix}"], PUSH_VDD_STEP * base.vdd,
+                          runs["vc_low"], runs["vc_high"], PUSH_VC_STEP)
+            for case, suffix in (("tied", ""), ("held", "_held"))}
 
 
 def main():
@@ -300,11 +315,15 @@ def main():
         own = End(base, loop_filter, executable, (PUSH_RATIO,))
     band, vc = own.lock(PUSH_RATIO)
     print(f"{base.corner}: N = {PUSH_RATIO} locks in band {band} at {vc:.4f} V", file=sys.stderr)
-    by_vdd, by_vc, ratio = supply_pushing(base, temp, own.table, band, vc)
+    cases = supply_pushing(base, temp, own.table, band, vc)
     print(f"push_band = {band}")
     print(f"push_vc_v = {vc:.4f}")
-    print(f"df_dvdd_ghz_per_v = {by_vdd / 1e9:.4f}")
-    print(f"df_dvc_ghz_per_v = {by_vc / 1e9:.4f}")
+    print(f"df_dvc_ghz_per_v = {cases['tied'][1] / 1e9:.4f}")
+    for case, (by_vdd, _, ratio) in cases.items():
+        print(f"df_dvdd_{case}_ghz_per_v = {by_vdd / 1e9:.4f}")
+        print(f"pushing_{case}_rel = {ratio:.4f}")
+    ratio, case = worse({case: ratio for case, (_, _, ratio) in cases.items()})
+    print(f"pushing taken from the {case} case", file=sys.stderr)
     print(f"pushing_rel = {ratio:.4f}")
     print(f"cpu_s = {corner.cpu_seconds():.1f}")
 

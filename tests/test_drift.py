@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import drift  # noqa: E402
 from corner import end_header  # noqa: E402
-from drift import BenchError, landing, least, pushing, search_bands, value_at, window_margin  # noqa: E402
+from drift import BenchError, landing, least, pushing, search_bands, value_at, window_margin, worse  # noqa: E402
 
 VDD = 0.7
 POINTS = [0.21, 0.35, 0.49]
@@ -88,6 +88,51 @@ def test_pushing_ratio_and_its_sign():
     _, _, falling = pushing(2e9 + 0.5e9 * vdd_step, 2e9 - 0.5e9 * vdd_step, vdd_step,
                             2e9 - 2e9 * vc_step, 2e9 + 2e9 * vc_step, vc_step)
     assert falling == pytest.approx(-0.25, rel=1e-9)
+
+
+def test_worse_pushing_keeps_its_sign_in_both_orders():
+    for cases, expected in (({"tied": 0.0364, "held": 0.2113}, (0.2113, "held")),
+                            ({"tied": -0.0891, "held": 0.0412}, (-0.0891, "tied")),
+                            ({"tied": 0.1026, "held": -0.2600}, (-0.2600, "held")),
+                            ({"tied": -0.1200, "held": -0.0300}, (-0.1200, "tied"))):
+        for order in (list(cases.items()), list(reversed(cases.items()))):
+            assert worse(dict(order)) == expected
+
+
+def test_worse_pushing_rejects_a_missing_or_garbled_case():
+    with pytest.raises(BenchError):
+        worse({})
+    for value in (math.nan, math.inf):
+        with pytest.raises(BenchError):
+            worse({"tied": 0.05, "held": value})
+
+
+def test_supply_pushing_holds_the_lines_in_the_held_case(monkeypatch, tmp_path):
+    # tied 0.1 GHz/V, held 0.5 GHz/V, vc 2 GHz/V around 2.0 GHz at 0.35 V
+    calls = []
+
+    class Supply:
+        def __init__(self, base, name, temp, vdd):
+            self.vdd, self.header, self.netlist, self.parent = vdd, "h", "n", "p"
+
+        def folder(self, name):
+            return tmp_path
+
+    def frequency_at(setup, trip, band, vc, expected_ghz, name, logic=None):
+        calls.append((name, round(setup.vdd, 6), logic))
+        slope = 0.5e9 if logic is not None else 0.1e9
+        return 2e9 + slope * (setup.vdd - 0.7) + 2e9 * (vc - 0.35)
+
+    monkeypatch.setattr(drift, "EndSetup", Supply)
+    monkeypatch.setattr(drift, "frequency_at", frequency_at)
+    monkeypatch.setattr(drift.osc, "trip_point", lambda *args: 0.35)
+    base = type("Base", (), {"vdd": 0.7})()
+    table = type("Table", (), {"f": {8: {0.5: 2e9}}, "setup": base, "trip": 0.35})()
+    cases = drift.supply_pushing(base, 25.0, table, 8, 0.35)
+    assert cases["tied"] == pytest.approx((0.1e9, 2e9, 0.05), rel=1e-6)
+    assert cases["held"] == pytest.approx((0.5e9, 2e9, 0.25), rel=1e-6)
+    assert sorted(logic for name, _, logic in calls if "held" in name) == [0.7, 0.7]
+    assert all(logic is None for name, _, logic in calls if "held" not in name)
 
 
 def test_pushing_rejects_garbled_runs():
