@@ -60,7 +60,7 @@ band8_change_cold_low_hot_high_pct and band8_change_cold_high_hot_low_pct are th
 
 ### Supply pushing
 
-At the corner's own temperature and supply the N = 8 cold start on the corner's own table gives the band and vc_lock. At ss_hot and ff_cold the corner is the end hot_low or cold_high of its die, whose cold start is used. The osc bench's deck then runs that band for 16 cycles at VDD × 0.99 and × 1.01 with vc held in volts, and at vc ± 5 mV with VDD held, all four with the same run length and step. The supply copy moves every block, the clock buffer and divider included. df/dVDD and df/dvc are the central differences and pushing_rel is their ratio. The row bounds it on both sides, because a repair that overcompensates gives a negative ratio, and signoff fails a lone maximum that is met only by a negative figure.
+At the corner's own temperature and supply the N = 8 cold start on the corner's own table gives the band and vc_lock. At ss_hot and ff_cold the corner is the end hot_low or cold_high of its die, whose cold start is used. The osc bench's deck then runs that band for 16 cycles at VDD × 0.99 and × 1.01 with vc held in volts, and at vc ± 5 mV with VDD held, all six runs with the same run length and step. The supply runs are made twice, with the controller's lines (en, s0 and the band lines) on the moved supply (tied) and with them held at the corner's own VDD (held), because the lines may come from a rail of their own and the band switches then gain gate drive when the core's supply falls. The supply copy moves every block, the clock buffer and divider included. df/dVDD of each case and df/dvc are central differences, and pushing_tied_rel and pushing_held_rel are their ratios. pushing_rel is the one of larger magnitude, with its sign kept, as the model bench's supply_step_deg takes the worse of its tied and held cases. The row bounds it on both sides, because a repair that overcompensates gives a negative ratio, and signoff fails a lone maximum that is met only by a negative figure.
 
 | Row | Figure | Limit |
 |---|---|---|
@@ -71,7 +71,7 @@ Both rows are held at every corner. The bench also runs at the four crossings wi
 
 ### Results
 
-The figures below come from the drift bench in the whole `taskset -c 0,1 bash .ci/run` on a clean clone of commit 3596792 (schematic for the block tables and slopes, model for the cold starts). The runs of commit f12c7e5 gave the same tracking and pushing figures to the last digit.
+The figures below come from `signoff sim signoff/jinrel.toml drift --corner C --out build/drift_C` on commit 4c3483e, run two at a time while other simulations shared the machine (schematic for the block tables and slopes, model for the cold starts). The tied case is the pushing of the earlier bench, which moved the lines with the supply.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -82,12 +82,40 @@ The figures below come from the drift bench in the whole `taskset -c 0,1 bash .c
 | band 8 change at 0.5·VDD, cold_low to hot_high | +3.79 % | +3.69 % | +3.77 % |
 | band 8 change at 0.5·VDD, cold_high to hot_low | −3.54 % | −3.66 % | −3.62 % |
 | push_band, push_vc_v | 8, 0.3469 V | 5, 0.3388 V | 12, 0.3831 V |
-| df_dvdd_ghz_per_v | 0.0711 | 0.2041 | −0.1679 |
-| df_dvc_ghz_per_v | 1.9532 | 1.9887 | 1.8845 |
-| pushing_rel | 0.0364 | 0.1026 | −0.0891 |
-| CPU time (s, cpu_s) | 443.1 | 335.2 | 364.2 |
+| df_dvc_ghz_per_v | 1.9532 | 1.9887 | 1.9043 |
+| df_dvdd_tied_ghz_per_v | 0.0711 | 0.2041 | −0.1637 |
+| pushing_tied_rel | 0.0364 | 0.1026 | −0.0859 |
+| df_dvdd_held_ghz_per_v | 0.1243 | 0.3970 | −0.1492 |
+| pushing_held_rel | 0.0636 | 0.1996 | −0.0783 |
+| pushing_rel | 0.0636 (held) | 0.1996 (held) | −0.0859 (tied) |
+| CPU time (s, cpu_s) | 469.9 | 362.8 | 386.8 |
+
+Holding the lines raises df/dVDD at tt and ss_hot, because the band switches keep their gate drive while the core's supply falls, and it lowers its magnitude at ff_cold, where the pushing is negative. At ss_hot the held case takes the row to 0.1996, 0.05 inside its limit. The model bench's held kvdd there (0.481 GHz/V at N = 8, doc/model_bench.md) is larger than this bench's 0.397 GHz/V because it is the secant over a 35 mV fall, and the slope steepens toward the low supply, while this bench takes the central difference over ±1 % of VDD.
+
+The tracking figures, the band 8 changes and the tied case at tt and ss_hot equal those of the whole two-core CI run of commit 3596792 to the last digit. At ff_cold that run gave df_dvc_ghz_per_v 1.8845, df_dvdd_ghz_per_v −0.1679 and pushing_rel −0.0891, and the bench of the base commit 59cd749 gave the same again on this machine (`--out build/drift_ff_cold_base`). The difference is numerical. The vc − 5 mV deck of 4c3483e differs from the base's only in the last digits of vc (0.37812872799999997 against 0.378128729 V, through hold levels that moved by at most 2.3 µV), and its 16-cycle run took 4002 time points instead of 4010 and ran 0.54 MHz slower. A spread of about 0.5 MHz a run puts about 0.03 GHz/V on each central difference and about 0.02 on pushing_rel, which must be allowed for when a figure lies near ±0.25.
 
 The lock point hardly moves in volts. At tt the 2.0 GHz calibration locks at 0.3461 V at −40 °C, 0.665 V and at 0.3418 V at 125 °C, 0.735 V. As a share of the supply it moves by the supply's own 10 % (0.520 to 0.465·VDD), well inside the window. The least margin at every corner is a 1.5 GHz case, whose calibration lands furthest from mid-window (0.59·VDD at tt). Before the compensation the same bench gave −0.2531, −0.2455 and −0.2597·VDD (bounds at a rail, because the calibrated band could not reach its frequency at any vc) and pushing ratios of 0.8105, 0.8837 and 0.7005 (commits 58a0b54 and 730eae3).
+
+### Die with R and C at 0.8
+
+The tt die with R and C at 0.8 is no corner of the locked file and no crossing, but the specification allows it. `signoff sim signoff/jinrel.toml drift --corner tt --at res_scale=0.8 --at cap_scale=0.8 --out build/drift_tt_rc_low` on commit 4c3483e gave the figures below (schematic and model). Before the hold levels were solved one tap a deck, the bench stopped at cold_low without a figure (doc/model_bench.md, Design failures met).
+
+| Figure | tt, R and C at 0.8 |
+|---|---|
+| tracking_margin (VDD) | 0.1075 |
+| least case | cold_high to hot_low, N = 10 |
+| band 8 change at fixed vc, cold_low to hot_high | +0.35 % |
+| band 8 change at fixed vc, cold_high to hot_low | −1.87 % |
+| band 8 change at 0.5·VDD, cold_low to hot_high | +3.53 % |
+| band 8 change at 0.5·VDD, cold_high to hot_low | −4.91 % |
+| push_band, push_vc_v | 11, 0.3006 V |
+| df_dvc_ghz_per_v | 1.9698 |
+| df_dvdd_tied_ghz_per_v, pushing_tied_rel | 0.2287, 0.1161 |
+| df_dvdd_held_ghz_per_v, pushing_held_rel | 0.2662, 0.1352 |
+| pushing_rel | 0.1352 (held) |
+| CPU time (s, cpu_s) | 409.7 |
+
+Both rows are met. With fast resistors the Vgs/R sink cancels less of the follower's terms, as at ss_hot_rc_low below, but the typical transistors leave band 8 moving by only −1.87 % at fixed vc on the harder diagonal, against −3.76 % there.
 
 ### Crossings
 
@@ -103,13 +131,29 @@ The lock point hardly moves in volts. At tt the 2.0 GHz calibration locks at 0.3
 | pushing_rel | 0.2328 | 0.0180 | 0.2545 (missed) | −0.1005 |
 | CPU time (s, cpu_s) | 368.2 | 370.1 | 380.4 | 435.0 |
 
+The pushing_rel figures of that table are the tied case alone, from before the held case was added. The crossings were run again on commit 4c3483e, with `signoff sim signoff/jinrel.toml drift --corner ss_hot --at temp=-40 --out build/drift_ss_cold` and `signoff sim signoff/jinrel.toml drift --corner ss_hot --at res_scale=0.8 --at cap_scale=0.8 --out build/drift_ss_hot_rc_low`, and ff_hot and ff_cold_rc_high were not run again:
+
+| Figure | ss_cold | ss_hot_rc_low |
+|---|---|---|
+| tracking_margin (VDD) | 0.1597 | −0.0333 (missed) |
+| push_band, push_vc_v | 5, 0.3430 V | 11, 0.3563 V |
+| df_dvc_ghz_per_v | 1.9535 | 1.9087 |
+| df_dvdd_tied_ghz_per_v, pushing_tied_rel | 0.4546, 0.2327 | 0.4857, 0.2545 |
+| df_dvdd_held_ghz_per_v, pushing_held_rel | 0.5691, 0.2914 | 0.6292, 0.3297 |
+| pushing_rel | 0.2914 (held, missed) | 0.3297 (held, missed) |
+| CPU time (s, cpu_s) | 351.3 | 364.9 |
+
 At ss_hot_rc_low the transistors are slow and the resistors fast, and the Vgs/R sink, whose current is a Vgs over Rc, no longer cancels the follower's temperature and supply terms. From −40 °C, 0.735 V to 125 °C, 0.665 V band 8 slows by 3.76 % at fixed vc. The cold start at −40 °C, 0.735 V places the 2.0 GHz lock in band 12 at 0.5875·VDD, and at 125 °C, 0.665 V the same band needs 0.8093·VDD, above the window's 0.776·VDD. Both rows are missed there and stand in signoff/pending (drift_crossings).
 
 A scratch copy of vi_conv with Rc at 950 Ω in place of 850 Ω (less sink current, Roff unchanged), run through the drift bench on commit ea1d3be, moved ss_hot_rc_low's tracking_margin to 0.0896·VDD but its pushing_rel to 0.3117, and lowered the tracking margin at tt, ss_hot and ff_cold to 0.0855, 0.0867 and 0.0938·VDD, with band 8 moving by +1.8 % at fixed vc from −40 °C, 0.665 V to 125 °C, 0.735 V. It trades the rc crossing's temperature term against its supply term and the nominal dies' cancellation, so it was not adopted. The copy is not kept in the project.
 
 The uncompensated converter is the planted fault tests/faults/converter_uncompensated.patch. `make fault-drift` applies it to a copy and runs the bench at tt. On commit f12c7e5 it gave tracking_margin = −0.2531 (a bound at a rail) and pushing_rel = 0.9351, against at least 0.03 and at most 0.25. CI does not run it (signoff/pending, fault_drift).
 
-The bench took 5.6 to 7.4 CPU minutes a corner in the whole run. The oscillator runs take most of it: 8 or 9 bands are selected at each end, so each end needs 24 to 27 runs of about 3 CPU seconds. At tt the corner is no end, so its own table and cold start add one more set.
+The bench took 5.6 to 7.4 CPU minutes a corner in the whole run, and 6.0 to 7.8 CPU minutes in the runs of 4c3483e, whose held case adds two 16-cycle runs and whose hold levels take 16 small decks at each end. The oscillator runs take most of it: 8 or 9 bands are selected at each end, so each end needs 24 to 27 runs of about 3 CPU seconds. At tt the corner is no end, so its own table and cold start add one more set.
+
+## Design failures met
+
+**Supply pushing on slow dies with the lines held.** On the ss die at −40 °C and 0.665 V (the crossing ss_cold) the held case gives pushing_rel 0.2914, outside ±0.25, where the tied case gives 0.2327. Holding the lines adds 0.115 GHz/V to the tied case's 0.455 GHz/V. At ss_hot_rc_low, already missed, it adds 0.144 GHz/V and takes the row from 0.2545 to 0.3297. The likely cause is the band switches' gate drive, which stays at the lines' level while the core's supply moves and weighs most where the switches have the least overdrive, on slow transistors at 0.665 V (the split between blocks was not measured). No fix is made yet. Driving the band lines inside the core through buffers on the core's own supply would make the held case equal to the tied one whatever rail the controller uses, and otherwise the tied term itself must come down at ss_cold. Either change must be run again at every corner and crossing. The miss stands in signoff/pending (drift_crossings).
 
 ## Drift of the release's converter
 

@@ -9,7 +9,7 @@ The model bench fits the real-number model of Jinrel to the transistor blocks at
 | vc_point, f_osc | osc testbench (benches/osc.py), 48 transients | cgm_bias and vi_conv drive relax_osc, clk_buf on q and qb drives 20 fF, and div345 is clocked from q. Every band runs at vc = 0.3, 0.5 and 0.7·VDD, and the frequency is taken from two settled periods of q. The deck, the run and the measurement are those of the osc bench, imported from it (osc.settled_run). At 0.5 and 0.7·VDD each band's run length comes from its frequency at the previous vc, scaled by the rise of the band above it. |
 | pd_high, pd_low | operating point of four xor_pd copies | Each input pair is driven through two bench inverters, and y drives loop_filter with vc held at VDD/2. pd_high is the mean of the two pairs that differ, and pd_low the mean of the two that agree. |
 | win_hi, win_lo | DC sweep of win_comp | vc is swept from 0 to VDD in 0.5 mV steps as in benches/win_comp.sp. Each threshold is the level where hi rises or lo falls through VDD/2, and each output must cross exactly once. |
-| hold_level | operating point of 16 vc_hold copies | One copy per tap, hold high, the code applied through 1 kΩ, vc and vcap unloaded. The levels are open-circuit because the model adds the pull of R1 itself. They must rise with the tap and lie within 0.05·VDD of (0.3 + 0.4·k/15)·VDD. |
+| hold_level | operating point of one vc_hold copy, a deck for each of the 16 taps | Hold high, the code applied through 1 kΩ, vc and vcap unloaded. The levels are open-circuit because the model adds the pull of R1 itself. They must rise with the tap and lie within 0.05·VDD of (0.3 + 0.4·k/15)·VDD. |
 | hold_r | 400 ns transient of vc_hold and loop_filter at tap 8 | The filter input is open, vc and vcap start at 0 and hold rises at 2 ns. The time constant τ of vcap is the slope of ln(error) while the error falls from 30 % to 3 % of the step, with the final value taken at the end of the run. The run fails unless τ is under a tenth of its length and the settling is monotonic. |
 | r1, r2, c, c3 | none | `model_sim.filter_from_netlist` on the cell netlist, evaluated at the corner's res_scale and cap_scale |
 
@@ -114,6 +114,8 @@ The table above was run before the oscillator's repair and noise scale, and its 
 | lock_time_us | at most 4 | 3.348 | 3.348 | 3.348 |
 | CPU time of the bench (s) | | 368 | 348 | 361 |
 
+Moving the shared code into benches/corner.py and solving the hold levels one tap a deck changed no figure. `signoff sim signoff/jinrel.toml model --corner tt --out build/model_tt` on commit 4c3483e and `--out build/model_tt_base` on its base 59cd749 printed the same 51 figures to the last digit (bw_min_mhz 8.1107, bw_max_mhz 8.2514, peaking_db 0.9681, rj_ps 3.0452, lock_time_us 3.3482, supply_step_deg 18.14, and the same hold levels), with cpu_s 411.3 and 443.4 s while other simulations shared the machine.
+
 The lock points and loops below are those of the first table's runs. Lock points and loops without a forced phase:
 
 | Corner | N | Band | Level | Phase after the flag (deg) | Settled phase (deg) | vc_lock (V) | Kv (MHz/V) | Bandwidth (MHz) | Peaking (dB) |
@@ -167,6 +169,8 @@ tests/faults/converter_half_resistor.patch halves Rs in vi_conv, which raises th
 
 **Jitter estimate spoiled by one .noise run.** At tt the converter term of the jitter estimate came out at 394 ps, which made rj_ps 405 ps. One of the 20 .noise runs of vi_conv (the bias point with isrc at 0.455 V) returned a flat 3.6 nA/√Hz, about 160 times the others, and the phase-noise sum took it as it was. At ss_hot the converter term was 79 to 86 ps, which points to the same fault, but that run's .noise output was not kept and was not examined. The cause was a cold operating point of the .noise deck that converged to a false solution without a warning. The estimate now starts each noise deck from a nodeset of a checked operating point and refuses any bias point that fails its checks (random-jitter reference, section Failures met).
 
+**Hold levels without an operating point on a die with R and C at 0.8.** The hold levels were once solved as 16 vc_hold copies in one operating point. On the tt die with R and C at 0.8, at −40 °C and 0.665 V (the drift bench's end cold_low), that deck failed gmin stepping, true gmin stepping and source stepping after about 5 CPU minutes, and the drift bench stopped without a figure. One copy alone converged by dynamic gmin stepping with the same header and netlist. Each tap now runs in a deck of its own. At that end the 16 decks took 3.9 s of CPU together (a scratch call of corner.hold_levels on commit f91da74), and the drift bench there gives its figures (doc/drift.md, Die with R and C at 0.8).
+
 ## Tests
 
 tests/test_model_bench.py checks the bench's own measurement code with known answers, in under a second.
@@ -192,5 +196,8 @@ tests/test_model_bench.py checks the bench's own measurement code with known ans
 | test_supply_slope_rejects_a_missing_or_garbled_run | one run, a missing or non-numeric frequency, a NaN and two runs at one supply raise |
 | test_supply_sensitivity_holds_each_lock_point | each N runs its own band and vc at VDD − 35 mV and VDD and gets its own slope |
 | test_worst_step_in_both_orders, test_supply_steps_keep_a_slip_apart | the largest excursion and its N, and a run that slipped is kept out of it |
+| test_hold_levels_one_deck_a_tap | every tap runs in a deck of its own with one vc_hold copy, and the levels come back in tap order |
+| test_hold_levels_fail_when_a_tap_has_no_operating_point | a report that lacks one tap's vc, names the wrong node for vcap, stops before the end of its control block or prints NaN raises |
+| test_hold_levels_stop_on_a_failed_deck | a deck that ngspice fails stops the measurement |
 
 tests/test_model_sim.py checks the supply in the model. A parameter file with kvdd reads back, and a duplicated or garbled kvdd line fails in the reader and in the model. kvdd = 0 gives the same cold start as a file without it, and a step of 0 V moves the phase by under 0.05°. With every band at 2.0 GHz + 1.54 GHz/V·(vc − 0.35 V) and N = 8, the settled phase under the step must lie within 0.3° of 180°·(0.35 V − kvdd·dv/Kv)/(vdd + dv) − 90° for kvdd = 0, 0.5, 1 and −1 GHz/V, the excursion must grow by 2 ± 0.5 times from 0.5 to 1 GHz/V, and at 3 GHz/V the run slips and prints no excursion.
