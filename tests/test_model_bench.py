@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -7,25 +8,29 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
+import corner  # noqa: E402
 import model  # noqa: E402
-from model import (  # noqa: E402
+from corner import (  # noqa: E402
     BenchError,
-    bandwidth_span,
     check_table,
     cold_starts,
     figure,
     hold_resistance,
     load_sweep,
+    settling_time_constant,
+    threshold,
+)
+from model import (  # noqa: E402
+    bandwidth_span,
     loop_figures,
     outside_middle,
-    settling_time_constant,
     supply_slope,
     supply_steps,
     table_slope,
-    threshold,
     worst_lock_time,
     worst_step,
 )
+from spice import SimulationError  # noqa: E402
 
 VDD = 0.7
 POINTS = [0.21, 0.35, 0.49]
@@ -114,7 +119,7 @@ LOCKED = {"lock_time_us": 3.3, "band": 8, "level": 8, "lock_phase_deg": 90.0, "v
 def fake_runs(bands):
     runs = {}
     for ratio, band in bands.items():
-        for phase in (None,) + model.CLOSE_PHASES_DEG:
+        for phase in (None,) + corner.CLOSE_PHASES_DEG:
             runs[(ratio, phase)] = dict(LOCKED, band=band)
     return runs
 
@@ -127,7 +132,7 @@ def test_cold_starts_fail_on_a_missing_figure(monkeypatch):
             del found["vc_lock"]
         return found
 
-    monkeypatch.setattr(model.model_sim, "run", run)
+    monkeypatch.setattr(corner.model_sim, "run", run)
     with pytest.raises(BenchError, match="N = 10, closing 270 deg: the model printed no vc_lock"):
         cold_starts("model_tb", "params.txt")
 
@@ -139,9 +144,9 @@ def test_cold_starts_sample_the_whole_turn(monkeypatch):
         seen.append((plusargs["n"], plusargs.get("close_phase_deg")))
         return dict(LOCKED)
 
-    monkeypatch.setattr(model.model_sim, "run", run)
+    monkeypatch.setattr(corner.model_sim, "run", run)
     runs = cold_starts("model_tb", "params.txt")
-    assert len(runs) == len(seen) == 3 * (len(model.CLOSE_PHASES_DEG) + 1)
+    assert len(runs) == len(seen) == 3 * (len(corner.CLOSE_PHASES_DEG) + 1)
     for ratio in (6, 8, 10):
         phases = [phase for n, phase in seen if n == ratio]
         assert None in phases and 270 in phases
@@ -199,8 +204,6 @@ def test_supply_slope_rejects_a_missing_or_garbled_run():
 
 def test_supply_sensitivity_holds_each_lock_point(monkeypatch, tmp_path):
     # each N at its own band and vc, at VDD - 35 mV and VDD, with the lines tied or held
-    import drift
-
     slopes = {6: 1.2e9, 8: 1.5e9, 10: -0.3e9}
     held_extra = 0.4e9
     calls = []
@@ -219,8 +222,8 @@ def test_supply_sensitivity_holds_each_lock_point(monkeypatch, tmp_path):
         return ratio * 250e6 + slope * (setup.vdd - 0.7)
 
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    monkeypatch.setattr(drift, "EndSetup", Supply)
-    monkeypatch.setattr(drift, "frequency_at", frequency_at)
+    monkeypatch.setattr(corner, "EndSetup", Supply)
+    monkeypatch.setattr(corner, "frequency_at", frequency_at)
     monkeypatch.setattr(model.osc, "trip_point", lambda *args: 0.35)
     base = type("Base", (), {"vdd": 0.7})()
     locks = {6: (11, 0.41), 8: (8, 0.352), 10: (6, 0.412)}
@@ -343,3 +346,60 @@ def test_load_sweep_missing_file(tmp_path):
 
 def test_middle_half_matches_the_window():
     assert math.isclose(180 * 0.4, 72.0) and math.isclose(180 * 0.6, 108.0)
+
+
+class HoldSetup:
+    vdd = VDD
+
+    def __init__(self, folder):
+        self.root = folder
+
+    def includes(self):
+        return [".include header.spice", ".include cells.spice"]
+
+    def folder(self, name):
+        path = self.root / name
+        path.mkdir(parents=True, exist_ok=True)
+        return path
+
+
+def hold_simulator(decks, report=None):
+    # each deck holds one vc_hold copy, whose level is the ladder's ideal plus 2 mV
+    def simulate(folder, name, text):
+        taps = [int(tap) for tap in re.findall(r"^xhold_k(\d+) ", text, re.M)]
+        assert len(taps) == 1 and text.count("vc_hold\n") == 1
+        decks.append(taps[0])
+        level = VDD * (0.3 + 0.4 * taps[0] / 15) + 2e-3
+        text = f"v(vc_k{taps[0]}) = {level:.10e}\nv(vcap_k{taps[0]}) = {level:.10e}\nmodel_bench_done\n"
+        return text if report is None else report(taps[0], text)
+    return simulate
+
+
+def test_hold_levels_one_deck_a_tap(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(corner, "simulate", hold_simulator(decks))
+    levels = corner.hold_levels(HoldSetup(tmp_path))
+    assert decks == list(range(16))
+    for tap, level in enumerate(levels):
+        assert level == pytest.approx(VDD * (0.3 + 0.4 * tap / 15) + 2e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda tap, text: text if tap != 5 else "model_bench_done\n",
+    lambda tap, text: text if tap != 11 else text.replace(f"v(vcap_k{tap})", "v(vcap_other)"),
+    lambda tap, text: text if tap != 0 else text.replace("model_bench_done\n", ""),
+    lambda tap, text: text if tap != 15 else re.sub(r"= \S+", "= nan", text),
+])
+def test_hold_levels_fail_when_a_tap_has_no_operating_point(monkeypatch, tmp_path, damage):
+    monkeypatch.setattr(corner, "simulate", hold_simulator([], damage))
+    with pytest.raises(BenchError):
+        corner.hold_levels(HoldSetup(tmp_path))
+
+
+def test_hold_levels_stop_on_a_failed_deck(monkeypatch, tmp_path):
+    def simulate(folder, name, text):
+        raise SimulationError(f"ngspice exited with 1 on {name}.sp")
+
+    monkeypatch.setattr(corner, "simulate", simulate)
+    with pytest.raises(SimulationError):
+        corner.hold_levels(HoldSetup(tmp_path))
