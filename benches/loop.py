@@ -8,7 +8,7 @@ import re
 import sys
 import threading
 import traceback
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -87,6 +87,8 @@ class BenchError(RuntimeError):
 
 NOTES = threading.Lock()
 CURRENT = threading.local()
+SHARED = threading.Lock()
+SHARED_RUNS = {}
 
 
 def note(message):
@@ -614,9 +616,33 @@ def closed_loop(setup, band, tap, level, ref_start_ns, lock_deg):
     return figures, failures, ref, divided
 
 
+def once(key, action):
+    # Both decks ask for the same profile deck when their level and direction agree (at tt),
+    # and always for the same model build, so the first to ask runs it and the other waits
+    # for its result or its error.
+    with SHARED:
+        found = SHARED_RUNS.get(key)
+        owner = found is None
+        if owner:
+            found = SHARED_RUNS[key] = Future()
+    if owner:
+        try:
+            found.set_result(action())
+        except BaseException as error:
+            found.set_exception(error)
+    elif not found.done():
+        note(f"waiting for the other deck's {key[0]}")
+    return found.result()
+
+
 # comparison with the model
 
 def profile(setup, band, level, direction, held_point):
+    return once(("band profile", band, level, direction, tuple(held_point)),
+                lambda: run_profile(setup, band, level, direction, held_point))
+
+
+def run_profile(setup, band, level, direction, held_point):
     # The band's frequency around the level, reaching further on the side that vc moves to
     # after the step. Each core free-runs from its own preset like the held runs, and the kept
     # held run gives the point at the level itself.
@@ -711,7 +737,7 @@ def model_setup(model_sim, setup, band, table):
     }
     path = setup.work / "model_params.txt"
     model_sim.write_params(path, params)
-    return path, model_sim.build(setup.work / "model_build")
+    return path, once(("model build",), lambda: model_sim.build(setup.work / "model_build"))
 
 
 def compare(setup, band, level, lead_deg, ref, divided, held_point):
@@ -1010,6 +1036,7 @@ def worker_count():
 def both_decks(setup, point, away):
     actions = {"phase_step": lambda deck: phase_step(deck, point),
                "freq_step": lambda deck: freq_step(deck, point, away)}
+    SHARED_RUNS.clear()
     decks = [Deck(name, setup.within(folder), actions[folder]) for name, folder in DECKS]
     with ThreadPoolExecutor(max_workers=worker_count()) as pool:
         for done in [pool.submit(deck.run) for deck in decks]:

@@ -460,3 +460,43 @@ def test_decks_overlap_only_with_two_workers(monkeypatch, tmp_path, cores):
     assert not any(deck.failures for deck in decks)
     starts, ends = zip(*spans.values())
     assert (max(starts) < min(ends)) == (len(cores) == 2)
+
+
+def test_identical_profiles_run_once(monkeypatch, tmp_path):
+    runs = []
+
+    def run_profile(setup, band, level, direction, held):
+        runs.append((setup, direction))
+        time.sleep(0.05)
+        return [(level, 2.0e9 + direction)]
+
+    monkeypatch.setattr(loop, "run_profile", run_profile)
+    loop.SHARED_RUNS.clear()
+    held = (0.35, 2.0e9)
+    with loop.ThreadPoolExecutor(max_workers=2) as pool:
+        first = pool.submit(loop.profile, "phase", 8, 0.34667, 1, held)
+        second = pool.submit(loop.profile, "freq", 8, 0.34667, 1, held)
+        assert first.result() == second.result() == [(0.34667, 2.0e9 + 1)]
+    assert len(runs) == 1
+
+    # another direction is another deck
+    assert loop.profile("freq", 8, 0.34667, -1, held) == [(0.34667, 2.0e9 - 1)]
+    assert len(runs) == 2
+
+
+def test_shared_profile_error_reaches_both_decks(monkeypatch):
+    calls = []
+
+    def run_profile(*args):
+        calls.append(args)
+        time.sleep(0.05)
+        raise loop.BenchError("band profile: frequency does not rise with the control voltage")
+
+    monkeypatch.setattr(loop, "run_profile", run_profile)
+    loop.SHARED_RUNS.clear()
+    with loop.ThreadPoolExecutor(max_workers=2) as pool:
+        found = [pool.submit(loop.profile, name, 8, 0.3, 1, (0.3, 2e9)) for name in ("phase", "freq")]
+        for done in found:
+            with pytest.raises(loop.BenchError, match="does not rise"):
+                done.result()
+    assert len(calls) == 1
