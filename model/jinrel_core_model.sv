@@ -511,6 +511,14 @@ module jinrel_core_model #(
     reschedule();
   endtask
 
+  // the oscillator moves by hz at every vc, as a die that heats or cools after calibration
+  task automatic shift_frequency(real hz);
+    advance();
+    f_shift = hz;
+    observe();
+    reschedule();
+  endtask
+
   task automatic preset_filter(real vc_start, real vcap_start);
     advance();
     vc = vc_start;

@@ -42,6 +42,7 @@ module jinrel_model #(
 
   int assert_failures;
   int cycle_slips;
+  int outside_window;
   int outside_middle;
 
   function automatic real seconds();
@@ -104,6 +105,7 @@ module jinrel_model #(
       mean_vc = (area - area_start) / (now - period_start);
       assert (window_flagged || (mean_vc > core.window_low && mean_vc < core.window_high)) else begin
         assert_failures++;
+        outside_window++;
         window_flagged = 1'b1;
         $display("assertion lock_point_outside_window failed at %0.3f ns: vc %.4f V outside %.4f to %.4f V",
                  $realtime, mean_vc, core.window_low, core.window_high);
