@@ -22,6 +22,12 @@ HALF_REF_MHZ = 125.0
 REF_MHZ = 250.0
 STEP_PERCENTS = (2, -2, 4, -4, 10, -10)
 STEP_DIVIDERS = (6, 10)
+REACH_PERCENTS = tuple(range(2, 13))
+REACH_DUTIES = (49, 51)
+DRIFT_GUARD = 0.005
+BEYOND_REACH_CYCLES = 2.0
+REACH_FIGURES = ("lock_phase_deg", "fold_margin_deg", "slips_before_unlock", "cycle_slip_assertions",
+                 "other_assertions")
 
 
 class LogicError(RuntimeError):
@@ -216,6 +222,33 @@ def step_cases(params_path):
     ]
 
 
+def drift_limits(params_path):
+    """Lock vc (V) at the drift limit below and above, just inside the window comparator's trip points."""
+    try:
+        params = read_params(params_path)
+    except ModelError as error:
+        raise LogicError(str(error)) from error
+    vdd = params["vdd"]
+    return params["win_lo"] + DRIFT_GUARD * vdd, params["win_hi"] - DRIFT_GUARD * vdd
+
+
+def reach_name(n, percent, duty):
+    return f"reach_{'up' if percent > 0 else 'down'}{abs(percent)}_n{n}_duty{duty}"
+
+
+def reach_cases(params_path):
+    low, high = drift_limits(params_path)
+    rows = []
+    for n in STEP_DIVIDERS:
+        for sign in (1, -1):
+            for duty in REACH_DUTIES:
+                for size in REACH_PERCENTS:
+                    rows.append((reach_name(n, sign * size, duty), {
+                        "case": "ref_step", "n": n, "step_pct": sign * size, "duty_pct": duty,
+                        "lock_vc": f"{high if sign > 0 else low:.5f}", "expect": "auto"}))
+    return rows
+
+
 def cases(params_path):
     edges = reference_edges(params_path)
     return [
@@ -241,7 +274,111 @@ def cases(params_path):
         ("restart", {"case": "restart", "n": 8}),
         ("nsel_change", {"case": "nsel_change", "n": 8}),
         *step_cases(params_path),
+        *reach_cases(params_path),
     ]
+
+
+@dataclass
+class ReachCase:
+    set_name: str
+    n: int
+    percent: int
+    duty: int
+    result: CaseResult
+
+    @property
+    def size(self):
+        return abs(self.percent)
+
+    @property
+    def sweep(self):
+        return (self.set_name, self.n, "up" if self.percent > 0 else "down", self.duty)
+
+    def measured(self):
+        """True when the bench gave the monitor's figures. A case cut short by a failed check gives none."""
+        missing = [key for key in REACH_FIGURES if key not in self.result.figures]
+        if not missing:
+            return True
+        if self.result.failed == 0:
+            raise LogicError(f"{self.set_name}/{reach_name(self.n, self.percent, self.duty)}: "
+                             f"the case passed but lacks {', '.join(missing)}")
+        return False
+
+    def dropped_first(self):
+        """locked fell before the first slip, or no slip came."""
+        return self.measured() and self.result.figures["slips_before_unlock"] == 0
+
+
+def sweep_reach(cases_of_sweep):
+    """Largest step (%) up to which every step of the sweep drops locked before its first slip,
+    0 when the smallest does not."""
+    sizes = sorted(case.size for case in cases_of_sweep)
+    if sizes != list(REACH_PERCENTS):
+        raise LogicError(f"a reach sweep holds steps {sizes}, not {list(REACH_PERCENTS)}")
+    reach = 0
+    for case in sorted(cases_of_sweep, key=lambda case: case.size):
+        if not case.dropped_first():
+            break
+        reach = case.size
+    return reach
+
+
+def judge_reach(cases_of_run):
+    """Per-sweep reach, and the slip checks of each case added to its result: within the reach the
+    model's assertions as they stand, beyond it the slips before locked falls and the fall within
+    BEYOND_REACH_CYCLES of the first slip in place of the cycle_slip assertion."""
+    sweeps = {}
+    for case in cases_of_run:
+        sweeps.setdefault(case.sweep, []).append(case)
+    reaches = {}
+    for key, members in sweeps.items():
+        reach = sweep_reach(members)
+        reaches[key] = reach
+        for case in members:
+            add_reach_checks(case, beyond=case.size > reach)
+    return reaches
+
+
+def add_check(result, name, ok):
+    if ok:
+        result.passed += 1
+    else:
+        result.failed += 1
+        result.misses.append(name)
+
+
+def add_reach_checks(case, beyond):
+    result = case.result
+    if not case.measured():
+        add_check(result, "monitor_measured", False)
+        return
+    figures = result.figures
+    if beyond:
+        latency = figures.get("slip_to_unlock_cycles")
+        slipped = figures["slips_before_unlock"] > 0
+        add_check(result, "unlock_near_first_slip",
+                  not slipped or (latency is not None and latency <= BEYOND_REACH_CYCLES))
+        add_check(result, "model_assertions", figures["other_assertions"] == 0)
+    else:
+        add_check(result, "no_slip_while_locked", figures["slips_before_unlock"] == 0)
+        add_check(result, "model_assertions", figures["cycle_slip_assertions"] + figures["other_assertions"] == 0)
+
+
+def reach_table(cases_of_run, reaches):
+    lines = ["set N way duty step lock_phase_deg fold_margin_deg slips_before_unlock slip_to_unlock_cycles "
+             "exit_to_unlock_cycles side failed"]
+    for case in sorted(cases_of_run, key=lambda case: (*case.sweep, case.size)):
+        figures = case.result.figures
+
+        def value(key, form):
+            return form.format(figures[key]) if key in figures else "-"
+
+        side = "beyond" if case.size > reaches[case.sweep] else "within"
+        lines.append(" ".join([*map(str, case.sweep), str(case.size), value("lock_phase_deg", "{:.1f}"),
+                               value("fold_margin_deg", "{:.1f}"), value("slips_before_unlock", "{:.0f}"),
+                               value("slip_to_unlock_cycles", "{:+.2f}"), value("exit_to_unlock_cycles", "{:+.2f}"),
+                               side, str(case.result.failed)]))
+    return "\n".join(lines) + "\n"
 
 
 def run_case(executable, params_path, label, plusargs, log):
@@ -262,8 +399,8 @@ def main(argv=None):
     try:
         work.mkdir(parents=True, exist_ok=True)
         executable = build(work)
-        failures = 0
         rows = []
+        reach_runs = []
         for name in args.sets.split(","):
             params_path = ROOT / "tests" / "cases" / f"logic_{name}.params"
             if not params_path.exists():
@@ -274,22 +411,35 @@ def main(argv=None):
                 result = run_case(executable, params_path, f"{name}/{label}", plusargs,
                                   work / f"{name}_{label}.log")
                 rows.append((name, label, result))
-                failures += result.failed
+                if label.startswith("reach_"):
+                    reach_runs.append(ReachCase(name, plusargs["n"], plusargs["step_pct"], plusargs["duty_pct"],
+                                                result))
+        reaches = judge_reach(reach_runs)
+        failures = sum(result.failed for _, _, result in rows)
         unknowns = reset_run(work)
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
 
-    latencies, exits = [], []
+    if reach_runs:
+        table = reach_table(reach_runs, reaches)
+        (work / "reach.txt").write_text(table)
+        print("monitor reach from the drift limit (the per-case table is reach.txt in the run folder)", file=sys.stderr)
+        for key in sorted(reaches):
+            print(f"  {' '.join(map(str, key))}: {reaches[key]} %", file=sys.stderr)
+
+    latencies, exits, reach_latencies = [], [], []
     for name, label, result in rows:
         line = f"{name:8s} {label:20s} passed {result.passed:3d}  failed {result.failed:3d}"
+        reach = label.startswith("reach_")
         if "slip_to_unlock_cycles" in result.figures:
             latency = result.figures["slip_to_unlock_cycles"]
-            latencies.append(latency)
+            (reach_latencies if reach else latencies).append(latency)
             line += f"  locked fell {latency:+.2f} reference cycles from the first slip"
         if "exit_to_unlock_cycles" in result.figures:
-            exits.append(result.figures["exit_to_unlock_cycles"])
-            line += f", {exits[-1]:+.2f} from the phase leaving 0 to 180 deg"
+            if not reach:
+                exits.append(result.figures["exit_to_unlock_cycles"])
+            line += f", {result.figures['exit_to_unlock_cycles']:+.2f} from the phase leaving 0 to 180 deg"
         print(line)
     misses = [(f"{name}/{label}", result.misses) for name, label, result in rows if result.misses]
     if misses:
@@ -305,6 +455,10 @@ def main(argv=None):
         print(f"unlock_latency_max_cycles = {max(latencies):.2f}")
     if exits:
         print(f"exit_latency_max_cycles = {max(exits):.2f}")
+    if reach_runs:
+        print(f"monitor_reach_pct = {min(reaches.values())}")
+    if reach_latencies:
+        print(f"reach_unlock_latency_max_cycles = {max(reach_latencies):.2f}")
     return 0
 
 

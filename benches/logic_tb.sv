@@ -24,6 +24,10 @@ module logic_tb;
   localparam real SETTLE_NS       = 1000.0;
   localparam real UNLOCK_CYCLES   = 8.0;
   localparam real RELOCK_NS       = 12000.0;
+  localparam real RANGE_MARGIN    = 0.03;
+  localparam real DRIFT_NS        = 5000.0;
+  localparam int  DRIFT_STEPS     = 500;
+  localparam int  PHASE_PERIODS   = 64;
 
   logic       clk_ref = 1'b0;
   logic       en = 1'b0;
@@ -47,6 +51,7 @@ module logic_tb;
   int    passed;
   int    failed;
   bit    count_model_assertions = 1'b1;
+  bit    reach_case = 1'b0;
 
   function automatic real now_ns();
     real t;
@@ -68,7 +73,13 @@ module logic_tb;
   task automatic finish_case();
     int assertions;
     assertions = dut.assert_failures + dut.core.assert_failures;
-    if (count_model_assertions)
+    // a reach case starts at the window's edge, so the step's first periods
+    // put the lock point outside the window
+    if (reach_case) begin
+      $display("figure %s cycle_slip_assertions %0d", label, dut.cycle_slips);
+      $display("figure %s other_assertions %0d", label, assertions - dut.cycle_slips - dut.outside_window);
+      $display("note %s lock point outside the window %0d times, not counted", label, dut.outside_window);
+    end else if (count_model_assertions)
       check("model_assertions", assertions == 0, $sformatf("%0d failed", assertions));
     else
       $display("note %s model assertions %0d, not counted because the case does not lock to a 250 MHz reference",
@@ -104,19 +115,20 @@ module logic_tb;
   // reference, with ref_skip rising edges left out in place and ref_shift (ns)
   // added once to the next low half
   real ref_period = 4.0;
+  real ref_duty = 0.5;
   real ref_shift = 0.0;
   bit  ref_running = 1'b0;
   int  ref_skip;
 
   always begin
     wait (ref_running);
-    #(ref_period / 2.0 + ref_shift);
+    #(ref_period * (1.0 - ref_duty) + ref_shift);
     ref_shift = 0.0;
     if (ref_skip > 0)
       ref_skip--;
     else
       clk_ref = 1'b1;
-    #(ref_period / 2.0) clk_ref = 1'b0;
+    #(ref_period * ref_duty) clk_ref = 1'b0;
   end
 
   // monitors
@@ -145,6 +157,7 @@ module logic_tb;
   bit  step_watch;
   int  step_slips;
   int  locked_slips;
+  int  slips_before_unlock;
   bit  first_slip_locked;
   bit  locked_at_mark;
   real first_slip_time = -1.0;
@@ -169,6 +182,8 @@ module logic_tb;
       step_slips++;
       if (locked && locked_at_mark)
         locked_slips++;
+      if (step_fall_time < 0.0)
+        slips_before_unlock++;
     end
     locked_at_mark = locked;
     div_rises_in_period = 0;
@@ -709,9 +724,58 @@ module logic_tb;
     end
   endtask
 
+  // lock point moved to vc_target by a slow shift of the oscillator, as a die
+  // that heats or cools after calibration
+  task automatic move_lock_point(int n, real vc_target);
+    real shift;
+    shift = n * 1e9 / ref_period - (dut.core.frequency(dut.core.band, vc_target) - dut.core.f_shift);
+    for (int k = 1; k <= DRIFT_STEPS; k++) begin
+      dut.core.shift_frequency(shift * k / DRIFT_STEPS);
+      #(DRIFT_NS / DRIFT_STEPS);
+    end
+    #(SETTLE_NS);
+  endtask
+
+  task automatic measure_phase(output real mean_deg);
+    real sum;
+    sum = 0.0;
+    repeat (PHASE_PERIODS) begin
+      @(posedge clk_div);
+      sum += (now_ns() - last_ref_rise) / ref_period * 360.0;
+    end
+    mean_deg = sum / PHASE_PERIODS;
+  endtask
+
+  // end of a step on the shifted band table, by the driver's rule for the
+  // unshifted one
+  function automatic string shifted_step_end(int n);
+    real slowest;
+    real fastest;
+    real target;
+    slowest = 1e30;
+    fastest = 0.0;
+    for (int b = 0; b < 16; b++)
+      if (dut.core.band_present[b])
+        for (int i = 0; i < dut.core.points; i++) begin
+          if (dut.core.f_table[b][i] < slowest)
+            slowest = dut.core.f_table[b][i];
+          if (dut.core.f_table[b][i] > fastest)
+            fastest = dut.core.f_table[b][i];
+        end
+    slowest += dut.core.f_shift;
+    fastest += dut.core.f_shift;
+    target = n * 1e9 / ref_period;
+    if (target >= slowest * (1.0 + RANGE_MARGIN) && target <= fastest * (1.0 - RANGE_MARGIN))
+      return "lock";
+    if (target < slowest * (1.0 - RANGE_MARGIN) || target > fastest * (1.0 + RANGE_MARGIN))
+      return "out_of_range";
+    return "either";
+  endfunction
+
   // reference frequency or phase step from lock
   // expect is hold (no slip and no drop), lock (locked at the new frequency in
-  // the end), out_of_range, or either of the last two
+  // the end), out_of_range, either of the last two, or auto (one of them from the
+  // band table as shifted by lock_vc)
   task automatic ref_step();
     int    n;
     real   step_pct;
@@ -722,14 +786,22 @@ module logic_tb;
     string first_note;
     int    falls_before;
     bit    ok;
+    real   lock_vc;
+    real   lock_phase;
+    real   margin;
     logic [7:0] status;
 
     n = int_arg("n", 8);
     step_pct = real_arg("step_pct", 0.0);
     phase_deg = real_arg("phase_deg", 0.0);
     outcome = string_arg("expect", "lock");
-    if (!(outcome inside {"hold", "lock", "out_of_range", "either"}))
+    if (!(outcome inside {"hold", "lock", "out_of_range", "either", "auto"}))
       $fatal(1, "logic_tb: unknown expect=%s", outcome);
+    ref_duty = real_arg("duty_pct", 50.0) / 100.0;
+    lock_vc = real_arg("lock_vc", -1.0);
+    reach_case = lock_vc >= 0.0;
+    if (outcome == "auto" && !reach_case)
+      $fatal(1, "logic_tb: expect=auto needs lock_vc");
 
     ref_running = 1'b1;
     power_up(n);
@@ -737,6 +809,25 @@ module logic_tb;
     if (!ok)
       return;
     #(SETTLE_NS);
+
+    // lock point at the drift limit, with the margin to the detector's fold on
+    // the side that the step moves toward
+    if (reach_case) begin
+      falls_before = lock_falls;
+      move_lock_point(n, lock_vc);
+      check("held_through_drift", locked && lock_falls == falls_before && dut.outside_window == 0,
+            $sformatf("%0d lock drops, lock point outside the window %0d times, oscillator moved by %.1f MHz",
+                      lock_falls - falls_before, dut.outside_window, dut.core.f_shift * 1e-6));
+      if (!locked)
+        return;
+      measure_phase(lock_phase);
+      if (step_pct < 0.0)
+        margin = lock_phase - (360.0 * ref_duty - 180.0);
+      else
+        margin = 360.0 * ref_duty - lock_phase;
+      $display("figure %s lock_phase_deg %.2f", label, lock_phase);
+      $display("figure %s fold_margin_deg %.2f", label, margin);
+    end
 
     // new period and shift from the next low half on
     @(posedge clk_ref);
@@ -754,9 +845,12 @@ module logic_tb;
     first_note = "";
     if (first_slip_locked)
       first_note = ", the first among them";
-    check("no_slip_while_locked", locked_slips == 0,
-          $sformatf("%0d of %0d slips with locked high at both ends of the period%s", locked_slips, step_slips,
-                    first_note));
+    if (reach_case)
+      $display("figure %s slips_before_unlock %0d", label, slips_before_unlock);
+    else
+      check("no_slip_while_locked", locked_slips == 0,
+            $sformatf("%0d of %0d slips with locked high at both ends of the period%s", locked_slips, step_slips,
+                      first_note));
 
     if (step_slips > 0) begin
       latency = (step_fall_time - first_slip_time) / ref_period;
@@ -782,6 +876,8 @@ module logic_tb;
       check("held_through_step", phase_exit_time < 0.0 && step_slips == 0 && lock_falls == falls_before,
             $sformatf("%0d slips, %0d lock drops, phase %.1f to %.1f deg",
                       step_slips, lock_falls - falls_before, phase_low, phase_high));
+    if (outcome == "auto")
+      outcome = shifted_step_end(n);
     if (outcome == "either")
       outcome = out_of_range ? "out_of_range" : "lock";
     if (outcome == "out_of_range") begin

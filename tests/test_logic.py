@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
-from logic import LogicError, parse_case, parse_reset, step_outcome  # noqa: E402
+from logic import CaseResult, LogicError, ReachCase, parse_case, parse_reset, step_outcome  # noqa: E402
 from model_sim import read_params, write_params  # noqa: E402
 
 GOOD_RUN = """\
@@ -196,8 +196,11 @@ def test_main_adds_failures_over_cases(tmp_path, monkeypatch, capsys):
             'echo "case x passed 1 failed 1"\necho logic_case_complete\n')
     code, output = run_main(tmp_path, monkeypatch, capsys, body)
     count = len(logic.cases(ROOT / "tests" / "cases" / "logic_tt.params"))
+    reach = len(logic.reach_cases(ROOT / "tests" / "cases" / "logic_tt.params"))
     assert code == 0
-    assert f"failures = {count}\n" in output.out
+    # a reach case cut short also misses its monitor figures
+    assert f"failures = {count + reach}\n" in output.out
+    assert "monitor_reach_pct = 0\n" in output.out
     assert "reset_unknowns = 5\n" in output.out
     assert "  tt/coldstart_n6: b\n" in output.out
     assert "unlock_latency_max_cycles" not in output.out
@@ -207,15 +210,17 @@ def test_main_adds_failures_over_cases(tmp_path, monkeypatch, capsys):
 def test_main_gives_the_worst_unlock_latency(tmp_path, monkeypatch, capsys):
     # the fake bench answers every case, and the label plusarg sets its figure
     body = ('case "$2" in *down10_n6) cycles=3.50; exit=1.50 ;; *up4_n10) cycles=-1.00; exit=2.50 ;;'
-            ' *) cycles=-1.00; exit=2.00 ;; esac\n'
+            ' *reach_*) cycles=-0.75; exit=9.00 ;; *) cycles=-1.00; exit=2.00 ;; esac\n'
             'echo "check x a pass"\necho "figure x slip_to_unlock_cycles $cycles"\n'
-            'echo "figure x exit_to_unlock_cycles $exit"\n'
+            'echo "figure x exit_to_unlock_cycles $exit"\n' + REACH_FIGURES.format(slips=0) +
             'echo "case x passed 1 failed 0"\necho logic_case_complete\n')
     code, output = run_main(tmp_path, monkeypatch, capsys, body)
     assert code == 0
     assert "failures = 0\n" in output.out
     assert "unlock_latency_max_cycles = 3.50\n" in output.out
     assert "exit_latency_max_cycles = 2.50\n" in output.out
+    assert "monitor_reach_pct = 12\n" in output.out
+    assert "reach_unlock_latency_max_cycles = -0.75\n" in output.out
     assert "step_down10_n6       passed   1  failed   0  locked fell +3.50" in output.out
 
 
@@ -236,3 +241,121 @@ def test_missing_parameter_set_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
     assert logic.main(["--sets", "nocorner"]) != 0
     assert "failures" not in capsys.readouterr().out
+
+
+# reach of the lock monitor
+
+REACH_FIGURES = ('case "$2" in *reach_*) echo "figure x lock_phase_deg 45.0"; echo "figure x fold_margin_deg 43.2";'
+                 ' echo "figure x slips_before_unlock {slips}"; echo "figure x cycle_slip_assertions {slips}";'
+                 ' echo "figure x other_assertions 0" ;; esac\n')
+
+
+def reach_case(size, slips=0, latency=None, cycle_slips=None, other=0, sign=-1, n=6, duty=49, failed=0):
+    figures = {"lock_phase_deg": 45.0, "fold_margin_deg": 43.2, "slips_before_unlock": slips,
+               "cycle_slip_assertions": slips if cycle_slips is None else cycle_slips, "other_assertions": other}
+    if latency is not None:
+        figures["slip_to_unlock_cycles"] = latency
+    return ReachCase("tt", n, sign * size, duty, CaseResult(4 - failed, failed, ["x"] * failed, figures))
+
+
+def sweep(slipping, **options):
+    return [reach_case(size, slips=int(size in slipping), latency=0.25 if size in slipping else -0.75, **options)
+            for size in logic.REACH_PERCENTS]
+
+
+def test_reach_cases_sit_at_the_window_edges():
+    low, high = logic.drift_limits(ROOT / "tests" / "cases" / "logic_tt.params")
+    assert (low, high) == pytest.approx((0.1771 + 0.0035, 0.5285 - 0.0035))
+    rows = dict(logic.reach_cases(ROOT / "tests" / "cases" / "logic_tt.params"))
+    assert len(rows) == 2 * 2 * 2 * 11
+    assert rows["reach_down7_n10_duty51"] == {"case": "ref_step", "n": 10, "step_pct": -7, "duty_pct": 51,
+                                              "lock_vc": "0.18060", "expect": "auto"}
+    assert rows["reach_up12_n6_duty49"]["lock_vc"] == "0.52500"
+    names = [name for name, _ in logic.cases(ROOT / "tests" / "cases" / "logic_tt.params")]
+    assert len(names) == len(set(names))
+
+
+def test_sweep_reach_known_answers():
+    assert logic.sweep_reach(sweep({11, 12})) == 10
+    assert logic.sweep_reach(sweep(set())) == 12
+    assert logic.sweep_reach(sweep({2, 3})) == 0
+    # a step that slips first ends the reach even when larger ones do not
+    assert logic.sweep_reach(sweep({5})) == 4
+    assert logic.sweep_reach(list(reversed(sweep({5})))) == 4
+
+
+def test_sweep_reach_needs_every_step():
+    with pytest.raises(LogicError):
+        logic.sweep_reach(sweep({11})[:-1])
+    with pytest.raises(LogicError):
+        logic.sweep_reach(sweep({11}) + [reach_case(12)])
+
+
+def test_judge_reach_keeps_the_assertion_inside_the_reach():
+    cases = sweep({5, 7})
+    reaches = logic.judge_reach(cases)
+    assert reaches == {("tt", 6, "down", 49): 4}
+    by_size = {case.size: case.result for case in cases}
+    assert by_size[4].failed == 0 and by_size[4].passed == 6
+    # 5 slips first but lies beyond a reach of 4, so only its latency is judged
+    assert by_size[5].failed == 0
+    assert by_size[6].failed == 0
+
+
+def test_beyond_the_reach_locked_must_fall_within_two_cycles():
+    slow = sweep({11})
+    slow[-1] = reach_case(12, slips=2, latency=2.25)
+    logic.judge_reach(slow)
+    assert slow[-1].result.misses == ["unlock_near_first_slip"]
+    assert slow[-2].result.failed == 0
+    never = sweep({11})
+    never[-1] = reach_case(12, slips=1)
+    logic.judge_reach(never)
+    assert never[-1].result.misses == ["unlock_near_first_slip"]
+
+
+def test_other_assertions_count_on_both_sides():
+    cases = sweep({11, 12})
+    cases[0] = reach_case(2, other=1)
+    cases[-1] = reach_case(12, slips=1, latency=0.25, other=2)
+    logic.judge_reach(cases)
+    assert cases[0].result.misses == ["model_assertions"]
+    assert cases[-1].result.misses == ["model_assertions"]
+
+
+def test_within_the_reach_a_cycle_slip_assertion_fails():
+    cases = sweep({12})
+    cases[3] = reach_case(5, cycle_slips=1)
+    logic.judge_reach(cases)
+    assert cases[3].result.misses == ["model_assertions"]
+
+
+def test_a_reach_case_cut_short_is_a_listed_miss():
+    cases = sweep(set())
+    cases[6] = ReachCase("tt", 6, -8, 49, CaseResult(1, 1, ["held_through_drift"], {}))
+    assert logic.judge_reach(cases) == {("tt", 6, "down", 49): 7}
+    assert cases[6].result.misses == ["held_through_drift", "monitor_measured"]
+
+
+def test_a_passed_reach_case_without_figures_fails():
+    cases = sweep(set())
+    del cases[3].result.figures["slips_before_unlock"]
+    with pytest.raises(LogicError, match="slips_before_unlock"):
+        logic.judge_reach(cases)
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_main_gives_the_least_reach(tmp_path, monkeypatch, capsys, worst_first):
+    # one sweep slips at 7 %, every other one reaches 12 %
+    worst = "*reach_down7_n6_duty49" if worst_first else "*reach_up7_n10_duty51"
+    body = ('echo "check x a pass"\n'
+            f'case "$2" in {worst}) slips=1 ;; *) slips=0 ;; esac\n'
+            'echo "figure x slip_to_unlock_cycles 0.25"\n' + REACH_FIGURES.replace("{slips}", "$slips") +
+            'echo "case x passed 1 failed 0"\necho logic_case_complete\n')
+    code, output = run_main(tmp_path, monkeypatch, capsys, body)
+    assert code == 0
+    assert "monitor_reach_pct = 6\n" in output.out
+    assert "failures = 0\n" in output.out
+    table = (tmp_path / "work" / "reach.txt").read_text().splitlines()
+    assert len(table) == 1 + 88
+    assert "6 %" in output.err
