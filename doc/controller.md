@@ -116,6 +116,16 @@ The routed layout's own window follows from the samplers' slacks. With the set_m
 
 So the guard band is −6.7° to +1.8° about both 0° and 180°. A phase from 0° to 1.8° or from 173.3° to 180° may be read as outside and drop locked. A phase from −6.7° to 0° or from 180° to 181.8° may still be read as inside, which delays the drop. Any skew between the controller's pins and the detector's inputs in the core adds to these figures. The paths are in the timing logs of the flow bench (report_slow.log and report_fast.log, printed by flow/report.tcl).
 
+#### Reach
+
+A slip is committed once the phase passes the detector's unstable point, which lies as far past the fold as the lock point lies inside it. The monitor therefore has the least time when drift has moved the lock point toward the fold that a reference step drives it to. The reach is the largest reference frequency step up to which every step drops locked before its first slip, with slips counted as the model's cycle_slip assertion counts them.
+
+From the drift limit of each parameter set, a lock point just inside the window comparator's trip with the reference's duty at 49 or 51 %, the reach is 10 % for steps down and at least 12 % for steps up, at N = 6 and 10 (model, logic bench at commit 5015716). The lock point then lies 39.0° to 49.5° from the detector's fold. Steps up leave through 180°, which the falling sample sees half a cycle sooner than the rising sample sees a step down leave through 0°. In every step down of 11 and 12 % one slip came 0.25 reference cycles before locked fell.
+
+The locked pin is cleared by lock_state alone. An asynchronous clear from the samplers was to be added only for a reach under 10 %, and none has been added.
+
+The present sets cannot hold a lock point nearer the fold, because their window comparators trip at 0.248 to 0.257·VDD and 0.740 to 0.776·VDD, and a whole lock window beyond a trip drops lock. A scratch copy of logic_tt.params with the trips moved to 0.2 and 0.8·VDD (0.14 and 0.56 V) held the lock point 35° to 39° from the fold, and there steps down at N = 6 reached 9 % with 49 % duty and 10 % with 51 % duty, while steps up reached at least 12 % (model, the bench of commit 5015716, not kept in the project). A window that trips nearer the rails would therefore need the faster clear.
+
 ### Retry rules
 
 | Event | Action |
@@ -224,6 +234,16 @@ A slip is a period from 270° after one reference rise to 270° after the next t
 
 Each case also counts the model's own assertions (cycle slip while locked, lock point outside the control window, band order, divider input range, locked with ref_absent) as one check. The range cases and the cases that can't lock are meant to leave the control window, so there the count is printed as a note and not checked. In `signoff sim signoff/jinrel.toml logic` at the commit that widened the divider range to 0.45 to 8.0 GHz (model) every range case noted 0 assertions in every set. With the earlier range of 0.8 to 4.0 GHz the fast cases had noted 2 to 7 divider assertions and the slow ones at ss_hot 5. The model's count of lock points outside the middle half of the window is printed as a note in every case.
 
+The reach cases start from the drift limit. After lock and 1 µs of settling, the model's oscillator is shifted at every vc in 500 equal steps over 5 µs, as by a die that heats or cools, until the lock point sits 0.005·VDD inside the window comparator's trip on the side that the step moves toward. After 1 µs more the phase is averaged over 64 periods and the reference is stepped as in the step cases. The end of each step is decided from the band table shifted by the same amount.
+
+| Case | Stimulus | Checks |
+|---|---|---|
+| reach_up2_n6_duty49 to reach_down12_n10_duty51 | lock at N = 6 or 10 with the reference's duty at 49 or 51 %, the lock point moved to the drift limit, then a reference step of 2 to 12 % in steps of 1 %, up or down | no lock drop and the lock point inside the window through the shift, then the checks of the steps with the slip checks below |
+
+The driver groups the cases by set, N, sign and duty, and a group's reach is the largest step up to which every step drops locked before the first slip (0 when the 2 % step does not). Within the reach a case keeps the checks of the steps, with no slip under a raised lock flag and the model's assertions, cycle_slip among them. Beyond the reach the bench counts the slips that come before locked falls and checks that locked falls within 2 reference cycles of the first slip, in place of the cycle_slip assertion, and the model's other assertions are still counted. A reach case starts at the window's edge, so the model's lock_point_outside_window assertion fires in the first periods of a step toward the fold. After the step it is printed as a note, and during the shift it fails the case. A case cut short by a failed check gives no figures, and it is listed as a missed check (monitor_measured) that ends its group's reach.
+
+The driver prints `monitor_reach_pct = X`, the least reach over the sets, N, sign and duty, and `reach_unlock_latency_max_cycles = X`, the latest fall of locked after a first slip in the reach cases. It writes the reach of each group to stderr and a table of every reach case to reach.txt in the run folder. The exit latencies of the reach cases stand in that table only. With 51 % duty a loop that rests on the detector's fold has clk_div falling with the reference, and the bench's read at the falling edge can then report an exit long before the samplers see one (91.5 cycles at ff_cold, reach_down2_n6_duty51).
+
 ### Results
 
 The figures below are from the model, made by `signoff sim signoff/jinrel.toml logic` at commit a697bdf: failures = 0 over 105 runs and 687 checks, reset_unknowns = 0, exit_latency_max_cycles = 2.50 and unlock_latency_max_cycles = -0.75. The run took 36 CPU seconds. The cold-start and other case times equal those of the run of commit 99fbfd1 (failures = 20 there, all from the slip count described under the reference steps). Times are from en (or from the event that the case names) to the locked pin.
@@ -281,9 +301,28 @@ With slips counted from the reference rise, as first written, the same controlle
 
 The count monitor alone does much worse on the same cases. `python3 benches/logic.py --only step` on a copy of commit 402476e with rtl/ of commit e43dbad (the controller before the phase monitor) gave 19 of the 36 steps with 1 to 8 slips under a raised lock flag. locked fell 43 to 69 reference cycles after the first slip, and in tt step_down4_n10, ss_hot step_up4_n10 and ff_cold step_down4_n6 the loop pulled in through 1 or 2 slips and locked never fell.
 
+The reach cases were added at commit 5015716, and `signoff sim signoff/jinrel.toml logic` there gave failures = 0 over 369 runs and 2755 checks, reset_unknowns = 0, unlock_latency_max_cycles = -0.75, exit_latency_max_cycles = 2.50, monitor_reach_pct = 10 and reach_unlock_latency_max_cycles = 0.25 (model). The run took 78.5 CPU seconds. Its step and hold cases gave the same lines as `python3 benches/logic.py --only step` on commit 59cd749, the bench before the reach cases. The lock points and reaches below are those of N = 6, and at N = 10 the lock phases differ by at most 0.2° and the reaches are equal.
+
+| Set | Step | Duty | Lock phase | Margin to the fold | Reach |
+|---|---|---|---|---|---|
+| tt | down | 49 % | 44.6° | 48.2° | 10 % |
+| tt | down | 51 % | 48.2° | 44.6° | 10 % |
+| tt | up | 49 % | 133.2° | 43.2° | 12 % or more |
+| tt | up | 51 % | 136.8° | 46.8° | 12 % or more |
+| ss_hot | down | 49 % | 45.2° | 48.8° | 10 % |
+| ss_hot | down | 51 % | 48.8° | 45.2° | 10 % |
+| ss_hot | up | 49 % | 137.4° | 39.0° | 12 % or more |
+| ss_hot | up | 51 % | 141.0° | 42.6° | 12 % or more |
+| ff_cold | down | 49 % | 43.7° | 47.3° | 10 % |
+| ff_cold | down | 51 % | 47.4° | 43.8° | 10 % |
+| ff_cold | up | 49 % | 130.5° | 45.9° | 12 % or more |
+| ff_cold | up | 51 % | 134.1° | 49.5° | 12 % or more |
+
+The margin is taken to the detector's fold, which a duty of D moves to 360·D − 180° and 360·D. Within the reach locked fell at least 0.75 reference cycles before the first slip, or no slip came. Beyond it, in the steps down of 11 and 12 %, one slip came before locked fell and locked fell 0.25 cycles after it, inside the 2 cycles allowed. At ff_cold and N = 6 the shift toward the lower fold (+312.5 MHz) lifts the bottom of band 15 above every new output of a step down, so those 22 cases ended out of range in FAIL. The other 242 reach cases locked again at the new frequency.
+
 ### Fault
 
-tests/faults/search_wrong_way.patch makes the band search keep a trial band whose count is below the target, so each binary step moves the wrong way. signoff/logic.toml runs it as fault_search against the row logic_bench. `python3 benches/logic.py` on a copy with the patch applied gave failures = 133 (27 CPU seconds) at commit fe40cd4, against 0 on the clean tree. On a copy of commit 99fbfd1 the patch still applies (`patch -p1 --dry-run`), and the bench gave failures = 150 (38 CPU seconds). With slips counted from 270° it gave failures = 150 again, against 0 on the clean tree.
+tests/faults/search_wrong_way.patch makes the band search keep a trial band whose count is below the target, so each binary step moves the wrong way. signoff/logic.toml runs it as fault_search against the row logic_bench. `python3 benches/logic.py` on a copy with the patch applied gave failures = 133 (27 CPU seconds) at commit fe40cd4, against 0 on the clean tree. On a copy of commit 99fbfd1 the patch still applies (`patch -p1 --dry-run`), and the bench gave failures = 150 (38 CPU seconds). With slips counted from 270° it gave failures = 150 again, against 0 on the clean tree. On a copy of commit 5015716, with the reach cases, the patch still applies and the bench gave failures = 678 (60 CPU seconds), and monitor_reach_pct = 0 because no reach case locks.
 
 ### Tools
 
