@@ -242,7 +242,7 @@ The reach cases start from the drift limit. After lock and 1 µs of settling, th
 
 The driver groups the cases by set, N, sign and duty, and a group's reach is the largest step up to which every step drops locked before the first slip (0 when the 2 % step does not). Within the reach a case keeps the checks of the steps, with no slip under a raised lock flag and the model's assertions, cycle_slip among them. Beyond the reach the bench counts the slips that come before locked falls and checks that locked falls within 2 reference cycles of the first slip, in place of the cycle_slip assertion, and the model's other assertions are still counted. A reach case starts at the window's edge, so the model's lock_point_outside_window assertion fires in the first periods of a step toward the fold. After the step it is printed as a note, and during the shift it fails the case. A case cut short by a failed check gives no figures, and it is listed as a missed check (monitor_measured) that ends its group's reach.
 
-The driver prints `monitor_reach_pct = X`, the least reach over the sets, N, sign and duty, and `reach_unlock_latency_max_cycles = X`, the latest fall of locked after a first slip in the reach cases. It writes the reach of each group to stderr and a table of every reach case to reach.txt in the run folder. The exit latencies of the reach cases stand in that table only. With 51 % duty a loop that rests on the detector's fold has clk_div falling with the reference, and the bench's read at the falling edge can then report an exit long before the samplers see one (91.5 cycles at ff_cold, reach_down2_n6_duty51).
+The driver prints `monitor_reach_pct = X`, the least reach over the sets, N, sign and duty, and `reach_unlock_latency_max_cycles = X`, the latest fall of locked after a first slip in the reach cases. It writes the reach of each group to stderr and a table of every reach case to reach.txt in the run folder. The exit latencies of the reach cases stand in that table only, and they are odd only after the 2 % steps. There the loop can rest on the detector's fold for many cycles with an edge of clk_div at the reference's falling edge, and the bench's read at that edge can then report an exit long before the samplers see one (91.5 cycles at ff_cold, reach_down2_n6_duty51). In other 2 % steps the lock window dropped lock before the phase left 0° to 180°, because the step holds vc beyond the comparator's trip, and the latency is negative.
 
 ### Results
 
