@@ -120,9 +120,9 @@ So the guard band is −6.7° to +1.8° about both 0° and 180°. A phase from 0
 
 A slip is committed once the phase passes the detector's unstable point, which lies as far past the fold as the lock point lies inside it. The monitor therefore has the least time when drift has moved the lock point toward the fold that a reference step drives it to. The reach is the largest reference frequency step up to which every step drops locked before its first slip, with slips counted as the model's cycle_slip assertion counts them.
 
-From the drift limit of each parameter set, a lock point just inside the window comparator's trip with the reference's duty at 49 or 51 %, the reach is 10 % for steps down and at least 12 % for steps up, at N = 6 and 10 (model, logic bench at commit 5015716). The lock point then lies 39.0° to 49.5° from the detector's fold. Steps up leave through 180°, which the falling sample sees half a cycle sooner than the rising sample sees a step down leave through 0°. In every step down of 11 and 12 % one slip came 0.25 reference cycles before locked fell.
+From the drift limit of each parameter set, a lock point just inside the window comparator's trip with the reference's duty at 49 or 51 %, the reach is 10 % for steps down and at least 12 % for steps up, at N = 6 and 10 (model, logic bench at commit 5015716). The lock point then lies 39.0° to 49.5° from the detector's fold. Steps up leave through 180°, and locked falls 1.5 reference cycles after the falling sample that sees it, against 2 cycles for a step down through 0° (table above). In every step down of 11 and 12 % one slip came 0.25 reference cycles before locked fell.
 
-The locked pin is cleared by lock_state alone. An asynchronous clear from the samplers was to be added only for a reach under 10 %, and none has been added.
+The locked pin is still cleared by lock_state alone. A faster asynchronous clear from the samplers' disagreement is not built, because it is needed only for a reach under 10 %.
 
 The present sets cannot hold a lock point nearer the fold, because their window comparators trip at 0.248 to 0.257·VDD and 0.740 to 0.776·VDD, and a whole lock window beyond a trip drops lock. A scratch copy of logic_tt.params with the trips moved to 0.2 and 0.8·VDD (0.14 and 0.56 V) held the lock point 35° to 39° from the fold, and there steps down at N = 6 reached 9 % with 49 % duty and 10 % with 51 % duty, while steps up reached at least 12 % (model, the bench of commit 5015716, not kept in the project). A window that trips nearer the rails would therefore need the faster clear.
 
