@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model_sim import ModelError, read_params  # noqa: E402
+from model_sim import ModelError, read_params, write_params  # noqa: E402
 
 SETS = ("tt", "ss_hot", "ff_cold")
 RANGE_MARGIN = 0.03
@@ -25,6 +25,9 @@ STEP_DIVIDERS = (6, 10)
 REACH_PERCENTS = tuple(range(2, 13))
 REACH_DUTIES = (49, 51)
 DRIFT_GUARD = 0.005
+# window comparator trips (VDD) at the bound of their spread over dies
+SPREAD_TRIPS = (0.20, 0.80)
+WINDOWS = ("measured", "spread")
 BEYOND_REACH_CYCLES = 2.0
 REACH_FIGURES = ("lock_phase_deg", "fold_margin_deg", "slips_before_unlock", "cycle_slip_assertions",
                  "other_assertions")
@@ -232,18 +235,32 @@ def drift_limits(params_path):
     return params["win_lo"] + DRIFT_GUARD * vdd, params["win_hi"] - DRIFT_GUARD * vdd
 
 
-def reach_name(n, percent, duty):
-    return f"reach_{'up' if percent > 0 else 'down'}{abs(percent)}_n{n}_duty{duty}"
+def spread_params(params_path, path):
+    """Copy of a parameter set with the window comparator's trips at SPREAD_TRIPS, written to path."""
+    try:
+        params = read_params(params_path)
+        params["win_lo"], params["win_hi"] = (trip * params["vdd"] for trip in SPREAD_TRIPS)
+        write_params(path, params)
+    except ModelError as error:
+        raise LogicError(str(error)) from error
+    return Path(path)
 
 
-def reach_cases(params_path):
+def reach_name(n, percent, duty, window="measured"):
+    name = f"reach_{'up' if percent > 0 else 'down'}{abs(percent)}_n{n}_duty{duty}"
+    return name if window == "measured" else f"{name}_{window}"
+
+
+def reach_cases(params_path, window="measured"):
+    if window not in WINDOWS:
+        raise LogicError(f"unknown reach window {window!r}")
     low, high = drift_limits(params_path)
     rows = []
     for n in STEP_DIVIDERS:
         for sign in (1, -1):
             for duty in REACH_DUTIES:
                 for size in REACH_PERCENTS:
-                    rows.append((reach_name(n, sign * size, duty), {
+                    rows.append((reach_name(n, sign * size, duty, window), {
                         "case": "ref_step", "n": n, "step_pct": sign * size, "duty_pct": duty,
                         "lock_vc": f"{high if sign > 0 else low:.5f}", "expect": "auto"}))
     return rows
@@ -285,6 +302,7 @@ class ReachCase:
     percent: int
     duty: int
     result: CaseResult
+    window: str = "measured"
 
     @property
     def size(self):
@@ -292,7 +310,7 @@ class ReachCase:
 
     @property
     def sweep(self):
-        return (self.set_name, self.n, "up" if self.percent > 0 else "down", self.duty)
+        return (self.set_name, self.window, self.n, "up" if self.percent > 0 else "down", self.duty)
 
     def measured(self):
         """True when the bench gave the monitor's figures. A case cut short by a failed check gives none."""
@@ -300,7 +318,7 @@ class ReachCase:
         if not missing:
             return True
         if self.result.failed == 0:
-            raise LogicError(f"{self.set_name}/{reach_name(self.n, self.percent, self.duty)}: "
+            raise LogicError(f"{self.set_name}/{reach_name(self.n, self.percent, self.duty, self.window)}: "
                              f"the case passed but lacks {', '.join(missing)}")
         return False
 
@@ -365,7 +383,7 @@ def add_reach_checks(case, beyond):
 
 
 def reach_table(cases_of_run, reaches):
-    lines = ["set N way duty step lock_phase_deg fold_margin_deg slips_before_unlock slip_to_unlock_cycles "
+    lines = ["set window N way duty step lock_phase_deg fold_margin_deg slips_before_unlock slip_to_unlock_cycles "
              "exit_to_unlock_cycles side failed"]
     for case in sorted(cases_of_run, key=lambda case: (*case.sweep, case.size)):
         figures = case.result.figures
@@ -405,15 +423,17 @@ def main(argv=None):
             params_path = ROOT / "tests" / "cases" / f"logic_{name}.params"
             if not params_path.exists():
                 raise LogicError(f"no parameter set {params_path}")
-            for label, plusargs in cases(params_path):
+            spread_path = spread_params(params_path, work / f"logic_{name}_spread.params")
+            runs = [(params_path, "measured", label, plusargs) for label, plusargs in cases(params_path)]
+            runs += [(spread_path, "spread", label, plusargs) for label, plusargs in reach_cases(spread_path, "spread")]
+            for path, window, label, plusargs in runs:
                 if args.only not in label:
                     continue
-                result = run_case(executable, params_path, f"{name}/{label}", plusargs,
-                                  work / f"{name}_{label}.log")
+                result = run_case(executable, path, f"{name}/{label}", plusargs, work / f"{name}_{label}.log")
                 rows.append((name, label, result))
                 if label.startswith("reach_"):
                     reach_runs.append(ReachCase(name, plusargs["n"], plusargs["step_pct"], plusargs["duty_pct"],
-                                                result))
+                                                result, window))
         reaches = judge_reach(reach_runs)
         failures = sum(result.failed for _, _, result in rows)
         unknowns = reset_run(work)

@@ -198,8 +198,9 @@ def test_main_adds_failures_over_cases(tmp_path, monkeypatch, capsys):
     count = len(logic.cases(ROOT / "tests" / "cases" / "logic_tt.params"))
     reach = len(logic.reach_cases(ROOT / "tests" / "cases" / "logic_tt.params"))
     assert code == 0
-    # a reach case cut short also misses its monitor figures
-    assert f"failures = {count + reach}\n" in output.out
+    # a reach case cut short also misses its monitor figures, and the spread
+    # window adds one more sweep of reach cases
+    assert f"failures = {count + 3 * reach}\n" in output.out
     assert "monitor_reach_pct = 0\n" in output.out
     assert "reset_unknowns = 5\n" in output.out
     assert "  tt/coldstart_n6: b\n" in output.out
@@ -275,6 +276,27 @@ def test_reach_cases_sit_at_the_window_edges():
     assert len(names) == len(set(names))
 
 
+def test_spread_window_moves_only_the_trips(tmp_path):
+    measured = ROOT / "tests" / "cases" / "logic_tt.params"
+    spread = logic.spread_params(measured, tmp_path / "spread.params")
+    before, after = read_params(measured), read_params(spread)
+    assert (after["win_lo"], after["win_hi"]) == pytest.approx((0.2 * 0.7, 0.8 * 0.7))
+    for key in ("win_lo", "win_hi"):
+        del before[key], after[key]
+    assert after == before
+    assert logic.drift_limits(spread) == pytest.approx((0.1435, 0.5565))
+    rows = dict(logic.reach_cases(spread, "spread"))
+    assert rows["reach_down7_n10_duty51_spread"]["lock_vc"] == "0.14350"
+    with pytest.raises(LogicError):
+        logic.reach_cases(spread, "wide")
+
+
+def test_windows_are_separate_sweeps():
+    cases = sweep({11, 12}) + [ReachCase(case.set_name, case.n, case.percent, case.duty, case.result, "spread")
+                                for case in sweep({10, 11, 12})]
+    assert logic.judge_reach(cases) == {("tt", "measured", 6, "down", 49): 10, ("tt", "spread", 6, "down", 49): 9}
+
+
 def test_sweep_reach_known_answers():
     assert logic.sweep_reach(sweep({11, 12})) == 10
     assert logic.sweep_reach(sweep(set())) == 12
@@ -294,7 +316,7 @@ def test_sweep_reach_needs_every_step():
 def test_judge_reach_keeps_the_assertion_inside_the_reach():
     cases = sweep({5, 7})
     reaches = logic.judge_reach(cases)
-    assert reaches == {("tt", 6, "down", 49): 4}
+    assert reaches == {("tt", "measured", 6, "down", 49): 4}
     by_size = {case.size: case.result for case in cases}
     assert by_size[4].failed == 0 and by_size[4].passed == 6
     # 5 slips first but lies beyond a reach of 4, so only its latency is judged
@@ -333,7 +355,7 @@ def test_within_the_reach_a_cycle_slip_assertion_fails():
 def test_a_reach_case_cut_short_is_a_listed_miss():
     cases = sweep(set())
     cases[6] = ReachCase("tt", 6, -8, 49, CaseResult(1, 1, ["held_through_drift"], {}))
-    assert logic.judge_reach(cases) == {("tt", 6, "down", 49): 7}
+    assert logic.judge_reach(cases) == {("tt", "measured", 6, "down", 49): 7}
     assert cases[6].result.misses == ["held_through_drift", "monitor_measured"]
 
 
@@ -357,5 +379,5 @@ def test_main_gives_the_least_reach(tmp_path, monkeypatch, capsys, worst_first):
     assert "monitor_reach_pct = 6\n" in output.out
     assert "failures = 0\n" in output.out
     table = (tmp_path / "work" / "reach.txt").read_text().splitlines()
-    assert len(table) == 1 + 88
+    assert len(table) == 1 + 2 * 88
     assert "6 %" in output.err
