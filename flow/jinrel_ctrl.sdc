@@ -59,8 +59,11 @@ set div_first [get_pins lockdet.div_sync.meta*/D]
 set_max_delay -ignore_clock_latency -from [get_clocks clk_ref] -to $div_first $ref_period
 set_false_path -hold -from [get_clocks clk_ref] -to $div_first
 
-# lock state clears the locked flop
-# the clear is released while the flop's D is still low, so removal needs no check
+# lock state and the phase pair checks clear the locked flop
+# the checks reach the clear through pair_kept, which is armed again only
+# outside LOCKED, so every release comes with the rise of lock_state while the
+# flop's D is still low, and removal needs no check. pair_kept's own clear
+# comes from clk_ref flops and keeps its recovery and removal checks
 set locked_clear [get_pins {lockdet.locked$*/RESETN}]
 set_max_delay -ignore_clock_latency -from [get_clocks clk_ref] -to $locked_clear $div_period
 set_false_path -hold -from [get_clocks clk_ref] -to $locked_clear

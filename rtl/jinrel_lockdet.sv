@@ -116,6 +116,34 @@ module jinrel_lockdet (
 
   assign phase_inside = rise_held != fall_held;
 
+  // pair checks
+  // each check flop stays high while the phase is inside 0 to 180 deg, and
+  // the two change on opposite reference edges, so their AND can clear
+  // asynchronously without a glitch. A sampler that resolves late has half a
+  // reference cycle to settle before a check flop takes it
+  logic rise_agrees;
+  logic fall_differs;
+  logic pair_clear_n;
+  logic pair_kept;
+
+  always_ff @(negedge clk_ref)
+    rise_agrees <= rise_sample == fall_sample;
+
+  always_ff @(posedge clk_ref)
+    fall_differs <= rise_sample != fall_sample;
+
+  // a failed check clears pair_kept at once, and pair_kept is armed again
+  // only on a clk_ref edge outside LOCKED, where lock_state already holds
+  // the locked flop clear
+  assign pair_clear_n = rst_ref_n && rise_agrees && fall_differs;
+
+  always_ff @(posedge clk_ref or negedge pair_clear_n) begin
+    if (!pair_clear_n)
+      pair_kept <= 1'b0;
+    else
+      pair_kept <= pair_kept || !lock_state;
+  end
+
   // check and lock windows of 64 reference cycles
   logic        running;
   logic [5:0]  window_timer;
@@ -138,7 +166,7 @@ module jinrel_lockdet (
   assign count_near   = window_count == TARGET - 12'd1 || window_count == TARGET + 12'd1;
 
   // a phase slip ends lock at once, without waiting for the window
-  assign lock_lost = count_lost || (lock_state && !phase_inside);
+  assign lock_lost = count_lost || (lock_state && (!phase_inside || !pair_kept));
 
   always_ff @(posedge clk_ref or negedge rst_seq_n) begin
     if (!rst_seq_n) begin
@@ -242,11 +270,13 @@ module jinrel_lockdet (
   end
 
   // locked pin
-  // lock_state clears it asynchronously, so it falls on the reference edge that
-  // ends lock. lock_sync is still low when the clear is released, so D equals Q
+  // a failed pair check clears it asynchronously through pair_kept, and
+  // lock_state clears it on the reference edge that ends lock. Both clears
+  // are released only as lock_state rises, while lock_sync is still low, so
+  // D equals Q
   logic locked_clear_n;
 
-  assign locked_clear_n = rst_div_n && lock_state;
+  assign locked_clear_n = rst_div_n && lock_state && pair_kept;
 
   always_ff @(posedge clk_div or negedge locked_clear_n) begin
     if (!locked_clear_n)
