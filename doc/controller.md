@@ -1,6 +1,6 @@
 # Controller
 
-The controller is synthesisable SystemVerilog under rtl/. It starts the loop, picks the oscillator band and the hold tap, closes the loop, checks lock and watches the reference. Most of it runs on the reference (clk_ref, 4 ns). Counting of the divided clock and the reference watch run on clk_div. The enable pin en resets every flop asynchronously while it is low, except the two phase samplers, which take a flop that en resets.
+The controller is synthesisable SystemVerilog under rtl/. It starts the loop, picks the oscillator band and the hold tap, closes the loop, checks lock and watches the reference. Most of it runs on the reference (clk_ref, 4 ns). Counting of the divided clock and the reference watch run on clk_div. The enable pin en resets every flop asynchronously while it is low, except the two phase samplers and the two pair checks after them, whose data comes from a flop that en resets.
 
 | Module | File | Function |
 |---|---|---|
@@ -27,7 +27,7 @@ The controller is synthesisable SystemVerilog under rtl/. It starts the loop, pi
 | s0, s1 | out | 1 each | div345 ratio: /3 (0, 0), /4 (1, 0), /5 (0, 1), so N = 6, 8, 10 |
 | hold | out | 1 | forces vc and vcap to the selected tap |
 | level | out | 4 | hold tap l0 to l3, tap k at (0.3 + 0.4 k/15) VDD |
-| locked | out | 1 | lock flag, from a clk_div flop that the lock state clears asynchronously |
+| locked | out | 1 | lock flag, from a clk_div flop that the lock state and the phase monitor clear asynchronously |
 | ref_absent | out | 1 | absent reference, from a clk_div flop |
 | out_of_range | out | 1 | the reference lies outside what the bands reach |
 
@@ -91,15 +91,22 @@ The count of the lock windows watches the frequency, and the phase monitor watch
 | rise_sample, fall_sample | clk_ref, rising and falling | sample div_toggle, no reset |
 | rise_held, fall_held | clk_ref, rising | second synchroniser stage |
 | phase_inside | | rise_held differs from fall_held |
+| rise_agrees | clk_ref, falling | the last rising sample equals the falling sample before it, no reset |
+| fall_differs | clk_ref, rising | the last falling sample differs from the rising sample before it, no reset |
+| pair_kept | clk_ref, rising | cleared asynchronously while either check is low, armed again only outside LOCKED, reset by en |
 
 The samplers take a flop and not clk_div itself because the flow's repair does not act on a clock net, so the delay from the clk_div pin to the samplers could not be held to the bound in flow/jinrel_ctrl.sdc (see Design notes). Only rising edges of clk_div are compared, so its duty cycle does not matter. The duty cycle of the reference does, because the falling sample is taken at the falling edge of clk_ref: a duty error of d % moves the 180° boundary by 3.6·d degrees.
 
-In LOCKED, phase_inside low is a loss of lock in the same cycle. The sequencer goes to START and lock_state falls at the next reference edge, which clears the locked flop asynchronously. locked therefore falls two reference edges after the sample that saw the slip, without the clk_div synchroniser. It rises as before, three clk_div edges after lock_state, and the clear is released while that synchroniser still holds a low, so the flop's D equals its Q at the release. STATUS bit 0 follows the pin through its two-flop synchroniser two reference cycles later.
+The pair checks read the samplers half a reference cycle after each sample. The toggle does not change between a falling edge of clk_ref and the next rising edge, so at the falling edge rise_agrees finds the last rising sample equal to the falling sample before it. It does change between a rising edge and the next falling edge, so at the rising edge fall_differs finds the last falling sample different from the rising sample before it. Both checks stay high for any phase from 0° to 180°, and a phase that leaves that range clears one of them. Either check low clears pair_kept asynchronously, and pair_kept low clears the locked flop asynchronously, so locked falls a few gate delays after the clock edge of the check.
 
-| Phase leaves 0° to 180° | Sample that sees it | locked falls |
+In LOCKED, phase_inside low or pair_kept low is a loss of lock in the same cycle. The sequencer goes to START and lock_state falls at the next reference edge, which also clears the locked flop. pair_kept is armed again only on a reference edge with lock_state low, so locked stays low until a new check has passed and lock_state rises. locked then rises as before, three clk_div edges after lock_state. Both clears are released only while the clk_div synchroniser of lock_state still holds a low, so the flop's D equals its Q at the release. STATUS bit 0 follows the pin through its two-flop synchroniser two reference cycles later.
+
+| Phase leaves 0° to 180° | Sample that sees it | Check that clears locked |
 |---|---|---|
-| falling through 0° (reference slower than clk_div) | rising sample at the reference edge where clk_div's edge has moved ahead | 2 reference cycles after that edge |
-| rising through 180° (reference faster than clk_div) | first falling sample taken before the toggle changes | 1.5 reference cycles after that sample |
+| falling through 0° (reference slower than clk_div) | rising sample at the reference edge where clk_div's edge has moved ahead | rise_agrees at the next falling edge, D reference cycles after that sample |
+| rising through 180° (reference faster than clk_div) | first falling sample taken before the toggle changes | fall_differs at the next rising edge, 1 − D reference cycles after that sample |
+
+D is the duty cycle of the reference. The second stage and lock_state see the same exits one reference cycle later, and before the pair checks were added locked fell 2 and 1.5 cycles after the sample.
 
 Both boundaries are folds of the detector, 90° from the middle of the tuning window, and past either of them the loop pushes the phase further away. A slip is therefore counted half a cycle from the middle of the window, at 270° (the same as −90°), which is 90° past either fold. The model's cycle_slip assertion and the logic bench count the clk_div edges in periods that start 270° after each reference rise. Counted from the reference rise itself, a slip downward would count at the fold at 0°, the very instant at which the phase leaves the monitor's range, and a slip upward only 180° past its fold, at 360°.
 
@@ -116,15 +123,36 @@ The routed layout's own window follows from the samplers' slacks. With the set_m
 
 So the guard band is −6.7° to +1.8° about both 0° and 180°. A phase from 0° to 1.8° or from 173.3° to 180° may be read as outside and drop locked. A phase from −6.7° to 0° or from 180° to 181.8° may still be read as inside, which delays the drop. Any skew between the controller's pins and the detector's inputs in the core adds to these figures. The paths are in the timing logs of the flow bench (report_slow.log and report_fast.log, printed by flow/report.tcl).
 
+#### Asynchronous clear
+
+The clear of pair_kept is the AND of the en reset and the two checks, all of them flop outputs. The checks change on opposite edges of clk_ref, and while the phase stays inside 0° to 180° neither changes, so the clear net is quiet in lock and a loss of lock is a single flop falling. Taking the clear from the samplers or from the second stage directly would not work, because each of those flops changes every cycle in lock, and a comparison of two flops that change on the same edge can glitch.
+
+A sampler goes metastable when the edge of div_toggle falls inside its window of doubt, which the guard band already covers. Its check takes it half a reference cycle (2 ns) later, so the check flop itself is not expected to go metastable. A sampler that settles to the outside reading clears locked at a phase inside the guard band, which is the safe side. One that settles to the inside reading leaves the exit to the next sample, which is also what the second stage would see.
+
+pair_kept is armed only by a clk_ref edge with lock_state low, where lock_state still holds the locked flop clear, so no release of pair_kept reaches the locked flop while D can be high. The same SDC exception as for lock_state covers the path from pair_kept to the flop's RESETN pin (800 ps from clk_ref, no removal check). pair_kept's own clear comes from clk_ref flops (the two checks and the en reset synchroniser), so its recovery and removal are timed as ordinary clk_ref checks. With lock_state high its D equals its Q at the release, and with lock_state low the release is a plain synchronous reset release.
+
+pair_kept is reset by en and not by the sequencer reset. ref_absent resets lock_state, which keeps locked clear, and pair_kept is armed again on the first reference edges after the reference returns, long before a new check can pass. The checks have no reset, like the samplers, because en holds the locked flop clear through its own reset until both have taken real samples.
+
 #### Reach
 
 A slip is committed once the phase passes the detector's unstable point, which lies as far past the fold as the lock point lies inside it. The monitor therefore has the least time when drift has moved the lock point toward the fold that a reference step drives it to. The reach is the largest reference frequency step up to which every step drops locked before its first slip, with slips counted as the model's cycle_slip assertion counts them.
 
-From the drift limit of each parameter set, a lock point just inside the window comparator's trip with the reference's duty at 49 or 51 %, the reach is 10 % for steps down and at least 12 % for steps up, at N = 6 and 10 (model, logic bench at commit 5015716). The lock point then lies 39.0° to 49.5° from the detector's fold. Steps up leave through 180°, and locked falls 1.5 reference cycles after the falling sample that sees it, against 2 cycles for a step down through 0° (table above). In every step down of 11 and 12 % one slip came 0.25 reference cycles before locked fell.
+The drift limit is a lock point 0.005·VDD inside the window comparator's trip on the side that the step moves toward, with the reference's duty at 49 or 51 %. Each parameter set is run with two windows: the trips that the win_comp bench measured (0.248 to 0.257·VDD and 0.740 to 0.776·VDD) and the bound of the comparator's spread over dies (0.20 and 0.80·VDD, 0.05·VDD beyond the nominal trips). The lock point then lies 39.0° to 49.5° and 34.7° to 38.7° from the detector's fold.
 
-The locked pin is still cleared by lock_state alone. A faster asynchronous clear from the samplers' disagreement is not built, because it is needed only for a reach under 10 %.
+With locked cleared by lock_state alone, steps down reached only 9 % from the spread's bound (model, `signoff sim signoff/jinrel.toml logic` at commit 6625034, monitor_reach_pct = 9). The pair checks were added for that reason, and with them every group reaches at least 12 %, the largest step of the sweep (model, the same command at commit 56ba226, monitor_reach_pct = 12). Each group's reach was the same at N = 6 and 10 and in every set.
 
-The present sets cannot hold a lock point nearer the fold, because their window comparators trip at 0.248 to 0.257·VDD and 0.740 to 0.776·VDD, and a whole lock window beyond a trip drops lock. A scratch copy of logic_tt.params with the trips moved to 0.2 and 0.8·VDD (0.14 and 0.56 V) held the lock point 35° to 39° from the fold, and there steps down at N = 6 reached 9 % with 49 % duty and 10 % with 51 % duty, while steps up reached at least 12 % (model, the bench of commit 5015716, not kept in the project). A window that trips nearer the rails would therefore need the faster clear.
+| Window | Step | Duty | Margin to the fold | Reach with lock_state alone | Reach with the pair checks | Least lead of locked over the first slip |
+|---|---|---|---|---|---|---|
+| measured | down | 49 % | 47.3° to 48.8° | 10 % | 12 % or more | 1.26 cycles |
+| measured | down | 51 % | 43.8° to 45.2° | 10 % | 12 % or more | 1.24 cycles |
+| measured | up | 49 % | 39.0° to 45.9° | 12 % or more | 12 % or more | 1.75 cycles |
+| measured | up | 51 % | 42.6° to 49.5° | 12 % or more | 12 % or more | 1.75 cycles |
+| spread | down | 49 % | 38.4° to 38.7° | 9 % | 12 % or more | 1.26 cycles |
+| spread | down | 51 % | 34.8° to 35.1° | 10 % | 12 % or more | 1.24 cycles |
+| spread | up | 49 % | 34.7° to 35.1° | 12 % or more | 12 % or more | 1.75 cycles |
+| spread | up | 51 % | 38.3° to 38.7° | 12 % or more | 12 % or more | 1.75 cycles |
+
+The margin is taken to the detector's fold, which a duty of D moves to 360·D − 180° and 360·D. Without the pair checks, one slip came 0.25 reference cycles before locked fell in every step beyond the reach. With them no reach case slipped before locked fell, and the lead is the least over the group's 66 cases.
 
 ### Retry rules
 
@@ -182,6 +210,7 @@ The totals of 834 and 902 cycles are the locked times of the logic bench (model)
 | vc_hi, vc_lo | analog | clk_ref | two-flop synchroniser |
 | reference divided by 8 | clk_ref | clk_div | toggle chain (3-bit counter) in clk_ref, two-flop synchroniser and edge detector in clk_div |
 | lock state | clk_ref | clk_div | two-flop synchroniser into the locked flop for its rise, asynchronous clear of the locked flop for its fall |
+| pair_kept | clk_ref | clk_div | asynchronous clear of the locked flop, released only while lock_state also holds it clear |
 | div_toggle | clk_div | clk_ref | samplers at both reference edges and a second stage, path bounded against the clk_ref tree |
 | locked, ref_absent | clk_div | clk_ref | two-flop synchronisers for STATUS |
 | en | pin | clk_ref, clk_div | asynchronous assertion, release through a two-flop reset synchroniser in each domain |
@@ -191,7 +220,7 @@ Only one bit of the Gray counter changes on each clk_div edge, and clk_div edges
 
 The reference watch counts clk_div cycles since the last edge of the synchronised reference/8 signal and raises ref_absent after 32 cycles without one. The signal toggles every 16 ns at 250 MHz, so clk_div samples both of its levels at any frequency the bands give (above about 58 MHz). A plain reference toggle (8 ns period) would be sampled at the same level every time with clk_div at 125 MHz, and would raise a false alarm. The signal changes every 4 reference cycles, so a running reference is seen as present while it is faster than about an eighth of clk_div (125 MHz for the fastest clk_div the bands give, about 1 GHz at ff_cold with N = 6). The reference divider is reset by en alone. A reset by ref_absent would stop the toggle that clears ref_absent, and the flag could never fall.
 
-locked is a clk_div flop that follows the synchronised lock state, falls at once when lock_state falls, and falls on the same clk_div edge as ref_absent rises, so it never reads high while the reference is missing. Because the sequencer reset includes ref_absent, a reference that returns starts a full calibration.
+locked is a clk_div flop that follows the synchronised lock state, falls at once when lock_state or pair_kept falls, and falls on the same clk_div edge as ref_absent rises, so it never reads high while the reference is missing. Because the sequencer reset includes ref_absent, a reference that returns starts a full calibration.
 
 ## Logic bench
 
@@ -234,15 +263,15 @@ A slip is a period from 270° after one reference rise to 270° after the next t
 
 Each case also counts the model's own assertions (cycle slip while locked, lock point outside the control window, band order, divider input range, locked with ref_absent) as one check. The range cases and the cases that can't lock are meant to leave the control window, so there the count is printed as a note and not checked. In `signoff sim signoff/jinrel.toml logic` at the commit that widened the divider range to 0.45 to 8.0 GHz (model) every range case noted 0 assertions in every set. With the earlier range of 0.8 to 4.0 GHz the fast cases had noted 2 to 7 divider assertions and the slow ones at ss_hot 5. The model's count of lock points outside the middle half of the window is printed as a note in every case.
 
-The reach cases start from the drift limit. After lock and 1 µs of settling, the model's oscillator is shifted at every vc in 500 equal steps over 5 µs, as by a die that heats or cools, until the lock point sits 0.005·VDD inside the window comparator's trip on the side that the step moves toward. After 1 µs more the phase is averaged over 64 periods and the reference is stepped as in the step cases. The end of each step is decided from the band table shifted by the same amount.
+The reach cases start from the drift limit. After lock and 1 µs of settling, the model's oscillator is shifted at every vc in 500 equal steps over 5 µs, as by a die that heats or cools, until the lock point sits 0.005·VDD inside the window comparator's trip on the side that the step moves toward. After 1 µs more the phase is averaged over 64 periods and the reference is stepped as in the step cases. The end of each step is decided from the band table shifted by the same amount. Every reach case is run twice, with the set's measured trips and with a copy of the set whose trips are at 0.20 and 0.80·VDD (the names of the second run end in _spread). The driver writes that copy to the run folder.
 
 | Case | Stimulus | Checks |
 |---|---|---|
-| reach_up2_n6_duty49 to reach_down12_n10_duty51 | lock at N = 6 or 10 with the reference's duty at 49 or 51 %, the lock point moved to the drift limit, then a reference step of 2 to 12 % in steps of 1 %, up or down | no lock drop and the lock point inside the window through the shift, then the checks of the steps with the slip checks below |
+| reach_up2_n6_duty49 to reach_down12_n10_duty51_spread | lock at N = 6 or 10 with the reference's duty at 49 or 51 %, the lock point moved to the drift limit, then a reference step of 2 to 12 % in steps of 1 %, up or down | no lock drop and the lock point inside the window through the shift, then the checks of the steps with the slip checks below |
 
-The driver groups the cases by set, N, sign and duty, and a group's reach is the largest step up to which every step drops locked before the first slip (0 when the 2 % step does not). Within the reach a case keeps the checks of the steps, with no slip under a raised lock flag and the model's assertions, cycle_slip among them. Beyond the reach the bench counts the slips that come before locked falls and checks that locked falls within 2 reference cycles of the first slip, in place of the cycle_slip assertion, and the model's other assertions are still counted. A reach case starts at the window's edge, so the model's lock_point_outside_window assertion fires in the first periods of a step toward the fold. After the step it is printed as a note, and during the shift it fails the case. A case cut short by a failed check gives no figures, and it is listed as a missed check (monitor_measured) that ends its group's reach.
+The driver groups the cases by set, window, N, sign and duty, and a group's reach is the largest step up to which every step drops locked before the first slip (0 when the 2 % step does not). Within the reach a case keeps the checks of the steps, with no slip under a raised lock flag and the model's assertions, cycle_slip among them. Beyond the reach the bench counts the slips that come before locked falls and checks that locked falls within 2 reference cycles of the first slip, in place of the cycle_slip assertion, and the model's other assertions are still counted. A reach case starts at the window's edge, so the model's lock_point_outside_window assertion fires in the first periods of a step toward the fold. After the step it is printed as a note, and during the shift it fails the case. A case cut short by a failed check gives no figures, and it is listed as a missed check (monitor_measured) that ends its group's reach.
 
-The driver prints `monitor_reach_pct = X`, the least reach over the sets, N, sign and duty, and `reach_unlock_latency_max_cycles = X`, the latest fall of locked after a first slip in the reach cases. It writes the reach of each group to stderr and a table of every reach case to reach.txt in the run folder. The exit latencies of the reach cases stand in that table only, and they are odd only after the 2 % steps. There the loop can rest on the detector's fold for many cycles with an edge of clk_div at the reference's falling edge, and the bench's read at that edge can then report an exit long before the samplers see one (91.5 cycles at ff_cold, reach_down2_n6_duty51). In other 2 % steps the lock window dropped lock before the phase left 0° to 180°, because the step holds vc beyond the comparator's trip, and the latency is negative.
+The driver prints `monitor_reach_pct = X`, the least reach over the sets, windows, N, sign and duty, and `reach_unlock_latency_max_cycles = X`, the latest fall of locked after a first slip in the reach cases. It writes the reach of each group to stderr and a table of every reach case to reach.txt in the run folder. The exit latencies of the reach cases stand in that table only, and they are odd only after the 2 % steps. There the loop can rest on the detector's fold for many cycles with an edge of clk_div at the reference's falling edge, and the bench's read at that edge can then report an exit long before the samplers see one (91.5 cycles at ff_cold, reach_down2_n6_duty51). In other 2 % steps the lock window dropped lock before the phase left 0° to 180°, because the step holds vc beyond the comparator's trip, and the latency is negative.
 
 ### Results
 
@@ -297,28 +326,30 @@ The reference steps gave the following, from `signoff sim signoff/jinrel.toml lo
 
 Every step that slipped ended locked at the new frequency, and in every one locked fell 1.5 to 2.5 reference cycles after the phase left 0° to 180° and 0.75 to 7.75 cycles before the first slip was counted, so no slip had locked high. Every step that the loop rode without a slip kept locked high, so the monitor never dropped lock while the phase stayed between 0° and 180°. The lowest phase of a held step was 8° (tt, step_down4_n6), outside the guard band. In seven step runs the model noted the lock point outside the middle half once (not counted): in three that held (tt step_up2_n6, ss_hot step_down2_n10 and ss_hot hold_step_down2), where the step moved the lock point, and in four that slipped and locked again.
 
+The table is from the run of commit a697bdf, before the parameter sets were written again from the compensated converter. In the runs of commits 6625034 and 56ba226 (model, see the reach results below) ss_hot step_up4_n6, ff_cold step_down4_n6 and ff_cold step_up4_n10 held and ff_cold step_up4_n6 fell, and every other step held or fell as in the table. Both runs agree on which steps hold. With the pair checks every fall came earlier, 0.5 to 1.0 reference cycles after the phase left 0° to 180° (1.5 to 2.5 at commit 6625034) and 2.25 to 83.25 cycles before the first slip (0.75 to 83.75). The check no_false_drop passed in every case of both runs, so the pair checks dropped lock only after the phase had left 0° to 180°.
+
 With slips counted from the reference rise, as first written, the same controller gave 20 failures: two checks (no_slip_while_locked and model_assertions) in each of the ten steps down that slipped, because a slip downward was counted at the fold itself, two reference cycles before locked could fall. In ff_cold step_down4_n6 the phase also came back over 0° two periods later and was counted as a second slip, although no cycle was lost. Counting from 270° treats both signs alike and counts a lost cycle once.
 
 The count monitor alone does much worse on the same cases. `python3 benches/logic.py --only step` on a copy of commit 402476e with rtl/ of commit e43dbad (the controller before the phase monitor) gave 19 of the 36 steps with 1 to 8 slips under a raised lock flag. locked fell 43 to 69 reference cycles after the first slip, and in tt step_down4_n10, ss_hot step_up4_n10 and ff_cold step_down4_n6 the loop pulled in through 1 or 2 slips and locked never fell.
 
-The reach cases were added at commit 5015716, and `signoff sim signoff/jinrel.toml logic` there gave failures = 0 over 369 runs and 2755 checks, reset_unknowns = 0, unlock_latency_max_cycles = -0.75, exit_latency_max_cycles = 2.50, monitor_reach_pct = 10 and reach_unlock_latency_max_cycles = 0.25 (model). The run took 78.5 CPU seconds. Its step and hold cases gave the same lines as `python3 benches/logic.py --only step` on commit 59cd749, the bench before the reach cases. The lock points and reaches below are those of N = 6, and at N = 10 the lock phases differ by at most 0.2° and the reaches are equal.
+The reach cases were added at commit 5015716 and the runs with the spread's trips at commit 6625034. `signoff sim signoff/jinrel.toml logic` at commit 56ba226, with the pair checks, gave failures = 0 over 633 runs and 4823 checks, reset_unknowns = 0, unlock_latency_max_cycles = -2.25, exit_latency_max_cycles = 1.00, monitor_reach_pct = 12 and reach_unlock_latency_max_cycles = -1.24 (model). The run took 118.2 CPU seconds. The same command at commit 6625034, the controller before the pair checks, gave failures = 0 over the same runs and checks, unlock_latency_max_cycles = -0.75, exit_latency_max_cycles = 2.50, monitor_reach_pct = 9 and reach_unlock_latency_max_cycles = 0.25 in 109.2 CPU seconds. The lock points below are those of N = 6 with the measured trips, and at N = 10 the lock phases differ by at most 0.2°. With the spread's trips the lock phase was 34.8° to 35.1° (down, 49 %), 38.4° to 38.7° (down, 51 %), 141.3° to 141.7° (up, 49 %) and 144.9° to 145.3° (up, 51 %) over the sets.
 
-| Set | Step | Duty | Lock phase | Margin to the fold | Reach |
-|---|---|---|---|---|---|
-| tt | down | 49 % | 44.6° | 48.2° | 10 % |
-| tt | down | 51 % | 48.2° | 44.6° | 10 % |
-| tt | up | 49 % | 133.2° | 43.2° | 12 % or more |
-| tt | up | 51 % | 136.8° | 46.8° | 12 % or more |
-| ss_hot | down | 49 % | 45.2° | 48.8° | 10 % |
-| ss_hot | down | 51 % | 48.8° | 45.2° | 10 % |
-| ss_hot | up | 49 % | 137.4° | 39.0° | 12 % or more |
-| ss_hot | up | 51 % | 141.0° | 42.6° | 12 % or more |
-| ff_cold | down | 49 % | 43.7° | 47.3° | 10 % |
-| ff_cold | down | 51 % | 47.4° | 43.8° | 10 % |
-| ff_cold | up | 49 % | 130.5° | 45.9° | 12 % or more |
-| ff_cold | up | 51 % | 134.1° | 49.5° | 12 % or more |
+| Set | Step | Duty | Lock phase | Margin to the fold |
+|---|---|---|---|---|
+| tt | down | 49 % | 44.6° | 48.2° |
+| tt | down | 51 % | 48.2° | 44.6° |
+| tt | up | 49 % | 133.2° | 43.2° |
+| tt | up | 51 % | 136.8° | 46.8° |
+| ss_hot | down | 49 % | 45.2° | 48.8° |
+| ss_hot | down | 51 % | 48.8° | 45.2° |
+| ss_hot | up | 49 % | 137.4° | 39.0° |
+| ss_hot | up | 51 % | 141.0° | 42.6° |
+| ff_cold | down | 49 % | 43.7° | 47.3° |
+| ff_cold | down | 51 % | 47.4° | 43.8° |
+| ff_cold | up | 49 % | 130.5° | 45.9° |
+| ff_cold | up | 51 % | 134.1° | 49.5° |
 
-The margin is taken to the detector's fold, which a duty of D moves to 360·D − 180° and 360·D. Within the reach locked fell at least 0.75 reference cycles before the first slip, or no slip came. Beyond it, in the steps down of 11 and 12 %, one slip came before locked fell and locked fell 0.25 cycles after it, inside the 2 cycles allowed. At ff_cold and N = 6 the shift toward the lower fold (+312.5 MHz) lifts the bottom of band 15 above every new output of a step down, so those 22 cases ended out of range in FAIL. The other 242 reach cases locked again at the new frequency.
+Without the pair checks, locked fell at least 0.75 reference cycles before the first slip within the reach. Beyond it, in the steps down of 11 and 12 % and, from the spread's trips with 49 % duty, of 10 %, one slip came 0.25 cycles before locked fell, inside the 2 cycles allowed. With the pair checks locked fell at least 1.24 cycles before the first slip in every reach case. At ff_cold and N = 6 the shift toward the lower fold (+312.5 MHz with the measured trips, +357.9 MHz with the spread's) lifts the bottom of band 15 above every new output of a step down, so those 44 cases ended out of range in FAIL. The other 484 reach cases locked again at the new frequency.
 
 ### Fault
 
@@ -339,3 +370,5 @@ Verilator 5.046 and Icarus Verilog 13.0 come with the machine image (/opt/sim, l
 **Phase samplers on the clock net.** The first phase monitor sampled clk_div itself. Clock tree synthesis put the samplers' D pins on the clk_div tree, 78 to 98 ps from the pin, while the clk_ref tree reached their clock pins after 140 to 216 ps (slow corner, after the tree, placement parasitics), so a set_min_delay of −50 ps failed by about 90 ps. The flow's hold repair reported no hold violation (RSZ-0033), because it does not act on a path inside a clock network, and the violation would have stayed in the routed layout. A copy of clk_div rebuilt from a rising and a falling clk_div flop and an XOR gate was data, but its edges arrived over a spread of about 80 ps (two flop types and the gate's rising and falling delays), more than a window of ±50 ps holds. The samplers now take the QN output of div_toggle, a single flop with no gate after it, and the bound is ±100 ps.
 
 **Slow fall of locked through the clk_div synchroniser.** While the phase loss reached the pin only through the synchroniser of lock_state into clk_div, locked fell 3.9 to 5.6 reference cycles after the phase left 0° to 180°. In three steps up (tt step_up10_n10, ss_hot step_up4_n10 and ss_hot step_up10_n10) the slip at 360° came first, so one slip had locked high. lock_state now clears the locked flop asynchronously, and locked falls 1.5 to 2 cycles after the crossing.
+
+**Slips before locked fell at the drift limit.** With locked cleared by lock_state alone, a step down of 10 % from a lock point 38.4° to 38.7° from the fold (window trips at the spread's bound, 49 % duty) slipped once 0.25 reference cycles before locked fell, in every set and at N = 6 and 10, so the reach was 9 %. The pair checks clear locked a reference cycle earlier than the second stage and the sequencer can, and every reach case then dropped locked at least 1.24 cycles before its first slip.

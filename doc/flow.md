@@ -70,7 +70,7 @@ Every crossing and asynchronous input except the phase samplers is bounded by a 
 | clk_ref (reference/8 toggle, lock state) | lockdet.div_sync.meta*/D | 4000 ps | one clk_ref period |
 | vc_hi, vc_lo | lockdet.window_sync.meta*/D | 4000 ps | one period of the capturing clock |
 | en | ref_reset, seq_reset and div_reset RESETN pins | 800 ps | reaches reset synchronisers in both domains |
-| clk_ref (lock state) | lockdet.locked$*/RESETN | 800 ps | asynchronous clear of the locked flop, released while its D is low, so removal is not checked |
+| clk_ref (lock state, pair_kept) | lockdet.locked$*/RESETN | 800 ps | asynchronous clear of the locked flop, released only as lock_state rises while its D is low, so removal is not checked |
 | clk_div (div_toggle) | lockdet.rise_sample*/D, lockdet.fall_sample*/D | −100 to +100 ps | set_max_delay and set_min_delay with the clock latency kept, so the toggle's delay from the clk_div pin stays within 100 ps of the clk_ref tree's latency at each sampler |
 
 The last bound sets the guard band of the phase monitor, which the controller reference derives from the samplers' slacks.
