@@ -121,7 +121,7 @@ The routed layout's own window follows from the samplers' slacks. With the set_m
 | slow | 5.1 ps (rise_sample) | 70.1 ps (fall_sample) | −74.9 to +19.9 ps | −6.7° to +1.8° |
 | fast | 48.3 ps (fall_sample) | 75.9 ps (fall_sample) | −31.7 to +14.1 ps | −2.9° to +1.3° |
 
-So the guard band is −6.7° to +1.8° about both 0° and 180°. A phase from 0° to 1.8° or from 173.3° to 180° may be read as outside and drop locked. A phase from −6.7° to 0° or from 180° to 181.8° may still be read as inside, which delays the drop. Any skew between the controller's pins and the detector's inputs in the core adds to these figures. The paths are in the timing logs of the flow bench (report_slow.log and report_fast.log, printed by flow/report.tcl).
+So the guard band is −6.7° to +1.8° about both 0° and 180°. The flow run of commit 56ba226, with the pair checks, gives −75.3 to +19.1 ps at the slow corner and −32.6 to +12.7 ps at the fast corner, a guard band of −6.8° to +1.7° for that layout. A phase from 0° to 1.8° or from 173.3° to 180° may be read as outside and drop locked. A phase from −6.7° to 0° or from 180° to 181.8° may still be read as inside, which delays the drop. Any skew between the controller's pins and the detector's inputs in the core adds to these figures. The paths are in the timing logs of the flow bench (report_slow.log and report_fast.log, printed by flow/report.tcl).
 
 #### Asynchronous clear
 

@@ -118,6 +118,8 @@ The worst setup path at both corners is the bound into rise_sample (slow) and fa
 
 The earlier run at commit a5d3a4e, before the phase monitor, gave slack_slow_ns = 0.0372 (setup, the clk_div counter), slack_fast_ns = 0.0236 (hold), 3234 cells, 368.85 µm² of cells, a core of 1142.71 µm² and 0.2714 mW. Nearly all of the rise in power is in the logic (0.122 to 0.237 mW). In this run OpenSTA's vectorless propagation gives the sequencer's state flops 1.2e8 to 2.3e8 transitions a second, although they do not change in lock, because lock_lost now reaches their next state through combinational logic from the phase monitor. No run with annotated activity was made, so 0.3967 mW is an upper estimate.
 
+The run at commit 56ba226, with the pair checks of the lock monitor (`signoff sim signoff/jinrel.toml flow --out build/flow`), gave route_violations = 0, slack_slow_ns = 0.0047 (setup, the bound into rise_sample, hold 0.0661 ns), slack_fast_ns = 0.0266 (hold, into lockdet.window_sync.q[1], setup 0.0474 ns), 3334 cells, 380.13 µm² of cells, a core of 1166.55 µm² and 0.2191 mW, in 480.1 CPU seconds by the bench's count. A session on its routed database with the same libraries, SDC, parasitics and derate gave pair_kept's clear a recovery slack of 1838 ps and a removal slack of 89.1 ps at the slow corner (1917 ps and 32.0 ps at the fast corner), and the path from pair_kept to the locked flop's RESETN pin 665.9 ps of slack (737.3 ps) against its 800 ps bound. The power fell in the logic's vectorless estimate (0.237 to 0.067 mW), and the cause was not traced. Both figures are upper estimates without annotated activity.
+
 That run took 465.8 CPU seconds by the bench's own count (426.5 user and 40.7 sys under /usr/bin/time for the whole signoff command) and 309 s of wall time on two threads, while the machine carried other runs (load average about 8 on 8 cores). Earlier runs of the bench took 463 to 501 CPU seconds, and it is over the architecture's budget of 6 CPU minutes.
 
 ## Planted fault
