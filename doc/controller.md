@@ -353,7 +353,7 @@ Without the pair checks, locked fell at least 0.75 reference cycles before the f
 
 ### Fault
 
-tests/faults/search_wrong_way.patch makes the band search keep a trial band whose count is below the target, so each binary step moves the wrong way. signoff/logic.toml runs it as fault_search against the row logic_bench. `python3 benches/logic.py` on a copy with the patch applied gave failures = 133 (27 CPU seconds) at commit fe40cd4, against 0 on the clean tree. On a copy of commit 99fbfd1 the patch still applies (`patch -p1 --dry-run`), and the bench gave failures = 150 (38 CPU seconds). With slips counted from 270° it gave failures = 150 again, against 0 on the clean tree. On a copy of commit 5015716, with the reach cases, the patch still applies and the bench gave failures = 678 (60 CPU seconds), and monitor_reach_pct = 0 because no reach case locks.
+tests/faults/search_wrong_way.patch makes the band search keep a trial band whose count is below the target, so each binary step moves the wrong way. signoff/logic.toml runs it as fault_search against the row logic_bench. `python3 benches/logic.py` on a copy with the patch applied gave failures = 133 (27 CPU seconds) at commit fe40cd4, against 0 on the clean tree. On a copy of commit 99fbfd1 the patch still applies (`patch -p1 --dry-run`), and the bench gave failures = 150 (38 CPU seconds). With slips counted from 270° it gave failures = 150 again, against 0 on the clean tree. On a copy of commit 5015716, with the reach cases, the patch still applies and the bench gave failures = 678 (60 CPU seconds), and monitor_reach_pct = 0 because no reach case locks. On a copy of commit 73e1b17, with the pair checks and the runs from the spread's trips, the patch still applies and `python3 benches/logic.py` gave failures = 1206 and monitor_reach_pct = 0 (78.7 CPU seconds).
 
 ### Tools
 

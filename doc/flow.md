@@ -124,7 +124,7 @@ That run took 465.8 CPU seconds by the bench's own count (426.5 user and 40.7 sy
 
 ## Planted fault
 
-tests/faults/flow_period.patch changes the reference period in the SDC from 4000 to 400 ps, the slip of one zero. signoff/flow.toml runs it as fault_flow against the row flow_slack_slow. The bench on a copy of commit 9ad1d5c with the patch applied (`signoff sim signoff/jinrel.toml flow` in the copy) gave slack_slow_ns = −1.6293 (setup, into search.level[0] of the level search) and slack_fast_ns = −0.5858, so both slack rows fail, with route_violations = 0. The layout has 3972 cells. Before TNS_END_PERCENT was set, at commit 4e10708, the same run gave −1.6368 and −0.5867 with 4097 cells.
+tests/faults/flow_period.patch changes the reference period in the SDC from 4000 to 400 ps, the slip of one zero. signoff/flow.toml runs it as fault_flow against the row flow_slack_slow. The bench on a copy of commit 9ad1d5c with the patch applied (`signoff sim signoff/jinrel.toml flow` in the copy) gave slack_slow_ns = −1.6293 (setup, into search.level[0] of the level search) and slack_fast_ns = −0.5858, so both slack rows fail, with route_violations = 0. The layout has 3972 cells. Before TNS_END_PERCENT was set, at commit 4e10708, the same run gave −1.6368 and −0.5867 with 4097 cells. On a copy of commit 97a24ce, with the pair checks, the same run gave slack_slow_ns = −1.6277 and slack_fast_ns = −0.5859 with route_violations = 0 and 4057 cells (545.6 CPU seconds).
 
 With the broken period every repair of the flow meets hundreds of violating clk_ref endpoints (458 after the floorplan, 216 after the tree and 232 after global routing). At the flow's default, TNS_END_PERCENT = 100, repair_timing works on each of them in turn, and none can be met. TNS_END_PERCENT = 0 limits each setup repair to the worst endpoint, which it follows as the worst path moves. Hold repair is not affected. The clean run reaches no setup violation at the floorplan or after the tree, and exactly one endpoint inside the 20 ps margin after global routing (lockdet.div_binary[11]), which is repaired at any percentage. Its layout is therefore the same. If a change of the RTL or the SDC puts more than one endpoint inside the margin (RSZ-0094 in 4_1_cts.log or 5_1_grt.log of the clean run), the setting must be checked again against a run at 100.
 
