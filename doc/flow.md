@@ -70,7 +70,7 @@ Every crossing and asynchronous input except the phase samplers is bounded by a 
 | clk_ref (reference/8 toggle, lock state) | lockdet.div_sync.meta*/D | 4000 ps | one clk_ref period |
 | vc_hi, vc_lo | lockdet.window_sync.meta*/D | 4000 ps | one period of the capturing clock |
 | en | ref_reset, seq_reset and div_reset RESETN pins | 800 ps | reaches reset synchronisers in both domains |
-| clk_ref (lock state) | lockdet.locked$*/RESETN | 800 ps | asynchronous clear of the locked flop, released while its D is low, so removal is not checked |
+| clk_ref (lock state, pair_kept) | lockdet.locked$*/RESETN | 800 ps | asynchronous clear of the locked flop, released only as lock_state rises while its D is low, so removal is not checked |
 | clk_div (div_toggle) | lockdet.rise_sample*/D, lockdet.fall_sample*/D | −100 to +100 ps | set_max_delay and set_min_delay with the clock latency kept, so the toggle's delay from the clk_div pin stays within 100 ps of the clk_ref tree's latency at each sampler |
 
 The last bound sets the guard band of the phase monitor, which the controller reference derives from the samplers' slacks.
@@ -118,11 +118,13 @@ The worst setup path at both corners is the bound into rise_sample (slow) and fa
 
 The earlier run at commit a5d3a4e, before the phase monitor, gave slack_slow_ns = 0.0372 (setup, the clk_div counter), slack_fast_ns = 0.0236 (hold), 3234 cells, 368.85 µm² of cells, a core of 1142.71 µm² and 0.2714 mW. Nearly all of the rise in power is in the logic (0.122 to 0.237 mW). In this run OpenSTA's vectorless propagation gives the sequencer's state flops 1.2e8 to 2.3e8 transitions a second, although they do not change in lock, because lock_lost now reaches their next state through combinational logic from the phase monitor. No run with annotated activity was made, so 0.3967 mW is an upper estimate.
 
+The run at commit 56ba226, with the pair checks of the lock monitor (`signoff sim signoff/jinrel.toml flow --out build/flow`), gave route_violations = 0, slack_slow_ns = 0.0047 (setup, the bound into rise_sample, hold 0.0661 ns), slack_fast_ns = 0.0266 (hold, into lockdet.window_sync.q[1], setup 0.0474 ns), 3334 cells, 380.13 µm² of cells, a core of 1166.55 µm² and 0.2191 mW, in 480.1 CPU seconds by the bench's count. A session on its routed database with the same libraries, SDC, parasitics and derate gave pair_kept's clear a recovery slack of 1838 ps and a removal slack of 89.1 ps at the slow corner (1917 ps and 32.0 ps at the fast corner), and the path from pair_kept to the locked flop's RESETN pin 665.9 ps of slack (737.3 ps) against its 800 ps bound. The power fell in the logic's vectorless estimate (0.237 to 0.067 mW), and the cause was not traced. Both figures are upper estimates without annotated activity.
+
 That run took 465.8 CPU seconds by the bench's own count (426.5 user and 40.7 sys under /usr/bin/time for the whole signoff command) and 309 s of wall time on two threads, while the machine carried other runs (load average about 8 on 8 cores). Earlier runs of the bench took 463 to 501 CPU seconds, and it is over the architecture's budget of 6 CPU minutes.
 
 ## Planted fault
 
-tests/faults/flow_period.patch changes the reference period in the SDC from 4000 to 400 ps, the slip of one zero. signoff/flow.toml runs it as fault_flow against the row flow_slack_slow. The bench on a copy of commit 9ad1d5c with the patch applied (`signoff sim signoff/jinrel.toml flow` in the copy) gave slack_slow_ns = −1.6293 (setup, into search.level[0] of the level search) and slack_fast_ns = −0.5858, so both slack rows fail, with route_violations = 0. The layout has 3972 cells. Before TNS_END_PERCENT was set, at commit 4e10708, the same run gave −1.6368 and −0.5867 with 4097 cells.
+tests/faults/flow_period.patch changes the reference period in the SDC from 4000 to 400 ps, the slip of one zero. signoff/flow.toml runs it as fault_flow against the row flow_slack_slow. The bench on a copy of commit 9ad1d5c with the patch applied (`signoff sim signoff/jinrel.toml flow` in the copy) gave slack_slow_ns = −1.6293 (setup, into search.level[0] of the level search) and slack_fast_ns = −0.5858, so both slack rows fail, with route_violations = 0. The layout has 3972 cells. Before TNS_END_PERCENT was set, at commit 4e10708, the same run gave −1.6368 and −0.5867 with 4097 cells. On a copy of commit 97a24ce, with the pair checks, the same run gave slack_slow_ns = −1.6277 and slack_fast_ns = −0.5859 with route_violations = 0 and 4057 cells (545.6 CPU seconds).
 
 With the broken period every repair of the flow meets hundreds of violating clk_ref endpoints (458 after the floorplan, 216 after the tree and 232 after global routing). At the flow's default, TNS_END_PERCENT = 100, repair_timing works on each of them in turn, and none can be met. TNS_END_PERCENT = 0 limits each setup repair to the worst endpoint, which it follows as the worst path moves. Hold repair is not affected. The clean run reaches no setup violation at the floorplan or after the tree, and exactly one endpoint inside the 20 ps margin after global routing (lockdet.div_binary[11]), which is repaired at any percentage. Its layout is therefore the same. If a change of the RTL or the SDC puts more than one endpoint inside the margin (RSZ-0094 in 4_1_cts.log or 5_1_grt.log of the clean run), the setting must be checked again against a run at 100.
 
