@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation. Each finding below was worked as a concrete failing case, and the plan was changed for it. No limit was eased. The cases numbered 11 to 15 came from a second reading of the plan and the specification, and no simulation was run for them. The cases numbered 16 to 22 came from a review of the first closed loop on transistors, its benches and runs at the crossings of the specification's ranges, and 23 to 26 from the duty, step and wire-load benches. The cases numbered 30 to 34 came from a review of the release as a system-on-chip uses it, calibrated once and then left running, and of its CI time. The last column names the test or run that covers each finding. Where that part is not built yet, the finding also stands in ``signoff/pending``.
+The plan was reviewed before design work by reading and hand calculation. Each finding below was worked as a concrete failing case, and the plan was changed for it. No limit was eased. The cases numbered 11 to 15 came from a second reading of the plan and the specification, and no simulation was run for them. The cases numbered 16 to 22 came from a review of the first closed loop on transistors, its benches and runs at the crossings of the specification's ranges, and 23 to 26 from the duty, step and wire-load benches. The cases numbered 30 to 34 came from a review of the release as a system-on-chip uses it, calibrated once and then left running, and of its CI time, and 35 to 41 from a review of the drift and lock-monitor work, with cases of its own on more dies and larger steps. The last column names the test or run that covers each finding. Where that part is not built yet, the finding also stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - A 2 % frequency step from a lock phase of 126 deg swings the phase past the detector's fold at 180 deg.
      - cycle slip, voids agreement rows
      - Lock point kept between 72 and 108 deg, window comparator thresholds at 0.25 and 0.75 VDD, relock after a flagged window.
-     - rows window_high and window_low of the win_comp bench; the model's assertion on the control window; step bench agreement rows (not built, pending)
+     - rows window_high and window_low of the win_comp bench; the model's assertion on the control window; loop bench rows agree_freq_settle and agree_freq_overshoot
    * - 9
      - The NAND latch's q has a duty of 50 % plus one gate delay over the period, about 52 %, and 56 % with the 3 sigma spread at ss_hot.
      - fails duty_high
@@ -121,7 +121,7 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - At ss_hot the first loop settled at 72.9 deg, the edge of the middle half. With 12 % band steps and a 17 % band span the lock point can sit anywhere from 62 to 118 deg, and a 2 % downward step at the lowest K then passes the detector's fold.
      - slip on a frequency step
      - The repair widened the band span (overlap at least 50 % at every corner), so the nearest band leaves the lock point nearer the middle. The model asserts the middle half (lock_point_outside_middle) and the model bench counts settled lock points outside it over every cold start and closing phase.
-     - model bench figures lock_outside_middle and flag_phase_outside_middle; step bench rows agree_freq_settle and agree_freq_overshoot at every corner
+     - model bench figures lock_outside_middle and flag_phase_outside_middle; loop bench rows agree_freq_settle and agree_freq_overshoot at every corner
    * - 23
      - The clk_buf bench drove the buffer from a stand-in NAND latch of 3 and 6 fins, while sr_latch has 24-fin devices. Driven from sr_latch, the buffer gave 48.95 % at 2.5 GHz at ss_hot and at ss_hot_rc_low.
      - fails the clk_buf duty row
@@ -138,9 +138,9 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - The duty bench's design-only option --qb-load puts div345's clock inverters on qb as well. It moved the mean duty by 0.005 % at tt and 0.003 % at ss_hot over 30 seeds, so no dummy load was added.
      - duty bench, runs recorded in doc/duty.md
    * - 26
-     - The stepped reference's other sign at the lowest loop gain (ss_hot, lock phase 78 deg, 2 % down) carries the phase to 17.1 deg, within 17 deg of the detector's fold, against 45 deg of room for the sign that the step bench uses.
+     - The stepped reference's other sign at the lowest loop gain (ss_hot, lock phase 78 deg, 2 % down) carries the phase to 17.1 deg, within 17 deg of the detector's fold, against 45 deg of room for the sign that the frequency step uses.
      - little margin against a slip
-     - Recorded, with no slip. The step bench steps toward 90 deg, as the architecture sets, and the model asserts the middle half of the detector's range for the lock point.
+     - Recorded, with no slip. The loop bench's frequency step moves the phase toward 90 deg, as the architecture sets, and the model asserts the middle half of the detector's range for the lock point.
      - loop bench's --away run at ss_hot, recorded in doc/loop.md
    * - 27
      - The dividers were tested at 0.8 and 4.0 GHz, while the bands reach 0.487 GHz (ss_cold) and 7.45 GHz (ff_cold) over the window, and an out-of-range reference can hold the oscillator at either end.
@@ -171,7 +171,7 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - Reference frequency steps of 3 to 12 % while locked slipped 2 to 8 divided cycles with locked still high, and some steps of 3 to 4 % pulled in through 1 to 3 slips without locked falling, because the count monitor tolerates one count in 64.
      - locked reports a clock that is slipping
      - A phase monitor in jinrel_lockdet samples a clk_div toggle at both edges of clk_ref, and a slip through 0 or 180 deg drops locked 1.5 to 2.5 reference cycles later. The samplers' paths are bounded in the SDC, which leaves a guard band of -6.7 to +1.8 deg at the slow corner. Slips are counted 270 deg after each reference rise, so both signs count alike.
-     - logic bench cases step_up2_n6 to step_down10_n10 and the hold cases on every parameter set (failures = 0, exit_latency_max_cycles = 2.50); loop and step rows loop_phase_low, loop_phase_high, step_phase_low and step_phase_high at every corner; doc/controller.md
+     - logic bench cases step_up2_n6 to step_down10_n10 and the hold cases on every parameter set (failures = 0, exit_latency_max_cycles = 2.50); loop bench rows loop_phase_low, loop_phase_high, step_phase_low and step_phase_high at every corner; doc/controller.md
    * - 33
      - The logic bench's parameter sets carried the first loop's oscillator tables (band 0 at 3.68 to 4.29 GHz at tt against 4.12 to 5.05 GHz now).
      - the controller tested around a stale plant
@@ -180,7 +180,42 @@ The plan was reviewed before design work by reading and hand calculation. Each f
    * - 34
      - `.ci/run` took 213.5 CPU minutes on 8 cores, and 114.2 minutes of wall time (224.4 CPU minutes) under `taskset -c 0,1`, 5.8 minutes inside CI's 120.
      - no room on a 2-core machine for the drift bench and the quadrature pair
-     - The time of every bench and fault was measured, the swapped-lines fault was aimed at a bank bench of a few seconds, the converter fault at the osc bench's Kv/f row, the loop and step benches sweep fewer bands and size the frequency-step run from the model, and the loop deck's spur window starts with its drift window. A coarser step, a looser Newton tolerance, a shared characterisation and a separate jitter bench were tried or checked and not adopted. The run of e36f09b took 197.9 CPU minutes and 100.1 minutes on 2 cores, still over the budget.
+     - The time of every bench and fault was measured, the swapped-lines fault was aimed at a bank bench of a few seconds, the converter fault at the osc bench's Kv/f row, the loop and step benches sweep fewer bands and size the frequency-step run from the model, and the loop deck's spur window starts with its drift window. A coarser step, a looser Newton tolerance and a separate jitter bench were tried or checked and not adopted, and the loop and step benches later became one loop bench (row 35). The run of e36f09b took 197.9 CPU minutes and 100.1 minutes on 2 cores, still over the budget.
      - doc/cpu.md; signoff/pending, ci_cpu
+   * - 35
+     - The loop and step benches took about 60 % of CI's 202 CPU minutes (two-core run of 3596792, 103.8 minutes), and each characterised the same band before its own transistor deck. The quadrature pair will add 20 to 34 % to every such deck.
+     - CI over its budget before the specification's last part is in
+     - One loop bench finds the band and the 2.0 GHz level once a corner and runs the phase-step and frequency-step decks side by side from them. A band profile that both decks ask for (at tt) and the model build run once. The locked frequency-step agreement rows name loop.freq_settle_err_pct and loop.freq_overshoot_err_pct, and the rows step_phase_low and step_phase_high moved to the loop bench. Every figure of both decks at the three corners equals the separate benches' (a57146e against 15a95bc), and the merged bench took 98.8 CPU minutes over three corners against 107.2.
+     - loop bench rows at every corner; comparison run in doc/loop.md; doc/cpu.md; signoff/pending, ci_cpu
+   * - 36
+     - The filter's C (15 pF) is 2589 of the analog core's 3365 um2, and its zero at 0.82 MHz leaves the 160 to 195 ns tail that sets every deck's length. C3's pole near 14 MHz stops C from shrinking alone (2.5 dB of peaking at 8 pF on the ss die with R and C at 0.8).
+     - area and CI time
+     - Open. With the quadrature pair cancelling the 500 MHz ripple, C3 and C come down together, chosen in the model with C3 in the loop and 0.8 dB of peaking margin over N, the corners and that die, and the decks are shortened only by the settling then measured on transistors.
+     - not built; signoff/pending, quadrature_pd
+   * - 37
+     - The drift bench on the tt die with R and C at 0.8 stopped at its cold, low-supply end (-40 C, 0.665 V): the hold-level deck, 16 copies of vc_hold in one operating point, failed gmin, true gmin and source stepping, while one copy alone converged with the same header and netlist.
+     - no figure on a die that the specification allows
+     - corner.hold_levels, which the model and drift benches share, solves each tap in a deck of its own. On that die the drift bench gives tracking_margin 0.1075 VDD and pushing_rel 0.1352 (commit 4c3483e, schematic and model), and the model bench's figures at tt are unchanged to the last digit.
+     - tests/test_model_bench.py (a tap without an operating point fails); ``signoff sim signoff/jinrel.toml drift --corner tt --at res_scale=0.8 --at cap_scale=0.8``, doc/drift.md
+   * - 38
+     - The compensated converter's cancellation rests on Vgs/R tracking the follower. On the ss die with R and C at 0.8 the tracking margin is -0.033 VDD (two attempts recorded).
+     - lock lost hot on a legitimate die
+     - Open. The third attempt is judged on dies that pair any process with any R and C scale from 0.8 to 1.2. A slow tracking path (a second window comparator near 0.4 and 0.6 VDD and a fine step that keeps Kv/f) does not rely on the two spreads tracking.
+     - ``make drift-crossings``; signoff/pending, drift_crossings
+   * - 39
+     - pushing_rel moved the controller's lines with the supply. With them held at their level the model bench's kvdd at ss_hot and N = 8 is 0.48 GHz/V, 0.24 of Kv.
+     - a near miss hidden by the row's definition
+     - The drift bench measures pushing with the lines tied and held, and pushing_rel is the one of larger magnitude with its sign. On commit 4c3483e the held case gives 0.0636, 0.1996 and -0.0783 at tt, ss_hot and ff_cold (tied 0.0364, 0.1026 and -0.0859), and misses at the crossings ss_cold (0.2914) and ss_hot_rc_low (0.3297).
+     - drift bench, pushing_rel at every corner; tests/test_drift.py; signoff/pending, drift_crossings
+   * - 40
+     - From a lock point at the drift limit, with the window comparator's trips at 0.20 and 0.80 VDD (the bound of their spread over dies, 34.7 to 38.7 deg from the detector's fold) and 49 % reference duty, a 10 % reference step down slipped once 0.25 reference cycles before locked fell, in every parameter set at N = 6 and 10. The lock monitor's reach was 9 %.
+     - a cycle slip with locked high
+     - Two pair checks, flops on opposite edges of clk_ref, read the phase samplers half a cycle after each sample and clear locked asynchronously through pair_kept, which is armed again only outside LOCKED. locked now falls 0.5 to 1.0 reference cycles after the phase leaves 0 to 180 deg, and every step up to 12 %, the largest tested, drops locked at least 1.24 reference cycles before the first slip. Beyond the reach the bench would check the fall within 2 cycles of the first slip in place of the cycle_slip assertion.
+     - logic bench reach cases from the measured and the spread's trips (monitor_reach_pct = 12, model, commit 56ba226); tests/test_lockdet.py; flow bench; doc/controller.md
+   * - 41
+     - benches/model.py and benches/drift.py imported each other (the end setup and frequency_at), and the README's results gave the frequency-step phase rows the source "model against schematic", although they come from the transistor run.
+     - harder to change, and a wrong label
+     - What both benches use is in benches/corner.py, and neither imports the other. The model bench's figures at tt are unchanged. benches/results.py labels the step_phase rows "schematic".
+     - tests/test_model_bench.py, tests/test_drift.py, tests/test_results.py
 
 One suggestion was not taken: feeding the loop bench from the model bench's results, because benches share no results. The loop bench characterises the band that it uses instead.

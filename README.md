@@ -112,9 +112,9 @@ The loop rows run at N = 8 and 2.0 GHz from a 45° phase error, with vc and vcap
 
 The power row covers the analog core. The controller adds 0.397 mW at tt with both clocks at 250 MHz (the flow bench's power report of the routed layout in the same run, an estimate with a data activity of 0.1 that overstates the data power), so the IP draws at most about 2.10 mW at 2.0 GHz (1.70 mW of core at tt) (doc/datasheet.md).
 
-locked is held by two monitors. A count of the divided clock over windows of 64 reference cycles watches the frequency, and a phase monitor samples a toggle of clk_div at both edges of clk_ref. For any phase of clk_div behind the reference from 0° to 180° the two samples differ, and a cycle slip must carry the phase through 0° or 180°, so locked falls 1.5 to 2.5 reference cycles after the phase leaves that range, before the slip is complete, and never while the phase stays inside it (logic bench, model, doc/controller.md). The samplers' paths are bounded in the controller's SDC, which leaves a guard band of −6.7° to +1.8° around each boundary at the slow corner of the routed layout. The loop and step benches hold the phase of their transistor runs between 10° and 170° (own rows loop_phase_low, loop_phase_high, step_phase_low and step_phase_high).
+locked is held by two monitors. A count of the divided clock over windows of 64 reference cycles watches the frequency, and a phase monitor samples a toggle of clk_div at both edges of clk_ref. For any phase of clk_div behind the reference from 0° to 180° the two samples differ, and a cycle slip must carry the phase through 0° or 180°, so locked falls 0.5 to 1.0 reference cycles after the phase leaves that range, before the slip is complete, and never while the phase stays inside it (logic bench, model, doc/controller.md). Two check flops read the samplers half a reference cycle after each sample and clear locked asynchronously when the pair changes, and locked is armed again only through the sequencer. From a lock point at the drift limit, with the window comparator's trips as measured and at the bound of their spread over dies (0.20 and 0.80·VDD), and with the reference's duty at 49 and 51 %, every reference step of 2 to 12 % (the largest tested) up or down at N = 6 and 10 drops locked at least 1.24 reference cycles before the first slip (monitor_reach_pct = 12, logic bench at commit 56ba226, model). Without the asynchronous clear the reach was 9 %. The samplers' paths are bounded in the controller's SDC, which leaves a guard band of −6.8° to +1.7° around each boundary at the slow corner of the routed layout (flow bench at commit 56ba226). The loop bench holds the phase of both of its transistor runs, the phase step and the frequency step, between 10° and 170° (own rows loop_phase_low, loop_phase_high, step_phase_low and step_phase_high).
 
-The loop is calibrated once, at the temperature and supply of the moment, and then holds its lock point through drift. vi_conv's offset current is split between a supply-referenced resistor and a Vgs/R sink, so that the converter's temperature and supply terms cancel (doc/drift.md). The drift bench calibrates the model's cold start at each end of either diagonal of temperature and supply on the corner's die (−40 °C at 0.665 V against 125 °C at 0.735 V, and −40 °C at 0.735 V against 125 °C at 0.665 V) and reads the lock point of the same band at the other end. tracking_margin is the least distance of that lock point inside the window comparator's thresholds, and pushing_rel the oscillator's supply sensitivity over its vc sensitivity at the 2.0 GHz lock point. In the whole run above the margin was 0.105 to 0.160·VDD and the pushing ratio −0.089 to 0.103, and band 8's frequency at fixed vc moved by +0.35 to +0.53 % from −40 °C, 0.665 V to 125 °C, 0.735 V and by −0.28 to −0.44 % over the other diagonal, against +26 % and +6 % before the compensation. The model bench steps the core's supply by −35 mV and back while locked at N = 6, 8 and 10, with the controller's lines tied to it or held at the nominal level, and the largest excursion was 37.32° at ss_hot (supply_step_deg, at most 45°). `make drift-crossings` runs the drift bench at the four crossings and `make fault-drift` its planted fault, the converter without its sink, which CI's budget does not hold (signoff/pending). `make supply-step` runs the same supply step on transistors at ss_hot (doc/loop.md).
+The loop is calibrated once, at the temperature and supply of the moment, and then holds its lock point through drift. vi_conv's offset current is split between a supply-referenced resistor and a Vgs/R sink, so that the converter's temperature and supply terms cancel (doc/drift.md). The drift bench calibrates the model's cold start at each end of either diagonal of temperature and supply on the corner's die (−40 °C at 0.665 V against 125 °C at 0.735 V, and −40 °C at 0.735 V against 125 °C at 0.665 V) and reads the lock point of the same band at the other end. tracking_margin is the least distance of that lock point inside the window comparator's thresholds, and pushing_rel the oscillator's supply sensitivity over its vc sensitivity at the 2.0 GHz lock point, the worse of the controller's lines tied to the core supply and held at the corner's level. In the whole run above the margin was 0.105 to 0.160·VDD and the pushing ratio −0.086 to 0.200, and band 8's frequency at fixed vc moved by +0.35 to +0.53 % from −40 °C, 0.665 V to 125 °C, 0.735 V and by −0.28 to −0.44 % over the other diagonal, against +26 % and +6 % before the compensation. The model bench steps the core's supply by −35 mV and back while locked at N = 6, 8 and 10, with the controller's lines tied to it or held at the nominal level, and the largest excursion was 37.32° at ss_hot (supply_step_deg, at most 45°). `make drift-crossings` runs the drift bench at the four crossings and `make fault-drift` its planted fault, the converter without its sink, which CI's budget does not hold (signoff/pending). `make supply-step` runs the same supply step on transistors at ss_hot (doc/loop.md).
 
 Four planted faults run in CI, each a patch applied to a copy: two thermometer lines swapped in one bank (against bank_step_max, the bank bench), the converter's follower resistor at half its value (against kvf_max, the osc bench), the band search stepping the wrong way (against logic_bench) and the reference period in the controller's SDC typed ten times too short (against flow_slack_slow). The run above caught all four: the search gave 150 failed checks, the swapped lines a capacitance step of 74.2 % at ss_hot (limit 18 %), the converter a Kv/f of 1.521 /V at tt (limit 1.25 /V) and the SDC a slow-corner slack of −1.585 ns. A fifth, the converter without its Vgs/R sink, is run by `make fault-drift` and not by CI (signoff/pending, fault_drift).
 

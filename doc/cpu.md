@@ -47,6 +47,7 @@ The loop and step benches take 54 % of the run. Each is a transistor deck of the
 | The converter fault is aimed at the osc bench's new row kvf_max (Kv/f at most 1.25 /V, which sets the loop gain) in place of bandwidth_high, so its rerun at each corner is the osc bench and not the model bench with its jitter estimate | about 10.6 minutes (the model bench's 16.9 against the osc bench's 6.3 over three corners, release table) | the fault gives kvf_per_v = 1.5052 /V at tt (oscillator reference, Planted faults) |
 | The loop deck's measurement window starts with the drift window, at cycle 94, and the run ends at cycle 126 instead of 142, with the spurs read through a Hann window | about 11 % of each loop deck, some 5.8 minutes over three corners | the same lock drift, phase range and phase-step figures to the last digit; spurs within 0.26 dB of the 110-cycle window (loop reference, Design failures met) |
 | The loop and step benches are one loop bench, which finds the hold levels, the band and the 2.0 GHz level once a corner and runs the phase-step and frequency-step decks from them, side by side on two cores | 2.19, 3.23 and 3.01 minutes at tt, ss_hot and ff_cold, 8.4 minutes over three corners | every figure of both decks the same to the last printed digit at every corner (loop reference, One bench against the separate benches) |
+| Where both decks ask for the same band profile (the same level and direction, at tt) it runs once, and the two decks share one model build | one 2.6- to 2.9-minute profile deck at tt and one model build a corner (about 0.5 minute) | the same 28 figures at tt to the last digit as the merged bench without sharing (loop reference, One bench against the separate benches) |
 
 The merged loop bench took 33.21, 31.49 and 34.06 CPU minutes at tt, ss_hot and ff_cold (user plus system time of `signoff sim signoff/jinrel.toml loop --corner C` on commit 15a95bc), against 35.40, 34.72 and 37.07 minutes for the separate loop and step benches of commit a57146e on the same circuits, and 20.8, 20.4 and 21.6 minutes of wall time against 19.9, 20.3 and 20.9 for the separate loop bench. Each set ran as six simulations of its own on the 8-core machine beside other work of about two cores. On a 2-core CI machine the bench's two decks take both cores while signoff may run another bench beside it, so its wall time there was not measured.
 

@@ -203,15 +203,16 @@ STATUS bits 0 and 1 are the locked and ref_absent pins synchronised into clk_ref
 
 ## Lock flag
 
-locked rises when the count of the divided clock over a window of 64 reference cycles is exactly 64 with the window comparator quiet, and it stays high while a phase monitor and the count agree. The phase monitor samples a toggle of clk_div at the rising and the falling edge of clk_ref. For any phase of clk_div behind clk_ref from 0° to 180° the two samples differ, and a cycle slip must carry the phase through 0° or 180°. locked falls 1.5 to 2.5 reference cycles after the phase leaves that range, before the slip is complete, and it never falls while the phase stays inside it. The count drops locked on a window that is off by more than one count, or on a window comparator flag for a whole window. After a loss of lock the controller calibrates again.
+locked rises when the count of the divided clock over a window of 64 reference cycles is exactly 64 with the window comparator quiet, and it stays high while a phase monitor and the count agree. The phase monitor samples a toggle of clk_div at the rising and the falling edge of clk_ref. For any phase of clk_div behind clk_ref from 0° to 180° the two samples differ, and a cycle slip must carry the phase through 0° or 180°. locked falls 0.5 to 1.0 reference cycles after the phase leaves that range, before the slip is complete, and it never falls while the phase stays inside it. Two check flops read the samplers half a reference cycle after each sample and clear locked asynchronously when the pair changes. The clear is armed again only while the lock state is low, so locked rises again only through a new count. The count drops locked on a window that is off by more than one count, or on a window comparator flag for a whole window. After a loss of lock the controller calibrates again.
 
 | Figure | Value | Source |
 |---|---|---|
-| fall of locked after the phase leaves 0° to 180° | at most 2.5 reference cycles | model, logic bench |
-| guard band of the phase monitor at the controller's pins | −6.7° to +1.8° around 0° and 180° (slow corner), −2.9° to +1.3° (fast corner) | routed layout, flow bench |
-| phase range of the transistor loop after a 45° phase step and after a 2 % reference step | 35.7° to 136.2° over tt, ss_hot and ff_cold | schematic, loop and step benches |
+| fall of locked after the phase leaves 0° to 180° | at most 1.0 reference cycle | model, logic bench (commit 56ba226) |
+| reach of the lock monitor from the drift limit | every reference step of 2 to 12 % (the largest tested) up and down at N = 6 and 10, with the reference's duty at 49 and 51 % and the window trips as measured and at 0.20 and 0.80·VDD, drops locked at least 1.24 reference cycles before the first slip | model, logic bench (commit 56ba226) |
+| guard band of the phase monitor at the controller's pins | −6.8° to +1.7° around 0° and 180° (slow corner), −2.9° to +1.1° (fast corner) | routed layout, flow bench (commit 56ba226) |
+| phase range of the transistor loop after a 45° phase step and after a 2 % reference step | 35.7° to 136.2° over tt, ss_hot and ff_cold | schematic, loop bench (phase-step and frequency-step decks) |
 
-A reference duty error of d % moves the 180° boundary by 3.6·d degrees, because that sample is taken at the falling edge of clk_ref. The logic bench holds the loop through reference steps of ±2 % at N = 6, 8 and 10 and 45° phase steps at N = 8 without a drop, and drops locked before the first slip of every step of ±4 % and ±10 % that slips (doc/controller.md).
+A reference duty error of d % moves the 180° boundary by 3.6·d degrees, because that sample is taken at the falling edge of clk_ref. The logic bench holds the loop through reference steps of ±2 % at N = 6, 8 and 10 and 45° phase steps at N = 8 without a drop, and drops locked before the first slip of every step of ±4 % and ±10 % that slips. From a lock point at the drift limit every step of 2 to 12 % drops locked before its first slip (doc/controller.md).
 
 ## Drift after calibration
 
@@ -220,10 +221,10 @@ The loop is calibrated once, at the temperature and supply of the moment, and vc
 | Row | Meaning |
 |---|---|
 | tracking_margin | calibrated at one end of either diagonal of temperature and supply on the corner's die (−40 °C at 0.665 V against 125 °C at 0.735 V, and −40 °C at 0.735 V against 125 °C at 0.665 V) and read at the other, the least distance of the lock point inside the window comparator's thresholds, at N = 6, 8 and 10 |
-| pushing_rel | the oscillator's frequency sensitivity to VDD over its sensitivity to vc at the 2.0 GHz lock point |
+| pushing_rel | the oscillator's frequency sensitivity to VDD over its sensitivity to vc at the 2.0 GHz lock point, the worse of the controller's lines tied to the core supply and held at the corner's level |
 | supply_step | the model's largest phase excursion for a −35 mV step of the core's supply and its return while locked, at N = 6, 8 and 10, with the controller's lines tied to the core supply or held at the nominal level |
 
-The same step on transistors at ss_hot, N = 8, with the lines held, gave 31.56° (`make supply-step`, commit da4d9e0, doc/loop.md), and the model's held case 30.21° (commit b00ca34, doc/model_bench.md). At the crossing ss_hot_rc_low the compensation is weaker and both drift rows are missed (signoff/pending, drift_crossings).
+The same step on transistors at ss_hot, N = 8, with the lines held, gave 31.56° (`make supply-step`, commit da4d9e0, doc/loop.md), and the model's held case 30.21° (commit b00ca34, doc/model_bench.md). At the crossing ss_hot_rc_low the compensation is weaker and both drift rows are missed, and with the lines held pushing_rel is also missed at ss_cold, 0.2914 (signoff/pending, drift_crossings).
 
 ## Area
 
@@ -278,7 +279,7 @@ Every row of the specification is met at every corner in run A. These items are 
 | Item | State |
 |---|---|
 | quadrature_pd | A quadrature detector pair that cancels the 500 MHz ripple is later work. The 500 MHz spur is the reference spur closest to its limit (−47.58 dBc at ff_cold). |
-| drift_crossings | The drift bench runs at the three corners in CI and at the crossings only as `make drift-crossings`. At ss_hot_rc_low it gave tracking_margin −0.0333·VDD and pushing_rel 0.2545, against at least 0.03 and within ±0.25 (doc/drift.md). |
+| drift_crossings | The drift bench runs at the three corners in CI and at the crossings only as `make drift-crossings`. At ss_hot_rc_low it gave tracking_margin −0.0333·VDD and pushing_rel 0.3297, and at ss_cold pushing_rel 0.2914, both with the lines held, against at least 0.03 and within ±0.25 (commit 4c3483e, doc/drift.md). |
 | fault_drift | The planted fault of the drift repair runs as `make fault-drift` and not in CI. At tt it gave tracking_margin −0.2531·VDD. |
 | jitter_stretch | The 4 ps stretch goal of the random jitter is missed at ss_hot (4.35 ps), because the converter's sink adds noise. The 5 ps row is met. |
 | ci_cpu | Run A took 202.1 CPU minutes and 103.8 minutes on 2 cores, against 190 and 100 (doc/cpu.md). |

@@ -295,6 +295,8 @@ CPU time is user plus system time from `/usr/bin/time -v` around signoff sim, an
 
 The merged bench saved 2.19, 3.23 and 3.01 CPU minutes at tt, ss_hot and ff_cold (8.4 minutes or 7.9 % over the three corners), about the analysis time of the characterisation that it no longer repeats (1.5, 2.0 and 2.1 minutes of sweeps and held runs in the separate loop bench). Its wall time is that of the longer deck after one characterisation, 0.5 to 0.7 minutes more than the separate loop bench's. Both sets ran with six simulations of their own on the 8-core machine beside other work of about two cores (single samples of the load average: 7.7 during the separate runs, 2.2 between the sets and 8.7 during the merged runs). In the merged runs the loop deck's analysis time was 2 to 5 % longer than in the separate runs (951.8 against 907.3 s at tt) and the step deck's 5 to 7 % longer (718.1 against 682.1 s), with the same time points, so the saving above is net of that. The cause of the slower decks was not traced. Each deck stayed well under 30 minutes: the phase step's loop deck and band profile took 17.9 to 18.9 minutes of ngspice analysis time a corner, and the frequency step's band profile and step deck 13.3 to 14.7 minutes, to which each model build adds about half a minute (28 s of wall time at tt).
 
+Where the phase step and the frequency step ask for the same band profile deck, which happens when the frequency step moves vc up as the phase step does (tt), the deck runs once and both decks read it, and the model build is shared at every corner. `signoff sim signoff/jinrel.toml loop --corner tt` on commit 9ff3b55 ran one profile deck (178.8 s of analysis) in place of two and printed the same 28 figures as the merged run of 15a95bc to the last digit. It took 35.1 CPU minutes and 18.6 minutes of wall time with no other simulation on the machine, more CPU than the merged run's 33.2 although it did less work, because its loop and step decks ran 7 to 8 % longer in analysis time for the same time points (1016.7 against 951.8 s and 774.2 against 718.1 s). The machine's speed moves by that much from run to run, so CPU figures of single runs are compared by their analysis work here.
+
 ## Supply step on transistors
 
 `python3 benches/loop.py --supply-step` is the command bench `supply_step` of signoff/supply_step.toml, with the same cells as the loop bench. It is a design run and has no row. signoff/jinrel.toml does not include its file, so neither `signoff run` nor CI runs it. `make supply-step` runs it at ss_hot, the corner with the lowest loop gain, into build/supply_step_ss_hot and writes the commit beside the run.
