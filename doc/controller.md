@@ -141,7 +141,7 @@ The drift limit is a lock point 0.005·VDD inside the window comparator's trip o
 
 With locked cleared by lock_state alone, steps down reached only 9 % from the spread's bound (model, `signoff sim signoff/jinrel.toml logic` at commit 6625034, monitor_reach_pct = 9). The pair checks were added for that reason, and with them every group reaches at least 12 %, the largest step of the sweep (model, the same command at commit 56ba226, monitor_reach_pct = 12). Each group's reach was the same at N = 6 and 10 and in every set.
 
-| Window | Step | Duty | Margin to the fold | Reach with lock_state alone | Reach with the pair checks | Least lead of locked over the first slip |
+| Window | Step | Duty | Margin to the fold | Reach with lock_state alone | Reach with the pair checks | Least time from the fall of locked to the first slip |
 |---|---|---|---|---|---|---|
 | measured | down | 49 % | 47.3° to 48.8° | 10 % | 12 % or more | 1.26 cycles |
 | measured | down | 51 % | 43.8° to 45.2° | 10 % | 12 % or more | 1.24 cycles |
@@ -152,7 +152,7 @@ With locked cleared by lock_state alone, steps down reached only 9 % from the sp
 | spread | up | 49 % | 34.7° to 35.1° | 12 % or more | 12 % or more | 1.75 cycles |
 | spread | up | 51 % | 38.3° to 38.7° | 12 % or more | 12 % or more | 1.75 cycles |
 
-The margin is taken to the detector's fold, which a duty of D moves to 360·D − 180° and 360·D. Without the pair checks, one slip came 0.25 reference cycles before locked fell in every step beyond the reach. With them no reach case slipped before locked fell, and the lead is the least over the group's 66 cases.
+The margin is taken to the detector's fold, which a duty of D moves to 360·D − 180° and 360·D. Without the pair checks, one slip came 0.25 reference cycles before locked fell in every step beyond the reach. With them no reach case slipped before locked fell, and the last column is the least time by which locked falls ahead of the first slip over the group's 66 cases.
 
 ### Retry rules
 
