@@ -297,6 +297,8 @@ The merged bench saved 2.19, 3.23 and 3.01 CPU minutes at tt, ss_hot and ff_cold
 
 Where the phase step and the frequency step ask for the same band profile deck, which happens when the frequency step moves vc up as the phase step does (tt), the deck runs once and both decks read it, and the model build is shared at every corner. `signoff sim signoff/jinrel.toml loop --corner tt` on commit 9ff3b55 ran one profile deck (178.8 s of analysis) in place of two and printed the same 28 figures as the merged run of 15a95bc to the last digit. It took 35.1 CPU minutes and 18.6 minutes of wall time with no other simulation on the machine, more CPU than the merged run's 33.2 although it did less work, because its loop and step decks ran 7 to 8 % longer in analysis time for the same time points (1016.7 against 951.8 s and 774.2 against 718.1 s). The machine's speed moves by that much from run to run, so CPU figures of single runs are compared by their analysis work here.
 
+The loop bench of the whole `taskset -c 0,1 bash .ci/run` on a clean clone of commit 19a807c, which has the shared profile and the lock monitor's pair checks, printed the same figures at tt, ss_hot and ff_cold as the merged runs of 15a95bc, every printed name and value alike.
+
 ## Supply step on transistors
 
 `python3 benches/loop.py --supply-step` is the command bench `supply_step` of signoff/supply_step.toml, with the same cells as the loop bench. It is a design run and has no row. signoff/jinrel.toml does not include its file, so neither `signoff run` nor CI runs it. `make supply-step` runs it at ss_hot, the corner with the lowest loop gain, into build/supply_step_ss_hot and writes the commit beside the run.
