@@ -1,0 +1,108 @@
+# Quadrature detector pair, first cut
+
+The pair adds a second XOR detector that compares the reference and clk_div, each delayed by a quarter of the reference period (T/4 = 1 ns at 250 MHz). Its output is that of the first detector shifted by half a period of the 500 MHz ripple. When both detectors drive the filter through 2·R1 each, the odd harmonics of 500 MHz cancel on vc, and the mean, with it Kd, stays that of one XOR.
+
+The two delays come from a delay-locked loop. A line of current-starved stages delays the reference, and an XOR of the reference and the line's output drives a charge pump into the line's control capacitor. A full replica of the line, on the same control voltage and with the same load, delays clk_div. The blocks below are a first cut. They are not yet instantiated in jinrel_core, and no row of the specification is signed off with them.
+
+## Blocks
+
+| Block | File | Ports | Devices | Function |
+|---|---|---|---|---|
+| dll_line | circuits/dll_line.sp | vdd vss vctl vfloor in out | 34 | eight inverters with starved pull-downs, then an output inverter |
+| dll_pump | circuits/dll_pump.sp | vdd vss vbn rst_n y vctl vfloor | 9 | bias mirror from the core's vbn, charge pump, reset switch, control capacitor |
+| quad_pd (parent) | circuits/quad_pd.sp | vdd vss vbn rst_n ref div y vctl | 111 | two dll_line, two xor_pd (lock detector and second detector), dll_pump, a dummy gate load |
+
+### Delay line
+
+Each stage is an inverter whose pull-down passes through two devices in parallel to vss: the starver, driven by vctl, and the floor device, driven by vfloor. Only the pull-down is starved, so every edge passes four slow falls and four fast rises on its way through the eight stages, and the rising and falling delays match. The line's delay is set by the falling stages, each discharging its own load capacitor through the starver and the floor. The output inverter restores a fast edge for the detectors, and it makes the line inverting. An XOR does not see the inversion when both of its inputs are inverted, which is the case for the second detector.
+
+vctl at vdd gives the shortest delay. Lowering vctl lengthens it until the starvers are off and only the floor current is left. The floor keeps every stage's fall within half a reference period at the slowest corner, so that a line left at its longest delay still passes every edge.
+
+| Device | Size | Reason |
+|---|---|---|
+| stage pull-up Np1 to Np8 | pmos_lvt, 2 fins, l = 42 nm | fast rise, a small share of the delay |
+| stage pull-down Nn1 to Nn8 | nmos_lvt, 2 fins, l = 42 nm | switch, with an on-resistance under the starver's |
+| starver Ns1 to Ns8 | nmos_lvt, 2 fins, l = 42 nm | sets the shortest delay |
+| floor Nf1 to Nf8 | nmos_lvt, 1 fin, l = 84 nm | mirrors the pump's bias diode, sets the longest delay |
+| output inverter | 2 fins each, l = 42 nm | drives two detector inputs |
+| stage load Cl1 to Cl8 | 2 fF (×cap_scale) | sets the delay against the starved current |
+
+### Pump and bias
+
+The pump takes its current from a local mirror of the core's cgm_bias. Only one device's gate sits on vbn, so the pump's switching does not kick the comparators' bias. The mirror gives vfloor, the gate level of the line floors and of the pump's down sink.
+
+The line inverts, so the lock detector's output is high for a share 1 − 2d/T of the period at a delay d. y high switches the down sink onto vctl, which lowers the starvers' current and lengthens the delay. Equal up and down currents balance at d = T/4 whatever the reference's duty. A delay of 3T/4 balances as well. The line therefore starts from its shortest delay, which must lie below T/4 at every corner, and rst_n low pulls vctl to vdd to hold it there.
+
+| Device | Size | Reason |
+|---|---|---|
+| Nb1 | nmos_slvt, 1 fin, l = 42 nm | a quarter of the cgm_bias current |
+| Nb2, Nb3 | pmos_lvt, 2 fins, l = 84 nm | up-source diode and its copy into Nb4 |
+| Nb4 | nmos_lvt, 2 fins, l = 84 nm | diode for the down sink and the line floors |
+| Nup, Ndn | 1 fin each, l = 84 nm | half the diode current each way |
+| Nups, Ndns | 1 fin each, l = 42 nm | switches on y |
+| Nrst | pmos_lvt, 2 fins, l = 42 nm | pulls vctl to vdd against the pump |
+| Cctl | 1 pF (×cap_scale) | control capacitor |
+
+### Pair
+
+quad_pd wires the blocks. The reference line's output (ref_late) drives the lock detector and the second detector, and the replica's output (div_late) drives the second detector and a dummy gate load of one xor_pd input, so both lines see the same load. The second detector's output y goes to the filter through its own resistor. In the deck below the filter is a copy of loop_filter with R1 split into two resistors of 2·R1, one from each detector to vc.
+
+## Delay range
+
+benches/dll_line.sp is the bench `dll_line` of signoff/dll_draft.toml, a configuration of the project's own that signoff/jinrel.toml does not include and CI does not run. It drives one line from a 250 MHz reference through two inverters, loads its output with two xor_pd inputs as in the pair, and takes vfloor from cgm_bias through dll_pump held in reset. vctl is a source stepped from 0 to 650 mV and then set to vdd. The delay is the mean of the rising-to-falling and falling-to-rising delays at the second reference cycle, which is the delay that the lock detector holds at T/4.
+
+The figures below come from `signoff sim signoff/dll_draft.toml dll_line --corner C` on commit a877876 (schematic). The vctl for 1 ns is interpolated linearly between the two points around it.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| shortest delay, vctl = vdd (ps) | 303 | 510 | 180 |
+| longest delay, vctl = 0, floor only (ps) | 2640 | 2701 | 2318 |
+| vctl for 1 ns (mV) | 311 | 329 | 296 |
+| slope near 1 ns (ns/V) | 8.5 | 6.6 | 17.0 |
+| rise minus fall delay at the sweep point nearest 1 ns (ps) | 24 | 29 | 14 |
+| vfloor (mV) | 330 | 339 | 324 |
+
+1 ns lies inside the range at all three corners. The shortest delay stays under T/4 by 490 ps at ss_hot, and the longest exceeds it by a factor of 2.3 at ff_cold. Below about 200 mV the starvers are off and the floor alone sets the delay, which then lies between 2.32 and 2.70 ns at every corner.
+
+## DLL from reset
+
+benches/dll_lock.sp, the bench `dll_lock` of the same configuration, runs quad_pd with cgm_bias from a reset held for 8 ns, with div lagging ref by 90° and the second detector into 2·R1 and 1 pF. After 120 reference cycles it prints the two lines' delays over the last cycle and vctl's drift over the last 20 cycles. The runs were `signoff sim signoff/dll_draft.toml dll_lock --corner C` on commit 851311d (schematic).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| reference line delay (ps) | 919.2 | 832.2 | 982.7 |
+| replica delay (ps) | 921.1 | 833.7 | 983.8 |
+| replica minus reference line (ps) | 1.9 | 1.5 | 1.1 |
+| vctl (mV) | 315.5 | 354.8 | 296.2 |
+| vctl drift over the last 20 cycles (mV) | −15.7 | −25.1 | −1.3 |
+
+At every corner the loop pulls the delay from its shortest toward T/4, and the replica follows the reference line within 2 ps. Only ff_cold is close to lock after 480 ns (983 ps, with vctl at the sweep's 1 ns point). At tt and ss_hot vctl was still falling by about 0.8 and 1.3 mV a cycle at the end. The delay's slope against vctl is lower there, and the pump's current was not measured. A larger pump current or a smaller Cctl would lock faster, and the choice waits for the loop gain that the sweep's slope gives at each corner (6.6 to 17 ns/V).
+
+## Device count and deck time
+
+The pair adds 111 devices to the core's 296 (37.5 %): two lines of 34, two xor_pd of 16, the pump's 9 and the dummy load's 2. The architecture estimated 60 to 100.
+
+benches/pair_budget.py takes a recorded loop deck, writes two copies of it into a run folder with the stop moved to 40 ns, and runs them side by side, one ngspice thread each. The first copy is the deck as it was. The second replaces jinrel_core with a copy that adds quad_pd beside xpd, driven by the core's ref and clk_div and biased from its vbn, with rst_n high and vctl preset. Both detectors then reach vc through 2·R1 each. The recorded deck is the phase-step deck of the loop bench at ss_hot (`signoff sim signoff/jinrel.toml loop --corner ss_hot`, band 5, circuits unchanged since). It was copied from /work/cmp_runs/merged_loop_ss_hot/spec/loop/ss_hot.
+
+The run was `python3 benches/pair_budget.py /work/cmp_runs/merged_loop_ss_hot/spec/loop/ss_hot build/pair_budget --vctl 0.329` on commit a877876 of the draft (the script and blocks are unchanged in the project), with the machine otherwise idle (schematic). vctl was preset at the ss_hot point for 1 ns.
+
+| Figure (ngspice rusage) | One detector | With the pair | Ratio |
+|---|---|---|---|
+| analysis time (s) | 65.7 | 98.7 | 1.50 |
+| Newton iterations | 52725 | 52818 | 1.002 |
+| time points | 16105 | 16105 | 1.00 |
+| circuit equations | 803 | 1080 | 1.34 |
+
+The analysis time grows by 50 %, more than the device count. The iterations hardly change, so the extra time is device evaluation and the larger matrix. The lines switch on every edge of both clocks, and their starved nodes move slowly through the whole cycle. The reference of this deck starts at 11.9 ns, so for the first 12 ns the lines do not switch and the lock detector sits high and pulls vctl down. vctl fell from 329 to 316 mV over the run. At its end the reference line delayed by 1072 ps and the replica by 1076 ps.
+
+The architecture took 29 % for 96 devices at tt. If a whole deck scales by the ratio measured here, the recorded ss_hot decks, 930 s (phase step) and 642 s (frequency step) of analysis, grow to about 23 and 16 minutes, under the 30-minute limit a deck, and the loop bench's transistor decks add about half of their time at every corner. The CI budget must be redone from this ratio. A 40 ns run holds the oscillator's start and only seven reference cycles, so the ratio over a whole deck can differ.
+
+## Not done
+
+- jinrel_core and loop_filter are unchanged. The split R1 and quad_pd's instance exist only in the timed deck.
+- The switch that lets the first detector drive both resistors until the DLL has locked is not drawn.
+- rst_n is a port only. The controller does not yet assert it at calibration start, on ref_absent or on out-of-range, and no logic case covers a late or lost reference.
+- The pump's up and down currents are matched only by sizing. Their mismatch moves the locked delay off T/4, and neither that offset nor the depth of the ripple cancellation has been measured.
+- The line's noise, mismatch (delvtrand) and supply sensitivity are not in any run, and the jitter estimate does not include the line.
+- The delay sweep ran at tt, ss_hot and ff_cold only, not at the crossings, and the deck was timed at ss_hot only, over 40 ns. The DLL has not been run to lock, and its lock time is not known.
+- No row of the specification is signed off with the pair.
