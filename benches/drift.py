@@ -81,25 +81,23 @@ def window_margin(vc, win_lo, win_hi, vdd):
     return min(vc - win_lo, win_hi - vc) / vdd
 
 
-def least(cases):
+def pick(cases, what, rank):
     if not cases:
-        raise BenchError("no drift case was computed")
+        raise BenchError(f"no {what} case was computed")
     for key, value in cases.items():
         if not math.isfinite(value):
-            raise BenchError(f"case {key}: margin {value} is not a number")
-    worst = min(cases, key=cases.get)
+            raise BenchError(f"{what} case {key}: {value} is not a number")
+    worst = rank(cases)
     return cases[worst], worst
+
+
+def least(cases):
+    return pick(cases, "drift", lambda found: min(found, key=found.get))
 
 
 def worse(cases):
     # larger magnitude, sign kept, because the row bounds pushing on both sides
-    if not cases:
-        raise BenchError("no pushing case was computed")
-    for key, value in cases.items():
-        if not math.isfinite(value):
-            raise BenchError(f"pushing case {key}: {value} is not a number")
-    worst = max(cases, key=lambda key: abs(cases[key]))
-    return cases[worst], worst
+    return pick(cases, "pushing", lambda found: max(found, key=lambda key: abs(found[key])))
 
 
 def pushing(f_vdd_low, f_vdd_high, vdd_step, f_vc_low, f_vc_high, vc_step):
