@@ -29,6 +29,12 @@ DRIFT_GUARD = 0.005
 SPREAD_TRIPS = (0.20, 0.80)
 WINDOWS = ("measured", "spread")
 BEYOND_REACH_CYCLES = 2.0
+# cases run with the delay line and the pair in the model, whose misses are
+# listed but kept out of failures
+DLL_CASES = (
+    ("dll_absent_start", {"case": "ref_absent_start", "n": 8, "absent_ns": 3000}),
+    ("dll_ref_lost", {"case": "ref_lost", "n": 8}),
+)
 REACH_FIGURES = ("lock_phase_deg", "fold_margin_deg", "slips_before_unlock", "cycle_slip_assertions",
                  "other_assertions")
 
@@ -246,6 +252,20 @@ def spread_params(params_path, path):
     return Path(path)
 
 
+def dll_params(params_path, path):
+    """Copy of a parameter set with the delay line and the pair switched on, written to path."""
+    try:
+        params = read_params(params_path)
+        missing = [name for name in ("dll_min_delay", "dll_max_delay", "dll_tau") if name not in params]
+        if missing:
+            raise LogicError(f"{params_path}: no {', '.join(missing)} for the delay line")
+        params["dll_enable"] = 1
+        write_params(path, params)
+    except ModelError as error:
+        raise LogicError(str(error)) from error
+    return Path(path)
+
+
 def reach_name(n, percent, duty, window="measured"):
     name = f"reach_{'up' if percent > 0 else 'down'}{abs(percent)}_n{n}_duty{duty}"
     return name if window == "measured" else f"{name}_{window}"
@@ -424,18 +444,21 @@ def main(argv=None):
             if not params_path.exists():
                 raise LogicError(f"no parameter set {params_path}")
             spread_path = spread_params(params_path, work / f"logic_{name}_spread.params")
+            dll_path = dll_params(params_path, work / f"logic_{name}_dll.params")
             runs = [(params_path, "measured", label, plusargs) for label, plusargs in cases(params_path)]
             runs += [(spread_path, "spread", label, plusargs) for label, plusargs in reach_cases(spread_path, "spread")]
+            runs += [(dll_path, "dll", label, plusargs) for label, plusargs in DLL_CASES]
             for path, window, label, plusargs in runs:
                 if args.only not in label:
                     continue
                 result = run_case(executable, path, f"{name}/{label}", plusargs, work / f"{name}_{label}.log")
-                rows.append((name, label, result))
+                rows.append((name, label, result, window == "dll"))
                 if label.startswith("reach_"):
                     reach_runs.append(ReachCase(name, plusargs["n"], plusargs["step_pct"], plusargs["duty_pct"],
                                                 result, window))
         reaches = judge_reach(reach_runs)
-        failures = sum(result.failed for _, _, result in rows)
+        failures = sum(result.failed for _, _, result, listed in rows if not listed)
+        dll_failures = sum(result.failed for _, _, result, listed in rows if listed)
         unknowns = reset_run(work)
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr)
@@ -449,7 +472,7 @@ def main(argv=None):
             print(f"  {' '.join(map(str, key))}: {reaches[key]} %", file=sys.stderr)
 
     latencies, exits, reach_latencies = [], [], []
-    for name, label, result in rows:
+    for name, label, result, _ in rows:
         line = f"{name:8s} {label:20s} passed {result.passed:3d}  failed {result.failed:3d}"
         reach = label.startswith("reach_")
         if "slip_to_unlock_cycles" in result.figures:
@@ -461,15 +484,16 @@ def main(argv=None):
                 exits.append(result.figures["exit_to_unlock_cycles"])
             line += f", {result.figures['exit_to_unlock_cycles']:+.2f} from the phase leaving 0 to 180 deg"
         print(line)
-    misses = [(f"{name}/{label}", result.misses) for name, label, result in rows if result.misses]
+    misses = [(f"{name}/{label}", result.misses, listed) for name, label, result, listed in rows if result.misses]
     if misses:
         print("missed checks:")
-        for label, checks in misses:
-            print(f"  {label}: {', '.join(checks)}")
+        for label, checks, listed in misses:
+            print(f"  {label}: {', '.join(checks)}{' (listed, not in failures)' if listed else ''}")
     children = os.times()
     cpu = time.process_time() - start + children.children_user + children.children_system
     print(f"cpu seconds {cpu:.1f}")
     print(f"failures = {failures}")
+    print(f"dll_case_failures = {dll_failures}")
     print(f"reset_unknowns = {unknowns}")
     if latencies:
         print(f"unlock_latency_max_cycles = {max(latencies):.2f}")

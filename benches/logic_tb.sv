@@ -28,6 +28,7 @@ module logic_tb;
   localparam real DRIFT_NS        = 5000.0;
   localparam int  DRIFT_STEPS     = 500;
   localparam int  PHASE_PERIODS   = 64;
+  localparam real LINE_ERROR_PS   = 10.0;
 
   logic       clk_ref = 1'b0;
   logic       en = 1'b0;
@@ -255,6 +256,34 @@ module logic_tb;
   always @(posedge dut.ctrl.check_done)
     check_windows++;
 
+  // every close of the loop, and those made before the pair was engaged
+  int closes;
+  int closes_without_pair;
+
+  always @(negedge dut.hold) if (en) begin
+    closes++;
+    closes_without_pair += int'(!dut.pair_en);
+  end
+
+  // delay line, checked only when the model runs it
+  task automatic check_line_reset(string name);
+    if (dut.core.dll_enable)
+      check(name, !dut.dll_rst_n && !dut.pair_en,
+            $sformatf("dll_rst_n %b, pair_en %b while the reference is absent", dut.dll_rst_n, dut.pair_en));
+  endtask
+
+  task automatic check_pair(string name);
+    real delay;
+    if (!dut.core.dll_enable)
+      return;
+    dut.core.line_delay_now(delay);
+    $display("figure %s %s_line_delay_ps %.2f", label, name, delay * 1e12);
+    check(name, dut.dll_rst_n && dut.pair_en && closes > 0 && closes_without_pair == 0
+          && delay * 1e12 > 250.0 * ref_period - LINE_ERROR_PS && delay * 1e12 < 250.0 * ref_period + LINE_ERROR_PS,
+          $sformatf("pair_en %b, %0d of %0d closes before the pair, line delay %.1f ps against a quarter period of %.1f ps",
+                    dut.pair_en, closes_without_pair, closes, delay * 1e12, 250.0 * ref_period));
+  endtask
+
   // register port
   task automatic write_reg(logic [3:0] address, logic [7:0] data);
     @(negedge clk_ref);
@@ -408,9 +437,11 @@ module logic_tb;
   task automatic ref_absent_start();
     real t_en;
     real t_return;
+    real absent_ns;
     int  rises_before;
     bit  ok;
 
+    absent_ns = real_arg("absent_ns", -1.0);
     ref_running = 1'b0;
     power_up(8);
     t_en = now_ns();
@@ -418,8 +449,12 @@ module logic_tb;
     wait_for_absent(1'b1, 2000.0);
     check("absent_raised", ref_absent && div_rises - rises_before <= ABSENT_EDGES,
           $sformatf("after %0d clk_div edges, limit %0d", div_rises - rises_before, ABSENT_EDGES));
-    #1000.0;
+    if (absent_ns > 0.0)
+      #(t_en + absent_ns - now_ns());
+    else
+      #1000.0;
     check("locked_low_while_absent", lock_rises == 0 && ref_absent, $sformatf("%0d lock rises", lock_rises));
+    check_line_reset("dll_reset_while_absent");
 
     ref_running = 1'b1;
     t_return = now_ns();
@@ -432,6 +467,7 @@ module logic_tb;
       check_locked_run("no_slip", 1000.0);
     end
     check("absent_rises", absent_rises == 1, $sformatf("%0d", absent_rises));
+    check_pair("pair_engaged");
   endtask
 
   task automatic ref_lost();
@@ -445,6 +481,7 @@ module logic_tb;
     power_up(8);
     check_lock_within("lock_time", now_ns(), LOCK_LIMIT_NS, ok);
     #1000.0;
+    check_pair("pair_before_loss");
 
     ref_running = 1'b0;
     @(negedge clk_ref);
@@ -464,6 +501,7 @@ module logic_tb;
     #2000.0;
     check("locked_low_while_absent", lock_rises == lock_rises_before && ref_absent,
           $sformatf("%0d lock rises", lock_rises - lock_rises_before));
+    check_line_reset("dll_reset_while_absent");
 
     ref_running = 1'b1;
     t_return = now_ns();
@@ -477,6 +515,7 @@ module logic_tb;
       check_frequency("frequency");
       check_locked_run("no_slip", 1000.0);
     end
+    check_pair("pair_engaged");
   endtask
 
   task automatic en_fall();

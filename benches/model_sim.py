@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 TOP = "model_tb"
 SCALARS = ("vdd", "r1", "r2", "c", "c3", "pd_high", "pd_low", "hold_r", "win_hi", "win_lo")
-OPTIONAL = ("div_delay", "kvdd")
+OPTIONAL = ("div_delay", "kvdd", "dll_enable", "dll_min_delay", "dll_max_delay", "dll_tau")
 TAPS = 16
 BANDS = 16
 

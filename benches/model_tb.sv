@@ -19,7 +19,7 @@ module model_tb;
 
   jinrel_core_model core (
     .en(step_en), .clk_ref(step_ref), .therm(step_therm), .s0(step_s0), .s1(step_s1),
-    .hold(step_hold), .level(step_level), .clk_out(step_clk_out), .clk_div(step_clk_div),
+    .hold(step_hold), .level(step_level), .dll_rst_n(1'b0), .pair_en(1'b0), .clk_out(step_clk_out), .clk_div(step_clk_div),
     .vc_hi(step_vc_hi), .vc_lo(step_vc_lo), .vc(step_vc), .vcap(step_vcap), .f_osc(step_f_osc)
   );
 

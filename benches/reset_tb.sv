@@ -19,6 +19,8 @@ module reset_tb;
   logic        locked;
   logic        ref_absent;
   logic        out_of_range;
+  logic        dll_rst_n;
+  logic        pair_en;
 
   jinrel_ctrl dut (.*);
 
@@ -26,8 +28,8 @@ module reset_tb;
   always #2.0 clk_ref = !clk_ref;
   always #0.7 clk_div = !clk_div;
 
-  logic [32:0] outputs;
-  assign outputs = {reg_rdata, therm, s0, s1, hold, level, locked, ref_absent, out_of_range};
+  logic [34:0] outputs;
+  assign outputs = {reg_rdata, therm, s0, s1, hold, level, locked, ref_absent, out_of_range, dll_rst_n, pair_en};
 
   integer unknowns = 0;
 

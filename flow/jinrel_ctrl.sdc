@@ -28,7 +28,7 @@ set_output_delay -clock clk_ref -max [expr {0.25 * $ref_period}] [get_ports reg_
 set_output_delay -clock clk_ref -min 0 [get_ports reg_rdata*]
 
 # codes to the core
-set code_outputs [get_ports {therm* level* hold s0 s1 out_of_range}]
+set code_outputs [get_ports {therm* level* hold s0 s1 out_of_range dll_rst_n pair_en}]
 set_output_delay -clock clk_ref -max [expr {0.25 * $ref_period}] $code_outputs
 set_output_delay -clock clk_ref -min 0 $code_outputs
 

@@ -10,6 +10,8 @@ module jinrel_core_model #(
   input  logic        s1,
   input  logic        hold,
   input  logic [3:0]  level,
+  input  logic        dll_rst_n,
+  input  logic        pair_en,
   output logic        clk_out,
   output logic        clk_div,
   output logic        vc_hi,
@@ -20,6 +22,8 @@ module jinrel_core_model #(
 );
   localparam int MAX_POINTS = 64;
   localparam real EDGE_TOLERANCE = 1e-6;
+  localparam int DLL_STAGES = 8;
+  localparam int DLL_CHECK_PERIODS = 4;
 
   typedef struct {
     real vc_final;
@@ -39,6 +43,8 @@ module jinrel_core_model #(
   real f_table[16][MAX_POINTS];
   bit  band_present[16];
   real hold_level[16];
+  bit  dll_enable;
+  real dll_min_delay, dll_max_delay, dll_tau;
 
   // state in force since t_now
   bit  ready;
@@ -64,11 +70,35 @@ module jinrel_core_model #(
   real window_high, window_low;
   real f_shift;
 
+  // delay-locked line on the reference and its replica on clk_div
+  typedef enum int {DLL_RESET, DLL_TRACK, DLL_DRIFT} dll_mode_t;
+  dll_mode_t dll_mode;
+  real dll_delay_start;
+  real dll_time_start;
+  real dll_target;
+  real ref_last_edge;
+  real ref_last_gap;
+  bit  ref_present;
+  int unsigned ref_generation;
+  logic ref_late;
+  logic div_late;
+  int  ref_line_edges;
+  int  div_line_edges;
+  int  ref_line_id;
+  int  div_line_id;
+  real ref_line_last;
+  real div_line_last;
+  bit  ref_line_cancelled[int];
+  bit  div_line_cancelled[int];
+  int  pair_periods;
+  int  dead_line_periods;
+
   // parameter file
 
   function automatic bit known_name(string name);
     return name inside {"vdd", "r1", "r2", "c", "c3", "pd_high", "pd_low", "hold_r", "win_hi", "win_lo",
-                        "div_delay", "kvdd", "vc_point", "f_osc", "hold_level"};
+                        "div_delay", "kvdd", "vc_point", "f_osc", "hold_level", "dll_enable", "dll_min_delay",
+                        "dll_max_delay", "dll_tau"};
   endfunction
 
   task automatic load_params(string path);
@@ -130,6 +160,7 @@ module jinrel_core_model #(
     // scalars
     if (!scalar.exists("div_delay")) scalar["div_delay"] = 0.0;
     if (!scalar.exists("kvdd")) scalar["kvdd"] = 0.0;
+    if (!scalar.exists("dll_enable")) scalar["dll_enable"] = 0.0;
     begin
       string required[10] = '{"vdd", "r1", "r2", "c", "c3", "pd_high", "pd_low", "hold_r", "win_hi", "win_lo"};
       foreach (required[i]) if (!scalar.exists(required[i])) $fatal(1, "params: %s: %s missing", path, required[i]);
@@ -150,6 +181,23 @@ module jinrel_core_model #(
       $fatal(1, "params: %s: vdd, r1, r2, c, c3 and hold_r must be positive", path);
     if (div_delay < 0.0) $fatal(1, "params: %s: div_delay must not be negative", path);
     if (!(win_lo < win_hi)) $fatal(1, "params: %s: win_lo must lie below win_hi", path);
+
+    // delay line, needed only with the pair
+    if (scalar["dll_enable"] != 0.0 && scalar["dll_enable"] != 1.0)
+      $fatal(1, "params: %s: dll_enable must be 0 or 1", path);
+    dll_enable = scalar["dll_enable"] == 1.0;
+    dll_min_delay = 0.0;
+    dll_max_delay = 0.0;
+    dll_tau = 1.0;
+    if (dll_enable) begin
+      string needed[3] = '{"dll_min_delay", "dll_max_delay", "dll_tau"};
+      foreach (needed[i]) if (!scalar.exists(needed[i])) $fatal(1, "params: %s: %s missing with dll_enable 1", path, needed[i]);
+      dll_min_delay = scalar["dll_min_delay"];
+      dll_max_delay = scalar["dll_max_delay"];
+      dll_tau = scalar["dll_tau"];
+      if (!(dll_min_delay > 0.0 && dll_min_delay < dll_max_delay && dll_tau > 0.0))
+        $fatal(1, "params: %s: dll_min_delay, dll_max_delay and dll_tau must be positive, the minimum below the maximum", path);
+    end
 
     // oscillator table
     points = highest_point + 1;
@@ -286,6 +334,15 @@ module jinrel_core_model #(
     return nanoseconds * 1e-9;
   endfunction
 
+  // XOR1 alone drives both resistors until the pair is engaged, then the two
+  // detectors' mean, each through 2 R1
+  function automatic real detector_level();
+    real share;
+    if (!dll_enable || !pair_en) return (clk_ref ^ clk_div) ? high_level : low_level;
+    share = 0.5 * (real'(clk_ref ^ clk_div) + real'(ref_late ^ div_late));
+    return low_level + (high_level - low_level) * share;
+  endfunction
+
   function automatic modes_t present_modes();
     return modes(vc, vcap, u, held, tap);
   endfunction
@@ -370,6 +427,102 @@ module jinrel_core_model #(
     reschedule();
   endtask
 
+  // delay line
+
+  function automatic real line_delay();
+    real t;
+    if (dll_mode == DLL_RESET) return dll_min_delay;
+    t = now_seconds() - dll_time_start;
+    return dll_target + (dll_delay_start - dll_target) * $exp(-t / dll_tau);
+  endfunction
+
+  task automatic set_line_mode(dll_mode_t mode, real target);
+    dll_delay_start = mode == DLL_RESET ? dll_min_delay : line_delay();
+    dll_time_start = now_seconds();
+    dll_mode = mode;
+    dll_target = target;
+  endtask
+
+  // The lock detector of a line without edges sits high, so the pump drives
+  // the control toward the longest delay.
+  task automatic watch_reference(int unsigned id, real gap_ns);
+    #(1.5 * gap_ns);
+    if (id != ref_generation) return;
+    ref_present = 1'b0;
+    if (dll_mode == DLL_TRACK) set_line_mode(DLL_DRIFT, dll_max_delay);
+  endtask
+
+  task automatic reference_rise();
+    real t, gap;
+    t = now_seconds();
+    gap = t - ref_last_edge;
+    if (ref_last_edge >= 0.0 && (ref_last_gap <= 0.0 || gap < 1.5 * ref_last_gap)) begin
+      ref_present = 1'b1;
+      if (dll_mode != DLL_RESET) set_line_mode(DLL_TRACK, 0.25 * gap);
+    end
+    ref_last_gap = ref_last_edge >= 0.0 ? gap : -1.0;
+    ref_last_edge = t;
+    ref_generation++;
+    if (ref_last_gap > 0.0)
+      fork
+        watch_reference(ref_generation, ref_last_gap * 1e9);
+      join_none
+  endtask
+
+  // each line is inertial: a pulse shorter than one stage's delay is lost,
+  // and every other edge comes out after the line's delay
+  task automatic ref_line_output(int id, logic value, real delay_ns);
+    #(delay_ns);
+    if (ref_line_cancelled.exists(id)) begin
+      ref_line_cancelled.delete(id);
+      return;
+    end
+    ref_late = value;
+    ref_line_edges++;
+  endtask
+
+  task automatic div_line_output(int id, logic value, real delay_ns);
+    #(delay_ns);
+    if (div_line_cancelled.exists(id)) begin
+      div_line_cancelled.delete(id);
+      return;
+    end
+    div_late = value;
+    div_line_edges++;
+  endtask
+
+  task automatic ref_line_input(logic value);
+    real t, delay;
+    t = now_seconds();
+    delay = line_delay();
+    if (ref_line_id > 0 && t - ref_line_last < delay / DLL_STAGES) begin
+      ref_line_cancelled[ref_line_id] = 1'b1;
+      ref_line_last = -1.0;
+      return;
+    end
+    ref_line_id++;
+    ref_line_last = t;
+    fork
+      ref_line_output(ref_line_id, value, delay * 1e9);
+    join_none
+  endtask
+
+  task automatic div_line_input(logic value);
+    real t, delay;
+    t = now_seconds();
+    delay = line_delay();
+    if (div_line_id > 0 && t - div_line_last < delay / DLL_STAGES) begin
+      div_line_cancelled[div_line_id] = 1'b1;
+      div_line_last = -1.0;
+      return;
+    end
+    div_line_id++;
+    div_line_last = t;
+    fork
+      div_line_output(div_line_id, value, delay * 1e9);
+    join_none
+  endtask
+
   // inputs
 
   task automatic select_band();
@@ -452,7 +605,17 @@ module jinrel_core_model #(
       select_ratio();
       select_band();
     end
-    u = (clk_ref ^ clk_div) ? high_level : low_level;
+    dll_mode = DLL_RESET;
+    dll_delay_start = dll_min_delay;
+    dll_time_start = t_now;
+    dll_target = dll_min_delay;
+    ref_last_edge = -1.0;
+    ref_last_gap = -1.0;
+    ref_late = clk_ref;
+    div_late = clk_div;
+    ref_line_last = -1.0;
+    div_line_last = -1.0;
+    u = detector_level();
     observe();
     ready = 1'b1;
     reschedule();
@@ -460,8 +623,50 @@ module jinrel_core_model #(
 
   always @(clk_ref or clk_div) if (ready) begin
     advance();
-    u = (clk_ref ^ clk_div) ? high_level : low_level;
+    u = detector_level();
     reschedule();
+  end
+
+  always @(ref_late or div_late) if (ready && dll_enable) begin
+    advance();
+    u = detector_level();
+    reschedule();
+  end
+
+  always @(pair_en) if (ready && dll_enable) begin
+    advance();
+    u = detector_level();
+    reschedule();
+  end
+
+  always @(clk_ref) if (ready && dll_enable) ref_line_input(clk_ref);
+
+  always @(clk_div) if (ready && dll_enable) div_line_input(clk_div);
+
+  always @(posedge clk_ref) if (ready && dll_enable) reference_rise();
+
+  always @(dll_rst_n) if (ready && dll_enable) begin
+    if (!dll_rst_n) set_line_mode(DLL_RESET, dll_min_delay);
+    else set_line_mode(ref_present ? DLL_TRACK : DLL_DRIFT, ref_present ? 0.25 * ref_last_gap : dll_max_delay);
+  end
+
+  // a line that passes no edges leaves XOR2 constant and halves Kd
+  always @(posedge clk_ref) if (ready && dll_enable) begin
+    if (!pair_en) begin
+      pair_periods = 0;
+      ref_line_edges = 0;
+      div_line_edges = 0;
+    end else if (++pair_periods >= DLL_CHECK_PERIODS) begin
+      assert (ref_line_edges > 0 && div_line_edges > 0) else begin
+        assert_failures++;
+        dead_line_periods++;
+        $display("assertion pair_line_dead failed at %0.3f ns: %0d edges from the reference line, %0d from the replica in %0d periods",
+                 $realtime, ref_line_edges, div_line_edges, DLL_CHECK_PERIODS);
+      end
+      pair_periods = 0;
+      ref_line_edges = 0;
+      div_line_edges = 0;
+    end
   end
 
   always @(hold or level) if (ready) begin
@@ -490,6 +695,10 @@ module jinrel_core_model #(
 
   // harness access
 
+  task automatic line_delay_now(output real delay);
+    delay = dll_enable ? line_delay() : 0.0;
+  endtask
+
   task automatic vc_area_now(output real area);
     advance();
     area = vc_area;
@@ -506,7 +715,7 @@ module jinrel_core_model #(
     window_high = win_hi * (v / vdd);
     window_low = win_lo * (v / vdd);
     f_shift = kvdd * (v - vdd);
-    u = (clk_ref ^ clk_div) ? high_level : low_level;
+    u = detector_level();
     observe();
     reschedule();
   endtask
@@ -605,7 +814,7 @@ module jinrel_core_model #(
     remaining = edges;
     div_level = remaining > ratio;
     clk_div = div_level;
-    u = (clk_ref ^ clk_div) ? high_level : low_level;
+    u = detector_level();
     reschedule();
   endtask
 

@@ -21,22 +21,26 @@ module jinrel_model #(
 
   localparam real DIVIDER_LOW = 0.45e9;
   localparam real DIVIDER_HIGH = 8.0e9;
+  localparam int  DLL_WAIT = 256;
+  localparam logic [3:0] STATE_START = 4'd0;
 
   logic [15:1] therm;
   logic        s0, s1, hold;
   logic [3:0]  level;
   logic        vc_hi, vc_lo;
+  logic        dll_rst_n, pair_en;
 
   jinrel_ctrl ctrl (
     .clk_ref(clk_ref), .clk_div(clk_div), .en(en), .vc_hi(vc_hi), .vc_lo(vc_lo),
     .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .therm(therm), .s0(s0), .s1(s1), .hold(hold), .level(level),
-    .locked(locked), .ref_absent(ref_absent), .out_of_range(out_of_range)
+    .locked(locked), .ref_absent(ref_absent), .out_of_range(out_of_range),
+    .dll_rst_n(dll_rst_n), .pair_en(pair_en)
   );
 
   jinrel_core_model #(.PARAM_FILE(PARAM_FILE)) core (
     .en(en), .clk_ref(clk_ref), .therm(therm), .s0(s0), .s1(s1), .hold(hold), .level(level),
-    .clk_out(clk_out), .clk_div(clk_div), .vc_hi(vc_hi), .vc_lo(vc_lo),
+    .dll_rst_n(dll_rst_n), .pair_en(pair_en), .clk_out(clk_out), .clk_div(clk_div), .vc_hi(vc_hi), .vc_lo(vc_lo),
     .vc(vc), .vcap(vcap), .f_osc(f_osc)
   );
 
@@ -130,6 +134,36 @@ module jinrel_model #(
     assert (!(locked && ref_absent)) else begin
       assert_failures++;
       $display("assertion locked_with_ref_absent failed at %0.3f ns", $realtime);
+    end
+  end
+
+  // delay line reset and the pair
+  // Sampled at the falling reference edge, half a cycle from every flop update.
+
+  int pair_wait;
+  bit pair_seen;
+
+  always @(negedge clk_ref) if (en) begin
+    assert (!(pair_en && !dll_rst_n)) else begin
+      assert_failures++;
+      $display("assertion pair_without_dll failed at %0.3f ns: pair_en high with dll_rst_n low", $realtime);
+    end
+    assert (ctrl.state_code != STATE_START || !dll_rst_n) else begin
+      assert_failures++;
+      $display("assertion dll_free_in_start failed at %0.3f ns: dll_rst_n high in START", $realtime);
+    end
+    if (!dll_rst_n) begin
+      pair_wait = 0;
+      pair_seen = 1'b0;
+    end else if (!pair_en) begin
+      pair_wait++;
+    end else if (!pair_seen) begin
+      pair_seen = 1'b1;
+      assert (pair_wait >= DLL_WAIT) else begin
+        assert_failures++;
+        $display("assertion pair_too_early failed at %0.3f ns: pair_en rose %0d reference cycles after dll_rst_n, limit %0d",
+                 $realtime, pair_wait, DLL_WAIT);
+      end
     end
   end
 

@@ -17,7 +17,9 @@ module jinrel_ctrl (
   output logic [3:0]  level,
   output logic        locked,
   output logic        ref_absent,
-  output logic        out_of_range
+  output logic        out_of_range,
+  output logic        dll_rst_n,
+  output logic        pair_en
 );
 
   // resets
@@ -91,6 +93,8 @@ module jinrel_ctrl (
     .level             (level_selected),
     .last_count        (lock_window ? check_count : search_count),
     .attempts          (attempts),
+    .dll_rst_n         (dll_rst_n),
+    .pair_en           (pair_en),
     .apply             (apply_settings),
     .nsel              (nsel),
     .s0                (s0),
@@ -128,7 +132,9 @@ module jinrel_ctrl (
     .out_of_range      (out_of_range),
     .fail              (fail),
     .state_code        (state_code),
-    .attempts          (attempts)
+    .attempts          (attempts),
+    .dll_rst_n         (dll_rst_n),
+    .pair_en           (pair_en)
   );
 
   jinrel_search search (

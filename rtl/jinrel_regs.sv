@@ -17,6 +17,8 @@ module jinrel_regs (
   input  logic [3:0] level,
   input  logic [7:0] last_count,
   input  logic [2:0] attempts,
+  input  logic       dll_rst_n,
+  input  logic       pair_en,
   input  logic       apply,
 
   output logic [1:0] nsel,
@@ -37,6 +39,7 @@ module jinrel_regs (
   localparam logic [3:0] ADDR_RESULT    = 4'd4;
   localparam logic [3:0] ADDR_COUNT     = 4'd5;
   localparam logic [3:0] ADDR_ATTEMPTS  = 4'd6;
+  localparam logic [3:0] ADDR_PAIR      = 4'd7;
 
   logic       band_override_written;
   logic [3:0] band_manual_written;
@@ -125,6 +128,7 @@ module jinrel_regs (
       ADDR_RESULT:    reg_rdata = {level, band};
       ADDR_COUNT:     reg_rdata = last_count;
       ADDR_ATTEMPTS:  reg_rdata = {5'd0, attempts};
+      ADDR_PAIR:      reg_rdata = {6'd0, dll_rst_n, pair_en};
       default:        reg_rdata = 8'd0;
     endcase
   end

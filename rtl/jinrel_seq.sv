@@ -25,13 +25,16 @@ module jinrel_seq (
   output logic       out_of_range,
   output logic       fail,
   output logic [3:0] state_code,
-  output logic [2:0] attempts
+  output logic [2:0] attempts,
+  output logic       dll_rst_n,
+  output logic       pair_en
 );
 
   localparam logic [7:0] START_WAIT   = 8'd40;
   localparam logic [7:0] CLOSE_WAIT   = 8'd64;
   localparam logic [2:0] MAX_ATTEMPTS = 3'd4;
   localparam logic [7:0] APPLY_AFTER  = 8'd8;
+  localparam int         DLL_WAIT     = 256;
 
   typedef enum logic [3:0] {
     START  = 4'd0,
@@ -41,7 +44,8 @@ module jinrel_seq (
     CHECK  = 4'd4,
     LOCKED = 4'd5,
     FAIL   = 4'd6,
-    PARK   = 4'd7
+    PARK   = 4'd7,
+    PAIR   = 4'd8
   } seq_state_t;
 
   seq_state_t state, state_next;
@@ -51,6 +55,9 @@ module jinrel_seq (
   logic       failed_check, failed_check_next;
   logic       check_retried, check_retried_next;
   logic       out_of_range_next;
+  logic       close_next;
+  logic       dll_release;
+  logic [7:0] pair_timer;
 
   assign state_code  = state;
   assign search_init = state == START;
@@ -70,6 +77,7 @@ module jinrel_seq (
     start_band         = 1'b0;
     start_level        = 1'b0;
     check_start        = 1'b0;
+    close_next         = 1'b0;
 
     if (timer != 8'd0)
       timer_next = timer - 8'd1;
@@ -89,8 +97,7 @@ module jinrel_seq (
           end else if (level_manual_hold) begin
             state_next = PARK;
           end else begin
-            timer_next = CLOSE_WAIT - 8'd1;
-            state_next = CLOSE;
+            close_next = 1'b1;
           end
         end
 
@@ -102,16 +109,14 @@ module jinrel_seq (
           end else if (level_manual_hold) begin
             state_next = PARK;
           end else begin
-            timer_next = CLOSE_WAIT - 8'd1;
-            state_next = CLOSE;
+            close_next = 1'b1;
           end
         end
 
       LEVEL:
         if (search_done) begin
           if (!end_low && !end_high) begin
-            timer_next = CLOSE_WAIT - 8'd1;
-            state_next = CLOSE;
+            close_next = 1'b1;
           end else if (!band_override && ((end_low && band == 4'd15) || (end_high && band == 4'd0))) begin
             out_of_range_next = 1'b1;
             state_next        = FAIL;
@@ -161,8 +166,21 @@ module jinrel_seq (
 
       PARK: ;
 
+      PAIR:
+        close_next = 1'b1;
+
       default: state_next = START;
     endcase
+
+    // the loop closes only on the detector pair
+    if (close_next) begin
+      if (pair_en) begin
+        timer_next = CLOSE_WAIT - 8'd1;
+        state_next = CLOSE;
+      end else begin
+        state_next = PAIR;
+      end
+    end
 
     if (restart) begin
       attempts_next     = 3'd0;
@@ -191,6 +209,26 @@ module jinrel_seq (
       out_of_range  <= out_of_range_next;
       hold          <= state_next != CLOSE && state_next != CHECK && state_next != LOCKED;
       lock_state    <= state_next == LOCKED;
+    end
+  end
+
+  // delay line reset and the wait for its lock
+  assign dll_release = state_next != START && !out_of_range_next;
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      dll_rst_n  <= 1'b0;
+      pair_timer <= 8'd0;
+      pair_en    <= 1'b0;
+    end else begin
+      dll_rst_n <= dll_release;
+      if (!dll_release) begin
+        pair_timer <= 8'd0;
+        pair_en    <= 1'b0;
+      end else if (dll_rst_n && !pair_en) begin
+        pair_timer <= pair_timer + 8'd1;
+        pair_en    <= pair_timer == 8'(DLL_WAIT - 1);
+      end
     end
   end
 

@@ -4,15 +4,22 @@
 import argparse
 import csv
 import sys
+from pathlib import Path
 
 # per corner: supply, passive scales, hold switch resistance and the window
 # comparator trip points as fractions of the supply (Control voltage blocks,
 # Measured figures)
 CORNERS = {
-    "tt": dict(vdd=0.700, res_scale=1.0, cap_scale=1.0, hold_r=1.5e3, win_hi=0.755, win_lo=0.253),
-    "ss_hot": dict(vdd=0.665, res_scale=1.2, cap_scale=1.2, hold_r=2.0e3, win_hi=0.776, win_lo=0.257),
-    "ff_cold": dict(vdd=0.735, res_scale=0.8, cap_scale=0.8, hold_r=1.2e3, win_hi=0.740, win_lo=0.248),
+    "tt": dict(vdd=0.700, res_scale=1.0, cap_scale=1.0, hold_r=1.5e3, win_hi=0.755, win_lo=0.253,
+               dll_min_delay=303e-12, dll_max_delay=2640e-12),
+    "ss_hot": dict(vdd=0.665, res_scale=1.2, cap_scale=1.2, hold_r=2.0e3, win_hi=0.776, win_lo=0.257,
+                   dll_min_delay=510e-12, dll_max_delay=2701e-12),
+    "ff_cold": dict(vdd=0.735, res_scale=0.8, cap_scale=0.8, hold_r=1.2e3, win_hi=0.740, win_lo=0.248,
+                    dll_min_delay=180e-12, dll_max_delay=2318e-12),
 }
+DLL_TAU = 100e-9
+DLL_SOURCE = "signoff sim signoff/dll_draft.toml dll_line --corner CORNER on commit a877876 (schematic)"
+TABLE_LINE = "# oscillator table: "
 
 # loop_filter subcircuit at res_scale = cap_scale = 1
 R1, R2, C, C3 = 100e3, 13e3, 15e-12, 1e-12
@@ -47,12 +54,38 @@ def read_bands(path):
     return table
 
 
-def render(corner, table, source, command):
+def read_table(path):
+    """Band table and its source line from a parameter set that this script wrote."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ParamsError(f"cannot read {path}: {error}") from error
+    origins = [line[len(TABLE_LINE):] for line in text.splitlines() if line.startswith(TABLE_LINE)]
+    if len(origins) != 1:
+        raise ParamsError(f"{path}: no single '{TABLE_LINE.strip()}' line")
+    table = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or words[0] != "f_osc":
+            continue
+        try:
+            band, index, value = int(words[1]), int(words[2]), float(words[3])
+        except (ValueError, IndexError) as error:
+            raise ParamsError(f"{path}:{number}: cannot parse {line!r}") from error
+        if len(words) != 4 or not 0 <= band <= 15 or index != len(table.get(band, [])):
+            raise ParamsError(f"{path}:{number}: bad f_osc line {line!r}")
+        table.setdefault(band, []).append(value)
+    if sorted(table) != list(range(16)) or any(len(row) != len(VC_SHARES) for row in table.values()):
+        raise ParamsError(f"{path}: f_osc does not give {len(VC_SHARES)} points for each of the bands 0 to 15")
+    return table, origins[0]
+
+
+def render(corner, table, origin):
     values = CORNERS[corner]
     vdd = values["vdd"]
     lines = [
         f"# logic bench parameters at {corner}, written by tests/cases/make_logic_params.py",
-        f"# oscillator table: {command} ({source})",
+        f"{TABLE_LINE}{origin}",
         "# typed: the supply, the loop filter of the loop_filter subcircuit scaled by",
         f"# res_scale = {values['res_scale']} and cap_scale = {values['cap_scale']}, detector levels at the rails,",
         "# ideal hold taps at (0.3 + 0.4 k/15) VDD, hold_r, and the window comparator",
@@ -67,6 +100,14 @@ def render(corner, table, source, command):
         f"hold_r 0 0 {values['hold_r']:.6g}",
         f"win_hi 0 0 {values['win_hi'] * vdd:.6g}",
         f"win_lo 0 0 {values['win_lo'] * vdd:.6g}",
+        "# delay line: the shortest (vctl = vdd) and longest (floor only) delays are draft",
+        f"# figures of {DLL_SOURCE.replace('CORNER', corner)}",
+        "# (doc/quadrature_first_cut.md).",
+        "# The time constant is typed, 100 ns until the DLL bench gives a figure.",
+        "# dll_enable is left out, so the model runs without the pair unless a copy sets it.",
+        f"dll_min_delay 0 0 {values['dll_min_delay']:.6g}",
+        f"dll_max_delay 0 0 {values['dll_max_delay']:.6g}",
+        f"dll_tau 0 0 {DLL_TAU:.6g}",
     ]
     for index, share in enumerate(VC_SHARES):
         lines.append(f"vc_point 0 {index} {share * vdd:.6g}")
@@ -81,14 +122,23 @@ def render(corner, table, source, command):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", choices=sorted(CORNERS))
-    parser.add_argument("bands", help="bands.csv of the osc bench at that corner")
+    parser.add_argument("bands", help="bands.csv of the osc bench at that corner, or with --table-from a "
+                                      "parameter set that this script wrote")
     parser.add_argument("output")
+    parser.add_argument("--table-from", action="store_true",
+                        help="take the band table and its source line from the parameter set named as bands")
     parser.add_argument("--source", default="", help="run named in the file, for example a commit")
     parser.add_argument("--command", default="", help="command of the run, when not the plain one")
     args = parser.parse_args(argv)
     command = args.command or f"signoff sim signoff/jinrel.toml osc --corner {args.corner}"
     try:
-        text = render(args.corner, read_bands(args.bands), args.source or args.bands, command)
+        if args.table_from:
+            if args.source or args.command:
+                raise ParamsError("--table-from keeps the set's own source line, so --source and --command do not apply")
+            table, origin = read_table(args.bands)
+        else:
+            table, origin = read_bands(args.bands), f"{command} ({args.source or args.bands})"
+        text = render(args.corner, table, origin)
     except ParamsError as error:
         print(f"make_logic_params: {error}", file=sys.stderr)
         return 1
