@@ -1,5 +1,6 @@
 import shutil
 import stat
+import subprocess
 import sys
 from pathlib import Path
 
@@ -381,3 +382,89 @@ def test_main_gives_the_least_reach(tmp_path, monkeypatch, capsys, worst_first):
     table = (tmp_path / "work" / "reach.txt").read_text().splitlines()
     assert len(table) == 1 + 2 * 88
     assert "6 %" in output.err
+
+
+# delay line and detector pair
+
+TT_PARAMS = ROOT / "tests" / "cases" / "logic_tt.params"
+
+
+def test_dll_copy_switches_on_only_the_line(tmp_path):
+    path = logic.dll_params(TT_PARAMS, tmp_path / "dll.params")
+    original, copy = read_params(TT_PARAMS), read_params(path)
+    assert "dll_enable" not in original
+    assert copy.pop("dll_enable") == 1
+    assert copy == original
+    assert copy["dll_min_delay"] == pytest.approx(303e-12)
+    assert copy["dll_max_delay"] == pytest.approx(2640e-12)
+
+
+def test_dll_copy_needs_the_line_figures(tmp_path):
+    params = read_params(TT_PARAMS)
+    del params["dll_tau"]
+    write_params(tmp_path / "short.params", params)
+    with pytest.raises(LogicError, match="dll_tau"):
+        logic.dll_params(tmp_path / "short.params", tmp_path / "dll.params")
+
+
+def test_dll_misses_are_listed_and_kept_out_of_failures(tmp_path, monkeypatch, capsys):
+    body = ('case "$2" in *dll_*) result=fail; passed=0; failed=1 ;; *) result=pass; passed=1; failed=0 ;; esac\n'
+            'echo "check x a $result"\n' + REACH_FIGURES.format(slips=0) +
+            'echo "case x passed $passed failed $failed"\necho logic_case_complete\n')
+    code, output = run_main(tmp_path, monkeypatch, capsys, body)
+    assert code == 0
+    assert "failures = 0\n" in output.out
+    assert f"dll_case_failures = {len(logic.DLL_CASES)}\n" in output.out
+    assert "  tt/dll_ref_lost: a (listed, not in failures)\n" in output.out
+    assert "+dll_enable" not in (tmp_path / "work" / "tt_dll_ref_lost.log").read_text()
+    assert read_params(tmp_path / "work" / "logic_tt_dll.params")["dll_enable"] == 1
+
+
+@pytest.fixture(scope="module")
+def model_bench(tmp_path_factory):
+    return logic.build(tmp_path_factory.mktemp("logic_model"))
+
+
+def dll_run(executable, tmp_path, label, plusargs, **changes):
+    params = read_params(logic.dll_params(TT_PARAMS, tmp_path / "dll.params"))
+    params.update(changes)
+    write_params(tmp_path / "case.params", params)
+    log = tmp_path / f"{label}.log"
+    result = logic.run_case(executable, tmp_path / "case.params", label, plusargs, log)
+    return result, log.read_text()
+
+
+def test_line_locks_at_a_quarter_period(model_bench, tmp_path):
+    result, text = dll_run(model_bench, tmp_path, "absent", {"case": "ref_absent_start", "n": 8, "absent_ns": 3000})
+    assert result.failed == 0
+    assert result.figures["pair_engaged_line_delay_ps"] == pytest.approx(1000.0, abs=1.0)
+    assert "check absent dll_reset_while_absent pass" in text
+
+
+def test_dead_line_is_shown(model_bench, tmp_path):
+    # stages slower than half a reference period pass no edge, so XOR2 is constant
+    result, text = dll_run(model_bench, tmp_path, "dead", {"case": "coldstart", "n": 8},
+                           dll_min_delay=20e-9, dll_max_delay=40e-9)
+    assert "assertion pair_line_dead failed" in text
+    assert "model_assertions" in result.misses
+
+
+def patched_bench(tmp_path, patch):
+    root = tmp_path / "project"
+    shutil.copytree(ROOT / "rtl", root / "rtl")
+    shutil.copytree(ROOT / "model", root / "model")
+    (root / "benches").mkdir()
+    shutil.copy(ROOT / "benches" / "logic_tb.sv", root / "benches")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=root, check=True)
+    return logic.build(tmp_path / "work", root)
+
+
+@pytest.mark.parametrize("patch, assertion", [
+    ("pair_early.patch", "pair_too_early"),
+    ("dll_free_in_start.patch", "dll_free_in_start"),
+])
+def test_pair_assertions_catch_the_faults(tmp_path, patch, assertion):
+    executable = patched_bench(tmp_path, patch)
+    result, text = dll_run(executable, tmp_path, "fault", {"case": "coldstart", "n": 8})
+    assert f"assertion {assertion} failed" in text
+    assert "model_assertions" in result.misses

@@ -49,3 +49,34 @@ def test_bad_band_table_fails_and_writes_nothing(tmp_path, rows):
 
 def test_missing_band_table_fails(tmp_path):
     assert make_logic_params.main(["tt", str(tmp_path / "none.csv"), str(tmp_path / "out.params")]) != 0
+
+
+def test_table_taken_from_a_written_set(tmp_path):
+    first = tmp_path / "first.params"
+    assert make_logic_params.main(["tt", str(bands_file(tmp_path)), str(first), "--source", "commit 1234567"]) == 0
+    second = tmp_path / "second.params"
+    assert make_logic_params.main(["tt", str(first), str(second), "--table-from"]) == 0
+    assert second.read_text() == first.read_text()
+    params = read_params(second)
+    assert params["dll_min_delay"] == pytest.approx(303e-12)
+    assert params["dll_max_delay"] == pytest.approx(2640e-12)
+    assert params["dll_tau"] == pytest.approx(100e-9)
+    assert "dll_enable" not in params
+    assert "(commit 1234567)" in second.read_text()
+
+
+def test_table_from_a_garbled_set_fails(tmp_path):
+    first = tmp_path / "first.params"
+    assert make_logic_params.main(["ss_hot", str(bands_file(tmp_path)), str(first)]) == 0
+    text = first.read_text()
+    for name, bad in (("short", text.replace("f_osc 15 2", "# f_osc 15 2")),
+                      ("garbled", text.replace("f_osc 3 1 1.5e+09", "f_osc 3 1 fast")),
+                      ("unnamed", text.replace("# oscillator table: ", "# "))):
+        assert bad != text
+        path = tmp_path / f"{name}.params"
+        path.write_text(bad)
+        output = tmp_path / f"{name}_out.params"
+        assert make_logic_params.main(["ss_hot", str(path), str(output), "--table-from"]) != 0
+        assert not output.exists()
+    assert make_logic_params.main(["ss_hot", str(first), str(tmp_path / "x.params"), "--table-from",
+                                   "--source", "commit 1"]) != 0
