@@ -82,14 +82,10 @@ module jinrel_core_model #(
   int unsigned ref_generation;
   logic ref_late;
   logic div_late;
-  int  ref_line_edges;
-  int  div_line_edges;
-  int  ref_line_id;
-  int  div_line_id;
-  real ref_line_last;
-  real div_line_last;
-  bit  ref_line_cancelled[int];
-  bit  div_line_cancelled[int];
+  int  line_edges[2];
+  int  line_id[2];
+  real line_last[2];
+  bit  line_cancelled[longint];
   int  pair_periods;
   int  dead_line_periods;
 
@@ -471,55 +467,35 @@ module jinrel_core_model #(
 
   // each line is inertial: a pulse shorter than one stage's delay is lost,
   // and every other edge comes out after the line's delay
-  task automatic ref_line_output(int id, logic value, real delay_ns);
+  localparam int REF_LINE = 0;
+  localparam int DIV_LINE = 1;
+
+  task automatic line_output(int line, int id, logic value, real delay_ns);
+    longint key;
+    key = 2 * longint'(id) + line;
     #(delay_ns);
-    if (ref_line_cancelled.exists(id)) begin
-      ref_line_cancelled.delete(id);
+    if (line_cancelled.exists(key)) begin
+      line_cancelled.delete(key);
       return;
     end
-    ref_late = value;
-    ref_line_edges++;
+    if (line == REF_LINE) ref_late = value;
+    else div_late = value;
+    line_edges[line]++;
   endtask
 
-  task automatic div_line_output(int id, logic value, real delay_ns);
-    #(delay_ns);
-    if (div_line_cancelled.exists(id)) begin
-      div_line_cancelled.delete(id);
-      return;
-    end
-    div_late = value;
-    div_line_edges++;
-  endtask
-
-  task automatic ref_line_input(logic value);
+  task automatic line_input(int line, logic value);
     real t, delay;
     t = now_seconds();
     delay = line_delay();
-    if (ref_line_id > 0 && t - ref_line_last < delay / DLL_STAGES) begin
-      ref_line_cancelled[ref_line_id] = 1'b1;
-      ref_line_last = -1.0;
+    if (line_id[line] > 0 && t - line_last[line] < delay / DLL_STAGES) begin
+      line_cancelled[2 * longint'(line_id[line]) + line] = 1'b1;
+      line_last[line] = -1.0;
       return;
     end
-    ref_line_id++;
-    ref_line_last = t;
+    line_id[line]++;
+    line_last[line] = t;
     fork
-      ref_line_output(ref_line_id, value, delay * 1e9);
-    join_none
-  endtask
-
-  task automatic div_line_input(logic value);
-    real t, delay;
-    t = now_seconds();
-    delay = line_delay();
-    if (div_line_id > 0 && t - div_line_last < delay / DLL_STAGES) begin
-      div_line_cancelled[div_line_id] = 1'b1;
-      div_line_last = -1.0;
-      return;
-    end
-    div_line_id++;
-    div_line_last = t;
-    fork
-      div_line_output(div_line_id, value, delay * 1e9);
+      line_output(line, line_id[line], value, delay * 1e9);
     join_none
   endtask
 
@@ -613,8 +589,7 @@ module jinrel_core_model #(
     ref_last_gap = -1.0;
     ref_late = clk_ref;
     div_late = clk_div;
-    ref_line_last = -1.0;
-    div_line_last = -1.0;
+    line_last = '{-1.0, -1.0};
     u = detector_level();
     observe();
     ready = 1'b1;
@@ -639,9 +614,9 @@ module jinrel_core_model #(
     reschedule();
   end
 
-  always @(clk_ref) if (ready && dll_enable) ref_line_input(clk_ref);
+  always @(clk_ref) if (ready && dll_enable) line_input(REF_LINE, clk_ref);
 
-  always @(clk_div) if (ready && dll_enable) div_line_input(clk_div);
+  always @(clk_div) if (ready && dll_enable) line_input(DIV_LINE, clk_div);
 
   always @(posedge clk_ref) if (ready && dll_enable) reference_rise();
 
@@ -654,18 +629,16 @@ module jinrel_core_model #(
   always @(posedge clk_ref) if (ready && dll_enable) begin
     if (!pair_en) begin
       pair_periods = 0;
-      ref_line_edges = 0;
-      div_line_edges = 0;
+      line_edges = '{0, 0};
     end else if (++pair_periods >= DLL_CHECK_PERIODS) begin
-      assert (ref_line_edges > 0 && div_line_edges > 0) else begin
+      assert (line_edges[REF_LINE] > 0 && line_edges[DIV_LINE] > 0) else begin
         assert_failures++;
         dead_line_periods++;
         $display("assertion pair_line_dead failed at %0.3f ns: %0d edges from the reference line, %0d from the replica in %0d periods",
-                 $realtime, ref_line_edges, div_line_edges, DLL_CHECK_PERIODS);
+                 $realtime, line_edges[REF_LINE], line_edges[DIV_LINE], DLL_CHECK_PERIODS);
       end
       pair_periods = 0;
-      ref_line_edges = 0;
-      div_line_edges = 0;
+      line_edges = '{0, 0};
     end
   end
 

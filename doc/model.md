@@ -17,7 +17,7 @@ The model is the whole IP in SystemVerilog. `jinrel_model` (model/jinrel_model.s
 | vc, vcap | out, real | filter node voltages (V) |
 | f_osc | out, real | oscillator frequency (Hz), 0 while en is low |
 
-`jinrel_core_model` has the ports of jinrel_core (en, clk_ref, therm[15:1], s0, s1, hold, level[3:0] in, clk_out, clk_div, vc_hi, vc_lo out) and the same three real outputs. Both modules take the parameter file from their string parameter `PARAM_FILE`, or from the plusarg `+params=FILE` when the parameter is empty.
+`jinrel_core_model` has the ports of jinrel_core (en, clk_ref, therm[15:1], s0, s1, hold, level[3:0] in, clk_out, clk_div, vc_hi, vc_lo out) and the same three real outputs, and also the inputs dll_rst_n and pair_en, which jinrel_model takes from the controller. They act only with dll_enable set in the parameter file. Both modules take the parameter file from their string parameter `PARAM_FILE`, or from the plusarg `+params=FILE` when the parameter is empty.
 
 ## Equations
 
@@ -64,6 +64,16 @@ div345 and div2 are modelled together as one counter of rising oscillator edges.
 
 The detector output u is pd_high while clk_ref and clk_div differ and pd_low while they agree. vc_hi is high while vc is above win_hi and vc_lo while vc is below win_lo. Both flags are updated at every event, so they lag a crossing by at most one event interval (half an oscillator period, or half a reference period while the oscillator is stopped). The controller samples them through two-flop synchronisers on the 4 ns reference, so this lag does not matter.
 
+### Delay line and detector pair
+
+With dll_enable = 1 the model adds the quadrature pair: a delay line on the reference, its replica on clk_div and the second XOR. Both lines have the same delay d at every instant. While dll_rst_n is low, d is the corner's shortest delay (dll_min_delay). While dll_rst_n is high and reference edges arrive, d moves toward a quarter of the last reference period with the time constant dll_tau. When no reference edge has come for 1.5 periods, the line's lock detector sits high and its pump lowers the control, so d moves toward the longest delay (dll_max_delay) with the same time constant. The next reference edge turns it back toward T/4. When dll_rst_n rises with the reference absent, d starts from the shortest delay toward the longest.
+
+Each line is inertial. An input edge that comes less than d/8 (one of the eight stages) after the previous one cancels that edge's pending output and is lost itself, so a pulse shorter than a stage's delay does not pass. Every other edge comes out d after it went in, with d taken when it went in. The line does not invert, because the second XOR sees both of its inputs inverted in the circuit.
+
+While pair_en is low, u is the first detector alone, as without the pair. While pair_en is high, the two detectors drive vc through 2·R1 each, so u is pd_low + (pd_high − pd_low)·(x1 + x2)/2, with x1 = clk_ref XOR clk_div and x2 the XOR of the two line outputs. A line that passes no edges leaves x2 constant, which halves Kd and moves the lock point, and the assertion pair_line_dead reports it.
+
+With dll_enable absent or 0, neither line runs, dll_rst_n and pair_en are ignored, and u and every event are those of the model without the pair. predict_divided_rise, which only the model bench's open-loop cases use, assumes the first detector alone.
+
 ### Enable
 
 While en is low the oscillator is stopped, clk_out and clk_div are low and f_osc is 0. The filter still follows the detector, whose output is then pd_high while the reference is high. The controller holds every flop in reset while en is low, except its two phase samplers, which sample a flop held in reset.
@@ -83,6 +93,9 @@ The parameter file has one entry a line, `NAME A B VALUE` with two integer indic
 | hold_r | 0 | 0 | resistance from the tap to vc and to vcap while held (Ω) | fitted by the model bench to vcap's settling in a vc_hold transient |
 | win_hi, win_lo | 0 | 0 | window comparator thresholds (V) | DC sweep of win_comp by the model bench |
 | div_delay | 0 | 0 | delay from an oscillator edge to the clk_div edge (s), optional, 0 when absent | not measured yet |
+| dll_enable | 0 | 0 | 1 adds the delay line and the pair, optional, 0 when absent | set by the bench that writes the file |
+| dll_min_delay, dll_max_delay | 0 | 0 | the line's shortest and longest delay (s), needed with dll_enable = 1 | draft figures of the dll_line bench (see the quadrature pair's first cut) |
+| dll_tau | 0 | 0 | time constant of the line's delay toward its target (s), needed with dll_enable = 1 | typed as 100 ns until the DLL bench gives a figure |
 
 The model bench is described in its own reference, and the loop bench's comparison in the loop reference.
 
@@ -98,6 +111,10 @@ Every assertion prints a line that starts with `assertion NAME failed` and gives
 | band_order | jinrel_model | a band step of the search is not 4, then 2, then 1, followed by at most two steps of 1 for the nearest-of-two choice. A new search starts at band 8, and the check rests while BAND_OVR bit 4 is set |
 | locked_with_ref_absent | jinrel_model | locked and ref_absent are high together |
 | divider_input_range | jinrel_model | a band and level held by the search give a table frequency at that tap outside 0.45 to 8.0 GHz, the range over which the div bench tests div345 (the message names the band, the level and the frequency) |
+| pair_without_dll | jinrel_model | pair_en is high while dll_rst_n is low, at a falling reference edge with en high |
+| pair_too_early | jinrel_model | pair_en rises fewer than 256 (DLL_WAIT) falling reference edges after the rise of dll_rst_n |
+| dll_free_in_start | jinrel_model | dll_rst_n is high at a falling reference edge with the sequencer in START |
+| pair_line_dead | jinrel_core_model | with dll_enable = 1 and pair_en high, either line passed no edge over 4 reference periods |
 | therm_not_thermometer | jinrel_core_model | therm is not a thermometer code |
 | div_ratio_illegal | jinrel_core_model | s0 and s1 are both high |
 
@@ -105,7 +122,7 @@ The nearest-of-two choice can take two steps of 1, because the controller visits
 
 ## Testbench
 
-benches/model_tb.sv (top `model_tb`) holds one standalone `jinrel_core_model` and one `jinrel_model`, and the case chosen by `+case=` drives one of them while the other stays disabled. Every case prints its figures as `name = value` lines and ends with `model_run_complete`. A missing or bad plusarg stops the run with a fatal error. All times in the edge files are in seconds (`%.15e`).
+benches/model_tb.sv (top `model_tb`) holds one standalone `jinrel_core_model`, with dll_rst_n and pair_en tied low, and one `jinrel_model`, and the case chosen by `+case=` drives one of them while the other stays disabled. Every case prints its figures as `name = value` lines and ends with `model_run_complete`. A missing or bad plusarg stops the run with a fatal error. All times in the edge files are in seconds (`%.15e`).
 
 | Case | Plusargs | Run | Figures |
 |---|---|---|---|
@@ -126,7 +143,7 @@ benches/model_sim.py raises `ModelError` with a message that names the file, lin
 
 | Function | Result |
 |---|---|
-| `write_params(path, params)` | writes the parameter file from a dict (scalars as floats, optional div_delay, vc_point as a list, f_osc as a dict from band to a list over vc_point, hold_level as a list of 16), after checking it |
+| `write_params(path, params)` | writes the parameter file from a dict (scalars as floats, optional div_delay, kvdd and the dll_ entries, vc_point as a list, f_osc as a dict from band to a list over vc_point, hold_level as a list of 16), after checking it |
 | `read_params(path)` | the same dict from a file |
 | `filter_from_netlist(netlist_path, res_scale=None, cap_scale=None)` | r1, r2, c and c3 of the loop_filter subcircuit, evaluated at SIGNOFF_RES_SCALE and SIGNOFF_CAP_SCALE unless the scales are given |
 | `build(work_dir)` | compiles rtl/\*.sv, model/\*.sv and benches/model_tb.sv with Verilator in work_dir and returns the executable's path |
@@ -167,5 +184,7 @@ benches/model_sim.py raises `ModelError` with a message that names the file, lin
 **Reference stopped by `disable fork`.** The first coldstart waited for the lock flag in a `fork ... join_any` followed by `disable fork`, which also killed the reference generator forked earlier by the same task, so the run never ended. The waits are now plain loops on events.
 
 **Start in band 0.** Verilator starts every flop at 0 and the controller's asynchronous reset found no edge, so therm stayed 0 (band 0) until the first reference edge. The enable now rises after that edge.
+
+**Task named as a variable.** The first delay line kept the time of its last input edge in a variable with the same name as the task that takes the edge, which Verilator 5.046 refuses (a task with the same name as a variable is unsupported in C). The variable is now line_last, one entry for each line.
 
 **Band read before therm settled.** When the testbench set therm and en in the same time step, the enable handler could start the oscillator before the therm handler had run, in whatever band therm had before. Starting the oscillator now reads therm, s0 and s1 itself.
