@@ -85,7 +85,7 @@ module jinrel_core_model #(
   int  line_edges[2];
   int  line_id[2];
   real line_last[2];
-  bit  line_cancelled[longint];
+  bit  line_cancelled[int];
   int  pair_periods;
   int  dead_line_periods;
 
@@ -471,8 +471,8 @@ module jinrel_core_model #(
   localparam int DIV_LINE = 1;
 
   task automatic line_output(int line, int id, logic value, real delay_ns);
-    longint key;
-    key = 2 * longint'(id) + line;
+    int key;
+    key = 2 * id + line;
     #(delay_ns);
     if (line_cancelled.exists(key)) begin
       line_cancelled.delete(key);
@@ -488,7 +488,7 @@ module jinrel_core_model #(
     t = now_seconds();
     delay = line_delay();
     if (line_id[line] > 0 && t - line_last[line] < delay / DLL_STAGES) begin
-      line_cancelled[2 * longint'(line_id[line]) + line] = 1'b1;
+      line_cancelled[2 * line_id[line] + line] = 1'b1;
       line_last[line] = -1.0;
       return;
     end

@@ -187,4 +187,6 @@ benches/model_sim.py raises `ModelError` with a message that names the file, lin
 
 **Task named as a variable.** The first delay line kept the time of its last input edge in a variable with the same name as the task that takes the edge, which Verilator 5.046 refuses (a task with the same name as a variable is unsupported in C). The variable is now line_last, one entry for each line.
 
+**Width warning in the model bench's build.** The first key of a cancelled line edge mixed a 64-bit id with the 32-bit line number. The logic bench builds with -Wno-fatal and ran, but the model bench's build treats warnings as errors and stopped on WIDTHEXPAND. The key is now a plain int.
+
 **Band read before therm settled.** When the testbench set therm and en in the same time step, the enable handler could start the oscillator before the therm handler had run, in whatever band therm had before. Starting the oscillator now reads therm, s0 and s1 itself.
