@@ -24,6 +24,7 @@ module jinrel_core_model #(
   localparam real EDGE_TOLERANCE = 1e-6;
   localparam int DLL_STAGES = 8;
   localparam int DLL_CHECK_PERIODS = 4;
+  localparam int DLL_QUIET_PERIODS = 2;
 
   typedef struct {
     real vc_final;
@@ -83,6 +84,7 @@ module jinrel_core_model #(
   logic ref_late;
   logic div_late;
   int  line_edges[2];
+  int  quiet_periods;
   int  line_id[2];
   real line_last[2];
   bit  line_cancelled[int];
@@ -454,8 +456,13 @@ module jinrel_core_model #(
     gap = t - ref_last_edge;
     if (ref_last_edge >= 0.0 && (ref_last_gap <= 0.0 || gap < 1.5 * ref_last_gap)) begin
       ref_present = 1'b1;
-      if (dll_mode != DLL_RESET) set_line_mode(DLL_TRACK, 0.25 * gap);
+
+      // a line that passes no edges gives its lock detector half duty, the
+      // balance point, so the control stays where it is
+      if (dll_mode != DLL_RESET)
+        set_line_mode(DLL_TRACK, quiet_periods >= DLL_QUIET_PERIODS ? line_delay() : 0.25 * gap);
     end
+    quiet_periods++;
     ref_last_gap = ref_last_edge >= 0.0 ? gap : -1.0;
     ref_last_edge = t;
     ref_generation++;
@@ -478,8 +485,12 @@ module jinrel_core_model #(
       line_cancelled.delete(key);
       return;
     end
-    if (line == REF_LINE) ref_late = value;
-    else div_late = value;
+    if (line == REF_LINE) begin
+      ref_late = value;
+      quiet_periods = 0;
+    end else begin
+      div_late = value;
+    end
     line_edges[line]++;
   endtask
 

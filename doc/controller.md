@@ -212,7 +212,13 @@ The waits are set by the hold circuit. vcap settles to within 1 mV in 150 ns at 
 | with a fifth band step | 902 (3.61 µs) |
 | with a fifth band step and one check retry | 966 (3.86 µs) |
 
+dll_rst_n rises as START ends, after 42 cycles, and pair_en 256 cycles later, at cycle 298, while the band search still runs. CLOSE is entered at about cycle 701, so the DLL wait adds nothing to the cold start.
+
 The totals of 834 and 902 cycles are the locked times of the logic bench (model) for N = 8 at 250 MHz and for a reference that needs band 0. The last row adds one 64-cycle check window to the second, so the worst calibration without a failed check stays under the specification's 4 µs.
+
+## Layout
+
+`signoff sim signoff/jinrel.toml flow` at commit 2ee44fd, whose rtl/ and flow/ are those of the final commit, gave route_violations = 0, slack_slow_ns = 0.0128 (setup, the bound into rise_sample, hold 0.0625 ns), slack_fast_ns = 0.0231 (hold, setup 0.0517 ns), 3334 cells, 381.70 µm² of cells, a core of 1168.38 µm² and 0.2374 mW, in 570.7 CPU seconds by the bench's count. dll_rst_n and pair_en are budgeted in flow/jinrel_ctrl.sdc as code outputs to the core, a quarter of the reference period after clk_ref. The run at commit 56ba226 (doc/flow.md) gave 3334 cells, 380.13 µm² and a core of 1166.55 µm².
 
 ## Clock-domain crossings
 
@@ -293,58 +299,60 @@ The driver prints `monitor_reach_pct = X`, the least reach over the sets, window
 
 ### Results
 
-The figures below are from the model, made by `signoff sim signoff/jinrel.toml logic` at commit a697bdf: failures = 0 over 105 runs and 687 checks, reset_unknowns = 0, exit_latency_max_cycles = 2.50 and unlock_latency_max_cycles = -0.75. The run took 36 CPU seconds. The cold-start and other case times equal those of the run of commit 99fbfd1 (failures = 20 there, all from the slip count described under the reference steps). Times are from en (or from the event that the case names) to the locked pin.
+The figures below are from the model, made by `signoff sim signoff/jinrel.toml logic --corner tt` at commit RUNCOMMIT: failures = 0 and dll_case_failures = 0 over 639 runs and 4895 checks, reset_unknowns = 0, unlock_latency_max_cycles = -2.25, exit_latency_max_cycles = 1.00, monitor_reach_pct = 12 and reach_unlock_latency_max_cycles = -1.24. The run took RUNCPU CPU seconds. The same command on commit 88c750d, the controller before the delay line outputs, gave the same six figures over 633 runs and 4823 checks (the dll_ cases did not exist) in 143.7 CPU seconds, and each of its 633 case logs equals the new run's log of the same case line for line, Verilator's closing report left out. The delay line outputs and the PAIR state therefore changed no case. Times are from en (or from the event that the case names) to the locked pin.
 
 | Case | Checks per set | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | coldstart_n6 | 5 | 3.33 µs | 3.33 µs | 3.33 µs |
-| coldstart_n8 | 5 | 3.34 µs | 3.33 µs | 3.34 µs |
+| coldstart_n8 | 5 | 3.34 µs | 3.34 µs | 3.34 µs |
 | coldstart_n10 | 5 | 3.33 µs | 3.33 µs | 3.33 µs |
 | range_fast_beyond | 3 | out_of_range | out_of_range | out_of_range |
-| range_fast_inside | 4 | 1.84 µs (490 MHz) | 2.57 µs (351 MHz) | 1.25 µs (723 MHz) |
+| range_fast_inside | 4 | 1.83 µs (493 MHz) | 2.63 µs (343 MHz) | 1.23 µs (732 MHz) |
 | range_slow_beyond | 3 | out_of_range | out_of_range | out_of_range |
-| range_slow_inside | 4 | 6.11 µs (136 MHz) | 8.30 µs (100 MHz) | 4.03 µs (207 MHz) |
+| range_slow_inside | 4 | 6.11 µs (136 MHz) | 8.86 µs (94 MHz) | 3.94 µs (212 MHz) |
 | ref_absent_start | 8 | 3.37 µs | 3.37 µs | 3.36 µs |
-| ref_lost | 11 | 3.35 µs | 3.35 µs | 3.35 µs |
+| ref_lost | 11 | 3.35 µs | 3.36 µs | 3.35 µs |
 | en_fall | 8 | 3.34 µs | 3.34 µs | 3.34 µs |
 | ref_settles_late | 6 | 6.48 µs | 6.48 µs | 6.48 µs |
-| close_270 | 6 | 3.33 µs | 3.33 µs | 3.34 µs |
-| half_ref | 3 | passed (257.4 MHz) | passed (265.1 MHz) | passed (281.4 MHz) |
+| close_270 | 6 | 3.34 µs | 3.34 µs | 3.34 µs |
+| half_ref | 3 | passed (258.7 MHz) | passed (253.5 MHz) | passed (286.9 MHz) |
 | check_off_by_one | 5 | 3.60 µs | 3.60 µs | 3.60 µs |
-| check_failed | 5 | 5.43 µs | 5.43 µs | 5.44 µs |
+| check_failed | 5 | 5.44 µs | 5.44 µs | 5.44 µs |
 | check_failed_twice | 5 | 8.79 µs | 8.79 µs | 8.79 µs |
 | override | 11 | 3.33 µs | 3.33 µs | 3.33 µs |
 | restart | 8 | 3.33 µs | 3.33 µs | 3.33 µs |
 | nsel_change | 8 | 3.33 µs | 3.33 µs | 3.33 µs |
+| dll_absent_start | 10 | 3.36 µs | 3.37 µs | 3.36 µs |
+| dll_ref_lost | 14 | 3.35 µs | 3.36 µs | 3.35 µs |
 
-Every check of these cases passed. The range cases run at the reference shown, so their cycle counts (901 and 833) are what compares with the limit. The ref_settles_late time runs from en at 200 MHz and includes the second band search. In the two inside range cases the model noted the lock point outside the middle half of the window (72° to 108°) in every set. That is expected at the edge of the bands' reach and is not counted.
+Every check of these cases passed. The ref_absent_start, ref_lost, dll_ cases, en_fall, override, restart and nsel_change times are those of the relock after the event. The range cases run at the reference shown, so their cycle counts (901 and 833) are what compares with the limit. The ref_settles_late time runs from en at 200 MHz and includes the second band search. In the two inside range cases the model noted the lock point outside the middle half of the window (72° to 108°) in every set. That is expected at the edge of the bands' reach and is not counted.
 
-The cold-start times hardly move over the sets because the sequence has fixed lengths and the model locks at the first check. No check had to be repeated except where the case forced it, so the 270° close pulled in within the 64-cycle CLOSE wait and held the phase inside 0° to 180° through the check.
+The cold-start times hardly move over the sets because the sequence has fixed lengths and the model locks at the first check. No check had to be repeated except where the case forced it, so the 270° close pulled in within the 64-cycle CLOSE wait and held the phase inside 0° to 180° through the check. With the band overridden (override, lock_band_forced) the level search alone took the sequencer from START to CLOSE, and the relock came 2.24 µs after the write, so the PAIR wait did not lengthen it either.
 
-The reference steps gave the following, from `signoff sim signoff/jinrel.toml logic` at commit a697bdf, with the controller of commit 99fbfd1 (model, failures = 0, reset_unknowns = 0, `exit_latency_max_cycles = 2.50`, `unlock_latency_max_cycles = -0.75`). A held step gives the phase range while locked. Otherwise the cell gives the fall of locked in reference cycles from the phase leaving 0° to 180° and from the first slip, and the time from the fall of locked to the next lock.
+In the dll_ cases the model's line delay was 1000.0 ps, a quarter of the reference period, before the reference stopped and at the end, in every set. dll_rst_n and pair_en were low while the reference was absent, every close of the loop came with pair_en high, and the relock after the return took 3.36 to 3.37 µs (dll_absent_start, with the reference starting 3 µs after en) and 3.35 to 3.36 µs (dll_ref_lost, 2 µs without a reference), the same as the cases without the line. The model's assertions, cycle_slip and pair_line_dead among them, did not fire.
+
+The reference steps gave the following in the same run. A held step gives the phase range while locked. Otherwise the cell gives the fall of locked in reference cycles from the phase leaving 0° to 180° and from the first slip, and the time from the fall of locked to the next lock. The table replaces one from commit a697bdf, before the parameter sets were written again from the compensated converter, which differed in four cells (ss_hot step_up4_n6, ff_cold step_down4_n6 and ff_cold step_up4_n10 now hold, and ff_cold step_up4_n6 now falls) and in the latencies, which the pair checks of the lock monitor shortened.
 
 | Case | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| step_up2_n6 | held, 106° to 152° | held, 96° to 152° | held, 82° to 121° |
-| step_down2_n6 | held, 56° to 102° | held, 36° to 92° | held, 40° to 79° |
-| step_up4_n6 | fell +2.0 / -5.75, relocked 3.20 µs | fell +1.5 / -6.75, relocked 3.20 µs | held, 84° to 161° |
-| step_down4_n6 | held, 8° to 100° | fell +2.0 / -6.75, relocked 3.47 µs | fell +2.5 / -2.75, relocked 3.47 µs |
-| step_up10_n6 | fell +2.0 / -1.75, relocked 3.03 µs | fell +1.5 / -1.75, relocked 3.03 µs | fell +2.0 / -1.75, relocked 3.03 µs |
-| step_down10_n6 | fell +2.5 / -0.75, relocked 3.70 µs | fell +2.0 / -0.75, relocked 3.70 µs | fell +2.0 / -0.75, relocked 3.70 µs |
-| step_up2_n10 | held, 92° to 138° | held, 79° to 136° | held, 103° to 142° |
-| step_down2_n10 | held, 41° to 89° | held, 19° to 76° | held, 60° to 99° |
-| step_up4_n10 | fell +2.0 / -2.75, relocked 3.20 µs | fell +2.0 / -2.75, relocked 3.20 µs | fell +1.5 / -7.75, relocked 3.20 µs |
-| step_down4_n10 | fell +2.5 / -7.75, relocked 3.47 µs | fell +2.5 / -4.75, relocked 3.47 µs | held, 18° to 97° |
-| step_up10_n10 | fell +1.5 / -1.75, relocked 3.03 µs | fell +2.0 / -1.75, relocked 3.03 µs | fell +1.5 / -1.75, relocked 3.03 µs |
-| step_down10_n10 | fell +2.0 / -0.75, relocked 3.70 µs | fell +2.5 / -0.75, relocked 3.70 µs | fell +2.5 / -0.75, relocked 3.70 µs |
-| hold_phase_late45 | held, 46° to 96° | held, 33° to 84° | held, 54° to 105° |
-| hold_phase_early45 | held, 85° to 135° | held, 71° to 122° | held, 93° to 143° |
-| hold_step_up2 | held, 92° to 137° | held, 79° to 135° | held, 101° to 139° |
-| hold_step_down2 | held, 42° to 89° | held, 20° to 76° | held, 58° to 97° |
+| step_up2_n6 | held, 104° to 150° | held, 77° to 126° | held, 106° to 146° |
+| step_down2_n6 | held, 55° to 100° | held, 24° to 74° | held, 62° to 102° |
+| step_up4_n6 | fell +1.0 / -6.75, relocked 3.21 µs | held, 78° to 178° | fell +1.0 / -4.75, relocked 3.21 µs |
+| step_down4_n6 | held, 8° to 98° | fell +0.5 / -83.25, relocked 3.47 µs | held, 21° to 100° |
+| step_up10_n6 | fell +1.0 / -2.75, relocked 3.03 µs | fell +1.0 / -2.75, relocked 3.03 µs | fell +1.0 / -2.75, relocked 3.03 µs |
+| step_down10_n6 | fell +1.0 / -2.25, relocked 3.70 µs | fell +1.0 / -2.25, relocked 3.70 µs | fell +1.0 / -2.25, relocked 3.70 µs |
+| step_up2_n10 | held, 91° to 136° | held, 93° to 147° | held, 98° to 138° |
+| step_down2_n10 | held, 41° to 88° | held, 36° to 90° | held, 54° to 94° |
+| step_up4_n10 | fell +0.5 / -4.75, relocked 3.21 µs | fell +1.0 / -3.75, relocked 3.21 µs | held, 100° to 179° |
+| step_down4_n10 | fell +1.0 / -8.25, relocked 3.47 µs | fell +1.0 / -5.25, relocked 3.47 µs | held, 11° to 92° |
+| step_up10_n10 | fell +0.5 / -2.75, relocked 3.03 µs | fell +0.5 / -2.75, relocked 3.03 µs | fell +0.5 / -2.75, relocked 3.03 µs |
+| step_down10_n10 | fell +0.5 / -2.25, relocked 3.70 µs | fell +0.5 / -2.25, relocked 3.70 µs | fell +1.0 / -2.25, relocked 3.70 µs |
+| hold_phase_late45 | held, 44° to 95° | held, 47° to 98° | held, 49° to 100° |
+| hold_phase_early45 | held, 84° to 134° | held, 85° to 136° | held, 88° to 138° |
+| hold_step_up2 | held, 91° to 136° | held, 94° to 146° | held, 96° to 135° |
+| hold_step_down2 | held, 41° to 87° | held, 38° to 90° | held, 53° to 92° |
 
-Every step that slipped ended locked at the new frequency, and in every one locked fell 1.5 to 2.5 reference cycles after the phase left 0° to 180° and 0.75 to 7.75 cycles before the first slip was counted, so no slip had locked high. Every step that the loop rode without a slip kept locked high, so the monitor never dropped lock while the phase stayed between 0° and 180°. The lowest phase of a held step was 8° (tt, step_down4_n6), outside the guard band. In seven step runs the model noted the lock point outside the middle half once (not counted): in three that held (tt step_up2_n6, ss_hot step_down2_n10 and ss_hot hold_step_down2), where the step moved the lock point, and in four that slipped and locked again.
-
-The table is from the run of commit a697bdf, before the parameter sets were written again from the compensated converter. In the runs of commits 6625034 and 56ba226 (model, see the reach results below) ss_hot step_up4_n6, ff_cold step_down4_n6 and ff_cold step_up4_n10 held and ff_cold step_up4_n6 fell, and every other step held or fell as in the table. Both runs agree on which steps hold. With the pair checks every fall came earlier, 0.5 to 1.0 reference cycles after the phase left 0° to 180° (1.5 to 2.5 at commit 6625034) and 2.25 to 83.25 cycles before the first slip (0.75 to 83.75). The check no_false_drop passed in every case of both runs, so the pair checks dropped lock only after the phase had left 0° to 180°.
+Every step that slipped ended locked at the new frequency, and in every one locked fell 0.5 to 1.0 reference cycles after the phase left 0° to 180° and 2.25 to 83.25 cycles before the first slip was counted, so no slip had locked high. Every step that the loop rode without a slip kept locked high, and no_false_drop passed in every case, so the monitor never dropped lock while the phase stayed between 0° and 180°. The lowest phase of a held step was 8° (tt, step_down4_n6), and the highest 179° (ff_cold, step_up4_n10), both outside the guard band. In eight step runs the model noted the lock point outside the middle half once (not counted): in four that held (tt step_up2_n6, ss_hot step_down2_n6, ff_cold step_up2_n6 and ff_cold step_up4_n10), where the step moved the lock point, and in four that slipped and locked again.
 
 With slips counted from the reference rise, as first written, the same controller gave 20 failures: two checks (no_slip_while_locked and model_assertions) in each of the ten steps down that slipped, because a slip downward was counted at the fold itself, two reference cycles before locked could fall. In ff_cold step_down4_n6 the phase also came back over 0° two periods later and was counted as a second slip, although no cycle was lost. Counting from 270° treats both signs alike and counts a lost cycle once.
 
