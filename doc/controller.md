@@ -299,7 +299,7 @@ The driver prints `monitor_reach_pct = X`, the least reach over the sets, window
 
 ### Results
 
-The figures below are from the model, made by `signoff sim signoff/jinrel.toml logic --corner tt` at commit RUNCOMMIT: failures = 0 and dll_case_failures = 0 over 639 runs and 4895 checks, reset_unknowns = 0, unlock_latency_max_cycles = -2.25, exit_latency_max_cycles = 1.00, monitor_reach_pct = 12 and reach_unlock_latency_max_cycles = -1.24. The run took RUNCPU CPU seconds. The same command on commit 88c750d, the controller before the delay line outputs, gave the same six figures over 633 runs and 4823 checks (the dll_ cases did not exist) in 143.7 CPU seconds, and each of its 633 case logs equals the new run's log of the same case line for line, Verilator's closing report left out. The delay line outputs and the PAIR state therefore changed no case. Times are from en (or from the event that the case names) to the locked pin.
+The figures below are from the model, made by `signoff sim signoff/jinrel.toml logic --corner tt` at commit 94ed04c: failures = 0 and dll_case_failures = 0 over 639 runs and 4895 checks, reset_unknowns = 0, unlock_latency_max_cycles = -2.25, exit_latency_max_cycles = 1.00, monitor_reach_pct = 12 and reach_unlock_latency_max_cycles = -1.24. The run took 143.6 CPU seconds. The same command on commit 88c750d, the controller before the delay line outputs, gave the same six figures over 633 runs and 4823 checks (the dll_ cases did not exist) in 143.7 CPU seconds, and each of its 633 case logs equals the new run's log of the same case line for line, Verilator's closing report left out. The delay line outputs and the PAIR state therefore changed no case. Times are from en (or from the event that the case names) to the locked pin.
 
 | Case | Checks per set | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -380,6 +380,8 @@ Without the pair checks, locked fell at least 0.75 reference cycles before the f
 ### Fault
 
 tests/faults/search_wrong_way.patch makes the band search keep a trial band whose count is below the target, so each binary step moves the wrong way. signoff/logic.toml runs it as fault_search against the row logic_bench. `python3 benches/logic.py` on a copy with the patch applied gave failures = 133 (27 CPU seconds) at commit fe40cd4, against 0 on the clean tree. On a copy of commit 99fbfd1 the patch still applies (`patch -p1 --dry-run`), and the bench gave failures = 150 (38 CPU seconds). With slips counted from 270° it gave failures = 150 again, against 0 on the clean tree. On a copy of commit 5015716, with the reach cases, the patch still applies and the bench gave failures = 678 (60 CPU seconds), and monitor_reach_pct = 0 because no reach case locks. On a copy of commit 73e1b17, with the pair checks and the runs from the spread's trips, the patch still applies and `python3 benches/logic.py` gave failures = 1206 and monitor_reach_pct = 0 (78.7 CPU seconds).
+
+tests/faults/pair_early.patch sets DLL_WAIT to 128 cycles, and tests/faults/dll_free_in_start.patch releases the delay line whatever the state, so START no longer resets it. tests/test_logic.py applies each to a copy, builds the logic bench there and runs coldstart_n8 on the tt set with the line in the model. The model's pair_too_early and dll_free_in_start assertions fire and the case fails its model_assertions check. The same tests run the clean tree's dll_absent_start, which passes with the line at 1000 ± 1 ps, and a coldstart with the line's delays at 20 and 40 ns, whose stages swallow every edge, which fires pair_line_dead. These patches are not [[fault]] entries of signoff/logic.toml.
 
 ### Tools
 

@@ -173,6 +173,8 @@ benches/model_sim.py raises `ModelError` with a message that names the file, lin
 | test_run_and_build_failures, test_build_reports_a_compile_error | a missing executable, a missing required plusarg, a plusarg with a unit, a run without lock, Verilator missing from the PATH and a source that does not compile raise |
 | test_filter_from_netlist, test_filter_from_netlist_failures | the loop_filter of a typed netlist with a continuation line gives R1 = 120 kΩ, R2 = 15.6 kΩ, C = 12 pF and C3 = 0.8 pF at res_scale 1.2 and cap_scale 0.8; a missing subcircuit, a missing element, an unknown parameter, a misplaced element, a missing file and an unset corner raise |
 
+The delay line and the pair are tested through the logic bench, in tests/test_logic.py: the line at a quarter period, a line that passes no edges, and the controller faults that the pair assertions catch (see the controller reference).
+
 ## Speed
 
 `python3 benches/model_sim.py tests/cases/logic_tt.params coldstart n=8 --repeat 20`, at commit be82929, runs the cold start at N = 8 over 6 µs in 0.044 CPU seconds a run (model, the typed tt parameter set of the logic bench). That is 138 simulated µs per CPU second, with process start and file reading (about 2 ms) included. The same run over 30 µs (`stop_us=30 --repeat 5`) gives 155 µs per CPU second. The transistor loop deck simulates about 0.58 µs in 19.1 to 21.7 CPU minutes (schematic, loop reference), which is 4.5e-4 to 5.1e-4 µs per CPU second, so the model is about 3e5 times faster. The figures are CPU time, taken while the machine carried other runs (load average 5 to 8 on 8 cores).
@@ -188,5 +190,7 @@ benches/model_sim.py raises `ModelError` with a message that names the file, lin
 **Task named as a variable.** The first delay line kept the time of its last input edge in a variable with the same name as the task that takes the edge, which Verilator 5.046 refuses (a task with the same name as a variable is unsupported in C). The variable is now line_last, one entry for each line.
 
 **Width warning in the model bench's build.** The first key of a cancelled line edge mixed a 64-bit id with the 32-bit line number. The logic bench builds with -Wno-fatal and ran, but the model bench's build treats warnings as errors and stopped on WIDTHEXPAND. The key is now a plain int.
+
+**Dead line brought back by its own loop.** In the first model of the line, d moved toward T/4 whenever the reference ran, even while the line passed no edges. A line whose stages swallowed every edge then shortened itself and recovered within a few hundred nanoseconds, so a dead line could not be shown. In the circuit the lock detector of such a line sees the reference against a constant and sits at half duty, the pump's balance, so the control holds. The model now holds d after two reference periods without an edge from the line.
 
 **Band read before therm settled.** When the testbench set therm and en in the same time step, the enable handler could start the oscillator before the therm handler had run, in whatever band therm had before. Starting the oscillator now reads therm, s0 and s1 itself.
