@@ -68,7 +68,7 @@ The detector output u is pd_high while clk_ref and clk_div differ and pd_low whi
 
 With dll_enable = 1 the model adds the quadrature pair: a delay line on the reference, its replica on clk_div and the second XOR. Both lines have the same delay d at every instant. While dll_rst_n is low, d is the corner's shortest delay (dll_min_delay). While dll_rst_n is high and reference edges arrive, d moves toward a quarter of the last reference period with the time constant dll_tau. When no reference edge has come for 1.5 periods, the line's lock detector sits high and its pump lowers the control, so d moves toward the longest delay (dll_max_delay) with the same time constant. The next reference edge turns it back toward T/4. When dll_rst_n rises with the reference absent, d starts from the shortest delay toward the longest.
 
-Each line is inertial. An input edge that comes less than d/8 (one of the eight stages) after the previous one cancels that edge's pending output and is lost itself, so a pulse shorter than a stage's delay does not pass. Every other edge comes out d after it went in, with d taken when it went in. A reference line that has passed no edge over two reference periods while the reference runs gives its lock detector a duty of one half, the pump's balance point, so d then stays where it is until the line passes edges again. A line that swallows edges therefore stays dead, as the circuit would. The line does not invert, because the second XOR sees both of its inputs inverted in the circuit.
+Each line is inertial. An input edge that comes less than d/8 (one of the eight stages) after the previous one cancels that edge's pending output and is lost itself, so a pulse shorter than a stage's delay does not pass. Every other edge comes out d after it went in, with d taken when it went in. A reference line that has passed no edge over two reference periods while the reference runs gives its lock detector a duty of one half, the pump's balance point, so d then stays where it is until the line passes edges again. A line that swallows edges therefore stays dead, as the circuit would. The model's lines do not invert, because the second XOR of the circuit sees both of its inputs inverted.
 
 While pair_en is low, u is the first detector alone, as without the pair. While pair_en is high, the two detectors drive vc through 2·R1 each, so u is pd_low + (pd_high − pd_low)·(x1 + x2)/2, with x1 = clk_ref XOR clk_div and x2 the XOR of the two line outputs. A line that passes no edges leaves x2 constant, which halves Kd and moves the lock point, and the assertion pair_line_dead reports it.
 
