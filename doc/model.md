@@ -72,7 +72,7 @@ Each line is inertial. An input edge that comes less than d/8 (one of the eight 
 
 While pair_en is low, u is the first detector alone, as without the pair. While pair_en is high, the two detectors drive vc through 2·R1 each, so u is pd_low + (pd_high − pd_low)·(x1 + x2)/2, with x1 = clk_ref XOR clk_div and x2 the XOR of the two line outputs. A line that passes no edges leaves x2 constant, which halves Kd and moves the lock point, and the assertion pair_line_dead reports it.
 
-With dll_enable absent or 0, neither line runs, dll_rst_n and pair_en are ignored, and u and every event are those of the model without the pair. predict_divided_rise, which only the model bench's open-loop cases use, assumes the first detector alone. `signoff sim signoff/jinrel.toml model --corner tt` gave the same 51 figures, to the last printed digit, on commit 88c750d (before the pair) and on commit 94ed04c (schematic and model), among them lock_time_us = 3.3482, supply_step_deg = 18.14, bw_n8_mhz = 8.251, peaking_n8_db = 0.960 and rj_ps = 3.0452. Only cpu_s differed (510.7 and 484.3 s). The loop bench was not run with the pair in the model.
+With dll_enable absent or 0, neither line runs, dll_rst_n and pair_en are ignored, and u and every event are those of the model without the pair. predict_divided_rise, which only the model bench's open-loop cases use, assumes the first detector alone. `signoff sim signoff/jinrel.toml model --corner tt` gave the same 51 figures, to the last printed digit, on commit 88c750d (before the pair) and on commit 94ed04c (schematic and model), among them lock_time_us = 3.3482, supply_step_deg = 18.14, bw_n8_mhz = 8.251, peaking_n8_db = 0.960 and rj_ps = 3.0452. Only cpu_s differed (510.7 and 484.3 s). The loop bench was not run.
 
 ### Enable
 
