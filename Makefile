@@ -1,7 +1,7 @@
 CONFIG := signoff/jinrel.toml
 CROSSINGS := signoff/crossings.toml
 
-.PHONY: deps loop test signoff crossings osc model logic flow drift drift-crossings fault-drift wire-report plots results cpu-table supply-step
+.PHONY: deps loop test signoff crossings osc model logic flow drift drift-crossings fault-drift wire-report plots results cpu-table supply-step dll
 
 # python packages of the benches, tests and plots
 deps:
@@ -25,6 +25,9 @@ flow:
 
 drift:
 	signoff sim $(CONFIG) drift --corner tt
+
+dll:
+	signoff sim $(CONFIG) dll --corner tt
 
 # the drift bench at the crossings, which CI's budget does not hold; each crossing is a
 # corner with its temperature, supply or passives moved

@@ -1,0 +1,130 @@
+import math
+
+import numpy as np
+
+from measure import MeasureError, crossings
+
+
+def _times(name, values):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a numeric array") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds a NaN or infinite value")
+    if np.any(np.diff(array) <= 0):
+        raise MeasureError(f"{name} is not strictly increasing")
+    return array
+
+
+def _following(name, starts, ends, limit):
+    # first end after each start, within limit
+    index = np.searchsorted(ends, starts, side="right")
+    if np.any(index >= len(ends)):
+        raise MeasureError(f"{name}: an input edge at {starts[index >= len(ends)][0]:.4g} s has no output edge after it")
+    delays = ends[index] - starts
+    if np.any(delays > limit):
+        raise MeasureError(f"{name}: a delay of {delays.max():.4g} s is longer than {limit:.4g} s")
+    return delays
+
+
+# per-cycle delay of an inverting line
+
+def cycle_delays(in_rise, in_fall, out_rise, out_fall, period):
+    # A rising input edge gives the next falling output edge, and the falling input edge of
+    # the same cycle the next rising one. A delay must stay under a period for the pairing.
+    in_rise = _times("in_rise", in_rise)
+    in_fall = _times("in_fall", in_fall)
+    out_rise = _times("out_rise", out_rise)
+    out_fall = _times("out_fall", out_fall)
+    if not (math.isfinite(period) and period > 0):
+        raise MeasureError(f"the period must be a positive number, got {period!r}")
+    if len(in_rise) == 0:
+        raise MeasureError("no rising input edge")
+
+    # each cycle opens with a rise and holds the fall before the next rise
+    after = np.searchsorted(in_fall, in_rise, side="right")
+    whole = after < len(in_fall)
+    in_rise, falls = in_rise[whole], in_fall[after[whole]]
+    if len(in_rise) > 1 and np.any(falls[:-1] >= in_rise[1:]):
+        raise MeasureError("the input's rising and falling edges do not alternate")
+
+    # the last cycles may end before their output edges
+    done = (np.searchsorted(out_fall, in_rise, side="right") < len(out_fall)) & \
+           (np.searchsorted(out_rise, falls, side="right") < len(out_rise))
+    if not np.all(done[:np.count_nonzero(done)]):
+        raise MeasureError("an output edge is missing before the end of the run")
+    in_rise, falls = in_rise[done], falls[done]
+    if len(in_rise) == 0:
+        raise MeasureError("no whole cycle with both output edges")
+    rise_delay = _following("rising input", in_rise, out_fall, period)
+    fall_delay = _following("falling input", falls, out_rise, period)
+    return in_rise, rise_delay, fall_delay
+
+
+def mean_delays(in_rise, in_fall, out_rise, out_fall, period):
+    starts, rise_delay, fall_delay = cycle_delays(in_rise, in_fall, out_rise, out_fall, period)
+    return starts, 0.5 * (rise_delay + fall_delay)
+
+
+# lock
+
+def lock_index(errors, tolerance):
+    # first cycle from which every later error stays within tolerance, or None
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) == 0:
+        raise MeasureError("the lock point needs at least one cycle's error")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a cycle's delay error is not finite")
+    if not (math.isfinite(tolerance) and tolerance > 0):
+        raise MeasureError(f"the lock tolerance must be positive, got {tolerance!r}")
+    outside = np.flatnonzero(np.abs(errors) > tolerance)
+    if len(outside) == 0:
+        return 0
+    if outside[-1] == len(errors) - 1:
+        return None
+    return int(outside[-1]) + 1
+
+
+def worst(values):
+    # largest magnitude, sign kept
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0:
+        raise MeasureError("no values to pick the worst of")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a value is not finite")
+    return float(values[np.argmax(np.abs(values))])
+
+
+# mismatch
+
+def spread(values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2:
+        raise MeasureError(f"a spread needs at least 2 values, got {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a sample is not finite")
+    mean = float(np.mean(values))
+    sigma = float(np.std(values, ddof=1))
+    return mean, sigma, max(abs(mean + 3 * sigma), abs(mean - 3 * sigma))
+
+
+# control node
+
+def ripple(t, v, t_start, t_stop):
+    t = _times("t", t)
+    v = np.asarray(v, dtype=float)
+    if v.shape != t.shape or not np.all(np.isfinite(v)):
+        raise MeasureError("the control node's samples do not match its times or are not finite")
+    if not t_start < t_stop or t_start < t[0] or t_stop > t[-1]:
+        raise MeasureError(f"window {t_start:.4g} to {t_stop:.4g} s is not inside the run")
+    inside = (t >= t_start) & (t <= t_stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than 2 samples in the ripple window")
+    return float(v[inside].max() - v[inside].min())
+
+
+def edges(t, v, level):
+    return crossings(t, v, level, "rise"), crossings(t, v, level, "fall")
