@@ -291,9 +291,11 @@ Vfloor vfloor 0 {vfloor:.6f}
 Np y a vdd vdd pmos_lvt l=42n nfin=2
 Nn y a vss vss nmos_lvt l=42n nfin=2
 .ends
+* An input of a real gate: a device with drain, source and bulk on one rail leaves its inner
+* drain node singular, and some seeds then took 20 times as long.
 .subckt gate_load vdd vss a
-Np vdd a vdd vdd pmos_lvt l=42n nfin=2
-Nn vss a vss vss nmos_lvt l=42n nfin=4
+Np y a vdd vdd pmos_lvt l=42n nfin=2
+Nn y a vss vss nmos_lvt l=42n nfin=4
 .ends
 Vref rs 0 pulse(0 {{vdd}} 200p 20p 20p {0.5e12 * PERIOD - 20:.1f}p {1e12 * PERIOD:.1f}p)
 Xref1 rs rsn vdd 0 bench_inv
