@@ -4,12 +4,12 @@ import math
 import os
 import re
 import sys
-import zlib
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import duty  # noqa: E402
 from dll_measure import edges, lock_index, mean_delays, ripple, spread, worst  # noqa: E402
 from measure import MeasureError, load_wrdata, mean_power_mw  # noqa: E402
 from spice import SimulationError, simulate  # noqa: E402
@@ -25,7 +25,6 @@ PHASE_DEG = 45
 MAX_STEP_PS = 10.0
 
 SEEDS = range(1, 31)
-SIGMA_ONE_FIN = 0.020
 MISMATCH_CYCLES = 1
 
 OPTIONS = ".options method=gear chgtol=1e-16"
@@ -37,36 +36,44 @@ class BenchError(RuntimeError):
 
 class Setup:
     def __init__(self):
-        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise BenchError("missing environment: " + ", ".join(missing))
+        values = {}
+        for key in ("DIR", "HEADER", "NETLIST", "VDD", "CORNER"):
+            values[key] = os.environ.get(f"SIGNOFF_{key}")
+            if not values[key]:
+                raise BenchError(f"SIGNOFF_{key} is not set (run the bench through signoff)")
         try:
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vdd = float(values["VDD"])
         except ValueError:
-            raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
-        self.corner = os.environ["SIGNOFF_CORNER"]
-        self.work = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+            raise BenchError(f"SIGNOFF_VDD is not a number: {values['VDD']!r}") from None
+        self.corner = values["CORNER"]
+        self.work, self.header, self.netlist = (Path(values[key]).resolve() for key in ("DIR", "HEADER", "NETLIST"))
         self.pair = Path("circuits/quad_pd.sp").resolve()
-        for path in (self.header, self.netlist, self.pair):
-            if not path.is_file():
-                raise BenchError(f"no file {path}; start from the project root")
+        missing = [str(path) for path in (self.header, self.netlist, self.pair) if not path.is_file()]
+        if missing:
+            raise BenchError(f"no file {', '.join(missing)}; start from the project root")
         self.work.mkdir(parents=True, exist_ok=True)
 
 
-def run(folder, name, text, data):
+def run(folder, name, deck, max_step_ps, data):
+    # The kit's models now and then stall gear at a step of 10 ps ("timestep too small") at a
+    # moment that moves with any change to the deck, so a stalled run is repeated once at
+    # half the step. Any other failure ends the bench.
     folder.mkdir(parents=True, exist_ok=True)
-    if data.exists():
-        data.unlink()
-    try:
-        report = simulate(folder, name, text)
-    except SimulationError as error:
-        raise BenchError(str(error)) from None
-    if "dll_run_complete" not in report or not data.is_file():
-        raise BenchError(f"ngspice did not finish {name}.sp in {folder}")
-    return load_wrdata(data)
+    for step in (max_step_ps, max_step_ps / 2):
+        if data.exists():
+            data.unlink()
+        try:
+            report = simulate(folder, name, deck(step))
+        except SimulationError as error:
+            log = (folder / f"{name}.log").read_text(errors="replace")
+            if step == max_step_ps and "Timestep too small" in log:
+                print(f"{folder.name}/{name}.sp stalled at a step of {step:g} ps, run again at {step / 2:g} ps")
+                continue
+            raise BenchError(str(error)) from None
+        if "dll_run_complete" not in report or not data.is_file():
+            raise BenchError(f"ngspice did not finish {name}.sp in {folder}")
+        return load_wrdata(data)
+    raise BenchError(f"{name}.sp in {folder} stalled at both steps")
 
 
 # lock from reset
@@ -168,7 +175,7 @@ def line_delays(columns, source, line, level):
 
 def lock_run(setup, vbn, max_step_ps):
     folder = setup.work / "lock"
-    columns = run(folder, "lock", lock_deck(setup, vbn, max_step_ps), folder / "lock.dat")
+    columns = run(folder, "lock", lambda step: lock_deck(setup, vbn, step), max_step_ps, folder / "lock.dat")
     level = setup.vdd / 2
     starts, delay = line_delays(columns, "v(ref)", "v(xpair.ref_late)", level)
     replica_starts, replica = line_delays(columns, "v(div)", "v(xpair.div_late)", level)
@@ -225,50 +232,32 @@ def lock_run(setup, vbn, max_step_ps):
 # mismatch of the two lines on a held vctl
 
 def read_line(netlist):
-    lines, inside = [], False
-    for raw in netlist.read_text().splitlines():
-        line = re.split(r"\s[$;]", raw, maxsplit=1)[0].rstrip()
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "dll_line":
-            inside = True
-            ports = words[2:]
-            continue
-        if inside and words[0].lower().startswith(".ends"):
-            return ports, lines
-        if inside:
-            if line.startswith("+"):
-                lines[-1] += " " + line[1:].strip()
-            else:
-                lines.append(line.strip())
-    raise BenchError(f"{netlist} holds no whole dll_line")
-
-
-def offset(seed, path, fins):
-    # each device draws from its own stream, so its offset depends on its path and the seed
-    if seed is None:
-        return 0.0
-    generator = np.random.default_rng([seed, zlib.crc32(path.encode())])
-    return float(generator.standard_normal()) * SIGMA_ONE_FIN / math.sqrt(fins)
+    try:
+        subcircuits = duty.read_subcircuits(netlist.read_text(), netlist)
+    except duty.BenchError as error:
+        raise BenchError(str(error)) from None
+    if "dll_line" not in subcircuits:
+        raise BenchError(f"{netlist} holds no dll_line")
+    return subcircuits["dll_line"]
 
 
 def line_copy(ports, body, name, seed):
+    # every device of the line with its own offset, drawn as in the duty bench
     text = [f".subckt {name} {' '.join(ports)}"]
     devices = 0
     for line in body:
-        words = line.split()
-        if words[0].lower().startswith("n"):
-            match = re.search(r"\bnfin\s*=\s*([0-9.eE+-]+)(?=\s|$)", line)
-            if not match or float(match.group(1)) < 1:
-                raise BenchError(f"dll_line device without a whole number of fins: {line!r}")
+        element = line.split()[0].lower()
+        if element.startswith(("x", "m")):
+            raise BenchError(f"dll_line holds {element}, which the mismatch copy cannot offset")
+        if element.startswith("n"):
             if re.search(r"\bdelvtrand\s*=", line, re.I):
                 raise BenchError(f"dll_line device already carries delvtrand: {line!r}")
-            shift = offset(seed, f"{name}.{words[0].lower()}", float(match.group(1)))
-            line = f"{line} delvtrand={shift:.6e}"
+            try:
+                fins = duty.device_fins(line)
+            except duty.BenchError as error:
+                raise BenchError(str(error)) from None
+            line = f"{line} delvtrand={duty.offset(seed, f'{name}.{element}', fins):.6e}"
             devices += 1
-        elif words[0].lower().startswith(("x", "m")):
-            raise BenchError(f"dll_line holds {words[0]}, which the mismatch copy cannot offset")
         text.append(line)
     text.append(f".ends {name}")
     return "\n".join(text), devices
@@ -282,6 +271,10 @@ def mismatch_deck(setup, copies, vctl, vfloor, max_step_ps):
 .include {copies}
 {OPTIONS}
 
+* The gate loads leave inner drain nodes singular, and without a shunt some seeds took 40
+* times as long. 1 Gohm draws under 1 nA against the stages' microamps.
+.options rshunt=1e9
+
 Vbench vdd 0 {{vdd}}
 Vpair vddpair 0 {{vdd}}
 Vctl vctl 0 {vctl:.6f}
@@ -291,11 +284,9 @@ Vfloor vfloor 0 {vfloor:.6f}
 Np y a vdd vdd pmos_lvt l=42n nfin=2
 Nn y a vss vss nmos_lvt l=42n nfin=2
 .ends
-* An input of a real gate: a device with drain, source and bulk on one rail leaves its inner
-* drain node singular, and some seeds then took 20 times as long.
 .subckt gate_load vdd vss a
-Np y a vdd vdd pmos_lvt l=42n nfin=2
-Nn y a vss vss nmos_lvt l=42n nfin=4
+Np vdd a vdd vdd pmos_lvt l=42n nfin=2
+Nn vss a vss vss nmos_lvt l=42n nfin=4
 .ends
 Vref rs 0 pulse(0 {{vdd}} 200p 20p 20p {0.5e12 * PERIOD - 20:.1f}p {1e12 * PERIOD:.1f}p)
 Xref1 rs rsn vdd 0 bench_inv
@@ -333,7 +324,8 @@ def mismatch_seed(setup, ports, body, seed, vctl, vfloor, max_step_ps):
     replica, count_div = line_copy(ports, body, "line_div", seed)
     copies = folder / "copies.sp"
     copies.write_text(reference + "\n\n" + replica + "\n")
-    columns = run(folder, "lines", mismatch_deck(setup, copies, vctl, vfloor, max_step_ps), folder / "lines.dat")
+    columns = run(folder, "lines", lambda step: mismatch_deck(setup, copies, vctl, vfloor, step), max_step_ps,
+                  folder / "lines.dat")
     level = setup.vdd / 2
     _, delay = line_delays(columns, "v(ref)", "v(ref_late)", level)
     _, replica_delay = line_delays(columns, "v(ref)", "v(div_late)", level)
@@ -371,9 +363,12 @@ def main():
         unit = name.rsplit("_", 1)[1]
         print(f"{name} = {found[name]:.{4 if unit == 'v' else 3}f}")
     print(f"vfloor {found['vfloor_v']:.4f} V")
+    # Without a lock the run still completed and its figures stand, so the bench goes on and
+    # prints no lock time, which signoff fails as not measured.
     if found["lock_ns"] is None:
-        fail(f"no lock: {found['why']}")
-    print(f"lock_ns = {found['lock_ns']:.2f}")
+        print(f"no lock: {found['why']}")
+    else:
+        print(f"lock_ns = {found['lock_ns']:.2f}")
 
     try:
         ports, body = read_line(setup.netlist)
@@ -388,7 +383,7 @@ def main():
         mean, sigma, bound = spread(differences)
     except (BenchError, MeasureError) as error:
         fail(str(error))
-    print(f"{devices} devices with delvtrand, sigma {1e3 * SIGMA_ONE_FIN:g} mV/sqrt(nfin), {len(differences)} seeds: "
+    print(f"{devices} devices with delvtrand, sigma {1e3 * duty.SIGMA_ONE_FIN:g} mV/sqrt(nfin), {len(differences)} seeds: "
           f"mean {mean:+.3f} ps, sigma {sigma:.3f} ps")
     print(f"mismatch_ps = {bound:.3f}")
 

@@ -2,21 +2,7 @@ import math
 
 import numpy as np
 
-from measure import MeasureError, crossings
-
-
-def _times(name, values):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{name} is not a numeric array") from None
-    if array.ndim != 1:
-        raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name} holds a NaN or infinite value")
-    if np.any(np.diff(array) <= 0):
-        raise MeasureError(f"{name} is not strictly increasing")
-    return array
+from measure import MeasureError, _edges, _series, _vector, crossings
 
 
 def _following(name, starts, ends, limit):
@@ -35,10 +21,8 @@ def _following(name, starts, ends, limit):
 def cycle_delays(in_rise, in_fall, out_rise, out_fall, period):
     # A rising input edge gives the next falling output edge, and the falling input edge of
     # the same cycle the next rising one. A delay must stay under a period for the pairing.
-    in_rise = _times("in_rise", in_rise)
-    in_fall = _times("in_fall", in_fall)
-    out_rise = _times("out_rise", out_rise)
-    out_fall = _times("out_fall", out_fall)
+    in_rise, in_fall, out_rise, out_fall = (_edges(name, edges) for name, edges in (
+        ("in_rise", in_rise), ("in_fall", in_fall), ("out_rise", out_rise), ("out_fall", out_fall)))
     if not (math.isfinite(period) and period > 0):
         raise MeasureError(f"the period must be a positive number, got {period!r}")
     if len(in_rise) == 0:
@@ -73,11 +57,9 @@ def mean_delays(in_rise, in_fall, out_rise, out_fall, period):
 
 def lock_index(errors, tolerance):
     # first cycle from which every later error stays within tolerance, or None
-    errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or len(errors) == 0:
+    errors = _vector("errors", errors)
+    if len(errors) == 0:
         raise MeasureError("the lock point needs at least one cycle's error")
-    if not np.all(np.isfinite(errors)):
-        raise MeasureError("a cycle's delay error is not finite")
     if not (math.isfinite(tolerance) and tolerance > 0):
         raise MeasureError(f"the lock tolerance must be positive, got {tolerance!r}")
     outside = np.flatnonzero(np.abs(errors) > tolerance)
@@ -90,34 +72,27 @@ def lock_index(errors, tolerance):
 
 def worst(values):
     # largest magnitude, sign kept
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or len(values) == 0:
+    values = _vector("values", values)
+    if len(values) == 0:
         raise MeasureError("no values to pick the worst of")
-    if not np.all(np.isfinite(values)):
-        raise MeasureError("a value is not finite")
     return float(values[np.argmax(np.abs(values))])
 
 
 # mismatch
 
 def spread(values):
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or len(values) < 2:
-        raise MeasureError(f"a spread needs at least 2 values, got {values.size}")
-    if not np.all(np.isfinite(values)):
-        raise MeasureError("a sample is not finite")
-    mean = float(np.mean(values))
-    sigma = float(np.std(values, ddof=1))
+    # mean, sigma and the larger magnitude of mean +- 3 sigma
+    samples = _vector("samples", values)
+    if len(samples) < 2:
+        raise MeasureError(f"a spread needs at least 2 samples, got {len(samples)}")
+    mean, sigma = float(samples.mean()), float(samples.std(ddof=1))
     return mean, sigma, max(abs(mean + 3 * sigma), abs(mean - 3 * sigma))
 
 
 # control node
 
 def ripple(t, v, t_start, t_stop):
-    t = _times("t", t)
-    v = np.asarray(v, dtype=float)
-    if v.shape != t.shape or not np.all(np.isfinite(v)):
-        raise MeasureError("the control node's samples do not match its times or are not finite")
+    t, v = _series(t, v, "vctl")
     if not t_start < t_stop or t_start < t[0] or t_stop > t[-1]:
         raise MeasureError(f"window {t_start:.4g} to {t_stop:.4g} s is not inside the run")
     inside = (t >= t_start) & (t <= t_stop)
