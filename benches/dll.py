@@ -271,10 +271,6 @@ def mismatch_deck(setup, copies, vctl, vfloor, max_step_ps):
 .include {copies}
 {OPTIONS}
 
-* The gate loads leave inner drain nodes singular, and without a shunt some seeds took 40
-* times as long. 1 Gohm draws under 1 nA against the stages' microamps.
-.options rshunt=1e9
-
 Vbench vdd 0 {{vdd}}
 Vpair vddpair 0 {{vdd}}
 Vctl vctl 0 {vctl:.6f}
@@ -284,9 +280,11 @@ Vfloor vfloor 0 {vfloor:.6f}
 Np y a vdd vdd pmos_lvt l=42n nfin=2
 Nn y a vss vss nmos_lvt l=42n nfin=2
 .ends
+* A gate input with its drain free. A device with drain, source and bulk on one rail leaves
+* its inner drain node singular, and some seeds then took 40 times as long.
 .subckt gate_load vdd vss a
-Np vdd a vdd vdd pmos_lvt l=42n nfin=2
-Nn vss a vss vss nmos_lvt l=42n nfin=4
+Np y a vdd vdd pmos_lvt l=42n nfin=2
+Nn y a vss vss nmos_lvt l=42n nfin=4
 .ends
 Vref rs 0 pulse(0 {{vdd}} 200p 20p 20p {0.5e12 * PERIOD - 20:.1f}p {1e12 * PERIOD:.1f}p)
 Xref1 rs rsn vdd 0 bench_inv
