@@ -55,25 +55,25 @@ class Setup:
 
 
 def run(folder, name, deck, max_step_ps, data):
-    # The kit's models now and then stall gear at a step of 10 ps ("timestep too small") at a
-    # moment that moves with any change to the deck, so a stalled run is repeated once at
-    # half the step. Any other failure ends the bench.
+    # The kit's models now and then stall gear ("timestep too small") at a moment that moves
+    # with any change to the deck, so a stalled run is repeated at half and then a quarter of
+    # the step. Any other failure ends the bench.
     folder.mkdir(parents=True, exist_ok=True)
-    for step in (max_step_ps, max_step_ps / 2):
+    steps = (max_step_ps, max_step_ps / 2, max_step_ps / 4)
+    for step in steps:
         if data.exists():
             data.unlink()
         try:
             report = simulate(folder, name, deck(step))
         except SimulationError as error:
             log = (folder / f"{name}.log").read_text(errors="replace")
-            if step == max_step_ps and "Timestep too small" in log:
+            if step != steps[-1] and "Timestep too small" in log:
                 print(f"{folder.name}/{name}.sp stalled at a step of {step:g} ps, run again at {step / 2:g} ps")
                 continue
             raise BenchError(str(error)) from None
         if "dll_run_complete" not in report or not data.is_file():
             raise BenchError(f"ngspice did not finish {name}.sp in {folder}")
         return load_wrdata(data)
-    raise BenchError(f"{name}.sp in {folder} stalled at both steps")
 
 
 # lock from reset
