@@ -2,7 +2,7 @@
 
 The pair adds a second XOR detector that compares the reference and clk_div, each delayed by a quarter of the reference period (T/4 = 1 ns at 250 MHz). Its output is that of the first detector shifted by half a period of the 500 MHz ripple. When both detectors drive the filter through 2·R1 each, the odd harmonics of 500 MHz cancel on vc, and the mean, with it Kd, stays that of one XOR.
 
-The two delays come from a delay-locked loop. A line of current-starved stages delays the reference, and an XOR of the reference and the line's output drives a charge pump into the line's control capacitor. A full replica of the line, on the same control voltage and with the same load, delays clk_div. The blocks below are a first cut. They are not yet instantiated in jinrel_core, and no row of the specification is signed off with them.
+The two delays come from a delay-locked loop. A line of current-starved stages delays the reference, and an XOR of the reference and the line's output drives a charge pump into the line's control capacitor. A full replica of the line, on the same control voltage and with the same load, delays clk_div. The blocks below are a first cut. They are not yet instantiated in jinrel_core, and no row of the specification is signed off with them. The pump has since been redrawn so that the loop locks, and doc/dll.md describes it with the dll bench.
 
 ## Blocks
 
@@ -31,17 +31,9 @@ vctl at vdd gives the shortest delay. Lowering vctl lengthens it until the starv
 
 The pump takes its current from a local mirror of the core's cgm_bias. Only one device's gate sits on vbn, so the pump's switching does not kick the comparators' bias. The mirror gives vfloor, the gate level of the line floors and of the pump's down sink.
 
-The line inverts, so the lock detector's output is high for a share 1 − 2d/T of the period at a delay d. y high switches the down sink onto vctl, which lowers the starvers' current and lengthens the delay. Equal up and down currents balance at d = T/4 whatever the reference's duty. A delay of 3T/4 balances as well. The line therefore starts from its shortest delay, which must lie below T/4 at every corner, and rst_n low pulls vctl to vdd to hold it there.
+The line inverts, so the lock detector's output is high for a share 1 − 2d/T of the period at a delay d. y high switches the down sink onto the pump's capacitor, which lowers vctl and with it the starvers' current and lengthens the delay. Equal up and down currents balance at d = T/4 whatever the reference's duty. A delay of 3T/4 balances as well. The line therefore starts from its shortest delay, which must lie below T/4 at every corner, and rst_n low pulls the pump's capacitor, and through it vctl, to vdd to hold it there.
 
-| Device | Size | Reason |
-|---|---|---|
-| Nb1 | nmos_slvt, 1 fin, l = 42 nm | a quarter of the cgm_bias current |
-| Nb2, Nb3 | pmos_lvt, 2 fins, l = 84 nm | up-source diode and its copy into Nb4 |
-| Nb4 | nmos_lvt, 2 fins, l = 84 nm | diode for the down sink and the line floors |
-| Nup, Ndn | 1 fin each, l = 84 nm | half the diode current each way |
-| Nups, Ndns | 1 fin each, l = 42 nm | switches on y |
-| Nrst | pmos_lvt, 2 fins, l = 42 nm | pulls vctl to vdd against the pump |
-| Cctl | 1 pF (×cap_scale) | control capacitor |
+doc/dll.md gives the pump's present sizes and their reasons. The first cut had 1-fin sources of about 1.5 µA behind 1-fin switches and a 1 pF capacitor on vctl.
 
 ### Pair
 
@@ -49,9 +41,9 @@ quad_pd wires the blocks. The reference line's output (ref_late) drives the lock
 
 ## Delay range
 
-benches/dll_line.sp is the bench `dll_line` of signoff/dll_draft.toml, a configuration of the project's own that signoff/jinrel.toml does not include and CI does not run. It drives one line from a 250 MHz reference through two inverters, loads its output with two xor_pd inputs as in the pair, and takes vfloor from cgm_bias through dll_pump held in reset. vctl is a source stepped from 0 to 650 mV and then set to vdd. The delay is the mean of the rising-to-falling and falling-to-rising delays at the second reference cycle, which is the delay that the lock detector holds at T/4.
+benches/dll_line.sp was the bench `dll_line` of signoff/dll_draft.toml, a draft configuration outside CI that was retired with the dll bench (commit 14799ca). It drove one line from a 250 MHz reference through two inverters, loaded its output with two xor_pd inputs as in the pair, and took vfloor from cgm_bias through dll_pump held in reset. vctl was a source stepped from 0 to 650 mV and then set to vdd. The delay was the mean of the rising-to-falling and falling-to-rising delays at the second reference cycle, which is the delay that the lock detector holds at T/4.
 
-The figures below come from `signoff sim signoff/dll_draft.toml dll_line --corner C` on commit a877876 (schematic). The vctl for 1 ns is interpolated linearly between the two points around it.
+The figures below come from `signoff sim signoff/dll_draft.toml dll_line --corner C` on commit a877876 (schematic). The line and the bias diode are unchanged since. The dll bench prints the shortest delay again as dll.reset_delay_ps. The vctl for 1 ns is interpolated linearly between the two points around it.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -66,23 +58,13 @@ The figures below come from `signoff sim signoff/dll_draft.toml dll_line --corne
 
 ## DLL from reset
 
-benches/dll_lock.sp, the bench `dll_lock` of the same configuration, runs quad_pd with cgm_bias from a reset held for 8 ns, with div lagging ref by 90° and the second detector into 2·R1 and 1 pF. After 120 reference cycles it prints the two lines' delays over the last cycle and vctl's drift over the last 20 cycles. The runs were `signoff sim signoff/dll_draft.toml dll_lock --corner C` on commit 851311d (schematic).
-
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| reference line delay (ps) | 919.2 | 832.2 | 982.7 |
-| replica delay (ps) | 921.1 | 833.7 | 983.8 |
-| replica minus reference line (ps) | 1.9 | 1.5 | 1.1 |
-| vctl (mV) | 315.5 | 354.8 | 296.2 |
-| vctl drift over the last 20 cycles (mV) | −15.7 | −25.1 | −1.3 |
-
-At every corner the loop pulls the delay from its shortest toward T/4, and the replica follows the reference line within 2 ps. Only ff_cold is close to lock after 480 ns (983 ps, with vctl at the sweep's 1 ns point). At tt and ss_hot vctl was still falling by about 0.8 and 1.3 mV a cycle at the end. The delay's slope against vctl is lower there, and the pump's current was not measured. A larger pump current or a smaller Cctl would lock faster, and the choice waits for the loop gain that the sweep's slope gives at each corner (6.6 to 17 ns/V).
+With the first cut's pump the loop had not locked after 480 ns at tt and ss_hot (benches/dll_lock.sp of the same draft configuration, commit 851311d). The redrawn pump and the dll bench that runs the loop from reset at every corner and crossing are in doc/dll.md.
 
 ## Device count and deck time
 
 The pair adds 111 devices to the core's 296 (37.5 %): two lines of 34, two xor_pd of 16, the pump's 9 and the dummy load's 2. The architecture estimated 60 to 100.
 
-benches/pair_budget.py takes a recorded loop deck, writes two copies of it into a run folder with the stop moved to 40 ns, and runs them side by side, one ngspice thread each. The first copy is the deck as it was. The second replaces jinrel_core with a copy that adds quad_pd beside xpd, driven by the core's ref and clk_div and biased from its vbn, with rst_n high and vctl preset. Both detectors then reach vc through 2·R1 each. The recorded deck is the phase-step deck of the loop bench at ss_hot (`signoff sim signoff/jinrel.toml loop --corner ss_hot`, band 5, circuits unchanged since). It was copied from /work/cmp_runs/merged_loop_ss_hot/spec/loop/ss_hot.
+benches/pair_budget.py takes a recorded loop deck, writes two copies of it into a run folder with the stop moved to 40 ns, and runs them side by side, one ngspice thread each. The first copy is the deck as it was. The second replaces jinrel_core with a copy that adds quad_pd beside xpd, driven by the core's ref and clk_div and biased from its vbn, with rst_n high and vctl preset. Both detectors then reach vc through 2·R1 each. The copy carried the first cut's pump, and the present pump has the same 9 transistors with larger switches and sources. The recorded deck is the phase-step deck of the loop bench at ss_hot (`signoff sim signoff/jinrel.toml loop --corner ss_hot`, band 5, circuits unchanged since). It was copied from /work/cmp_runs/merged_loop_ss_hot/spec/loop/ss_hot.
 
 The run was `python3 benches/pair_budget.py /work/cmp_runs/merged_loop_ss_hot/spec/loop/ss_hot build/pair_budget --vctl 0.329` on commit a877876 of the draft (the script and blocks are unchanged in the project), with the machine otherwise idle (schematic). vctl was preset at the ss_hot point for 1 ns.
 
@@ -102,7 +84,7 @@ The architecture took 29 % for 96 devices at tt. If a whole deck scales by the r
 - jinrel_core and loop_filter are unchanged. The split R1 and quad_pd's instance exist only in the timed deck.
 - The switch that lets the first detector drive both resistors until the DLL has locked is not drawn.
 - rst_n is a port only. The controller does not yet assert it at calibration start, on ref_absent or on out-of-range, and no logic case covers a late or lost reference.
-- The pump's up and down currents are matched only by sizing. Their mismatch moves the locked delay off T/4, and neither that offset nor the depth of the ripple cancellation has been measured.
-- The line's noise, mismatch (delvtrand) and supply sensitivity are not in any run, and the jitter estimate does not include the line.
-- The delay sweep ran at tt, ss_hot and ff_cold only, not at the crossings, and the deck was timed at ss_hot only, over 40 ns. The DLL has not been run to lock, and its lock time is not known.
+- The depth of the ripple cancellation on vc has not been measured.
+- The line's noise and supply sensitivity are not in any run, and the jitter estimate does not include the line. Its mismatch is in doc/dll.md.
+- The delay sweep ran at tt, ss_hot and ff_cold only, and the deck was timed at ss_hot only, over 40 ns.
 - No row of the specification is signed off with the pair.
