@@ -54,6 +54,12 @@ class Setup:
         self.work.mkdir(parents=True, exist_ok=True)
 
 
+def head(setup, title, *includes):
+    lines = [title, f".include {setup.header}", f".include {setup.netlist}"]
+    lines += [f".include {path}" for path in includes]
+    return "\n".join(lines + [OPTIONS]) + "\n"
+
+
 def run(folder, name, deck, max_step_ps, data):
     # The kit's models now and then stall gear ("timestep too small") at a moment that moves
     # with any change to the deck, so a stalled run is repeated at half and then a quarter of
@@ -119,12 +125,7 @@ def lock_deck(setup, vbn, max_step_ps):
     vdd = setup.vdd
     stop = RELEASE + CYCLES * PERIOD
     lag = PHASE_DEG / 360 * PERIOD
-    return f"""dll from reset at {setup.corner}
-.include {setup.header}
-.include {setup.netlist}
-.include {setup.pair}
-{OPTIONS}
-
+    return head(setup, f"dll from reset at {setup.corner}", setup.pair) + f"""
 Vbench vdd 0 {{vdd}}
 Vpair vddpair 0 {{vdd}}
 
@@ -265,12 +266,7 @@ def line_copy(ports, body, name, seed):
 
 def mismatch_deck(setup, copies, vctl, vfloor, max_step_ps):
     stop = 0.2e-9 + MISMATCH_CYCLES * PERIOD - 0.5 * PERIOD + TARGET + 0.5e-9
-    return f"""dll lines on a held vctl at {setup.corner}
-.include {setup.header}
-.include {setup.netlist}
-.include {copies}
-{OPTIONS}
-
+    return head(setup, f"dll lines on a held vctl at {setup.corner}", copies) + f"""
 Vbench vdd 0 {{vdd}}
 Vpair vddpair 0 {{vdd}}
 Vctl vctl 0 {vctl:.6f}
