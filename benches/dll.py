@@ -27,6 +27,8 @@ MAX_STEP_PS = 10.0
 SEEDS = range(1, 31)
 MISMATCH_CYCLES = 1
 
+# chgtol at a hundredth of the default is kept from the trap trials, where the tt lock deck
+# ran at 10 ps only with it
 OPTIONS = ".options method=gear chgtol=1e-16"
 
 

@@ -68,7 +68,7 @@ Both lines are copied from the cell netlist with their own threshold offsets, on
 
 ## Results
 
-The runs below are `signoff sim signoff/jinrel.toml dll --corner C` for the corners and `signoff sim signoff/crossings.toml dll --corner X` for the crossings, each with `--out` into /work/runs_dll/final (schematic). ff_cold and ff_cold_rc_high ran on commit aa955b6, the others on commit 791a099. The two commits differ only in the third step of the retry (below). On 791a099 ff_cold and ff_cold_rc_high stopped on a mismatch run that stalled at 10 and 5 ps, and none of the other runs reached a second stall, so their figures stand for aa955b6.
+The runs below are `signoff sim signoff/jinrel.toml dll --corner C` for the corners and `signoff sim signoff/crossings.toml dll --corner X` for the crossings, each with `--out` into /work/runs_dll/final (schematic). ff_cold and ff_cold_rc_high ran on commit aa955b6, the others on commit 791a099. The two commits differ only in the third step of the retry (below). On 791a099 ff_cold and ff_cold_rc_high stopped on a mismatch run that stalled at 10 and 5 ps, and none of the other runs reached a second stall, so their figures stand for aa955b6. A rerun at tt on commit 4d7caeb, whose decks are the same text, printed every figure to the same digits (into /work/runs_dll/head_tt, 107.8 s of CPU).
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|
@@ -97,6 +97,8 @@ The shortest delay, with rst_n low, lies under T/4 everywhere (183 to 518 ps). W
 
 The three missed delay rows are static offsets of the locked delay, not slow locking. At ss_cold the delay settles at 1010.7 ps, at ff_hot at 961.6 ps and at ss_hot_rc_low at 958.2 ps, and it no longer moves over the last 20 cycles. The offset follows the locked vctl against the bias: a low vctl (0.22 V at ff_hot) raises the up source's vds and lowers the down sink's, and at ss_hot_rc_low the bias current rises with R at 0.8, so vfloor stands at 0.375 V while vctl locks at 0.266 V. Both push the lock point early. At ss_cold vctl locks high (0.362 V) and the offset goes the other way. The rail-side switches took the corners inside 8 ps but do not hold the ratio over this range. A pump whose sink is set by a replica branch held at vctl by an amplifier would match the currents at every level, and it is the next step.
 
+The mismatch row is missed by far at every corner. With the planted fault below, vctl stood at 0.683 V and the same 30 seeds gave 15.6 ps at tt, which points to the starvers' and floors' low overdrive at the locked vctl.
+
 ### Planted fault
 
 tests/faults/dll_pump_swapped.patch puts an inverter between y and the pump's switches. `signoff sim signoff/jinrel.toml dll --corner tt --out /work/runs_dll/final/fault_tt` on a copy of commit 791a099 with the patch applied held vctl at 0.683 V, the line at its shortest delay (309.2 ps), and printed dll.delay_err_ps = 690.831, against the limit of 10 ps. The row failed with that number. The fault entry in signoff/dll_fault.toml reruns it at the three corners of signoff/jinrel.toml.
@@ -115,15 +117,14 @@ The same bench at tt with a largest step of 2.5 ps (`python3 benches/dll.py --ma
 | dll.vctl_v | 0.3087 | 0.3087 | under 0.1 mV |
 | dll.ripple_mv | 0.435 | 0.436 | 0.001 |
 | dll.power_uw | 13.897 | 13.907 | 0.07 % |
-| dll.mismatch_ps | 297.112 | 296.915 | 0.20 |
+| dll.mismatch_ps | 297.112 (12 runs at 5 ps) | 296.915 | 0.20 |
 
 Every figure but the reset delay is inside the tolerance. The reset delay differs by 2.9 ps, which is of no consequence against its margin of 690 ps to T/4, and it only informs. The 2.5 ps run took 246.7 s of CPU.
 
 ### CPU time
 
-The CPU time is that of /usr/bin/time around signoff sim, with up to three of these runs and other work sharing the machine. The target was about 90 s a corner. tt took 112.4 s, and the corners and crossings 89.8 to 142.0 s. The lock run takes about 73 s at tt (ngspice's analysis time of the same deck run alone): its 80 cycles at a largest step of 10 ps cost about 40 000 time points of 3.4 Newton iterations each, and larger steps stall (below). The rest is the 31 mismatch runs, and a run that stalls costs its stalled part and a second run at half the step, so the corners with most stalls cost most.
+The CPU time is that of /usr/bin/time around signoff sim, with up to three of these runs and other work sharing the machine. The target was about 90 s a corner. tt took 112.4 s, and the corners and crossings 89.8 to 142.0 s. The lock run takes about 73 s at tt (ngspice's analysis time of the same deck, from rusage): its 80 cycles at a largest step of 10 ps cost about 40 000 time points of 3.4 Newton iterations each, and larger steps stall (below). The rest is the 31 mismatch runs, and a run that stalls costs its stalled part and a second run at half the step, so the corners with most stalls cost most.
 
-The mismatch row is missed by far at every corner. With the planted fault below, vctl stood at 0.683 V and the same 30 seeds gave 15.6 ps at tt, which points to the starvers' and floors' low overdrive at the locked vctl.
 
 ## Design failures met
 
@@ -137,7 +138,7 @@ The mismatch row is missed by far at every corner. With the planted fault below,
 
 ## Not done
 
-- dll_mismatch is not met at any corner (below). The starvers and floors run close to threshold with 2 and 1 fins, so a 14 mV offset moves a stage's current by about a third. At 20 mV/√nfin the row would need the lines' devices many times larger, or a line in which the pair shares its delay devices. No such change was tried.
+- dll_mismatch is not met at any corner (Results). The starvers and floors run close to threshold with 2 and 1 fins, so a 14 mV offset moves a stage's current by roughly a third (an estimate from the spread, not a run). At 20 mV/√nfin the row would need the lines' devices many times larger, or a line in which the pair shares its delay devices. No such change was tried.
 - The lock run's bias is a source at cgm_bias's level, not the block itself.
 - The CPU target of about 90 s a corner is missed (112.4 s at tt, 89.8 to 142.0 s over all runs).
 - The crossings ran only in this bench. The first cut's delay sweep did not run at the crossings.
