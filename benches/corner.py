@@ -333,7 +333,7 @@ def hold_levels(setup):
     ideal = [setup.vdd * (0.3 + 0.4 * tap / (TAPS - 1)) for tap in range(TAPS)]
     worst = max(abs(level - target) for level, target in zip(levels, ideal))
     if worst > 0.05 * setup.vdd:
-        raise BenchError(f"hold levels lie up to {1e3 * worst:.1f} mV from the ladder's ideal")
+        raise BenchError(f"hold levels lie up to {1e3 * worst:.1f} mV from the ideal taps")
     if any(b <= a for a, b in zip(levels, levels[1:])):
         raise BenchError(f"hold levels do not rise with the tap: {levels}")
     return levels

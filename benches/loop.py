@@ -284,9 +284,9 @@ def steady_frequency(edges, what):
 # hold levels
 
 def measure_taps(setup):
-    # The filter is preset to the ladder's own level at each tap, with the detector's
+    # The filter is preset to the hold circuit's own level at each tap, with the detector's
     # mean (half the supply, reference low) pulling through R1, so that vcap does not
-    # start the loop off by the ladder's error.
+    # start the loop off by the level's error.
     body = ["vmid mid 0 {vdd/2}"]
     for tap in range(TAPS):
         bits = " ".join(f"l{bit}_{tap}" for bit in range(4))
@@ -316,7 +316,7 @@ def measure_taps(setup):
     ideal = [setup.vdd * (0.3 + 0.4 * tap / (TAPS - 1)) for tap in range(TAPS)]
     worst = max(abs(levels[tap] - ideal[tap]) for tap in range(TAPS))
     if worst > 0.05 * setup.vdd:
-        raise BenchError(f"hold levels are up to {1e3 * worst:.1f} mV off the ladder's ideal (see taps.log)")
+        raise BenchError(f"hold levels are up to {1e3 * worst:.1f} mV off the ideal taps (see taps.log)")
     return levels
 
 

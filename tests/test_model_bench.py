@@ -364,7 +364,7 @@ class HoldSetup:
 
 
 def hold_simulator(decks, report=None):
-    # each deck holds one vc_hold copy, whose level is the ladder's ideal plus 2 mV
+    # each deck holds one vc_hold copy, whose level is the ideal tap plus 2 mV
     def simulate(folder, name, text):
         taps = [int(tap) for tap in re.findall(r"^xhold_k(\d+) ", text, re.M)]
         assert len(taps) == 1 and text.count("vc_hold\n") == 1
