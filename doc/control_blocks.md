@@ -15,31 +15,26 @@ The filter is passive. R1 carries the detector output to vc, R2 and C form the z
 
 ## Hold circuit
 
-A resistor ladder between the supplies gives 16 taps from 0.3 to 0.7 VDD, with tap k at (0.3 + 0.4·k/15)·VDD and k = 8·l3 + 4·l2 + 2·l1 + l0. A binary tree of transmission gates picks the tap. At the first level l0 selects one tap of each pair, and l1, l2 and l3 select among the pairs, quads and halves, so four gates in series connect the selected tap to an internal bus (level). Each code bit passes through a buffer of three inverters inside the block. A 2-fin inverter loads the port, the second inverter drives the true line of the bit's tree level and the third, driven by the second, drives the complement line. Two hold transmission gates connect the bus to vc and to vcap. When hold is high both outputs are forced to the selected tap. When hold is low only the two hold gates open. The ladder stays on, so the bus rests at the selected tap and each open hold gate sees only the difference between that tap and vc.
+The hold circuit is a binary-weighted resistor DAC. Each code bit passes through a small input inverter and a bit driver, and each driver feeds the level node through a resistor of conductance weight 1, 2, 4 or 8 units for l0 to l3. Two fixed resistors of 11.25 units tie the level node to vdd and to vss. Code k = 8·l3 + 4·l2 + 2·l1 + l0 then sets the level node to (11.25 + k)/37.5·VDD, which is tap k at (0.3 + 0.4·k/15)·VDD, and its Thevenin resistance is 600 Ohm at every code. Two hold transmission gates connect the level node to vc and to vcap. When hold is high both outputs are forced to the selected tap. When hold is low only the two hold gates open. The DAC stays on, so the level node rests at the selected tap and each open hold gate sees only the difference between that tap and vc.
 
-The ladder is low in resistance because the detector keeps pulling vc through R1 while it is held, and the tap error is that current times the resistance of the ladder, the select tree and the hold gate. The same resistance, with C, sets the settling of vcap. The ladder draws 295 µA at tt, 234 µA at ss_hot and 387 µA at ff_cold with hold high or low (supply current of an operating point of the block, outside the benches). The controller holds hold high whenever the IP is disabled, so the ladder was already on in that state, and the current is added only while the loop runs. At tt it is 0.21 mW against the specification's 13 mW.
+The drivers' fins follow the bit weights, so the on-resistance of every driver is about 2 % of its resistor at tt, and the fixed resistors are lengthened by the same 2 %. The levels then depend only on the ratios of the resistors. At the other corners the drivers' share moves by the same amount in every driven branch, which changes the span slightly but keeps the 15 steps equal.
 
-In lock the controller has left vc within about half a tap step (9 mV) of the selected tap. The hold gates are then reverse biased by about 0.2 V or more on both devices, because the bus and vc are near mid-supply, and the leakage into vc and vcap stays under 0.3 nA at every corner (hold_leak_na). At ss_hot it is 0.29 nA, which gives an offset of about 0.03 mV on vc through R1.
+The Thevenin resistance is set by two needs. The detector keeps pulling vc through R1 while it is held, and the tap error is that current times the resistance of the DAC and the hold gate. The same resistance, with C, sets the settling of vcap. 600 Ohm is below the 0.8 kOhm of the earlier ladder and select tree for about the same current. The DAC draws 243 to 290 µA at tt, 192 to 230 µA at ss_hot and 318 to 380 µA at ff_cold over the 16 codes, with hold high or low, the least at codes 0 and 15 (supply current of an operating point of the block with the filter input open, outside the benches). At tt that is at most 0.20 mW against the specification's 13 mW.
+
+The fixed resistors are a further 1.4 % long. This widens the span by about the ratio of the DAC and hold gate resistance to R1, so that every tap is exact with the detector at its mean of VDD/2 and the error with the detector at either rail is close to ±0.5·VDD times that ratio at every code.
+
+In lock the controller has left vc within about half a tap step (9 mV) of the selected tap. The hold gates are then reverse biased by about 0.2 V or more on both devices, because the level node and vc are near mid-supply, and the leakage into vc and vcap together stays at or under 0.3 nA at every corner (hold_leak_na). At ss_hot it is 0.30 nA, which gives an offset of about 0.03 mV on vc through R1.
 
 | Device | Size | Reason |
 |---|---|---|
-| ladder unit (Rtap1 to Rtap15) | 64 Ohm | 2.4 kOhm ladder, about 600 Ohm at a middle tap |
-| end resistors Rtop, Rbottom | 708 Ohm | 12 Ohm under 11.25 units, which widens the span by about 1.4 mV at each end to centre the detector's pull at the end taps |
-| tree gates, l0 level | LVT, 96 fins each side, l = 21 nm | about 80 Ohm at mid-rail at tt |
-| tree gates, l1 level | LVT, 128 fins each side, l = 21 nm | about 60 Ohm |
-| tree gates, l2 level | LVT, 192 fins each side, l = 21 nm | about 40 Ohm |
-| tree gates, l3 level | LVT, 256 fins each side, l = 21 nm | about 30 Ohm, about 220 Ohm for the four in series |
-| hold gates on vc and vcap | LVT, 32 fins each side, l = 21 nm | on-resistance for the settling of vcap, with the leakage held down by the powered bus |
-| hold buffers | 2 fins, then two stages of 8 fins | light load on the hold port, sharp edges into about 80 fins of gate |
+| bit resistors Rl0 to Rl3 | 22, 11, 5.5 and 2.75 kOhm | weights 1, 2, 4 and 8 |
+| fixed resistors Rtop, Rbottom | 2025 Ohm | 11.25 units (1956 Ohm), 2 % longer for the drivers' share and 1.4 % longer to centre the detector's pull |
+| bit drivers | LVT, l = 21 nm, 12 NMOS and 16 PMOS fins for l0, doubled for each higher bit up to 96 and 128 for l3 | about 450 Ohm for l0 at tt, 2 % of its resistor |
 | code input inverters | LVT, 2 fins, l = 42 nm | light load on the code ports, like the hold port |
-| code line drivers, l0 | LVT, 24 fins, l = 21 nm | 1536 fins of tree gate on each line |
-| code line drivers, l1 | LVT, 16 fins, l = 21 nm | 1024 fins |
-| code line drivers, l2 | LVT, 12 fins, l = 21 nm | 768 fins |
-| code line drivers, l3 | LVT, 8 fins, l = 21 nm | 512 fins |
+| hold gates on vc and vcap | LVT, 32 fins each side, l = 21 nm | on-resistance for the settling of vcap, with the leakage held down by the powered level node |
+| hold buffers | 2 fins, then two stages of 8 fins | light load on the hold port, sharp edges into about 80 fins of gate |
 
-The block has 94 transistors. The levels widen toward the root because fewer gates share each code line there. Each code port and the hold port present 4 fins of gate, so the controller's outputs need no buffers of their own. The line drivers are sized for a fanout of about 64, and each drives one line only, so a line at the root carries the same load as one at the taps.
-
-With the detector at either rail, the tap error at the end taps leans toward mid-supply, because the pull is 0.7·VDD/R1 one way and 0.3·VDD/R1 the other. With ends of exactly 11.25 units the worst error was at tap 15 with the detector low (5.34 mV at tt, 5.67 mV at ss_hot, 5.12 mV at ff_cold, from the vc_hold bench at each corner) while the middle taps stayed within 4 mV. The shorter end resistors move taps 0 and 15 outward by about 1.4 mV, and the worst error is then at taps 12 to 14 with the detector low.
+The block has 26 transistors and 600 fins. Each code port and the hold port present 4 fins of gate, so the controller's outputs need no buffers of their own. The l3 driver is 224 fins of gate behind a 4-fin inverter, so its edges are slow, but the DAC's settling through C is far slower.
 
 ## Window comparator
 
@@ -72,7 +67,7 @@ Both hold benches put a shunt on every node. vc_hold uses 1 GOhm (`.options rshu
 
 ## Measured figures
 
-Each figure was made by `signoff sim signoff/jinrel.toml BENCH --corner CORNER` for the bench and corner shown, and is a schematic figure. The hold figures are those of the circuit with the ladder always on (commit a5d2b25). The filter and comparator figures were not rerun with it.
+Each figure was made by `signoff sim signoff/jinrel.toml BENCH --corner CORNER` for the bench and corner shown, and is a schematic figure. The hold figures are those of the resistor DAC (commit 5d4285f, `signoff sim signoff/jinrel.toml vc_hold vc_hold_tran --corner CORNER -j 1`). The filter and comparator figures are older and were not rerun with it.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -80,27 +75,17 @@ Each figure was made by `signoff sim signoff/jinrel.toml BENCH --corner CORNER` 
 | filter_atten_250_db | 43.9 | 47.1 | 40.1 |
 | filter_atten_500_db | 50.0 | 53.1 | 46.1 |
 | filter_ripple_500_mv | 1.42 | 0.94 | 2.32 |
-| hold_tap_err_mv | 4.04 | 4.34 | 3.79 |
-| hold_settle_ns | 96.6 | 148.7 | 58.6 |
-| hold_leak_mv | 0.0049 | 0.0077 | 0.0076 |
-| hold_leak_na | 0.12 | 0.29 | 0.19 |
-| hold_release_step_mv | 0.030 | 0.024 | 0.048 |
+| hold_tap_err_mv | 3.23 | 3.87 | 3.39 |
+| hold_settle_ns | 77.2 | 115.8 | 47.8 |
+| hold_leak_mv | 0.0050 | 0.0093 | 0.0076 |
+| hold_leak_na | 0.12 | 0.30 | 0.19 |
+| hold_release_step_mv | 0.041 | 0.033 | 0.037 |
 | win_hi_frac | 0.755 | 0.776 | 0.740 |
 | win_lo_frac | 0.253 | 0.257 | 0.248 |
 
-Both comparator thresholds are inside 0.25 and 0.75 ± 0.05 VDD at the three corners. About ±3.5 mV of the tap error comes from the detector current through R1. The settling at ss_hot is about 1.5 times the 100 ns aim. The leakage that remains does not depend on the bus. It is the same with the ladder off at tt and ff_cold, grows with vc from code 0 to code 15, and is present with vc and the bus at the same voltage (operating points of the block with vc and vcap driven, outside the benches).
+Both comparator thresholds are inside 0.25 and 0.75 ± 0.05 VDD at the three corners. With the detector at either rail the tap error lies between −3.2 and +3.1 mV at every code at tt, and nearly all of it is the detector current through R1. The span is about 0.9 mV narrower at ss_hot and 0.5 mV wider at ff_cold, because the drivers' share of each branch grows when slow and hot, and the worst error at ss_hot is at code 15 with the detector low. The settling at ss_hot is 1.16 times the 100 ns aim. The leakage is that of the hold gates, which are the same devices as in the ladder circuit, and it grows with vc from code 0 to code 15.
 
-The table below compares the hold circuit with switched supplies (the parent of commit a5d2b25) with the present one. Both columns of each corner come from the same bench decks of commit a5d2b25, with only circuits/vc_hold.sp exchanged. Each vc_hold_tran run took 124 to 151 s of CPU and each vc_hold run 9 to 11 s.
-
-| Figure | tt, switched | tt, always on | ss_hot, switched | ss_hot, always on | ff_cold, switched | ff_cold, always on |
-|---|---|---|---|---|---|---|
-| hold_leak_na | 0.12 | 0.12 | 79.8 | 0.29 | 0.19 | 0.19 |
-| hold_leak_mv | 0.0066 | 0.0049 | 2.11 | 0.0077 | 0.0077 | 0.0076 |
-| hold_tap_err_mv | 5.30 | 4.04 | 8.41 | 4.34 | 4.62 | 3.79 |
-| hold_settle_ns | 97.2 | 96.6 | 150.0 | 148.7 | 58.9 | 58.6 |
-| hold_release_step_mv | 0.032 | 0.030 | 0.024 | 0.024 | 0.051 | 0.048 |
-
-With switched supplies at ss_hot the release runs drifted 1.5 to 1.6 mV and the preset runs 1.8 to 2.1 mV, because the bus of a preset run starts at its floating level of about 0.6 V. The two leakage figures of that corner agree with each other, since 79.8 nA for 500 ns into the filter's 19.2 pF gives 2.08 mV against the 2.11 mV measured. The switched figures of hold_tap_err_mv are those recorded before with the same vc_hold deck, and the ss_hot figure was repeated (8.41).
+The vc_hold and vc_hold_tran benches together took 30 to 34 s of CPU a corner, against 130 to 131 s for the ladder circuit.
 
 ## Design notes
 
@@ -113,6 +98,18 @@ With switched supplies at ss_hot the release runs drifted 1.5 to 1.6 mV and the 
 **High threshold out of range with a plain skewed inverter.** A sweep of ratioed inverters (SLVT or LVT PMOS of 2 to 8 fins against stacks of one to four LVT or RVT NMOS) put the high trip point at best between 0.694 and 0.802 VDD over the corners, among the runs that completed. It rose when hot, most likely because the PMOS ran near its threshold and the NMOS well above it. Some DC sweeps of the longer RVT stacks did not finish at ff_cold, which is a further reason to keep stacks short. Diode-connected devices in series with the weak side fixed both sides, giving 0.740 to 0.776 VDD high and 0.248 to 0.257 VDD low.
 
 **Leakage into vc with hold low at ss_hot.** The ladder used to be switched off with hold low, through a 128-fin PMOS head and NMOS foot driven from the hold buffers. The ladder and the select tree then floated, and at ss_hot the head switch's leakage pulled them to about 0.62 V. The open hold gates saw up to 0.3 V and leaked about 38 nA each into vc and vcap, most likely through their PMOS devices, which had only about 0.05 V of reverse gate bias (operating points of the block with vc and vcap driven, outside the benches). In lock this was a static offset of about 7 mV on vc. In the loop bench's phase step, which starts with the bus at 0 V, it was a current that grew over the step, and the transistor loop at ss_hot settled in 93.5 ns against 226 ns for the model, missing both phase agreement rows (see the closed-loop reference). RVT hold gates cut the leakage only two to four times, and a switch that tied the bus to vc with hold low drew 370 nA from the floating ladder. The fix removes the supply switches, so the ladder is always on and the bus rests at the selected tap. The end resistors were set to 708 Ohm in the same change, and the slope over the codes that the switches gave at ss_hot went with them (hold_tap_err_mv 8.41 before, 5.67 with 720 Ohm ends, 4.34 with 708 Ohm ends). The leakage with vc 9 mV off the tap fell from 79.8 to 0.29 nA at ss_hot (hold_leak_na).
+
+The table below compares the ladder with switched supplies (the parent of commit a5d2b25) with the ladder always on. Both columns of each corner come from the same bench decks of commit a5d2b25, with only circuits/vc_hold.sp exchanged. Each vc_hold_tran run took 124 to 151 s of CPU and each vc_hold run 9 to 11 s.
+
+| Figure | tt, switched | tt, always on | ss_hot, switched | ss_hot, always on | ff_cold, switched | ff_cold, always on |
+|---|---|---|---|---|---|---|
+| hold_leak_na | 0.12 | 0.12 | 79.8 | 0.29 | 0.19 | 0.19 |
+| hold_leak_mv | 0.0066 | 0.0049 | 2.11 | 0.0077 | 0.0077 | 0.0076 |
+| hold_tap_err_mv | 5.30 | 4.04 | 8.41 | 4.34 | 4.62 | 3.79 |
+| hold_settle_ns | 97.2 | 96.6 | 150.0 | 148.7 | 58.9 | 58.6 |
+| hold_release_step_mv | 0.032 | 0.030 | 0.024 | 0.024 | 0.051 | 0.048 |
+
+With switched supplies at ss_hot the release runs drifted 1.5 to 1.6 mV and the preset runs 1.8 to 2.1 mV, because the bus of a preset run starts at its floating level of about 0.6 V. The two leakage figures of that corner agree with each other, since 79.8 nA for 500 ns into the filter's 19.2 pF gives 2.08 mV against the 2.11 mV measured. The switched figures of hold_tap_err_mv are those recorded before with the same vc_hold deck, and the ss_hot figure was repeated (8.41).
 
 The loop bench at ss_hot (`signoff sim signoff/jinrel.toml loop --corner ss_hot`) gave the phase step below. The first row is the sign-off run recorded in the closed-loop reference. The second is the same command on an export of commit a5d2b25, which has the always-on ladder and the oscillator of the first run. The third is the always-on ladder with the oscillator scaled by six for noise (commit fc9c1e7), so its settling times differ from the others for that reason. Columns ending in _model are model figures and the rest schematic figures.
 
@@ -130,4 +127,18 @@ With the first oscillator the transistor loop now matches the earlier run with t
 
 **Decoder cost in the loop deck.** The first hold circuit decoded the code with static NAND2 gates (4 code inverters, 8 predecode gates with inverters, 16 select gates with inverters) and switched each tap with its own transmission gate. Its 196 transistors were half the devices of the transistor loop deck, and since the BSIM-CMG evaluation per device sets that deck's run time, the loop deck took about 35 CPU minutes a corner against a 30-minute aim. The decoder and tap gates were replaced by the select tree (30 gates and 4 inverters), which brought the block to 80 transistors (94 with the code buffers added later and the supply switches removed). The tree gates were widened so that the four in series have less resistance than the one 32-fin tap gate that they replace, and every hold figure is equal to or better than before at the three corners. A single transient of the tran bench circuit (code 0 at ss_hot) took 26 s of CPU against 60 s for the first circuit.
 
-**Code ports loaded by the tree.** l0 to l3 drove the gates of their tree level directly, 512 to 1536 fins a port, while the hold port saw 4 fins. Each bit now has a buffer of three inverters (16 devices in all), sized for its line. In a separate transient at ss_hot with a 1 kOhm source and a 20 ps edge on l0, the true line crossed mid-supply 60 ps after a rising port and 68 ps after a falling one, and the complement line 96 and 108 ps after. The benches drive the codes with DC sources, so their figures do not depend on these buffers.
+**Code ports loaded by the tree.** l0 to l3 drove the gates of their tree level directly, 512 to 1536 fins a port, while the hold port saw 4 fins. Each bit was then given a buffer of three inverters (16 devices in all), sized for its line. In a separate transient at ss_hot with a 1 kOhm source and a 20 ps edge on l0, the true line crossed mid-supply 60 ps after a rising port and 68 ps after a falling one, and the complement line 96 and 108 ps after. The benches drive the codes with DC sources, so their figures do not depend on these buffers.
+
+**Ladder and select tree replaced by a resistor DAC.** The hold circuit used to be a 16-tap ladder (15 units of 64 Ohm between end resistors of 708 Ohm, 2.4 kOhm in all) with a binary tree of 30 transmission gates, four code buffers of three inverters each, and the same hold drive and hold gates as now. Its 94 transistors and 8100 fins were a third of the core's 296 devices, although with hold low only the four hold gates touch vc and vcap, and the BSIM-CMG evaluation of every device sets the run time of the loop bench's transistor decks. The DAC gives the same 16 levels with 26 transistors and 600 fins, so the core has 228 devices. The ladder and tree gave a source resistance of about 0.7 kOhm at the end taps and 0.8 kOhm in the middle, against 600 Ohm for the DAC at every code, and the ladder drew 295 µA at tt, 234 µA at ss_hot and 387 µA at ff_cold at every code, against at most 290, 230 and 380 µA for the DAC. The ladder's end resistors were 12 Ohm under 11.25 units, which moved taps 0 and 15 outward by about 1.4 mV to centre the detector's pull at the end taps. With ends of exactly 11.25 units its worst error had been at tap 15 with the detector low (5.34 mV at tt, 5.67 mV at ss_hot, 5.12 mV at ff_cold), while the middle taps stayed within 4 mV.
+
+The table gives both circuits on the same bench decks, each from `signoff sim signoff/jinrel.toml vc_hold vc_hold_tran --corner CORNER -j 1`, on an export of commit 88c750d for the ladder and on commit 5d4285f for the DAC. All are schematic figures.
+
+| Figure | tt, ladder | tt, DAC | ss_hot, ladder | ss_hot, DAC | ff_cold, ladder | ff_cold, DAC |
+|---|---|---|---|---|---|---|
+| hold_tap_err_mv | 4.04 | 3.23 | 4.34 | 3.87 | 3.79 | 3.39 |
+| hold_settle_ns | 96.6 | 77.2 | 148.7 | 115.8 | 58.6 | 47.8 |
+| hold_leak_mv | 0.0049 | 0.0050 | 0.0077 | 0.0093 | 0.0076 | 0.0076 |
+| hold_leak_na | 0.121 | 0.121 | 0.289 | 0.304 | 0.193 | 0.193 |
+| hold_release_step_mv | 0.030 | 0.041 | 0.024 | 0.033 | 0.048 | 0.037 |
+
+The settling is faster by about the ratio of the source resistances with the hold gate's added. The leakage is that of the same hold gates and is unchanged at tt and ff_cold. At ss_hot it is 5 % higher, most likely because the levels of the two circuits differ there by up to 0.7 mV, which changes the 9 mV across the open gates. The release step stays under 0.05 mV.
