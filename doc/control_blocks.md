@@ -142,3 +142,64 @@ The table gives both circuits on the same bench decks, each from `signoff sim si
 | hold_release_step_mv | 0.030 | 0.041 | 0.024 | 0.033 | 0.048 | 0.037 |
 
 The settling is faster by about the ratio of the source resistances with the hold gate's added. The leakage is that of the same hold gates and is unchanged at tt and ff_cold. At ss_hot it is 5 % higher, most likely because the levels of the two circuits differ there by up to 0.7 mV, which changes the 9 mV across the open gates. The release step stays under 0.05 mV.
+
+The closed loop at tt (`signoff sim signoff/jinrel.toml loop --corner tt --out /work/runs_hold/loop_tt` on commit d9a49e7) met every row that the bench prints. It found the same band (8), level (0.34667 V) and step (89 cycles) as the CI run of the ladder (commit 19a807c, whose circuits are those of 88c750d), and every other figure moved as below. Columns ending in _model are model figures and the rest schematic figures.
+
+| Figure | ladder, CI run | DAC | Change |
+|---|---|---|---|
+| lock_drift_deg | 0.3723 | 0.3711 | −0.0012 |
+| spur_250_dbc | −74.268 | −74.281 | −0.013 |
+| spur_500_dbc | −51.701 | −51.702 | −0.001 |
+| pj_pp_ps | 1.0688 | 1.0681 | −0.0007 |
+| power_mw | 1.7024 | 1.6989 | −0.0035 |
+| phase_low_deg | 82.012 | 82.028 | +0.016 |
+| phase_high_deg | 131.626 | 131.623 | −0.003 |
+| phase_settle_ns_schematic | 185.85 | 185.78 | −0.07 |
+| phase_overshoot_pct_schematic | 12.136 | 12.104 | −0.033 |
+| phase_settle_ns_model | 170.638 | 170.675 | +0.037 |
+| phase_overshoot_pct_model | 11.234 | 11.229 | −0.005 |
+| phase_settle_err_pct | 8.185 | 8.129 | −0.056 |
+| phase_overshoot_err_pct | 7.430 | 7.222 | −0.209 |
+| lock_phase_deg | 89.145 | 89.143 | −0.002 |
+| step_phase_low_deg | 84.955 | 84.962 | +0.007 |
+| step_phase_high_deg | 135.116 | 135.130 | +0.014 |
+| freq_settle_ns_schematic | 230.28 | 230.21 | −0.07 |
+| freq_overshoot_pct_schematic | 13.092 | 13.133 | +0.040 |
+| freq_settle_ns_model | 221.644 | 221.734 | +0.090 |
+| freq_overshoot_pct_model | 12.834 | 12.838 | +0.004 |
+| freq_settle_err_pct | 3.750 | 3.680 | −0.070 |
+| freq_overshoot_err_pct | 1.974 | 2.245 | +0.270 |
+
+The two decks' ngspice logs give the work below. The CI run shared two cores among four ngspice runs, so its load time per iteration is no measure of the circuit. The second run of the ladder is the same command on an export of commit 88c750d (`--out /work/runs_hold/old_loop_tt`), run right after the DAC's on the same machine. It gave every figure of the CI run to the last printed digit. Other work shared the machine during both runs and was not controlled (load averages of 3 to 6 on its 8 cores, the two decks included).
+
+| Deck | Run | Circuit equations | Transient timepoints | Total iterations | Matrix load time (s) | Load time per iteration (ms) |
+|---|---|---|---|---|---|---|
+| phase step (loop.log) | ladder, CI run | 803 | 208281 | 699110 | 2096.3 | 3.00 |
+| phase step (loop.log) | ladder, same machine | 803 | 208281 | 699110 | 784.2 | 1.12 |
+| phase step (loop.log) | DAC | 633 | 208281 | 699090 | 719.1 | 1.03 |
+| frequency step (step.log) | ladder, CI run | 803 | 154405 | 519306 | 1546.0 | 2.98 |
+| frequency step (step.log) | ladder, same machine | 803 | 154405 | 519306 | 581.8 | 1.12 |
+| frequency step (step.log) | DAC | 633 | 154401 | 519284 | 520.4 | 1.00 |
+
+Both circuits took the same time points and, to 22 in half a million, the same iterations. The DAC's 170 fewer equations and 68 fewer devices (23 % of the core's) cut the load time per iteration by only 8 % and 11 % between the two long runs, which ran a quarter of an hour apart under a changing load. Short copies of the two phase-step decks, stopped at 40 ns (54 068 and 54 064 iterations) and run outside signoff with one ngspice thread each, were closer to the device count. Run side by side three times, so that both saw the same load, the DAC's took 0.94, 0.88 and 0.91 ms an iteration against 1.23, 1.13 and 1.14 ms for the ladder's, 21 to 24 % less. Run one after the other they took 0.83 and 0.96 ms against 1.10 ms twice. The whole loop bench took 26.7 CPU minutes and 14.6 minutes of wall time with the DAC, against 29.4 and 15.8 with the ladder, in the two long runs.
+
+The model bench at tt (`signoff sim signoff/jinrel.toml model --corner tt -j 1`, an export of 88c750d against commit d9a49e7) met every row with both circuits. hold_r_ohm fell from 1190.9 to 933.2 Ohm and hold_tau_ns from 16.49 to 13.12 ns, and the figures below moved. The other 34 figures, lock_time_us (3.3482) among them, were the same to the last printed digit.
+
+| Figure | ladder | DAC |
+|---|---|---|
+| lock_phase_n6_deg | 103.20 | 103.36 |
+| lock_phase_n8_deg | 89.52 | 89.64 |
+| lock_phase_n10_deg | 89.66 | 89.78 |
+| kvdd_tied_n6_ghz_per_v | −0.0027 | −0.0036 |
+| kvdd_tied_n10_ghz_per_v | 0.2384 | 0.2379 |
+| kvdd_held_n6_ghz_per_v | 0.0373 | 0.0362 |
+| kvdd_held_n8_ghz_per_v | 0.1989 | 0.1994 |
+| kvdd_held_n10_ghz_per_v | 0.3638 | 0.3632 |
+| supply_step_tied_n6_deg | 6.21 | 6.16 |
+| supply_step_tied_n10_deg | 13.76 | 13.74 |
+| supply_step_held_n6_deg | 8.35 | 8.29 |
+| supply_step_held_n8_deg | 14.06 | 14.08 |
+| supply_step_deg (supply_step_held_n10_deg) | 18.14 | 18.12 |
+| rj_ps | 3.0452 | 3.0254 |
+
+The drift bench at tt (`signoff sim signoff/jinrel.toml drift --corner tt -j 1`, the same two commits) met both rows with the same tracking_margin (0.1565 VDD). pushing_rel fell from 0.0636 to 0.0631, pushing_tied_rel rose from 0.0364 to 0.0366, df_dvc_ghz_per_v went from 1.9532 to 1.9563, df_dvdd_tied_ghz_per_v from 0.0711 to 0.0715 and df_dvdd_held_ghz_per_v from 0.1243 to 0.1235. Its cpu_s was 593.5 with the ladder and 499.4 with the DAC, and the model bench's 466.5 and 471.9, on a machine shared with other work, so the model bench shows no saving that this run can resolve.
