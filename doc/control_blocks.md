@@ -15,7 +15,7 @@ The filter is passive. R1 carries the detector output to vc, R2 and C form the z
 
 ## Hold circuit
 
-The hold circuit is a binary-weighted resistor DAC. Each code bit passes through a small input inverter and a bit driver, and each driver feeds the level node through a resistor of conductance weight 1, 2, 4 or 8 units for l0 to l3. Two fixed resistors of 11.25 units tie the level node to vdd and to vss. Code k = 8·l3 + 4·l2 + 2·l1 + l0 then sets the level node to (11.25 + k)/37.5·VDD, which is tap k at (0.3 + 0.4·k/15)·VDD, and its Thevenin resistance is 600 Ohm at every code. Two hold transmission gates connect the level node to vc and to vcap. When hold is high both outputs are forced to the selected tap. When hold is low only the two hold gates open. The DAC stays on, so the level node rests at the selected tap and each open hold gate sees only the difference between that tap and vc.
+The hold circuit is a binary-weighted resistor DAC. Each code bit passes through a small input inverter and a bit driver, and each driver feeds the level node through a resistor of conductance weight 1, 2, 4 or 8 units for l0 to l3. Two fixed resistors of 11.25 units tie the level node to vdd and to vss. Code k = 8·l3 + 4·l2 + 2·l1 + l0 then sets the level node to (11.25 + k)/37.5·VDD, which is tap k at (0.3 + 0.4·k/15)·VDD, and its Thevenin resistance is 600 Ohm at every code (from the element values with the drivers' on-resistance at tt). The model bench fits 933 Ohm at tt to the DAC and the hold gate together (hold_r_ohm). Two hold transmission gates connect the level node to vc and to vcap. When hold is high both outputs are forced to the selected tap. When hold is low only the two hold gates open. The DAC stays on, so the level node rests at the selected tap and each open hold gate sees only the difference between that tap and vc.
 
 The drivers' fins follow the bit weights, so the on-resistance of every driver is about 2 % of its resistor at tt, and the fixed resistors are lengthened by the same 2 %. The levels then depend only on the ratios of the resistors. At the other corners the drivers' share moves by the same amount in every driven branch, which changes the span slightly but keeps the 15 steps equal.
 
@@ -128,6 +128,8 @@ With the first oscillator the transistor loop now matches the earlier run with t
 **Decoder cost in the loop deck.** The first hold circuit decoded the code with static NAND2 gates (4 code inverters, 8 predecode gates with inverters, 16 select gates with inverters) and switched each tap with its own transmission gate. Its 196 transistors were half the devices of the transistor loop deck, and since the BSIM-CMG evaluation per device sets that deck's run time, the loop deck took about 35 CPU minutes a corner against a 30-minute aim. The decoder and tap gates were replaced by the select tree (30 gates and 4 inverters), which brought the block to 80 transistors (94 with the code buffers added later and the supply switches removed). The tree gates were widened so that the four in series have less resistance than the one 32-fin tap gate that they replace, and every hold figure is equal to or better than before at the three corners. A single transient of the tran bench circuit (code 0 at ss_hot) took 26 s of CPU against 60 s for the first circuit.
 
 **Code ports loaded by the tree.** l0 to l3 drove the gates of their tree level directly, 512 to 1536 fins a port, while the hold port saw 4 fins. Each bit was then given a buffer of three inverters (16 devices in all), sized for its line. In a separate transient at ss_hot with a 1 kOhm source and a 20 ps edge on l0, the true line crossed mid-supply 60 ps after a rising port and 68 ps after a falling one, and the complement line 96 and 108 ps after. The benches drive the codes with DC sources, so their figures do not depend on these buffers.
+
+**Span narrowed by the drivers at ss_hot.** The first DAC sized its drivers for 4 % of their resistors (6 NMOS and 8 PMOS fins for l0, up to 48 and 64 for l3). At ss_hot their share grew enough to narrow the span by about 1.6 mV, and hold_tap_err_mv was 4.36 mV there, against 3.23 mV at tt and 3.64 mV at ff_cold (the vc_hold deck run outside signoff with each corner's header). Every driver was doubled to 2 % of its resistor, for 210 more fins, which gave 3.87 mV at ss_hot and 3.39 mV at ff_cold.
 
 **Ladder and select tree replaced by a resistor DAC.** The hold circuit used to be a 16-tap ladder (15 units of 64 Ohm between end resistors of 708 Ohm, 2.4 kOhm in all) with a binary tree of 30 transmission gates, four code buffers of three inverters each, and the same hold drive and hold gates as now. Its 94 transistors and 8100 fins were a third of the core's 296 devices, although with hold low only the four hold gates touch vc and vcap, and the BSIM-CMG evaluation of every device sets the run time of the loop bench's transistor decks. The DAC gives the same 16 levels with 26 transistors and 600 fins, so the core has 228 devices. The ladder and tree gave a source resistance of about 0.7 kOhm at the end taps and 0.8 kOhm in the middle, against 600 Ohm for the DAC at every code, and the ladder drew 295 µA at tt, 234 µA at ss_hot and 387 µA at ff_cold at every code, against at most 290, 230 and 380 µA for the DAC. The ladder's end resistors were 12 Ohm under 11.25 units, which moved taps 0 and 15 outward by about 1.4 mV to centre the detector's pull at the end taps. With ends of exactly 11.25 units its worst error had been at tap 15 with the detector low (5.34 mV at tt, 5.67 mV at ss_hot, 5.12 mV at ff_cold), while the middle taps stayed within 4 mV.
 
