@@ -15,15 +15,15 @@ The filter is passive. R1 carries the detector output to vc, R2 and C form the z
 
 ## Hold circuit
 
-The hold circuit is a binary-weighted resistor DAC. Each code bit passes through a small input inverter and a bit driver, and each driver feeds the level node through a resistor of conductance weight 1, 2, 4 or 8 units for l0 to l3. Two fixed resistors of 11.25 units tie the level node to vdd and to vss. Code k = 8·l3 + 4·l2 + 2·l1 + l0 then sets the level node to (11.25 + k)/37.5·VDD, which is tap k at (0.3 + 0.4·k/15)·VDD, and its Thevenin resistance is 600 Ohm at every code (from the element values with the drivers' on-resistance at tt). The model bench fits 933 Ohm at tt to the DAC and the hold gate together (hold_r_ohm). Two hold transmission gates connect the level node to vc and to vcap. When hold is high both outputs are forced to the selected tap. When hold is low only the two hold gates open. The DAC stays on, so the level node rests at the selected tap and each open hold gate sees only the difference between that tap and vc.
+The hold circuit is a binary-weighted resistor DAC. Each code bit passes through a small input inverter and a bit driver, and each driver feeds the level node through a resistor of conductance weight 1, 2, 4 or 8 units for l0 to l3. Two fixed resistors of 11.25 units tie the level node to vdd and to vss. Code k = 8·l3 + 4·l2 + 2·l1 + l0 then sets the level node to (11.25 + k)/37.5·VDD, which is tap k at (0.3 + 0.4·k/15)·VDD, and its Thevenin resistance is 600 Ohm at every code (from the element values with the drivers' on-resistance at tt). Two hold transmission gates connect the level node to vc and to vcap. When hold is high both outputs are forced to the selected tap. When hold is low only the two hold gates open. The DAC stays on, so the level node rests at the selected tap and each open hold gate sees only the difference between that tap and vc.
 
-The drivers' fins follow the bit weights, so the on-resistance of every driver is about 2 % of its resistor at tt, and the fixed resistors are lengthened by the same 2 %. The levels then depend only on the ratios of the resistors. At the other corners the drivers' share moves by the same amount in every driven branch, which changes the span slightly but keeps the 15 steps equal.
+The drivers' fins follow the bit weights, so the on-resistance of every driver is about 2 % of its resistor at tt, and the fixed resistors are lengthened by the same 2 %. At tt the levels then depend only on the ratios of the resistors. At the other corners the drivers' share moves by the same amount in every driven branch, which changes the span slightly but keeps the 15 steps equal.
 
-The Thevenin resistance is set by two needs. The detector keeps pulling vc through R1 while it is held, and the tap error is that current times the resistance of the DAC and the hold gate. The same resistance, with C, sets the settling of vcap. 600 Ohm is below the 0.8 kOhm of the earlier ladder and select tree for about the same current. The DAC draws 243 to 290 µA at tt, 192 to 230 µA at ss_hot and 318 to 380 µA at ff_cold over the 16 codes, with hold high or low, the least at codes 0 and 15 (supply current of an operating point of the block with the filter input open, outside the benches). At tt that is at most 0.20 mW against the specification's 13 mW.
+The Thevenin resistance is set by two needs. The detector keeps pulling vc through R1 while it is held, and the tap error is that current times the resistance of the DAC and the hold gate. The same resistance, with C, sets the settling of vcap. 600 Ohm is below the 0.8 kOhm of the earlier ladder and select tree for about the same current, and the model bench fits 933 Ohm at tt to the DAC and the hold gate together (hold_r_ohm). The DAC draws 243 to 290 µA at tt, 192 to 230 µA at ss_hot and 318 to 380 µA at ff_cold over the 16 codes, with hold high or low, the least at codes 0 and 15 (supply current of an operating point of the block with the filter input open, outside the benches). At tt that is at most 0.20 mW against the specification's 13 mW.
 
 The fixed resistors are a further 1.4 % long. This widens the span by about the ratio of the DAC and hold gate resistance to R1, so that every tap is exact with the detector at its mean of VDD/2 and the error with the detector at either rail is close to ±0.5·VDD times that ratio at every code.
 
-In lock the controller has left vc within about half a tap step (9 mV) of the selected tap. The hold gates are then reverse biased by about 0.2 V or more on both devices, because the level node and vc are near mid-supply, and the leakage into vc and vcap together stays at or under 0.3 nA at every corner (hold_leak_na). At ss_hot it is 0.30 nA, which gives an offset of about 0.03 mV on vc through R1.
+In lock the controller has left vc within about half a tap step (9 mV) of the selected tap. The hold gates are then reverse biased by about 0.2 V or more on both devices, because the level node and vc are near mid-supply, and the leakage into vc and vcap together stays within 0.31 nA at every corner (hold_leak_na). At ss_hot it is 0.30 nA, which gives an offset of about 0.03 mV on vc through R1.
 
 | Device | Size | Reason |
 |---|---|---|
