@@ -197,7 +197,7 @@ A band override fixes the band for the whole calibration, so only the level sear
 
 ## Cold-start timing
 
-The waits are set by the hold circuit. vcap settles to within 1 mV in 150 ns at ss_hot (hold_settle_ns of the vc_hold_tran bench), and the counts reach the search about three cycles after the code outputs change (output flop, two-flop synchroniser and count register). Every wait after a level change is therefore 42 cycles, which leaves at least 39 cycles (156 ns) of settling before a count window opens. The first band count follows reset release by 44 cycles (176 ns), with vc and vcap rising from 0 V to tap 8 in that time. A band step needs only 4 cycles, because the band switches capacitance while vc stays held.
+The waits are set by the hold circuit. vcap settles to within 1 mV in 116 ns at ss_hot (hold_settle_ns of the vc_hold_tran bench with the resistor DAC, 149 ns with the earlier ladder), and the counts reach the search about three cycles after the code outputs change (output flop, two-flop synchroniser and count register). Every wait after a level change is therefore 42 cycles, which leaves at least 39 cycles (156 ns) of settling before a count window opens. The first band count follows reset release by 44 cycles (176 ns), with vc and vcap rising from 0 V to tap 8 in that time. A band step needs only 4 cycles, because the band switches capacitance while vc stays held.
 
 | Phase | Reference cycles |
 |---|---|

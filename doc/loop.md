@@ -29,7 +29,7 @@ Every deck starts under `uic` from preset nodes. The filter nodes vc and vcap ar
 
 The loop deck starts at the level of vc where the chosen band runs at 2.0 GHz, with hold low from the start, so that the run is the 45° phase step alone. A start at a hold tap would add the tap's rounding, up to half a tap step, which the filter's slow tail then carries into the drift window. The tap start belongs to the cold start, which the model covers.
 
-1. Hold levels. An operating-point run of vc_hold and loop_filter, with the detector side of R1 at VDD/2 (the detector's mean while the reference is low), gives the ladder's level at each of the 16 taps. The sweep's cores are preset to these levels. At ss_hot they lie up to 4.4 mV from the ideal (0.3 + 0.4·k/15)·VDD.
+1. Hold levels. An operating-point run of vc_hold and loop_filter, with the detector side of R1 at VDD/2 (the detector's mean while the reference is low), gives the hold circuit's level at each of the 16 taps. The sweep's cores are preset to these levels. At ss_hot they lie up to 4.4 mV from the ideal (0.3 + 0.4·k/15)·VDD.
 2. Band. Cores in hold (hold high, reference low) run side by side for 8 ns at taps 0 and 15, and the clk_out frequency is taken from its rising edges over the last 6 ns. Band 8 runs first. From its frequency at mid-window the bench guesses the band that puts 2.0 GHz in the middle of the window, assuming a 12 % band step, and runs that band. For each band the tap of 2.0 GHz is interpolated. A band whose tap lies within 2 taps of 7.5 is kept at once, because a neighbour's tap lies a whole band step away, over 5.8 taps at the largest overlap of 61 %. Otherwise only the neighbour that could lie nearer is run (the slower band when the tap is low, the faster when it is high), and the nearest band is kept once that neighbour has been run (six rounds at most). This picks the band that running both neighbours picked before, in one to three sweep decks of two cores each.
 3. Level. The first guess is the level of 2.0 GHz interpolated between the band's two sweep points. A held run of the loop deck itself (hold low, reference held off, 18 ns) starts with vc and vcap at that level. Its frequency is taken over the whole clk_div periods from 6 ns to the end, as eight clk_out periods each (the count is checked), and the mean of vc over the same span is recorded, because the detector pulls vc towards VDD/2 through R1 while the reference is low. The next level is the mean vc plus the frequency error divided by the slope (the sweep's slope for the first step, then the slope between the last two held runs). The search stops when the next level lies within 0.25 mV of the present one. After four held runs it keeps the run closest to that, which must be within 1 mV. The hold code is set to the tap nearest the level, and it matters only through the hold gates' leakage.
 4. Reference. The loop deck is the kept held run's deck with the reference moved in, so it repeats the held run up to the first reference edge. That edge is placed one lock phase plus 45° ahead of the first clk_div rising edge after 10 ns, where the lock phase is 180·v/VDD at the level v of step 3, so the loop always starts with the divided clock 45° late.
@@ -59,7 +59,7 @@ The figures come from benches/measure.py. band and level_v are printed once, aft
 After the loop deck, the same script measures the band in use and runs the model's phase step from the same start.
 
 1. Band profile. One deck runs four cores of the chosen band side by side for 16 ns, each free-running from its own preset with hold low and the reference low, like the held runs. The presets lie 16 mV below the level of step 3 and 8, 24 and 48 mV above it, because vc rises first after the phase step. Each core gives its mean vc and its frequency over whole clk_div periods from 6 ns, the kept held run of step 3 gives the point at the level itself, and the table must rise in both. The model extends the end segments beyond the table, which only the far side of the window would need.
-2. Parameters. `model_sim.write_params` writes the profile as vc_point and f_osc of the one band, the filter from `model_sim.filter_from_netlist` on the corner's cell netlist, VDD, and the detector levels at the rails (pd_high = VDD, pd_low = 0). The hold levels are the ladder's levels of step 1, hold_r is 1 kOhm and the window thresholds are 0.25 and 0.75·VDD. Neither step uses these, but the file must hold them. div_delay is left out.
+2. Parameters. `model_sim.write_params` writes the profile as vc_point and f_osc of the one band, the filter from `model_sim.filter_from_netlist` on the corner's cell netlist, VDD, and the detector levels at the rails (pd_high = VDD, pd_low = 0). The hold levels are the levels of step 1, hold_r is 1 kOhm and the window thresholds are 0.25 and 0.75·VDD. Neither step uses these, but the file must hold them. div_delay is left out.
 3. Model run. The model is built in $SIGNOFF_DIR/phase_step with `model_sim.build` and run with `+case=phase_step`: the same band, vc and vcap preset to start_v, the release at 10 ns, and the reference's first edge one lock phase plus 45° ahead of the next clk_div edge, as in the transistor deck. It runs for 10 ns plus 112 reference periods and writes its edges, and vc at each reference edge to model_vc.txt (`+vc_out`).
 4. Figures. Both runs' reference and divided edges go through `phase_deg` and `step_response` of benches/measure.py. The step starts at each run's first reference edge. The final value is the mean phase over that run's drift window (the 16 reference cycles that end 109.5 cycles after its first reference edge), and the settling band is ±5 % of the step.
 
