@@ -31,9 +31,12 @@ def component(t, v, frequency, t_start, cycles, f_ref):
     samples = np.interp(grid, t, v)
 
     # The filter's slow mode still drifts over the window, and a ramp leaks into every
-    # harmonic of the window, so the least-squares line is taken off first.
+    # harmonic of the window, so a line is taken off first. It is fitted to the means of whole
+    # reference cycles, which a periodic ripple leaves flat.
     since = grid - t_start
-    slope, offset = np.polyfit(since, samples, 1)
+    cycle = np.minimum((since * f_ref).astype(int), cycles - 1)
+    means = np.bincount(cycle, weights=samples, minlength=cycles) / np.bincount(cycle, minlength=cycles)
+    slope, offset = np.polyfit((np.arange(cycles) + 0.5) / f_ref, means, 1)
     samples = samples - (slope * since + offset)
     return 2.0 * abs(np.dot(samples, np.exp(-2j * np.pi * frequency * since))) / count
 
