@@ -111,3 +111,43 @@ def peaking_db(kd, kv, n, r1, r2, c, c3):
             low = left
     best = max(magnitude[top], abs(_closed(math.exp(0.5 * (low + high)), *values)))
     return 20 * math.log10(best)
+
+
+def attenuation_db(f, r1, r2, c, c3):
+    return 20 * math.log10(abs(filter_response([f], r1, r2, c, c3)[0]))
+
+
+def phase_error(t, step, kd, kv, n, r1, r2, c, c3):
+    """Phase error after a phase step at t = 0, from the residues of the exact closed loop."""
+    kd, kv, n, r1, r2, c, c3 = _loop(kd, kv, n, r1, r2, c, c3)
+    t = np.asarray(t, dtype=float)
+    gain = 2 * np.pi * kd * kv / n
+    # E(s) = step * (1 + a1 s + a2 s^2) / (a2 s^3 + a1 s^2 + (1 + gain R2 C) s + gain)
+    a1 = r2 * c + r1 * (c + c3)
+    a2 = r1 * r2 * c * c3
+    numerator = np.array([a2, a1, 1.0])
+    denominator = np.array([a2, a1, 1 + gain * r2 * c, gain])
+    poles = np.roots(denominator)
+    if np.any(poles.real >= 0):
+        raise ValueError("the closed loop is not stable")
+    if len(set(np.round(poles, 6))) != len(poles):
+        raise ValueError("the closed loop has a repeated pole")
+    derivative = np.polyder(denominator)
+    residues = step * np.polyval(numerator, poles) / np.polyval(derivative, poles)
+    return np.real((np.exp(np.outer(t, poles)) * residues).sum(axis=1))
+
+
+def tail_s(step, quiet, span, kd, kv, n, r1, r2, c, c3, stop=5e-6, resolution=0.25e-9):
+    """Time after a phase step from which the error moves less than quiet over every span."""
+    step, quiet, span = (_positive(name, value) for name, value in zip(("step", "quiet", "span"), (step, quiet, span)))
+    t = np.arange(0, stop + span + resolution, resolution)
+    error = phase_error(t, step, kd, kv, n, r1, r2, c, c3)
+    width = int(round(span / resolution))
+    windows = np.lib.stride_tricks.sliding_window_view(error, width + 1)
+    moving = np.flatnonzero(windows.max(axis=1) - windows.min(axis=1) >= quiet)
+    if len(moving) == 0:
+        return 0.0
+    last = moving[-1]
+    if last >= len(windows) - 1:
+        raise ValueError(f"the phase still moves {quiet:g} over a span at {stop:g} s")
+    return float(t[last + 1])

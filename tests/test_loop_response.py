@@ -8,11 +8,14 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from loop_response import (  # noqa: E402
+    attenuation_db,
     bandwidth_hz,
     closed_loop,
     filter_response,
     open_loop,
     peaking_db,
+    phase_error,
+    tail_s,
 )
 
 KD = 0.7 / math.pi
@@ -146,3 +149,58 @@ def test_bad_frequencies_raise(f):
         filter_response(f, 100e3, 13e3, 15e-12, 1e-12)
     with pytest.raises(ValueError):
         open_loop(f, **DESIGN)
+
+
+def stepped_loop(step, kd, kv, n, r1, r2, c, c3, stop, dt=1e-12):
+    # the loop's own equations, stepped forward in time: detector, R1 into C3, R2 to C, integrator
+    count = int(round(stop / dt))
+    vc = vcap = divided = 0.0
+    error = np.empty(count + 1)
+    error[0] = step
+    for index in range(count):
+        drive = kd * (step - divided)
+        into = (drive - vc) / r1 - (vc - vcap) / r2
+        vcap += dt * (vc - vcap) / (r2 * c)
+        divided += dt * 2 * np.pi * kv * vc / n
+        vc += dt * into / c3
+        error[index + 1] = step - divided
+    return np.arange(count + 1) * dt, error
+
+
+def test_phase_error_follows_the_loop_equations():
+    t, stepped = stepped_loop(1.0, **DESIGN, stop=400e-9)
+    exact = phase_error(t, 1.0, **DESIGN)
+    assert exact[0] == pytest.approx(1.0, abs=1e-9)
+    assert np.max(np.abs(exact - stepped)) < 2e-3
+    assert abs(exact[-1]) < 0.1
+
+
+def test_tail_against_the_stepped_error():
+    span = 64e-9
+    t, stepped = stepped_loop(45.0, **DESIGN, stop=1.2e-6, dt=0.25e-9)
+    width = int(round(span / 0.25e-9))
+    moving = [index for index in range(len(t) - width)
+              if np.ptp(stepped[index:index + width + 1]) >= 0.1]
+    assert tail_s(45.0, 0.1, span, **DESIGN) == pytest.approx(t[moving[-1] + 1], abs=3e-9)
+
+
+def test_tail_grows_with_a_larger_capacitor_and_a_larger_step():
+    short = tail_s(45.0, 0.1, 64e-9, **DESIGN)
+    assert tail_s(45.0, 0.1, 64e-9, **dict(DESIGN, c=30e-12)) > short
+    assert tail_s(90.0, 0.1, 64e-9, **DESIGN) > short
+    with pytest.raises(ValueError):
+        tail_s(0.0, 0.1, 64e-9, **DESIGN)
+
+
+def test_tail_fails_when_the_loop_has_not_settled():
+    with pytest.raises(ValueError, match="still moves"):
+        tail_s(45.0, 0.1, 64e-9, **DESIGN, stop=100e-9)
+
+
+def test_attenuation_at_500_mhz():
+    # C3 beside R2 + C against R1, at 500 MHz
+    w = 2 * math.pi * 500e6
+    branch = 1 / (1 / (13e3 + 1 / (1j * w * 15e-12)) + 1j * w * 1e-12)
+    expected = 20 * math.log10(abs(branch / (100e3 + branch)))
+    assert attenuation_db(500e6, 100e3, 13e3, 15e-12, 1e-12) == pytest.approx(expected, abs=1e-9)
+    assert attenuation_db(500e6, 100e3, 13e3, 15e-12, 0.5e-12) == pytest.approx(expected + 6.02, abs=0.01)
