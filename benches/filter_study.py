@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_response  # noqa: E402
+import model_sim  # noqa: E402
 
 RATIOS = (6, 8, 10)
 F_REF = 250e6
@@ -54,20 +55,11 @@ def need(found, name, path):
 
 
 def filter_of(path):
-    path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise StudyError(f"{path}: cannot read ({error})") from None
-    found = {}
-    for line in lines:
-        words = line.split()
-        if len(words) == 4 and words[0] in ("r1", "r2", "c", "c3"):
-            found[words[0]] = float(words[3])
-    missing = [name for name in ("r1", "r2", "c", "c3") if name not in found]
-    if missing:
-        raise StudyError(f"{path}: no {', '.join(missing)}")
-    return found
+        params = model_sim.read_params(path)
+    except model_sim.ModelError as error:
+        raise StudyError(str(error)) from None
+    return {name: params[name] for name in ("r1", "r2", "c", "c3")}
 
 
 def die(folder):

@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ripple  # noqa: E402
+from corner import BenchError, environment  # noqa: E402
 from measure import MeasureError, load_wrdata  # noqa: E402
 from spice import SimulationError, simulate  # noqa: E402
 
@@ -27,17 +28,6 @@ TRACE_STEP = 2e-12
 
 # held vctl for 1 ns and the delay's slope there, from the dll_line sweep (ns/V)
 START = {"tt": (0.311, 8.5), "ss_hot": (0.329, 6.6), "ff_cold": (0.296, 17.0)}
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set (run the bench through signoff)")
-    return value
 
 
 DECK = """pair output stage and split filter, reference at 250 MHz

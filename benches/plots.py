@@ -122,13 +122,13 @@ def read_bands(path):
 TRACE_HEADER = ["time_ns", "phase_error_deg", "vc_v"]
 
 
-def read_trace(path):
+def read_trace(path, header=TRACE_HEADER):
     path = Path(path)
-    rows = rows_of(path, TRACE_HEADER)
-    columns = [[], [], []]
+    rows = rows_of(path, header)
+    columns = [[] for _ in header]
     for line, row in enumerate(rows[1:], start=2):
-        if len(row) != 3:
-            raise PlotError(f"{path}, line {line}: {len(row)} fields, expected 3")
+        if len(row) != len(header):
+            raise PlotError(f"{path}, line {line}: {len(row)} fields, expected {len(header)}")
         for column, text in zip(columns, row):
             column.append(value(text, path, line))
     if any(later <= earlier for earlier, later in zip(columns[0], columns[0][1:])):

@@ -4,23 +4,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from plots import ROOT, PlotError, Run, figure, need, rows_of, save, value  # noqa: E402
+from plots import ROOT, PlotError, Run, figure, need, read_trace, save  # noqa: E402
 
 TRACE_HEADER = ["time_ns", "vc_single_v", "vc_pair_v"]
 
 
 def read_ripple(path):
-    path = Path(path)
-    rows = rows_of(path, TRACE_HEADER)
-    columns = [[], [], []]
-    for line, row in enumerate(rows[1:], start=2):
-        if len(row) != 3:
-            raise PlotError(f"{path}, line {line}: {len(row)} fields, expected 3")
-        for column, text in zip(columns, row):
-            column.append(value(text, path, line))
-    if any(later <= earlier for earlier, later in zip(columns[0], columns[0][1:])):
-        raise PlotError(f"{path}: times do not increase")
-    return tuple(columns)
+    return read_trace(path, TRACE_HEADER)
 
 
 def plot_ripple(run, out):

@@ -13,7 +13,7 @@ kv_n8_mhz_per_v = 1889.1
 kv_n10_mhz_per_v = 2334.4
 kd_v_per_rad = 0.21297
 """
-PARAMS = "vdd 0 0 0.7\nr1 0 0 100000.0\nr2 0 0 13000.0\nc 0 0 1.5e-11\nc3 0 0 1e-12\n"
+PARAMS = (Path(__file__).resolve().parent / "cases" / "model_params_tt.txt").read_text()
 
 
 def folders(tmp_path, depths, model=MODEL, params=PARAMS):
@@ -66,7 +66,7 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
         filter_study.main(folders(tmp_path / "a", (-40, -40, -40), model=MODEL.replace("kv_n10", "kv_n12")))
     with pytest.raises(filter_study.StudyError, match="not a number"):
         filter_study.main(folders(tmp_path / "b", ("x", -40, -40)))
-    with pytest.raises(filter_study.StudyError, match="no c3"):
+    with pytest.raises(filter_study.StudyError, match="missing c3"):
         filter_study.main(folders(tmp_path / "c", (-40, -40, -40), params=PARAMS.replace("c3 0 0 1e-12\n", "")))
     with pytest.raises(filter_study.StudyError, match="cannot read"):
         filter_study.main(["--model", f"tt={tmp_path}/none", "--loop", f"tt={tmp_path}", "--ripple", f"tt={tmp_path}"])
