@@ -25,6 +25,7 @@ DELAY_ERRORS_PS = (-20, -10, 10, 20)
 MISMATCH_PS = 20
 TRACE_CYCLES = 3
 TRACE_STEP = 2e-12
+STEPS = ("1p", "0.7p")
 
 # held vctl for 1 ns and the delay's slope there, from the dll_line sweep (ns/V)
 START = {"tt": (0.311, 8.5), "ss_hot": (0.329, 6.6), "ff_cold": (0.296, 17.0)}
@@ -95,7 +96,7 @@ Cw9 vctl 0 {{0.5f*wire_scale}}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop_ns}n 0 1p
+tran 1p {stop_ns}n 0 {step}
 wrdata {name}.txt {vectors}
 echo run_complete
 .endc
@@ -105,17 +106,23 @@ echo run_complete
 
 def deck(setup, name, vctl, phase=90, enable=False, skew_ps=0.0, cycles=TUNE_CYCLES, vectors=None):
     vdd = setup["vdd"]
-    return DECK.format(header=setup["header"], netlist=setup["netlist"], root=ROOT, phase=phase,
+    return lambda step: DECK.format(step=step, header=setup["header"], netlist=setup["netlist"], root=ROOT, phase=phase,
                        skew_ps=skew_ps, vctl=vctl, enable=vdd if enable else 0, preset=vdd * phase / 180,
                        stop_ns=f"{1e9 * cycles / F_REF:g}", name=name,
                        vectors=" ".join(vectors or ("v(vc)",)))
 
 
 def run(setup, name, text):
-    try:
-        report = simulate(setup["work"], name, text)
-    except SimulationError as error:
-        raise BenchError(str(error)) from None
+    # ngspice can stop with "timestep too small" at a source edge on a 1 ps step, so such a
+    # deck is run once more with a finer step, and the count is printed
+    for step in STEPS:
+        try:
+            report = simulate(setup["work"], name, text(step))
+            break
+        except SimulationError as error:
+            if step == STEPS[-1] or "timestep too small" not in (setup["work"] / f"{name}.log").read_text().lower():
+                raise BenchError(str(error)) from None
+            setup["retried"].append(name)
     if "run_complete" not in report:
         raise BenchError(f"{name}: ngspice stopped before the end of its control block")
     try:
@@ -134,16 +141,19 @@ def delays(setup, name, vctl):
     return 1e12 * line, 1e12 * replica, 1e12 * skew
 
 
-def tune(setup, target_ps):
+def tune(setup, target_ps, known):
+    # known holds the (level, delay) pairs of earlier runs, which give the first guess
     level, slope = START[setup["corner"]]
+    slope = -1e3 * slope
     tried = []
     for attempt in range(TRIES):
+        if known or tried:
+            level = ripple.next_level(known + tried, target_ps, slope)
         name = f"tune_{target_ps:g}ps_{attempt}".replace("-", "m")
         line, replica, skew = delays(setup, name, level)
         tried.append((level, line))
         if abs(line - target_ps) <= TOLERANCE_PS:
-            return level, line, replica, skew
-        level = ripple.next_level(tried, target_ps, -1e3 * slope)
+            return level, line, replica, skew, tried
     raise BenchError(f"the line delay did not reach {target_ps:g} ps within {TOLERANCE_PS:g} ps in {TRIES} runs "
                      f"(last {tried[-1][1]:.1f} ps at {tried[-1][0] * 1e3:.2f} mV)")
 
@@ -184,12 +194,15 @@ def main():
     if setup["corner"] not in START:
         raise BenchError(f"no starting vctl for corner {setup['corner']}")
     setup["work"].mkdir(parents=True, exist_ok=True)
+    setup["retried"] = []
     figures = {}
 
     # held level for 1 ns, and for each line delay error
     levels = {}
+    known = []
     for error in (0,) + DELAY_ERRORS_PS:
-        level, line, replica, skew = tune(setup, TARGET_PS + error)
+        level, line, replica, skew, tried = tune(setup, TARGET_PS + error, known)
+        known += tried
         levels[error] = level
         tag = "" if error == 0 else f"_{error:+d}ps".replace("+", "p").replace("-", "m")
         figures[f"vctl{tag}_mv"] = 1e3 * level
@@ -220,6 +233,9 @@ def main():
     found = components(setup, f"pair_90_mismatch", levels[0], 90, True, MISMATCH_PS)
     figures[f"depth_90_500_mismatch_p{MISMATCH_PS}ps_db"] = ripple.depth_db(found[500e6], reference)
 
+    figures["retried_decks"] = len(setup["retried"])
+    for name in setup["retried"]:
+        print(f"run again with a {STEPS[-1]}s step: {name}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 

@@ -152,6 +152,8 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 | `make signoff` | runs `signoff run` on signoff/jinrel.toml and on signoff/crossings.toml, every bench at every corner |
 | `make supply-step` | steps the core supply by −35 mV and back in lock at ss_hot on transistors, into build/supply_step_ss_hot (a design run outside CI) |
 | `signoff sim signoff/dll_draft.toml dll_line --corner tt` | sweeps the first cut of the quadrature pair's delay line against its control voltage, a draft outside CI (doc/quadrature_first_cut.md) |
+| `signoff sim signoff/dll_draft.toml pair_ripple --corner tt` | measures vc's 500 and 250 MHz ripple with one detector and with the quadrature pair through its output stage, a draft outside CI (doc/filter_with_pair.md) |
+| `python3 benches/filter_study.py --model ... --loop ... --ripple ...` | tabulates loop filter candidates with the pair from recorded model, loop and pair_ripple runs (doc/filter_with_pair.md) |
 | `python3 benches/model_sim.py PARAMS coldstart n=8` | builds the model and runs one cold start from a parameter file (tests/cases holds three) |
 
 `.ci/run` installs what it needs, runs `make test` and `make signoff`, prints `signoff/pending` and the run's CPU time.
