@@ -107,3 +107,45 @@ def test_next_level_by_secant_in_both_orders():
         ripple.next_level([], 1000.0, -8500.0)
     with pytest.raises(MeasureError):
         ripple.next_level([(0.311, 972.0)], 1000.0, 0.0)
+
+
+def bench_setup(tmp_path):
+    return {"work": tmp_path, "vdd": 0.7, "retried": []}
+
+
+def test_bench_runs_a_deck_again_only_after_a_timestep_stop(tmp_path, monkeypatch):
+    import pair_ripple
+    from spice import SimulationError
+
+    steps = []
+
+    def simulate(folder, name, text):
+        steps.append(text)
+        if len(steps) == 1:
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 9.2e-09\n")
+            raise SimulationError("ngspice reported 'too small'")
+        (folder / f"{name}.txt").write_text("time v(vc)\n0 0.35\n1e-9 0.35\n")
+        return "run_complete\n"
+
+    monkeypatch.setattr(pair_ripple, "simulate", simulate)
+    setup = bench_setup(tmp_path)
+    data = pair_ripple.run(setup, "deck", lambda step: step)
+    assert steps == list(pair_ripple.STEPS) and setup["retried"] == ["deck"]
+    assert list(data["v(vc)"]) == [0.35, 0.35]
+
+
+def test_bench_fails_on_any_other_stop_or_a_short_run(tmp_path, monkeypatch):
+    import pair_ripple
+    from spice import SimulationError
+
+    def failing(folder, name, text):
+        (folder / f"{name}.log").write_text("Error: no such vector v(vc)\n")
+        raise SimulationError("ngspice reported 'Error'")
+
+    monkeypatch.setattr(pair_ripple, "simulate", failing)
+    with pytest.raises(pair_ripple.BenchError, match="Error"):
+        pair_ripple.run(bench_setup(tmp_path), "deck", lambda step: step)
+
+    monkeypatch.setattr(pair_ripple, "simulate", lambda folder, name, text: "stopped early\n")
+    with pytest.raises(pair_ripple.BenchError, match="before the end"):
+        pair_ripple.run(bench_setup(tmp_path), "deck", lambda step: step)
