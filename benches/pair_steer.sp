@@ -43,24 +43,26 @@ Cw4 on_b 0 {0.5f*wire_scale}
 Cw5 off_a 0 {0.5f*wire_scale}
 Cw6 off_b 0 {0.5f*wire_scale}
 
-* Delays are read at the third period. path_skew is the pair's two paths, out_a from y1
-* against out_b from y2, each the mean of its rise and fall.
+* The operating point of the four copies fails at ff_cold, so the run starts from zero (uic)
+* and every figure is read after the first two periods. path_skew is the pair's two paths,
+* out_a from y1 against out_b from y2, each the mean of its rise and fall.
 .control
-op
-let r_up_a = 10m/abs(i(vup_a))
-let r_up_b = 10m/abs(i(vup_b))
-let r_dn_a = 10m/abs(i(vdn_a))
-let r_dn_b = 10m/abs(i(vdn_b))
-tran 0.5p 8n 0 0.5p
-let half = v(vdd)[0]/2
+tran 0.5p 8n 0 0.5p uic
+let half = v(vdd)[length(v(vdd)) - 1]/2
+meas tran up_a find i(vup_a) at=7n > /dev/null
+meas tran up_b find i(vup_b) at=7n > /dev/null
+meas tran dn_a find i(vdn_a) at=7n > /dev/null
+meas tran dn_b find i(vdn_b) at=7n > /dev/null
 meas tran a_rise trig v(y1) val=$&half rise=3 targ v(on_a) val=$&half rise=3 > /dev/null
 meas tran a_fall trig v(y1) val=$&half fall=3 targ v(on_a) val=$&half fall=3 > /dev/null
 meas tran b_rise trig v(y2) val=$&half rise=3 targ v(on_b) val=$&half rise=3 > /dev/null
 meas tran b_fall trig v(y2) val=$&half fall=3 targ v(on_b) val=$&half fall=3 > /dev/null
 meas tran off_rise trig v(y1) val=$&half rise=3 targ v(off_b) val=$&half rise=3 > /dev/null
 meas tran off_fall trig v(y1) val=$&half fall=3 targ v(off_b) val=$&half fall=3 > /dev/null
-let steer_ron_up_kohm = 1e-3*max(r_up_a, r_up_b)
-let steer_ron_down_kohm = 1e-3*max(r_dn_a, r_dn_b)
+let steer_ron_up_a_kohm = 1e-3*10m/abs(up_a)
+let steer_ron_up_b_kohm = 1e-3*10m/abs(up_b)
+let steer_ron_down_a_kohm = 1e-3*10m/abs(dn_a)
+let steer_ron_down_b_kohm = 1e-3*10m/abs(dn_b)
 let steer_a_rise_ps = 1e12*a_rise
 let steer_a_fall_ps = 1e12*a_fall
 let steer_b_rise_ps = 1e12*b_rise
@@ -69,8 +71,10 @@ let steer_off_rise_ps = 1e12*off_rise
 let steer_off_fall_ps = 1e12*off_fall
 let steer_path_skew_ps = 1e12*((b_rise + b_fall) - (a_rise + a_fall))/2
 let steer_duty_shift_ps = 1e12*(a_rise - a_fall)
-echo steer_ron_up_kohm = $&steer_ron_up_kohm
-echo steer_ron_down_kohm = $&steer_ron_down_kohm
+echo steer_ron_up_a_kohm = $&steer_ron_up_a_kohm
+echo steer_ron_up_b_kohm = $&steer_ron_up_b_kohm
+echo steer_ron_down_a_kohm = $&steer_ron_down_a_kohm
+echo steer_ron_down_b_kohm = $&steer_ron_down_b_kohm
 echo steer_a_rise_ps = $&steer_a_rise_ps
 echo steer_a_fall_ps = $&steer_a_fall_ps
 echo steer_b_rise_ps = $&steer_b_rise_ps
