@@ -18,6 +18,7 @@ QUIET_DEG = 0.1
 QUIET_CYCLES = 16
 SETTLE_BAND = 0.05
 RIPPLE_HZ = 500e6
+REFERENCE_HZ = 250e6
 PEAKING_MAX_DB = 3.0 - 0.8
 BANDWIDTH_MHZ = (4.0, 12.0)
 SPUR_MAX_DBC = -60.0
@@ -102,8 +103,11 @@ def study(dies, spurs, depths):
             lost = attenuation - loop_response.attenuation_db(RIPPLE_HZ, **scaled(parts, *BASE))
             entry = {"cases": cases, "attenuation": attenuation}
             if name in spurs:
-                entry["spur"] = spurs[name] + lost + depths[name]["nominal"]
-                entry["spur_error"] = spurs[name] + lost + depths[name]["error"]
+                entry["spur"] = spurs[name][500] + lost + depths[name]["nominal"]
+                entry["spur_error"] = spurs[name][500] + lost + depths[name]["error"]
+                lost = (loop_response.attenuation_db(REFERENCE_HZ, **filt)
+                        - loop_response.attenuation_db(REFERENCE_HZ, **scaled(parts, *BASE)))
+                entry["spur_250"] = spurs[name][250] + lost + depths[name]["reference"]
             row["dies"][name] = entry
         row["ok"] = all(
             PEAKING_MAX_DB >= case["peaking"] and BANDWIDTH_MHZ[0] <= case["bandwidth"] <= BANDWIDTH_MHZ[1]
@@ -119,15 +123,17 @@ def worst(row, key, pick=max):
 
 def table(rows, names):
     out = ["| C3 (pF) | C (pF) | peaking, worst (dB) | bandwidth (MHz) | tail, worst (ns) | 5 % settling, worst (ns) "
-           "| 500 MHz attenuation, nominal (dB) | " + " | ".join(f"spur {name} (dBc)" for name in names) + " | meets |",
-           "|" + "---|" * (8 + len(names))]
+           "| 500 MHz attenuation, nominal (dB) | " + " | ".join(f"spur 500 MHz, {name} (dBc)" for name in names)
+           + " | spur 250 MHz, worst (dBc) | meets |",
+           "|" + "---|" * (9 + len(names))]
     for row in rows:
         spurs = [f"{row['dies'][name]['spur']:.1f} ({row['dies'][name]['spur_error']:.1f})" for name in names]
         nominal = next(iter(row["dies"].values()))["attenuation"]
+        reference = max(row["dies"][name]["spur_250"] for name in names)
         out.append(f"| {1e12 * row['c3']:g} | {1e12 * row['c']:g} | {worst(row, 'peaking'):.2f} "
                    f"| {worst(row, 'bandwidth', min):.2f} to {worst(row, 'bandwidth'):.2f} | {worst(row, 'tail'):.0f} "
                    f"| {worst(row, 'settle'):.0f} | {nominal:.1f} | " + " | ".join(spurs)
-                   + f" | {'yes' if row['ok'] else 'no'} |")
+                   + f" | {reference:.1f} | {'yes' if row['ok'] else 'no'} |")
     return "\n".join(out)
 
 
@@ -160,13 +166,15 @@ def main(argv=None):
     dies = {name: die(folder) for name, folder in pairs(arguments.model, "--model").items()}
     spurs, depths = {}, {}
     for name, folder in pairs(arguments.loop, "--loop").items():
-        spurs[name] = need(figures(folder / "command.log"), "spur_500_dbc", folder / "command.log")
+        found = figures(folder / "command.log")
+        spurs[name] = {f: need(found, f"spur_{f}_dbc", folder / "command.log") for f in (500, 250)}
     for name, folder in pairs(arguments.ripple, "--ripple").items():
         log = folder / "command.log"
         found = figures(log)
         nominal = max(need(found, f"depth_{phase}_500_db", log) for phase in (60, 90, 120))
         error = max(need(found, f"depth_90_500_{tag}_db", log) for tag in ("m10ps", "p10ps"))
-        depths[name] = {"nominal": nominal, "error": error}
+        reference = max(need(found, f"depth_{phase}_250_db", log) for phase in (60, 90, 120))
+        depths[name] = {"nominal": nominal, "error": error, "reference": reference}
     if set(spurs) != set(depths) or not set(spurs) <= set(dies):
         raise StudyError("the loop and ripple runs must name the same corners, each with a model run")
 

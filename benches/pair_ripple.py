@@ -2,6 +2,7 @@
 import csv
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,7 +26,8 @@ DELAY_ERRORS_PS = (-20, -10, 10, 20)
 MISMATCH_PS = 20
 TRACE_CYCLES = 3
 TRACE_STEP = 2e-12
-STEPS = ("1p", "0.7p")
+STEP, FINE_STEP = "1p", "0.7p"
+JOBS = 2
 
 # held vctl for 1 ns and the delay's slope there, from the dll_line sweep (ns/V)
 START = {"tt": (0.311, 8.5), "ss_hot": (0.329, 6.6), "ff_cold": (0.296, 17.0)}
@@ -96,7 +98,7 @@ Cw9 vctl 0 {{0.5f*wire_scale}}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop_ns}n 0 {step}
+tran 1p {stop_ns}n 0 {step} {start}
 wrdata {name}.txt {vectors}
 echo run_complete
 .endc
@@ -106,23 +108,29 @@ echo run_complete
 
 def deck(setup, name, vctl, phase=90, enable=False, skew_ps=0.0, cycles=TUNE_CYCLES, vectors=None):
     vdd = setup["vdd"]
-    return lambda step: DECK.format(step=step, header=setup["header"], netlist=setup["netlist"], root=ROOT, phase=phase,
+    return lambda step, start: DECK.format(step=step, start=start, header=setup["header"], netlist=setup["netlist"], root=ROOT, phase=phase,
                        skew_ps=skew_ps, vctl=vctl, enable=vdd if enable else 0, preset=vdd * phase / 180,
                        stop_ns=f"{1e9 * cycles / F_REF:g}", name=name,
                        vectors=" ".join(vectors or ("v(vc)",)))
 
 
 def run(setup, name, text):
-    # ngspice can stop with "timestep too small" at a source edge on a 1 ps step, so such a
-    # deck is run once more with a finer step, and the count is printed
-    for step in STEPS:
+    # ngspice can stop with "timestep too small" at a source edge on a 1 ps step, and at
+    # ff_cold the operating point of the whole deck can fail. Such a deck is run once more,
+    # on a finer step or from the preset alone (uic, the bias settles within 1 ns), and the
+    # count is printed.
+    try:
+        report = simulate(setup["work"], name, text(STEP, ""))
+    except SimulationError as error:
+        log = (setup["work"] / f"{name}.log").read_text().lower()
+        if "timestep too small" not in log:
+            raise BenchError(str(error)) from None
+        again = (STEP, "uic") if "operating point could not be simulated" in log else (FINE_STEP, "")
+        setup["retried"].append(f"{name} ({again[1] or again[0] + 's step'})")
         try:
-            report = simulate(setup["work"], name, text(step))
-            break
+            report = simulate(setup["work"], name, text(*again))
         except SimulationError as error:
-            if step == STEPS[-1] or "timestep too small" not in (setup["work"] / f"{name}.log").read_text().lower():
-                raise BenchError(str(error)) from None
-            setup["retried"].append(name)
+            raise BenchError(str(error)) from None
     if "run_complete" not in report:
         raise BenchError(f"{name}: ngspice stopped before the end of its control block")
     try:
@@ -211,31 +219,37 @@ def main():
             figures["replica_delay_ps"] = replica
             figures["line_skew_ps"] = skew
 
-    # one detector and the pair at each lock phase
+    # one detector and the pair at each lock phase, the delay errors and the replica's mismatch
+    cases = {}
     for phase in PHASES:
-        single = components(setup, f"single_{phase}", levels[0], phase, False)
-        pair = components(setup, f"pair_{phase}", levels[0], phase, True)
+        cases[f"single_{phase}"] = (levels[0], phase, False, 0.0)
+        cases[f"pair_{phase}"] = (levels[0], phase, True, 0.0)
+    for error in DELAY_ERRORS_PS:
+        tag = f"{error:+d}ps".replace("+", "p").replace("-", "m")
+        cases[f"pair_90_{tag}"] = (levels[error], 90, True, 0.0)
+    cases["pair_90_mismatch"] = (levels[0], 90, True, MISMATCH_PS)
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        done = dict(zip(cases, pool.map(lambda name: components(setup, name, *cases[name]), cases)))
+
+    for phase in PHASES:
+        single, pair = done[f"single_{phase}"], done[f"pair_{phase}"]
         for mode, found in (("single", single), ("pair", pair)):
             figures[f"{mode}_{phase}_500_uv"] = 1e6 * found[500e6]
             figures[f"{mode}_{phase}_250_uv"] = 1e6 * found[250e6]
             figures[f"{mode}_{phase}_mean_mv"] = 1e3 * found["mean"]
         figures[f"depth_{phase}_500_db"] = ripple.depth_db(pair[500e6], single[500e6])
         figures[f"depth_{phase}_250_db"] = ripple.depth_db(pair[250e6], single[250e6])
-        if phase == 90:
-            reference = single[500e6]
-            write_trace(setup["work"] / "ripple_trace_90.csv", single["trace"], pair["trace"])
+    write_trace(setup["work"] / "ripple_trace_90.csv", done["single_90"]["trace"], done["pair_90"]["trace"])
 
-    # line delay errors and a mismatch of the replica, at 90 degrees
+    reference = done["single_90"][500e6]
     for error in DELAY_ERRORS_PS:
         tag = f"{error:+d}ps".replace("+", "p").replace("-", "m")
-        found = components(setup, f"pair_90_{tag}", levels[error], 90, True)
-        figures[f"depth_90_500_{tag}_db"] = ripple.depth_db(found[500e6], reference)
-    found = components(setup, f"pair_90_mismatch", levels[0], 90, True, MISMATCH_PS)
-    figures[f"depth_90_500_mismatch_p{MISMATCH_PS}ps_db"] = ripple.depth_db(found[500e6], reference)
+        figures[f"depth_90_500_{tag}_db"] = ripple.depth_db(done[f"pair_90_{tag}"][500e6], reference)
+    figures[f"depth_90_500_mismatch_p{MISMATCH_PS}ps_db"] = ripple.depth_db(done["pair_90_mismatch"][500e6], reference)
 
     figures["retried_decks"] = len(setup["retried"])
     for name in setup["retried"]:
-        print(f"run again with a {STEPS[-1]}s step: {name}")
+        print(f"run again: {name}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 

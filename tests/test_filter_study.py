@@ -22,18 +22,19 @@ def folders(tmp_path, depths, model=MODEL, params=PARAMS):
         folder.mkdir(parents=True)
     (model_dir / "command.log").write_text(model)
     (model_dir / "model_params.txt").write_text(params)
-    (loop_dir / "command.log").write_text("spur_500_dbc = -51.7010\n")
+    (loop_dir / "command.log").write_text("spur_500_dbc = -51.7010\nspur_250_dbc = -74.2680\n")
     lines = [f"depth_{phase}_500_db = {value}" for phase, value in zip((60, 90, 120), depths)]
+    lines += [f"depth_{phase}_250_db = {value}" for phase, value in zip((60, 90, 120), (-5.4, -6.1, -4.6))]
     lines += ["depth_90_500_m10ps_db = -30.0", "depth_90_500_p10ps_db = -28.0"]
     (ripple_dir / "command.log").write_text("\n".join(lines) + "\n")
     return ["--model", f"tt={model_dir}", "--loop", f"tt={loop_dir}", "--ripple", f"tt={ripple_dir}"]
 
 
-def spur_column(text, c3, c):
+def spur_column(text, c3, c, column=7):
     for line in text.splitlines():
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         if cells[:2] == [f"{c3:g}", f"{c:g}"]:
-            return cells[7]
+            return cells[column]
     raise AssertionError(f"no row for {c3} pF, {c} pF")
 
 
@@ -42,6 +43,7 @@ def test_spur_takes_the_worst_depth_in_both_orders(tmp_path, capsys, depths):
     filter_study.main(folders(tmp_path, depths))
     text = capsys.readouterr().out
     assert spur_column(text, 1, 15) == "-86.7 (-79.7)"
+    assert spur_column(text, 1, 15, 8) == f"{-74.268 - 4.6:.1f}"
     lost = (loop_response.attenuation_db(500e6, 100e3, 13e3, 8e-12, 0.5e-12)
             - loop_response.attenuation_db(500e6, 100e3, 13e3, 15e-12, 1e-12))
     assert spur_column(text, 0.5, 8) == f"{-51.701 + lost - 35.0:.1f} ({-51.701 + lost - 28.0:.1f})"

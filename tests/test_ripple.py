@@ -129,9 +129,30 @@ def test_bench_runs_a_deck_again_only_after_a_timestep_stop(tmp_path, monkeypatc
 
     monkeypatch.setattr(pair_ripple, "simulate", simulate)
     setup = bench_setup(tmp_path)
-    data = pair_ripple.run(setup, "deck", lambda step: step)
-    assert steps == list(pair_ripple.STEPS) and setup["retried"] == ["deck"]
+    data = pair_ripple.run(setup, "deck", lambda step, start: (step, start))
+    assert steps == [("1p", ""), ("0.7p", "")] and setup["retried"] == ["deck (0.7ps step)"]
     assert list(data["v(vc)"]) == [0.35, 0.35]
+
+
+def test_bench_starts_from_the_preset_when_the_operating_point_fails(tmp_path, monkeypatch):
+    import pair_ripple
+    from spice import SimulationError
+
+    steps = []
+
+    def simulate(folder, name, text):
+        steps.append(text)
+        if len(steps) == 1:
+            (folder / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n"
+                                                "doAnalyses: TRAN:  Timestep too small; initial timepoint\n")
+            raise SimulationError("ngspice reported 'too small'")
+        (folder / f"{name}.txt").write_text("time v(vc)\n0 0.35\n1e-9 0.35\n")
+        return "run_complete\n"
+
+    monkeypatch.setattr(pair_ripple, "simulate", simulate)
+    setup = bench_setup(tmp_path)
+    pair_ripple.run(setup, "deck", lambda step, start: (step, start))
+    assert steps == [("1p", ""), ("1p", "uic")] and setup["retried"] == ["deck (uic)"]
 
 
 def test_bench_fails_on_any_other_stop_or_a_short_run(tmp_path, monkeypatch):
@@ -144,8 +165,8 @@ def test_bench_fails_on_any_other_stop_or_a_short_run(tmp_path, monkeypatch):
 
     monkeypatch.setattr(pair_ripple, "simulate", failing)
     with pytest.raises(pair_ripple.BenchError, match="Error"):
-        pair_ripple.run(bench_setup(tmp_path), "deck", lambda step: step)
+        pair_ripple.run(bench_setup(tmp_path), "deck", lambda step, start: (step, start))
 
     monkeypatch.setattr(pair_ripple, "simulate", lambda folder, name, text: "stopped early\n")
     with pytest.raises(pair_ripple.BenchError, match="before the end"):
-        pair_ripple.run(bench_setup(tmp_path), "deck", lambda step: step)
+        pair_ripple.run(bench_setup(tmp_path), "deck", lambda step, start: (step, start))

@@ -11,7 +11,7 @@ circuits/pair_steer.sp holds two matched static 2:1 selectors, each made of thre
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | core supply |
-| pair_en | input | low: XOR1 drives both resistors; high: XOR1 drives resistor A and XOR2 resistor B |
+| pair_en | input | XOR1 drives both resistors while it is low, and XOR2 drives resistor B while it is high |
 | y1 | input | XOR1 output |
 | y2 | input | XOR2 output (quad_pd port y) |
 | out_a | output | into resistor A (2·R1), always XOR1 |
@@ -27,9 +27,22 @@ circuits/pair_steer.sp holds two matched static 2:1 selectors, each made of thre
 
 Each edge passes one rising and one falling NAND output, so the rise and fall delays of the path match to first order. Each detector output carries two NAND inputs (2 pmos and 4 nmos fins), which is the gate load of two xor_pd inputs.
 
-benches/pair_steer.sp, the bench `pair_steer` of signoff/dll_draft.toml, drives y1 and y2 as 500 MHz square waves half a period apart through two bench inverters each. It runs one copy with pair_en high and one with it low, each output into 200 kΩ to VDD/2, and two static copies whose outputs are held 10 mV from the rail to give the output resistance. The figures come from `signoff sim signoff/dll_draft.toml pair_steer --corner C --out /work/runs_pairout/steer_C` on commit STEERCOMMIT (schematic).
+benches/pair_steer.sp, the bench `pair_steer` of signoff/dll_draft.toml, drives y1 and y2 as 500 MHz square waves half a period apart through two bench inverters each. It runs one copy with pair_en high and one with it low, each output into 200 kΩ to VDD/2, and two static copies whose outputs are held 10 mV from the rail to give the output resistance. The figures come from `signoff sim signoff/dll_draft.toml pair_steer --corner C --out /work/runs_pairout/steer_C` on commit d79906d (schematic).
 
-STEERTABLE
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| output resistance, pull-up (kΩ) | 4.67 | 7.98 | 2.93 |
+| output resistance, pull-down (kΩ) | 3.40 | 5.09 | 2.44 |
+| y1 to out_a, rising (ps) | 22.9 | 31.7 | 17.2 |
+| y1 to out_a, falling (ps) | 22.6 | 31.2 | 16.7 |
+| y2 to out_b with pair_en high, rising (ps) | 22.3 | 30.9 | 16.7 |
+| y2 to out_b with pair_en high, falling (ps) | 22.2 | 30.8 | 16.4 |
+| y1 to out_b with pair_en low, rising (ps) | 26.6 | 36.5 | 20.0 |
+| y1 to out_b with pair_en low, falling (ps) | 24.6 | 34.1 | 18.2 |
+| pair's paths, out_b from y2 minus out_a from y1 (ps) | −0.50 | −0.65 | −0.41 |
+| rise minus fall delay, y1 to out_a (ps) | 0.34 | 0.52 | 0.43 |
+
+The output resistance is at most 4 % of 200 kΩ (ss_hot). Because both outputs see the same resistor and vc carries no DC load, the resistance itself does not change Kd. Only the difference between pull-up and pull-down can move the mean. At tt and 90° the ripple bench's mean vc with one XOR was 349.94 mV, 0.06 mV under VDD/2 (results below). The two paths of the pair differ by under 0.7 ps and the rise and fall delays by under 0.6 ps at every corner. With pair_en low, resistor B's path is 2 to 4 ps slower than resistor A's, because y1 then passes the inner input of selector B's output gate. Both resistors carry XOR1 in that mode, so the difference only rounds the ripple's edges on vc.
 
 ## Ripple bench
 
