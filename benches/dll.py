@@ -147,6 +147,9 @@ Xdiv1 ds dsn vdd 0 bench_inv
 Xdiv2 dsn div vdd 0 bench_inv
 
 Xpair vddpair 0 vbn rst_n ref div y vctl quad_pd
+* The operating point starts from the reset state. Without this guess the ff_cold deck with
+* 4-fin floors found no operating point.
+.nodeset v(vctl)={vdd:.4f}
 Rlate y vc {{200k*res_scale}}
 Cvc vc 0 {{1p*cap_scale}}
 

@@ -6,42 +6,42 @@
 Np1 s1 in vdd vdd pmos_lvt l=42n nfin=2 $ fast rise, small share of the delay
 Nn1 s1 in foot1 vss nmos_lvt l=42n nfin=2 $ switch, on-resistance under the starver's
 Ns1 foot1 vctl vss vss nmos_lvt l=42n nfin=2 $ starver, sets the shortest delay
-Nf1 foot1 vfloor vss vss nmos_lvt l=84n nfin=1 $ floor, mirrors the pump's bias
+Nf1 foot1 vfloor vss vss nmos_lvt l=84n nfin=4 $ floor, half the pump's diode current
 
 Np2 s2 s1 vdd vdd pmos_lvt l=42n nfin=2 $ fast rise, small share of the delay
 Nn2 s2 s1 foot2 vss nmos_lvt l=42n nfin=2 $ switch, on-resistance under the starver's
 Ns2 foot2 vctl vss vss nmos_lvt l=42n nfin=2 $ starver, sets the shortest delay
-Nf2 foot2 vfloor vss vss nmos_lvt l=84n nfin=1 $ floor, mirrors the pump's bias
+Nf2 foot2 vfloor vss vss nmos_lvt l=84n nfin=4 $ floor, half the pump's diode current
 
 Np3 s3 s2 vdd vdd pmos_lvt l=42n nfin=2 $ fast rise, small share of the delay
 Nn3 s3 s2 foot3 vss nmos_lvt l=42n nfin=2 $ switch, on-resistance under the starver's
 Ns3 foot3 vctl vss vss nmos_lvt l=42n nfin=2 $ starver, sets the shortest delay
-Nf3 foot3 vfloor vss vss nmos_lvt l=84n nfin=1 $ floor, mirrors the pump's bias
+Nf3 foot3 vfloor vss vss nmos_lvt l=84n nfin=4 $ floor, half the pump's diode current
 
 Np4 s4 s3 vdd vdd pmos_lvt l=42n nfin=2 $ fast rise, small share of the delay
 Nn4 s4 s3 foot4 vss nmos_lvt l=42n nfin=2 $ switch, on-resistance under the starver's
 Ns4 foot4 vctl vss vss nmos_lvt l=42n nfin=2 $ starver, sets the shortest delay
-Nf4 foot4 vfloor vss vss nmos_lvt l=84n nfin=1 $ floor, mirrors the pump's bias
+Nf4 foot4 vfloor vss vss nmos_lvt l=84n nfin=4 $ floor, half the pump's diode current
 
 Np5 s5 s4 vdd vdd pmos_lvt l=42n nfin=2 $ fast rise, small share of the delay
 Nn5 s5 s4 foot5 vss nmos_lvt l=42n nfin=2 $ switch, on-resistance under the starver's
 Ns5 foot5 vctl vss vss nmos_lvt l=42n nfin=2 $ starver, sets the shortest delay
-Nf5 foot5 vfloor vss vss nmos_lvt l=84n nfin=1 $ floor, mirrors the pump's bias
+Nf5 foot5 vfloor vss vss nmos_lvt l=84n nfin=4 $ floor, half the pump's diode current
 
 Np6 s6 s5 vdd vdd pmos_lvt l=42n nfin=2 $ fast rise, small share of the delay
 Nn6 s6 s5 foot6 vss nmos_lvt l=42n nfin=2 $ switch, on-resistance under the starver's
 Ns6 foot6 vctl vss vss nmos_lvt l=42n nfin=2 $ starver, sets the shortest delay
-Nf6 foot6 vfloor vss vss nmos_lvt l=84n nfin=1 $ floor, mirrors the pump's bias
+Nf6 foot6 vfloor vss vss nmos_lvt l=84n nfin=4 $ floor, half the pump's diode current
 
 Np7 s7 s6 vdd vdd pmos_lvt l=42n nfin=2 $ fast rise, small share of the delay
 Nn7 s7 s6 foot7 vss nmos_lvt l=42n nfin=2 $ switch, on-resistance under the starver's
 Ns7 foot7 vctl vss vss nmos_lvt l=42n nfin=2 $ starver, sets the shortest delay
-Nf7 foot7 vfloor vss vss nmos_lvt l=84n nfin=1 $ floor, mirrors the pump's bias
+Nf7 foot7 vfloor vss vss nmos_lvt l=84n nfin=4 $ floor, half the pump's diode current
 
 Np8 s8 s7 vdd vdd pmos_lvt l=42n nfin=2 $ fast rise, small share of the delay
 Nn8 s8 s7 foot8 vss nmos_lvt l=42n nfin=2 $ switch, on-resistance under the starver's
 Ns8 foot8 vctl vss vss nmos_lvt l=42n nfin=2 $ starver, sets the shortest delay
-Nf8 foot8 vfloor vss vss nmos_lvt l=84n nfin=1 $ floor, mirrors the pump's bias
+Nf8 foot8 vfloor vss vss nmos_lvt l=84n nfin=4 $ floor, half the pump's diode current
 
 * output inverter, restores the edge for the detectors
 Nop out s8 vdd vdd pmos_lvt l=42n nfin=2 $ drives two detector inputs
