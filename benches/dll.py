@@ -269,7 +269,17 @@ def line_copy(ports, body, name, seed):
     return "\n".join(text), devices
 
 
-def mismatch_deck(setup, copies, vctl, vfloor, max_step_ps):
+def resting_levels(ports, body, vdd):
+    # The stages' outputs before the first edge, with the input low: the pull-ups' drains in
+    # order, high at the first stage and alternating after it.
+    drains = [line.split()[1] for line in body if line.split()[0].lower().startswith("np")]
+    stages = [node for node in drains if node not in ports]
+    if not stages:
+        raise BenchError("dll_line has no pull-up whose drain is an inner node")
+    return {node: vdd if k % 2 == 0 else 0.0 for k, node in enumerate(stages)}
+
+
+def mismatch_deck(setup, copies, vctl, vfloor, levels, max_step_ps):
     stop = 0.2e-9 + MISMATCH_CYCLES * PERIOD - 0.5 * PERIOD + TARGET + 0.5e-9
     return head(setup, f"dll lines on a held vctl at {setup.corner}", copies) + f"""
 Vbench vdd 0 {{vdd}}
@@ -294,6 +304,8 @@ Xref2 rsn ref vdd 0 bench_inv
 * each output carries two detector inputs, as in the pair
 Xline_ref vddpair 0 vctl vfloor ref ref_late line_ref
 Xline_div vddpair 0 vctl vfloor ref div_late line_div
+* Some seeds at ss_cold found no operating point without this guess.
+.nodeset {' '.join(f'v({line}.{node})={level:g}' for line in ('xline_ref', 'xline_div') for node, level in levels.items())}
 Xload1 vdd 0 ref_late gate_load
 Xload2 vdd 0 ref_late gate_load
 Xload3 vdd 0 div_late gate_load
@@ -323,7 +335,8 @@ def mismatch_seed(setup, ports, body, seed, vctl, vfloor, max_step_ps):
     replica, count_div = line_copy(ports, body, "line_div", seed)
     copies = folder / "copies.sp"
     copies.write_text(reference + "\n\n" + replica + "\n")
-    columns = run(folder, "lines", lambda step: mismatch_deck(setup, copies, vctl, vfloor, step), max_step_ps,
+    levels = resting_levels(ports, body, setup.vdd)
+    columns = run(folder, "lines", lambda step: mismatch_deck(setup, copies, vctl, vfloor, levels, step), max_step_ps,
                   folder / "lines.dat")
     level = setup.vdd / 2
     _, delay = line_delays(columns, "v(ref)", "v(ref_late)", level)
