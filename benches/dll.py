@@ -79,7 +79,7 @@ def run(folder, name, deck, max_step_ps, data):
             report = simulate(folder, name, deck(step))
         except SimulationError as error:
             log = (folder / f"{name}.log").read_text(errors="replace")
-            if "Transient op failed" in log:
+            if "Transient op failed" in log or "stepping failed" in log:
                 raise OperatingPointError(f"{folder.name}/{name}.sp found no operating point (see {folder / name}.log)") from None
             if step != steps[-1] and "Timestep too small" in log:
                 print(f"{folder.name}/{name}.sp stalled at a step of {step:g} ps, run again at {step / 2:g} ps")
@@ -348,6 +348,7 @@ def mismatch_seed(setup, ports, body, seed, vctl, vfloor, max_step_ps):
     copies.write_text(reference + "\n\n" + replica + "\n")
     # Seed 18 at ss_cold found no operating point without the resting levels as a guess, and
     # seed 24 at ff_cold none with them, so a seed that fails with them is solved again without.
+    # Seed 3 at ss_hot reached its operating point with them only through a singular matrix.
     levels = resting_levels(ports, body, setup.vdd)
     try:
         columns = run(folder, "lines", lambda step: mismatch_deck(setup, copies, vctl, vfloor, levels, step),
