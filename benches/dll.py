@@ -36,10 +36,6 @@ class BenchError(RuntimeError):
     pass
 
 
-class OperatingPointError(BenchError):
-    pass
-
-
 class Setup:
     def __init__(self):
         values = {}
@@ -79,8 +75,6 @@ def run(folder, name, deck, max_step_ps, data):
             report = simulate(folder, name, deck(step))
         except SimulationError as error:
             log = (folder / f"{name}.log").read_text(errors="replace")
-            if "Transient op failed" in log or "stepping failed" in log:
-                raise OperatingPointError(f"{folder.name}/{name}.sp found no operating point (see {folder / name}.log)") from None
             if step != steps[-1] and "Timestep too small" in log:
                 print(f"{folder.name}/{name}.sp stalled at a step of {step:g} ps, run again at {step / 2:g} ps")
                 continue
@@ -275,24 +269,7 @@ def line_copy(ports, body, name, seed):
     return "\n".join(text), devices
 
 
-def resting_levels(ports, body, vdd):
-    # The stages' outputs before the first edge, with the input low: the pull-ups' drains in
-    # order, high at the first stage and alternating after it.
-    drains = [line.split()[1] for line in body if line.split()[0].lower().startswith("np")]
-    stages = [node for node in drains if node not in ports]
-    if not stages:
-        raise BenchError("dll_line has no pull-up whose drain is an inner node")
-    return {node: vdd if k % 2 == 0 else 0.0 for k, node in enumerate(stages)}
-
-
-def guess(levels):
-    if not levels:
-        return ""
-    nodes = " ".join(f"v({line}.{node})={level:g}" for line in ("xline_ref", "xline_div") for node, level in levels.items())
-    return f".nodeset {nodes}\n"
-
-
-def mismatch_deck(setup, copies, vctl, vfloor, levels, max_step_ps):
+def mismatch_deck(setup, copies, vctl, vfloor, max_step_ps):
     stop = 0.2e-9 + MISMATCH_CYCLES * PERIOD - 0.5 * PERIOD + TARGET + 0.5e-9
     return head(setup, f"dll lines on a held vctl at {setup.corner}", copies) + f"""
 Vbench vdd 0 {{vdd}}
@@ -317,7 +294,7 @@ Xref2 rsn ref vdd 0 bench_inv
 * each output carries two detector inputs, as in the pair
 Xline_ref vddpair 0 vctl vfloor ref ref_late line_ref
 Xline_div vddpair 0 vctl vfloor ref div_late line_div
-{guess(levels)}Xload1 vdd 0 ref_late gate_load
+Xload1 vdd 0 ref_late gate_load
 Xload2 vdd 0 ref_late gate_load
 Xload3 vdd 0 div_late gate_load
 Xload4 vdd 0 div_late gate_load
@@ -346,17 +323,8 @@ def mismatch_seed(setup, ports, body, seed, vctl, vfloor, max_step_ps):
     replica, count_div = line_copy(ports, body, "line_div", seed)
     copies = folder / "copies.sp"
     copies.write_text(reference + "\n\n" + replica + "\n")
-    # Seed 18 at ss_cold found no operating point without the resting levels as a guess, and
-    # seed 24 at ff_cold none with them, so a seed that fails with them is solved again without.
-    # Seed 3 at ss_hot reached its operating point with them only through a singular matrix.
-    levels = resting_levels(ports, body, setup.vdd)
-    try:
-        columns = run(folder, "lines", lambda step: mismatch_deck(setup, copies, vctl, vfloor, levels, step),
-                      max_step_ps, folder / "lines.dat")
-    except OperatingPointError:
-        print(f"{folder.name}/lines.sp found no operating point from the resting levels, run again without them")
-        columns = run(folder, "lines", lambda step: mismatch_deck(setup, copies, vctl, vfloor, {}, step),
-                      max_step_ps, folder / "lines.dat")
+    columns = run(folder, "lines", lambda step: mismatch_deck(setup, copies, vctl, vfloor, step), max_step_ps,
+                  folder / "lines.dat")
     level = setup.vdd / 2
     _, delay = line_delays(columns, "v(ref)", "v(ref_late)", level)
     _, replica_delay = line_delays(columns, "v(ref)", "v(div_late)", level)

@@ -4,13 +4,11 @@
 * Local bias. Only Nb1's gate sits on the core's vbn, so the pump's switching does not kick
 * the comparators' bias.
 Nb1 bp vbn vss vss nmos_slvt l=42n nfin=1 $ quarter of the cgm_bias current
-Nb2 b2 bp vdd vdd pmos_lvt l=84n nfin=8 $ diode for the up source, wide for a low overdrive
-Nb2c bp vcp b2 vdd pmos_lvt l=42n nfin=8 $ cascode, gives Nb2 the drain voltage of Nup
+Nb2 bp bp vdd vdd pmos_lvt l=84n nfin=8 $ diode for the up source, wide for a low overdrive
 Nb3 vfloor bp vdd vdd pmos_lvt l=84n nfin=8 $ copies the current into the floor diode
-Nb4 b4 vfloor vss vss nmos_lvt l=84n nfin=8 $ diode for the down sink and the line floors
-Nb4c vfloor vcn b4 vss nmos_lvt l=42n nfin=8 $ cascode, gives Nb4 the drain voltage of Ndn
+Nb4 vfloor vfloor vss vss nmos_lvt l=84n nfin=8 $ diode for the down sink and the line floors
 Nb5 vcn bp vdd vdd pmos_lvt l=84n nfin=8 $ copies the current into the cascode diode
-Nb6 vcn vcn vss vss nmos_lvt l=84n nfin=2 $ weak diode, leaves the cascodes room at a vctl of 0.2 V
+Nb6 vcn vcn vss vss nmos_lvt l=84n nfin=1 $ weak diode, leaves the sink about 0.13 V
 Nb7 vcp vfloor vss vss nmos_lvt l=84n nfin=8 $ copies the current into the cascode diode
 Nb8 vcp vcp vdd vdd pmos_lvt l=168n nfin=1 $ weak diode, leaves the source about 0.16 V
 
@@ -18,10 +16,10 @@ Nb8 vcp vcp vdd vdd pmos_lvt l=168n nfin=1 $ weak diode, leaves the source about
 * to lengthen the delay. Equal up and down currents balance at d = T/4. The switches sit on
 * the rails, and a cascode holds each source's drain while vctl moves over its locked range.
 Nups up y vdd vdd pmos_lvt l=42n nfin=4 $ drop under 25 mV at the pump current
-Nup cp bp up vdd pmos_lvt l=84n nfin=17 $ twice the diode current, one fin more to offset the edges' net down charge
+Nup cp bp up vdd pmos_lvt l=84n nfin=16 $ twice the diode current, about 5 uA
 Ncp vpump vcp cp vdd pmos_lvt l=42n nfin=16 $ cascode, holds the source's drain over the range of vctl
 Ncn vpump vcn cn vss nmos_lvt l=42n nfin=16 $ cascode, holds the sink's drain over the range of vctl
-Ndn cn vfloor dn vss nmos_lvt l=85.5n nfin=16 $ twice the diode current, length trims the balance with Nup
+Ndn cn vfloor dn vss nmos_lvt l=84n nfin=16 $ twice the diode current
 Ndns dn y vss vss nmos_lvt l=42n nfin=4 $ drop under 25 mV at the pump current
 
 * reset to the shortest delay
@@ -40,6 +38,4 @@ Cw3 dn vss {0.15f*wire_scale}
 Cw4 vpump vss {0.15f*wire_scale}
 Cw5 cp vss {0.15f*wire_scale}
 Cw6 cn vss {0.15f*wire_scale}
-Cw7 b2 vss {0.15f*wire_scale}
-Cw8 b4 vss {0.15f*wire_scale}
 .ends

@@ -2,33 +2,43 @@
 
 The quadrature pair delays the reference and clk_div by a quarter of the reference period (T/4 = 1 ns at 250 MHz). A delay-locked loop sets that delay. The reference line, eight current-starved stages and an output inverter (circuits/dll_line.sp), delays the reference, and the lock detector, an xor_pd of the reference and the line's output, drives the charge pump of circuits/dll_pump.sp. The pump sets the starvers' gate voltage vctl for the reference line and for a replica of it on clk_div. circuits/quad_pd.sp wires the blocks, and its ports (vdd vss vbn rst_n ref div y vctl) are unchanged from the first cut (doc/quadrature_first_cut.md).
 
-The line inverts, so the lock detector's output y is high for a share 1 − 2d/T of the period at a delay d. y high switches the down sink onto the pump's capacitor, which lowers vctl and lengthens the delay, and y low switches the up source. Equal up and down currents balance at d = T/4, whatever the reference's duty. A delay of 3T/4 balances as well, so the line starts from its shortest delay, which lies under T/4 at every corner and crossing, and rst_n low pulls the pump's capacitor to vdd to hold it there. Only the pull-downs are starved, and each stage also has a floor device on vfloor from the pump's bias diode, so a line at its longest delay still passes every edge.
+The line inverts, so the lock detector's output y is high for a share 1 − 2d/T of the period at a delay d. y high switches the down sink onto the pump's capacitor, which lowers vctl and lengthens the delay, and y low switches the up source. Equal up and down currents balance at d = T/4, whatever the reference's duty. A delay of 3T/4 balances as well, so the line starts from its shortest delay, which lies under T/4 at every corner and crossing, and rst_n low pulls the pump's capacitor to vdd to hold it there. Only the pull-downs are starved, and each stage also has a floor device on vfloor from the pump's bias diode, so a line at its longest delay still passes every edge. The floors have 4 fins on an 8-fin diode, which gives them the same current as the first attempt's 1 fin on a 2-fin diode.
 
 ## Pump and control node
 
-The first cut's pump carried about 1.5 µA, and the loop had not locked after 480 ns. Its 1-fin switches sat between the sources and the capacitor, and at four times the current they dropped so much that both sources ran in triode (design failures below). The pump now carries about four times the current, with 4-fin switches on the rails, so each source's drain sits on the capacitor and its vds stays near that of its diode. Between the pump's capacitor (vpump) and the lines' control node (vctl) a series resistor and a second capacitor form a pole that cuts the 500 MHz triangle which the pump leaves on vpump.
+The pump carries about 5 µA each way. Its switches sit on the rails, and a cascode between each source and the pump's capacitor (vpump) holds the source's drain while vctl moves over its locked range. The first attempt had no cascodes, and its up over down ratio moved by 20 to 70 % between a vctl of 0.2 and 0.4 V (table below). The bias diodes and the sources are four times as wide as before, so the sources run at a lower overdrive and leave more of the supply to the cascodes. Two weak diodes set the cascodes' gates (vcn, vcp). Between vpump and the lines' control node (vctl) a series resistor and a second capacitor form a pole that cuts the 500 MHz triangle which the pump leaves on vpump.
 
 | Device | Size | Reason |
 |---|---|---|
 | Nb1 | nmos_slvt, 1 fin, l = 42 nm | a quarter of the cgm_bias current, the only gate on vbn |
-| Nb2, Nb3 | pmos_lvt, 2 fins, l = 84 nm | up-source diode and its copy into Nb4 |
-| Nb4 | nmos_lvt, 2 fins, l = 84 nm | diode for the down sink and the line floors (vfloor) |
-| Nup, Ndn | 4 fins each, l = 84 nm | twice the diode current, about 5 µA |
+| Nb2, Nb3 | pmos_lvt, 8 fins, l = 84 nm | up-source diode and its copy into Nb4 |
+| Nb4 | nmos_lvt, 8 fins, l = 84 nm | diode for the down sink and the line floors (vfloor) |
+| Nb5, Nb7 | 8 fins, l = 84 nm | copies of the bias current into the cascode diodes |
+| Nb6 | nmos_lvt, 1 fin, l = 84 nm | vcn, leaves the sink about 0.13 V at ss_hot |
+| Nb8 | pmos_lvt, 1 fin, l = 168 nm | vcp, leaves the source about 0.16 V at ss_hot |
+| Nup, Ndn | 16 fins each, l = 84 nm | twice the diode current |
+| Ncp, Ncn | 16 fins each, l = 42 nm | cascodes |
 | Nups, Ndns | 4 fins each, l = 42 nm | switches on the rails, under 25 mV of drop |
 | Nrst | pmos_lvt, 4 fins, l = 42 nm | holds vpump near vdd against the down sink while rst_n is low |
 | Cctl | 0.5 pF (×cap_scale) | integrating capacitor on vpump |
 | Rf | 25 kΩ (×res_scale) | from vpump to vctl |
 | Cf | 0.25 pF (×cap_scale) | on vctl, with Rf and Cctl in series a pole at 38 MHz |
 
-Operating points of the pump alone, with its output held near the corner's locked vctl (scratch decks on the sizes above, not kept in the project, schematic), gave these currents:
+The pump alone was solved with its output held by a source and y held low (up) or high (down), at the corner's vbn from the lock run (scratch decks on the sizes of commits 6d87419 and 0e76bf1, not kept in the project, schematic). The up over down ratio was:
 
-| Corner | vctl | Up | Down | Up over down |
-|---|---|---|---|---|
-| tt | 0.309 V | 5.09 µA | 4.97 µA | 1.024 |
-| ss_hot | 0.318 V | 6.00 µA | 6.08 µA | 0.988 |
-| ff_cold | 0.290 V | 4.69 µA | 4.49 µA | 1.044 |
+| Corner | Locked vctl (0e76bf1) | First attempt at lock | 0e76bf1 at lock | First attempt, 0.2 / 0.4 V | 0e76bf1, 0.2 / 0.4 V |
+|---|---|---|---|---|---|
+| tt | 0.306 V | 1.023 | 1.015 | 1.213 / 0.935 | 1.106 / 0.987 |
+| ss_hot | 0.319 V | 0.981 | 0.966 | 1.409 / 0.800 | 1.258 / 0.857 |
+| ff_cold | 0.294 V | 1.043 | 1.037 | 1.141 / 0.977 | 1.062 / 1.033 |
+| ss_cold | 0.365 V | 0.978 | 1.021 | 1.118 / 0.947 | 1.045 / 1.013 |
+| ff_hot | 0.200 V | 1.430 | 1.294 | 1.430 / 0.810 | 1.294 / 0.875 |
+| ss_hot_rc_low | 0.233 V | 1.313 | 1.164 | 1.489 / 0.783 | 1.293 / 0.825 |
+| ff_cold_rc_high | 0.322 V | 1.027 | 1.034 | 1.184 / 0.974 | 1.089 / 1.030 |
 
-A ratio r of up to down current moves the lock point to d = (T/2)/(1 + r), so 1 % of mismatch moves it by about 5 ps. The XOR's own edges and the switches' timing add to that, and the bench measures the sum.
+The cascodes flatten the ratio at the cold corners. At 125 °C the sink and the source each need about 0.14 V to stay saturated, so a stack of two does not fit under a vctl of 0.2 V (ff_hot) and leaves little margin over 0.3 V on either side at ss_hot, where the ratio still moves by a third over the range.
+
+A ratio r of up to down current moves the lock point to d = (T/2)/(1 + r), so 1 % of mismatch moves it by about 5 ps. The static ratio alone does not predict the lock point, because the switches' edges and the charge that the sources' inner nodes take and give back at every edge add a net current of their own, and the XOR's edges add an offset. The bench measures the sum.
 
 The loop is of first order up to the pole. With a total capacitance C on the control node, a pump current I and a line slope K = |dd/dvctl|, its time constant is T·C/(4·I·K). The first cut's sweep gave K near 1 ns of 8.5, 6.6 and 17 ns/V at tt, ss_hot and ff_cold, which puts the loop's bandwidth at about 9, 7 and 21 MHz, and the pole at 38, 27 and 60 MHz with the corners' R and C scales (hand estimates, not simulated). Far from lock, the slope near vdd is small, and the pump slews vctl at up to I/C, about 7 mV/ns.
 
@@ -45,7 +55,7 @@ benches/dll.py is the command bench `dll` of signoff/dll.toml, which signoff/jin
 | clk_div | the same pulse 45° later through two bench inverters into div |
 | Rlate, Cvc | the second detector's y into 200 kΩ and 1 pF (×res_scale, ×cap_scale) |
 
-Every net between blocks carries 0.5 fF·wire_scale. vbn is the level of cgm_bias from its own operating point at the corner, so the long run leaves out the bias's 14 devices. Only Nb1's gate is on vbn, so the bias sees the pump through that gate alone. clk_div lags by 45°, the early end of the range of lock phases (45 to 135°), because there the replica's edges cross the lines while vctl is at the top of its triangle and the reference line's edges while it rises through the middle.
+Every net between blocks carries 0.5 fF·wire_scale. A .nodeset puts vctl at vdd, the state that rst_n holds, as the operating point's first guess. vbn is the level of cgm_bias from its own operating point at the corner, so the long run leaves out the bias's 14 devices. Only Nb1's gate is on vbn, so the bias sees the pump through that gate alone. clk_div lags by 45°, the early end of the range of lock phases (45 to 135°), because there the replica's edges cross the lines while vctl is at the top of its triangle and the reference line's edges while it rises through the middle.
 
 The run lasts 80 reference cycles after the release. For every cycle k the delay d_k of the reference line is the mean of its rising-in and falling-in delays, each from the input's crossing of VDD/2 to the next opposite crossing of the output, so a delay must stay under a period. The bench prints these figures:
 
@@ -68,7 +78,70 @@ Both lines are copied from the cell netlist with their own threshold offsets, on
 
 ## Results
 
-The runs below are `signoff sim signoff/jinrel.toml dll --corner C` for the corners and `signoff sim signoff/crossings.toml dll --corner X` for the crossings, each with `--out` into /work/runs_dll/final (schematic). ff_cold and ff_cold_rc_high ran on commit aa955b6, the others on commit 791a099. The two commits differ only in the third step of the retry (below). On 791a099 ff_cold and ff_cold_rc_high stopped on a mismatch run that stalled at 10 and 5 ps, and none of the other runs reached a second stall, so their figures stand for aa955b6. A rerun at tt on commit 4d7caeb, whose decks are the same text, printed every figure to the same digits (into /work/runs_dll/head_tt, 107.8 s of CPU).
+Each attempt ran `signoff sim signoff/jinrel.toml dll --corner C` for the corners and `signoff sim signoff/crossings.toml dll --corner X` for the crossings, each with `--out` into the folder named below (schematic).
+
+### Cascoded sources
+
+These runs are on commit 0e76bf1, into /work/runs_dll2/b_C. Commit 0e76bf1 holds the cascoded sources and sinks, the 4-fin floors and the lock run's .nodeset, and it is the design described above.
+
+| Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|---|---|
+| dll.reset_delay_ps | 307.9 | 514.8 | 182.9 | 431.4 | 252.8 | 380.5 | 241.9 |
+| dll.lock_ns | 128.2 | not locked | not locked | not locked | 92.2 | 88.2 | 160.2 |
+| dll.delay_err_ps | 0.179 | 13.538 | 11.230 | 113.711 | 6.333 | 4.921 | 8.755 |
+| dll.delay_ps | 1000.1 | 1013.1 | 988.8 | 973.4 | 993.7 | 1004.9 | 991.5 |
+| dll.replica_err_ps | +0.672 | +1.356 | +0.398 | +2.967 | −6.109 | −3.667 | +1.988 |
+| dll.vctl_v | 0.3060 | 0.3187 | 0.2944 | 0.3645 | 0.2003 | 0.2334 | 0.3180 |
+| dll.ripple_mv | 0.396 | 0.745 | 0.761 | 12.678 | 1.285 | 1.308 | 0.315 |
+| dll.power_uw | 18.36 | 18.83 | 19.65 | 13.12 | 24.99 | 23.65 | 19.43 |
+| vfloor (V) | 0.2694 | 0.2606 | 0.2762 | 0.2872 | 0.2467 | 0.2872 | 0.2714 |
+| mismatch mean (ps) | −38.8 | −24.2 | −53.7 | −36.2 | −22.1 | −18.9 | −51.7 |
+| mismatch sigma (ps) | 81.5 | 50.3 | 114.3 | 76.7 | 64.2 | 53.3 | 110.9 |
+| dll.mismatch_ps | 283.4 | 175.0 | 396.6 | 266.2 | 214.8 | 178.9 | 384.3 |
+| mismatch runs stalled at 10 ps, and again at 5 ps | 18, 0 | 0, 0 | 22, 4 | 20, 0 | 4, 0 | 0, 0 | 20, 2 |
+| CPU, user + sys (s) | 106.6 | 81.8 | 130.5 | 118.1 | 88.9 | 78.3 | 116.2 |
+
+| Row | Limit | Met at | Missed at |
+|---|---|---|---|
+| dll_delay_error | 10 ps | tt, ff_hot, ss_hot_rc_low, ff_cold_rc_high | ss_hot (13.5 ps), ff_cold (11.2 ps), ss_cold (113.7 ps, still settling) |
+| dll_lock_time | 1024 ns | tt, ff_hot, ss_hot_rc_low, ff_cold_rc_high | not measured at ss_hot, ff_cold and ss_cold |
+| dll_mismatch | 20 ps | none | every corner and crossing, by 9 to 20 times |
+
+The cascodes took the two worst crossings of the first attempt inside the limit (ff_hot from −38.5 to −6.3 ps, ss_hot_rc_low from −41.8 to +4.9 ps) and tt to 0.2 ps, but the errors now spread from −11.2 ps at ff_cold to +13.1 ps at ss_hot. That spread of 24 ps does not fit in the ±10 ps window, so no trim of the up over down ratio meets both. At ss_hot the static ratio still falls with vctl (table above). At ff_cold the static ratio is flat at 1.037, and the offset comes from the edges. The shortest delay lies under T/4 everywhere (183 to 515 ps).
+
+At ss_cold the loop had not settled by the end of the run. The delay entered the 10 ps window at 260.2 ns and reached 996 ps, but only 14 cycles followed, so the last 32 cycles still hold the approach (737 ps in the first of them) and the ripple figure holds the slope of vctl. A lock near 260 ns is well inside 1024 ns, but the bench's 80 cycles do not confirm it.
+
+The 4-fin floors moved the mismatch by 0 to 11 % (ss_hot 176.2 to 175.0 ps, ff_hot 242.2 to 214.8 ps, tt 297.1 to 283.4 ps). The floors carry a small share of the current at lock except at ff_hot, and the starvers' 2 fins at a vctl of 0.2 to 0.36 V set the spread. The starvers were not changed in this attempt (Not done).
+
+The CPU time fell at six of the seven runs, by 5.8 to 25.8 s, and rose at ss_cold by 8.9 s.
+
+### Cascoded diodes and trim, withdrawn
+
+Commit 4fff043 added cascodes to the diodes Nb2 and Nb4 on vcp and vcn, so that each diode sees the drain voltage of the source that copies it, gave Nb6 2 fins, Nup 17 fins and Ndn a length of 85.5 nm to cancel the edges' net down charge. Commits bddf950 and b79da8c gave the mismatch runs a .nodeset of the stages' resting levels and a second try without it. The runs are on commit b79da8c, into /work/runs_dll2/f_C, with the machine more loaded than for the other attempts, so their CPU times do not compare.
+
+| Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|---|---|
+| dll.reset_delay_ps | 307.2 | 513.4 | 182.4 | 430.4 | 252.0 | 379.2 | 241.5 |
+| dll.lock_ns | 116.2 | 160.2 | 80.2 | not locked | not locked | 108.2 | 168.2 |
+| dll.delay_err_ps | 4.776 | 9.304 | 2.376 | 34.817 | 14.281 | 0.196 | 6.232 |
+| dll.delay_ps | 1004.8 | 1009.0 | 1002.3 | 1003.9 | 985.8 | 1000.0 | 1006.2 |
+| dll.replica_err_ps | +3.388 | +3.793 | +4.130 | +3.336 | −1.887 | −0.481 | +3.984 |
+| dll.vctl_v | 0.3007 | 0.3141 | 0.2875 | 0.3587 | 0.1768 | 0.2079 | 0.3136 |
+| dll.ripple_mv | 0.419 | 0.601 | 0.840 | 5.082 | 1.373 | 1.449 | 0.263 |
+| dll.power_uw | 18.92 | 19.18 | 20.52 | 13.58 | 25.59 | 24.13 | 20.20 |
+| vfloor (V) | 0.2759 | 0.2679 | 0.2825 | 0.2934 | 0.2538 | 0.2952 | 0.2776 |
+| mismatch mean (ps) | −37.8 | −23.6 | −50.8 | −38.3 | −17.1 | −14.7 | −51.4 |
+| mismatch sigma (ps) | 79.2 | 48.9 | 110.0 | 79.9 | 67.3 | 55.1 | 108.8 |
+| dll.mismatch_ps | 275.4 | 170.2 | 380.7 | 277.9 | 219.1 | 180.0 | 377.7 |
+| mismatch runs stalled at 10 ps, and again at 5 ps | 14, 0 | 0, 0 | 20, 7 | 12, 0 | 6, 0 | 0, 0 | 19, 2 |
+| mismatch runs solved again without the guess | 0 | 1 | 1 | 1 | 0 | 0 | 0 |
+| CPU, user + sys (s) | 139.3 | 108.8 | 178.1 | 133.9 | 115.6 | 85.6 | 162.2 |
+
+dll_delay_error was met at tt, ss_hot, ff_cold, ss_hot_rc_low and ff_cold_rc_high and missed at ff_hot (14.3 ps, early) and ss_cold (34.8 ps, still settling toward 11.3 ps). The five runs whose vctl lies over 0.28 V locked within 9 ps of each other. The design was withdrawn because Ndn's 85.5 nm is not a whole number of 21 nm gates, which benches/area.py rejects, and no length on that grid was run in its place. The branch was returned to the circuits and bench of commit 0e76bf1.
+
+### First attempt
+
+The runs of the first attempt are `signoff sim signoff/jinrel.toml dll --corner C` for the corners and `signoff sim signoff/crossings.toml dll --corner X` for the crossings, each with `--out` into /work/runs_dll/final (schematic). ff_cold and ff_cold_rc_high ran on commit aa955b6, the others on commit 791a099. The two commits differ only in the third step of the retry (below). On 791a099 ff_cold and ff_cold_rc_high stopped on a mismatch run that stalled at 10 and 5 ps, and none of the other runs reached a second stall, so their figures stand for aa955b6. A rerun at tt on commit 4d7caeb, whose decks are the same text, printed every figure to the same digits (into /work/runs_dll/head_tt, 107.8 s of CPU).
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|
@@ -95,17 +168,26 @@ The runs below are `signoff sim signoff/jinrel.toml dll --corner C` for the corn
 
 The shortest delay, with rst_n low, lies under T/4 everywhere (183 to 518 ps). Where the loop locks it does so within 76 to 160 ns, under a sixth of DLL_WAIT.
 
-The three missed delay rows are static offsets of the locked delay, not slow locking. At ss_cold the delay settles at 1010.7 ps, at ff_hot at 961.6 ps and at ss_hot_rc_low at 958.2 ps, and it no longer moves over the last 20 cycles. The offset follows the locked vctl against the bias: a low vctl (0.22 V at ff_hot) raises the up source's vds and lowers the down sink's, and at ss_hot_rc_low the bias current rises with R at 0.8, so vfloor stands at 0.375 V while vctl locks at 0.266 V. Both push the lock point early. At ss_cold vctl locks high (0.362 V) and the offset goes the other way. The rail-side switches took the corners inside 8 ps but do not hold the ratio over this range. A pump whose sink is set by a replica branch held at vctl by an amplifier would match the currents at every level, and it is the next step.
+The three missed delay rows are static offsets of the locked delay, not slow locking. At ss_cold the delay settles at 1010.7 ps, at ff_hot at 961.6 ps and at ss_hot_rc_low at 958.2 ps, and it no longer moves over the last 20 cycles. The offset follows the locked vctl against the bias: a low vctl (0.22 V at ff_hot) raises the up source's vds and lowers the down sink's, and at ss_hot_rc_low the bias current rises with R at 0.8, so vfloor stands at 0.375 V while vctl locks at 0.266 V. Both push the lock point early. At ss_cold vctl locks high (0.362 V) and the offset goes the other way. The rail-side switches took the corners inside 8 ps but do not hold the ratio over this range. The second attempt cascoded the pump's source and sink for this (above).
 
 The mismatch row is missed by far at every corner. With the planted fault below, vctl stood at 0.683 V and the same 30 seeds gave 15.6 ps at tt, which points to the starvers' and floors' low overdrive at the locked vctl.
 
 ### Planted fault
 
-tests/faults/dll_pump_swapped.patch puts an inverter between y and the pump's switches. `signoff sim signoff/jinrel.toml dll --corner tt --out /work/runs_dll/final/fault_tt` on a copy of commit 791a099 with the patch applied held vctl at 0.683 V, the line at its shortest delay (309.2 ps), and printed dll.delay_err_ps = 690.831, against the limit of 10 ps. The row failed with that number. The fault entry in signoff/dll_fault.toml reruns it at the three corners of signoff/jinrel.toml.
+tests/faults/dll_pump_swapped.patch puts an inverter between y and the pump's switches. `signoff sim signoff/jinrel.toml dll --corner tt` on a copy of each commit with the patch applied held the line at its shortest delay and failed dll_delay_error with its number, against the limit of 10 ps:
+
+| Commit | Output | vctl | dll.delay_ps | dll.delay_err_ps | dll.mismatch_ps |
+|---|---|---|---|---|---|
+| bddf950 | /work/runs_dll2/fault3_tt | 0.690 V | 307.6 | 692.437 | 15.295 |
+| 4fff043 | /work/runs_dll2/fault2_tt | 0.690 V | 307.6 | 692.437 | 15.344 |
+| 0e76bf1 | /work/runs_dll2/fault_tt | 0.690 V | 308.2 | 691.835 | 15.313 |
+| 791a099 | /work/runs_dll/final/fault_tt | 0.683 V | 309.2 | 690.831 | 15.6 |
+
+The first two rows are of the withdrawn design. The branch's design is that of 0e76bf1. With vctl near vdd the same 30 seeds give about 15.3 ps of mismatch, against 275 to 381 ps at the locked vctl. The fault entry in signoff/dll_fault.toml reruns it at the three corners of signoff/jinrel.toml.
 
 ### Step
 
-The same bench at tt with a largest step of 2.5 ps (`python3 benches/dll.py --max-step-ps 2.5` on commit 791a099 with the header and cell netlist of the tt run above in the signoff environment variables, into /work/runs_dll/final/step2p5_tt) agreed with the 10 ps run as follows. The tolerance taken is 1 ps on a delay figure and one reference cycle on the lock time.
+The first attempt's bench at tt with a largest step of 2.5 ps (`python3 benches/dll.py --max-step-ps 2.5` on commit 791a099 with the header and cell netlist of the tt run above in the signoff environment variables, into /work/runs_dll/final/step2p5_tt) agreed with the 10 ps run as follows. The tolerance taken is 1 ps on a delay figure and one reference cycle on the lock time.
 
 | Figure | 10 ps | 2.5 ps | Difference |
 |---|---|---|---|
@@ -123,12 +205,12 @@ Every figure but the reset delay is inside the tolerance. The reset delay differ
 
 ### CPU time
 
-The CPU time is that of /usr/bin/time around signoff sim, with up to three of these runs and other work sharing the machine. The target was about 90 s a corner. tt took 112.4 s, and the corners and crossings 89.8 to 142.0 s. The lock run takes about 73 s at tt (ngspice's analysis time of the same deck, from rusage): its 80 cycles at a largest step of 10 ps cost about 40 000 time points of 3.4 Newton iterations each, and larger steps stall (below). The rest is the 31 mismatch runs, and a run that stalls costs its stalled part and a second run at half the step, so the corners with most stalls cost most.
+The CPU time is that of /usr/bin/time around signoff sim, with up to four of these runs and other work sharing the machine. The target was about 90 s a corner. In the second attempt tt took 106.6 s, and the corners and crossings 78.3 to 130.5 s (first attempt 112.4 s, and 89.8 to 142.0 s). The lock run takes about 73 s at tt (ngspice's analysis time of the same deck, from rusage): its 80 cycles at a largest step of 10 ps cost about 40 000 time points of 3.4 Newton iterations each, and larger steps stall (below). The rest is the 31 mismatch runs, and a run that stalls costs its stalled part and a second run at half the step, so the corners with most stalls cost most.
 
 
 ## Design failures met
 
-**Pump sources in triode.** With the first cut's 1-fin switches between the sources and the capacitor and four times the current, the sources' vds fell to about 0.1 V at ss_hot. The up and down currents then differed by 15 % there, and the loop locked 47 ps off T/4. With 4-fin switches in the same place the error was −15, −8 and −18 ps at tt, ss_hot and ff_cold. These were design runs of earlier revisions of the bench with 1 pF on vpump, which are not kept. The switches now sit on the rails, and the error is under 8 ps at the three corners.
+**Pump sources in triode.** With the first cut's 1-fin switches between the sources and the capacitor and four times the current, the sources' vds fell to about 0.1 V at ss_hot. The up and down currents then differed by 15 % there, and the loop locked 47 ps off T/4. With 4-fin switches in the same place the error was −15, −8 and −18 ps at tt, ss_hot and ff_cold. These were design runs of earlier revisions of the bench with 1 pF on vpump, which are not kept. The switches have sat on the rails since, and the first attempt's error was under 8 ps at the three corners.
 
 **Stalled steps.** With trap and a largest step of 10 ps the lock run stopped on "timestep too small" at ff_cold (14.4 ns), and with 15 or 20 ps at tt. Gear at 15 and 20 ps stopped in the same way at tt and ff_cold, and gear at 10 ps ran the lock run at every corner and crossing. The stall names a bench inverter's node and moves with any change to the deck. A 0.5 fF load on those nodes, a 1 kΩ resistor before the first inverter and 1 MΩ from its nodes to mid-supply did not remove it. The mismatch runs stall at 10 ps in up to 23 of the 31 runs of a corner, so a stalled run is repeated at 5 ps and then at 2.5 ps. At ff_cold 2 runs and at ff_cold_rc_high 6 runs needed the third step.
 
@@ -136,10 +218,19 @@ The CPU time is that of /usr/bin/time around signoff sim, with up to three of th
 
 **A deck overwritten by its own include.** The first mismatch runs wrote the lines' copies to lines.sp, the name of the deck itself, and ngspice crashed on the recursive include. The copies are now copies.sp.
 
+**Cascodes short of headroom when hot.** At 125 °C a saturated source or sink needs about 0.14 V, and a cascoded one about 0.28 V. The locked vctl of 0.20 V at ff_hot leaves the down stack in triode, and at ss_hot (0.319 V, with 0.346 V above it) the sink was left 0.13 V and the source 0.16 V. Longer or wider cascode diodes moved the error at every corner together and did not narrow the spread of about 20 ps between ss_hot and ff_cold (scratch decks of the pump alone with y as a 500 MHz square wave, not kept). Cascodes on the diodes (the withdrawn design, Results) brought the locked delay at the five runs whose vctl lies over 0.28 V within 9 ps of each other, and a trim of Nup and Ndn placed them at 2 to 11 ps over T/4 (Results). ff_hot, whose vctl locks at 0.18 V, still locks 14 ps early. A pump whose sink follows a replica branch held at vctl by an amplifier would not need the stack, but it was not tried.
+
+**No operating point at ff_cold.** With the 4-fin floors the lock deck at ff_cold failed gmin and source stepping, and the transient started from NaN and stopped at once (the first run of this design, before the .nodeset, into /work/runs_dll2/a1_ff_cold). Scratch operating points of the same deck failed with 3-fin floors as well and passed with 2 fins, and 4-fin starvers with 4-fin floors failed at tt. A .nodeset of vctl at vdd, the reset state, solved the deck at all seven in scratch operating points and in the runs above.
+
+**No operating point for a mismatch seed.** On commit 4fff043 the mismatch run of seed 18 at ss_cold failed gmin and source stepping at every step of the retry, and the bench stopped (/work/runs_dll2/c_ss_cold). A .nodeset of the stages' resting levels (1b1eac4) solved it, but then seed 24 at ff_cold failed (/work/runs_dll2/d_ff_cold), and seed 3 at ss_hot reached its operating point only through a singular matrix, which the log check fails. A second try without the guess (b79da8c) ran all seven. These fixes left the branch with the withdrawn design, and commit 0e76bf1's bench, which the branch holds, ran all 31 mismatch runs at all seven without them.
+
+**Slow settling at ss_cold.** At ss_cold the pump carries its least current (3.0 µA). With the cascoded sources (0e76bf1) the delay entered the 10 ps window only at 260.2 ns, 14 cycles before the end of the run, and with the withdrawn diodes' cascodes and trim it was 965.2 ps in the first of the last 32 cycles and still moved by 0.5 ps over the last twelve, toward about 1011.3 ps, 11.3 ps over T/4. The first attempt's run had settled by cycle 60, at 1010.4 ps in its last cycles. The cause of the slower approach was not established, and it is not fixed.
+
 ## Not done
 
-- dll_mismatch is not met at any corner (Results). The starvers and floors run close to threshold with 2 and 1 fins, so a 14 mV offset moves a stage's current by roughly a third (an estimate from the spread, not a run). At 20 mV/√nfin the row would need the lines' devices many times larger, or a line in which the pair shares its delay devices. No such change was tried.
+- dll_delay_error is missed at ss_hot, ff_cold and ss_cold, and dll_lock_time is not measured there (Results). The withdrawn design met it at five of the seven but used an off-grid length.
+- dll_mismatch is not met at any corner. The starvers run close to threshold with 2 fins, so a 14 mV offset moves a stage's current by roughly a third (an estimate from the spread, not a run). Starvers of 4 fins at 84 nm and of 8 fins at 168, 336 and 672 nm were swept in scratch decks of one line on held vctl and vfloor, not kept. 8 fins at 672 nm raised the locked vctl to about 0.40 V at ss_hot, 0.42 V at ss_cold and 0.24 V at ff_hot, with the shortest delay at 579 ps at ss_hot, but the pump's error at ss_hot grew in the scratch estimate, so none of these was run in the bench and the starvers are unchanged. At 20 mV/√nfin the row would need the lines' devices many times larger, or a line in which the pair shares its delay devices.
 - The lock run's bias is a source at cgm_bias's level, not the block itself.
-- The CPU target of about 90 s a corner is missed (112.4 s at tt, 89.8 to 142.0 s over all runs).
+- The CPU target of about 90 s a corner is missed at tt (106.6 s), ff_cold, ss_cold and ff_cold_rc_high. The mismatch runs still stall at 10 ps in up to 22 of 31 runs.
 - The crossings ran only in this bench. The first cut's delay sweep did not run at the crossings.
 - Supply steps, noise and the pair inside the loop are not in this bench. jinrel_core and the controller's DLL_WAIT are unchanged here.
