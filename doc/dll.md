@@ -6,7 +6,7 @@ The line inverts, so the lock detector's output y is high for a share 1 − 2d/T
 
 ## Pump and control node
 
-The pump carries about 5 µA each way. Its switches sit on the rails, and a cascode between each source and the pump's capacitor (vpump) holds the source's drain while vctl moves over its locked range. The first attempt had no cascodes, and its up over down ratio moved by 20 to 70 % between a vctl of 0.2 and 0.4 V (table below). The bias diodes and the sources are four times as wide as before, so the sources run at a lower overdrive and leave more of the supply to the cascodes. Two weak diodes set the cascodes' gates (vcn, vcp). Between vpump and the lines' control node (vctl) a series resistor and a second capacitor form a pole that cuts the 500 MHz triangle which the pump leaves on vpump.
+The pump carries about 5 µA each way. Its switches sit on the rails, and a cascode between each source and the pump's capacitor (vpump) holds the source's drain while vctl moves over its locked range. The first attempt had no cascodes, and its up over down ratio moved by 16 to 71 % between a vctl of 0.2 and 0.4 V (table below). The bias diodes and the sources are four times as wide as before, so the sources run at a lower overdrive and leave more of the supply to the cascodes. Two weak diodes set the cascodes' gates (vcn, vcp). Between vpump and the lines' control node (vctl) a series resistor and a second capacitor form a pole that cuts the 500 MHz triangle which the pump leaves on vpump.
 
 | Device | Size | Reason |
 |---|---|---|
