@@ -48,6 +48,7 @@ The loop and step benches take 54 % of the run. Each is a transistor deck of the
 | The loop deck's measurement window starts with the drift window, at cycle 94, and the run ends at cycle 126 instead of 142, with the spurs read through a Hann window | about 11 % of each loop deck, some 5.8 minutes over three corners | the same lock drift, phase range and phase-step figures to the last digit; spurs within 0.26 dB of the 110-cycle window (loop reference, Design failures met) |
 | The loop and step benches are one loop bench, which finds the hold levels, the band and the 2.0 GHz level once a corner and runs the phase-step and frequency-step decks from them, side by side on two cores | 2.19, 3.23 and 3.01 minutes at tt, ss_hot and ff_cold, 8.4 minutes over three corners | every figure of both decks the same to the last printed digit at every corner (loop reference, One bench against the separate benches) |
 | Where both decks ask for the same band profile (the same level and direction, at tt) it runs once, and the two decks share one model build | one 2.6- to 2.9-minute profile deck at tt and one model build a corner (about 0.5 minute) | the same 28 figures at tt to the last digit as the merged bench without sharing (loop reference, One bench against the separate benches) |
+| The hold circuit is a binary-weighted resistor DAC with 26 transistors in place of a ladder and select tree of 94, so the core has 228 devices in place of 296 (doc/control_blocks.md) | 21 to 24 % of the load time per Newton iteration in 40 ns copies of the tt phase-step deck run side by side three times, and 26.7 against 29.4 CPU minutes for the whole loop bench at tt under a changing load (commit d9a49e7 against 88c750d) | every loop figure at tt within 0.3 points of the CI run of 19a807c (lock_drift_deg 0.3711 against 0.3723, freq_overshoot_err_pct 2.245 against 1.974), the model and drift benches at tt with every row met (hold circuit reference, schematic) |
 
 The merged loop bench took 33.21, 31.49 and 34.06 CPU minutes at tt, ss_hot and ff_cold (user plus system time of `signoff sim signoff/jinrel.toml loop --corner C` on commit 15a95bc), against 35.40, 34.72 and 37.07 minutes for the separate loop and step benches of commit a57146e on the same circuits, and 20.8, 20.4 and 21.6 minutes of wall time against 19.9, 20.3 and 20.9 for the separate loop bench. Each set ran as six simulations of its own on the 8-core machine beside other work of about two cores. On a 2-core CI machine the bench's two decks take both cores while signoff may run another bench beside it, so its wall time there was not measured.
 
