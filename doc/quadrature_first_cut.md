@@ -6,6 +6,8 @@ The two delays come from a delay-locked loop. A line of current-starved stages d
 
 ## Blocks
 
+The tables of this page describe the first cut. The pump has since been redrawn with cascodes and a pole on vctl (15 devices, so quad_pd has 117), the line's floors have 4 fins, and the core has 228 devices with the resistor DAC hold circuit (doc/dll.md, doc/control_blocks.md).
+
 | Block | File | Ports | Devices | Function |
 |---|---|---|---|---|
 | dll_line | circuits/dll_line.sp | vdd vss vctl vfloor in out | 34 | eight inverters with starved pull-downs, then an output inverter |
