@@ -33,6 +33,8 @@ The controller drives the core through internal nets that are not pins of the IP
 | hold | controller | vc_hold | forces vc and vcap to the selected tap |
 | level[3:0] (l0 to l3) | controller | vc_hold | hold tap k at (0.3 + 0.4·k/15)·VDD |
 | vc_hi, vc_lo | win_comp | controller | vc above about 0.75·VDD or below about 0.25·VDD, asynchronous |
+| dll_rst_n | controller | quad_pd (not yet in the core) | low holds the quadrature pair's delay line at its shortest delay: while en is low, in every calibration start, while ref_absent or out_of_range is high |
+| pair_en | controller | pair_steer (not yet in the core) | high engages the second detector, 256 reference cycles (DLL_WAIT) after dll_rst_n rises |
 
 ## Operating conditions
 
@@ -183,6 +185,8 @@ These figures are printed by the benches but are not rows of the specification. 
 | C | `signoff sim signoff/jinrel.toml model --corner ss_hot --out model_ss_hot` | 3ef30eb | the phase noise plot, with rj_ps 4.3476 as in run A |
 | D | `signoff sim signoff/jinrel.toml loop --corner tt --out loop_tt` | 3ef30eb | the lock transient plot |
 | E | the flow bench of `taskset -c 0,1 bash .ci/run` on a clean clone (its folder spec/flow/tt) | 3596792 | the layout plot, before the lock monitor's pair checks |
+| F | the dll bench of run A (its folders spec/dll/C of both configurations) | fe10a44 | the DLL figures |
+| G | `signoff sim signoff/dll_draft.toml pair_ripple --corner C` | ec2c44a (tt), 2aeb2fe (ss_hot), 423a311 (ff_cold) | the pair's cancellation and the ripple plot, on the first cut's line with 1-fin floors and its control held by a source (doc/filter_with_pair.md) |
 
 ## Registers
 
@@ -197,7 +201,8 @@ Registers are written on the rising edge of clk_ref while reg_we is high, and re
 | 4 | RESULT | read only | bits 3:0 band in use, bits 7:4 level in use | |
 | 5 | COUNT | read only | low 8 bits of the last window count | |
 | 6 | ATTEMPTS | read only | bits 2:0 calibration attempts since the last lock or restart | |
-| 7 to 15 | | read only | read as 0 | |
+| 7 | PAIR | read only | bit 0 pair_en, bit 1 dll_rst_n | |
+| 8 to 15 | | read only | read as 0 | |
 
 STATUS bits 0 and 1 are the locked and ref_absent pins synchronised into clk_ref. While the reference is stopped the register port has no clock, so the pins are then the only status. The sequencer states, the search and the retry rules are described in doc/controller.md.
 
@@ -225,6 +230,28 @@ The loop is calibrated once, at the temperature and supply of the moment, and vc
 | supply_step | the model's largest phase excursion for a −35 mV step of the core's supply and its return while locked, at N = 6, 8 and 10, with the controller's lines tied to the core supply or held at the nominal level |
 
 The same step on transistors at ss_hot, N = 8, with the lines held, gave 31.56° (`make supply-step`, commit da4d9e0, doc/loop.md), and the model's held case 30.21° (commit b00ca34, doc/model_bench.md). At the crossing ss_hot_rc_low the compensation is weaker and both drift rows are missed, and with the lines held pushing_rel is also missed at ss_cold, 0.2914 (signoff/pending, drift_crossings).
+
+## Quadrature detector pair
+
+The quadrature pair is not yet the loop's detector. Its blocks are drawn and its delay-locked loop runs in CI, but jinrel_core still has one XOR, and every row above comes from the single detector. The DLL delays the reference by T/4 = 1 ns through eight current-starved stages (circuits/dll_line.sp), locks that delay with an XOR and a cascoded charge pump (circuits/dll_pump.sp), and delays clk_div through a replica line on the same control (circuits/quad_pd.sp). pair_steer (circuits/pair_steer.sp) lets the first XOR drive both resistors of 2·R1 until pair_en rises. The controller releases dll_rst_n when a calibration leaves START and raises pair_en 256 reference cycles later. The loop never closes before pair_en, and in a cold start the wait ends during the band search, so the lock time is unchanged (doc/controller.md).
+
+| Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high | Limit | Source |
+|---|---|---|---|---|---|---|---|---|---|
+| shortest delay, rst_n low (ps) | 307.9 | 514.8 | 182.9 | 431.4 | 252.8 | 380.5 | 241.9 | under 1000 | schematic, run F |
+| lock time from the release of rst_n (ns) | 128.2 | not locked | not locked | not locked | 92.2 | 88.2 | 160.2 | at most 1024 | schematic, run F |
+| delay error over the last 32 cycles (ps) | 0.179 | 13.538 (unmet) | 11.230 (unmet) | 113.711 (unmet) | 6.333 | 4.921 | 8.755 | at most 10 | schematic, run F |
+| replica minus reference line, no offsets, clk_div 45° late (ps) | +0.672 | +1.356 | +0.398 | +2.967 | −6.109 | −3.667 | +1.988 | | schematic, run F |
+| replica minus reference line, mean ± 3σ over 30 seeds (ps) | 283.4 (unmet) | 175.0 (unmet) | 396.6 (unmet) | 266.2 (unmet) | 214.8 (unmet) | 178.9 (unmet) | 384.3 (unmet) | at most 20 | schematic, run F |
+| ripple of the lines' control node (mV peak to peak) | 0.396 | 0.745 | 0.761 | 12.678 | 1.285 | 1.308 | 0.315 | | schematic, run F |
+| power of the DLL and the pair (µW) | 18.36 | 18.83 | 19.65 | 13.12 | 24.99 | 23.65 | 19.43 | | schematic, run F |
+| cancellation of vc's 500 MHz ripple by the pair, line held at 1 ns, 60° / 90° / 120° (dB) | −44.5 / −43.2 / −44.4 | −46.6 / −45.2 / −45.4 | −44.9 / −43.4 / −46.0 | | | | | | schematic, run G |
+| the same at 90° with the lines 10 ps / 20 ps long (dB) | −32.8 / −28.3 | −33.5 / −28.6 | −32.9 / −28.3 | | | | | | schematic, run G |
+
+At ss_cold the loop had not settled within the bench's 80 cycles (the delay entered the 10 ps window at 260 ns). The mismatch misses by 9 to 20 times, because the starvers run near threshold at the locked control voltage. The pair and its output stage hold 143 devices and about 141 µm², most of it the pump's 0.75 pF (estimate, benches/area.py). These rows stand in signoff/pending with their two attempts (doc/dll.md).
+
+![vc ripple with one XOR and with the pair at tt](plots/ripple_tt.png)
+
+The plot shows vc about its mean at tt and 90°, with one XOR and with the pair through pair_steer, the line held at 1 ns and the filter of loop_filter with R1 split (run G at tt, schematic).
 
 ## Area
 
@@ -278,7 +305,8 @@ Every row of the specification is met at every corner in run A. These items are 
 
 | Item | State |
 |---|---|
-| quadrature_pd | A quadrature detector pair that cancels the 500 MHz ripple is later work. The 500 MHz spur is the reference spur closest to its limit (−47.58 dBc at ff_cold). |
+| quadrature_pd | The quadrature pair is not yet the loop's detector (Quadrature detector pair above). The 500 MHz spur of the single detector is the reference spur closest to its limit. |
+| dll_delay_error, dll_lock_time, dll_mismatch | The DLL misses its delay row at ss_hot, ff_cold and ss_cold, and its mismatch row everywhere (Quadrature detector pair above). |
 | drift_crossings | The drift bench runs at the three corners in CI and at the crossings only as `make drift-crossings`. At ss_hot_rc_low it gave tracking_margin −0.0333·VDD and pushing_rel 0.3297, and at ss_cold pushing_rel 0.2914, both with the lines held, against at least 0.03 and within ±0.25 (commit 4c3483e, doc/drift.md). |
 | fault_drift | The planted fault of the drift repair runs as `make fault-drift` and not in CI. At tt it gave tracking_margin −0.2531·VDD. |
 | jitter_stretch | The 4 ps stretch goal of the random jitter is missed at ss_hot (4.35 ps), because the converter's sink adds noise. The 5 ps row is met. |
