@@ -324,7 +324,7 @@ The figures have these limits:
 - Wire loads are fixed estimates (0.15 fF on a local net, 0.5 fF between blocks). Doubling them moved no figure by more than 0.9 dB, 0.13 ps, 0.23 points of duty or 0.13 points of overlap.
 - ASAP7 has no mismatch models. The duty rows use a threshold offset of 20 mV/√nfin on every device over 30 fixed seeds, and no other row includes mismatch.
 - The random jitter is an estimate from the oscillator's impulse sensitivity and .noise at the cycle's bias points, shaped by the loop, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/jitter.md). The period jitter row comes from a noiseless run and says nothing about random jitter.
-- Bandwidth, peaking and lock time come from the model. The model agrees with the transistors within 14.3 % on the phase step and 9.44 % on the frequency step in run A. After the frequency step it settles 1.4 to 9.4 % faster than the transistors at every corner.
+- Bandwidth, peaking and lock time come from the model. The model agrees with the transistors within 14.4 % on the phase step and 9.43 % on the frequency step in run A. After the frequency step it settles 1.4 to 9.4 % faster than the transistors at every corner.
 - The closed loop on transistors runs at N = 8 and 2.0 GHz only. N = 6 and 10 are run in the model alone.
 - The controller's clk_div is constrained at 800 ps, the fastest divided clock that the band search can leave running at ff_cold. With hold low, an out-of-range reference can pull vc above 0.7·VDD for up to one lock window, which that constraint does not cover (doc/flow.md).
 - The dividers are tested from 0.45 to 8.0 GHz, beyond the bands' reach at every corner and crossing.
