@@ -124,7 +124,7 @@ The loop is calibrated once, at the temperature and supply of the moment, and th
 
 Four planted faults run in CI, each a patch applied to a copy: two thermometer lines swapped in one bank (against bank_step_max, the bank bench), the converter's follower resistor at half its value (against kvf_max, the osc bench), the band search stepping the wrong way (against logic_bench) and the reference period in the controller's SDC typed ten times too short (against flow_slack_slow). The run above caught all four: the search gave 1206 failed checks, the swapped lines a capacitance step of 74.2 % at ss_hot (limit 18 %), the converter a Kv/f of 1.521 /V at tt (limit 1.25 /V) and the SDC a slow-corner slack of −1.628 ns. A fifth, the converter without its Vgs/R sink, is run by `make fault-drift` and not by CI (signoff/pending, fault_drift).
 
-That run took 207.4 CPU minutes (12288.7 s user and 156.7 s sys) and 107.3 minutes of wall time on two cores, over the budget of 190 CPU minutes and 100 minutes on 2 cores. signoff/jinrel.toml took 79.8 minutes for its rows and 13.1 for its five faults, and signoff/crossings.toml 12.0. The run of 19a807c took 232.1 CPU minutes and 120.2 minutes. The resistor DAC of the hold circuit took the core from 296 to 228 devices and the loop bench from 40 to 45 minutes of wall time at tt and ss_hot to 24 and 28, and the DLL bench and its fault added about 14 minutes. The jinrel configuration ended in SIGNOFF FAIL in that run, because the DLL's planted fault aims at a row that already fails without it and cannot be judged; it stands in signoff/pending since commit d0a219e, whose whole run on 8 cores is recorded in doc/cpu.md. doc/cpu.md gives the time of every bench and fault and what was changed and tried. The item stands in signoff/pending as ci_cpu.
+That run took 207.4 CPU minutes (12288.7 s user and 156.7 s sys) and 107.3 minutes of wall time on two cores, over the budget of 190 CPU minutes and 100 minutes on 2 cores. signoff/jinrel.toml took 79.8 minutes for its rows and 13.1 for its five faults, and signoff/crossings.toml 12.0. The run of 19a807c took 232.1 CPU minutes and 120.2 minutes. The resistor DAC of the hold circuit took the core from 296 to 228 devices and the loop bench from 40 to 45 minutes of wall time at tt and ss_hot to 24 and 28, and the DLL bench and its fault added about 14 minutes. The jinrel configuration ended in SIGNOFF FAIL in that run, because the DLL's planted fault aims at a row that already fails without it and cannot be judged; it stands in signoff/pending since commit d0a219e, whose whole run on 8 cores exited 0 with SIGNOFF OPEN for both configurations and the same figures (191.5 CPU minutes, 32.5 minutes, doc/cpu.md). doc/cpu.md gives the time of every bench and fault and what was changed and tried. The item stands in signoff/pending as ci_cpu.
 
 The quadrature detector pair, the specification's later work, is drawn but not yet the loop's detector. Its delay-locked loop (circuits/dll_line.sp, dll_pump.sp, quad_pd.sp) runs from reset in the dll bench at every corner and crossing in CI, and locks within 88 to 160 ns where it locks, against the controller's wait of 256 reference cycles. Its delay error misses the 10 ps row at ss_hot, ff_cold and ss_cold, and the delay difference between the line and its replica over 30 mismatch seeds misses the 20 ps row everywhere, by 9 to 20 times (doc/dll.md, signoff/pending). The controller resets the line and engages the pair (doc/controller.md), and the output stage circuits/pair_steer.sp with the line held at 1 ns cancels vc's 500 MHz ripple by 43 to 47 dB in a draft bench outside CI (doc/filter_with_pair.md, doc/datasheet.md).
 
