@@ -226,6 +226,8 @@ The CPU time is that of /usr/bin/time around signoff sim, with up to four of the
 
 **Slow settling at ss_cold.** At ss_cold the pump carries its least current (3.0 µA). With the cascoded sources (0e76bf1) the delay entered the 10 ps window only at 260.2 ns, 14 cycles before the end of the run, and with the withdrawn diodes' cascodes and trim it was 965.2 ps in the first of the last 32 cycles and still moved by 0.5 ps over the last twelve, toward about 1011.3 ps, 11.3 ps over T/4. The first attempt's run had settled by cycle 60, at 1010.4 ps in its last cycles. The cause of the slower approach was not established, and it is not fixed.
 
+**Planted fault not judged.** In the two-core CI run of fe10a44 signoff refused to judge dll_pump_swapped, because its row dll_delay_error already fails at ss_hot and ff_cold without the fault, so the fault could catch nothing there, and the jinrel configuration ended in SIGNOFF FAIL. The fault stays in signoff/dll_fault.toml and is listed as pending (jinrel:faults:dll_pump_swapped) until the row is met. On a patched copy at tt it still gives 691.8 ps.
+
 ## Not done
 
 - dll_delay_error is missed at ss_hot, ff_cold and ss_cold, and dll_lock_time is not measured there (Results). The withdrawn design met it at five of the seven but used an off-grid length.
