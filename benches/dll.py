@@ -10,9 +10,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import duty  # noqa: E402
-from dll_measure import edges, lock_index, mean_delays, ripple, spread, worst  # noqa: E402
+from dll_measure import edges, lock_index, mean_delays, ripple, worst  # noqa: E402
 from measure import MeasureError, load_wrdata, mean_power_mw  # noqa: E402
-from spice import SimulationError, simulate  # noqa: E402
+from spice import SimulationError, simulate, simulate_stepped  # noqa: E402
 
 F_REF = 250e6
 PERIOD = 1.0 / F_REF
@@ -67,21 +67,22 @@ def run(folder, name, deck, max_step_ps, data):
     # with any change to the deck, so a stalled run is repeated at half and then a quarter of
     # the step. Any other failure ends the bench.
     folder.mkdir(parents=True, exist_ok=True)
-    steps = (max_step_ps, max_step_ps / 2, max_step_ps / 4)
-    for step in steps:
+
+    def text(step):
         if data.exists():
             data.unlink()
-        try:
-            report = simulate(folder, name, deck(step))
-        except SimulationError as error:
-            log = (folder / f"{name}.log").read_text(errors="replace")
-            if step != steps[-1] and "Timestep too small" in log:
-                print(f"{folder.name}/{name}.sp stalled at a step of {step:g} ps, run again at {step / 2:g} ps")
-                continue
-            raise BenchError(str(error)) from None
-        if "dll_run_complete" not in report or not data.is_file():
-            raise BenchError(f"ngspice did not finish {name}.sp in {folder}")
-        return load_wrdata(data)
+        return deck(step)
+
+    try:
+        _, tried = simulate_stepped(folder, name, text, (max_step_ps, max_step_ps / 2, max_step_ps / 4),
+                                    "dll_run_complete")
+    except SimulationError as error:
+        raise BenchError(str(error)) from None
+    for step, again in zip(tried, tried[1:]):
+        print(f"{folder.name}/{name}.sp stalled at a step of {step:g} ps, run again at {again:g} ps")
+    if not data.is_file():
+        raise BenchError(f"ngspice did not write {data.name} in {folder}")
+    return load_wrdata(data)
 
 
 # lock from reset
@@ -368,23 +369,6 @@ def main():
         print(f"no lock: {found['why']}")
     else:
         print(f"lock_ns = {found['lock_ns']:.2f}")
-
-    try:
-        ports, body = read_line(setup.netlist)
-        nominal, _ = mismatch_seed(setup, ports, body, None, found["vctl_v"], found["vfloor_v"], args.max_step_ps)
-        print(f"no offsets: replica minus reference line {1e12 * nominal:+.3f} ps")
-        differences = []
-        for seed in SEEDS:
-            difference, devices = mismatch_seed(setup, ports, body, seed, found["vctl_v"], found["vfloor_v"],
-                                                args.max_step_ps)
-            print(f"seed {seed:2d}: replica minus reference line {1e12 * difference:+.3f} ps")
-            differences.append(1e12 * difference)
-        mean, sigma, bound = spread(differences)
-    except (BenchError, MeasureError) as error:
-        fail(str(error))
-    print(f"{devices} devices with delvtrand, sigma {1e3 * duty.SIGMA_ONE_FIN:g} mV/sqrt(nfin), {len(differences)} seeds: "
-          f"mean {mean:+.3f} ps, sigma {sigma:.3f} ps")
-    print(f"mismatch_ps = {bound:.3f}")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ripple  # noqa: E402
 from corner import BenchError, environment  # noqa: E402
 from measure import MeasureError, load_wrdata  # noqa: E402
-from spice import SimulationError, simulate  # noqa: E402
+from spice import SimulationError, simulate_stepped  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 F_REF = 250e6
@@ -119,20 +119,17 @@ def run(setup, name, text):
     # ff_cold the operating point of the whole deck can fail. Such a deck is run once more,
     # on a finer step or from the preset alone (uic, the bias settles within 1 ns), and the
     # count is printed.
+    def cure(step, log):
+        return (STEP, "uic") if "operating point could not be simulated" in log.lower() else (FINE_STEP, "")
+
     try:
-        report = simulate(setup["work"], name, text(STEP, ""))
+        _, tried = simulate_stepped(setup["work"], name, lambda step: text(*step), ((STEP, ""), (FINE_STEP, "")),
+                                    "run_complete", cure)
     except SimulationError as error:
-        log = (setup["work"] / f"{name}.log").read_text().lower()
-        if "timestep too small" not in log:
-            raise BenchError(str(error)) from None
-        again = (STEP, "uic") if "operating point could not be simulated" in log else (FINE_STEP, "")
-        setup["retried"].append(f"{name} ({again[1] or again[0] + 's step'})")
-        try:
-            report = simulate(setup["work"], name, text(*again))
-        except SimulationError as error:
-            raise BenchError(str(error)) from None
-    if "run_complete" not in report:
-        raise BenchError(f"{name}: ngspice stopped before the end of its control block")
+        raise BenchError(str(error)) from None
+    if len(tried) > 1:
+        step, start = tried[-1]
+        setup["retried"].append(f"{name} ({start or step + 's step'})")
     try:
         return load_wrdata(setup["work"] / f"{name}.txt")
     except MeasureError as error:

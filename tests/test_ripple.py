@@ -115,6 +115,7 @@ def bench_setup(tmp_path):
 
 def test_bench_runs_a_deck_again_only_after_a_timestep_stop(tmp_path, monkeypatch):
     import pair_ripple
+    import spice
     from spice import SimulationError
 
     steps = []
@@ -127,7 +128,7 @@ def test_bench_runs_a_deck_again_only_after_a_timestep_stop(tmp_path, monkeypatc
         (folder / f"{name}.txt").write_text("time v(vc)\n0 0.35\n1e-9 0.35\n")
         return "run_complete\n"
 
-    monkeypatch.setattr(pair_ripple, "simulate", simulate)
+    monkeypatch.setattr(spice, "simulate", simulate)
     setup = bench_setup(tmp_path)
     data = pair_ripple.run(setup, "deck", lambda step, start: (step, start))
     assert steps == [("1p", ""), ("0.7p", "")] and setup["retried"] == ["deck (0.7ps step)"]
@@ -136,6 +137,7 @@ def test_bench_runs_a_deck_again_only_after_a_timestep_stop(tmp_path, monkeypatc
 
 def test_bench_starts_from_the_preset_when_the_operating_point_fails(tmp_path, monkeypatch):
     import pair_ripple
+    import spice
     from spice import SimulationError
 
     steps = []
@@ -149,7 +151,7 @@ def test_bench_starts_from_the_preset_when_the_operating_point_fails(tmp_path, m
         (folder / f"{name}.txt").write_text("time v(vc)\n0 0.35\n1e-9 0.35\n")
         return "run_complete\n"
 
-    monkeypatch.setattr(pair_ripple, "simulate", simulate)
+    monkeypatch.setattr(spice, "simulate", simulate)
     setup = bench_setup(tmp_path)
     pair_ripple.run(setup, "deck", lambda step, start: (step, start))
     assert steps == [("1p", ""), ("1p", "uic")] and setup["retried"] == ["deck (uic)"]
@@ -157,16 +159,17 @@ def test_bench_starts_from_the_preset_when_the_operating_point_fails(tmp_path, m
 
 def test_bench_fails_on_any_other_stop_or_a_short_run(tmp_path, monkeypatch):
     import pair_ripple
+    import spice
     from spice import SimulationError
 
     def failing(folder, name, text):
         (folder / f"{name}.log").write_text("Error: no such vector v(vc)\n")
         raise SimulationError("ngspice reported 'Error'")
 
-    monkeypatch.setattr(pair_ripple, "simulate", failing)
+    monkeypatch.setattr(spice, "simulate", failing)
     with pytest.raises(pair_ripple.BenchError, match="Error"):
         pair_ripple.run(bench_setup(tmp_path), "deck", lambda step, start: (step, start))
 
-    monkeypatch.setattr(pair_ripple, "simulate", lambda folder, name, text: "stopped early\n")
+    monkeypatch.setattr(spice, "simulate", lambda folder, name, text: "stopped early\n")
     with pytest.raises(pair_ripple.BenchError, match="before the end"):
         pair_ripple.run(bench_setup(tmp_path), "deck", lambda step, start: (step, start))
