@@ -26,8 +26,9 @@ flow:
 drift:
 	signoff sim $(CONFIG) drift --corner tt
 
+# both benches run, and the target fails if either does
 dll:
-	signoff sim $(CONFIG) dll --corner tt
+	signoff sim $(CONFIG) dll --corner tt; lock=$$?; signoff sim $(CONFIG) dll_mismatch --corner tt && exit $$lock
 
 # the drift bench at the crossings, which CI's budget does not hold; each crossing is a
 # corner with its temperature, supply or passives moved

@@ -105,23 +105,28 @@ echo dll_run_complete
 """
 
 
-def bias_level(setup):
-    folder = setup.work / "bias"
+def operating_level(setup, name, text, node):
+    # one node's voltage from an operating point deck, which must lie inside the supply
+    folder = setup.work / name
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        report = simulate(folder, "bias", bias_deck(setup))
+        report = simulate(folder, name, text)
     except SimulationError as error:
         raise BenchError(str(error)) from None
-    found = re.findall(r"^v\(vbn\)\s*=\s*(\S+)", report, re.M)
+    found = re.findall(rf"^v\({node}\)\s*=\s*(\S+)", report, re.M)
     if "dll_run_complete" not in report or len(found) != 1:
-        raise BenchError(f"the bias run printed {len(found)} values of vbn (see {folder / 'bias.log'})")
+        raise BenchError(f"the {name} run printed {len(found)} values of {node} (see {folder / (name + '.log')})")
     try:
         level = float(found[0])
     except ValueError:
-        raise BenchError(f"vbn = {found[0]!r} is not a number") from None
+        raise BenchError(f"{node} = {found[0]!r} is not a number") from None
     if not 0 < level < setup.vdd:
-        raise BenchError(f"vbn = {level} V lies outside the supply")
+        raise BenchError(f"{node} = {level} V lies outside the supply")
     return level
+
+
+def bias_level(setup):
+    return operating_level(setup, "bias", bias_deck(setup), "vbn")
 
 
 def lock_deck(setup, vbn, max_step_ps):
@@ -317,8 +322,8 @@ echo dll_run_complete
 """
 
 
-def mismatch_seed(setup, ports, body, seed, vctl, vfloor, max_step_ps):
-    folder = setup.work / "mismatch" / ("nominal" if seed is None else f"seed{seed:02d}")
+def lines_run(setup, folder, ports, body, seed, vctl, vfloor, max_step_ps):
+    # first-cycle delays of the reference line and the replica, and the count of offset devices
     folder.mkdir(parents=True, exist_ok=True)
     reference, count_ref = line_copy(ports, body, "line_ref", seed)
     replica, count_div = line_copy(ports, body, "line_div", seed)
@@ -330,32 +335,43 @@ def mismatch_seed(setup, ports, body, seed, vctl, vfloor, max_step_ps):
     _, delay = line_delays(columns, "v(ref)", "v(ref_late)", level)
     _, replica_delay = line_delays(columns, "v(ref)", "v(div_late)", level)
     if len(delay) < MISMATCH_CYCLES or len(replica_delay) < MISMATCH_CYCLES:
-        raise BenchError(f"seed {seed}: fewer than {MISMATCH_CYCLES} whole cycles in the run")
+        raise BenchError(f"{folder.name}: fewer than {MISMATCH_CYCLES} whole cycles in the run")
     # The operating point is the state before the first edge, so the first cycle is read. It
     # agreed with the second within 0.35 ps on every seed at tt, ss_hot and ff_cold.
-    return replica_delay[MISMATCH_CYCLES - 1] - delay[MISMATCH_CYCLES - 1], count_ref + count_div
+    return delay[MISMATCH_CYCLES - 1], replica_delay[MISMATCH_CYCLES - 1], count_ref + count_div
 
 
-def fail(message):
-    print(f"dll: {message}", file=sys.stderr)
+def mismatch_seed(setup, ports, body, seed, vctl, vfloor, max_step_ps):
+    folder = setup.work / "mismatch" / ("nominal" if seed is None else f"seed{seed:02d}")
+    delay, replica_delay, devices = lines_run(setup, folder, ports, body, seed, vctl, vfloor, max_step_ps)
+    return replica_delay - delay, devices
+
+
+def fail(message, bench="dll"):
+    print(f"{bench}: {message}", file=sys.stderr)
     sys.exit(1)
 
 
-def main():
+def step_option(bench):
     parser = argparse.ArgumentParser()
     parser.add_argument("--max-step-ps", type=float, default=MAX_STEP_PS,
                         help="the decks' maximum step, for the step comparison only")
     args = parser.parse_args()
-    if not (math.isfinite(args.max_step_ps) and args.max_step_ps > 0):
-        fail(f"the maximum step must be positive, got {args.max_step_ps}")
+    if not (math.isfinite(max_step_ps) and max_step_ps > 0):
+        fail(f"the maximum step must be positive, got {max_step_ps}", bench)
+    return max_step_ps
+
+
+def main():
+    max_step_ps = step_option("dll")
 
     try:
         setup = Setup()
         print(f"dll bench at {setup.corner}: rst_n released at {1e9 * RELEASE:g} ns, {CYCLES} reference cycles, "
-              f"clk_div {PHASE_DEG} degrees after the reference, maximum step {args.max_step_ps:g} ps")
+              f"clk_div {PHASE_DEG} degrees after the reference, maximum step {max_step_ps:g} ps")
         vbn = bias_level(setup)
         print(f"vbn {vbn:.4f} V from cgm_bias")
-        found = lock_run(setup, vbn, args.max_step_ps)
+        found = lock_run(setup, vbn, max_step_ps)
     except (BenchError, MeasureError) as error:
         fail(str(error))
 

@@ -1,18 +1,14 @@
 #!/usr/bin/env python3
-import argparse
-import math
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import duty  # noqa: E402
 import ripple  # noqa: E402
-from dll import (MAX_STEP_PS, MISMATCH_CYCLES, PERIOD, SEEDS, TARGET, BenchError, Setup, line_copy,  # noqa: E402
-                 line_delays, mismatch_deck, mismatch_seed, read_line, run)
+from dll import (MISMATCH_CYCLES, PERIOD, SEEDS, TARGET, BenchError, Setup, fail, lines_run, mismatch_seed,  # noqa: E402
+                 operating_level, read_line, step_option)
 from dll_measure import spread  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spice import SimulationError, simulate  # noqa: E402
 
 # held vctl search on the lines without offsets
 TOLERANCE_PS = 1.0
@@ -46,39 +42,14 @@ echo dll_run_complete
 
 def floor_level(setup):
     # vfloor is the pump's bias diode, which the pump's switching does not move
-    folder = setup.work / "floor"
-    folder.mkdir(parents=True, exist_ok=True)
-    try:
-        report = simulate(folder, "floor", floor_deck(setup))
-    except SimulationError as error:
-        raise BenchError(str(error)) from None
-    found = re.findall(r"^v\(vfloor\)\s*=\s*(\S+)", report, re.M)
-    if "dll_run_complete" not in report or len(found) != 1:
-        raise BenchError(f"the floor run printed {len(found)} values of vfloor (see {folder / 'floor.log'})")
-    try:
-        level = float(found[0])
-    except ValueError:
-        raise BenchError(f"vfloor = {found[0]!r} is not a number") from None
-    if not 0 < level < setup.vdd:
-        raise BenchError(f"vfloor = {level} V lies outside the supply")
-    return level
+    return operating_level(setup, "floor", floor_deck(setup), "vfloor")
 
 
 def nominal_run(setup, ports, body, vctl, vfloor, max_step_ps, attempt):
     # the reference line's delay and the replica minus reference line, both without offsets
     folder = setup.work / "mismatch" / f"nominal{attempt}"
-    folder.mkdir(parents=True, exist_ok=True)
-    copies = folder / "copies.sp"
-    copies.write_text(line_copy(ports, body, "line_ref", None)[0] + "\n\n" + line_copy(ports, body, "line_div", None)[0] + "\n")
-    columns = run(folder, "lines", lambda step: mismatch_deck(setup, copies, vctl, vfloor, step), max_step_ps,
-                  folder / "lines.dat")
-    level = setup.vdd / 2
-    _, delay = line_delays(columns, "v(ref)", "v(ref_late)", level)
-    _, replica = line_delays(columns, "v(ref)", "v(div_late)", level)
-    if len(delay) < MISMATCH_CYCLES or len(replica) < MISMATCH_CYCLES:
-        raise BenchError(f"fewer than {MISMATCH_CYCLES} whole cycles in the run at vctl = {vctl:.6f} V")
-    cycle = MISMATCH_CYCLES - 1
-    return 1e12 * delay[cycle], 1e12 * (replica[cycle] - delay[cycle])
+    delay, replica, _ = lines_run(setup, folder, ports, body, None, vctl, vfloor, max_step_ps)
+    return 1e12 * delay, 1e12 * (replica - delay)
 
 
 def held_level(setup, ports, body, vfloor, max_step_ps):
@@ -107,38 +78,28 @@ def held_level(setup, ports, body, vfloor, max_step_ps):
                      f"(last {tried[-1][1]:.1f} ps at {1e3 * tried[-1][0]:.2f} mV)")
 
 
-def fail(message):
-    print(f"dll_mismatch: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--max-step-ps", type=float, default=MAX_STEP_PS,
-                        help="the decks' maximum step, for the step comparison only")
-    args = parser.parse_args()
-    if not (math.isfinite(args.max_step_ps) and args.max_step_ps > 0):
-        fail(f"the maximum step must be positive, got {args.max_step_ps}")
+    max_step_ps = step_option("dll_mismatch")
 
     try:
         setup = Setup()
         print(f"dll_mismatch bench at {setup.corner}: lines held for T/4 = {1e12 * TARGET:g} ps, {len(SEEDS)} seeds, "
-              f"{MISMATCH_CYCLES} cycle of {1e9 * PERIOD:g} ns, maximum step {args.max_step_ps:g} ps")
+              f"{MISMATCH_CYCLES} cycle of {1e9 * PERIOD:g} ns, maximum step {max_step_ps:g} ps")
         vfloor = floor_level(setup)
         ports, body = read_line(setup.netlist)
-        vctl, delay, nominal = held_level(setup, ports, body, vfloor, args.max_step_ps)
+        vctl, delay, nominal = held_level(setup, ports, body, vfloor, max_step_ps)
         print(f"vctl_v = {vctl:.4f}")
         print(f"vfloor_v = {vfloor:.4f}")
         print(f"line_delay_ps = {delay:.3f}")
         print(f"no offsets: replica minus reference line {nominal:+.3f} ps")
         differences = []
         for seed in SEEDS:
-            difference, devices = mismatch_seed(setup, ports, body, seed, vctl, vfloor, args.max_step_ps)
+            difference, devices = mismatch_seed(setup, ports, body, seed, vctl, vfloor, max_step_ps)
             print(f"seed {seed:2d}: replica minus reference line {1e12 * difference:+.3f} ps")
             differences.append(1e12 * difference)
         mean, sigma, bound = spread(differences)
     except (BenchError, MeasureError) as error:
-        fail(str(error))
+        fail(str(error), "dll_mismatch")
     print(f"{devices} devices with delvtrand, sigma {1e3 * duty.SIGMA_ONE_FIN:g} mV/sqrt(nfin), {len(differences)} seeds: "
           f"mean {mean:+.3f} ps, sigma {sigma:.3f} ps")
     print(f"mismatch_ps = {bound:.3f}")

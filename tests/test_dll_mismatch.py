@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
+import dll  # noqa: E402
 import dll_mismatch  # noqa: E402
 from dll import BenchError  # noqa: E402
 
@@ -60,7 +61,7 @@ def test_held_level_fails_out_of_reach(tmp_path, monkeypatch):
     ("v(vfloor) = 7.5e-01\ndll_run_complete\n", "outside the supply"),
 ])
 def test_floor_level_reads_one_value_inside_the_supply(tmp_path, monkeypatch, report, message):
-    monkeypatch.setattr(dll_mismatch, "simulate", lambda folder, name, text: report)
+    monkeypatch.setattr(dll, "simulate", lambda folder, name, text: report)
     if message is None:
         assert dll_mismatch.floor_level(setup(tmp_path)) == pytest.approx(0.2694)
     else:

@@ -49,10 +49,13 @@ The loop and step benches take 54 % of the run. Each is a transistor deck of the
 | The loop and step benches are one loop bench, which finds the hold levels, the band and the 2.0 GHz level once a corner and runs the phase-step and frequency-step decks from them, side by side on two cores | 2.19, 3.23 and 3.01 minutes at tt, ss_hot and ff_cold, 8.4 minutes over three corners | every figure of both decks the same to the last printed digit at every corner (loop reference, One bench against the separate benches) |
 | Where both decks ask for the same band profile (the same level and direction, at tt) it runs once, and the two decks share one model build | one 2.6- to 2.9-minute profile deck at tt and one model build a corner (about 0.5 minute) | the same 28 figures at tt to the last digit as the merged bench without sharing (loop reference, One bench against the separate benches) |
 | The hold circuit is a binary-weighted resistor DAC with 26 transistors in place of a ladder and select tree of 94, so the core has 228 devices in place of 296 (doc/control_blocks.md) | 21 to 24 % of the load time per Newton iteration in 40 ns copies of the tt phase-step deck run side by side three times, and 26.7 against 29.4 CPU minutes for the whole loop bench at tt under a changing load (commit d9a49e7 against 88c750d) | every loop figure at tt within 0.3 points of the CI run of 19a807c (lock_drift_deg 0.3711 against 0.3723, freq_overshoot_err_pct 2.245 against 1.974), the model and drift benches at tt with every row met (hold circuit reference, schematic) |
+| The DLL's line mismatch is the bench dll_mismatch of its own in signoff/dll.toml, at the same corners and crossings, so the pump fault's rerun of the dll bench is the lock run alone. The mismatch holds vctl where the lines without offsets delay T/4 (a secant search, 3 runs at tt) and vfloor at the pump's operating point, in place of the lock run's means | 26.0 and 53.0 CPU s of the fault's rerun at tt in two rounds (88.3 and 78.3 against 114.4 and 131.3 s), and 3.4 and 10.7 s added at every corner and crossing (dll and dll_mismatch 106.9 and 130.0 against 103.6 and 119.3 s), 1.5 to 1.9 minutes net over the CI run (below) | every figure of the dll bench at tt the same to the last digit, and dll_mismatch.mismatch_ps = 280.617 against dll.mismatch_ps = 283.373 ps at tt (DLL reference, Mismatch) |
 
 The merged loop bench took 33.21, 31.49 and 34.06 CPU minutes at tt, ss_hot and ff_cold (user plus system time of `signoff sim signoff/jinrel.toml loop --corner C` on commit 15a95bc), against 35.40, 34.72 and 37.07 minutes for the separate loop and step benches of commit a57146e on the same circuits, and 20.8, 20.4 and 21.6 minutes of wall time against 19.9, 20.3 and 20.9 for the separate loop bench. Each set ran as six simulations of its own on the 8-core machine beside other work of about two cores. On a 2-core CI machine the bench's two decks take both cores while signoff may run another bench beside it, so its wall time there was not measured.
 
 The loop and step figures come from `python3 benches/cpu_table.py build/cpu_ls3 --only loop,step --config signoff/jinrel.toml` on commit f24f0c6, schematic and model, compared with the release's runs above. The machine carried 6 to 11 runs on its 8 cores during them, so their CPU times (120.4 minutes for the six) are no measure of the change, and the savings are counted instead as Newton iterations times cores from the ngspice logs: 7.9 % over the six runs, about 9.7 CPU minutes of the release's 122.
+
+The DLL figures are user plus system time of `signoff sim signoff/jinrel.toml dll --corner tt` on commit cf18063 and of `signoff sim signoff/jinrel.toml dll --corner tt` and `signoff sim signoff/jinrel.toml dll_mismatch --corner tt` on commit b1ab0e6, each on a clean copy and with tests/faults/dll_pump_swapped.patch applied to a copy for the fault, into /work/runs_s23/cpu. They ran one at a time, in a first round with a load average of 1 to 9 from other work and a second, interleaved round at 9 to 9.5 on the 8 cores, and the same run moved by up to 17 s between rounds. The file times within each run are steadier, and wall and CPU time agree within 1 s for these single-thread runs. In the fault's rerun on cf18063 the 31 mismatch runs took 43.6 and 36.4 s after the lock run. On b1ab0e6 the search and the floor's operating point took 2.6 s, in place of the one run without offsets of about 1.1 s, and the second bench's start about 1 s. That gives about 2.5 s more at each of the seven corners and crossings and 36 to 44 s less at each of the fault's three corners, if the fault's mismatch runs cost at ss_hot and ff_cold what they cost at tt (not measured there), or 1.5 to 1.9 CPU minutes net over the CI run. The fault's mismatch runs held vctl at 0.690 V, and served no row.
 
 ## Levers not taken
 

@@ -44,7 +44,7 @@ The loop is of first order up to the pole. With a total capacitance C on the con
 
 ## Testbench
 
-benches/dll.py is the command bench `dll` of signoff/dll.toml, which signoff/jinrel.toml includes for the three corners and signoff/crossings.toml for the four crossings. Its measurement code is benches/dll_measure.py, tested in tests/test_dll_measure.py. Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST (cells cgm_bias, xor_pd, dll_line and dll_pump) and circuits/quad_pd.sp, runs in $SIGNOFF_DIR, and uses gear integration with a largest step of 10 ps.
+signoff/dll.toml holds two command benches, which signoff/jinrel.toml includes for the three corners and signoff/crossings.toml for the four crossings. benches/dll.py is the bench `dll`, the lock run from reset, and benches/dll_mismatch.py is the bench `dll_mismatch`, the two lines' mismatch on a held vctl, which takes its decks from benches/dll.py. The mismatch is a bench of its own because the planted fault reruns the bench of its row, and the lock run alone serves dll_delay_error. The measurement code is benches/dll_measure.py, tested in tests/test_dll_measure.py, and the held-level search and the floor's operating point are tested in tests/test_dll_mismatch.py. Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST (cells cgm_bias, xor_pd, dll_line and dll_pump for dll, and cgm_bias, dll_line and dll_pump for dll_mismatch), runs in $SIGNOFF_DIR, and uses gear integration with a largest step of 10 ps. The lock run also includes circuits/quad_pd.sp. A run that stops on "Timestep too small" is repeated at 5 ps and then at 2.5 ps (simulate_stepped in benches/spice.py).
 
 ### Lock run
 
@@ -74,7 +74,26 @@ The lock needs at least 32 confirming cycles after the lock point. Without them 
 
 ### Mismatch
 
-Both lines are copied from the cell netlist with their own threshold offsets, on a vctl and a vfloor held by sources at the means of the lock run, and both take the reference from the same two bench inverters. Each output carries two gate loads of one xor_pd input (2 pmos and 4 nmos fins), as in the pair, each an inverter with its output free. Every one of the 68 transistors of the two lines gets a delvtrand drawn from a normal distribution with a sigma of 20 mV/√nfin, from a generator seeded with the seed and the CRC-32 of the device's path (line_div.ns3, for example). The loads and inverters carry none. Seeds 1 to 30 run, and one run without offsets, which gave 0.000 ps at every corner. A run lasts one reference cycle from its operating point, which is the state before the first edge. On seeds 1 to 30 at tt, ss_hot and ff_cold the difference in that cycle agreed with the next within 0.35 ps (two-cycle runs of an earlier revision of the bench with the same lines, pump and step, whose gate loads had drain, source and bulk on the rails). dll.mismatch_ps is the larger magnitude of mean + 3σ and mean − 3σ of the 30 differences (replica minus reference line).
+Both lines are copied from the cell netlist with their own threshold offsets, on a vctl and a vfloor held by sources, and both take the reference from the same two bench inverters. vfloor is the level of the pump's bias diode from an operating point of cgm_bias and dll_pump with rst_n high and y low. vctl is found by a secant search on the two lines without offsets, from 0.30 V and a slope of 10 ns/V, until the reference line's delay in the first cycle lies within 1 ps of T/4, at most 8 runs. That is the vctl of a pump whose up and down currents balance. The last run of the search is the run without offsets. Each output carries two gate loads of one xor_pd input (2 pmos and 4 nmos fins), as in the pair, each an inverter with its output free. Every one of the 68 transistors of the two lines gets a delvtrand drawn from a normal distribution with a sigma of 20 mV/√nfin, from a generator seeded with the seed and the CRC-32 of the device's path (line_div.ns3, for example). The loads and inverters carry none. Seeds 1 to 30 run, and the run without offsets gave 0.000 ps at every corner. A run lasts one reference cycle from its operating point, which is the state before the first edge. On seeds 1 to 30 at tt, ss_hot and ff_cold the difference in that cycle agreed with the next within 0.35 ps (two-cycle runs of an earlier revision of the bench with the same lines, pump and step, whose gate loads had drain, source and bulk on the rails). dll_mismatch.mismatch_ps is the larger magnitude of mean + 3σ and mean − 3σ of the 30 differences (replica minus reference line). The bench also prints the held levels and the delay that the search reached:
+
+| Figure | Definition |
+|---|---|
+| dll_mismatch.mismatch_ps | larger magnitude of mean ± 3σ of the replica minus reference line delay over seeds 1 to 30 |
+| dll_mismatch.vctl_v | held vctl |
+| dll_mismatch.vfloor_v | held vfloor |
+| dll_mismatch.line_delay_ps | reference line's delay without offsets at the held vctl |
+
+Up to commit cf18063 the mismatch ran in the dll bench as dll.mismatch_ps, on vctl and vfloor held at the lock run's means over its last 32 cycles. The results below up to that commit are of that figure. At tt (`signoff sim signoff/jinrel.toml dll --corner tt` on cf18063 into /work/runs_s23/cpu/before_dll_tt, and `signoff sim signoff/jinrel.toml dll_mismatch --corner tt` on b1ab0e6 into /work/runs_s23/cpu/after_dll_mismatch_tt, schematic) the two definitions compare as follows.
+
+| Figure | Lock run's means (cf18063) | Search (b1ab0e6) |
+|---|---|---|
+| vctl | 0.3060 V | 0.3067 V |
+| vfloor | 0.2694 V | 0.2694 V |
+| reference line's delay without offsets | not run | 1000.185 ps |
+| mismatch mean, sigma | −38.830, 81.514 ps | −38.418, 80.733 ps |
+| mismatch_ps | 283.373 ps | 280.617 ps |
+
+The held vctl is 0.7 mV higher. At the lock run's vctl the lines of the mismatch deck would delay about 8 ps more than T/4 (interpolated between the search's last two runs), while the pair in the lock run delayed 1000.147 ps, so the mismatch deck's loads and drive do not give exactly the pair's delay. At other corners the lock run's delay also carries the pump's offset (13.5 ps at ss_hot, Results), which the search leaves out. The figure moved by 1.0 %, and the row is missed by 14 times either way.
 
 ## Results
 
@@ -183,7 +202,7 @@ tests/faults/dll_pump_swapped.patch puts an inverter between y and the pump's sw
 | 0e76bf1 | /work/runs_dll2/fault_tt | 0.690 V | 308.2 | 691.835 | 15.313 |
 | 791a099 | /work/runs_dll/final/fault_tt | 0.683 V | 309.2 | 690.831 | 15.6 |
 
-The first two rows are of the withdrawn design. The branch's design is that of 0e76bf1. With vctl near vdd the same 30 seeds give about 15.3 ps of mismatch, against 275 to 381 ps at the locked vctl. The fault entry in signoff/dll_fault.toml reruns it at the three corners of signoff/jinrel.toml.
+The first two rows are of the withdrawn design. The branch's design is that of 0e76bf1. With vctl near vdd the same 30 seeds give about 15.3 ps of mismatch, against 275 to 381 ps at the locked vctl. The fault entry in signoff/dll_fault.toml reruns the dll bench at the three corners of signoff/jinrel.toml. Since commit b1ab0e6 that bench is the lock run alone, and the last column comes from the mismatch runs that the bench then still held. On b1ab0e6 the patched copy at tt gave the same lock figures as on 0e76bf1 (delay_err_ps = 691.835, vctl 0.6899 V, into /work/runs_s23/cpu/after_fault_tt).
 
 ### Step
 
@@ -205,7 +224,7 @@ Every figure but the reset delay is inside the tolerance. The reset delay differ
 
 ### CPU time
 
-The CPU time is that of /usr/bin/time around signoff sim, with up to four of these runs and other work sharing the machine. The target was about 90 s a corner. In the second attempt tt took 106.6 s, and the corners and crossings 78.3 to 130.5 s (first attempt 112.4 s, and 89.8 to 142.0 s). The lock run takes about 73 s at tt (ngspice's analysis time of the same deck, from rusage): its 80 cycles at a largest step of 10 ps cost about 40 000 time points of 3.4 Newton iterations each, and larger steps stall (below). The rest is the 31 mismatch runs, and a run that stalls costs its stalled part and a second run at half the step, so the corners with most stalls cost most.
+The CPU time is that of /usr/bin/time around signoff sim, with up to four of these runs and other work sharing the machine. The target was about 90 s a corner. In the second attempt tt took 106.6 s, and the corners and crossings 78.3 to 130.5 s (first attempt 112.4 s, and 89.8 to 142.0 s). The lock run takes about 73 s at tt (ngspice's analysis time of the same deck, from rusage): its 80 cycles at a largest step of 10 ps cost about 40 000 time points of 3.4 Newton iterations each, and larger steps stall (below). The rest is the 31 mismatch runs, and a run that stalls costs its stalled part and a second run at half the step, so the corners with most stalls cost most. Since commit b1ab0e6 these runs are the dll_mismatch bench. At tt the dll bench took 84.5 and 70.3 s and the dll_mismatch bench 45.4 and 36.7 s in two rounds, against 119.3 and 103.6 s for the bench with both on cf18063, and the fault's rerun 78.3 and 88.3 s against 131.3 and 114.4 s (doc/cpu.md, where the rounds and the load are described). The search for the held vctl took 3 runs at tt, one of which stalled at 10 ps, and the seeds' runs stalled in 18 of 30.
 
 
 ## Design failures met
@@ -214,7 +233,7 @@ The CPU time is that of /usr/bin/time around signoff sim, with up to four of the
 
 **Stalled steps.** With trap and a largest step of 10 ps the lock run stopped on "timestep too small" at ff_cold (14.4 ns), and with 15 or 20 ps at tt. Gear at 15 and 20 ps stopped in the same way at tt and ff_cold, and gear at 10 ps ran the lock run at every corner and crossing. The stall names a bench inverter's node and moves with any change to the deck. A 0.5 fF load on those nodes, a 1 kΩ resistor before the first inverter and 1 MΩ from its nodes to mid-supply did not remove it. The mismatch runs stall at 10 ps in up to 23 of the 31 runs of a corner, so a stalled run is repeated at 5 ps and then at 2.5 ps. At ff_cold 2 runs and at ff_cold_rc_high 6 runs needed the third step.
 
-**Singular gate loads.** Gate loads with drain, source and bulk on one rail, like the pair's dummy load, leave the devices' inner drain nodes singular at the operating point. Two seeds at tt then took 21 s each in place of 0.5 s, and with rshunt = 1e9 on that deck the operating point needed source stepping, which the bench's log check takes for a failure. The mismatch deck's loads are now inverters with their outputs free. The pair's dummy load is unchanged.
+**Singular gate loads.** Gate loads with drain, source and bulk on one rail, like the pair's dummy load, leave the devices' inner drain nodes singular at the operating point. Two seeds at tt then took 21 s each in place of 0.5 s, and with rshunt = 1e9 on that deck the operating point needed source stepping. The log check took that for a failure, because ngspice printed singular matrix warnings between the gmin and source stepping lines, and it now accepts them (benches/spice.py, tests/test_spice.py). The mismatch deck's loads are now inverters with their outputs free. The pair's dummy load is unchanged.
 
 **A deck overwritten by its own include.** The first mismatch runs wrote the lines' copies to lines.sp, the name of the deck itself, and ngspice crashed on the recursive include. The copies are now copies.sp.
 
