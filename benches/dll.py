@@ -356,10 +356,10 @@ def step_option(bench):
     parser = argparse.ArgumentParser()
     parser.add_argument("--max-step-ps", type=float, default=MAX_STEP_PS,
                         help="the decks' maximum step, for the step comparison only")
-    args = parser.parse_args()
-    if not (math.isfinite(max_step_ps) and max_step_ps > 0):
-        fail(f"the maximum step must be positive, got {max_step_ps}", bench)
-    return max_step_ps
+    step = parser.parse_args().max_step_ps
+    if not (math.isfinite(step) and step > 0):
+        fail(f"the maximum step must be positive, got {step}", bench)
+    return step
 
 
 def main():

@@ -1,3 +1,5 @@
+import os
+import subprocess
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -67,3 +69,17 @@ def test_floor_level_reads_one_value_inside_the_supply(tmp_path, monkeypatch, re
     else:
         with pytest.raises(BenchError, match=message):
             dll_mismatch.floor_level(setup(tmp_path))
+
+
+@pytest.mark.parametrize("bench", ["dll", "dll_mismatch"])
+@pytest.mark.parametrize("arguments, message", [
+    (["--max-step-ps", "-1"], "the maximum step must be positive, got -1.0"),
+    (["--max-step-ps", "nan"], "the maximum step must be positive, got nan"),
+    ([], "SIGNOFF_DIR is not set"),
+])
+def test_bench_stops_with_a_clear_error(bench, arguments, message):
+    root = Path(__file__).resolve().parents[1]
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(root / "benches" / f"{bench}.py")] + arguments, cwd=root,
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode == 1 and f"{bench}: {message}" in result.stderr
