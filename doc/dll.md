@@ -93,7 +93,7 @@ Up to commit cf18063 the mismatch ran in the dll bench as dll.mismatch_ps, on vc
 | mismatch mean, sigma | −38.830, 81.514 ps | −38.418, 80.733 ps |
 | mismatch_ps | 283.373 ps | 280.617 ps |
 
-The held vctl is 0.7 mV higher. At the lock run's vctl the lines of the mismatch deck would delay about 8 ps more than T/4 (interpolated between the search's last two runs), while the pair in the lock run delayed 1000.147 ps, so the mismatch deck's loads and drive do not give exactly the pair's delay. At other corners the lock run's delay also carries the pump's offset (13.5 ps at ss_hot, Results), which the search leaves out. The figure moved by 1.0 %, and the row is missed by 14 times either way.
+The held vctl is 0.7 mV higher. At the lock run's vctl the lines of the mismatch deck would delay about 8 ps more than T/4 (interpolated between the search's last two runs), while the pair in the lock run delayed 1000.147 ps, so the mismatch deck's loads and drive do not give exactly the pair's delay. At other corners the lock run's delay also carries the pump's offset (13.5 ps at ss_hot, Results), which the search leaves out. The figure moved by 1.0 %, and the row is missed by 14 times either way. Both benches on commit f6dd097, which shares more code between them, printed the same lines at tt as on b1ab0e6 (into /work/runs_s23/cpu/v_dll and v_dll_mismatch).
 
 ## Results
 
