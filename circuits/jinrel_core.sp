@@ -1,6 +1,6 @@
 * jinrel_core
 .subckt jinrel_core vdd vss en ref clk_out clk_div t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ s0 s1 hold l0 l1 l2 l3 vc_hi vc_lo
++ s0 s1 hold l0 l1 l2 l3 vc_hi vc_lo dll_rst_n pair_en
 
 * bias and converter
 xbias vdd vss en vbn vbp cgm_bias
@@ -16,7 +16,9 @@ xdiv2 vdd vss clk_div345 clk_div div2
 
 * detector and filter
 xpd vdd vss ref clk_div pd xor_pd
-xfilter vss pd vc vcap loop_filter
+xquad vdd vss vbn dll_rst_n ref clk_div pd_late dll_vctl quad_pd
+xsteer vdd vss pair_en pd pd_late pd_a pd_b pair_steer
+xfilter vss pd_a pd_b vc vcap loop_filter
 xhold vdd vss hold l0 l1 l2 l3 vc vcap vc_hold
 xwin vdd vss vc vc_hi vc_lo win_comp
 
@@ -30,6 +32,11 @@ cqb qb vss {0.5f*wire_scale}
 cclk_div345 clk_div345 vss {0.5f*wire_scale}
 cclk_div clk_div vss {0.5f*wire_scale}
 cpd pd vss {0.5f*wire_scale}
+cpd_late pd_late vss {0.5f*wire_scale}
+cpd_a pd_a vss {0.5f*wire_scale}
+cpd_b pd_b vss {0.5f*wire_scale}
+cdll_rst_n dll_rst_n vss {0.5f*wire_scale}
+cpair_en pair_en vss {0.5f*wire_scale}
 cvc vc vss {0.5f*wire_scale}
 cvcap vcap vss {0.5f*wire_scale}
 .ends jinrel_core
