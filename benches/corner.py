@@ -237,7 +237,7 @@ def detector_levels(setup):
             f"xa_{name} {'0' if a else 'vdd'} a_{name} vdd 0 bench_inv",
             f"xb_{name} {'0' if b else 'vdd'} b_{name} vdd 0 bench_inv",
             f"xpd_{name} vdd 0 a_{name} b_{name} y_{name} xor_pd",
-            f"xfilter_{name} 0 y_{name} mid vcap_{name} loop_filter",
+            f"xfilter_{name} 0 y_{name} y_{name} mid vcap_{name} loop_filter",
             f"cwa_{name} a_{name} 0 {{0.5f*wire_scale}}",
             f"cwb_{name} b_{name} 0 {{0.5f*wire_scale}}",
             f"cwy_{name} y_{name} 0 {{0.5f*wire_scale}}",
@@ -351,7 +351,7 @@ def hold_settling(setup):
         "rhold hold_source hold 1k",
     ] + code_sources(name, SETTLE_TAP) + [
         f"xhold vdd 0 hold {bits} vc vcap vc_hold",
-        "xfilter 0 in vc vcap loop_filter",
+        "xfilter 0 in in vc vcap loop_filter",
         "cw_hold hold 0 {0.5f*wire_scale}",
         "cw_in in 0 {0.5f*wire_scale}",
         "cw_vc vc 0 {0.5f*wire_scale}",

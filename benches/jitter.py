@@ -752,7 +752,7 @@ def _operating_current(setup, body, nodesets):
 def filter_noise(setup):
     body = f"""vdd vdd 0 dc {setup['vdd']} ac 1
 vin in 0 dc 0
-Xfilter 0 in vc vcap loop_filter
+Xfilter 0 in in vc vcap loop_filter
 """
     sweep = _sweep()
     return _noise_deck(setup, "noise_filter", body, [("filter.dat", "vc", {})], sweep)[0]

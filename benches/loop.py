@@ -293,7 +293,7 @@ def measure_taps(setup):
         for bit in range(4):
             body.append(f"rl{bit}_{tap} l{bit}_{tap} {'logic_high' if tap >> bit & 1 else '0'} 1k")
         body.append(f"xhold{tap} vdd_core 0 logic_high {bits} vc_{tap} vcap_{tap} vc_hold")
-        body.append(f"xfilter{tap} 0 mid vc_{tap} vcap_{tap} loop_filter")
+        body.append(f"xfilter{tap} 0 mid mid vc_{tap} vcap_{tap} loop_filter")
     lines = ["loop hold levels"] + setup.includes + [
         ".options rshunt=1e12",
         "vcore vdd_core 0 {vdd}",

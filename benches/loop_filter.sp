@@ -3,7 +3,7 @@ loop_filter response from the detector output to vc
 Vsupply vdd 0 {vdd}
 Vin in 0 dc 0 ac 1
 
-Xfilter 0 in vc vcap loop_filter
+Xfilter 0 in in vc vcap loop_filter
 Cw_in in 0 {0.5f*wire_scale}
 Cw_vc vc 0 {0.5f*wire_scale}
 Cw_vcap vcap 0 {0.5f*wire_scale}

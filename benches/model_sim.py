@@ -250,8 +250,8 @@ def filter_from_netlist(netlist_path, res_scale=None, cap_scale=None):
             if body is not None:
                 raise ModelError(f"{path}, line {number}: loop_filter is defined twice")
             ports = [word.lower() for word in words[2:]]
-            if ports != ["vss", "in", "vc", "vcap"]:
-                raise ModelError(f"{path}, line {number}: loop_filter ports are {ports}, not vss in vc vcap")
+            if ports != ["vss", "in_a", "in_b", "vc", "vcap"]:
+                raise ModelError(f"{path}, line {number}: loop_filter ports are {ports}, not vss in_a in_b vc vcap")
             body = []
         elif keyword == ".ends" and body is not None and not isinstance(body, tuple):
             body = tuple(body)
@@ -263,7 +263,8 @@ def filter_from_netlist(netlist_path, res_scale=None, cap_scale=None):
         raise ModelError(f"{path}: loop_filter has no .ends")
 
     roles = {
-        ("r", frozenset(("in", "vc"))): "r1",
+        ("r", frozenset(("in_a", "vc"))): "r1a",
+        ("r", frozenset(("in_b", "vc"))): "r1b",
         ("r", frozenset(("vc", "vcap"))): "r2",
         ("c", frozenset(("vcap", "vss"))): "c",
         ("c", frozenset(("vc", "vss"))): "c3",
@@ -283,9 +284,13 @@ def filter_from_netlist(netlist_path, res_scale=None, cap_scale=None):
         if not value > 0:
             raise ModelError(f"{where}: {role} is not positive ({value:g})")
         found[role] = value
-    missing = [role for role in ("r1", "r2", "c", "c3") if role not in found]
+    missing = [role for role in ("r1a", "r1b", "r2", "c", "c3") if role not in found]
     if missing:
         raise ModelError(f"{path}: loop_filter lacks {', '.join(missing)}")
+
+    # both detectors' resistors in parallel, as one XOR driving both sees them
+    r1a, r1b = found.pop("r1a"), found.pop("r1b")
+    found["r1"] = r1a * r1b / (r1a + r1b)
     return found
 
 

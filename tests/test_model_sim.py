@@ -443,8 +443,9 @@ NETLIST = """* cells
 R1 a b 1k
 .ends other
 
-.subckt loop_filter vss in vc vcap
-R1 in vc {100k*res_scale}
+.subckt loop_filter vss in_a in_b vc vcap
+R1a in_a vc {200k*res_scale}
+R1b vc in_b {200k*res_scale}
 R2 vc vcap
 + {13k*res_scale} $ zero
 C1 vcap vss {15p*cap_scale}
@@ -472,6 +473,7 @@ def test_filter_from_netlist_failures(tmp_path, monkeypatch):
     for text, message in (
         (NETLIST.replace("loop_filter", "lp_filter"), "no loop_filter"),
         (NETLIST.replace("C3 vc vss {1p*cap_scale}\n", ""), "lacks c3"),
+        (NETLIST.replace("R1b vc in_b {200k*res_scale}\n", ""), "lacks r1b"),
         (NETLIST.replace("{1p*cap_scale}", "{1p*cap_scal}"), "unknown parameter"),
         (NETLIST.replace("C1 vcap vss", "C1 vc vss"), "second element"),
     ):
