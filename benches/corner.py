@@ -8,9 +8,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dll  # noqa: E402
 import model_sim  # noqa: E402
 import osc  # noqa: E402
-from measure import crossings, load_wrdata  # noqa: E402
+from dll_measure import lock_index  # noqa: E402
+from measure import MeasureError, crossings, load_wrdata  # noqa: E402
 from spice import simulate  # noqa: E402
 
 BANDS = 16
@@ -26,6 +28,10 @@ SETTLE_FIT = (0.3, 0.03)
 SETTLE_RUNS_TAU = 10
 
 PUSH_CYCLES = 16
+
+LINE_SETTLED = 10e-12
+LONGEST_GAP_NS = 20.0
+DLL_PARAMS = ("dll_min_delay", "dll_max_delay", "dll_tau", "dll_ref_delay", "dll_div_delay", "dll_period")
 
 
 class BenchError(RuntimeError):
@@ -396,13 +402,170 @@ def frequency_at(setup, trip, band, vc, expected_ghz, name, logic=None):
     return found[0]
 
 
+# delay-locked line of the pair
+
+class LineSetup:
+    # what the decks of benches/dll.py read from their setup
+    def __init__(self, setup):
+        self.work = setup.folder("dll")
+        self.header, self.netlist, self.vdd, self.corner = setup.header, setup.netlist, setup.vdd, setup.corner
+        self.pair = setup.root / "circuits" / "quad_pd.sp"
+        if not self.pair.is_file():
+            raise BenchError(f"no {self.pair}; start from the project root")
+
+
+def lock_figures(starts, delay, replica_starts, replica, release, period, confirm, settled=LINE_SETTLED):
+    # per-cycle delays of both lines of a run from reset, released at release
+    starts, delay, replica_starts, replica = (np.asarray(values, dtype=float)
+                                              for values in (starts, delay, replica_starts, replica))
+    if starts.shape != delay.shape or replica_starts.shape != replica.shape:
+        raise BenchError("each line needs one delay for each cycle start")
+    if not all(np.all(np.isfinite(values)) for values in (starts, delay, replica_starts, replica)):
+        raise BenchError("a line delay or cycle start is not a number")
+    held = starts + period / 2 + delay < release
+    if not np.any(held):
+        raise BenchError("no whole cycle of the reference line ends before the release of rst_n")
+    reset_delay = float(delay[held][-1])
+    after = starts > release
+    starts, delay = starts[after], delay[after]
+    if len(starts) < confirm + 1:
+        raise BenchError(f"{len(starts)} whole cycles after the release, at least {confirm + 1} needed")
+
+    last = slice(len(delay) - confirm, None)
+    locked = float(np.mean(delay[last]))
+    pairs = np.searchsorted(replica_starts, starts[last])
+    if np.any(pairs >= len(replica_starts)):
+        raise BenchError("the replica has fewer whole cycles than the reference line")
+    lag = replica_starts[pairs] - starts[last]
+    if np.any((lag <= 0) | (lag >= period)):
+        raise BenchError("the replica's cycles do not follow the reference line's")
+    replica_locked = float(np.mean(replica[pairs]))
+
+    # The model's line moves exponentially from its reset delay to its locked delay, so the
+    # time constant is the one that enters the same window around the locked delay at the
+    # moment the transistor line did, between the two cycles on either side of it.
+    errors = np.abs(delay - locked)
+    index = lock_index(errors, settled)
+    start = abs(reset_delay - locked)
+    if index is None or len(errors) - 1 - index < confirm:
+        raise BenchError(f"the reference line does not stay within {1e12 * settled:g} ps of its locked delay "
+                         f"for {confirm} cycles before the end of the run")
+    if index == 0 or not start > settled:
+        raise BenchError("the reference line starts within the settling window, so it has no time constant")
+    before, inside = errors[index - 1], max(errors[index], 1e-18)
+    share = math.log(before / settled) / math.log(before / inside)
+    entry = starts[index - 1] + share * (starts[index] - starts[index - 1]) - release
+    return {
+        "dll_min_delay": reset_delay,
+        "dll_ref_delay": locked,
+        "dll_div_delay": replica_locked,
+        "dll_tau": float(entry / math.log(start / settled)),
+        "dll_period": period,
+        "settle_s": float(entry),
+    }
+
+
+def longest_deck(line, vfloor, max_step_ps):
+    vdd = line.vdd
+    gap = LONGEST_GAP_NS
+    return dll.head(line, f"dll line at its longest delay at {line.corner}") + f"""
+Vbench vdd 0 {{vdd}}
+Vline vddline 0 {{vdd}}
+* the pump's sink pulls vctl to ground when no reference edge reaches the lock detector
+Vctl vctl 0 0
+Vfloor vfloor 0 {vfloor:.6f}
+
+.subckt bench_inv a y vdd vss
+Np y a vdd vdd pmos_lvt l=42n nfin=2
+Nn y a vss vss nmos_lvt l=42n nfin=2
+.ends
+.subckt gate_load vdd vss a
+Np y a vdd vdd pmos_lvt l=42n nfin=2
+Nn y a vss vss nmos_lvt l=42n nfin=4
+.ends
+Vin rs 0 pwl(0 0 1n 0 1.02n {vdd} {1 + gap:g}n {vdd} {1.02 + gap:g}n 0)
+Xin1 rs rsn vdd 0 bench_inv
+Xin2 rsn in vdd 0 bench_inv
+Xline vddline 0 vctl vfloor in out dll_line
+Xload1 vdd 0 out gate_load
+Xload2 vdd 0 out gate_load
+Cw1 in 0 {{0.5f*wire_scale}}
+Cw2 out 0 {{0.5f*wire_scale}}
+Cw3 rsn 0 {{0.5f*wire_scale}}
+
+.control
+save v(in) v(out)
+tran {max_step_ps:g}p {1 + 2 * gap:g}n 0 {max_step_ps:g}p
+set wr_singlescale
+set wr_vecnames
+wrdata longest.dat v(in) v(out)
+echo dll_run_complete
+.endc
+.end
+"""
+
+
+def single_edge_delay(t, v_in, v_out, level, gap):
+    # one rising and one falling input edge, gap apart, into an inverting line
+    found = {}
+    for edge in ("rise", "fall"):
+        inputs = crossings(t, v_in, level, edge)
+        outputs = crossings(t, v_out, level, "fall" if edge == "rise" else "rise")
+        if len(inputs) != 1:
+            raise BenchError(f"the line's input crosses {len(inputs)} times on its {edge}, not once")
+        later = outputs[outputs > inputs[0]]
+        if len(later) == 0:
+            raise BenchError(f"no output edge follows the input's {edge}")
+        delay = float(later[0] - inputs[0])
+        if not delay < gap:
+            raise BenchError(f"the output follows the input's {edge} by {delay:.4g} s, over the {gap:.4g} s between edges")
+        found[edge] = delay
+    return 0.5 * (found["rise"] + found["fall"])
+
+
+def line_figures(setup):
+    # DLL figures for the model, from the dll bench's own lock deck at this setup's corner
+    line = LineSetup(setup)
+    level = setup.vdd / 2
+    try:
+        vbn = dll.bias_level(line)
+        folder = line.work / "lock"
+        columns = dll.run(folder, "lock", lambda step: dll.lock_deck(line, vbn, step), dll.MAX_STEP_PS,
+                          folder / "lock.dat")
+        starts, delay = dll.line_delays(columns, "v(ref)", "v(xpair.ref_late)", level)
+        replica_starts, replica = dll.line_delays(columns, "v(div)", "v(xpair.div_late)", level)
+        found = lock_figures(starts, delay, replica_starts, replica, dll.RELEASE, dll.PERIOD, dll.CONFIRM)
+        t = columns["time"]
+        window = t >= starts[-dll.CONFIRM]
+        found["vctl"] = float(np.mean(columns["v(vctl)"][window]))
+        found["vfloor"] = float(np.mean(columns["v(xpair.vfloor)"][window]))
+
+        folder = line.work / "longest"
+        columns = dll.run(folder, "longest", lambda step: longest_deck(line, found["vfloor"], step), dll.MAX_STEP_PS,
+                          folder / "longest.dat")
+        found["dll_max_delay"] = single_edge_delay(columns["time"], columns["v(in)"], columns["v(out)"], level,
+                                                   LONGEST_GAP_NS * 1e-9)
+    except (dll.BenchError, MeasureError) as error:
+        raise BenchError(f"delay line: {error}") from None
+    if not found["dll_min_delay"] < found["dll_ref_delay"] < found["dll_max_delay"]:
+        raise BenchError(f"delay line: the locked delay {found['dll_ref_delay']:.4g} s does not lie between the "
+                         f"reset delay {found['dll_min_delay']:.4g} s and the longest {found['dll_max_delay']:.4g} s")
+    return found
+
+
 # model runs
 
 def model_params(setup, blocks, loop_filter, hold_r):
-    params = {"vdd": setup.vdd, "hold_r": hold_r}
+    # The pair is the loop's detector, so every model run carries the delay line. A bench
+    # that has not measured it yet (the loop and drift benches) gets it measured here, once.
+    if "dll" not in blocks:
+        blocks["dll"] = line_figures(setup)
+    params = {"vdd": setup.vdd, "hold_r": hold_r, "dll_enable": 1}
     params.update(loop_filter)
     for name in ("pd_high", "pd_low", "win_hi", "win_lo", "vc_point", "f_osc", "hold_level"):
         params[name] = blocks[name]
+    for name in DLL_PARAMS:
+        params[name] = blocks["dll"][name]
     return params
 
 

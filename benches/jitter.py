@@ -1,5 +1,6 @@
 import csv
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -91,6 +92,12 @@ PORTS = {
 }
 
 REQUIRED = ("work", "header", "netlist", "vdd", "corner")
+
+# the nodes of dll_line that each edge passes
+LINE_STAGES = 8
+LINE_PATH = tuple(f"s{k}" for k in range(1, LINE_STAGES + 1)) + ("out",)
+LINE_CYCLES = 3
+LINE_STEPS_PS = (2.0, 1.0, 0.5)
 
 
 class JitterError(RuntimeError):
@@ -359,7 +366,7 @@ Rpd pd 0 1g
 """
 
 
-def _transient(setup, name, body, stop, saves):
+def _transient(setup, name, body, stop, saves, step_ps=STEP_PS):
     folder = Path(setup["work"])
     data = folder / f"{name}.dat"
     if data.exists():
@@ -369,7 +376,7 @@ def _transient(setup, name, body, stop, saves):
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 1p {stop * 1e9:.4f}n 0 {STEP_PS}p uic
+tran 1p {stop * 1e9:.4f}n 0 {step_ps:g}p uic
 wrdata {data.name} {' '.join(saves)}
 echo jitter_run_complete
 .endc
@@ -523,6 +530,8 @@ def _bias_listing(report, count, where):
     points = [None] * count
     current = None
     for line in report.splitlines():
+        # ngspice's note on gmin stepping goes to stderr and can land on the marker's line
+        line = re.sub(r"^(bias_point \d+)(Note: .*)$", r"\1", line)
         words = line.split()
         if words[:1] == ["bias_point"]:
             if len(words) != 2 or not words[1].isdigit() or int(words[1]) >= count:
@@ -838,6 +847,129 @@ def edge_phase_noise(offsets, edge_variance_s2, frequency):
     return np.full(len(offsets), (2 * math.pi * frequency) ** 2 * density / 2)
 
 
+# delay lines of the pair
+
+def line_body(setup, vctl, vfloor):
+    vdd = setup["vdd"]
+    period_ps = 1e12 / F_REF
+    # Trap stalls on this line ("timestep too small"), as in the dll bench, so the transient
+    # uses the dll bench's gear. It only gives the bias points of the noise deck.
+    return f""".options method=gear chgtol=1e-16
+vdd vdd 0 {{vdd}}
+vctl vctl 0 {vctl:.6f}
+vfloor vfloor 0 {vfloor:.6f}
+vsource source 0 pulse(0 {{vdd}} 200p 20p 20p {0.5 * period_ps - 20:.1f}p {period_ps:.1f}p)
+.subckt bench_inv a y vdd vss
+Np y a vdd vdd pmos_lvt l=42n nfin=2
+Nn y a vss vss nmos_lvt l=42n nfin=2
+.ends
+.subckt gate_load vdd vss a
+Np y a vdd vdd pmos_lvt l=42n nfin=2
+Nn y a vss vss nmos_lvt l=42n nfin=4
+.ends
+Xin1 source sourcen vdd 0 bench_inv
+Xin2 sourcen in vdd 0 bench_inv
+Xline vdd 0 vctl vfloor in out dll_line
+Xload1 vdd 0 out gate_load
+Xload2 vdd 0 out gate_load
+Cin in 0 {{0.5f*wire_scale}}
+Cout out 0 {{0.5f*wire_scale}}
+Csourcen sourcen 0 {{0.5f*wire_scale}}
+"""
+
+
+def _line_probe(node):
+    return f"v({node})" if node in ("in", "out") else f"v(xline.{node})"
+
+
+def line_edge_instants(time, waves, vdd, delay_limit):
+    # For the last rising and the last falling input edge of the run, the moment at which each
+    # node of the path crosses mid-supply on its way to the output edge that follows.
+    level = vdd / 2
+    plan = {}
+    for edge, out_edge in (("rise", "fall"), ("fall", "rise")):
+        inputs = crossings(time, waves["in"], level, edge)
+        outputs = crossings(time, waves["out"], level, out_edge)
+        usable = [start for start in inputs if np.any((outputs > start) & (outputs < start + delay_limit))]
+        if not usable:
+            raise JitterError(f"no {edge} of the line's input is followed by an output edge within {delay_limit:.3g} s")
+        start = usable[-1]
+        end = float(outputs[outputs > start][0])
+        instants = {}
+        for node in LINE_PATH:
+            wave = waves[node]
+            both = np.concatenate([crossings(time, wave, level, "rise"), crossings(time, wave, level, "fall")])
+            near = both[(both > start) & (both <= end + 1e-15)]
+            if len(near) != 1:
+                raise JitterError(f"dll_line.{node} crosses mid-supply {len(near)} times between the input's {edge}"
+                                  f" and the output edge, not once")
+            instants[node] = float(near[0])
+        plan[edge] = (start, end, instants)
+    return plan
+
+
+def line_noise(setup, vctl, vfloor, f_white=1e9):
+    # timing variance of one edge through one line, for a rising and a falling input
+    vdd = setup["vdd"]
+    period = 1.0 / F_REF
+    # The feet are left free. Held, they would take the starvers' noise and leave the
+    # switches' in its place, while in the line the switch is a cascode on its starver.
+    nodes = ("in",) + LINE_PATH
+    feet = tuple(f"foot{k}" for k in range(1, LINE_STAGES + 1))
+    probes = [_line_probe(node) for node in nodes + feet]
+    stop = 0.2e-9 + (LINE_CYCLES - 0.5) * period + 0.5 * period
+    # Gear at 1.6 ps stalled at the tt line's third input edge and ran at 2 ps. The stall moves
+    # with the step, so a stalled run is repeated at half the step.
+    for step in LINE_STEPS_PS:
+        try:
+            table = _transient(setup, "line", line_body(setup, vctl, vfloor), stop, probes, step)
+            break
+        except JitterError as error:
+            if "too small" not in str(error) or step == LINE_STEPS_PS[-1]:
+                raise
+    time = table["time"]
+    waves = {node: table[_line_probe(node)] for node in nodes}
+    plan = line_edge_instants(time, waves, vdd, 0.5 * period)
+
+    body = f"vdd vdd 0 dc {vdd} ac 1\nvctl vctl 0 dc {vctl:.6f}\nvfloor vfloor 0 dc {vfloor:.6f}\n"
+    # More Newton iterations a point keep ngspice from gmin stepping, whose notes on stderr
+    # land inside the printed operating points.
+    body += ".options itl1=500\nXblock vdd 0 vctl vfloor in out dll_line\n"
+    body += "".join(_hold(node, 0.0, net=node if node in ("in", "out") else f"xblock.{node}") for node in nodes)
+    # a free foot found no operating point without a guess
+    first = min(instants[LINE_PATH[0]] for _, _, instants in plan.values())
+    body += "".join(f".nodeset v(xblock.{foot})={float(np.interp(first, time, table[_line_probe(foot)])):.6f}\n"
+                    for foot in feet)
+    jobs = []
+    for edge, (_, _, instants) in plan.items():
+        for node, instant in instants.items():
+            index = int(np.searchsorted(time, instant))
+            wave = waves[node]
+            slew = abs((wave[index] - wave[index - 1]) / (time[index] - time[index - 1]))
+            settings = {f"vh_{other}": float(np.interp(instant, time, waves[other])) for other in nodes}
+            settings[f"vh_{node}"] = vdd / 2
+            jobs.append((f"line_{edge}_{node}.dat", node, settings, edge, slew))
+    # One deck a bias point, because the guess that _noise_deck takes from the first point
+    # sent the others into gmin stepping.
+    results = []
+    for file, node, settings, edge, _ in jobs:
+        results += _held_deck(setup, f"noise_line_{edge}_{node}", body, [(file, node, settings)], _sweep())
+    variance = {"rise": 0.0, "fall": 0.0}
+    for (_, node, _, edge, slew), (current, (frequency, density)) in zip(jobs, results):
+        if current == 0:
+            raise JitterError(f"dll_line.{node} carries no current at its edge")
+        white = _on_offsets(frequency, density, [f_white])[0]
+        variance[edge] += edge_variance(white, abs(current), slew, vdd)
+    delay = 0.5 * sum(end - start for start, end, _ in plan.values())
+    return variance, delay
+
+
+def line_phase_noise(offsets, line_variance_s2):
+    # Each line's white edge noise reaches vc through XOR2 alone, which carries half of Kd,
+    # so it stands at the detector's input at half its size. The two lines add.
+    return 0.25 * edge_phase_noise(offsets, 2 * line_variance_s2, F_REF)
+
+
 # estimate at one corner
 
 def _check_setup(setup):
@@ -942,9 +1074,21 @@ def sensitivities(setup, band, vc):
     }
 
 
-def estimate(setup, band, vc, loops, offsets=None):
+def _check_lines(lines, vdd):
+    try:
+        values = {key: float(lines[key]) for key in ("vctl", "vfloor")}
+    except (KeyError, TypeError, ValueError):
+        raise JitterError(f"the delay lines need numbers for vctl and vfloor: {lines!r}") from None
+    for key, value in values.items():
+        if not (math.isfinite(value) and 0 <= value <= vdd):
+            raise JitterError(f"the delay lines' {key} = {value} V lies outside the supply")
+    return values
+
+
+def estimate(setup, band, vc, loops, lines, offsets=None):
     setup = _check_setup(setup)
     loops = _check_loops(loops)
+    lines = _check_lines(lines, setup["vdd"])
     offsets = np.logspace(math.log10(BAND_START), math.log10(BAND_STOP), 201) if offsets is None else offsets
 
     found = sensitivities(setup, band, vc)
@@ -973,6 +1117,8 @@ def estimate(setup, band, vc, loops, offsets=None):
     output_edge = 0.5 * (edges[("xbuf", "rise")] + edges[("xbuf", "fall")])
     f_filter, s_filter = filter_noise(setup)
     f_detector, s_detector = detector_noise(setup)
+    line_edges, line_delay = line_noise(setup, lines["vctl"], lines["vfloor"])
+    line_edge = 0.5 * (line_edges["rise"] + line_edges["fall"])
     control = _on_offsets(f_filter, s_filter, offsets)
     detector = _on_offsets(f_detector, s_detector, offsets)
 
@@ -986,6 +1132,7 @@ def estimate(setup, band, vc, loops, offsets=None):
         shaped["filter"] = control_phase_noise(offsets, control, loop["kv"]) * high_pass
         shaped["detector"] = reference_phase_noise(detector, loop["kd"]) * low_pass
         shaped["dividers"] = edge_phase_noise(offsets, divided_edge, F_REF) * low_pass
+        shaped["delay lines"] = line_phase_noise(offsets, line_edge) * low_pass
         # the buffer follows the loop, so its noise reaches the output unshaped
         shaped["output buffer"] = edge_phase_noise(offsets, output_edge, f_out)
         shaped["total"] = sum(shaped.values())
@@ -1013,6 +1160,9 @@ def estimate(setup, band, vc, loops, offsets=None):
     print(f"jitter estimate at {setup['corner']}, band {band}, vc {vc:.4f} V, oscillator {f0 / 1e9:.4f} GHz,"
           f" blank slots within {found['blank_ps']:.4f} ps rms of their baseline, {found['floor'][0]:.2f} of the"
           f" rms shift of the {found['floor'][1]} kicks (an estimate, not a noise simulation)")
+    print(f"  delay line at vctl {lines['vctl']:.4f} V: {1e12 * line_delay:.1f} ps, edge jitter"
+          f" {1e15 * math.sqrt(line_edges['rise']):.1f} fs rms on a rising input and"
+          f" {1e15 * math.sqrt(line_edges['fall']):.1f} fs on a falling one")
     for n, source, offset, level, integrated in rows:
         if offset == TABLE_OFFSETS[0]:
             print(f"  N{n:<3d} {source:22s} {level:8.2f} dBc/Hz at 1 MHz, {integrated:.4f} ps rms")

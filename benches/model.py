@@ -154,6 +154,7 @@ def measure_blocks(setup, shares):
     blocks["win_hi"], blocks["win_lo"] = window_thresholds(setup)
     blocks["hold_level"] = hold_levels(setup)
     blocks["hold_tau"] = hold_settling(setup)
+    blocks["dll"] = corner.line_figures(setup)
     blocks["vc_point"] = [share * setup.vdd for share in shares]
     blocks["f_osc"] = oscillator_table(setup, shares)
     check_table(blocks["vc_point"], blocks["f_osc"])
@@ -240,6 +241,12 @@ def main():
     for name in ("pd_high", "pd_low", "win_hi", "win_lo"):
         print(f"{name}_v = {blocks[name]:.5f}")
     print(f"hold_tau_ns = {1e9 * blocks['hold_tau']:.3f}")
+    line = blocks["dll"]
+    for name in ("dll_min_delay", "dll_ref_delay", "dll_div_delay", "dll_max_delay"):
+        print(f"{name}_ps = {1e12 * line[name]:.3f}")
+    print(f"dll_settle_ns = {1e9 * line['settle_s']:.2f}")
+    print(f"dll_tau_ns = {1e9 * line['dll_tau']:.3f}")
+    print(f"dll_vctl_v = {line['vctl']:.4f}")
     print(f"block measurements done at {cpu_seconds():.1f} s of CPU")
     if args.blocks:
         return
@@ -324,7 +331,8 @@ def main():
     keys = ("n", "kd", "kv", "r1", "r2", "c", "c3")
     try:
         rj = jitter.estimate(jitter_setup, loops[8]["band"], loops[8]["vc"],
-                             [{key: loop[key] for key in keys} for loop in loops.values()])
+                             [{key: loop[key] for key in keys} for loop in loops.values()],
+                             {key: blocks["dll"][key] for key in ("vctl", "vfloor")})
     except jitter.JitterError as error:
         print(f"model: jitter estimate refused, so rj_ps is not printed: {error}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.1f}")

@@ -25,6 +25,8 @@ module jinrel_core_model #(
   localparam int DLL_STAGES = 8;
   localparam int DLL_CHECK_PERIODS = 4;
   localparam int DLL_QUIET_PERIODS = 2;
+  localparam int REF_LINE = 0;
+  localparam int DIV_LINE = 1;
 
   typedef struct {
     real vc_final;
@@ -46,6 +48,7 @@ module jinrel_core_model #(
   real hold_level[16];
   bit  dll_enable;
   real dll_min_delay, dll_max_delay, dll_tau;
+  real dll_ref_delay, dll_div_delay, dll_period;
 
   // state in force since t_now
   bit  ready;
@@ -96,7 +99,7 @@ module jinrel_core_model #(
   function automatic bit known_name(string name);
     return name inside {"vdd", "r1", "r2", "c", "c3", "pd_high", "pd_low", "hold_r", "win_hi", "win_lo",
                         "div_delay", "kvdd", "vc_point", "f_osc", "hold_level", "dll_enable", "dll_min_delay",
-                        "dll_max_delay", "dll_tau"};
+                        "dll_max_delay", "dll_tau", "dll_ref_delay", "dll_div_delay", "dll_period"};
   endfunction
 
   task automatic load_params(string path);
@@ -187,14 +190,23 @@ module jinrel_core_model #(
     dll_min_delay = 0.0;
     dll_max_delay = 0.0;
     dll_tau = 1.0;
+    dll_period = 1.0;
+    dll_ref_delay = 0.25;
+    dll_div_delay = 0.25;
     if (dll_enable) begin
-      string needed[3] = '{"dll_min_delay", "dll_max_delay", "dll_tau"};
+      string needed[6] = '{"dll_min_delay", "dll_max_delay", "dll_tau", "dll_ref_delay", "dll_div_delay", "dll_period"};
       foreach (needed[i]) if (!scalar.exists(needed[i])) $fatal(1, "params: %s: %s missing with dll_enable 1", path, needed[i]);
       dll_min_delay = scalar["dll_min_delay"];
       dll_max_delay = scalar["dll_max_delay"];
       dll_tau = scalar["dll_tau"];
       if (!(dll_min_delay > 0.0 && dll_min_delay < dll_max_delay && dll_tau > 0.0))
         $fatal(1, "params: %s: dll_min_delay, dll_max_delay and dll_tau must be positive, the minimum below the maximum", path);
+      dll_ref_delay = scalar["dll_ref_delay"];
+      dll_div_delay = scalar["dll_div_delay"];
+      dll_period = scalar["dll_period"];
+      if (!(dll_period > 0.0 && dll_ref_delay > 0.0 && dll_ref_delay < 0.5 * dll_period
+            && dll_div_delay > 0.0 && dll_div_delay < 0.5 * dll_period))
+        $fatal(1, "params: %s: dll_ref_delay and dll_div_delay must lie between 0 and half of dll_period", path);
     end
 
     // oscillator table
@@ -434,6 +446,17 @@ module jinrel_core_model #(
     return dll_target + (dll_delay_start - dll_target) * $exp(-t / dll_tau);
   endfunction
 
+  // The replica shares the reference line's control, so it keeps the ratio of the two
+  // lines' delays measured at lock, in reset and while it settles as well.
+  function automatic real delay_of(int line);
+    return line == DIV_LINE ? line_delay() * dll_div_delay / dll_ref_delay : line_delay();
+  endfunction
+
+  // lock point for a reference gap, at the share of the period that the line took at lock
+  function automatic real lock_target(real gap);
+    return gap * dll_ref_delay / dll_period;
+  endfunction
+
   task automatic set_line_mode(dll_mode_t mode, real target);
     dll_delay_start = mode == DLL_RESET ? dll_min_delay : line_delay();
     dll_time_start = now_seconds();
@@ -460,7 +483,7 @@ module jinrel_core_model #(
       // a line that passes no edges gives its lock detector half duty, the
       // balance point, so the control stays where it is
       if (dll_mode != DLL_RESET)
-        set_line_mode(DLL_TRACK, quiet_periods >= DLL_QUIET_PERIODS ? line_delay() : 0.25 * gap);
+        set_line_mode(DLL_TRACK, quiet_periods >= DLL_QUIET_PERIODS ? line_delay() : lock_target(gap));
     end
     quiet_periods++;
     ref_last_gap = ref_last_edge >= 0.0 ? gap : -1.0;
@@ -474,8 +497,6 @@ module jinrel_core_model #(
 
   // each line is inertial: a pulse shorter than one stage's delay is lost,
   // and every other edge comes out after the line's delay
-  localparam int REF_LINE = 0;
-  localparam int DIV_LINE = 1;
 
   task automatic line_output(int line, int id, logic value, real delay_ns);
     int key;
@@ -497,7 +518,7 @@ module jinrel_core_model #(
   task automatic line_input(int line, logic value);
     real t, delay;
     t = now_seconds();
-    delay = line_delay();
+    delay = delay_of(line);
     if (line_id[line] > 0 && t - line_last[line] < delay / DLL_STAGES) begin
       line_cancelled[2 * line_id[line] + line] = 1'b1;
       line_last[line] = -1.0;
@@ -633,7 +654,7 @@ module jinrel_core_model #(
 
   always @(dll_rst_n) if (ready && dll_enable) begin
     if (!dll_rst_n) set_line_mode(DLL_RESET, dll_min_delay);
-    else set_line_mode(ref_present ? DLL_TRACK : DLL_DRIFT, ref_present ? 0.25 * ref_last_gap : dll_max_delay);
+    else set_line_mode(ref_present ? DLL_TRACK : DLL_DRIFT, ref_present ? lock_target(ref_last_gap) : dll_max_delay);
   end
 
   // a line that passes no edges leaves XOR2 constant and halves Kd
