@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dll  # noqa: E402
+import jitter  # noqa: E402
 import model_sim  # noqa: E402
 import osc  # noqa: E402
 from dll_measure import lock_index  # noqa: E402
@@ -475,24 +476,8 @@ Vline vddline 0 {{vdd}}
 Vctl vctl 0 0
 Vfloor vfloor 0 {vfloor:.6f}
 
-.subckt bench_inv a y vdd vss
-Np y a vdd vdd pmos_lvt l=42n nfin=2
-Nn y a vss vss nmos_lvt l=42n nfin=2
-.ends
-.subckt gate_load vdd vss a
-Np y a vdd vdd pmos_lvt l=42n nfin=2
-Nn y a vss vss nmos_lvt l=42n nfin=4
-.ends
 Vin rs 0 pwl(0 0 1n 0 1.02n {vdd} {1 + gap:g}n {vdd} {1.02 + gap:g}n 0)
-Xin1 rs rsn vdd 0 bench_inv
-Xin2 rsn in vdd 0 bench_inv
-Xline vddline 0 vctl vfloor in out dll_line
-Xload1 vdd 0 out gate_load
-Xload2 vdd 0 out gate_load
-Cw1 in 0 {{0.5f*wire_scale}}
-Cw2 out 0 {{0.5f*wire_scale}}
-Cw3 rsn 0 {{0.5f*wire_scale}}
-
+{jitter.line_bench("rs", "vddline")}
 .control
 save v(in) v(out)
 tran {max_step_ps:g}p {1 + 2 * gap:g}n 0 {max_step_ps:g}p

@@ -859,7 +859,13 @@ vdd vdd 0 {{vdd}}
 vctl vctl 0 {vctl:.6f}
 vfloor vfloor 0 {vfloor:.6f}
 vsource source 0 pulse(0 {{vdd}} 200p 20p 20p {0.5 * period_ps - 20:.1f}p {period_ps:.1f}p)
-.subckt bench_inv a y vdd vss
+""" + line_bench("source", "vdd")
+
+
+def line_bench(source, supply):
+    # one dll_line from in to out, driven from source through two inverters and loaded by
+    # two detector inputs, as in the dll bench
+    return f""".subckt bench_inv a y vdd vss
 Np y a vdd vdd pmos_lvt l=42n nfin=2
 Nn y a vss vss nmos_lvt l=42n nfin=2
 .ends
@@ -867,14 +873,14 @@ Nn y a vss vss nmos_lvt l=42n nfin=2
 Np y a vdd vdd pmos_lvt l=42n nfin=2
 Nn y a vss vss nmos_lvt l=42n nfin=4
 .ends
-Xin1 source sourcen vdd 0 bench_inv
-Xin2 sourcen in vdd 0 bench_inv
-Xline vdd 0 vctl vfloor in out dll_line
+Xin1 {source} {source}n vdd 0 bench_inv
+Xin2 {source}n in vdd 0 bench_inv
+Xline {supply} 0 vctl vfloor in out dll_line
 Xload1 vdd 0 out gate_load
 Xload2 vdd 0 out gate_load
 Cin in 0 {{0.5f*wire_scale}}
 Cout out 0 {{0.5f*wire_scale}}
-Csourcen sourcen 0 {{0.5f*wire_scale}}
+C{source}n {source}n 0 {{0.5f*wire_scale}}
 """
 
 

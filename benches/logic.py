@@ -29,6 +29,7 @@ DRIFT_GUARD = 0.005
 SPREAD_TRIPS = (0.20, 0.80)
 WINDOWS = ("measured", "spread")
 BEYOND_REACH_CYCLES = 2.0
+LINE_PARAMS = ("dll_min_delay", "dll_max_delay", "dll_tau", "dll_ref_delay", "dll_div_delay", "dll_period")
 # cases run with the delay line and the pair in the model, whose misses are
 # listed but kept out of failures
 DLL_CASES = (
@@ -256,7 +257,7 @@ def dll_params(params_path, path):
     """Copy of a parameter set with the delay line and the pair switched on, written to path."""
     try:
         params = read_params(params_path)
-        missing = [name for name in ("dll_min_delay", "dll_max_delay", "dll_tau") if name not in params]
+        missing = [name for name in LINE_PARAMS if name not in params]
         if missing:
             raise LogicError(f"{params_path}: no {', '.join(missing)} for the delay line")
         params["dll_enable"] = 1

@@ -284,18 +284,25 @@ def test_noise_deck_on_a_missing_node_fails(plain_setup):
         jitter._noise_deck(setup, "divider", DIVIDER, [("d.dat", "nowhere", {})], "dec 2 1e3 1e5")
 
 
-def test_estimate_rejects_bad_setup_and_loops(plain_setup, tmp_path):
+def test_estimate_rejects_bad_setup_loops_and_lines(plain_setup, tmp_path):
     loop = dict(n=8, kd=0.22, kv=1.5e9, r1=1e5, r2=1.3e4, c=1.5e-11, c3=1e-12)
+    lines = {"vctl": 0.31, "vfloor": 0.27}
     with pytest.raises(JitterError, match="lacks"):
-        jitter.estimate({k: v for k, v in plain_setup.items() if k != "netlist"}, 8, 0.35, [loop])
+        jitter.estimate({k: v for k, v in plain_setup.items() if k != "netlist"}, 8, 0.35, [loop], lines)
     with pytest.raises(JitterError, match="no file"):
-        jitter.estimate({**plain_setup, "header": str(tmp_path / "absent.spice")}, 8, 0.35, [loop])
+        jitter.estimate({**plain_setup, "header": str(tmp_path / "absent.spice")}, 8, 0.35, [loop], lines)
     with pytest.raises(JitterError):
-        jitter.estimate(plain_setup, 8, 0.35, [])
+        jitter.estimate(plain_setup, 8, 0.35, [], lines)
     with pytest.raises(JitterError):
-        jitter.estimate(plain_setup, 8, 0.35, [{**loop, "kv": -1.0}])
+        jitter.estimate(plain_setup, 8, 0.35, [{**loop, "kv": -1.0}], lines)
     with pytest.raises(JitterError):
-        jitter.estimate(plain_setup, 8, 0.35, [{k: v for k, v in loop.items() if k != "c3"}])
+        jitter.estimate(plain_setup, 8, 0.35, [{k: v for k, v in loop.items() if k != "c3"}], lines)
+    with pytest.raises(JitterError, match="vctl and vfloor"):
+        jitter.estimate(plain_setup, 8, 0.35, [loop], {"vctl": 0.31})
+    with pytest.raises(JitterError, match="outside the supply"):
+        jitter.estimate(plain_setup, 8, 0.35, [loop], {"vctl": 0.9, "vfloor": 0.27})
+    with pytest.raises(JitterError, match="vctl and vfloor"):
+        jitter.estimate(plain_setup, 8, 0.35, [loop], None)
 
 
 def test_baseline_from_blank_slots():
@@ -504,3 +511,59 @@ def test_kick_phase_drift_between_the_runs():
     for bad in ((0.0, 500e-12, 160e-9), (500e-12, float("nan"), 160e-9), (500e-12, 500e-12, -1e-9)):
         with pytest.raises(JitterError):
             jitter.check_drift(*bad)
+
+
+# delay lines of the pair
+
+def test_line_noise_enters_at_half_the_detector_gain():
+    # two lines of 1 ps rms each edge at 250 MHz, seen by XOR2 at half of Kd
+    sigma = 1e-12
+    ssb = jitter.line_phase_noise(OFFSETS, sigma**2)
+    one_line = jitter.edge_phase_noise(OFFSETS, sigma**2, 250e6)
+    assert ssb == pytest.approx(0.5 * one_line)
+    expected = 0.5 * (2 * math.pi * 250e6) ** 2 * sigma**2 / 250e6
+    assert ssb[0] == pytest.approx(expected, rel=1e-9)
+
+
+def line_waves(delays, stage=100e-12, period=4e-9, vdd=0.7):
+    # an ideal inverting chain: each node crosses mid-supply one stage after the one before
+    time = np.linspace(0, 3 * period, 30001)
+    ramp = 2e-12
+
+    def square(shift, inverted):
+        phase = np.mod(time - 0.2e-9 - shift, period)
+        high = np.clip(phase / ramp, 0, 1) * np.clip((period / 2 - phase) / ramp + 1, 0, 1)
+        return vdd * (1 - high) if inverted else vdd * high
+
+    waves = {"in": square(0.0, False)}
+    for k, node in enumerate(jitter.LINE_PATH, start=1):
+        waves[node] = square(delays.get(node, k * stage), k % 2 == 1)
+    return time, waves
+
+
+def test_line_edge_instants_follow_the_path():
+    time, waves = line_waves({})
+    plan = jitter.line_edge_instants(time, waves, 0.7, 2e-9)
+    assert set(plan) == {"rise", "fall"}
+    for edge, (start, end, instants) in plan.items():
+        assert end - start == pytest.approx(9 * 100e-12, abs=5e-12)
+        stamps = [instants[node] - start for node in jitter.LINE_PATH]
+        assert stamps == pytest.approx([k * 100e-12 for k in range(1, 10)], abs=5e-12)
+    assert plan["fall"][0] - plan["rise"][0] == pytest.approx(2e-9, abs=5e-12)
+
+
+def test_line_edge_instants_fail_without_an_output_edge():
+    time, waves = line_waves({})
+    waves["out"] = np.zeros_like(time)
+    with pytest.raises(JitterError, match="no rise of the line's input"):
+        jitter.line_edge_instants(time, waves, 0.7, 2e-9)
+    time, waves = line_waves({"out": 2.5e-9})
+    with pytest.raises(JitterError, match="within"):
+        jitter.line_edge_instants(time, waves, 0.7, 2e-9)
+
+
+def test_line_node_that_does_not_switch_fails():
+    time, waves = line_waves({})
+    waves["s3"] = np.full_like(time, 0.7)
+    with pytest.raises(JitterError, match="s3 crosses mid-supply 0 times"):
+        jitter.line_edge_instants(time, waves, 0.7, 2e-9)

@@ -395,8 +395,9 @@ def test_dll_copy_switches_on_only_the_line(tmp_path):
     assert "dll_enable" not in original
     assert copy.pop("dll_enable") == 1
     assert copy == original
-    assert copy["dll_min_delay"] == pytest.approx(303e-12)
-    assert copy["dll_max_delay"] == pytest.approx(2640e-12)
+    assert copy["dll_min_delay"] == pytest.approx(307.929e-12)
+    assert copy["dll_max_delay"] == pytest.approx(2500.837e-12)
+    assert copy["dll_ref_delay"] == pytest.approx(1000.147e-12)
 
 
 def test_dll_copy_needs_the_line_figures(tmp_path):

@@ -27,7 +27,9 @@ def test_written_set_reads_back_in_the_model_format(tmp_path):
     params = read_params(output)
     assert params["vdd"] == pytest.approx(0.665)
     assert params["r1"] == pytest.approx(120e3)
-    assert params["c"] == pytest.approx(18e-12)
+    assert params["c"] == pytest.approx(9.6e-12)
+    assert params["c3"] == pytest.approx(0.6e-12)
+    assert params["hold_r"] == pytest.approx(1179.6)
     assert params["vc_point"] == pytest.approx([0.1995, 0.3325, 0.4655])
     assert params["f_osc"][3] == pytest.approx([1.3e9, 1.5e9, 1.8e9])
     assert params["hold_level"][15] == pytest.approx(0.7 * 0.665)
@@ -58,9 +60,12 @@ def test_table_taken_from_a_written_set(tmp_path):
     assert make_logic_params.main(["tt", str(first), str(second), "--table-from"]) == 0
     assert second.read_text() == first.read_text()
     params = read_params(second)
-    assert params["dll_min_delay"] == pytest.approx(303e-12)
-    assert params["dll_max_delay"] == pytest.approx(2640e-12)
-    assert params["dll_tau"] == pytest.approx(100e-9)
+    assert params["dll_min_delay"] == pytest.approx(307.929e-12)
+    assert params["dll_max_delay"] == pytest.approx(2500.837e-12)
+    assert params["dll_tau"] == pytest.approx(29.467e-9)
+    assert params["dll_ref_delay"] == pytest.approx(1000.147e-12)
+    assert params["dll_div_delay"] == pytest.approx(1000.769e-12)
+    assert params["dll_period"] == pytest.approx(4e-9)
     assert "dll_enable" not in params
     assert "(commit 1234567)" in second.read_text()
 

@@ -403,3 +403,93 @@ def test_hold_levels_stop_on_a_failed_deck(monkeypatch, tmp_path):
     monkeypatch.setattr(corner, "simulate", simulate)
     with pytest.raises(SimulationError):
         corner.hold_levels(HoldSetup(tmp_path))
+
+
+# delay line figures
+
+PERIOD = 4e-9
+RELEASE = 4e-9
+
+
+def line_run(tau=30e-9, reset=300e-12, locked=1000e-12, offset=5e-12, cycles=80):
+    starts = 0.2e-9 + PERIOD * np.arange(cycles + 1)
+    delay = np.where(starts < RELEASE, reset, locked + (reset - locked) * np.exp(-(starts - RELEASE) / tau))
+    replica_starts = starts + PERIOD / 8
+    return starts, delay, replica_starts, delay + offset
+
+
+@pytest.mark.parametrize("tau", [15e-9, 30e-9, 60e-9])
+def test_line_time_constant_of_an_exponential_approach(tau):
+    found = corner.lock_figures(*line_run(tau=tau, cycles=160), RELEASE, PERIOD, 32)
+    assert found["dll_tau"] == pytest.approx(tau, rel=0.02)
+    assert found["dll_min_delay"] == pytest.approx(300e-12)
+    assert found["dll_ref_delay"] == pytest.approx(1000e-12, abs=0.1e-12)
+    assert found["dll_div_delay"] == pytest.approx(1005e-12, abs=0.1e-12)
+    assert found["settle_s"] == pytest.approx(tau * math.log(700 / 10), rel=0.02)
+
+
+def test_line_approaching_from_above_and_a_fast_replica():
+    found = corner.lock_figures(*line_run(reset=1500e-12, offset=-7e-12), RELEASE, PERIOD, 32)
+    assert found["dll_tau"] == pytest.approx(30e-9, rel=0.02)
+    assert found["dll_div_delay"] - found["dll_ref_delay"] == pytest.approx(-7e-12, abs=0.01e-12)
+
+
+def test_line_that_does_not_settle_fails():
+    with pytest.raises(BenchError, match="does not stay within"):
+        corner.lock_figures(*line_run(tau=200e-9), RELEASE, PERIOD, 32)
+    starts, delay, replica_starts, replica = line_run()
+    delay[-1] += 50e-12
+    with pytest.raises(BenchError, match="does not stay within"):
+        corner.lock_figures(starts, delay, replica_starts, replica, RELEASE, PERIOD, 32)
+
+
+def test_garbled_line_runs_fail():
+    starts, delay, replica_starts, replica = line_run()
+    with pytest.raises(BenchError, match="before the release"):
+        corner.lock_figures(starts, delay, replica_starts, replica, 0.0, PERIOD, 32)
+    with pytest.raises(BenchError, match="at least 33"):
+        corner.lock_figures(starts[:20], delay[:20], replica_starts[:20], replica[:20], RELEASE, PERIOD, 32)
+    with pytest.raises(BenchError, match="one delay for each"):
+        corner.lock_figures(starts, delay[:-1], replica_starts, replica, RELEASE, PERIOD, 32)
+    delay[5] = math.nan
+    with pytest.raises(BenchError, match="not a number"):
+        corner.lock_figures(starts, delay, replica_starts, replica, RELEASE, PERIOD, 32)
+    with pytest.raises(BenchError, match="fewer whole cycles"):
+        corner.lock_figures(*line_run()[:2], replica_starts[:10], replica[:10], RELEASE, PERIOD, 32)
+
+
+def edge_pair(rise_delay, fall_delay, gap=20e-9, inverting=True):
+    t = np.linspace(0, 41e-9, 41001)
+    v_in = np.where((t > 1e-9) & (t < 1e-9 + gap), VDD, 0.0)
+    high = (t > 1e-9 + rise_delay) & (t < 1e-9 + gap + fall_delay)
+    v_out = np.where(high, 0.0, VDD) if inverting else np.where(high, VDD, 0.0)
+    return t, v_in, v_out
+
+
+def test_longest_delay_from_one_edge_of_each_kind():
+    t, v_in, v_out = edge_pair(2e-9, 3e-9)
+    assert corner.single_edge_delay(t, v_in, v_out, VDD / 2, 20e-9) == pytest.approx(2.5e-9, abs=2e-12)
+    t, v_in, v_out = edge_pair(3e-9, 2e-9)
+    assert corner.single_edge_delay(t, v_in, v_out, VDD / 2, 20e-9) == pytest.approx(2.5e-9, abs=2e-12)
+
+
+def test_longest_delay_failures():
+    t, v_in, v_out = edge_pair(2e-9, 3e-9, inverting=False)
+    with pytest.raises(BenchError, match="over the"):
+        corner.single_edge_delay(t, v_in, v_out, VDD / 2, 20e-9)
+    t, v_in, _ = edge_pair(2e-9, 3e-9)
+    with pytest.raises(BenchError, match="no output edge"):
+        corner.single_edge_delay(t, v_in, np.full_like(t, VDD), VDD / 2, 20e-9)
+    with pytest.raises(BenchError, match="crosses 0 times"):
+        corner.single_edge_delay(t, np.zeros_like(t), v_in, VDD / 2, 20e-9)
+
+
+def test_model_params_carry_the_line(tmp_path):
+    class Plain:
+        vdd = VDD
+    blocks = {"pd_high": VDD, "pd_low": 0.0, "win_hi": 0.53, "win_lo": 0.18, "vc_point": POINTS,
+              "f_osc": {8: [1.9e9, 2.0e9, 2.1e9]}, "hold_level": [0.35] * 16,
+              "dll": {name: 1e-9 for name in corner.DLL_PARAMS}}
+    params = corner.model_params(Plain(), blocks, {"r1": 1e5, "r2": 1.3e4, "c": 8e-12, "c3": 0.5e-12}, 933.0)
+    assert params["dll_enable"] == 1
+    assert all(params[name] == 1e-9 for name in corner.DLL_PARAMS)

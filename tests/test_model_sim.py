@@ -482,3 +482,36 @@ def test_filter_from_netlist_failures(tmp_path, monkeypatch):
             model_sim.filter_from_netlist(path, res_scale=1.0, cap_scale=1.0)
     with pytest.raises(ModelError, match="no such file"):
         model_sim.filter_from_netlist(tmp_path / "absent.spice", res_scale=1.0, cap_scale=1.0)
+
+
+# delay line of the pair
+
+def line_params(**changes):
+    line = {"dll_enable": 1, "dll_min_delay": 300e-12, "dll_max_delay": 2.5e-9, "dll_tau": 30e-9,
+            "dll_ref_delay": 1.0e-9, "dll_div_delay": 1.0e-9, "dll_period": 4e-9}
+    line.update(changes)
+    return base_params(**line)
+
+
+def test_replica_delay_moves_the_lock_phase_by_half_its_share(executable, tmp_path):
+    # XOR2 carries half of Kd, so a replica 100 ps (9 degrees) slow moves the lock by 4.5 degrees
+    phases = {}
+    for name, div_delay in (("equal", 1.0e-9), ("slow", 1.1e-9), ("fast", 0.9e-9)):
+        path = written(tmp_path, line_params(dll_div_delay=div_delay), f"{name}.params")
+        figures = model_sim.run(executable, path, "coldstart", n=8)
+        assert figures["locked"] == 1 and figures["slips"] == 0
+        phases[name] = figures["end_phase_deg"]
+    assert phases["slow"] - phases["equal"] == pytest.approx(-4.5, abs=0.5)
+    assert phases["fast"] - phases["equal"] == pytest.approx(4.5, abs=0.5)
+
+
+def test_line_figures_are_needed_with_the_pair(executable, tmp_path):
+    good = written(tmp_path, line_params()).read_text()
+    step = dict(vc=0.35, phase_deg=45.0, stop_ns=40, edges_out=tmp_path / "edges.txt")
+    missing = tmp_path / "missing.params"
+    missing.write_text(good.replace("dll_div_delay 0 0", "# dll_div_delay 0 0"))
+    with pytest.raises(ModelError, match="dll_div_delay missing"):
+        model_sim.run(executable, missing, "phase_step", band=8, **step)
+    long = written(tmp_path, line_params(dll_ref_delay=2.5e-9), "long.params")
+    with pytest.raises(ModelError, match="half of dll_period"):
+        model_sim.run(executable, long, "phase_step", band=8, **step)

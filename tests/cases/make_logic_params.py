@@ -6,24 +6,31 @@ import csv
 import sys
 from pathlib import Path
 
-# per corner: supply, passive scales, hold switch resistance and the window
-# comparator trip points as fractions of the supply (Control voltage blocks,
-# Measured figures)
+# per corner: supply, passive scales, the window comparator trip points as
+# fractions of the supply (Control voltage blocks, Measured figures), and the
+# hold resistance and delay-line figures that the model bench fitted
 CORNERS = {
-    "tt": dict(vdd=0.700, res_scale=1.0, cap_scale=1.0, hold_r=1.5e3, win_hi=0.755, win_lo=0.253,
-               dll_min_delay=303e-12, dll_max_delay=2640e-12),
-    "ss_hot": dict(vdd=0.665, res_scale=1.2, cap_scale=1.2, hold_r=2.0e3, win_hi=0.776, win_lo=0.257,
-                   dll_min_delay=510e-12, dll_max_delay=2701e-12),
-    "ff_cold": dict(vdd=0.735, res_scale=0.8, cap_scale=0.8, hold_r=1.2e3, win_hi=0.740, win_lo=0.248,
-                    dll_min_delay=180e-12, dll_max_delay=2318e-12),
+    "tt": dict(vdd=0.700, res_scale=1.0, cap_scale=1.0, win_hi=0.755, win_lo=0.253, hold_r=931.3,
+               dll_min_delay=307.929e-12, dll_max_delay=2500.837e-12, dll_tau=29.467e-9,
+               dll_ref_delay=1000.147e-12, dll_div_delay=1000.769e-12),
+    "ss_hot": dict(vdd=0.665, res_scale=1.2, cap_scale=1.2, win_hi=0.776, win_lo=0.257, hold_r=1179.6,
+                   dll_min_delay=514.846e-12, dll_max_delay=2467.873e-12, dll_tau=44.623e-9,
+                   dll_ref_delay=1013.058e-12, dll_div_delay=1014.304e-12),
+    "ff_cold": dict(vdd=0.735, res_scale=0.8, cap_scale=0.8, win_hi=0.740, win_lo=0.248, hold_r=712.9,
+                    dll_min_delay=182.887e-12, dll_max_delay=2209.010e-12, dll_tau=19.941e-9,
+                    dll_ref_delay=988.771e-12, dll_div_delay=989.168e-12),
 }
-DLL_TAU = 100e-9
-DLL_SOURCE = "signoff sim signoff/dll_draft.toml dll_line --corner CORNER on commit a877876 (schematic)"
+DLL_PERIOD = 4e-9
+MODEL_RUN = ("signoff sim signoff/jinrel.toml model --corner CORNER on commit 11d5d95 "
+             "(hold_r_ohm and the dll_ figures it prints, schematic)")
 TABLE_LINE = "# oscillator table: "
 
-# loop_filter subcircuit at res_scale = cap_scale = 1
-R1, R2, C, C3 = 100e3, 13e3, 15e-12, 1e-12
+# loop_filter subcircuit at res_scale = cap_scale = 1, its two resistors of 2 R1 as one R1
+R1, R2, C, C3 = 100e3, 13e3, 8e-12, 0.5e-12
 VC_SHARES = (0.3, 0.5, 0.7)
+
+
+LINE_NAMES = ("dll_min_delay", "dll_max_delay", "dll_tau", "dll_ref_delay", "dll_div_delay")
 
 
 class ParamsError(Exception):
@@ -86,10 +93,12 @@ def render(corner, table, origin):
     lines = [
         f"# logic bench parameters at {corner}, written by tests/cases/make_logic_params.py",
         f"{TABLE_LINE}{origin}",
-        "# typed: the supply, the loop filter of the loop_filter subcircuit scaled by",
-        f"# res_scale = {values['res_scale']} and cap_scale = {values['cap_scale']}, detector levels at the rails,",
-        "# ideal hold taps at (0.3 + 0.4 k/15) VDD, hold_r, and the window comparator",
-        "# trip points measured by the win_comp bench (Control voltage blocks, Measured figures)",
+        "# typed: the supply, the loop filter of the loop_filter subcircuit (two resistors",
+        f"# of 2 R1 read as one R1) scaled by res_scale = {values['res_scale']} and cap_scale = {values['cap_scale']},",
+        "# detector levels at the rails, ideal hold taps at (0.3 + 0.4 k/15) VDD, and the",
+        "# window comparator trip points measured by the win_comp bench (Control voltage",
+        "# blocks, Measured figures)",
+        f"# hold_r and the delay line: {MODEL_RUN.replace('CORNER', corner)}",
         f"vdd 0 0 {vdd:.6g}",
         f"r1 0 0 {R1 * values['res_scale']:.6g}",
         f"r2 0 0 {R2 * values['res_scale']:.6g}",
@@ -100,14 +109,9 @@ def render(corner, table, origin):
         f"hold_r 0 0 {values['hold_r']:.6g}",
         f"win_hi 0 0 {values['win_hi'] * vdd:.6g}",
         f"win_lo 0 0 {values['win_lo'] * vdd:.6g}",
-        "# delay line: the shortest (vctl = vdd) and longest (floor only) delays are draft",
-        f"# figures of {DLL_SOURCE.replace('CORNER', corner)}",
-        "# (doc/quadrature_first_cut.md).",
-        "# The time constant is typed, 100 ns until the DLL bench gives a figure.",
         "# dll_enable is left out, so the model runs without the pair unless a copy sets it.",
-        f"dll_min_delay 0 0 {values['dll_min_delay']:.6g}",
-        f"dll_max_delay 0 0 {values['dll_max_delay']:.6g}",
-        f"dll_tau 0 0 {DLL_TAU:.6g}",
+        *(f"{name} 0 0 {values[name]:.7g}" for name in LINE_NAMES),
+        f"dll_period 0 0 {DLL_PERIOD:.6g}",
     ]
     for index, share in enumerate(VC_SHARES):
         lines.append(f"vc_point 0 {index} {share * vdd:.6g}")

@@ -136,13 +136,22 @@ Each source is then shaped by the loop at each N:
 | filter | Kv²·S_vc/(2f²)·\|1 − H\|², from the noise voltage on vc |
 | detector | S_y/(2Kd²)·N²·\|H\|² |
 | dividers | a white timing noise on both edges of the divided clock, ·N²·\|H\|² |
+| delay lines | a white timing noise on both edges of each line's output at 250 MHz, at half its size, ·N²·\|H\|² |
 | output buffer | a white timing noise on both edges of clk_out, not shaped |
 
 The sensitivities are taken only at 2.0 GHz. At the other N the oscillator's phase noise is scaled by (f_N/2.0 GHz)², which keeps its timing noise per unit time. The integrated jitter is √(2∫L df)/(2π·f_N) from 1 to 100 MHz, on 201 offsets spaced evenly in log f, interpolated in log-log.
 
 The divider and buffer terms come from .noise at the bias point of each node on the edge's path, with every node of the block held at its value at the moment that node crosses VDD/2 in the reference run. The node is treated as swinging with the held current I for VDD/slew seconds, so a white current density S at 1 GHz gives an edge variance of (S/2)·(VDD/slew)/I². The path is clkn, ck, b1, q1, q1n and out of div345 (rising edges), b, p, pn and out of div2 (both edges), and qbn, z, s1, s2, s3 and out of clk_buf (both edges). The model is crude where a node is fought over, as z is in clk_buf, where it overstates the noise.
 
-tests/test_jitter.py checks a flat white source against the hand formula (−84.95 dBc/Hz at 1 MHz for h = 4000 s/C, S = 10⁻²² A²/Hz and f0 = 2 GHz, and 6.334 ps from 1 to 100 MHz), the same source against a seeded random walk of the edge time, which shows the factor of 2 between the one-sided density and the diffusion, noise present for half the cycle, flicker through a one-sided h and through an h of zero mean, the shifts and phases recovered from synthetic edge times with a known sensitivity and with a known sign, the baseline recovered under a drift, the integration limits, the shaping by the |1 − H|² of a first-order loop against its closed-form integral, a resistor divider's .noise and held current through the deck writers, the kick plan's spacing, signs and empty slots, kick times rounded to whole steps and the pulse corners written on them, the drift that a difference between the two runs' periods gives the kicks (in both orders), the edge variance and its integral, and missing or garbled ngspice output, bad setups and bad loops, which must fail. The operating-point checks are tested on the false solution that ngspice printed for the unscaled vi_conv at tt (which must fail), a sound one, each kind of bad value, a held node below ground, a missing or garbled listing and a deck whose free node sits at 2 V. The converter's family rule is tested with the flat 3.6 nA/√Hz point at each end of the list and with one point far below the rest, and the blank-scatter rule with unequal nodes in both orders.
+### Delay lines of the pair
+
+The reference line delays the reference edges and the replica delays the divided edges, and only the second XOR compares the two outputs. That detector drives vc through its own 2·R1 and carries half of Kd, so a timing error δt on either line's edge acts as a phase error of π·f_ref·δt at the detector's input, half of 2π·f_ref·δt. The two lines are alike and independent, so the term is 1/4 of the phase noise of a white timing noise of twice one line's edge variance on both edges of a 250 MHz clock, shaped by N²·|H|² like the divided edges. Noise on vctl moves both lines together and cancels in the second XOR, so the pump is not counted.
+
+One line's edge variance comes from a transistor noise analysis, with the method of the dividers: a transient of one dll_line at the locked vctl and vfloor of the model bench's lock deck (both held by sources), driven by the reference through two bench inverters and loaded by two detector inputs, gives the moment at which each of s1 to s8 and out crosses VDD/2 on the way to the output edge, for the last rising and the last falling input edge of a three-period run. At each moment a .noise deck holds in, s1 to s8 and out at their values, the crossing node at VDD/2, and the node's edge variance is (S/2)·(VDD/slew)/I². The edge variance of the line is the sum over its path, and the term uses the mean of the rising and falling input. This method was chosen over a noisy transient because it reuses the estimate's tested deck writers and operating-point checks, and because a transient with seeded noise sources would need many seeds and a sub-picosecond step to resolve an edge noise of a few picoseconds (the white-current check below took 10 CPU minutes for one node). Its limits are those of the divider term: white noise only, and a node that is taken to swing at its held current.
+
+The feet of the stages are left free. Held, the starvers' noise would go into the feet's holding sources and leave only the switches' noise on s1 to s8, while in the line the switch sits as a cascode on its starver, so the starver's noise reaches the stage's output. Every bias point is solved in a deck of its own, and with more Newton iterations a point (itl1 = 500), because the guess taken from the first point sent the others into gmin stepping, whose notes ngspice writes to stderr inside the printed operating point. The transient uses the dll bench's gear integration at a 2 ps step, repeated at 1 and 0.5 ps if it stalls, because trap and gear at 1.6 ps stalled at the tt line's third input edge.
+
+tests/test_jitter.py checks a flat white source against the hand formula (−84.95 dBc/Hz at 1 MHz for h = 4000 s/C, S = 10⁻²² A²/Hz and f0 = 2 GHz, and 6.334 ps from 1 to 100 MHz), the same source against a seeded random walk of the edge time, which shows the factor of 2 between the one-sided density and the diffusion, noise present for half the cycle, flicker through a one-sided h and through an h of zero mean, the shifts and phases recovered from synthetic edge times with a known sensitivity and with a known sign, the baseline recovered under a drift, the integration limits, the shaping by the |1 − H|² of a first-order loop against its closed-form integral, a resistor divider's .noise and held current through the deck writers, the kick plan's spacing, signs and empty slots, kick times rounded to whole steps and the pulse corners written on them, the drift that a difference between the two runs' periods gives the kicks (in both orders), the edge variance and its integral, the delay-line term against its hand value (two lines of 1 ps rms at half size give half of one line's phase noise), the crossing moments of an ideal nine-node inverting chain with 100 ps a node on both input edges, and missing or garbled ngspice output, bad setups, bad loops, line levels that are missing or outside the supply, a line output that never moves or comes too late and a path node that never switches, which must fail. The operating-point checks are tested on the false solution that ngspice printed for the unscaled vi_conv at tt (which must fail), a sound one, each kind of bad value, a held node below ground, a missing or garbled listing and a deck whose free node sits at 2 V. The converter's family rule is tested with the flat 3.6 nA/√Hz point at each end of the list and with one point far below the rest, and the blank-scatter rule with unequal nodes in both orders.
 
 ## Checks against transients
 
@@ -157,7 +166,7 @@ The second check covers the whole chain from the kicks to the phase noise formul
 
 ## Interface
 
-`estimate(setup, band, vc, loops)` runs every simulation in the work folder, writes jitter_sources.csv there (a few offsets and the integrated jitter of each source and N) and jitter_spectrum.csv (the phase noise of each source, N and the total at every offset of the grid, for the plots), prints a summary labelled as an estimate, and returns the worst N's integrated jitter in ps rms. It raises JitterError on a bad argument, a failed or unfinished simulation, any output that cannot be read, an operating point or converter density that fails its check, and empty slots that scatter too much.
+`estimate(setup, band, vc, loops, lines)` runs every simulation in the work folder, writes jitter_sources.csv there (a few offsets and the integrated jitter of each source and N) and jitter_spectrum.csv (the phase noise of each source, N and the total at every offset of the grid, for the plots), prints a summary labelled as an estimate, and returns the worst N's integrated jitter in ps rms. It raises JitterError on a bad argument, a failed or unfinished simulation, any output that cannot be read, an operating point or converter density that fails its check, and empty slots that scatter too much.
 
 | Argument | Contents |
 |---|---|
@@ -165,16 +174,17 @@ The second check covers the whole chain from the kicks to the phase noise formul
 | band | band code of 2.0 GHz at the corner |
 | vc | control voltage of 2.0 GHz in that band (V) |
 | loops | list of dicts with n, kd (V/rad), kv (Hz/V), r1, r2 (Ω), c and c3 (F), one for each N at its own lock point |
+| lines | dict with the delay lines' locked vctl and vfloor (V), from the model bench's lock deck |
 
 | CSV column | Contents |
 |---|---|
 | n | division ratio |
-| source | converter and mirror, ramps, comparators, latch, bias, filter, detector, dividers, output buffer or total |
+| source | converter and mirror, ramps, comparators, latch, bias, filter, detector, dividers, delay lines, output buffer or total |
 | offset_hz | 1, 2, 5, 10, 20, 50 and 100 MHz |
 | dbc_hz | phase noise at the output, after the loop |
 | integrated_ps | the source's jitter from 1 to 100 MHz, the same on every row of the source |
 
-The printed summary holds no `name = value` pair, so sign-off reads no figure from it. It gives the oscillator frequency, the scatter of the empty slots and its largest ratio to a node's rms shift, and each source's jitter at each N.
+The printed summary holds no `name = value` pair, so sign-off reads no figure from it. It gives the oscillator frequency, the scatter of the empty slots and its largest ratio to a node's rms shift, the delay line's delay and edge jitter for a rising and a falling input, and each source's jitter at each N.
 
 ## Results
 
@@ -252,7 +262,8 @@ The kicks on a2, rn and q were doubled between two runs of the same command at t
 - The load of div345 on q during the kicked run.
 - Nodes that were not kicked (the ramp drivers' gates, the latch and level-shifter stack nodes, the bank units' bottom plates). Their devices count only through the held nodes that they drive.
 - Supply and substrate noise, and the noise of vc_hold, win_comp and the enable switches in the off state.
-- Flicker noise of the dividers and buffer, whose terms use the white level alone.
+- Flicker noise of the dividers, buffer and delay lines, whose terms use the white level alone.
+- The pump and vctl of the delay-locked loop, whose noise moves both lines together.
 - The lock points of N = 6 and 10, which the model bench supplies as loops, while the sensitivities stay those of 2.0 GHz.
 - Mismatch, which moves the comparators' bias points.
 - The correlation between nodes of one block, which are treated as independent sources.

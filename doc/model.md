@@ -66,7 +66,7 @@ The detector output u is pd_high while clk_ref and clk_div differ and pd_low whi
 
 ### Delay line and detector pair
 
-With dll_enable = 1 the model adds the quadrature pair: a delay line on the reference, its replica on clk_div and the second XOR. Both lines have the same delay d at every instant. While dll_rst_n is low, d is the corner's shortest delay (dll_min_delay). While dll_rst_n is high and reference edges arrive, d moves toward a quarter of the last reference period with the time constant dll_tau. When no reference edge has come for 1.5 periods, the line's lock detector sits high and its pump lowers the control, so d moves toward the longest delay (dll_max_delay) with the same time constant. The next reference edge turns it back toward T/4. When dll_rst_n rises with the reference absent, d starts from the shortest delay toward the longest.
+With dll_enable = 1 the model adds the quadrature pair: a delay line on the reference, its replica on clk_div and the second XOR. The reference line has the delay d, and the replica, which shares its control, has d·dll_div_delay/dll_ref_delay at every instant, the ratio of the two lines' delays at lock on transistors. While dll_rst_n is low, d is the corner's shortest delay (dll_min_delay). While dll_rst_n is high and reference edges arrive, d moves toward the last reference period times dll_ref_delay/dll_period, the share of the period at which the transistor line locked, with the time constant dll_tau. When no reference edge has come for 1.5 periods, the line's lock detector sits high and its pump lowers the control, so d moves toward the longest delay (dll_max_delay) with the same time constant. The next reference edge turns it back toward the lock point. When dll_rst_n rises with the reference absent, d starts from the shortest delay toward the longest.
 
 Each line is inertial. An input edge that comes less than d/8 (one of the eight stages) after the previous one cancels that edge's pending output and is lost itself, so a pulse shorter than a stage's delay does not pass. Every other edge comes out d after it went in, with d taken when it went in. A reference line that has passed no edge over two reference periods while the reference runs gives its lock detector a duty of one half, the pump's balance point, so d then stays where it is until the line passes edges again. A line that swallows edges therefore stays dead, as the circuit would. The model's lines do not invert, because the second XOR of the circuit sees both of its inputs inverted.
 
@@ -94,8 +94,10 @@ The parameter file has one entry a line, `NAME A B VALUE` with two integer indic
 | win_hi, win_lo | 0 | 0 | window comparator thresholds (V) | DC sweep of win_comp by the model bench |
 | div_delay | 0 | 0 | delay from an oscillator edge to the clk_div edge (s), optional, 0 when absent | not measured yet |
 | dll_enable | 0 | 0 | 1 adds the delay line and the pair, optional, 0 when absent | set by the bench that writes the file |
-| dll_min_delay, dll_max_delay | 0 | 0 | the line's shortest and longest delay (s), needed with dll_enable = 1 | draft figures of the dll_line bench (see the quadrature pair's first cut) |
-| dll_tau | 0 | 0 | time constant of the line's delay toward its target (s), needed with dll_enable = 1 | typed as 100 ns until the DLL bench gives a figure |
+| dll_min_delay, dll_max_delay | 0 | 0 | the line's shortest and longest delay (s), needed with dll_enable = 1 | the model bench's DLL decks (doc/model_bench.md) |
+| dll_tau | 0 | 0 | time constant of the line's delay toward its target (s), needed with dll_enable = 1 | the model bench's lock deck |
+| dll_ref_delay, dll_div_delay | 0 | 0 | the reference line's and the replica's delay at lock (s), each under half of dll_period, needed with dll_enable = 1 | the model bench's lock deck |
+| dll_period | 0 | 0 | the reference period at which the two lock delays were measured (s), needed with dll_enable = 1 | the lock deck's 250 MHz reference |
 
 The model bench is described in its own reference, and the loop bench's comparison in the loop reference.
 
@@ -173,7 +175,7 @@ benches/model_sim.py raises `ModelError` with a message that names the file, lin
 | test_run_and_build_failures, test_build_reports_a_compile_error | a missing executable, a missing required plusarg, a plusarg with a unit, a run without lock, Verilator missing from the PATH and a source that does not compile raise |
 | test_filter_from_netlist, test_filter_from_netlist_failures | the loop_filter of a typed netlist with a continuation line gives R1 = 120 kΩ, R2 = 15.6 kΩ, C = 12 pF and C3 = 0.8 pF at res_scale 1.2 and cap_scale 0.8; a missing subcircuit, a missing element, an unknown parameter, a misplaced element, a missing file and an unset corner raise |
 
-The delay line and the pair are tested through the logic bench, in tests/test_logic.py: the line at a quarter period, a line that passes no edges, and the controller faults that the pair assertions catch (see the controller reference).
+The delay line and the pair are tested through the logic bench, in tests/test_logic.py: the line at a quarter period, a line that passes no edges, and the controller faults that the pair assertions catch (see the controller reference). tests/test_model_sim.py runs cold starts at N = 8 with a replica 100 ps slower and 100 ps faster than the reference line, which must move the settled lock phase by −4.5° and +4.5° (within 0.5°), because the second XOR carries half of Kd. It also checks that a missing dll_div_delay and a lock delay over half of dll_period stop the model.
 
 ## Speed
 

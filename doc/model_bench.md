@@ -11,7 +11,11 @@ The model bench fits the real-number model of Jinrel to the transistor blocks at
 | win_hi, win_lo | DC sweep of win_comp | vc is swept from 0 to VDD in 0.5 mV steps as in benches/win_comp.sp. Each threshold is the level where hi rises or lo falls through VDD/2, and each output must cross exactly once. |
 | hold_level | operating point of one vc_hold copy, a deck for each of the 16 taps | Hold high, the code applied through 1 kΩ, vc and vcap unloaded. The levels are open-circuit because the model adds the pull of R1 itself. They must rise with the tap and lie within 0.05·VDD of (0.3 + 0.4·k/15)·VDD. |
 | hold_r | 400 ns transient of vc_hold and loop_filter at tap 8 | The filter input is open, vc and vcap start at 0 and hold rises at 2 ns. The time constant τ of vcap is the slope of ln(error) while the error falls from 30 % to 3 % of the step, with the final value taken at the end of the run. The run fails unless τ is under a tenth of its length and the settling is monotonic. |
-| r1, r2, c, c3 | none | `model_sim.filter_from_netlist` on the cell netlist, evaluated at the corner's res_scale and cap_scale |
+| r1, r2, c, c3 | none | `model_sim.filter_from_netlist` on the cell netlist, evaluated at the corner's res_scale and cap_scale. The two resistors of 2·R1 are read in parallel as r1. |
+| dll_min_delay, dll_tau, dll_ref_delay, dll_div_delay, dll_period | the dll bench's lock deck (benches/dll.py, `lock_deck` and its stall retry), 80 reference cycles from reset | quad_pd from the reset state, rst_n released at 4 ns, clk_div 45° after the reference, vbn from cgm_bias's own operating point. Each cycle's delay of either line is the mean of its rising-in and falling-in delays (`dll.line_delays`). dll_min_delay is the reference line's delay in the last whole cycle before the release, dll_ref_delay and dll_div_delay are the means of the two lines over the last 32 cycles, and dll_period is the deck's reference period. dll_tau is the time constant that takes an exponential from dll_min_delay to within 10 ps of dll_ref_delay at the moment the reference line did, interpolated in ln(error) between the cycles on either side. The line must then stay within 10 ps for 32 cycles, or the bench stops. |
+| dll_max_delay | one dll_line at vctl = 0 V with vfloor at the lock deck's mean, one rising and one falling input edge 20 ns apart | The mean of the two edges' delays, each from the input's crossing of VDD/2 to the output's opposite crossing. The pump's sink holds vctl at ground when no reference edge reaches the lock detector, which is where the line drifts with the reference absent. The bench stops unless dll_min_delay < dll_ref_delay < dll_max_delay. |
+
+The pair is the loop's detector, so the parameter file always carries dll_enable = 1 with the figures above, and every model run of the bench, cold starts and supply steps alike, runs with both lines and both detectors. `corner.model_params` writes them, and a bench that calls it without having measured the line (the loop and drift benches) gets the two DLL decks run there once, at its own setup's corner, temperature and supply. Those benches list dll_line and dll_pump among their cells for this.
 
 hold_r is the resistance that gives the model's hold equations the measured τ. In those equations hold_r connects the tap to vc and to vcap, R2 joins the two, C3 sits on vc and C on vcap, and the filter input is open as in the deck. The bench solves the slow eigenvalue of that two-node system for hold_r by bisection. Taking τ/C instead would set hold_r 8 % low at tt (1106 against 1198 Ω), because vcap also charges through R2 and the hold switch on vc. div_delay is not measured and is left out of the parameter file, so the model takes it as 0.
 
@@ -84,6 +88,7 @@ The supply step adds three comparator sweeps, nine 16-cycle oscillator runs and 
 | kv_nN_mhz_per_v, bw_nN_mhz, peaking_nN_db | loop of N at that lock point |
 | lock_outside_middle, flag_phase_outside_middle | lock points outside 72° to 108°, settled and after the flag |
 | pd_high_v, pd_low_v, win_hi_v, win_lo_v, hold_tau_ns, hold_r_ohm, kd_v_per_rad | block parameters |
+| dll_min_delay_ps, dll_ref_delay_ps, dll_div_delay_ps, dll_max_delay_ps, dll_tau_ns, dll_settle_ns, dll_vctl_v | delay-line parameters, the time the reference line took to enter 10 ps of its lock delay, and the locked control voltage |
 | cpu_s | CPU time of the script and every process it started |
 
 When the jitter estimate refuses its result (its checks on the noise operating points and on the kicked transient's numerical floor are in the random-jitter reference), the bench prints every other figure and leaves rj_ps out, so the random_jitter rows fail as not measured while the loop rows still stand. This was added after the planted converter fault at ff_cold made the estimate refuse (blank slots scattering 0.158 ps rms against a 0.292 ps rms shift of the comp_a2 kicks) and, with the bench then exiting non-zero, voided the bandwidth figure that the fault must move. Otherwise the bench exits with an error when ngspice fails or stops early, when a block measurement cannot be made, when the oscillator table is incomplete or does not rise with vc, when the build or a model run fails, or when a model run lacks a figure.
@@ -199,5 +204,11 @@ tests/test_model_bench.py checks the bench's own measurement code with known ans
 | test_hold_levels_one_deck_a_tap | every tap runs in a deck of its own with one vc_hold copy, and the levels come back in tap order |
 | test_hold_levels_fail_when_a_tap_has_no_operating_point | a report that lacks one tap's vc, names the wrong node for vcap, stops before the end of its control block or prints NaN raises |
 | test_hold_levels_stop_on_a_failed_deck | a deck that ngspice fails stops the measurement |
+| test_line_time_constant_of_an_exponential_approach | delays that approach 1000 ps from 300 ps with τ = 15, 30 and 60 ns give τ within 2 %, the reset and both lock delays (replica 5 ps slow) and the time to enter 10 ps |
+| test_line_approaching_from_above_and_a_fast_replica | an approach from 1500 ps gives the same τ, and a replica 7 ps fast keeps its sign |
+| test_line_that_does_not_settle_fails, test_garbled_line_runs_fail | a slow approach, a late jump, no cycle before the release, too few cycles, unequal lengths, a NaN and a short replica raise |
+| test_longest_delay_from_one_edge_of_each_kind | rising and falling delays of 2 and 3 ns, in both orders, give 2.5 ns |
+| test_longest_delay_failures | a line that does not invert, an output that never moves and an input without edges raise |
+| test_model_params_carry_the_line | the parameter set carries dll_enable = 1 and every DLL figure |
 
 tests/test_model_sim.py checks the supply in the model. A parameter file with kvdd reads back, and a duplicated or garbled kvdd line fails in the reader and in the model. kvdd = 0 gives the same cold start as a file without it, and a step of 0 V moves the phase by under 0.05°. With every band at 2.0 GHz + 1.54 GHz/V·(vc − 0.35 V) and N = 8, the settled phase under the step must lie within 0.3° of 180°·(0.35 V − kvdd·dv/Kv)/(vdd + dv) − 90° for kvdd = 0, 0.5, 1 and −1 GHz/V, the excursion must grow by 2 ± 0.5 times from 0.5 to 1 GHz/V, and at 3 GHz/V the run slips and prints no excursion.
