@@ -30,6 +30,7 @@ def test_figures_of_an_aborted_log_fail(tmp_path):
 
 def test_pair_device_count():
     counts = pair_budget.device_counts()
-    assert counts["jinrel_core"] == 228
+    # the core of 228 devices with quad_pd (117) and pair_steer (26)
+    assert counts["jinrel_core"] == 371
     assert counts["quad_pd"] == 117
     assert counts["dll_line"] == 34

@@ -246,11 +246,22 @@ benches/logic_tb.sv closes the controller's loops around the real-number model (
 
 ### Parameter sets
 
-tests/cases/logic_tt.params, logic_ss_hot.params and logic_ff_cold.params are written by tests/cases/make_logic_params.py from the bands.csv of `signoff sim signoff/jinrel.toml osc --corner CORNER`. The other values are typed: the supply, the loop filter of the loop_filter subcircuit scaled by the corner, detector levels at the rails, ideal hold taps, hold_r (1.5, 2.0 and 1.2 kOhm) and the window comparator thresholds measured by the win_comp bench. Each file names its run in its first comment lines.
+tests/cases/logic_tt.params, logic_ss_hot.params and logic_ff_cold.params are written by tests/cases/make_logic_params.py from the bands.csv of `signoff sim signoff/jinrel.toml osc --corner CORNER`. The other values are typed: the supply, the loop filter of the loop_filter subcircuit scaled by the corner (its two resistors of 2·R1 read as R1 = 100 kΩ, with R2 = 13 kΩ, C = 8 pF and C3 = 0.5 pF), detector levels at the rails, ideal hold taps, hold_r, the delay line's figures and the window comparator thresholds measured by the win_comp bench. Each file names its runs in its first comment lines.
 
 The sets must follow the oscillator, because the band search and the out-of-range rule are only tested against the band table that the circuits give. Whenever a change to cgm_bias, vi_conv, ramp_core, cap_bank, inv_comp or sr_latch moves a row of the osc bench, the three sets are written again from new osc runs at tt, ss_hot and ff_cold, with `--source` naming the commit of the circuits, and the logic bench is rerun. The present sets come from the osc benches of `signoff run signoff/jinrel.toml --only =spec` on commit f12c7e5, the compensated converter, which moved band 0 at tt to 4.12 to 5.08 GHz over the tuning window and band 8 at 0.5·VDD from 1.996 to 2.006 GHz. With them the logic bench (`signoff sim signoff/jinrel.toml logic`, same commit) gave failures = 0 and reset_unknowns = 0.
 
-Each set also gives the delay line's shortest and longest delay (dll_min_delay, dll_max_delay), draft figures of `signoff sim signoff/dll_draft.toml dll_line --corner CORNER` on commit a877876 (schematic, doc/quadrature_first_cut.md): 303 and 2640 ps at tt, 510 and 2701 ps at ss_hot, 180 and 2318 ps at ff_cold. The time constant dll_tau is typed as 100 ns until the DLL bench gives a figure. dll_enable is not in the sets, so every case but the dll_ cases runs without the pair. These lines were added by `python3 tests/cases/make_logic_params.py --table-from CORNER tests/cases/logic_CORNER.params tests/cases/logic_CORNER.params` at each corner on commit 2ee44fd, which takes the band table and its source line from the set itself, so every other line is unchanged.
+hold_r and the delay line's figures are those that the model bench printed in `signoff sim signoff/jinrel.toml model --corner CORNER` on commit 11d5d95 (schematic, model bench reference, Results), with the filter above and the pair:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| hold_r (Ω) | 931.3 | 1179.6 | 712.9 |
+| dll_min_delay (ps) | 307.929 | 514.846 | 182.887 |
+| dll_max_delay (ps) | 2500.837 | 2467.873 | 2209.010 |
+| dll_tau (ns) | 29.467 | 44.623 | 19.941 |
+| dll_ref_delay (ps) | 1000.147 | 1013.058 | 988.771 |
+| dll_div_delay (ps) | 1000.769 | 1014.304 | 989.168 |
+
+dll_period is the lock deck's 4 ns. dll_enable is not in the sets, so every case but the dll_ cases runs without the pair. The sets were written by `python3 tests/cases/make_logic_params.py CORNER OLD tests/cases/logic_CORNER.params --table-from` at each corner on commit 5c27cfe, with OLD a copy of the set before, which keeps the band table and its source line, so the oscillator table is still that of commit f12c7e5.
 
 ### Cases
 
@@ -298,6 +309,19 @@ The driver groups the cases by set, window, N, sign and duty, and a group's reac
 The driver prints `monitor_reach_pct = X`, the least reach over the sets, windows, N, sign and duty, and `reach_unlock_latency_max_cycles = X`, the latest fall of locked after a first slip in the reach cases. It writes the reach of each group to stderr and a table of every reach case to reach.txt in the run folder. The exit latencies of the reach cases stand in that table only, and they are odd only after the 2 % steps. There the loop can rest on the detector's fold for many cycles with an edge of clk_div at the reference's falling edge, and the bench's read at that edge can then report an exit long before the samplers see one (91.5 cycles at ff_cold, reach_down2_n6_duty51). In other 2 % steps the lock window dropped lock before the phase left 0° to 180°, because the step holds vc beyond the comparator's trip, and the latency is negative.
 
 ### Results
+
+#### With the filter of 0.5 pF and 8 pF
+
+`signoff sim signoff/jinrel.toml logic --corner tt --out /work/runs_s23/model-pair/logic_tt` on commit 5c27cfe, with the parameter sets of that commit (model): failures = 88 and dll_case_failures = 6 over 639 runs and 4719 checks, reset_unknowns = 0, unlock_latency_max_cycles = −2.25, exit_latency_max_cycles = 1.00, monitor_reach_pct = 0 and reach_unlock_latency_max_cycles = −1.24, in 142.6 CPU seconds. The logic_bench row (at most 0 failures) is missed, and logic_reset is met.
+
+| Missed check | Set | Runs | Detail |
+|---|---|---|---|
+| held_through_drift, monitor_measured | ff_cold | the 44 reach cases downward from the measured window's drift limit (N = 6 and 10, 2 to 12 %, duty 49 and 51 %) | locked falls once while the lock point is moved to vc = 0.18596 V (lock phase 43.7°), so no reach is measured, and monitor_reach_pct is 0 |
+| pair_engaged (dll_absent_start), pair_before_loss and pair_engaged (dll_ref_lost) | ss_hot, ff_cold | the dll_ cases, listed and not in failures | the line locks at 1013.1 ps at ss_hot and 988.8 ps at ff_cold, outside 1000 ± 10 ps, as on transistors (dll bench row dll_delay_error) |
+
+The upward reach cases and the spread window's cases hold through the drift and reach 12 % at every set. See Design notes for the cause of the ff_cold misses.
+
+#### With the filter of 1 pF and 15 pF
 
 The figures below are from the model, made by `signoff sim signoff/jinrel.toml logic --corner tt` at commit 94ed04c: failures = 0 and dll_case_failures = 0 over 639 runs and 4895 checks, reset_unknowns = 0, unlock_latency_max_cycles = -2.25, exit_latency_max_cycles = 1.00, monitor_reach_pct = 12 and reach_unlock_latency_max_cycles = -1.24. The run took 143.6 CPU seconds. The same command on commit 88c750d, the controller before the delay line outputs, gave the same six figures over 633 runs and 4823 checks (the dll_ cases did not exist) in 143.7 CPU seconds, and each of its 633 case logs equals the new run's log of the same case line for line, Verilator's closing report left out. The delay line outputs and the PAIR state therefore changed no case. Times are from en (or from the event that the case names) to the locked pin.
 
@@ -388,6 +412,8 @@ tests/faults/pair_early.patch sets DLL_WAIT to 128 cycles, and tests/faults/dll_
 Verilator 5.046 and Icarus Verilog 13.0 come with the machine image (/opt/sim, linked from /usr/local/bin), not from Debian packages, and the older copies in /usr/bin are not the ones on PATH. CI runs on the same machine image, so it uses the same two. benches/logic.py fails with an error when either is missing from PATH.
 
 ## Design notes
+
+**Lock lost at the low drift limit at ff_cold with C3 = 0.5 pF.** With the filter of the pair (C3 = 0.5 pF and C = 8 pF) in the ff_cold set, the 44 downward reach cases of the measured window lose lock while the lock point is moved to its drift limit (Results, With the filter of 0.5 pF and 8 pF). The sets leave dll_enable out, so these cases run with the first XOR alone, whose 500 MHz ripple the pair would cancel. One case (N = 6, −5 %, duty 49 %) run alone with the model built by that run held through the drift with C3 at its former 0.8 pF (1 pF scaled by ff_cold's 0.8) and every other value of the new set, and failed with C at 12 pF and C3 at 0.4 pF, so C3 is the cause. With dll_enable = 1 (the driver's dll copies of the sets) all 88 reach cases of each set held through the drift at tt, ss_hot and ff_cold, and every case of the measured and spread windows passed in a scratch run of the same model over the three copies except the line-delay checks of ref_absent_start and ref_lost at ss_hot and ff_cold (3 failed checks a set), which are the offsets of the row above. The fix is to run the logic bench's cases with the pair, the loop's detector, which the sets do not yet do, and it is not made here.
 
 **Search start lost to the start-up wait.** In the first version the search's init input, which is high for the whole START state, had priority over the band start pulse given in the last START cycle, so the search never began and the sequencer waited in BAND. A start now has priority over init.
 

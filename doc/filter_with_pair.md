@@ -2,7 +2,7 @@
 
 With the quadrature pair, the first detector (XOR1, on the reference and clk_div) and the second (XOR2, on both delayed by T/4 = 1 ns) each reach vc through a resistor of 2·R1 = 200 kΩ. XOR2's output is XOR1's shifted by half a period of 500 MHz, so the 500 MHz ripple cancels on vc while the mean, and with it Kd, stays that of one XOR. The output stage pair_steer sits between the detectors and the two resistors. It lets XOR1 drive both resistors until the delay line has locked, so that a dead or unlocked line never halves Kd. Once the ripple cancels, the ripple capacitor C3 and the filter capacitor C can come down, and they are chosen here with the linear loop analysis.
 
-Nothing here is yet in jinrel_core or loop_filter. The blocks and benches below are drafts in signoff/dll_draft.toml, which CI does not run.
+Commit 201737f put the pair into jinrel_core and the chosen filter (two resistors of 2·R1, C3 = 0.5 pF, C = 8 pF) into loop_filter. The ripple bench and the study below are drafts in signoff/dll_draft.toml, which CI does not run.
 
 ## Output stage
 
@@ -172,6 +172,19 @@ The present filter, C3 = 1 pF and C = 15 pF:
 | ss_rc08 | 6 | 1.45 | 6.35 | 464 | 268 |
 | ss_rc08 | 8 | 1.39 | 6.79 | 460 | 256 |
 | ss_rc08 | 10 | 1.40 | 6.67 | 461 | 259 |
+
+### Checked in the model bench with the pair
+
+With C3 = 0.5 pF and C = 8 pF in circuits/loop_filter.sp and the pair in the model, `signoff sim signoff/jinrel.toml model --corner C --out /work/runs_s23/model-pair/model_C` on commit 11d5d95 at tt, ss_hot and ff_cold, and at ss_hot with `--at res_scale=0.8 --at cap_scale=0.8`, gave the peaking below (model with parameters measured on the schematic, model bench reference, Results).
+
+| Die | N = 6 (dB) | N = 8 (dB) | N = 10 (dB) | bandwidth (MHz) |
+|---|---|---|---|---|
+| tt | 1.374 | 1.359 | 1.369 | 8.025 to 8.161 |
+| ss_hot | 1.152 | 1.130 | 1.155 | 7.389 to 7.675 |
+| ff_cold | 1.760 | 1.756 | 1.774 | 8.481 to 8.609 |
+| ss, R and C at 0.8 | 1.847 | 1.988 | 2.008 | 7.082 to 7.995 |
+
+The worst is 2.008 dB on the ss die with R and C at 0.8 at N = 10, inside the 2.2 dB bound by 0.19 dB, so the choice holds on the model bench's own lock points. The study's estimate for that die was 2.07 dB at N = 6 from the lock points of earlier runs. The bandwidth lies within 4 to 12 MHz on all four dies.
 
 ## Design failures met
 

@@ -188,6 +188,38 @@ The printed summary holds no `name = value` pair, so sign-off reads no figure fr
 
 ## Results
 
+### With the pair
+
+These figures are estimates from schematic simulations, from `signoff sim signoff/jinrel.toml model --corner C --out /work/runs_s23/model-pair/model_C` on commit 11d5d95, with the filter of 0.5 pF and 8 pF and the pair in the model (model bench reference, Results). The delay-line term uses the lock deck's vctl and vfloor at each corner.
+
+| Corner | Band | vc (V) | Oscillator (GHz) | Empty-slot scatter (ps rms) | Largest ratio | Line vctl (V) | Line delay (ps) | Line edge jitter, rising and falling input (ps rms) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 8 | 0.3469 | 2.0017 | 0.0096 | 0.02 (a1) | 0.3060 | 1007.0 | 5.65, 5.66 |
+| ss_hot | 5 | 0.3386 | 2.0025 | 0.0231 | 0.08 (vbn) | 0.3187 | 1018.5 | 4.79, 4.83 |
+| ff_cold | 12 | 0.3833 | 2.0013 | 0.0222 | 0.07 (a2) | 0.2944 | 997.1 | 6.80, 6.77 |
+
+The line delay here is that of the noise deck's transient, from the input's crossing to the output's, with the deck's own load, so it differs from the lock deck's figure by 5 to 8 ps.
+
+Phase noise at the output (dBc/Hz at 1 and 10 MHz) and integrated jitter from 1 to 100 MHz (ps rms) at each corner's worst N, which is 6 at tt and 10 at ss_hot and ff_cold:
+
+| Source | tt 1 MHz | tt 10 MHz | tt ps | ss_hot 1 MHz | ss_hot 10 MHz | ss_hot ps | ff_cold 1 MHz | ff_cold 10 MHz | ff_cold ps |
+|---|---|---|---|---|---|---|---|---|---|
+| converter and mirror | −110.70 | −111.60 | 2.08 | −101.63 | −104.67 | 2.82 | −111.29 | −109.33 | 1.59 |
+| ramps | −124.55 | −124.86 | 0.45 | −114.46 | −116.91 | 0.68 | −126.90 | −124.00 | 0.29 |
+| comparators | −114.62 | −114.78 | 1.43 | −103.77 | −106.28 | 2.33 | −115.29 | −112.45 | 1.10 |
+| latch | −131.40 | −132.82 | 0.18 | −118.53 | −122.20 | 0.38 | −135.19 | −133.53 | 0.10 |
+| bias | −123.69 | −124.13 | 0.49 | −122.17 | −125.12 | 0.27 | −121.55 | −118.81 | 0.53 |
+| filter | −115.98 | −117.30 | 1.05 | −107.34 | −111.01 | 1.36 | −116.11 | −115.14 | 0.80 |
+| detector | −134.52 | −139.95 | 0.08 | −126.12 | −132.50 | 0.12 | −133.50 | −138.40 | 0.06 |
+| dividers | −128.23 | −133.66 | 0.17 | −118.42 | −124.79 | 0.29 | −128.73 | −133.63 | 0.10 |
+| delay lines | −114.78 | −120.21 | 0.80 | −111.64 | −118.01 | 0.63 | −108.94 | −113.84 | 1.02 |
+| output buffer | −139.25 | −139.25 | 0.16 | −135.57 | −135.57 | 0.15 | −137.63 | −137.63 | 0.12 |
+| total | −107.24 | −108.57 | 2.94 | −98.44 | −101.52 | 4.05 | −105.73 | −105.79 | 2.42 |
+
+rj_ps is 2.9424 ps at tt, 4.0521 ps at ss_hot and 2.4193 ps at ff_cold, inside the limit of 5 ps at every corner and over the stretch goal of 4 ps at ss_hot. The other N lie within 0.04 ps of the worst. The delay lines give 0.63 to 1.02 ps, the fourth-largest term at tt, the fifth at ss_hot and the third at ff_cold. Without them the totals would be 2.83, 4.00 and 2.19 ps, so at ss_hot the lines take the estimate over the stretch goal. Each starved stage's slow edge gives about 2.8 ps rms at tt (a noise current of 1.0·10⁻²⁴ A²/Hz at 1 GHz, 5.1 µA and a 390 ps swing), and the four slow edges of a line set nearly all of its 5.7 ps. On the ss die with R and C at 0.8 the estimate refused its kicked run (model bench reference, Design failures met), so no figure was made there.
+
+### Before the pair
+
 These figures are estimates from schematic simulations. Each column comes from `signoff sim signoff/jinrel.toml model --corner C` on commit 8734cf4, which calls `estimate` with the band and vc of the N = 8 lock point and the measured loop of each N. The CPU time of the estimate is the model bench's own count at the end of the estimate less that at the end of the cold starts. It depends on the machine's load, which was heavier during the ss_hot and ff_cold runs (their block measurements took 150 and 141 s against 133 s at tt).
 
 | Corner | Band | vc (V) | Oscillator (GHz) | Empty-slot scatter (ps rms) | Largest ratio to a node's rms shift | CPU of the estimate (s) | CPU of the bench (s) |
@@ -270,6 +302,8 @@ The kicks on a2, rn and q were doubled between two runs of the same command at t
 - The shape of each density above f0. The folded white noise is taken at S(f0) for every harmonic, which understates sources that rise with frequency, such as the bank switches seen from a ramp, and overstates those that fall.
 
 ## Failures met
+
+**Delay lines over the stretch goal at ss_hot.** With the pair the estimate at ss_hot rose from about 4.00 ps without the delay-line term to 4.05 ps, over the stretch goal of 4 ps (runs of Results, With the pair). The lines' starved stages switch their slow edge at about 5 µA over some 390 ps, and white channel noise over so long a swing gives 4.8 to 6.8 ps rms of edge jitter a line. The fix belongs to the lines (more current in fewer or faster stages at the same delay, which costs power), and none is made here. The limit of 5 ps is met at every corner.
 
 **Random jitter above the specification's limit.** The first estimate, at the design-point loop, gave 6.2 ps at tt, 7.6 ps at ss_hot and 5.2 ps at ff_cold, against the limit of 5 ps and the stretch goal of 4 ps. The comparators and the mirror each give about 4 ps at tt. Both follow from the oscillator's low power (0.31 mW for the core). The inverter comparators draw a few microamps through minimum-length devices, and their first stage is sensitive for about 30 ps around each trip, and the mirror's noise at 230 µA moves the ramp current directly. The fix was the architecture's scaling of the oscillator by one factor (six), which lowers every oscillator source and keeps the frequencies. After the scale and the repairs below, the estimate is within the limit at every corner (see Results).
 

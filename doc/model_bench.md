@@ -95,6 +95,41 @@ When the jitter estimate refuses its result (its checks on the noise operating p
 
 ## Results
 
+### With the pair and the filter of 0.5 pF and 8 pF
+
+Each column comes from `signoff sim signoff/jinrel.toml model --corner C --out /work/runs_s23/model-pair/model_C` on commit 11d5d95, and the last from the same command at ss_hot with `--at res_scale=0.8 --at cap_scale=0.8` (out model_ss_hot_rc08). The loop filter is that of circuits/loop_filter.sp (two resistors of 200 kΩ read as R1 = 100 kΩ, R2 = 13 kΩ, C = 8 pF, C3 = 0.5 pF, each scaled by the corner's res_scale and cap_scale), and the model runs with the pair and the delay line measured at the same corner. Bandwidth, peaking, lock time and supply step come from the model with parameters measured on the schematic. rj_ps is an estimate.
+
+| Figure | Limit | tt | ss_hot | ff_cold | ss_hot, R and C at 0.8 |
+|---|---|---|---|---|---|
+| bw_min_mhz | at least 4 | 8.0245 | 7.3892 | 8.4808 | 7.0816 |
+| bw_max_mhz | at most 12 | 8.1610 | 7.6746 | 8.6093 | 7.9951 |
+| peaking_db | at most 3 | 1.3736 | 1.1554 | 1.7741 | 2.0078 |
+| rj_ps | at most 5 (stretch 4) | 2.9424 | 4.0521 | 2.4193 | not printed (estimate refused) |
+| lock_time_us | at most 4 | 3.3481 | 3.3482 | 3.3482 | 3.3481 |
+| supply_step_deg | at most 45 | 16.38 | 32.57 | 6.83 | 42.79 |
+| lock_outside_middle | | 0 | 9 | 0 | 0 |
+| flag_phase_outside_middle | | 0 | 9 | 0 | 0 |
+| peaking_n6_db, n8, n10 | | 1.374, 1.359, 1.369 | 1.152, 1.130, 1.155 | 1.760, 1.756, 1.774 | 1.847, 1.988, 2.008 |
+| bw_n6_mhz, n8, n10 | | 8.025, 8.161, 8.070 | 7.425, 7.675, 7.389 | 8.583, 8.609, 8.481 | 7.995, 7.184, 7.082 |
+| band_n6, n8, n10 | | 11, 8, 6 | 8, 5, 3 | 15, 12, 10 | 13, 11, 9 |
+| settled_phase_n6_deg, n8, n10 | | 102.89, 89.19, 89.25 | 108.63, 92.13, 91.86 | 104.38, 93.82, 95.94 | 75.65, 97.88, 99.87 |
+| kd_v_per_rad | | 0.21297 | 0.19933 | 0.22525 | 0.19357 |
+| hold_r_ohm | | 931.3 | 1179.6 | 712.9 | 915.3 |
+| dll_min_delay_ps | | 307.929 | 514.846 | 182.887 | 380.509 |
+| dll_ref_delay_ps | | 1000.147 | 1013.058 | 988.771 | 1004.879 |
+| dll_div_delay_ps | | 1000.769 | 1014.304 | 989.168 | 1001.237 |
+| dll_max_delay_ps | | 2500.837 | 2467.873 | 2209.010 | 1230.792 |
+| dll_tau_ns | | 29.467 | 44.623 | 19.941 | 21.870 |
+| dll_settle_ns | | 124.86 | 174.41 | 87.53 | 90.42 |
+| dll_vctl_v | | 0.3060 | 0.3187 | 0.2944 | 0.2334 |
+| cpu_s | | 505.3 | 474.9 | 542.0 | 479.4 |
+
+Rows missed: random_jitter_stretch at ss_hot (4.0521 ps against 4 ps), and random_jitter and random_jitter_stretch on the ss die with R and C at 0.8, where no rj_ps was printed (Design failures met). Every other row of the bench was met in these four runs. The peaking stays inside the 2.2 dB that the filter's choice allows (0.8 dB inside the 3 dB limit) over N, the three corners and the ss die with R and C at 0.8, whose 2.008 dB at N = 10 leaves 0.19 dB. The filter study's linear estimate for that die had given 2.07 dB at N = 6 (doc/filter_with_pair.md).
+
+The two DLL decks cost about 96 s of CPU a corner (the lock deck at tt, run alone in a scratch call on the same commit). The dll bench's own figures at tt on the same circuits (`signoff sim signoff/jinrel.toml dll --corner tt --out /work/runs_s23/model-pair/dll_tt`) agree with this bench's lock deck: reset delay 307.93 ps, delay 1000.1 ps, replica error +0.672 ps (the largest cycle, against a mean of +0.62 ps here) and vctl 0.306 V.
+
+### Before the pair
+
 Each column comes from `signoff sim signoff/jinrel.toml model --corner C`, run on commit 55766bb (ss_hot and ff_cold) and on ad1534b, which changes only the jitter estimate (tt). Bandwidth, peaking and lock time come from the model with parameters measured on the schematic at the same corner. rj_ps is an estimate.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
@@ -167,6 +202,10 @@ Every band, level and block parameter (pd_high_v, pd_low_v, win_hi_v, win_lo_v, 
 tests/faults/converter_half_resistor.patch halves Rs in vi_conv, which raises the follower's share of the mirror current and its slope. signoff/model.toml held it as the fault fault_converter against bandwidth_high. On a patched copy, `signoff sim signoff/jinrel.toml model --corner ff_cold` gave bw_max_mhz = 13.53 at N = 6 (Kv 2198 MHz/V in band 15), so bandwidth_high fails. That run took 501 s of CPU. A copy with a later converter (Rs 8.8 kΩ, Roff 6.45 kΩ, and a wider steering pair in ramp_core) gave bw_max_mhz = 8.34 at ff_cold as it stands and 14.62 with Rs at 4.4 kΩ, so the fault still fails bandwidth_high there. The run of that copy without the fault stopped in the jitter estimate, after it had printed its bandwidths. With the shorter runs of commit 3a03c7c, a patched copy gave bw_max_mhz = 14.84 at N = 6 (Kv 2419 MHz/V in band 15) at ff_cold (`signoff sim signoff/jinrel.toml model --corner ff_cold` in the copy, 321 s of CPU), so bandwidth_high still fails. Its jitter estimate finished, with the empty slots scattering 0.139 ps rms, 0.40 of the comp_a1 kicks' rms shift. Since signoff reruns the bench at every corner for the fault, which added the bench's CPU time three times to a full run, the fault is now held against the osc bench's row kvf_max in signoff/osc_fault.toml (oscillator reference, Planted faults).
 
 ## Design failures met
+
+**Lock points outside the middle half at ss_hot, N = 6.** With the pair and the new filter, all nine cold starts at N = 6 settle at 108.63° (band 8, level 11, vc 0.3960 V), 0.63° past the middle half, and lock_outside_middle and flag_phase_outside_middle are 9 at ss_hot (run of Results). In the same run 1.5 GHz lies at about 0.42·VDD in band 7 and 0.60·VDD in band 8, so band 7 would have put the lock near 75°. The lock phase follows vc alone here (the replica differs from the reference line by 1.2 ps, 0.06°), so the landing comes from the band search and the oscillator table, not from the pair. The cause of the choice of band 8 was not established, and no fix is made. It is not a row of the bench, but it is the case of design-review finding 22.
+
+**Jitter estimate refused on the ss die with R and C at 0.8.** The empty slots of the kicked run scattered by 0.069 ps rms, 0.66 of the 0.105 ps rms shift of the vbn kicks, against the rule of at most 0.5, so the estimate refused and rj_ps was not printed (run of Results). The cause is the numerical floor of the kicked transient against the small shifts of the vbn kicks on that die, not the delay lines, whose term comes after the kicks. No fix is made. A larger vbn charge or a finer step would be the first things to try, each checked for linearity as in the random-jitter reference.
 
 **Bandwidth under 4 MHz at ss_hot, N = 10.** The loop at N = 10 locks in band 2, where Kv/f is 0.47/V, so K/2π is 23.4 MHz against the 27 MHz that the loop design assumes, and the bandwidth is 3.81 MHz. The cause is the loss of Kv/f in the fast bands at ss_hot, where t_d is a larger share of the period (design-review finding 19). No fix is made in the bench, and bandwidth_low stays a failing row until the oscillator or the filter raises the loop gain there.
 
