@@ -96,6 +96,10 @@ The tracking figures, the band 8 changes and the tied case at tt and ss_hot equa
 
 The lock point hardly moves in volts. At tt the 2.0 GHz calibration locks at 0.3461 V at −40 °C, 0.665 V and at 0.3418 V at 125 °C, 0.735 V. As a share of the supply it moves by the supply's own 10 % (0.520 to 0.465·VDD), well inside the window. The least margin at every corner is a 1.5 GHz case, whose calibration lands furthest from mid-window (0.59·VDD at tt). Before the compensation the same bench gave −0.2531, −0.2455 and −0.2597·VDD (bounds at a rail, because the calibrated band could not reach its frequency at any vc) and pushing ratios of 0.8105, 0.8837 and 0.7005 (commits 58a0b54 and 730eae3).
 
+#### With the pair in the model
+
+Since commit 11d5d95 the bench's model runs with the pair, and `corner.model_params` runs the model bench's two DLL decks at each end and at the corner's own temperature and supply (model bench reference, Block measurements). `signoff sim signoff/jinrel.toml drift --corner tt --out /work/runs_s23/model-pair/drift_tt` on commit 5c27cfe, with the filter of 0.5 pF and 8 pF, gave tracking_margin = 0.1565 VDD (hot_high to cold_low, N = 6), band 8 changes of +0.47, −0.28, +3.79 and −3.54 %, push_band 8 at 0.3468 V, df_dvc_ghz_per_v = 1.9506, df_dvdd_tied_ghz_per_v = 0.0710, pushing_tied_rel = 0.0364, df_dvdd_held_ghz_per_v = 0.1176, pushing_held_rel = 0.0603 and pushing_rel = 0.0603 (held), with both rows met (schematic for the tables and slopes, model for the cold starts). The tracking figures equal those above to the last digit, and the pushing figures moved by under 0.007 GHz/V. The run took 894.3 s of CPU against 469.9 s above. The five pairs of DLL decks account for most of the difference (one pair took 96 s at tt in a scratch call). At hot_high the longest-delay deck stalled at a 10 ps step and ran at 5 ps. Only tt was run.
+
 ### Die with R and C at 0.8
 
 The tt die with R and C at 0.8 is no corner of the locked file and no crossing, but the specification allows it. `signoff sim signoff/jinrel.toml drift --corner tt --at res_scale=0.8 --at cap_scale=0.8 --out build/drift_tt_rc_low` on commit 4c3483e gave the figures below (schematic and model). Before the hold levels were solved one tap a deck, the bench stopped at cold_low without a figure (doc/model_bench.md, Design failures met).
