@@ -126,7 +126,7 @@ Each column comes from `signoff sim signoff/jinrel.toml model --corner C --out /
 
 Rows missed: random_jitter_stretch at ss_hot (4.0521 ps against 4 ps), and random_jitter and random_jitter_stretch on the ss die with R and C at 0.8, where no rj_ps was printed (Design failures met). Every other row of the bench was met in these four runs. The peaking stays inside the 2.2 dB that the filter's choice allows (0.8 dB inside the 3 dB limit) over N, the three corners and the ss die with R and C at 0.8, whose 2.008 dB at N = 10 leaves 0.19 dB. The filter study's linear estimate for that die had given 2.07 dB at N = 6 (doc/filter_with_pair.md).
 
-The two DLL decks cost about 96 s of CPU a corner (the lock deck at tt, run alone in a scratch call on the same commit). The dll bench's own figures at tt on the same circuits (`signoff sim signoff/jinrel.toml dll --corner tt --out /work/runs_s23/model-pair/dll_tt`) agree with this bench's lock deck: reset delay 307.93 ps, delay 1000.1 ps, replica error +0.672 ps (the largest cycle, against a mean of +0.62 ps here) and vctl 0.306 V.
+The two DLL decks took 96 s of CPU at tt in a scratch call of `corner.line_figures` with the tt run's header and cell netlist, on the bench code of the same commit. The dll bench's own figures at tt on the same circuits (`signoff sim signoff/jinrel.toml dll --corner tt --out /work/runs_s23/model-pair/dll_tt`) agree with this bench's lock deck: reset delay 307.93 ps, delay 1000.1 ps, replica error +0.672 ps (the largest cycle, against a mean of +0.62 ps here) and vctl 0.306 V.
 
 ### Before the pair
 
