@@ -196,9 +196,9 @@ class Table:
 # calibration at one end
 
 class End:
-    def __init__(self, setup, loop_filter, executable, ratios):
+    def __init__(self, setup, loop_filter, executable, ratios, line):
         self.setup = setup
-        self.blocks = {}
+        self.blocks = {"dll": line}
         self.blocks["pd_high"], self.blocks["pd_low"] = corner.detector_levels(setup)
         self.blocks["win_hi"], self.blocks["win_lo"] = corner.window_thresholds(setup)
         self.blocks["hold_level"] = corner.hold_levels(setup)
@@ -269,9 +269,14 @@ def main():
     except model_sim.ModelError as error:
         raise BenchError(str(error)) from None
 
+    # The delay line is measured once, at the corner's own temperature and supply. It does
+    # not move the oscillator's lock point that the margin reads, and the dll bench holds
+    # the line at the ends of temperature and supply on the crossings.
+    line = corner.line_figures(base)
+
     ends = {}
     for name, (end_temp, end_vdd) in ENDS.items():
-        ends[name] = End(EndSetup(base, name, end_temp, end_vdd), loop_filter, executable, corner.RATIOS)
+        ends[name] = End(EndSetup(base, name, end_temp, end_vdd), loop_filter, executable, corner.RATIOS, line)
         for ratio in corner.RATIOS:
             band, vc = ends[name].lock(ratio)
             print(f"{name}: N = {ratio} locks in band {band} at {vc:.4f} V ({vc / end_vdd:.4f} VDD)", file=sys.stderr)
@@ -310,7 +315,7 @@ def main():
     own = next((end for name, end in ends.items()
                 if abs(ENDS[name][0] - temp) < 1e-6 and abs(ENDS[name][1] - base.vdd) < 1e-6), None)
     if own is None:
-        own = End(base, loop_filter, executable, (PUSH_RATIO,))
+        own = End(base, loop_filter, executable, (PUSH_RATIO,), line)
     band, vc = own.lock(PUSH_RATIO)
     print(f"{base.corner}: N = {PUSH_RATIO} locks in band {band} at {vc:.4f} V", file=sys.stderr)
     cases = supply_pushing(base, temp, own.table, band, vc)

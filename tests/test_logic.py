@@ -389,11 +389,10 @@ def test_main_gives_the_least_reach(tmp_path, monkeypatch, capsys, worst_first):
 TT_PARAMS = ROOT / "tests" / "cases" / "logic_tt.params"
 
 
-def test_dll_copy_switches_on_only_the_line(tmp_path):
+def test_dll_copy_keeps_the_line_on(tmp_path):
     path = logic.dll_params(TT_PARAMS, tmp_path / "dll.params")
     original, copy = read_params(TT_PARAMS), read_params(path)
-    assert "dll_enable" not in original
-    assert copy.pop("dll_enable") == 1
+    assert original["dll_enable"] == 1
     assert copy == original
     assert copy["dll_min_delay"] == pytest.approx(307.929e-12)
     assert copy["dll_max_delay"] == pytest.approx(2500.837e-12)

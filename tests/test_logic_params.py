@@ -66,7 +66,7 @@ def test_table_taken_from_a_written_set(tmp_path):
     assert params["dll_ref_delay"] == pytest.approx(1000.147e-12)
     assert params["dll_div_delay"] == pytest.approx(1000.769e-12)
     assert params["dll_period"] == pytest.approx(4e-9)
-    assert "dll_enable" not in params
+    assert params["dll_enable"] == 1
     assert "(commit 1234567)" in second.read_text()
 
 

@@ -109,7 +109,8 @@ def render(corner, table, origin):
         f"hold_r 0 0 {values['hold_r']:.6g}",
         f"win_hi 0 0 {values['win_hi'] * vdd:.6g}",
         f"win_lo 0 0 {values['win_lo'] * vdd:.6g}",
-        "# dll_enable is left out, so the model runs without the pair unless a copy sets it.",
+        "# the pair is the loop's detector, so every case runs with the delay line",
+        "dll_enable 0 0 1",
         *(f"{name} 0 0 {values[name]:.7g}" for name in LINE_NAMES),
         f"dll_period 0 0 {DLL_PERIOD:.6g}",
     ]
