@@ -11,7 +11,11 @@ The model bench fits the real-number model of Jinrel to the transistor blocks at
 | win_hi, win_lo | DC sweep of win_comp | vc is swept from 0 to VDD in 0.5 mV steps as in benches/win_comp.sp. Each threshold is the level where hi rises or lo falls through VDD/2, and each output must cross exactly once. |
 | hold_level | operating point of one vc_hold copy, a deck for each of the 16 taps | Hold high, the code applied through 1 kΩ, vc and vcap unloaded. The levels are open-circuit because the model adds the pull of R1 itself. They must rise with the tap and lie within 0.05·VDD of (0.3 + 0.4·k/15)·VDD. |
 | hold_r | 400 ns transient of vc_hold and loop_filter at tap 8 | The filter input is open, vc and vcap start at 0 and hold rises at 2 ns. The time constant τ of vcap is the slope of ln(error) while the error falls from 30 % to 3 % of the step, with the final value taken at the end of the run. The run fails unless τ is under a tenth of its length and the settling is monotonic. |
-| r1, r2, c, c3 | none | `model_sim.filter_from_netlist` on the cell netlist, evaluated at the corner's res_scale and cap_scale |
+| r1, r2, c, c3 | none | `model_sim.filter_from_netlist` on the cell netlist, evaluated at the corner's res_scale and cap_scale. The two resistors of 2·R1 are read in parallel as r1. |
+| dll_min_delay, dll_tau, dll_ref_delay, dll_div_delay, dll_period | the dll bench's lock deck (benches/dll.py, `lock_deck` and its stall retry), 80 reference cycles from reset | quad_pd from the reset state, rst_n released at 4 ns, clk_div 45° after the reference, vbn from cgm_bias's own operating point. Each cycle's delay of either line is the mean of its rising-in and falling-in delays (`dll.line_delays`). dll_min_delay is the reference line's delay in the last whole cycle before the release, dll_ref_delay and dll_div_delay are the means of the two lines over the last 32 cycles, and dll_period is the deck's reference period. dll_tau is the time constant that takes an exponential from dll_min_delay to within 10 ps of dll_ref_delay at the moment the reference line did, interpolated in ln(error) between the cycles on either side. The line must then stay within 10 ps for 32 cycles, or the bench stops. |
+| dll_max_delay | one dll_line at vctl = 0 V with vfloor at the lock deck's mean, one rising and one falling input edge 20 ns apart | The mean of the two edges' delays, each from the input's crossing of VDD/2 to the output's opposite crossing. The pump's sink holds vctl at ground when no reference edge reaches the lock detector, which is where the line drifts with the reference absent. The bench stops unless dll_min_delay < dll_ref_delay < dll_max_delay. |
+
+The pair is the loop's detector, so the parameter file always carries dll_enable = 1 with the figures above, and every model run of the bench, cold starts and supply steps alike, runs with both lines and both detectors. `corner.model_params` writes them, and a bench that calls it without having measured the line (the loop and drift benches) gets the two DLL decks run there once, at its own setup's corner, temperature and supply. Those benches list dll_line and dll_pump among their cells for this.
 
 hold_r is the resistance that gives the model's hold equations the measured τ. In those equations hold_r connects the tap to vc and to vcap, R2 joins the two, C3 sits on vc and C on vcap, and the filter input is open as in the deck. The bench solves the slow eigenvalue of that two-node system for hold_r by bisection. Taking τ/C instead would set hold_r 8 % low at tt (1106 against 1198 Ω), because vcap also charges through R2 and the hold switch on vc. div_delay is not measured and is left out of the parameter file, so the model takes it as 0.
 
@@ -84,11 +88,47 @@ The supply step adds three comparator sweeps, nine 16-cycle oscillator runs and 
 | kv_nN_mhz_per_v, bw_nN_mhz, peaking_nN_db | loop of N at that lock point |
 | lock_outside_middle, flag_phase_outside_middle | lock points outside 72° to 108°, settled and after the flag |
 | pd_high_v, pd_low_v, win_hi_v, win_lo_v, hold_tau_ns, hold_r_ohm, kd_v_per_rad | block parameters |
+| dll_min_delay_ps, dll_ref_delay_ps, dll_div_delay_ps, dll_max_delay_ps, dll_tau_ns, dll_settle_ns, dll_vctl_v | delay-line parameters, the time the reference line took to enter 10 ps of its lock delay, and the locked control voltage |
 | cpu_s | CPU time of the script and every process it started |
 
 When the jitter estimate refuses its result (its checks on the noise operating points and on the kicked transient's numerical floor are in the random-jitter reference), the bench prints every other figure and leaves rj_ps out, so the random_jitter rows fail as not measured while the loop rows still stand. This was added after the planted converter fault at ff_cold made the estimate refuse (blank slots scattering 0.158 ps rms against a 0.292 ps rms shift of the comp_a2 kicks) and, with the bench then exiting non-zero, voided the bandwidth figure that the fault must move. Otherwise the bench exits with an error when ngspice fails or stops early, when a block measurement cannot be made, when the oscillator table is incomplete or does not rise with vc, when the build or a model run fails, or when a model run lacks a figure.
 
 ## Results
+
+### With the pair and the filter of 0.5 pF and 8 pF
+
+Each column comes from `signoff sim signoff/jinrel.toml model --corner C --out /work/runs_s23/model-pair/model_C` on commit 11d5d95, and the last from the same command at ss_hot with `--at res_scale=0.8 --at cap_scale=0.8` (out model_ss_hot_rc08). The loop filter is that of circuits/loop_filter.sp (two resistors of 200 kΩ read as R1 = 100 kΩ, R2 = 13 kΩ, C = 8 pF, C3 = 0.5 pF, each scaled by the corner's res_scale and cap_scale), and the model runs with the pair and the delay line measured at the same corner. Bandwidth, peaking, lock time and supply step come from the model with parameters measured on the schematic. rj_ps is an estimate.
+
+| Figure | Limit | tt | ss_hot | ff_cold | ss_hot, R and C at 0.8 |
+|---|---|---|---|---|---|
+| bw_min_mhz | at least 4 | 8.0245 | 7.3892 | 8.4808 | 7.0816 |
+| bw_max_mhz | at most 12 | 8.1610 | 7.6746 | 8.6093 | 7.9951 |
+| peaking_db | at most 3 | 1.3736 | 1.1554 | 1.7741 | 2.0078 |
+| rj_ps | at most 5 (stretch 4) | 2.9424 | 4.0521 | 2.4193 | not printed (estimate refused) |
+| lock_time_us | at most 4 | 3.3481 | 3.3482 | 3.3482 | 3.3481 |
+| supply_step_deg | at most 45 | 16.38 | 32.57 | 6.83 | 42.79 |
+| lock_outside_middle | | 0 | 9 | 0 | 0 |
+| flag_phase_outside_middle | | 0 | 9 | 0 | 0 |
+| peaking_n6_db, n8, n10 | | 1.374, 1.359, 1.369 | 1.152, 1.130, 1.155 | 1.760, 1.756, 1.774 | 1.847, 1.988, 2.008 |
+| bw_n6_mhz, n8, n10 | | 8.025, 8.161, 8.070 | 7.425, 7.675, 7.389 | 8.583, 8.609, 8.481 | 7.995, 7.184, 7.082 |
+| band_n6, n8, n10 | | 11, 8, 6 | 8, 5, 3 | 15, 12, 10 | 13, 11, 9 |
+| settled_phase_n6_deg, n8, n10 | | 102.89, 89.19, 89.25 | 108.63, 92.13, 91.86 | 104.38, 93.82, 95.94 | 75.65, 97.88, 99.87 |
+| kd_v_per_rad | | 0.21297 | 0.19933 | 0.22525 | 0.19357 |
+| hold_r_ohm | | 931.3 | 1179.6 | 712.9 | 915.3 |
+| dll_min_delay_ps | | 307.929 | 514.846 | 182.887 | 380.509 |
+| dll_ref_delay_ps | | 1000.147 | 1013.058 | 988.771 | 1004.879 |
+| dll_div_delay_ps | | 1000.769 | 1014.304 | 989.168 | 1001.237 |
+| dll_max_delay_ps | | 2500.837 | 2467.873 | 2209.010 | 1230.792 |
+| dll_tau_ns | | 29.467 | 44.623 | 19.941 | 21.870 |
+| dll_settle_ns | | 124.86 | 174.41 | 87.53 | 90.42 |
+| dll_vctl_v | | 0.3060 | 0.3187 | 0.2944 | 0.2334 |
+| cpu_s | | 505.3 | 474.9 | 542.0 | 479.4 |
+
+Rows missed: random_jitter_stretch at ss_hot (4.0521 ps against 4 ps), and random_jitter and random_jitter_stretch on the ss die with R and C at 0.8, where no rj_ps was printed (Design failures met). Every other row of the bench was met in these four runs. The peaking stays inside the 2.2 dB that the filter's choice allows (0.8 dB inside the 3 dB limit) over N, the three corners and the ss die with R and C at 0.8, whose 2.008 dB at N = 10 leaves 0.19 dB. The filter study's linear estimate for that die had given 2.07 dB at N = 6 (doc/filter_with_pair.md).
+
+The two DLL decks took 96 s of CPU at tt in a scratch call of `corner.line_figures` with the tt run's header and cell netlist, on the bench code of the same commit. The dll bench's own figures at tt on the same circuits (`signoff sim signoff/jinrel.toml dll --corner tt --out /work/runs_s23/model-pair/dll_tt`) agree with this bench's lock deck: reset delay 307.93 ps, delay 1000.1 ps, replica error +0.672 ps (the largest cycle, against a mean of +0.62 ps here) and vctl 0.306 V.
+
+### Before the pair
 
 Each column comes from `signoff sim signoff/jinrel.toml model --corner C`, run on commit 55766bb (ss_hot and ff_cold) and on ad1534b, which changes only the jitter estimate (tt). Bandwidth, peaking and lock time come from the model with parameters measured on the schematic at the same corner. rj_ps is an estimate.
 
@@ -163,6 +203,10 @@ tests/faults/converter_half_resistor.patch halves Rs in vi_conv, which raises th
 
 ## Design failures met
 
+**Lock points outside the middle half at ss_hot, N = 6.** With the pair and the new filter, all nine cold starts at N = 6 settle at 108.63° (band 8, level 11, vc 0.3960 V), 0.63° past the middle half, and lock_outside_middle and flag_phase_outside_middle are 9 at ss_hot (run of Results). In the same run 1.5 GHz lies at about 0.42·VDD in band 7 and 0.60·VDD in band 8, so band 7 would have put the lock near 75°. The lock phase follows vc alone here (the replica differs from the reference line by 1.2 ps, 0.06°), so the landing comes from the band search and the oscillator table, not from the pair. The cause of the choice of band 8 was not established, and no fix is made. It is not a row of the bench, but it is the case of design-review finding 22.
+
+**Jitter estimate refused on the ss die with R and C at 0.8.** The empty slots of the kicked run scattered by 0.069 ps rms, 0.66 of the 0.105 ps rms shift of the vbn kicks, against the rule of at most 0.5, so the estimate refused and rj_ps was not printed (run of Results). The cause is the numerical floor of the kicked transient against the small shifts of the vbn kicks on that die, not the delay lines, whose term comes after the kicks. No fix is made. A larger vbn charge or a finer step would be the first things to try, each checked for linearity as in the random-jitter reference.
+
 **Bandwidth under 4 MHz at ss_hot, N = 10.** The loop at N = 10 locks in band 2, where Kv/f is 0.47/V, so K/2π is 23.4 MHz against the 27 MHz that the loop design assumes, and the bandwidth is 3.81 MHz. The cause is the loss of Kv/f in the fast bands at ss_hot, where t_d is a larger share of the period (design-review finding 19). No fix is made in the bench, and bandwidth_low stays a failing row until the oscillator or the filter raises the loop gain there.
 
 **Lock phase after the flag at ss_hot.** The phase over the 16 reference cycles after the lock flag lies outside the middle half in 9 of the 27 runs at ss_hot: N = 8 in seven runs (62.3 to 71.4°), N = 6 without a forced phase (68.7°) and N = 10 closing at 270° (114.1°). Over the filter's slow tail the phase then settles to 84.5°, 77.3° and 102.1°. The flag comes before the tail has settled because the hold level differs from the settled vc by up to half a tap plus the interpolation error. Every settled lock point lies in the middle half, but a frequency step soon after the flag at ss_hot can start from 62°, nearer the detector's fold at 0° than the 72° that design-review finding 8 allows for.
@@ -199,5 +243,11 @@ tests/test_model_bench.py checks the bench's own measurement code with known ans
 | test_hold_levels_one_deck_a_tap | every tap runs in a deck of its own with one vc_hold copy, and the levels come back in tap order |
 | test_hold_levels_fail_when_a_tap_has_no_operating_point | a report that lacks one tap's vc, names the wrong node for vcap, stops before the end of its control block or prints NaN raises |
 | test_hold_levels_stop_on_a_failed_deck | a deck that ngspice fails stops the measurement |
+| test_line_time_constant_of_an_exponential_approach | delays that approach 1000 ps from 300 ps with τ = 15, 30 and 60 ns give τ within 2 %, the reset and both lock delays (replica 5 ps slow) and the time to enter 10 ps |
+| test_line_approaching_from_above_and_a_fast_replica | an approach from 1500 ps gives the same τ, and a replica 7 ps fast keeps its sign |
+| test_line_that_does_not_settle_fails, test_garbled_line_runs_fail | a slow approach, a late jump, no cycle before the release, too few cycles, unequal lengths, a NaN and a short replica raise |
+| test_longest_delay_from_one_edge_of_each_kind | rising and falling delays of 2 and 3 ns, in both orders, give 2.5 ns |
+| test_longest_delay_failures | a line that does not invert, an output that never moves and an input without edges raise |
+| test_model_params_carry_the_line | the parameter set carries dll_enable = 1 and every DLL figure |
 
 tests/test_model_sim.py checks the supply in the model. A parameter file with kvdd reads back, and a duplicated or garbled kvdd line fails in the reader and in the model. kvdd = 0 gives the same cold start as a file without it, and a step of 0 V moves the phase by under 0.05°. With every band at 2.0 GHz + 1.54 GHz/V·(vc − 0.35 V) and N = 8, the settled phase under the step must lie within 0.3° of 180°·(0.35 V − kvdd·dv/Kv)/(vdd + dv) − 90° for kvdd = 0, 0.5, 1 and −1 GHz/V, the excursion must grow by 2 ± 0.5 times from 0.5 to 1 GHz/V, and at 3 GHz/V the run slips and prints no excursion.
