@@ -1,77 +1,60 @@
 * dll_line
 .subckt dll_line vdd vss vctl vfloor in out
 
-* Starved stages. Only the pull-down is starved, so each edge passes four slow falls
-* and four fast rises, and the rising and falling delays match.
-Np1 s1 in vdd vdd pmos_lvt l=42n nfin=2 $ fast rise, small share of the delay
-Nn1 s1 in foot1 vss nmos_lvt l=42n nfin=2 $ switch, on-resistance under the starver's
-Ns1 foot1 vctl vss vss nmos_lvt l=42n nfin=2 $ starver, sets the shortest delay
-Nf1 foot1 vfloor vss vss nmos_lvt l=84n nfin=4 $ floor, half the pump's diode current
+* input buffer
+Nip b in vdd vdd pmos_lvt l=42n nfin=2 $ same input load as one inverter of the bench
+Nin b in vss vss nmos_lvt l=42n nfin=2 $ same input load as one inverter of the bench
+Nbp a b vdd vdd pmos_lvt l=42n nfin=8 $ drives the first stage's 80 fins in about 10 ps
+Nbn a b vss vss nmos_lvt l=42n nfin=8 $ drives the first stage's 80 fins in about 10 ps
 
-Np2 s2 s1 vdd vdd pmos_lvt l=42n nfin=2 $ fast rise, small share of the delay
-Nn2 s2 s1 foot2 vss nmos_lvt l=42n nfin=2 $ switch, on-resistance under the starver's
-Ns2 foot2 vctl vss vss nmos_lvt l=42n nfin=2 $ starver, sets the shortest delay
-Nf2 foot2 vfloor vss vss nmos_lvt l=84n nfin=4 $ floor, half the pump's diode current
+* Starved stages. Each node falls slowly through a resistor and a starver in parallel and
+* rises fast, and the four stages give both edges two slow falls each. The resistor sets the
+* longest delay and carries no threshold offset. vctl only adds current, at an overdrive of
+* 0.2 to 0.4 V at lock.
+Np1 s1 a vdd vdd pmos_lvt l=42n nfin=48 $ fast rise; its gate sees a fast edge
+Nn1 s1 a foot1 vss nmos_lvt l=42n nfin=32 $ switch, drop small against the resistor's
+Ns1 foot1 vg vss vss nmos_slvt l=1008n nfin=128 $ starver, 128 fins for 1.8 mV of offset
+Rb1 foot1 vss {4.3k*res_scale} $ floor, longest delay over T/4 at R and C at 0.8
 
-Np3 s3 s2 vdd vdd pmos_lvt l=42n nfin=2 $ fast rise, small share of the delay
-Nn3 s3 s2 foot3 vss nmos_lvt l=42n nfin=2 $ switch, on-resistance under the starver's
-Ns3 foot3 vctl vss vss nmos_lvt l=42n nfin=2 $ starver, sets the shortest delay
-Nf3 foot3 vfloor vss vss nmos_lvt l=84n nfin=4 $ floor, half the pump's diode current
+Np2 s2 s1 vdd vdd pmos_lvt l=42n nfin=512 $ trip point of the slow fall, 512 fins for 0.9 mV
+Nn2 s2 s1 foot2 vss nmos_lvt l=42n nfin=128 $ switch, drop small against the resistor's
+Ns2 foot2 vg vss vss nmos_slvt l=1008n nfin=128 $ starver, 128 fins for 1.8 mV of offset
+Rb2 foot2 vss {4.3k*res_scale} $ floor, longest delay over T/4 at R and C at 0.8
 
-Np4 s4 s3 vdd vdd pmos_lvt l=42n nfin=2 $ fast rise, small share of the delay
-Nn4 s4 s3 foot4 vss nmos_lvt l=42n nfin=2 $ switch, on-resistance under the starver's
-Ns4 foot4 vctl vss vss nmos_lvt l=42n nfin=2 $ starver, sets the shortest delay
-Nf4 foot4 vfloor vss vss nmos_lvt l=84n nfin=4 $ floor, half the pump's diode current
+Np3 s3 s2 vdd vdd pmos_lvt l=42n nfin=512 $ trip point of the slow fall, 512 fins for 0.9 mV
+Nn3 s3 s2 foot3 vss nmos_lvt l=42n nfin=128 $ switch, drop small against the resistor's
+Ns3 foot3 vg vss vss nmos_slvt l=1008n nfin=128 $ starver, 128 fins for 1.8 mV of offset
+Rb3 foot3 vss {4.3k*res_scale} $ floor, longest delay over T/4 at R and C at 0.8
 
-Np5 s5 s4 vdd vdd pmos_lvt l=42n nfin=2 $ fast rise, small share of the delay
-Nn5 s5 s4 foot5 vss nmos_lvt l=42n nfin=2 $ switch, on-resistance under the starver's
-Ns5 foot5 vctl vss vss nmos_lvt l=42n nfin=2 $ starver, sets the shortest delay
-Nf5 foot5 vfloor vss vss nmos_lvt l=84n nfin=4 $ floor, half the pump's diode current
+Np4 s4 s3 vdd vdd pmos_lvt l=42n nfin=512 $ trip point of the slow fall, 512 fins for 0.9 mV
+Nn4 s4 s3 foot4 vss nmos_lvt l=42n nfin=128 $ switch, drop small against the resistor's
+Ns4 foot4 vg vss vss nmos_slvt l=1008n nfin=128 $ starver, 128 fins for 1.8 mV of offset
+Rb4 foot4 vss {4.3k*res_scale} $ floor, longest delay over T/4 at R and C at 0.8
 
-Np6 s6 s5 vdd vdd pmos_lvt l=42n nfin=2 $ fast rise, small share of the delay
-Nn6 s6 s5 foot6 vss nmos_lvt l=42n nfin=2 $ switch, on-resistance under the starver's
-Ns6 foot6 vctl vss vss nmos_lvt l=42n nfin=2 $ starver, sets the shortest delay
-Nf6 foot6 vfloor vss vss nmos_lvt l=84n nfin=4 $ floor, half the pump's diode current
-
-Np7 s7 s6 vdd vdd pmos_lvt l=42n nfin=2 $ fast rise, small share of the delay
-Nn7 s7 s6 foot7 vss nmos_lvt l=42n nfin=2 $ switch, on-resistance under the starver's
-Ns7 foot7 vctl vss vss nmos_lvt l=42n nfin=2 $ starver, sets the shortest delay
-Nf7 foot7 vfloor vss vss nmos_lvt l=84n nfin=4 $ floor, half the pump's diode current
-
-Np8 s8 s7 vdd vdd pmos_lvt l=42n nfin=2 $ fast rise, small share of the delay
-Nn8 s8 s7 foot8 vss nmos_lvt l=42n nfin=2 $ switch, on-resistance under the starver's
-Ns8 foot8 vctl vss vss nmos_lvt l=42n nfin=2 $ starver, sets the shortest delay
-Nf8 foot8 vfloor vss vss nmos_lvt l=84n nfin=4 $ floor, half the pump's diode current
+* Local control node. The resistor keeps the other line's gate kicks off this line's
+* starvers.
+Rv vctl vg {2k*res_scale} $ pole near 60 MHz with the starvers' gates
+Cg vg vss {0.25p*cap_scale} $ takes this line's own kicks
 
 * output inverter, restores the edge for the detectors
-Nop out s8 vdd vdd pmos_lvt l=42n nfin=2 $ drives two detector inputs
-Non out s8 vss vss nmos_lvt l=42n nfin=2 $ drives two detector inputs
+Nop out s4 vdd vdd pmos_lvt l=42n nfin=256 $ trip point of the slow fall
+Non out s4 vss vss nmos_lvt l=42n nfin=128 $ drives two detector inputs
 
 * stage load
-Cl1 s1 vss {2f*cap_scale}
-Cl2 s2 vss {2f*cap_scale}
-Cl3 s3 vss {2f*cap_scale}
-Cl4 s4 vss {2f*cap_scale}
-Cl5 s5 vss {2f*cap_scale}
-Cl6 s6 vss {2f*cap_scale}
-Cl7 s7 vss {2f*cap_scale}
-Cl8 s8 vss {2f*cap_scale}
+Cl1 s1 vss {200f*cap_scale}
+Cl2 s2 vss {200f*cap_scale}
+Cl3 s3 vss {200f*cap_scale}
+Cl4 s4 vss {200f*cap_scale}
 
 * wire load
-Cw1 s1 vss {0.15f*wire_scale}
-Cw2 foot1 vss {0.15f*wire_scale}
-Cw3 s2 vss {0.15f*wire_scale}
-Cw4 foot2 vss {0.15f*wire_scale}
-Cw5 s3 vss {0.15f*wire_scale}
-Cw6 foot3 vss {0.15f*wire_scale}
-Cw7 s4 vss {0.15f*wire_scale}
-Cw8 foot4 vss {0.15f*wire_scale}
-Cw9 s5 vss {0.15f*wire_scale}
-Cw10 foot5 vss {0.15f*wire_scale}
-Cw11 s6 vss {0.15f*wire_scale}
-Cw12 foot6 vss {0.15f*wire_scale}
-Cw13 s7 vss {0.15f*wire_scale}
-Cw14 foot7 vss {0.15f*wire_scale}
-Cw15 s8 vss {0.15f*wire_scale}
-Cw16 foot8 vss {0.15f*wire_scale}
+Cw1 a vss {0.15f*wire_scale}
+Cw2 b vss {0.15f*wire_scale}
+Cw3 s1 vss {0.15f*wire_scale}
+Cw4 foot1 vss {0.15f*wire_scale}
+Cw5 s2 vss {0.15f*wire_scale}
+Cw6 foot2 vss {0.15f*wire_scale}
+Cw7 s3 vss {0.15f*wire_scale}
+Cw8 foot3 vss {0.15f*wire_scale}
+Cw9 s4 vss {0.15f*wire_scale}
+Cw10 foot4 vss {0.15f*wire_scale}
 .ends

@@ -31,5 +31,5 @@ def test_figures_of_an_aborted_log_fail(tmp_path):
 def test_pair_device_count():
     counts = pair_budget.device_counts()
     assert counts["jinrel_core"] == 228
-    assert counts["quad_pd"] == 117
-    assert counts["dll_line"] == 34
+    assert counts["quad_pd"] == 90
+    assert counts["dll_line"] == 18

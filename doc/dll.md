@@ -1,30 +1,57 @@
 # Delay-locked loop of the quadrature pair
 
-The quadrature pair delays the reference and clk_div by a quarter of the reference period (T/4 = 1 ns at 250 MHz). A delay-locked loop sets that delay. The reference line, eight current-starved stages and an output inverter (circuits/dll_line.sp), delays the reference, and the lock detector, an xor_pd of the reference and the line's output, drives the charge pump of circuits/dll_pump.sp. The pump sets the starvers' gate voltage vctl for the reference line and for a replica of it on clk_div. circuits/quad_pd.sp wires the blocks, and its ports (vdd vss vbn rst_n ref div y vctl) are unchanged from the first cut (doc/quadrature_first_cut.md).
+The quadrature pair delays the reference and clk_div by a quarter of the reference period (T/4 = 1 ns at 250 MHz). A delay-locked loop sets that delay. The reference line (circuits/dll_line.sp) delays the reference, and the lock detector, an xor_pd of the reference and the line's output, drives the charge pump of circuits/dll_pump.sp. The pump sets the control voltage vctl of the line's starvers, for the reference line and for a replica of it on clk_div. circuits/quad_pd.sp wires the blocks, and its ports (vdd vss vbn rst_n ref div y vctl) are unchanged from the first cut (doc/quadrature_first_cut.md). The design described here is the third attempt. The first two are kept under Results.
 
-The line inverts, so the lock detector's output y is high for a share 1 − 2d/T of the period at a delay d. y high switches the down sink onto the pump's capacitor, which lowers vctl and lengthens the delay, and y low switches the up source. Equal up and down currents balance at d = T/4, whatever the reference's duty. A delay of 3T/4 balances as well, so the line starts from its shortest delay, which lies under T/4 at every corner and crossing, and rst_n low pulls the pump's capacitor to vdd to hold it there. Only the pull-downs are starved, and each stage also has a floor device on vfloor from the pump's bias diode, so a line at its longest delay still passes every edge. The floors have 4 fins on an 8-fin diode, which gives them the same current as the first attempt's 1 fin on a 2-fin diode.
+The line inverts, so the lock detector's output y is high for a share 1 − 2d/T of the period at a delay d. y high switches the up source onto the pump's capacitor (vpump), which lowers the control current and lengthens the delay, and y low switches the down sink. Equal up and down currents balance at d = T/4, whatever the reference's duty. A delay of 3T/4 balances as well, so the line starts from its shortest delay, which lies under T/4 at every corner and crossing where the bench ran (396 to 872 ps), and rst_n low holds it there. The longest delay is set by resistors, so a line with no control current still passes every edge.
+
+## Line
+
+The mismatch model gives every device a threshold offset with a sigma of 20 mV/√nfin, independent of length, and models no capacitor or resistor mismatch. A stage's delay error is its current error, about (gm/Id)·σVt, and the error of the next stage's switching point over the slope of the slow edge. The first two attempts lost both ways: their 2-fin starvers ran near threshold at the locked vctl, where gm/Id is near 20 /V, and each contributed 17 to 19 ps of sigma at tt, against 8.7 ps for each 4-fin floor and 2 to 4 ps for each 2-fin pull-up (a scratch sensitivity run of the 0e76bf1 line at its locked vctl, one device offset by 5 mV at a time, which gave 79.6 ps of sigma for the difference of two lines against the bench's 81.5 ps).
+
+The third attempt makes each device that sets a slow edge large and gives the range of the loop to a share of the current. Each stage's node carries a 200 fF load capacitor and falls through a 4.3 kΩ resistor and a starver in parallel, behind a switch, and rises fast through a wide pmos. The resistor alone sets the longest delay (over 1 ns where R and C are at 0.8) and carries no offset. The starver adds the current that the slow corners need, and at those corners vctl locks high (0.54 V at ss_hot), where the starver's gm/Id is small. At the fast corners vctl locks low, but there the resistor carries most of the current. Four stages in place of eight halve the devices that every transistor loop deck carries, and the fins that replace them cost no CPU. The line has 18 devices against 34, and quad_pd 90 against 117.
+
+| Device | Size | Reason |
+|---|---|---|
+| Nip, Nin | 2 fins each, l = 42 nm | input buffer, the same input load as one inverter |
+| Nbp, Nbn | 8 fins each, l = 42 nm | drive the first stage's 80 fins of gate in about 10 ps |
+| Np1 | pmos_lvt, 48 fins, l = 42 nm | first pull-up, its gate sees a fast edge |
+| Np2 to Np4 | pmos_lvt, 512 fins, l = 42 nm | switching point of each slow fall, 0.9 mV of sigma |
+| Nn1 | 32 fins, l = 42 nm | switch, small drop against the resistor |
+| Nn2 to Nn4 | 128 fins, l = 42 nm | switch, small drop against the resistor |
+| Ns1 to Ns4 | nmos_slvt, 128 fins, l = 1008 nm | starvers, 1.8 mV of sigma, overdrive 0.2 to 0.4 V at lock |
+| Rb1 to Rb4 | 4.3 kΩ (×res_scale) | floor, the longest delay with no control current |
+| Cl1 to Cl4 | 200 fF (×cap_scale) | stage load, sets the current for 1 ns |
+| Rv, Cg | 2 kΩ (×res_scale), 0.25 pF (×cap_scale) | local control node, keeps the other line's gate kicks off this line |
+| Nop, Non | 256 and 128 fins, l = 42 nm | output inverter, switching point of the last slow fall |
+
+The input buffer and the output inverter make seven inversions, so the line still inverts and the bench's delay measurement (input edge to the next opposite output edge) holds.
 
 ## Pump and control node
 
-The pump carries about 5 µA each way. Its switches sit on the rails, and a cascode between each source and the pump's capacitor (vpump) holds the source's drain while vctl moves over its locked range. The first attempt had no cascodes, and its up over down ratio moved by 16 to 71 % between a vctl of 0.2 and 0.4 V (table below). The bias diodes and the sources are four times as wide as before, so the sources run at a lower overdrive and leave more of the supply to the cascodes. Two weak diodes set the cascodes' gates (vcn, vcp). Between vpump and the lines' control node (vctl) a series resistor and a second capacitor form a pole that cuts the 500 MHz triangle which the pump leaves on vpump.
+The pump's core is that of the second attempt: about 5 µA each way, switches on the rails and a cascode between each source and vpump. The starvers lock at 0.27 to 0.54 V, where the cascoded up source has no headroom at 125 °C, so vpump does not drive them directly. vpump is filtered into vfilt, which drives a pmos (Ntc) whose current flows into a diode (Nd) of the starvers' own kind, size and length. vctl is the diode's voltage, so the starvers copy Ntc's current one to one and vctl follows their threshold at every corner. A 1 pF capacitor on vctl takes the gate kicks that pass the lines' own filters. Because more vpump now gives less current, an inverter between y and the switches keeps the loop's sign. rst_n low lifts vctl near vdd through Nrv and clamps vpump near |Vtp| through a pmos, just above the range in which Ntc's current saturates, so the loop does not slew through that range after the release.
 
 | Device | Size | Reason |
 |---|---|---|
 | Nb1 | nmos_slvt, 1 fin, l = 42 nm | a quarter of the cgm_bias current, the only gate on vbn |
 | Nb2, Nb3 | pmos_lvt, 8 fins, l = 84 nm | up-source diode and its copy into Nb4 |
-| Nb4 | nmos_lvt, 8 fins, l = 84 nm | diode for the down sink and the line floors (vfloor) |
+| Nb4 | nmos_lvt, 8 fins, l = 84 nm | diode for the down sink (vfloor) |
 | Nb5, Nb7 | 8 fins, l = 84 nm | copies of the bias current into the cascode diodes |
 | Nb6 | nmos_lvt, 1 fin, l = 84 nm | vcn, leaves the sink about 0.13 V at ss_hot |
 | Nb8 | pmos_lvt, 1 fin, l = 168 nm | vcp, leaves the source about 0.16 V at ss_hot |
+| Nyp, Nyn | 2 fins each, l = 42 nm | inverts y for both switches alike |
 | Nup, Ndn | 16 fins each, l = 84 nm | twice the diode current |
 | Ncp, Ncn | 16 fins each, l = 42 nm | cascodes |
 | Nups, Ndns | 4 fins each, l = 42 nm | switches on the rails, under 25 mV of drop |
-| Nrst | pmos_lvt, 4 fins, l = 42 nm | holds vpump near vdd against the down sink while rst_n is low |
-| Cctl | 0.5 pF (×cap_scale) | integrating capacitor on vpump |
-| Rf | 25 kΩ (×res_scale) | from vpump to vctl |
-| Cf | 0.25 pF (×cap_scale) | on vctl, with Rf and Cctl in series a pole at 38 MHz |
+| Nrst | pmos_lvt, 4 fins, l = 42 nm | clamps vpump near \|Vtp\| while rst_n is low |
+| Nrv | pmos_lvt, 32 fins, l = 42 nm | lifts vctl near vdd against Nd while rst_n is low |
+| Cctl | 0.25 pF (×cap_scale) | integrating capacitor on vpump |
+| Rf | 25 kΩ (×res_scale) | from vpump to vfilt |
+| Cf | 0.125 pF (×cap_scale) | on vfilt, with Rf and Cctl in series a pole at 76 MHz |
+| Ntc | pmos_lvt, 96 fins, l = 42 nm | control current, maps the locked vctl onto vpump of about 0.32 to 0.45 V |
+| Nd | nmos_slvt, 128 fins, l = 1008 nm | control diode, one starver's size |
+| Cv | 1 pF (×cap_scale) | on vctl |
 
-The pump alone was solved with its output held by a source and y held low (up) or high (down), at the corner's vbn from the lock run (scratch decks on the sizes of commits 6d87419 and 0e76bf1, not kept in the project, schematic). The up over down ratio was:
+vpump at lock was 0.40 V at tt and 0.32 V at ss_hot in scratch lock runs of this design (not kept, schematic). The second attempt's pump alone was solved with its output held by a source and y held low (up) or high (down), at the corner's vbn from the lock run (scratch decks on the sizes of commits 6d87419 and 0e76bf1, not kept, schematic). Its up over down ratio, which the third attempt's core shares, was:
 
 | Corner | Locked vctl (0e76bf1) | First attempt at lock | 0e76bf1 at lock | First attempt, 0.2 / 0.4 V | 0e76bf1, 0.2 / 0.4 V |
 |---|---|---|---|---|---|
@@ -38,9 +65,7 @@ The pump alone was solved with its output held by a source and y held low (up) o
 
 The cascodes flatten the ratio at the cold corners. At 125 °C the sink and the source each need about 0.14 V to stay saturated, so a stack of two does not fit under a vctl of 0.2 V (ff_hot) and leaves little margin over 0.3 V on either side at ss_hot, where the ratio still moves by a third over the range.
 
-A ratio r of up to down current moves the lock point to d = (T/2)/(1 + r), so 1 % of mismatch moves it by about 5 ps. The static ratio alone does not predict the lock point, because the switches' edges and the charge that the sources' inner nodes take and give back at every edge add a net current of their own, and the XOR's edges add an offset. The bench measures the sum.
-
-The loop is of first order up to the pole. With a total capacitance C on the control node, a pump current I and a line slope K = |dd/dvctl|, its time constant is T·C/(4·I·K). The first cut's sweep gave K near 1 ns of 8.5, 6.6 and 17 ns/V at tt, ss_hot and ff_cold, which puts the loop's bandwidth at about 9, 7 and 21 MHz, and the pole at 38, 27 and 60 MHz with the corners' R and C scales (hand estimates, not simulated). Far from lock, the slope near vdd is small, and the pump slews vctl at up to I/C, about 7 mV/ns.
+A ratio r of up to down current moves the lock point to d = (T/2)·r/(1 + r) with the third attempt's polarity (the first two had d = (T/2)/(1 + r)), so 1 % of mismatch moves it by about 5 ps, and a short lock point now means too little up current. The static ratio alone does not predict the lock point, because the switches' edges and the charge that the sources' inner nodes take and give back at every edge add a net current of their own, and the XOR's edges add an offset. The bench measures the sum. The loop is of first order up to the poles of Rf with Cf, of each line's Rv with its gates and of the diode with vctl's capacitance. Its slope |dd/dvfilt| is lowest at ss_hot, where the starvers run near their shortest delay.
 
 ## Testbench
 
@@ -74,15 +99,49 @@ The lock needs at least 32 confirming cycles after the lock point. Without them 
 
 ### Mismatch
 
-Both lines are copied from the cell netlist with their own threshold offsets, on a vctl and a vfloor held by sources at the means of the lock run, and both take the reference from the same two bench inverters. Each output carries two gate loads of one xor_pd input (2 pmos and 4 nmos fins), as in the pair, each an inverter with its output free. Every one of the 68 transistors of the two lines gets a delvtrand drawn from a normal distribution with a sigma of 20 mV/√nfin, from a generator seeded with the seed and the CRC-32 of the device's path (line_div.ns3, for example). The loads and inverters carry none. Seeds 1 to 30 run, and one run without offsets, which gave 0.000 ps at every corner. A run lasts one reference cycle from its operating point, which is the state before the first edge. On seeds 1 to 30 at tt, ss_hot and ff_cold the difference in that cycle agreed with the next within 0.35 ps (two-cycle runs of an earlier revision of the bench with the same lines, pump and step, whose gate loads had drain, source and bulk on the rails). dll.mismatch_ps is the larger magnitude of mean + 3σ and mean − 3σ of the 30 differences (replica minus reference line).
+Both lines are copied from the cell netlist with their own threshold offsets, on a vctl and a vfloor held by sources at the means of the lock run, and both take the reference from the same two bench inverters. Each output carries two gate loads of one xor_pd input (2 pmos and 4 nmos fins), as in the pair, each an inverter with its output free. Every transistor of the two lines (36 in the third attempt, 68 before) gets a delvtrand drawn from a normal distribution with a sigma of 20 mV/√nfin, from a generator seeded with the seed and the CRC-32 of the device's path (line_div.ns3, for example). The loads and inverters carry none. Seeds 1 to 30 run, and one run without offsets, which gave 0.000 ps at every corner. A run lasts one reference cycle from its operating point, which is the state before the first edge. On seeds 1 to 30 at tt, ss_hot and ff_cold the difference in that cycle agreed with the next within 0.35 ps (two-cycle runs of an earlier revision of the bench with the same lines, pump and step, whose gate loads had drain, source and bulk on the rails). dll.mismatch_ps is the larger magnitude of mean + 3σ and mean − 3σ of the 30 differences (replica minus reference line).
 
 ## Results
 
 Each attempt ran `signoff sim signoff/jinrel.toml dll --corner C` for the corners and `signoff sim signoff/crossings.toml dll --corner X` for the crossings, each with `--out` into the folder named below (schematic).
 
+### Third attempt
+
+These runs are on the circuits of this attempt (the commit that adds this section, on cf18063), into /work/runs_s23/dll3/dll_C (schematic). The CPU time is that of /usr/bin/time around signoff sim, with two of these runs and other work sharing the machine.
+
+| Figure | tt | ss_hot | ff_hot | ss_hot_rc_low |
+|---|---|---|---|---|
+| dll.reset_delay_ps | 524.4 | 872.3 | 396.1 | 604.0 |
+| dll.lock_ns | 84.2 | not locked | not locked | not locked |
+| dll.delay_err_ps | 7.012 | 25.771 | 40.277 | 43.007 |
+| dll.delay_ps | 993.1 | 976.0 | 959.9 | 957.0 |
+| dll.replica_err_ps | −1.091 | −1.966 | −0.569 | −1.495 |
+| dll.vctl_v | 0.3956 | 0.5350 | 0.2693 | 0.3608 |
+| dll.ripple_mv | 5.165 | 6.154 | 7.560 | 8.398 |
+| dll.power_uw | 409.4 | 468.3 | 380.8 | 320.5 |
+| mismatch mean (ps) | −2.0 | −1.0 | −1.3 | −1.3 |
+| mismatch sigma (ps) | 5.62 | 3.13 | 4.17 | 3.72 |
+| dll.mismatch_ps | 18.848 | 10.385 | 13.802 | 12.476 |
+| mismatch runs stalled at 10 ps, and again at 5 ps | 25, 6 | 19, 0 | 12, 0 | 13, 0 |
+| CPU, user + sys (s) | 194.3 | 128.2 | 130.4 | 117.5 |
+
+At ff_cold, ss_cold and ff_cold_rc_high the lock deck found no operating point (gmin stepping, source stepping and the transient operating point failed, /work/runs_s23/dll3/dll_C/spec/dll/C/lock/lock.log), and the bench stopped with exit code 1 before any figure. Those three rows are not measured (Design failures met).
+
+| Row | Limit | Met at | Missed at |
+|---|---|---|---|
+| dll_delay_error | 10 ps | tt | ss_hot (25.8 ps), ff_hot (40.3 ps), ss_hot_rc_low (43.0 ps), early at all three; not measured at ff_cold, ss_cold, ff_cold_rc_high |
+| dll_lock_time | 1024 ns | tt | not measured at the other six |
+| dll_mismatch | 20 ps | tt, ss_hot, ff_hot, ss_hot_rc_low | not measured at ff_cold, ss_cold, ff_cold_rc_high |
+
+The mismatch fell by 15 to 17 times at the four corners that ran (tt 283.4 to 18.8 ps, ss_hot 175.0 to 10.4 ps, ff_hot 214.8 to 13.8 ps, ss_hot_rc_low 178.9 to 12.5 ps). tt is the tightest, at 1.2 ps inside the limit, because the starvers lock at a moderate overdrive there while carrying about half the current. The local control nodes keep the replica within 2 ps of the reference line, where the first lock runs of this line on a shared vctl gave −26 ps.
+
+The three missed delay rows are static offsets of the pump, all early, at the 125 °C corners. At ss_hot the delay settles at 976 ps by about 250 ns. vpump locks at 0.32 V there, which leaves the cascoded up source about 0.34 V under a supply of 0.665 V, and the up current falls short of the down current. At ff_hot and ss_hot_rc_low the starvers need less current (vctl 0.27 and 0.36 V), so vpump should lock higher and leave the up source less headroom still (not measured). The pump's core is unchanged from the second attempt, and its ratio at 125 °C is the open item (Not done).
+
+The pair's power rises from 18.4 to 409.4 µW at tt, because each of the eight nodes now switches 200 fF, and the IP's power at 2.0 GHz (1.94 mW, doc/datasheet.md) would rise by about 0.39 mW, well inside 13 mW (estimate, not a loop run). benches/area.py's totals give quad_pd 699.6 µm² against 141.2 µm², of which 562.3 µm² is capacitance (3.5 pF). The CPU time of the tt bench rose from 106.6 to 194.3 s, because 25 of the 31 mismatch runs stalled at 10 ps and 6 at 5 ps as well.
+
 ### Cascoded sources
 
-These runs are on commit 0e76bf1, into /work/runs_dll2/b_C. Commit 0e76bf1 holds the cascoded sources and sinks, the 4-fin floors and the lock run's .nodeset, and it is the design described above.
+These runs are on commit 0e76bf1, into /work/runs_dll2/b_C. Commit 0e76bf1 holds the cascoded sources and sinks, the 4-fin floors and the lock run's .nodeset, and it is the second attempt.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|
@@ -174,16 +233,17 @@ The mismatch row is missed by far at every corner. With the planted fault below,
 
 ### Planted fault
 
-tests/faults/dll_pump_swapped.patch puts an inverter between y and the pump's switches. `signoff sim signoff/jinrel.toml dll --corner tt` on a copy of each commit with the patch applied held the line at its shortest delay and failed dll_delay_error with its number, against the limit of 10 ps:
+tests/faults/dll_pump_swapped.patch puts an inverter between y and the pump's switches (for the third attempt, it takes away the pump's own inverter). `signoff sim signoff/jinrel.toml dll --corner tt` on a copy of each commit with the patch applied held the line at its shortest delay and failed dll_delay_error with its number, against the limit of 10 ps:
 
 | Commit | Output | vctl | dll.delay_ps | dll.delay_err_ps | dll.mismatch_ps |
 |---|---|---|---|---|---|
+| third attempt (on cf18063) | /work/runs_s23/dll3/fault_tt | 0.659 V | 518.8 | 481.211 | 4.959 |
 | bddf950 | /work/runs_dll2/fault3_tt | 0.690 V | 307.6 | 692.437 | 15.295 |
 | 4fff043 | /work/runs_dll2/fault2_tt | 0.690 V | 307.6 | 692.437 | 15.344 |
 | 0e76bf1 | /work/runs_dll2/fault_tt | 0.690 V | 308.2 | 691.835 | 15.313 |
 | 791a099 | /work/runs_dll/final/fault_tt | 0.683 V | 309.2 | 690.831 | 15.6 |
 
-The first two rows are of the withdrawn design. The branch's design is that of 0e76bf1. With vctl near vdd the same 30 seeds give about 15.3 ps of mismatch, against 275 to 381 ps at the locked vctl. The fault entry in signoff/dll_fault.toml reruns it at the three corners of signoff/jinrel.toml.
+The first row is of the third attempt, the next two of the withdrawn design, and the last two of the second and first attempts. With vctl near vdd the same 30 seeds give about 15.3 ps of mismatch, against 275 to 381 ps at the locked vctl. The fault entry in signoff/dll_fault.toml reruns it at the three corners of signoff/jinrel.toml.
 
 ### Step
 
@@ -228,11 +288,23 @@ The CPU time is that of /usr/bin/time around signoff sim, with up to four of the
 
 **Planted fault not judged.** In the two-core CI run of fe10a44 signoff refused to judge dll_pump_swapped, because its row dll_delay_error already fails at ss_hot and ff_cold without the fault, so the fault could catch nothing there, and the jinrel configuration ended in SIGNOFF FAIL. The fault stays in signoff/dll_fault.toml and is listed as pending (jinrel:faults:dll_pump_swapped) until the row is met. On a patched copy at tt it still gives 691.8 ps.
 
+**Line input too heavy.** The first cut of the third attempt put a 512-fin pull-up and a 128-fin switch on the line's input. The bench's 2-fin inverters then moved the reference's crossings from 0.2 and 2.2 ns to 1.3 and 2.6 ns at ss_hot, and no delay could be measured. A buffer of 2 and then 8 fins now drives a lighter first stage (scratch mismatch decks, not kept).
+
+**Line that does not invert.** With one input inverter and the output inverter the line had six inversions, and the bench, which measures from an input edge to the next opposite output edge, read d + T/2. A second buffer inverter restores seven inversions, and the pump's inverter on y restores the loop's sign.
+
+**Gate kicks on a shared vctl.** The 128-fin starvers couple each foot's step into their gates. With one vctl for both lines the kicks left 21 mV of ripple on vctl and the replica 26 ps short of the reference line at tt (scratch lock runs, not kept). Each line now has its own control node behind 2 kΩ with 0.25 pF, which gave 5 mV and −1 ps.
+
+**Pump current doubled.** Twice the pump current (32-fin sources, cascodes and 8-fin switches) moved the lock point at tt from 993 to 977 ps, because the cascoded up source had less headroom at vpump 0.40 V (scratch lock runs, not kept). The pump carries 5 µA again.
+
+**Slow lock from a reset to vss.** With vpump reset to vss, the loop slewed through the range where Ntc's current saturates while the delay error was small (860 against 1000 ps at ss_hot), and the delay was still 84 ps short after 320 ns. The pmos clamp now leaves vpump near |Vtp|, and Cctl and Cf were halved, which brought ss_hot to its settled delay within about 250 ns and tt to lock in 84 ns.
+
+**No operating point at −40 °C.** The lock deck of this design fails gmin stepping, source stepping and the transient operating point at ff_cold, ss_cold and ff_cold_rc_high, with every node at NaN. The mismatch decks, with vctl held by a source, solve at the same corners. Scratch operating points of the lock deck (not kept) found that it solves at ss_cold with vctl held directly by a source at 0.3, 0.5 or 0.665 V, but not with 0.6 V, nor through 1 Ω from a source, nor with the pump's control stage in place, and not at ff_cold with a source at 0.735 V. A line with 2-fin pull-ups, switches and output inverter (the starvers unchanged) solved at all three cold corners, and intermediate sizes solved at some of them and not others. A free control node, the huge devices and the cold corners together defeat the solver, and neither KLU, smaller pivot tolerances, the pair's dummy load drawn as an inverter, nor a guess for every stage node helped. The cause is not established and it is not fixed. The second attempt met the same failure with 4-fin floors and solved it with the .nodeset of vctl at vdd, which no longer matches this design's reset state (vctl is held near but under vdd by Nrv against the control diode).
+
 ## Not done
 
-- dll_delay_error is missed at ss_hot, ff_cold and ss_cold, and dll_lock_time is not measured there (Results). The withdrawn design met it at five of the seven but used an off-grid length.
-- dll_mismatch is not met at any corner. The starvers run close to threshold with 2 fins, so a 14 mV offset moves a stage's current by roughly a third (an estimate from the spread, not a run). Starvers of 4 fins at 84 nm and of 8 fins at 168, 336 and 672 nm were swept in scratch decks of one line on held vctl and vfloor, not kept. 8 fins at 672 nm raised the locked vctl to about 0.40 V at ss_hot, 0.42 V at ss_cold and 0.24 V at ff_hot, with the shortest delay at 579 ps at ss_hot, but the pump's error at ss_hot grew in the scratch estimate, so none of these was run in the bench and the starvers are unchanged. At 20 mV/√nfin the row would need the lines' devices many times larger, or a line in which the pair shares its delay devices.
-- The lock run's bias is a source at cgm_bias's level, not the block itself.
-- The CPU target of about 90 s a corner is missed at tt (106.6 s), ff_cold, ss_cold and ff_cold_rc_high. The mismatch runs still stall at 10 ps in up to 22 of 31 runs.
-- The crossings ran only in this bench. The first cut's delay sweep did not run at the crossings.
-- Supply steps, noise and the pair inside the loop are not in this bench. jinrel_core and the controller's DLL_WAIT are unchanged here.
+- The lock deck finds no operating point at ff_cold, ss_cold and ff_cold_rc_high, so no row is measured there (Design failures met). Solving the reset state from a short transient in place of an operating point would take a change to benches/dll.py, which this work does not make.
+- dll_delay_error is missed at ss_hot, ff_hot and ss_hot_rc_low, all early, and dll_lock_time is measured only at tt. The pump's cascoded up source lacks headroom at 125 °C. A pump whose source and sink follow a replica held at vpump by an amplifier, or a control stage that places vpump lower at the hot corners, were not tried.
+- dll_mismatch at tt is 18.8 ps against 20, with little margin. More starver fins at the same overdrive need more current, and with it more load capacitance and power.
+- The pair's power (about 0.4 mW) and area (700 µm²) were not run in the loop benches, and a loop deck with the 90-device pair was not timed.
+- The mismatch runs still stall at 10 ps in 12 to 25 of 31 runs, and the CPU target of about 90 s a corner is missed at every corner that ran (117.5 to 194.3 s).
+- The lock run's bias is a source at cgm_bias's level, not the block itself. Supply steps, noise and the pair inside the loop are not in this bench. jinrel_core and the controller's DLL_WAIT are unchanged here.
