@@ -302,7 +302,7 @@ The CPU time is that of /usr/bin/time around signoff sim, with up to four of the
 
 ## Not done
 
-- The lock deck finds no operating point at ff_cold, ss_cold and ff_cold_rc_high, so no row is measured there (Design failures met). Solving the reset state from a short transient in place of an operating point would take a change to benches/dll.py, which this work does not make.
+- The lock deck finds no operating point at ff_cold, ss_cold and ff_cold_rc_high, so no row is measured there (Design failures met). Solving the reset state from a short transient in place of an operating point would take a change to benches/dll.py, which this work does not make. The same failure stops the planted fault's run at ff_cold. With the XORs and the dummy load taken out of quad_pd, the lock deck solved at ff_cold with vctl held by a source, and with either XOR in place it did not (scratch operating points, not kept).
 - dll_delay_error is missed at ss_hot, ff_hot and ss_hot_rc_low, all early, and dll_lock_time is measured only at tt. The pump's cascoded up source lacks headroom at 125 °C. A pump whose source and sink follow a replica held at vpump by an amplifier, or a control stage that places vpump lower at the hot corners, were not tried.
 - dll_mismatch at tt is 18.8 ps against 20, with little margin. More starver fins at the same overdrive need more current, and with it more load capacitance and power.
 - The pair's power (about 0.4 mW) and area (700 µm²) were not run in the loop benches, and a loop deck with the 90-device pair was not timed.
