@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import contextlib
 import copy
 import csv
 import math
@@ -10,10 +11,12 @@ import threading
 import traceback
 from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from duty import BenchError as NetlistError, read_subcircuits  # noqa: E402
 from spice import SimulationError, simulate  # noqa: E402
 from measure import (  # noqa: E402
     MeasureError,
@@ -78,6 +81,11 @@ STAND_INS = (
 KIT_BUFFER = "BUFx2_ASAP7_75t_R"
 DECKS = (("phase step", "phase_step"), ("frequency step", "freq_step"))
 
+# the reference runs in quadrature with clk_div before the release, from its first edge
+# after this time (the DLL bench's own reference starts at 200 ps)
+PRELUDE_START_NS = 0.2
+QUADRATURE_DEG = 90.0
+
 
 class BenchError(RuntimeError):
     pass
@@ -133,9 +141,12 @@ class Setup:
         self.vdd = float(environment("SIGNOFF_VDD"))
         self.behav = stand_ins()
         self.worst_rounding = rounding()
+        self.pair_on = True
+        self.dll_vctl = None
         self.work.mkdir(parents=True, exist_ok=True)
         self.buffer = self.kit_buffer()
         self.includes = self.cell_includes()
+        self.dll_nodes = dll_nodes(self.root, self.netlist)
         self.taps = measure_taps(self)
 
     def kit_buffer(self):
@@ -181,6 +192,7 @@ class Setup:
             lines.append(f".include {self.root / 'behav' / (name + '.sp')}")
         if "relax_osc" not in self.behav:
             lines.append(f".include {self.root / 'circuits' / 'relax_osc.sp'}")
+        lines.append(f".include {self.root / 'circuits' / 'quad_pd.sp'}")
         lines.append(f".include {self.root / 'circuits' / 'jinrel_core.sp'}")
         lines.append(f".include {self.buffer}")
         return lines
@@ -199,14 +211,21 @@ class Setup:
 # deck text
 
 PORT_ORDER = (["en", "ref", "clk_out", "clk_div"] + [f"t{k}" for k in range(1, BANDS)]
-              + ["s0", "s1", "hold", "l0", "l1", "l2", "l3", "vc_hi", "vc_lo"])
+              + ["s0", "s1", "hold", "l0", "l1", "l2", "l3", "vc_hi", "vc_lo", "dll_rst_n", "pair_en"])
 
 
-def core_instance(setup, name, band, tap, level, ref, hold):
+def core_instance(setup, name, band, tap, level, ref, hold, closed=False):
     # logic inputs come through 1 kOhm from the rails, and every port gets its wire load
     levels = {f"t{k}": k <= band for k in range(1, BANDS)}
     levels.update({"s0": True, "s1": False, "en": True})
     levels.update({f"l{bit}": bool(tap >> bit & 1) for bit in range(4)})
+
+    # The band decks hold the DLL in reset with the single detector on both resistors. A
+    # closed-loop deck starts as the controller leaves it, DLL_WAIT after the DLL's reset:
+    # the line locked and pair_en high.
+    if closed and setup.dll_vctl is None:
+        raise BenchError("a closed-loop deck needs the DLL's locked control voltage")
+    levels.update({"dll_rst_n": closed, "pair_en": closed and setup.pair_on})
     nets = {port: f"{port}_{name}" for port in PORT_ORDER}
     nets["ref"] = ref
     lines = [f"* {name}: band {band}, tap {tap}, filter at {level:.6f} V"]
@@ -221,6 +240,8 @@ def core_instance(setup, name, band, tap, level, ref, hold):
         lines.append(f"cload_{port}_{name} {nets[port]} 0 1f")
     lines.append(f"x{name} vdd_core 0 " + " ".join(nets[port] for port in PORT_ORDER) + " jinrel_core")
     preset = f"v(x{name}.vc)={level:.6f} v(x{name}.vcap)={level:.6f}"
+    control = setup.dll_vctl if closed else setup.vdd
+    preset += "".join(f" v(x{name}.{node})={control:.6f}" for node in setup.dll_nodes)
 
     # under uic the latch would start with q and qb both low, so it is preset
     if "relax_osc" not in setup.behav:
@@ -427,9 +448,29 @@ def pulse_reference(ref_start_ns):
     return [f"vref ref_source 0 pulse(0 {{vdd}} {ref_start_ns:.4f}n 20p 20p {half - 0.02:.4f}n {REF_PERIOD * 1e9:.4f}n)"]
 
 
-def stepped_reference(ref_start_ns, lead_cycles, step_pct, cycles):
-    # the pulse source's edges written out, with the frequency raised by step_pct from cycle lead_cycles on
+def prelude(ref_start_ns, lead_deg):
+    # Reference edges in quadrature with the held run's divided clock, up to the release edge,
+    # which leads the divided clock by lead_deg. The detectors' mean is VDD/2, as with the
+    # reference held low, while the DLL keeps its lock.
+    period = REF_PERIOD * 1e9
+    rise = ref_start_ns + (lead_deg - QUADRATURE_DEG) / 360.0 * period - period
+    rises = []
+    while rise + period / 2 > PRELUDE_START_NS:
+        rises.append(rise)
+        rise -= period
     points = []
+    for rise in reversed(rises):
+        if rise >= PRELUDE_START_NS:
+            points += [(rise, "0"), (rise + 0.02, "{vdd}")]
+        elif not points:
+            points.append((0.0, "{vdd}"))
+        points += [(rise + period / 2, "{vdd}"), (rise + period / 2 + 0.02, "0")]
+    return points
+
+
+def stepped_reference(ref_start_ns, lead_cycles, step_pct, cycles, lead_deg=None):
+    # the pulse source's edges written out, with the frequency raised by step_pct from cycle lead_cycles on
+    points = [] if lead_deg is None else prelude(ref_start_ns, lead_deg)
     t = ref_start_ns
     for cycle in range(cycles):
         period = REF_PERIOD * 1e9 / (1 + 0.01 * step_pct if cycle >= lead_cycles else 1.0)
@@ -442,26 +483,33 @@ def stepped_reference(ref_start_ns, lead_cycles, step_pct, cycles):
     return lines
 
 
-def loop_deck(setup, band, tap, level, source, stop_ns, data, saves=None, supply=None):
+def loop_deck(setup, band, tap, level, source, stop_ns, data, saves=None, supply=None, closed=False):
     # hold stays low, so the filter moves freely from its preset
-    lines, preset, nets = core_instance(setup, "core", band, tap, level, "ref_core", "0")
+    lines, preset, nets = core_instance(setup, "core", band, tap, level, "ref_core", "0", closed)
     body = ["* reference through a kit buffer"] + source + [
         f"xref ref_source vdd_bench 0 ref_core {KIT_BUFFER}",
         "cwref ref_core 0 {0.5f*wire_scale}",
     ] + lines
     if saves is None:
         saves = ["v(ref_core)", f"v({nets['clk_div']})", f"v({nets['clk_out']})", "i(vcore)", "v(xcore.vc)"]
+        if closed:
+            saves.append(f"v(xcore.{setup.dll_nodes[0]})")
     text = deck(setup, f"loop closed, band {band}, filter at {level:.6f} V", body, [preset], stop_ns, saves,
                 data, supply)
     return text, saves
 
 
-def locked_run(setup, name, title, band, tap, level, source, stop_ns, saves, supply=None):
+def released(ref, ref_start_ns):
+    # the quadrature edges before the release are not part of the step
+    return ref[ref >= ref_start_ns * 1e-9 - REF_PERIOD / 8]
+
+
+def locked_run(setup, name, title, band, tap, level, source, stop_ns, saves, ref_start_ns, supply=None):
     # the loop deck under its own title, with the reference and divided clock's rising edges
-    text, saves = loop_deck(setup, band, tap, level, source, stop_ns, f"{name}.dat", saves, supply)
+    text, saves = loop_deck(setup, band, tap, level, source, stop_ns, f"{name}.dat", saves, supply, closed=True)
     columns = run(setup, name, text.replace("loop closed,", f"loop {title},", 1), stop_ns)
     half = setup.vdd / 2
-    ref = crossings(columns["time"], columns[saves[0]], half, "rise")
+    ref = released(crossings(columns["time"], columns[saves[0]], half, "rise"), ref_start_ns)
     divided = crossings(columns["time"], columns[saves[1]], half, "rise")
     return columns, ref, divided
 
@@ -577,14 +625,16 @@ def closed_loop(setup, band, tap, level, ref_start_ns, lock_deg):
     # the window starts with the drift window, whose 16 cycles show the loop in lock
     window = ref_start_ns + WINDOW_START_CYCLES * REF_PERIOD * 1e9
     stop_ns = window + WINDOW_CYCLES * REF_PERIOD * 1e9 + 1.0
-    text, saves = loop_deck(setup, band, tap, level, pulse_reference(ref_start_ns), stop_ns, "loop.dat")
+    cycles = math.ceil((stop_ns - ref_start_ns) / (REF_PERIOD * 1e9)) + 1
+    source = stepped_reference(ref_start_ns, 0, 0.0, cycles, lock_deg + PHASE_OFFSET_DEG)
+    text, saves = loop_deck(setup, band, tap, level, source, stop_ns, "loop.dat", closed=True)
     columns = run(setup, "loop", text, stop_ns)
     t = columns["time"]
     half = setup.vdd / 2
     start = window * 1e-9
     stop = start + WINDOW_CYCLES * REF_PERIOD
 
-    ref = crossings(t, columns[saves[0]], half, "rise")
+    ref = released(crossings(t, columns[saves[0]], half, "rise"), ref_start_ns)
     divided = crossings(t, columns[saves[1]], half, "rise")
     out = crossings(t, columns[saves[2]], half, "rise")
     figures, failures = {}, []
@@ -613,7 +663,18 @@ def closed_loop(setup, band, tap, level, ref_start_ns, lock_deg):
     inside = out[(out >= start) & (out < stop)]
     if len(inside) >= 2:
         figures["f_out_ghz"] = 1e-9 * (len(inside) - 1) / (inside[-1] - inside[0])
+    figures.update(dll_drift(setup, t, columns[saves[5]], ref_start_ns * 1e-9, start, stop))
     return figures, failures, ref, divided
+
+
+def dll_drift(setup, t, vctl, release, start, stop):
+    # the line's control voltage against its preset, at the release and over the window
+    at_release = float(np.interp(release, t, vctl))
+    inside = (t >= start) & (t <= stop)
+    note(f"dll: vctl preset {setup.dll_vctl:.5f} V, {at_release:.5f} V at the release, "
+         f"{float(np.min(vctl[inside])):.5f} to {float(np.max(vctl[inside])):.5f} V over the window")
+    return {"dll_vctl_release_mv": 1e3 * (at_release - setup.dll_vctl),
+            "dll_vctl_window_mv": 1e3 * (time_mean(t, vctl, start, stop) - setup.dll_vctl)}
 
 
 def once(key, action):
@@ -789,7 +850,7 @@ def phase_step(deck, point):
     figures, failures, ref, divided = closed_loop(setup, band, tap, start_level, ref_start, lock_deg)
     deck.failures += failures
     for name in ("lock_drift_deg", "spur_250_dbc", "spur_500_dbc", "pj_pp_ps", "power_mw", "phase_low_deg",
-                 "phase_high_deg"):
+                 "phase_high_deg", "dll_vctl_release_mv", "dll_vctl_window_mv"):
         if name in figures:
             deck.put(name, f"{figures[name]:.4f}")
     deck.put("start_v", f"{start_level:.5f}")
@@ -813,9 +874,9 @@ def step_stop_ns(ref_start_ns, step_pct, after_cycles):
 def step_run(setup, band, tap, level, ref_start_ns, step_pct, after_cycles):
     cycles = STEP_LEAD_CYCLES + after_cycles + 2
     stop_ns = step_stop_ns(ref_start_ns, step_pct, after_cycles)
-    source = stepped_reference(ref_start_ns, STEP_LEAD_CYCLES, step_pct, cycles)
+    source = stepped_reference(ref_start_ns, STEP_LEAD_CYCLES, step_pct, cycles, lock_deg_of(setup, level))
     _, ref, divided = locked_run(setup, "step", "frequency step", band, tap, level, source, stop_ns,
-                                 ["v(ref_core)", "v(clk_div_core)", "v(xcore.vc)"])
+                                 ["v(ref_core)", "v(clk_div_core)", "v(xcore.vc)"], ref_start_ns)
     return ref, divided, stop_ns
 
 
@@ -882,11 +943,15 @@ def model_freq_step(setup, band, level, step_pct, table, first_ref_ns, stop_ns):
     return ref, divided
 
 
+def lock_deg_of(setup, level):
+    return 180.0 * level / setup.vdd
+
+
 def lock_point(setup):
     # the band and the 2.0 GHz level, with the kept held run's divided edges and the placed lock phase
     band, _, frequency = choose_band(setup)
     level, divided, held_point = find_level(setup, band, frequency)
-    return band, level, divided, held_point, 180.0 * level / setup.vdd
+    return band, level, divided, held_point, lock_deg_of(setup, level)
 
 
 def freq_step(deck, point, away):
@@ -977,7 +1042,7 @@ def supply_figures(starts, phase, slips, down, back):
 
 
 def supply_main(setup):
-    band, level, divided, _, lock_deg = lock_point(setup)
+    band, level, divided, _, lock_deg = characterise(setup)
     ref_start = place_reference(lock_deg, divided, 0.0)
     down_ns = ref_start + STEP_LEAD_CYCLES * REF_PERIOD * 1e9
     back_ns = down_ns + SUPPLY_HOLD_CYCLES * REF_PERIOD * 1e9
@@ -986,11 +1051,14 @@ def supply_main(setup):
          f"{1e3 * SUPPLY_STEP_V:+g} mV from {down_ns:.3f} to {back_ns:.3f} ns")
     print(f"band = {band}")
     print(f"level_v = {level:.5f}")
+    print(f"dll_vctl_v = {setup.dll_vctl:.5f}")
     sys.stdout.flush()
 
     saves = ["v(ref_core)", "v(clk_div_core)", "v(xcore.vc)", "v(vdd_core)"]
+    cycles = math.ceil((stop_ns - ref_start) / (REF_PERIOD * 1e9)) + 1
+    source = stepped_reference(ref_start, 0, 0.0, cycles, lock_deg)
     columns, ref, divided = locked_run(setup, "supply_step", "supply step", band, nearest_tap(setup, level), level,
-                                       pulse_reference(ref_start), stop_ns, saves, stepped_supply(down_ns, back_ns))
+                                       source, stop_ns, saves, ref_start, stepped_supply(down_ns, back_ns))
     check_supply(columns, setup.vdd, 1e-9 * down_ns, 1e-9 * back_ns)
     starts, phase, slips, down, back = supply_cycles(ref, divided)
     vc = np.interp(starts, columns["time"], columns["v(xcore.vc)"])
@@ -999,6 +1067,90 @@ def supply_main(setup):
     sys.stdout.flush()
     for name, value in supply_figures(starts, phase, slips, down, back).items():
         print(f"{name} = {value:.4f}")
+
+
+# the DLL's locked level
+
+def dll_nodes(root, netlist):
+    # the core nets of the lines' control node and of the pump's own capacitor nodes, found from
+    # the netlists, because the DLL's insides change while its ports stay
+    try:
+        core = read_subcircuits((root / "circuits" / "jinrel_core.sp").read_text(), "circuits/jinrel_core.sp")
+        pair = read_subcircuits((root / "circuits" / "quad_pd.sp").read_text(), "circuits/quad_pd.sp")
+        cells = read_subcircuits(netlist.read_text(), netlist)
+    except (NetlistError, OSError) as error:
+        raise BenchError(f"cannot read the DLL's netlists: {error}") from None
+
+    def instance(body, block, where):
+        found = [line.split() for line in body if line.split()[-1].lower() == block]
+        if len(found) != 1:
+            raise BenchError(f"{where} holds {len(found)} instances of {block}, not one")
+        return found[0][0].lower(), found[0][1:-1]
+
+    for block, table in (("jinrel_core", core), ("quad_pd", pair), ("dll_pump", cells)):
+        if block not in table:
+            raise BenchError(f"no subcircuit {block} in the netlists")
+    quad_name, quad_nets = instance(core["jinrel_core"][1], "quad_pd", "jinrel_core")
+    pump_name, pump_nets = instance(pair["quad_pd"][1], "dll_pump", "quad_pd")
+    quad_ports, pump_ports = pair["quad_pd"][0], cells["dll_pump"][0]
+    if len(quad_nets) != len(quad_ports) or len(pump_nets) != len(pump_ports):
+        raise BenchError("an instance of quad_pd or dll_pump does not match its ports")
+    in_core = dict(zip(quad_ports, quad_nets))
+    in_pair = dict(zip(pump_ports, pump_nets))
+
+    def core_net(node):
+        # a pump node named as the core's netlist reaches it
+        if node in in_pair:
+            outer = in_pair[node]
+            return in_core[outer] if outer in in_core else f"{quad_name}.{outer}"
+        return f"{quad_name}.{pump_name}.{node}"
+
+    vss = pump_ports[1]
+    nodes = []
+    for line in cells["dll_pump"][1]:
+        words = line.split()
+        if not words[0].lower().startswith("c") or "wire_scale" in line or len(words) < 4:
+            continue
+        for node in words[1:3]:
+            if node != vss and core_net(node) not in nodes:
+                nodes.append(core_net(node))
+    control = in_core.get("vctl")
+    if control is None or control not in nodes:
+        raise BenchError("the pump holds no capacitor on the lines' control node vctl")
+    nodes.remove(control)
+    return [control] + nodes
+
+
+def dll_level(setup):
+    # the locked control voltage from the DLL bench's own lock run at this corner
+    try:
+        import dll
+    except ImportError as error:
+        raise BenchError(f"the DLL bench cannot be loaded ({error})") from None
+    own = SimpleNamespace(work=setup.work / "dll", header=setup.header, netlist=setup.netlist, vdd=setup.vdd,
+                          corner=environment("SIGNOFF_CORNER"), pair=setup.root / "circuits" / "quad_pd.sp")
+    own.work.mkdir(exist_ok=True)
+    try:
+        found = dll.lock_run(own, dll.bias_level(own), dll.MAX_STEP_PS)
+    except (dll.BenchError, MeasureError, SimulationError) as error:
+        raise BenchError(f"DLL lock run: {error}") from None
+    state = f"locked after {found['lock_ns']:.1f} ns" if found["lock_ns"] is not None else f"no lock ({found['why']})"
+    note(f"dll: {state}, delay {found['delay_ps']:.1f} ps, vctl {found['vctl_v']:.5f} V")
+    return found["vctl_v"]
+
+
+def characterise(setup):
+    # The DLL's lock run goes beside the band decks, which run one at a time. Its own
+    # figures go to stderr, so that signoff reads none of them as the loop's.
+    with contextlib.redirect_stdout(sys.stderr):
+        if worker_count() < 2:
+            setup.dll_vctl = dll_level(setup)
+            return lock_point(setup)
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            level = pool.submit(dll_level, setup)
+            point = lock_point(setup)
+            setup.dll_vctl = level.result()
+    return point
 
 
 # both decks
@@ -1033,11 +1185,11 @@ def worker_count():
     return 2 if len(os.sched_getaffinity(0)) >= 2 else 1
 
 
-def both_decks(setup, point, away):
+def both_decks(setup, point, away, chosen=DECKS):
     actions = {"phase_step": lambda deck: phase_step(deck, point),
                "freq_step": lambda deck: freq_step(deck, point, away)}
     SHARED_RUNS.clear()
-    decks = [Deck(name, setup.within(folder), actions[folder]) for name, folder in DECKS]
+    decks = [Deck(name, setup.within(folder), actions[folder]) for name, folder in chosen]
     with ThreadPoolExecutor(max_workers=worker_count()) as pool:
         for done in [pool.submit(deck.run) for deck in decks]:
             done.result()
@@ -1062,21 +1214,27 @@ def main(argv=None):
                         "(design work only)")
     parser.add_argument("--supply-step", action="store_true", help="the core supply stepped by -35 mV and back "
                         "in lock, in place of both steps")
+    parser.add_argument("--single", action="store_true", help="the phase step alone with pair_en held low, the "
+                        "first detector on both resistors (comparison runs only)")
     arguments = parser.parse_args(argv)
     if arguments.away and arguments.supply_step:
         raise BenchError("--away belongs to the frequency step, which --supply-step does not run")
+    if arguments.single and (arguments.away or arguments.supply_step):
+        raise BenchError("--single runs the phase step alone, without --away or --supply-step")
     setup = Setup()
+    setup.pair_on = not arguments.single
     if arguments.supply_step:
         supply_main(setup)
         return
 
-    point = lock_point(setup)
+    point = characterise(setup)
     band, level = point[:2]
     note(f"band {band}, level {level:.5f} V")
     print(f"band = {band}")
     print(f"level_v = {level:.5f}")
+    print(f"dll_vctl_v = {setup.dll_vctl:.5f}")
     sys.stdout.flush()
-    report(both_decks(setup, point, arguments.away))
+    report(both_decks(setup, point, arguments.away, DECKS[:1] if arguments.single else DECKS))
 
 
 if __name__ == "__main__":
