@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-"""Time the first nanoseconds of a recorded loop deck with and without the quadrature pair."""
+"""Time the recorded phase-step decks of a core with one detector and of the core with the pair."""
 
 import argparse
 import os
 import re
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,11 +14,7 @@ from spice import SimulationError, simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = "jinrel_core"
-PAIR = "quad_pd"
-PAIR_SAVES = ("v(xcore.vctl)", "v(xcore.pd_late)", "v(xcore.xquad.ref_late)", "v(xcore.xquad.div_late)")
-PAIR_FILES = ("dll_line.sp", "dll_pump.sp", "quad_pd.sp")
-COPIED = ("header.spice", "cells.spice", "kit_buffer.sp")
-FROM_TREE = ("relax_osc.sp", "jinrel_core.sp")
+PAIR = ("quad_pd", "pair_steer")
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10")
 
 # ngspice's rusage lines
@@ -37,76 +32,36 @@ class BudgetError(RuntimeError):
 
 def device_counts():
     cells = area.parse(sorted((ROOT / "circuits").glob("*.sp")))
-    counts = {CORE: area.totals(cells, CORE)["devices"], PAIR: area.totals(cells, PAIR)["devices"]}
-    for item in cells[PAIR]:
+    counts = {CORE: area.totals(cells, CORE)["devices"]}
+    for block in PAIR:
+        counts[block] = area.totals(cells, block)["devices"]
+    for item in cells["quad_pd"]:
         if item[0] == "x":
             counts.setdefault(item[1], area.totals(cells, item[1])["devices"])
-    counts["pair_own"] = sum(1 for item in cells[PAIR] if item[0] == "device")
+    counts["pair_own"] = sum(1 for item in cells["quad_pd"] if item[0] == "device")
+    counts["core_without_pair"] = counts[CORE] - sum(counts[block] for block in PAIR)
     return counts
 
 
-def pair_core():
-    # the core with the pair beside its detector, each detector into the filter through 2*R1
-    core = (ROOT / "circuits" / "jinrel_core.sp").read_text()
-    filter_line = "xfilter vss pd vc vcap loop_filter"
-    if filter_line not in core:
-        raise BudgetError(f"circuits/jinrel_core.sp has no line '{filter_line}'")
-    core = core.replace(f"* {CORE}\n", f"* {CORE}_pair\n", 1)
-    core = core.replace(f".subckt {CORE} ", f".subckt {CORE}_pair ", 1)
-    core = core.replace(filter_line, "xquad vdd vss vbn vdd ref clk_div pd_late vctl quad_pd\n"
-                        "xfilter vss pd pd_late vc vcap loop_filter_pair", 1)
-    core = core.replace(f".ends {CORE}", "cpd_late pd_late vss {0.5f*wire_scale}\n"
-                        "cvctl vctl vss {0.5f*wire_scale}\n" f".ends {CORE}_pair", 1)
-
-    lines = []
-    for line in (ROOT / "circuits" / "loop_filter.sp").read_text().splitlines():
-        if line == "* loop_filter":
-            line = "* loop_filter_pair"
-        if re.match(r"^\.subckt loop_filter ", line):
-            line = ".subckt loop_filter_pair vss in in_late vc vcap"
-        found = re.match(r"^R1 in vc \{(.+)\}$", line)
-        if found:
-            line = f"R1 in vc {{2*{found.group(1)}}}\nR1_late in_late vc {{2*{found.group(1)}}}"
-        lines.append(line)
-    text = "\n".join(lines)
-    if "R1_late" not in text:
-        raise BudgetError("circuits/loop_filter.sp has no R1 from in to vc")
-    return text + "\n" + core
-
-
-def rewrite(text, out, stop_ns, data, pair, vctl):
+def rewrite(text, stop_ns, data, tag):
+    # the recorded deck with its own includes, stopped early if asked
     lines = []
     for line in text.splitlines():
         found = re.match(r"^\.include\s+(\S+)", line, re.I)
-        if found:
-            name = Path(found.group(1)).name
-            if name in COPIED:
-                line = f".include {out / name}"
-            elif name in FROM_TREE:
-                line = f".include {ROOT / 'circuits' / name}"
-            else:
-                raise BudgetError(f"the recorded deck includes {found.group(1)}, which is not known here")
-            if pair and name == "jinrel_core.sp":
-                line += "".join(f"\n.include {ROOT / 'circuits' / file}" for file in PAIR_FILES)
-                line += f"\n.include {out / 'pair_core.sp'}"
-        elif line.startswith(".tran "):
+        if found and not Path(found.group(1)).is_file():
+            raise BudgetError(f"the recorded deck includes {found.group(1)}, which is missing")
+        if line.startswith(".tran ") and stop_ns is not None:
             words = line.split()
             words[2] = f"{stop_ns:g}n"
             line = " ".join(words)
         elif line.startswith("wrdata "):
             words = line.split()
             words[1] = data
-            line = " ".join(words + list(PAIR_SAVES if pair else ()))
-        elif pair and line.startswith(".save "):
-            line = " ".join([line] + list(PAIR_SAVES))
-        elif pair and line.startswith("xcore ") and line.endswith(f" {CORE}"):
-            line += "_pair"
-        elif pair and line.startswith(".ic "):
-            line += f" v(xcore.vctl)={vctl:.4f}"
+            line = " ".join(words)
         lines.append(line)
-    if pair and not any(line.endswith(f" {CORE}_pair") for line in lines):
-        raise BudgetError("the recorded deck has no xcore instance of jinrel_core")
-    title = lines[0] + f", first {stop_ns:g} ns" + (", quadrature pair" if pair else ", one detector")
+    if not any(line.startswith(".tran ") for line in lines):
+        raise BudgetError("the recorded deck has no .tran line")
+    title = lines[0] + (f", first {stop_ns:g} ns" if stop_ns is not None else "") + f", {tag}"
     return "\n".join([title] + lines[1:]) + "\n"
 
 
@@ -123,32 +78,27 @@ def figures(log):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("source", type=Path, help="a loop bench corner folder, with phase_step/loop.sp")
+    parser.add_argument("single", type=Path, help="a loop bench corner folder of the core with one detector")
+    parser.add_argument("pair", type=Path, help="a loop bench corner folder of the core with the pair")
     parser.add_argument("out", type=Path, help="run folder of this measurement")
-    parser.add_argument("--stop-ns", type=float, default=40.0)
-    parser.add_argument("--vctl", type=float, required=True, help="preset of the line control (V)")
+    parser.add_argument("--stop-ns", type=float, help="stop both decks early (ns)")
     parser.add_argument("--no-run", action="store_true", help="write the run folder and decks, and stop")
     arguments = parser.parse_args(argv)
 
     counts = device_counts()
     for name, count in counts.items():
         print(f"devices_{name} = {count}")
-    print(f"devices_added_pct = {100 * counts[PAIR] / counts[CORE]:.1f}")
+    print(f"devices_added_pct = {100 * (counts[CORE] - counts['core_without_pair']) / counts['core_without_pair']:.1f}")
 
-    source = arguments.source.resolve()
     out = arguments.out.resolve()
     out.mkdir(parents=True, exist_ok=True)
-    for name in COPIED:
-        shutil.copyfile(source / name, out / name)
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
     (out / ".spiceinit").write_text("\n".join(SPICEINIT + (f"osdi {osdi}",)) + "\n")
-    (out / "pair_core.sp").write_text(pair_core())
-
-    recorded = (source / "phase_step" / "loop.sp").read_text()
-    decks = {
-        "loop_single": rewrite(recorded, out, arguments.stop_ns, "loop_single.dat", False, arguments.vctl),
-        "loop_pair": rewrite(recorded, out, arguments.stop_ns, "loop_pair.dat", True, arguments.vctl),
-    }
+    decks = {}
+    for name, source, tag in (("loop_single", arguments.single, "one detector"),
+                              ("loop_pair", arguments.pair, "quadrature pair")):
+        recorded = (source.resolve() / "phase_step" / "loop.sp").read_text()
+        decks[name] = rewrite(recorded, arguments.stop_ns, f"{name}.dat", tag)
     if arguments.no_run:
         for name, text in decks.items():
             (out / f"{name}.sp").write_text(text)

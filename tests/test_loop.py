@@ -345,6 +345,11 @@ def fake_setup(folder):
     setup.work = folder
     setup.taps = {tap: 0.21 + 0.0187 * tap for tap in range(loop.TAPS)}
     setup.worst_rounding = False
+    setup.pair_on = True
+    setup.dll_vctl = None
+    setup.dll_nodes = ["dll_vctl", "xquad.xpump.vpump"]
+    setup.behav = []
+    setup.vdd = 0.7
     return setup
 
 
@@ -362,6 +367,7 @@ def stubbed(monkeypatch, tmp_path):
 
     monkeypatch.setattr(loop, "Setup", lambda: fake_setup(tmp_path))
     monkeypatch.setattr(loop, "lock_point", lambda setup: POINT)
+    monkeypatch.setattr(loop, "dll_level", lambda setup: 0.30612)
     monkeypatch.setattr(loop, "profile", lambda setup, band, level, direction, held: [(0.3, 1.9e9), (0.4, 2.1e9)])
     monkeypatch.setattr(loop, "model_freq_step", lambda setup, band, level, step_pct, *rest: step_edges(step_pct))
     monkeypatch.setattr(loop, "step_run", lambda setup, band, tap, level, start, step_pct, after:
@@ -398,6 +404,26 @@ def test_both_decks_print_their_figures_once(stubbed, capsys, tmp_path):
     assert values["step_pct"] == "-2"
     assert stubbed["phase_folder"] == tmp_path / "phase_step"
     assert (tmp_path / "freq_step").is_dir()
+
+
+def test_the_dll_level_reaches_the_closed_loop_decks(stubbed, monkeypatch, capsys):
+    seen = {}
+    monkeypatch.setattr(loop, "phase_step", lambda deck, point: seen.update(vctl=deck.setup.dll_vctl,
+                                                                             pair=deck.setup.pair_on))
+    loop.main([])
+    _, values = printed(capsys.readouterr().out)
+    assert values["dll_vctl_v"] == "0.30612"
+    assert seen == {"vctl": 0.30612, "pair": True}
+
+
+def test_single_runs_the_phase_step_alone_with_the_pair_off(stubbed, monkeypatch, capsys):
+    seen = {}
+    monkeypatch.setattr(loop, "phase_step", lambda deck, point: seen.update(pair=deck.setup.pair_on))
+    monkeypatch.setattr(loop, "freq_step", lambda deck, point, away: seen.update(freq=True))
+    loop.main(["--single"])
+    assert seen == {"pair": False}
+    with pytest.raises(loop.BenchError, match="--single runs the phase step alone"):
+        loop.main(["--single", "--away"])
 
 
 def test_away_steps_from_90_deg(stubbed, capsys):
@@ -500,3 +526,87 @@ def test_shared_profile_error_reaches_both_decks(monkeypatch):
             with pytest.raises(loop.BenchError, match="does not rise"):
                 done.result()
     assert len(calls) == 1
+
+
+# the pair in the deck
+
+def test_prelude_edges_in_quadrature_up_to_the_release():
+    # release edge at 13 ns leading clk_div by 140 deg: the edges before it lead by 90 deg
+    points = loop.prelude(13.0, 140.0)
+    rises = [t for (t, v), (_, w) in zip(points, points[1:]) if v == "0" and w == "{vdd}"]
+    assert rises[-1] == pytest.approx(13.0 + 50.0 / 360 * 4.0 - 4.0)
+    assert np.diff(rises) == pytest.approx(np.full(len(rises) - 1, 4.0))
+    assert rises[0] >= loop.PRELUDE_START_NS and rises[0] - 4.0 + 2.0 < loop.PRELUDE_START_NS
+    assert points[-1] == (pytest.approx(rises[-1] + 2.02), "0")
+    assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:]))
+
+    # a pulse already high at the start begins at vdd, and the release keeps its time
+    points = loop.prelude(12.1, 90.0)
+    assert points[:3] == [(0.0, "{vdd}"), (pytest.approx(2.1), "{vdd}"), (pytest.approx(2.12), "0")]
+    lines = loop.stepped_reference(13.0, 0, 0.0, 3, 60.0)
+    rises = source_edges(lines)
+    assert rises[-3] == pytest.approx(13.01e-9, abs=2e-15)
+    assert rises[-4] == pytest.approx((13.0 - 30.0 / 360 * 4.0 - 4.0 + 0.01) * 1e-9, abs=2e-15)
+
+
+def test_released_drops_the_quadrature_edges():
+    ref = np.array([1.0, 5.0, 9.0, 12.0, 16.0]) * 1e-9
+    assert loop.released(ref, 12.0).tolist() == pytest.approx([12e-9, 16e-9])
+    assert loop.released(ref + 0.02e-9, 12.0)[0] == pytest.approx(12.02e-9)
+
+
+PUMP = """.subckt dll_pump vdd vss vbn rst_n y vctl vfloor
+Nrst vpump rst_n vdd vdd pmos_lvt l=42n nfin=4
+Cctl vpump vss {0.5p*cap_scale}
+Rf vpump vctl {25k*res_scale}
+Cf vctl vss {0.25p*cap_scale}
+Cw1 bp vss {0.15f*wire_scale}
+.ends
+"""
+
+
+def test_dll_nodes_from_the_netlists(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    cells = tmp_path / "cells.spice"
+    cells.write_text(PUMP)
+    assert loop.dll_nodes(root, cells) == ["dll_vctl", "xquad.xpump.vpump"]
+
+    cells.write_text(PUMP.replace("Cf vctl vss", "Rx vctl vss"))
+    with pytest.raises(loop.BenchError, match="no capacitor on the lines' control node"):
+        loop.dll_nodes(root, cells)
+    cells.write_text(PUMP.replace("dll_pump", "other_pump"))
+    with pytest.raises(loop.BenchError, match="no subcircuit dll_pump"):
+        loop.dll_nodes(root, cells)
+    cells.write_text(PUMP.replace(".ends\n", ""))
+    with pytest.raises(loop.BenchError, match="cannot read the DLL's netlists"):
+        loop.dll_nodes(root, cells)
+
+
+def test_core_instance_drives_the_pair(tmp_path):
+    setup = fake_setup(tmp_path)
+    lines, preset, _ = loop.core_instance(setup, "p0", 8, 7, 0.35, "0", "0")
+    assert "rdll_rst_n_p0 dll_rst_n_p0 0 1k" in lines and "rpair_en_p0 pair_en_p0 0 1k" in lines
+    assert "v(xp0.dll_vctl)=0.700000 v(xp0.xquad.xpump.vpump)=0.700000" in preset
+    assert lines[-1].split()[-3:] == ["dll_rst_n_p0", "pair_en_p0", "jinrel_core"]
+
+    with pytest.raises(loop.BenchError, match="needs the DLL's locked control voltage"):
+        loop.core_instance(setup, "core", 8, 7, 0.35, "ref_core", "0", closed=True)
+    setup.dll_vctl = 0.30612
+    lines, preset, _ = loop.core_instance(setup, "core", 8, 7, 0.35, "ref_core", "0", closed=True)
+    assert "rdll_rst_n_core dll_rst_n_core logic_high 1k" in lines
+    assert "rpair_en_core pair_en_core logic_high 1k" in lines
+    assert "v(xcore.dll_vctl)=0.306120 v(xcore.xquad.xpump.vpump)=0.306120" in preset
+    setup.pair_on = False
+    lines, _, _ = loop.core_instance(setup, "core", 8, 7, 0.35, "ref_core", "0", closed=True)
+    assert "rdll_rst_n_core dll_rst_n_core logic_high 1k" in lines and "rpair_en_core pair_en_core 0 1k" in lines
+
+
+def test_dll_drift_against_the_preset(tmp_path, capsys):
+    setup = fake_setup(tmp_path)
+    setup.dll_vctl = 0.3
+    t = np.linspace(0, 100e-9, 101)
+    vctl = 0.3 + 0.002 * (t > 20e-9)
+    found = loop.dll_drift(setup, t, vctl, 10e-9, 50e-9, 90e-9)
+    assert found["dll_vctl_release_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert found["dll_vctl_window_mv"] == pytest.approx(2.0)
+    assert "0.30200 V over the window" in capsys.readouterr().err

@@ -30,6 +30,37 @@ def test_figures_of_an_aborted_log_fail(tmp_path):
 
 def test_pair_device_count():
     counts = pair_budget.device_counts()
-    assert counts["jinrel_core"] == 228
+    assert counts["jinrel_core"] == 371
+    assert counts["core_without_pair"] == 228
     assert counts["quad_pd"] == 117
+    assert counts["pair_steer"] == 26
     assert counts["dll_line"] == 34
+
+
+DECK = """loop closed, band 5
+.include {include}
+.tran 2.5p 515.0n 0 2.5p uic
+.control
+run
+wrdata loop.dat v(ref_core)
+.endc
+.end
+"""
+
+
+def test_rewrite_stops_early_and_renames_the_data(tmp_path):
+    include = tmp_path / "header.spice"
+    include.write_text("* header\n")
+    text = pair_budget.rewrite(DECK.format(include=include), 40.0, "loop_pair.dat", "quadrature pair")
+    assert text.splitlines()[0] == "loop closed, band 5, first 40 ns, quadrature pair"
+    assert ".tran 2.5p 40n 0 2.5p uic" in text and "wrdata loop_pair.dat v(ref_core)" in text
+    assert ".tran 2.5p 515.0n 0 2.5p uic" in pair_budget.rewrite(DECK.format(include=include), None, "a.dat", "x")
+
+
+def test_rewrite_refuses_a_missing_include_or_analysis(tmp_path):
+    with pytest.raises(pair_budget.BudgetError, match="missing"):
+        pair_budget.rewrite(DECK.format(include=tmp_path / "gone.spice"), 40.0, "a.dat", "x")
+    include = tmp_path / "header.spice"
+    include.write_text("* header\n")
+    with pytest.raises(pair_budget.BudgetError, match="no .tran"):
+        pair_budget.rewrite(DECK.format(include=include).replace(".tran", "* tran"), 40.0, "a.dat", "x")
