@@ -83,6 +83,22 @@ def figures(columns, release, model, settle, vdd):
     return found
 
 
+def start_check(columns, held, release, vdd):
+    # how far the loop deck's divided edges before the release lie from the held run's, and the
+    # phase of clk_div behind the first edge of the step
+    half = vdd / 2
+    ours = crossings(columns["time"], columns["v(clk_div_core)"], half, "rise")
+    theirs = crossings(held["time"], held["v(clk_div_core)"], half, "rise")
+    before = ours[ours < release * 1e-9]
+    if len(before) < 2 or len(theirs) < len(before):
+        raise LengthError(f"{len(before)} divided edges before the release, {len(theirs)} in the held run")
+    ref = loop.released(crossings(columns["time"], columns["v(ref_core)"], half, "rise"), release)
+    after = ours[ours > ref[0]]
+    if len(after) == 0:
+        raise LengthError("no divided edge after the first edge of the step")
+    return 1e12 * float(np.max(np.abs(before - theirs[:len(before)]))), 360.0 * (after[0] - ref[0]) / loop.REF_PERIOD
+
+
 def within(full, short):
     # the names of the figures that moved by more than their tolerance
     moved = []
@@ -98,6 +114,7 @@ def main(argv=None):
     parser.add_argument("folder", type=Path, help="a loop bench corner folder, with phase_step/loop.dat")
     parser.add_argument("--vdd", type=float, required=True, help="the corner's supply (V)")
     parser.add_argument("--settle", type=int, nargs="+", required=True, help="drift windows to try, in cycles")
+    parser.add_argument("--held", type=int, help="the kept held run's number, to check the deck's start against it")
     arguments = parser.parse_args(argv)
 
     folder = arguments.folder / "phase_step"
@@ -108,6 +125,11 @@ def main(argv=None):
     columns = measure.load_wrdata(folder / "loop.dat")
     model = measure.load_edges(folder / "model_edges.txt")
     full = figures(columns, release, model, loop.SETTLE_CYCLES, arguments.vdd)
+    if arguments.held is not None:
+        held = measure.load_wrdata(arguments.folder / f"held{arguments.held}.dat")
+        moved, phase = start_check(columns, held, release, arguments.vdd)
+        print(f"divided edges before the release within {moved:.3f} ps of held{arguments.held}, "
+              f"clk_div {phase:.3f} deg behind the first edge of the step")
     names = list(TOLERANCES) + ["phase_settle_ns_schematic", "phase_settle_ns_model", "deck_ns"]
     print("settle " + " ".join(names) + " moved")
     for settle in [loop.SETTLE_CYCLES] + sorted(arguments.settle, reverse=True):

@@ -93,3 +93,17 @@ def test_missing_record_fails(tmp_path):
     (tmp_path / "phase_step").mkdir()
     with pytest.raises(loop_length.LengthError, match="cannot read"):
         loop_length.main([str(tmp_path), "--vdd", "0.7", "--settle", "90"])
+
+
+def test_start_check_against_the_held_run():
+    columns = record(30e-9)
+    t = columns["time"]
+    early = np.arange(0.7e-9, RELEASE_NS * 1e-9, T)
+    rises = np.concatenate((early, edges(30e-9)[1]))
+    columns["v(clk_div_core)"] = square(t, rises, T / 2)
+    held = {"time": t, "v(clk_div_core)": square(t, np.concatenate((early + 3e-12, rises[len(early):])), T / 2)}
+    moved, phase = loop_length.start_check(columns, held, RELEASE_NS, VDD)
+    assert moved == pytest.approx(3.0, abs=0.6)
+    assert phase == pytest.approx(135.0, abs=0.1)
+    with pytest.raises(loop_length.LengthError, match="divided edges before the release"):
+        loop_length.start_check(columns, held, 0.5, VDD)

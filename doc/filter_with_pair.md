@@ -187,7 +187,7 @@ The present filter, C3 = 1 pF and C = 15 pF:
 
 ## Not done
 
-- jinrel_core and loop_filter are unchanged. The pair's output stage and the split filter exist only in the draft decks, and no row of the specification is signed off with them.
+- When this study was made, jinrel_core and loop_filter were unchanged, and the pair's output stage and the split filter existed only in the draft decks. Both are now in the core (commits 201737f and a286e18), and the loop bench's runs with them are in doc/loop.md.
 - The controller does not drive pair_en yet, and nothing decides when the line is locked.
 - The ripple bench holds vctl by a source. The DLL's own pump, its ripple on vctl and its lock error were not in these runs, and the delay error runs stand in for them.
 - Mismatch (delvtrand), noise and supply steps were not run. The mismatch of the two lines was run with one sign (+20 ps) only.

@@ -1,6 +1,6 @@
 # Closed loop
 
-The analog side of Jinrel is the parent subcircuit jinrel_core (circuits/jinrel_core.sp). It has no devices of its own. It wires the leaf blocks into the loop and puts 0.5 fF·wire_scale on every net between blocks (en, vbn, vbp, isrc, q, qb, clk_div345, clk_div, pd, vc and vcap).
+The analog side of Jinrel is the parent subcircuit jinrel_core (circuits/jinrel_core.sp). It has no devices of its own. It wires the leaf blocks and the parent quad_pd into the loop and puts 0.5 fF·wire_scale on every net between blocks (en, vbn, vbp, isrc, q, qb, clk_div345, clk_div, pd, pd_late, pd_a, pd_b, dll_rst_n, pair_en, vc and vcap). The core holds 371 devices, of which the quadrature pair takes 143 (quad_pd 117, pair_steer 26).
 
 | Instance | Block | Connections |
 |---|---|---|
@@ -11,17 +11,19 @@ The analog side of Jinrel is the parent subcircuit jinrel_core (circuits/jinrel_
 | xdiv345 | div345 | clock q, s0, s1, clk_div345 |
 | xdiv2 | div2 | clk_div345, clk_div |
 | xpd | xor_pd | a = ref, b = clk_div, y = pd |
-| xfilter | loop_filter | pd, vc, vcap |
+| xquad | quad_pd | vbn, rst_n = dll_rst_n, ref, div = clk_div, y = pd_late, vctl = dll_vctl |
+| xsteer | pair_steer | pair_en, y1 = pd, y2 = pd_late, out_a = pd_a, out_b = pd_b |
+| xfilter | loop_filter | in_a = pd_a, in_b = pd_b, vc, vcap |
 | xhold | vc_hold | hold, l0 to l3, vc, vcap |
 | xwin | win_comp | vc, vc_hi, vc_lo |
 
 ## Loop testbench
 
-benches/loop.py is the command bench `loop` of signoff/loop.toml. It lists every leaf block as a cell and includes circuits/relax_osc.sp and circuits/jinrel_core.sp by absolute path. Every deck uses trap integration and a maximum step of 2.5 ps.
+benches/loop.py is the command bench `loop` of signoff/loop.toml. It lists every leaf block as a cell (pair_steer is a cell of signoff/control.toml, dll_line and dll_pump of signoff/dll.toml) and includes circuits/relax_osc.sp, circuits/quad_pd.sp and circuits/jinrel_core.sp by absolute path. Every deck uses trap integration and a maximum step of 2.5 ps.
 
 The bench characterises the corner once (steps 1 to 3 below: hold levels, band and the 2.0 GHz level) with decks in $SIGNOFF_DIR, run one at a time. From that point it runs two transistor decks of the closed loop, the 45° phase step below and the 2 % reference frequency step (Frequency step deck). Each works in a folder of its own, $SIGNOFF_DIR/phase_step and $SIGNOFF_DIR/freq_step, with its own band profile, model build and model run. When the bench's CPU affinity holds at least 2 cores the two decks run side by side as two ngspice processes of one thread each, and otherwise one after the other. Apart from the shared characterisation, each deck does exactly what the separate loop and step benches did before, and the recorded comparison below shows the same figures.
 
-Every deck drives the core in the same way. Logic inputs (t1 to t15, s0, s1, l0 to l3, hold, en) come through 1 kΩ from a bench rail. Each port carries 0.5 fF·wire_scale, clk_out drives 20 fF, and clk_div, vc_hi and vc_lo drive 1 fF each. The core has a supply source of its own, so the power figure covers the core alone. The reference is a pulse source with 20 ps edges that passes through the kit's BUFx2_ASAP7_75t_R on the bench supply. That cell is copied from the kit's CDL netlist into $SIGNOFF_DIR at run time, with its devices renamed from M to N for the OSDI models.
+Every deck drives the core in the same way. Logic inputs (t1 to t15, s0, s1, l0 to l3, hold, en, dll_rst_n, pair_en) come through 1 kΩ from a bench rail. Each port carries 0.5 fF·wire_scale, clk_out drives 20 fF, and clk_div, vc_hi and vc_lo drive 1 fF each. The core has a supply source of its own, so the power figure covers the core alone. The reference is a pulse source with 20 ps edges that passes through the kit's BUFx2_ASAP7_75t_R on the bench supply. That cell is copied from the kit's CDL netlist into $SIGNOFF_DIR at run time, with its devices renamed from M to N for the OSDI models.
 
 Every deck starts under `uic` from preset nodes. The filter nodes vc and vcap are preset to one level, and the oscillator's latch to q low and qb high. The latch preset is needed because the oscillator's DC solution has q and qb both high with both ramps charged, and it does not start from there. Starting under `uic` is needed because the operating point of several cores in parallel does not converge.
 
@@ -32,7 +34,19 @@ The loop deck starts at the level of vc where the chosen band runs at 2.0 GHz, w
 1. Hold levels. An operating-point run of vc_hold and loop_filter, with the detector side of R1 at VDD/2 (the detector's mean while the reference is low), gives the hold circuit's level at each of the 16 taps. The sweep's cores are preset to these levels. At ss_hot they lie up to 4.4 mV from the ideal (0.3 + 0.4·k/15)·VDD.
 2. Band. Cores in hold (hold high, reference low) run side by side for 8 ns at taps 0 and 15, and the clk_out frequency is taken from its rising edges over the last 6 ns. Band 8 runs first. From its frequency at mid-window the bench guesses the band that puts 2.0 GHz in the middle of the window, assuming a 12 % band step, and runs that band. For each band the tap of 2.0 GHz is interpolated. A band whose tap lies within 2 taps of 7.5 is kept at once, because a neighbour's tap lies a whole band step away, over 5.8 taps at the largest overlap of 61 %. Otherwise only the neighbour that could lie nearer is run (the slower band when the tap is low, the faster when it is high), and the nearest band is kept once that neighbour has been run (six rounds at most). This picks the band that running both neighbours picked before, in one to three sweep decks of two cores each.
 3. Level. The first guess is the level of 2.0 GHz interpolated between the band's two sweep points. A held run of the loop deck itself (hold low, reference held off, 18 ns) starts with vc and vcap at that level. Its frequency is taken over the whole clk_div periods from 6 ns to the end, as eight clk_out periods each (the count is checked), and the mean of vc over the same span is recorded, because the detector pulls vc towards VDD/2 through R1 while the reference is low. The next level is the mean vc plus the frequency error divided by the slope (the sweep's slope for the first step, then the slope between the last two held runs). The search stops when the next level lies within 0.25 mV of the present one. After four held runs it keeps the run closest to that, which must be within 1 mV. The hold code is set to the tap nearest the level, and it matters only through the hold gates' leakage.
-4. Reference. The loop deck is the kept held run's deck with the reference moved in, so it repeats the held run up to the first reference edge. That edge is placed one lock phase plus 45° ahead of the first clk_div rising edge after 10 ns, where the lock phase is 180·v/VDD at the level v of step 3, so the loop always starts with the divided clock 45° late.
+4. Reference. The loop deck is the kept held run's deck with the reference moved in and the pair engaged (next section). The first reference edge of the step is placed one lock phase plus 45° ahead of the first clk_div rising edge after 10 ns of the held run, where the lock phase is 180·v/VDD at the level v of step 3, so the loop always starts with the divided clock 45° late. Before that edge the reference runs 90° ahead of the held run's clk_div edges.
+
+### The pair at the start
+
+The controller resets the DLL at every calibration start and raises pair_en only DLL_WAIT (1024 ns) later, long before the loop closes, so a closed-loop deck starts as the controller leaves the core: dll_rst_n and pair_en high from the start, and the lines' control node (dll_vctl, xquad's vctl) and the pump's own capacitor node at the DLL's locked level. The level comes from the DLL bench's own lock run at the corner (`lock_run` and `bias_level` of benches/dll.py, imported), which the loop bench runs in $SIGNOFF_DIR/dll beside its band decks. Its mean vctl over the last 32 cycles is printed as dll_vctl_v. The nodes are found from the netlists: the core's net on quad_pd's vctl port, and every node of dll_pump that carries a capacitor other than a wire load, so the presets follow a change of the DLL's insides that keeps its ports.
+
+The band decks (sweeps, held runs, band profile) hold dll_rst_n and pair_en low, which puts the first detector on both resistors, as the controller does before the DLL has locked. The DLL and the second detector then carry no signal to vc.
+
+A preset alone would not keep the DLL locked. Without reference edges the lock detector stays high, and the pump discharges its capacitor by several millivolts a nanosecond, so over the 10 to 14 ns before the first edge of the step the line would drift far from T/4 and lock again during the step. The deck therefore runs the reference from its start (the first edge after 0.2 ns, or high from 0 where a pulse is already under way) at 90° ahead of the held run's divided clock, up to the step's first edge. At 90° both detectors' mean is VDD/2, the same as the first detector's mean with the reference held low in the held run, so vc follows the held run and the divided edges that place the step stay where the held run put them. The step is then a jump of the reference's phase, and the figures take the first edge of the jump as the first reference edge. The frequency step deck and the supply step start the same way, with the jump to the lock phase itself.
+
+The DLL's control voltage is saved in the loop deck, and the bench prints its distance from the preset at the first edge of the step (dll_vctl_release_mv) and its mean distance over the window (dll_vctl_window_mv), with the range on stderr. The model has one detector, with the pair's mean and Kd, and is unchanged.
+
+For comparison runs only, `python3 benches/loop.py --single` (bench loop_single of signoff/dll_draft.toml, outside CI) holds pair_en low in the closed-loop deck as well and runs the phase step alone. Everything else in the deck, the DLL's preset and running lines included, is the same.
 
 The run lasts 126 reference cycles from the first reference edge, about 515 ns. The measurement window is the 32 reference cycles (128 ns) that start 94 cycles after the first reference edge, together with the drift window, whose 16 cycles show the loop in lock. The loop's slow tail still moves the phase by a few tenths of a degree there, which the spur measurement's Hann window keeps out of the sidebands (measurement reference). The window started at cycle 110 before, and the run lasted 142 cycles. On the CI run's waveforms of commit f505849 the two windows give spurs within 0.26 dB of each other (schematic).
 

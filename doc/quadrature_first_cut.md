@@ -66,9 +66,9 @@ With the first cut's pump the loop had not locked after 480 ns at tt and ss_hot 
 
 The pair adds 111 devices to the core's 296 (37.5 %): two lines of 34, two xor_pd of 16, the pump's 9 and the dummy load's 2. The architecture estimated 60 to 100.
 
-benches/pair_budget.py takes a recorded loop deck, writes two copies of it into a run folder with the stop moved to 40 ns, and runs them side by side, one ngspice thread each. The first copy is the deck as it was. The second replaces jinrel_core with a copy that adds quad_pd beside xpd, driven by the core's ref and clk_div and biased from its vbn, with rst_n high and vctl preset. Both detectors then reach vc through 2·R1 each. The copy carried the first cut's pump, and the present pump has the same 9 transistors with larger switches and sources. The recorded deck is the phase-step deck of the loop bench at ss_hot (`signoff sim signoff/jinrel.toml loop --corner ss_hot`, band 5, circuits unchanged since). It was copied from /work/cmp_runs/merged_loop_ss_hot/spec/loop/ss_hot.
+The first cut of benches/pair_budget.py took a recorded loop deck, wrote two copies of it into a run folder with the stop moved to 40 ns, and ran them side by side, one ngspice thread each. The first copy was the deck as it was. The second replaced jinrel_core with a copy that adds quad_pd beside xpd, driven by the core's ref and clk_div and biased from its vbn, with rst_n high and vctl preset. Both detectors then reach vc through 2·R1 each. The copy carried the first cut's pump, and the present pump has the same 9 transistors with larger switches and sources. The recorded deck is the phase-step deck of the loop bench at ss_hot (`signoff sim signoff/jinrel.toml loop --corner ss_hot`, band 5, circuits unchanged since). It was copied from /work/cmp_runs/merged_loop_ss_hot/spec/loop/ss_hot. With the pair in the core, the script now takes two recorded loop-bench folders, one of a core with one detector and one with the pair, and runs their phase-step decks side by side (doc/cpu.md).
 
-The run was `python3 benches/pair_budget.py /work/cmp_runs/merged_loop_ss_hot/spec/loop/ss_hot build/pair_budget --vctl 0.329` on commit a877876 of the draft (the script and blocks are unchanged in the project), with the machine otherwise idle (schematic). vctl was preset at the ss_hot point for 1 ns.
+The run was `python3 benches/pair_budget.py /work/cmp_runs/merged_loop_ss_hot/spec/loop/ss_hot build/pair_budget --vctl 0.329` on commit a877876 of the draft, with the machine otherwise idle (schematic). vctl was preset at the ss_hot point for 1 ns.
 
 | Figure (ngspice rusage) | One detector | With the pair | Ratio |
 |---|---|---|---|
@@ -83,7 +83,7 @@ The architecture took 29 % for 96 devices at tt. If a whole deck scales by the r
 
 ## Not done
 
-- jinrel_core and loop_filter are unchanged. The split R1 and quad_pd's instance exist only in the timed deck.
+- jinrel_core and loop_filter were unchanged in this first cut, and the split R1 and quad_pd's instance existed only in the timed deck. The core now holds both (doc/loop.md).
 - The switch that lets the first detector drive both resistors until the DLL has locked is not drawn.
 - rst_n is a port only. The controller does not yet assert it at calibration start, on ref_absent or on out-of-range, and no logic case covers a late or lost reference.
 - The depth of the ripple cancellation on vc has not been measured.
