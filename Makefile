@@ -1,7 +1,7 @@
 CONFIG := signoff/jinrel.toml
 CROSSINGS := signoff/crossings.toml
 
-.PHONY: deps loop test signoff crossings osc model logic flow drift drift-crossings fault-drift wire-report plots results cpu-table supply-step dll
+.PHONY: deps loop test signoff crossings osc model logic flow drift drift-crossings fault-drift wire-report plots results cpu-table supply-step loop-single dll
 
 # python packages of the benches, tests and plots
 deps:
@@ -91,6 +91,14 @@ SUPPLY_STEP := build/supply_step_ss_hot
 supply-step:
 	signoff sim signoff/supply_step.toml supply_step --corner ss_hot --out $(SUPPLY_STEP)
 	git rev-parse --short HEAD > $(SUPPLY_STEP)/commit
+
+# the phase step with the single detector, for its spurs beside the pair's, outside CI
+LOOP_SINGLE := build/loop_single
+loop-single:
+	for corner in tt ss_hot ff_cold; do \
+	  signoff sim signoff/dll_draft.toml loop_single --corner $$corner --out $(LOOP_SINGLE)_$$corner && \
+	  git rev-parse --short HEAD > $(LOOP_SINGLE)_$$corner/commit || exit 1; \
+	done
 
 # results tables of README and the datasheet from a whole run's build folder; RUN names that run
 RUN ?=

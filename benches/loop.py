@@ -3,6 +3,7 @@ import argparse
 import contextlib
 import copy
 import csv
+import io
 import math
 import os
 import re
@@ -1140,17 +1141,23 @@ def dll_level(setup):
 
 
 def characterise(setup):
-    # The DLL's lock run goes beside the band decks, which run one at a time. Its own
-    # figures go to stderr, so that signoff reads none of them as the loop's.
-    with contextlib.redirect_stdout(sys.stderr):
-        if worker_count() < 2:
-            setup.dll_vctl = dll_level(setup)
-            return lock_point(setup)
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            level = pool.submit(dll_level, setup)
-            point = lock_point(setup)
-            setup.dll_vctl = level.result()
-    return point
+    # The DLL's lock run goes beside the band decks, which run one at a time. signoff reads
+    # 'name = value' lines on stderr as well, so the DLL bench's own lines are noted
+    # without their '=', and none of them becomes a figure of the loop.
+    printed = io.StringIO()
+    try:
+        with contextlib.redirect_stdout(printed):
+            if worker_count() < 2:
+                setup.dll_vctl = dll_level(setup)
+                return lock_point(setup)
+            with ThreadPoolExecutor(max_workers=1) as pool:
+                level = pool.submit(dll_level, setup)
+                point = lock_point(setup)
+                setup.dll_vctl = level.result()
+        return point
+    finally:
+        for line in printed.getvalue().splitlines():
+            note(f"dll lock run: {line.replace(' = ', ' ')}")
 
 
 # both decks

@@ -416,6 +416,18 @@ def test_the_dll_level_reaches_the_closed_loop_decks(stubbed, monkeypatch, capsy
     assert seen == {"vctl": 0.30612, "pair": True}
 
 
+def test_the_dll_benchs_own_lines_are_no_figures(stubbed, monkeypatch, capsys):
+    def level(setup):
+        print("delay_err_ps = 0.179")
+        return 0.30612
+
+    monkeypatch.setattr(loop, "dll_level", level)
+    loop.main([])
+    captured = capsys.readouterr()
+    assert "delay_err_ps" not in printed(captured.out)[0]
+    assert "dll lock run: delay_err_ps 0.179" in captured.err and " = " not in captured.err
+
+
 def test_single_runs_the_phase_step_alone_with_the_pair_off(stubbed, monkeypatch, capsys):
     seen = {}
     monkeypatch.setattr(loop, "phase_step", lambda deck, point: seen.update(pair=deck.setup.pair_on))
