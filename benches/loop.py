@@ -58,7 +58,8 @@ LEVEL_TOLERANCE = 0.25e-3
 PROFILE_OFFSETS = (-16e-3, 8e-3, 24e-3, 48e-3)
 # two divided periods at 1.68 GHz fit between HELD_MEASURE_NS and the stop
 PROFILE_STOP_NS = 16.0
-SETTLE_CYCLES = 110
+# the shortest drift window that kept every figure of the 110-cycle runs at the three corners
+SETTLE_CYCLES = 102
 DRIFT_CYCLES = 16
 WINDOW_CYCLES = 32
 WINDOW_START_CYCLES = SETTLE_CYCLES - DRIFT_CYCLES

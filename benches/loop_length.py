@@ -30,13 +30,13 @@ class LengthError(RuntimeError):
     pass
 
 
-def release_ns(deck):
+def release_ns(deck, settle=loop.SETTLE_CYCLES):
     # the loop deck stops 1 ns after its window, which closes WINDOW_CYCLES after it opens
     found = re.search(r"^\.tran\s+\S+\s+([\d.]+)n\b", deck, re.M)
     if not found:
         raise LengthError("the recorded loop deck has no .tran line with a stop in ns")
     period_ns = loop.REF_PERIOD * 1e9
-    return float(found.group(1)) - 1.0 - (loop.WINDOW_START_CYCLES + loop.WINDOW_CYCLES) * period_ns
+    return float(found.group(1)) - 1.0 - (settle - loop.DRIFT_CYCLES + loop.WINDOW_CYCLES) * period_ns
 
 
 def drift_window(first_ref, settle):
@@ -114,17 +114,19 @@ def main(argv=None):
     parser.add_argument("folder", type=Path, help="a loop bench corner folder, with phase_step/loop.dat")
     parser.add_argument("--vdd", type=float, required=True, help="the corner's supply (V)")
     parser.add_argument("--settle", type=int, nargs="+", required=True, help="drift windows to try, in cycles")
+    parser.add_argument("--recorded", type=int, default=loop.SETTLE_CYCLES,
+                        help="the drift window of the recorded deck, in cycles")
     parser.add_argument("--held", type=int, help="the kept held run's number, to check the deck's start against it")
     arguments = parser.parse_args(argv)
 
     folder = arguments.folder / "phase_step"
     try:
-        release = release_ns((folder / "loop.sp").read_text())
+        release = release_ns((folder / "loop.sp").read_text(), arguments.recorded)
     except OSError as error:
         raise LengthError(f"cannot read {folder / 'loop.sp'}: {error.strerror}") from None
     columns = measure.load_wrdata(folder / "loop.dat")
     model = measure.load_edges(folder / "model_edges.txt")
-    full = figures(columns, release, model, loop.SETTLE_CYCLES, arguments.vdd)
+    full = figures(columns, release, model, arguments.recorded, arguments.vdd)
     if arguments.held is not None:
         held = measure.load_wrdata(arguments.folder / f"held{arguments.held}.dat")
         moved, phase = start_check(columns, held, release, arguments.vdd)
@@ -132,8 +134,8 @@ def main(argv=None):
               f"clk_div {phase:.3f} deg behind the first edge of the step")
     names = list(TOLERANCES) + ["phase_settle_ns_schematic", "phase_settle_ns_model", "deck_ns"]
     print("settle " + " ".join(names) + " moved")
-    for settle in [loop.SETTLE_CYCLES] + sorted(arguments.settle, reverse=True):
-        found = full if settle == loop.SETTLE_CYCLES else figures(columns, release, model, settle, arguments.vdd)
+    for settle in [arguments.recorded] + sorted(arguments.settle, reverse=True):
+        found = full if settle == arguments.recorded else figures(columns, release, model, settle, arguments.vdd)
         moved = within(full, found)
         print(f"{settle} " + " ".join(f"{found[name]:.4f}" for name in names) + " " + (",".join(moved) or "none"))
 

@@ -47,6 +47,9 @@ def record(tau, spur_index=0.02):
 def test_release_from_the_deck_stop():
     stop = RELEASE_NS + (loop.WINDOW_START_CYCLES + loop.WINDOW_CYCLES) * 4.0 + 1.0
     assert loop_length.release_ns(f"title\n.tran 2.5p {stop:.4f}n 0 2.5p uic\n") == pytest.approx(RELEASE_NS)
+    longer = stop + 8 * 4.0
+    assert loop_length.release_ns(f"title\n.tran 2.5p {longer:.4f}n 0 2.5p uic\n",
+                                  loop.SETTLE_CYCLES + 8) == pytest.approx(RELEASE_NS)
     with pytest.raises(loop_length.LengthError, match="no .tran"):
         loop_length.release_ns("title\n.op\n")
 
@@ -54,7 +57,7 @@ def test_release_from_the_deck_stop():
 def test_figures_of_a_known_step():
     columns = record(30e-9)
     model = edges(36e-9)
-    found = loop_length.figures(columns, RELEASE_NS, model, loop.SETTLE_CYCLES, VDD)
+    found = loop_length.figures(columns, RELEASE_NS, model, 110, VDD)
     assert found["phase_settle_ns_schematic"] == pytest.approx(30 * 2.9, abs=8.0)
     assert found["phase_settle_err_pct"] == pytest.approx(20.0, abs=6.0)
     assert found["phase_overshoot_err_pct"] == pytest.approx(0.0, abs=2.0)

@@ -54,6 +54,22 @@ The merged loop bench took 33.21, 31.49 and 34.06 CPU minutes at tt, ss_hot and 
 
 The loop and step figures come from `python3 benches/cpu_table.py build/cpu_ls3 --only loop,step --config signoff/jinrel.toml` on commit f24f0c6, schematic and model, compared with the release's runs above. The machine carried 6 to 11 runs on its 8 cores during them, so their CPU times (120.4 minutes for the six) are no measure of the change, and the savings are counted instead as Newton iterations times cores from the ngspice logs: 7.9 % over the six runs, about 9.7 CPU minutes of the release's 122.
 
+## The pair in the loop decks
+
+With the quadrature pair the core holds 371 devices against 228 (quad_pd 117 and pair_steer 26 added, 63 % more), counted by `python3 benches/pair_budget.py` (device_counts, from circuits/*.sp). The ss_hot phase-step deck was timed with the pair and on main at cf18063, both from `signoff sim signoff/jinrel.toml loop --corner ss_hot`: the pair's on commit 66337c8 into /work/runs_s23/core-pair/loop_ss_hot, and main's on an export of cf18063 into /work/runs_s23/core-pair/main_loop_ss_hot, pinned to one core (`taskset -c 7`), so that its decks ran one after the other. The two phase-step decks started within a second of each other and ran side by side, while the machine carried 8 to 10 runs on its 8 cores. Both found band 5 and the same level (0.33769 and 0.33770 V). The analysis time, Newton iterations, time points and equations are ngspice's own (`rusage all` in phase_step/loop.log). The CPU time is the ngspice process's, sampled with ps every 5 s up to its exit.
+
+| Figure | Main, cf18063 | With the pair, 66337c8 | Ratio |
+|---|---|---|---|
+| core devices | 228 | 371 | 1.63 |
+| circuit equations | 633 | 994 | 1.57 |
+| transient time points | 208 300 | 208 332 | 1.000 |
+| Newton iterations | 682 089 | 683 523 | 1.002 |
+| analysis time (s) | 788.4 | 1332.9 | 1.69 |
+| matrix load time (s) | 731.9 | 1230.7 | 1.68 |
+| CPU time of the deck (s) | 666 | 1140 | 1.71 |
+
+The deck's work grows by 70 %, a little more than the device count and well above the 50 % of the first cut's 40 ns deck (doc/quadrature_first_cut.md), because the lines switch on every edge of both clocks through the whole run. The iterations and time points do not change, so the extra time is device evaluation. In the same runs the pair's frequency-step deck took 860 CPU s at ss_hot (999.4 s of analysis, 158 604 time points), and at tt the phase-step and frequency-step decks took 1155 and 822 CPU s (1347.0 and 967.3 s of analysis). Every deck stays under 30 minutes, but if the loop bench grows by this ratio at every corner, it adds about 40 CPU minutes to a CI run that already exceeds the 190-minute budget, so the budget must be redone with the pair before it lands.
+
 ## Levers not taken
 
 **The jitter estimate as a bench of its own.** The locked row random_jitter names model.rj_ps, so the estimate must run in the model bench, and with it in every rerun of the converter fault. A probe of `signoff run` on a scratch project showed that a fault's rerun gets the same SIGNOFF_* variables as a clean run and no word of the row it is for, so the bench cannot leave the estimate out for the fault alone.

@@ -177,6 +177,22 @@ A cycle slip is a reference cycle that holds no rising clk_div edge or two (`cyc
 
 The option `--away` (`python3 benches/loop.py --away`) steps the other way. It is for design work only, is never run by sign-off, and prints the same figures. The phase step runs as usual beside it.
 
+## Results with the quadrature pair
+
+The runs below have the pair in the core as the loop's detector, with C3 = 0.5 pF and C = 8 pF. Each is `signoff sim signoff/jinrel.toml loop --corner C --out /work/runs_s23/core-pair/loop_C`, at tt and ss_hot on commit 66337c8 and at ff_cold on commit 60e09a9, which differs from it only in how the DLL lock run's lines are noted (design failures below). The tt and ss_hot runs also printed delay_err_ps, the DLL lock run's own figure (0.179 and 13.538 ps), which is left out here. The two runs started together and ran beside the other corner's and other work, 8 to 10 runs on the 8 cores. Every figure is schematic except those ending in _model (model) and _err_pct (model against schematic).
+
+RESULTS_TABLE
+
+ROWS_TEXT
+
+### Single detector against the pair
+
+SINGLE_TEXT
+
+### Deck length
+
+LENGTH_TEXT
+
 ## Results
 
 All blocks on transistors, N = 8, started from the interpolated 2.0 GHz level. The tt row comes from `signoff sim signoff/jinrel.toml loop --corner tt` and the first ss_hot row from the same command at ss_hot, which gave the same figures in two runs, before and after the model was merged. The ff_cold row and the second ss_hot row come from the same script run outside signoff, with the header, cell netlist, start-up file and environment of a signoff run at that corner, because two runs of one bench under `signoff sim` share a folder. Every figure is a schematic figure.
@@ -448,6 +464,12 @@ Neither bench reaches the CI budget's aim of 15 CPU minutes for the step bench a
 **Time step.** The loop deck stops with 'timestep too small' when the maximum step is 5 ps or more. The first sweep deck of the tt before run reproduces it: at 10 ps it stops at 0.27 ns and at 5 ps at 2.0 ns, naming logic_high (or t1 of a core, once logic_high is tied to an ideal source), while at 4 ps it runs to its end with 2017 time points against 3216 at 2.5 ps (27 against 37 seconds of analysis time). Every accepted step before the stop sits at the maximum, so the truncation error does not limit the step with the default tolerances, and the step carries a comparator's or the latch's regenerative edge (0.4 V) in one step, where Newton then fails at every smaller step as well. A smaller charge tolerance (chgtol 1e-17 and 1e-18), itl4 = 100 and gear with maxord 2 each still stopped within 0.2 ns at 10 ps. The decks keep the 2.5 ps step. A 4 ps step ran on that sweep deck, but the loop deck of the ff_cold run in the table above, with its maximum step set to 4 ps, stopped the same way at 0.73 ns, so no larger step is safe.
 
 ## Design failures met
+
+**DLL drifting before the reference.** The first closed-loop deck with the pair preset the lines' control node at the DLL's locked level but kept the reference low until the step, as the held runs do. With no reference edges the lock detector's output stays high and the pump's down sink (about 5 µA) discharges its 0.5 pF capacitor at about 10 mV/ns, so over the 10 to 14 ns before the step the line would have left T/4 by several hundred picoseconds. A preset of vctl and the pump's capacitor above the locked level cannot offset that, because the two nodes would have to start some 0.4 V apart to meet at the locked level when the step comes. Both are hand estimates from the pump's current and its Rf, Cctl and Cf, and that deck was not run. The deck now runs the reference in quadrature with the held run's divided clock from its start (The pair at the start). The DLL's control voltage then lay 2.5 mV (tt) and 2.1 mV (ss_hot) above its preset at the step's first edge, from the lines' start under `uic`, and within 0.15 mV of it over the window.
+
+**The DLL bench's figure read as the loop's.** The first runs with the pair printed delay_err_ps among the loop's figures, although the DLL lock run's output went to stderr, because signoff reads the `name = value` lines of both streams (`signoff sim signoff/jinrel.toml loop --corner tt` on commit 66337c8). The loop bench now keeps the DLL run's lines and notes them on stderr without their '='.
+
+**Start of the step moved by the quadrature reference.** The loop deck repeats the held run up to the step only approximately now. The reference before the step moves vc by up to 2.7 mV against the held run in the first 12 ns, mostly in the first reference cycle, where the lines and the divider start from `uic`, so the divided edges at the step lie 1.7 ps (tt) and 19.8 ps (ss_hot) from the held run's (`python3 benches/loop_length.py RUN --held 1`, below). At ss_hot the transistor step therefore starts 40.4° from its final phase, against 44.1° in the model and 42.4° in the single-detector bench of main (phase_high_deg 133.82 at a lock phase of 91.41°). A second held run with the quadrature reference, whose divided edges place the step, would make the deck repeat a held run exactly again. It was not made.
 
 **Oscillator stuck at its operating point.** The relaxation oscillator's DC solution had q and qb both high, with both ramps charged and both comparators tripped, and the transient did not leave it. The loop decks preset the latch (q low, qb high), as the osc bench does. The same state was then reached by a slow supply ramp, and ramp_core was given a start-up breaker for it (see the oscillator reference). The presets stay, because every deck starts under `uic`.
 
