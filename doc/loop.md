@@ -48,11 +48,11 @@ The DLL's control voltage is saved in the loop deck, and the bench prints its di
 
 For comparison runs only, `python3 benches/loop.py --single` (bench loop_single of signoff/dll_draft.toml, outside CI) holds pair_en low in the closed-loop deck as well and runs the phase step alone. Everything else in the deck, the DLL's preset and running lines included, is the same.
 
-The run lasts 126 reference cycles from the first reference edge, about 515 ns. The measurement window is the 32 reference cycles (128 ns) that start 94 cycles after the first reference edge, together with the drift window, whose 16 cycles show the loop in lock. The loop's slow tail still moves the phase by a few tenths of a degree there, which the spur measurement's Hann window keeps out of the sidebands (measurement reference). The window started at cycle 110 before, and the run lasted 142 cycles. On the CI run's waveforms of commit f505849 the two windows give spurs within 0.26 dB of each other (schematic).
+The run lasts 118 reference cycles from the first reference edge, about 485 ns. The measurement window is the 32 reference cycles (128 ns) that start 86 cycles after the first reference edge, together with the drift window, whose 16 cycles show the loop in lock. The loop's slow tail still moves the phase by a few tenths of a degree there, which the spur measurement's Hann window keeps out of the sidebands (measurement reference). The window started at cycle 110 before, and the run lasted 142 cycles. On the CI run's waveforms of commit f505849 the two windows give spurs within 0.26 dB of each other (schematic). With the pair and the 8 pF filter the drift window was moved from cycle 110 to 102 (Deck length).
 
 | Figure | Definition |
 |---|---|
-| lock_drift_deg | peak-to-peak phase of clk_div against the reference at the core's ref pin, one sample at each reference rising edge, over the 16 reference cycles that end 109.5 cycles after the first reference edge (the window's first half) |
+| lock_drift_deg | peak-to-peak phase of clk_div against the reference at the core's ref pin, one sample at each reference rising edge, over the 16 reference cycles that end 101.5 cycles after the first reference edge (the window's first half) |
 | spur_250_dbc, spur_500_dbc | larger sideband of clk_out at ±250 and ±500 MHz against the 2.0 GHz carrier, over the window |
 | pj_pp_ps | peak-to-peak period of clk_out over the window |
 | power_mw | mean power of the core's supply over the window |
@@ -74,8 +74,8 @@ After the loop deck, the same script measures the band in use and runs the model
 
 1. Band profile. One deck runs four cores of the chosen band side by side for 16 ns, each free-running from its own preset with hold low and the reference low, like the held runs. The presets lie 16 mV below the level of step 3 and 8, 24 and 48 mV above it, because vc rises first after the phase step. Each core gives its mean vc and its frequency over whole clk_div periods from 6 ns, the kept held run of step 3 gives the point at the level itself, and the table must rise in both. The model extends the end segments beyond the table, which only the far side of the window would need.
 2. Parameters. `model_sim.write_params` writes the profile as vc_point and f_osc of the one band, the filter from `model_sim.filter_from_netlist` on the corner's cell netlist, VDD, and the detector levels at the rails (pd_high = VDD, pd_low = 0). The hold levels are the levels of step 1, hold_r is 1 kOhm and the window thresholds are 0.25 and 0.75·VDD. Neither step uses these, but the file must hold them. div_delay is left out.
-3. Model run. The model is built in $SIGNOFF_DIR/phase_step with `model_sim.build` and run with `+case=phase_step`: the same band, vc and vcap preset to start_v, the release at 10 ns, and the reference's first edge one lock phase plus 45° ahead of the next clk_div edge, as in the transistor deck. It runs for 10 ns plus 112 reference periods and writes its edges, and vc at each reference edge to model_vc.txt (`+vc_out`).
-4. Figures. Both runs' reference and divided edges go through `phase_deg` and `step_response` of benches/measure.py. The step starts at each run's first reference edge. The final value is the mean phase over that run's drift window (the 16 reference cycles that end 109.5 cycles after its first reference edge), and the settling band is ±5 % of the step.
+3. Model run. The model is built in $SIGNOFF_DIR/phase_step with `model_sim.build` and run with `+case=phase_step`: the same band, vc and vcap preset to start_v, the release at 10 ns, and the reference's first edge one lock phase plus 45° ahead of the next clk_div edge, as in the transistor deck. It runs for 10 ns plus 104 reference periods and writes its edges, and vc at each reference edge to model_vc.txt (`+vc_out`).
+4. Figures. Both runs' reference and divided edges go through `phase_deg` and `step_response` of benches/measure.py. The step starts at each run's first reference edge. The final value is the mean phase over that run's drift window (the 16 reference cycles that end 101.5 cycles after its first reference edge), and the settling band is ±5 % of the step.
 
 A cycle slip in either run, or a phase that never settles inside its band, gives no agreement figure, so both agreement rows fail as missing. The bench then prints the other figures and exits non-zero with the run that slipped or did not settle. If the schematic run has no overshoot, phase_overshoot_err_pct is 0 when the model has none either and is missing otherwise.
 
@@ -181,17 +181,78 @@ The option `--away` (`python3 benches/loop.py --away`) steps the other way. It i
 
 The runs below have the pair in the core as the loop's detector, with C3 = 0.5 pF and C = 8 pF. Each is `signoff sim signoff/jinrel.toml loop --corner C --out /work/runs_s23/core-pair/loop_C`, at tt and ss_hot on commit 66337c8 and at ff_cold on commit 60e09a9, which differs from it only in how the DLL lock run's lines are noted (design failures below). The tt and ss_hot runs also printed delay_err_ps, the DLL lock run's own figure (0.179 and 13.538 ps), which is left out here. The two runs started together and ran beside the other corner's and other work, 8 to 10 runs on the 8 cores. Every figure is schematic except those ending in _model (model) and _err_pct (model against schematic).
 
-RESULTS_TABLE
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band | 8 | 5 | 12 |
+| level_v | 0.34663 | 0.33769 | 0.38325 |
+| dll_vctl_v | 0.30604 | 0.31867 | 0.29437 |
+| lock_drift_deg | 0.2065 | 0.2685 | 0.0034 |
+| spur_250_dbc | −68.9474 | −70.3600 | −66.7545 |
+| spur_500_dbc | −87.0452 | −79.8187 | −78.0189 |
+| pj_pp_ps | 0.2174 | 0.1297 | 0.1671 |
+| power_mw | 1.7178 | 1.3078 | 2.3961 |
+| phase_low_deg | 81.6318 | 84.8083 | 85.1859 |
+| phase_high_deg | 131.8182 | 131.7771 | 136.5818 |
+| dll_vctl_release_mv | 2.5254 | 2.0929 | 2.7547 |
+| dll_vctl_window_mv | 0.1520 | −0.0657 | 0.2211 |
+| start_v | 0.34663 | 0.33769 | 0.38325 |
+| f_out_ghz | 1.99996 | 1.99992 | 2.00000 |
+| phase_settle_ns_schematic | 200.3103 | 205.6593 | 173.1549 |
+| phase_overshoot_pct_schematic | 16.0260 | 12.6447 | 20.3121 |
+| phase_settle_ns_model | 194.6453 | 192.8520 | 168.9659 |
+| phase_overshoot_pct_model | 13.9325 | 10.6890 | 16.9853 |
+| phase_settle_err_pct | 2.8281 | 6.2274 | 2.4192 |
+| phase_overshoot_err_pct | 13.0631 | 15.4659 | 16.3786 |
+| lock_phase_deg | 89.133 | 91.404 | 93.856 |
+| step_pct | 2 | −2 | −2 |
+| step_after_cycles | 83 | 88 | 71 |
+| step_phase_low_deg | 86.767 | 45.381 | 56.637 |
+| step_phase_high_deg | 128.342 | 86.950 | 92.444 |
+| freq_settle_ns_schematic | 202.0333 | 230.1799 | 177.4421 |
+| freq_overshoot_pct_schematic | 14.7664 | 13.2568 | 18.8638 |
+| freq_settle_ns_model | 203.7256 | 225.6693 | 172.7317 |
+| freq_overshoot_pct_model | 14.3492 | 12.3177 | 17.2709 |
+| freq_settle_err_pct | 0.8376 | 1.9596 | 2.6546 |
+| freq_overshoot_err_pct | 2.8252 | 7.0836 | 8.4438 |
 
-ROWS_TEXT
+These runs closed the drift window 110 cycles after the step (the deck length below). Every row of signoff/loop.toml and signoff/jinrel.limits.toml that the bench's figures feed is met at every corner. The project's row spur_500_pair (at most −60 dBc) was added after the tt and ss_hot runs, so signoff judged it at ff_cold only (met, −78.02 dBc), and the tt and ss_hot figures (−87.05 and −79.82 dBc) meet it as well. Against the single detector with the former filter (C3 = 1 pF, C = 15 pF, commit 15a95bc in One bench against the separate benches), the 500 MHz spur falls from −51.7, −55.5 and −47.6 dBc to −87.0, −79.8 and −78.0 dBc, and the period jitter from 1.07, 0.67 and 1.95 ps to 0.22, 0.13 and 0.17 ps. The ±250 MHz spur rises by 3.9 to 7.1 dB (−74.3, −74.4 and −73.8 dBc before), because C3 is half as large and the pair removes only 4 to 6 dB of the 250 MHz component (doc/filter_with_pair.md).
+
+The figure nearest its limit is the phase overshoot agreement: 13.1, 15.5 and 16.4 % against 20 %, where the single detector with the former filter gave 7.4, 1.8 and 14.3 %. The transistors overshoot 2.1 to 3.3 points more than the model at every corner. The single-detector runs below, on the same filter and with the same start, give 15.6 % at tt and 11.7 % at ss_hot, so the gap does not come from the second detector. Part of it at ss_hot is the deck's start (design failures below), and the rest was not traced.
+
+The DLL's control voltage stays within 0.22 mV of its preset over the window at every corner, where the line's slope near 1 ns (6.6 to 17 ns/V, doc/quadrature_first_cut.md) puts the delay within 4 ps of T/4. At the step's first edge it lies 2.1 to 2.8 mV above the preset, about 14 to 47 ps of delay by the same slope (an estimate), so the pair's cancellation is shallower in the first tens of nanoseconds of the step, while its mean and Kd stay those of one XOR.
 
 ### Single detector against the pair
 
-SINGLE_TEXT
+The comparison runs hold pair_en low in the closed-loop deck as well, so the first detector drives both resistors, and run the phase step alone: `signoff sim signoff/dll_draft.toml loop_single --corner C --out /work/runs_s23/core-pair/single_C`, at tt on commit 7659873 and at ss_hot and ff_cold on commit 60e09a9, whose loop bench is that of the pair's runs. Each ran pinned to one core. The pair's figures are those of the table above, from the same band, level and DLL preset at each corner. The filter is the present one (C3 = 0.5 pF, C = 8 pF) in both, and every figure is schematic except the agreement figures (model against schematic).
+
+| Figure | tt, single | tt, pair | ss_hot, single | ss_hot, pair | ff_cold, single | ff_cold, pair |
+|---|---|---|---|---|---|---|
+| spur_500_dbc | −45.70 | −87.05 | −49.16 | −79.82 | −41.68 | −78.02 |
+| spur_250_dbc | −67.57 | −68.95 | −68.18 | −70.36 | −67.88 | −66.75 |
+| pj_pp_ps | 1.90 | 0.22 | 1.46 | 0.13 | 3.46 | 0.17 |
+| lock_drift_deg | 0.1424 | 0.2065 | 0.2580 | 0.2685 | 0.0135 | 0.0034 |
+| power_mw | 1.7180 | 1.7178 | 1.3079 | 1.3078 | 2.3968 | 2.3961 |
+| phase_overshoot_err_pct | 15.55 | 13.06 | 11.69 | 15.47 | 18.44 | 16.38 |
+| phase_settle_err_pct | 4.52 | 2.83 | 5.53 | 6.23 | 3.54 | 2.42 |
+
+The pair lowers the 500 MHz spur by 41.3, 30.7 and 36.3 dB and the period jitter by a factor of 8.7 to 20, and keeps the ±250 MHz spur within 2.2 dB of the single detector's. With the smaller C3 the single detector would miss the stretch goal for the 500 MHz spur at ff_cold (−41.7 against −42 dBc), and it stays inside the specification's −35 dBc at every corner. The pair's depth on transistors (31 to 41 dB) is less than the 43 to 47 dB that the ripple bench measured on vc with the line held at 1 ns, and it lies in the range of the ripple bench's runs with a line error of ±10 ps (32 to 41 dB, doc/filter_with_pair.md). Its cause in these runs was not traced. The power is the same within 0.03 %, because the DLL runs in both.
 
 ### Deck length
 
-LENGTH_TEXT
+With C = 8 pF the model study put the tail at 512 ns against 662 ns (doc/filter_with_pair.md). The transistor runs above were measured again with earlier drift windows by `python3 benches/loop_length.py /work/runs_s23/core-pair/loop_C/spec/loop/C --vdd VDD --recorded 110 --settle 102 94 86 78 70` on commit ca4c919. The script reads the run's own loop.dat and model_edges.txt and takes every phase-step figure as the bench does, with the drift window closing the given number of cycles after the step and the spur, jitter and power window starting 16 cycles before that. A deck that stops earlier runs the same transient up to its stop, so these are the figures of the shorter deck. At 110 cycles the script gives the bench's printed figures (spurs within 0.001 dB, from the stop time rounded in the deck). A window holds when every figure stays within these tolerances of the 110-cycle figure: lock_drift_deg 0.05°, spur_250_dbc and spur_500_dbc 1 dB, pj_pp_ps 0.1 ps, power_mw 0.5 %, phase_settle_err_pct and phase_overshoot_err_pct 1 point.
+
+| Window end (cycles) | Deck (ns) | lock_drift_deg tt / ss_hot / ff_cold | phase_settle_err_pct tt / ss_hot / ff_cold | phase_overshoot_err_pct tt / ss_hot / ff_cold | Figures out of tolerance |
+|---|---|---|---|---|---|
+| 110 | 517 | 0.2065 / 0.2685 / 0.0034 | 2.83 / 6.23 / 2.42 | 13.06 / 15.47 / 16.38 | (the runs) |
+| 102 | 485 | 0.1572 / 0.3111 / 0.0037 | 2.53 / 5.58 / 2.24 | 12.65 / 15.15 / 16.18 | none |
+| 94 | 453 | 0.2288 / 0.4314 / 0.0039 | 2.57 / 5.20 / 2.02 | 12.83 / 15.05 / 15.93 | ss_hot: lock drift, settling agreement |
+| 86 | 421 | 0.3893 / 0.5670 / 0.0040 | 2.64 / 4.92 / 1.93 | 12.97 / 15.08 / 15.83 | tt and ss_hot: lock drift; ss_hot: settling agreement |
+| 78 | 389 | 0.6757 / 0.7026 / 0.1903 | 3.01 / 5.01 / 2.09 | 13.57 / 15.30 / 16.03 | every corner: lock drift; ss_hot: settling agreement; ff_cold: period jitter |
+| 70 | 357 | 1.0348 / 0.9026 / 0.5015 | 3.46 / 5.67 / 2.58 | 14.10 / 15.84 / 16.67 | every corner: lock drift; tt: overshoot agreement; ff_cold: period jitter |
+
+At 86 cycles or more the spurs moved by at most 0.20 dB, the period jitter by at most 0.03 ps and the power by at most 0.01 %. The tail that remains is the lock drift at ss_hot, which rises by 0.043° at 102 cycles and by 0.163° at 94. The bench now closes the drift window at 102 cycles (SETTLE_CYCLES in benches/loop.py), so the phase-step deck runs 118 reference cycles from the step (485 ns) instead of 126, and the model's run is shortened with it. The window and its 16-cycle drift window keep their definitions relative to that end. The frequency-step deck was not changed, because its length already follows the model's settling time (83, 88 and 71 cycles after the step in the runs above, against 89, 76 and 85 with the former filter).
+
+LENGTH_RERUN
 
 ## Results
 
