@@ -1101,7 +1101,7 @@ def dll_nodes(root, netlist):
     in_pair = dict(zip(pump_ports, pump_nets))
 
     def core_net(node):
-        # a pump node named as the core's netlist reaches it
+        # the name under which ngspice sees a pump node from the core's instance
         if node in in_pair:
             outer = in_pair[node]
             return in_core[outer] if outer in in_core else f"{quad_name}.{outer}"
