@@ -179,7 +179,7 @@ The option `--away` (`python3 benches/loop.py --away`) steps the other way. It i
 
 ## Results with the quadrature pair
 
-The runs below have the pair in the core as the loop's detector, with C3 = 0.5 pF and C = 8 pF. Each is `signoff sim signoff/jinrel.toml loop --corner C --out /work/runs_s23/core-pair/loop_C`, at tt and ss_hot on commit 66337c8 and at ff_cold on commit 60e09a9, which differs from it only in how the DLL lock run's lines are noted (design failures below). The tt and ss_hot runs also printed delay_err_ps, the DLL lock run's own figure (0.179 and 13.538 ps), which is left out here. The two runs started together and ran beside the other corner's and other work, 8 to 10 runs on the 8 cores. Every figure is schematic except those ending in _model (model) and _err_pct (model against schematic).
+The runs below have the pair in the core as the loop's detector, with C3 = 0.5 pF and C = 8 pF. Each is `signoff sim signoff/jinrel.toml loop --corner C --out /work/runs_s23/core-pair/loop_C`, at tt and ss_hot on commit 66337c8 and at ff_cold on commit 60e09a9, which differs from it only in how the DLL lock run's lines are noted (design failures below). The tt and ss_hot runs also printed delay_err_ps, the DLL lock run's own figure (0.179 and 13.538 ps), which is left out here. The tt and ss_hot runs started together, and every run shared the machine with other runs, 8 to 10 on its 8 cores. Every figure is schematic except those ending in _model (model) and _err_pct (model against schematic).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -215,9 +215,9 @@ The runs below have the pair in the core as the loop's detector, with C3 = 0.5 p
 | freq_settle_err_pct | 0.8376 | 1.9596 | 2.6546 |
 | freq_overshoot_err_pct | 2.8252 | 7.0836 | 8.4438 |
 
-These runs closed the drift window 110 cycles after the step (the deck length below). Every row of signoff/loop.toml and signoff/jinrel.limits.toml that the bench's figures feed is met at every corner. The project's row spur_500_pair (at most −60 dBc) was added after the tt and ss_hot runs, so signoff judged it at ff_cold only (met, −78.02 dBc), and the tt and ss_hot figures (−87.05 and −79.82 dBc) meet it as well. Against the single detector with the former filter (C3 = 1 pF, C = 15 pF, commit 15a95bc in One bench against the separate benches), the 500 MHz spur falls from −51.7, −55.5 and −47.6 dBc to −87.0, −79.8 and −78.0 dBc, and the period jitter from 1.07, 0.67 and 1.95 ps to 0.22, 0.13 and 0.17 ps. The ±250 MHz spur rises by 3.9 to 7.1 dB (−74.3, −74.4 and −73.8 dBc before), because C3 is half as large and the pair removes only 4 to 6 dB of the 250 MHz component (doc/filter_with_pair.md).
+These runs closed the drift window 110 cycles after the step (the deck length below). Every row of signoff/loop.toml and signoff/jinrel.limits.toml that the bench's figures feed is met at every corner. The project's row spur_500_pair (at most −60 dBc) was added after the tt and ss_hot runs, so signoff judged it at ff_cold only (met, −78.02 dBc), and the tt and ss_hot figures (−87.05 and −79.82 dBc) meet it as well. Against the single detector with the former filter (C3 = 1 pF, C = 15 pF, commit 15a95bc in One bench against the separate benches), the 500 MHz spur falls from −51.7, −55.5 and −47.6 dBc to −87.0, −79.8 and −78.0 dBc, and the period jitter from 1.07, 0.67 and 1.95 ps to 0.22, 0.13 and 0.17 ps. The ±250 MHz spur rises by 4.1 to 7.1 dB (−74.3, −74.4 and −73.8 dBc before). The single detector on the present filter reads within 2.2 dB of the pair there (below), so the rise comes with the smaller C3 and C, not with the pair.
 
-The figure nearest its limit is the phase overshoot agreement: 13.1, 15.5 and 16.4 % against 20 %, where the single detector with the former filter gave 7.4, 1.8 and 14.3 %. The transistors overshoot 2.1 to 3.3 points more than the model at every corner. The single-detector runs below, on the same filter and with the same start, give 15.6 % at tt and 11.7 % at ss_hot, so the gap does not come from the second detector. Part of it at ss_hot is the deck's start (design failures below), and the rest was not traced.
+The figure nearest its limit is the phase overshoot agreement: 13.1, 15.5 and 16.4 % against 20 %, where the single detector with the former filter gave 7.4, 1.8 and 14.3 %. The transistors overshoot 2.0 to 3.3 points more than the model at every corner. The single-detector runs below, on the same filter and with the same start, give 15.6, 11.7 and 18.4 %, so the gap does not come from the second detector. Part of it at ss_hot is the deck's start (design failures below), and the rest was not traced.
 
 The DLL's control voltage stays within 0.22 mV of its preset over the window at every corner, where the line's slope near 1 ns (6.6 to 17 ns/V, doc/quadrature_first_cut.md) puts the delay within 4 ps of T/4. At the step's first edge it lies 2.1 to 2.8 mV above the preset, about 14 to 47 ps of delay by the same slope (an estimate), so the pair's cancellation is shallower in the first tens of nanoseconds of the step, while its mean and Kd stay those of one XOR.
 
@@ -235,7 +235,7 @@ The comparison runs hold pair_en low in the closed-loop deck as well, so the fir
 | phase_overshoot_err_pct | 15.55 | 13.06 | 11.69 | 15.47 | 18.44 | 16.38 |
 | phase_settle_err_pct | 4.52 | 2.83 | 5.53 | 6.23 | 3.54 | 2.42 |
 
-The pair lowers the 500 MHz spur by 41.3, 30.7 and 36.3 dB and the period jitter by a factor of 8.7 to 20, and keeps the ±250 MHz spur within 2.2 dB of the single detector's. With the smaller C3 the single detector would miss the stretch goal for the 500 MHz spur at ff_cold (−41.7 against −42 dBc), and it stays inside the specification's −35 dBc at every corner. The pair's depth on transistors (31 to 41 dB) is less than the 43 to 47 dB that the ripple bench measured on vc with the line held at 1 ns, and it lies in the range of the ripple bench's runs with a line error of ±10 ps (32 to 41 dB, doc/filter_with_pair.md). Its cause in these runs was not traced. The power is the same within 0.03 %, because the DLL runs in both.
+The pair lowers the 500 MHz spur by 41.3, 30.7 and 36.3 dB and the period jitter by a factor of 8.7 to 21, and keeps the ±250 MHz spur within 2.2 dB of the single detector's. With the smaller C3 the single detector would miss the stretch goal for the 500 MHz spur at ff_cold (−41.7 against −42 dBc), and it stays inside the specification's −35 dBc at every corner. The pair's depth on transistors (31 to 41 dB) is less than the 43 to 47 dB that the ripple bench measured on vc with the line held at 1 ns, and it lies in the range of the ripple bench's runs with a line error of ±10 ps (32 to 41 dB, doc/filter_with_pair.md). Its cause in these runs was not traced. The power is the same within 0.03 %, because the DLL runs in both.
 
 ### Deck length
 
