@@ -252,7 +252,7 @@ With C = 8 pF the model study put the tail at 512 ns against 662 ns (doc/filter_
 
 At 86 cycles or more the spurs moved by at most 0.20 dB, the period jitter by at most 0.03 ps and the power by at most 0.01 %. The tail that remains is the lock drift at ss_hot, which rises by 0.043° at 102 cycles and by 0.163° at 94. The bench now closes the drift window at 102 cycles (SETTLE_CYCLES in benches/loop.py), so the phase-step deck runs 118 reference cycles from the step (485 ns) instead of 126, and the model's run is shortened with it. The window and its 16-cycle drift window keep their definitions relative to that end. The frequency-step deck was not changed, because its length already follows the model's settling time (83, 88 and 71 cycles after the step in the runs above, against 89, 76 and 85 with the former filter).
 
-LENGTH_RERUN
+The bench with the 102-cycle window was run at tt and ss_hot (`signoff sim signoff/jinrel.toml loop --corner C --out /work/runs_s23/core-pair/loop_short_C` on commit ca4c919, schematic and model). It printed the figures that the script gave for 102 cycles, to the printed digit: lock_drift_deg 0.1572 and 0.3111, spur_250_dbc −68.9720 and −70.3434, spur_500_dbc −87.0813 and −79.8007, pj_pp_ps 0.2186 and 0.1307, phase_settle_err_pct 2.5274 and 5.5772, phase_overshoot_err_pct 12.6542 and 15.1476, with every frequency-step figure unchanged. Every row was met in both runs, spur_500_pair included. The phase-step deck ran 195 417 and 195 436 time points against 208 313 and 208 332, 6.2 % fewer, and 660 932 and 641 173 Newton iterations against 704 508 and 683 523. The bench was not run again at ff_cold, where the script gives lock_drift_deg 0.0037, spur_250_dbc −66.82, spur_500_dbc −78.04, pj_pp_ps 0.166, phase_settle_err_pct 2.24 and phase_overshoot_err_pct 16.18 for 102 cycles.
 
 ## Results
 
