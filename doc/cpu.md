@@ -68,7 +68,7 @@ With the quadrature pair the core holds 371 devices against 228 (quad_pd 117 and
 | matrix load time (s) | 731.9 | 1230.7 | 1.68 |
 | CPU time of the deck (s) | 666 | 1140 | 1.71 |
 
-The deck's work grows by 70 %, a little more than the device count and well above the 50 % of the first cut's 40 ns deck (doc/quadrature_first_cut.md), because the lines switch on every edge of both clocks through the whole run. The iterations and time points do not change, so the extra time is device evaluation. In the same runs the pair's frequency-step deck took 860 CPU s at ss_hot (999.4 s of analysis, 158 604 time points), and at tt the phase-step and frequency-step decks took 1155 and 822 CPU s (1347.0 and 967.3 s of analysis). Every deck stays under 30 minutes, but if the loop bench grows by this ratio at every corner, it adds about 40 CPU minutes to a CI run that already exceeds the 190-minute budget, so the budget must be redone with the pair before it lands.
+The deck's work grows by 70 %, a little more than the device count and well above the 50 % of the first cut's 40 ns deck (doc/quadrature_first_cut.md), because the lines switch on every edge of both clocks through the whole run. The iterations and time points do not change, so the extra time is device evaluation. In the same runs the pair's frequency-step deck took 860 CPU s at ss_hot (999.4 s of analysis, 158 604 time points), and at tt the phase-step and frequency-step decks took 1155 and 822 CPU s (1347.0 and 967.3 s of analysis). Every deck stays under 30 minutes, but if the loop bench grows by this ratio at every corner, it adds about 40 CPU minutes to a CI run that already exceeds the 190-minute budget, so the budget must be redone with the pair before it lands. The phase-step deck now closes its drift window at 102 cycles instead of 110, which takes 6.2 % of its time points off (195 436 against 208 332 at ss_hot, doc/loop.md, Deck length).
 
 ## Levers not taken
 

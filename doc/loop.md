@@ -215,7 +215,7 @@ The runs below have the pair in the core as the loop's detector, with C3 = 0.5 p
 | freq_settle_err_pct | 0.8376 | 1.9596 | 2.6546 |
 | freq_overshoot_err_pct | 2.8252 | 7.0836 | 8.4438 |
 
-These runs closed the drift window 110 cycles after the step (the deck length below). Every row of signoff/loop.toml and signoff/jinrel.limits.toml that the bench's figures feed is met at every corner. The project's row spur_500_pair (at most −60 dBc) was added after the tt and ss_hot runs, so signoff judged it at ff_cold only (met, −78.02 dBc), and the tt and ss_hot figures (−87.05 and −79.82 dBc) meet it as well. Against the single detector with the former filter (C3 = 1 pF, C = 15 pF, commit 15a95bc in One bench against the separate benches), the 500 MHz spur falls from −51.7, −55.5 and −47.6 dBc to −87.0, −79.8 and −78.0 dBc, and the period jitter from 1.07, 0.67 and 1.95 ps to 0.22, 0.13 and 0.17 ps. The ±250 MHz spur rises by 4.1 to 7.1 dB (−74.3, −74.4 and −73.8 dBc before). The single detector on the present filter reads within 2.2 dB of the pair there (below), so the rise comes with the smaller C3 and C, not with the pair.
+These runs closed the drift window 110 cycles after the step (the deck length below). Every row of signoff/loop.toml and signoff/jinrel.limits.toml that the bench's figures feed is met at every corner. The project's row spur_500_pair (at most −60 dBc) was added after the tt and ss_hot runs, so signoff judged it at ff_cold only (met, −78.02 dBc), and the tt and ss_hot figures (−87.05 and −79.82 dBc) meet it as well. The shortened runs of Deck length judged it at tt and ss_hot (met). Against the single detector with the former filter (C3 = 1 pF, C = 15 pF, commit 15a95bc in One bench against the separate benches), the 500 MHz spur falls from −51.7, −55.5 and −47.6 dBc to −87.0, −79.8 and −78.0 dBc, and the period jitter from 1.07, 0.67 and 1.95 ps to 0.22, 0.13 and 0.17 ps. The ±250 MHz spur rises by 4.1 to 7.1 dB (−74.3, −74.4 and −73.8 dBc before). The single detector on the present filter reads within 2.2 dB of the pair there (below), so the rise comes with the smaller C3 and C, not with the pair.
 
 The figure nearest its limit is the phase overshoot agreement: 13.1, 15.5 and 16.4 % against 20 %, where the single detector with the former filter gave 7.4, 1.8 and 14.3 %. The transistors overshoot 2.0 to 3.3 points more than the model at every corner. The single-detector runs below, on the same filter and with the same start, give 15.6, 11.7 and 18.4 %, so the gap does not come from the second detector. Part of it at ss_hot is the deck's start (design failures below), and the rest was not traced.
 
