@@ -1,6 +1,6 @@
 # Closed loop
 
-The analog side of Jinrel is the parent subcircuit jinrel_core (circuits/jinrel_core.sp). It has no devices of its own. It wires the leaf blocks into the loop and puts 0.5 fF·wire_scale on every net between blocks (en, vbn, vbp, isrc, q, qb, clk_div345, clk_div, pd, vc and vcap).
+The analog side of Jinrel is the parent subcircuit jinrel_core (circuits/jinrel_core.sp). It has no devices of its own. It wires the leaf blocks and the parent quad_pd into the loop and puts 0.5 fF·wire_scale on every net between blocks (en, vbn, vbp, isrc, q, qb, clk_div345, clk_div, pd, pd_late, pd_a, pd_b, dll_rst_n, pair_en, vc and vcap). The core holds 371 devices, of which the quadrature pair takes 143 (quad_pd 117, pair_steer 26).
 
 | Instance | Block | Connections |
 |---|---|---|
@@ -11,17 +11,19 @@ The analog side of Jinrel is the parent subcircuit jinrel_core (circuits/jinrel_
 | xdiv345 | div345 | clock q, s0, s1, clk_div345 |
 | xdiv2 | div2 | clk_div345, clk_div |
 | xpd | xor_pd | a = ref, b = clk_div, y = pd |
-| xfilter | loop_filter | pd, vc, vcap |
+| xquad | quad_pd | vbn, rst_n = dll_rst_n, ref, div = clk_div, y = pd_late, vctl = dll_vctl |
+| xsteer | pair_steer | pair_en, y1 = pd, y2 = pd_late, out_a = pd_a, out_b = pd_b |
+| xfilter | loop_filter | in_a = pd_a, in_b = pd_b, vc, vcap |
 | xhold | vc_hold | hold, l0 to l3, vc, vcap |
 | xwin | win_comp | vc, vc_hi, vc_lo |
 
 ## Loop testbench
 
-benches/loop.py is the command bench `loop` of signoff/loop.toml. It lists every leaf block as a cell and includes circuits/relax_osc.sp and circuits/jinrel_core.sp by absolute path. Every deck uses trap integration and a maximum step of 2.5 ps.
+benches/loop.py is the command bench `loop` of signoff/loop.toml. It lists every leaf block as a cell (pair_steer is a cell of signoff/control.toml, dll_line and dll_pump of signoff/dll.toml) and includes circuits/relax_osc.sp, circuits/quad_pd.sp and circuits/jinrel_core.sp by absolute path. Every deck uses trap integration and a maximum step of 2.5 ps.
 
 The bench characterises the corner once (steps 1 to 3 below: hold levels, band and the 2.0 GHz level) with decks in $SIGNOFF_DIR, run one at a time. From that point it runs two transistor decks of the closed loop, the 45° phase step below and the 2 % reference frequency step (Frequency step deck). Each works in a folder of its own, $SIGNOFF_DIR/phase_step and $SIGNOFF_DIR/freq_step, with its own band profile, model build and model run. When the bench's CPU affinity holds at least 2 cores the two decks run side by side as two ngspice processes of one thread each, and otherwise one after the other. Apart from the shared characterisation, each deck does exactly what the separate loop and step benches did before, and the recorded comparison below shows the same figures.
 
-Every deck drives the core in the same way. Logic inputs (t1 to t15, s0, s1, l0 to l3, hold, en) come through 1 kΩ from a bench rail. Each port carries 0.5 fF·wire_scale, clk_out drives 20 fF, and clk_div, vc_hi and vc_lo drive 1 fF each. The core has a supply source of its own, so the power figure covers the core alone. The reference is a pulse source with 20 ps edges that passes through the kit's BUFx2_ASAP7_75t_R on the bench supply. That cell is copied from the kit's CDL netlist into $SIGNOFF_DIR at run time, with its devices renamed from M to N for the OSDI models.
+Every deck drives the core in the same way. Logic inputs (t1 to t15, s0, s1, l0 to l3, hold, en, dll_rst_n, pair_en) come through 1 kΩ from a bench rail. Each port carries 0.5 fF·wire_scale, clk_out drives 20 fF, and clk_div, vc_hi and vc_lo drive 1 fF each. The core has a supply source of its own, so the power figure covers the core alone. The reference is a pulse source with 20 ps edges that passes through the kit's BUFx2_ASAP7_75t_R on the bench supply. That cell is copied from the kit's CDL netlist into $SIGNOFF_DIR at run time, with its devices renamed from M to N for the OSDI models.
 
 Every deck starts under `uic` from preset nodes. The filter nodes vc and vcap are preset to one level, and the oscillator's latch to q low and qb high. The latch preset is needed because the oscillator's DC solution has q and qb both high with both ramps charged, and it does not start from there. Starting under `uic` is needed because the operating point of several cores in parallel does not converge.
 
@@ -32,13 +34,25 @@ The loop deck starts at the level of vc where the chosen band runs at 2.0 GHz, w
 1. Hold levels. An operating-point run of vc_hold and loop_filter, with the detector side of R1 at VDD/2 (the detector's mean while the reference is low), gives the hold circuit's level at each of the 16 taps. The sweep's cores are preset to these levels. At ss_hot they lie up to 4.4 mV from the ideal (0.3 + 0.4·k/15)·VDD.
 2. Band. Cores in hold (hold high, reference low) run side by side for 8 ns at taps 0 and 15, and the clk_out frequency is taken from its rising edges over the last 6 ns. Band 8 runs first. From its frequency at mid-window the bench guesses the band that puts 2.0 GHz in the middle of the window, assuming a 12 % band step, and runs that band. For each band the tap of 2.0 GHz is interpolated. A band whose tap lies within 2 taps of 7.5 is kept at once, because a neighbour's tap lies a whole band step away, over 5.8 taps at the largest overlap of 61 %. Otherwise only the neighbour that could lie nearer is run (the slower band when the tap is low, the faster when it is high), and the nearest band is kept once that neighbour has been run (six rounds at most). This picks the band that running both neighbours picked before, in one to three sweep decks of two cores each.
 3. Level. The first guess is the level of 2.0 GHz interpolated between the band's two sweep points. A held run of the loop deck itself (hold low, reference held off, 18 ns) starts with vc and vcap at that level. Its frequency is taken over the whole clk_div periods from 6 ns to the end, as eight clk_out periods each (the count is checked), and the mean of vc over the same span is recorded, because the detector pulls vc towards VDD/2 through R1 while the reference is low. The next level is the mean vc plus the frequency error divided by the slope (the sweep's slope for the first step, then the slope between the last two held runs). The search stops when the next level lies within 0.25 mV of the present one. After four held runs it keeps the run closest to that, which must be within 1 mV. The hold code is set to the tap nearest the level, and it matters only through the hold gates' leakage.
-4. Reference. The loop deck is the kept held run's deck with the reference moved in, so it repeats the held run up to the first reference edge. That edge is placed one lock phase plus 45° ahead of the first clk_div rising edge after 10 ns, where the lock phase is 180·v/VDD at the level v of step 3, so the loop always starts with the divided clock 45° late.
+4. Reference. The loop deck is the kept held run's deck with the reference moved in and the pair engaged (next section). The first reference edge of the step is placed one lock phase plus 45° ahead of the first clk_div rising edge after 10 ns of the held run, where the lock phase is 180·v/VDD at the level v of step 3, so the loop always starts with the divided clock 45° late. Before that edge the reference runs 90° ahead of the held run's clk_div edges.
 
-The run lasts 126 reference cycles from the first reference edge, about 515 ns. The measurement window is the 32 reference cycles (128 ns) that start 94 cycles after the first reference edge, together with the drift window, whose 16 cycles show the loop in lock. The loop's slow tail still moves the phase by a few tenths of a degree there, which the spur measurement's Hann window keeps out of the sidebands (measurement reference). The window started at cycle 110 before, and the run lasted 142 cycles. On the CI run's waveforms of commit f505849 the two windows give spurs within 0.26 dB of each other (schematic).
+### The pair at the start
+
+The controller resets the DLL at every calibration start and raises pair_en only DLL_WAIT (1024 ns) later, long before the loop closes, so a closed-loop deck starts as the controller leaves the core: dll_rst_n and pair_en high from the start, and the lines' control node (dll_vctl, xquad's vctl) and the pump's own capacitor node at the DLL's locked level. The level comes from the DLL bench's own lock run at the corner (`lock_run` and `bias_level` of benches/dll.py, imported), which the loop bench runs in $SIGNOFF_DIR/dll beside its band decks. Its mean vctl over the last 32 cycles is printed as dll_vctl_v. The nodes are found from the netlists: the core's net on quad_pd's vctl port, and every node of dll_pump that carries a capacitor other than a wire load, so the presets follow a change of the DLL's insides that keeps its ports.
+
+The band decks (sweeps, held runs, band profile) hold dll_rst_n and pair_en low, which puts the first detector on both resistors, as the controller does before the DLL has locked. The DLL and the second detector then carry no signal to vc.
+
+A preset alone would not keep the DLL locked. Without reference edges the lock detector stays high, and the pump discharges its capacitor by several millivolts a nanosecond, so over the 10 to 14 ns before the first edge of the step the line would drift far from T/4 and lock again during the step. The deck therefore runs the reference from its start (the first edge after 0.2 ns, or high from 0 where a pulse is already under way) at 90° ahead of the held run's divided clock, up to the step's first edge. At 90° both detectors' mean is VDD/2, the same as the first detector's mean with the reference held low in the held run, so vc follows the held run and the divided edges that place the step stay where the held run put them. The step is then a jump of the reference's phase, and the figures take the first edge of the jump as the first reference edge. The frequency step deck and the supply step start the same way, with the jump to the lock phase itself.
+
+The DLL's control voltage is saved in the loop deck, and the bench prints its distance from the preset at the first edge of the step (dll_vctl_release_mv) and its mean distance over the window (dll_vctl_window_mv), with the range on stderr. The model has one detector, with the pair's mean and Kd, and is unchanged.
+
+For comparison runs only, `python3 benches/loop.py --single` (bench loop_single of signoff/dll_draft.toml, outside CI) holds pair_en low in the closed-loop deck as well and runs the phase step alone. Everything else in the deck, the DLL's preset and running lines included, is the same.
+
+The run lasts 118 reference cycles from the first reference edge, about 485 ns. The measurement window is the 32 reference cycles (128 ns) that start 86 cycles after the first reference edge, together with the drift window, whose 16 cycles show the loop in lock. The loop's slow tail still moves the phase by a few tenths of a degree there, which the spur measurement's Hann window keeps out of the sidebands (measurement reference). The window started at cycle 110 before, and the run lasted 142 cycles. On the CI run's waveforms of commit f505849 the two windows give spurs within 0.26 dB of each other (schematic). With the pair and the 8 pF filter the drift window was moved from cycle 110 to 102 (Deck length).
 
 | Figure | Definition |
 |---|---|
-| lock_drift_deg | peak-to-peak phase of clk_div against the reference at the core's ref pin, one sample at each reference rising edge, over the 16 reference cycles that end 109.5 cycles after the first reference edge (the window's first half) |
+| lock_drift_deg | peak-to-peak phase of clk_div against the reference at the core's ref pin, one sample at each reference rising edge, over the 16 reference cycles that end 101.5 cycles after the first reference edge (the window's first half) |
 | spur_250_dbc, spur_500_dbc | larger sideband of clk_out at ±250 and ±500 MHz against the 2.0 GHz carrier, over the window |
 | pj_pp_ps | peak-to-peak period of clk_out over the window |
 | power_mw | mean power of the core's supply over the window |
@@ -60,8 +74,8 @@ After the loop deck, the same script measures the band in use and runs the model
 
 1. Band profile. One deck runs four cores of the chosen band side by side for 16 ns, each free-running from its own preset with hold low and the reference low, like the held runs. The presets lie 16 mV below the level of step 3 and 8, 24 and 48 mV above it, because vc rises first after the phase step. Each core gives its mean vc and its frequency over whole clk_div periods from 6 ns, the kept held run of step 3 gives the point at the level itself, and the table must rise in both. The model extends the end segments beyond the table, which only the far side of the window would need.
 2. Parameters. `model_sim.write_params` writes the profile as vc_point and f_osc of the one band, the filter from `model_sim.filter_from_netlist` on the corner's cell netlist, VDD, and the detector levels at the rails (pd_high = VDD, pd_low = 0). The hold levels are the levels of step 1, hold_r is 1 kOhm and the window thresholds are 0.25 and 0.75·VDD. Neither step uses these, but the file must hold them. div_delay is left out.
-3. Model run. The model is built in $SIGNOFF_DIR/phase_step with `model_sim.build` and run with `+case=phase_step`: the same band, vc and vcap preset to start_v, the release at 10 ns, and the reference's first edge one lock phase plus 45° ahead of the next clk_div edge, as in the transistor deck. It runs for 10 ns plus 112 reference periods and writes its edges, and vc at each reference edge to model_vc.txt (`+vc_out`).
-4. Figures. Both runs' reference and divided edges go through `phase_deg` and `step_response` of benches/measure.py. The step starts at each run's first reference edge. The final value is the mean phase over that run's drift window (the 16 reference cycles that end 109.5 cycles after its first reference edge), and the settling band is ±5 % of the step.
+3. Model run. The model is built in $SIGNOFF_DIR/phase_step with `model_sim.build` and run with `+case=phase_step`: the same band, vc and vcap preset to start_v, the release at 10 ns, and the reference's first edge one lock phase plus 45° ahead of the next clk_div edge, as in the transistor deck. It runs for 10 ns plus 104 reference periods and writes its edges, and vc at each reference edge to model_vc.txt (`+vc_out`).
+4. Figures. Both runs' reference and divided edges go through `phase_deg` and `step_response` of benches/measure.py. The step starts at each run's first reference edge. The final value is the mean phase over that run's drift window (the 16 reference cycles that end 101.5 cycles after its first reference edge), and the settling band is ±5 % of the step.
 
 A cycle slip in either run, or a phase that never settles inside its band, gives no agreement figure, so both agreement rows fail as missing. The bench then prints the other figures and exits non-zero with the run that slipped or did not settle. If the schematic run has no overshoot, phase_overshoot_err_pct is 0 when the model has none either and is missing otherwise.
 
@@ -162,6 +176,83 @@ The model runs `+case=freq_step` from the same state: the band, vc and vcap pres
 A cycle slip is a reference cycle that holds no rising clk_div edge or two (`cycle_phase`). A slip in either run, or a frequency that does not stay inside its band, gives no agreement figure, so both rows fail as missing. A slip in the transistor run also leaves step_phase_low_deg and step_phase_high_deg without a figure. The bench prints its other figures and exits non-zero in either case, as it does when a simulation fails, a log reports an abort or the data stop early. For each run stderr gives a phase trace: the mean phase over the four cycles before the step, the least and greatest phase over the cycles after it, the mean over the last 16 of them and the number of slipped cycles.
 
 The option `--away` (`python3 benches/loop.py --away`) steps the other way. It is for design work only, is never run by sign-off, and prints the same figures. The phase step runs as usual beside it.
+
+## Results with the quadrature pair
+
+The runs below have the pair in the core as the loop's detector, with C3 = 0.5 pF and C = 8 pF. Each is `signoff sim signoff/jinrel.toml loop --corner C --out /work/runs_s23/core-pair/loop_C`, at tt and ss_hot on commit 66337c8 and at ff_cold on commit 60e09a9, which differs from it only in how the DLL lock run's lines are noted (design failures below). The tt and ss_hot runs also printed delay_err_ps, the DLL lock run's own figure (0.179 and 13.538 ps), which is left out here. The tt and ss_hot runs started together, and every run shared the machine with other runs, 8 to 10 on its 8 cores. Every figure is schematic except those ending in _model (model) and _err_pct (model against schematic).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band | 8 | 5 | 12 |
+| level_v | 0.34663 | 0.33769 | 0.38325 |
+| dll_vctl_v | 0.30604 | 0.31867 | 0.29437 |
+| lock_drift_deg | 0.2065 | 0.2685 | 0.0034 |
+| spur_250_dbc | −68.9474 | −70.3600 | −66.7545 |
+| spur_500_dbc | −87.0452 | −79.8187 | −78.0189 |
+| pj_pp_ps | 0.2174 | 0.1297 | 0.1671 |
+| power_mw | 1.7178 | 1.3078 | 2.3961 |
+| phase_low_deg | 81.6318 | 84.8083 | 85.1859 |
+| phase_high_deg | 131.8182 | 131.7771 | 136.5818 |
+| dll_vctl_release_mv | 2.5254 | 2.0929 | 2.7547 |
+| dll_vctl_window_mv | 0.1520 | −0.0657 | 0.2211 |
+| start_v | 0.34663 | 0.33769 | 0.38325 |
+| f_out_ghz | 1.99996 | 1.99992 | 2.00000 |
+| phase_settle_ns_schematic | 200.3103 | 205.6593 | 173.1549 |
+| phase_overshoot_pct_schematic | 16.0260 | 12.6447 | 20.3121 |
+| phase_settle_ns_model | 194.6453 | 192.8520 | 168.9659 |
+| phase_overshoot_pct_model | 13.9325 | 10.6890 | 16.9853 |
+| phase_settle_err_pct | 2.8281 | 6.2274 | 2.4192 |
+| phase_overshoot_err_pct | 13.0631 | 15.4659 | 16.3786 |
+| lock_phase_deg | 89.133 | 91.404 | 93.856 |
+| step_pct | 2 | −2 | −2 |
+| step_after_cycles | 83 | 88 | 71 |
+| step_phase_low_deg | 86.767 | 45.381 | 56.637 |
+| step_phase_high_deg | 128.342 | 86.950 | 92.444 |
+| freq_settle_ns_schematic | 202.0333 | 230.1799 | 177.4421 |
+| freq_overshoot_pct_schematic | 14.7664 | 13.2568 | 18.8638 |
+| freq_settle_ns_model | 203.7256 | 225.6693 | 172.7317 |
+| freq_overshoot_pct_model | 14.3492 | 12.3177 | 17.2709 |
+| freq_settle_err_pct | 0.8376 | 1.9596 | 2.6546 |
+| freq_overshoot_err_pct | 2.8252 | 7.0836 | 8.4438 |
+
+These runs closed the drift window 110 cycles after the step (the deck length below). Every row of signoff/loop.toml and signoff/jinrel.limits.toml that the bench's figures feed is met at every corner. The project's row spur_500_pair (at most −60 dBc) was added after the tt and ss_hot runs, so signoff judged it at ff_cold only (met, −78.02 dBc), and the tt and ss_hot figures (−87.05 and −79.82 dBc) meet it as well. The shortened runs of Deck length judged it at tt and ss_hot (met). Against the single detector with the former filter (C3 = 1 pF, C = 15 pF, commit 15a95bc in One bench against the separate benches), the 500 MHz spur falls from −51.7, −55.5 and −47.6 dBc to −87.0, −79.8 and −78.0 dBc, and the period jitter from 1.07, 0.67 and 1.95 ps to 0.22, 0.13 and 0.17 ps. The ±250 MHz spur rises by 4.1 to 7.1 dB (−74.3, −74.4 and −73.8 dBc before). The single detector on the present filter reads within 2.2 dB of the pair there (below), so the rise comes with the smaller C3 and C, not with the pair.
+
+The figure nearest its limit is the phase overshoot agreement: 13.1, 15.5 and 16.4 % against 20 %, where the single detector with the former filter gave 7.4, 1.8 and 14.3 %. The transistors overshoot 2.0 to 3.3 points more than the model at every corner. The single-detector runs below, on the same filter and with the same start, give 15.6, 11.7 and 18.4 %, so the gap does not come from the second detector. Part of it at ss_hot is the deck's start (design failures below), and the rest was not traced.
+
+The DLL's control voltage stays within 0.22 mV of its preset over the window at every corner, where the line's slope near 1 ns (6.6 to 17 ns/V, doc/quadrature_first_cut.md) puts the delay within 4 ps of T/4. At the step's first edge it lies 2.1 to 2.8 mV above the preset, about 14 to 47 ps of delay by the same slope (an estimate), so the pair's cancellation is shallower in the first tens of nanoseconds of the step, while its mean and Kd stay those of one XOR.
+
+### Single detector against the pair
+
+The comparison runs hold pair_en low in the closed-loop deck as well, so the first detector drives both resistors, and run the phase step alone: `signoff sim signoff/dll_draft.toml loop_single --corner C --out /work/runs_s23/core-pair/single_C`, at tt on commit 7659873 and at ss_hot and ff_cold on commit 60e09a9, whose loop bench is that of the pair's runs. Each ran pinned to one core. The pair's figures are those of the table above, from the same band, level and DLL preset at each corner. The filter is the present one (C3 = 0.5 pF, C = 8 pF) in both, and every figure is schematic except the agreement figures (model against schematic).
+
+| Figure | tt, single | tt, pair | ss_hot, single | ss_hot, pair | ff_cold, single | ff_cold, pair |
+|---|---|---|---|---|---|---|
+| spur_500_dbc | −45.70 | −87.05 | −49.16 | −79.82 | −41.68 | −78.02 |
+| spur_250_dbc | −67.57 | −68.95 | −68.18 | −70.36 | −67.88 | −66.75 |
+| pj_pp_ps | 1.90 | 0.22 | 1.46 | 0.13 | 3.46 | 0.17 |
+| lock_drift_deg | 0.1424 | 0.2065 | 0.2580 | 0.2685 | 0.0135 | 0.0034 |
+| power_mw | 1.7180 | 1.7178 | 1.3079 | 1.3078 | 2.3968 | 2.3961 |
+| phase_overshoot_err_pct | 15.55 | 13.06 | 11.69 | 15.47 | 18.44 | 16.38 |
+| phase_settle_err_pct | 4.52 | 2.83 | 5.53 | 6.23 | 3.54 | 2.42 |
+
+The pair lowers the 500 MHz spur by 41.3, 30.7 and 36.3 dB and the period jitter by a factor of 8.7 to 21, and keeps the ±250 MHz spur within 2.2 dB of the single detector's. With the smaller C3 the single detector would miss the stretch goal for the 500 MHz spur at ff_cold (−41.7 against −42 dBc), and it stays inside the specification's −35 dBc at every corner. The pair's depth on transistors (31 to 41 dB) is less than the 43 to 47 dB that the ripple bench measured on vc with the line held at 1 ns, and it lies in the range of the ripple bench's runs with a line error of ±10 ps (32 to 41 dB, doc/filter_with_pair.md). Its cause in these runs was not traced. The power is the same within 0.03 %, because the DLL runs in both.
+
+### Deck length
+
+With C = 8 pF the model study put the tail at 512 ns against 662 ns (doc/filter_with_pair.md). The transistor runs above were measured again with earlier drift windows by `python3 benches/loop_length.py /work/runs_s23/core-pair/loop_C/spec/loop/C --vdd VDD --recorded 110 --settle 102 94 86 78 70` on commit ca4c919. The script reads the run's own loop.dat and model_edges.txt and takes every phase-step figure as the bench does, with the drift window closing the given number of cycles after the step and the spur, jitter and power window starting 16 cycles before that. A deck that stops earlier runs the same transient up to its stop, so these are the figures of the shorter deck. At 110 cycles the script gives the bench's printed figures (spurs within 0.001 dB, from the stop time rounded in the deck). A window holds when every figure stays within these tolerances of the 110-cycle figure: lock_drift_deg 0.05°, spur_250_dbc and spur_500_dbc 1 dB, pj_pp_ps 0.1 ps, power_mw 0.5 %, phase_settle_err_pct and phase_overshoot_err_pct 1 point.
+
+| Window end (cycles) | Deck (ns) | lock_drift_deg tt / ss_hot / ff_cold | phase_settle_err_pct tt / ss_hot / ff_cold | phase_overshoot_err_pct tt / ss_hot / ff_cold | Figures out of tolerance |
+|---|---|---|---|---|---|
+| 110 | 517 | 0.2065 / 0.2685 / 0.0034 | 2.83 / 6.23 / 2.42 | 13.06 / 15.47 / 16.38 | (the runs) |
+| 102 | 485 | 0.1572 / 0.3111 / 0.0037 | 2.53 / 5.58 / 2.24 | 12.65 / 15.15 / 16.18 | none |
+| 94 | 453 | 0.2288 / 0.4314 / 0.0039 | 2.57 / 5.20 / 2.02 | 12.83 / 15.05 / 15.93 | ss_hot: lock drift, settling agreement |
+| 86 | 421 | 0.3893 / 0.5670 / 0.0040 | 2.64 / 4.92 / 1.93 | 12.97 / 15.08 / 15.83 | tt and ss_hot: lock drift; ss_hot: settling agreement |
+| 78 | 389 | 0.6757 / 0.7026 / 0.1903 | 3.01 / 5.01 / 2.09 | 13.57 / 15.30 / 16.03 | every corner: lock drift; ss_hot: settling agreement; ff_cold: period jitter |
+| 70 | 357 | 1.0348 / 0.9026 / 0.5015 | 3.46 / 5.67 / 2.58 | 14.10 / 15.84 / 16.67 | every corner: lock drift; tt: overshoot agreement; ff_cold: period jitter |
+
+At 86 cycles or more the spurs moved by at most 0.20 dB, the period jitter by at most 0.03 ps and the power by at most 0.01 %. The tail that remains is the lock drift at ss_hot, which rises by 0.043° at 102 cycles and by 0.163° at 94. The bench now closes the drift window at 102 cycles (SETTLE_CYCLES in benches/loop.py), so the phase-step deck runs 118 reference cycles from the step (485 ns) instead of 126, and the model's run is shortened with it. The window and its 16-cycle drift window keep their definitions relative to that end. The frequency-step deck was not changed, because its length already follows the model's settling time (83, 88 and 71 cycles after the step in the runs above, against 89, 76 and 85 with the former filter).
+
+The bench with the 102-cycle window was run at tt and ss_hot (`signoff sim signoff/jinrel.toml loop --corner C --out /work/runs_s23/core-pair/loop_short_C` on commit ca4c919, schematic and model). It printed the figures that the script gave for 102 cycles, to the printed digit: lock_drift_deg 0.1572 and 0.3111, spur_250_dbc −68.9720 and −70.3434, spur_500_dbc −87.0813 and −79.8007, pj_pp_ps 0.2186 and 0.1307, phase_settle_err_pct 2.5274 and 5.5772, phase_overshoot_err_pct 12.6542 and 15.1476, with every frequency-step figure unchanged. Every row was met in both runs, spur_500_pair included. The phase-step deck ran 195 417 and 195 436 time points against 208 313 and 208 332, 6.2 % fewer, and 660 932 and 641 173 Newton iterations against 704 508 and 683 523. The bench was not run again at ff_cold, where the script gives lock_drift_deg 0.0037, spur_250_dbc −66.82, spur_500_dbc −78.04, pj_pp_ps 0.166, phase_settle_err_pct 2.24 and phase_overshoot_err_pct 16.18 for 102 cycles.
 
 ## Results
 
@@ -434,6 +525,12 @@ Neither bench reaches the CI budget's aim of 15 CPU minutes for the step bench a
 **Time step.** The loop deck stops with 'timestep too small' when the maximum step is 5 ps or more. The first sweep deck of the tt before run reproduces it: at 10 ps it stops at 0.27 ns and at 5 ps at 2.0 ns, naming logic_high (or t1 of a core, once logic_high is tied to an ideal source), while at 4 ps it runs to its end with 2017 time points against 3216 at 2.5 ps (27 against 37 seconds of analysis time). Every accepted step before the stop sits at the maximum, so the truncation error does not limit the step with the default tolerances, and the step carries a comparator's or the latch's regenerative edge (0.4 V) in one step, where Newton then fails at every smaller step as well. A smaller charge tolerance (chgtol 1e-17 and 1e-18), itl4 = 100 and gear with maxord 2 each still stopped within 0.2 ns at 10 ps. The decks keep the 2.5 ps step. A 4 ps step ran on that sweep deck, but the loop deck of the ff_cold run in the table above, with its maximum step set to 4 ps, stopped the same way at 0.73 ns, so no larger step is safe.
 
 ## Design failures met
+
+**DLL drifting before the reference.** The first closed-loop deck with the pair preset the lines' control node at the DLL's locked level but kept the reference low until the step, as the held runs do. With no reference edges the lock detector's output stays high and the pump's down sink (about 5 µA) discharges its 0.5 pF capacitor at about 10 mV/ns, so over the 10 to 14 ns before the step the line would have left T/4 by several hundred picoseconds. A preset of vctl and the pump's capacitor above the locked level cannot offset that, because the two nodes would have to start some 0.4 V apart to meet at the locked level when the step comes. Both are hand estimates from the pump's current and its Rf, Cctl and Cf, and that deck was not run. The deck now runs the reference in quadrature with the held run's divided clock from its start (The pair at the start). The DLL's control voltage then lay 2.5 mV (tt) and 2.1 mV (ss_hot) above its preset at the step's first edge, from the lines' start under `uic`, and within 0.15 mV of it over the window.
+
+**The DLL bench's figure read as the loop's.** The first runs with the pair printed delay_err_ps among the loop's figures, although the DLL lock run's output went to stderr, because signoff reads the `name = value` lines of both streams (`signoff sim signoff/jinrel.toml loop --corner tt` on commit 66337c8). The loop bench now keeps the DLL run's lines and notes them on stderr without their '='.
+
+**Start of the step moved by the quadrature reference.** The loop deck repeats the held run up to the step only approximately now. The reference before the step moves vc by up to 2.7 mV against the held run in the first 12 ns, mostly in the first reference cycle, where the lines and the divider start from `uic`, so the divided edges at the step lie 1.7 ps (tt) and 19.8 ps (ss_hot) from the held run's (`python3 benches/loop_length.py RUN --held 1`, below). At ss_hot the transistor step therefore starts 40.4° from its final phase, against 44.1° in the model and 42.4° in the single-detector bench of main (phase_high_deg 133.82 at a lock phase of 91.41°). A second held run with the quadrature reference, whose divided edges place the step, would make the deck repeat a held run exactly again. It was not made.
 
 **Oscillator stuck at its operating point.** The relaxation oscillator's DC solution had q and qb both high, with both ramps charged and both comparators tripped, and the transient did not leave it. The loop decks preset the latch (q low, qb high), as the osc bench does. The same state was then reached by a slow supply ramp, and ramp_core was given a start-up breaker for it (see the oscillator reference). The presets stay, because every deck starts under `uic`.
 
