@@ -4,14 +4,15 @@ Three blocks sit on the control voltage vc. The loop filter turns the detector o
 
 ## Loop filter
 
-The filter is passive. R1 carries the detector output to vc, R2 and C form the zero, and C3 on vc removes the 500 MHz ripple. Every element is ideal and scaled by the corner parameters.
+The filter is passive. The two detectors of the quadrature pair reach vc through R1a and R1b, R2 and C form the zero, and C3 on vc takes what is left of the 500 MHz ripple after the pair cancels it. Until pair_en rises, XOR1 drives both resistors, which then act as one R1 of 100 kOhm. Every element is ideal and scaled by the corner parameters. C3 and C were chosen with the pair in the model (doc/filter_with_pair.md).
 
 | Element | Nodes | Typical value | Reason |
 |---|---|---|---|
-| R1 | in, vc | 100 kOhm | sets the loop gain with the detector |
+| R1a | in_a, vc | 200 kOhm | XOR1, with R1b sets the loop gain as one R1 of 100 kOhm |
+| R1b | in_b, vc | 200 kOhm | XOR1 or XOR2 through pair_steer |
 | R2 | vc, vcap | 13 kOhm | zero with C, bounds the peaking |
-| C | vcap, vss | 15 pF | integrating capacitor |
-| C3 | vc, vss | 1.0 pF | ripple pole |
+| C | vcap, vss | 8 pF | integrating capacitor |
+| C3 | vc, vss | 0.5 pF | ripple pole |
 
 ## Hold circuit
 

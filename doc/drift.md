@@ -98,7 +98,7 @@ The lock point hardly moves in volts. At tt the 2.0 GHz calibration locks at 0.3
 
 #### With the pair in the model
 
-Since commit 11d5d95 the bench's model runs with the pair, and `corner.model_params` runs the model bench's two DLL decks at each end and at the corner's own temperature and supply (model bench reference, Block measurements). `signoff sim signoff/jinrel.toml drift --corner tt --out /work/runs_s23/model-pair/drift_tt` on commit 5c27cfe, with the filter of 0.5 pF and 8 pF, gave tracking_margin = 0.1565 VDD (hot_high to cold_low, N = 6), band 8 changes of +0.47, −0.28, +3.79 and −3.54 %, push_band 8 at 0.3468 V, df_dvc_ghz_per_v = 1.9506, df_dvdd_tied_ghz_per_v = 0.0710, pushing_tied_rel = 0.0364, df_dvdd_held_ghz_per_v = 0.1176, pushing_held_rel = 0.0603 and pushing_rel = 0.0603 (held), with both rows met (schematic for the tables and slopes, model for the cold starts). The tracking figures equal those above to the last digit, and the pushing figures moved by under 0.007 GHz/V. The run took 894.3 s of CPU against 469.9 s above. The five pairs of DLL decks account for most of the difference (one pair took 96 s at tt in a scratch call). At hot_high the longest-delay deck stalled at a 10 ps step and ran at 5 ps. Only tt was run.
+Since commit 11d5d95 the bench's model runs with the pair, and `corner.model_params` runs the model bench's two DLL decks at each end and at the corner's own temperature and supply (model bench reference, Block measurements). `signoff sim signoff/jinrel.toml drift --corner tt --out /work/runs_s23/model-pair/drift_tt` on commit 5c27cfe, with the filter of 0.5 pF and 8 pF, gave tracking_margin = 0.1565 VDD (hot_high to cold_low, N = 6), band 8 changes of +0.47, −0.28, +3.79 and −3.54 %, push_band 8 at 0.3468 V, df_dvc_ghz_per_v = 1.9506, df_dvdd_tied_ghz_per_v = 0.0710, pushing_tied_rel = 0.0364, df_dvdd_held_ghz_per_v = 0.1176, pushing_held_rel = 0.0603 and pushing_rel = 0.0603 (held), with both rows met (schematic for the tables and slopes, model for the cold starts). The tracking figures equal those above to the last digit, and the pushing figures moved by under 0.007 GHz/V. The run took 894.3 s of CPU against 469.9 s above. The five pairs of DLL decks account for most of the difference (one pair took 96 s at tt in a scratch call). At hot_high the longest-delay deck stalled at a 10 ps step and ran at 5 ps. Since commit 486fc47 the bench measures the DLL once, at the corner's own temperature and supply, and hands the figures to every end, because the line does not move the oscillator's lock point that the margin reads, and the dll bench holds the line at the ends of temperature and supply on the crossings. On 486fc47 the same command (into /work/runs_s23/lead/drift_tt) gave the same figures to the last digit in 591.9 s of CPU. Only tt was run before the whole CI run.
 
 ### Die with R and C at 0.8
 

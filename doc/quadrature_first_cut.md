@@ -6,7 +6,7 @@ The two delays come from a delay-locked loop. A line of current-starved stages d
 
 ## Blocks
 
-The tables of this page describe the first cut. The pump has since been redrawn with cascodes and a pole on vctl (15 devices, so quad_pd has 117), the line's floors have 4 fins, and the core has 228 devices with the resistor DAC hold circuit (doc/dll.md, doc/control_blocks.md).
+The tables of this page describe the first cut. The pump has since been redrawn with cascodes and a pole on vctl (15 devices, so quad_pd has 117), the line's floors have 4 fins, and with the resistor DAC hold circuit and the pair the core has 371 devices (doc/dll.md, doc/control_blocks.md).
 
 | Block | File | Ports | Devices | Function |
 |---|---|---|---|---|
