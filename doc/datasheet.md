@@ -186,13 +186,14 @@ These figures are printed by the benches but are not rows of the specification. 
 
 | Run | Command | Commit | What it gives |
 |---|---|---|---|
-| A | `taskset -c 0,1 bash .ci/run` (`signoff run` of signoff/jinrel.toml and signoff/crossings.toml), a clean clone with an empty HOME | fe10a44 | the results tables above, the controller's area and power |
+| A | `taskset -c 0,1 bash .ci/run` (`signoff run` of signoff/jinrel.toml and signoff/crossings.toml), a clean clone with an empty HOME | 8ea93c2 | the results tables above, the controller's area and power |
 | B | `signoff sim signoff/jinrel.toml osc --corner C --out osc_C` | 3ef30eb | the tuning curves at tt, ss_hot and ff_cold, and the oscillator figures above |
-| C | `signoff sim signoff/jinrel.toml model --corner ss_hot --out model_ss_hot` | 3ef30eb | the phase noise plot, with rj_ps 4.3476 (4.3451 in run A, with the resistor DAC) |
+| C | `signoff sim signoff/jinrel.toml model --corner ss_hot --out model_ss_hot` | 3ef30eb | the phase noise plot, with rj_ps 4.3476, of the single detector and the filter of 1 pF and 15 pF (4.0521 in run A, with the pair and the filter of 0.5 pF and 8 pF) |
 | D | `signoff sim signoff/jinrel.toml loop --corner tt --out loop_tt` | 3ef30eb | the lock transient plot |
 | E | the flow bench of `taskset -c 0,1 bash .ci/run` on a clean clone (its folder spec/flow/tt) | 3596792 | the layout plot, before the lock monitor's pair checks |
-| F | the dll bench of run A (its folders spec/dll/C of both configurations) | fe10a44 | the DLL figures |
+| F | the dll and dll_mismatch benches of run A (their folders spec/dll/C and spec/dll_mismatch/C of both configurations) | 8ea93c2 | the DLL figures |
 | G | `signoff sim signoff/dll_draft.toml pair_ripple --corner C` | ec2c44a (tt), 2aeb2fe (ss_hot), 423a311 (ff_cold) | the pair's cancellation and the ripple plot, on the first cut's line with 1-fin floors and its control held by a source (doc/filter_with_pair.md) |
+| H | `signoff sim signoff/dll_draft.toml loop_single --corner C` and `signoff sim signoff/jinrel.toml loop --corner C` | 7659873 (single, tt), 66337c8 (pair, tt and ss_hot), 60e09a9 (single at ss_hot and ff_cold, pair at ff_cold) | the single detector beside the pair (doc/loop.md) |
 
 ## Registers
 
@@ -239,7 +240,17 @@ The same step on transistors at ss_hot, N = 8, with the lines held, gave 31.56°
 
 ## Quadrature detector pair
 
-The quadrature pair is not yet the loop's detector. Its blocks are drawn and its delay-locked loop runs in CI, but jinrel_core still has one XOR, and every row above comes from the single detector. The DLL delays the reference by T/4 = 1 ns through eight current-starved stages (circuits/dll_line.sp), locks that delay with an XOR and a cascoded charge pump (circuits/dll_pump.sp), and delays clk_div through a replica line on the same control (circuits/quad_pd.sp). pair_steer (circuits/pair_steer.sp) lets the first XOR drive both resistors of 2·R1 until pair_en rises. The controller releases dll_rst_n when a calibration leaves START and raises pair_en 256 reference cycles later. The loop never closes before pair_en, and in a cold start the wait ends during the band search, so the lock time is unchanged (doc/controller.md).
+The quadrature pair is the loop's detector. XOR1 compares the reference and clk_div, and XOR2 (in quad_pd) compares both delayed by T/4 = 1 ns. Each reaches vc through a resistor of 2·R1, so the 500 MHz ripple cancels while Kd stays that of one XOR. The DLL delays the reference through eight current-starved stages (circuits/dll_line.sp), locks that delay with an XOR and a cascoded charge pump (circuits/dll_pump.sp), and delays clk_div through a replica line on the same control (circuits/quad_pd.sp). pair_steer (circuits/pair_steer.sp) lets XOR1 drive both resistors until pair_en rises. The controller releases dll_rst_n when a calibration leaves START and raises pair_en 256 reference cycles later. The loop never closes before pair_en, and in a cold start the wait ends during the band search, so the lock time is unchanged (doc/controller.md). Every row of the results above comes from the loop with the pair.
+
+The single detector's spurs stand beside the pair's from the comparison runs of doc/loop.md (run H), on the same filter (C3 = 0.5 pF, C = 8 pF):
+
+| Figure | tt, single | tt, pair | ss_hot, single | ss_hot, pair | ff_cold, single | ff_cold, pair | Source |
+|---|---|---|---|---|---|---|---|
+| 500 MHz spur (dBc) | −45.70 | −87.05 | −49.16 | −79.82 | −41.68 | −78.02 | schematic, run H |
+| 250 MHz spur (dBc) | −67.57 | −68.95 | −68.18 | −70.36 | −67.88 | −66.75 | schematic, run H |
+| period jitter, peak to peak (ps) | 1.90 | 0.22 | 1.46 | 0.13 | 3.46 | 0.17 | schematic, run H |
+
+The DLL from reset, in the dll and dll_mismatch benches:
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot | ss_hot_rc_low | ff_cold_rc_high | Limit | Source |
 |---|---|---|---|---|---|---|---|---|---|
@@ -253,7 +264,7 @@ The quadrature pair is not yet the loop's detector. Its blocks are drawn and its
 | cancellation of vc's 500 MHz ripple by the pair, line held at 1 ns, 60° / 90° / 120° (dB) | −44.5 / −43.2 / −44.4 | −46.6 / −45.2 / −45.4 | −44.9 / −43.4 / −46.0 | | | | | | schematic, run G |
 | the same at 90° with the lines 10 ps / 20 ps long (dB) | −32.8 / −28.3 | −33.5 / −28.6 | −32.9 / −28.3 | | | | | | schematic, run G |
 
-At ss_cold the loop had not settled within the bench's 80 cycles (the delay entered the 10 ps window at 260 ns). The mismatch misses by 9 to 20 times, because the starvers run near threshold at the locked control voltage. The pair and its output stage hold 143 devices and about 141 µm², most of it the pump's 0.75 pF (estimate, benches/area.py). These rows stand in signoff/pending with their two attempts (doc/dll.md).
+At ss_cold the loop had not settled within the bench's 80 cycles (the delay entered the 10 ps window at 260 ns). The mismatch misses by 9 to 20 times, because the starvers run near threshold at the locked control voltage. The pair and its output stage hold 143 devices and about 141 µm², most of it the pump's 0.75 pF (estimate, benches/area.py). These rows stand in signoff/pending with three recorded attempts. The third met the mismatch row where it ran, but it found no operating point at −40 °C and locked 26 to 43 ps early at 125 °C, so it is not in use (doc/dll.md).
 
 ![vc ripple with one XOR and with the pair at tt](plots/ripple_tt.png)
 
@@ -311,11 +322,13 @@ Every row of the specification is met at every corner in run A. The DLL's own ro
 
 | Item | State |
 |---|---|
-| quadrature_pd | The quadrature pair is not yet the loop's detector (Quadrature detector pair above). The 500 MHz spur of the single detector is the reference spur closest to its limit. |
-| dll_delay_error, dll_lock_time, dll_mismatch | The DLL misses its delay row at ss_hot, ff_cold and ss_cold, and its mismatch row everywhere (Quadrature detector pair above). |
+| quadrature_pd | The pair is the loop's detector, but its DLL misses its rows, and the model's step runs drive both resistors from XOR1 (Quadrature detector pair above). |
+| dll_delay_error, dll_lock_time, dll_mismatch | The DLL misses its delay row at ss_hot, ff_cold and ss_cold, and its mismatch row everywhere, after three attempts (Quadrature detector pair above). |
+| logic_bench | With the pair in every case, the late and lost reference cases of the ss_hot and ff_cold parameter sets see the line lock 13.1 and 11.2 ps off T/4, the DLL's delay miss. |
+| lock_middle_ss_hot | At ss_hot and N = 6 the model's cold starts settle at 108.6°, 0.6° outside the middle half (doc/model_bench.md). |
 | drift_crossings | The drift bench runs at the three corners in CI and at the crossings only as `make drift-crossings`. At ss_hot_rc_low it gave tracking_margin −0.0333·VDD and pushing_rel 0.3297, and at ss_cold pushing_rel 0.2914, both with the lines held, against at least 0.03 and within ±0.25 (commit 4c3483e, doc/drift.md). |
 | fault_drift | The planted fault of the drift repair runs as `make fault-drift` and not in CI. At tt it gave tracking_margin −0.2531·VDD. |
-| jitter_stretch | The 4 ps stretch goal of the random jitter is missed at ss_hot (4.35 ps in run A), because the converter's sink adds noise. The 5 ps row is met. |
+| jitter_stretch | The 4 ps stretch goal of the random jitter is missed at ss_hot (4.05 ps in run A), because the converter's sink adds noise, and the delay lines add 0.63 ps. The 5 ps row is met. |
 | ci_cpu | Run A took 207.4 CPU minutes and 107.3 minutes on 2 cores, against 190 and 100 (doc/cpu.md). |
 
 The figures have these limits:
