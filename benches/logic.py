@@ -29,13 +29,15 @@ DRIFT_GUARD = 0.005
 SPREAD_TRIPS = (0.20, 0.80)
 WINDOWS = ("measured", "spread")
 BEYOND_REACH_CYCLES = 2.0
+JUMP_DEGREES = (120, -120, 170, -170)
+JUMP_DIVIDERS = (6, 8, 10)
 LINE_PARAMS = ("dll_min_delay", "dll_max_delay", "dll_tau", "dll_ref_delay", "dll_div_delay", "dll_period")
-# cases run with the delay line and the pair in the model, whose misses are
-# listed but kept out of failures
-DLL_CASES = (
-    ("dll_absent_start", {"case": "ref_absent_start", "n": 8, "absent_ns": 3000}),
-    ("dll_ref_lost", {"case": "ref_lost", "n": 8}),
-)
+# checks of an analog figure typed from a transistor bench against that bench's
+# own row, by the ending of the check's name: listed with the reason, not failures
+ANALOG_REASONS = {
+    "_line_quarter": "the model's line delay is typed from the transistor DLL's lock run, and T/4 +- 10 ps is "
+                     "the dll bench's row dll_delay_error",
+}
 REACH_FIGURES = ("lock_phase_deg", "fold_margin_deg", "slips_before_unlock", "cycle_slip_assertions",
                  "other_assertions")
 
@@ -45,6 +47,7 @@ class LogicError(RuntimeError):
 
 
 CHECK_LINE = re.compile(r"check (\S+) (\S+) (pass|fail)( .*)?")
+ANALOG_LINE = re.compile(r"analog (\S+) (\S+) (pass|fail)( .*)?")
 CASE_LINE = re.compile(r"case (\S+) passed (\d+) failed (\d+)")
 FIGURE_LINE = re.compile(r"figure (\S+) (\w+) (\S+)")
 RESET_LINE = re.compile(r"reset_unknowns = (\d+)")
@@ -100,6 +103,14 @@ class CaseResult:
     failed: int
     misses: list = field(default_factory=list)
     figures: dict = field(default_factory=dict)
+    analog: dict = field(default_factory=dict)
+
+
+def analog_reason(name):
+    for ending, reason in ANALOG_REASONS.items():
+        if name.endswith(ending):
+            return reason
+    raise LogicError(f"analog check {name} has no listed reason")
 
 
 def parse_case(text, label):
@@ -118,6 +129,12 @@ def parse_case(text, label):
             else:
                 result.failed += 1
                 result.misses.append(match.group(2))
+        elif line.startswith("analog "):
+            match = ANALOG_LINE.fullmatch(line)
+            if match is None or match.group(2) in result.analog:
+                raise LogicError(f"{label}: garbled or repeated analog check line {number}: {line!r}")
+            analog_reason(match.group(2))
+            result.analog[match.group(2)] = match.group(3) == "pass"
         elif line.startswith("figure "):
             match = FIGURE_LINE.fullmatch(line)
             if match is None or match.group(2) in result.figures:
@@ -253,18 +270,18 @@ def spread_params(params_path, path):
     return Path(path)
 
 
-def dll_params(params_path, path):
-    """Copy of a parameter set with the delay line and the pair switched on, written to path."""
+def require_line(params_path):
+    """Every case runs with the pair, the loop's detector, so a set must switch the delay line on."""
     try:
         params = read_params(params_path)
-        missing = [name for name in LINE_PARAMS if name not in params]
-        if missing:
-            raise LogicError(f"{params_path}: no {', '.join(missing)} for the delay line")
-        params["dll_enable"] = 1
-        write_params(path, params)
     except ModelError as error:
         raise LogicError(str(error)) from error
-    return Path(path)
+    if params.get("dll_enable") != 1:
+        raise LogicError(f"{params_path}: dll_enable must be 1, because every case runs with the pair")
+    missing = [name for name in LINE_PARAMS if name not in params]
+    if missing:
+        raise LogicError(f"{params_path}: no {', '.join(missing)} for the delay line")
+    return Path(params_path)
 
 
 def reach_name(n, percent, duty, window="measured"):
@@ -287,6 +304,16 @@ def reach_cases(params_path, window="measured"):
     return rows
 
 
+def jump_name(n, degrees):
+    return f"jump_{'late' if degrees > 0 else 'early'}{abs(degrees)}_n{n}"
+
+
+def jump_cases():
+    """Reference phase jumps across the detector's fold, judged as beyond the monitor's reach."""
+    return [(jump_name(n, degrees), {"case": "ref_step", "n": n, "phase_deg": degrees, "expect": "lock", "beyond": 1})
+            for n in JUMP_DIVIDERS for degrees in JUMP_DEGREES]
+
+
 def cases(params_path):
     edges = reference_edges(params_path)
     return [
@@ -299,7 +326,9 @@ def cases(params_path):
         ("range_slow_beyond", {"case": "coldstart", "n": 6, "ref_mhz": f"{edges['slow_beyond']:.4f}",
                                "expect": "out_of_range"}),
         ("range_slow_inside", {"case": "coldstart", "n": 6, "ref_mhz": f"{edges['slow_inside']:.4f}"}),
+        ("slowest_start", {"case": "coldstart", "n": 10, "ref_mhz": f"{edges['fast_inside']:.4f}", "check_gap": 1}),
         ("ref_absent_start", {"case": "ref_absent_start", "n": 8}),
+        ("ref_absent_long", {"case": "ref_absent_start", "n": 8, "absent_ns": 3000}),
         ("ref_lost", {"case": "ref_lost", "n": 8}),
         ("en_fall", {"case": "en_fall", "n": 8}),
         ("ref_settles_late", {"case": "ref_settles_late", "n": 8}),
@@ -312,8 +341,52 @@ def cases(params_path):
         ("restart", {"case": "restart", "n": 8}),
         ("nsel_change", {"case": "nsel_change", "n": 8}),
         *step_cases(params_path),
+        *jump_cases(),
         *reach_cases(params_path),
     ]
+
+
+def monitor_measured(result, label):
+    """True when the bench gave the monitor's figures. A case cut short by a failed check gives none."""
+    missing = [key for key in REACH_FIGURES if key not in result.figures]
+    if not missing:
+        return True
+    if result.failed == 0:
+        raise LogicError(f"{label}: the case passed but lacks {', '.join(missing)}")
+    return False
+
+
+@dataclass
+class JumpCase:
+    set_name: str
+    n: int
+    degrees: int
+    result: CaseResult
+
+    def measured(self):
+        return monitor_measured(self.result, f"{self.set_name}/{jump_name(self.n, self.degrees)}")
+
+
+def judge_jumps(cases_of_run):
+    """A jump across the fold lies beyond the reach at every size, so each takes the checks of that side."""
+    for case in cases_of_run:
+        add_reach_checks(case, beyond=True)
+
+
+def jump_table(cases_of_run):
+    lines = ["set N jump_deg lock_phase_deg fold_margin_deg slips_before_unlock slip_to_unlock_cycles "
+             "exit_to_unlock_cycles cycle_slip_assertions failed"]
+    for case in sorted(cases_of_run, key=lambda case: (case.set_name, case.n, case.degrees)):
+        figures = case.result.figures
+
+        def value(key, form):
+            return form.format(figures[key]) if key in figures else "-"
+
+        lines.append(" ".join([case.set_name, str(case.n), f"{case.degrees:+d}", value("lock_phase_deg", "{:.1f}"),
+                               value("fold_margin_deg", "{:.1f}"), value("slips_before_unlock", "{:.0f}"),
+                               value("slip_to_unlock_cycles", "{:+.2f}"), value("exit_to_unlock_cycles", "{:+.2f}"),
+                               value("cycle_slip_assertions", "{:.0f}"), str(case.result.failed)]))
+    return "\n".join(lines) + "\n"
 
 
 @dataclass
@@ -334,14 +407,7 @@ class ReachCase:
         return (self.set_name, self.window, self.n, "up" if self.percent > 0 else "down", self.duty)
 
     def measured(self):
-        """True when the bench gave the monitor's figures. A case cut short by a failed check gives none."""
-        missing = [key for key in REACH_FIGURES if key not in self.result.figures]
-        if not missing:
-            return True
-        if self.result.failed == 0:
-            raise LogicError(f"{self.set_name}/{reach_name(self.n, self.percent, self.duty, self.window)}: "
-                             f"the case passed but lacks {', '.join(missing)}")
-        return False
+        return monitor_measured(self.result, f"{self.set_name}/{reach_name(self.n, self.percent, self.duty, self.window)}")
 
     def dropped_first(self):
         """locked fell before the first slip, or no slip came."""
@@ -440,26 +506,30 @@ def main(argv=None):
         executable = build(work)
         rows = []
         reach_runs = []
+        jump_runs = []
         for name in args.sets.split(","):
             params_path = ROOT / "tests" / "cases" / f"logic_{name}.params"
             if not params_path.exists():
                 raise LogicError(f"no parameter set {params_path}")
+            require_line(params_path)
             spread_path = spread_params(params_path, work / f"logic_{name}_spread.params")
-            dll_path = dll_params(params_path, work / f"logic_{name}_dll.params")
             runs = [(params_path, "measured", label, plusargs) for label, plusargs in cases(params_path)]
             runs += [(spread_path, "spread", label, plusargs) for label, plusargs in reach_cases(spread_path, "spread")]
-            runs += [(dll_path, "dll", label, plusargs) for label, plusargs in DLL_CASES]
             for path, window, label, plusargs in runs:
                 if args.only not in label:
                     continue
                 result = run_case(executable, path, f"{name}/{label}", plusargs, work / f"{name}_{label}.log")
-                rows.append((name, label, result, window == "dll"))
+                rows.append((name, label, result))
                 if label.startswith("reach_"):
                     reach_runs.append(ReachCase(name, plusargs["n"], plusargs["step_pct"], plusargs["duty_pct"],
                                                 result, window))
+                elif label.startswith("jump_"):
+                    jump_runs.append(JumpCase(name, plusargs["n"], plusargs["phase_deg"], result))
         reaches = judge_reach(reach_runs)
-        failures = sum(result.failed for _, _, result, listed in rows if not listed)
-        dll_failures = sum(result.failed for _, _, result, listed in rows if listed)
+        judge_jumps(jump_runs)
+        failures = sum(result.failed for _, _, result in rows)
+        listed = [(f"{name}/{label}", check) for name, label, result in rows
+                  for check, ok in result.analog.items() if not ok]
         unknowns = reset_run(work)
     except LogicError as error:
         print(f"logic: {error}", file=sys.stderr)
@@ -471,30 +541,36 @@ def main(argv=None):
         print("monitor reach from the drift limit (the per-case table is reach.txt in the run folder)", file=sys.stderr)
         for key in sorted(reaches):
             print(f"  {' '.join(map(str, key))}: {reaches[key]} %", file=sys.stderr)
+    if jump_runs:
+        (work / "jumps.txt").write_text(jump_table(jump_runs))
 
-    latencies, exits, reach_latencies = [], [], []
-    for name, label, result, _ in rows:
+    latencies, exits, reach_latencies, jump_latencies = [], [], [], []
+    for name, label, result in rows:
         line = f"{name:8s} {label:20s} passed {result.passed:3d}  failed {result.failed:3d}"
-        reach = label.startswith("reach_")
+        kind = label.split("_")[0]
         if "slip_to_unlock_cycles" in result.figures:
             latency = result.figures["slip_to_unlock_cycles"]
-            (reach_latencies if reach else latencies).append(latency)
+            {"reach": reach_latencies, "jump": jump_latencies}.get(kind, latencies).append(latency)
             line += f"  locked fell {latency:+.2f} reference cycles from the first slip"
         if "exit_to_unlock_cycles" in result.figures:
-            if not reach:
+            if kind not in ("reach", "jump"):
                 exits.append(result.figures["exit_to_unlock_cycles"])
             line += f", {result.figures['exit_to_unlock_cycles']:+.2f} from the phase leaving 0 to 180 deg"
         print(line)
-    misses = [(f"{name}/{label}", result.misses, listed) for name, label, result, listed in rows if result.misses]
+    misses = [(f"{name}/{label}", result.misses) for name, label, result in rows if result.misses]
     if misses:
         print("missed checks:")
-        for label, checks, listed in misses:
-            print(f"  {label}: {', '.join(checks)}{' (listed, not in failures)' if listed else ''}")
+        for label, checks in misses:
+            print(f"  {label}: {', '.join(checks)}")
+    if listed:
+        print("listed misses, not in failures:")
+        for label, check in listed:
+            print(f"  {label}: {check}, because {analog_reason(check)}")
     children = os.times()
     cpu = time.process_time() - start + children.children_user + children.children_system
     print(f"cpu seconds {cpu:.1f}")
     print(f"failures = {failures}")
-    print(f"dll_case_failures = {dll_failures}")
+    print(f"listed_misses = {len(listed)}")
     print(f"reset_unknowns = {unknowns}")
     if latencies:
         print(f"unlock_latency_max_cycles = {max(latencies):.2f}")
@@ -504,6 +580,8 @@ def main(argv=None):
         print(f"monitor_reach_pct = {min(reaches.values())}")
     if reach_latencies:
         print(f"reach_unlock_latency_max_cycles = {max(reach_latencies):.2f}")
+    if jump_latencies:
+        print(f"jump_unlock_latency_max_cycles = {max(jump_latencies):.2f}")
     return 0
 
 

@@ -12,6 +12,7 @@ module logic_tb;
   localparam logic [3:0] STATE_BAND  = 4'd1;
   localparam logic [3:0] STATE_LEVEL = 4'd2;
   localparam logic [3:0] STATE_CHECK = 4'd4;
+  localparam logic [3:0] STATE_LOCKED = 4'd5;
   localparam logic [3:0] STATE_FAIL  = 4'd6;
   localparam logic [3:0] STATE_PARK  = 4'd7;
 
@@ -71,8 +72,20 @@ module logic_tb;
     $display("check %s %s %s %s", label, name, ok ? "pass" : "fail", detail);
   endtask
 
+  // a comparison of a figure typed from a transistor bench with that bench's
+  // own row, listed by the driver and kept out of failures
+  task automatic check_analog(string name, bit ok, string detail);
+    $display("analog %s %s %s %s", label, name, ok ? "pass" : "fail", detail);
+  endtask
+
   task automatic finish_case();
     int assertions;
+    check("dll_reset", dll_free_in_start + dll_free_out_of_range + dll_free_absent == 0,
+          $sformatf("dll_rst_n high at %0d samples in START, %0d with out_of_range and %0d with ref_absent",
+                    dll_free_in_start, dll_free_out_of_range, dll_free_absent));
+    check("pair_order", pair_open_loop + pair_unlocked + pair_early == 0,
+          $sformatf("pair_en high at %0d samples with hold high and %0d outside LOCKED, %0d of %0d rises fewer than %0d cycles after hold fell",
+                    pair_open_loop, pair_unlocked, pair_early, pair_rises, dut.DLL_WAIT));
     assertions = dut.assert_failures + dut.core.assert_failures;
     // a reach case starts at the window's edge, so the step's first periods
     // put the lock point outside the window
@@ -119,11 +132,13 @@ module logic_tb;
   real ref_duty = 0.5;
   real ref_shift = 0.0;
   bit  ref_running = 1'b0;
+  bit  jump_rise;
   int  ref_skip;
 
   always begin
     wait (ref_running);
     #(ref_period * (1.0 - ref_duty) + ref_shift);
+    jump_rise = ref_shift != 0.0;
     ref_shift = 0.0;
     if (ref_skip > 0)
       ref_skip--;
@@ -170,9 +185,16 @@ module logic_tb;
 
   // Slips are counted in periods that start 270 deg after each reference rise, as the
   // model's cycle_slip assertion counts them, so that a slip of either sign counts 90 deg
-  // past its fold.
-  task automatic slip_mark(input real delay_ns);
+  // past its fold. The period that ends 270 deg after a rise moved by a phase jump is
+  // shorter or longer than the others by the jump, so it is not counted: at a jump of
+  // -170 deg it can hold no clk_div edge although no edge has yet moved.
+  task automatic slip_mark(input real delay_ns, input bit jump_period);
     #(delay_ns);
+    if (jump_period) begin
+      locked_at_mark = locked;
+      div_rises_in_period = 0;
+      return;
+    end
     if (slip_watch && div_rises_in_period != 1)
       slips++;
     if (step_watch && div_rises_in_period != 1) begin
@@ -193,7 +215,7 @@ module logic_tb;
   always @(posedge clk_ref) begin
     last_ref_rise = now_ns();
     fork
-      slip_mark(0.75 * ref_period);
+      slip_mark(0.75 * ref_period, jump_rise);
     join_none
     if (step_watch && clk_div && phase_exit_time < 0.0)
       phase_exit_time = last_ref_rise;
@@ -256,32 +278,72 @@ module logic_tb;
   always @(posedge dut.ctrl.check_done)
     check_windows++;
 
-  // every close of the loop, and those made before the pair was engaged
-  int closes;
-  int closes_without_pair;
+  // delay line reset and pair engagement, sampled half a cycle from the flop updates
+  int  closes;
+  int  closed_cycles;
+  int  dll_free_in_start;
+  int  dll_free_out_of_range;
+  int  dll_free_absent;
+  int  pair_open_loop;
+  int  pair_unlocked;
+  int  pair_early;
+  int  pair_rises;
+  real pair_rise_time = -1.0;
+  bit  pair_before;
 
-  always @(negedge dut.hold) if (en) begin
+  always @(negedge dut.hold) if (en)
     closes++;
-    closes_without_pair += int'(!dut.pair_en);
+
+  always @(negedge clk_ref) if (en) begin
+    dll_free_in_start     += int'(dut.ctrl.state_code == STATE_START && dut.dll_rst_n);
+    dll_free_out_of_range += int'(out_of_range && dut.dll_rst_n);
+    pair_open_loop        += int'(dut.pair_en && dut.hold);
+    pair_unlocked         += int'(dut.pair_en && dut.ctrl.state_code != STATE_LOCKED);
+    if (dut.pair_en && !pair_before) begin
+      pair_rises++;
+      pair_rise_time = now_ns();
+      pair_early += int'(closed_cycles < dut.DLL_WAIT);
+    end
+    closed_cycles = dut.hold ? 0 : dut.pair_en ? closed_cycles : closed_cycles + 1;
+    pair_before = dut.pair_en;
   end
 
-  // delay line, checked only when the model runs it
+  // the reference is stopped while ref_absent is high, so clk_div samples
+  always @(negedge clk_div) if (en && ref_absent)
+    dll_free_absent += int'(dut.dll_rst_n || dut.pair_en);
+
+  // delay line and pair at the end of a case
   task automatic check_line_reset(string name);
-    if (dut.core.dll_enable)
-      check(name, !dut.dll_rst_n && !dut.pair_en,
-            $sformatf("dll_rst_n %b, pair_en %b while the reference is absent", dut.dll_rst_n, dut.pair_en));
+    check(name, dut.core.dll_enable && !dut.dll_rst_n && !dut.pair_en,
+          $sformatf("delay line in the model %b, dll_rst_n %b, pair_en %b while the reference is absent",
+                    dut.core.dll_enable, dut.dll_rst_n, dut.pair_en));
   endtask
 
   task automatic check_pair(string name);
     real delay;
+    check(name, dut.core.dll_enable && dut.dll_rst_n && dut.pair_en && closes > 0,
+          $sformatf("delay line in the model %b, dll_rst_n %b, pair_en %b after %0d closes",
+                    dut.core.dll_enable, dut.dll_rst_n, dut.pair_en, closes));
     if (!dut.core.dll_enable)
       return;
     dut.core.line_delay_now(delay);
     $display("figure %s %s_line_delay_ps %.2f", label, name, delay * 1e12);
-    check(name, dut.dll_rst_n && dut.pair_en && closes > 0 && closes_without_pair == 0
-          && delay * 1e12 > 250.0 * ref_period - LINE_ERROR_PS && delay * 1e12 < 250.0 * ref_period + LINE_ERROR_PS,
-          $sformatf("pair_en %b, %0d of %0d closes before the pair, line delay %.1f ps against a quarter period of %.1f ps",
-                    dut.pair_en, closes_without_pair, closes, delay * 1e12, 250.0 * ref_period));
+    check_analog({name, "_line_quarter"},
+                 delay * 1e12 > 250.0 * ref_period - LINE_ERROR_PS && delay * 1e12 < 250.0 * ref_period + LINE_ERROR_PS,
+                 $sformatf("line delay %.1f ps against a quarter period of %.1f ps +- %.0f ps",
+                           delay * 1e12, 250.0 * ref_period, LINE_ERROR_PS));
+  endtask
+
+  // pair engaged within limit_ns of t_from, in reference cycles as a figure
+  task automatic check_pair_time(string name, real t_from, real limit_ns);
+    bit ok;
+    ok = dut.pair_en && pair_rise_time >= t_from && pair_rise_time - t_from <= limit_ns;
+    if (dut.pair_en && pair_rise_time >= t_from)
+      $display("figure %s %s_cycles %.1f", label, name, (pair_rise_time - t_from) / ref_period);
+    check(name, ok, dut.pair_en && pair_rise_time >= t_from ?
+          $sformatf("%.1f ns (%.0f reference cycles), limit %.0f ns", pair_rise_time - t_from,
+                    (pair_rise_time - t_from) / ref_period, limit_ns) :
+          $sformatf("pair_en %b, not engaged since %.1f ns", dut.pair_en, t_from));
   endtask
 
   // register port
@@ -387,10 +449,21 @@ module logic_tb;
   endtask
 
   // cases
+  // reference edges left out 16 cycles into the first check
+  task automatic disturb_first_check(int gap);
+    real deadline;
+    deadline = now_ns() + 10000.0;
+    while (check_entries < 1 && now_ns() < deadline)
+      @(negedge clk_ref);
+    repeat (16) @(posedge clk_ref);
+    ref_skip = gap;
+  endtask
+
   task automatic coldstart();
     int    n;
     real   ref_mhz;
     real   close_phase;
+    int    check_gap;
     string outcome;
     real   t_en;
     real   limit_ns;
@@ -400,6 +473,7 @@ module logic_tb;
     n = int_arg("n", 8);
     ref_mhz = real_arg("ref_mhz", 250.0);
     close_phase = real_arg("close_phase_deg", -1.0);
+    check_gap = int_arg("check_gap", 0);
     outcome = string_arg("expect", "lock");
     ref_period = 1000.0 / ref_mhz;
     limit_ns = LOCK_LIMIT_NS * 250.0 / ref_mhz;
@@ -415,15 +489,24 @@ module logic_tb;
       join_none
     power_up(n);
     t_en = now_ns();
+    if (check_gap > 0)
+      fork
+        disturb_first_check(check_gap);
+      join_none
 
     if (outcome == "lock") begin
       check_lock_within("lock_time", t_en, limit_ns, ok);
       if (close_phase >= 0.0)
         check("closed_at_phase", close_placed, $sformatf("clk_div placed %.0f deg behind the reference", close_phase));
+      if (check_gap > 0)
+        check("check_repeated", check_windows >= 2 && band_entries == 1 && level_entries == 1,
+              $sformatf("%0d check windows, %0d band searches, %0d level searches",
+                        check_windows, band_entries, level_entries));
       if (ok) begin
         check_frequency("frequency");
         check_locked_run("no_slip", 2000.0);
       end
+      check_pair_time("pair_time", t_en, limit_ns);
       check("no_out_of_range", !out_of_range && absent_rises == 0, "out_of_range and ref_absent stayed low");
     end else begin
       #(3000.0 * ref_period);
@@ -467,6 +550,7 @@ module logic_tb;
       check_locked_run("no_slip", 1000.0);
     end
     check("absent_rises", absent_rises == 1, $sformatf("%0d", absent_rises));
+    check_pair_time("pair_time", t_return, LOCK_LIMIT_NS);
     check_pair("pair_engaged");
   endtask
 
@@ -515,6 +599,7 @@ module logic_tb;
       check_frequency("frequency");
       check_locked_run("no_slip", 1000.0);
     end
+    check_pair_time("pair_time", t_return, LOCK_LIMIT_NS);
     check_pair("pair_engaged");
   endtask
 
@@ -838,8 +923,8 @@ module logic_tb;
       $fatal(1, "logic_tb: unknown expect=%s", outcome);
     ref_duty = real_arg("duty_pct", 50.0) / 100.0;
     lock_vc = real_arg("lock_vc", -1.0);
-    reach_case = lock_vc >= 0.0;
-    if (outcome == "auto" && !reach_case)
+    reach_case = lock_vc >= 0.0 || int_arg("beyond", 0) != 0;
+    if (outcome == "auto" && lock_vc < 0.0)
       $fatal(1, "logic_tb: expect=auto needs lock_vc");
 
     ref_running = 1'b1;
@@ -850,8 +935,8 @@ module logic_tb;
     #(SETTLE_NS);
 
     // lock point at the drift limit, with the margin to the detector's fold on
-    // the side that the step moves toward
-    if (reach_case) begin
+    // the side that the step or jump moves toward
+    if (lock_vc >= 0.0) begin
       falls_before = lock_falls;
       move_lock_point(n, lock_vc);
       check("held_through_drift", locked && lock_falls == falls_before && dut.outside_window == 0,
@@ -859,8 +944,10 @@ module logic_tb;
                       lock_falls - falls_before, dut.outside_window, dut.core.f_shift * 1e-6));
       if (!locked)
         return;
+    end
+    if (reach_case) begin
       measure_phase(lock_phase);
-      if (step_pct < 0.0)
+      if (step_pct < 0.0 || phase_deg > 0.0)
         margin = lock_phase - (360.0 * ref_duty - 180.0);
       else
         margin = 360.0 * ref_duty - lock_phase;

@@ -21,8 +21,9 @@ module jinrel_model #(
 
   localparam real DIVIDER_LOW = 0.45e9;
   localparam real DIVIDER_HIGH = 8.0e9;
-  localparam int  DLL_WAIT = 256;
+  localparam int  DLL_WAIT = 192;
   localparam logic [3:0] STATE_START = 4'd0;
+  localparam logic [3:0] STATE_LOCKED = 4'd5;
 
   logic [15:1] therm;
   logic        s0, s1, hold;
@@ -139,6 +140,7 @@ module jinrel_model #(
 
   // delay line reset and the pair
   // Sampled at the falling reference edge, half a cycle from every flop update.
+  // The wait counts from the fall of hold, the start of CLOSE.
 
   int pair_wait;
   bit pair_seen;
@@ -152,7 +154,11 @@ module jinrel_model #(
       assert_failures++;
       $display("assertion dll_free_in_start failed at %0.3f ns: dll_rst_n high in START", $realtime);
     end
-    if (!dll_rst_n) begin
+    assert (!pair_en || ctrl.state_code == STATE_LOCKED) else begin
+      assert_failures++;
+      $display("assertion pair_unlocked failed at %0.3f ns: pair_en high in state %0d", $realtime, ctrl.state_code);
+    end
+    if (hold) begin
       pair_wait = 0;
       pair_seen = 1'b0;
     end else if (!pair_en) begin
@@ -161,7 +167,7 @@ module jinrel_model #(
       pair_seen = 1'b1;
       assert (pair_wait >= DLL_WAIT) else begin
         assert_failures++;
-        $display("assertion pair_too_early failed at %0.3f ns: pair_en rose %0d reference cycles after dll_rst_n, limit %0d",
+        $display("assertion pair_too_early failed at %0.3f ns: pair_en rose %0d reference cycles after hold fell, limit %0d",
                  $realtime, pair_wait, DLL_WAIT);
       end
     end

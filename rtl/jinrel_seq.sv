@@ -34,7 +34,11 @@ module jinrel_seq (
   localparam logic [7:0] CLOSE_WAIT   = 8'd64;
   localparam logic [2:0] MAX_ATTEMPTS = 3'd4;
   localparam logic [7:0] APPLY_AFTER  = 8'd8;
-  localparam int         DLL_WAIT     = 256;
+  // The ruler line follows N/4 oscillator periods, which are T/4 only once the
+  // loop has locked, so the wait counts from the start of CLOSE. 192 cycles are
+  // CLOSE and CHECK (128) and 64 more (256 ns), 8.5 time constants of a 30 ns
+  // DLL after the check has shown the loop locked.
+  localparam logic [7:0] DLL_WAIT     = 8'd192;
 
   typedef enum logic [3:0] {
     START  = 4'd0,
@@ -44,8 +48,7 @@ module jinrel_seq (
     CHECK  = 4'd4,
     LOCKED = 4'd5,
     FAIL   = 4'd6,
-    PARK   = 4'd7,
-    PAIR   = 4'd8
+    PARK   = 4'd7
   } seq_state_t;
 
   seq_state_t state, state_next;
@@ -57,6 +60,7 @@ module jinrel_seq (
   logic       out_of_range_next;
   logic       close_next;
   logic       dll_release;
+  logic       loop_open;
   logic [7:0] pair_timer;
 
   assign state_code  = state;
@@ -166,20 +170,12 @@ module jinrel_seq (
 
       PARK: ;
 
-      PAIR:
-        close_next = 1'b1;
-
       default: state_next = START;
     endcase
 
-    // the loop closes only on the detector pair
     if (close_next) begin
-      if (pair_en) begin
-        timer_next = CLOSE_WAIT - 8'd1;
-        state_next = CLOSE;
-      end else begin
-        state_next = PAIR;
-      end
+      timer_next = CLOSE_WAIT - 8'd1;
+      state_next = CLOSE;
     end
 
     if (restart) begin
@@ -207,13 +203,14 @@ module jinrel_seq (
       failed_check  <= failed_check_next;
       check_retried <= check_retried_next;
       out_of_range  <= out_of_range_next;
-      hold          <= state_next != CLOSE && state_next != CHECK && state_next != LOCKED;
+      hold          <= loop_open;
       lock_state    <= state_next == LOCKED;
     end
   end
 
   // delay line reset and the wait for its lock
   assign dll_release = state_next != START && !out_of_range_next;
+  assign loop_open   = state_next != CLOSE && state_next != CHECK && state_next != LOCKED;
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
@@ -222,12 +219,13 @@ module jinrel_seq (
       pair_en    <= 1'b0;
     end else begin
       dll_rst_n <= dll_release;
-      if (!dll_release) begin
+      if (!dll_release || loop_open) begin
         pair_timer <= 8'd0;
         pair_en    <= 1'b0;
-      end else if (dll_rst_n && !pair_en) begin
-        pair_timer <= pair_timer + 8'd1;
-        pair_en    <= pair_timer == 8'(DLL_WAIT - 1);
+      end else begin
+        if (pair_timer != DLL_WAIT)
+          pair_timer <= pair_timer + 8'd1;
+        pair_en <= state_next == LOCKED && pair_timer == DLL_WAIT;
       end
     end
   end

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
-from logic import CaseResult, LogicError, ReachCase, parse_case, parse_reset, step_outcome  # noqa: E402
+from logic import CaseResult, JumpCase, LogicError, ReachCase, parse_case, parse_reset, step_outcome  # noqa: E402
 from model_sim import read_params, write_params  # noqa: E402
 
 GOOD_RUN = """\
@@ -198,10 +198,12 @@ def test_main_adds_failures_over_cases(tmp_path, monkeypatch, capsys):
     code, output = run_main(tmp_path, monkeypatch, capsys, body)
     count = len(logic.cases(ROOT / "tests" / "cases" / "logic_tt.params"))
     reach = len(logic.reach_cases(ROOT / "tests" / "cases" / "logic_tt.params"))
+    jumps = len(logic.jump_cases())
     assert code == 0
-    # a reach case cut short also misses its monitor figures, and the spread
-    # window adds one more sweep of reach cases
-    assert f"failures = {count + 3 * reach}\n" in output.out
+    # a reach or jump case cut short also misses its monitor figures, and the
+    # spread window adds one more sweep of reach cases
+    assert f"failures = {count + 3 * reach + jumps}\n" in output.out
+    assert "listed_misses = 0\n" in output.out
     assert "monitor_reach_pct = 0\n" in output.out
     assert "reset_unknowns = 5\n" in output.out
     assert "  tt/coldstart_n6: b\n" in output.out
@@ -223,6 +225,7 @@ def test_main_gives_the_worst_unlock_latency(tmp_path, monkeypatch, capsys):
     assert "exit_latency_max_cycles = 2.50\n" in output.out
     assert "monitor_reach_pct = 12\n" in output.out
     assert "reach_unlock_latency_max_cycles = -0.75\n" in output.out
+    assert "jump_unlock_latency_max_cycles = -1.00\n" in output.out
     assert "step_down10_n6       passed   1  failed   0  locked fell +3.50" in output.out
 
 
@@ -247,7 +250,7 @@ def test_missing_parameter_set_fails(tmp_path, monkeypatch, capsys):
 
 # reach of the lock monitor
 
-REACH_FIGURES = ('case "$2" in *reach_*) echo "figure x lock_phase_deg 45.0"; echo "figure x fold_margin_deg 43.2";'
+REACH_FIGURES = ('case "$2" in *reach_*|*jump_*) echo "figure x lock_phase_deg 45.0"; echo "figure x fold_margin_deg 43.2";'
                  ' echo "figure x slips_before_unlock {slips}"; echo "figure x cycle_slip_assertions {slips}";'
                  ' echo "figure x other_assertions 0" ;; esac\n')
 
@@ -389,35 +392,93 @@ def test_main_gives_the_least_reach(tmp_path, monkeypatch, capsys, worst_first):
 TT_PARAMS = ROOT / "tests" / "cases" / "logic_tt.params"
 
 
-def test_dll_copy_keeps_the_line_on(tmp_path):
-    path = logic.dll_params(TT_PARAMS, tmp_path / "dll.params")
-    original, copy = read_params(TT_PARAMS), read_params(path)
-    assert original["dll_enable"] == 1
-    assert copy == original
-    assert copy["dll_min_delay"] == pytest.approx(307.929e-12)
-    assert copy["dll_max_delay"] == pytest.approx(2500.837e-12)
-    assert copy["dll_ref_delay"] == pytest.approx(1000.147e-12)
+def test_every_set_runs_the_line():
+    assert logic.require_line(TT_PARAMS) == TT_PARAMS
+    for name in logic.SETS:
+        logic.require_line(ROOT / "tests" / "cases" / f"logic_{name}.params")
 
 
-def test_dll_copy_needs_the_line_figures(tmp_path):
+@pytest.mark.parametrize("change", [{"dll_enable": 0}, {"dll_tau": None}, {"dll_enable": None}])
+def test_a_set_without_the_line_fails(tmp_path, change):
     params = read_params(TT_PARAMS)
-    del params["dll_tau"]
+    for key, value in change.items():
+        if value is None:
+            del params[key]
+        else:
+            params[key] = value
     write_params(tmp_path / "short.params", params)
-    with pytest.raises(LogicError, match="dll_tau"):
-        logic.dll_params(tmp_path / "short.params", tmp_path / "dll.params")
+    with pytest.raises(LogicError, match="dll_"):
+        logic.require_line(tmp_path / "short.params")
 
 
-def test_dll_misses_are_listed_and_kept_out_of_failures(tmp_path, monkeypatch, capsys):
-    body = ('case "$2" in *dll_*) result=fail; passed=0; failed=1 ;; *) result=pass; passed=1; failed=0 ;; esac\n'
-            'echo "check x a $result"\n' + REACH_FIGURES.format(slips=0) +
-            'echo "case x passed $passed failed $failed"\necho logic_case_complete\n')
+ANALOG_RUN = """\
+check tt/ref_lost relock pass 3355.0 ns (839 reference cycles), limit 4000 ns
+analog tt/ref_lost pair_before_loss_line_quarter fail line delay 1013.1 ps against a quarter period of 1000.0 ps
+analog tt/ref_lost pair_engaged_line_quarter pass line delay 1000.1 ps against a quarter period of 1000.0 ps
+case tt/ref_lost passed 1 failed 0
+logic_case_complete
+"""
+
+
+def test_analog_checks_are_kept_apart():
+    result = parse_case(ANALOG_RUN, "run")
+    assert (result.passed, result.failed, result.misses) == (1, 0, [])
+    assert result.analog == {"pair_before_loss_line_quarter": False, "pair_engaged_line_quarter": True}
+
+
+@pytest.mark.parametrize("bad", [
+    ANALOG_RUN.replace("pair_engaged_line_quarter pass", "pair_engaged_line_quarter maybe"),
+    ANALOG_RUN.replace("pair_engaged_line_quarter", "pair_before_loss_line_quarter"),
+    ANALOG_RUN.replace("pair_engaged_line_quarter", "pair_engaged_spur"),
+    ANALOG_RUN.replace("analog tt/ref_lost pair_engaged_line_quarter pass", "analog tt/ref_lost"),
+])
+def test_garbled_or_unreasoned_analog_checks_fail(bad):
+    with pytest.raises(LogicError):
+        parse_case(bad, "run")
+
+
+def test_analog_misses_are_listed_and_kept_out_of_failures(tmp_path, monkeypatch, capsys):
+    body = ('case "$2" in *ref_lost) echo "analog x a_line_quarter fail 1013 ps";'
+            ' echo "analog x b_line_quarter fail 1013 ps" ;; *ref_absent_start) echo "analog x a_line_quarter pass" ;;'
+            ' esac\necho "check x a pass"\n' + REACH_FIGURES.format(slips=0) +
+            'echo "case x passed 1 failed 0"\necho logic_case_complete\n')
     code, output = run_main(tmp_path, monkeypatch, capsys, body)
     assert code == 0
     assert "failures = 0\n" in output.out
-    assert f"dll_case_failures = {len(logic.DLL_CASES)}\n" in output.out
-    assert "  tt/dll_ref_lost: a (listed, not in failures)\n" in output.out
-    assert "+dll_enable" not in (tmp_path / "work" / "tt_dll_ref_lost.log").read_text()
-    assert read_params(tmp_path / "work" / "logic_tt_dll.params")["dll_enable"] == 1
+    assert "listed_misses = 2\n" in output.out
+    assert "  tt/ref_lost: b_line_quarter, because the model's line delay is typed" in output.out
+    assert "missed checks" not in output.out
+    assert not list((tmp_path / "work").glob("*_dll.params"))
+
+
+def test_jump_cases_cross_the_fold():
+    rows = dict(logic.jump_cases())
+    assert len(rows) == 12
+    assert rows["jump_early170_n6"] == {"case": "ref_step", "n": 6, "phase_deg": -170, "expect": "lock", "beyond": 1}
+    assert rows["jump_late120_n10"]["phase_deg"] == 120
+    names = [name for name, _ in logic.cases(TT_PARAMS)]
+    assert set(rows) <= set(names)
+    assert {"slowest_start", "ref_absent_long"} <= set(names)
+
+
+def jump_case(slips=0, latency=None, cycle_slips=0, other=0, figures=True, failed=0):
+    values = {"lock_phase_deg": 102.3, "fold_margin_deg": 77.7, "slips_before_unlock": slips,
+              "cycle_slip_assertions": cycle_slips, "other_assertions": other}
+    if latency is not None:
+        values["slip_to_unlock_cycles"] = latency
+    return JumpCase("tt", 6, -170, CaseResult(5 - failed, failed, ["x"] * failed, values if figures else {}))
+
+
+def test_jumps_are_judged_beyond_the_reach():
+    cases = [jump_case(cycle_slips=1, latency=-3.75), jump_case(slips=1, latency=2.0), jump_case(slips=1, latency=2.25),
+             jump_case(slips=1), jump_case(other=1), jump_case(figures=False, failed=1)]
+    logic.judge_jumps(cases)
+    # the cycle_slip assertion is not counted beyond the reach, and 2 cycles is the limit
+    assert [case.result.misses for case in cases] == [
+        [], [], ["unlock_near_first_slip"], ["unlock_near_first_slip"], ["model_assertions"],
+        ["x", "monitor_measured"]]
+    with pytest.raises(LogicError, match="slips_before_unlock"):
+        logic.judge_jumps([jump_case(figures=False)])
 
 
 @pytest.fixture(scope="module")
@@ -426,7 +487,7 @@ def model_bench(tmp_path_factory):
 
 
 def dll_run(executable, tmp_path, label, plusargs, **changes):
-    params = read_params(logic.dll_params(TT_PARAMS, tmp_path / "dll.params"))
+    params = read_params(TT_PARAMS)
     params.update(changes)
     write_params(tmp_path / "case.params", params)
     log = tmp_path / f"{label}.log"
@@ -438,7 +499,38 @@ def test_line_locks_at_a_quarter_period(model_bench, tmp_path):
     result, text = dll_run(model_bench, tmp_path, "absent", {"case": "ref_absent_start", "n": 8, "absent_ns": 3000})
     assert result.failed == 0
     assert result.figures["pair_engaged_line_delay_ps"] == pytest.approx(1000.0, abs=1.0)
+    assert result.analog == {"pair_engaged_line_quarter": True}
     assert "check absent dll_reset_while_absent pass" in text
+
+
+def test_line_off_a_quarter_is_listed(model_bench, tmp_path):
+    # the ss_hot set's line ratio, 13 ps long, as on transistors
+    result, _ = dll_run(model_bench, tmp_path, "long", {"case": "ref_lost", "n": 8}, dll_ref_delay=1.013058e-9)
+    assert result.failed == 0
+    assert result.analog == {"pair_before_loss_line_quarter": False, "pair_engaged_line_quarter": False}
+
+
+def test_pair_waits_for_the_close_and_the_check(model_bench, tmp_path):
+    # CLOSE begins 701 cycles after en at N = 8, so the pair comes DLL_WAIT later
+    result, text = dll_run(model_bench, tmp_path, "cold", {"case": "coldstart", "n": 8})
+    assert result.failed == 0
+    assert result.figures["pair_time_cycles"] == pytest.approx(701 + 192, abs=3)
+    assert "0 of 1 rises fewer than 192 cycles after hold fell" in text
+
+
+def test_slowest_start_engages_the_pair_within_4_us(model_bench, tmp_path):
+    plusargs = dict(logic.cases(TT_PARAMS))["slowest_start"]
+    result, _ = dll_run(model_bench, tmp_path, "slowest", plusargs)
+    assert result.failed == 0
+    assert 902 + 64 - 5 <= result.figures["pair_time_cycles"] < 1000
+
+
+def test_jump_period_is_left_out(model_bench, tmp_path):
+    # at N = 6 the period that holds a jump of -170 deg holds no clk_div edge
+    result, text = dll_run(model_bench, tmp_path, "jump", dict(logic.jump_cases())["jump_early170_n6"])
+    assert result.figures["cycle_slip_assertions"] == 1
+    assert result.figures["slips_before_unlock"] == 0
+    assert result.figures["slip_to_unlock_cycles"] < 0
 
 
 def test_dead_line_is_shown(model_bench, tmp_path):
@@ -459,12 +551,12 @@ def patched_bench(tmp_path, patch):
     return logic.build(tmp_path / "work", root)
 
 
-@pytest.mark.parametrize("patch, assertion", [
-    ("pair_early.patch", "pair_too_early"),
-    ("dll_free_in_start.patch", "dll_free_in_start"),
+@pytest.mark.parametrize("patch, assertion, check", [
+    ("pair_early.patch", "pair_too_early", "pair_order"),
+    ("dll_free_in_start.patch", "dll_free_in_start", "dll_reset"),
 ])
-def test_pair_assertions_catch_the_faults(tmp_path, patch, assertion):
+def test_pair_checks_catch_the_faults(tmp_path, patch, assertion, check):
     executable = patched_bench(tmp_path, patch)
     result, text = dll_run(executable, tmp_path, "fault", {"case": "coldstart", "n": 8})
     assert f"assertion {assertion} failed" in text
-    assert "model_assertions" in result.misses
+    assert {check, "model_assertions"} <= set(result.misses)
