@@ -308,7 +308,7 @@ module logic_tb;
     pair_before = dut.pair_en;
   end
 
-  // the reference is stopped while ref_absent is high, so clk_div samples
+  // sampled on clk_div while ref_absent is high, because the reference is stopped
   always @(negedge clk_div) if (en && ref_absent)
     dll_free_absent += int'(dut.dll_rst_n || dut.pair_en);
 

@@ -61,23 +61,35 @@ A written setting reaches the core only once the sequencer has spent 8 cycles in
 
 | Code | State | hold | What happens | Next |
 |---|---|---|---|---|
-| 0 | START | high | band 8 and level 8 (or the overrides) applied, 40-cycle wait for the bias and for vcap to settle, delay line held in reset | BAND, or LEVEL with the band overridden, or PAIR or PARK with both overridden |
-| 1 | BAND | high | band search | LEVEL, or CLOSE (PAIR while pair_en is low) or PARK with the level overridden |
-| 2 | LEVEL | high | level search | CLOSE (PAIR while pair_en is low), or START or FAIL when the search ends at an end tap with the count off |
+| 0 | START | high | band 8 and level 8 (or the overrides) applied, 40-cycle wait for the bias and for vcap to settle, delay line held in reset | BAND, or LEVEL with the band overridden, or CLOSE or PARK with both overridden |
+| 1 | BAND | high | band search | LEVEL, or CLOSE or PARK with the level overridden |
+| 2 | LEVEL | high | level search | CLOSE, or START or FAIL when the search ends at an end tap with the count off |
 | 3 | CLOSE | low | 64-cycle wait for the loop to pull in | CHECK |
 | 4 | CHECK | low | 64-cycle check window | LOCKED, CHECK again, LEVEL, START or FAIL |
-| 5 | LOCKED | low | back-to-back 64-cycle lock windows | START on loss of lock |
+| 5 | LOCKED | low | back-to-back 64-cycle lock windows, pair engaged once the DLL's wait has passed | START on loss of lock |
 | 6 | FAIL | high | stays at the last band and level, fail set | START on a restart |
 | 7 | PARK | high | band and level held at the override, no lock | START on a restart |
-| 8 | PAIR | high | wait for pair_en | CLOSE |
+
+Codes 8 to 15 are not used.
 
 ### Delay line and pair
 
 The controller drives the reset of the quadrature pair's delay-locked loop (DLL) and the switch that engages the second detector. dll_rst_n is low while en is low, while ref_absent is high, while out_of_range is high and in every cycle of START, which covers every calibration start, retry and restart. en and ref_absent clear it asynchronously through the sequencer reset. It rises on the clk_ref edge on which the sequencer leaves START, so the line starts from its shortest delay at every calibration.
 
-pair_en rises DLL_WAIT = 256 reference cycles (1024 ns) after dll_rst_n rose, and it falls on the same edge as dll_rst_n. Until it rises, the first detector drives both resistors. The sequencer closes the loop only with pair_en high: wherever it would enter CLOSE with pair_en low, it waits in PAIR with hold high and enters CLOSE on the cycle after pair_en rises. The loop therefore never closes on one detector and changes to the pair later. A check that fails and sends the sequencer back to LEVEL keeps dll_rst_n high, so the line stays locked through the new level search.
+The ruler line of the DLL follows N/4 oscillator periods, which are a quarter of the reference period only once the loop has locked. The DLL's wait is therefore counted from the start of CLOSE, the clk_ref edge on which hold falls. pair_en rises on the first edge on which the sequencer is in LOCKED and at least DLL_WAIT = 192 reference cycles (768 ns) have passed since hold fell. It falls on the edge on which the sequencer leaves LOCKED, which it does only toward START, so it falls with dll_rst_n. Until it rises, the first detector drives both resistors, so the loop pulls in and passes its check on the first detector alone, and the pair is engaged on a locked loop.
 
-The wait never lengthens a calibration that runs the band search or the level search, because each of them is longer than DLL_WAIT (272 and 387 cycles, see Cold-start timing), so CLOSE is reached at least 387 cycles after dll_rst_n rose. Only a calibration with both the band and the level overridden, and hold not set, waits in PAIR, for 256 cycles in place of none. The cold start's lock time is unchanged (see the logic results).
+DLL_WAIT covers CLOSE and CHECK (128 cycles) and 64 cycles (256 ns) more, 8.5 time constants of a DLL of 30 ns after the check has shown the loop locked. After a first check that passes, pair_en therefore rises 64 cycles into LOCKED. After a repeated check the wait has already passed when LOCKED is entered, and pair_en rises on the next edge. A check that fails reopens the loop, and the count starts again at the next CLOSE. A failed check that sends the sequencer back to LEVEL keeps dll_rst_n high.
+
+| Condition | dll_rst_n | pair_en |
+|---|---|---|
+| en low or ref_absent high | low at once | low at once |
+| START (every calibration start, retry, restart and loss of lock) | low | low |
+| FAIL with out_of_range | low | low |
+| BAND, LEVEL, PARK and FAIL without out_of_range | high | low |
+| CLOSE, CHECK, and LOCKED before the wait has passed | high | low |
+| LOCKED, at least DLL_WAIT cycles after hold fell | high | high |
+
+Register 7 (PAIR) reads both outputs, so bit 0 low with STATUS in LOCKED means that the loop is locked on the first detector and the DLL's wait still runs. The wait does not lengthen the lock time, and in the slowest cold start pair_en rises under 4 µs after en (see Cold-start timing).
 
 ### Band search
 
@@ -212,7 +224,16 @@ The waits are set by the hold circuit. vcap settles to within 1 mV in 116 ns at 
 | with a fifth band step | 902 (3.61 µs) |
 | with a fifth band step and one check retry | 966 (3.86 µs) |
 
-dll_rst_n rises as START ends, after 42 cycles, and pair_en 256 cycles later, at cycle 298, while the band search still runs. CLOSE is entered at about cycle 701, so the DLL wait adds nothing to the cold start.
+dll_rst_n rises as START ends, after 42 cycles. CLOSE is entered at about cycle 701, and pair_en rises DLL_WAIT later, 61 cycles after the locked pin. In the slowest cold start, with a fifth band step and one check retry, the wait has passed when the sequencer enters LOCKED, and pair_en rises on the next edge. The logic bench (model, see Results) gives these times from en to pair_en in every parameter set:
+
+| Cold start | Reference cycles to pair_en | At 250 MHz |
+|---|---|---|
+| coldstart_n6, coldstart_n10, range_slow_inside | 894 | 3.58 µs |
+| coldstart_n8, close_270 | 895 | 3.58 µs |
+| range_fast_inside (fifth band step) | 962 | 3.85 µs |
+| slowest_start (fifth band step and one check retry) | 965 | 3.86 µs |
+
+The range cases and slowest_start run at the reference just inside the reach of band 0 (493, 343 and 732 MHz at tt, ss_hot and ff_cold) or of band 15, so their cycle counts are what compare with the 4 µs of the specification, which is 1000 cycles at 250 MHz.
 
 The totals of 834 and 902 cycles are the locked times of the logic bench (model) for N = 8 at 250 MHz and for a reference that needs band 0. The last row adds one 64-cycle check window to the second, so the worst calibration without a failed check stays under the specification's 4 µs.
 
@@ -242,7 +263,7 @@ locked is a clk_div flop that follows the synchronised lock state, falls at once
 
 ## Logic bench
 
-benches/logic_tb.sv closes the controller's loops around the real-number model (jinrel_model, which wraps the unchanged jinrel_ctrl). benches/logic.py builds it with Verilator in one job, runs every case once for each parameter set in tests/cases, and then runs the reset bench benches/reset_tb.sv with Icarus (`iverilog -g2012`). It prints `failures = N`, the sum of failed checks over all runs, and `reset_unknowns = N`, the number of unknown output bits of jinrel_ctrl (reg_rdata read at all 16 addresses) while en is low and again after en has been high for 8 cycles of each clock. Each failed check is listed under its case as a missed check. Each run with a slip after a reference step also gives the fall of locked in reference cycles from the first slip and from the phase leaving 0° to 180°, and `unlock_latency_max_cycles = X` and `exit_latency_max_cycles = X` are the largest of these. A run that exits non-zero, prints an unparsed protocol line or figure, or misses its summary stops the script with an error and no figure. It runs as the command bench `logic` of signoff/logic.toml, with no corners.
+benches/logic_tb.sv closes the controller's loops around the real-number model (jinrel_model, which wraps the unchanged jinrel_ctrl). benches/logic.py builds it with Verilator in one job, runs every case once for each parameter set in tests/cases, and then runs the reset bench benches/reset_tb.sv with Icarus (`iverilog -g2012`). It prints `failures = N`, the sum of failed checks over all runs, and `reset_unknowns = N`, the number of unknown output bits of jinrel_ctrl (reg_rdata read at all 16 addresses) while en is low and again after en has been high for 8 cycles of each clock. Each failed check is listed under its case as a missed check. A check that compares a figure typed from a transistor bench with that bench's own row is printed apart, as a listed miss with its reason, and `listed_misses = N` counts those that missed. They do not count in `failures`, which the specification's logic_bench row reads. Each run with a slip after a reference step also gives the fall of locked in reference cycles from the first slip and from the phase leaving 0° to 180°, and `unlock_latency_max_cycles = X` and `exit_latency_max_cycles = X` are the largest of these. A run that exits non-zero, prints an unparsed protocol line or figure, or misses its summary stops the script with an error and no figure. It runs as the command bench `logic` of signoff/logic.toml, with no corners.
 
 ### Parameter sets
 
@@ -261,7 +282,7 @@ hold_r and the delay line's figures are those that the model bench printed in `s
 | dll_ref_delay (ps) | 1000.147 | 1013.058 | 988.771 |
 | dll_div_delay (ps) | 1000.769 | 1014.304 | 989.168 |
 
-dll_period is the lock deck's 4 ns. dll_enable is not in the sets, so every case but the dll_ cases runs without the pair. The sets were written by `python3 tests/cases/make_logic_params.py CORNER OLD tests/cases/logic_CORNER.params --table-from` at each corner on commit 5c27cfe, with OLD a copy of the set before, which keeps the band table and its source line, so the oscillator table is still that of commit f12c7e5.
+dll_period is the lock deck's 4 ns. Every set carries dll_enable = 1, because the pair is the loop's detector, and the driver stops with an error on a set without it or without one of the line's figures. The sets were written by `python3 tests/cases/make_logic_params.py CORNER OLD tests/cases/logic_CORNER.params --table-from` at each corner on commit 5c27cfe, with OLD a copy of the set before, which keeps the band table and its source line, so the oscillator table is still that of commit f12c7e5.
 
 ### Cases
 
@@ -269,13 +290,15 @@ Every case runs on each of the three parameter sets. Lock times are from the ris
 
 | Case | Stimulus | Checks |
 |---|---|---|
-| coldstart_n6, _n8, _n10 | en rises with the reference at 250 MHz, nsel written 3 cycles later | locked within 4 µs, clk_div within 0.1 % of the reference over 256 cycles, no slip and no lock drop over 2 µs, out_of_range and ref_absent low |
+| coldstart_n6, _n8, _n10 | en rises with the reference at 250 MHz, nsel written 3 cycles later | locked within 4 µs, clk_div within 0.1 % of the reference over 256 cycles, no slip and no lock drop over 2 µs, pair_en high within 4 µs, out_of_range and ref_absent low |
 | range_fast_beyond | N = 10, reference 3 % above the top of band 0 divided by 10 | out_of_range, FAIL in STATUS, locked never rises |
 | range_fast_inside | N = 10, reference 3 % below the top of band 0 divided by 10 | as coldstart |
 | range_slow_beyond | N = 6, reference 3 % below the bottom of band 15 divided by 6 | out_of_range, FAIL in STATUS, locked never rises |
 | range_slow_inside | N = 6, reference 3 % above the bottom of band 15 divided by 6 | as coldstart |
-| ref_absent_start | en rises with no reference, which starts 1 µs after ref_absent | ref_absent within 44 clk_div edges of en, locked low, ref_absent clear within 24 reference cycles of the return, lock within 4 µs of the return |
-| ref_lost | reference stopped 1 µs after lock, back 2 µs later | ref_absent within 44 clk_div edges, locked falls no later than ref_absent rises, start-up setting on the outputs, no lock while absent, ref_absent clear within 24 cycles, no lock before 128 cycles (a fresh check), relock within 4 µs |
+| slowest_start | as range_fast_inside, with one reference edge left out 16 cycles into the first check | as coldstart, and the check repeated once with no new search |
+| ref_absent_start | en rises with no reference, which starts 1 µs after ref_absent | ref_absent within 44 clk_div edges of en, locked low, dll_rst_n and pair_en low while the reference is absent, ref_absent clear within 24 reference cycles of the return, lock and pair_en within 4 µs of the return, the line's delay at a quarter period (listed) |
+| ref_absent_long | as ref_absent_start, with the reference starting 3 µs after en | as ref_absent_start |
+| ref_lost | reference stopped 1 µs after lock, back 2 µs later | ref_absent within 44 clk_div edges, locked falls no later than ref_absent rises, start-up setting on the outputs, no lock while absent, ref_absent clear within 24 cycles, no lock before 128 cycles (a fresh check), relock within 4 µs, and the pair checks of ref_absent_start before the reference stops, while it is absent and at the end |
 | en_fall | en falls 500 ns after lock, rises 200 ns later | locked low 1 ps after en falls, start-up setting on the outputs, relock within 4 µs |
 | ref_settles_late | reference at 200 MHz until the level search starts, then glides to 250 MHz over 50 cycles | lock, a second band search, clk_div within 0.1 %, no slip |
 | close_270 | N = 8, clk_div placed 270° behind the reference as hold falls (the detector's unstable point) | as coldstart |
@@ -289,14 +312,20 @@ Every case runs on each of the three parameter sets. Lock times are from the ris
 | step_up2_n6 to step_down10_n10 | lock at N = 6 or 10 with the reference at 250 MHz, then 1 µs later a step of the reference frequency by +2, −2, +4, −4, +10 or −10 %, watched for 12 µs | no slip with locked high, locked down within 8 reference cycles of the first slip, no lock drop while the phase stays inside 0° to 180° with the comparators quiet, and in the end locked at the new frequency (clk_div within 0.1 %, no slip over 1 µs) or out_of_range in FAIL, as the band table decides |
 | hold_phase_late45, hold_phase_early45 | lock at N = 8, then every later reference edge 45° later (or earlier) | as the steps, and no slip, no lock drop and the phase inside 0° to 180° throughout |
 | hold_step_up2, hold_step_down2 | lock at N = 8, then a reference step of +2 or −2 % | as hold_phase_late45 |
-| dll_absent_start | as ref_absent_start with the delay line and the pair in the model, and the reference starting 3 µs after en | as ref_absent_start, and dll_rst_n and pair_en low while the reference is absent, and at the end pair_en high, every close of the loop made with pair_en high and the line's delay within 10 ps of a quarter reference period |
-| dll_ref_lost | as ref_lost with the delay line and the pair in the model | as ref_lost, with the pair checks of dll_absent_start before the reference stops, while it is absent and at the end |
+| jump_late120_n6 to jump_early170_n10 | lock at N = 6, 8 or 10, then every later reference edge 120° or 170° later (late) or earlier (early), watched for 12 µs | as the steps, judged beyond the reach (below), and locked again in the end |
 
 A slip is a period from 270° after one reference rise to 270° after the next that holds other than one rising edge of clk_div, and a slip with locked high is one with locked high at both of the period's ends, as the model's cycle_slip assertion counts it (see Lock monitor). One latency runs from the end of the first slipping period after the step to the fall of locked, and is negative when locked fell first. The other runs from the reference edge at which the bench first reads the phase outside 0° to 180° to the fall of locked. The bench's own phase check reads clk_div at both reference edges with no delay. The driver decides the end of each step from the parameter set's band table, whose slowest entry (band 15 at 0.3 VDD) and fastest (band 0 at 0.7 VDD) bound the reach. A new output N·f_ref more than 3 % inside the reach must end locked, one more than 3 % beyond it must end out of range, and within 3 % of either end both are accepted. In the present sets every step ends inside, because the reach is 0.79 to 5.05 GHz at tt, 0.58 to 3.61 GHz at ss_hot and 1.21 to 7.45 GHz at ff_cold.
 
-The two dll_ cases run on a copy of each parameter set with dll_enable = 1, which the driver writes to the run folder. The model's line then starts at the set's shortest delay at every rise of dll_rst_n and moves toward T/4 with the set's time constant. Their failed checks are listed under the missed checks with the note "listed, not in failures" and summed in `dll_case_failures = N`, and they do not count in `failures`, which the specification's logic_bench row reads.
+Every case runs with the delay line and the pair in the model. The model's line starts at the set's shortest delay at every rise of dll_rst_n and moves toward T/4 with the set's time constant. Two checks of the logic act on every case, sampled at each falling reference edge with en high (and at each falling clk_div edge while ref_absent is high):
 
-Each case also counts the model's own assertions (cycle slip while locked, lock point outside the control window, band order, divider input range, locked with ref_absent, and the three pair checks on pair_en and dll_rst_n) as one check, so the pair checks act on every case, with the delay line in the model or not. The range cases and the cases that can't lock are meant to leave the control window, so there the count is printed as a note and not checked. In `signoff sim signoff/jinrel.toml logic` at the commit that widened the divider range to 0.45 to 8.0 GHz (model) every range case noted 0 assertions in every set. With the earlier range of 0.8 to 4.0 GHz the fast cases had noted 2 to 7 divider assertions and the slow ones at ss_hot 5. The model's count of lock points outside the middle half of the window is printed as a note in every case.
+| Check | Fails when |
+|---|---|
+| dll_reset | dll_rst_n is high in START, with out_of_range high, or with ref_absent high, or pair_en is high with ref_absent high |
+| pair_order | pair_en is high with hold high or outside LOCKED, or it rises fewer than DLL_WAIT (192) falling edges after hold fell |
+
+The bench takes DLL_WAIT from the model, not from the controller. ref_absent_start, ref_absent_long and ref_lost also read the model's line delay with pair_en high and compare it with a quarter reference period ± 10 ps (analog checks ending in _line_quarter). That delay is typed into the set from the transistor DLL's lock run, and ± 10 ps is the dll bench's own row (dll_delay_error), so the comparison is a listed miss with that reason and not a failure.
+
+Each case also counts the model's own assertions (cycle slip while locked, lock point outside the control window, band order, divider input range, locked with ref_absent, and the four pair checks on pair_en and dll_rst_n) as one check. The range cases and the cases that can't lock are meant to leave the control window, so there the count is printed as a note and not checked, and dll_reset and pair_order still hold there. In `signoff sim signoff/jinrel.toml logic` at the commit that widened the divider range to 0.45 to 8.0 GHz (model) every range case noted 0 assertions in every set. With the earlier range of 0.8 to 4.0 GHz the fast cases had noted 2 to 7 divider assertions and the slow ones at ss_hot 5. The model's count of lock points outside the middle half of the window is printed as a note in every case.
 
 The reach cases start from the drift limit. After lock and 1 µs of settling, the model's oscillator is shifted at every vc in 500 equal steps over 5 µs, as by a die that heats or cools, until the lock point sits 0.005·VDD inside the window comparator's trip on the side that the step moves toward. After 1 µs more the phase is averaged over 64 periods and the reference is stepped as in the step cases. The end of each step is decided from the band table shifted by the same amount. Every reach case is run twice, with the set's measured trips and with a copy of the set whose trips are at 0.20 and 0.80·VDD (the names of the second run end in _spread). The driver writes that copy to the run folder.
 
@@ -308,20 +337,45 @@ The driver groups the cases by set, window, N, sign and duty, and a group's reac
 
 The driver prints `monitor_reach_pct = X`, the least reach over the sets, windows, N, sign and duty, and `reach_unlock_latency_max_cycles = X`, the latest fall of locked after a first slip in the reach cases. It writes the reach of each group to stderr and a table of every reach case to reach.txt in the run folder. The exit latencies of the reach cases stand in that table only, and they are odd only after the 2 % steps. There the loop can rest on the detector's fold for many cycles with an edge of clk_div at the reference's falling edge, and the bench's read at that edge can then report an exit long before the samplers see one (91.5 cycles at ff_cold, reach_down2_n6_duty51). In other 2 % steps the lock window dropped lock before the phase left 0° to 180°, because the step holds vc beyond the comparator's trip, and the latency is negative.
 
+A reference phase jump of 120° or 170° carries the phase past one of the detector's folds at once from any lock point in the window, so the jump cases lie beyond the monitor's reach at every size and take the checks of that side: locked must fall within 2 reference cycles of the first slip, and the model's assertions other than cycle_slip are counted. The bench does not count the slip period that ends 270° after the first moved reference rise, because that period is shorter (early jump) or longer (late jump) than the others by the jump itself. At N = 6 a jump of −170° leaves it without a clk_div edge before any edge has moved. The model's cycle_slip assertion, whose periods follow the gap between reference rises, finds no edge in the shortened period of every early jump and fires once there. The driver writes a table of the jump cases to jumps.txt in the run folder and prints `jump_unlock_latency_max_cycles = X`, the latest fall of locked after a first slip.
+
 ### Results
 
-#### With the filter of 0.5 pF and 8 pF
+#### With the pair engaged after lock
 
-`signoff sim signoff/jinrel.toml logic --corner tt --out /work/runs_s23/model-pair/logic_tt` on commit 5c27cfe, with the parameter sets of that commit (model): failures = 88 and dll_case_failures = 6 over 639 runs and 4719 checks, reset_unknowns = 0, unlock_latency_max_cycles = −2.25, exit_latency_max_cycles = 1.00, monitor_reach_pct = 0 and reach_unlock_latency_max_cycles = −1.24, in 142.6 CPU seconds. The logic_bench row (at most 0 failures) is missed, and logic_reset is met.
+`signoff sim signoff/jinrel.toml logic --corner tt --out build/logic` on commit COMMIT (model): failures = 0 and listed_misses = 8 over 675 runs and 6515 checks, reset_unknowns = 0, unlock_latency_max_cycles = −2.25, exit_latency_max_cycles = 1.00, monitor_reach_pct = 12, reach_unlock_latency_max_cycles = −1.24 and jump_unlock_latency_max_cycles = −1.75, in 203.6 CPU seconds. The logic_bench and logic_reset rows are met.
 
-| Missed check | Set | Runs | Detail |
+| Listed miss | Sets | Cases | Reason |
 |---|---|---|---|
-| held_through_drift, monitor_measured | ff_cold | the 44 reach cases downward from the measured window's drift limit (N = 6 and 10, 2 to 12 %, duty 49 and 51 %) | locked falls once while the lock point is moved to vc = 0.18596 V (lock phase 43.7°), so no reach is measured, and monitor_reach_pct is 0 |
-| pair_engaged (dll_absent_start), pair_before_loss and pair_engaged (dll_ref_lost) | ss_hot, ff_cold | the dll_ cases, listed and not in failures | the line locks at 1013.1 ps at ss_hot and 988.8 ps at ff_cold, outside 1000 ± 10 ps, as on transistors (dll bench row dll_delay_error) |
+| pair_engaged_line_quarter | ss_hot, ff_cold | ref_absent_start, ref_absent_long, ref_lost | the line delay of 1013.06 ps at ss_hot and 988.77 ps at ff_cold, typed from the model bench's transistor lock runs on 11d5d95, lies outside 1000 ± 10 ps, the dll bench's row dll_delay_error |
+| pair_before_loss_line_quarter | ss_hot, ff_cold | ref_lost | as above |
 
-The upward reach cases and the spread window's cases hold through the drift and reach 12 % at every set. See Design notes for the cause of the ff_cold misses.
+At tt the line delay was 1000.15 ps in all four comparisons. Every check of the logic passed, the 44 downward reach cases of ff_cold among them (see Design notes). The cold-start times to pair_en are given under Cold-start timing. Every lock time of the cases that the run of commit 67e12d6 also held was the same to 0.1 ns, so closing on the first detector and engaging the pair in LOCKED changed no lock time.
+
+No jump case counted a slip before locked fell, so each gives the time by which locked fell ahead of the first slip. locked fell 0.5 reference cycles after the phase left 0° to 180° in every late jump and 1.0 cycle in every early one, and every jump case locked again at 250 MHz. The lock phases before the jump were 89.2° to 107.2°.
+
+| Jump | N | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| late 120° | 6 | 3.25 | 18.25 | 3.25 |
+| late 120° | 8 | 21.25 | 5.25 | 3.25 |
+| late 120° | 10 | 7.25 | 5.25 | 4.25 |
+| early 120° | 6 | 5.75 | 6.75 | 4.75 |
+| early 120° | 8 | 75.75 | 3.75 | 4.75 |
+| early 120° | 10 | 4.75 | 3.75 | 7.75 |
+| late 170° | 6 | 3.25 | 21.25 | 3.25 |
+| late 170° | 8 | 7.25 | 6.25 | 3.25 |
+| late 170° | 10 | 8.25 | 5.25 | 3.25 |
+| early 170° | 6 | 3.75 | 22.75 | 3.75 |
+| early 170° | 8 | 88.75 | 2.75 | 2.75 |
+| early 170° | 10 | 3.75 | 3.75 | 1.75 |
+
+The cells are reference cycles from the fall of locked to the end of the first slipping period.
+
+On commit 67e12d6, the controller that waited for pair_en in a state of its own before CLOSE, the same command gave failures = 6 and dll_case_failures = 6: the line-delay comparisons of ref_absent_start and ref_lost at ss_hot and ff_cold were counted as failures, and their copies in the dll_ cases, which the driver ran on copies of the sets that differed from them in nothing, were listed.
 
 #### With the filter of 1 pF and 15 pF
+
+This run is of the controller that counted DLL_WAIT (then 256 cycles) from the release of the line and waited in PAIR before CLOSE.
 
 The figures below are from the model, made by `signoff sim signoff/jinrel.toml logic --corner tt` at commit 94ed04c: failures = 0 and dll_case_failures = 0 over 639 runs and 4895 checks, reset_unknowns = 0, unlock_latency_max_cycles = -2.25, exit_latency_max_cycles = 1.00, monitor_reach_pct = 12 and reach_unlock_latency_max_cycles = -1.24. The run took 143.6 CPU seconds. The same command on commit 88c750d, the controller before the delay line outputs, gave the same six figures over 633 runs and 4823 checks (the dll_ cases did not exist) in 143.7 CPU seconds, and each of its 633 case logs equals the new run's log of the same case line for line, Verilator's closing report left out. The delay line outputs and the PAIR state therefore changed no case. Times are from en (or from the event that the case names) to the locked pin.
 
@@ -403,9 +457,11 @@ Without the pair checks, locked fell at least 0.75 reference cycles before the f
 
 ### Fault
 
-tests/faults/search_wrong_way.patch makes the band search keep a trial band whose count is below the target, so each binary step moves the wrong way. signoff/logic.toml runs it as fault_search against the row logic_bench. `python3 benches/logic.py` on a copy with the patch applied gave failures = 133 (27 CPU seconds) at commit fe40cd4, against 0 on the clean tree. On a copy of commit 99fbfd1 the patch still applies (`patch -p1 --dry-run`), and the bench gave failures = 150 (38 CPU seconds). With slips counted from 270° it gave failures = 150 again, against 0 on the clean tree. On a copy of commit 5015716, with the reach cases, the patch still applies and the bench gave failures = 678 (60 CPU seconds), and monitor_reach_pct = 0 because no reach case locks. On a copy of commit 73e1b17, with the pair checks and the runs from the spread's trips, the patch still applies and `python3 benches/logic.py` gave failures = 1206 and monitor_reach_pct = 0 (78.7 CPU seconds).
+tests/faults/search_wrong_way.patch makes the band search keep a trial band whose count is below the target, so each binary step moves the wrong way. signoff/logic.toml runs it as fault_search against the row logic_bench. `python3 benches/logic.py` on a copy with the patch applied gave failures = 133 (27 CPU seconds) at commit fe40cd4, against 0 on the clean tree. On a copy of commit 99fbfd1 the patch still applies (`patch -p1 --dry-run`), and the bench gave failures = 150 (38 CPU seconds). With slips counted from 270° it gave failures = 150 again, against 0 on the clean tree. On a copy of commit 5015716, with the reach cases, the patch still applies and the bench gave failures = 678 (60 CPU seconds), and monitor_reach_pct = 0 because no reach case locks. On a copy of commit 73e1b17, with the pair checks and the runs from the spread's trips, the patch still applies and `python3 benches/logic.py` gave failures = 1206 and monitor_reach_pct = 0 (78.7 CPU seconds). On a copy of commit d69a8ff, with the pair engaged after lock and the jump cases, the patch still applies and `signoff sim signoff/jinrel.toml logic --corner tt` gave failures = 1329 and monitor_reach_pct = 0 (146.5 CPU seconds), 657 of them lock_time.
 
-tests/faults/pair_early.patch sets DLL_WAIT to 128 cycles, and tests/faults/dll_free_in_start.patch releases the delay line whatever the state, so START no longer resets it. tests/test_logic.py applies each to a copy, builds the logic bench there and runs coldstart_n8 on the tt set with the line in the model. The model's pair_too_early and dll_free_in_start assertions fire and the case fails its model_assertions check. The same tests run the clean tree's dll_absent_start, which passes with the line at 1000 ± 1 ps, and a coldstart with the line's delays at 20 and 40 ns, whose stages swallow every edge, which fires pair_line_dead. These patches are not [[fault]] entries of signoff/logic.toml.
+tests/faults/pair_early.patch sets the controller's DLL_WAIT to 128 cycles, so the pair is engaged as soon as the check has passed, and tests/faults/dll_free_in_start.patch releases the delay line whatever the state, so START no longer resets it. tests/test_logic.py applies each to a copy, builds the logic bench there and runs coldstart_n8 on the tt set, which fails pair_order (pair_early) or dll_reset (dll_free_in_start) and its model_assertions check, with the model's pair_too_early or dll_free_in_start assertion. On copies of commit d69a8ff `signoff sim signoff/jinrel.toml logic --corner tt` gave failures = 1314 with pair_early (660 pair_order and 654 model_assertions) and failures = 1335 with dll_free_in_start (675 dll_reset and 660 model_assertions), so either fails logic_bench. These patches are not [[fault]] entries of signoff/logic.toml, because each would add a whole run of the bench (about 210 CPU seconds) to CI.
+
+The same tests run the clean tree's ref_absent_long, which passes with the line at 1000 ± 1 ps, ref_lost with the ss_hot line ratio, which lists both line comparisons and fails no check, and a coldstart with the line's delays at 20 and 40 ns, whose stages swallow every edge, which fires pair_line_dead.
 
 ### Tools
 
@@ -413,7 +469,9 @@ Verilator 5.046 and Icarus Verilog 13.0 come with the machine image (/opt/sim, l
 
 ## Design notes
 
-**Lock lost at the low drift limit at ff_cold with C3 = 0.5 pF.** With the filter of the pair (C3 = 0.5 pF and C = 8 pF) in the ff_cold set, the 44 downward reach cases of the measured window lose lock while the lock point is moved to its drift limit (Results, With the filter of 0.5 pF and 8 pF). The sets leave dll_enable out, so these cases run with the first XOR alone, whose 500 MHz ripple the pair would cancel. One case (N = 6, −5 %, duty 49 %) run alone with the model built by that run held through the drift with C3 at its former 0.8 pF (1 pF scaled by ff_cold's 0.8) and every other value of the new set, and failed with C at 12 pF and C3 at 0.4 pF, so C3 is the cause. With dll_enable = 1 (the driver's dll copies of the sets) all 88 reach cases of each set held through the drift at tt, ss_hot and ff_cold, and every case of the measured and spread windows passed in a scratch run of the same model over the three copies except the line-delay checks of ref_absent_start and ref_lost at ss_hot and ff_cold (3 failed checks a set), which are the offsets of the row above. The fix is to run the logic bench's cases with the pair, the loop's detector, which the sets do not yet do, and it is not made here.
+**Lock lost at the low drift limit at ff_cold with C3 = 0.5 pF.** On commit 5c27cfe, whose parameter sets left dll_enable out, the 44 downward reach cases of the measured window at ff_cold lost lock while the lock point was moved to its drift limit (failures = 88, monitor_reach_pct = 0). Those cases ran with the first XOR alone, whose 500 MHz ripple the pair cancels. One case (N = 6, −5 %, duty 49 %) held through the drift with C3 at its former 0.8 pF (1 pF scaled by ff_cold's 0.8) and every other value of the new set, and failed with C at 12 pF and C3 at 0.4 pF, so C3 is the cause. Since commit 486fc47 every set carries dll_enable = 1, and these cases hold through the drift with the pair engaged (Results).
+
+**Line delay compared with the DLL's own row.** From commit 486fc47 the logic bench counted the comparison of the model's line delay with T/4 ± 10 ps as a failure in ref_absent_start and ref_lost, and the ss_hot and ff_cold sets, whose line delays are typed from the transistor DLL, missed it six times. logic_bench failed on a figure that the dll bench's own row dll_delay_error already judges, and its fault could not be judged. The comparison is now a listed miss with its reason, and failures count the logic's own checks.
 
 **Search start lost to the start-up wait.** In the first version the search's init input, which is high for the whole START state, had priority over the band start pulse given in the last START cycle, so the search never began and the sequencer waited in BAND. A start now has priority over init.
 

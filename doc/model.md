@@ -114,7 +114,8 @@ Every assertion prints a line that starts with `assertion NAME failed` and gives
 | locked_with_ref_absent | jinrel_model | locked and ref_absent are high together |
 | divider_input_range | jinrel_model | a band and level held by the search give a table frequency at that tap outside 0.45 to 8.0 GHz, the range over which the div bench tests div345 (the message names the band, the level and the frequency) |
 | pair_without_dll | jinrel_model | pair_en is high while dll_rst_n is low, at a falling reference edge with en high |
-| pair_too_early | jinrel_model | pair_en rises fewer than 256 (DLL_WAIT) falling reference edges after the rise of dll_rst_n |
+| pair_too_early | jinrel_model | pair_en rises fewer than 192 (DLL_WAIT) falling reference edges after the fall of hold, the start of CLOSE |
+| pair_unlocked | jinrel_model | pair_en is high at a falling reference edge with the sequencer outside LOCKED |
 | dll_free_in_start | jinrel_model | dll_rst_n is high at a falling reference edge with the sequencer in START |
 | pair_line_dead | jinrel_core_model | with dll_enable = 1 and pair_en high, either line passed no edge over 4 reference periods |
 | therm_not_thermometer | jinrel_core_model | therm is not a thermometer code |
