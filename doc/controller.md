@@ -145,7 +145,7 @@ The routed layout's own window follows from the samplers' slacks. With the set_m
 | slow | 5.1 ps (rise_sample) | 70.1 ps (fall_sample) | −74.9 to +19.9 ps | −6.7° to +1.8° |
 | fast | 48.3 ps (fall_sample) | 75.9 ps (fall_sample) | −31.7 to +14.1 ps | −2.9° to +1.3° |
 
-So the guard band is −6.7° to +1.8° about both 0° and 180°. The flow run of commit 56ba226, with the pair checks, gives −75.3 to +19.1 ps at the slow corner and −32.6 to +12.7 ps at the fast corner, a guard band of −6.8° to +1.7° for that layout. A phase from 0° to 1.8° or from 173.3° to 180° may be read as outside and drop locked. A phase from −6.7° to 0° or from 180° to 181.8° may still be read as inside, which delays the drop. Any skew between the controller's pins and the detector's inputs in the core adds to these figures. The paths are in the timing logs of the flow bench (report_slow.log and report_fast.log, printed by flow/report.tcl).
+So the guard band is −6.7° to +1.8° about both 0° and 180°. The flow run of commit 56ba226, with the pair checks, gives −75.3 to +19.1 ps at the slow corner and −32.6 to +12.7 ps at the fast corner, a guard band of −6.8° to +1.7° for that layout. The flow run of commit d69a8ff, with the DLL's wait counted from CLOSE, gives −73.4 to +20.5 ps and −31.5 to +13.8 ps, a guard band of −6.6° to +1.8°. A phase from 0° to 1.8° or from 173.3° to 180° may be read as outside and drop locked. A phase from −6.7° to 0° or from 180° to 181.8° may still be read as inside, which delays the drop. Any skew between the controller's pins and the detector's inputs in the core adds to these figures. The paths are in the timing logs of the flow bench (report_slow.log and report_fast.log, printed by flow/report.tcl).
 
 #### Asynchronous clear
 
@@ -239,7 +239,7 @@ The totals of 834 and 902 cycles are the locked times of the logic bench (model)
 
 ## Layout
 
-`signoff sim signoff/jinrel.toml flow` at commit 2ee44fd, whose rtl/ and flow/ are those of the final commit, gave route_violations = 0, slack_slow_ns = 0.0128 (setup, the bound into rise_sample, hold 0.0625 ns), slack_fast_ns = 0.0231 (hold, setup 0.0517 ns), 3334 cells, 381.70 µm² of cells, a core of 1168.38 µm² and 0.2374 mW, in 570.7 CPU seconds by the bench's count. dll_rst_n and pair_en are budgeted in flow/jinrel_ctrl.sdc as code outputs to the core, a quarter of the reference period after clk_ref. The run at commit 56ba226 (doc/flow.md) gave 3334 cells, 380.13 µm² and a core of 1166.55 µm².
+`signoff sim signoff/jinrel.toml flow` at commit 2ee44fd, whose rtl/ and flow/ are those of the final commit, gave route_violations = 0, slack_slow_ns = 0.0128 (setup, the bound into rise_sample, hold 0.0625 ns), slack_fast_ns = 0.0231 (hold, setup 0.0517 ns), 3334 cells, 381.70 µm² of cells, a core of 1168.38 µm² and 0.2374 mW, in 570.7 CPU seconds by the bench's count. dll_rst_n and pair_en are budgeted in flow/jinrel_ctrl.sdc as code outputs to the core, a quarter of the reference period after clk_ref. The run at commit 56ba226 (doc/flow.md) gave 3334 cells, 380.13 µm² and a core of 1166.55 µm². `signoff sim signoff/jinrel.toml flow --out build/flow` at commit d69a8ff, with the DLL's wait counted from CLOSE and without the PAIR state, gave route_violations = 0, slack_slow_ns = 0.0066 (setup, the bound into rise_sample, hold 0.0631 ns), slack_fast_ns = 0.0242 (hold, setup 0.0485 ns), 3382 cells, 386.28 µm² of cells, a core of 1185.06 µm² and 0.2403 mW, in 571.1 CPU seconds by the bench's count.
 
 ## Clock-domain crossings
 
