@@ -78,7 +78,7 @@ The controller drives the reset of the quadrature pair's delay-locked loop (DLL)
 
 The ruler line of the DLL follows N/4 oscillator periods, which are a quarter of the reference period only once the loop has locked. The DLL's wait is therefore counted from the start of CLOSE, the clk_ref edge on which hold falls. pair_en rises on the first edge on which the sequencer is in LOCKED and at least DLL_WAIT = 192 reference cycles (768 ns) have passed since hold fell. It falls on the edge on which the sequencer leaves LOCKED, which it does only toward START, so it falls with dll_rst_n. Until it rises, the first detector drives both resistors, so the loop pulls in and passes its check on the first detector alone, and the pair is engaged on a locked loop.
 
-DLL_WAIT covers CLOSE and CHECK (128 cycles) and 64 cycles (256 ns) more, 8.5 time constants of a DLL of 30 ns after the check has shown the loop locked. After a first check that passes, pair_en therefore rises 64 cycles into LOCKED. After a repeated check the wait has already passed when LOCKED is entered, and pair_en rises on the next edge. A check that fails reopens the loop, and the count starts again at the next CLOSE. A failed check that sends the sequencer back to LEVEL keeps dll_rst_n high.
+DLL_WAIT covers CLOSE and CHECK (128 cycles) and 64 cycles (256 ns) more, 8.5 time constants of a DLL of 30 ns after the check has shown the loop locked. After a first check that passes, pair_en therefore rises about 60 cycles into LOCKED, because the check's result reaches the sequencer a few cycles after its window. After a repeated check the wait has already passed when LOCKED is entered, and pair_en rises on the next edge. A check that fails reopens the loop, and the count starts again at the next CLOSE. A failed check that sends the sequencer back to LEVEL keeps dll_rst_n high.
 
 | Condition | dll_rst_n | pair_en |
 |---|---|---|
@@ -343,7 +343,7 @@ A reference phase jump of 120° or 170° carries the phase past one of the detec
 
 #### With the pair engaged after lock
 
-`signoff sim signoff/jinrel.toml logic --corner tt --out build/logic` on commit COMMIT (model): failures = 0 and listed_misses = 8 over 675 runs and 6515 checks, reset_unknowns = 0, unlock_latency_max_cycles = −2.25, exit_latency_max_cycles = 1.00, monitor_reach_pct = 12, reach_unlock_latency_max_cycles = −1.24 and jump_unlock_latency_max_cycles = −1.75, in 203.6 CPU seconds. The logic_bench and logic_reset rows are met.
+`signoff sim signoff/jinrel.toml logic --corner tt --out build/logic` on commit c480c1d (model): failures = 0 and listed_misses = 8 over 675 runs and 6515 checks, reset_unknowns = 0, unlock_latency_max_cycles = −2.25, exit_latency_max_cycles = 1.00, monitor_reach_pct = 12, reach_unlock_latency_max_cycles = −1.24 and jump_unlock_latency_max_cycles = −1.75, in 180.5 CPU seconds. The logic_bench and logic_reset rows are met.
 
 | Listed miss | Sets | Cases | Reason |
 |---|---|---|---|
