@@ -481,6 +481,13 @@ def test_jumps_are_judged_beyond_the_reach():
         logic.judge_jumps([jump_case(figures=False)])
 
 
+def test_jump_table_rows():
+    late = JumpCase("tt", 8, 120, CaseResult(5, 0, [], {"lock_phase_deg": 89.23, "slip_to_unlock_cycles": -21.25}))
+    early = jump_case(cycle_slips=1, latency=-3.75)
+    lines = logic.jump_table([late, early]).splitlines()
+    assert lines[1:] == ["tt 6 -170 102.3 77.7 0 -3.75 - 1 0", "tt 8 +120 89.2 - - -21.25 - - 0"]
+
+
 @pytest.fixture(scope="module")
 def model_bench(tmp_path_factory):
     return logic.build(tmp_path_factory.mktemp("logic_model"))
