@@ -12,9 +12,10 @@ Nkb2p ckb ckbn vdd vdd pmos_lvt l=42n nfin=3 $ copy of the q buffer
 Nkb2n ckb ckbn vss vss nmos_lvt l=42n nfin=3 $ copy of the q buffer
 
 * The qb flop's clock carries the clocked gates of the two flops that it lacks, so that qb's
-* rising edge reaches its flop as late as q's reaches the first flop.
-Ndp vdd ckb vdd vdd pmos_lvt l=42n nfin=4 $ two flops' clocked pull-up fins
-Ndn vss ckb vss vss nmos_lvt l=42n nfin=8 $ two flops' clocked pull-down fins
+* rising edge reaches its flop as late as q's reaches the first flop. A device with drain and
+* source tied left the operating point singular at -40 C, so the load is an inverter.
+Ndp ckd ckb vdd vdd pmos_lvt l=42n nfin=4 $ two flops' clocked pull-up fins
+Ndn ckd ckb vss vss nmos_lvt l=42n nfin=8 $ two flops' clocked pull-down fins
 
 * ratio decode, sel8 high for divide by 4
 Ns1p s1n s1 vdd vdd pmos_lvt l=42n nfin=1 $ static select
@@ -111,6 +112,7 @@ Cw1 ckqn vss {0.15f*wire_scale}
 Cw2 ckq vss {0.15f*wire_scale}
 Cw3 ckbn vss {0.15f*wire_scale}
 Cw4 ckb vss {0.15f*wire_scale}
+Cw38 ckd vss {0.15f*wire_scale}
 Cw5 s1n vss {0.15f*wire_scale}
 Cw6 sel8n vss {0.15f*wire_scale}
 Cw7 d8x vss {0.15f*wire_scale}
