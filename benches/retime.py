@@ -23,24 +23,23 @@ ENDS = {"cold_low": (-40.0, 0.665), "hot_high": (125.0, 0.735)}
 LOCK_STEP_PS = 4.0
 LOCK_SKIP = 4
 FAST_STEP_PS = 2.0
-FAST_WAIT = 1.5
+FAST_WAIT = 1.0
 CHECKED_PERIODS = 4
 
 # The window is taken at 2.5 GHz, the shortest precharge phase of the three. A data edge a
 # quarter period after the clock edge, or a pulse that ends a quarter period before it, is
-# certainly missed, and 200 ps ahead (or a return 150 ps after) is certainly taken, so these
-# are the bisection's ends.
+# certainly missed, and a quarter period ahead (or a return a quarter period after) is
+# certainly taken, so these are the bisection's ends.
 WINDOW_HZ = 2.5e9
 WINDOW_STEP_PS = 2.0
-BISECTION_STEPS = 8
-FAR_PS = 200.0
-HOLD_TAKEN_PS = 150.0
+BISECTION_STEPS = 7
+FAR_PS = 100.0
 MISSED_PS = -100.0
 PUSH_OUT = 0.10
 
 # Every deck starts from zero with its supplies ramped, because the operating point of the
 # flops' keepers failed every gmin and source stepping at -40 C.
-RAMP_PS = 40.0
+RAMP_PS = 20.0
 
 
 def kit_cells(work):
@@ -71,7 +70,7 @@ def head(setup, kit, title):
                       ".options method=trap", ".options rshunt=1e10"]) + "\n"
 
 
-def clock_lines(f_hz, start_ps=80.0):
+def clock_lines(f_hz, start_ps=40.0):
     # q and qb from complementary pulses through two kit inverters each; qb carries a copy of
     # div345's input inverter so that both latch outputs see the same load
     period = 1e12 / f_hz
@@ -86,6 +85,8 @@ Nqbp qbl qb vdd vdd pmos_lvt l=42n nfin=1
 Nqbn qbl qb 0 0 nmos_lvt l=42n nfin=1
 Cwq q 0 {{0.5f*wire_scale}}
 Cwqb qb 0 {{0.5f*wire_scale}}
+Cwqn qn 0 {{0.15f*wire_scale}}
+Cwqbn qbn 0 {{0.15f*wire_scale}}
 Cwqbl qbl 0 {{0.15f*wire_scale}}
 """
 
@@ -238,9 +239,9 @@ def fast_run(setup, kit, ratio):
 class Window:
     # The test edge is the second rising edge of q. Before it, div holds its old level over
     # the first edge, so that the flop starts from a known state.
-    EDGE_PS = 480.0
-    PULSE_PS = 280.0
-    STOP_PS = 650.0
+    EDGE_PS = 440.0
+    PULSE_PS = 240.0
+    STOP_PS = 620.0
 
     def __init__(self, setup, kit):
         self.setup, self.kit = setup, kit
@@ -312,7 +313,7 @@ class Window:
 
             # the data edge that follows the sample is the other one
             other = "fall" if value else "rise"
-            lag = bisect(hold_case, HOLD_TAKEN_PS, MISSED_PS, BISECTION_STEPS)
+            lag = bisect(hold_case, FAR_PS, MISSED_PS, BISECTION_STEPS)
             if lag not in offsets:
                 offsets[lag] = self.sample(value, self.PULSE_PS, self.EDGE_PS + lag)[1]
             hold_times[other] = offsets[lag]
