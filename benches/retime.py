@@ -296,27 +296,27 @@ class Window:
             if far is None or not kept:
                 raise BenchError(f"{self.setup.corner}: the first flop misses a data {edge} {FAR_PS:g} ps ahead")
 
-            offsets = {}
+            leads, lags = {}, {}
 
             def setup_case(lead):
-                tcq, offsets[lead], _ = self.sample(value, self.EDGE_PS - lead)
+                tcq, leads[lead], _ = self.sample(value, self.EDGE_PS - lead)
                 return setup_passes(tcq, far, PUSH_OUT)
 
             lead = bisect(setup_case, FAR_PS, MISSED_PS, BISECTION_STEPS)
-            if lead not in offsets:
-                offsets[lead] = self.sample(value, self.EDGE_PS - lead)[1]
-            setup_times[edge] = offsets[lead]
+            if lead not in leads:
+                leads[lead] = self.sample(value, self.EDGE_PS - lead)[1]
+            setup_times[edge] = leads[lead]
 
             def hold_case(lag):
-                tcq, offsets[lag], kept = self.sample(value, self.PULSE_PS, self.EDGE_PS + lag)
+                tcq, lags[lag], kept = self.sample(value, self.PULSE_PS, self.EDGE_PS + lag)
                 return hold_passes(tcq, far, PUSH_OUT, kept)
 
             # the data edge that follows the sample is the other one
             other = "fall" if value else "rise"
             lag = bisect(hold_case, FAR_PS, MISSED_PS, BISECTION_STEPS)
-            if lag not in offsets:
-                offsets[lag] = self.sample(value, self.PULSE_PS, self.EDGE_PS + lag)[1]
-            hold_times[other] = offsets[lag]
+            if lag not in lags:
+                lags[lag] = self.sample(value, self.PULSE_PS, self.EDGE_PS + lag)[1]
+            hold_times[other] = lags[lag]
         return setup_times, hold_times
 
 

@@ -51,6 +51,9 @@ def lock_figures(q, qb, div, div_i, div_q, ratio, f_osc, t_start):
     t_start = _number("t_start", t_start)
     if ratio not in (6, 8, 10):
         raise MeasureError(f"ratio must be 6, 8 or 10, not {ratio!r}")
+    for name, edges in (("q", q), ("qb", qb), ("div", div), ("div_i", div_i), ("div_q", div_q)):
+        if not isinstance(edges, dict) or any(edge not in edges for edge in EDGES):
+            raise MeasureError(f"{name} needs its rise and fall times")
     period = 1.0 / f_osc
     q_rise = _edges("q rises", q["rise"])
     qb_rise = _edges("qb rises", qb["rise"])

@@ -68,39 +68,41 @@ def test_half_period_error_is_taken_out_at_odd_quarters(ratio):
     assert lock_figures(q, qb, div, div_i, div_q, 8, 1 / period, 0.0)["half"] == 0.0
 
 
+def plain_case(period=500 * PS):
+    q, qb = clock_edges(period, 60)
+    same = {"rise": 100 * PS, "fall": 100 * PS}
+    lag = {"rise": 60 * PS, "fall": 60 * PS}
+    return (q, qb) + retimed(q, 8, period, same, lag, {"rise": 0.0, "fall": 0.0})
+
+
 def test_a_quarter_of_the_wrong_ratio_fails():
     # div_q at two periods read as N = 6 (1.5 periods) or N = 10 (2.5 periods)
     period = 500 * PS
-    q, qb = clock_edges(period, 60)
-    same = {"rise": 100 * PS, "fall": 100 * PS}
-    div, div_i, div_q = retimed(q, 8, period, same, {"rise": 60 * PS, "fall": 60 * PS}, {"rise": 0.0, "fall": 0.0})
+    case = plain_case(period)
     for ratio in (6, 10):
         with pytest.raises(MeasureError, match="periods off"):
-            lock_figures(q, qb, div, div_i, div_q, ratio, 1 / period, 0.0)
+            lock_figures(*case, ratio, 1 / period, 0.0)
 
 
 def test_a_frequency_off_by_two_fails():
     period = 500 * PS
-    q, qb = clock_edges(period, 60)
-    same = {"rise": 100 * PS, "fall": 100 * PS}
-    div, div_i, div_q = retimed(q, 8, period, same, {"rise": 60 * PS, "fall": 60 * PS}, {"rise": 0.0, "fall": 0.0})
     with pytest.raises(MeasureError):
-        lock_figures(q, qb, div, div_i, div_q, 8, 2 / period, 0.0)
+        lock_figures(*plain_case(period), 8, 2 / period, 0.0)
 
 
 def test_missing_or_garbled_edges_fail():
     period = 500 * PS
-    q, qb = clock_edges(period, 60)
-    same = {"rise": 100 * PS, "fall": 100 * PS}
-    div, div_i, div_q = retimed(q, 8, period, same, {"rise": 60 * PS, "fall": 60 * PS}, {"rise": 0.0, "fall": 0.0})
+    q, qb, div, div_i, div_q = plain_case(period)
     with pytest.raises(MeasureError):
         lock_figures(q, qb, {"rise": np.array([]), "fall": div["fall"]}, div_i, div_q, 8, 1 / period, 0.0)
     with pytest.raises(MeasureError):
         lock_figures(q, qb, div, {"rise": div_i["rise"][::-1], "fall": div_i["fall"]}, div_q, 8, 1 / period, 0.0)
     with pytest.raises(MeasureError):
         lock_figures(q, qb, div, div_i, div_q, 7, 1 / period, 0.0)
-    with pytest.raises(KeyError):
+    with pytest.raises(MeasureError, match="rise and fall"):
         lock_figures(q, qb, {"rise": div["rise"]}, div_i, div_q, 8, 1 / period, 0.0)
+    with pytest.raises(MeasureError, match="rise and fall"):
+        lock_figures(q, qb, div, None, div_q, 8, 1 / period, 0.0)
     with pytest.raises(MeasureError):
         lock_figures(q, qb, div, div_i, div_q, 8, "fast", 0.0)
 
