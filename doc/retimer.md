@@ -90,9 +90,9 @@ Each column is `signoff sim CONFIG retime --corner CORNER --out build/retime_COR
 | **retime.ok_8000mhz** (row: at least 1) | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | CPU time of the bench (s) | 102.3 | 127.1 | 135.6 | 120.0 | 144.7 | 121.6 | 165.7 |
 
-The divider delay stays under 45 % of the clock period at every corner and die, so the first flop's window never nears div's edges, and clk_div itself can be retimed. The least margin is a hold margin at every corner, and the smallest, 74.2 ps, is at ff_cold. The retimer, div345 and div2 hold no resistor or capacitor that the corners scale, so each crossing repeats the die of a corner with the same process, supply and temperature, and the ends of each die depend on its process alone.
+The divider delay stays under 45 % of the clock period at every corner and die, so the first flop's window never nears div's edges, and clk_div itself can be retimed. The least margin is a hold margin at every corner, and the smallest, 74.2 ps, is at ff_cold. The retimer, div345 and div2 hold no resistor or capacitor that the corners scale, so ss_hot_rc_low and ff_cold_rc_high repeat ss_hot and ff_cold, ss_cold repeats the cold end of the ss dies, and the ends of each die depend on its process alone.
 
-The quarter error is taken with the bench's loads. At N = 8, where both output flops are on q, it is the difference of the two outputs' loads (the controller's pin wire on div_i) and of the restoring inverters' loads (flop 2's input on flop 1). At N = 6 and 10 the qb path adds about 2.5 ps. The DLL's last gates balance the loads.
+The quarter error is taken with the bench's loads. At N = 8, where both output flops are on q, it is the difference of the two outputs' loads (the controller's pin wire on div_i) and of the restoring inverters' loads (flop 2's input on flop 1). At N = 6 and 10 the path through flop 4 on qb delays div_q by 1.9 to 4.0 ps more than flop 3 on q. The DLL's last gates balance the loads.
 
 The CPU time is the bench's own count of user and system time (its last stderr line), with another bench sharing the machine. At tt `/usr/bin/time` gave 102.8 s of user time for `signoff sim`. Of that, the three dies' windows took about 38 s (30 runs each), the nine lock-ratio runs about 38 s and the three 8 GHz runs about 28 s. At the ff corners two lock-ratio runs stalled at 4 ps and ran again at 2 ps, which took the bench to 136 to 166 s. The seven corners together took 918 s (15.3 minutes).
 
