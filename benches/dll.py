@@ -10,19 +10,29 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import duty  # noqa: E402
-from dll_measure import edges, lock_index, mean_delays, ripple, worst  # noqa: E402
-from measure import MeasureError, load_wrdata, mean_power_mw  # noqa: E402
+from dll_measure import edge_offsets, edges, lock_index, mean_delays, ripple, worst  # noqa: E402
+from measure import MeasureError, crossings, load_wrdata, mean_power_mw  # noqa: E402
 from spice import SimulationError, simulate, simulate_stepped  # noqa: E402
 
 F_REF = 250e6
 PERIOD = 1.0 / F_REF
 TARGET = PERIOD / 4
 TOLERANCE = 10e-12
-RELEASE = 4e-9
-CYCLES = 80
+CYCLES = 64
 CONFIRM = 32
 PHASE_DEG = 45
 MAX_STEP_PS = 10.0
+
+# the divided clock at N = 8, div345 at 4 (s0 high, s1 low) and div2
+RATIO = 8
+SELECT = (1, 0)
+CLOCK_EDGE_PS = 10.0
+KIT_BUFFER = "BUFx2_ASAP7_75t_R"
+# the release lies this far before or after a rising edge of div_q
+RELEASE_GAP = 0.1e-9
+RELEASE_AFTER = 4e-9
+TIMING_STOP = 30e-9
+RELEASES = ("before", "after")
 
 SEEDS = range(1, 31)
 MISMATCH_CYCLES = 1
@@ -129,50 +139,84 @@ def bias_level(setup):
     return operating_level(setup, "bias", bias_deck(setup), "vbn")
 
 
-def lock_deck(setup, vbn, max_step_ps):
+def kit_buffer(setup):
+    # the kit's CDL names devices M..., which the OSDI models will not take
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    source = Path(root) / "asap7" / "netlist" / "asap7sc7p5t_28_R.cdl"
+    try:
+        text = source.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the kit netlist {source}: {error.strerror}") from None
+    match = re.search(rf"^\.SUBCKT {KIT_BUFFER} .*?^\.ENDS", text, re.M | re.S | re.I)
+    if not match:
+        raise BenchError(f"{KIT_BUFFER} not found in {source}")
+    lines = []
+    for line in match.group(0).splitlines():
+        if re.match(r"^M", line, re.I):
+            line = re.sub(r"\s+w=\S+", "", "N" + line[1:], flags=re.I)
+        lines.append(line)
+    path = setup.work / "kit_buffer.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def lock_deck(setup, vbn, max_step_ps, release, ref_start, stop, data="lock.dat"):
     vdd = setup.vdd
-    stop = RELEASE + CYCLES * PERIOD
-    lag = PHASE_DEG / 360 * PERIOD
-    return head(setup, f"dll from reset at {setup.corner}", setup.pair) + f"""
+    clock = PERIOD / RATIO
+    s0, s1 = (level * vdd for level in SELECT)
+    return head(setup, f"dll from reset at {setup.corner}", kit_buffer(setup), setup.pair) + f"""
 Vbench vdd 0 {{vdd}}
-Vpair vddpair 0 {{vdd}}
+* The pair powers up from 0 V in the run, because its detector's operating point at -40 C
+* has no solution that the solver finds.
+Vpair vddpair 0 pwl(0 0 1n {{vdd}})
 
 * cgm_bias's level from its own operating point
 Vvbn vbn 0 {vbn:.6f}
-Vrst rst_n 0 pwl(0 0 {1e9 * RELEASE - 0.01:.3f}n 0 {1e9 * RELEASE + 0.01:.3f}n {vdd})
+Vrst rst_n 0 pwl(0 0 {1e9 * release - 0.01:.4f}n 0 {1e9 * release + 0.01:.4f}n {vdd})
+
+* the oscillator's q and qb at N times the reference, through the kit's buffers
+Vq qs 0 pulse(0 {{vdd}} 100p {CLOCK_EDGE_PS:g}p {CLOCK_EDGE_PS:g}p {0.5e12 * clock - CLOCK_EDGE_PS:.2f}p {1e12 * clock:.2f}p)
+Vqb qbs 0 pulse({{vdd}} 0 100p {CLOCK_EDGE_PS:g}p {CLOCK_EDGE_PS:g}p {0.5e12 * clock - CLOCK_EDGE_PS:.2f}p {1e12 * clock:.2f}p)
+Xbq qs vdd 0 q {KIT_BUFFER}
+Xbqb qbs vdd 0 qb {KIT_BUFFER}
+Vs0 s0 0 {s0:g}
+Vs1 s1 0 {s1:g}
+Xdiv345 vdd 0 q s0 s1 div4 div345
+Xdiv2 vdd 0 div4 div div2
+Xretimer vdd 0 q qb div s0 s1 div_i div_q retimer
 
 .subckt bench_inv a y vdd vss
 Np y a vdd vdd pmos_lvt l=42n nfin=2
 Nn y a vss vss nmos_lvt l=42n nfin=2
 .ends
-Vref rs 0 pulse(0 {{vdd}} 200p 20p 20p {0.5e12 * PERIOD - 20:.1f}p {1e12 * PERIOD:.1f}p)
-Vdiv ds 0 pulse(0 {{vdd}} {200 + 1e12 * lag:.1f}p 20p 20p {0.5e12 * PERIOD - 20:.1f}p {1e12 * PERIOD:.1f}p)
+Vref rs 0 pulse(0 {{vdd}} {1e12 * ref_start:.1f}p 20p 20p {0.5e12 * PERIOD - 20:.1f}p {1e12 * PERIOD:.1f}p)
 Xref1 rs rsn vdd 0 bench_inv
 Xref2 rsn ref vdd 0 bench_inv
-Xdiv1 ds dsn vdd 0 bench_inv
-Xdiv2 dsn div vdd 0 bench_inv
 
-Xpair vddpair 0 vbn rst_n ref div y vctl quad_pd
-* The operating point starts from the reset state. Without this guess the ff_cold deck with
-* 4-fin floors found no operating point.
-.nodeset v(vctl)={vdd:.4f}
+Xpair vddpair 0 vbn rst_n ref div_i div_q y vctl quad_pd
 Rlate y vc {{200k*res_scale}}
 Cvc vc 0 {{1p*cap_scale}}
 
 Cw1 ref 0 {{0.5f*wire_scale}}
-Cw2 div 0 {{0.5f*wire_scale}}
-Cw3 y 0 {{0.5f*wire_scale}}
-Cw4 vctl 0 {{0.5f*wire_scale}}
-Cw5 vbn 0 {{0.5f*wire_scale}}
-Cw6 rsn 0 {{0.5f*wire_scale}}
-Cw7 dsn 0 {{0.5f*wire_scale}}
+Cw2 div_i 0 {{0.5f*wire_scale}}
+Cw3 div_q 0 {{0.5f*wire_scale}}
+Cw4 y 0 {{0.5f*wire_scale}}
+Cw5 vctl 0 {{0.5f*wire_scale}}
+Cw6 vbn 0 {{0.5f*wire_scale}}
+Cw7 rsn 0 {{0.5f*wire_scale}}
+Cw8 q 0 {{0.5f*wire_scale}}
+Cw9 qb 0 {{0.5f*wire_scale}}
+Cw10 div 0 {{0.5f*wire_scale}}
+Cw11 div4 0 {{0.5f*wire_scale}}
 
 .control
-save v(ref) v(div) v(xpair.ref_late) v(xpair.div_late) v(vctl) v(xpair.vfloor) i(vpair)
+save v(ref) v(div_i) v(div_q) v(xpair.ruler) v(xpair.ref_late) v(vctl) v(xpair.vfloor) i(vpair)
 tran {max_step_ps:g}p {1e9 * stop:.3f}n 0 {max_step_ps:g}p
 set wr_singlescale
 set wr_vecnames
-wrdata lock.dat v(ref) v(div) v(xpair.ref_late) v(xpair.div_late) v(vctl) v(xpair.vfloor) i(vpair)
+wrdata {data} v(ref) v(div_i) v(div_q) v(xpair.ruler) v(xpair.ref_late) v(vctl) v(xpair.vfloor) i(vpair)
 echo dll_run_complete
 .endc
 .end
@@ -185,19 +229,51 @@ def line_delays(columns, source, line, level):
     return mean_delays(in_rise, in_fall, out_rise, out_fall, PERIOD)
 
 
-def lock_run(setup, vbn, max_step_ps):
-    folder = setup.work / "lock"
-    columns = run(folder, "lock", lambda step: lock_deck(setup, vbn, step), max_step_ps, folder / "lock.dat")
-    level = setup.vdd / 2
+def timing(setup, vbn, max_step_ps):
+    # div_i and div_q from a short run held in reset, for the releases and the reference's phase
+    folder = setup.work / "timing"
+    columns = run(folder, "timing", lambda step: lock_deck(setup, vbn, step, 2 * TIMING_STOP, 0.2e-9, TIMING_STOP,
+                                                           "timing.dat"), max_step_ps, folder / "timing.dat")
+    return divided_edges(columns["time"], columns["v(div_i)"], columns["v(div_q)"], setup.vdd / 2)
+
+
+def divided_edges(t, div_i, div_q, level):
+    # the last rising edges of div_i and div_q, which must repeat at the reference period
+    found = {}
+    for name, wave in (("div_i", div_i), ("div_q", div_q)):
+        rising = crossings(t, wave, level, "rise")
+        if len(rising) < 3:
+            raise BenchError(f"{name} rises {len(rising)} times in the timing run, at least 3 needed")
+        spacing = np.diff(rising[-3:])
+        if np.any(np.abs(spacing - PERIOD) > 0.01 * PERIOD):
+            raise BenchError(f"{name}'s last rising edges are {', '.join(f'{1e9 * s:.3f}' for s in spacing)} ns apart, "
+                             f"not the reference period")
+        found[name] = float(rising[-1])
+    return found
+
+
+def release_plan(found, phase_deg=PHASE_DEG, after=RELEASE_AFTER, gap=RELEASE_GAP):
+    # the releases just before and just after the first div_q edge past after, and the
+    # reference's first edge at phase_deg after div_i
+    if not gap < PERIOD / 8:
+        raise BenchError(f"the release gap {gap:g} s is not small against the period")
+    edge = found["div_q"] + math.ceil((after + gap - found["div_q"]) / PERIOD) * PERIOD
+    ref_start = (found["div_i"] + phase_deg / 360 * PERIOD) % PERIOD
+    return {"before": edge - gap, "after": edge + gap}, ref_start
+
+
+def release_figures(columns, release, vdd):
+    # the figures of one run from its release
+    level = vdd / 2
     starts, delay = line_delays(columns, "v(ref)", "v(xpair.ref_late)", level)
-    replica_starts, replica = line_delays(columns, "v(div)", "v(xpair.div_late)", level)
+    ruler_starts, ruler = line_delays(columns, "v(div_i)", "v(xpair.ruler)", level)
 
     # the line held in reset, then the cycles after the release
-    held = starts + PERIOD / 2 + delay < RELEASE
+    held = starts + PERIOD / 2 + delay < release
     if not np.any(held):
         raise BenchError("no whole cycle of the reference line ends before the release of rst_n")
     reset_delay = float(delay[held][-1])
-    after = starts > RELEASE
+    after = starts > release
     starts, delay = starts[after], delay[after]
     if len(starts) < CONFIRM + 1:
         raise BenchError(f"{len(starts)} whole cycles after the release, at least {CONFIRM + 1} needed")
@@ -208,25 +284,38 @@ def lock_run(setup, vbn, max_step_ps):
         "delay_err_ps": 1e12 * float(np.max(np.abs(errors[last]))),
         "delay_ps": 1e12 * float(np.mean(delay[last])),
     }
-    # printed at once, so that a loop that never locks still fails the row with a number
-    print(f"delay_err_ps = {found['delay_err_ps']:.3f}", flush=True)
     window = (starts[last][0], starts[-1] + PERIOD)
-
-    # the replica's cycle k opens a lag after the reference's
-    pairs = np.searchsorted(replica_starts, starts[last])
-    if np.any(pairs >= len(replica_starts)):
-        raise BenchError("the replica has fewer whole cycles than the reference line")
-    lag = replica_starts[pairs] - starts[last]
-    if np.any((lag <= 0) | (lag >= PERIOD)):
-        raise BenchError("the replica's cycles do not follow the reference line's")
-    found["replica_err_ps"] = 1e12 * worst(replica[pairs] - delay[last])
-
     t = columns["time"]
-    inside = (t >= window[0]) & (t <= min(window[1], t[-1]))
+    stop = min(window[1], t[-1])
+
+    # the ruler's cycles, each opening before the reference line's of the same window
+    pairs = np.searchsorted(ruler_starts, starts[last]) - 1
+    if np.any(pairs < 0):
+        raise BenchError("the ruler has fewer whole cycles than the reference line")
+    found["ruler_ps"] = 1e12 * float(np.mean(ruler[pairs]))
+    found["lines_diff_ps"] = 1e12 * worst(delay[last] - ruler[pairs])
+
+    # the detector's offset, ruler output minus div_q over both edges
+    offsets = []
+    for edge in ("rise", "fall"):
+        reference = crossings(t, columns["v(div_q)"], level, edge)
+        output = crossings(t, columns["v(xpair.ruler)"], level, edge)
+        output = output[(output >= window[0]) & (output <= stop)]
+        offsets.append(edge_offsets(reference, output, PERIOD))
+    found["pfd_offset_ps"] = 1e12 * 0.5 * (float(np.mean(offsets[0])) + float(np.mean(offsets[1])))
+    quarter = []
+    for edge in ("rise", "fall"):
+        first = crossings(t, columns["v(div_i)"], level, edge)
+        second = crossings(t, columns["v(div_q)"], level, edge)
+        second = second[(second >= window[0]) & (second <= stop)]
+        quarter.append(edge_offsets(first + TARGET, second, PERIOD) + TARGET)
+    found["quarter_ps"] = 1e12 * 0.5 * (float(np.mean(quarter[0])) + float(np.mean(quarter[1])))
+
+    inside = (t >= window[0]) & (t <= stop)
     found["vctl_v"] = float(np.mean(columns["v(vctl)"][inside]))
     found["vfloor_v"] = float(np.mean(columns["v(xpair.vfloor)"][inside]))
-    found["ripple_mv"] = 1e3 * ripple(t, columns["v(vctl)"], window[0], min(window[1], t[-1]))
-    found["power_uw"] = 1e3 * mean_power_mw(t, columns["i(vpair)"], setup.vdd, window[0], min(window[1], t[-1]))
+    found["ripple_mv"] = 1e3 * ripple(t, columns["v(vctl)"], window[0], stop)
+    found["power_uw"] = 1e3 * mean_power_mw(t, columns["i(vpair)"], vdd, window[0], stop)
 
     index = lock_index(errors, TOLERANCE)
     if index is None:
@@ -234,10 +323,47 @@ def lock_run(setup, vbn, max_step_ps):
         found["why"] = f"|d - T/4| is {1e12 * abs(errors[-1]):.1f} ps in the last cycle, outside {1e12 * TOLERANCE:g} ps"
     elif len(errors) - 1 - index < CONFIRM:
         found["lock_ns"] = None
-        found["why"] = (f"the delay settles within {1e12 * TOLERANCE:g} ps at {1e9 * (starts[index] - RELEASE):.1f} ns, "
+        found["why"] = (f"the delay settles within {1e12 * TOLERANCE:g} ps at {1e9 * (starts[index] - release):.1f} ns, "
                         f"with {len(errors) - 1 - index} confirming cycles after it, {CONFIRM} needed")
     else:
-        found["lock_ns"] = 1e9 * (starts[index] - RELEASE)
+        found["lock_ns"] = 1e9 * (starts[index] - release)
+    found["series"] = (starts, delay, ruler_starts, ruler)
+    return found
+
+
+def lock_columns(setup, vbn, max_step_ps, case, plan=None):
+    # one run from reset, released just before or just after a div_q edge
+    if plan is None:
+        plan = release_plan(timing(setup, vbn, max_step_ps))
+    releases, ref_start = plan
+    release = releases[case]
+    folder = setup.work / f"lock_{case}"
+    columns = run(folder, "lock", lambda step: lock_deck(setup, vbn, step, release, ref_start,
+                                                         release + CYCLES * PERIOD),
+                  max_step_ps, folder / "lock.dat")
+    return columns, release
+
+
+def lock_run(setup, vbn, max_step_ps, case="before", plan=None):
+    columns, release = lock_columns(setup, vbn, max_step_ps, case, plan)
+    return release_figures(columns, release, setup.vdd)
+
+
+def combined(runs):
+    # the rows take the worse of the two releases
+    found = {"delay_err_ps": max(run["delay_err_ps"] for run in runs.values())}
+    found["pfd_offset_ps"] = worst([run["pfd_offset_ps"] for run in runs.values()])
+    found["lines_diff_ps"] = worst([run["lines_diff_ps"] for run in runs.values()])
+    for name in ("ripple_mv", "power_uw"):
+        found[name] = max(run[name] for run in runs.values())
+    for name in ("reset_delay_ps", "delay_ps", "ruler_ps", "quarter_ps", "vctl_v", "vfloor_v"):
+        found[name] = runs[RELEASES[0]][name]
+    missing = [case for case in RELEASES if runs[case]["lock_ns"] is None]
+    if missing:
+        found["lock_ns"] = None
+        found["why"] = "; ".join(f"released {case} the div_q edge: {runs[case]['why']}" for case in missing)
+    else:
+        found["lock_ns"] = max(runs[case]["lock_ns"] for case in RELEASES)
     return found
 
 
@@ -287,35 +413,39 @@ Vfloor vfloor 0 {vfloor:.6f}
 Np y a vdd vdd pmos_lvt l=42n nfin=2
 Nn y a vss vss nmos_lvt l=42n nfin=2
 .ends
-* A gate input with its drain free. A device with drain, source and bulk on one rail leaves
+* Gate inputs with their drains free. A device with drain, source and bulk on one rail leaves
 * its inner drain node singular, and some seeds then took 40 times as long.
-.subckt gate_load vdd vss a
+.subckt xor_load vdd vss a
 Np y a vdd vdd pmos_lvt l=42n nfin=2
 Nn y a vss vss nmos_lvt l=42n nfin=4
+.ends
+.subckt pfd_load vdd vss a
+Np y a vdd vdd pmos_lvt l=42n nfin=3
+Nn y a vss vss nmos_lvt l=42n nfin=3
 .ends
 Vref rs 0 pulse(0 {{vdd}} 200p 20p 20p {0.5e12 * PERIOD - 20:.1f}p {1e12 * PERIOD:.1f}p)
 Xref1 rs rsn vdd 0 bench_inv
 Xref2 rsn ref vdd 0 bench_inv
 
-* each output carries two detector inputs, as in the pair
+* each output carries one input of each detector, as in the pair
 Xline_ref vddpair 0 vctl vfloor ref ref_late line_ref
-Xline_div vddpair 0 vctl vfloor ref div_late line_div
-Xload1 vdd 0 ref_late gate_load
-Xload2 vdd 0 ref_late gate_load
-Xload3 vdd 0 div_late gate_load
-Xload4 vdd 0 div_late gate_load
+Xline_ruler vddpair 0 vctl vfloor ref ruler line_ruler
+Xload1 vdd 0 ref_late xor_load
+Xload2 vdd 0 ref_late pfd_load
+Xload3 vdd 0 ruler xor_load
+Xload4 vdd 0 ruler pfd_load
 
 Cw1 ref 0 {{0.5f*wire_scale}}
 Cw2 ref_late 0 {{0.5f*wire_scale}}
-Cw3 div_late 0 {{0.5f*wire_scale}}
+Cw3 ruler 0 {{0.5f*wire_scale}}
 Cw4 rsn 0 {{0.5f*wire_scale}}
 
 .control
-save v(ref) v(ref_late) v(div_late)
+save v(ref) v(ref_late) v(ruler)
 tran {max_step_ps:g}p {1e9 * stop:.3f}n 0 {max_step_ps:g}p
 set wr_singlescale
 set wr_vecnames
-wrdata lines.dat v(ref) v(ref_late) v(div_late)
+wrdata lines.dat v(ref) v(ref_late) v(ruler)
 echo dll_run_complete
 .endc
 .end
@@ -323,28 +453,29 @@ echo dll_run_complete
 
 
 def lines_run(setup, folder, ports, body, seed, vctl, vfloor, max_step_ps):
-    # first-cycle delays of the reference line and the replica, and the count of offset devices
+    # first-cycle delays of the reference line and the ruler, and the count of offset devices
     folder.mkdir(parents=True, exist_ok=True)
     reference, count_ref = line_copy(ports, body, "line_ref", seed)
-    replica, count_div = line_copy(ports, body, "line_div", seed)
+    ruler, count_ruler = line_copy(ports, body, "line_ruler", seed)
     copies = folder / "copies.sp"
-    copies.write_text(reference + "\n\n" + replica + "\n")
+    copies.write_text(reference + "\n\n" + ruler + "\n")
     columns = run(folder, "lines", lambda step: mismatch_deck(setup, copies, vctl, vfloor, step), max_step_ps,
                   folder / "lines.dat")
     level = setup.vdd / 2
     _, delay = line_delays(columns, "v(ref)", "v(ref_late)", level)
-    _, replica_delay = line_delays(columns, "v(ref)", "v(div_late)", level)
-    if len(delay) < MISMATCH_CYCLES or len(replica_delay) < MISMATCH_CYCLES:
+    _, ruler_delay = line_delays(columns, "v(ref)", "v(ruler)", level)
+    if len(delay) < MISMATCH_CYCLES or len(ruler_delay) < MISMATCH_CYCLES:
         raise BenchError(f"{folder.name}: fewer than {MISMATCH_CYCLES} whole cycles in the run")
     # The operating point is the state before the first edge, so the first cycle is read. It
     # agreed with the second within 0.35 ps on every seed at tt, ss_hot and ff_cold.
-    return delay[MISMATCH_CYCLES - 1], replica_delay[MISMATCH_CYCLES - 1], count_ref + count_div
+    return delay[MISMATCH_CYCLES - 1], ruler_delay[MISMATCH_CYCLES - 1], count_ref + count_ruler
 
 
 def mismatch_seed(setup, ports, body, seed, vctl, vfloor, max_step_ps):
+    # reference line minus ruler
     folder = setup.work / "mismatch" / ("nominal" if seed is None else f"seed{seed:02d}")
-    delay, replica_delay, devices = lines_run(setup, folder, ports, body, seed, vctl, vfloor, max_step_ps)
-    return replica_delay - delay, devices
+    delay, ruler_delay, devices = lines_run(setup, folder, ports, body, seed, vctl, vfloor, max_step_ps)
+    return delay - ruler_delay, devices
 
 
 def fail(message, bench="dll"):
@@ -367,19 +498,29 @@ def main():
 
     try:
         setup = Setup()
-        print(f"dll bench at {setup.corner}: rst_n released at {1e9 * RELEASE:g} ns, {CYCLES} reference cycles, "
-              f"clk_div {PHASE_DEG} degrees after the reference, maximum step {max_step_ps:g} ps")
+        print(f"dll bench at {setup.corner}: N = {RATIO} through div345, div2 and the retimer, {CYCLES} reference "
+              f"cycles from each release, the reference {PHASE_DEG} degrees after div_i, maximum step {max_step_ps:g} ps")
         vbn = bias_level(setup)
         print(f"vbn {vbn:.4f} V from cgm_bias")
-        found = lock_run(setup, vbn, max_step_ps)
+        plan = release_plan(timing(setup, vbn, max_step_ps))
+        runs = {}
+        for case in RELEASES:
+            runs[case] = lock_run(setup, vbn, max_step_ps, case, plan)
+            state = f"lock after {runs[case]['lock_ns']:.2f} ns" if runs[case]["lock_ns"] is not None else "no lock"
+            print(f"released {1e12 * RELEASE_GAP:g} ps {case} a div_q edge: delay error {runs[case]['delay_err_ps']:.3f} ps, "
+                  f"{state}, detector offset {runs[case]['pfd_offset_ps']:+.3f} ps")
+        found = combined(runs)
     except (BenchError, MeasureError) as error:
         fail(str(error))
 
-    for name in ("reset_delay_ps", "delay_ps", "replica_err_ps", "vctl_v", "ripple_mv", "power_uw"):
+    # printed first, so that a loop that never locks still fails the row with a number
+    print(f"delay_err_ps = {found['delay_err_ps']:.3f}")
+    for name in ("pfd_offset_ps", "reset_delay_ps", "delay_ps", "ruler_ps", "quarter_ps", "lines_diff_ps",
+                 "vctl_v", "ripple_mv", "power_uw"):
         unit = name.rsplit("_", 1)[1]
         print(f"{name} = {found[name]:.{4 if unit == 'v' else 3}f}")
     print(f"vfloor {found['vfloor_v']:.4f} V")
-    # Without a lock the run still completed and its figures stand, so the bench goes on and
+    # Without a lock the runs still completed and their figures stand, so the bench goes on and
     # prints no lock time, which signoff fails as not measured.
     if found["lock_ns"] is None:
         print(f"no lock: {found['why']}")

@@ -16,13 +16,16 @@ def _following(name, starts, ends, limit):
     return delays
 
 
-# per-cycle delay of an inverting line
+# per-cycle delay of a line
 
-def cycle_delays(in_rise, in_fall, out_rise, out_fall, period):
-    # A rising input edge gives the next falling output edge, and the falling input edge of
-    # the same cycle the next rising one. A delay must stay under a period for the pairing.
+def cycle_delays(in_rise, in_fall, out_rise, out_fall, period, inverting=False):
+    # A rising input edge gives the next output edge of the same sense (the next opposite one
+    # through an inverting line), and so does the falling input edge of the same cycle. A
+    # delay must stay under a period for the pairing.
     in_rise, in_fall, out_rise, out_fall = (_edges(name, edges) for name, edges in (
         ("in_rise", in_rise), ("in_fall", in_fall), ("out_rise", out_rise), ("out_fall", out_fall)))
+    if inverting:
+        out_rise, out_fall = out_fall, out_rise
     if not (math.isfinite(period) and period > 0):
         raise MeasureError(f"the period must be a positive number, got {period!r}")
     if len(in_rise) == 0:
@@ -36,21 +39,41 @@ def cycle_delays(in_rise, in_fall, out_rise, out_fall, period):
         raise MeasureError("the input's rising and falling edges do not alternate")
 
     # the last cycles may end before their output edges
-    done = (np.searchsorted(out_fall, in_rise, side="right") < len(out_fall)) & \
-           (np.searchsorted(out_rise, falls, side="right") < len(out_rise))
+    done = (np.searchsorted(out_rise, in_rise, side="right") < len(out_rise)) & \
+           (np.searchsorted(out_fall, falls, side="right") < len(out_fall))
     if not np.all(done[:np.count_nonzero(done)]):
         raise MeasureError("an output edge is missing before the end of the run")
     in_rise, falls = in_rise[done], falls[done]
     if len(in_rise) == 0:
         raise MeasureError("no whole cycle with both output edges")
-    rise_delay = _following("rising input", in_rise, out_fall, period)
-    fall_delay = _following("falling input", falls, out_rise, period)
+    rise_delay = _following("rising input", in_rise, out_rise, period)
+    fall_delay = _following("falling input", falls, out_fall, period)
     return in_rise, rise_delay, fall_delay
 
 
-def mean_delays(in_rise, in_fall, out_rise, out_fall, period):
-    starts, rise_delay, fall_delay = cycle_delays(in_rise, in_fall, out_rise, out_fall, period)
+def mean_delays(in_rise, in_fall, out_rise, out_fall, period, inverting=False):
+    starts, rise_delay, fall_delay = cycle_delays(in_rise, in_fall, out_rise, out_fall, period, inverting)
     return starts, 0.5 * (rise_delay + fall_delay)
+
+
+# offset of two clocks of one period
+
+def edge_offsets(reference, edges, period):
+    # each edge minus the nearest reference edge, which must lie within a quarter period
+    reference, edges = _edges("reference", reference), _edges("edges", edges)
+    if not (math.isfinite(period) and period > 0):
+        raise MeasureError(f"the period must be a positive number, got {period!r}")
+    if len(reference) == 0 or len(edges) == 0:
+        raise MeasureError("no edges to compare")
+    index = np.clip(np.searchsorted(reference, edges), 1, len(reference) - 1) if len(reference) > 1 else \
+        np.zeros(len(edges), dtype=int)
+    before, after = reference[np.maximum(index - 1, 0)], reference[index]
+    nearest = np.where(np.abs(edges - before) <= np.abs(edges - after), before, after)
+    offsets = edges - nearest
+    if np.any(np.abs(offsets) > period / 4):
+        raise MeasureError(f"an edge lies {np.abs(offsets).max():.4g} s from the nearest reference edge, "
+                           f"over a quarter of the {period:.4g} s period")
+    return offsets
 
 
 # lock

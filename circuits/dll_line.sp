@@ -43,9 +43,12 @@ Nn8 s8 s7 foot8 vss nmos_lvt l=42n nfin=2 $ switch, on-resistance under the star
 Ns8 foot8 vctl vss vss nmos_lvt l=42n nfin=2 $ starver, sets the shortest delay
 Nf8 foot8 vfloor vss vss nmos_lvt l=84n nfin=4 $ floor, half the pump's diode current
 
-* output inverter, restores the edge for the detectors
-Nop out s8 vdd vdd pmos_lvt l=42n nfin=2 $ drives two detector inputs
-Non out s8 vss vss nmos_lvt l=42n nfin=2 $ drives two detector inputs
+* Two output inverters, which make the line's inversions even. The second gives the
+* detectors a sharp edge, since their inputs trip away from mid-supply.
+Nop s9 s8 vdd vdd pmos_lvt l=42n nfin=2 $ light load on the last slow node
+Non s9 s8 vss vss nmos_lvt l=42n nfin=2 $ light load on the last slow node
+Nop2 out s9 vdd vdd pmos_lvt l=42n nfin=4 $ drives one input of each detector
+Non2 out s9 vss vss nmos_lvt l=42n nfin=4 $ drives one input of each detector
 
 * stage load
 Cl1 s1 vss {2f*cap_scale}
@@ -74,4 +77,5 @@ Cw13 s7 vss {0.15f*wire_scale}
 Cw14 foot7 vss {0.15f*wire_scale}
 Cw15 s8 vss {0.15f*wire_scale}
 Cw16 foot8 vss {0.15f*wire_scale}
+Cw17 s9 vss {0.15f*wire_scale}
 .ends

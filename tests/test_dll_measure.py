@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from dll_measure import cycle_delays, edges, lock_index, mean_delays, ripple, spread, worst  # noqa: E402
+from dll_measure import cycle_delays, edge_offsets, edges, lock_index, mean_delays, ripple, spread, worst  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 PS = 1e-12
@@ -27,14 +27,15 @@ def clock(starts_high, step=1 * PS, stop=None, edge=20 * PS):
     return t, np.interp(t, times, levels)
 
 
-def line(cycles, rise_delay, fall_delay):
-    # reference edges and the inverted output of a line with the given delays
+def line(cycles, rise_delay, fall_delay, inverting=True):
+    # reference edges and the output of a line with the given delays
     reference = [(0.2 * NS + k * PERIOD, 2.2 * NS + k * PERIOD) for k in range(cycles)]
     t, v_in = clock(reference)
-    out_times, out_levels = [0.0], [VDD]
+    high, low = (VDD, 0.0) if inverting else (0.0, VDD)
+    out_times, out_levels = [0.0], [high]
     for rise, fall in reference:
         out_times += [rise + rise_delay, rise + rise_delay + 20 * PS, fall + fall_delay, fall + fall_delay + 20 * PS]
-        out_levels += [VDD, 0.0, 0.0, VDD]
+        out_levels += [high, low, low, high]
     v_out = np.interp(t, out_times, out_levels)
     return t, v_in, v_out
 
@@ -49,17 +50,17 @@ def delays_of(t, v_in, v_out):
 
 def test_known_delays_and_their_mean():
     t, v_in, v_out = line(5, 950 * PS, 1030 * PS)
-    starts, rise, fall = cycle_delays(*delays_of(t, v_in, v_out), PERIOD)
+    starts, rise, fall = cycle_delays(*delays_of(t, v_in, v_out), PERIOD, inverting=True)
     assert len(starts) == 5
     assert np.allclose(rise, 950 * PS, atol=0.1 * PS)
     assert np.allclose(fall, 1030 * PS, atol=0.1 * PS)
-    _, mean = mean_delays(*delays_of(t, v_in, v_out), PERIOD)
+    _, mean = mean_delays(*delays_of(t, v_in, v_out), PERIOD, inverting=True)
     assert np.allclose(mean, 990 * PS, atol=0.1 * PS)
 
 
 def test_swapped_edges_are_kept_apart():
     t, v_in, v_out = line(3, 1030 * PS, 950 * PS)
-    _, rise, fall = cycle_delays(*delays_of(t, v_in, v_out), PERIOD)
+    _, rise, fall = cycle_delays(*delays_of(t, v_in, v_out), PERIOD, inverting=True)
     assert np.allclose(rise, 1030 * PS, atol=0.1 * PS)
     assert np.allclose(fall, 950 * PS, atol=0.1 * PS)
 
@@ -67,27 +68,68 @@ def test_swapped_edges_are_kept_apart():
 def test_cycle_cut_by_the_end_is_left_out():
     t, v_in, v_out = line(4, 1000 * PS, 1000 * PS)
     keep = t < 3 * PERIOD + 0.2 * NS + 500 * PS
-    starts, _, _ = cycle_delays(*delays_of(t[keep], v_in[keep], v_out[keep]), PERIOD)
+    starts, _, _ = cycle_delays(*delays_of(t[keep], v_in[keep], v_out[keep]), PERIOD, inverting=True)
     assert len(starts) == 3
 
 
 def test_delay_over_a_period_fails():
     with pytest.raises(MeasureError, match="longer than"):
-        cycle_delays([0.0], [2 * NS], [7 * NS], [5 * NS], PERIOD)
+        cycle_delays([0.0], [2 * NS], [7 * NS], [5 * NS], PERIOD, inverting=True)
 
 
 def test_missing_output_edges_fail():
     t, v_in, _ = line(3, 1000 * PS, 1000 * PS)
     in_rise, in_fall = edges(t, v_in, VDD / 2)
     with pytest.raises(MeasureError, match="no whole cycle"):
-        cycle_delays(in_rise, in_fall, [], [], PERIOD)
+        cycle_delays(in_rise, in_fall, [], [], PERIOD, inverting=True)
 
 
 def test_garbled_edges_fail():
     with pytest.raises(MeasureError, match="not strictly increasing"):
-        cycle_delays([1 * NS, 0.5 * NS], [2 * NS], [3 * NS], [2.5 * NS], PERIOD)
+        cycle_delays([1 * NS, 0.5 * NS], [2 * NS], [3 * NS], [2.5 * NS], PERIOD, inverting=True)
     with pytest.raises(MeasureError, match="NaN"):
-        cycle_delays([np.nan], [2 * NS], [3 * NS], [2.5 * NS], PERIOD)
+        cycle_delays([np.nan], [2 * NS], [3 * NS], [2.5 * NS], PERIOD, inverting=True)
+
+
+def test_line_of_even_inversions():
+    t, v_in, v_out = line(4, 980 * PS, 1040 * PS, inverting=False)
+    starts, rise, fall = cycle_delays(*delays_of(t, v_in, v_out), PERIOD)
+    assert len(starts) == 4
+    assert np.allclose(rise, 980 * PS, atol=0.1 * PS)
+    assert np.allclose(fall, 1040 * PS, atol=0.1 * PS)
+    _, mean = mean_delays(*delays_of(t, v_in, v_out), PERIOD)
+    assert np.allclose(mean, 1010 * PS, atol=0.1 * PS)
+
+
+def test_inverting_output_read_as_even_gives_other_delays():
+    # read with the wrong sense the rising input finds the output's next rise, half a period on
+    t, v_in, v_out = line(4, 1000 * PS, 1000 * PS)
+    _, rise, _ = cycle_delays(*delays_of(t, v_in, v_out), PERIOD)
+    assert np.allclose(rise, 3000 * PS, atol=0.1 * PS)
+
+
+# offset of two clocks
+
+def test_edge_offsets_keep_their_sign():
+    reference = np.arange(5) * PERIOD + 1 * NS
+    assert np.allclose(edge_offsets(reference, reference[1:4] + 3 * PS, PERIOD), 3 * PS)
+    assert np.allclose(edge_offsets(reference, reference[1:4] - 7 * PS, PERIOD), -7 * PS)
+
+
+def test_edge_offsets_take_the_nearest_edge():
+    reference = np.arange(5) * PERIOD + 1 * NS
+    assert np.allclose(edge_offsets(reference, [reference[2] - 0.9 * NS, reference[2] + 0.9 * NS], PERIOD),
+                       [-0.9 * NS, 0.9 * NS])
+
+
+def test_edge_offsets_fail_far_off_or_garbled():
+    reference = np.arange(5) * PERIOD + 1 * NS
+    with pytest.raises(MeasureError, match="quarter"):
+        edge_offsets(reference, [reference[1] + 1.5 * NS], PERIOD)
+    with pytest.raises(MeasureError, match="no edges"):
+        edge_offsets(reference, [], PERIOD)
+    with pytest.raises(MeasureError, match="not strictly increasing"):
+        edge_offsets(reference[::-1], [1 * NS], PERIOD)
 
 
 # lock point
