@@ -491,11 +491,11 @@ echo dll_run_complete
 
 
 def single_edge_delay(t, v_in, v_out, level, gap):
-    # one rising and one falling input edge, gap apart, into an inverting line
+    # one rising and one falling input edge, gap apart, into a line of even inversions
     found = {}
     for edge in ("rise", "fall"):
         inputs = crossings(t, v_in, level, edge)
-        outputs = crossings(t, v_out, level, "fall" if edge == "rise" else "rise")
+        outputs = crossings(t, v_out, level, edge)
         if len(inputs) != 1:
             raise BenchError(f"the line's input crosses {len(inputs)} times on its {edge}, not once")
         later = outputs[outputs > inputs[0]]
@@ -509,21 +509,23 @@ def single_edge_delay(t, v_in, v_out, level, gap):
 
 
 def line_figures(setup):
-    # DLL figures for the model, from the dll bench's own lock deck at this setup's corner
+    # DLL figures for the model, from the dll bench's own lock deck at this setup's corner: the
+    # reference line's delays and time constant, and the ruler's locked delay, which stands for
+    # the divided clock's quarter
     line = LineSetup(setup)
     level = setup.vdd / 2
     try:
         vbn = dll.bias_level(line)
-        folder = line.work / "lock"
-        columns = dll.run(folder, "lock", lambda step: dll.lock_deck(line, vbn, step), dll.MAX_STEP_PS,
-                          folder / "lock.dat")
-        starts, delay = dll.line_delays(columns, "v(ref)", "v(xpair.ref_late)", level)
-        replica_starts, replica = dll.line_delays(columns, "v(div)", "v(xpair.div_late)", level)
-        found = lock_figures(starts, delay, replica_starts, replica, dll.RELEASE, dll.PERIOD, dll.CONFIRM)
+        columns, releases = dll.lock_columns(line, vbn, dll.LOCK_STEP_PS)
+        case = dll.RELEASES[0]
+        ruler_wave, line_wave, control, floor, _ = dll.probes(case)
+        starts, delay = dll.line_delays(columns, "v(ref)", line_wave, level)
+        replica_starts, replica = dll.line_delays(columns, "v(div_i)", ruler_wave, level)
+        found = lock_figures(starts, delay, replica_starts, replica, releases[case], dll.PERIOD, dll.CONFIRM)
         t = columns["time"]
         window = t >= starts[-dll.CONFIRM]
-        found["vctl"] = float(np.mean(columns["v(vctl)"][window]))
-        found["vfloor"] = float(np.mean(columns["v(xpair.vfloor)"][window]))
+        found["vctl"] = float(np.mean(columns[control][window]))
+        found["vfloor"] = float(np.mean(columns[floor][window]))
 
         folder = line.work / "longest"
         columns = dll.run(folder, "longest", lambda step: longest_deck(line, found["vfloor"], step), dll.MAX_STEP_PS,

@@ -18,20 +18,21 @@ F_REF = 250e6
 PERIOD = 1.0 / F_REF
 TARGET = PERIOD / 4
 TOLERANCE = 10e-12
-CYCLES = 64
+CYCLES = 56
 CONFIRM = 32
 PHASE_DEG = 45
 MAX_STEP_PS = 10.0
+LOCK_STEP_PS = 3.0
 
 # the divided clock at N = 8, div345 at 4 (s0 high, s1 low) and div2
 RATIO = 8
 SELECT = (1, 0)
-CLOCK_EDGE_PS = 10.0
-KIT_BUFFER = "BUFx2_ASAP7_75t_R"
+KIT_CELLS = ("INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L")
+RAMP_PS = 20.0
 # the release lies this far before or after a rising edge of div_q
 RELEASE_GAP = 0.1e-9
 RELEASE_AFTER = 4e-9
-TIMING_STOP = 30e-9
+TIMING_STOP = 16e-9
 RELEASES = ("before", "after")
 
 SEEDS = range(1, 31)
@@ -40,6 +41,8 @@ MISMATCH_CYCLES = 1
 # chgtol at a hundredth of the default is kept from the trap trials, where the tt lock deck
 # ran at 10 ps only with it
 OPTIONS = ".options method=gear chgtol=1e-16"
+# the lock runs hold the retimer's flops at 2 GHz and take the retime bench's settings
+LOCK_OPTIONS = ".options method=trap rshunt=1e10"
 
 
 class BenchError(RuntimeError):
@@ -66,10 +69,10 @@ class Setup:
         self.work.mkdir(parents=True, exist_ok=True)
 
 
-def head(setup, title, *includes):
+def head(setup, title, *includes, options=OPTIONS):
     lines = [title, f".include {setup.header}", f".include {setup.netlist}"]
     lines += [f".include {path}" for path in includes]
-    return "\n".join(lines + [OPTIONS]) + "\n"
+    return "\n".join(lines + [options]) + "\n"
 
 
 def run(folder, name, deck, max_step_ps, data):
@@ -139,50 +142,75 @@ def bias_level(setup):
     return operating_level(setup, "bias", bias_deck(setup), "vbn")
 
 
-def kit_buffer(setup):
+def kit_cells(setup):
     # the kit's CDL names devices M..., which the OSDI models will not take
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise BenchError("PDK_ROOT is not set")
-    source = Path(root) / "asap7" / "netlist" / "asap7sc7p5t_28_R.cdl"
+    source = Path(root) / "asap7" / "netlist" / "asap7sc7p5t_28_L.cdl"
     try:
         text = source.read_text()
     except OSError as error:
         raise BenchError(f"cannot read the kit netlist {source}: {error.strerror}") from None
-    match = re.search(rf"^\.SUBCKT {KIT_BUFFER} .*?^\.ENDS", text, re.M | re.S | re.I)
-    if not match:
-        raise BenchError(f"{KIT_BUFFER} not found in {source}")
     lines = []
-    for line in match.group(0).splitlines():
-        if re.match(r"^M", line, re.I):
-            line = re.sub(r"\s+w=\S+", "", "N" + line[1:], flags=re.I)
-        lines.append(line)
-    path = setup.work / "kit_buffer.sp"
+    for cell in KIT_CELLS:
+        match = re.search(rf"^\.SUBCKT {cell} .*?^\.ENDS", text, re.M | re.S | re.I)
+        if not match:
+            raise BenchError(f"{cell} not found in {source}")
+        for line in match.group(0).splitlines():
+            if re.match(r"^M", line, re.I):
+                line = re.sub(r"\s+w=\S+", "", "N" + line[1:], flags=re.I)
+            lines.append(line)
+    path = setup.work / "kit_cells.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def lock_deck(setup, vbn, max_step_ps, release, ref_start, stop, data="lock.dat"):
+def probes(case):
+    return [f"v(x{case}.ruler)", f"v(x{case}.ref_late)", f"v(vctl_{case})", f"v(x{case}.vfloor)",
+            f"i(vpair_{case})"]
+
+
+def lock_deck(setup, vbn, max_step_ps, releases, ref_start, stop, data="lock.dat"):
     vdd = setup.vdd
     clock = PERIOD / RATIO
     s0, s1 = (level * vdd for level in SELECT)
-    return head(setup, f"dll from reset at {setup.corner}", kit_buffer(setup), setup.pair) + f"""
-Vbench vdd 0 {{vdd}}
-* The pair powers up from 0 V in the run, because its detector's operating point at -40 C
-* has no solution that the solver finds.
-Vpair vddpair 0 pwl(0 0 1n {{vdd}})
+    ramp = f"pwl(0 0 {RAMP_PS:g}p {{vdd}})"
+    # One pair a release, on the same retimer and reference, so that the 2 GHz clock is
+    # simulated once for both.
+    pairs = ""
+    for case in RELEASES:
+        release = releases[case]
+        pairs += f"""Vpair_{case} vddpair_{case} 0 {ramp}
+Vrst_{case} rst_{case} 0 pwl(0 0 {1e9 * release - 0.01:.4f}n 0 {1e9 * release + 0.01:.4f}n {vdd})
+X{case} vddpair_{case} 0 vbn rst_{case} ref div_i div_q y_{case} vctl_{case} quad_pd
+Rlate_{case} y_{case} vc_{case} {{200k*res_scale}}
+Cvc_{case} vc_{case} 0 {{1p*cap_scale}}
+Cwy_{case} y_{case} 0 {{0.5f*wire_scale}}
+Cwv_{case} vctl_{case} 0 {{0.5f*wire_scale}}
+"""
+    vectors = " ".join(["v(ref)", "v(div_i)", "v(div_q)"] + [name for case in RELEASES for name in probes(case)])
+    return head(setup, f"dll from reset at {setup.corner}", kit_cells(setup), setup.pair,
+                options=LOCK_OPTIONS) + f"""
+* Every supply ramps from zero, because the operating points of the detector's and the
+* flops' keepers fail at -40 C.
+Vbench vdd 0 {ramp}
 
 * cgm_bias's level from its own operating point
 Vvbn vbn 0 {vbn:.6f}
-Vrst rst_n 0 pwl(0 0 {1e9 * release - 0.01:.4f}n 0 {1e9 * release + 0.01:.4f}n {vdd})
 
-* the oscillator's q and qb at N times the reference, through the kit's buffers
-Vq qs 0 pulse(0 {{vdd}} 100p {CLOCK_EDGE_PS:g}p {CLOCK_EDGE_PS:g}p {0.5e12 * clock - CLOCK_EDGE_PS:.2f}p {1e12 * clock:.2f}p)
-Vqb qbs 0 pulse({{vdd}} 0 100p {CLOCK_EDGE_PS:g}p {CLOCK_EDGE_PS:g}p {0.5e12 * clock - CLOCK_EDGE_PS:.2f}p {1e12 * clock:.2f}p)
-Xbq qs vdd 0 q {KIT_BUFFER}
-Xbqb qbs vdd 0 qb {KIT_BUFFER}
-Vs0 s0 0 {s0:g}
-Vs1 s1 0 {s1:g}
+* the oscillator's q and qb at N times the reference through two kit inverters each, and on
+* qb a copy of div345's input inverter
+Vq qs 0 pulse(0 {{vdd}} 40p 20p 20p {0.5e12 * clock - 20:.3f}p {1e12 * clock:.3f}p)
+Vqb qbs 0 pulse({{vdd}} 0 40p 20p 20p {0.5e12 * clock - 20:.3f}p {1e12 * clock:.3f}p)
+Xq1 qs vdd 0 qn {KIT_CELLS[0]}
+Xq2 qn vdd 0 q {KIT_CELLS[1]}
+Xb1 qbs vdd 0 qbn {KIT_CELLS[0]}
+Xb2 qbn vdd 0 qb {KIT_CELLS[1]}
+Nqbp qbl qb vdd vdd pmos_lvt l=42n nfin=1
+Nqbn qbl qb 0 0 nmos_lvt l=42n nfin=1
+Vs0 s0 0 pwl(0 0 {RAMP_PS:g}p {s0:g})
+Vs1 s1 0 pwl(0 0 {RAMP_PS:g}p {s1:g})
 Xdiv345 vdd 0 q s0 s1 div4 div345
 Xdiv2 vdd 0 div4 div div2
 Xretimer vdd 0 q qb div s0 s1 div_i div_q retimer
@@ -195,28 +223,26 @@ Vref rs 0 pulse(0 {{vdd}} {1e12 * ref_start:.1f}p 20p 20p {0.5e12 * PERIOD - 20:
 Xref1 rs rsn vdd 0 bench_inv
 Xref2 rsn ref vdd 0 bench_inv
 
-Xpair vddpair 0 vbn rst_n ref div_i div_q y vctl quad_pd
-Rlate y vc {{200k*res_scale}}
-Cvc vc 0 {{1p*cap_scale}}
-
+{pairs}
 Cw1 ref 0 {{0.5f*wire_scale}}
 Cw2 div_i 0 {{0.5f*wire_scale}}
 Cw3 div_q 0 {{0.5f*wire_scale}}
-Cw4 y 0 {{0.5f*wire_scale}}
-Cw5 vctl 0 {{0.5f*wire_scale}}
 Cw6 vbn 0 {{0.5f*wire_scale}}
 Cw7 rsn 0 {{0.5f*wire_scale}}
 Cw8 q 0 {{0.5f*wire_scale}}
 Cw9 qb 0 {{0.5f*wire_scale}}
 Cw10 div 0 {{0.5f*wire_scale}}
 Cw11 div4 0 {{0.5f*wire_scale}}
+Cw12 qn 0 {{0.15f*wire_scale}}
+Cw13 qbn 0 {{0.15f*wire_scale}}
+Cw14 qbl 0 {{0.15f*wire_scale}}
 
 .control
-save v(ref) v(div_i) v(div_q) v(xpair.ruler) v(xpair.ref_late) v(vctl) v(xpair.vfloor) i(vpair)
+save {vectors}
 tran {max_step_ps:g}p {1e9 * stop:.3f}n 0 {max_step_ps:g}p
 set wr_singlescale
 set wr_vecnames
-wrdata {data} v(ref) v(div_i) v(div_q) v(xpair.ruler) v(xpair.ref_late) v(vctl) v(xpair.vfloor) i(vpair)
+wrdata {data} {vectors}
 echo dll_run_complete
 .endc
 .end
@@ -232,8 +258,9 @@ def line_delays(columns, source, line, level):
 def timing(setup, vbn, max_step_ps):
     # div_i and div_q from a short run held in reset, for the releases and the reference's phase
     folder = setup.work / "timing"
-    columns = run(folder, "timing", lambda step: lock_deck(setup, vbn, step, 2 * TIMING_STOP, 0.2e-9, TIMING_STOP,
-                                                           "timing.dat"), max_step_ps, folder / "timing.dat")
+    held = {case: 2 * TIMING_STOP for case in RELEASES}
+    columns = run(folder, "timing", lambda step: lock_deck(setup, vbn, step, held, 0.2e-9, TIMING_STOP, "timing.dat"),
+                  max_step_ps, folder / "timing.dat")
     return divided_edges(columns["time"], columns["v(div_i)"], columns["v(div_q)"], setup.vdd / 2)
 
 
@@ -262,11 +289,12 @@ def release_plan(found, phase_deg=PHASE_DEG, after=RELEASE_AFTER, gap=RELEASE_GA
     return {"before": edge - gap, "after": edge + gap}, ref_start
 
 
-def release_figures(columns, release, vdd):
-    # the figures of one run from its release
+def release_figures(columns, case, release, vdd):
+    # the figures of one pair from its release
     level = vdd / 2
-    starts, delay = line_delays(columns, "v(ref)", "v(xpair.ref_late)", level)
-    ruler_starts, ruler = line_delays(columns, "v(div_i)", "v(xpair.ruler)", level)
+    ruler_wave, line_wave, control, floor, supply = probes(case)
+    starts, delay = line_delays(columns, "v(ref)", line_wave, level)
+    ruler_starts, ruler = line_delays(columns, "v(div_i)", ruler_wave, level)
 
     # the line held in reset, then the cycles after the release
     held = starts + PERIOD / 2 + delay < release
@@ -299,7 +327,7 @@ def release_figures(columns, release, vdd):
     offsets = []
     for edge in ("rise", "fall"):
         reference = crossings(t, columns["v(div_q)"], level, edge)
-        output = crossings(t, columns["v(xpair.ruler)"], level, edge)
+        output = crossings(t, columns[ruler_wave], level, edge)
         output = output[(output >= window[0]) & (output <= stop)]
         offsets.append(edge_offsets(reference, output, PERIOD))
     found["pfd_offset_ps"] = 1e12 * 0.5 * (float(np.mean(offsets[0])) + float(np.mean(offsets[1])))
@@ -312,10 +340,10 @@ def release_figures(columns, release, vdd):
     found["quarter_ps"] = 1e12 * 0.5 * (float(np.mean(quarter[0])) + float(np.mean(quarter[1])))
 
     inside = (t >= window[0]) & (t <= stop)
-    found["vctl_v"] = float(np.mean(columns["v(vctl)"][inside]))
-    found["vfloor_v"] = float(np.mean(columns["v(xpair.vfloor)"][inside]))
-    found["ripple_mv"] = 1e3 * ripple(t, columns["v(vctl)"], window[0], stop)
-    found["power_uw"] = 1e3 * mean_power_mw(t, columns["i(vpair)"], vdd, window[0], stop)
+    found["vctl_v"] = float(np.mean(columns[control][inside]))
+    found["vfloor_v"] = float(np.mean(columns[floor][inside]))
+    found["ripple_mv"] = 1e3 * ripple(t, columns[control], window[0], stop)
+    found["power_uw"] = 1e3 * mean_power_mw(t, columns[supply], vdd, window[0], stop)
 
     index = lock_index(errors, TOLERANCE)
     if index is None:
@@ -331,22 +359,26 @@ def release_figures(columns, release, vdd):
     return found
 
 
-def lock_columns(setup, vbn, max_step_ps, case, plan=None):
-    # one run from reset, released just before or just after a div_q edge
+def lock_columns(setup, vbn, max_step_ps, plan=None):
+    # one run from reset of both pairs, released just before and just after a div_q edge
     if plan is None:
         plan = release_plan(timing(setup, vbn, max_step_ps))
     releases, ref_start = plan
-    release = releases[case]
-    folder = setup.work / f"lock_{case}"
-    columns = run(folder, "lock", lambda step: lock_deck(setup, vbn, step, release, ref_start,
-                                                         release + CYCLES * PERIOD),
+    folder = setup.work / "lock"
+    stop = max(releases.values()) + CYCLES * PERIOD
+    columns = run(folder, "lock", lambda step: lock_deck(setup, vbn, step, releases, ref_start, stop),
                   max_step_ps, folder / "lock.dat")
-    return columns, release
+    return columns, releases
 
 
-def lock_run(setup, vbn, max_step_ps, case="before", plan=None):
-    columns, release = lock_columns(setup, vbn, max_step_ps, case, plan)
-    return release_figures(columns, release, setup.vdd)
+def lock_runs(setup, vbn, max_step_ps, plan=None):
+    columns, releases = lock_columns(setup, vbn, max_step_ps, plan)
+    return {case: release_figures(columns, case, releases[case], setup.vdd) for case in RELEASES}
+
+
+def lock_run(setup, vbn, max_step_ps):
+    # both releases' figures, combined as the rows take them
+    return combined(lock_runs(setup, vbn, max_step_ps))
 
 
 def combined(runs):
@@ -483,9 +515,9 @@ def fail(message, bench="dll"):
     sys.exit(1)
 
 
-def step_option(bench):
+def step_option(bench, default=MAX_STEP_PS):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--max-step-ps", type=float, default=MAX_STEP_PS,
+    parser.add_argument("--max-step-ps", type=float, default=default,
                         help="the decks' maximum step, for the step comparison only")
     step = parser.parse_args().max_step_ps
     if not (math.isfinite(step) and step > 0):
@@ -494,7 +526,7 @@ def step_option(bench):
 
 
 def main():
-    max_step_ps = step_option("dll")
+    max_step_ps = step_option("dll", LOCK_STEP_PS)
 
     try:
         setup = Setup()
@@ -502,10 +534,8 @@ def main():
               f"cycles from each release, the reference {PHASE_DEG} degrees after div_i, maximum step {max_step_ps:g} ps")
         vbn = bias_level(setup)
         print(f"vbn {vbn:.4f} V from cgm_bias")
-        plan = release_plan(timing(setup, vbn, max_step_ps))
-        runs = {}
+        runs = lock_runs(setup, vbn, max_step_ps)
         for case in RELEASES:
-            runs[case] = lock_run(setup, vbn, max_step_ps, case, plan)
             state = f"lock after {runs[case]['lock_ns']:.2f} ns" if runs[case]["lock_ns"] is not None else "no lock"
             print(f"released {1e12 * RELEASE_GAP:g} ps {case} a div_q edge: delay error {runs[case]['delay_err_ps']:.3f} ps, "
                   f"{state}, detector offset {runs[case]['pfd_offset_ps']:+.3f} ps")

@@ -26,8 +26,10 @@ def floor_deck(setup):
 Vbench vdd 0 {{vdd}}
 Xbias vdd 0 vdd vbn vbp cgm_bias
 Vrst rst_n 0 {{vdd}}
-Vy y 0 0
-Xpump vdd 0 vbn rst_n y vctl vfloor dll_pump
+* the detector idle, every source steered to vidle
+Vup up 0 0
+Vupb upb 0 {{vdd}}
+Xpump vdd 0 vbn rst_n up upb up upb up upb up upb vctl vfloor dll_pump
 Cw1 vbn 0 {{0.5f*wire_scale}}
 Cw2 vfloor 0 {{0.5f*wire_scale}}
 
@@ -46,10 +48,10 @@ def floor_level(setup):
 
 
 def nominal_run(setup, ports, body, vctl, vfloor, max_step_ps, attempt):
-    # the reference line's delay and the replica minus reference line, both without offsets
+    # the reference line's delay and the reference line minus the ruler, both without offsets
     folder = setup.work / "mismatch" / f"nominal{attempt}"
-    delay, replica, _ = lines_run(setup, folder, ports, body, None, vctl, vfloor, max_step_ps)
-    return 1e12 * delay, 1e12 * (replica - delay)
+    delay, ruler, _ = lines_run(setup, folder, ports, body, None, vctl, vfloor, max_step_ps)
+    return 1e12 * delay, 1e12 * (delay - ruler)
 
 
 def held_level(setup, ports, body, vfloor, max_step_ps):
@@ -91,11 +93,11 @@ def main():
         print(f"vctl_v = {vctl:.4f}")
         print(f"vfloor_v = {vfloor:.4f}")
         print(f"line_delay_ps = {delay:.3f}")
-        print(f"no offsets: replica minus reference line {nominal:+.3f} ps")
+        print(f"no offsets: reference line minus ruler {nominal:+.3f} ps")
         differences = []
         for seed in SEEDS:
             difference, devices = mismatch_seed(setup, ports, body, seed, vctl, vfloor, max_step_ps)
-            print(f"seed {seed:2d}: replica minus reference line {1e12 * difference:+.3f} ps")
+            print(f"seed {seed:2d}: reference line minus ruler {1e12 * difference:+.3f} ps")
             differences.append(1e12 * difference)
         mean, sigma, bound = spread(differences)
     except (BenchError, MeasureError) as error:

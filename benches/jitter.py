@@ -95,7 +95,7 @@ REQUIRED = ("work", "header", "netlist", "vdd", "corner")
 
 # the nodes of dll_line that each edge passes
 LINE_STAGES = 8
-LINE_PATH = tuple(f"s{k}" for k in range(1, LINE_STAGES + 1)) + ("out",)
+LINE_PATH = tuple(f"s{k}" for k in range(1, LINE_STAGES + 1)) + ("s9", "out")
 LINE_CYCLES = 3
 LINE_STEPS_PS = (2.0, 1.0, 0.5)
 
@@ -893,7 +893,8 @@ def line_edge_instants(time, waves, vdd, delay_limit):
     # node of the path crosses mid-supply on its way to the output edge that follows.
     level = vdd / 2
     plan = {}
-    for edge, out_edge in (("rise", "fall"), ("fall", "rise")):
+    # the line has an even count of inversions, so each output edge has its input's sense
+    for edge, out_edge in (("rise", "rise"), ("fall", "fall")):
         inputs = crossings(time, waves["in"], level, edge)
         outputs = crossings(time, waves["out"], level, out_edge)
         usable = [start for start in inputs if np.any((outputs > start) & (outputs < start + delay_limit))]

@@ -1133,7 +1133,7 @@ def dll_level(setup):
                           corner=environment("SIGNOFF_CORNER"), pair=setup.root / "circuits" / "quad_pd.sp")
     own.work.mkdir(exist_ok=True)
     try:
-        found = dll.lock_run(own, dll.bias_level(own), dll.MAX_STEP_PS)
+        found = dll.lock_run(own, dll.bias_level(own), dll.LOCK_STEP_PS)
     except (dll.BenchError, MeasureError, SimulationError) as error:
         raise BenchError(f"DLL lock run: {error}") from None
     state = f"locked after {found['lock_ns']:.1f} ns" if found["lock_ns"] is not None else f"no lock ({found['why']})"

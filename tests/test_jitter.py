@@ -526,7 +526,7 @@ def test_line_noise_enters_at_half_the_detector_gain():
 
 
 def line_waves(delays, stage=100e-12, period=4e-9, vdd=0.7):
-    # an ideal inverting chain: each node crosses mid-supply one stage after the one before
+    # an ideal chain of inverters: each node crosses mid-supply one stage after the one before
     time = np.linspace(0, 3 * period, 30001)
     ramp = 2e-12
 
@@ -546,9 +546,9 @@ def test_line_edge_instants_follow_the_path():
     plan = jitter.line_edge_instants(time, waves, 0.7, 2e-9)
     assert set(plan) == {"rise", "fall"}
     for edge, (start, end, instants) in plan.items():
-        assert end - start == pytest.approx(9 * 100e-12, abs=5e-12)
+        assert end - start == pytest.approx(10 * 100e-12, abs=5e-12)
         stamps = [instants[node] - start for node in jitter.LINE_PATH]
-        assert stamps == pytest.approx([k * 100e-12 for k in range(1, 10)], abs=5e-12)
+        assert stamps == pytest.approx([k * 100e-12 for k in range(1, 11)], abs=5e-12)
     assert plan["fall"][0] - plan["rise"][0] == pytest.approx(2e-9, abs=5e-12)
 
 

@@ -567,7 +567,7 @@ def test_released_drops_the_quadrature_edges():
     assert loop.released(ref + 0.02e-9, 12.0)[0] == pytest.approx(12.02e-9)
 
 
-PUMP = """.subckt dll_pump vdd vss vbn rst_n y vctl vfloor
+PUMP = """.subckt dll_pump vdd vss vbn rst_n up1 up1b dn1 dn1b up2 up2b dn2 dn2b vctl vfloor
 Nrst vpump rst_n vdd vdd pmos_lvt l=42n nfin=4
 Cctl vpump vss {0.5p*cap_scale}
 Rf vpump vctl {25k*res_scale}

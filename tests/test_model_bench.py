@@ -458,7 +458,7 @@ def test_garbled_line_runs_fail():
         corner.lock_figures(*line_run()[:2], replica_starts[:10], replica[:10], RELEASE, PERIOD, 32)
 
 
-def edge_pair(rise_delay, fall_delay, gap=20e-9, inverting=True):
+def edge_pair(rise_delay, fall_delay, gap=20e-9, inverting=False):
     t = np.linspace(0, 41e-9, 41001)
     v_in = np.where((t > 1e-9) & (t < 1e-9 + gap), VDD, 0.0)
     high = (t > 1e-9 + rise_delay) & (t < 1e-9 + gap + fall_delay)
@@ -474,7 +474,7 @@ def test_longest_delay_from_one_edge_of_each_kind():
 
 
 def test_longest_delay_failures():
-    t, v_in, v_out = edge_pair(2e-9, 3e-9, inverting=False)
+    t, v_in, v_out = edge_pair(2e-9, 3e-9, inverting=True)
     with pytest.raises(BenchError, match="over the"):
         corner.single_edge_delay(t, v_in, v_out, VDD / 2, 20e-9)
     t, v_in, _ = edge_pair(2e-9, 3e-9)
