@@ -18,7 +18,7 @@ F_REF = 250e6
 PERIOD = 1.0 / F_REF
 TARGET = PERIOD / 4
 TOLERANCE = 10e-12
-CYCLES = 56
+CYCLES = 60
 CONFIRM = 32
 PHASE_DEG = 45
 MAX_STEP_PS = 10.0
@@ -29,9 +29,10 @@ RATIO = 8
 SELECT = (1, 0)
 KIT_CELLS = ("INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L")
 RAMP_PS = 20.0
-# the release lies this far before or after a rising edge of div_q
+# The release lies this far before or after a rising edge of div_q, and not before 20 ns,
+# because rst_n takes about 15 ns to lift vctl from 0 V after the supplies ramp.
 RELEASE_GAP = 0.1e-9
-RELEASE_AFTER = 4e-9
+RELEASE_AFTER = 20e-9
 TIMING_STOP = 16e-9
 RELEASES = ("before", "after")
 

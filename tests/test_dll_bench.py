@@ -52,7 +52,7 @@ def test_divided_edges_fail_without_the_reference_period():
 
 def test_release_plan_sits_either_side_of_a_div_q_edge():
     releases, ref_start = dll.release_plan({"div_i": 12.7 * NS, "div_q": 13.7 * NS})
-    edge = 5.7 * NS
+    edge = 21.7 * NS
     assert releases["before"] == pytest.approx(edge - dll.RELEASE_GAP)
     assert releases["after"] == pytest.approx(edge + dll.RELEASE_GAP)
     assert ref_start == pytest.approx(0.7 * NS + T / 8)
