@@ -4,16 +4,15 @@
 * The lines' rising and falling delays differ by up to 40 ps, so one detector compares the
 * rising edges and a second the falling edges, and the loop locks their mean to the quarter.
 
-* Rising edges, precharged halves with low-going outputs. The keepers give every node a
-* level between pulses, without which the operating point has no solution.
+* Rising edges, precharged halves with low-going outputs. Weak keepers hold the outputs
+* between pulses. Keepers on x raced the slow edges of div_q and were taken out, so x floats
+* for up to half a period.
 Nra1 rax ref vdd vdd pmos_lvt l=42n nfin=1 $ input, recharges x while ref is low
 Nra2 rx rst rax vdd pmos_lvt l=42n nfin=1 $ held off through reset
 Nra3 rx rst vss vss nmos_lvt l=42n nfin=1 $ reset clears x
 Nra4 up1b rx vdd vdd pmos_lvt l=42n nfin=1 $ ends the pulse once x falls
 Nra5 up1b ref rad vss nmos_lvt l=42n nfin=2 $ input, fast start of the pulse
 Nra6 rad rx vss vss nmos_lvt l=42n nfin=2 $ fast start of the pulse
-Nra7 rx up1b rxk vss nmos_lvt l=126n nfin=1 $ weak keeper, x low after reset while ref is high
-Nra9 rxk ref vss vss nmos_lvt l=42n nfin=1 $ keeper off while ref is low
 Nra8 up1b up1 vdd vdd pmos_lvt l=126n nfin=1 $ weak keeper, output high between pulses
 
 Nrb1 rbu fb vdd vdd pmos_lvt l=42n nfin=1 $ input, recharges x while fb is low
@@ -22,8 +21,6 @@ Nrb3 rbx rst vss vss nmos_lvt l=42n nfin=1 $ reset clears x
 Nrb4 dn1b rbx vdd vdd pmos_lvt l=42n nfin=1 $ ends the pulse once x falls
 Nrb5 dn1b fb rbd vss nmos_lvt l=42n nfin=2 $ input, fast start of the pulse
 Nrb6 rbd rbx vss vss nmos_lvt l=42n nfin=2 $ fast start of the pulse
-Nrb7 rbx dn1b rbk vss nmos_lvt l=126n nfin=1 $ weak keeper, x low after reset while fb is high
-Nrb9 rbk fb vss vss nmos_lvt l=42n nfin=1 $ keeper off while fb is low
 Nrb8 dn1b dn1 vdd vdd pmos_lvt l=126n nfin=1 $ weak keeper, output high between pulses
 
 * reset once both outputs are low
@@ -39,8 +36,6 @@ Nfa3 fx rstb vdd vdd pmos_lvt l=42n nfin=1 $ reset sets x
 Nfa4 up2 fx vss vss nmos_lvt l=42n nfin=1 $ ends the pulse once x rises
 Nfa5 up2 ref fad vdd pmos_lvt l=42n nfin=2 $ input, fast start of the pulse
 Nfa6 fad fx vdd vdd pmos_lvt l=42n nfin=2 $ fast start of the pulse
-Nfa7 fx up2 fxk vdd pmos_lvt l=126n nfin=1 $ weak keeper, x high after reset while ref is low
-Nfa9 fxk ref vdd vdd pmos_lvt l=42n nfin=1 $ keeper off while ref is high
 Nfa8 up2 up2b vss vss nmos_lvt l=126n nfin=1 $ weak keeper, output low between pulses
 
 Nfb1 fbu fb vss vss nmos_lvt l=42n nfin=1 $ input, clears x while fb is high
@@ -49,8 +44,6 @@ Nfb3 fbx rstb vdd vdd pmos_lvt l=42n nfin=1 $ reset sets x
 Nfb4 dn2 fbx vss vss nmos_lvt l=42n nfin=1 $ ends the pulse once x rises
 Nfb5 dn2 fb fbd vdd pmos_lvt l=42n nfin=2 $ input, fast start of the pulse
 Nfb6 fbd fbx vdd vdd pmos_lvt l=42n nfin=2 $ fast start of the pulse
-Nfb7 fbx dn2 fbk vdd pmos_lvt l=126n nfin=1 $ weak keeper, x high after reset while fb is low
-Nfb9 fbk fb vdd vdd pmos_lvt l=42n nfin=1 $ keeper off while fb is high
 Nfb8 dn2 dn2b vss vss nmos_lvt l=126n nfin=1 $ weak keeper, output low between pulses
 
 * reset once both outputs are high
@@ -90,8 +83,4 @@ Cw17 dn2 vss {0.15f*wire_scale}
 Cw18 fbd vss {0.15f*wire_scale}
 Cw19 rstb vss {0.15f*wire_scale}
 Cw20 rstd vss {0.15f*wire_scale}
-Cw21 rxk vss {0.15f*wire_scale}
-Cw22 rbk vss {0.15f*wire_scale}
-Cw23 fxk vss {0.15f*wire_scale}
-Cw24 fbk vss {0.15f*wire_scale}
 .ends
