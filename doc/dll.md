@@ -1,10 +1,111 @@
 # Delay-locked loop of the quadrature pair
 
+The quadrature pair needs the reference delayed by a quarter of the reference period (T/4 = 1 ns at 250 MHz) into the second XOR, whose other input is div_q. The quarter itself comes from the oscillator: the retimer (circuits/retimer.sp) gives div_i, the divided clock retimed by a flop on q, and div_q, div_i delayed by N/4 oscillator periods, which is exactly T/4 in lock. The delay-locked loop copies that quarter onto the reference. A ruler line on div_i is locked to div_q by a phase-frequency detector and its pump, and the reference line, a copy of the ruler on the same control voltage vctl and with the same load, delays the reference. The first XOR (ref against div_i) is xpd in jinrel_core and stays outside the pair.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | |
+| vbn | input | cgm_bias's nmos bias, one 1-fin gate |
+| rst_n | input | low holds vctl at vdd, the lines' shortest delay |
+| ref | input | reference, into the reference line |
+| div_i, div_q | input | the retimer's outputs, div_i into the ruler, div_q into the detector and the second XOR |
+| y | output | the second XOR's output |
+| vctl | output | the lines' control voltage |
+
+| Block | File | Devices | Content |
+|---|---|---|---|
+| dll_line | circuits/dll_line.sp | 36 | eight current-starved stages and two output inverters |
+| dll_pfd | circuits/dll_pfd.sp | 44 | a rising-edge and a falling-edge detector with their resets and output inverters |
+| dll_pump | circuits/dll_pump.sp | 28 | local bias, two steered pumps, the replica amplifier, reset switch, loop capacitors |
+| xor_pd | circuits/xor_pd.sp | 16 | the second XOR |
+| quad_pd | circuits/quad_pd.sp | 164 | two dll_line, dll_pfd, dll_pump, xor_pd and 4 devices of dummy load |
+
+quad_pd had 117 devices with the XOR lock detector. The new pair adds 47 devices to every transistor loop deck, on top of the retimer's 80 in the core (benches/pair_budget.py's count, 498 devices in jinrel_core).
+
+## Lines
+
+The stages are those of the earlier line: eight inverters whose pull-downs are starved by vctl, each with a floor device on vfloor. A second output inverter of 4 fins makes the count of inversions even (ten), so the ruler's output edge has the sense of its input edge. With an odd count the detector would lock the ruler at its shortest delay or at 3T/4. The second inverter also gives the detector and the XOR a sharp edge, because their inputs trip away from mid-supply. The shortest delay, at vctl = vdd, lies under T/4 at every corner, and the longest, at vctl = 0 with the floors alone, lies under T + T/4 (about 2.6 ns at tt), so the detector can neither start past the quarter nor lock a period late. Each line output carries one input of each detector, the other detector's as a dummy inverter with its output free.
+
+## Detector
+
+The lines' rising and falling delays differ by 25 to 40 ps near 1 ns, and by different amounts at every corner, while the second XOR sees both edges. A detector of rising edges alone would lock the rising delay to the quarter and leave the mean delay 12 to 20 ps off. dll_pfd therefore holds two detectors, one on the rising edges of div_q and the ruler and one on their falling edges, each driving a pump of its own into the same capacitor, so the loop locks the mean of the two delays.
+
+Each detector half is a precharged stage in the style of div2's flops: the input edge discharges (or, in the falling-edge detector, charges) the output node through a two-device stack, and the reset clears the precharge node, which ends the pulse. The reset of the rising-edge detector is a nor of its two low-going outputs, and that of the falling-edge detector a nand of its two high-going outputs, with no delay beyond the gates themselves. The pulses that both halves give at zero phase error lasted 31 ps at ff_cold, 43 ps at tt and 48 ps at ss_cold and reached 0.63 to 0.69 V at ss_cold (scratch deck of dll_pfd alone, driven by bench inverters, on the detector of commit fa1ae55, which had keepers on the precharge nodes as well, schematic, not kept), long enough for the 4-fin switches to turn fully on, so no delay is added. Weak keepers hold the four outputs between pulses. The precharge nodes float for up to half a period.
+
+## Pump
+
+Each of the two pumps has an up source and a down source of about 10 µA that run all the time. Their switches steer each current either to vpump, the integrating node, or to vidle. The down sources' bias is trimmed by an amplifier (a 5-device OTA with an slvt input pair) until vidle rests at vpump. The idle sources are then a replica of the steered ones at the same drain voltages, so up and down currents match where the loop locks whatever the sources' headroom, and a source's drain does not move when it is steered, so no charge is shared at a switch. The amplifier injects its correction into the down diode, which keeps bn a fast node and leaves vidle with its 0.1 pF as the loop's one slow pole. The up switches are transmission gates, because vpump starts at vdd after a reset, and the down switches are slvt nmos, which pass the locked levels of 0.2 to 0.37 V.
+
+| Device | Size | Reason |
+|---|---|---|
+| Nb1 | nmos_slvt, 1 fin, l = 42 nm | a quarter of the cgm_bias current, the only gate on vbn |
+| Nb2, Nb4 | 1 fin, l = 84 nm | up and down diodes, at the sources' current density |
+| Nb3, Nb5 | pmos_lvt, 1 fin, l = 84 nm | copies of the bias into the down diode and the floor diode |
+| Nb6 | nmos_lvt, 8 fins, l = 84 nm | floor diode (vfloor), as before, so the lines' range is unchanged |
+| Nu1s, Nu2s, Nd1s, Nd2s | 4 fins, l = 84 nm | sources, four times the diode current |
+| switches | slvt, 4 fins, l = 42 nm | drop under 20 mV at 10 µA; the up ones with a pmos in parallel |
+| Na1 to Na5 | 2 to 4 fins | replica amplifier, tail at half the diode current |
+| Nrst | pmos_lvt, 4 fins, l = 42 nm | holds vpump at vdd while rst_n is low |
+| Cctl | 0.4 pF (×cap_scale) | integrating capacitor |
+| Rf, Cf | 10 kΩ (×res_scale), 0.15 pF (×cap_scale) | a pole near 150 MHz on vctl that takes the lines' gate kicks |
+| Cidle | 0.1 pF (×cap_scale) | holds vidle while only one side steers |
+
+In lock both detectors give pulses of about the reset width on both outputs, so each source conducts into vpump for about twice the reset time a cycle. The loop is of first order. Each cycle the two pulses move the delay by 2·I·K·e/C for an error e, where K is the lines' slope near 1 ns (6.6 to 17 ns/V over the corners) and C = 0.55 pF, a share of 0.16 to 0.40 of the error a cycle at 10 µA, and a time constant of 10 to 25 ns (hand estimates from the line sweep, not simulated).
+
+## Testbench
+
+benches/dll.py is the bench `dll` of signoff/dll.toml, which signoff/jinrel.toml includes for the three corners and signoff/crossings.toml for the four crossings. Its cells are cgm_bias, xor_pd, dll_line, dll_pfd, dll_pump, div345, div2 and the retimer, and circuits/quad_pd.sp is included. The decks run trap with rshunt = 1e10 and a largest step of 3 ps, the retime bench's settings, and a run that stops on "Timestep too small" is repeated at 1.5 and then 0.75 ps.
+
+A 2 GHz clock (N = 8) reaches q and qb through two kit inverters each (INVx1 and INVx2 of the ASAP7 library), and div345 (s0 high, s1 low) and div2 divide q into the retimer's div input, so div_i and div_q come from the retimer at its own delays. The reference is a 250 MHz pulse through two bench inverters, 45° after div_i. Every supply ramps from 0 V in 20 ps, because the operating points of the detector's and the flops' keepers fail at −40 °C. vbn is cgm_bias's level from its own operating point.
+
+A first run of 16 ns with both pairs held in reset gives the times of div_i's and div_q's rising edges. The lock run then holds two copies of quad_pd on the same retimer and reference, each on its own supply, and releases one 100 ps before and the other 100 ps after the first rising edge of div_q past 20 ns. rst_n needs about 15 ns to lift vctl from 0 V after the ramp, so no release comes earlier. The run lasts 60 reference cycles after the later release. For every cycle k the delay d_k of a line is the mean of its rising and falling delays, each from an input edge at VDD/2 to the next output edge of the same sense.
+
+| Figure | Definition |
+|---|---|
+| dll.delay_err_ps | largest \|d_k − T/4\| of the reference line over the last 32 cycles, the worse of the two releases |
+| dll.lock_ns | the first cycle's start after which every \|d_k − T/4\| stays within 10 ps to the end, from the release, the later of the two |
+| dll.pfd_offset_ps | ruler output minus div_q over the last 32 cycles, mean of the rising- and falling-edge offsets, the release of larger magnitude |
+| dll.quarter_ps | div_q minus div_i, the retimer's quarter, mean of both edges over the same window |
+| dll.ruler_ps, dll.delay_ps | mean delay of the ruler and of the reference line over the same window |
+| dll.lines_diff_ps | reference line minus ruler, the cycle of largest magnitude, sign kept |
+| dll.reset_delay_ps | the reference line's delay in the last whole cycle before the release |
+| dll.vctl_v | mean vctl over the last 32 cycles |
+| dll.ripple_mv | peak-to-peak of vctl over the last 32 cycles, the worse release |
+| dll.power_uw | mean power of one pair's supply over the last 32 cycles, the worse release |
+
+delay_err_ps = |ref line − T/4| = |quarter + pfd_offset + (reference line minus ruler) − T/4|, so the retimer's own quarter error enters the row. Without 32 confirming cycles after the lock point the bench says why and prints no lock time, so signoff fails the lock row as not measured. A failed simulation or a figure that cannot be measured ends the bench with exit code 1. The measurement code is in benches/dll.py and benches/dll_measure.py, tested in tests/test_dll_bench.py and tests/test_dll_measure.py.
+
+benches/dll_mismatch.py (bench `dll_mismatch`) runs as before on the new lines: the reference line and the ruler, each output loaded by one XOR input and one detector input, on a held vctl and vfloor, 30 seeds of delvtrand at 20 mV/√nfin on all 72 devices of the two lines. Its figure is now the reference line minus the ruler. vfloor comes from an operating point of cgm_bias and dll_pump with every source steered to vidle.
+
+RESULTS_PLACEHOLDER
+
+## Design failures met
+
+The notes below are of this design. Scratch decks were not kept.
+
+**Lines whose rising and falling delays differ.** The first version of the line made its inversions even with an input inverter. Near 1 ns its rising delay was 20 to 40 ps shorter than its falling delay at ss_hot (scratch sweep of one line on held vctl, schematic), and a detector of rising edges alone would have left the mean delay, which the second XOR sees, 10 to 20 ps off. The difference moves with vctl and the corner, so no trim holds it. The detector now compares both edges, and the extra inversion became a second output inverter that sharpens the edge into the detectors.
+
+**No operating point of the detector.** The precharged halves leave nodes that only leakage defines between pulses, and the leakage drove the reset loop round, so gmin and source stepping failed at every corner. Weak keepers on every dynamic node gave an operating point at tt, ss_hot and ff_hot, but not at −40 °C, with or without a .nodeset or rshunt of 1 GΩ. Every supply of the lock decks now ramps from 0 V, as in the retime bench, so the run starts from a trivial operating point. A deck that solves an operating point of the pair at −40 °C will meet the same failure (the loop decks start under uic from presets).
+
+**Keepers that raced the input edge.** The keepers on the precharge nodes were gated by the input and the output, and at an input edge both gates call for the keeper before the output has moved. With div_q from the retimer, whose edges are slower than the bench inverters', the keeper on the falling-edge detector's div_q side won: up2 rose to 0.36 V only, the detector never reset, dn2 stayed high, and both pairs ran to their longest delay at tt and ss_hot (runs of commit 2ae9d14, `signoff sim signoff/jinrel.toml dll --corner tt` into build/dll_tt, which stopped on "an edge lies 1.612e-09 s from the nearest reference edge"). The precharge keepers were taken out (commit ae3cfe5), and a 40 ns deck of the same run then showed every detector output pulsing each cycle. The ramped start covers the operating point that they were added for.
+
+**Up and down currents apart.** With the down sources mirrored from a diode of their own and nmos switches on the up sources, the up current at vpump = 0.30 V was 0.68 of the down current at ss_hot, and the ruler locked 13.3 ps late against div_q (scratch lock run with div_i and div_q from sources). The replica amplifier that trims the down sources until vidle rests at vpump brought the offset to +4.9 ps at ss_hot and +7.1 ps at ss_cold in the same decks.
+
+**Up switches shut at a high vpump.** With nmos switches alone, the up sources could not pass vpump above about 0.5 V, which it starts from after a reset, and the tt lock run stayed at vctl = 0.52 V with the ruler at 344 ps. The up switches are now transmission gates.
+
+**Release before the reset had acted.** With the supplies ramped from 0 V, the first bench released the pairs at 6.5 ns, while rst_n was still lifting vctl (0.2 V at the release). The releases now come after 20 ns, with vctl at vdd. That run also ran to the longest delay, which the keepers' race above explains.
+
+**Stalled steps and CPU time.** The lock decks with the 2 GHz clock through kit cells stall trap ("timestep too small" at the kit inverter's inner node) at 5 ps and sometimes at 3 ps, and gear stalls the same way at 10 ps. A 30 ns deck took 54 s of CPU at 3 ps, against about 0.25 s a nanosecond for the earlier lock run, because the clock, the retimer and the pair switch at every oscillator edge. Both releases therefore share one deck.
+
+## Earlier design, XOR lock detector
+
+The sections below describe the DLL that this design replaced, whose reference line was held at T/4 by an XOR of the reference and the line's output and whose replica delayed clk_div. They are kept as the record of its runs.
+
 The quadrature pair delays the reference and clk_div by a quarter of the reference period (T/4 = 1 ns at 250 MHz). A delay-locked loop sets that delay. The reference line, eight current-starved stages and an output inverter (circuits/dll_line.sp), delays the reference, and the lock detector, an xor_pd of the reference and the line's output, drives the charge pump of circuits/dll_pump.sp. The pump sets the starvers' gate voltage vctl for the reference line and for a replica of it on clk_div. circuits/quad_pd.sp wires the blocks, and its ports (vdd vss vbn rst_n ref div y vctl) are unchanged from the first cut (doc/quadrature_first_cut.md).
 
 The line inverts, so the lock detector's output y is high for a share 1 − 2d/T of the period at a delay d. y high switches the down sink onto the pump's capacitor, which lowers vctl and lengthens the delay, and y low switches the up source. Equal up and down currents balance at d = T/4, whatever the reference's duty. A delay of 3T/4 balances as well, so the line starts from its shortest delay, which lies under T/4 at every corner and crossing, and rst_n low pulls the pump's capacitor to vdd to hold it there. Only the pull-downs are starved, and each stage also has a floor device on vfloor from the pump's bias diode, so a line at its longest delay still passes every edge. The floors have 4 fins on an 8-fin diode, which gives them the same current as the first attempt's 1 fin on a 2-fin diode.
 
-## Pump and control node
+### Pump and control node
 
 The pump carries about 5 µA each way. Its switches sit on the rails, and a cascode between each source and the pump's capacitor (vpump) holds the source's drain while vctl moves over its locked range. The first attempt had no cascodes, and its up over down ratio moved by 16 to 71 % between a vctl of 0.2 and 0.4 V (table below). The bias diodes and the sources are four times as wide as before, so the sources run at a lower overdrive and leave more of the supply to the cascodes. Two weak diodes set the cascodes' gates (vcn, vcp). Between vpump and the lines' control node (vctl) a series resistor and a second capacitor form a pole that cuts the 500 MHz triangle which the pump leaves on vpump.
 
@@ -42,11 +143,11 @@ A ratio r of up to down current moves the lock point to d = (T/2)/(1 + r), so 1 
 
 The loop is of first order up to the pole. With a total capacitance C on the control node, a pump current I and a line slope K = |dd/dvctl|, its time constant is T·C/(4·I·K). The first cut's sweep gave K near 1 ns of 8.5, 6.6 and 17 ns/V at tt, ss_hot and ff_cold, which puts the loop's bandwidth at about 9, 7 and 21 MHz, and the pole at 38, 27 and 60 MHz with the corners' R and C scales (hand estimates, not simulated). Far from lock, the slope near vdd is small, and the pump slews vctl at up to I/C, about 7 mV/ns.
 
-## Testbench
+### Testbench
 
 signoff/dll.toml holds two command benches, which signoff/jinrel.toml includes for the three corners and signoff/crossings.toml for the four crossings. benches/dll.py is the bench `dll`, the lock run from reset, and benches/dll_mismatch.py is the bench `dll_mismatch`, the two lines' mismatch on a held vctl, which takes its decks from benches/dll.py. The mismatch is a bench of its own because the planted fault reruns the bench of its row, and the lock run alone serves dll_delay_error. The measurement code is benches/dll_measure.py, tested in tests/test_dll_measure.py, and the held-level search and the floor's operating point are tested in tests/test_dll_mismatch.py. Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST (cells cgm_bias, xor_pd, dll_line and dll_pump for dll, and cgm_bias, dll_line and dll_pump for dll_mismatch), runs in $SIGNOFF_DIR, and uses gear integration with a largest step of 10 ps. The lock run also includes circuits/quad_pd.sp. A run that stops on "Timestep too small" is repeated at 5 ps and then at 2.5 ps (simulate_stepped in benches/spice.py).
 
-### Lock run
+#### Lock run
 
 | Instance | Connection |
 |---|---|
@@ -72,7 +173,7 @@ The run lasts 80 reference cycles after the release. For every cycle k the delay
 
 The lock needs at least 32 confirming cycles after the lock point. Without them the bench says why, prints no lock time and goes on, so the delay row fails with its number and signoff fails the lock row as not measured. The delay error is printed as soon as it is known, before any later figure can fail. A failed simulation or a figure that cannot be measured ends the bench with exit code 1.
 
-### Mismatch
+#### Mismatch
 
 Both lines are copied from the cell netlist with their own threshold offsets, on a vctl and a vfloor held by sources, and both take the reference from the same two bench inverters. vfloor is the level of the pump's bias diode from an operating point of cgm_bias and dll_pump with rst_n high and y low. vctl is found by a secant search on the two lines without offsets, from 0.30 V and a slope of 10 ns/V, until the reference line's delay in the first cycle lies within 1 ps of T/4, at most 8 runs. That is the vctl of a pump whose up and down currents balance. The last run of the search is the run without offsets. Each output carries two gate loads of one xor_pd input (2 pmos and 4 nmos fins), as in the pair, each an inverter with its output free. Every one of the 68 transistors of the two lines gets a delvtrand drawn from a normal distribution with a sigma of 20 mV/√nfin, from a generator seeded with the seed and the CRC-32 of the device's path (line_div.ns3, for example). The loads and inverters carry none. Seeds 1 to 30 run, and the run without offsets gave 0.000 ps at every corner. A run lasts one reference cycle from its operating point, which is the state before the first edge. On seeds 1 to 30 at tt, ss_hot and ff_cold the difference in that cycle agreed with the next within 0.35 ps (two-cycle runs of an earlier revision of the bench with the same lines, pump and step, whose gate loads had drain, source and bulk on the rails). dll_mismatch.mismatch_ps is the larger magnitude of mean + 3σ and mean − 3σ of the 30 differences (replica minus reference line). The bench also prints the held levels and the delay that the search reached:
 
@@ -95,11 +196,11 @@ Up to commit cf18063 the mismatch ran in the dll bench as dll.mismatch_ps, on vc
 
 The held vctl is 0.7 mV higher. At the lock run's vctl the lines of the mismatch deck would delay about 8 ps more than T/4 (interpolated between the search's last two runs), while the pair in the lock run delayed 1000.147 ps, so the mismatch deck's loads and drive do not give exactly the pair's delay. At other corners the lock run's delay also carries the pump's offset (13.5 ps at ss_hot, Results), which the search leaves out. The figure moved by 1.0 %, and the row is missed by 14 times either way. Both benches on commit f6dd097, which shares more code between them, printed the same lines at tt as on b1ab0e6 (into /work/runs_s23/cpu/v_dll and v_dll_mismatch).
 
-## Results
+### Results
 
 Each attempt ran `signoff sim signoff/jinrel.toml dll --corner C` for the corners and `signoff sim signoff/crossings.toml dll --corner X` for the crossings, each with `--out` into the folder named below (schematic).
 
-### Third attempt, not in use
+#### Third attempt, not in use
 
 The third attempt (commit 89b7338) is recorded here and is not the design in use, which is the second attempt's (0e76bf1, Cascoded sources). It met the mismatch row at every corner where it ran, but its lock deck finds no operating point at −40 °C, which would also stop the loop bench's own DLL deck at ff_cold, its delay error at 125 °C is two to three times that of the second attempt, and it takes 0.4 mW and 700 µm² against 18 µW and 141 µm².
 
@@ -155,7 +256,7 @@ The three missed delay rows are static offsets of the pump, all early, at the 12
 
 The pair's power rises from 18.4 to 409.4 µW at tt, because each of the eight nodes now switches 200 fF, and the IP's power at 2.0 GHz (1.94 mW, doc/datasheet.md) would rise by about 0.39 mW, well inside 13 mW (estimate, not a loop run). benches/area.py's totals give quad_pd 699.6 µm² against 141.2 µm², of which 562.3 µm² is capacitance (3.5 pF). The CPU time of the tt bench rose from 106.6 to 194.3 s, because 25 of the 31 mismatch runs stalled at 10 ps and 6 at 5 ps as well.
 
-### Cascoded sources
+#### Cascoded sources
 
 These runs are on commit 0e76bf1, into /work/runs_dll2/b_C. Commit 0e76bf1 holds the cascoded sources and sinks, the 4-fin floors and the lock run's .nodeset, and it is the design described above.
 
@@ -190,7 +291,7 @@ The 4-fin floors moved the mismatch by 0 to 11 % (ss_hot 176.2 to 175.0 ps, ff_h
 
 The CPU time fell at six of the seven runs, by 5.8 to 25.8 s, and rose at ss_cold by 8.9 s.
 
-### Cascoded diodes and trim, withdrawn
+#### Cascoded diodes and trim, withdrawn
 
 Commit 4fff043 added cascodes to the diodes Nb2 and Nb4 on vcp and vcn, so that each diode sees the drain voltage of the source that copies it, gave Nb6 2 fins, Nup 17 fins and Ndn a length of 85.5 nm to cancel the edges' net down charge. Commits bddf950 and b79da8c gave the mismatch runs a .nodeset of the stages' resting levels and a second try without it. The runs are on commit b79da8c, into /work/runs_dll2/f_C, with the machine more loaded than for the other attempts, so their CPU times do not compare.
 
@@ -214,7 +315,7 @@ Commit 4fff043 added cascodes to the diodes Nb2 and Nb4 on vcp and vcn, so that 
 
 dll_delay_error was met at tt, ss_hot, ff_cold, ss_hot_rc_low and ff_cold_rc_high and missed at ff_hot (14.3 ps, early) and ss_cold (34.8 ps, still settling toward 11.3 ps). The five runs whose vctl lies over 0.28 V locked within 9 ps of each other. The design was withdrawn because Ndn's 85.5 nm is not a whole number of 21 nm gates, which benches/area.py rejects, and no length on that grid was run in its place. The branch was returned to the circuits and bench of commit 0e76bf1.
 
-### First attempt
+#### First attempt
 
 The runs of the first attempt are `signoff sim signoff/jinrel.toml dll --corner C` for the corners and `signoff sim signoff/crossings.toml dll --corner X` for the crossings, each with `--out` into /work/runs_dll/final (schematic). ff_cold and ff_cold_rc_high ran on commit aa955b6, the others on commit 791a099. The two commits differ only in the third step of the retry (below). On 791a099 ff_cold and ff_cold_rc_high stopped on a mismatch run that stalled at 10 and 5 ps, and none of the other runs reached a second stall, so their figures stand for aa955b6. A rerun at tt on commit 4d7caeb, whose decks are the same text, printed every figure to the same digits (into /work/runs_dll/head_tt, 107.8 s of CPU).
 
@@ -247,7 +348,7 @@ The three missed delay rows are static offsets of the locked delay, not slow loc
 
 The mismatch row is missed by far at every corner. With the planted fault below, vctl stood at 0.683 V and the same 30 seeds gave 15.6 ps at tt, which points to the starvers' and floors' low overdrive at the locked vctl.
 
-### Planted fault
+#### Planted fault
 
 tests/faults/dll_pump_swapped.patch puts an inverter between y and the pump's switches. `signoff sim signoff/jinrel.toml dll --corner tt` on a copy of each commit with the patch applied held the line at its shortest delay and failed dll_delay_error with its number, against the limit of 10 ps:
 
@@ -261,7 +362,7 @@ tests/faults/dll_pump_swapped.patch puts an inverter between y and the pump's sw
 
 The last row is of the third attempt, with the patch written for its pump (an inverter that the patch takes away), and the first two are of the withdrawn design. The design in use is that of 0e76bf1. With vctl near vdd the same 30 seeds give about 15.3 ps of mismatch, against 275 to 381 ps at the locked vctl. The fault entry in signoff/dll_fault.toml reruns the dll bench at the three corners of signoff/jinrel.toml. Since commit b1ab0e6 that bench is the lock run alone, and the last column comes from the mismatch runs that the bench then still held. On b1ab0e6 the patched copy at tt gave the same lock figures as on 0e76bf1 (delay_err_ps = 691.835, vctl 0.6899 V, into /work/runs_s23/cpu/after_fault_tt).
 
-### Step
+#### Step
 
 The first attempt's bench at tt with a largest step of 2.5 ps (`python3 benches/dll.py --max-step-ps 2.5` on commit 791a099 with the header and cell netlist of the tt run above in the signoff environment variables, into /work/runs_dll/final/step2p5_tt) agreed with the 10 ps run as follows. The tolerance taken is 1 ps on a delay figure and one reference cycle on the lock time.
 
@@ -279,12 +380,12 @@ The first attempt's bench at tt with a largest step of 2.5 ps (`python3 benches/
 
 Every figure but the reset delay is inside the tolerance. The reset delay differs by 2.9 ps, which is of no consequence against its margin of 690 ps to T/4, and it only informs. The 2.5 ps run took 246.7 s of CPU.
 
-### CPU time
+#### CPU time
 
 The CPU time is that of /usr/bin/time around signoff sim, with up to four of these runs and other work sharing the machine. The target was about 90 s a corner. In the second attempt tt took 106.6 s, and the corners and crossings 78.3 to 130.5 s (first attempt 112.4 s, and 89.8 to 142.0 s). The lock run takes about 73 s at tt (ngspice's analysis time of the same deck, from rusage): its 80 cycles at a largest step of 10 ps cost about 40 000 time points of 3.4 Newton iterations each, and larger steps stall (below). The rest is the 31 mismatch runs, and a run that stalls costs its stalled part and a second run at half the step, so the corners with most stalls cost most. Since commit b1ab0e6 these runs are the dll_mismatch bench. At tt the dll bench took 84.5 and 70.3 s and the dll_mismatch bench 45.4 and 36.7 s in two rounds, against 119.3 and 103.6 s for the bench with both on cf18063, and the fault's rerun 78.3 and 88.3 s against 131.3 and 114.4 s (doc/cpu.md, where the rounds and the load are described). The search for the held vctl took 3 runs at tt, one of which stalled at 10 ps, and the seeds' runs stalled in 18 of 30.
 
 
-## Design failures met
+### Design failures met
 
 **Pump sources in triode.** With the first cut's 1-fin switches between the sources and the capacitor and four times the current, the sources' vds fell to about 0.1 V at ss_hot. The up and down currents then differed by 15 % there, and the loop locked 47 ps off T/4. With 4-fin switches in the same place the error was −15, −8 and −18 ps at tt, ss_hot and ff_cold. These were design runs of earlier revisions of the bench with 1 pF on vpump, which are not kept. The switches have sat on the rails since, and the first attempt's error was under 8 ps at the three corners.
 
@@ -318,7 +419,7 @@ The notes below are of the third attempt.
 
 **No operating point at −40 °C.** The lock deck of this design fails gmin stepping, source stepping and the transient operating point at ff_cold, ss_cold and ff_cold_rc_high, with every node at NaN. The mismatch decks, with vctl held by a source, solve at the same corners. Scratch operating points of the lock deck (not kept) found that it solves at ss_cold with vctl held directly by a source at 0.3, 0.5 or 0.665 V, but not with 0.6 V, nor through 1 Ω from a source, nor with the pump's control stage in place, and not at ff_cold with a source at 0.735 V. A line with 2-fin pull-ups, switches and output inverter (the starvers unchanged) solved at all three cold corners, and intermediate sizes solved at some of them and not others. A free control node, the huge devices and the cold corners together defeat the solver, and neither KLU, smaller pivot tolerances, the pair's dummy load drawn as an inverter, nor a guess for every stage node helped. The cause is not established and it is not fixed. The second attempt met the same failure with 4-fin floors and solved it with the .nodeset of vctl at vdd, which no longer matches this design's reset state (vctl is held near but under vdd by Nrv against the control diode).
 
-## Not done
+### Not done
 
 - dll_delay_error is missed at ss_hot, ff_cold and ss_cold, and dll_lock_time is not measured there (Results). The withdrawn design met it at five of the seven but used an off-grid length.
 - dll_mismatch is not met at any corner. The starvers run close to threshold with 2 fins, so a 14 mV offset moves a stage's current by roughly a third (an estimate from the spread, not a run). Starvers of 4 fins at 84 nm and of 8 fins at 168, 336 and 672 nm were swept in scratch decks of one line on held vctl and vfloor, not kept. 8 fins at 672 nm raised the locked vctl to about 0.40 V at ss_hot, 0.42 V at ss_cold and 0.24 V at ff_hot, with the shortest delay at 579 ps at ss_hot, but the pump's error at ss_hot grew in the scratch estimate, so none of these was run in the bench and the starvers are unchanged. At 20 mV/√nfin the row would need the lines' devices many times larger, or a line in which the pair shares its delay devices.
