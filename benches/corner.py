@@ -521,7 +521,10 @@ def line_figures(setup):
         ruler_wave, line_wave, control, floor, _ = dll.probes(case)
         starts, delay = dll.line_delays(columns, "v(ref)", line_wave, level)
         replica_starts, replica = dll.line_delays(columns, "v(div_i)", ruler_wave, level)
-        found = lock_figures(starts, delay, replica_starts, replica, releases[case], dll.PERIOD, dll.CONFIRM)
+        # The ruler's cycles open before the reference line's, so the last reference cycle is
+        # left out and each of the others pairs with the ruler cycle that follows it.
+        found = lock_figures(starts[:-1], delay[:-1], replica_starts, replica, releases[case], dll.PERIOD,
+                             dll.CONFIRM)
         t = columns["time"]
         window = t >= starts[-dll.CONFIRM]
         found["vctl"] = float(np.mean(columns[control][window]))
