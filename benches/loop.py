@@ -70,6 +70,7 @@ STEP_AFTER_CYCLES = 100
 STEP_CONFIRM_CYCLES = 16
 STEP_SPARE_CYCLES = 2
 AGREEMENT_LIMIT = 0.20
+DLL_PARAMS = ("dll_min_delay", "dll_max_delay", "dll_tau", "dll_ref_delay", "dll_div_delay", "dll_period")
 
 SUPPLY_STEP_V = -0.035
 SUPPLY_RAMP_NS = 1.0
@@ -145,6 +146,7 @@ class Setup:
         self.worst_rounding = rounding()
         self.pair_on = True
         self.dll_vctl = None
+        self.dll_line = None
         self.work.mkdir(parents=True, exist_ok=True)
         self.buffer = self.kit_buffer()
         self.includes = self.cell_includes()
@@ -777,7 +779,7 @@ def model_phase_step(model_sim, setup, band, level, lead_deg, table):
     stop_ns = RELEASE_NS + (SETTLE_CYCLES + 2) * REF_PERIOD * 1e9
     model_sim.run(executable, path, "phase_step", band=band, vc=f"{level:.6f}", phase_deg=f"{lead_deg:.4f}",
                   release_ns=f"{RELEASE_NS:g}", stop_ns=f"{stop_ns:.1f}", edges_out=str(edges),
-                  vc_out=str(vc_record))
+                  vc_out=str(vc_record), pair=int(setup.pair_on))
     ref, divided = load_edges(edges)
     traced(lambda: write_trace(setup.work / "loop_trace_model.csv", ref, divided, *read_model_vc(vc_record),
                                lead_deg - PHASE_OFFSET_DEG))
@@ -798,6 +800,12 @@ def model_setup(model_sim, setup, band, table):
         "hold_r": 1e3,
         "win_hi": 0.75 * setup.vdd, "win_lo": 0.25 * setup.vdd,
     }
+
+    # the lines as the DLL's own lock run at this corner measured them
+    if setup.dll_line is None:
+        raise BenchError("the model's steps need the DLL's figures from its lock run")
+    params["dll_enable"] = 1
+    params.update({name: setup.dll_line[name] for name in DLL_PARAMS})
     path = setup.work / "model_params.txt"
     model_sim.write_params(path, params)
     return path, once(("model build",), lambda: model_sim.build(setup.work / "model_build"))
@@ -935,7 +943,7 @@ def model_freq_step(setup, band, level, step_pct, table, first_ref_ns, stop_ns):
         step_ns = first_ref_ns + (STEP_LEAD_CYCLES - 0.5) * REF_PERIOD * 1e9
         found = model_sim.run(executable, path, "freq_step", band=band, vc=f"{level:.6f}",
                               step_pct=f"{step_pct:g}", step_ns=f"{step_ns:.4f}", release_ns=f"{RELEASE_NS:g}",
-                              stop_ns=f"{stop_ns + 2:.1f}", edges_out=str(edges))
+                              stop_ns=f"{stop_ns + 2:.1f}", edges_out=str(edges), pair=int(setup.pair_on))
     except model_sim.ModelError as error:
         raise BenchError(f"model: {error}") from None
     ref, divided = load_edges(edges)
@@ -1124,21 +1132,37 @@ def dll_nodes(root, netlist):
 
 
 def dll_level(setup):
-    # the locked control voltage from the DLL bench's own lock run at this corner
+    # The DLL's lock run at this corner gives the control voltage that the closed-loop decks
+    # preset and the lines' figures that the model's steps carry, through the same function
+    # as in the model bench.
     try:
-        import dll
+        import corner
     except ImportError as error:
-        raise BenchError(f"the DLL bench cannot be loaded ({error})") from None
-    own = SimpleNamespace(work=setup.work / "dll", header=setup.header, netlist=setup.netlist, vdd=setup.vdd,
-                          corner=environment("SIGNOFF_CORNER"), pair=setup.root / "circuits" / "quad_pd.sp")
-    own.work.mkdir(exist_ok=True)
+        raise BenchError(f"the model bench's corner functions cannot be loaded ({error})") from None
+
+    def folder(name):
+        path = setup.work / name
+        path.mkdir(parents=True, exist_ok=True)
+        return path
+
+    own = SimpleNamespace(root=setup.root, header=setup.header, netlist=setup.netlist, vdd=setup.vdd,
+                          corner=environment("SIGNOFF_CORNER"), folder=folder)
     try:
-        found = dll.lock_run(own, dll.bias_level(own), dll.MAX_STEP_PS)
-    except (dll.BenchError, MeasureError, SimulationError) as error:
+        found = corner.line_figures(own)
+    except (corner.BenchError, MeasureError, SimulationError) as error:
         raise BenchError(f"DLL lock run: {error}") from None
-    state = f"locked after {found['lock_ns']:.1f} ns" if found["lock_ns"] is not None else f"no lock ({found['why']})"
-    note(f"dll: {state}, delay {found['delay_ps']:.1f} ps, vctl {found['vctl_v']:.5f} V")
-    return found["vctl_v"]
+    note(f"dll: reset {1e12 * found['dll_min_delay']:.1f} ps, locked {1e12 * found['dll_ref_delay']:.1f} ps, "
+         f"replica {1e12 * found['dll_div_delay']:.1f} ps, settled {1e9 * found['settle_s']:.1f} ns, "
+         f"vctl {found['vctl']:.5f} V")
+    return found
+
+
+def keep_line(setup, found):
+    missing = [name for name in DLL_PARAMS + ("vctl",) if name not in found]
+    if missing:
+        raise BenchError(f"the DLL's lock run gave no {', '.join(missing)}")
+    setup.dll_line = found
+    setup.dll_vctl = found["vctl"]
 
 
 def characterise(setup):
@@ -1149,12 +1173,12 @@ def characterise(setup):
     try:
         with contextlib.redirect_stdout(printed):
             if worker_count() < 2:
-                setup.dll_vctl = dll_level(setup)
+                keep_line(setup, dll_level(setup))
                 return lock_point(setup)
             with ThreadPoolExecutor(max_workers=1) as pool:
                 level = pool.submit(dll_level, setup)
                 point = lock_point(setup)
-                setup.dll_vctl = level.result()
+                keep_line(setup, level.result())
         return point
     finally:
         for line in printed.getvalue().splitlines():

@@ -14,12 +14,14 @@ module model_tb;
   logic        step_s1 = 1'b0;
   logic        step_hold = 1'b0;
   logic [3:0]  step_level = '0;
+  logic        step_dll_rst_n = 1'b0;
+  logic        step_pair_en = 1'b0;
   logic        step_clk_out, step_clk_div, step_vc_hi, step_vc_lo;
   real         step_vc, step_vcap, step_f_osc;
 
   jinrel_core_model core (
     .en(step_en), .clk_ref(step_ref), .therm(step_therm), .s0(step_s0), .s1(step_s1),
-    .hold(step_hold), .level(step_level), .dll_rst_n(1'b0), .pair_en(1'b0), .clk_out(step_clk_out), .clk_div(step_clk_div),
+    .hold(step_hold), .level(step_level), .dll_rst_n(step_dll_rst_n), .pair_en(step_pair_en), .clk_out(step_clk_out), .clk_div(step_clk_div),
     .vc_hi(step_vc_hi), .vc_lo(step_vc_lo), .vc(step_vc), .vcap(step_vcap), .f_osc(step_f_osc)
   );
 
@@ -157,8 +159,19 @@ module model_tb;
       if (vc_file == 0) $fatal(1, "model_tb: cannot write %s", vc_path);
     end
 
-    // start: n = 8, band fixed, hold low, filter preset
+    // The pair is engaged and its line preset at lock, as in the transistor decks, unless
+    // +pair=0 asks for XOR1 alone on both resistors. The line is preset a femtosecond after
+    // the release of its reset, which would otherwise send it toward its longest delay.
     wait (core.ready);
+    if (int_arg("pair", 0, 1) != 0) begin
+      if (!core.dll_enable) $fatal(1, "model_tb: the steps run with the pair, but the parameter file has dll_enable 0");
+      step_dll_rst_n = 1'b1;
+      step_pair_en = 1'b1;
+      #(1e-6);
+      core.preset_line();
+    end
+
+    // start: n = 8, band fixed, hold low, filter preset
     step_therm = 15'((1 << band) - 1);
     step_s0 = 1'b1;
     step_s1 = 1'b0;

@@ -346,11 +346,13 @@ module jinrel_core_model #(
 
   // XOR1 alone drives both resistors until the pair is engaged, then the two
   // detectors' mean, each through 2 R1
+  function automatic real pair_level(logic first, logic second);
+    if (!dll_enable || !pair_en) return first ? high_level : low_level;
+    return low_level + (high_level - low_level) * 0.5 * (real'(first) + real'(second));
+  endfunction
+
   function automatic real detector_level();
-    real share;
-    if (!dll_enable || !pair_en) return (clk_ref ^ clk_div) ? high_level : low_level;
-    share = 0.5 * (real'(clk_ref ^ clk_div) + real'(ref_late ^ div_late));
-    return low_level + (high_level - low_level) * share;
+    return pair_level(clk_ref ^ clk_div, ref_late ^ div_late);
   endfunction
 
   function automatic modes_t present_modes();
@@ -733,6 +735,15 @@ module jinrel_core_model #(
     reschedule();
   endtask
 
+  // both lines locked at their share of the nominal period, as a transistor deck presets the control
+  task automatic preset_line();
+    if (!dll_enable) $fatal(1, "model: the line is preset, but the parameter file has dll_enable 0");
+    dll_mode = DLL_TRACK;
+    dll_delay_start = dll_ref_delay;
+    dll_target = dll_ref_delay;
+    dll_time_start = now_seconds();
+  endtask
+
   task automatic preset_filter(real vc_start, real vcap_start);
     advance();
     vc = vc_start;
@@ -742,10 +753,14 @@ module jinrel_core_model #(
   endtask
 
   // time (s) of the k-th next clk_div rising edge if no input moves from now on
+  // With the pair engaged the replica's output follows each clk_div edge after the line's
+  // present delay, and an edge already inside the line comes out first.
   function automatic real predict_divided_rise(int k);
-    real t, x_vc, x_vcap, x_phase, x_next, x_u, t_pending, dt;
+    real t, x_vc, x_vcap, x_phase, x_next, x_u, t_pending, dt, replica;
     int  x_remaining, found;
-    bit  x_high, x_div, pending, pending_level;
+    bit  x_high, x_div, pending, pending_level, x_clk_div, x_late;
+    real late_times[$];
+    bit  late_levels[$];
     modes_t m;
     t = t_now;
     x_vc = vc;
@@ -756,14 +771,31 @@ module jinrel_core_model #(
     x_remaining = remaining;
     x_high = clk_out;
     x_div = div_level;
+    x_clk_div = clk_div;
+    x_late = div_late;
     pending = 1'b0;
     found = 0;
     if (!running) return -1.0;
+    replica = dll_enable ? delay_of(DIV_LINE) : 0.0;
+    if (dll_enable && pair_en && div_late != clk_div && line_last[DIV_LINE] >= 0.0
+        && line_last[DIV_LINE] + replica > t) begin
+      late_times.push_back(line_last[DIV_LINE] + replica);
+      late_levels.push_back(clk_div);
+    end
     for (int step = 0; step < 100000; step++) begin
+      real t_event;
+      bit  late_first;
       m = modes(x_vc, x_vcap, x_u, held, tap);
       dt = edge_delay(m, band, x_next - x_phase);
-      if (pending && t_pending - t < dt) begin
-        dt = t_pending - t;
+      t_event = t + dt;
+      late_first = 1'b0;
+      if (pending && t_pending < t_event) t_event = t_pending;
+      if (late_times.size() > 0 && late_times[0] < t_event) begin
+        t_event = late_times[0];
+        late_first = 1'b1;
+      end
+      if (t_event < t + dt) begin
+        dt = t_event - t;
         x_phase += phase_gain(m, band, dt);
       end else begin
         x_phase = x_next;
@@ -772,9 +804,21 @@ module jinrel_core_model #(
       x_vcap = vcap_at(m, dt);
       t += dt;
 
+      if (late_first) begin
+        void'(late_times.pop_front());
+        x_late = late_levels.pop_front();
+        x_u = pair_level(clk_ref ^ x_clk_div, ref_late ^ x_late);
+        continue;
+      end
+
       if (pending && t >= t_pending) begin
         pending = 1'b0;
-        x_u = (clk_ref ^ pending_level) ? high_level : low_level;
+        x_clk_div = pending_level;
+        x_u = pair_level(clk_ref ^ x_clk_div, ref_late ^ x_late);
+        if (dll_enable && pair_en) begin
+          late_times.push_back(t + replica);
+          late_levels.push_back(x_clk_div);
+        end
         if (pending_level) begin
           found++;
           if (found == k) return t;

@@ -3,6 +3,7 @@ import re
 import sys
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -347,12 +348,15 @@ def fake_setup(folder):
     setup.worst_rounding = False
     setup.pair_on = True
     setup.dll_vctl = None
+    setup.dll_line = None
     setup.dll_nodes = ["dll_vctl", "xquad.xpump.vpump"]
     setup.behav = []
     setup.vdd = 0.7
     return setup
 
 
+LINE = {"dll_min_delay": 300e-12, "dll_max_delay": 2.5e-9, "dll_tau": 30e-9, "dll_ref_delay": 1.0e-9,
+        "dll_div_delay": 1.01e-9, "dll_period": 4e-9, "settle_s": 90e-9, "vctl": 0.30612, "vfloor": 0.2}
 POINT = (8, 0.35177, 10e-9 + 2.0 * REF * np.arange(1, 8), (0.35, 2.0e9), 90.45)
 
 
@@ -367,7 +371,7 @@ def stubbed(monkeypatch, tmp_path):
 
     monkeypatch.setattr(loop, "Setup", lambda: fake_setup(tmp_path))
     monkeypatch.setattr(loop, "lock_point", lambda setup: POINT)
-    monkeypatch.setattr(loop, "dll_level", lambda setup: 0.30612)
+    monkeypatch.setattr(loop, "dll_level", lambda setup: dict(LINE))
     monkeypatch.setattr(loop, "profile", lambda setup, band, level, direction, held: [(0.3, 1.9e9), (0.4, 2.1e9)])
     monkeypatch.setattr(loop, "model_freq_step", lambda setup, band, level, step_pct, *rest: step_edges(step_pct))
     monkeypatch.setattr(loop, "step_run", lambda setup, band, tap, level, start, step_pct, after:
@@ -419,7 +423,7 @@ def test_the_dll_level_reaches_the_closed_loop_decks(stubbed, monkeypatch, capsy
 def test_the_dll_benchs_own_lines_are_no_figures(stubbed, monkeypatch, capsys):
     def level(setup):
         print("delay_err_ps = 0.179")
-        return 0.30612
+        return dict(LINE)
 
     monkeypatch.setattr(loop, "dll_level", level)
     loop.main([])
@@ -622,3 +626,30 @@ def test_dll_drift_against_the_preset(tmp_path, capsys):
     assert found["dll_vctl_release_mv"] == pytest.approx(0.0, abs=1e-9)
     assert found["dll_vctl_window_mv"] == pytest.approx(2.0)
     assert "0.30200 V over the window" in capsys.readouterr().err
+
+
+def test_the_models_steps_carry_the_lines_of_the_dll_run(tmp_path):
+    setup = fake_setup(tmp_path)
+    setup.netlist = tmp_path / "cells.spice"
+    written = {}
+    fake = SimpleNamespace(filter_from_netlist=lambda path: {"r1": 50e3, "r2": 6.5e3, "c": 8e-12, "c3": 0.5e-12},
+                           write_params=lambda path, params: written.update(params), build=lambda work: "model")
+    loop.SHARED_RUNS.clear()
+    with pytest.raises(loop.BenchError, match="DLL's figures"):
+        loop.model_setup(fake, setup, 8, [(0.3, 1.9e9), (0.4, 2.1e9)])
+    setup.dll_line = dict(LINE)
+    loop.model_setup(fake, setup, 8, [(0.3, 1.9e9), (0.4, 2.1e9)])
+    assert written["dll_enable"] == 1
+    assert written["dll_ref_delay"] == 1.0e-9 and written["dll_div_delay"] == 1.01e-9
+    assert written["dll_tau"] == 30e-9 and "vctl" not in written
+    loop.SHARED_RUNS.clear()
+
+
+def test_a_dll_run_without_a_line_figure_stops_the_bench(tmp_path):
+    setup = fake_setup(tmp_path)
+    line = dict(LINE)
+    del line["dll_tau"]
+    with pytest.raises(loop.BenchError, match="no dll_tau"):
+        loop.keep_line(setup, line)
+    loop.keep_line(setup, dict(LINE))
+    assert setup.dll_vctl == 0.30612 and setup.dll_line["dll_div_delay"] == 1.01e-9

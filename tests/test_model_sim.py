@@ -112,7 +112,7 @@ def test_garbled_supply_slope_fails_in_model(executable, tmp_path):
 
 def test_garbled_params_fail_in_model(executable, tmp_path):
     good = written(tmp_path, base_params(f_osc={8: [1.8e9, 2.0e9, 2.2e9]})).read_text()
-    step = dict(vc=0.35, phase_deg=45.0, stop_ns=40, edges_out=tmp_path / "edges.txt")
+    step = dict(vc=0.35, phase_deg=45.0, stop_ns=40, edges_out=tmp_path / "edges.txt", pair=0)
 
     missing = tmp_path / "missing.params"
     missing.write_text(good.replace("r2 0 0", "# r2 0 0"))
@@ -167,7 +167,8 @@ def test_open_loop_frequency_follows_the_table(executable, tmp_path):
     for band, vc, expected in ((5, 0.42, 2.7e9 + 0.4e9 * 0.07 / 0.14), (9, 0.245, 1.6e9 + 0.2e9 * 0.035 / 0.14)):
         path = written(tmp_path, base_params(f_osc=table, pd_high=vc, pd_low=vc))
         edges = tmp_path / "open.txt"
-        model_sim.run(executable, path, "phase_step", band=band, vc=vc, phase_deg=90.0, stop_ns=400, edges_out=edges)
+        model_sim.run(executable, path, "phase_step", band=band, vc=vc, phase_deg=90.0, stop_ns=400, edges_out=edges,
+                      pair=0)
         assert 8 * divided_frequency(edges) == pytest.approx(expected, rel=1e-3)
 
 
@@ -198,7 +199,7 @@ def test_phase_step_settles_at_the_lock_phase(executable, tmp_path, start_deg):
     path = written(tmp_path, base_params(vc_point=[0.0, VDD], f_osc={8: line}))
     edges = tmp_path / "step.txt"
     model_sim.run(executable, path, "phase_step", band=8, vc=0.35, phase_deg=start_deg, stop_ns=1200,
-                  edges_out=edges)
+                  edges_out=edges, pair=0)
     times, phase = sampled_phase(edges)
     assert phase[0] == pytest.approx(start_deg, abs=2.0)
     assert abs(phase[3] - 90.0) < abs(phase[0] - 90.0) - 5.0
@@ -212,7 +213,7 @@ def test_frequency_step_moves_the_lock_phase(executable, tmp_path):
     path = written(tmp_path, base_params(vc_point=[0.0, VDD], f_osc={8: line}))
     edges = tmp_path / "freq.txt"
     figures = model_sim.run(executable, path, "freq_step", band=8, vc=0.35, step_pct=2.0, step_ns=200,
-                            stop_ns=1500, edges_out=edges)
+                            stop_ns=1500, edges_out=edges, pair=0)
     reference, divided = (np.array(times) for times in model_sim.read_edges(edges))
     step = figures["step_edge_ns"] * 1e-9
     assert np.diff(reference[reference >= step])[:-1] == pytest.approx(4e-9 / 1.02, rel=1e-6)
@@ -515,3 +516,48 @@ def test_line_figures_are_needed_with_the_pair(executable, tmp_path):
     long = written(tmp_path, line_params(dll_ref_delay=2.5e-9), "long.params")
     with pytest.raises(ModelError, match="half of dll_period"):
         model_sim.run(executable, long, "phase_step", band=8, **step)
+
+
+def linear_line(**changes):
+    # an oscillator through 2.0 GHz at vc = 0.35 V, so the loop locks at 90 deg
+    line = [2.0e9 * (1 + 0.77 * (vc - 0.35)) for vc in (0.0, VDD)]
+    return line_params(vc_point=[0.0, VDD], f_osc={8: line}, **changes)
+
+
+def test_steps_run_with_the_pair_engaged(executable, tmp_path):
+    # a replica 100 ps slow moves the lock 4.5 deg early with the pair, and not with XOR1 alone
+    settled = {}
+    for name, div_delay, pair in (("equal", 1.0e-9, 1), ("slow", 1.1e-9, 1), ("single", 1.1e-9, 0)):
+        path = written(tmp_path, linear_line(dll_div_delay=div_delay), f"{name}.params")
+        edges = tmp_path / f"{name}.txt"
+        figures = model_sim.run(executable, path, "phase_step", band=8, vc=0.35, phase_deg=135.0, stop_ns=1500,
+                                edges_out=edges, pair=pair)
+        assert figures["assert_failures"] == 0
+        _, phase = sampled_phase(edges)
+        assert phase[0] == pytest.approx(135.0, abs=1.0)
+        settled[name] = np.mean(phase[-16:])
+    assert settled["equal"] == pytest.approx(90.0, abs=1.0)
+    assert settled["slow"] - settled["equal"] == pytest.approx(-4.5, abs=0.5)
+    assert settled["single"] == pytest.approx(settled["equal"], abs=0.2)
+
+
+def test_frequency_step_with_the_pair_retunes_the_line(executable, tmp_path):
+    # the line follows the shorter period, so the pair's lock phase is that of XOR1 alone
+    path = written(tmp_path, linear_line())
+    ends = {}
+    for pair in (1, 0):
+        edges = tmp_path / f"freq{pair}.txt"
+        model_sim.run(executable, path, "freq_step", band=8, vc=0.35, step_pct=2.0, step_ns=200, stop_ns=1500,
+                      edges_out=edges, pair=pair)
+        reference, divided = (np.array(times) for times in model_sim.read_edges(edges))
+        late = reference[-17:-1]
+        ends[pair] = np.mean(divided[np.searchsorted(divided, late)] - late) * 1.02 * F_REF * 360
+    assert ends[1] == pytest.approx(180 * (0.35 + 0.02 / 0.77) / VDD, abs=1.0)
+    assert ends[1] == pytest.approx(ends[0], abs=0.3)
+
+
+def test_the_pair_needs_the_line_in_the_parameter_file(executable, tmp_path):
+    path = written(tmp_path, base_params())
+    with pytest.raises(ModelError, match="dll_enable 0"):
+        model_sim.run(executable, path, "phase_step", band=8, vc=0.35, phase_deg=45.0, stop_ns=40,
+                      edges_out=tmp_path / "edges.txt")
