@@ -509,7 +509,15 @@ def single_edge_delay(t, v_in, v_out, level, gap):
 
 
 def line_figures(setup):
-    # DLL figures for the model, from the dll bench's own lock deck at this setup's corner
+    # DLL figures for the model, from the dll bench's own lock deck at this setup's corner.
+    # The model needs the locked delays of the line on the divided clock (dll_div_delay) and
+    # of the reference line on the same control (dll_ref_delay) at the period dll_period, the
+    # locked line's reset and longest delays and its settling time constant, and the jitter
+    # estimate vctl and vfloor. The lock deck here is the XOR-balanced DLL's, whose reference
+    # line is locked while the replica on clk_div copies it. With the DLL turned round the
+    # ruler on div_i is locked and the reference line copies it, and until benches/dll.py
+    # holds that DLL's lock deck the present figures stand in: the two lines are copies on one
+    # control, so their ratio, reset and longest delays and time constant carry over.
     line = LineSetup(setup)
     level = setup.vdd / 2
     try:
@@ -538,6 +546,133 @@ def line_figures(setup):
     return found
 
 
+# dividers and retimer
+
+RETIME_RATES = {6: 1.5e9, 8: 2.0e9, 10: 2.5e9}
+RETIME_SELECT = {6: (0, 0), 8: (1, 0), 10: (0, 1)}
+RETIME_SETTLE_PERIODS = 2
+RETIME_PERIODS = 6
+RETIME_STEP_PS = 1.0
+
+
+def retimer_deck(setup, n, f_hz):
+    # q and qb from complementary pulses through two bench inverters each, div345 and div2 on
+    # q as in the core, and each retimer output loaded by a detector input and a line's first stage
+    period_ps = 1e12 / f_hz
+    s0, s1 = RETIME_SELECT[n]
+    stop_ns = (RETIME_SETTLE_PERIODS + RETIME_PERIODS + 1) * n * period_ps * 1e-3
+    return "\n".join([f"model bench: dividers and retimer at N = {n}, {f_hz / 1e9:g} GHz"] + setup.includes() + [
+        ".options method=trap rshunt=1e10",
+        "vsupply vdd 0 {vdd}",
+        f"vs0 s0 0 {{{s0}*vdd}}",
+        f"vs1 s1 0 {{{s1}*vdd}}",
+        ".subckt bench_inv a y vdd vss",
+        "Np y a vdd vdd pmos_lvt l=42n nfin=2",
+        "Nn y a vss vss nmos_lvt l=42n nfin=2",
+        ".ends",
+        f"vq qs 0 pulse(0 {{vdd}} 100p 10p 10p {period_ps / 2 - 10:.3f}p {period_ps:.3f}p)",
+        f"vqb qbs 0 pulse({{vdd}} 0 100p 10p 10p {period_ps / 2 - 10:.3f}p {period_ps:.3f}p)",
+        "xq1 qs qn vdd 0 bench_inv",
+        "xq2 qn q vdd 0 bench_inv",
+        "xb1 qbs qbn vdd 0 bench_inv",
+        "xb2 qbn qb vdd 0 bench_inv",
+        "xdiv345 vdd 0 q s0 s1 d345 div345",
+        "xdiv2 vdd 0 d345 div div2",
+        "xretimer vdd 0 q qb div s0 s1 div_i div_q retimer",
+        "xpd_i vdd 0 0 div_i y_i xor_pd",
+        "xpd_q vdd 0 0 div_q y_q xor_pd",
+        "xline_i div_i line_i vdd 0 bench_inv",
+        "xline_q div_q line_q vdd 0 bench_inv",
+    ] + [f"cw_{net} {net} 0 {{0.5f*wire_scale}}" for net in ("q", "qb", "d345", "div", "div_i", "div_q", "s0", "s1")] + [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        f"tran {RETIME_STEP_PS:g}p {stop_ns:.4f}n 0 {RETIME_STEP_PS:g}p",
+        "wrdata retime.dat v(q) v(qb) v(div) v(div_i) v(div_q)",
+        "echo model_bench_done",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def following(starts, ends, limit, what):
+    # time from the last start before each end to that end, which must lie within limit
+    starts, ends = np.asarray(starts, dtype=float), np.asarray(ends, dtype=float)
+    index = np.searchsorted(starts, ends) - 1
+    if len(ends) == 0 or np.any(index < 0):
+        raise BenchError(f"{what}: an edge comes before any edge that could have launched it")
+    delays = ends - starts[index]
+    if np.any(delays >= limit):
+        raise BenchError(f"{what}: a delay of {1e12 * delays.max():.1f} ps, not under {1e12 * limit:.1f} ps")
+    return delays
+
+
+def retimer_edges(columns, vdd, n, f_hz):
+    # the retimer's delay from q, div_i's lag behind the divider, and div_q - div_i less N/4 periods
+    period = 1.0 / f_hz
+    t = columns["time"]
+    settled = RETIME_SETTLE_PERIODS * n * period
+    level = vdd / 2
+    edges = {}
+    for name in ("q", "qb", "div", "div_i", "div_q"):
+        for edge in ("rise", "fall"):
+            found = crossings(t, columns[f"v({name})"], level, edge)
+            edges[(name, edge)] = found[found > settled]
+    for name in ("div", "div_i", "div_q"):
+        for edge in ("rise", "fall"):
+            if len(edges[(name, edge)]) < RETIME_PERIODS - 1:
+                raise BenchError(f"retimer at N = {n}: {len(edges[(name, edge)])} {edge} edges of {name} after "
+                                 f"{RETIME_SETTLE_PERIODS} divided periods, at least {RETIME_PERIODS - 1} needed")
+    # q's rising edge before a settled div_i edge may lie before the settling mark
+    q_rises = crossings(t, columns["v(q)"], level, "rise")
+    qb_rises = crossings(t, columns["v(qb)"], level, "rise")
+    what = f"retimer at N = {n}"
+    delay = np.concatenate([following(q_rises, edges[("div_i", edge)], period, f"{what}, div_i from q")
+                            for edge in ("rise", "fall")])
+    clock = q_rises if n % 4 == 0 else qb_rises
+    quarter_delay = np.concatenate([following(clock, edges[("div_q", edge)], period, f"{what}, div_q from its clock")
+                                    for edge in ("rise", "fall")])
+    lag = np.concatenate([following(crossings(t, columns["v(div)"], level, edge), edges[("div_i", edge)],
+                                    n * period / 2, f"{what}, div_i from div") for edge in ("rise", "fall")])
+    # div_i lags div by one period less the divider's delay plus the flop's, so a lag over that
+    # means that the first flop took the divider's edge a period late
+    divider = period + np.mean(delay) - np.mean(lag)
+    if not 0 < divider < period:
+        raise BenchError(f"{what}: div_i lags div by {1e12 * np.mean(lag):.1f} ps, which leaves "
+                         f"{1e12 * divider:.1f} ps for the divider, not a delay within one period")
+    quarter = np.concatenate([following(crossings(t, columns["v(div_i)"], level, edge), edges[("div_q", edge)],
+                                        n * period / 2, f"{what}, div_q from div_i") for edge in ("rise", "fall")])
+    error = float(np.mean(quarter)) - n / 4 * period
+    if not abs(error) < period / 4:
+        raise BenchError(f"{what}: div_q follows div_i {1e12 * error:+.1f} ps off N/4 periods, so the quarter is broken")
+    return {
+        "retime_delay": float(np.mean(delay)),
+        "quarter_delay": float(np.mean(quarter_delay)),
+        "lag_deg": float(np.mean(lag)) / (n * period) * 360.0,
+        "quarter_error": error,
+    }
+
+
+def retimer_figures(setup):
+    # One short deck for each N at its output frequency. The model takes the mean delay from
+    # q to div_i over the three as its one retime_delay.
+    found = {}
+    for n, f_hz in RETIME_RATES.items():
+        folder = setup.folder(f"retimer/n{n}")
+        data = folder / "retime.dat"
+        if data.exists():
+            data.unlink()
+        report = simulate(folder, "retime", retimer_deck(setup, n, f_hz))
+        if "model_bench_done" not in report:
+            raise BenchError(f"retimer at N = {n}: ngspice did not reach the end of its control block")
+        try:
+            found[n] = retimer_edges(load_wrdata(data), setup.vdd, n, f_hz)
+        except MeasureError as error:
+            raise BenchError(f"retimer at N = {n}: {error}") from None
+    return {"retime_delay": float(np.mean([found[n]["retime_delay"] for n in found])), "ratios": found}
+
+
 # model runs
 
 def model_params(setup, blocks, loop_filter, hold_r):
@@ -545,7 +680,10 @@ def model_params(setup, blocks, loop_filter, hold_r):
     # that has not measured it yet (the loop and drift benches) gets it measured here, once.
     if "dll" not in blocks:
         blocks["dll"] = line_figures(setup)
-    params = {"vdd": setup.vdd, "hold_r": hold_r, "dll_enable": 1}
+    if "retimer" not in blocks:
+        blocks["retimer"] = retimer_figures(setup)
+    params = {"vdd": setup.vdd, "hold_r": hold_r, "dll_enable": 1, "retime_enable": 1,
+              "retime_delay": blocks["retimer"]["retime_delay"]}
     params.update(loop_filter)
     for name in ("pd_high", "pd_low", "win_hi", "win_lo", "vc_point", "f_osc", "hold_level"):
         params[name] = blocks[name]

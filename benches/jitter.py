@@ -970,10 +970,20 @@ def line_noise(setup, vctl, vfloor, f_white=1e9):
     return variance, delay
 
 
-def line_phase_noise(offsets, line_variance_s2):
-    # Each line's white edge noise reaches vc through XOR2 alone, which carries half of Kd,
-    # so it stands at the detector's input at half its size. The two lines add.
-    return 0.25 * edge_phase_noise(offsets, 2 * line_variance_s2, F_REF)
+def line_phase_noise(offsets, reference_variance_s2, ruler_variance_s2, tau_s):
+    # The reference line's white edge noise reaches vc through XOR2 alone, which carries half
+    # of Kd, so it stands at the detector's input at half its size. The ruler's output only
+    # meets its own detector, once a period on its rising edge, and the DLL corrects the
+    # shared control for it within its bandwidth, which moves the reference line as well.
+    for name, value in (("reference line variance", reference_variance_s2), ("ruler variance", ruler_variance_s2)):
+        if not (math.isfinite(value) and value >= 0):
+            raise JitterError(f"the {name} must be a number of at least 0, got {value!r}")
+    if not (math.isfinite(tau_s) and tau_s > 0):
+        raise JitterError(f"the DLL's time constant must be positive, got {tau_s!r}")
+    offsets = np.asarray(offsets, dtype=float)
+    tracked = 1.0 / (1.0 + (2 * math.pi * offsets * tau_s) ** 2)
+    return 0.25 * (edge_phase_noise(offsets, reference_variance_s2, F_REF)
+                   + edge_phase_noise(offsets, 2 * ruler_variance_s2, F_REF) * tracked)
 
 
 # estimate at one corner
@@ -1082,12 +1092,14 @@ def sensitivities(setup, band, vc):
 
 def _check_lines(lines, vdd):
     try:
-        values = {key: float(lines[key]) for key in ("vctl", "vfloor")}
+        values = {key: float(lines[key]) for key in ("vctl", "vfloor", "tau")}
     except (KeyError, TypeError, ValueError):
-        raise JitterError(f"the delay lines need numbers for vctl and vfloor: {lines!r}") from None
-    for key, value in values.items():
-        if not (math.isfinite(value) and 0 <= value <= vdd):
-            raise JitterError(f"the delay lines' {key} = {value} V lies outside the supply")
+        raise JitterError(f"the delay lines need numbers for vctl, vfloor and tau: {lines!r}") from None
+    for key in ("vctl", "vfloor"):
+        if not (math.isfinite(values[key]) and 0 <= values[key] <= vdd):
+            raise JitterError(f"the delay lines' {key} = {values[key]} V lies outside the supply")
+    if not (math.isfinite(values["tau"]) and values["tau"] > 0):
+        raise JitterError(f"the DLL's time constant tau = {values['tau']} s is not positive")
     return values
 
 
@@ -1124,7 +1136,7 @@ def estimate(setup, band, vc, loops, lines, offsets=None):
     f_filter, s_filter = filter_noise(setup)
     f_detector, s_detector = detector_noise(setup)
     line_edges, line_delay = line_noise(setup, lines["vctl"], lines["vfloor"])
-    line_edge = 0.5 * (line_edges["rise"] + line_edges["fall"])
+    reference_line = 0.5 * (line_edges["rise"] + line_edges["fall"])
     control = _on_offsets(f_filter, s_filter, offsets)
     detector = _on_offsets(f_detector, s_detector, offsets)
 
@@ -1138,7 +1150,7 @@ def estimate(setup, band, vc, loops, lines, offsets=None):
         shaped["filter"] = control_phase_noise(offsets, control, loop["kv"]) * high_pass
         shaped["detector"] = reference_phase_noise(detector, loop["kd"]) * low_pass
         shaped["dividers"] = edge_phase_noise(offsets, divided_edge, F_REF) * low_pass
-        shaped["delay lines"] = line_phase_noise(offsets, line_edge) * low_pass
+        shaped["delay lines"] = line_phase_noise(offsets, reference_line, line_edges["rise"], lines["tau"]) * low_pass
         # the buffer follows the loop, so its noise reaches the output unshaped
         shaped["output buffer"] = edge_phase_noise(offsets, output_edge, f_out)
         shaped["total"] = sum(shaped.values())

@@ -155,6 +155,7 @@ def measure_blocks(setup, shares):
     blocks["hold_level"] = hold_levels(setup)
     blocks["hold_tau"] = hold_settling(setup)
     blocks["dll"] = corner.line_figures(setup)
+    blocks["retimer"] = corner.retimer_figures(setup)
     blocks["vc_point"] = [share * setup.vdd for share in shares]
     blocks["f_osc"] = oscillator_table(setup, shares)
     check_table(blocks["vc_point"], blocks["f_osc"])
@@ -247,6 +248,12 @@ def main():
     print(f"dll_settle_ns = {1e9 * line['settle_s']:.2f}")
     print(f"dll_tau_ns = {1e9 * line['dll_tau']:.3f}")
     print(f"dll_vctl_v = {line['vctl']:.4f}")
+    retimer = blocks["retimer"]
+    print(f"retime_delay_ps = {1e12 * retimer['retime_delay']:.3f}")
+    for ratio, found in retimer["ratios"].items():
+        print(f"retime_delay_n{ratio}_ps = {1e12 * found['retime_delay']:.3f}")
+        print(f"retime_lag_n{ratio}_deg = {found['lag_deg']:.2f}")
+        print(f"quarter_error_n{ratio}_ps = {1e12 * found['quarter_error']:.3f}")
     print(f"block measurements done at {cpu_seconds():.1f} s of CPU")
     if args.blocks:
         return
@@ -332,7 +339,8 @@ def main():
     try:
         rj = jitter.estimate(jitter_setup, loops[8]["band"], loops[8]["vc"],
                              [{key: loop[key] for key in keys} for loop in loops.values()],
-                             {key: blocks["dll"][key] for key in ("vctl", "vfloor")})
+                             {"vctl": blocks["dll"]["vctl"], "vfloor": blocks["dll"]["vfloor"],
+                              "tau": blocks["dll"]["dll_tau"]})
     except jitter.JitterError as error:
         print(f"model: jitter estimate refused, so rj_ps is not printed: {error}", file=sys.stderr)
         print(f"cpu_s = {cpu_seconds():.1f}")

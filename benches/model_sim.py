@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP = "model_tb"
 SCALARS = ("vdd", "r1", "r2", "c", "c3", "pd_high", "pd_low", "hold_r", "win_hi", "win_lo")
 OPTIONAL = ("div_delay", "kvdd", "dll_enable", "dll_min_delay", "dll_max_delay", "dll_tau", "dll_ref_delay",
-            "dll_div_delay", "dll_period")
+            "dll_div_delay", "dll_period", "retime_enable", "retime_delay")
 TAPS = 16
 BANDS = 16
 

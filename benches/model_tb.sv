@@ -319,7 +319,7 @@ module model_tb;
     @(posedge dut.hold);
     @(negedge dut.hold);
     t_rise = cold_last_rise + lag_deg / 360.0 * ref_period;
-    while (t_rise <= seconds() + dut.core.div_delay) t_rise += ref_period;
+    while (t_rise <= seconds() + dut.core.divided_delay()) t_rise += ref_period;
     dut.core.place_divided_rise(t_rise);
     close_time = seconds();
   endtask
@@ -411,6 +411,13 @@ module model_tb;
         figure_real("vc_end", (cold_edge_areas[16] - cold_edge_areas[0]) / (cold_edge_times[16] - cold_edge_times[0]));
       end
       figure_int("slips", cold_slips);
+      if (dut.core.dll_enable) begin
+        real delay;
+        dut.core.line_delay_now(delay);
+        figure_real("line_delay_ps", delay * 1e12);
+        dut.core.ruler_delay_now(delay);
+        if (dut.core.retime_enable) figure_real("ruler_delay_ps", delay * 1e12);
+      end
     end else if (expect_nolock) begin
       figure_int("locked", 0);
     end else begin

@@ -49,6 +49,8 @@ module jinrel_core_model #(
   bit  dll_enable;
   real dll_min_delay, dll_max_delay, dll_tau;
   real dll_ref_delay, dll_div_delay, dll_period;
+  bit  retime_enable;
+  real retime_delay;
 
   // state in force since t_now
   bit  ready;
@@ -74,7 +76,17 @@ module jinrel_core_model #(
   real window_high, window_low;
   real f_shift;
 
-  // delay-locked line on the reference and its replica on clk_div
+  // retimer: the divider's output sampled on q, and a copy a quarter of the divided period later
+  bit  first_flop;
+  bit  quarter_line[$];
+  logic div_q;
+  real div_i_rise;
+  real pin_pending_time, quarter_pending_time;
+  bit  pin_pending_level, quarter_pending_level;
+
+  // delay-locked line on the reference and the line on the divided clock. Without the
+  // retimer the reference line is locked to T/4 and a replica on its control delays clk_div.
+  // With it the line on div_i is the ruler, locked to div_q, and the reference line copies it.
   typedef enum int {DLL_RESET, DLL_TRACK, DLL_DRIFT} dll_mode_t;
   dll_mode_t dll_mode;
   real dll_delay_start;
@@ -93,13 +105,15 @@ module jinrel_core_model #(
   bit  line_cancelled[int];
   int  pair_periods;
   int  dead_line_periods;
+  real ruler_gap;
 
   // parameter file
 
   function automatic bit known_name(string name);
     return name inside {"vdd", "r1", "r2", "c", "c3", "pd_high", "pd_low", "hold_r", "win_hi", "win_lo",
                         "div_delay", "kvdd", "vc_point", "f_osc", "hold_level", "dll_enable", "dll_min_delay",
-                        "dll_max_delay", "dll_tau", "dll_ref_delay", "dll_div_delay", "dll_period"};
+                        "dll_max_delay", "dll_tau", "dll_ref_delay", "dll_div_delay", "dll_period",
+                        "retime_enable", "retime_delay"};
   endfunction
 
   task automatic load_params(string path);
@@ -162,6 +176,7 @@ module jinrel_core_model #(
     if (!scalar.exists("div_delay")) scalar["div_delay"] = 0.0;
     if (!scalar.exists("kvdd")) scalar["kvdd"] = 0.0;
     if (!scalar.exists("dll_enable")) scalar["dll_enable"] = 0.0;
+    if (!scalar.exists("retime_enable")) scalar["retime_enable"] = 0.0;
     begin
       string required[10] = '{"vdd", "r1", "r2", "c", "c3", "pd_high", "pd_low", "hold_r", "win_hi", "win_lo"};
       foreach (required[i]) if (!scalar.exists(required[i])) $fatal(1, "params: %s: %s missing", path, required[i]);
@@ -207,6 +222,20 @@ module jinrel_core_model #(
       if (!(dll_period > 0.0 && dll_ref_delay > 0.0 && dll_ref_delay < 0.5 * dll_period
             && dll_div_delay > 0.0 && dll_div_delay < 0.5 * dll_period))
         $fatal(1, "params: %s: dll_ref_delay and dll_div_delay must lie between 0 and half of dll_period", path);
+    end
+
+    // retimer
+    if (scalar["retime_enable"] != 0.0 && scalar["retime_enable"] != 1.0)
+      $fatal(1, "params: %s: retime_enable must be 0 or 1", path);
+    retime_enable = scalar["retime_enable"] == 1.0;
+    retime_delay = 0.0;
+    if (retime_enable) begin
+      if (!scalar.exists("retime_delay")) $fatal(1, "params: %s: retime_delay missing with retime_enable 1", path);
+      retime_delay = scalar["retime_delay"];
+      if (!(retime_delay >= 0.0)) $fatal(1, "params: %s: retime_delay must not be negative", path);
+      if (div_delay != 0.0) $fatal(1, "params: %s: div_delay and the retimer exclude each other", path);
+    end else if (scalar.exists("retime_delay")) begin
+      $fatal(1, "params: %s: retime_delay given with retime_enable 0", path);
     end
 
     // oscillator table
@@ -352,7 +381,7 @@ module jinrel_core_model #(
   endfunction
 
   function automatic real detector_level();
-    return pair_level(clk_ref ^ clk_div, ref_late ^ div_late);
+    return pair_level(clk_ref ^ clk_div, ref_late ^ (retime_enable ? div_q : div_late));
   endfunction
 
   function automatic modes_t present_modes();
@@ -416,11 +445,55 @@ module jinrel_core_model #(
     if (remaining <= 0) begin
       remaining = 2 * ratio;
       div_level = 1'b1;
-      set_divided(1'b1);
+      if (!retime_enable) set_divided(1'b1);
     end else if (remaining <= ratio && div_level) begin
       div_level = 1'b0;
-      set_divided(1'b0);
+      if (!retime_enable) set_divided(1'b0);
     end
+  endtask
+
+  // The first flop takes the divider's output one oscillator period after the divider
+  // changed, and div_i, the core's clk_div, follows after the flop's delay. div_q is div_i
+  // moved by N/4 oscillator periods, which is ratio half periods, the odd ones from the
+  // flop on qb.
+  task automatic retime_edge(bit rising);
+    bit quarter;
+    if (rising) first_flop = div_level;
+    quarter_line.push_back(first_flop);
+
+    // a new ratio lengthens the line by one edge at a time, or drops its oldest edges
+    while (quarter_line.size() > ratio + 1) void'(quarter_line.pop_front());
+    quarter = quarter_line.size() > ratio ? quarter_line.pop_front() : quarter_line[0];
+    if (rising && first_flop != pin_pending_level) begin
+      pin_pending_time = now_seconds() + retime_delay;
+      pin_pending_level = first_flop;
+      fork
+        retimed_output(1'b0, first_flop, divider_generation);
+      join_none
+    end
+    if (quarter != quarter_pending_level) begin
+      quarter_pending_time = now_seconds() + retime_delay;
+      quarter_pending_level = quarter;
+      fork
+        retimed_output(1'b1, quarter, divider_generation);
+      join_none
+    end
+  endtask
+
+  task automatic retimed_output(bit quarter, bit value, int unsigned id);
+    if (retime_delay > 0.0) #(retime_delay * 1e9);
+    if (!running || id != divider_generation) return;
+    if (quarter) begin
+      div_q = value;
+    end else begin
+      clk_div = value;
+      if (value) div_i_rise = now_seconds();
+    end
+  endtask
+
+  task automatic fill_quarter_line(bit value);
+    quarter_line.delete();
+    for (int i = 0; i < ratio; i++) quarter_line.push_back(value);
   endtask
 
   task automatic oscillator_edge();
@@ -431,9 +504,11 @@ module jinrel_core_model #(
     end
     if (!clk_out) begin
       clk_out = 1'b1;
+      if (retime_enable) retime_edge(1'b1);
       count_edge();
     end else begin
       clk_out = 1'b0;
+      if (retime_enable) retime_edge(1'b0);
     end
     next_edge += 0.5;
     reschedule();
@@ -448,11 +523,29 @@ module jinrel_core_model #(
     return dll_target + (dll_delay_start - dll_target) * $exp(-t / dll_tau);
   endfunction
 
-  // The replica shares the reference line's control, so it keeps the ratio of the two
-  // lines' delays measured at lock, in reset and while it settles as well.
+  // The two lines share one control, so they keep the ratio of their delays measured at
+  // lock, in reset and while they settle as well. line_delay() is the locked line's delay:
+  // the reference line's without the retimer, the ruler's on div_i with it.
   function automatic real delay_of(int line);
+    if (retime_enable) return line == REF_LINE ? line_delay() * dll_ref_delay / dll_div_delay : line_delay();
     return line == DIV_LINE ? line_delay() * dll_div_delay / dll_ref_delay : line_delay();
   endfunction
+
+  // The ruler's detector compares the ruler's output with div_q, so the ruler settles to
+  // the last gap from div_i to div_q, or rests at either end of its range.
+  function automatic real ruler_target(real gap);
+    if (gap < dll_min_delay) return dll_min_delay;
+    if (gap > dll_max_delay) return dll_max_delay;
+    return gap;
+  endfunction
+
+  task automatic quarter_rise();
+    real gap;
+    if (div_i_rise < 0.0) return;
+    gap = now_seconds() - div_i_rise;
+    ruler_gap = gap;
+    if (dll_mode != DLL_RESET) set_line_mode(DLL_TRACK, ruler_target(gap));
+  endtask
 
   // lock point for a reference gap, at the share of the period that the line took at lock
   function automatic real lock_target(real gap);
@@ -477,6 +570,7 @@ module jinrel_core_model #(
 
   task automatic reference_rise();
     real t, gap;
+    if (retime_enable) return;
     t = now_seconds();
     gap = t - ref_last_edge;
     if (ref_last_edge >= 0.0 && (ref_last_gap <= 0.0 || gap < 1.5 * ref_last_gap)) begin
@@ -575,8 +669,20 @@ module jinrel_core_model #(
     remaining = ratio;
     div_level = 1'b0;
     clk_div = 1'b0;
+    clear_retimer();
     running = 1'b1;
     check_band();
+  endtask
+
+  task automatic clear_retimer();
+    first_flop = 1'b0;
+    div_q = 1'b0;
+    div_i_rise = -1.0;
+    pin_pending_level = 1'b0;
+    quarter_pending_level = 1'b0;
+    pin_pending_time = -1.0;
+    quarter_pending_time = -1.0;
+    fill_quarter_line(1'b0);
   endtask
 
   task automatic stop_oscillator();
@@ -585,6 +691,7 @@ module jinrel_core_model #(
     clk_out = 1'b0;
     div_level = 1'b0;
     clk_div = 1'b0;
+    clear_retimer();
   endtask
 
   initial begin
@@ -606,6 +713,8 @@ module jinrel_core_model #(
     clk_out = 1'b0;
     clk_div = 1'b0;
     ratio = 4;
+    ruler_gap = -1.0;
+    clear_retimer();
     held = hold;
     tap = hold_level[level];
     running = 1'b0;
@@ -636,7 +745,7 @@ module jinrel_core_model #(
     reschedule();
   end
 
-  always @(ref_late or div_late) if (ready && dll_enable) begin
+  always @(ref_late or div_late or div_q) if (ready && dll_enable) begin
     advance();
     u = detector_level();
     reschedule();
@@ -654,8 +763,11 @@ module jinrel_core_model #(
 
   always @(posedge clk_ref) if (ready && dll_enable) reference_rise();
 
+  always @(posedge div_q) if (ready && dll_enable && retime_enable) quarter_rise();
+
   always @(dll_rst_n) if (ready && dll_enable) begin
     if (!dll_rst_n) set_line_mode(DLL_RESET, dll_min_delay);
+    else if (retime_enable) set_line_mode(DLL_TRACK, ruler_gap > 0.0 ? ruler_target(ruler_gap) : dll_min_delay);
     else set_line_mode(ref_present ? DLL_TRACK : DLL_DRIFT, ref_present ? lock_target(ref_last_gap) : dll_max_delay);
   end
 
@@ -702,9 +814,19 @@ module jinrel_core_model #(
 
   // harness access
 
+  // the reference line's delay, which sets XOR2's timing
   task automatic line_delay_now(output real delay);
-    delay = dll_enable ? line_delay() : 0.0;
+    delay = dll_enable ? delay_of(REF_LINE) : 0.0;
   endtask
+
+  task automatic ruler_delay_now(output real delay);
+    delay = dll_enable && retime_enable ? delay_of(DIV_LINE) : 0.0;
+  endtask
+
+  // time from the divider's change to the core's clk_div edge, as the harness places it
+  function automatic real divided_delay();
+    return retime_enable ? retime_delay : div_delay;
+  endfunction
 
   task automatic vc_area_now(output real area);
     advance();
@@ -737,10 +859,12 @@ module jinrel_core_model #(
 
   // both lines locked at their share of the nominal period, as a transistor deck presets the control
   task automatic preset_line();
+    real locked;
     if (!dll_enable) $fatal(1, "model: the line is preset, but the parameter file has dll_enable 0");
+    locked = retime_enable ? dll_div_delay : dll_ref_delay;
     dll_mode = DLL_TRACK;
-    dll_delay_start = dll_ref_delay;
-    dll_target = dll_ref_delay;
+    dll_delay_start = locked;
+    dll_target = locked;
     dll_time_start = now_seconds();
   endtask
 
@@ -753,15 +877,32 @@ module jinrel_core_model #(
   endtask
 
   // time (s) of the k-th next clk_div rising edge if no input moves from now on
-  // With the pair engaged the replica's output follows each clk_div edge after the line's
-  // present delay, and an edge already inside the line comes out first.
+  // The divided side's inputs to the detectors change as events after their own delays:
+  // clk_div, and XOR2's input, which is the replica's output or div_q. Edges already on
+  // their way come out first.
+  function automatic void add_event(ref real times[$], ref int kinds[$], ref bit levels[$], input real when,
+                                    input int kind, input bit level);
+    int at;
+    at = times.size();
+    while (at > 0 && times[at - 1] > when) at--;
+    times.insert(at, when);
+    kinds.insert(at, kind);
+    levels.insert(at, level);
+  endfunction
+
   function automatic real predict_divided_rise(int k);
-    real t, x_vc, x_vcap, x_phase, x_next, x_u, t_pending, dt, replica;
-    int  x_remaining, found;
-    bit  x_high, x_div, pending, pending_level, x_clk_div, x_late;
-    real late_times[$];
-    bit  late_levels[$];
+    localparam int PIN = 0;
+    localparam int SECOND = 1;
+    real t, x_vc, x_vcap, x_phase, x_next, x_u, dt, replica;
+    int  x_remaining, found, kind;
+    bit  x_high, x_div, x_flop, x_clk_div, x_second, x_pin_sent, x_quarter_sent, pair_on, level, quarter;
+    bit  x_line[$];
+    real event_time[$];
+    int  event_kind[$];
+    bit  event_level[$];
     modes_t m;
+    if (!running) return -1.0;
+    pair_on = dll_enable && pair_en;
     t = t_now;
     x_vc = vc;
     x_vcap = vcap;
@@ -771,71 +912,79 @@ module jinrel_core_model #(
     x_remaining = remaining;
     x_high = clk_out;
     x_div = div_level;
+    x_flop = first_flop;
+    x_line = quarter_line;
     x_clk_div = clk_div;
-    x_late = div_late;
-    pending = 1'b0;
+    x_second = retime_enable ? div_q : div_late;
+    x_pin_sent = pin_pending_level;
+    x_quarter_sent = quarter_pending_level;
     found = 0;
-    if (!running) return -1.0;
-    replica = dll_enable ? delay_of(DIV_LINE) : 0.0;
-    if (dll_enable && pair_en && div_late != clk_div && line_last[DIV_LINE] >= 0.0
-        && line_last[DIV_LINE] + replica > t) begin
-      late_times.push_back(line_last[DIV_LINE] + replica);
-      late_levels.push_back(clk_div);
+    replica = dll_enable && !retime_enable ? delay_of(DIV_LINE) : 0.0;
+    if (retime_enable) begin
+      if (pin_pending_time > t && pin_pending_level != clk_div)
+        add_event(event_time, event_kind, event_level, pin_pending_time, PIN, pin_pending_level);
+      if (quarter_pending_time > t && quarter_pending_level != div_q)
+        add_event(event_time, event_kind, event_level, quarter_pending_time, SECOND, quarter_pending_level);
+    end else if (pair_on && div_late != clk_div && line_last[DIV_LINE] >= 0.0 && line_last[DIV_LINE] + replica > t) begin
+      add_event(event_time, event_kind, event_level, line_last[DIV_LINE] + replica, SECOND, clk_div);
     end
+
     for (int step = 0; step < 100000; step++) begin
-      real t_event;
-      bit  late_first;
       m = modes(x_vc, x_vcap, x_u, held, tap);
       dt = edge_delay(m, band, x_next - x_phase);
-      t_event = t + dt;
-      late_first = 1'b0;
-      if (pending && t_pending < t_event) t_event = t_pending;
-      if (late_times.size() > 0 && late_times[0] < t_event) begin
-        t_event = late_times[0];
-        late_first = 1'b1;
-      end
-      if (t_event < t + dt) begin
-        dt = t_event - t;
+
+      // an event before the next oscillator edge
+      if (event_time.size() > 0 && event_time[0] - t < dt) begin
+        dt = event_time[0] > t ? event_time[0] - t : 0.0;
         x_phase += phase_gain(m, band, dt);
-      end else begin
-        x_phase = x_next;
-      end
-      x_vc = vc_at(m, dt);
-      x_vcap = vcap_at(m, dt);
-      t += dt;
-
-      if (late_first) begin
-        void'(late_times.pop_front());
-        x_late = late_levels.pop_front();
-        x_u = pair_level(clk_ref ^ x_clk_div, ref_late ^ x_late);
-        continue;
-      end
-
-      if (pending && t >= t_pending) begin
-        pending = 1'b0;
-        x_clk_div = pending_level;
-        x_u = pair_level(clk_ref ^ x_clk_div, ref_late ^ x_late);
-        if (dll_enable && pair_en) begin
-          late_times.push_back(t + replica);
-          late_levels.push_back(x_clk_div);
+        x_vc = vc_at(m, dt);
+        x_vcap = vcap_at(m, dt);
+        t += dt;
+        void'(event_time.pop_front());
+        kind = event_kind.pop_front();
+        level = event_level.pop_front();
+        if (kind == PIN) begin
+          x_clk_div = level;
+          if (pair_on && !retime_enable) add_event(event_time, event_kind, event_level, t + replica, SECOND, level);
+        end else begin
+          x_second = level;
         end
-        if (pending_level) begin
+        x_u = pair_level(clk_ref ^ x_clk_div, ref_late ^ x_second);
+        if (kind == PIN && level) begin
           found++;
           if (found == k) return t;
         end
         continue;
       end
 
+      x_phase = x_next;
+      x_vc = vc_at(m, dt);
+      x_vcap = vcap_at(m, dt);
+      t += dt;
       x_next += 0.5;
       x_high = !x_high;
+
+      if (retime_enable) begin
+        if (x_high) x_flop = x_div;
+        x_line.push_back(x_flop);
+        while (x_line.size() > ratio + 1) void'(x_line.pop_front());
+        quarter = x_line.size() > ratio ? x_line.pop_front() : x_line[0];
+        if (x_high && x_flop != x_pin_sent) begin
+          add_event(event_time, event_kind, event_level, t + retime_delay, PIN, x_flop);
+          x_pin_sent = x_flop;
+        end
+        if (quarter != x_quarter_sent) begin
+          add_event(event_time, event_kind, event_level, t + retime_delay, SECOND, quarter);
+          x_quarter_sent = quarter;
+        end
+      end
+
       if (!x_high) continue;
       x_remaining--;
       if (x_remaining <= 0 || (x_remaining <= ratio && x_div)) begin
         x_div = x_remaining <= 0;
         if (x_remaining <= 0) x_remaining = 2 * ratio;
-        pending = 1'b1;
-        pending_level = x_div;
-        t_pending = t + div_delay;
+        if (!retime_enable) add_event(event_time, event_kind, event_level, t + div_delay, PIN, x_div);
       end
     end
     $fatal(1, "model: no clk_div edge found in the prediction");
@@ -847,7 +996,7 @@ module jinrel_core_model #(
     real cycles, first;
     int  edges;
     advance();
-    cycles = (t_rise - div_delay - t_now) * frequency(band, vc);
+    cycles = (t_rise - divided_delay() - t_now) * frequency(band, vc);
     if (cycles <= 0.0) $fatal(1, "model: divided edge placed in the past");
     edges = int'($ceil(cycles));
     first = cycles - (edges - 1);
@@ -860,9 +1009,21 @@ module jinrel_core_model #(
       next_edge = $floor(phase) + 1.0;
     end
     divider_generation++;
-    remaining = edges;
-    div_level = remaining > ratio;
-    clk_div = div_level;
+    if (!retime_enable) begin
+      remaining = edges;
+      div_level = remaining > ratio;
+      clk_div = div_level;
+    end else begin
+      // the flop takes the divider's rise one edge later, so the divider rises one edge earlier
+      remaining = edges > 1 ? edges - 1 : 2 * ratio;
+      div_level = edges > 1 ? remaining > ratio : 1'b1;
+      first_flop = edges > 1 ? div_level : 1'b0;
+      clk_div = first_flop;
+      div_q = first_flop;
+      pin_pending_level = first_flop;
+      quarter_pending_level = first_flop;
+      fill_quarter_line(first_flop);
+    end
     u = detector_level();
     reschedule();
   endtask

@@ -286,7 +286,7 @@ def test_noise_deck_on_a_missing_node_fails(plain_setup):
 
 def test_estimate_rejects_bad_setup_loops_and_lines(plain_setup, tmp_path):
     loop = dict(n=8, kd=0.22, kv=1.5e9, r1=1e5, r2=1.3e4, c=1.5e-11, c3=1e-12)
-    lines = {"vctl": 0.31, "vfloor": 0.27}
+    lines = {"vctl": 0.31, "vfloor": 0.27, "tau": 30e-9}
     with pytest.raises(JitterError, match="lacks"):
         jitter.estimate({k: v for k, v in plain_setup.items() if k != "netlist"}, 8, 0.35, [loop], lines)
     with pytest.raises(JitterError, match="no file"):
@@ -297,11 +297,13 @@ def test_estimate_rejects_bad_setup_loops_and_lines(plain_setup, tmp_path):
         jitter.estimate(plain_setup, 8, 0.35, [{**loop, "kv": -1.0}], lines)
     with pytest.raises(JitterError):
         jitter.estimate(plain_setup, 8, 0.35, [{k: v for k, v in loop.items() if k != "c3"}], lines)
-    with pytest.raises(JitterError, match="vctl and vfloor"):
-        jitter.estimate(plain_setup, 8, 0.35, [loop], {"vctl": 0.31})
+    with pytest.raises(JitterError, match="vctl, vfloor and tau"):
+        jitter.estimate(plain_setup, 8, 0.35, [loop], {"vctl": 0.31, "vfloor": 0.27})
     with pytest.raises(JitterError, match="outside the supply"):
-        jitter.estimate(plain_setup, 8, 0.35, [loop], {"vctl": 0.9, "vfloor": 0.27})
-    with pytest.raises(JitterError, match="vctl and vfloor"):
+        jitter.estimate(plain_setup, 8, 0.35, [loop], {**lines, "vctl": 0.9})
+    with pytest.raises(JitterError, match="not positive"):
+        jitter.estimate(plain_setup, 8, 0.35, [loop], {**lines, "tau": -1e-9})
+    with pytest.raises(JitterError, match="vctl, vfloor and tau"):
         jitter.estimate(plain_setup, 8, 0.35, [loop], None)
 
 
@@ -516,13 +518,24 @@ def test_kick_phase_drift_between_the_runs():
 # delay lines of the pair
 
 def test_line_noise_enters_at_half_the_detector_gain():
-    # two lines of 1 ps rms each edge at 250 MHz, seen by XOR2 at half of Kd
-    sigma = 1e-12
-    ssb = jitter.line_phase_noise(OFFSETS, sigma**2)
-    one_line = jitter.edge_phase_noise(OFFSETS, sigma**2, 250e6)
-    assert ssb == pytest.approx(0.5 * one_line)
-    expected = 0.5 * (2 * math.pi * 250e6) ** 2 * sigma**2 / 250e6
-    assert ssb[0] == pytest.approx(expected, rel=1e-9)
+    # 1 ps rms each edge at 250 MHz: the reference line at half of Kd on both edges, the ruler
+    # on its rising edge alone and only inside the DLL's bandwidth
+    sigma, tau = 1e-12, 30e-9
+    corner_hz = 1 / (2 * math.pi * tau)
+    offsets = np.array([1e-3 * corner_hz, corner_hz, 1e3 * corner_hz])
+    one_line = jitter.edge_phase_noise(offsets, sigma**2, 250e6)
+    ssb = jitter.line_phase_noise(offsets, sigma**2, sigma**2, tau)
+    assert ssb == pytest.approx(one_line * np.array([0.75, 0.5, 0.25]), rel=1e-5)
+    assert one_line[0] == pytest.approx(0.5 * (2 * math.pi * 250e6) ** 2 * sigma**2 / 250e6, rel=1e-9)
+
+    # the reference line's noise is not tracked, the ruler's is
+    reference = jitter.line_phase_noise(offsets, 4 * sigma**2, 0.0, tau)
+    ruler = jitter.line_phase_noise(offsets, 0.0, 4 * sigma**2, tau)
+    assert reference == pytest.approx(one_line, rel=1e-9)
+    assert ruler[0] == pytest.approx(2 * one_line[0], rel=1e-5) and ruler[2] < 1e-5 * one_line[2]
+    for bad in ((float("nan"), 0.0, tau), (-1e-24, 0.0, tau), (0.0, 0.0, 0.0), (0.0, 0.0, float("inf"))):
+        with pytest.raises(JitterError):
+            jitter.line_phase_noise(offsets, *bad)
 
 
 def line_waves(delays, stage=100e-12, period=4e-9, vdd=0.7):

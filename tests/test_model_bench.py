@@ -489,7 +489,60 @@ def test_model_params_carry_the_line(tmp_path):
         vdd = VDD
     blocks = {"pd_high": VDD, "pd_low": 0.0, "win_hi": 0.53, "win_lo": 0.18, "vc_point": POINTS,
               "f_osc": {8: [1.9e9, 2.0e9, 2.1e9]}, "hold_level": [0.35] * 16,
-              "dll": {name: 1e-9 for name in corner.DLL_PARAMS}}
+              "dll": {name: 1e-9 for name in corner.DLL_PARAMS}, "retimer": {"retime_delay": 42e-12}}
     params = corner.model_params(Plain(), blocks, {"r1": 1e5, "r2": 1.3e4, "c": 8e-12, "c3": 0.5e-12}, 933.0)
     assert params["dll_enable"] == 1
     assert all(params[name] == 1e-9 for name in corner.DLL_PARAMS)
+    assert params["retime_enable"] == 1 and params["retime_delay"] == 42e-12
+
+
+# dividers and retimer
+
+def retimer_waves(n, f_hz, divider_ps, first_ps, quarter_ps, quarter_clock="q"):
+    # ideal edges: div after q's rise, div_i one q rise later, div_q N/4 periods after div_i
+    period = 1 / f_hz
+    t = np.arange(0, (corner.RETIME_SETTLE_PERIODS + corner.RETIME_PERIODS + 1) * n * period, 0.5e-12)
+    q_rise = 100e-12 + period * np.arange(len(t) * 0.5e-12 / period + 2)
+
+    def square(rises, falls):
+        v = np.zeros_like(t)
+        for rise, fall in zip(rises, falls):
+            v[(t >= rise) & (t < fall)] = VDD
+        return v
+
+    q = square(q_rise, q_rise + period / 2)
+    qb = VDD - q
+    starts = q_rise[::n // 2][: len(q_rise[::n // 2]) // 2 * 2]
+    div_rise, div_fall = starts[0::2], starts[1::2]
+    shift = lambda edges, cycles, extra: edges + cycles * period + extra
+    div = square(shift(div_rise, 0, divider_ps * 1e-12), shift(div_fall, 0, divider_ps * 1e-12))
+    div_i = square(shift(div_rise, 1, first_ps * 1e-12), shift(div_fall, 1, first_ps * 1e-12))
+    late = 1 + n / 4
+    div_q = square(shift(div_rise, late, quarter_ps * 1e-12), shift(div_fall, late, quarter_ps * 1e-12))
+    return {"time": t, "v(q)": q, "v(qb)": qb, "v(div)": div, "v(div_i)": div_i, "v(div_q)": div_q}
+
+
+def test_retimer_delay_lag_and_quarter():
+    found = corner.retimer_edges(retimer_waves(8, 2e9, 120, 40, 45), VDD, 8, 2e9)
+    assert found["retime_delay"] == pytest.approx(40e-12, abs=1e-12)
+    assert found["quarter_delay"] == pytest.approx(45e-12, abs=1e-12)
+    assert found["lag_deg"] == pytest.approx((500 - 120 + 40) / 4000 * 360, abs=0.05)
+    assert found["quarter_error"] == pytest.approx(5e-12, abs=1e-12)
+
+    # at N = 6 div_q comes from the flop on qb, 1.5 periods after div_i
+    found = corner.retimer_edges(retimer_waves(6, 1.5e9, 150, 40, 35), VDD, 6, 1.5e9)
+    assert found["quarter_delay"] == pytest.approx(35e-12, abs=1e-12)
+    assert found["quarter_error"] == pytest.approx(-5e-12, abs=1e-12)
+    assert found["lag_deg"] == pytest.approx((666.667 - 150 + 40) / 4000 * 360, abs=0.05)
+
+
+def test_retimer_edges_that_cannot_be_read_fail():
+    waves = retimer_waves(8, 2e9, 120, 40, 45)
+    with pytest.raises(BenchError, match="edges of div_q"):
+        corner.retimer_edges({**waves, "v(div_q)": np.zeros_like(waves["time"])}, VDD, 8, 2e9)
+    # div_i a whole period late is not a flop's delay
+    with pytest.raises(BenchError, match="not a delay within one period"):
+        corner.retimer_edges(retimer_waves(8, 2e9, 120, 540, 545), VDD, 8, 2e9)
+    # nor is a div_q a period late
+    with pytest.raises(BenchError, match="quarter is broken"):
+        corner.retimer_edges(retimer_waves(8, 2e9, 120, 40, 545), VDD, 8, 2e9)

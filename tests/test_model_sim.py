@@ -561,3 +561,55 @@ def test_the_pair_needs_the_line_in_the_parameter_file(executable, tmp_path):
     with pytest.raises(ModelError, match="dll_enable 0"):
         model_sim.run(executable, path, "phase_step", band=8, vc=0.35, phase_deg=45.0, stop_ns=40,
                       edges_out=tmp_path / "edges.txt")
+
+
+# retimer and the DLL turned round
+
+def retimed(**changes):
+    return line_params(**{"retime_enable": 1, "retime_delay": 40e-12, **changes})
+
+
+def test_retimer_parameters_are_checked(executable, tmp_path):
+    good = written(tmp_path, retimed()).read_text()
+    for old, new, message in (("retime_delay 0 0 4e-11", "retime_delay 0 0 -4e-11", "must not be negative"),
+                              ("retime_delay 0 0 4e-11", "# none", "retime_delay missing"),
+                              ("retime_enable 0 0 1", "retime_enable 0 0 2", "retime_enable must be 0 or 1"),
+                              ("retime_enable 0 0 1", "retime_enable 0 0 0", "retime_delay given with retime_enable 0")):
+        assert old in good
+        path = tmp_path / "bad.params"
+        path.write_text(good.replace(old, new))
+        with pytest.raises(ModelError, match=message):
+            model_sim.run(executable, path, "coldstart", n=8)
+
+
+def test_the_ruler_locks_to_a_quarter_period_at_every_n(executable, tmp_path):
+    path = written(tmp_path, retimed())
+    for n in (6, 8, 10):
+        figures = model_sim.run(executable, path, "coldstart", n=n)
+        assert figures["locked"] == 1 and figures["slips"] == 0
+        assert figures["ruler_delay_ps"] == pytest.approx(1000.0, abs=2.0)
+        assert figures["line_delay_ps"] == pytest.approx(1000.0, abs=2.0)
+
+
+def test_a_slow_reference_line_moves_the_lock_phase_late(executable, tmp_path):
+    # the reference line 100 ps (9 deg) longer than the ruler moves the lock by half of it, 4.5 deg later
+    phases = {}
+    for name, ref_delay in (("equal", 1.0e-9), ("slow", 1.1e-9)):
+        path = written(tmp_path, retimed(dll_ref_delay=ref_delay), f"{name}.params")
+        figures = model_sim.run(executable, path, "coldstart", n=8)
+        assert figures["ruler_delay_ps"] == pytest.approx(1000.0, abs=2.0)
+        phases[name] = figures["end_phase_deg"]
+        if name == "slow":
+            assert figures["line_delay_ps"] == pytest.approx(1100.0, abs=2.0)
+    assert phases["slow"] - phases["equal"] == pytest.approx(4.5, abs=0.5)
+
+
+def test_retimed_steps_place_the_reference_against_div_i(executable, tmp_path):
+    line = [2.0e9 * (1 + 0.77 * (vc - 0.35)) for vc in (0.0, VDD)]
+    for name, delay in (("short", 10e-12), ("long", 90e-12)):
+        path = written(tmp_path, retimed(vc_point=[0.0, VDD], f_osc={8: line}, retime_delay=delay), f"{name}.params")
+        edges = tmp_path / f"{name}.txt"
+        model_sim.run(executable, path, "phase_step", band=8, vc=0.35, phase_deg=135.0, stop_ns=1500, edges_out=edges)
+        _, phase = sampled_phase(edges)
+        assert phase[0] == pytest.approx(135.0, abs=1.0)
+        assert np.mean(phase[-16:]) == pytest.approx(90.0, abs=1.0)
