@@ -58,7 +58,13 @@ Edge times are rounded to the 1 fs time precision of the simulation. The phase i
 
 ### Dividers
 
-div345 and div2 are modelled together as one counter of rising oscillator edges. With M = 3, 4 or 5 from (s0, s1) = (0, 0), (1, 0) and (0, 1), clk_div rises on every 2M-th rising edge and falls M rising edges later, so it has 50 % duty and N = 2M. A ratio change takes effect from the next count. s0 and s1 both high fails the assertion `div_ratio_illegal` and leaves the ratio as it was. Each clk_div edge follows its oscillator edge by div_delay.
+div345 and div2 are modelled together as one counter of rising oscillator edges. With M = 3, 4 or 5 from (s0, s1) = (0, 0), (1, 0) and (0, 1), the divider's output rises on every 2M-th rising edge and falls M rising edges later, so it has 50 % duty and N = 2M. A ratio change takes effect from the next count. s0 and s1 both high fails the assertion `div_ratio_illegal` and leaves the ratio as it was. Without the retimer the divider's output is clk_div, and each of its edges follows its oscillator edge by div_delay.
+
+### Retimer
+
+With retime_enable = 1 the model carries the retimer of circuits/retimer.sp, and clk_div is its output div_i. The first flop takes the divider's output at the rising oscillator edge after the one at which the divider changed, so div_i changes one oscillator period after the divider's edge, and retime_delay after that oscillator edge. div_q is div_i moved by M half periods of the oscillator, which is N/4 periods (2 at N = 8, 1.5 at N = 6 and 2.5 at N = 10), and also comes out retime_delay after its own oscillator edge, rising or falling. In lock div_q − div_i is therefore exactly T/4, and the model has no quarter error ε. A ratio change lengthens or shortens the quarter by one half period at each oscillator edge until it holds M half periods again.
+
+The transistor divider's own delay does not appear, because the flop retimes it away while it stays under one oscillator period. The model bench checks that on transistors (Block measurements in the model bench reference). div_i and not the divider's output is the loop's divided clock: the first XOR, the controller's clk_div (lock monitor and band counter) and the turned DLL's ruler take it. div_delay and the retimer exclude each other.
 
 ### Detector and window comparator
 
@@ -66,13 +72,25 @@ The detector output u is pd_high while clk_ref and clk_div differ and pd_low whi
 
 ### Delay line and detector pair
 
-With dll_enable = 1 the model adds the quadrature pair: a delay line on the reference, its replica on clk_div and the second XOR. The reference line has the delay d, and the replica, which shares its control, has d·dll_div_delay/dll_ref_delay at every instant, the ratio of the two lines' delays at lock on transistors. While dll_rst_n is low, d is the corner's shortest delay (dll_min_delay). While dll_rst_n is high and reference edges arrive, d moves toward the last reference period times dll_ref_delay/dll_period, the share of the period at which the transistor line locked, with the time constant dll_tau. When no reference edge has come for 1.5 periods, the line's lock detector sits high and its pump lowers the control, so d moves toward the longest delay (dll_max_delay) with the same time constant. The next reference edge turns it back toward the lock point. When dll_rst_n rises with the reference absent, d starts from the shortest delay toward the longest.
+With dll_enable = 1 the model adds the quadrature pair. Without the retimer it is the XOR-balanced DLL of the present core, described first. With retime_enable = 1 the DLL is turned round, as described after it.
+
+#### XOR-balanced DLL
+
+The pair is a delay line on the reference, its replica on clk_div and the second XOR. The reference line has the delay d, and the replica, which shares its control, has d·dll_div_delay/dll_ref_delay at every instant, the ratio of the two lines' delays at lock on transistors. While dll_rst_n is low, d is the corner's shortest delay (dll_min_delay). While dll_rst_n is high and reference edges arrive, d moves toward the last reference period times dll_ref_delay/dll_period, the share of the period at which the transistor line locked, with the time constant dll_tau. When no reference edge has come for 1.5 periods, the line's lock detector sits high and its pump lowers the control, so d moves toward the longest delay (dll_max_delay) with the same time constant. The next reference edge turns it back toward the lock point. When dll_rst_n rises with the reference absent, d starts from the shortest delay toward the longest.
 
 Each line is inertial. An input edge that comes less than d/8 (one of the eight stages) after the previous one cancels that edge's pending output and is lost itself, so a pulse shorter than a stage's delay does not pass. Every other edge comes out d after it went in, with d taken when it went in. A reference line that has passed no edge over two reference periods while the reference runs gives its lock detector a duty of one half, the pump's balance point, so d then stays where it is until the line passes edges again. A line that swallows edges therefore stays dead, as the circuit would. The model's lines do not invert, because the second XOR of the circuit sees both of its inputs inverted.
 
 While pair_en is low, u is the first detector alone, as without the pair. While pair_en is high, the two detectors drive vc through 2·R1 each, so u is pd_low + (pd_high − pd_low)·(x1 + x2)/2, with x1 = clk_ref XOR clk_div and x2 the XOR of the two line outputs. A line that passes no edges leaves x2 constant, which halves Kd and moves the lock point, and the assertion pair_line_dead reports it.
 
-With dll_enable absent or 0, neither line runs, dll_rst_n and pair_en are ignored, and u and every event are those of the model without the pair. predict_divided_rise, which only the model bench's open-loop cases use, assumes the first detector alone. `signoff sim signoff/jinrel.toml model --corner tt` gave the same 51 figures, to the last printed digit, on commit 88c750d (before the pair) and on commit 94ed04c (schematic and model), among them lock_time_us = 3.3482, supply_step_deg = 18.14, bw_n8_mhz = 8.251, peaking_n8_db = 0.960 and rj_ps = 3.0452. Only cpu_s differed (510.7 and 484.3 s). The loop bench was not run.
+#### DLL turned round
+
+With the retimer the line on the divided clock is the ruler. It takes div_i, and its detector compares the ruler's output with div_q, so the ruler's delay r settles to the gap from the last div_i rising edge to the following div_q rising edge, which is N/4 oscillator periods and T/4 in lock. At every div_q rising edge the target becomes that gap, bounded by dll_min_delay and dll_max_delay, and r moves toward it with the time constant dll_tau. During the band search and frequency acquisition r therefore follows N/4 periods of the oscillator of the moment, or rests at its shortest delay where N/4 periods are shorter. While dll_rst_n is low r is dll_min_delay, and after its rise r starts from there toward the last gap. The ruler needs no reference, so the drift toward the longest delay of the XOR-balanced DLL does not occur.
+
+The reference line copies the ruler on the same control. Its delay is r·dll_ref_delay/dll_div_delay at every instant, the ratio of the two lines' delays at lock on transistors, and it delays the reference into the second XOR, whose other input is div_q. x1 is clk_ref XOR div_i, and x2 the reference line's output XOR div_q. A reference line slower than the ruler by c moves the lock phase later by c/2 (4.5° for 100 ps), because the second XOR carries half of Kd. Both lines keep the inertial rule above, and pair_line_dead watches both.
+
+#### Without the pair
+
+With dll_enable absent or 0, neither line runs, dll_rst_n and pair_en are ignored, and u and every event are those of the model without the pair. predict_divided_rise, which the phase and frequency steps use to place the reference, follows every delayed input of the detectors: clk_div (after div_delay or, with the retimer, through its flops), and with the pair engaged the replica's output or div_q, with the edges already on their way. It assumes that the reference does not move. `signoff sim signoff/jinrel.toml model --corner tt` gave the same 51 figures, to the last printed digit, on commit 88c750d (before the pair) and on commit 94ed04c (schematic and model), among them lock_time_us = 3.3482, supply_step_deg = 18.14, bw_n8_mhz = 8.251, peaking_n8_db = 0.960 and rj_ps = 3.0452. Only cpu_s differed (510.7 and 484.3 s). The loop bench was not run.
 
 ### Enable
 
@@ -92,11 +110,13 @@ The parameter file has one entry a line, `NAME A B VALUE` with two integer indic
 | hold_level | 0 | tap | level of each of the 16 hold taps (V) | vc_hold with the filter, measured by the model bench |
 | hold_r | 0 | 0 | resistance from the tap to vc and to vcap while held (Ω) | fitted by the model bench to vcap's settling in a vc_hold transient |
 | win_hi, win_lo | 0 | 0 | window comparator thresholds (V) | DC sweep of win_comp by the model bench |
-| div_delay | 0 | 0 | delay from an oscillator edge to the clk_div edge (s), optional, 0 when absent | not measured yet |
+| div_delay | 0 | 0 | delay from an oscillator edge to the clk_div edge without the retimer (s), optional, 0 when absent | not measured |
+| retime_enable | 0 | 0 | 1 adds the retimer and turns the DLL round, optional, 0 when absent | set by the bench that writes the file (1 in the model and drift benches) |
+| retime_delay | 0 | 0 | delay from the oscillator edge that clocks a retimer flop to the edge of div_i or div_q (s), needed with retime_enable = 1 and refused without it | the model bench's divider and retimer decks, the mean over N = 6, 8 and 10 |
 | dll_enable | 0 | 0 | 1 adds the delay line and the pair, optional, 0 when absent | set by the bench that writes the file |
-| dll_min_delay, dll_max_delay | 0 | 0 | the line's shortest and longest delay (s), needed with dll_enable = 1 | the model bench's DLL decks (doc/model_bench.md) |
-| dll_tau | 0 | 0 | time constant of the line's delay toward its target (s), needed with dll_enable = 1 | the model bench's lock deck |
-| dll_ref_delay, dll_div_delay | 0 | 0 | the reference line's and the replica's delay at lock (s), each under half of dll_period, needed with dll_enable = 1 | the model bench's lock deck |
+| dll_min_delay, dll_max_delay | 0 | 0 | the locked line's shortest and longest delay (s), needed with dll_enable = 1 | the model bench's DLL decks (doc/model_bench.md) |
+| dll_tau | 0 | 0 | time constant of the locked line's delay toward its target (s), needed with dll_enable = 1 | the model bench's lock deck |
+| dll_ref_delay, dll_div_delay | 0 | 0 | the delays at lock of the reference line and of the line on the divided clock (the replica, or with the retimer the ruler), each under half of dll_period, needed with dll_enable = 1 | the model bench's lock deck |
 | dll_period | 0 | 0 | the reference period at which the two lock delays were measured (s), needed with dll_enable = 1 | the lock deck's 250 MHz reference |
 
 The model bench is described in its own reference, and the loop bench's comparison in the loop reference.
@@ -124,13 +144,13 @@ The nearest-of-two choice can take two steps of 1, because the controller visits
 
 ## Testbench
 
-benches/model_tb.sv (top `model_tb`) holds one standalone `jinrel_core_model`, with dll_rst_n and pair_en tied low, and one `jinrel_model`, and the case chosen by `+case=` drives one of them while the other stays disabled. Every case prints its figures as `name = value` lines and ends with `model_run_complete`. A missing or bad plusarg stops the run with a fatal error. All times in the edge files are in seconds (`%.15e`).
+benches/model_tb.sv (top `model_tb`) holds one standalone `jinrel_core_model` and one `jinrel_model`, and the case chosen by `+case=` drives one of them while the other stays disabled. Every case prints its figures as `name = value` lines and ends with `model_run_complete`. A missing or bad plusarg stops the run with a fatal error. All times in the edge files are in seconds (`%.15e`).
 
 | Case | Plusargs | Run | Figures |
 |---|---|---|---|
-| phase_step | `+params +band +vc +phase_deg +stop_ns +edges_out [+release_ns=10] [+ref_mhz=250] [+vc_out]` | the standalone core with N = 8, hold low, the band fixed, vc and vcap preset to vc and the oscillator running from 0. At the release the time of the next clk_div rising edge is predicted with the reference still low, and the reference's first rising edge is placed phase_deg of a reference period ahead of it, so clk_div lags by phase_deg. If that edge would fall before the release, the following clk_div edge is used. | first_ref_ns, ref_edges, div_edges, sim_seconds, assert_failures; every reference rising edge as `r TIME` and every clk_div rising edge as `d TIME` in the edge file, and with `+vc_out` the time and vc at every reference rising edge as `TIME VC` |
-| coldstart | `+params +n=6\|8\|10 [+close_phase_deg] [+ref_mhz=250] [+stop_us=6] [+expect_nolock=1] [+edges_out]` | the whole model. The reference runs from 0 with its first rising edge at 0, and en rises a quarter period later. CTRL is written with nsel at the reference rising edge at 16 ns and read back. With close_phase_deg, at the first fall of hold the divided clock is placed so that its next rising edge comes close_phase_deg after the reference edge that clocked hold low. The run lasts stop_us. | locked, lock_time_us (from the rise of en), band, level, lock_phase_deg, vc_lock, end_phase_deg, vc_end, slips, close_ns (with close_phase_deg), out_of_range, sim_seconds, lock_point_outside_middle, assert_failures |
-| freq_step | `+params +band +vc +step_pct +step_ns +stop_ns +edges_out [+release_ns=10] [+ref_mhz=250]` | the phase_step start with the reference placed at the lock phase of the preset vc, 180·(vc − pd_low)/(pd_high − pd_low) degrees, so the loop starts in lock when vc is the level of N·f_ref. From the first reference rising edge at or after step_ns the reference frequency is (1 + step_pct/100) times its start value. | first_ref_ns, step_edge_ns, ref_edges, div_edges, sim_seconds, assert_failures, and the edge file as in phase_step |
+| phase_step | `+params +band +vc +phase_deg +stop_ns +edges_out [+release_ns=10] [+ref_mhz=250] [+vc_out] [+pair=1]` | the standalone core with N = 8, hold low, the band fixed, vc and vcap preset to vc and the oscillator running from 0. With `+pair=1`, the default, dll_rst_n and pair_en are high from the start and the locked line is preset at its lock delay (dll_ref_delay, or with the retimer dll_div_delay), as the transistor decks preset the DLL's control, and a parameter file with dll_enable = 0 stops the run. `+pair=0` holds both low, so XOR1 drives both resistors. At the release the time of the next clk_div rising edge is predicted with the reference still low, and the reference's first rising edge is placed phase_deg of a reference period ahead of it, so clk_div lags by phase_deg. If that edge would fall before the release, the following clk_div edge is used. | first_ref_ns, ref_edges, div_edges, sim_seconds, assert_failures; every reference rising edge as `r TIME` and every clk_div rising edge as `d TIME` in the edge file, and with `+vc_out` the time and vc at every reference rising edge as `TIME VC` |
+| coldstart | `+params +n=6\|8\|10 [+close_phase_deg] [+ref_mhz=250] [+stop_us=6] [+expect_nolock=1] [+edges_out]` | the whole model. The reference runs from 0 with its first rising edge at 0, and en rises a quarter period later. CTRL is written with nsel at the reference rising edge at 16 ns and read back. With close_phase_deg, at the first fall of hold the divided clock is placed so that its next rising edge comes close_phase_deg after the reference edge that clocked hold low. The run lasts stop_us. | locked, lock_time_us (from the rise of en), band, level, lock_phase_deg, vc_lock, end_phase_deg, vc_end, slips, with dll_enable = 1 line_delay_ps (the reference line's delay at the end) and with the retimer ruler_delay_ps, close_ns (with close_phase_deg), out_of_range, sim_seconds, lock_point_outside_middle, assert_failures |
+| freq_step | `+params +band +vc +step_pct +step_ns +stop_ns +edges_out [+release_ns=10] [+ref_mhz=250] [+pair=1]` | the phase_step start with the reference placed at the lock phase of the preset vc, 180·(vc − pd_low)/(pd_high − pd_low) degrees, so the loop starts in lock when vc is the level of N·f_ref. From the first reference rising edge at or after step_ns the reference frequency is (1 + step_pct/100) times its start value. | first_ref_ns, step_edge_ns, ref_edges, div_edges, sim_seconds, assert_failures, and the edge file as in phase_step |
 | filter_step | `+params +vc +stop_ns` | the standalone core with en low (oscillator stopped), hold low and the reference high, so the detector sits at pd_high, from vc = vcap = vc | vc_end, vcap_end, sim_seconds, assert_failures |
 
 In coldstart, lock_phase_deg is the mean over 16 reference cycles, starting at the first reference rising edge after the lock flag, of the delay from each reference rising edge to the next clk_div rising edge, in degrees from 0 to 360. vc_lock is the mean of vc over the same 16 cycles, from the running integral. slips counts the reference periods, from that first reference edge to the end of the run, that hold other than exactly one clk_div rising edge. A run that does not lock by stop_us is an error unless `+expect_nolock=1`, in which case it prints `locked = 0` and none of the lock figures.
