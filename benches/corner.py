@@ -551,7 +551,7 @@ def line_figures(setup):
 RETIME_RATES = {6: 1.5e9, 8: 2.0e9, 10: 2.5e9}
 RETIME_SELECT = {6: (0, 0), 8: (1, 0), 10: (0, 1)}
 RETIME_SETTLE_PERIODS = 2
-RETIME_PERIODS = 6
+RETIME_PERIODS = 3
 RETIME_STEP_PS = 1.0
 
 
@@ -584,11 +584,14 @@ def retimer_deck(setup, n, f_hz):
         "xline_i div_i line_i vdd 0 bench_inv",
         "xline_q div_q line_q vdd 0 bench_inv",
     ] + [f"cw_{net} {net} 0 {{0.5f*wire_scale}}" for net in ("q", "qb", "d345", "div", "div_i", "div_q", "s0", "s1")] + [
+        # The TSPC flops' dynamic nodes leave no operating point at ss_hot, so the run starts
+        # from the clock's own levels under uic and the flops settle in the first divided periods.
+        ".ic v(qs)=0 v(qn)={vdd} v(q)=0 v(qbs)={vdd} v(qbn)=0 v(qb)={vdd}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
-        f"tran {RETIME_STEP_PS:g}p {stop_ns:.4f}n 0 {RETIME_STEP_PS:g}p",
+        f"tran {RETIME_STEP_PS:g}p {stop_ns:.4f}n 0 {RETIME_STEP_PS:g}p uic",
         "wrdata retime.dat v(q) v(qb) v(div) v(div_i) v(div_q)",
         "echo model_bench_done",
         ".endc",

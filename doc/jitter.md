@@ -145,13 +145,13 @@ The divider and buffer terms come from .noise at the bias point of each node on 
 
 ### Delay lines of the pair
 
-The reference line delays the reference edges and the replica delays the divided edges, and only the second XOR compares the two outputs. That detector drives vc through its own 2·R1 and carries half of Kd, so a timing error δt on either line's edge acts as a phase error of π·f_ref·δt at the detector's input, half of 2π·f_ref·δt. The two lines are alike and independent, so the term is 1/4 of the phase noise of a white timing noise of twice one line's edge variance on both edges of a 250 MHz clock, shaped by N²·|H|² like the divided edges. Noise on vctl moves both lines together and cancels in the second XOR, so the pump is not counted.
+The DLL is turned round. The ruler line takes div_i, and its phase-frequency detector compares the ruler's output with div_q once a reference period, on the rising edge. The reference line, a copy on the same control, delays the reference into the second XOR, whose other input is div_q. The second XOR drives vc through its own 2·R1 and carries half of Kd, so a timing error δt on the reference line's output acts as a phase error of π·f_ref·δt at the detector's input, half of 2π·f_ref·δt. The reference line's own white edge noise reaches the detector unfiltered, on both edges of a 250 MHz clock. The ruler's output reaches no loop detector. Its edge noise enters the DLL, which moves the shared control to cancel it within the DLL's bandwidth, and the control moves the reference line by the same amount. The ruler's term is therefore the phase noise of its rising-edge variance, sampled once a period (twice the density of a clock whose both edges carry it), times 1/(1 + (2π·f·τ)²) with τ the DLL's time constant (dll_tau of the lock deck). Both terms are taken at a quarter of their size and shaped by N²·|H|² like the divided edges. The pump's and control's own noise moves both lines together and is not counted, nor is the retimer's flop noise on div_i and div_q.
 
 One line's edge variance comes from a transistor noise analysis, with the method of the dividers: a transient of one dll_line at the locked vctl and vfloor of the model bench's lock deck (both held by sources), driven by the reference through two bench inverters and loaded by two detector inputs, gives the moment at which each of s1 to s8 and out crosses VDD/2 on the way to the output edge, for the last rising and the last falling input edge of a three-period run. At each moment a .noise deck holds in, s1 to s8 and out at their values, the crossing node at VDD/2, and the node's edge variance is (S/2)·(VDD/slew)/I². The edge variance of the line is the sum over its path, and the term uses the mean of the rising and falling input. This method was chosen over a noisy transient because it reuses the estimate's tested deck writers and operating-point checks, and because a transient with seeded noise sources would need many seeds and a sub-picosecond step to resolve an edge noise of a few picoseconds (the white-current check below took 10 CPU minutes for one node). Its limits are those of the divider term: white noise only, and a node that is taken to swing at its held current.
 
 The feet of the stages are left free. Held, the starvers' noise would go into the feet's holding sources and leave only the switches' noise on s1 to s8, while in the line the switch sits as a cascode on its starver, so the starver's noise reaches the stage's output. Every bias point is solved in a deck of its own, and with more Newton iterations a point (itl1 = 500), because the guess taken from the first point sent the others into gmin stepping, whose notes ngspice writes to stderr inside the printed operating point. The transient uses the dll bench's gear integration at a 2 ps step, repeated at 1 and 0.5 ps if it stalls, because trap and gear at 1.6 ps stalled at the tt line's third input edge.
 
-tests/test_jitter.py checks a flat white source against the hand formula (−84.95 dBc/Hz at 1 MHz for h = 4000 s/C, S = 10⁻²² A²/Hz and f0 = 2 GHz, and 6.334 ps from 1 to 100 MHz), the same source against a seeded random walk of the edge time, which shows the factor of 2 between the one-sided density and the diffusion, noise present for half the cycle, flicker through a one-sided h and through an h of zero mean, the shifts and phases recovered from synthetic edge times with a known sensitivity and with a known sign, the baseline recovered under a drift, the integration limits, the shaping by the |1 − H|² of a first-order loop against its closed-form integral, a resistor divider's .noise and held current through the deck writers, the kick plan's spacing, signs and empty slots, kick times rounded to whole steps and the pulse corners written on them, the drift that a difference between the two runs' periods gives the kicks (in both orders), the edge variance and its integral, the delay-line term against its hand value (two lines of 1 ps rms at half size give half of one line's phase noise), the crossing moments of an ideal nine-node inverting chain with 100 ps a node on both input edges, and missing or garbled ngspice output, bad setups, bad loops, line levels that are missing or outside the supply, a line output that never moves or comes too late and a path node that never switches, which must fail. The operating-point checks are tested on the false solution that ngspice printed for the unscaled vi_conv at tt (which must fail), a sound one, each kind of bad value, a held node below ground, a missing or garbled listing and a deck whose free node sits at 2 V. The converter's family rule is tested with the flat 3.6 nA/√Hz point at each end of the list and with one point far below the rest, and the blank-scatter rule with unequal nodes in both orders.
+tests/test_jitter.py checks a flat white source against the hand formula (−84.95 dBc/Hz at 1 MHz for h = 4000 s/C, S = 10⁻²² A²/Hz and f0 = 2 GHz, and 6.334 ps from 1 to 100 MHz), the same source against a seeded random walk of the edge time, which shows the factor of 2 between the one-sided density and the diffusion, noise present for half the cycle, flicker through a one-sided h and through an h of zero mean, the shifts and phases recovered from synthetic edge times with a known sensitivity and with a known sign, the baseline recovered under a drift, the integration limits, the shaping by the |1 − H|² of a first-order loop against its closed-form integral, a resistor divider's .noise and held current through the deck writers, the kick plan's spacing, signs and empty slots, kick times rounded to whole steps and the pulse corners written on them, the drift that a difference between the two runs' periods gives the kicks (in both orders), the edge variance and its integral, the delay-line term against its hand value (two lines of 1 ps rms at half size give 3/4, 1/2 and 1/4 of one line's phase noise well inside, at and well outside the DLL's bandwidth, with the reference line untracked and the ruler tracked), the crossing moments of an ideal nine-node inverting chain with 100 ps a node on both input edges, and missing or garbled ngspice output, bad setups, bad loops, line levels that are missing or outside the supply, a DLL time constant that is not positive, a line output that never moves or comes too late and a path node that never switches, which must fail. The operating-point checks are tested on the false solution that ngspice printed for the unscaled vi_conv at tt (which must fail), a sound one, each kind of bad value, a held node below ground, a missing or garbled listing and a deck whose free node sits at 2 V. The converter's family rule is tested with the flat 3.6 nA/√Hz point at each end of the list and with one point far below the rest, and the blank-scatter rule with unequal nodes in both orders.
 
 ## Checks against transients
 
