@@ -67,6 +67,8 @@ def test_table_taken_from_a_written_set(tmp_path):
     assert params["dll_div_delay"] == pytest.approx(1000.769e-12)
     assert params["dll_period"] == pytest.approx(4e-9)
     assert params["dll_enable"] == 1
+    assert params["retime_enable"] == 1
+    assert params["retime_delay"] == pytest.approx(66.809e-12)
     assert "(commit 1234567)" in second.read_text()
 
 

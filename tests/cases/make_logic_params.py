@@ -8,21 +8,21 @@ from pathlib import Path
 
 # per corner: supply, passive scales, the window comparator trip points as
 # fractions of the supply (Control voltage blocks, Measured figures), and the
-# hold resistance and delay-line figures that the model bench fitted
+# hold resistance, delay-line and retimer figures that the model bench fitted
 CORNERS = {
     "tt": dict(vdd=0.700, res_scale=1.0, cap_scale=1.0, win_hi=0.755, win_lo=0.253, hold_r=931.3,
                dll_min_delay=307.929e-12, dll_max_delay=2500.837e-12, dll_tau=29.467e-9,
-               dll_ref_delay=1000.147e-12, dll_div_delay=1000.769e-12),
+               dll_ref_delay=1000.147e-12, dll_div_delay=1000.769e-12, retime_delay=66.809e-12),
     "ss_hot": dict(vdd=0.665, res_scale=1.2, cap_scale=1.2, win_hi=0.776, win_lo=0.257, hold_r=1179.6,
                    dll_min_delay=514.846e-12, dll_max_delay=2467.873e-12, dll_tau=44.623e-9,
-                   dll_ref_delay=1013.058e-12, dll_div_delay=1014.304e-12),
+                   dll_ref_delay=1013.058e-12, dll_div_delay=1014.304e-12, retime_delay=90.116e-12),
     "ff_cold": dict(vdd=0.735, res_scale=0.8, cap_scale=0.8, win_hi=0.740, win_lo=0.248, hold_r=712.9,
                     dll_min_delay=182.887e-12, dll_max_delay=2209.010e-12, dll_tau=19.941e-9,
-                    dll_ref_delay=988.771e-12, dll_div_delay=989.168e-12),
+                    dll_ref_delay=988.771e-12, dll_div_delay=989.168e-12, retime_delay=52.214e-12),
 }
 DLL_PERIOD = 4e-9
-MODEL_RUN = ("signoff sim signoff/jinrel.toml model --corner CORNER on commit 11d5d95 "
-             "(hold_r_ohm and the dll_ figures it prints, schematic)")
+MODEL_RUN = ("signoff sim signoff/jinrel.toml model --corner CORNER on commit 55fec3b "
+             "(hold_r_ohm, the dll_ figures and retime_delay_ps it prints, schematic)")
 TABLE_LINE = "# oscillator table: "
 
 # loop_filter subcircuit at res_scale = cap_scale = 1, its two resistors of 2 R1 as one R1
@@ -98,7 +98,7 @@ def render(corner, table, origin):
         "# detector levels at the rails, ideal hold taps at (0.3 + 0.4 k/15) VDD, and the",
         "# window comparator trip points measured by the win_comp bench (Control voltage",
         "# blocks, Measured figures)",
-        f"# hold_r and the delay line: {MODEL_RUN.replace('CORNER', corner)}",
+        f"# hold_r, the delay line and the retimer: {MODEL_RUN.replace('CORNER', corner)}",
         f"vdd 0 0 {vdd:.6g}",
         f"r1 0 0 {R1 * values['res_scale']:.6g}",
         f"r2 0 0 {R2 * values['res_scale']:.6g}",
@@ -113,6 +113,9 @@ def render(corner, table, origin):
         "dll_enable 0 0 1",
         *(f"{name} 0 0 {values[name]:.7g}" for name in LINE_NAMES),
         f"dll_period 0 0 {DLL_PERIOD:.6g}",
+        "# div_i is the loop's divided clock and the DLL is turned round",
+        "retime_enable 0 0 1",
+        f"retime_delay 0 0 {values['retime_delay']:.7g}",
     ]
     for index, share in enumerate(VC_SHARES):
         lines.append(f"vc_point 0 {index} {share * vdd:.6g}")

@@ -165,7 +165,7 @@ benches/model_sim.py raises `ModelError` with a message that names the file, lin
 
 | Function | Result |
 |---|---|
-| `write_params(path, params)` | writes the parameter file from a dict (scalars as floats, optional div_delay, kvdd and the dll_ entries, vc_point as a list, f_osc as a dict from band to a list over vc_point, hold_level as a list of 16), after checking it |
+| `write_params(path, params)` | writes the parameter file from a dict (scalars as floats, optional div_delay, kvdd, the dll_ and the retime_ entries, vc_point as a list, f_osc as a dict from band to a list over vc_point, hold_level as a list of 16), after checking it |
 | `read_params(path)` | the same dict from a file |
 | `filter_from_netlist(netlist_path, res_scale=None, cap_scale=None)` | r1, r2, c and c3 of the loop_filter subcircuit, evaluated at SIGNOFF_RES_SCALE and SIGNOFF_CAP_SCALE unless the scales are given |
 | `build(work_dir)` | compiles rtl/\*.sv, model/\*.sv and benches/model_tb.sv with Verilator in work_dir and returns the executable's path |
@@ -176,7 +176,7 @@ benches/model_sim.py raises `ModelError` with a message that names the file, lin
 
 ## Tests
 
-`python3 -m pytest -q tests/test_model_sim.py` builds the model once and takes about 26 s on one core, of which the build is about 25 s. A machine without Verilator fails the tests.
+`python3 -m pytest -q tests/test_model_sim.py` builds the model once and takes about 40 s on one core, of which the build is about 25 s. A machine without Verilator fails the tests.
 
 | Test | Known answer |
 |---|---|
@@ -194,6 +194,14 @@ benches/model_sim.py raises `ModelError` with a message that names the file, lin
 | test_output_parsing, test_coldstart_output_needs_lock_figures, test_read_edges_rejects_garbled | garbled, missing and repeated figures, a missing end line, a failed assertion, slips and bad edge files raise |
 | test_run_and_build_failures, test_build_reports_a_compile_error | a missing executable, a missing required plusarg, a plusarg with a unit, a run without lock, Verilator missing from the PATH and a source that does not compile raise |
 | test_filter_from_netlist, test_filter_from_netlist_failures | the loop_filter of a typed netlist with a continuation line gives R1 = 120 kΩ, R2 = 15.6 kΩ, C = 12 pF and C3 = 0.8 pF at res_scale 1.2 and cap_scale 0.8; a missing subcircuit, a missing element, an unknown parameter, a misplaced element, a missing file and an unset corner raise |
+
+| test_steps_run_with_the_pair_engaged | the linear oscillator stepped to 135° with the pair engaged starts within 1° of the step, settles at 90° with equal lines and 4.5° earlier (within 0.5°) with the replica 100 ps slow, and with `+pair=0` settles where the equal lines do |
+| test_frequency_step_with_the_pair_retunes_the_line | after a 2 % step the pair settles within 1° of 96.7° and within 0.3° of XOR1 alone, because the line follows the shorter period |
+| test_the_pair_needs_the_line_in_the_parameter_file | a step with the pair and a parameter file without the line stops with a fatal error |
+| test_retimer_parameters_are_checked | a negative or missing retime_delay, a retime_enable of 2 and a retime_delay without the retimer stop the model |
+| test_the_ruler_locks_to_a_quarter_period_at_every_n | with the retimer, cold starts at N = 6, 8 and 10 lock without a slip and leave the ruler and the reference line at 1000 ps within 2 ps |
+| test_a_slow_reference_line_moves_the_lock_phase_late | a reference line 10 % longer than the ruler (1100 ps against the ruler's 1000 ps) moves the settled lock phase 4.5° later, within 0.5° |
+| test_retimed_steps_place_the_reference_against_div_i | with retime_delay at 10 ps and at 90 ps the phase step's first phase is within 1° of 135° and the loop settles within 1° of 90° |
 
 The delay line and the pair are tested through the logic bench, in tests/test_logic.py: the line at a quarter period, a line that passes no edges, and the controller faults that the pair assertions catch (see the controller reference). tests/test_model_sim.py runs cold starts at N = 8 with a replica 100 ps slower and 100 ps faster than the reference line, which must move the settled lock phase by −4.5° and +4.5° (within 0.5°), because the second XOR carries half of Kd. It also checks that a missing dll_div_delay and a lock delay over half of dll_period stop the model.
 

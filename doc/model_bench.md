@@ -13,11 +13,14 @@ The model bench fits the real-number model of Jinrel to the transistor blocks at
 | hold_r | 400 ns transient of vc_hold and loop_filter at tap 8 | The filter input is open, vc and vcap start at 0 and hold rises at 2 ns. The time constant τ of vcap is the slope of ln(error) while the error falls from 30 % to 3 % of the step, with the final value taken at the end of the run. The run fails unless τ is under a tenth of its length and the settling is monotonic. |
 | r1, r2, c, c3 | none | `model_sim.filter_from_netlist` on the cell netlist, evaluated at the corner's res_scale and cap_scale. The two resistors of 2·R1 are read in parallel as r1. |
 | dll_min_delay, dll_tau, dll_ref_delay, dll_div_delay, dll_period | the dll bench's lock deck (benches/dll.py, `lock_deck` and its stall retry), 80 reference cycles from reset | quad_pd from the reset state, rst_n released at 4 ns, clk_div 45° after the reference, vbn from cgm_bias's own operating point. Each cycle's delay of either line is the mean of its rising-in and falling-in delays (`dll.line_delays`). dll_min_delay is the reference line's delay in the last whole cycle before the release, dll_ref_delay and dll_div_delay are the means of the two lines over the last 32 cycles, and dll_period is the deck's reference period. dll_tau is the time constant that takes an exponential from dll_min_delay to within 10 ps of dll_ref_delay at the moment the reference line did, interpolated in ln(error) between the cycles on either side. The line must then stay within 10 ps for 32 cycles, or the bench stops. |
+| retime_delay | three transients of div345, div2 and retimer, one for each N at its output frequency (1.5, 2.0 and 2.5 GHz) | q and qb come from complementary 10 ps pulses through two bench inverters each, div345 is clocked from q and drives div2, and the retimer takes q, qb and div2's output. div_i and div_q each drive a detector input and a bench inverter. The run lasts six divided periods at a 1 ps step (trap) and starts under uic from the clock's levels, because the flops' dynamic nodes leave no operating point at ss_hot. Over the last three periods every edge of div_i is timed from the last rising crossing of q before it, and every edge of div_q from the last rising crossing of its own clock (q at N = 8, qb at N = 6 and 10). retime_delay is the mean delay from q to div_i over the three N. The bench also prints each N's delay, div_i's lag behind div2's output in degrees of the reference (one oscillator period less the divider's delay plus the flop's), and the quarter error, div_q − div_i less N/4 oscillator periods, which the model takes as 0. It stops if div_i leaves no room for the divider within one oscillator period (the first flop took an edge a period late), or if the quarter error reaches a quarter of an oscillator period. |
 | dll_max_delay | one dll_line at vctl = 0 V with vfloor at the lock deck's mean, one rising and one falling input edge 20 ns apart | The mean of the two edges' delays, each from the input's crossing of VDD/2 to the output's opposite crossing. The pump's sink holds vctl at ground when no reference edge reaches the lock detector, which is where the line drifts with the reference absent. The bench stops unless dll_min_delay < dll_ref_delay < dll_max_delay. |
 
-The pair is the loop's detector, so the parameter file always carries dll_enable = 1 with the figures above, and every model run of the bench, cold starts and supply steps alike, runs with both lines and both detectors. `corner.model_params` writes them, and a bench that calls it without having measured the line (the loop and drift benches) gets the two DLL decks run there once, at its own setup's corner, temperature and supply. Those benches list dll_line and dll_pump among their cells for this.
+The DLL figures come from the present XOR-balanced DLL's decks, in which the reference line is locked and the replica on clk_div copies it. The model turns the DLL round with the retimer (real-number model reference, DLL turned round): the ruler on div_i is the locked line, with dll_min_delay, dll_max_delay and dll_tau, and the reference line copies it at the measured ratio dll_ref_delay/dll_div_delay. Until benches/dll.py holds the turned DLL's lock deck, `corner.line_figures` stands in with the present lock run, because the two lines are copies on one control. When it does, that function must return the same entries (dll_min_delay, dll_max_delay, dll_tau, dll_ref_delay, dll_div_delay, dll_period, settle_s, vctl and vfloor) with dll_div_delay the ruler's locked delay and dll_ref_delay the reference line's on the same control.
 
-hold_r is the resistance that gives the model's hold equations the measured τ. In those equations hold_r connects the tap to vc and to vcap, R2 joins the two, C3 sits on vc and C on vcap, and the filter input is open as in the deck. The bench solves the slow eigenvalue of that two-node system for hold_r by bisection. Taking τ/C instead would set hold_r 8 % low at tt (1106 against 1198 Ω), because vcap also charges through R2 and the hold switch on vc. div_delay is not measured and is left out of the parameter file, so the model takes it as 0.
+The pair is the loop's detector, so the parameter file always carries dll_enable = 1 with the figures above, and retime_enable = 1 with retime_delay, and every model run of the bench, cold starts and supply steps alike, runs with both lines and both detectors. `corner.model_params` writes them, and a bench that calls it without having measured the line (the loop and drift benches) gets the two DLL decks run there once, at its own setup's corner, temperature and supply. Those benches list dll_line and dll_pump among their cells for this, and the retimer decks run the same way (the model and drift benches list retimer).
+
+hold_r is the resistance that gives the model's hold equations the measured τ. In those equations hold_r connects the tap to vc and to vcap, R2 joins the two, C3 sits on vc and C on vcap, and the filter input is open as in the deck. The bench solves the slow eigenvalue of that two-node system for hold_r by bisection. Taking τ/C instead would set hold_r 8 % low at tt (1106 against 1198 Ω), because vcap also charges through R2 and the hold switch on vc. div_delay is not written, because the retimer takes its place.
 
 The parameter file is written by `model_sim.write_params` to $SIGNOFF_DIR/model_params.txt.
 
@@ -213,6 +216,8 @@ tests/faults/converter_half_resistor.patch halves Rs in vi_conv, which raises th
 
 **Jitter estimate spoiled by one .noise run.** At tt the converter term of the jitter estimate came out at 394 ps, which made rj_ps 405 ps. One of the 20 .noise runs of vi_conv (the bias point with isrc at 0.455 V) returned a flat 3.6 nA/√Hz, about 160 times the others, and the phase-noise sum took it as it was. At ss_hot the converter term was 79 to 86 ps, which points to the same fault, but that run's .noise output was not kept and was not examined. The cause was a cold operating point of the .noise deck that converged to a false solution without a warning. The estimate now starts each noise deck from a nodeset of a checked operating point and refuses any bias point that fails its checks (random-jitter reference, section Failures met).
 
+**Retimer deck without an operating point at ss_hot.** The first form of the divider and retimer deck solved an operating point before its transient. At ss_hot it failed dynamic gmin, true gmin and source stepping ("trouble with node qn") on the N = 6 deck, and the bench stopped, while the same deck solved at tt. The flops are TSPC stages whose dynamic nodes have no DC level of their own, as the loop bench already found for whole cores. The deck now starts under uic from the clock's own levels, and the first two divided periods, which the measurement leaves out, settle the flops. A scratch run of that deck at ss_hot, with the header and cell netlist of the failed run, gave 90.2 ps from q to div_i at N = 6 and a lag of 51.8° behind div2's output.
+
 **Hold levels without an operating point on a die with R and C at 0.8.** The hold levels were once solved as 16 vc_hold copies in one operating point. On the tt die with R and C at 0.8, at −40 °C and 0.665 V (the drift bench's end cold_low), that deck failed gmin stepping, true gmin stepping and source stepping after about 5 CPU minutes, and the drift bench stopped without a figure. One copy alone converged by dynamic gmin stepping with the same header and netlist. Each tap now runs in a deck of its own. At that end the 16 decks took 3.9 s of CPU together (a scratch call of corner.hold_levels on commit f91da74), and the drift bench there gives its figures (doc/drift.md, Die with R and C at 0.8).
 
 ## Tests
@@ -230,6 +235,8 @@ tests/test_model_bench.py checks the bench's own measurement code with known ans
 | test_cold_starts_fail_on_a_missing_figure | a model run lacking vc_lock stops the bench with the run named |
 | test_cold_starts_sample_the_whole_turn | each N runs once without a forced phase and over closing phases around the turn, 270° included |
 | test_kv_is_taken_in_the_band_where_each_ratio_locks | each N takes Kv from its own band (slopes 2.0, 1.0 and 1.5 GHz/V) |
+| test_retimer_delay_lag_and_quarter | ideal edges with 40 ps from q to div_i, 45 ps from the clock to div_q and a 120 ps divider give those delays, a lag of 37.8° and a quarter error of +5 ps at N = 8, and at N = 6 the quarter from qb with −5 ps |
+| test_retimer_edges_that_cannot_be_read_fail | a div_q that never moves, a div_i a whole period late and a div_q a period late raise |
 | test_bandwidth_span_in_both_orders | least and greatest of unequal bandwidths in both orders, and a NaN raises |
 | test_settling_time_constant_of_two_modes | a 1 ns and a 20 ns mode give 20 ns within 1 %, rising and falling |
 | test_settling_time_constant_rejects_a_flat_or_ringing_wave | a flat and a ringing wave raise |
@@ -248,6 +255,6 @@ tests/test_model_bench.py checks the bench's own measurement code with known ans
 | test_line_that_does_not_settle_fails, test_garbled_line_runs_fail | a slow approach, a late jump, no cycle before the release, too few cycles, unequal lengths, a NaN and a short replica raise |
 | test_longest_delay_from_one_edge_of_each_kind | rising and falling delays of 2 and 3 ns, in both orders, give 2.5 ns |
 | test_longest_delay_failures | a line that does not invert, an output that never moves and an input without edges raise |
-| test_model_params_carry_the_line | the parameter set carries dll_enable = 1 and every DLL figure |
+| test_model_params_carry_the_line | the parameter set carries dll_enable = 1 and every DLL figure, and retime_enable = 1 with the measured retime_delay |
 
 tests/test_model_sim.py checks the supply in the model. A parameter file with kvdd reads back, and a duplicated or garbled kvdd line fails in the reader and in the model. kvdd = 0 gives the same cold start as a file without it, and a step of 0 V moves the phase by under 0.05°. With every band at 2.0 GHz + 1.54 GHz/V·(vc − 0.35 V) and N = 8, the settled phase under the step must lie within 0.3° of 180°·(0.35 V − kvdd·dv/Kv)/(vdd + dv) − 90° for kvdd = 0, 0.5, 1 and −1 GHz/V, the excursion must grow by 2 ± 0.5 times from 0.5 to 1 GHz/V, and at 3 GHz/V the run slips and prints no excursion.
