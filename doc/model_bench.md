@@ -98,6 +98,29 @@ When the jitter estimate refuses its result (its checks on the noise operating p
 
 ## Results
 
+### With the retimer and the DLL turned round
+
+Each column comes from `signoff sim signoff/jinrel.toml model --corner C --out build/model_C` on commit 55fec3b, run from an export of that commit. The circuits are those of the runs below with the retimer of commit f44cbc4 added as a measured block. The model runs with the retimer (div_i as clk_div, div_q into the second XOR) and the DLL turned round, with the DLL figures of the present XOR-balanced lock deck standing in for the turned DLL's (Block measurements). Bandwidth, peaking, lock time, lock phase and supply step come from the model with parameters measured on the schematic, and rj_ps is an estimate.
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| bw_min_mhz | at least 4 | 8.0245 | 7.3892 | 8.4808 |
+| bw_max_mhz | at most 12 | 8.1610 | 7.6746 | 8.6093 |
+| peaking_db | at most 3 | 1.3736 | 1.1554 | 1.7741 |
+| rj_ps | at most 5 (stretch 4) | 2.9469 | 4.0576 | 2.4479 |
+| lock_time_us | at most 4 | 3.3481 | 3.3482 | 3.3482 |
+| supply_step_deg | at most 45 | 16.39 | 32.59 | 6.75 |
+| lock_phase_n6_deg, n8, n10 | | 102.90, 89.19, 89.24 | 108.58, 91.63, 91.83 | 104.38, 93.82, 95.94 |
+| settled_phase_n6_deg, n8, n10 | | 102.89, 89.19, 89.25 | 108.63, 92.13, 91.87 | 104.38, 93.82, 95.94 |
+| lock_outside_middle | | 0 | 9 | 0 |
+| retime_delay_ps | | 66.809 | 90.116 | 52.214 |
+| retime_lag_n6_deg, n8, n10 | | 53.98, 38.95, 29.98 | 51.81, 36.78, 27.81 | 55.36, 40.34, 31.36 |
+| quarter_error_n6_ps, n8, n10 | | −1.580, −0.801, −1.450 | −2.304, −1.030, −2.207 | −1.171, −0.714, −1.046 |
+| delay-line term at the worst N (ps rms) | | 0.808 | 0.601 | 1.089 |
+| cpu_s | | 667.3 | 653.8 | 764.7 |
+
+Every row of the bench was met at the three corners except random_jitter_stretch at ss_hot (4.0576 ps against 4 ps), which the run below also missed. The lock phases are measured against div_i, the clock that the first XOR and the lock monitor see, and the settled phases equal those of the runs below within 0.01°, because the loop places div_i where vc asks, whatever the retimer's delay. The ratio of the two lines' delays sets the lock point as before: with the ruler locked to T/4, the reference line at ss_hot sits 1.23 ps short of it, and the lock moves by half of that, as the replica's 1.25 ps did. The bandwidths, peaking, lock times and supply steps differ from the runs below by at most 0.08° (supply_step_deg at ff_cold). rj_ps rose by about 0.005 ps at tt and ss_hot and by 0.029 ps at ff_cold. The ruler's noise now reaches the detector at twice the weight of the replica's inside the DLL's bandwidth, because its detector samples it once a period, and not at all outside it (random-jitter reference, Delay lines of the pair). ff_cold has the shortest time constant and so the widest bandwidth. The retimer decks took about 80 s of CPU each at ss_hot in a scratch run with the full six periods, and the bench now runs three periods fewer.
+
 ### With the pair and the filter of 0.5 pF and 8 pF
 
 Each column comes from `signoff sim signoff/jinrel.toml model --corner C --out /work/runs_s23/model-pair/model_C` on commit 11d5d95, and the last from the same command at ss_hot with `--at res_scale=0.8 --at cap_scale=0.8` (out model_ss_hot_rc08). The loop filter is that of circuits/loop_filter.sp (two resistors of 200 kΩ read as R1 = 100 kΩ, R2 = 13 kΩ, C = 8 pF, C3 = 0.5 pF, each scaled by the corner's res_scale and cap_scale), and the model runs with the pair and the delay line measured at the same corner. Bandwidth, peaking, lock time and supply step come from the model with parameters measured on the schematic. rj_ps is an estimate.
