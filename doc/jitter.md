@@ -188,6 +188,18 @@ The printed summary holds no `name = value` pair, so sign-off reads no figure fr
 
 ## Results
 
+### With the DLL turned round
+
+From `signoff sim signoff/jinrel.toml model --corner C --out build/model_C` on commit 55fec3b (model bench reference, Results), with the delay-line term of the turned DLL. The transistor figures of the line (vctl, delay and edge jitter) are those of the table below, because the lines and their lock deck have not changed, and dll_tau is the lock deck's 29.5, 44.6 and 19.9 ns at tt, ss_hot and ff_cold.
+
+| Corner | Worst N | Delay lines (ps rms) | Delay lines at 1 MHz, N = 8 (dBc/Hz) | Total (ps rms) |
+|---|---|---|---|---|
+| tt | 6 | 0.808 | −110.64 | 2.9469 |
+| ss_hot | 10 | 0.601 | −112.08 | 4.0576 |
+| ff_cold | 10 | 1.089 | −109.16 | 2.4479 |
+
+Against the run below the term moved by +0.01, −0.03 and +0.07 ps. Inside the DLL's bandwidth (3.6 to 8.0 MHz) the ruler's rising edge, sampled once a period, adds twice what the replica's two edges did, and well above it the term falls to the reference line's alone. The stretch goal of 4 ps is still missed at ss_hot.
+
 ### With the pair
 
 These figures are estimates from schematic simulations, from `signoff sim signoff/jinrel.toml model --corner C --out /work/runs_s23/model-pair/model_C` on commit 11d5d95, with the filter of 0.5 pF and 8 pF and the pair in the model (model bench reference, Results). The delay-line term uses the lock deck's vctl and vfloor at each corner.
