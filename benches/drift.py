@@ -198,7 +198,7 @@ class Table:
 class End:
     def __init__(self, setup, loop_filter, executable, ratios, line):
         self.setup = setup
-        self.blocks = {"dll": line}
+        self.blocks = dict(line)
         self.blocks["pd_high"], self.blocks["pd_low"] = corner.detector_levels(setup)
         self.blocks["win_hi"], self.blocks["win_lo"] = corner.window_thresholds(setup)
         self.blocks["hold_level"] = corner.hold_levels(setup)
@@ -269,10 +269,10 @@ def main():
     except model_sim.ModelError as error:
         raise BenchError(str(error)) from None
 
-    # The delay line is measured once, at the corner's own temperature and supply. It does
-    # not move the oscillator's lock point that the margin reads, and the dll bench holds
-    # the line at the ends of temperature and supply on the crossings.
-    line = corner.line_figures(base)
+    # The delay line and the retimer are measured once, at the corner's own temperature and
+    # supply. Neither moves the oscillator's lock point that the margin reads, and the dll
+    # bench holds the line at the ends of temperature and supply on the crossings.
+    line = {"dll": corner.line_figures(base), "retimer": corner.retimer_figures(base)}
 
     ends = {}
     for name, (end_temp, end_vdd) in ENDS.items():
