@@ -157,6 +157,15 @@ In coldstart, lock_phase_deg is the mean over 16 reference cycles, starting at t
 
 end_phase_deg and vc_end are the lock phase and vc over the last 16 whole reference cycles of the run (information, printed when at least 32 cycles follow the lock flag). The lock flag comes before the filter's slow tail has settled, so the two pairs can differ. For example, the parameter file that a run of the model bench (`signoff sim signoff/jinrel.toml model --corner ss_hot`) wrote, run here with `+case=coldstart +n=8 +close_phase_deg=315`, gave lock_phase_deg = 62.3 and end_phase_deg = 77.3 (model), while vc moved by only 1.2 mV. In steady state the lock phase is 180·(vc − pd_low)/(pd_high − pd_low).
 
+The loop bench's comparison runs phase_step and freq_step with the pair engaged and the DLL figures of the loop bench's own lock run at the corner. `signoff sim signoff/jinrel.toml loop --corner C --out build/loop2_C`, one core at a time (`taskset -c`), gave these agreement figures, model against schematic (tt on an export of commit 55fec3b, ss_hot on 70fed1c, whose loop and model code are the same), against the run of 8ea93c2 with the model's steps on XOR1 alone. The transistor figures at tt are those of 8ea93c2's circuits, and every row of the bench was met at both corners.
+
+| Figure (%) | tt | tt, 8ea93c2 | ss_hot | ss_hot, 8ea93c2 |
+|---|---|---|---|---|
+| phase_settle_err_pct | 4.1014 | 2.527 | 7.3473 | 5.577 |
+| phase_overshoot_err_pct | 14.2841 | 12.65 | 15.274 | 15.15 |
+| freq_settle_err_pct | 0.5237 | 0.8376 | 2.5209 | 1.96 |
+| freq_overshoot_err_pct | 0.2211 | 2.825 | 5.1284 | 7.084 |
+
 The enable waits for the first reference edge because every flop starts at 0 in Verilator and the controller's asynchronous reset only acts at a clock edge there. Without the wait the core would start in band 0 for the first reference cycle.
 
 ## Python driver
