@@ -81,30 +81,31 @@ benches/dll_mismatch.py (bench `dll_mismatch`) runs as before on the new lines: 
 
 The runs below are on commit ae3cfe5 (circuits, bench and configuration; later commits change documents and the model bench's reading of the run only), `signoff sim signoff/jinrel.toml dll --corner C --out build/dll_C` (schematic). The CPU time is that of /usr/bin/time around signoff sim, with two other runs of this bench and other work sharing the machine.
 
-| Figure | tt | ss_hot |
-|---|---|---|
-| dll.delay_err_ps | 19.758 | 25.333 |
-| dll.lock_ns | not locked within 10 ps | not locked within 10 ps |
-| dll.pfd_offset_ps | +12.484 | +19.528 |
-| dll.quarter_ps | 1003.926 | 1005.437 |
-| dll.ruler_ps | 1016.410 | 1024.965 |
-| dll.delay_ps | 1019.757 | 1025.074 |
-| dll.lines_diff_ps | +3.348 | +0.486 |
-| dll.reset_delay_ps | 309.846 | 519.613 |
-| dll.vctl_v | 0.3060 | 0.3216 |
-| dll.ripple_mv | 0.367 | 1.007 |
-| dll.power_uw | 34.127 | 33.706 |
-| vfloor (V) | 0.2671 | 0.2538 |
-| CPU, user + sys (s) | 813.8 | 839.2 |
-
-Both releases, 100 ps before and 100 ps after the div_q edge, gave the same figures to 0.02 ps, so the ruler locks at the quarter from either side and not at its shortest delay or a period late. The loop settles and stays: the reference line's delay at tt rose from 310 ps to 1017 ps within about 60 ns of the release and stayed at 1019.8 ps, at ss_hot within about 115 ns to 1025.1 ps. The rows miss because the locked point is late. The retimer's quarter is 3.9 and 5.4 ps over T/4, and the detector adds +12.5 and +19.5 ps. The detector's inputs trip away from mid-supply (the rising-edge halves at an nmos threshold, the falling-edge halves at a pmos threshold), so an input with slower edges is seen early. div_q comes from the retimer's output inverter with slower edges than the ruler's 4-fin output inverter, and the loop delays the ruler until the two trip together. The scratch lock runs with div_q from bench inverters gave −4.1 to +7.1 ps. A matched buffer on div_q at the detector, with its twin on div_i ahead of the ruler so that their delays cancel, was not tried.
-
-| Row | Limit | tt | ss_hot |
+| Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| dll_delay_error | 10 ps | 19.758 ps, missed | 25.333 ps, missed |
-| dll_lock_time | 1024 ns | not measured (no lock within 10 ps) | not measured |
+| dll.delay_err_ps | 19.758 | 25.333 | 20.088 |
+| dll.lock_ns | not locked within 10 ps | not locked within 10 ps | not locked within 10 ps |
+| dll.pfd_offset_ps | +12.484 | +19.528 | +9.808 |
+| dll.quarter_ps | 1003.926 | 1005.437 | 1002.994 |
+| dll.ruler_ps | 1016.410 | 1024.965 | 1012.802 |
+| dll.delay_ps | 1019.757 | 1025.074 | 1020.087 |
+| dll.lines_diff_ps | +3.348 | +0.486 | +7.287 |
+| dll.reset_delay_ps | 309.846 | 519.613 | 184.846 |
+| dll.vctl_v | 0.3060 | 0.3216 | 0.2934 |
+| dll.ripple_mv | 0.367 | 1.007 | 0.536 |
+| dll.power_uw | 34.127 | 33.706 | 36.835 |
+| vfloor (V) | 0.2671 | 0.2538 | 0.2750 |
+| CPU, user + sys (s) | 813.8 | 839.2 | 1448.2 |
+| steps stalled at 3 ps and run at 1.5 ps | none | none | timing and lock decks |
 
-The model takes from this run, through corner.line_figures, the reference line's delay at reset (dll_min_delay), its locked delay (dll_ref_delay), the ruler's locked delay in place of the divided clock's quarter (dll_div_delay), and the time constant of the reference line's approach (dll_tau). Read from the tt run's data (script outside the project, not a model bench run) they are 309.85 ps, 1019.76 ps, 1016.41 ps and 15.16 ns, the line entering 10 ps of its locked delay 64.6 ns after the release. At ss_hot the same reading stops, because the line enters 10 ps of its locked delay only about 28 cycles before the end of the run, fewer than the 32 that the model's reading needs. The retimer's own delay is measured by the retime bench. `signoff sim signoff/jinrel.toml model --corner tt` was not run.
+Both releases, 100 ps before and 100 ps after the div_q edge, gave the same figures to 0.02 ps, so the ruler locks at the quarter from either side and not at its shortest delay or a period late. The loop settles and stays: the reference line's delay at tt rose from 310 ps to 1017 ps within about 65 ns of the release and stayed at 1019.8 ps, and at ss_hot to 1016 ps within about 105 ns and then to 1025.1 ps (delays read every second cycle from the runs' data). The rows miss because the locked point is late. The retimer's quarter is 3.0 to 5.4 ps over T/4, and the detector adds +9.8 to +19.5 ps. The detector's inputs trip away from mid-supply (the rising-edge halves at an nmos threshold, the falling-edge halves at a pmos threshold), so an input with slower edges is seen early. div_q comes from the retimer's output inverter with slower edges than the ruler's 4-fin output inverter, and the loop delays the ruler until the two trip together. At ff_cold the reference line also delays 7.3 ps more than the ruler. The scratch lock runs with div_q from bench inverters gave −4.1 to +7.1 ps. A matched buffer on div_q at the detector, with its twin on div_i ahead of the ruler so that their delays cancel, was not tried.
+
+| Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| dll_delay_error | 10 ps | 19.758 ps, missed | 25.333 ps, missed | 20.088 ps, missed |
+| dll_lock_time | 1024 ns | not measured (no lock within 10 ps) | not measured | not measured |
+
+The model takes from this run, through corner.line_figures, the reference line's delay at reset (dll_min_delay), its locked delay (dll_ref_delay), the ruler's locked delay in place of the divided clock's quarter (dll_div_delay), and the time constant of the reference line's approach (dll_tau). Read from the tt run's data (script outside the project, not a model bench run) they are 309.85 ps, 1019.76 ps, 1016.41 ps and 15.16 ns, the line entering 10 ps of its locked delay 64.6 ns after the release. At ss_hot the same reading stops, because the line enters 10 ps of its locked delay fewer than 32 cycles before the end of the run, which the model's reading needs, so the model bench would stop there as well until the run is longer. The retimer's own delay is measured by the retime bench. `signoff sim signoff/jinrel.toml model --corner tt` was not run.
 
 `signoff sim signoff/jinrel.toml dll_mismatch --corner tt --out build/mismatch_tt` on ae3cfe5 held vctl at 0.3081 V (line delay 999.440 ps) and vfloor at 0.2671 V, and gave a mean of +26.861 ps and a sigma of 92.480 ps over seeds 1 to 30 for the reference line minus the ruler, dll_mismatch.mismatch_ps = 304.302 ps against 20 ps (146.8 s of CPU). The lines' stages are unchanged, so the row misses as before.
 
