@@ -107,7 +107,7 @@ Both releases, 100 ps before and 100 ps after the div_q edge, gave the same figu
 
 The model takes from this run, through corner.line_figures, the reference line's delay at reset (dll_min_delay), its locked delay (dll_ref_delay), the ruler's locked delay in place of the divided clock's quarter (dll_div_delay), and the time constant of the reference line's approach (dll_tau). Read from the tt run's data (script outside the project, not a model bench run) they are 309.85 ps, 1019.76 ps, 1016.41 ps and 15.16 ns, the line entering 10 ps of its locked delay 64.6 ns after the release. At ss_hot the same reading stops, because the line enters 10 ps of its locked delay fewer than 32 cycles before the end of the run, which the model's reading needs, so the model bench would stop there as well until the run is longer. The retimer's own delay is measured by the retime bench. `signoff sim signoff/jinrel.toml model --corner tt` was not run.
 
-tests/faults/dll_pump_swapped.patch now swaps the pump's up and down inputs in the .subckt line of circuits/dll_pump.sp, and tests/test_dll_bench.py checks that it applies to a copy and swaps them. Its run on a patched copy of ae3cfe5 at tt (`signoff sim signoff/jinrel.toml dll --corner tt` in /tmp/jh/faultcopy) had not finished when this was written, its lock deck having stalled at 3 ps. Of the crossings only ss_cold ran (`signoff sim signoff/crossings.toml dll --corner ss_cold --out build/dll_ss_cold` on ae3cfe5, 873.3 s of CPU): dll.delay_err_ps = 61.640 (59.943 released before the div_q edge), no lock, the line still approaching its locked point in the last 32 cycles (mean 1012.616 ps, 20.2 ps off T/4 in the last cycle, ripple 9.343 mV from vctl's slope), dll.pfd_offset_ps = +8.300, dll.quarter_ps = 1004.022, dll.lines_diff_ps = +2.381, dll.reset_delay_ps = 433.903, vctl 0.3615 V, 22.460 µW. ff_hot, ss_hot_rc_low and ff_cold_rc_high were not run on this design.
+tests/faults/dll_pump_swapped.patch now swaps the pump's up and down inputs in the .subckt line of circuits/dll_pump.sp, and tests/test_dll_bench.py checks that it applies to a copy and swaps them. Its run on a patched copy of ae3cfe5 at tt (`signoff sim signoff/jinrel.toml dll --corner tt` in /tmp/jh/faultcopy) was stopped unfinished, its lock deck having stalled at 3 ps and restarted at 1.5 ps, so the fault has no figure on this design. Of the crossings only ss_cold ran (`signoff sim signoff/crossings.toml dll --corner ss_cold --out build/dll_ss_cold` on ae3cfe5, 873.3 s of CPU): dll.delay_err_ps = 61.640 (59.943 released before the div_q edge), no lock, the line still approaching its locked point in the last 32 cycles (mean 1012.616 ps, 20.2 ps off T/4 in the last cycle, ripple 9.343 mV from vctl's slope), dll.pfd_offset_ps = +8.300, dll.quarter_ps = 1004.022, dll.lines_diff_ps = +2.381, dll.reset_delay_ps = 433.903, vctl 0.3615 V, 22.460 µW. ff_hot, ss_hot_rc_low and ff_cold_rc_high were not run on this design.
 
 `signoff sim signoff/jinrel.toml dll_mismatch --corner tt --out build/mismatch_tt` on ae3cfe5 held vctl at 0.3081 V (line delay 999.440 ps) and vfloor at 0.2671 V, and gave a mean of +26.861 ps and a sigma of 92.480 ps over seeds 1 to 30 for the reference line minus the ruler, dll_mismatch.mismatch_ps = 304.302 ps against 20 ps (146.8 s of CPU). The lines' stages are unchanged, so the row misses as before.
 
