@@ -2,6 +2,8 @@
 
 The retimer makes the loop's two divided clocks from flops on the oscillator's own clock. div_i is clk_div (the output of div2) sampled by one flop on the latch output q, and div_q is div_i delayed by N/4 oscillator periods in a short shift register of the same flops. In lock N oscillator periods make one reference period, so div_q − div_i is a quarter of the reference period up to the flops' own error. At N = 8 the two periods come from flops on q. At N = 6 and 10 the last half period comes from a flop on qb, whose rising edge follows its own comparator's trip as q's rising edge does.
 
+jinrel_core does not carry the retimer yet. The retime bench signs it off as a cell, and the core that used it with the turned DLL is recorded in doc/dll_turned.md and not in use, so clk_div in the core is still div2's output.
+
 Four positive-edge TSPC flops of div2's kind form the register (circuits/retimer.sp). Each flop inverts into its dynamic output x, which floats while its clock is low, so a static inverter p restores the polarity of div, holds x through a weak keeper and drives the next flop or an output gate. Flop 1 samples div on q, flops 2 and 3 follow on q, and flop 4 samples on qb the output of flop 2 (s1 low, N = 6) or of flop 3 (s1 high, N = 10). div_q is taken from flop 3 at N = 8 and from flop 4 otherwise, through a pair of transmission gates. div_i passes one transmission gate of the same size that is always on, so both outputs see the same series resistance and the DLL's tap selection can be matched on div_i.
 
 q and qb each drive a copy of div345's input buffer (a 1-fin inverter, then a 3-fin driver). The q driver clocks three flops and the qb driver one, so the qb driver also carries an inverter with the clocked fins of the two flops it lacks, and qb's edge reaches flop 4 as q's reaches flop 1.
