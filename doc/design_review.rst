@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation. Each finding below was worked as a concrete failing case, and the plan was changed for it. No limit was eased. The cases numbered 11 to 15 came from a second reading of the plan and the specification, and no simulation was run for them. The cases numbered 16 to 22 came from a review of the first closed loop on transistors, its benches and runs at the crossings of the specification's ranges, and 23 to 26 from the duty, step and wire-load benches. The cases numbered 30 to 34 came from a review of the release as a system-on-chip uses it, calibrated once and then left running, and of its CI time, and 35 to 41 from a review of the drift and lock-monitor work, with cases of its own on more dies and larger steps. The last column names the test or run that covers each finding. Where that part is not built yet, the finding also stands in ``signoff/pending``.
+The plan was reviewed before design work by reading and hand calculation. Each finding below was worked as a concrete failing case, and the plan was changed for it. No limit was eased. The cases numbered 11 to 15 came from a second reading of the plan and the specification, and no simulation was run for them. The cases numbered 16 to 22 came from a review of the first closed loop on transistors, its benches and runs at the crossings of the specification's ranges, and 23 to 26 from the duty, step and wire-load benches. The cases numbered 30 to 34 came from a review of the release as a system-on-chip uses it, calibrated once and then left running, and of its CI time, 35 to 41 from a review of the drift and lock-monitor work, with cases of its own on more dies and larger steps, and 42 to 48 from a review of the quadrature pair's work, with the transistor loop on a die with the replica line offset and larger controller cases of its own. The last column names the test or run that covers each finding. Where that part is not built yet, the finding also stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -217,5 +217,40 @@ The plan was reviewed before design work by reading and hand calculation. Each f
      - harder to change, and a wrong label
      - What both benches use is in benches/corner.py, and neither imports the other. The model bench's figures at tt are unchanged. benches/results.py labels the step_phase rows "schematic".
      - tests/test_model_bench.py, tests/test_drift.py, tests/test_results.py
+   * - 42
+     - The replica line's starvers 30 mV slow (the replica 253 ps short of the reference line, between 2 and 3 sigma of the mismatch run) at tt gave spur_500 -59.6 dBc in the transistor loop, against -87.1 dBc on the nominal die. The pair's cancellation held only on the nominal die.
+     - the -60 dBc row fails on a mismatched die
+     - Open. The quarter is to come from flops on the oscillator's clock and one line is to stay, on the reference. The retimer is built as a cell (circuits/retimer.sp, 80 devices), and the retime bench meets its margin and 8 GHz rows at the three corners and four crossings. A turned DLL with a phase-frequency detector was built and is recorded and not in use, because it misses dll_delay_error by 10 to 52 ps and its lock run costs 814 to 1448 CPU seconds a corner (doc/dll_turned.md).
+     - retime bench, rows retime_margin and retime_8ghz; signoff/pending, quadrature_pd, turned_dll and dll_mismatch
+   * - 43
+     - logic_bench, a locked row met since the first controller, was put on the pending list when the pair's checks compared the model's line delay, typed from the transistor DLL, with T/4 +- 10 ps. The search fault, which aims at that row, then went unjudged.
+     - a met gate eased
+     - The bench's failures count the logic's own checks: the DLL's reset in START, on ref_absent and on out-of-range, pair_en only in LOCKED and only after the wait, and relock within 4 us. The line-delay comparisons are printed beside them as listed misses with their reason (listed_misses = 8 at ss_hot and ff_cold, failures = 0, commit c480c1d, model). The search fault gave 1329 failures on a patched copy of d69a8ff.
+     - logic bench, row logic_bench, and the planted fault fault_search in CI; tests/test_logic.py
+   * - 44
+     - The pump's offset sets the reference line's locked delay: 13.5 ps at ss_hot and 11.2 ps at ff_cold on the nominal die, 113.7 ps at ss_cold, and 5 ps for each 1 % of up-down mismatch, which no run measures over seeds.
+     - the DLL's rows and the pump fault unjudged
+     - Open, for the matched lines and the pump of the next DLL.
+     - signoff/pending, dll_delay_error, dll_lock_time and dll_pump_swapped
+   * - 45
+     - The model's phase and frequency steps held pair_en low, so XOR1 drove both resistors and the agreement rows compared the transistors with the pair against a model without its ripple or its second path.
+     - the agreement rows compared unlike loops
+     - The model's steps run with the pair engaged and the line preset at its lock delay, as the transistor decks do (benches/model_tb.sv, commit 2abd3c3).
+     - loop bench, the four agreement rows at tt, ss_hot and ff_cold; tests/test_model_sim.py, tests/test_loop.py
+   * - 46
+     - Reference phase jumps of -120 and -170 deg fired the model's cycle_slip assertion at N = 6, 8 and 10 for every parameter set, and at N = 6 a -170 deg jump counted a slip with locked high at both ends of the period that held the jump.
+     - a jump across the fold failed the bench's assertion rather than its reach check
+     - Jumps of +-120 and +-170 deg at N = 6, 8 and 10 are beyond-reach cases of every parameter set, judged by locked falling within 2 reference cycles of the first slip, with the period that holds the jump left out of the count. All 36 cases pass, and locked falls 1.75 to 88.75 reference cycles ahead of the first slip (jump_unlock_latency_max_cycles = -1.75, commit c480c1d, model).
+     - logic bench, row logic_bench; doc/controller.md
+   * - 47
+     - The README's block diagram showed one XOR and no DLL, line or output stage, although the pair is the loop's detector.
+     - a reader's first picture is wrong
+     - The README shows the pair, pair_steer and quad_pd with its DLL as the core has them. The retimer is not in the core, so it is not drawn.
+     - README
+   * - 48
+     - The DLL's pump with only its own 15 devices offset (20 mV/sqrt(nfin), seeds 1 to 8 at tt): the line locked 44 to 501 ps off T/4 and three seeds did not settle, because an XOR-balanced pump moves the lock by T delta/8, 5 ps a percent.
+     - the DLL works on no real die
+     - Open. The turned DLL (ruler on div_i locked to div_q by a phase-frequency detector, reference line on the same control) locked at the quarter from releases on either side of a div_q edge, but 19.8 to 25.3 ps late at the three corners and 61.6 ps at ss_cold, and it is not in use (doc/dll_turned.md).
+     - signoff/pending, quadrature_pd, turned_dll and dll_mismatch
 
 One suggestion was not taken: feeding the loop bench from the model bench's results, because benches share no results. The loop bench characterises the band that it uses instead.

@@ -1,14 +1,25 @@
 # Jinrel
 
-Jinrel is an integer-N clock generator IP for system-on-chip clocking on the ASAP7 predictive PDK. It multiplies a 250 MHz reference by N = 6, 8 or 10 to give 1.5, 2.0 or 2.5 GHz, at 0.7 V ±5 % from −40 to 125 °C. The loop is type 1. A four-NAND XOR phase detector drives a passive lag-lead filter, a source follower turns the control voltage into a current, and that current charges the capacitor banks of a differential relaxation oscillator whose comparators are CMOS inverters used as amplifiers. A SystemVerilog controller starts the loop, searches the oscillator band and the hold level, closes the loop and watches lock and the reference. Every analog block is a hand-written SPICE subcircuit of ASAP7 FinFETs, and each was first closed in the loop as a behavioural stand-in and then swapped for its transistors.
+Jinrel is an integer-N clock generator IP for system-on-chip clocking on the ASAP7 predictive PDK. It multiplies a 250 MHz reference by N = 6, 8 or 10 to give 1.5, 2.0 or 2.5 GHz, at 0.7 V ±5 % from −40 to 125 °C. The loop is type 1. Two four-NAND XOR phase detectors in quadrature drive a passive lag-lead filter through a resistor each. The second compares the reference and the divided clock each delayed by a quarter of the reference period, so the two XORs' 500 MHz ripple cancels. A source follower turns the control voltage into a current, and that current charges the capacitor banks of a differential relaxation oscillator whose comparators are CMOS inverters used as amplifiers. A SystemVerilog controller starts the loop, searches the oscillator band and the hold level, closes the loop and watches lock and the reference. Every analog block is a hand-written SPICE subcircuit of ASAP7 FinFETs, and each was first closed in the loop as a behavioural stand-in and then swapped for its transistors.
 
 ```
-ref ─► xor_pd ─► loop_filter ─vc─► vi_conv ─isrc─► relax_osc ─► clk_buf ─► clk_out (20 fF)
-          ▲        ▲      │                             │
-          │     vc_hold   └─► win_comp ─► vc_hi, vc_lo  │
-          │                                             ▼
-          └──────── div2 ◄──── div345 ◄─────────────────┘
-                     └─► clk_div ─► jinrel_ctrl (band, level, hold, N, status)
+ref ──┬───────────► xor_pd ──pd────────► pair_steer ─pd_a, pd_b─► loop_filter ─vc─► vi_conv ─isrc─► relax_osc ─► clk_buf ─► clk_out (20 fF)
+      │               ▲                    ▲    ▲                   ▲     │                            │
+      └─► quad_pd ────┼───pd_late──────────┘  pair_en            vc_hold  └─► win_comp ─► vc_hi, vc_lo │
+            ▲         │                                                                                │
+            └─────────┴─────── clk_div ◄── div2 ◄── div345 ◄───────────────────────────────────────────┘
+                                  └─► jinrel_ctrl (band, level, hold, N, dll_rst_n, pair_en, status)
+```
+
+Inside quad_pd a delay-locked loop holds the reference line at T/4 and a replica line on the same control delays clk_div:
+
+```
+ref ─────┬──► reference line ──ref_late──┬──────────────► xor_pd ──► pd_late
+         │          ▲ vctl               │                  ▲
+         └──────────┼─────────► xor_pd ◄─┘                  │
+                    │             │ lock_err                │
+                    └── dll_pump ◄┘                         │
+clk_div ──► replica line (on vctl) ──div_late───────────────┘
 ```
 
 ## Results
