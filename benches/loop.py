@@ -225,7 +225,7 @@ def core_instance(setup, name, band, tap, level, ref, hold, closed=False):
     levels.update({f"l{bit}": bool(tap >> bit & 1) for bit in range(4)})
 
     # The band decks hold the DLL in reset with the single detector on both resistors. A
-    # closed-loop deck starts as the controller leaves it, DLL_WAIT after the DLL's reset:
+    # closed-loop deck starts as the controller leaves it in LOCKED, DLL_WAIT after the close:
     # the line locked and pair_en high.
     if closed and setup.dll_vctl is None:
         raise BenchError("a closed-loop deck needs the DLL's locked control voltage")

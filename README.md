@@ -138,7 +138,7 @@ Four planted faults run in CI, each a patch applied to a copy: two thermometer l
 
 That run took 308.9 CPU minutes (18362.4 s user and 173.4 s sys) and 156.6 minutes of wall time on two cores, far over the budget of 190 CPU minutes and 100 minutes on 2 cores and over CI's 120 minutes for a 2-core machine. signoff/jinrel.toml took 130.9 minutes for its rows and 11.9 for its five faults, and signoff/crossings.toml 11.7. The run of fe10a44, before the pair, took 207.4 CPU minutes and 107.3 minutes. The pair adds 143 devices to the core's 228, and the loop bench's decks each take about 1.7 times their CPU time without it (doc/cpu.md). The jinrel configuration ended in SIGNOFF FAIL in that run, on the search fault alone, which is pending since commit 1d1cb2d, a change of the pending list and documents only. doc/cpu.md gives the time of every bench and fault and what was changed and tried. The item stands in signoff/pending as ci_cpu.
 
-The quadrature detector pair, the specification's later work, is the loop's detector in jinrel_core (371 devices). The first XOR compares the reference and clk_div, the second compares both delayed by T/4 = 1 ns, and each drives vc through 2·R1, so the 500 MHz ripple cancels while Kd stays that of one XOR. With the ripple cancelled the filter's C3 and C came down to 0.5 pF and 8 pF, chosen in the model with C3 in the loop (doc/filter_with_pair.md). A delay-locked loop (circuits/dll_line.sp, dll_pump.sp, quad_pd.sp) sets the delay, and circuits/pair_steer.sp lets the first XOR drive both resistors until the controller raises pair_en 256 reference cycles after it releases the line (doc/controller.md). The loop bench runs its closed-loop decks with the pair engaged, and the table below sets its spurs and period jitter beside the single detector's, which `signoff sim signoff/dll_draft.toml loop_single` gives with pair_en held low on the same filter (the pair on commits 66337c8 at tt and ss_hot and 60e09a9 at ff_cold, the single detector on 7659873 at tt and 60e09a9 at ss_hot and ff_cold, schematic, doc/loop.md).
+The quadrature detector pair, the specification's later work, is the loop's detector in jinrel_core (371 devices). The first XOR compares the reference and clk_div, the second compares both delayed by T/4 = 1 ns, and each drives vc through 2·R1, so the 500 MHz ripple cancels while Kd stays that of one XOR. With the ripple cancelled the filter's C3 and C came down to 0.5 pF and 8 pF, chosen in the model with C3 in the loop (doc/filter_with_pair.md). A delay-locked loop (circuits/dll_line.sp, dll_pump.sp, quad_pd.sp) sets the delay, and circuits/pair_steer.sp lets the first XOR drive both resistors until the controller raises pair_en in LOCKED, 192 reference cycles after the loop closes (doc/controller.md). The model's steps run with the pair engaged, as the transistor decks do. The loop bench runs its closed-loop decks with the pair engaged, and the table below sets its spurs and period jitter beside the single detector's, which `signoff sim signoff/dll_draft.toml loop_single` gives with pair_en held low on the same filter (the pair on commits 66337c8 at tt and ss_hot and 60e09a9 at ff_cold, the single detector on 7659873 at tt and 60e09a9 at ss_hot and ff_cold, schematic, doc/loop.md).
 
 | Figure | tt, single | tt, pair | ss_hot, single | ss_hot, pair | ff_cold, single | ff_cold, pair |
 |---|---|---|---|---|---|---|
@@ -146,7 +146,7 @@ The quadrature detector pair, the specification's later work, is the loop's dete
 | 250 MHz spur (dBc) | −67.57 | −68.95 | −68.18 | −70.36 | −67.88 | −66.75 |
 | period jitter, peak to peak (ps) | 1.90 | 0.22 | 1.46 | 0.13 | 3.46 | 0.17 |
 
-The project's own row spur_500_pair holds the 500 MHz spur at or under −60 dBc at every corner. The DLL runs from reset in the dll bench at every corner and crossing in CI. It locks within 88 to 160 ns where it locks, but its delay error misses the 10 ps row at ss_hot, ff_cold and ss_cold, and the delay difference between the line and its replica over 30 mismatch seeds misses the 20 ps row everywhere. A third attempt with resistor-floored stages met the mismatch row where it ran but found no operating point at −40 °C, and it is recorded and not in use (doc/dll.md, signoff/pending). The model runs with the pair and the DLL figures measured at its corner, and the jitter estimate holds the delay lines' noise, 0.63 to 1.02 ps of the total (doc/jitter.md).
+The project's own row spur_500_pair holds the 500 MHz spur at or under −60 dBc at every corner. The DLL runs from reset in the dll bench at every corner and crossing in CI. It locks within 88 to 160 ns where it locks, but its delay error misses the 10 ps row at ss_hot, ff_cold and ss_cold, and the delay difference between the line and its replica over 30 mismatch seeds misses the 20 ps row everywhere. A third attempt with resistor-floored stages met the mismatch row where it ran but found no operating point at −40 °C, and it is recorded and not in use (doc/dll.md, signoff/pending). The retimer (circuits/retimer.sp), which is to take the pair's quarter from the oscillator's own clock, is a cell of 80 devices whose retime bench runs at every corner and crossing in CI: its first flop keeps at least 74.2 ps of setup and hold margin at 1.5, 2.0 and 2.5 GHz, at the corner and at both ends of its die's temperature and supply, and it passes every edge at 8 GHz (doc/retimer.md). It is not in the core yet. A DLL turned round to lock its ruler line on the retimer's quarter with a phase-frequency detector locked 19.8 to 25.3 ps late at the three corners, and its lock run costs 814 to 1448 CPU seconds a corner, so it is recorded and not in use (doc/dll_turned.md). The model runs with the pair and the DLL figures measured at its corner, and the jitter estimate holds the delay lines' noise, 0.63 to 1.02 ps of the total (doc/jitter.md).
 
 The kit's BSIM-CMG cards have an empty junction section, so the schematics carry no diffusion capacitance, only estimated wire loads (0.15 fF on a local net, 0.5 fF between blocks). doc/wire_loads.md, generated by `make wire-report`, gives the loop, duty and osc figures with every wire load doubled, and with a junction estimate of 40.6 aF per fin on each source and drain. Doubled wires moved no figure by more than 0.9 dB, 0.13 ps, 0.23 points of duty or 0.13 points of overlap. The junction estimate raised the band overlap by 2.5 to 4.8 points, lowered the ramp share by 3.1 to 4.1 points and the fastest band by up to 13 %, and moved the duty by 0.3 points at most. Every row stayed met in those runs.
 

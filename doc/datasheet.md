@@ -34,7 +34,7 @@ The controller drives the core through internal nets that are not pins of the IP
 | level[3:0] (l0 to l3) | controller | vc_hold | hold tap k at (0.3 + 0.4·k/15)·VDD |
 | vc_hi, vc_lo | win_comp | controller | vc above about 0.75·VDD or below about 0.25·VDD, asynchronous |
 | dll_rst_n | controller | quad_pd (not yet in the core) | low holds the quadrature pair's delay line at its shortest delay: while en is low, in every calibration start, while ref_absent or out_of_range is high |
-| pair_en | controller | pair_steer (not yet in the core) | high engages the second detector, 256 reference cycles (DLL_WAIT) after dll_rst_n rises |
+| pair_en | controller | pair_steer | high engages the second detector, in LOCKED and DLL_WAIT = 192 reference cycles after hold falls |
 
 ## Operating conditions
 
@@ -241,7 +241,7 @@ The same step on transistors at ss_hot, N = 8, with the lines held, gave 31.56°
 
 ## Quadrature detector pair
 
-The quadrature pair is the loop's detector. XOR1 compares the reference and clk_div, and XOR2 (in quad_pd) compares both delayed by T/4 = 1 ns. Each reaches vc through a resistor of 2·R1, so the 500 MHz ripple cancels while Kd stays that of one XOR. The DLL delays the reference through eight current-starved stages (circuits/dll_line.sp), locks that delay with an XOR and a cascoded charge pump (circuits/dll_pump.sp), and delays clk_div through a replica line on the same control (circuits/quad_pd.sp). pair_steer (circuits/pair_steer.sp) lets XOR1 drive both resistors until pair_en rises. The controller releases dll_rst_n when a calibration leaves START and raises pair_en 256 reference cycles later. The loop never closes before pair_en, and in a cold start the wait ends during the band search, so the lock time is unchanged (doc/controller.md). Every row of the results above comes from the loop with the pair.
+The quadrature pair is the loop's detector. XOR1 compares the reference and clk_div, and XOR2 (in quad_pd) compares both delayed by T/4 = 1 ns. Each reaches vc through a resistor of 2·R1, so the 500 MHz ripple cancels while Kd stays that of one XOR. The DLL delays the reference through eight current-starved stages (circuits/dll_line.sp), locks that delay with an XOR and a cascoded charge pump (circuits/dll_pump.sp), and delays clk_div through a replica line on the same control (circuits/quad_pd.sp). pair_steer (circuits/pair_steer.sp) lets XOR1 drive both resistors until pair_en rises. The controller releases dll_rst_n when a calibration leaves START. The loop closes, pulls in and passes its check on XOR1 alone, and pair_en rises in LOCKED 192 reference cycles after hold falls, 894 to 965 reference cycles after en in the logic bench's cold starts, so the lock time is unchanged (logic bench on c480c1d, model, doc/controller.md). The model's phase and frequency steps, against which the agreement rows compare the transistor decks, run with the pair engaged and the line preset at its lock delay, as those decks do. Every row of the results above comes from the loop with the pair.
 
 The single detector's spurs stand beside the pair's from the comparison runs of doc/loop.md (run H), on the same filter (C3 = 0.5 pF, C = 8 pF):
 

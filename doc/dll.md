@@ -241,7 +241,7 @@ The runs of the first attempt are `signoff sim signoff/jinrel.toml dll --corner 
 | dll_lock_time | 1024 ns | tt, ss_hot, ff_cold, ff_cold_rc_high | not measured at ss_cold, ff_hot and ss_hot_rc_low, where the delay settles outside 10 ps |
 | dll_mismatch | 20 ps | none | every corner and crossing, by 9 to 22 times |
 
-The shortest delay, with rst_n low, lies under T/4 everywhere (183 to 518 ps). Where the loop locks it does so within 76 to 160 ns, under a sixth of DLL_WAIT.
+The shortest delay, with rst_n low, lies under T/4 everywhere (183 to 518 ps). Where the loop locks it does so within 76 to 160 ns, within a fifth of the controller's wait of 768 ns from the loop's close.
 
 The three missed delay rows are static offsets of the locked delay, not slow locking. At ss_cold the delay settles at 1010.7 ps, at ff_hot at 961.6 ps and at ss_hot_rc_low at 958.2 ps, and it no longer moves over the last 20 cycles. The offset follows the locked vctl against the bias: a low vctl (0.22 V at ff_hot) raises the up source's vds and lowers the down sink's, and at ss_hot_rc_low the bias current rises with R at 0.8, so vfloor stands at 0.375 V while vctl locks at 0.266 V. Both push the lock point early. At ss_cold vctl locks high (0.362 V) and the offset goes the other way. The rail-side switches took the corners inside 8 ps but do not hold the ratio over this range. The second attempt cascoded the pump's source and sink for this (above).
 

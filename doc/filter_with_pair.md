@@ -201,7 +201,7 @@ The worst is 2.008 dB on the ss die with R and C at 0.8 at N = 10, inside the 2.
 ## Not done
 
 - When this study was made, jinrel_core and loop_filter were unchanged, and the pair's output stage and the split filter existed only in the draft decks. Both are now in the core (commits 201737f and a286e18), and the loop bench's runs with them are in doc/loop.md.
-- The controller does not drive pair_en yet, and nothing decides when the line is locked.
+- When this study was made the controller did not drive pair_en. It now raises it in LOCKED, DLL_WAIT after the close (doc/controller.md).
 - The ripple bench holds vctl by a source. The DLL's own pump, its ripple on vctl and its lock error were not in these runs, and the delay error runs stand in for them.
 - Mismatch (delvtrand), noise and supply steps were not run. The mismatch of the two lines was run with one sign (+20 ps) only.
 - The spur with the pair is an estimate from the single detector's CI figures. No transistor loop deck ran with the pair or with a new filter, so the settling, the deck length and the spur must be measured on transistors before the decks are shortened.

@@ -38,7 +38,7 @@ The loop deck starts at the level of vc where the chosen band runs at 2.0 GHz, w
 
 ### The pair at the start
 
-The controller resets the DLL at every calibration start and raises pair_en only DLL_WAIT (1024 ns) later, long before the loop closes, so a closed-loop deck starts as the controller leaves the core: dll_rst_n and pair_en high from the start, and the lines' control node (dll_vctl, xquad's vctl) and the pump's own capacitor node at the DLL's locked level. The level comes from the DLL bench's own lock run at the corner (`lock_run` and `bias_level` of benches/dll.py, imported), which the loop bench runs in $SIGNOFF_DIR/dll beside its band decks. Its mean vctl over the last 32 cycles is printed as dll_vctl_v. The nodes are found from the netlists: the core's net on quad_pd's vctl port, and every node of dll_pump that carries a capacitor other than a wire load, so the presets follow a change of the DLL's insides that keeps its ports.
+The controller resets the DLL at every calibration start, closes the loop on the first XOR alone and raises pair_en in LOCKED, DLL_WAIT = 192 reference cycles after the loop closes. A closed-loop deck starts from the locked loop as the controller then leaves the core: dll_rst_n and pair_en high from the start, and the lines' control node (dll_vctl, xquad's vctl) and the pump's own capacitor node at the DLL's locked level. The level comes from the DLL bench's own lock run at the corner (`lock_run` and `bias_level` of benches/dll.py, imported), which the loop bench runs in $SIGNOFF_DIR/dll beside its band decks. Its mean vctl over the last 32 cycles is printed as dll_vctl_v. The nodes are found from the netlists: the core's net on quad_pd's vctl port, and every node of dll_pump that carries a capacitor other than a wire load, so the presets follow a change of the DLL's insides that keeps its ports.
 
 The band decks (sweeps, held runs, band profile) hold dll_rst_n and pair_en low, which puts the first detector on both resistors, as the controller does before the DLL has locked. The DLL and the second detector then carry no signal to vc.
 
