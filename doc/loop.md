@@ -77,6 +77,17 @@ After the loop deck, the same script measures the band in use and runs the model
 3. Model run. The model is built in $SIGNOFF_DIR/phase_step with `model_sim.build` and run with `+case=phase_step`: the same band, vc and vcap preset to start_v, the release at 10 ns, and the reference's first edge one lock phase plus 45° ahead of the next clk_div edge, as in the transistor deck. It runs for 10 ns plus 104 reference periods and writes its edges, and vc at each reference edge to model_vc.txt (`+vc_out`).
 4. Figures. Both runs' reference and divided edges go through `phase_deg` and `step_response` of benches/measure.py. The step starts at each run's first reference edge. The final value is the mean phase over that run's drift window (the 16 reference cycles that end 101.5 cycles after its first reference edge), and the settling band is ±5 % of the step.
 
+The model's runs hold the pair as the transistor deck does. Its step instance raises dll_rst_n and pair_en, and its lines start at their lock delay, which the bench takes from its own DLL lock run through corner.line_figures, so XOR2 drives the second resistor from the first edge. Before commit 2abd3c3 the model's steps held pair_en low, and XOR1 drove both resistors with the pair's mean but not its ripple. `--single` passes `+pair=0` to the model as well. With the pair in the model's steps the four agreement figures moved as below (`signoff sim signoff/jinrel.toml loop --corner C` on a worktree of 78a6656, model against schematic, the schematic figures unchanged from 8ea93c2).
+
+| Agreement (%) | tt, 8ea93c2 | tt, 78a6656 | ss_hot, 8ea93c2 | ss_hot, 78a6656 | ff_cold, 8ea93c2 | ff_cold, 78a6656 |
+|---|---|---|---|---|---|---|
+| phase step settling | 2.527 | 4.101 | 5.577 | 7.347 | 2.240 | 3.737 |
+| phase step overshoot | 12.65 | 14.28 | 15.15 | 15.27 | 16.18 | 18.30 |
+| frequency step settling | 0.8376 | 0.5237 | 1.960 | 2.521 | 2.655 | 3.310 |
+| frequency step overshoot | 2.825 | 0.2211 | 7.084 | 5.128 | 8.444 | 7.370 |
+
+Every row is met. The phase step's overshoot at ff_cold keeps 1.7 points of its 20 % limit.
+
 A cycle slip in either run, or a phase that never settles inside its band, gives no agreement figure, so both agreement rows fail as missing. The bench then prints the other figures and exits non-zero with the run that slipped or did not settle. If the schematic run has no overshoot, phase_overshoot_err_pct is 0 when the model has none either and is missing otherwise.
 
 Each run also leaves a trace for the datasheet's plots in $SIGNOFF_DIR/phase_step: loop_trace_schematic.csv and loop_trace_model.csv, with the phase error against the lock phase of the level (180°·level/VDD) and vc at each reference rising edge. A trace that cannot be written is reported on stderr and changes no figure and no exit status, because benches/plots.py fails on its own when the file is missing.
