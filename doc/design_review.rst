@@ -225,7 +225,7 @@ The plan was reviewed before design work by reading and hand calculation. Each f
    * - 43
      - logic_bench, a locked row met since the first controller, was put on the pending list when the pair's checks compared the model's line delay, typed from the transistor DLL, with T/4 +- 10 ps. The search fault, which aims at that row, then went unjudged.
      - a met gate eased
-     - The bench's failures count the logic's own checks: the DLL's reset in START, on ref_absent and on out-of-range, pair_en only in LOCKED and only after the wait, and relock within 4 us. The line-delay comparisons are printed beside them as listed misses with their reason (listed_misses = 8 at ss_hot and ff_cold, failures = 0, commit c480c1d, model). The search fault gave 1329 failures on a patched copy of d69a8ff.
+     - The bench's failures count the logic's own checks: the DLL's reset in START, on ref_absent and on out-of-range, pair_en only in LOCKED and only after the wait, and relock within 4 us. The line-delay comparisons are printed beside them as listed misses with their reason (listed_misses = 8 at ss_hot and ff_cold, failures = 0, commit c480c1d, model). The search fault gave 1329 failures on a patched copy of d69a8ff. In the whole run of ec2c6a2 logic_bench gave 0 failures and signoff judged the search fault as caught, with 1329 failures.
      - logic bench, row logic_bench, and the planted fault fault_search in CI; tests/test_logic.py
    * - 44
      - The pump's offset sets the reference line's locked delay: 13.5 ps at ss_hot and 11.2 ps at ff_cold on the nominal die, 113.7 ps at ss_cold, and 5 ps for each 1 % of up-down mismatch, which no run measures over seeds.
@@ -235,7 +235,7 @@ The plan was reviewed before design work by reading and hand calculation. Each f
    * - 45
      - The model's phase and frequency steps held pair_en low, so XOR1 drove both resistors and the agreement rows compared the transistors with the pair against a model without its ripple or its second path.
      - the agreement rows compared unlike loops
-     - The model's steps run with the pair engaged and the line preset at its lock delay, as the transistor decks do (benches/model_tb.sv, commit 2abd3c3).
+     - The model's steps run with the pair engaged and the line preset at its lock delay, as the transistor decks do (benches/model_tb.sv, commit 2abd3c3). The four agreement rows are met at the three corners in the whole run of ec2c6a2, the largest 18.3 % (phase step overshoot at ff_cold).
      - loop bench, the four agreement rows at tt, ss_hot and ff_cold; tests/test_model_sim.py, tests/test_loop.py
    * - 46
      - Reference phase jumps of -120 and -170 deg fired the model's cycle_slip assertion at N = 6, 8 and 10 for every parameter set, and at N = 6 a -170 deg jump counted a slip with locked high at both ends of the period that held the jump.

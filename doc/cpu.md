@@ -100,6 +100,7 @@ The deck's work grows by 70 %, a little more than the device count and well abov
 | `taskset -c 0,1 bash .ci/run`, clean clone, empty HOME | fe10a44 | 207.4 min (12288.7 + 156.7 s) | 107.3 min | rows OPEN in both configurations (the DLL's rows pending); jinrel FAIL on its DLL fault, which could not be judged while its row fails without it |
 | `bash .ci/run`, clean clone, empty HOME, 8 cores | d0a219e | 191.5 min (11323.3 + 168.6 s) | 32.5 min | exit 0, SIGNOFF OPEN for both configurations (only pending rows fail), 567 tests |
 | `taskset -c 0,1 bash .ci/run`, clean clone, empty HOME | 8ea93c2 | 308.9 min (18362.4 + 173.4 s) | 156.6 min | rows OPEN in both configurations; jinrel FAIL on the search fault, which could not be judged while logic_bench fails without it (pending since 1d1cb2d) |
+| `bash .ci/run`, clean clone, empty HOME, 8 cores | ec2c6a2 | 269.1 min (15997.7 + 147.1 s) | 44.0 min | exit 0, SIGNOFF OPEN for both configurations (only pending rows and the pending pump fault fail), 656 tests |
 
 In the run of commit f505849 signoff/jinrel.toml took 81.6 minutes of wall time for its rows and 17.0 for its four faults, and signoff/crossings.toml about 7. signoff did not run the vc_hold, vc_hold_tran and loop_filter benches, because no row uses them, so the table above overstates the run by their 5.9 minutes. The run is 22.6 CPU minutes and 7.3 wall minutes below the release's on two cores, but over the budget of 190 CPU minutes and 100 minutes on 2 cores, and 36.8 CPU minutes over the aim of 165. The item stays in signoff/pending as ci_cpu. What is left to cut is mostly the two transistor decks of the loop and step benches at a 2.5 ps step, which no setting tried here could shorten without moving their figures, and the model bench's jitter estimate, which every rerun of the converter fault repeats.
 
@@ -112,3 +113,5 @@ In the run of commit 19a807c signoff/jinrel.toml took 102.0 minutes of wall time
 In the run of commit fe10a44 signoff/jinrel.toml took 79.8 minutes of wall time for its 52 rows and 13.1 for its five faults, and signoff/crossings.toml 12.0. The commit replaces the hold circuit's ladder and select tree by a resistor DAC, which takes the core from 296 to 228 devices, and adds the quadrature pair's DLL bench at the three corners and four crossings with its planted fault, the controller's DLL reset and pair enable, and the model's DLL. The loop bench took 24.1, 28.0 and 20.0 minutes of wall time at tt, ss_hot and ff_cold against 39.9, 44.9 and 26.5 in the run of 19a807c, and its phase-step deck at tt ran 1359 s of analysis against 2274 s, for the same 699090 Newton iterations against 699110. That fall of 40 % is larger than the 23 % of devices removed, so part of it is the machine's, as the slower run of 19a807c already suggested. The DLL bench took 1.4 to 2.2 minutes of wall time a corner or crossing, and its fault 5.6 minutes over three corners. The run is 24.7 CPU minutes and 12.9 minutes of wall time below the run of 19a807c, and still 17.4 CPU minutes and 7.3 minutes of wall time over the budget of 190 and 100. The jinrel configuration ended in SIGNOFF FAIL, because the DLL's planted fault aims at dll_delay_error, which fails without the fault at ss_hot and ff_cold, so signoff cannot judge it. The fault was listed as pending (jinrel:faults:dll_pump_swapped) in commit d0a219e, which changes only the pending list and documents, and the whole run was repeated on the 8-core machine to show the verdict. That run, `bash .ci/run` on a clean clone of d0a219e with an empty HOME on the 8-core machine, exited 0 with SIGNOFF OPEN for both configurations, took 191.5 CPU minutes and 32.5 minutes of wall time, and gave every figure of both configurations' values.csv exactly as the two-core run did.
 
 In the run of commit 8ea93c2 signoff/jinrel.toml took 130.9 minutes of wall time for its rows and 11.9 for its faults, and signoff/crossings.toml 11.7. The commit puts the quadrature pair into jinrel_core (371 devices against 228) with the filter of C3 = 0.5 pF and C = 8 pF, runs the loop bench's closed-loop decks with the pair and closes the phase step's drift window at 102 cycles, runs the model, drift and logic benches with the pair (the model and drift benches measure the DLL once a corner for the model, about 96 s), and splits the DLL's mismatch runs into a bench of their own, so that the pump fault reruns only the lock run. The run took 308.9 CPU minutes and 156.6 minutes of wall time on two cores, against the budget of 190 CPU minutes and 100 minutes, so the pair has taken the run further over its budget, as the deck timing above foresaw. The loop bench, whose decks each take about 1.7 times their CPU time without the pair, is now the larger part of the run. ci_cpu stays in signoff/pending.
+
+In the run of commit ec2c6a2 on the 8-core machine signoff/jinrel.toml took 30.9 minutes of wall time for its rows and 6.3 for its five faults, and signoff/crossings.toml 4.7. At most one ngspice run of other work shared the machine during the run. Against the 8-core run of 67e12d6 in the design review (282.9 CPU minutes and 51.0 minutes, with a loop bench beside it for 35 minutes), the commit adds the retime bench at the three corners and four crossings, which took 103.6 to 123.9 CPU seconds a corner, 788.2 s in all by its own count, and runs the model's phase and frequency steps with the pair engaged, which left the loop bench's work unchanged. The logic bench gates again, and the search fault is judged (1329 failed checks). The run is within the budget of 320 CPU minutes and 60 minutes of wall time on 8 cores. It was not repeated on two cores, so ci_cpu keeps the figures of 8ea93c2 with this run beside them.
