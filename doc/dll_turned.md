@@ -4,7 +4,7 @@ This design is recorded and not in use. Its circuits, bench and model support ar
 
 - dll_delay_error misses at every corner that ran (19.8 to 61.6 ps against 10 ps), so no DLL row would have left the pending list.
 - Its lock run costs 814 to 1448 CPU seconds a corner against about 96 s for the lock run in use, and the dll, loop, model and drift benches each run it at every corner they hold. Over the run that is about 19 lock runs, some 4.5 CPU hours, which the run's budget of 320 CPU minutes on 8 cores cannot hold.
-- With the retimer and the turned pair, jinrel_core has 506 devices against 371 (benches/pair_budget.py on 765e56c), 36 % more on every transistor loop deck. The ss_hot loop bench on 765e56c waited for its own DLL lock run for over 11 minutes of wall time before its closed-loop decks could start and was stopped there, so no loop figure exists for this core.
+- With the retimer and the turned pair, jinrel_core has 506 devices against 371 (benches/pair_budget.py on 765e56c), 36 % more on every transistor loop deck. A later whole run of the ss_hot loop bench on 765e56c (below) slipped a cycle in its frequency step and gave a 500 MHz spur of −61.7 dBc, because the DLL left its lock point in the closed loop.
 
 The text below is the design's own reference, as written with it.
 
@@ -120,6 +120,12 @@ The model takes from this run, through corner.line_figures, the reference line's
 tests/faults/dll_pump_swapped.patch now swaps the pump's up and down inputs in the .subckt line of circuits/dll_pump.sp, and tests/test_dll_bench.py checks that it applies to a copy and swaps them. Its run on a patched copy of ae3cfe5 at tt (`signoff sim signoff/jinrel.toml dll --corner tt` in /tmp/jh/faultcopy) was stopped unfinished, its lock deck having stalled at 3 ps and restarted at 1.5 ps, so the fault has no figure on this design. Of the crossings only ss_cold ran (`signoff sim signoff/crossings.toml dll --corner ss_cold --out build/dll_ss_cold` on ae3cfe5, 873.3 s of CPU): dll.delay_err_ps = 61.640 (59.943 released before the div_q edge), no lock, the line still approaching its locked point in the last 32 cycles (mean 1012.616 ps, 20.2 ps off T/4 in the last cycle, ripple 9.343 mV from vctl's slope), dll.pfd_offset_ps = +8.300, dll.quarter_ps = 1004.022, dll.lines_diff_ps = +2.381, dll.reset_delay_ps = 433.903, vctl 0.3615 V, 22.460 µW. ff_hot, ss_hot_rc_low and ff_cold_rc_high were not run on this design.
 
 `signoff sim signoff/jinrel.toml dll_mismatch --corner tt --out build/mismatch_tt` on ae3cfe5 held vctl at 0.3081 V (line delay 999.440 ps) and vfloor at 0.2671 V, and gave a mean of +26.861 ps and a sigma of 92.480 ps over seeds 1 to 30 for the reference line minus the ruler, dll_mismatch.mismatch_ps = 304.302 ps against 20 ps (146.8 s of CPU). The lines' stages are unchanged, so the row misses as before.
+
+## The core with the turned DLL in the loop bench
+
+`signoff sim signoff/jinrel.toml loop --corner ss_hot --out /tmp/wcore_loop_ss_hot` on 765e56c (jinrel_core with the retimer's div_i as clk_div and the turned quad_pd, 506 devices, schematic) took 4027.4 s of user and 5.1 s of system time and 39.6 minutes of wall time, with two other simulations sharing the machine, and ended with exit code 1. Its phase-step deck ran 1422.5 s of analysis, under the 30 CPU minutes a deck, and its frequency-step deck 1132.4 s. The ss_hot phase-step deck of the core in use (371 devices) ran 1428.0 s in the whole run of ec2c6a2, but that run loaded the machine with about twelve processes on eight cores, so the two figures do not give the cost of the added devices. The XOR-locked core's deck took 1140 s in the two-core run of 8ea93c2.
+
+The DLL's own lock run in the same bench did not lock within 10 ps (25.3 ps off T/4 from either release, vctl 0.32159 V). The phase-step deck preset the lines' control at that level, but vctl fell to 0.1715 V by the reference's release and to 0.1275 to 0.1294 V over the drift window (dll_vctl_window_mv = −193.1), so the second XOR ran on a line far longer than T/4. The deck still gave lock_drift_deg = 0.1865, lock_phase_deg = 91.504 and spur_250_dbc = −80.10, but spur_500_dbc = −61.65 against −79.8 dBc for the XOR-locked pair at ss_hot. The frequency step slipped one cycle on the transistors (phase 2.49 to 355.50° after the step, 1 slipped cycle), while the model held 48.29 to 91.00° with no slip, so the bench printed no phase range and no agreement figure. The deck presets only the nodes that benches/loop.py's dll_nodes finds on vctl, and the cause of the fall was not traced. Likely causes are a preset that leaves the phase-frequency detectors' and the replica amplifier's nodes in a state that does not belong to lock, and the detector taking a div_q edge of another cycle.
 
 ## Design failures met
 
