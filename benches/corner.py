@@ -520,7 +520,7 @@ def line_figures(setup):
         case = dll.RELEASES[0]
         ruler_wave, line_wave, control, floor, _ = dll.probes(case)
         starts, delay = dll.line_delays(columns, "v(ref)", line_wave, level)
-        replica_starts, replica = dll.line_delays(columns, "v(div_i)", ruler_wave, level)
+        replica_starts, replica = dll.line_delays(columns, dll.buffered(case)[0], ruler_wave, level)
         # The ruler's cycles open before the reference line's, so the last reference cycle is
         # left out and each of the others pairs with the ruler cycle that follows it.
         found = lock_figures(starts[:-1], delay[:-1], replica_starts, replica, releases[case], dll.PERIOD,

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import duty  # noqa: E402
-from dll_measure import edge_offsets, edges, lock_index, mean_delays, ripple, worst  # noqa: E402
+from dll_measure import edge_offsets, edges, lock_index, mean_delays, period_window, ripple, thin, worst  # noqa: E402
 from measure import MeasureError, crossings, load_wrdata, mean_power_mw  # noqa: E402
 from spice import SimulationError, simulate, simulate_stepped  # noqa: E402
 
@@ -33,8 +33,13 @@ RAMP_PS = 20.0
 # because rst_n takes about 15 ns to lift vctl from 0 V after the supplies ramp.
 RELEASE_GAP = 0.1e-9
 RELEASE_AFTER = 20e-9
-TIMING_STOP = 16e-9
+TIMING_STOP = 20e-9
 RELEASES = ("before", "after")
+# The lock deck replays one period of div_i and div_q from the timing run. A sample is dropped
+# where a straight segment passes within this of it, and the edges of two periods must agree
+# within SETTLED first.
+REPLAY_TOLERANCE = 0.5e-3
+SETTLED = 0.1e-12
 
 SEEDS = range(1, 31)
 MISMATCH_CYCLES = 1
@@ -172,10 +177,52 @@ def probes(case):
             f"i(vpair_{case})"]
 
 
-def lock_deck(setup, vbn, max_step_ps, releases, ref_start, stop, data="lock.dat"):
+def buffered(case):
+    # the pair's div_i and div_q after their input buffers
+    return [f"v(x{case}.div_ib)", f"v(x{case}.div_qb)"]
+
+
+def divided_sources(setup):
+    # the oscillator's q and qb at N times the reference through two kit inverters each, and on
+    # qb a copy of div345's input inverter
     vdd = setup.vdd
     clock = PERIOD / RATIO
     s0, s1 = (level * vdd for level in SELECT)
+    return f"""Vq qs 0 pulse(0 {{vdd}} 40p 20p 20p {0.5e12 * clock - 20:.3f}p {1e12 * clock:.3f}p)
+Vqb qbs 0 pulse({{vdd}} 0 40p 20p 20p {0.5e12 * clock - 20:.3f}p {1e12 * clock:.3f}p)
+Xq1 qs vdd 0 qn {KIT_CELLS[0]}
+Xq2 qn vdd 0 q {KIT_CELLS[1]}
+Xb1 qbs vdd 0 qbn {KIT_CELLS[0]}
+Xb2 qbn vdd 0 qb {KIT_CELLS[1]}
+Nqbp qbl qb vdd vdd pmos_lvt l=42n nfin=1
+Nqbn qbl qb 0 0 nmos_lvt l=42n nfin=1
+Vs0 s0 0 pwl(0 0 {RAMP_PS:g}p {s0:g})
+Vs1 s1 0 pwl(0 0 {RAMP_PS:g}p {s1:g})
+Xdiv345 vdd 0 q s0 s1 div4 div345
+Xdiv2 vdd 0 div4 div div2
+Xretimer vdd 0 q qb div s0 s1 div_i div_q retimer
+Cw8 q 0 {{0.5f*wire_scale}}
+Cw9 qb 0 {{0.5f*wire_scale}}
+Cw10 div 0 {{0.5f*wire_scale}}
+Cw11 div4 0 {{0.5f*wire_scale}}
+Cw12 qn 0 {{0.15f*wire_scale}}
+Cw13 qbn 0 {{0.15f*wire_scale}}
+Cw14 qbl 0 {{0.15f*wire_scale}}
+"""
+
+
+def replay_sources(replay):
+    # one recorded period of div_i and div_q, repeated from the recorded phase
+    lines = []
+    for name in ("div_i", "div_q"):
+        times, values = replay[name]
+        points = " ".join(f"{1e12 * time:.4f}p {value:.6g}" for time, value in zip(times, values))
+        lines.append(f"V{name} {name} 0 pwl({points}) r=0 td={1e12 * replay['delay']:.4f}p")
+    return "\n".join(lines) + "\n"
+
+
+def lock_deck(setup, vbn, max_step_ps, releases, ref_start, stop, data="lock.dat", replay=None):
+    vdd = setup.vdd
     ramp = f"pwl(0 0 {RAMP_PS:g}p {{vdd}})"
     # One pair a release, on the same retimer and reference, so that the 2 GHz clock is
     # simulated once for both.
@@ -190,9 +237,15 @@ Cvc_{case} vc_{case} 0 {{1p*cap_scale}}
 Cwy_{case} y_{case} 0 {{0.5f*wire_scale}}
 Cwv_{case} vctl_{case} 0 {{0.5f*wire_scale}}
 """
-    vectors = " ".join(["v(ref)", "v(div_i)", "v(div_q)"] + [name for case in RELEASES for name in probes(case)])
-    return head(setup, f"dll from reset at {setup.corner}", kit_cells(setup), setup.pair,
-                options=LOCK_OPTIONS) + f"""
+    vectors = " ".join(["v(ref)", "v(div_i)", "v(div_q)"]
+                       + [name for case in RELEASES for name in probes(case) + buffered(case)])
+    if replay is None:
+        includes, divided = (kit_cells(setup), setup.pair), divided_sources(setup)
+        title = f"dll from reset at {setup.corner}"
+    else:
+        includes, divided = (setup.pair,), replay_sources(replay)
+        title = f"dll from reset at {setup.corner}, div_i and div_q replayed"
+    return head(setup, title, *includes, options=LOCK_OPTIONS) + f"""
 * Every supply ramps from zero, because the operating points of the detector's and the
 * flops' keepers fail at -40 C.
 Vbench vdd 0 {ramp}
@@ -200,22 +253,7 @@ Vbench vdd 0 {ramp}
 * cgm_bias's level from its own operating point
 Vvbn vbn 0 {vbn:.6f}
 
-* the oscillator's q and qb at N times the reference through two kit inverters each, and on
-* qb a copy of div345's input inverter
-Vq qs 0 pulse(0 {{vdd}} 40p 20p 20p {0.5e12 * clock - 20:.3f}p {1e12 * clock:.3f}p)
-Vqb qbs 0 pulse({{vdd}} 0 40p 20p 20p {0.5e12 * clock - 20:.3f}p {1e12 * clock:.3f}p)
-Xq1 qs vdd 0 qn {KIT_CELLS[0]}
-Xq2 qn vdd 0 q {KIT_CELLS[1]}
-Xb1 qbs vdd 0 qbn {KIT_CELLS[0]}
-Xb2 qbn vdd 0 qb {KIT_CELLS[1]}
-Nqbp qbl qb vdd vdd pmos_lvt l=42n nfin=1
-Nqbn qbl qb 0 0 nmos_lvt l=42n nfin=1
-Vs0 s0 0 pwl(0 0 {RAMP_PS:g}p {s0:g})
-Vs1 s1 0 pwl(0 0 {RAMP_PS:g}p {s1:g})
-Xdiv345 vdd 0 q s0 s1 div4 div345
-Xdiv2 vdd 0 div4 div div2
-Xretimer vdd 0 q qb div s0 s1 div_i div_q retimer
-
+{divided}
 .subckt bench_inv a y vdd vss
 Np y a vdd vdd pmos_lvt l=42n nfin=2
 Nn y a vss vss nmos_lvt l=42n nfin=2
@@ -230,13 +268,6 @@ Cw2 div_i 0 {{0.5f*wire_scale}}
 Cw3 div_q 0 {{0.5f*wire_scale}}
 Cw6 vbn 0 {{0.5f*wire_scale}}
 Cw7 rsn 0 {{0.5f*wire_scale}}
-Cw8 q 0 {{0.5f*wire_scale}}
-Cw9 qb 0 {{0.5f*wire_scale}}
-Cw10 div 0 {{0.5f*wire_scale}}
-Cw11 div4 0 {{0.5f*wire_scale}}
-Cw12 qn 0 {{0.15f*wire_scale}}
-Cw13 qbn 0 {{0.15f*wire_scale}}
-Cw14 qbl 0 {{0.15f*wire_scale}}
 
 .control
 save {vectors}
@@ -257,12 +288,44 @@ def line_delays(columns, source, line, level):
 
 
 def timing(setup, vbn, max_step_ps):
-    # div_i and div_q from a short run held in reset, for the releases and the reference's phase
+    # div_i and div_q from a short run of the clock, dividers and retimer with both pairs held in
+    # reset, for the releases, the reference's phase and the replay
     folder = setup.work / "timing"
     held = {case: 2 * TIMING_STOP for case in RELEASES}
     columns = run(folder, "timing", lambda step: lock_deck(setup, vbn, step, held, 0.2e-9, TIMING_STOP, "timing.dat"),
                   max_step_ps, folder / "timing.dat")
-    return divided_edges(columns["time"], columns["v(div_i)"], columns["v(div_q)"], setup.vdd / 2)
+    t, div_i, div_q = columns["time"], columns["v(div_i)"], columns["v(div_q)"]
+    found = divided_edges(t, div_i, div_q, setup.vdd / 2)
+    return found, recorded_period(t, div_i, div_q, setup.vdd / 2)
+
+
+def recorded_period(t, div_i, div_q, level):
+    # The last whole period that opens an eighth of a period after a falling edge of div_q, where
+    # both clocks are low, as the ramped supplies are at the start of the lock deck.
+    falls = {name: crossings(t, wave, level, "fall") for name, wave in (("div_i", div_i), ("div_q", div_q))}
+    rises = {name: crossings(t, wave, level, "rise") for name, wave in (("div_i", div_i), ("div_q", div_q))}
+    opening = falls["div_q"] + PERIOD / 8
+    opening = opening[opening + PERIOD <= t[-1]]
+    if len(opening) == 0:
+        raise BenchError("the timing run holds no whole period of div_i and div_q to replay")
+    start = float(opening[-1])
+
+    # the period must repeat the one before it
+    for name in ("div_i", "div_q"):
+        for edge, found in (("rising", rises[name]), ("falling", falls[name])):
+            inside = found[(found > start) & (found < start + PERIOD)]
+            before = found[(found > start - PERIOD) & (found < start)]
+            if len(inside) != 1 or len(before) != 1:
+                raise BenchError(f"{name} has {len(inside)} {edge} edges in the replayed period and {len(before)} "
+                                 f"in the one before it, one each needed")
+            if abs(inside[0] - before[0] - PERIOD) > SETTLED:
+                raise BenchError(f"{name}'s {edge} edges of the last two periods are {1e12 * (inside[0] - before[0]):.3f} "
+                                 f"ps apart, not yet the reference period")
+
+    replay = {"delay": start - math.floor(start / PERIOD) * PERIOD, "start": start}
+    for name, wave in (("div_i", div_i), ("div_q", div_q)):
+        replay[name] = thin(*period_window(t, wave, start, PERIOD), REPLAY_TOLERANCE)
+    return replay
 
 
 def divided_edges(t, div_i, div_q, level):
@@ -294,8 +357,9 @@ def release_figures(columns, case, release, vdd):
     # the figures of one pair from its release
     level = vdd / 2
     ruler_wave, line_wave, control, floor, supply = probes(case)
+    div_ib, div_qb = buffered(case)
     starts, delay = line_delays(columns, "v(ref)", line_wave, level)
-    ruler_starts, ruler = line_delays(columns, "v(div_i)", ruler_wave, level)
+    ruler_starts, ruler = line_delays(columns, div_ib, ruler_wave, level)
 
     # the line held in reset, then the cycles after the release
     held = starts + PERIOD / 2 + delay < release
@@ -324,14 +388,12 @@ def release_figures(columns, case, release, vdd):
     found["ruler_ps"] = 1e12 * float(np.mean(ruler[pairs]))
     found["lines_diff_ps"] = 1e12 * worst(delay[last] - ruler[pairs])
 
-    # the detector's offset, ruler output minus div_q over both edges
-    offsets = []
-    for edge in ("rise", "fall"):
-        reference = crossings(t, columns["v(div_q)"], level, edge)
-        output = crossings(t, columns[ruler_wave], level, edge)
-        output = output[(output >= window[0]) & (output <= stop)]
-        offsets.append(edge_offsets(reference, output, PERIOD))
-    found["pfd_offset_ps"] = 1e12 * 0.5 * (float(np.mean(offsets[0])) + float(np.mean(offsets[1])))
+    # the detector's offset, ruler output minus the buffered div_q over both edges
+    found["pfd_offset_ps"] = 1e12 * mean_offset(columns, div_qb, ruler_wave, window[0], stop, level)
+
+    # the buffers' delays, div_q's less div_i's
+    found["buffers_diff_ps"] = 1e12 * (mean_offset(columns, "v(div_q)", div_qb, window[0], stop, level)
+                                       - mean_offset(columns, "v(div_i)", div_ib, window[0], stop, level))
     quarter = []
     for edge in ("rise", "fall"):
         first = crossings(t, columns["v(div_i)"], level, edge)
@@ -360,20 +422,33 @@ def release_figures(columns, case, release, vdd):
     return found
 
 
-def lock_columns(setup, vbn, max_step_ps, plan=None):
-    # one run from reset of both pairs, released just before and just after a div_q edge
-    if plan is None:
-        plan = release_plan(timing(setup, vbn, max_step_ps))
-    releases, ref_start = plan
-    folder = setup.work / "lock"
+def mean_offset(columns, reference, wave, t_start, t_stop, level):
+    # wave's edges in the window minus the nearest edges of reference, mean of both edges
+    t = columns["time"]
+    means = []
+    for edge in ("rise", "fall"):
+        first = crossings(t, columns[reference], level, edge)
+        second = crossings(t, columns[wave], level, edge)
+        second = second[(second >= t_start) & (second <= t_stop)]
+        means.append(float(np.mean(edge_offsets(first, second, PERIOD))))
+    return 0.5 * (means[0] + means[1])
+
+
+def lock_columns(setup, vbn, max_step_ps, full=False):
+    # One run from reset of both pairs, released just before and just after a div_q edge. The
+    # full deck holds the clock, dividers and retimer, and the short one replays div_i and div_q.
+    found, replay = timing(setup, vbn, max_step_ps)
+    releases, ref_start = release_plan(found)
+    folder = setup.work / ("lock_full" if full else "lock")
     stop = max(releases.values()) + CYCLES * PERIOD
-    columns = run(folder, "lock", lambda step: lock_deck(setup, vbn, step, releases, ref_start, stop),
+    columns = run(folder, "lock", lambda step: lock_deck(setup, vbn, step, releases, ref_start, stop,
+                                                         replay=None if full else replay),
                   max_step_ps, folder / "lock.dat")
     return columns, releases
 
 
-def lock_runs(setup, vbn, max_step_ps, plan=None):
-    columns, releases = lock_columns(setup, vbn, max_step_ps, plan)
+def lock_runs(setup, vbn, max_step_ps, full=False):
+    columns, releases = lock_columns(setup, vbn, max_step_ps, full)
     return {case: release_figures(columns, case, releases[case], setup.vdd) for case in RELEASES}
 
 
@@ -387,6 +462,7 @@ def combined(runs):
     found = {"delay_err_ps": max(run["delay_err_ps"] for run in runs.values())}
     found["pfd_offset_ps"] = worst([run["pfd_offset_ps"] for run in runs.values()])
     found["lines_diff_ps"] = worst([run["lines_diff_ps"] for run in runs.values()])
+    found["buffers_diff_ps"] = worst([run["buffers_diff_ps"] for run in runs.values()])
     for name in ("ripple_mv", "power_uw"):
         found[name] = max(run[name] for run in runs.values())
     for name in ("reset_delay_ps", "delay_ps", "ruler_ps", "quarter_ps", "vctl_v", "vfloor_v"):
@@ -516,26 +592,31 @@ def fail(message, bench="dll"):
     sys.exit(1)
 
 
-def step_option(bench, default=MAX_STEP_PS):
+def step_option(bench, default=MAX_STEP_PS, full_deck=False):
     parser = argparse.ArgumentParser()
     parser.add_argument("--max-step-ps", type=float, default=default,
                         help="the decks' maximum step, for the step comparison only")
-    step = parser.parse_args().max_step_ps
+    if full_deck:
+        parser.add_argument("--full-deck", action="store_true",
+                            help="lock deck with the clock, dividers and retimer, for the comparison with the replay")
+    arguments = parser.parse_args()
+    step = arguments.max_step_ps
     if not (math.isfinite(step) and step > 0):
         fail(f"the maximum step must be positive, got {step}", bench)
-    return step
+    return (step, arguments.full_deck) if full_deck else step
 
 
 def main():
-    max_step_ps = step_option("dll", LOCK_STEP_PS)
+    max_step_ps, full = step_option("dll", LOCK_STEP_PS, full_deck=True)
 
     try:
         setup = Setup()
-        print(f"dll bench at {setup.corner}: N = {RATIO} through div345, div2 and the retimer, {CYCLES} reference "
+        source = "through div345, div2 and the retimer" if full else "replayed from a run of div345, div2 and the retimer"
+        print(f"dll bench at {setup.corner}: N = {RATIO}, div_i and div_q {source}, {CYCLES} reference "
               f"cycles from each release, the reference {PHASE_DEG} degrees after div_i, maximum step {max_step_ps:g} ps")
         vbn = bias_level(setup)
         print(f"vbn {vbn:.4f} V from cgm_bias")
-        runs = lock_runs(setup, vbn, max_step_ps)
+        runs = lock_runs(setup, vbn, max_step_ps, full)
         for case in RELEASES:
             state = f"lock after {runs[case]['lock_ns']:.2f} ns" if runs[case]["lock_ns"] is not None else "no lock"
             print(f"released {1e12 * RELEASE_GAP:g} ps {case} a div_q edge: delay error {runs[case]['delay_err_ps']:.3f} ps, "
@@ -546,8 +627,8 @@ def main():
 
     # printed first, so that a loop that never locks still fails the row with a number
     print(f"delay_err_ps = {found['delay_err_ps']:.3f}")
-    for name in ("pfd_offset_ps", "reset_delay_ps", "delay_ps", "ruler_ps", "quarter_ps", "lines_diff_ps",
-                 "vctl_v", "ripple_mv", "power_uw"):
+    for name in ("pfd_offset_ps", "buffers_diff_ps", "reset_delay_ps", "delay_ps", "ruler_ps", "quarter_ps",
+                 "lines_diff_ps", "vctl_v", "ripple_mv", "power_uw"):
         unit = name.rsplit("_", 1)[1]
         print(f"{name} = {found[name]:.{4 if unit == 'v' else 3}f}")
     print(f"vfloor {found['vfloor_v']:.4f} V")

@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from measure import MeasureError, _edges, _series, _vector, crossings
+from measure import MeasureError, _edges, _number, _series, _vector, crossings
 
 
 def _following(name, starts, ends, limit):
@@ -126,3 +126,45 @@ def ripple(t, v, t_start, t_stop):
 
 def edges(t, v, level):
     return crossings(t, v, level, "rise"), crossings(t, v, level, "fall")
+
+
+# one recorded period, for a periodic source
+
+def period_window(t, v, start, period):
+    # the samples from start to start + period, with both ends interpolated and the end set
+    # to the start's value so that the repeat has no step
+    t, v = _series(t, v)
+    start, period = _number("start", start), _number("period", period)
+    if period <= 0:
+        raise MeasureError(f"the period must be positive, got {period:g}")
+    stop = start + period
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"the period from {start:.4g} s does not lie inside the data ({t[0]:.4g} to {t[-1]:.4g} s)")
+    inside = (t > start) & (t < stop)
+    first = float(np.interp(start, t, v))
+    times = np.concatenate(([0.0], t[inside] - start, [period]))
+    values = np.concatenate(([first], v[inside], [first]))
+    return times, values
+
+
+def thin(t, v, tolerance):
+    # The fewest samples, kept in order, whose straight segments stay within tolerance of every
+    # sample dropped between them. Both ends are kept.
+    t, v = _series(t, v)
+    tolerance = _number("tolerance", tolerance)
+    if tolerance <= 0:
+        raise MeasureError(f"the tolerance must be positive, got {tolerance:g}")
+    kept = [0]
+    anchor = 0
+    while anchor < len(t) - 1:
+        reach = anchor + 1
+        while reach + 1 < len(t):
+            span = slice(anchor + 1, reach + 1)
+            line = v[anchor] + (v[reach + 1] - v[anchor]) * (t[span] - t[anchor]) / (t[reach + 1] - t[anchor])
+            if np.any(np.abs(line - v[span]) > tolerance):
+                break
+            reach += 1
+        kept.append(reach)
+        anchor = reach
+    kept = np.array(kept)
+    return t[kept], v[kept]
