@@ -6,8 +6,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from dll_measure import cycle_delays, edge_offsets, edges, lock_index, mean_delays, ripple, spread, worst  # noqa: E402
-from measure import MeasureError  # noqa: E402
+from dll_measure import (cycle_delays, edge_offsets, edges, lock_index, mean_delays, period_window, ripple, spread,  # noqa: E402
+                         thin, worst)
+from measure import MeasureError, crossings  # noqa: E402
 
 PS = 1e-12
 NS = 1e-9
@@ -201,3 +202,50 @@ def test_ripple_window_outside_the_run_fails():
         ripple(t, np.zeros_like(t), 5 * NS, 12 * NS)
     with pytest.raises(MeasureError):
         ripple(t, np.zeros(3), 1 * NS, 2 * NS)
+
+
+# replayed period
+
+def test_period_window_starts_at_zero_and_closes_on_its_start():
+    t = np.arange(0, 12 * NS, 3 * PS)
+    v = np.interp(t, [0, 5 * NS, 5.02 * NS, 7 * NS, 7.02 * NS], [0, 0, VDD, VDD, 0])
+    times, values = period_window(t, v, 4.5 * NS, PERIOD)
+    assert times[0] == 0 and times[-1] == pytest.approx(PERIOD)
+    assert values[0] == values[-1] == pytest.approx(0.0)
+    assert crossings(times, values, VDD / 2, "rise")[0] == pytest.approx(0.51 * NS, abs=0.01 * PS)
+    assert crossings(times, values, VDD / 2, "fall")[0] == pytest.approx(2.51 * NS, abs=0.01 * PS)
+
+
+def test_period_window_must_lie_inside_the_data():
+    t = np.arange(0, 6 * NS, 3 * PS)
+    with pytest.raises(MeasureError, match="inside the data"):
+        period_window(t, np.zeros_like(t), 4 * NS, PERIOD)
+    with pytest.raises(MeasureError, match="period must be positive"):
+        period_window(t, np.zeros_like(t), 1 * NS, -PERIOD)
+
+
+def test_thin_keeps_exactly_the_corners_of_a_trapezoid():
+    t = np.arange(0, 4 * NS, 1 * PS)
+    v = np.interp(t, [0, 1 * NS, 1.02 * NS, 3 * NS, 3.01 * NS], [0, 0, VDD, VDD, 0])
+    times, values = thin(t, v, 0.5e-3)
+    assert np.allclose(times, [0, 1 * NS, 1.02 * NS, 3 * NS, 3.01 * NS, t[-1]], atol=0.01 * PS)
+    assert np.allclose(values, [0, 0, VDD, VDD, 0, 0], atol=1e-9)
+
+
+def test_thin_stays_within_its_tolerance_on_a_curve():
+    t = np.linspace(0, PERIOD, 4001)
+    v = 0.5 * VDD * (1 + np.sin(2 * np.pi * t / PERIOD))
+    times, values = thin(t, v, 1e-3)
+    assert 10 < len(times) < 200
+    assert np.max(np.abs(np.interp(t, times, values) - v)) <= 1e-3 + 1e-12
+    assert np.max(np.abs(np.interp(t, times, values) - v)) > 0.5e-3
+
+
+def test_thin_refuses_garbled_input():
+    t = np.arange(0, 1 * NS, 1 * PS)
+    with pytest.raises(MeasureError, match="strictly increasing"):
+        thin(t[::-1], np.zeros_like(t), 1e-3)
+    with pytest.raises(MeasureError, match="NaN"):
+        thin(t, np.full_like(t, np.nan), 1e-3)
+    with pytest.raises(MeasureError, match="tolerance must be positive"):
+        thin(t, np.zeros_like(t), 0)

@@ -30,9 +30,9 @@ def test_figures_of_an_aborted_log_fail(tmp_path):
 
 def test_pair_device_count():
     counts = pair_budget.device_counts()
-    assert counts["jinrel_core"] == 498
+    assert counts["jinrel_core"] == 512
     assert counts["core_without_pair"] == 308
-    assert counts["quad_pd"] == 164
+    assert counts["quad_pd"] == 178
     assert counts["pair_steer"] == 26
     assert counts["dll_line"] == 36
 
