@@ -1,6 +1,6 @@
 # Delay-locked loop of the quadrature pair
 
-The quadrature pair needs the reference delayed by a quarter of the reference period (T/4 = 1 ns at 250 MHz) into the second XOR, whose other input is div_q. The quarter itself comes from the oscillator: the retimer (circuits/retimer.sp) gives div_i, the divided clock retimed by a flop on q, and div_q, div_i delayed by N/4 oscillator periods, which is exactly T/4 in lock. The delay-locked loop copies that quarter onto the reference. A ruler line on div_i is locked to div_q by a phase-frequency detector and its pump, and the reference line, a copy of the ruler on the same control voltage vctl and with the same load, delays the reference. The first XOR (ref against div_i) is xpd in jinrel_core and stays outside the pair.
+The quadrature pair needs the reference delayed by a quarter of the reference period (T/4 = 1 ns at 250 MHz) into the second XOR, whose other input is div_q. The quarter itself comes from the oscillator: the retimer (circuits/retimer.sp) gives div_i, the divided clock retimed by a flop on q, and div_q, div_i delayed by N/4 oscillator periods, which is exactly T/4 in lock. The delay-locked loop copies that quarter onto the reference. A ruler line on div_i is locked to div_q by a phase-frequency detector and its pump, and the reference line, a copy of the ruler on the same control voltage vctl and with the same load, delays the reference. The first XOR (ref against div_i) is xpd in jinrel_core and stays outside the pair. The sections from Lines to Design failures met describe the first attempt, and Second attempt gives the input buffers and the replayed lock deck that were added to it.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -128,6 +128,104 @@ The notes below are of this design. Scratch decks were not kept.
 **Release before the reset had acted.** With the supplies ramped from 0 V, the first bench released the pairs at 6.5 ns, while rst_n was still lifting vctl (0.2 V at the release). The releases now come after 20 ns, with vctl at vdd. That run also ran to the longest delay, which the keepers' race above explains.
 
 **Stalled steps and CPU time.** The lock decks with the 2 GHz clock through kit cells stall trap ("timestep too small" at the kit inverter's inner node) at 5 ps and sometimes at 3 ps, and gear stalls the same way at 10 ps. A 30 ns deck took 54 s of CPU at 3 ps, against about 0.25 s a nanosecond for the earlier lock run, because the clock, the retimer and the pair switch at every oscillator edge. Both releases therefore share one deck.
+
+## Second attempt
+
+The second attempt keeps the lines, the detector and the pump of the first and changes what reaches them. div_i and div_q each pass a buffer before the ruler and the detector, and the loads on the retimer's two outputs are made equal. The lock deck replays the retimer's outputs instead of simulating the clock, the dividers and the retimer for the whole run. The second XOR still takes div_q as it leaves the retimer, and the reference line still takes ref, so the row's quantity (reference line delay against T/4) is unchanged.
+
+### Input buffers
+
+The buffer on div_q (div_qb) drives the detector's ref input, and its twin on div_i (div_ib) drives the ruler. Each is a copy of the line's output stage, a 2-fin inverter into a 4-fin inverter, so the detector compares the ruler's output edge with an edge from the same cells, and the two buffers' delays cancel in the lock point. The ruler's path has twelve inversions and the reference line ten, and both lines keep their own ten.
+
+| Device | Size | Reason |
+|---|---|---|
+| Nbi1p, Nbi1n, Nbq1p, Nbq1n | lvt, 2 fins, l = 42 nm | the line's s9 inverter |
+| Nbi2p, Nbi2n, Nbq2p, Nbq2n | lvt, 4 fins, l = 42 nm | the line's output inverter |
+| Nip, Nin | 2 and 4 fins | on div_i, the gates of the second XOR's b input that div_q carries |
+| Nqp, Nqn | 2 and 4 fins | on div_qb, the dummy XOR input that the ruler's output carries |
+| Nlip, Nlin | 1 and 2 fins | on div_ib beside the line's input stage, sized so that the two buffers' delays agree |
+
+The pair gains 14 devices, 178 in quad_pd and 512 in jinrel_core (benches/pair_budget.py's device_counts on commit 265c238). The dummy on div_ib was sized in a scratch deck of quad_pd on a held vctl (0.306, 0.3216 and 0.2934 V at tt, ss_hot and ff_cold), with div_i and div_q from bench inverters. Its first size, the 3 and 5 fins that would bring div_ib to the fin count of div_qb, left div_ib 1.4 ps slower, because the line's starved input stage loads more than its fins suggest. With 1 and 2 fins the buffers agreed within 0.1 ps at the three corners (scratch deck, schematic, not kept).
+
+In the first attempt div_q carried the detector's input and the second XOR's b input (5 and 7 fins) and div_i the ruler's input stage alone (2 and 2 fins). div_q's edges were then slower (40 ps against 22 ps rising, 20 to 80 %, in the tt timing run of 070dc48), and the retimer's quarter read 3.0 to 5.4 ps over T/4. Both outputs now carry a buffer's input and the second XOR's gates, real on div_q and a dummy on div_i.
+
+The lines' output loads were checked in the same scratch deck with the reference driven through a copy of the ruler's input buffer. The reference line then delayed 0.3 ps more than the ruler at tt, so the two outputs' fins and wire loads match, and the first attempt's difference of up to 7.3 ps came mostly from the ruler's slow input edge from the retimer. In lock the difference is still 3.3 to 6.6 ps (Results). The dummies are inverters whose outputs swing fully, while the second XOR's and the detector's inputs load by the state of their other inputs, so the real gates and the dummies differ at the bench's lock phase.
+
+### Lock deck
+
+The timing run (20 ns) holds the clock, the kit inverters, div345, div2 and the retimer, with both pairs held in reset on div_i and div_q, so that the retimer sees the pair's own input load. From it the bench takes the last whole period that opens T/8 after a falling edge of div_q, where both clocks are low as at the start of the lock deck. Every edge of that period must lie within 0.1 ps of one period after the same edge of the period before, or the bench stops. The samples are thinned to those needed to follow the waveform within 0.5 mV, and the lock deck drives div_i and div_q with them as periodic sources (`pwl(...) r=0 td=...`) at the recorded phase. The clock, the kit cells, the dividers and the retimer are not in the lock deck, and the retimer's quarter there is the one measured in the timing run. `python3 benches/dll.py --full-deck` runs the lock deck with them instead.
+
+The replayed deck leaves out the following:
+
+- the pair's load on div_i and div_q as the loop moves, since the load was recorded with both pairs in reset and the reference line at its shortest delay (the second XOR's input load on div_q depends on ref_late's level at div_q's edges)
+- coupling from the pairs' switching back into the retimer and any change of the retimer's output over the run
+- the kit inverters' and the flops' supply current, which the bench supply carries and no figure reads
+
+Two figures are read differently from the first attempt. dll.ruler_ps is the ruler's delay from div_ib, and dll.pfd_offset_ps is the ruler's output minus div_qb. The new figure dll.buffers_diff_ps is div_qb's delay from div_q minus div_ib's from div_i, mean of both edges over the last 32 cycles, the release of larger magnitude. The reference line's error is then quarter + buffers_diff + pfd_offset + (reference line minus ruler) − T/4. The run now lasts 80 reference cycles after the later release, because at ss_hot the delay settled within 10 ps 31 cycles before the end of a 60-cycle run (Design failures met). The replay's code is recorded_period and replay_sources in benches/dll.py, and period_window and thin in benches/dll_measure.py, tested in tests/test_dll_bench.py and tests/test_dll_measure.py.
+
+The full and the replayed deck at tt, both on commit 265c238:
+
+| Figure | Full deck | Replayed | Difference |
+|---|---|---|---|
+| dll.delay_err_ps | 0.975 | 0.703 | 0.27 |
+| dll.delay_ps | 999.026 | 999.30 | 0.27 |
+| dll.quarter_ps | 997.119 | 997.39 | 0.27 |
+| dll.pfd_offset_ps | −2.694 | −2.794 | 0.10 |
+| dll.buffers_diff_ps | −0.131 | −0.139 | 0.01 |
+| dll.lines_diff_ps | +4.732 | +4.848 | 0.12 |
+| dll.ruler_ps | 994.294 | 994.46 | 0.17 |
+| dll.reset_delay_ps | 309.869 | 309.84 | 0.03 |
+| dll.lock_ns | 71.44 | 67.64 | one cycle |
+| dll.vctl_v | 0.3079 | 0.3079 | under 0.1 mV |
+| dll.ripple_mv | 0.477 | 0.483 | 0.006 |
+| dll.power_uw | 34.702 | 34.706 | 0.01 % |
+| CPU, user + sys (s) | 964.2 | 826.4 | 14 % |
+
+Every delay figure agrees within 0.3 ps, and the lock time within one reference cycle (the full deck's release after the div_q edge entered the window one cycle later). The saving is small. A 50 ns part of the replayed deck at tt took 26 469 time points, more than one every 2 ps against the 3 ps largest step, at 3.75 ms each (ngspice's rusage, scratch run, not kept), so the two pairs' own switching and not the 2 GHz parts set the cost. The full deck's figure is from `build/dll_tt_full/run.sh`, which runs `python3 benches/dll.py --full-deck` with the header and cell netlist of the replayed tt run in the signoff environment variables.
+
+### Results
+
+The runs below are on commit 265c238, `signoff sim signoff/jinrel.toml dll --corner C --out build/dll_C` for tt, ss_hot and ff_cold and `signoff sim signoff/crossings.toml dll --corner ss_cold --out build/dll_ss_cold` (schematic figures). The CPU time is that of /usr/bin/time around signoff sim, with up to three of these runs sharing the machine.
+
+| Figure | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| dll.delay_err_ps | 0.703 | 0.767 | 1.708 | 0.685 |
+| dll.lock_ns | 67.64 | 111.64 | 43.63 | 135.64 |
+| dll.quarter_ps | 997.39 | 997.19 | 997.58 | 998.84 |
+| dll.buffers_diff_ps | −0.139 | +0.192 | −0.239 | −1.152 |
+| dll.pfd_offset_ps | −2.794 | −0.468 | −2.233 | −1.667 |
+| dll.lines_diff_ps | +4.848 | +3.857 | +6.596 | +3.321 |
+| dll.ruler_ps | 994.46 | 996.91 | 995.11 | 996.02 |
+| dll.delay_ps | 999.30 | 1000.8 | 1001.7 | 999.33 |
+| dll.reset_delay_ps | 309.84 | 523.48 | 184.83 | 434.03 |
+| dll.vctl_v | 0.3079 | 0.3253 | 0.2947 | 0.3628 |
+| dll.ripple_mv | 0.483 | 0.335 | 0.704 | 0.228 |
+| dll.power_uw | 34.706 | 34.196 | 37.564 | 22.895 |
+| CPU, user + sys (s) | 826.4 | 839.7 | 1326.8 | 804.8 |
+| steps stalled at 3 ps and run at 1.5 ps | none | none | lock deck | none |
+
+| Row | Limit | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|---|
+| dll_delay_error | 10 ps | 0.703 ps, met | 0.767 ps, met | 1.708 ps, met | 0.685 ps, met |
+| dll_lock_time | 1024 ns | 67.64 ns, met | 111.64 ns, met | 43.63 ns, met | 135.64 ns, met |
+
+Both releases gave the same delay error within 0.001 ps at every corner. The last 32 cycles of the reference line's delay lie within 0.03 ps of each other at every corner, so the row reads a settled loop. The error is small partly because two terms of opposite sign cancel: the retimer's quarter is 1.2 to 2.8 ps under T/4 and the reference line delays 3.3 to 6.6 ps more than the ruler. The detector's offset of −0.5 to −2.8 ps is the mean of a rising-edge offset of +8 to +17 ps and a falling-edge offset of −13 to −20 ps, because the ruler's rising and falling delays differ.
+
+The planted fault tests/faults/dll_pump_swapped.patch was applied to an export of commit 265c238 in /tmp/dll2_fault and run there at tt (`signoff sim signoff/jinrel.toml dll --corner tt --out build/dll_fault_tt`, 1223.0 s of CPU, its lock deck stalled at 3 ps and run at 1.5 ps). The loop drove the lines to their shortest delay and held them there: dll.delay_err_ps = 689.781, the reference line at 310.22 ps against 308.96 ps in reset, vctl 0.6839 V, the detector's offset −689.17 ps and no lock time, so the fault fails dll_delay_error and leaves dll_lock_time unmeasured. It ran at tt only.
+
+ff_hot, ss_hot_rc_low and ff_cold_rc_high were not run. dll_mismatch was not rerun, since the lines are unchanged, and it misses as before (304.3 ps at tt on ae3cfe5). The model bench and the loop benches, which take the DLL's figures from this bench's lock run, were not run.
+
+### Design failures met
+
+**Unequal loads on the retimer's outputs.** The first attempt loaded div_q with the detector and the second XOR and div_i with the ruler's input alone, so the retimer's quarter came out 3.0 to 5.4 ps long. Both outputs now carry a buffer input and the second XOR's gates.
+
+**A dummy sized by its fins.** The dummy beside the ruler's input stage, sized to the fins of div_qb's load, left the div_i buffer 1.4 ps slower than the div_q buffer at tt. It was cut to 1 and 2 fins, which matched the buffers within 0.1 ps at tt, ss_hot and ff_cold in the held scratch deck, and within 1.2 ps in the lock runs.
+
+**Dummy gates that do not see the real gates' state.** The inverter dummies on div_i and on the ruler's output load by their full output swing, while the second XOR's inputs load by the level of the other input at the edge. At the bench's 45° the quarter comes out 1.2 to 2.8 ps short and the reference line 3.3 to 6.6 ps long, and the two partly cancel. A copy of xor_pd on div_i with ref on its other input would see the second XOR's own state at any lock phase, but it was not tried, and the lines' difference needs an equal answer on the ruler's output.
+
+**Confirmation one cycle short.** With 60 cycles after the later release, the ss_hot run (commit ddd2f4d, `signoff sim signoff/jinrel.toml dll --corner ss_hot`, 588.1 s of CPU) settled within 10 ps at 111.6 ns with 31 confirming cycles, one short of the 32 that the row needs, and its last 32 cycles still held the approach (dll.delay_err_ps = 7.387). The run now lasts 80 cycles, and the same corner confirms at 111.64 ns with 0.767 ps. At tt the 60-cycle run on commit c2637c1 (ddd2f4d adds tests only) gave 0.703 ps and 67.64 ns in 572.3 s of CPU, as the 80-cycle run does.
+
+**Stalled steps without the 2 GHz parts.** The replayed lock deck at ff_cold stopped on "timestep too small" at 3 ps and ran at 1.5 ps, as the full deck did in the first attempt, so the stall is not the kit inverters' alone. It cost 1326.8 s of CPU there.
 
 ## Earlier design, XOR lock detector
 
