@@ -181,7 +181,7 @@ The full and the replayed deck at tt, both on commit 265c238:
 | dll.power_uw | 34.702 | 34.706 | 0.01 % |
 | CPU, user + sys (s) | 964.2 | 826.4 | 14 % |
 
-Every delay figure agrees within 0.3 ps, and the lock time within one reference cycle (the full deck's release after the div_q edge entered the window one cycle later). The saving is small. A 50 ns part of the replayed deck at tt took 26 469 time points, more than one every 2 ps against the 3 ps largest step, at 3.75 ms each (ngspice's rusage, scratch run, not kept), so the two pairs' own switching and not the 2 GHz parts set the cost. The full deck's figure is from `build/dll_tt_full/run.sh`, which runs `python3 benches/dll.py --full-deck` with the header and cell netlist of the replayed tt run in the signoff environment variables.
+Every delay figure agrees within 0.3 ps, and the lock time within one reference cycle (the full deck's release after the div_q edge entered the window one cycle later). The saving is small. A 50 ns part of the replayed deck at tt took 26 469 time points, more than one every 2 ps against the 3 ps largest step, at 3.75 ms each (ngspice's rusage, scratch run, not kept), so the two pairs' own switching and not the 2 GHz parts set the cost. Larger steps do not help: the same 50 ns at a largest step of 6 and 10 ps stopped on "timestep too small" at the bench inverter's node rsn after 0.80 and 0.11 ns (scratch runs, not kept). The full deck's figures are from `python3 benches/dll.py --full-deck`, run with the header, cell netlist and ngspice start-up file of the replayed tt run in the signoff environment variables and SIGNOFF_DIR in build/dll_tt_full/run.
 
 ### Results
 
