@@ -185,7 +185,7 @@ Every delay figure agrees within 0.3 ps, and the lock time within one reference 
 
 ### Results
 
-The runs below are on commit 265c238, `signoff sim signoff/jinrel.toml dll --corner C --out build/dll_C` for tt, ss_hot and ff_cold and `signoff sim signoff/crossings.toml dll --corner ss_cold --out build/dll_ss_cold` (schematic figures). The CPU time is that of /usr/bin/time around signoff sim, with up to three of these runs sharing the machine.
+The runs below are on commit 265c238 (later commits change this document and comments in circuits/quad_pd.sp only), `signoff sim signoff/jinrel.toml dll --corner C --out build/dll_C` for tt, ss_hot and ff_cold and `signoff sim signoff/crossings.toml dll --corner ss_cold --out build/dll_ss_cold` (schematic figures). The CPU time is that of /usr/bin/time around signoff sim, with up to three of these runs sharing the machine.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
