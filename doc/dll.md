@@ -213,7 +213,28 @@ Both releases gave the same delay error within 0.001 ps at every corner. The las
 
 The planted fault tests/faults/dll_pump_swapped.patch was applied to an export of commit 265c238 in /tmp/dll2_fault and run there at tt (`signoff sim signoff/jinrel.toml dll --corner tt --out build/dll_fault_tt`, 1223.0 s of CPU, its lock deck stalled at 3 ps and run at 1.5 ps). The loop drove the lines to their shortest delay and held them there: dll.delay_err_ps = 689.781, the reference line at 310.22 ps against 308.96 ps in reset, vctl 0.6839 V, the detector's offset −689.17 ps and no lock time, so the fault fails dll_delay_error and leaves dll_lock_time unmeasured. It ran at tt only.
 
-ff_hot, ss_hot_rc_low and ff_cold_rc_high were not run. dll_mismatch was not rerun, since the lines are unchanged, and it misses as before (304.3 ps at tt on ae3cfe5). The model bench and the loop benches, which take the DLL's figures from this bench's lock run, were not run.
+The other three crossings ran on commit 0d01317, whose circuits and bench are those of 265c238, with `signoff sim signoff/crossings.toml dll --corner C --out build/dll_C`, three at once.
+
+| Figure | ff_hot | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|
+| dll.delay_err_ps | 4.996 | 1.136 | 0.269 |
+| dll.lock_ns | 47.64 | 55.44 | 83.43 |
+| dll.quarter_ps | 996.55 | 997.57 | 997.58 |
+| dll.buffers_diff_ps | +0.217 | +0.475 | −0.247 |
+| dll.pfd_offset_ps | −10.221 | −5.263 | −1.791 |
+| dll.lines_diff_ps | +8.481 | +6.082 | +4.189 |
+| dll.ruler_ps | 986.54 | 992.78 | 995.54 |
+| dll.delay_ps | 995.01 | 998.87 | 999.73 |
+| dll.reset_delay_ps | 255.38 | 384.28 | 243.2 |
+| dll.vctl_v | 0.2132 | 0.2635 | 0.3183 |
+| dll.ripple_mv | 0.579 | 1.072 | 0.323 |
+| dll.power_uw | 49.865 | 43.033 | 34.955 |
+| CPU, user + sys (s) | 732.4 | 712.9 | 1123.5 |
+| steps stalled at 3 ps and run at 1.5 ps | none | none | lock deck |
+
+Both rows are met at all seven corners. ff_hot has the least margin (5.0 ps), because its detector offset (−10.2 ps) and its lines' difference (+8.5 ps) are the largest and no longer cancel. Its vctl locks at 0.21 V, where the pump's down sources have the least headroom at 125 °C, which the first attempt's notes name as the cause of the hot corners' offsets.
+
+dll_mismatch was not rerun, since the lines are unchanged, and it misses as before (304.3 ps at tt on ae3cfe5). The model bench and the loop benches, which take the DLL's figures from this bench's lock run, were not run.
 
 ### Design failures met
 
@@ -225,7 +246,7 @@ ff_hot, ss_hot_rc_low and ff_cold_rc_high were not run. dll_mismatch was not rer
 
 **Confirmation one cycle short.** With 60 cycles after the later release, the ss_hot run (commit ddd2f4d, `signoff sim signoff/jinrel.toml dll --corner ss_hot`, 588.1 s of CPU) settled within 10 ps at 111.6 ns with 31 confirming cycles, one short of the 32 that the row needs, and its last 32 cycles still held the approach (dll.delay_err_ps = 7.387). The run now lasts 80 cycles, and the same corner confirms at 111.64 ns with 0.767 ps. At tt the 60-cycle run on commit c2637c1 (ddd2f4d adds tests only) gave 0.703 ps and 67.64 ns in 572.3 s of CPU, as the 80-cycle run does.
 
-**Stalled steps without the 2 GHz parts.** The replayed lock deck at ff_cold stopped on "timestep too small" at 3 ps and ran at 1.5 ps, as the full deck did in the first attempt, so the stall is not the kit inverters' alone. It cost 1326.8 s of CPU there.
+**Stalled steps without the 2 GHz parts.** The replayed lock deck at ff_cold and ff_cold_rc_high stopped on "timestep too small" at 3 ps and ran at 1.5 ps, as the full deck did in the first attempt, so the stall is not the kit inverters' alone. It cost 1326.8 and 1123.5 s of CPU there.
 
 ## Earlier design, XOR lock detector
 
