@@ -232,7 +232,7 @@ The other three crossings ran on commit 0d01317, whose circuits and bench are th
 | CPU, user + sys (s) | 732.4 | 712.9 | 1123.5 |
 | steps stalled at 3 ps and run at 1.5 ps | none | none | lock deck |
 
-Both rows are met at all seven corners. ff_hot has the least margin (5.0 ps), because its detector offset (−10.2 ps) and its lines' difference (+8.5 ps) are the largest and no longer cancel. Its vctl locks at 0.21 V, where the pump's down sources have the least headroom at 125 °C, which the first attempt's notes name as the cause of the hot corners' offsets.
+Both rows are met at all seven corners. ff_hot has the least margin (5.0 ps), because its detector offset (−10.2 ps) and its lines' difference (+8.5 ps) are the largest and no longer cancel. Its vctl locks at 0.21 V, the lowest of the seven corners. The cause of the larger offset there was not looked into.
 
 dll_mismatch was not rerun, since the lines are unchanged, and it misses as before (304.3 ps at tt on ae3cfe5). The model bench and the loop benches, which take the DLL's figures from this bench's lock run, were not run.
 
