@@ -220,7 +220,7 @@ The plan was reviewed before design work by reading and hand calculation. Each f
    * - 42
      - The replica line's starvers 30 mV slow (the replica 253 ps short of the reference line, between 2 and 3 sigma of the mismatch run) at tt gave spur_500 -59.6 dBc in the transistor loop, against -87.1 dBc on the nominal die. The pair's cancellation held only on the nominal die.
      - the -60 dBc row fails on a mismatched die
-     - Open. The quarter is to come from flops on the oscillator's clock and one line is to stay, on the reference. The retimer is built as a cell (circuits/retimer.sp, 80 devices), and the retime bench meets its margin and 8 GHz rows at the three corners and four crossings. A turned DLL with a phase-frequency detector was built and is recorded and not in use, because it misses dll_delay_error by 10 to 52 ps and its lock run costs 814 to 1448 CPU seconds a corner (doc/dll_turned.md).
+     - Open. The quarter is to come from flops on the oscillator's clock and one line is to stay, on the reference. The retimer is built as a cell (circuits/retimer.sp, 80 devices), and the retime bench meets its margin and 8 GHz rows at the three corners and four crossings. A turned DLL with a phase-frequency detector was built and is recorded and not in use, because its first attempt missed dll_delay_error by 10 to 52 ps, its second holds the delay row in the dll bench but not its lock in the closed loop, and its lock run costs 713 to 1448 CPU seconds a corner (doc/dll_turned.md).
      - retime bench, rows retime_margin and retime_8ghz; signoff/pending, quadrature_pd, turned_dll and dll_mismatch
    * - 43
      - logic_bench, a locked row met since the first controller, was put on the pending list when the pair's checks compared the model's line delay, typed from the transistor DLL, with T/4 +- 10 ps. The search fault, which aims at that row, then went unjudged.
@@ -250,7 +250,7 @@ The plan was reviewed before design work by reading and hand calculation. Each f
    * - 48
      - The DLL's pump with only its own 15 devices offset (20 mV/sqrt(nfin), seeds 1 to 8 at tt): the line locked 44 to 501 ps off T/4 and three seeds did not settle, because an XOR-balanced pump moves the lock by T delta/8, 5 ps a percent.
      - the DLL works on no real die
-     - Open. The turned DLL (ruler on div_i locked to div_q by a phase-frequency detector, reference line on the same control) locked at the quarter from releases on either side of a div_q edge, but 19.8 to 25.3 ps late at the three corners and 61.6 ps at ss_cold, and it is not in use (doc/dll_turned.md).
+     - Open. The turned DLL (ruler on div_i locked to div_q by a phase-frequency detector, reference line on the same control) locked at the quarter from releases on either side of a div_q edge, but 19.8 to 25.3 ps late at the three corners and 61.6 ps at ss_cold. Its second attempt, with matched buffers on div_i and div_q, met dll_delay_error and dll_lock_time at the three corners and four crossings in the dll bench (0.27 to 5.0 ps, 43.6 to 135.6 ns, DLL of 265c238), but in the loop bench on c8a15d8 its lines ran to their longest delay and the frequency step slipped a cycle at tt and ss_hot, so it is not in use (doc/dll_turned.md).
      - signoff/pending, quadrature_pd, turned_dll and dll_mismatch
 
 One suggestion was not taken: feeding the loop bench from the model bench's results, because benches share no results. The loop bench characterises the band that it uses instead.

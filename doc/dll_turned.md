@@ -1,12 +1,15 @@
-# The turned DLL, first attempt
+# The turned DLL
 
-This design is recorded and not in use. Its circuits, bench and model support are on the history of main through commit 93707ac: the DLL at 070dc48 (circuits of ae3cfe5), jinrel_core with the retimer's div_i as clk_div and the turned quad_pd at 765e56c, and the model with the retimer and the turned DLL at b7153c5. jinrel_core keeps the XOR-locked DLL of doc/dll.md. The design was not taken for three reasons, each from the runs below:
+This design is recorded and not in use. jinrel_core keeps the XOR-locked DLL of doc/dll.md. Two attempts were made, and both are on the history of main. The first is the DLL at 070dc48 (circuits of ae3cfe5), jinrel_core with the retimer's div_i as clk_div and the turned quad_pd at 765e56c, and the model with the retimer and the turned DLL at b7153c5 (through merge 93707ac). The second adds input buffers, equal retimer loads and a replayed lock deck, on the DLL at 265c238 to 5845b8b (through merge 18600ba).
 
-- dll_delay_error misses at every corner that ran (19.8 to 61.6 ps against 10 ps), so no DLL row would have left the pending list.
-- Its lock run costs 814 to 1448 CPU seconds a corner against about 96 s for the lock run in use, and the dll, loop, model and drift benches each run it at every corner they hold. Over the run that is about 19 lock runs, some 4.5 CPU hours, which the run's budget of 320 CPU minutes on 8 cores cannot hold.
-- With the retimer and the turned pair, jinrel_core has 506 devices against 371 (benches/pair_budget.py on 765e56c), 36 % more on every transistor loop deck. A later whole run of the ss_hot loop bench on 765e56c (below) slipped a cycle in its frequency step and gave a 500 MHz spur of −61.7 dBc, because the DLL left its lock point in the closed loop.
+The second attempt meets dll_delay_error and dll_lock_time at the three corners and four crossings in the dll bench (0.27 to 5.0 ps against 10 ps, 43.6 to 135.6 ns), and its planted pump fault fails the delay row at tt (689.8 ps). It is still not taken, for these reasons:
 
-The text below is the design's own reference, as written with it.
+- In the closed loop the DLL leaves the lock point that its deck presets and runs to its longest delay within the first few nanoseconds, at tt and ss_hot with either attempt. The 500 MHz spur then rises to −56.5 and −64.0 dBc, and the frequency step slips a cycle on the transistors (The core with the turned DLL in the loop bench, below).
+- Its lock run costs 713 to 1327 CPU seconds a corner against about 96 s for the lock run in use, and the dll, loop, model and drift benches each repeat it at every corner they hold. Over the run that is about 19 lock runs, some 4.5 CPU hours, which the run's budget of 320 CPU minutes on 8 cores cannot hold.
+- dll_mismatch is unchanged, because the lines are those of the XOR-locked DLL (304.3 ps at tt on ae3cfe5).
+- jinrel_core has 512 devices with it against 371.
+
+The first attempt's design, bench and results follow as written with it, then the second attempt and the loop runs of the two cores.
 
 ## Design
 
@@ -121,12 +124,6 @@ tests/faults/dll_pump_swapped.patch now swaps the pump's up and down inputs in t
 
 `signoff sim signoff/jinrel.toml dll_mismatch --corner tt --out build/mismatch_tt` on ae3cfe5 held vctl at 0.3081 V (line delay 999.440 ps) and vfloor at 0.2671 V, and gave a mean of +26.861 ps and a sigma of 92.480 ps over seeds 1 to 30 for the reference line minus the ruler, dll_mismatch.mismatch_ps = 304.302 ps against 20 ps (146.8 s of CPU). The lines' stages are unchanged, so the row misses as before.
 
-## The core with the turned DLL in the loop bench
-
-`signoff sim signoff/jinrel.toml loop --corner ss_hot --out /tmp/wcore_loop_ss_hot` on 765e56c (jinrel_core with the retimer's div_i as clk_div and the turned quad_pd, 506 devices, schematic) took 4027.4 s of user and 5.1 s of system time and 39.6 minutes of wall time, with two other simulations sharing the machine, and ended with exit code 1. Its phase-step deck ran 1422.5 s of analysis, under the 30 CPU minutes a deck, and its frequency-step deck 1132.4 s. The ss_hot phase-step deck of the core in use (371 devices) ran 1428.0 s in the whole run of ec2c6a2, but that run loaded the machine with about twelve processes on eight cores, so the two figures do not give the cost of the added devices. The XOR-locked core's deck took 1140 s in the two-core run of 8ea93c2.
-
-The DLL's own lock run in the same bench did not lock within 10 ps (25.3 ps off T/4 from either release, vctl 0.32159 V). The phase-step deck preset the lines' control at that level, but vctl fell to 0.1715 V by the reference's release and to 0.1275 to 0.1294 V over the drift window (dll_vctl_window_mv = −193.1), so the second XOR ran on a line far longer than T/4. The deck still gave lock_drift_deg = 0.1865, lock_phase_deg = 91.504 and spur_250_dbc = −80.10, but spur_500_dbc = −61.65 against −79.8 dBc for the XOR-locked pair at ss_hot. The frequency step slipped one cycle on the transistors (phase 2.49 to 355.50° after the step, 1 slipped cycle), while the model held 48.29 to 91.00° with no slip, so the bench printed no phase range and no agreement figure. The deck presets only the nodes that benches/loop.py's dll_nodes finds on vctl, and the cause of the fall was not traced. Likely causes are a preset that leaves the phase-frequency detectors' and the replica amplifier's nodes in a state that does not belong to lock, and the detector taking a div_q edge of another cycle.
-
 ## Design failures met
 
 The notes below are of this design. Scratch decks were not kept.
@@ -146,6 +143,125 @@ The notes below are of this design. Scratch decks were not kept.
 **Stalled steps and CPU time.** The lock decks with the 2 GHz clock through kit cells stall trap ("timestep too small" at the kit inverter's inner node) at 5 ps and sometimes at 3 ps, and gear stalls the same way at 10 ps. A 30 ns deck took 54 s of CPU at 3 ps, against about 0.25 s a nanosecond for the earlier lock run, because the clock, the retimer and the pair switch at every oscillator edge. Both releases therefore share one deck.
 
 
+## Second attempt
+
+The second attempt keeps the lines, the detector and the pump of the first and changes what reaches them. div_i and div_q each pass a buffer before the ruler and the detector, and the loads on the retimer's two outputs are made equal. The lock deck replays the retimer's outputs instead of simulating the clock, the dividers and the retimer for the whole run. The second XOR still takes div_q as it leaves the retimer, and the reference line still takes ref, so the row's quantity (reference line delay against T/4) is unchanged.
+
+### Input buffers
+
+The buffer on div_q (div_qb) drives the detector's ref input, and its twin on div_i (div_ib) drives the ruler. Each is a copy of the line's output stage, a 2-fin inverter into a 4-fin inverter, so the detector compares the ruler's output edge with an edge from the same cells, and the two buffers' delays cancel in the lock point. The ruler's path has twelve inversions and the reference line ten, and both lines keep their own ten.
+
+| Device | Size | Reason |
+|---|---|---|
+| Nbi1p, Nbi1n, Nbq1p, Nbq1n | lvt, 2 fins, l = 42 nm | the line's s9 inverter |
+| Nbi2p, Nbi2n, Nbq2p, Nbq2n | lvt, 4 fins, l = 42 nm | the line's output inverter |
+| Nip, Nin | 2 and 4 fins | on div_i, the gates of the second XOR's b input that div_q carries |
+| Nqp, Nqn | 2 and 4 fins | on div_qb, the dummy XOR input that the ruler's output carries |
+| Nlip, Nlin | 1 and 2 fins | on div_ib beside the line's input stage, sized so that the two buffers' delays agree |
+
+The pair gains 14 devices, 178 in quad_pd and 512 in jinrel_core (benches/pair_budget.py's device_counts on commit 265c238). The dummy on div_ib was sized in a scratch deck of quad_pd on a held vctl (0.306, 0.3216 and 0.2934 V at tt, ss_hot and ff_cold), with div_i and div_q from bench inverters. Its first size, the 3 and 5 fins that would bring div_ib to the fin count of div_qb, left div_ib 1.4 ps slower, because the line's starved input stage loads more than its fins suggest. With 1 and 2 fins the buffers agreed within 0.1 ps at the three corners (scratch deck, schematic, not kept).
+
+In the first attempt div_q carried the detector's input and the second XOR's b input (5 and 7 fins) and div_i the ruler's input stage alone (2 and 2 fins). div_q's edges were then slower (40 ps against 22 ps rising, 20 to 80 %, in the tt timing run of 070dc48), and the retimer's quarter read 3.0 to 5.4 ps over T/4. Both outputs now carry a buffer's input and the second XOR's gates, real on div_q and a dummy on div_i.
+
+The lines' output loads were checked in the same scratch deck with the reference driven through a copy of the ruler's input buffer. The reference line then delayed 0.3 ps more than the ruler at tt, so the two outputs' fins and wire loads match, and the first attempt's difference of up to 7.3 ps came mostly from the ruler's slow input edge from the retimer. In lock the difference is still 3.3 to 6.6 ps (Results). The dummies are inverters whose outputs swing fully, while the second XOR's and the detector's inputs load by the state of their other inputs, so the real gates and the dummies differ at the bench's lock phase.
+
+### Lock deck
+
+The timing run (20 ns) holds the clock, the kit inverters, div345, div2 and the retimer, with both pairs held in reset on div_i and div_q, so that the retimer sees the pair's own input load. From it the bench takes the last whole period that opens T/8 after a falling edge of div_q, where both clocks are low as at the start of the lock deck. Every edge of that period must lie within 0.1 ps of one period after the same edge of the period before, or the bench stops. The samples are thinned to those needed to follow the waveform within 0.5 mV, and the lock deck drives div_i and div_q with them as periodic sources (`pwl(...) r=0 td=...`) at the recorded phase. The clock, the kit cells, the dividers and the retimer are not in the lock deck, and the retimer's quarter there is the one measured in the timing run. `python3 benches/dll.py --full-deck` runs the lock deck with them instead.
+
+The replayed deck leaves out the following:
+
+- the pair's load on div_i and div_q as the loop moves, since the load was recorded with both pairs in reset and the reference line at its shortest delay (the second XOR's input load on div_q depends on ref_late's level at div_q's edges)
+- coupling from the pairs' switching back into the retimer and any change of the retimer's output over the run
+- the kit inverters' and the flops' supply current, which the bench supply carries and no figure reads
+
+Two figures are read differently from the first attempt. dll.ruler_ps is the ruler's delay from div_ib, and dll.pfd_offset_ps is the ruler's output minus div_qb. The new figure dll.buffers_diff_ps is div_qb's delay from div_q minus div_ib's from div_i, mean of both edges over the last 32 cycles, the release of larger magnitude. The reference line's error is then quarter + buffers_diff + pfd_offset + (reference line minus ruler) − T/4. The run now lasts 80 reference cycles after the later release, because at ss_hot the delay settled within 10 ps 31 cycles before the end of a 60-cycle run (Design failures met). The replay's code is recorded_period and replay_sources in benches/dll.py, and period_window and thin in benches/dll_measure.py, tested in tests/test_dll_bench.py and tests/test_dll_measure.py.
+
+The full and the replayed deck at tt, both on commit 265c238:
+
+| Figure | Full deck | Replayed | Difference |
+|---|---|---|---|
+| dll.delay_err_ps | 0.975 | 0.703 | 0.27 |
+| dll.delay_ps | 999.026 | 999.30 | 0.27 |
+| dll.quarter_ps | 997.119 | 997.39 | 0.27 |
+| dll.pfd_offset_ps | −2.694 | −2.794 | 0.10 |
+| dll.buffers_diff_ps | −0.131 | −0.139 | 0.01 |
+| dll.lines_diff_ps | +4.732 | +4.848 | 0.12 |
+| dll.ruler_ps | 994.294 | 994.46 | 0.17 |
+| dll.reset_delay_ps | 309.869 | 309.84 | 0.03 |
+| dll.lock_ns | 71.44 | 67.64 | one cycle |
+| dll.vctl_v | 0.3079 | 0.3079 | under 0.1 mV |
+| dll.ripple_mv | 0.477 | 0.483 | 0.006 |
+| dll.power_uw | 34.702 | 34.706 | 0.01 % |
+| CPU, user + sys (s) | 964.2 | 826.4 | 14 % |
+
+Every delay figure agrees within 0.3 ps, and the lock time within one reference cycle (the full deck's release after the div_q edge entered the window one cycle later). The saving is small. A 50 ns part of the replayed deck at tt took 26 469 time points, more than one every 2 ps against the 3 ps largest step, at 3.75 ms each (ngspice's rusage, scratch run, not kept), so the two pairs' own switching and not the 2 GHz parts set the cost. Larger steps do not help: the same 50 ns at a largest step of 6 and 10 ps stopped on "timestep too small" at the bench inverter's node rsn after 0.80 and 0.11 ns (scratch runs, not kept). The full deck's figures are from `python3 benches/dll.py --full-deck`, run with the header, cell netlist and ngspice start-up file of the replayed tt run in the signoff environment variables and SIGNOFF_DIR in build/dll_tt_full/run.
+
+### Results
+
+The runs below are on commit 265c238 (later commits change this document and comments in circuits/quad_pd.sp only), `signoff sim signoff/jinrel.toml dll --corner C --out build/dll_C` for tt, ss_hot and ff_cold and `signoff sim signoff/crossings.toml dll --corner ss_cold --out build/dll_ss_cold` (schematic figures). The CPU time is that of /usr/bin/time around signoff sim, with up to three of these runs sharing the machine.
+
+| Figure | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| dll.delay_err_ps | 0.703 | 0.767 | 1.708 | 0.685 |
+| dll.lock_ns | 67.64 | 111.64 | 43.63 | 135.64 |
+| dll.quarter_ps | 997.39 | 997.19 | 997.58 | 998.84 |
+| dll.buffers_diff_ps | −0.139 | +0.192 | −0.239 | −1.152 |
+| dll.pfd_offset_ps | −2.794 | −0.468 | −2.233 | −1.667 |
+| dll.lines_diff_ps | +4.848 | +3.857 | +6.596 | +3.321 |
+| dll.ruler_ps | 994.46 | 996.91 | 995.11 | 996.02 |
+| dll.delay_ps | 999.30 | 1000.8 | 1001.7 | 999.33 |
+| dll.reset_delay_ps | 309.84 | 523.48 | 184.83 | 434.03 |
+| dll.vctl_v | 0.3079 | 0.3253 | 0.2947 | 0.3628 |
+| dll.ripple_mv | 0.483 | 0.335 | 0.704 | 0.228 |
+| dll.power_uw | 34.706 | 34.196 | 37.564 | 22.895 |
+| CPU, user + sys (s) | 826.4 | 839.7 | 1326.8 | 804.8 |
+| steps stalled at 3 ps and run at 1.5 ps | none | none | lock deck | none |
+
+| Row | Limit | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|---|
+| dll_delay_error | 10 ps | 0.703 ps, met | 0.767 ps, met | 1.708 ps, met | 0.685 ps, met |
+| dll_lock_time | 1024 ns | 67.64 ns, met | 111.64 ns, met | 43.63 ns, met | 135.64 ns, met |
+
+Both releases gave the same delay error within 0.001 ps at every corner. The last 32 cycles of the reference line's delay lie within 0.03 ps of each other at every corner, so the row reads a settled loop. The error is small partly because two terms of opposite sign cancel: the retimer's quarter is 1.2 to 2.8 ps under T/4 and the reference line delays 3.3 to 6.6 ps more than the ruler. The detector's offset of −0.5 to −2.8 ps is the mean of a rising-edge offset of +8 to +17 ps and a falling-edge offset of −13 to −20 ps, because the ruler's rising and falling delays differ.
+
+The planted fault tests/faults/dll_pump_swapped.patch was applied to an export of commit 265c238 in /tmp/dll2_fault and run there at tt (`signoff sim signoff/jinrel.toml dll --corner tt --out build/dll_fault_tt`, 1223.0 s of CPU, its lock deck stalled at 3 ps and run at 1.5 ps). The loop drove the lines to their shortest delay and held them there: dll.delay_err_ps = 689.781, the reference line at 310.22 ps against 308.96 ps in reset, vctl 0.6839 V, the detector's offset −689.17 ps and no lock time, so the fault fails dll_delay_error and leaves dll_lock_time unmeasured. It ran at tt only.
+
+The other three crossings ran on commit 0d01317, whose circuits and bench are those of 265c238, with `signoff sim signoff/crossings.toml dll --corner C --out build/dll_C`, three at once.
+
+| Figure | ff_hot | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|
+| dll.delay_err_ps | 4.996 | 1.136 | 0.269 |
+| dll.lock_ns | 47.64 | 55.44 | 83.43 |
+| dll.quarter_ps | 996.55 | 997.57 | 997.58 |
+| dll.buffers_diff_ps | +0.217 | +0.475 | −0.247 |
+| dll.pfd_offset_ps | −10.221 | −5.263 | −1.791 |
+| dll.lines_diff_ps | +8.481 | +6.082 | +4.189 |
+| dll.ruler_ps | 986.54 | 992.78 | 995.54 |
+| dll.delay_ps | 995.01 | 998.87 | 999.73 |
+| dll.reset_delay_ps | 255.38 | 384.28 | 243.2 |
+| dll.vctl_v | 0.2132 | 0.2635 | 0.3183 |
+| dll.ripple_mv | 0.579 | 1.072 | 0.323 |
+| dll.power_uw | 49.865 | 43.033 | 34.955 |
+| CPU, user + sys (s) | 732.4 | 712.9 | 1123.5 |
+| steps stalled at 3 ps and run at 1.5 ps | none | none | lock deck |
+
+Both rows are met at all seven corners. ff_hot has the least margin (5.0 ps), because its detector offset (−10.2 ps) and its lines' difference (+8.5 ps) are the largest and no longer cancel. Its vctl locks at 0.21 V, the lowest of the seven corners. The cause of the larger offset there was not looked into.
+
+dll_mismatch was not rerun, since the lines are unchanged, and it misses as before (304.3 ps at tt on ae3cfe5). The model bench was not run. The loop bench on a core with this DLL is in the last section.
+
+### Design failures met
+
+**Unequal loads on the retimer's outputs.** The first attempt loaded div_q with the detector and the second XOR and div_i with the ruler's input alone, so the retimer's quarter came out 3.0 to 5.4 ps long. Both outputs now carry a buffer input and the second XOR's gates.
+
+**A dummy sized by its fins.** The dummy beside the ruler's input stage, sized to the fins of div_qb's load, left the div_i buffer 1.4 ps slower than the div_q buffer at tt. It was cut to 1 and 2 fins, which matched the buffers within 0.1 ps at tt, ss_hot and ff_cold in the held scratch deck, and within 1.2 ps in the lock runs.
+
+**Dummy gates that do not see the real gates' state.** The inverter dummies on div_i and on the ruler's output load by their full output swing, while the second XOR's inputs load by the level of the other input at the edge. At the bench's 45° the quarter comes out 1.2 to 2.8 ps short and the reference line 3.3 to 6.6 ps long, and the two partly cancel. A copy of xor_pd on div_i with ref on its other input would see the second XOR's own state at any lock phase, but it was not tried, and the lines' difference needs an equal answer on the ruler's output.
+
+**Confirmation one cycle short.** With 60 cycles after the later release, the ss_hot run (commit ddd2f4d, `signoff sim signoff/jinrel.toml dll --corner ss_hot`, 588.1 s of CPU) settled within 10 ps at 111.6 ns with 31 confirming cycles, one short of the 32 that the row needs, and its last 32 cycles still held the approach (dll.delay_err_ps = 7.387). The run now lasts 80 cycles, and the same corner confirms at 111.64 ns with 0.767 ps. At tt the 60-cycle run on commit c2637c1 (ddd2f4d adds tests only) gave 0.703 ps and 67.64 ns in 572.3 s of CPU, as the 80-cycle run does.
+
+**Stalled steps without the 2 GHz parts.** The replayed lock deck at ff_cold and ff_cold_rc_high stopped on "timestep too small" at 3 ps and ran at 1.5 ps, as the full deck did in the first attempt, so the stall is not the kit inverters' alone. It cost 1326.8 and 1123.5 s of CPU there.
+
 ## The model with the retimer and the turned DLL
 
 The model at b7153c5 carries the retimer (clk_div is div_i, one oscillator edge after the divider plus retime_delay, and div_q follows it by N/4 oscillator periods into XOR2) and the turned DLL (the ruler on div_i settles with dll_tau to the gap from div_i to div_q, and the reference line copies it). retime_delay comes from three short decks of div345, div2 and the retimer in corner.retimer_figures, 66.8, 90.1 and 52.2 ps at tt, ss_hot and ff_cold. The DLL's figures in that model are those of the XOR-locked DLL's lock run, standing in for the turned one. On an export of 55fec3b the model bench met every row at the three corners (schematic blocks, model loop):
@@ -161,3 +277,31 @@ The model at b7153c5 carries the retimer (clk_div is div_i, one oscillator edge 
 | lag of div_i behind div2, N = 6 / 8 / 10 (deg) | 53.98 / 38.95 / 29.98 | 51.81 / 36.78 / 27.81 | 55.36 / 40.34 / 31.36 |
 
 The retimer decks add 2 to 4 CPU minutes a corner to the model bench.
+
+## The core with the turned DLL in the loop bench
+
+`signoff sim signoff/jinrel.toml loop --corner ss_hot --out /tmp/wcore_loop_ss_hot` on 765e56c (jinrel_core with the retimer's div_i as clk_div and the turned quad_pd, 506 devices, schematic) took 4027.4 s of user and 5.1 s of system time and 39.6 minutes of wall time, with two other simulations sharing the machine, and ended with exit code 1. Its phase-step deck ran 1422.5 s of analysis, under the 30 CPU minutes a deck, and its frequency-step deck 1132.4 s. The ss_hot phase-step deck of the core in use (371 devices) ran 1428.0 s in the whole run of ec2c6a2, but that run loaded the machine with about twelve processes on eight cores, so the two figures do not give the cost of the added devices. The XOR-locked core's deck took 1140 s in the two-core run of 8ea93c2.
+
+The DLL's own lock run in the same bench did not lock within 10 ps (25.3 ps off T/4 from either release, vctl 0.32159 V). The phase-step deck preset the lines' control at that level, but vctl fell to 0.1715 V by the reference's release and to 0.1275 to 0.1294 V over the drift window (dll_vctl_window_mv = −193.1), so the second XOR ran on a line far longer than T/4. The deck still gave lock_drift_deg = 0.1865, lock_phase_deg = 91.504 and spur_250_dbc = −80.10, but spur_500_dbc = −61.65 against −79.8 dBc for the XOR-locked pair at ss_hot. The frequency step slipped one cycle on the transistors (phase 2.49 to 355.50° after the step, 1 slipped cycle), while the model held 48.29 to 91.00° with no slip, so the bench printed no phase range and no agreement figure. The deck's .ic line presets vc, vcap, vctl and the pump's vidle and vpump, and the deck starts under uic with dll_rst_n high, so the oscillator, the dividers, the retimer and both detectors start from zero. Read from the deck's own data, vctl stayed at 0.3209 to 0.3218 V for the first nanosecond, fell to 0.2599 V at 5 ns and 0.1728 V at 12 ns, and held 0.1267 to 0.1292 V from 40 ns to the end of the deck at 485 ns.
+
+The same bench ran on commit c8a15d8 (765e56c with the second attempt's DLL of 0d01317 merged in, jinrel_core 512 devices), `signoff sim signoff/jinrel.toml loop --corner C --out /tmp/wcore2_loop_C` at tt and ss_hot side by side, with other dll bench runs sharing the machine (schematic). The DLL's lock run in the bench met its window at both corners, and the decks preset vctl at its level. Both benches ended with exit code 1, because the frequency step slipped a cycle on the transistors.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| DLL lock run in the bench | locked after 67.6 ns, 999.3 ps, vctl 0.30792 V | locked after 111.6 ns, 1000.8 ps, vctl 0.32525 V |
+| phase step, vctl at the reference's release (V) | 0.03298 | 0.06960 |
+| phase step, vctl over the drift window (V) | 0.00959 to 0.01151 | 0.01375 to 0.01500 |
+| lock_drift_deg | 0.1930 | 0.2338 |
+| lock_phase_deg | 89.210 | 91.503 |
+| spur_250_dbc | −80.40 | −79.63 |
+| spur_500_dbc | −56.51 | −63.99 |
+| power_mw | 1.7403 | 1.3277 |
+| frequency step, transistors | 6.96 to 360.00° after the step, 1 slipped cycle | 6.91 to 355.79°, 1 slipped cycle |
+| frequency step, model | 89.86 to 128.29°, no slip | 48.29 to 89.19°, no slip |
+| phase-step deck, analysis time (s) | 1404.1 | 1341.8 |
+| frequency-step deck, analysis time (s) | 1036.3 | 1083.9 |
+| bench, user + sys (s) / wall (min) | 3691.0 / 36.3 | 3946.6 / 39.1 |
+
+The lines run to their longest delay in the closed loop with either attempt, while the same DLL locks at T/4 from reset in its own bench. A phase-frequency detector keeps either of two pairings of two periodic edge trains, the ruler's edge after div_q's or before the next one, and it is the first edge after the detector is cleared that chooses. The dll bench releases rst_n with the ruler at its shortest delay, under T/4, so the ruler's edge comes first and the loop lengthens the delay to T/4. In the loop decks the detectors start from zero under uic while the oscillator, the dividers and the retimer start up, and a pairing with the ruler early against the next div_q edge asks for a delay of T/4 + T, which the lines cannot reach, so the pump drives vctl down until it stops at a limit, 0.127 to 0.129 V with the first attempt at ss_hot and 0.010 to 0.015 V with the second. Whether the first attempt's level is the lines' longest delay, the pump's limit or a lock a whole period late was not measured. The same choice is made in the product at every release of the DLL's reset and after every irregular div_q edge (a band step, an N change, a reference that stops or jumps), so the design needs a guard, not only a deck that starts in lock. The traces of the detectors' outputs were not saved, so the pairing is the reading of the vctl traces and the bench figures, not a measured state.
+
+The next attempt therefore needs three things before the loop bench can judge it. The detector must be armed only by an edge of div_i after rst_n rises (or cleared whenever the ruler's output has not followed div_i within T/2), so that the ruler's edge is paired with the div_q edge of its own cycle. The loop decks must start the pair in reset and release it as the controller does, or preset the detectors' state nodes, and the dll bench must release the DLL after an irregular div_q edge as well as before and after a regular one. The lock run must cost far less, for example one release a deck in CI with the second release at tt only.
