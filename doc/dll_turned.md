@@ -284,7 +284,7 @@ The retimer decks add 2 to 4 CPU minutes a corner to the model bench.
 
 The DLL's own lock run in the same bench did not lock within 10 ps (25.3 ps off T/4 from either release, vctl 0.32159 V). The phase-step deck preset the lines' control at that level, but vctl fell to 0.1715 V by the reference's release and to 0.1275 to 0.1294 V over the drift window (dll_vctl_window_mv = −193.1), so the second XOR ran on a line far longer than T/4. The deck still gave lock_drift_deg = 0.1865, lock_phase_deg = 91.504 and spur_250_dbc = −80.10, but spur_500_dbc = −61.65 against −79.8 dBc for the XOR-locked pair at ss_hot. The frequency step slipped one cycle on the transistors (phase 2.49 to 355.50° after the step, 1 slipped cycle), while the model held 48.29 to 91.00° with no slip, so the bench printed no phase range and no agreement figure. The deck's .ic line presets vc, vcap, vctl and the pump's vidle and vpump, and the deck starts under uic with dll_rst_n high, so the oscillator, the dividers, the retimer and both detectors start from zero. Read from the deck's own data, vctl stayed at 0.3209 to 0.3218 V for the first nanosecond, fell to 0.2599 V at 5 ns and 0.1728 V at 12 ns, and held 0.1267 to 0.1292 V from 40 ns to the end of the deck at 485 ns.
 
-The same bench ran on commit c8a15d8 (765e56c with the second attempt's DLL of 0d01317 merged in, jinrel_core 512 devices), `signoff sim signoff/jinrel.toml loop --corner C --out /tmp/wcore2_loop_C` at tt and ss_hot side by side, with other dll bench runs sharing the machine (schematic). The DLL's lock run in the bench met its window at both corners, and the decks preset vctl at its level. Both benches ended with exit code 1, because the frequency step slipped a cycle on the transistors.
+The same bench ran on commit c8a15d8 (765e56c with the second attempt's DLL of 0d01317 merged in, jinrel_core 512 devices), `signoff sim signoff/jinrel.toml loop --corner C --out /tmp/wcore2_loop_C` at tt, ss_hot and ff_cold, with other runs sharing the machine (schematic). The DLL's lock run in the bench met its window at every corner (43.6 ns and vctl 0.29467 V at ff_cold), and the decks preset vctl at its level. The tt and ss_hot benches ended with exit code 1, because the frequency step slipped a cycle on the transistors. At ff_cold both decks stopped on "Timestep too small" at node logic_high, the phase step at 243.0 ns and the frequency step at 317.1 ns, so that corner gave no loop figure (3218.8 s of CPU and 38.6 minutes).
 
 | Figure | tt | ss_hot |
 |---|---|---|
@@ -302,6 +302,8 @@ The same bench ran on commit c8a15d8 (765e56c with the second attempt's DLL of 0
 | frequency-step deck, analysis time (s) | 1036.3 | 1083.9 |
 | bench, user + sys (s) / wall (min) | 3691.0 / 36.3 | 3946.6 / 39.1 |
 
-The lines run to their longest delay in the closed loop with either attempt, while the same DLL locks at T/4 from reset in its own bench. A phase-frequency detector keeps either of two pairings of two periodic edge trains, the ruler's edge after div_q's or before the next one, and it is the first edge after the detector is cleared that chooses. The dll bench releases rst_n with the ruler at its shortest delay, under T/4, so the ruler's edge comes first and the loop lengthens the delay to T/4. In the loop decks the detectors start from zero under uic while the oscillator, the dividers and the retimer start up, and a pairing with the ruler early against the next div_q edge asks for a delay of T/4 + T, which the lines cannot reach, so the pump drives vctl down until it stops at a limit, 0.127 to 0.129 V with the first attempt at ss_hot and 0.010 to 0.015 V with the second. Whether the first attempt's level is the lines' longest delay, the pump's limit or a lock a whole period late was not measured. The same choice is made in the product at every release of the DLL's reset and after every irregular div_q edge (a band step, an N change, a reference that stops or jumps), so the design needs a guard, not only a deck that starts in lock. The traces of the detectors' outputs were not saved, so the pairing is the reading of the vctl traces and the bench figures, not a measured state.
+The lines run to their longest delay in the closed loop with either attempt when the deck starts them at their lock level, while the same DLL locks at T/4 from reset in its own bench. A phase-frequency detector keeps either of two pairings of two periodic edge trains, the ruler's edge after div_q's or before the next one, and it is the first edge after the detector is cleared that chooses. The dll bench releases rst_n with the ruler at its shortest delay, under T/4, so the ruler's edge comes first and the loop lengthens the delay to T/4. In the loop decks the detectors start from zero under uic while the oscillator, the dividers and the retimer start up, and a pairing with the ruler early against the next div_q edge asks for a delay of T/4 + T, which the lines cannot reach, so the pump drives vctl down until it stops at a limit, 0.127 to 0.129 V with the first attempt at ss_hot and 0.010 to 0.015 V with the second. Whether the first attempt's level is the lines' longest delay, the pump's limit or a lock a whole period late was not measured. The same choice is made in the product at every release of the DLL's reset and after every irregular div_q edge (a band step, an N change, a reference that stops or jumps), so the design needs a guard, not only a deck that starts in lock. The traces of the detectors' outputs were not saved, so the pairing is the reading of the vctl traces and the bench figures, not a measured state.
 
-The next attempt therefore needs three things before the loop bench can judge it. The detector must be armed only by an edge of div_i after rst_n rises (or cleared whenever the ruler's output has not followed div_i within T/2), so that the ruler's edge is paired with the div_q edge of its own cycle. The loop decks must start the pair in reset and release it as the controller does, or preset the detectors' state nodes, and the dll bench must release the DLL after an irregular div_q edge as well as before and after a regular one. The lock run must cost far less, for example one release a deck in CI with the second release at tt only.
+A scratch copy of the tt phase-step deck of c8a15d8 held dll_rst_n low for the first 30 ns and then released it, and ran for 200 ns (`ngspice -b loop.sp` with the bench's own .spiceinit, 538.4 s of CPU, schematic, not kept). vctl rose to 0.6905 V in reset, fell after the release and held 0.3096 to 0.3106 V from 100 ns to the end, within 3 mV of the dll bench's lock level of 0.30792 V. That result agrees with the reading above: released from reset once the oscillator and the retimer run, the DLL locks in the closed loop too.
+
+Three things are needed before the loop bench can judge this DLL. The loop decks must start the pair in reset and release it as the controller does, which also moves the DLL's settling into the decks' first 100 ns. The detector should be armed only by an edge of div_i after rst_n rises, or cleared when the ruler's output has not followed div_i within T/2, so that a restart with irregular div_q edges while rst_n is high cannot pair the ruler's edge with the next cycle. The dll bench should release the DLL after an irregular div_q edge as well as before and after a regular one. The lock run must also cost far less, for example with one release a deck in CI and the second release at tt only. The ff_cold stall at logic_high needs its own look.
