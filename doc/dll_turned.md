@@ -4,7 +4,7 @@ This design is recorded and not in use. jinrel_core keeps the XOR-locked DLL of 
 
 The second attempt meets dll_delay_error and dll_lock_time at the three corners and four crossings in the dll bench (0.27 to 5.0 ps against 10 ps, 43.6 to 135.6 ns), and its planted pump fault fails the delay row at tt (689.8 ps). It is still not taken, for these reasons:
 
-- In the closed loop the DLL leaves the lock point that its deck presets and runs to its longest delay within the first few nanoseconds, at tt and ss_hot with either attempt. The 500 MHz spur then rises to −56.5 and −64.0 dBc, and the frequency step slips a cycle on the transistors (The core with the turned DLL in the loop bench, below).
+- In the loop bench's closed-loop decks, which start the DLL at its lock level, it leaves that level within the first few nanoseconds and runs to its longest delay, at tt and ss_hot with either attempt. The 500 MHz spur then rises to −56.5 and −64.0 dBc, and the frequency step slips a cycle on the transistors. A scratch deck that released the DLL from reset in the closed loop locked at tt, so the decks and the detector's start must change first (The core with the turned DLL in the loop bench, below).
 - Its lock run costs 713 to 1327 CPU seconds a corner against about 96 s for the lock run in use, and the dll, loop, model and drift benches each repeat it at every corner they hold. Over the run that is about 19 lock runs, some 4.5 CPU hours, which the run's budget of 320 CPU minutes on 8 cores cannot hold.
 - dll_mismatch is unchanged, because the lines are those of the XOR-locked DLL (304.3 ps at tt on ae3cfe5).
 - jinrel_core has 512 devices with it against 371.
