@@ -114,4 +114,4 @@ In the run of commit fe10a44 signoff/jinrel.toml took 79.8 minutes of wall time 
 
 In the run of commit 8ea93c2 signoff/jinrel.toml took 130.9 minutes of wall time for its rows and 11.9 for its faults, and signoff/crossings.toml 11.7. The commit puts the quadrature pair into jinrel_core (371 devices against 228) with the filter of C3 = 0.5 pF and C = 8 pF, runs the loop bench's closed-loop decks with the pair and closes the phase step's drift window at 102 cycles, runs the model, drift and logic benches with the pair (the model and drift benches measure the DLL once a corner for the model, about 96 s), and splits the DLL's mismatch runs into a bench of their own, so that the pump fault reruns only the lock run. The run took 308.9 CPU minutes and 156.6 minutes of wall time on two cores, against the budget of 190 CPU minutes and 100 minutes, so the pair has taken the run further over its budget, as the deck timing above foresaw. The loop bench, whose decks each take about 1.7 times their CPU time without the pair, is now the larger part of the run. ci_cpu stays in signoff/pending.
 
-In the run of commit ec2c6a2 on the 8-core machine signoff/jinrel.toml took 30.9 minutes of wall time for its rows and 6.3 for its five faults, and signoff/crossings.toml 4.7. At most one ngspice run of other work shared the machine during the run. Against the 8-core run of 67e12d6 in the design review (282.9 CPU minutes and 51.0 minutes, with a loop bench beside it for 35 minutes), the commit adds the retime bench at the three corners and four crossings, which took 103.6 to 123.9 CPU seconds a corner, 788.2 s in all by its own count, and runs the model's phase and frequency steps with the pair engaged, which left the loop bench's work unchanged. The logic bench gates again, and the search fault is judged (1329 failed checks). The run is within the budget of 320 CPU minutes and 60 minutes of wall time on 8 cores. It was not repeated on two cores, so ci_cpu keeps the figures of 8ea93c2 with this run beside them.
+In the run of commit ec2c6a2 on the 8-core machine signoff/jinrel.toml took 30.9 minutes of wall time for its rows and 6.3 for its five faults, and signoff/crossings.toml 4.7. At most one ngspice run of other work shared the machine during the run. Against the 8-core run of 67e12d6 in the design review (282.9 CPU minutes and 51.0 minutes, with a loop bench beside it for 35 minutes), the commits since add the retime bench at the three corners and four crossings, which took 103.6 to 123.9 CPU seconds a corner, 788.2 s in all by its own count, and runs the model's phase and frequency steps with the pair engaged, which changes the model runs in the loop bench and not its transistor decks. The logic bench gates again, and the search fault is judged (1329 failed checks). The run is within the budget of 320 CPU minutes and 60 minutes of wall time on 8 cores. It was not repeated on two cores, so ci_cpu keeps the figures of 8ea93c2 with this run beside them.
